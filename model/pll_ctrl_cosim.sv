@@ -3,12 +3,13 @@
 `timescale 1ps/1ps
 
 // The Icarus shim of d_cosim carries each port in one 32-bit word and hangs on a wider port, so
-// the fine code leaves through two 32-bit ports behind the 14 other outputs.
+// the fine code leaves through three ports of at most 32 bits behind the 14 other outputs.
 module pll_ctrl_cosim (
   input  logic [3:0]  din,
   output logic [13:0] dout,
   output logic [31:0] fine_low,
-  output logic [31:0] fine_high
+  output logic [31:0] fine_mid,
+  output logic [15:0] fine_high
 );
 
   logic [3:0]  din_held;
@@ -26,7 +27,7 @@ module pll_ctrl_cosim (
   logic        locked;
   logic        lol;
   logic [6:0]  coarse;
-  logic [63:0] fine;
+  logic [79:0] fine;
   logic        done;
 
   // Input hysteresis
@@ -72,6 +73,7 @@ module pll_ctrl_cosim (
 
   assign dout      = {done, coarse, lol, locked, vco_en, bias_en, pfd_en, clk_ctrl};
   assign fine_low  = fine[31:0];
-  assign fine_high = fine[63:32];
+  assign fine_mid  = fine[63:32];
+  assign fine_high = fine[79:64];
 
 endmodule

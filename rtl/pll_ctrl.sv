@@ -19,7 +19,7 @@ module pll_ctrl (
   output logic        locked,
   output logic        lol,
   output logic [6:0]  coarse,
-  output logic [63:0] fine,
+  output logic [79:0] fine,
   output logic        pfd_en,
   output logic        bias_en,
   output logic        vco_en
@@ -41,7 +41,7 @@ module pll_ctrl (
   logic [15:0] gain_reg;
   logic        fine_write;
   logic [3:0]  shift;
-  logic [17:0] fine_code;
+  logic [20:0] fine_code;
 
   // Reset release after 16 clk_ref edges
   // The first two stages double as the rst_n synchroniser.
@@ -119,7 +119,7 @@ module pll_ctrl (
     .fine_reg   (fine_reg),
     .gain_reg   (gain_reg),
     .fine_write (fine_write),
-    .codes      ({1'b0, coarse, 2'b0, fine_code[17:12]})
+    .codes      ({1'b0, coarse, 1'b0, fine_code[20:14]})
   );
 
   // Gain selection

@@ -1,8 +1,8 @@
 // Integral accumulator and first-order delta-sigma modulator of the fine bank. Each clk_ctrl cycle
-// the accumulator (6 integer and 12 fractional bits) adds the sum of four bang-bang decisions,
-// +1 for bb = 1 and -1 for bb = 0, scaled by 2^-shift, and clamps at 0.5 and 63.5. The modulator
-// adds its own fractional residue to the accumulator and drives the integer part, 0 to 64, onto the
-// 64 cells as a thermometer code, so its long-run mean equals the accumulator.
+// the accumulator (7 integer and 14 fractional bits) adds the sum of four bang-bang decisions,
+// +1 for bb = 1 and -1 for bb = 0, scaled by 2^-shift, and clamps at 0.5 and 79.5. The modulator
+// adds its own fractional residue to the accumulator and drives the integer part, 0 to 80, onto the
+// 80 cells as a thermometer code, so its long-run mean equals the accumulator.
 
 module pll_integral (
   input  logic        clk,
@@ -12,23 +12,23 @@ module pll_integral (
   input  logic [3:0]  shift,
   input  logic        load,
   input  logic [14:0] load_code,
-  output logic [17:0] code,
-  output logic [63:0] fine
+  output logic [20:0] code,
+  output logic [79:0] fine
 );
 
-  localparam logic [17:0] CODE_RESET = 18'd131072;
-  localparam logic [17:0] CODE_MIN   = 18'd2048;
-  localparam logic [17:0] CODE_MAX   = 18'd260096;
+  localparam logic [20:0] CODE_RESET = 21'd655360;
+  localparam logic [20:0] CODE_MIN   = 21'd8192;
+  localparam logic [20:0] CODE_MAX   = 21'd1302528;
 
   logic signed [3:0]  vote;
   logic        [3:0]  scale;
-  logic signed [19:0] step;
-  logic signed [19:0] sum;
-  logic        [17:0] code_next;
-  logic        [11:0] residue;
-  logic        [18:0] dither;
+  logic signed [22:0] step;
+  logic signed [22:0] sum;
+  logic        [20:0] code_next;
+  logic        [13:0] residue;
+  logic        [20:0] dither;
   logic        [6:0]  level;
-  logic        [63:0] thermometer;
+  logic        [79:0] thermometer;
 
   // Decision sum
   always_comb begin
@@ -38,21 +38,21 @@ module pll_integral (
   end
 
   // Scaled step
-  // Shifts above 12 would fall below the accumulator's LSB, so they act as 12.
-  assign scale = (shift > 4'd12) ? 4'd0 : 4'd12 - shift;
-  assign step  = 20'(vote) <<< scale;
+  // Shifts above 14 would fall below the accumulator's LSB, so they act as 14.
+  assign scale = (shift > 4'd14) ? 4'd0 : 4'd14 - shift;
+  assign step  = 23'(vote) <<< scale;
 
   // Accumulator with clamps
   always_comb
     if (load)
-      sum = signed'({2'b0, load_code, 3'b0});
+      sum = signed'({2'b0, load_code, 6'b0});
     else if (enable)
       sum = signed'({2'b0, code}) + step;
     else
       sum = signed'({2'b0, code});
 
   assign code_next = (sum < signed'({2'b0, CODE_MIN})) ? CODE_MIN :
-                     (sum > signed'({2'b0, CODE_MAX})) ? CODE_MAX : sum[17:0];
+                     (sum > signed'({2'b0, CODE_MAX})) ? CODE_MAX : sum[20:0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -61,19 +61,19 @@ module pll_integral (
       code <= code_next;
 
   // First-order modulator
-  assign dither = {1'b0, code} + {7'b0, residue};
-  assign level  = dither[18:12];
+  assign dither = code + {7'b0, residue};
+  assign level  = dither[20:14];
 
   always_comb
-    for (int i = 0; i < 64; i++)
+    for (int i = 0; i < 80; i++)
       thermometer[i] = 7'(i) < level;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       residue <= '0;
-      fine    <= {32'b0, {32{1'b1}}};
+      fine    <= {40'b0, {40{1'b1}}};
     end else begin
-      residue <= dither[11:0];
+      residue <= dither[13:0];
       fine    <= thermometer;
     end
 

@@ -29,14 +29,14 @@ module pll_regs (
   assign write = psel && penable && pwrite && pready;
 
   // Write path
-  // Reset values: coarse 64, fine 32.0, tracking shift 11, start shift 2.
+  // Reset values: coarse 64, fine 40.0, tracking shift 12, start shift 2.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       pready     <= 1'b0;
       ctrl_reg   <= '0;
       coarse_reg <= 16'h0040;
-      fine_reg   <= 16'h4000;
-      gain_reg   <= 16'h002B;
+      fine_reg   <= 16'h2800;
+      gain_reg   <= 16'h002C;
       fine_write <= 1'b0;
     end else begin
       pready     <= 1'b1;

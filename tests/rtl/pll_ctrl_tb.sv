@@ -6,10 +6,10 @@ module pll_ctrl_tb;
 
   localparam int REF_PERIOD = 3200;
 
-  // Accumulator values in units of 2^-12 of a fine step
-  localparam int ONE_STEP = 4096;
-  localparam int CODE_MIN = 2048;
-  localparam int CODE_MAX = 260096;
+  // Accumulator values in units of 2^-14 of a fine step
+  localparam int ONE_STEP = 16384;
+  localparam int CODE_MIN = 8192;
+  localparam int CODE_MAX = 1302528;
 
   logic        clk_ref = 1'b0;
   logic        clk_fb  = 1'b0;
@@ -26,7 +26,7 @@ module pll_ctrl_tb;
   logic        locked;
   logic        lol;
   logic [6:0]  coarse;
-  logic [63:0] fine;
+  logic [79:0] fine;
   logic        pfd_en;
   logic        bias_en;
   logic        vco_en;
@@ -129,9 +129,9 @@ module pll_ctrl_tb;
     return int'(dut.integral.code);
   endfunction
 
-  // FINE takes 6.9 fixed point, so a value in 2^-12 units loses its three lowest bits.
+  // FINE takes 7.8 fixed point, so a value in 2^-14 units loses its six lowest bits.
   task automatic load_fine(input int code, input bit hold);
-    apb_write(6'h02, {hold, 15'(code >> 3)});
+    apb_write(6'h02, {hold, 15'(code >> 6)});
     repeat (2) @(negedge clk_ctrl);
   endtask
 
@@ -170,7 +170,7 @@ module pll_ctrl_tb;
       @(negedge clk_ctrl);
       level = $countones(fine);
       total += level;
-      if ((fine & (fine + 64'd1)) != 64'd0)
+      if ((fine & (fine + 80'd1)) != 80'd0)
         shape_ok = 1'b0;
       if (level != floor_level && level != floor_level + 1)
         range_ok = 1'b0;
@@ -183,8 +183,10 @@ module pll_ctrl_tb;
           $sformatf("%s mean %f, expected %f", name, mean, target));
   endtask
 
+  // Icarus 13 can return 1 from $isunknown on a wide concatenation of known bits, so the
+  // reduction XOR, which is x when any bit is x or z, does the test.
   function automatic bit outputs_known();
-    return !$isunknown({prdata, pready, clk_ctrl, locked, lol, coarse, fine, pfd_en, bias_en, vco_en});
+    return (^{prdata, pready, clk_ctrl, locked, lol, coarse, fine, pfd_en, bias_en, vco_en}) !== 1'bx;
   endfunction
 
   task automatic expect_reset_release(input string name);
@@ -207,7 +209,7 @@ module pll_ctrl_tb;
     #(10 * REF_PERIOD + 700);
     check(outputs_known(), "outputs known in reset");
     check(!pready && !bias_en && !vco_en && !pfd_en, "control outputs low in reset");
-    check($countones(fine) == 32 && coarse == 7'd64, "reset codes are fine 32 and coarse 64");
+    check($countones(fine) == 40 && coarse == 7'd64, "reset codes are fine 40 and coarse 64");
     rst_n = 1'b1;
     expect_reset_release("power-up");
     check(!pready && !bias_en, "logic still held at the release");
@@ -237,10 +239,10 @@ module pll_ctrl_tb;
     // Reset values
     expect_register(6'h00, 16'h0000, "CTRL");
     expect_register(6'h01, 16'h0040, "COARSE");
-    expect_register(6'h02, 16'h4000, "FINE");
-    expect_register(6'h03, 16'h002B, "GAIN");
-    expect_register(6'h09, 16'h4020, "CODES");
-    check(code_now() == 32 * ONE_STEP, "accumulator resets to 32.0");
+    expect_register(6'h02, 16'h2800, "FINE");
+    expect_register(6'h03, 16'h002C, "GAIN");
+    expect_register(6'h09, 16'h4028, "CODES");
+    check(code_now() == 40 * ONE_STEP, "accumulator resets to 40.0");
 
     // Write and read-back
     apb_write(6'h00, 16'hFFF8);
@@ -255,9 +257,9 @@ module pll_ctrl_tb;
     apb_write(6'h01, 16'h0040);
     apb_write(6'h03, 16'h80A7);
     expect_register(6'h03, 16'h80A7, "GAIN");
-    apb_write(6'h03, 16'h002B);
-    apb_write(6'h02, 16'h4280);
-    expect_register(6'h02, 16'h4280, "FINE");
+    apb_write(6'h03, 16'h002C);
+    apb_write(6'h02, 16'h2140);
+    expect_register(6'h02, 16'h2140, "FINE");
     check(code_now() == 133 * ONE_STEP / 4, "FINE 33.25 loads the accumulator");
     expect_register(6'h09, 16'h4021, "CODES");
     apb_write(6'h3F, 16'h1234);
@@ -265,52 +267,52 @@ module pll_ctrl_tb;
 
     // Modulator mean for unequal codes
     expect_mean(133 * ONE_STEP / 4, "33.25");
-    expect_mean(12 * ONE_STEP + 404 * 8, "12.789");
-    expect_mean(51 * ONE_STEP + 52 * 8, "51.102");
+    expect_mean(12 * ONE_STEP + 202 * 64, "12.789");
+    expect_mean(71 * ONE_STEP + 26 * 64, "71.102");
 
     // Integral enable and hold
     bb_mode  = BB_LEVEL;
     bb_level = 1'b1;
-    load_fine(32 * ONE_STEP, 1'b0);
+    load_fine(40 * ONE_STEP, 1'b0);
     apb_write(6'h00, 16'h0008);
     expect_drift(64, 0, "integral disabled");
     apb_write(6'h00, 16'h0009);
-    load_fine(32 * ONE_STEP, 1'b1);
+    load_fine(40 * ONE_STEP, 1'b1);
     expect_drift(64, 0, "FINE hold");
-    load_fine(32 * ONE_STEP, 1'b0);
+    load_fine(40 * ONE_STEP, 1'b0);
 
     // bb sign at the tracking shift
-    // Shift 11 gives 2 LSB a decision and four decisions a cycle.
+    // Shift 12 gives 4 LSB a decision and four decisions a cycle.
     bb_level = 1'b1;
-    expect_drift(100, 800, "bb = 1");
+    expect_drift(100, 1600, "bb = 1");
     bb_level = 1'b0;
-    expect_drift(100, -800, "bb = 0");
+    expect_drift(100, -1600, "bb = 0");
 
     // Falling-edge capture and the four-decision hand-off
     bb_mode = BB_FALLING_HIGH;
-    expect_drift(100, 800, "bb high only around falling edges");
+    expect_drift(100, 1600, "bb high only around falling edges");
     bb_mode = BB_FALLING_LOW;
-    expect_drift(100, -800, "bb low only around falling edges");
+    expect_drift(100, -1600, "bb low only around falling edges");
     // Alternating decisions put both levels at fixed places in each group of four, so a dropped
     // or doubled decision shows as a drift.
     bb_mode = BB_ALTERNATE;
     expect_drift(100, 0, "alternating decisions");
     bb_mode = BB_ONE_IN_FIVE;
-    expect_drift(100, -480, "one decision in five high");
+    expect_drift(100, -960, "one decision in five high");
     bb_mode = BB_THREE_IN_FOUR;
-    expect_drift(100, 400, "three decisions in four high");
+    expect_drift(100, 800, "three decisions in four high");
 
     // GAIN tracking shift and hold
     bb_mode  = BB_LEVEL;
     bb_level = 1'b1;
     apb_write(6'h03, 16'h0028);
-    expect_drift(10, 10 * 4 * 16, "tracking shift 8");
+    expect_drift(10, 10 * 4 * 64, "tracking shift 8");
     apb_write(6'h03, 16'h8048);
-    expect_drift(10, 10 * 4 * 256, "hold at start shift 4");
+    expect_drift(10, 10 * 4 * 1024, "hold at start shift 4");
 
     // Clamps
     apb_write(6'h03, 16'h8022);
-    load_fine(60 * ONE_STEP, 1'b0);
+    load_fine(76 * ONE_STEP, 1'b0);
     repeat (20) @(negedge clk_ctrl);
     check(code_now() == CODE_MAX, $sformatf("upper clamp holds %0d, expected %0d", code_now(), CODE_MAX));
     expect_drift(16, 0, "upper clamp");
@@ -322,9 +324,9 @@ module pll_ctrl_tb;
     apb_write(6'h00, 16'h0008);
     load_fine(0, 1'b0);
     check(code_now() == CODE_MIN, "load of 0.0 clamps to 0.5");
-    load_fine(64 * ONE_STEP - 8, 1'b0);
-    check(code_now() == CODE_MAX, "load of 63.998 clamps to 63.5");
-    expect_mean(CODE_MAX, "63.5");
+    load_fine(80 * ONE_STEP - 64, 1'b0);
+    check(code_now() == CODE_MAX, "load of 79.996 clamps to 79.5");
+    expect_mean(CODE_MAX, "79.5");
     expect_mean(CODE_MIN, "0.5");
 
     check(outputs_known(), "outputs known at the end");
