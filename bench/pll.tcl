@@ -3,8 +3,10 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require measure
+package require spice
 
 namespace eval pll {
+    namespace import ::spice::*
     variable root [pwd]
     variable here [file dirname [file normalize [info script]]]
     variable run
@@ -20,8 +22,11 @@ namespace eval pll {
     variable tmax 2e-12
 
     # fine codes of the two oscillator points that give the fine step
-    variable fine_low 28
-    variable fine_high 36
+    variable fine_low 36
+    variable fine_high 44
+
+    # fine bank
+    variable cells 80
 
     # reference cycles of the settling run after the step, and of the run on transistors alone
     variable after_step 100
@@ -31,111 +36,10 @@ namespace eval pll {
     variable tmax_settle 10e-12
 }
 
-# Environment and files
-
-proc pll::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "pll.tcl: $name is not set; run this bench through signoff"
-    }
-    return $::env($name)
-}
-
-proc pll::need {path} {
-    if {![file isfile $path]} {
-        error "pll.tcl: $path is missing"
-    }
-    return $path
-}
-
-proc pll::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc pll::read_file {path} {
-    set channel [open [need $path] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# A run folder holds the corner's header, the cells and the parents, so every deck includes them by name.
-proc pll::folder {name} {
-    variable run
-    variable root
-    set path [file join $run $name]
-    file delete -force $path
-    file mkdir $path
-    file copy [need [setting SIGNOFF_HEADER]] [file join $path header.spice]
-    file copy [need [setting SIGNOFF_NETLIST]] [file join $path cells.spice]
-    set parents ""
-    foreach parent {oscillator pll} {
-        append parents [read_file [file join $root circuits $parent.spice]] \n
-    }
-    write_file [file join $path parents.spice] $parents
-    return $path
-}
-
 proc pll::logic_files {path} {
     variable root
     file copy [need [file join $root model pll_ctrl_dig.spice]] $path
     file copy [need [file join $root build cosim pll_ctrl_cosim.vvp]] $path
-}
-
-# Running ngspice
-
-# ngspice leaves exit status 0 after many errors, so the log is read too.
-proc pll::ngspice_start {path deck} {
-    set copy [file join $path deck.sp]
-    if {[file normalize [need $deck]] ne [file normalize $copy]} {
-        file copy -force $deck $copy
-    }
-    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0
-    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp < /dev/null > ngspice.log 2>&1"]" r]
-    return [list $channel $path]
-}
-
-proc pll::ngspice_finish {job {tries 2}} {
-    lassign $job channel path
-    set failed [catch {close $channel} message]
-
-    # ngspice 45 has crashed in some runs of decks that hold the co-simulation (the failure notes
-    # tell how). A crash, a run killed by any signal, is never taken as a result: the same deck
-    # runs once more.
-    if {$failed && [string match "child killed*" $message] && $tries > 1} {
-        puts "pll.tcl: ngspice crashed in $path ($message); running the same deck again"
-        return [ngspice_finish [ngspice_start $path [file join $path deck.sp]] [expr {$tries - 1}]]
-    }
-    set log [read_file [file join $path ngspice.log]]
-    set bad {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|could not find|unknown subckt|undefined parameter} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    if {[llength $bad]} {
-        error "pll.tcl: ngspice failed in $path: [lindex $bad 0]"
-    }
-    if {$failed} {
-        set last [lindex [split [string trim $log] \n] end]
-        error "pll.tcl: ngspice failed in $path: $message; its log ends with: $last"
-    }
-    return $log
-}
-
-proc pll::ngspice {path deck} {
-    return [ngspice_finish [ngspice_start $path $deck]]
-}
-
-# A .meas that failed keeps an old value, so every measure is looked up and checked.
-proc pll::meas {log name} {
-    if {[regexp -nocase -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]} {
-        if {[measure::is_number $value]} {
-            return $value
-        }
-    }
-    error "pll.tcl: measure $name failed or is missing"
 }
 
 # Sources
@@ -148,10 +52,12 @@ proc pll::bits {value count} {
     return $bits
 }
 
-# Register writes, one 24-bit word each: address in bits 21:16, data below
+# Register writes, one 24-bit word each: address in bits 21:16, data below. FINE holds the
+# code in 7.8 fixed point.
 proc pll::writes {path coarse fine ctrl} {
-    set code [expr {int(round($fine * 512.0))}]
-    if {$code < 256 || $code > 64 * 512 - 256} {
+    variable cells
+    set code [expr {int(round($fine * 256.0))}]
+    if {$code < 128 || $code > $cells * 256 - 128} {
         error "pll.tcl: fine preset $fine is outside the accumulator's range"
     }
     set lines [list \
@@ -278,11 +184,12 @@ proc pll::last_before {edges time} {
 # Bank codes held by sources at the logic's levels: binary coarse, thermometer fine
 proc pll::code_sources {coarse fine} {
     variable vdd
+    variable cells
     set text ""
     foreach bit [bits $coarse 7] index {0 1 2 3 4 5 6} {
         append text "vc$index c$index 0 [expr {$bit ? $vdd : 0}]\n"
     }
-    for {set index 0} {$index < 64} {incr index} {
+    for {set index 0} {$index < $cells} {incr index} {
         append text "vf$index f$index 0 [expr {$index < $fine ? $vdd : 0}]\n"
     }
     return $text
@@ -324,9 +231,13 @@ proc pll::osc_fit {} {
     variable ratio
     variable fine_low
     variable fine_high
+    variable cells
+    set margin 8
+    set top [expr {$cells - $margin}]
     set target [expr {$ratio * $fref}]
 
-    lassign [osc_batch coarse [list {32 32 0} {96 32 0}]] upper lower
+    set middle [expr {$cells / 2}]
+    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]]] upper lower
     set slope [expr {(1.0 / $lower ** 2 - 1.0 / $upper ** 2) / 64}]
     set coarse [expr {int(round(32 + (1.0 / $target ** 2 - 1.0 / $upper ** 2) / $slope))}]
 
@@ -339,16 +250,16 @@ proc pll::osc_fit {} {
             error "pll.tcl: the fine bank does not lower the frequency at coarse code $coarse"
         }
         set fine [expr {$fine_low + ($target - $low) / $kfine}]
-        if {$fine >= 8 && $fine <= 56} {
+        if {$fine >= $margin && $fine <= $top} {
             break
         }
 
         # a set fine bit lowers the frequency, and so does a higher coarse code
-        incr coarse [expr {$fine < 8 ? -1 : 1}]
+        incr coarse [expr {$fine < $margin ? -1 : 1}]
         set fine {}
     }
     if {$fine eq ""} {
-        error "pll.tcl: no coarse band holds [format %.4f [expr {$target / 1e9}]] GHz with the fine code inside 8 to 56"
+        error "pll.tcl: no coarse band holds [format %.4f [expr {$target / 1e9}]] GHz with the fine code inside $margin to $top"
     }
 
     lassign [osc_batch kvp [list [list $coarse [expr {int(round($fine))}] -0.05] \
@@ -625,10 +536,11 @@ proc pll::cycles_plan {waves source {scale 1.0}} {
 proc pll::cycles_preset {waves held kfine} {
     variable fref
     variable ratio
+    variable cells
     set times [column $waves time]
     set frequency [measure::frequency [edges_between [rising $waves v(tank) 0] 4e-9 [expr {[lindex $times end] - 0.3e-9}]]]
     set code [expr {int(round($held + ($frequency - $ratio * $fref) / -$kfine))}]
-    set code [expr {min(max($code, 0), 64)}]
+    set code [expr {min(max($code, 0), $cells)}]
     set moved [expr {$frequency + $kfine * ($code - $held)}]
     return [list $code [expr {$frequency / $moved}] $frequency]
 }
@@ -763,35 +675,9 @@ proc pll::start {} {
     variable run
     variable vdd
     variable vcc
-    set run [setting SIGNOFF_DIR]
+    set run [spice::init]
     set vdd [setting SIGNOFF_VDD]
     set vcc [setting SIGNOFF_VCC]
-
-    # Every deck includes its files from its own run folder, so the runs take the start-up
-    # file without its sourcepath line.
-    set lines {}
-    foreach line [split [read_file [file join [setting SPICE_USERINIT_DIR] .spiceinit]] \n] {
-        if {![string match -nocase "*sourcepath*" $line]} {
-            lappend lines $line
-        }
-    }
-    set init [file join $run spiceinit]
-    file mkdir $init
-    write_file [file join $init .spiceinit] "[join $lines \n]\n"
-    set ::env(SPICE_USERINIT_DIR) $init
-}
-
-proc pll::print {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-# CPU time and step count of a run, from ngspice's own report
-proc pll::cpu_note {log} {
-    set seconds ?
-    set points ?
-    regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds
-    regexp -line {Accepted timepoints = (\S+)} $log -> points
-    return "$seconds s of analysis over $points time points"
 }
 
 proc pll::fits {} {
@@ -911,14 +797,15 @@ proc pll::whole_mode {} {
 # range at mid-scale, four oscillator runs at a time. The table goes to tuning.txt.
 proc pll::tuning_mode {} {
     variable run
+    variable cells
     set points {}
     foreach coarse {0 16 32 48 64 80 96 112 127} {
-        foreach fine {0 64} {
+        foreach fine [list 0 $cells] {
             lappend points [list $coarse $fine 0]
         }
     }
     foreach tune {-0.25 -0.125 0 0.125 0.25} {
-        lappend points [list 64 32 $tune]
+        lappend points [list 64 [expr {$cells / 2}] $tune]
     }
     set rows {"coarse fine vctrl_offset_v frequency_hz"}
     for {set first 0} {$first < [llength $points]} {incr first 4} {

@@ -84,22 +84,22 @@ unset multiplot
 # Tuning curves
 set table [split [string trim [read [set channel [open [need [file join $tuningRun tuning.txt]]]]]] \n]
 close $channel
-set coarseRows {0 {} 64 {}}
+set coarseRows {0 {} 80 {}}
 set tuneRows {}
 foreach line [lrange $table 1 end] {
     lassign $line coarse fine tune frequency
     if {![string is double -strict $frequency]} {
         error "plots.tcl: garbled row in tuning.txt: $line"
     }
-    if {$tune == 0 && $fine in {0 64}} {
+    if {$tune == 0 && $fine in {0 80}} {
         dict lappend coarseRows $fine [format "%d %.5f" $coarse [expr {$frequency / 1e9}]]
     }
-    if {$coarse == 64 && $fine == 32} {
+    if {$coarse == 64 && $fine == 40} {
         lappend tuneRows [format "%.3f %.5f" $tune [expr {$frequency / 1e9}]]
     }
 }
 write_file [file join $work coarse_fine0.txt] "[join [dict get $coarseRows 0] \n]\n"
-write_file [file join $work coarse_fine64.txt] "[join [dict get $coarseRows 64] \n]\n"
+write_file [file join $work coarse_fine80.txt] "[join [dict get $coarseRows 80] \n]\n"
 write_file [file join $work vctrl.txt] "[join $tuneRows \n]\n"
 
 gnuplot "
@@ -110,9 +110,9 @@ set grid
 set xlabel 'coarse code'
 set ylabel 'frequency (GHz)'
 plot '[file join $work coarse_fine0.txt]' using 1:2 with linespoints title 'fine 0', \
-     '[file join $work coarse_fine64.txt]' using 1:2 with linespoints title 'fine 64', \
+     '[file join $work coarse_fine80.txt]' using 1:2 with linespoints title 'fine 80', \
      9.75 dashtype 2 notitle, 10.25 dashtype 2 notitle
-set xlabel 'vctrl above vcm (V), coarse 64, fine 32'
+set xlabel 'vctrl above vcm (V), coarse 64, fine 40'
 plot '[file join $work vctrl.txt]' using 1:2 with linespoints notitle
 unset multiplot
 "

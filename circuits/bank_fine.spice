@@ -1,9 +1,12 @@
-* Fine capacitor bank, 64 unary cells behind a series divider
-.subckt bank_fine tp tn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 vdd gnd
+* Fine capacitor bank, 80 unary cells behind a series divider
+.subckt bank_fine tp tn f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20
++ f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44
++ f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68
++ f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79 vdd gnd
 
 * series divider
 * The series capacitors shrink the cell step to about 0.11 fF differential and
-* keep it within about 10% of mid-scale from code 0 to 64.
+* keep it within about 10% of mid-scale from code 0 to 80.
 xcs_p tp fp cap_cmim w=12.33u l=12.33u        $ 230 fF, 1 MHz steps at mid-scale
 xcs_n tn fn cap_cmim w=12.33u l=12.33u
 xrf_p fp gnd gnd rppd w=0.5u l=38.3u             $ 20 kohm, DC level of the divider node
@@ -79,6 +82,22 @@ xcell60 fp fn f60 vsd gnd fine_cell
 xcell61 fp fn f61 vsd gnd fine_cell
 xcell62 fp fn f62 vsd gnd fine_cell
 xcell63 fp fn f63 vsd gnd fine_cell
+xcell64 fp fn f64 vsd gnd fine_cell
+xcell65 fp fn f65 vsd gnd fine_cell
+xcell66 fp fn f66 vsd gnd fine_cell
+xcell67 fp fn f67 vsd gnd fine_cell
+xcell68 fp fn f68 vsd gnd fine_cell
+xcell69 fp fn f69 vsd gnd fine_cell
+xcell70 fp fn f70 vsd gnd fine_cell
+xcell71 fp fn f71 vsd gnd fine_cell
+xcell72 fp fn f72 vsd gnd fine_cell
+xcell73 fp fn f73 vsd gnd fine_cell
+xcell74 fp fn f74 vsd gnd fine_cell
+xcell75 fp fn f75 vsd gnd fine_cell
+xcell76 fp fn f76 vsd gnd fine_cell
+xcell77 fp fn f77 vsd gnd fine_cell
+xcell78 fp fn f78 vsd gnd fine_cell
+xcell79 fp fn f79 vsd gnd fine_cell
 
 * wire loads
 cw_tp tp gnd 0.5f

@@ -56,9 +56,9 @@ Subcircuit     Ports, in order                                                  
 coil           p n ct                                                              model
 vco_core       tp tn ib vco_en vcc vdd gnd                                         2.5 V
 bank_coarse    tp tn c0 c1 c2 c3 c4 c5 c6 vdd gnd                                  tank, 1.2 V
-bank_fine      tp tn f0 ... f63 vdd gnd                                            tank, 1.2 V
+bank_fine      tp tn f0 ... f79 vdd gnd                                            tank, 1.2 V
 varactor       tp tn vctrl vvar gnd                                                tank
-oscillator     tp tn c0 ... c6 f0 ... f63 vctrl vvar ib vco_en vcc vdd gnd         parent
+oscillator     tp tn c0 ... c6 f0 ... f79 vctrl vvar ib vco_en vcc vdd gnd         parent
 vco_buffer     tp tn op on ib vcc gnd                                              2.5 V
 div2_iq        ckp ckn ip in qp qn d2p d2n ib vcc gnd                              2.5 V
 div2           ckp ckn op on ib vcc gnd (parameter nx, tail scale)                 2.5 V
@@ -70,10 +70,10 @@ cp             up dn vctrl vcm icp vdd gnd                                      
 ptat           bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2    2.5 V, 1.2 V
                ib_d3 ib_d4 ib_d5 icp vcm vvar vcc vdd gnd
 pll            refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_en vco_en       parent
-               c0 ... c6 f0 ... f63 vcc vdd gnd
+               c0 ... c6 f0 ... f79 vcc vdd gnd
 =============  ==================================================================  ==========
 
-Code inputs (c0 to c6, f0 to f63, vco_en, en) are 1.2 V CMOS levels from the logic. A set
+Code inputs (c0 to c6, f0 to f79, vco_en, en) are 1.2 V CMOS levels from the logic. A set
 bank bit switches its capacitor in and lowers the frequency. bb is 1 when the divided
 clock was already high at the reference edge, so the oscillator is fast. vctrl rises for
 UP pulses and the frequency rises with it.

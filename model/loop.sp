@@ -20,6 +20,7 @@ xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
++ f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79
 + wdone vdd 0 pll_ctrl_dig
 
 * clocks into the digital domain
@@ -121,6 +122,22 @@ gf60 0 nfine f60 0 {1/vdd}
 gf61 0 nfine f61 0 {1/vdd}
 gf62 0 nfine f62 0 {1/vdd}
 gf63 0 nfine f63 0 {1/vdd}
+gf64 0 nfine f64 0 {1/vdd}
+gf65 0 nfine f65 0 {1/vdd}
+gf66 0 nfine f66 0 {1/vdd}
+gf67 0 nfine f67 0 {1/vdd}
+gf68 0 nfine f68 0 {1/vdd}
+gf69 0 nfine f69 0 {1/vdd}
+gf70 0 nfine f70 0 {1/vdd}
+gf71 0 nfine f71 0 {1/vdd}
+gf72 0 nfine f72 0 {1/vdd}
+gf73 0 nfine f73 0 {1/vdd}
+gf74 0 nfine f74 0 {1/vdd}
+gf75 0 nfine f75 0 {1/vdd}
+gf76 0 nfine f76 0 {1/vdd}
+gf77 0 nfine f77 0 {1/vdd}
+gf78 0 nfine f78 0 {1/vdd}
+gf79 0 nfine f79 0 {1/vdd}
 rcoarse ncoarse 0 1
 gc0 0 ncoarse c0 0 {1/vdd}
 gc1 0 ncoarse c1 0 {2/vdd}

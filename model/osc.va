@@ -14,7 +14,7 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     parameter real kfine = -1e6;
     parameter real kcoarse = -18e6;
     parameter real vpre = 0.6;
-    parameter real npre = 32;
+    parameter real npre = 40;
     parameter real cpre = 64;
 
     // divided clock

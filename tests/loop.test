@@ -565,8 +565,8 @@ test preset-2 {a tank 2.7 MHz slow holds three fewer} -body {
 } -result {29 1}
 
 test preset-3 {the held code stays inside the bank} -body {
-    lindex [pll::cycles_preset [free_tank 10.2e9] 32 -0.88e6] 0
-} -result 64
+    lindex [pll::cycles_preset [free_tank 10.2e9] 40 -0.88e6] 0
+} -result 80
 
 test preset-4 {a free pass without the tank fails} -body {
     pll::cycles_preset [dict create time {0 1e-12} v(clk_fb) {0 1}] 32 -0.88e6

@@ -90,11 +90,28 @@ vf60 f60 0 {(60 < fine) ? vdd : 0}
 vf61 f61 0 {(61 < fine) ? vdd : 0}
 vf62 f62 0 {(62 < fine) ? vdd : 0}
 vf63 f63 0 {(63 < fine) ? vdd : 0}
+vf64 f64 0 {(64 < fine) ? vdd : 0}
+vf65 f65 0 {(65 < fine) ? vdd : 0}
+vf66 f66 0 {(66 < fine) ? vdd : 0}
+vf67 f67 0 {(67 < fine) ? vdd : 0}
+vf68 f68 0 {(68 < fine) ? vdd : 0}
+vf69 f69 0 {(69 < fine) ? vdd : 0}
+vf70 f70 0 {(70 < fine) ? vdd : 0}
+vf71 f71 0 {(71 < fine) ? vdd : 0}
+vf72 f72 0 {(72 < fine) ? vdd : 0}
+vf73 f73 0 {(73 < fine) ? vdd : 0}
+vf74 f74 0 {(74 < fine) ? vdd : 0}
+vf75 f75 0 {(75 < fine) ? vdd : 0}
+vf76 f76 0 {(76 < fine) ? vdd : 0}
+vf77 f77 0 {(77 < fine) ? vdd : 0}
+vf78 f78 0 {(78 < fine) ? vdd : 0}
+vf79 f79 0 {(79 < fine) ? vdd : 0}
 
 * oscillator, with 20 fF per side standing in for the buffer input
 xosc tp tn c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
++ f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79
 + vctrl vvar ib vco_en vcc vdd 0 oscillator
 cload_p tp 0 20f
 cload_n tn 0 20f

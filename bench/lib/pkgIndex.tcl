@@ -1,1 +1,2 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded spice 1.0 [list source [file join $dir spice.tcl]]

@@ -46,7 +46,9 @@ bfine nfine 0 v=(
 + v(f32) + v(f33) + v(f34) + v(f35) + v(f36) + v(f37) + v(f38) + v(f39) +
 + v(f40) + v(f41) + v(f42) + v(f43) + v(f44) + v(f45) + v(f46) + v(f47) +
 + v(f48) + v(f49) + v(f50) + v(f51) + v(f52) + v(f53) + v(f54) + v(f55) +
-+ v(f56) + v(f57) + v(f58) + v(f59) + v(f60) + v(f61) + v(f62) + v(f63)
++ v(f56) + v(f57) + v(f58) + v(f59) + v(f60) + v(f61) + v(f62) + v(f63) +
++ v(f64) + v(f65) + v(f66) + v(f67) + v(f68) + v(f69) + v(f70) + v(f71) +
++ v(f72) + v(f73) + v(f74) + v(f75) + v(f76) + v(f77) + v(f78) + v(f79)
 + ) / {vdd}
 bcoarse ncoarse 0 v=(v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)) / {vdd}
 
@@ -85,6 +87,7 @@ xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
++ f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79
 + wdone vdd 0 pll_ctrl_dig
 
 * Gear integration: under the trapezoidal rule Newton stopped converging in the bias npn13G2s

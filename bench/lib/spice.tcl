@@ -1,0 +1,150 @@
+# Run folders and ngspice runs for the command benches
+
+package require Tcl 8.6
+package require measure
+package provide spice 1.0
+
+namespace eval spice {
+    namespace export setting need write_file read_file folder ngspice_start ngspice_finish \
+        ngspice meas print cpu_note
+    variable root
+    variable run
+    variable parents {oscillator pll}
+}
+
+# Environment and files
+
+proc spice::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc spice::need {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    return $path
+}
+
+proc spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc spice::read_file {path} {
+    set channel [open [need $path] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The run folder of the bench and a start-up file without its sourcepath line, because every
+# deck includes its files from its own run folder.
+proc spice::init {} {
+    variable root
+    variable run
+    set root [pwd]
+    set run [setting SIGNOFF_DIR]
+    set lines {}
+    foreach line [split [read_file [file join [setting SPICE_USERINIT_DIR] .spiceinit]] \n] {
+        if {![string match -nocase "*sourcepath*" $line]} {
+            lappend lines $line
+        }
+    }
+    set init [file join $run spiceinit]
+    file mkdir $init
+    write_file [file join $init .spiceinit] "[join $lines \n]\n"
+    set ::env(SPICE_USERINIT_DIR) $init
+    return $run
+}
+
+# A run folder holds the corner's header, the cells and the parents, so every deck includes them by name.
+proc spice::folder {name} {
+    variable run
+    variable root
+    variable parents
+    set path [file join $run $name]
+    file delete -force $path
+    file mkdir $path
+    file copy [need [setting SIGNOFF_HEADER]] [file join $path header.spice]
+    file copy [need [setting SIGNOFF_NETLIST]] [file join $path cells.spice]
+    set text ""
+    foreach parent $parents {
+        append text [read_file [file join $root circuits $parent.spice]] \n
+    }
+    write_file [file join $path parents.spice] $text
+    return $path
+}
+
+# Running ngspice
+
+# ngspice leaves exit status 0 after many errors, so the log is read too.
+proc spice::ngspice_start {path deck} {
+    set copy [file join $path deck.sp]
+    if {[file normalize [need $deck]] ne [file normalize $copy]} {
+        file copy -force $deck $copy
+    }
+    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0
+    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp < /dev/null > ngspice.log 2>&1"]" r]
+    return [list $channel $path]
+}
+
+proc spice::ngspice_finish {job {tries 2}} {
+    lassign $job channel path
+    set failed [catch {close $channel} message]
+
+    # ngspice 45 has crashed in some runs of decks that hold the co-simulation (the failure notes
+    # tell how). A crash, a run killed by any signal, is never taken as a result: the same deck
+    # runs once more.
+    if {$failed && [string match "child killed*" $message] && $tries > 1} {
+        puts "ngspice crashed in $path ($message); running the same deck again"
+        return [ngspice_finish [ngspice_start $path [file join $path deck.sp]] [expr {$tries - 1}]]
+    }
+    set log [read_file [file join $path ngspice.log]]
+    set bad {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|could not find|unknown subckt|undefined parameter} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    if {[llength $bad]} {
+        error "ngspice failed in $path: [lindex $bad 0]"
+    }
+    if {$failed} {
+        set last [lindex [split [string trim $log] \n] end]
+        error "ngspice failed in $path: $message; its log ends with: $last"
+    }
+    return $log
+}
+
+proc spice::ngspice {path deck} {
+    return [ngspice_finish [ngspice_start $path $deck]]
+}
+
+# A .meas that failed keeps an old value, so every measure is looked up and checked.
+proc spice::meas {log name} {
+    if {[regexp -nocase -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value]} {
+        if {[measure::is_number $value]} {
+            return $value
+        }
+    }
+    error "measure $name failed or is missing"
+}
+
+# Results
+
+proc spice::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# CPU time and step count of a run, from ngspice's own report
+proc spice::cpu_note {log} {
+    set seconds ?
+    set points ?
+    regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds
+    regexp -line {Accepted timepoints = (\S+)} $log -> points
+    return "$seconds s of analysis over $points time points"
+}
