@@ -1,0 +1,203 @@
+# Noise budget of the loop at one corner: the decks under bench/noise and model/noise_budget.py
+
+package require Tcl 8.6
+package require spice
+package provide noise 1.0
+
+namespace eval noise {
+    variable decks [file normalize [file join [file dirname [info script]] .. noise]]
+
+    # impulse sensitivity: kicks, periods between kicks, charge of each
+    variable kicks 20
+    variable spacing 5
+    variable charge 10e-15
+
+    # points of the tank cycle held for .noise
+    variable points 16
+
+    # every transient here measures phase or an edge, so it keeps this step
+    variable tmax 2e-12
+
+    # loop facts that no fit gives
+    variable shift 12
+    variable ratio 32
+    variable fref 312.5e6
+}
+
+proc noise::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
+proc noise::script {} {
+    return [spice::need [file join $spice::root model noise_budget.py]]
+}
+
+# The budget prints its complaint on stderr and exits 1; that message is the error.
+proc noise::budget_step {args} {
+    if {[catch {exec [python] [script] {*}$args 2>@1} output]} {
+        error "noise budget failed: [string trim $output]"
+    }
+    return $output
+}
+
+# Fine cells of the corner's bank_fine, from its port list
+proc noise::fine_cells {path} {
+    set text [spice::read_file [file join $path cells.spice]]
+    if {![regexp -nocase -line {^\.subckt\s+bank_fine\s+(.*)$} $text -> ports]} {
+        error "the corner's netlist has no bank_fine"
+    }
+    set count 0
+    while {[regexp -nocase "(^|\\s)f$count(\\s|$)" $ports]} {
+        incr count
+    }
+    if {$count == 0} {
+        error "bank_fine has no fine code ports"
+    }
+    return $count
+}
+
+# Bank codes held at the logic's levels and the oscillator with every fine port named
+proc noise::codes {path coarse fine} {
+    set vdd [spice::setting SIGNOFF_VDD]
+    set cells [fine_cells $path]
+    set text ""
+    for {set index 0} {$index < 7} {incr index} {
+        append text "vc$index c$index 0 [expr {($coarse >> $index) & 1 ? $vdd : 0}]\n"
+    }
+    set ports {}
+    for {set index 0} {$index < $cells} {incr index} {
+        append text "vf$index f$index 0 [expr {$index < $fine ? $vdd : 0}]\n"
+        lappend ports f$index
+    }
+    append text "xosc tp tn c0 c1 c2 c3 c4 c5 c6\n"
+    foreach {a b c d e f g h} $ports {
+        append text "+ [string trim "$a $b $c $d $e $f $g $h"]\n"
+    }
+    append text "+ vctrl vvar ib_vco vco_en vcc vdd 0 oscillator\n"
+    spice::write_file [file join $path codes.spice] $text
+    return $cells
+}
+
+proc noise::analysis_seconds {log} {
+    if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        return 0
+    }
+    return $seconds
+}
+
+# Runs: name, deck and what the deck needs before it starts
+proc noise::prepare {name osc} {
+    variable decks
+    variable kicks
+    variable spacing
+    variable charge
+    variable tmax
+    variable points
+    set path [spice::folder noise_$name]
+    set coarse [dict get $osc coarse]
+    set held [expr {int(round([dict get $osc fine]))}]
+    switch $name {
+        isf {
+            codes $path $coarse $held
+            budget_step kicks --folder $path --f0 [dict get $osc fpre] --count $kicks \
+                --spacing $spacing --charge $charge --step $tmax
+        }
+        chain {
+            codes $path $coarse $held
+        }
+        osc {
+            codes $path $coarse $held
+            budget_step held --isf [file join $spice::run noise_isf] --folder $path \
+                --f0 [dict get $osc fpre] --points $points
+        }
+        cml {
+            budget_step levels --chain [file join $spice::run noise_chain] --folder $path \
+                --vdd [spice::setting SIGNOFF_VDD]
+        }
+        bank {
+            spice::write_file [file join $path frequency.spice] ".csparam f0=[dict get $osc fpre]\n"
+        }
+    }
+    return $path
+}
+
+proc noise::deck {name} {
+    variable decks
+    return [file join $decks [dict get {isf osc_isf.sp chain chain_tran.sp osc osc_noise.sp
+        cml cml_noise.sp pump pump_noise.sp bank bank_q.sp} $name]]
+}
+
+# The budget at this corner from the block fits (pll::fits gives osc and pump). With parallel
+# set, the decks that need nothing of another run start together; otherwise one runs at a time.
+proc noise::budget {osc pump {parallel 0}} {
+    variable shift
+    variable ratio
+    variable fref
+    variable points
+    set seconds 0.0
+    if {$parallel} {
+        set jobs {}
+        foreach name {isf chain pump bank} {
+            lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
+        }
+        foreach {name job} $jobs {
+            set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
+        }
+        set jobs {}
+        foreach name {osc cml} {
+            lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
+        }
+        foreach {name job} $jobs {
+            set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
+        }
+    } else {
+        foreach name {isf chain osc cml pump bank} {
+            set log [spice::ngspice [prepare $name $osc] [deck $name]]
+            set seconds [expr {$seconds + [analysis_seconds $log]}]
+        }
+    }
+
+    set parameters [list ratio=$ratio fref=$fref shift=$shift \
+        temp=[spice::setting SIGNOFF_TEMP] vdd=[spice::setting SIGNOFF_VDD] \
+        cells=[fine_cells [file join $spice::run noise_isf]]]
+    foreach name {kvp kfine} {
+        lappend parameters $name=[dict get $osc $name]
+    }
+    lappend parameters npre=[dict get $osc fine]
+    foreach name {ipup ipdn r cr tpfd} {
+        lappend parameters $name=[dict get $pump $name]
+    }
+    set run $spice::run
+    set output [budget_step budget \
+        --isf [file join $run noise_isf] --osc [file join $run noise_osc] \
+        --chain [file join $run noise_chain] --cml [file join $run noise_cml] \
+        --pump [file join $run noise_pump] --bank [file join $run noise_bank] \
+        --points $points --parameters [join $parameters] \
+        --table [file join $run noise_budget.txt]]
+
+    set result [dict create analysis_seconds $seconds report $output]
+    set shares [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^(\S+) = (.*)$} $line -> name value]} {
+            error "noise budget: unreadable line \"$line\""
+        }
+        if {[regexp {^share_(.*)_ps$} $name -> source]} {
+            dict set shares $source $value
+        } else {
+            dict set result $name $value
+        }
+    }
+    foreach name {jitter_ps sampler_jitter_ps} {
+        if {![dict exists $result $name] || ![measure::is_number [dict get $result $name]]} {
+            error "noise budget: no figure $name"
+        }
+    }
+    if {[dict size $shares] == 0} {
+        error "noise budget: no source shares"
+    }
+    dict set result shares $shares
+    return $result
+}

@@ -1,0 +1,146 @@
+* truquad-clock oscillator buffer and D1, inputs held at levels across a transition, for .noise
+.include header.spice
+.include cells.spice
+.include levels.spice
+
+* supplies and bias
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+ven bias_en 0 {vdd}
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
++ icp vcm vvar vcc vdd 0 ptat
+xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+rib_rx ib_rx 0 10k
+rib_ck ib_ck 0 10k
+rib_fb ib_fb 0 10k
+rib_bb ib_bb 0 10k
+rib_bbc ib_bbc 0 10k
+rib_vco ib_vco 0 10k
+rib_d2 ib_d2 0 10k
+rib_d3 ib_d3 0 10k
+rib_d4 ib_d4 0 10k
+rib_d5 ib_d5 0 10k
+
+* Each stage under test takes its bias from ptat; the stages that load it take a noiseless
+* 100 uA PTAT current, so their bias noise stays out of the stage's figure.
+bibl4 vcc ibl4 i=100u*(temper+273.15)/300.15
+bibl5 vcc ibl5 i=100u*(temper+273.15)/300.15
+
+* oscillator buffer from the tank levels, loaded by D1
+vbuf_p tp_b 0 dc {buf_p_0} ac 1
+vbuf_n tn_b 0 dc {buf_n_0}
+xbuf tp_b tn_b ckp_b ckn_b ib_buf vcc 0 vco_buffer
+xbuf_d1 ckp_b ckn_b ip_b in_b qp_b qn_b d2p_b d2n_b ibl4 vcc 0 div2_iq
+cw_ckp_b ckp_b 0 5f
+cw_ckn_b ckn_b 0 5f
+
+* D1 with its I and Q loads and D2
+vd1_p ckp_1 0 dc {d1_p_0} ac 1
+vd1_n ckn_1 0 dc {d1_n_0}
+xd1 ckp_1 ckn_1 ip_1 in_1 qp_1 qn_1 d2p_1 d2n_1 ib_d1 vcc 0 div2_iq
+xd1_d2 d2p_1 d2n_1 d3p_1 d3n_1 ibl5 vcc 0 div2 nx=4
+cl_ip_1 ip_1 0 100f
+cl_in_1 in_1 0 100f
+cl_qp_1 qp_1 0 100f
+cl_qn_1 qn_1 0 100f
+cw_d2p_1 d2p_1 0 5f
+cw_d2n_1 d2n_1 0 5f
+
+* latch nodes of the stages under test, pinned at DC to their state in the transient
+* and free at the noise frequencies
+vpin_d1_mp hold_d1_mp 0 dc {pin_d1_mp_0}
+lpin_d1_mp hold_d1_mp d2p_1 10
+vpin_d1_mn hold_d1_mn 0 dc {pin_d1_mn_0}
+lpin_d1_mn hold_d1_mn d2n_1 10
+vpin_d1_sp hold_d1_sp 0 dc {pin_d1_sp_0}
+lpin_d1_sp hold_d1_sp xd1.sp 10
+vpin_d1_sn hold_d1_sn 0 dc {pin_d1_sn_0}
+lpin_d1_sn hold_d1_sn xd1.sn 10
+vpin_d1_dmp hold_d1_dmp 0 dc {pin_d1_dmp_0}
+lpin_d1_dmp hold_d1_dmp xd1.dmp 10
+vpin_d1_dmn hold_d1_dmn 0 dc {pin_d1_dmn_0}
+lpin_d1_dmn hold_d1_dmn xd1.dmn 10
+vpin_d1_dsp hold_d1_dsp 0 dc {pin_d1_dsp_0}
+lpin_d1_dsp hold_d1_dsp xd1.dsp 10
+vpin_d1_dsn hold_d1_dsn 0 dc {pin_d1_dsn_0}
+lpin_d1_dsn hold_d1_dsn xd1.dsn 10
+
+* latch nodes of the loads, pinned at DC to one decided state
+vload_4 hold_load_4 0 dc {vcc}
+lload_4 hold_load_4 d2p_b 10
+vload_5 hold_load_5 0 dc {vcc-0.4}
+lload_5 hold_load_5 d2n_b 10
+vload_6 hold_load_6 0 dc {vcc-0.4}
+lload_6 hold_load_6 xbuf_d1.sp 10
+vload_7 hold_load_7 0 dc {vcc}
+lload_7 hold_load_7 xbuf_d1.sn 10
+vload_8 hold_load_8 0 dc {vcc}
+lload_8 hold_load_8 xbuf_d1.dmp 10
+vload_9 hold_load_9 0 dc {vcc-0.4}
+lload_9 hold_load_9 xbuf_d1.dmn 10
+vload_10 hold_load_10 0 dc {vcc-0.4}
+lload_10 hold_load_10 xbuf_d1.dsp 10
+vload_11 hold_load_11 0 dc {vcc}
+lload_11 hold_load_11 xbuf_d1.dsn 10
+vload_12 hold_load_12 0 dc {vcc}
+lload_12 hold_load_12 xd1_d2.mp 10
+vload_13 hold_load_13 0 dc {vcc-0.4}
+lload_13 hold_load_13 xd1_d2.mn 10
+vload_14 hold_load_14 0 dc {vcc-0.4}
+lload_14 hold_load_14 d3p_1 10
+vload_15 hold_load_15 0 dc {vcc}
+lload_15 hold_load_15 d3n_1 10
+
+.options method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+setplot const
+let index = 0
+let plot_number = 1
+while index < nlevels
+
+  * every stage at its level
+  foreach block buf d1
+    set name = {$block}_p_$&index
+    let level = $name
+    alter v{$block}_p dc = $&level
+    set name = {$block}_n_$&index
+    let level = $name
+    alter v{$block}_n dc = $&level
+  end
+
+  * latch nodes at their state for this level
+  foreach pin d1_mp d1_mn d1_sp d1_sn d1_dmp d1_dmn d1_dsp d1_dsn
+    set name = pin_{$pin}_$&index
+    let level = $name
+    alter vpin_{$pin} dc = $&level
+  end
+
+  * one noise run an output
+  let output = 0
+  foreach run buf d1i d1
+    if output = 0
+      noise v(ckp_b, ckn_b) vbuf_p dec 5 1e5 1e11
+    end
+    if output = 1
+      noise v(ip_1, in_1) vd1_p dec 5 1e5 1e11
+    end
+    if output = 2
+      noise v(d2p_1, d2n_1) vd1_p dec 5 1e5 1e11
+    end
+    set plot_name = noise$&plot_number
+    setplot $plot_name
+    set file = {$run}_noise_$&index
+    wrdata {$file}.txt onoise_spectrum
+    setplot const
+    let plot_number = plot_number + 2
+    let output = output + 1
+  end
+  let index = index + 1
+end
+rusage time
+quit
+.endc
+.end

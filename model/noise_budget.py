@@ -1,0 +1,783 @@
+#!/usr/bin/env python3
+"""Phase-noise and jitter budget of truquad-clock from .noise results and the oscillator's ISF."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+# integration band of the jitter row, and the frequency grid of the budget
+BAND = (1e4, 1e8)
+GRID = np.logspace(4, 8, 801)
+
+
+class BudgetError(Exception):
+    pass
+
+
+# Reading results
+
+def read_table(path, minimum_rows=2):
+    """Header of names, then rows of numbers, as ngspice's wrdata writes with wr_vecnames."""
+    if not os.path.isfile(path):
+        raise BudgetError(f"{path} is missing")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if not lines:
+        raise BudgetError(f"{path} is empty")
+    names = lines[0].split()
+    if any(_is_number(name) for name in names):
+        raise BudgetError(f"{path} has no header of vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BudgetError(f"{path} line {number} has {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BudgetError(f"{path} line {number} is not numeric: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            raise BudgetError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < minimum_rows:
+        raise BudgetError(f"{path} has {len(rows)} rows, at least {minimum_rows} needed")
+    return names, np.array(rows)
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_noise(path):
+    """Frequency and output noise density (V/sqrt(Hz)) of one .noise run."""
+    names, data = read_table(path, minimum_rows=3)
+    if names[:2] != ["frequency", "onoise_spectrum"] or len(names) != 2:
+        raise BudgetError(f"{path} is not a .noise spectrum (columns {' '.join(names)})")
+    frequency, density = data[:, 0], data[:, 1]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BudgetError(f"{path}: frequencies are not positive and increasing")
+    if np.any(density < 0):
+        raise BudgetError(f"{path}: negative noise density")
+    return frequency, density
+
+
+def read_waves(path, needed):
+    names, data = read_table(path, minimum_rows=10)
+    if names[0] != "time":
+        raise BudgetError(f"{path} has no time column")
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise BudgetError(f"{path} lacks {' '.join(missing)}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise BudgetError(f"{path}: time runs backwards")
+    return time, {name: data[:, names.index(name)] for name in names}
+
+
+def read_kicks(path):
+    """Kick times and charges, as written by write_kicks."""
+    names, data = read_table(path, minimum_rows=1)
+    if names != ["time", "charge"]:
+        raise BudgetError(f"{path} is not a kick list")
+    return data[:, 0], data[:, 1]
+
+
+def read_parameters(text):
+    """name=value pairs separated by blanks"""
+    parameters = {}
+    for item in text.split():
+        name, _, value = item.partition("=")
+        if not name or not _is_number(value) or not math.isfinite(float(value)):
+            raise BudgetError(f"parameter {item!r} is not name=number")
+        parameters[name] = float(value)
+    return parameters
+
+
+def log_interpolate(frequency, density, points):
+    """Noise density at points, linear in log-log, flat beyond the ends."""
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+def integrate(frequency, psd, low=None, high=None):
+    """Trapezoid integral of a PSD over [low, high], interpolated in log-log."""
+    low = frequency[0] if low is None else low
+    high = frequency[-1] if high is None else high
+    if high <= low:
+        return 0.0
+    grid = np.logspace(math.log10(low), math.log10(high), 2001)
+    values = log_interpolate(frequency, np.sqrt(psd), grid) ** 2
+    return float(np.trapezoid(values, grid))
+
+
+# Crossings
+
+def crossings(time, values, level=0.0, edge="rise"):
+    above = values >= level
+    if edge == "rise":
+        index = np.where(~above[:-1] & above[1:])[0]
+    else:
+        index = np.where(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def slope_at_crossings(time, values, level, after):
+    """Mean |dv/dt| at crossings of level after a time, both edges."""
+    slopes = []
+    for edge in ("rise", "fall"):
+        for crossing in crossings(time, values, level, edge):
+            if crossing < after:
+                continue
+            index = np.searchsorted(time, crossing)
+            if index < 2 or index > len(time) - 2:
+                continue
+            slopes.append(abs((values[index + 1] - values[index - 2]) / (time[index + 1] - time[index - 2])))
+    if not slopes:
+        raise BudgetError(f"no crossing of {level:.3g} V after {after:.3g} s")
+    return float(np.mean(slopes))
+
+
+# Impulse sensitivity
+
+def kick_times(frequency, count, spacing, start):
+    """Kicks spacing periods apart plus a golden fraction of a period.
+
+    The fraction walks the kicks across the cycle evenly whatever the oscillator's actual
+    frequency, which a step of 1/count of the nominal period would not do.
+    """
+    period = 1.0 / frequency
+    walk = spacing + (3 - math.sqrt(5)) / 2
+    return [start + period * k * walk for k in range(count)]
+
+
+def write_kicks(spice_path, list_path, times, charge, width, stop, step):
+    """Kicks of charge into tp and out of tn, each a triangle of width seconds."""
+    positive = ["0 0"]
+    for time in times:
+        peak = 2 * charge / width
+        positive += [f"{time:.6e} 0", f"{time + width / 2:.6e} {peak:.6e}", f"{time + width:.6e} 0"]
+    source = " ".join(positive)
+    with open(spice_path, "w") as handle:
+        handle.write(f"ikick_p 0 tp pwl({source})\n")
+        handle.write(f"ikick_n tn 0 pwl({source})\n")
+        handle.write(f".tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}\n")
+    with open(list_path, "w") as handle:
+        handle.write("time charge\n")
+        for time in times:
+            handle.write(f"{time + width / 2:.9e} {charge:.6e}\n")
+
+
+def impulse_sensitivity(time, tank, kicks, charges, settle=2, order=3):
+    """Phase of each kick in the cycle and the phase step per charge (rad/C).
+
+    Rising zero crossings of the tank are fitted with a slow polynomial drift plus one step after
+    every kick; crossings within settle periods after a kick are left out, because the amplitude
+    is still recovering there.
+    """
+    edges = crossings(time, tank, 0.0, "rise")
+    edges = edges[edges > kicks[0] - 6e-10]
+    if len(edges) < 4 * len(kicks):
+        raise BudgetError(f"{len(edges)} tank cycles around {len(kicks)} kicks, too few to fit")
+    period = float(np.median(np.diff(edges)))
+    if np.any(np.diff(kicks) < (settle + 2) * period):
+        raise BudgetError("kicks lie closer than the settling window")
+    keep = np.ones(len(edges), bool)
+    for kick in kicks:
+        keep &= ~((edges > kick) & (edges < kick + settle * period))
+    cycle = np.arange(len(edges), dtype=float)
+    scaled = (cycle - cycle.mean()) / max(np.ptp(cycle), 1.0)
+    columns = [scaled ** power for power in range(order + 1)]
+    columns += [(edges > kick).astype(float) for kick in kicks]
+    matrix = np.column_stack(columns)[keep]
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise BudgetError("kick steps can't be told apart; too few cycles between kicks")
+    solution, *_ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
+    steps = solution[order + 1:]
+    phases = []
+    for kick in kicks:
+        before = edges[edges <= kick]
+        if not len(before):
+            raise BudgetError("a kick falls before the first tank cycle")
+        phases.append(2 * math.pi * ((kick - before[-1]) / period % 1.0))
+    # an earlier crossing is a phase advance
+    sensitivity = -2 * math.pi * steps / period / charges
+    residual = edges[keep] - matrix @ solution
+    return np.array(phases), sensitivity, 1.0 / period, float(np.std(residual))
+
+
+def fourier_fit(phases, values, harmonics=6):
+    """Coefficients of a periodic fit, for sampling at other phases."""
+    ordered = np.sort(np.mod(phases, 2 * math.pi))
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))
+    if gaps.max() > math.pi / 4:
+        raise BudgetError(f"the kicks leave {math.degrees(gaps.max()):.0f} degrees of the cycle unsampled")
+    harmonics = min(harmonics, (len(phases) - 1) // 2)
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+
+    def evaluate(points):
+        points = np.asarray(points, float)
+        result = coefficients[0] * np.ones_like(points)
+        for n in range(1, harmonics + 1):
+            result = result + coefficients[2 * n - 1] * np.cos(n * points) + coefficients[2 * n] * np.sin(n * points)
+        return result
+
+    return evaluate
+
+
+def held_points(time, waves, start, count):
+    """Node voltages at count phases of the first whole tank cycle after start."""
+    edges = crossings(time, waves["tank"], 0.0, "rise")
+    edges = edges[edges >= start]
+    if len(edges) < 2:
+        raise BudgetError("no whole tank cycle to take held points from")
+    first, period = edges[0], edges[1] - edges[0]
+    phases = 2 * math.pi * np.arange(count) / count
+    nodes = {"tp": "v(tp)", "tn": "v(tn)", "bp": "v(xosc.xcore.base_p)",
+             "bn": "v(xosc.xcore.base_n)", "e": "v(xosc.xcore.emit)"}
+    held = {}
+    for key, name in nodes.items():
+        held[key] = np.interp(first + period * phases / (2 * math.pi), time, waves[name])
+    amplitude = 0.5 * (waves["tank"][time >= start].max() - waves["tank"][time >= start].min())
+    return phases, held, amplitude
+
+
+# Oscillator
+
+def oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, flicker_reference=1e8):
+    """Open-loop phase noise S_phi (rad^2/Hz, one-sided) of the oscillator at offsets.
+
+    spectra holds, for every held point, the frequency and the density of i(tp) - i(tn), which
+    is twice the differential noise current. White noise near f0 goes through the rms of the
+    effective ISF; the excess at low frequency over flicker_reference goes through its mean.
+    """
+    sensitivity = isf(point_phases)
+    white = []
+    flicker = []
+    for frequency, density in spectra:
+        current = (density / 2) ** 2
+        white.append(log_interpolate(frequency, current, [f0])[0])
+        low = log_interpolate(frequency, current, offsets)
+        floor = log_interpolate(frequency, current, [flicker_reference])[0]
+        flicker.append(np.maximum(low - floor, 0.0))
+    white = np.array(white)
+    flicker = np.array(flicker)
+    effective_white = float(np.mean(sensitivity ** 2 * white))
+    effective_flicker = np.mean(sensitivity[:, None] * np.sqrt(flicker), axis=0) ** 2
+    omega = 2 * math.pi * np.asarray(offsets)
+    return (effective_white + effective_flicker) / omega ** 2, white
+
+
+def tank_from_admittance(frequency, real, imaginary):
+    """Resonance, differential parallel resistance and Q of the tank from its admittance."""
+    sign = np.sign(imaginary)
+    index = np.where((sign[:-1] < 0) & (sign[1:] >= 0))[0]
+    if not len(index):
+        raise BudgetError("the tank admittance does not pass through resonance in the sweep")
+    i = index[0]
+    resonance = frequency[i] - imaginary[i] * (frequency[i + 1] - frequency[i]) / (imaginary[i + 1] - imaginary[i])
+    conductance = float(np.interp(resonance, frequency, real))
+    if conductance <= 0:
+        raise BudgetError("the tank conductance at resonance is not positive")
+    slope = (imaginary[i + 1] - imaginary[i]) / (frequency[i + 1] - frequency[i])
+    quality = resonance * slope / (2 * conductance)
+    return resonance, 1.0 / conductance, quality
+
+
+def leeson(offset, f0, quality, resistance, amplitude, noise_factor, temperature):
+    """Leeson's single-sideband phase noise (dBc/Hz) in the 1/f^2 region.
+
+    amplitude is the peak differential tank voltage and resistance the differential parallel
+    resistance of the tank.
+    """
+    power = amplitude ** 2 / (2 * resistance)
+    ratio = 2 * noise_factor * BOLTZMANN * temperature / power * (f0 / (2 * quality * offset)) ** 2
+    return 10 * math.log10(ratio)
+
+
+# Bank Q
+
+def bank_q(cells, on, c_on, c_off, q_on, q_off):
+    """QCB = Qoff (N + Non (beta - 1)) / (N + Non (beta gamma - 1))"""
+    if not 0 <= on <= cells:
+        raise BudgetError(f"{on} cells on out of {cells}")
+    beta = c_on / c_off
+    gamma = q_off / q_on
+    return q_off * (cells + on * (beta - 1)) / (cells + on * (beta * gamma - 1))
+
+
+def read_cell(path):
+    names, data = read_table(path, minimum_rows=1)
+    if names != ["frequency", "yreal", "yimag"] or len(data) != 1:
+        raise BudgetError(f"{path} is not one point of a cell admittance")
+    return cell_from_admittance(*data[0])
+
+
+def cell_from_admittance(frequency, real, imaginary):
+    """Capacitance and Q of a cell from its admittance at one frequency"""
+    if imaginary <= 0 or real <= 0:
+        raise BudgetError("the cell admittance is not that of a lossy capacitor")
+    return imaginary / (2 * math.pi * frequency), imaginary / real
+
+
+# Edges of the CML stages
+
+def edge_jitter(spectra, weights, slope, rate):
+    """Timing noise of one edge and its PSD function (s^2/Hz, one-sided, below rate/2).
+
+    spectra: frequency and output density at each held level; weights: time spent at each
+    level. The low-frequency part of the output noise stays correlated from edge to edge; the
+    rest of the variance is sampled once an edge and spread flat up to rate/2.
+    """
+    weights = np.asarray(weights, float)
+    if len(weights) != len(spectra) or np.any(weights < 0) or weights.sum() <= 0:
+        raise BudgetError("level weights do not match the spectra")
+    weights = weights / weights.sum()
+    nyquist = rate / 2
+    variance = 0.0
+    for (frequency, density), weight in zip(spectra, weights):
+        variance += weight * integrate(frequency, density ** 2)
+    jitter = variance / slope ** 2
+
+    def low_part(points):
+        total = np.zeros_like(np.asarray(points, float))
+        for (frequency, density), weight in zip(spectra, weights):
+            total += weight * log_interpolate(frequency, density, points) ** 2
+        return total / slope ** 2
+
+    grid = np.logspace(math.log10(spectra[0][0][0]), math.log10(nyquist), 400)
+    correlated = float(np.trapezoid(low_part(grid), grid))
+    flat = max(jitter - correlated, 0.0) / nyquist
+
+    def psd(points):
+        points = np.asarray(points, float)
+        return np.where(points < nyquist, low_part(points) + flat, 0.0)
+
+    return math.sqrt(jitter), psd
+
+
+def level_weights(time, differential, levels, amplitude, after):
+    """Share of the cycle that the input spends near each held level (fractions of amplitude)."""
+    values = differential[time >= after] / amplitude
+    steps = np.diff(time[time >= after])
+    values = values[:-1]
+    half = 0.5 * (levels[1] - levels[0])
+    weights = []
+    for level in levels:
+        inside = np.abs(values - level) <= half
+        weights.append(float(steps[inside].sum()))
+    if sum(weights) <= 0:
+        raise BudgetError("the input never passes the held levels")
+    return weights
+
+
+# Loop
+
+class Loop:
+    """Phase-domain loop: proportional pump path and bang-bang integral path."""
+
+    def __init__(self, parameters, sampler_jitter):
+        p = parameters
+        self.current = 0.5 * (p["ipup"] + p["ipdn"])
+        self.resistance = p["r"]
+        self.capacitance = p["cr"]
+        self.kvp = p["kvp"]
+        self.step = abs(p["kfine"])
+        self.fref = p["fref"]
+        self.ratio = p["ratio"]
+        self.gain = 2.0 ** -p["shift"] * self.step
+        self.delay = p["tpfd"] + 0.5 / self.fref
+        self.control_rate = self.fref / 4
+        self.sampler_jitter = sampler_jitter
+        self.bang_bang = math.sqrt(2 / math.pi) / sampler_jitter
+
+    def open_loop(self, frequency):
+        s = 2j * math.pi * np.asarray(frequency, float)
+        impedance = self.resistance / (1 + s * self.resistance * self.capacitance)
+        proportional = self.current / (2 * math.pi) * impedance * 2 * math.pi * self.kvp / s / self.ratio
+        integral = self.gain * self.bang_bang / (self.ratio * s ** 2) * np.exp(-s * 2 / self.control_rate)
+        return (proportional + integral) * np.exp(-s * self.delay)
+
+    def reference(self, frequency):
+        """Output time over reference time (low-pass)"""
+        g = self.open_loop(frequency)
+        return np.abs(g / (1 + g)) ** 2
+
+    def oscillator(self, frequency):
+        """Output phase over oscillator phase (high-pass)"""
+        return np.abs(1 / (1 + self.open_loop(frequency))) ** 2
+
+    def bandwidth(self):
+        grid = np.logspace(5, 9, 4001)
+        response = self.reference(grid)
+        below = np.where(response < 0.5)[0]
+        return float(grid[below[0]]) if len(below) else float("nan"), 10 * math.log10(response.max())
+
+
+def dsm_formula(step, rate, f0):
+    """Budget figure of first-order quantisation, sigma = step / (fs f0 sqrt(12)), in seconds"""
+    return step / (rate * f0 * math.sqrt(12))
+
+
+def dsm_psd(frequency, step, rate, f0):
+    """Timing PSD at f0 of a first-order modulator's frequency quantisation, open loop.
+
+    The phase in cycles is the quantisation error over the rate, linearly interpolated between
+    updates, so its PSD is (step^2/12) T^3 sinc^4(f T), doubled for one side.
+    """
+    period = 1.0 / rate
+    cycles = 2 * (step ** 2 / 12) * period ** 3 * np.sinc(np.asarray(frequency) * period) ** 4
+    return cycles / f0 ** 2
+
+
+def bang_bang_psd(frequency, loop, f0):
+    """Timing PSD at f0 of the sampler's decision noise through the integral path, open loop."""
+    variance = 1 - 2 / math.pi
+    frequency_noise = 2 * loop.gain ** 2 * variance * loop.fref / (2 * math.pi * np.asarray(frequency)) ** 2
+    return frequency_noise / np.asarray(frequency) ** 2 / (2 * math.pi * f0) ** 2
+
+
+def jitter(frequency, psd):
+    return math.sqrt(float(np.trapezoid(psd, frequency)))
+
+
+def worst(figures):
+    """Name and value of the largest figure; ties keep the first"""
+    if not figures:
+        raise BudgetError("no figures to pick the worst from")
+    name = max(figures, key=lambda key: (figures[key], -list(figures).index(key)))
+    return name, figures[name]
+
+
+# Command steps
+
+SOURCES = [
+    ("dsm", "delta-sigma quantisation of the fine bank"),
+    ("oscillator", "oscillator core and tank"),
+    ("pump", "pump, R and vctrl"),
+    ("reference", "ref_rx and clk_ref converter"),
+    ("chain", "divider chain D1 to D5 and clk_fb converter"),
+    ("d1", "vco_buffer, D1 and the I buffer"),
+    ("bang_bang", "bang-bang dither"),
+]
+
+# held-level blocks: input pair, output, budget row and edge rate in units of fref
+BLOCKS = {
+    "rx": (("v(refp)", "v(refn)"), ("v(rp)", "v(rn)"), "reference", 1),
+    "cref": (("v(rp)", "v(rn)"), ("v(clk_ref)", None), "reference", 1),
+    "bb": (("v(fbp)", "v(fbn)"), ("v(xbb.mp)", "v(xbb.mn)"), "sampler", 1),
+    "buf": (("v(tp)", "v(tn)"), ("v(ckp)", "v(ckn)"), "d1", 32),
+    "d1i": (("v(ckp)", "v(ckn)"), ("v(ip)", "v(in)"), "d1", 32),
+    "d1": (("v(ckp)", "v(ckn)"), ("v(d2p)", "v(d2n)"), "chain", 1),
+    "d2": (("v(d2p)", "v(d2n)"), ("v(d3p)", "v(d3n)"), "chain", 1),
+    "d3": (("v(d3p)", "v(d3n)"), ("v(d4p)", "v(d4n)"), "chain", 1),
+    "d4": (("v(d4p)", "v(d4n)"), ("v(d5p)", "v(d5n)"), "chain", 1),
+    "d5": (("v(d5p)", "v(d5n)"), ("v(fbp)", "v(fbn)"), "chain", 1),
+    "cfb": (("v(fbp)", "v(fbn)"), ("v(clk_fb)", None), "chain", 1),
+}
+LEVELS = np.array([-0.8, -0.4, 0.0, 0.4, 0.8])
+
+# Latch nodes pinned at DC to their state in the transient, because a latch with its clock
+# held part-way has no operating point that Newton finds from scratch.
+PINS = {
+    "bb": {"bb_mp": "v(xbb.mp)", "bb_mn": "v(xbb.mn)", "bb_qp": "v(bbp)", "bb_qn": "v(bbn)"},
+    "d1": {"d1_mp": "v(d2p)", "d1_mn": "v(d2n)", "d1_sp": "v(xd1.sp)", "d1_sn": "v(xd1.sn)",
+           "d1_dmp": "v(xd1.dmp)", "d1_dmn": "v(xd1.dmn)", "d1_dsp": "v(xd1.dsp)", "d1_dsn": "v(xd1.dsn)"},
+}
+for _stage, (_master, _slave) in {"d2": ("xd2", "d3"), "d3": ("xd3", "d4"), "d4": ("xd4", "d5"), "d5": ("xd5", "fb")}.items():
+    PINS[_stage] = {f"{_stage}_mp": f"v({_master}.mp)", f"{_stage}_mn": f"v({_master}.mn)",
+                    f"{_stage}_op": f"v({_slave}p)", f"{_stage}_on": f"v({_slave}n)"}
+
+
+def chain_levels(waves_path, vdd, after):
+    """Held input levels of every block, the time weights, pinned latch nodes and output slopes."""
+    needed = {name for pair in BLOCKS.values() for name in pair[0] + pair[1] if name}
+    needed |= {name for pins in PINS.values() for name in pins.values()}
+    time, waves = read_waves(waves_path, sorted(needed))
+    levels = {}
+    for block, (inputs, outputs, _, _) in BLOCKS.items():
+        plus, minus = waves[inputs[0]], waves[inputs[1]]
+        differential = plus - minus
+        late = time >= after
+        amplitude = 0.5 * (differential[late].max() - differential[late].min())
+        if amplitude < 0.05:
+            raise BudgetError(f"{block}: input swing {amplitude:.3f} V is too small to hold levels across")
+        centre = 0.5 * (differential[late].max() + differential[late].min())
+        common = float(np.mean(0.5 * (plus + minus)[late]))
+        weights = level_weights(time, differential - centre, LEVELS, amplitude, after)
+        if outputs[1] is None:
+            slope = slope_at_crossings(time, waves[outputs[0]], vdd / 2, after)
+        else:
+            slope = slope_at_crossings(time, waves[outputs[0]] - waves[outputs[1]], 0.0, after)
+
+        # the last rising input edge, where each level is passed once
+        middle = crossings(time, differential - centre, 0.0, "rise")
+        middle = middle[middle >= after]
+        if not len(middle):
+            raise BudgetError(f"{block}: no rising input edge after {after:.3g} s")
+        times = []
+        for level in LEVELS:
+            passing = crossings(time, differential - centre, level * amplitude, "rise")
+            if not len(passing):
+                raise BudgetError(f"{block}: input never rises through {level:+.1f} of its swing")
+            times.append(passing[np.argmin(np.abs(passing - middle[-1]))])
+        pins = {name: np.interp(times, time, waves[wave]) for name, wave in PINS.get(block, {}).items()}
+        levels[block] = {"common": common, "centre": centre, "amplitude": amplitude, "weights": weights,
+                         "slope": slope, "pins": pins}
+    # the sampler's clock is held in the master's track phase, at the reference pair's levels
+    levels["bb"]["clock_common"] = levels["cref"]["common"]
+    levels["bb"]["clock_amplitude"] = levels["cref"]["amplitude"]
+    return levels
+
+
+def write_levels(path, levels):
+    lines = [f".csparam nlevels={len(LEVELS)}"]
+    for block, facts in levels.items():
+        for index, level in enumerate(LEVELS):
+            half = 0.5 * (facts["centre"] + level * facts["amplitude"])
+            values = [(f"{block}_p_{index}", facts["common"] + half), (f"{block}_n_{index}", facts["common"] - half)]
+            values += [(f"pin_{name}_{index}", facts["pins"][name][index]) for name in facts["pins"]]
+            text = " ".join(f"{name}={value:.6f}" for name, value in values)
+            lines.append(f".param {text}")
+            lines += [f".csparam {name}={value:.6f}" for name, value in values]
+    clock_low = levels["bb"]["clock_common"] - 0.5 * levels["bb"]["clock_amplitude"]
+    clock_high = levels["bb"]["clock_common"] + 0.5 * levels["bb"]["clock_amplitude"]
+    lines.append(f".param bb_clock_p={clock_low:.6f} bb_clock_n={clock_high:.6f}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_held(path, phases, held):
+    lines = [f".csparam npoints={len(phases)}"]
+    for index in range(len(phases)):
+        lines += [f".csparam hold_{key}_{index}={held[key][index]:.6f}" for key in ("tp", "tn", "bp", "bn", "e")]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def command_kicks(arguments):
+    times = kick_times(arguments.f0, arguments.count, arguments.spacing, arguments.start)
+    stop = times[-1] + (arguments.spacing + 1) / arguments.f0
+    write_kicks(os.path.join(arguments.folder, "kicks.spice"), os.path.join(arguments.folder, "kicks.txt"),
+                times, arguments.charge, arguments.width, stop, arguments.step)
+
+
+def command_held(arguments):
+    time, waves = read_waves(os.path.join(arguments.isf, "isf_waves.txt"),
+                             ["tank", "v(tp)", "v(tn)", "v(xosc.xcore.base_p)", "v(xosc.xcore.base_n)", "v(xosc.xcore.emit)"])
+    kicks, _ = read_kicks(os.path.join(arguments.isf, "kicks.txt"))
+    phases, held, _ = held_points(time, waves, kicks[0] - 3.0 / arguments.f0, arguments.points)
+    write_held(os.path.join(arguments.folder, "held.spice"), phases, held)
+
+
+def command_levels(arguments):
+    levels = chain_levels(os.path.join(arguments.chain, "chain_waves.txt"), arguments.vdd, arguments.after)
+    write_levels(os.path.join(arguments.folder, "levels.spice"), levels)
+
+
+def oscillator_results(isf_folder, noise_folder, points, offsets):
+    time, waves = read_waves(os.path.join(isf_folder, "isf_waves.txt"),
+                             ["tank", "v(tp)", "v(tn)", "v(xosc.xcore.base_p)", "v(xosc.xcore.base_n)", "v(xosc.xcore.emit)"])
+    kicks, charges = read_kicks(os.path.join(isf_folder, "kicks.txt"))
+    phases, sensitivity, f0, residual = impulse_sensitivity(time, waves["tank"], kicks, charges)
+    point_phases, _, amplitude = held_points(time, waves, kicks[0] - 3.0 / f0, points)
+    spectra = [read_noise(os.path.join(noise_folder, f"osc_noise_{index}.txt")) for index in range(points)]
+    isf = fourier_fit(phases, sensitivity)
+    s_phi, white = oscillator_phase_noise(isf, point_phases, spectra, f0, offsets)
+    names, data = read_table(os.path.join(noise_folder, "tank_ac.txt"), minimum_rows=5)
+    if names != ["frequency", "yreal", "yimag"]:
+        raise BudgetError("tank_ac.txt is not the tank admittance")
+    resonance, resistance, quality = tank_from_admittance(data[:, 0], data[:, 1], data[:, 2])
+    return dict(phases=phases, sensitivity=sensitivity, f0=f0, residual=residual, amplitude=amplitude,
+                s_phi=s_phi, white=white, resonance=resonance, resistance=resistance, quality=quality,
+                isf=isf, point_phases=point_phases)
+
+
+def block_results(levels, folder, fref):
+    results = {}
+    for block, (_, _, row, rate) in BLOCKS.items():
+        spectra = [read_noise(os.path.join(folder, f"{block}_noise_{index}.txt")) for index in range(len(LEVELS))]
+        facts = levels[block]
+        sigma, psd = edge_jitter(spectra, facts["weights"], facts["slope"], rate * fref)
+        results[block] = dict(row=row, sigma=sigma, psd=psd)
+    return results
+
+
+def command_budget(arguments):
+    parameters = read_parameters(arguments.parameters)
+    for name in ("ipup", "ipdn", "r", "cr", "kvp", "kfine", "fref", "ratio", "shift", "tpfd", "npre", "temp"):
+        if name not in parameters:
+            raise BudgetError(f"loop parameter {name} is missing")
+    f0 = parameters["fref"] * parameters["ratio"]
+    temperature = parameters["temp"] + 273.15
+    offsets = GRID
+
+    # oscillator, ISF and tank
+    osc = oscillator_results(arguments.isf, arguments.osc, arguments.points, offsets)
+
+    # CML stages at held levels
+    levels = chain_levels(os.path.join(arguments.chain, "chain_waves.txt"), parameters.get("vdd", 1.2), arguments.after)
+    blocks = block_results(levels, arguments.cml, parameters["fref"])
+    sampler = math.sqrt(sum(blocks[name]["sigma"] ** 2 for name in ("rx", "bb", "d1", "d2", "d3", "d4", "d5")))
+
+    # pump, both sources on for a share of the cycle
+    on_frequency, on_density = read_noise(os.path.join(arguments.pump, "pump_noise_on.txt"))
+    off_frequency, off_density = read_noise(os.path.join(arguments.pump, "pump_noise_off.txt"))
+    share = arguments.pump_share
+    vctrl = share * log_interpolate(on_frequency, on_density, offsets) ** 2 \
+        + (1 - share) * log_interpolate(off_frequency, off_density, offsets) ** 2
+
+    # fine bank cells
+    c_off, q_off = read_cell(os.path.join(arguments.bank, "cell_off.txt"))
+    c_on, q_on = read_cell(os.path.join(arguments.bank, "cell_on.txt"))
+    cells = int(parameters.get("cells", 80))
+    codes = sorted({int(math.floor(parameters["npre"])), int(math.ceil(parameters["npre"]))})
+
+    loop = Loop(parameters, sampler)
+    bandwidth, peaking = loop.bandwidth()
+    to_output = loop.oscillator(offsets)
+    from_reference = loop.reference(offsets)
+    omega0 = 2 * math.pi * f0
+
+    psd = {
+        "dsm": dsm_psd(offsets, loop.step, loop.control_rate, f0) * to_output,
+        "oscillator": osc["s_phi"] / omega0 ** 2 * to_output,
+        "pump": parameters["kvp"] ** 2 * vctrl / offsets ** 2 / omega0 ** 2 * to_output,
+        "reference": (blocks["rx"]["psd"](offsets) + blocks["cref"]["psd"](offsets)) * from_reference,
+        "chain": sum(blocks[name]["psd"](offsets) for name in ("d1", "d2", "d3", "d4", "d5", "cfb")) * from_reference,
+        "d1": blocks["buf"]["psd"](offsets) + blocks["d1i"]["psd"](offsets),
+        "bang_bang": bang_bang_psd(offsets, loop, f0) * to_output,
+    }
+    total = sum(psd.values())
+    shares = {name: jitter(offsets, values) for name, values in psd.items()}
+    total_jitter = jitter(offsets, total)
+
+    # Leeson against the ISF estimate at 1 MHz
+    offset = 1e6
+    tank_noise = 4 * BOLTZMANN * temperature / osc["resistance"]
+    factor = float(np.mean(osc["white"])) / tank_noise
+    leeson_dbc = leeson(offset, osc["f0"], osc["quality"], osc["resistance"], osc["amplitude"], factor, temperature)
+    isf_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_phi"])) / 2)
+
+    out = sys.stdout
+    print(f"jitter_ps = {total_jitter * 1e12:.6g}", file=out)
+    print("note = integrated rms jitter of I, 10 kHz to 100 MHz, an estimate from schematic device noise "
+          "and sensitivities (.noise at bias points of the cycle and the oscillator's ISF), not a noisy transient", file=out)
+    for name, description in SOURCES:
+        print(f"share_{name}_ps = {shares[name] * 1e12:.6g}", file=out)
+        print(f"share_{name}_about = {description}", file=out)
+    print(f"dsm_formula_ps = {dsm_formula(loop.step, loop.control_rate, f0) * 1e12:.6g}", file=out)
+    print(f"sampler_jitter_ps = {sampler * 1e12:.6g}", file=out)
+    for block in BLOCKS:
+        print(f"edge_{block}_fs = {blocks[block]['sigma'] * 1e15:.6g}", file=out)
+    print(f"loop_bandwidth_mhz = {bandwidth / 1e6:.6g}", file=out)
+    print(f"loop_peaking_db = {peaking:.6g}", file=out)
+    print(f"osc_frequency_ghz = {osc['f0'] / 1e9:.6g}", file=out)
+    print(f"osc_amplitude_v = {osc['amplitude']:.6g}", file=out)
+    print(f"isf_rms = {math.sqrt(np.mean(osc['isf'](np.linspace(0, 2 * math.pi, 256, endpoint=False)) ** 2)):.6g}", file=out)
+    print(f"isf_fit_residual_fs = {osc['residual'] * 1e15:.6g}", file=out)
+    print(f"tank_resonance_ghz = {osc['resonance'] / 1e9:.6g}", file=out)
+    print(f"tank_resistance_ohm = {osc['resistance']:.6g}", file=out)
+    print(f"tank_q = {osc['quality']:.6g}", file=out)
+    print(f"noise_factor = {factor:.6g}", file=out)
+    print(f"osc_pn_1mhz_dbc = {isf_dbc:.6g}", file=out)
+    print(f"leeson_1mhz_dbc = {leeson_dbc:.6g}", file=out)
+    print(f"leeson_difference_db = {isf_dbc - leeson_dbc:.6g}", file=out)
+    print(f"fine_cell_c_on_ff = {c_on * 1e15:.6g}", file=out)
+    print(f"fine_cell_c_off_ff = {c_off * 1e15:.6g}", file=out)
+    print(f"fine_cell_q_on = {q_on:.6g}", file=out)
+    print(f"fine_cell_q_off = {q_off:.6g}", file=out)
+    for code in codes:
+        print(f"bank_q_code_{code} = {bank_q(cells, code, c_on, c_off, q_on, q_off):.6g}", file=out)
+    name, value = worst(shares)
+    print(f"largest_source = {name}", file=out)
+
+    if arguments.table:
+        with open(arguments.table, "w") as handle:
+            handle.write("frequency " + " ".join(psd) + " total\n")
+            for index, frequency in enumerate(offsets):
+                values = [psd[key][index] for key in psd] + [total[index]]
+                handle.write(f"{frequency:.6e} " + " ".join(f"{v:.6e}" for v in values) + "\n")
+    if arguments.plot:
+        plot(offsets, psd, total, arguments.plot)
+
+
+def plot(offsets, psd, total, path):
+    """Phase noise of I by source; needs matplotlib, which nothing else here does."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    omega = 2 * math.pi * 5e9
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for name, values in psd.items():
+        axis.semilogx(offsets, 10 * np.log10(np.maximum(values, 1e-60) * omega ** 2 / 2), label=name)
+    axis.semilogx(offsets, 10 * np.log10(total * omega ** 2 / 2), "k", linewidth=2, label="total")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) of I (dBc/Hz)")
+    axis.set_ylim(-180, -80)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="truquad-clock noise budget")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    kicks = commands.add_parser("kicks", help="charge kicks for the ISF transient")
+    kicks.add_argument("--folder", required=True)
+    kicks.add_argument("--f0", type=float, required=True)
+    kicks.add_argument("--count", type=int, default=24)
+    kicks.add_argument("--spacing", type=int, default=5)
+    kicks.add_argument("--start", type=float, default=2.5e-9)
+    kicks.add_argument("--charge", type=float, default=10e-15)
+    kicks.add_argument("--width", type=float, default=4e-12)
+    kicks.add_argument("--step", type=float, default=2e-12)
+
+    held = commands.add_parser("held", help="held tank points from the ISF transient")
+    held.add_argument("--isf", required=True)
+    held.add_argument("--folder", required=True)
+    held.add_argument("--f0", type=float, required=True)
+    held.add_argument("--points", type=int, default=16)
+
+    levels = commands.add_parser("levels", help="held input levels of the CML stages")
+    levels.add_argument("--chain", required=True)
+    levels.add_argument("--folder", required=True)
+    levels.add_argument("--vdd", type=float, required=True)
+    levels.add_argument("--after", type=float, default=0.6e-9)
+
+    budget = commands.add_parser("budget", help="the jitter budget")
+    for name in ("isf", "osc", "chain", "cml", "pump", "bank"):
+        budget.add_argument(f"--{name}", required=True)
+    budget.add_argument("--parameters", required=True)
+    budget.add_argument("--points", type=int, default=16)
+    budget.add_argument("--after", type=float, default=0.6e-9)
+    budget.add_argument("--pump-share", type=float, default=0.2)
+    budget.add_argument("--table")
+    budget.add_argument("--plot")
+
+    arguments = parser.parse_args(argv)
+    try:
+        {"kicks": command_kicks, "held": command_held, "levels": command_levels,
+         "budget": command_budget}[arguments.command](arguments)
+    except BudgetError as error:
+        print(f"noise_budget: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

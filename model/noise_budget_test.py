@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Checks of noise_budget.py on signals with known answers; run one by name."""
+
+import math
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import noise_budget as nb  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases")
+
+
+class Failure(Exception):
+    pass
+
+
+def close(actual, expected, tolerance, what):
+    if not abs(actual - expected) <= tolerance:
+        raise Failure(f"{what}: {actual:.6g}, expected {expected:.6g} within {tolerance:.3g}")
+
+
+def raises(function, *arguments):
+    try:
+        function(*arguments)
+    except nb.BudgetError as error:
+        return str(error)
+    raise Failure(f"{function.__name__}{arguments} did not fail")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# Known answers
+
+def test_leeson_known():
+    # P = 1 V^2 / 500 ohm = 2 mW, 2kT/P = 4.142e-18, (f0 / 2Q df)^2 = 2.5e5, so -119.85 dBc/Hz
+    close(nb.leeson(1e6, 10e9, 10, 250, 1.0, 1.0, 300), -119.848, 0.3, "Leeson at 1 MHz")
+    close(nb.leeson(1e6, 10e9, 10, 250, 1.0, 2.0, 300), -116.838, 0.3, "Leeson with F = 2")
+
+
+def test_isf_matches_leeson():
+    # A sinusoidal ISF and the tank's own noise give Leeson's figure with F = 1.
+    f0, quality, resistance, amplitude, temperature = 10e9, 10.0, 250.0, 1.0, 300.0
+    capacitance = quality / (2 * math.pi * f0 * resistance)
+    charge = capacitance * amplitude
+    phases = 2 * math.pi * np.arange(24) / 24
+    isf = nb.fourier_fit(phases, -np.sin(phases) / charge)
+    frequency = np.logspace(5, 11, 31)
+    density = 2 * math.sqrt(4 * nb.BOLTZMANN * temperature / resistance) * np.ones_like(frequency)
+    points = 2 * math.pi * np.arange(16) / 16
+    s_phi, _ = nb.oscillator_phase_noise(isf, points, [(frequency, density)] * 16, f0, np.array([1e6]))
+    expected = nb.leeson(1e6, f0, quality, resistance, amplitude, 1.0, temperature)
+    close(10 * math.log10(s_phi[0] / 2), expected, 0.5, "ISF phase noise against Leeson")
+
+
+def test_bank_q_known():
+    # 40 of 80 cells on: (40 x 1.3 + 40 x 1.0) / (40 x 1.3 / 15 + 40 x 1.0 / 25) = 18.158,
+    # and 20 on: (26 + 60) / (1.733 + 2.4) = 20.806
+    close(nb.bank_q(80, 40, 1.3e-15, 1.0e-15, 15.0, 25.0), 18.158, 0.02, "bank Q at code 40")
+    close(nb.bank_q(80, 0, 1.3e-15, 1.0e-15, 15.0, 25.0), 25.0, 1e-9, "bank Q with every cell off")
+    close(nb.bank_q(80, 80, 1.3e-15, 1.0e-15, 15.0, 25.0), 15.0, 1e-9, "bank Q with every cell on")
+    close(nb.bank_q(80, 20, 1.3e-15, 1.0e-15, 15.0, 25.0), 20.806, 0.02, "bank Q at code 20")
+
+
+def test_bank_q_range():
+    raises(nb.bank_q, 80, 81, 1.3e-15, 1.0e-15, 15.0, 25.0)
+    raises(nb.bank_q, 80, -1, 1.3e-15, 1.0e-15, 15.0, 25.0)
+
+
+def test_cell_admittance():
+    # 1 fF with Q 20 at 10 GHz
+    omega = 2 * math.pi * 10e9
+    capacitance, quality = nb.cell_from_admittance(10e9, omega * 1e-15 / 20, omega * 1e-15)
+    close(capacitance, 1e-15, 1e-18, "cell capacitance")
+    close(quality, 20.0, 1e-6, "cell Q")
+    raises(nb.cell_from_admittance, 10e9, -1e-6, 1e-4)
+
+
+def test_dsm_formula():
+    # 1.25 MHz at 78.125 MHz and 10 GHz: 0.4619 ps
+    close(nb.dsm_formula(1.25e6, 78.125e6, 10e9) * 1e12, 0.4619, 0.002, "quantisation sigma")
+
+
+def test_dsm_spectrum():
+    # Over all frequencies the interpolated phase holds 2/3 of the sample variance.
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    frequency = np.linspace(1.0, 40 * rate, 400001)
+    variance = np.trapezoid(nb.dsm_psd(frequency, step, rate, f0), frequency)
+    close(math.sqrt(variance), math.sqrt(2 / 3) * nb.dsm_formula(step, rate, f0), 0.01e-12, "modulator jitter")
+
+
+def test_edge_white():
+    # 10 nV/rtHz from 100 kHz to 100 GHz over 10 V/ns is 316 fs
+    frequency = np.logspace(5, 11, 31)
+    density = 10e-9 * np.ones_like(frequency)
+    sigma, psd = nb.edge_jitter([(frequency, density)], [1.0], 10e9, 312.5e6)
+    close(sigma * 1e15, 316.2, 1.0, "edge jitter")
+    grid = np.logspace(0, math.log10(156.25e6) - 1e-9, 20001)
+    close(math.sqrt(np.trapezoid(psd(grid), grid)) * 1e15, 316.2, 3.0, "edge jitter PSD")
+
+
+def test_edge_weights():
+    # Levels at 1 and 3 nV/rtHz with weights 3:1 give rms 1.73 nV/rtHz.
+    frequency = np.logspace(5, 11, 31)
+    quiet = (frequency, 1e-9 * np.ones_like(frequency))
+    loud = (frequency, 3e-9 * np.ones_like(frequency))
+    sigma, _ = nb.edge_jitter([quiet, loud], [3.0, 1.0], 1e9, 312.5e6)
+    close(sigma * 1e15, math.sqrt(3.0) * 1e-9 * math.sqrt(1e11) * 1e15 / 1e9, 5.0, "weighted edge jitter")
+    sigma_swapped, _ = nb.edge_jitter([loud, quiet], [1.0, 3.0], 1e9, 312.5e6)
+    close(sigma_swapped, sigma, 1e-18, "weights in the other order")
+
+
+def test_loop_crossover():
+    # Ip R Kvp / (2 pi N) = 0.9 mA x 2 kohm x 450 MHz/V / (2 pi 32) = 4.03 MHz
+    parameters = dict(ipup=0.9e-3, ipdn=0.9e-3, r=2000.0, cr=1.45e-12, kvp=450e6, kfine=-1.25e6,
+                      fref=312.5e6, ratio=32, shift=12, tpfd=0.0)
+    loop = nb.Loop(parameters, 1.0)
+    crossover = 0.9e-3 * 2000 * 450e6 / (2 * math.pi * 32)
+    close(crossover / 1e6, 4.03, 0.01, "crossover")
+    close(abs(loop.open_loop(crossover)), 1.0, 0.03, "open-loop gain at the crossover")
+    close(loop.reference(1e4), 1.0, 1e-3, "reference transfer in band")
+    close(loop.oscillator(300e6), 1.0, 0.05, "oscillator transfer out of band")
+
+
+def test_isf_known():
+    # A tank whose crossings step by -0.8 sin(x) q / qmax at every kick
+    f0, charge, qmax = 10e9, 10e-15, 0.5e-12
+    kicks = np.array(nb.kick_times(f0, 24, 5, 1e-9))
+    phase_of = lambda time: 2 * math.pi * ((time - 0.3e-12) * f0 % 1.0)
+    steps = -0.8 * np.sin(phase_of(kicks)) * charge / qmax
+    time = np.arange(0, kicks[-1] + 1.2e-9, 0.5e-12)
+    phase = 2 * math.pi * f0 * (time - 0.3e-12) + np.sum(steps[None, :] * (time[:, None] > kicks[None, :]), axis=1)
+    tank = np.sin(phase)
+    phases, sensitivity, frequency, _ = nb.impulse_sensitivity(time, tank, kicks, np.full(len(kicks), charge))
+    expected = -0.8 * np.sin(phases) / qmax
+    error = np.max(np.abs(sensitivity - expected)) * qmax
+    if error > 0.02:
+        raise Failure(f"ISF off by {error:.3f} of its peak")
+    close(frequency, f0, 1e6, "tank frequency")
+
+
+def test_isf_sign():
+    # Charge into tp just before the rising crossing advances the phase.
+    f0, charge, qmax = 10e9, 10e-15, 0.5e-12
+    kicks = np.array(nb.kick_times(f0, 24, 5, 1e-9))
+    steps = np.cos(2 * math.pi * (kicks * f0 % 1.0)) * charge / qmax
+    time = np.arange(0, kicks[-1] + 1.2e-9, 0.5e-12)
+    phase = 2 * math.pi * f0 * time + np.sum(steps[None, :] * (time[:, None] > kicks[None, :]), axis=1)
+    phases, sensitivity, _, _ = nb.impulse_sensitivity(time, np.sin(phase), kicks, np.full(len(kicks), charge))
+    at_zero = sensitivity[np.argmin(np.abs(np.angle(np.exp(1j * phases))))]
+    if at_zero <= 0:
+        raise Failure(f"a phase advance came out as {at_zero:.3g} rad/C")
+
+
+# Worst picks
+
+def test_worst_both_orders():
+    if nb.worst({"oscillator": 0.3, "pump": 0.7})[0] != "pump":
+        raise Failure("worst of oscillator 0.3, pump 0.7")
+    if nb.worst({"pump": 0.7, "oscillator": 0.3})[0] != "pump":
+        raise Failure("worst of pump 0.7, oscillator 0.3")
+    if nb.worst({"slow": 1.1, "typ": 0.8, "fast": 0.9}) != ("slow", 1.1):
+        raise Failure("worst corner, slow first")
+    if nb.worst({"typ": 0.8, "fast": 0.9, "slow": 1.1}) != ("slow", 1.1):
+        raise Failure("worst corner, slow last")
+    raises(nb.worst, {})
+
+
+# Inputs that must fail
+
+def test_noise_ok():
+    frequency, density = nb.read_noise(case("noise_ok.txt"))
+    close(density[0], 4.07e-9, 1e-12, "density of the good file")
+    if len(frequency) != 5:
+        raise Failure(f"{len(frequency)} rows read from the good file")
+
+
+def test_noise_missing():
+    raises(nb.read_noise, case("noise_not_there.txt"))
+
+
+def test_noise_garbled():
+    for name in ("noise_garbled.txt", "noise_no_header.txt", "noise_short_row.txt", "noise_negative.txt",
+                 "noise_nan.txt", "noise_wrong_columns.txt", "noise_empty.txt", "noise_descending.txt"):
+        raises(nb.read_noise, case(name))
+
+
+def test_isf_garbled():
+    raises(nb.read_waves, case("noise_isf_garbled.txt"), ["tank"])
+    raises(nb.read_waves, case("noise_isf_no_tank.txt"), ["tank"])
+    raises(nb.read_kicks, case("noise_kicks_garbled.txt"))
+
+
+def test_isf_unsampled():
+    # kicks bunched in a third of the cycle can't give the ISF
+    phases = np.linspace(0, 2, 20)
+    raises(nb.fourier_fit, phases, np.sin(phases))
+
+
+def test_parameters_garbled():
+    raises(nb.read_parameters, "kvp=450e6 r=two")
+    raises(nb.read_parameters, "kvp")
+    raises(nb.read_parameters, "kvp=nan")
+
+
+def test_budget_missing_run():
+    with tempfile.TemporaryDirectory() as folder:
+        status = nb.main(["budget", "--isf", folder, "--osc", folder, "--chain", folder, "--cml", folder,
+                          "--pump", folder, "--bank", folder, "--parameters", "kvp=1"])
+    if status == 0:
+        raise Failure("the budget passed without any run")
+
+
+def main():
+    tests = {name[5:]: function for name, function in globals().items() if name.startswith("test_")}
+    if len(sys.argv) != 2 or sys.argv[1] not in tests:
+        print(f"usage: noise_budget_test.py {'|'.join(sorted(tests))}", file=sys.stderr)
+        return 2
+    try:
+        tests[sys.argv[1]]()
+    except Failure as failure:
+        print(f"fail: {failure}")
+        return 1
+    print("pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

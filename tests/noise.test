@@ -1,0 +1,48 @@
+# Tests of the noise budget (model/noise_budget.py) on signals with known answers
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set python python3
+if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+    set python $::env(PYTHON_EXE)
+}
+
+# One Python check by name; a check that can't run is a failure, never a skip.
+proc check {name} {
+    global python root
+    if {[catch {exec $python [file join $root model noise_budget_test.py] $name 2>@1} output]} {
+        return [string trim $output]
+    }
+    return [lindex [split [string trim $output] \n] end]
+}
+
+# Known answers
+test noise-1.1 {Leeson's formula at 1 MHz, and with F doubled} {check leeson_known} pass
+test noise-1.2 {a sinusoidal ISF with the tank's own noise gives Leeson's figure} {check isf_matches_leeson} pass
+test noise-1.3 {bank Q at codes 0, 20, 40 and 80} {check bank_q_known} pass
+test noise-1.4 {bank Q refuses a code outside the bank} {check bank_q_range} pass
+test noise-1.5 {cell capacitance and Q from admittance} {check cell_admittance} pass
+test noise-1.6 {quantisation sigma of the fine bank} {check dsm_formula} pass
+test noise-1.7 {modulator phase spectrum holds 2/3 of the sample variance} {check dsm_spectrum} pass
+test noise-1.8 {edge jitter of white noise over a known slope} {check edge_white} pass
+test noise-1.9 {edge jitter weights levels by time, in both orders} {check edge_weights} pass
+test noise-1.10 {loop crossover and transfer limits} {check loop_crossover} pass
+test noise-1.11 {ISF recovered from a tank with known phase steps} {check isf_known} pass
+test noise-1.12 {a phase advance comes out positive} {check isf_sign} pass
+
+# Worst picks
+test noise-2.1 {largest source and worst corner with unequal values in both orders} {check worst_both_orders} pass
+
+# Inputs that must fail
+test noise-3.1 {a good .noise file is read} {check noise_ok} pass
+test noise-3.2 {a missing .noise file fails} {check noise_missing} pass
+test noise-3.3 {garbled .noise files fail} {check noise_garbled} pass
+test noise-3.4 {garbled ISF waves and kick lists fail} {check isf_garbled} pass
+test noise-3.5 {kicks that leave part of the cycle unsampled fail} {check isf_unsampled} pass
+test noise-3.6 {garbled loop parameters fail} {check parameters_garbled} pass
+test noise-3.7 {the budget fails when its runs are missing} {check budget_missing_run} pass
+test noise-3.8 {an unknown check name fails} {string match pass [check no_such_check]} 0
+
+cleanupTests
