@@ -21,6 +21,9 @@ if {[catch {
     set start [clock milliseconds]
     set result [noise::budget $osc $pump]
     puts [dict get $result report]
+    dict for {source share} [dict get $result shares] {
+        puts "share of $source: $share ps"
+    }
     puts "noise: [format %.1f [dict get $result analysis_seconds]] s of ngspice analysis, [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s wall for the budget"
     spice::print jitter_ps [dict get $result jitter_ps]
     spice::print sampler_jitter_ps [dict get $result sampler_jitter_ps]

@@ -605,10 +605,18 @@ def oscillator_results(isf_folder, noise_folder, points, offsets):
                 isf=isf, point_phases=point_phases)
 
 
-def block_results(levels, folder, fref):
+def find_result(folders, name):
+    """The one folder of several that holds a result file"""
+    found = [os.path.join(folder, name) for folder in folders if os.path.isfile(os.path.join(folder, name))]
+    if len(found) != 1:
+        raise BudgetError(f"{name} is {'missing' if not found else 'in more than one run'} under {' '.join(folders)}")
+    return found[0]
+
+
+def block_results(levels, folders, fref):
     results = {}
     for block, (_, _, row, rate) in BLOCKS.items():
-        spectra = [read_noise(os.path.join(folder, f"{block}_noise_{index}.txt")) for index in range(len(LEVELS))]
+        spectra = [read_noise(find_result(folders, f"{block}_noise_{index}.txt")) for index in range(len(LEVELS))]
         facts = levels[block]
         sigma, psd = edge_jitter(spectra, facts["weights"], facts["slope"], rate * fref)
         results[block] = dict(row=row, sigma=sigma, psd=psd)
@@ -673,11 +681,11 @@ def command_budget(arguments):
 
     out = sys.stdout
     print(f"jitter_ps = {total_jitter * 1e12:.6g}", file=out)
-    print("note = integrated rms jitter of I, 10 kHz to 100 MHz, an estimate from schematic device noise "
+    print("note: integrated rms jitter of I, 10 kHz to 100 MHz, an estimate from schematic device noise "
           "and sensitivities (.noise at bias points of the cycle and the oscillator's ISF), not a noisy transient", file=out)
     for name, description in SOURCES:
         print(f"share_{name}_ps = {shares[name] * 1e12:.6g}", file=out)
-        print(f"share_{name}_about = {description}", file=out)
+        print(f"about_{name}: {description}", file=out)
     print(f"dsm_formula_ps = {dsm_formula(loop.step, loop.control_rate, f0) * 1e12:.6g}", file=out)
     print(f"sampler_jitter_ps = {sampler * 1e12:.6g}", file=out)
     for block in BLOCKS:
@@ -702,7 +710,7 @@ def command_budget(arguments):
     for code in codes:
         print(f"bank_q_code_{code} = {bank_q(cells, code, c_on, c_off, q_on, q_off):.6g}", file=out)
     name, value = worst(shares)
-    print(f"largest_source = {name}", file=out)
+    print(f"largest_source: {name}", file=out)
 
     if arguments.table:
         with open(arguments.table, "w") as handle:
@@ -760,8 +768,9 @@ def main(argv=None):
     levels.add_argument("--after", type=float, default=0.6e-9)
 
     budget = commands.add_parser("budget", help="the jitter budget")
-    for name in ("isf", "osc", "chain", "cml", "pump", "bank"):
+    for name in ("isf", "osc", "chain", "pump", "bank"):
         budget.add_argument(f"--{name}", required=True)
+    budget.add_argument("--cml", nargs="+", required=True)
     budget.add_argument("--parameters", required=True)
     budget.add_argument("--points", type=int, default=16)
     budget.add_argument("--after", type=float, default=0.6e-9)

@@ -210,7 +210,7 @@ def test_parameters_garbled():
 
 def test_budget_missing_run():
     with tempfile.TemporaryDirectory() as folder:
-        status = nb.main(["budget", "--isf", folder, "--osc", folder, "--chain", folder, "--cml", folder,
+        status = nb.main(["budget", "--isf", folder, "--osc", folder, "--chain", folder, "--cml", folder, folder,
                           "--pump", folder, "--bank", folder, "--parameters", "kvp=1"])
     if status == 0:
         raise Failure("the budget passed without any run")

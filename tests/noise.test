@@ -45,4 +45,40 @@ test noise-3.6 {garbled loop parameters fail} {check parameters_garbled} pass
 test noise-3.7 {the budget fails when its runs are missing} {check budget_missing_run} pass
 test noise-3.8 {an unknown check name fails} {string match pass [check no_such_check]} 0
 
+# Bank codes for the decks
+lappend auto_path [file join $root bench lib]
+package require noise
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "noise_test.[pid]"]
+file mkdir $scratch
+
+proc cells_folder {name} {
+    global root scratch
+    set path [file join $scratch $name]
+    file mkdir $path
+    file copy -force [file join $root tests cases $name.spice] [file join $path cells.spice]
+    return $path
+}
+
+test noise-4.1 {fine cells counted from the corner's bank_fine} {
+    noise::fine_cells [cells_folder noise_cells_80]
+} 80
+
+test noise-4.2 {a netlist without bank_fine fails} {
+    list [catch {noise::fine_cells [cells_folder noise_cells_none]} message] $message
+} {1 {the corner's netlist has no bank_fine}}
+
+test noise-4.3 {coarse 65 sets c0 and c6, fine 37 sets f0 to f36} {
+    set ::env(SIGNOFF_VDD) 1.2
+    set path [cells_folder noise_cells_80]
+    noise::codes $path 65 37
+    set text [spice::read_file [file join $path codes.spice]]
+    list [regexp -all -line {^vc\d+ c\d+ 0 1.2$} $text] [regexp -line {^vc0 c0 0 1.2$} $text] \
+        [regexp -line {^vc6 c6 0 1.2$} $text] [regexp -all -line {^vf\d+ f\d+ 0 1.2$} $text] \
+        [regexp -line {^vf36 f36 0 1.2$} $text] [regexp -line {^vf37 f37 0 0$} $text] \
+        [regexp -all {\mf\d+\M} [lindex [regexp -inline {xosc[^\n]*(\n\+[^\n]*)*} $text] 0]]
+} {2 1 1 37 1 1 80}
+
+file delete -force $scratch
+
 cleanupTests

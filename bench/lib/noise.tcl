@@ -9,7 +9,7 @@ namespace eval noise {
 
     # impulse sensitivity: kicks, periods between kicks, charge of each
     variable kicks 20
-    variable spacing 5
+    variable spacing 4
     variable charge 10e-15
 
     # points of the tank cycle held for .noise
@@ -50,7 +50,7 @@ proc noise::fine_cells {path} {
         error "the corner's netlist has no bank_fine"
     }
     set count 0
-    while {[regexp -nocase "(^|\\s)f$count(\\s|$)" $ports]} {
+    while {[regexp -nocase "(^|\\s)f${count}(\\s|\$)" $ports]} {
         incr count
     }
     if {$count == 0} {
@@ -113,7 +113,7 @@ proc noise::prepare {name osc} {
             budget_step held --isf [file join $spice::run noise_isf] --folder $path \
                 --f0 [dict get $osc fpre] --points $points
         }
-        cml {
+        cml_ref - cml_bb - cml_d1 - cml_div {
             budget_step levels --chain [file join $spice::run noise_chain] --folder $path \
                 --vdd [spice::setting SIGNOFF_VDD]
         }
@@ -126,8 +126,11 @@ proc noise::prepare {name osc} {
 
 proc noise::deck {name} {
     variable decks
+    if {[string match cml_* $name]} {
+        return [file join $decks $name.sp]
+    }
     return [file join $decks [dict get {isf osc_isf.sp chain chain_tran.sp osc osc_noise.sp
-        cml cml_noise.sp pump pump_noise.sp bank bank_q.sp} $name]]
+        pump pump_noise.sp bank bank_q.sp} $name]]
 }
 
 # The budget at this corner from the block fits (pll::fits gives osc and pump). With parallel
@@ -147,14 +150,14 @@ proc noise::budget {osc pump {parallel 0}} {
             set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
         }
         set jobs {}
-        foreach name {osc cml} {
+        foreach name {osc cml_ref cml_bb cml_d1 cml_div} {
             lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
         }
         foreach {name job} $jobs {
             set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
         }
     } else {
-        foreach name {isf chain osc cml pump bank} {
+        foreach name {isf chain osc cml_ref cml_bb cml_d1 cml_div pump bank} {
             set log [spice::ngspice [prepare $name $osc] [deck $name]]
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
@@ -173,7 +176,8 @@ proc noise::budget {osc pump {parallel 0}} {
     set run $spice::run
     set output [budget_step budget \
         --isf [file join $run noise_isf] --osc [file join $run noise_osc] \
-        --chain [file join $run noise_chain] --cml [file join $run noise_cml] \
+        --chain [file join $run noise_chain] \
+        --cml {*}[lmap name {ref bb d1 div} {file join $run noise_cml_$name}] \
         --pump [file join $run noise_pump] --bank [file join $run noise_bank] \
         --points $points --parameters [join $parameters] \
         --table [file join $run noise_budget.txt]]
@@ -181,7 +185,11 @@ proc noise::budget {osc pump {parallel 0}} {
     set result [dict create analysis_seconds $seconds report $output]
     set shares [dict create]
     foreach line [split $output \n] {
-        if {![regexp {^(\S+) = (.*)$} $line -> name value]} {
+        if {[regexp {^(\S+): (.*)$} $line -> name text]} {
+            dict set result $name $text
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![measure::is_number $value]} {
             error "noise budget: unreadable line \"$line\""
         }
         if {[regexp {^share_(.*)_ps$} $name -> source]} {

@@ -78,7 +78,7 @@ while index < nlevels
   let output = 0
   foreach run bb
     if output = 0
-      noise v(xbb.mp, xbb.mn) vbb_p dec 5 1e5 1e11
+      noise v(xbb.mp, xbb.mn) vbb_p dec 3 1e5 1e11
     end
     set plot_name = noise$&plot_number
     setplot $plot_name

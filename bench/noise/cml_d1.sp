@@ -122,13 +122,13 @@ while index < nlevels
   let output = 0
   foreach run buf d1i d1
     if output = 0
-      noise v(ckp_b, ckn_b) vbuf_p dec 5 1e5 1e11
+      noise v(ckp_b, ckn_b) vbuf_p dec 3 1e5 1e11
     end
     if output = 1
-      noise v(ip_1, in_1) vd1_p dec 5 1e5 1e11
+      noise v(ip_1, in_1) vd1_p dec 3 1e5 1e11
     end
     if output = 2
-      noise v(d2p_1, d2n_1) vd1_p dec 5 1e5 1e11
+      noise v(d2p_1, d2n_1) vd1_p dec 3 1e5 1e11
     end
     set plot_name = noise$&plot_number
     setplot $plot_name

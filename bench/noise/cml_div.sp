@@ -162,19 +162,19 @@ while index < nlevels
   let output = 0
   foreach run d2 d3 d4 d5 cfb
     if output = 0
-      noise v(d3p_2, d3n_2) vd2_p dec 5 1e5 1e11
+      noise v(d3p_2, d3n_2) vd2_p dec 3 1e5 1e11
     end
     if output = 1
-      noise v(d4p_3, d4n_3) vd3_p dec 5 1e5 1e11
+      noise v(d4p_3, d4n_3) vd3_p dec 3 1e5 1e11
     end
     if output = 2
-      noise v(d5p_4, d5n_4) vd4_p dec 5 1e5 1e11
+      noise v(d5p_4, d5n_4) vd4_p dec 3 1e5 1e11
     end
     if output = 3
-      noise v(fbp_5, fbn_5) vd5_p dec 5 1e5 1e11
+      noise v(fbp_5, fbn_5) vd5_p dec 3 1e5 1e11
     end
     if output = 4
-      noise v(clk_cf) vcfb_p dec 5 1e5 1e11
+      noise v(clk_cf) vcfb_p dec 3 1e5 1e11
     end
     set plot_name = noise$&plot_number
     setplot $plot_name

@@ -81,10 +81,10 @@ while index < nlevels
   let output = 0
   foreach run rx cref
     if output = 0
-      noise v(rp_rx, rn_rx) vrx_p dec 5 1e5 1e11
+      noise v(rp_rx, rn_rx) vrx_p dec 3 1e5 1e11
     end
     if output = 1
-      noise v(clk_cr) vcref_p dec 5 1e5 1e11
+      noise v(clk_cr) vcref_p dec 3 1e5 1e11
     end
     set plot_name = noise$&plot_number
     setplot $plot_name

@@ -73,7 +73,7 @@ while index < npoints
   set name = hold_e_$&index
   let level = $name
   alter ve dc = $&level
-  noise v(out) vhp dec 5 1e5 1e11
+  noise v(out) vhp dec 4 1e5 1e11
   set plot_name = noise$&plot_number
   setplot $plot_name
   set file = osc_noise_$&index

@@ -1,0 +1,114 @@
+The noise budget
+================
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the
+jitter row is an estimate. ``model/noise_budget.py`` combines the oscillator's impulse
+sensitivity function (ISF), measured with charge kicks in one transient, with ``.noise``
+results of every block at points of its cycle, and shapes each source by the loop's transfer
+functions. Every figure it gives is an estimate from schematic device noise and
+sensitivities. The jitter of a noiseless run is never used as random jitter.
+
+``noise::budget`` in ``bench/lib/noise.tcl`` runs the decks under ``bench/noise`` at one
+corner, each in its own run folder, and then the Python budget. It takes the loop bench's fits
+(the ``osc`` and ``pump`` dicts of ``pll::fits``), the tracking shift 12, N = 32 and
+fref = 312.5 MHz, and returns jitter_ps, each source's share and the sampler jitter.
+
+The runs
+--------
+
+=================  ====================================================================  =================
+Deck               What is simulated                                                     Result
+=================  ====================================================================  =================
+``osc_isf.sp``     oscillator (coil, banks at the fitted codes, varactor at vcm, core,   ISF, amplitude,
+                   ptat) with vco_buffer and 25 fF a side as load, 20 kicks of 10 fC     held points
+                   into tp and out of tn, one every 4.38 periods, 2 ps maximum step
+``chain_tran.sp``  the same oscillator driving vco_buffer, D1 with its I/Q loads, D2     input levels,
+                   to D5, ref_rx from a 50 ohm source with 30 ps edges, bbpd and the     time weights,
+                   three converters, 2.2 ns at 2 ps                                      edge slopes
+``osc_noise.sp``   the oscillator with tp and tn held at 16 points of its cycle, the    noise current
+                   bases and the tail held at DC only (10 H), and the tank alone with    into the tank,
+                   the core off                                                          tank admittance
+``cml_*.sp``       ref_rx, clk_ref converter, bbpd, vco_buffer, D1, D2 to D5 and the     output noise at
+                   clk_fb converter, each loaded by its next stage, inputs held at       five levels
+                   five levels across a transition
+``pump_noise.sp``  cp with ptat and the varactor's load, up and down both low, then      vctrl noise
+                   both high
+``bank_q.sp``      one fine cell at the oscillator frequency, switch off and on          cell C and Q
+=================  ====================================================================  =================
+
+The kicks walk across the cycle by a golden fraction of a period, so they cover it evenly
+whatever the oscillator's actual frequency. The rising zero crossings of the tank are fitted
+with a slow cubic drift plus one step after each kick, leaving out the two periods after a kick
+while the amplitude recovers. The steps, divided by the kick's charge, give the ISF in rad/C.
+
+A latch with its clock held part-way has no operating point that Newton finds from zero, so
+the latch nodes of every divider and of the sampler are pinned to their state in
+``chain_tran.sp`` through 10 H inductors. The inductors hold the DC point and leave the nodes
+free at the noise frequencies. The converters are loaded by an inverter in place of the
+flip-flop's clock pin for the same reason, and the CML decks run as four separate ngspice
+runs because the operating point of all the stages together did not converge.
+
+From noise to jitter
+--------------------
+
+The oscillator's open-loop phase noise is
+
+.. math::
+
+   S_\phi(f) = \frac{\overline{h(x)^2 S_i(x, f_0)} + \left(\overline{h(x) \sqrt{S_{1/f}(x, f)}}\right)^2}{(2\pi f)^2}
+
+where h is the ISF in rad/C, S_i the differential noise current into the held tank at point x
+of the cycle, and S_1/f its excess at low frequency over its value at 100 MHz. The mean runs
+over the 16 held points. The Leeson check uses the tank's resonance, differential parallel
+resistance and Q from the admittance run, the amplitude from the transient, and a noise factor
+equal to the mean held noise current over 4kT/R.
+
+A CML stage's edge jitter is the time-weighted output noise over the output slope at its
+crossing. The weights are the shares of the cycle that the input spends near each held level.
+The noise below half the edge rate stays correlated from edge to edge, and the rest is spread
+flat up to half the edge rate. The reference path, the divider chain and the clk_fb converter
+are sampled at fref, and vco_buffer, D1 and the I buffer at 10 GHz.
+
+The loop is linear in the phase domain. The proportional path is Ip Z(s) 2 pi Kvp / (2 pi N s)
+with Z = R / (1 + s R Cr), and the bang-bang path is g Kbb / (N s^2) with g = 2^-12 of a fine step
+a decision and Kbb = sqrt(2/pi) / sigma, where sigma is the sampler jitter from the same
+budget. The PFD's delay plus half a reference period, and two clk_ctrl periods on the integral
+path, are included as delays. The sources are shaped as follows.
+
+==========================  ===========================================================  ===================
+Source                      Spectrum before the loop                                     Loop transfer
+==========================  ===========================================================  ===================
+delta-sigma quantisation    2 (step^2 / 12) T^3 sinc^4(f T) in cycles^2, T = 1 / 78.125  high-pass 1/(1+G)
+                            MHz (the budget figure is step / (fs f0 sqrt(12)))
+oscillator core and tank    S_phi above                                                  high-pass
+pump, R and vctrl           Kvp^2 S_v / f^2, with S_v weighted 20 % both sources on      high-pass
+ref_rx and clk_ref          edge jitter of ref_rx and the converter                      low-pass G/(1+G)
+converter
+divider chain               edge jitter of D1 (to D2), D2 to D5 and the clk_fb           low-pass
+                            converter
+vco_buffer, D1, I buffer    edge jitter of vco_buffer and of D1 to I                     none
+bang-bang dither            decision noise (1 - 2/pi) through the integral path          high-pass
+==========================  ===========================================================  ===================
+
+The integrated jitter of I is taken from 10 kHz to 100 MHz. I runs at 5 GHz, so its phase
+noise is the 10 GHz phase noise less 6 dB, and its jitter in seconds is the same. The sampler
+jitter (the reference path, the sampler and the divider chain, per edge) is what the model
+bench injects as reference timing noise.
+
+The fine bank's Q comes from one cell's C and Q on and off,
+QCB = Qoff (N + Non (beta - 1)) / (N + Non (beta gamma - 1)) with beta = Con/Coff and
+gamma = Qoff/Qon, at the two codes that the modulator dithers between.
+
+Results
+-------
+
+RESULTS
+
+What the budget leaves out
+--------------------------
+
+The PFD's flip-flops are not simulated for noise, so the row for ref_rx, the converters and the
+PFD holds ref_rx and the converter only. Limit cycles of the bang-bang path are not linear and
+only the model's transient shows them. The reference source is noiseless, as the row
+requires. Baseband current into the tank is weighted by the ISF's mean as if it charged the
+tank, although the coil carries most of it to vcc, so the flicker term is pessimistic.
