@@ -10,6 +10,10 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
+# A sinusoidal ISF with stationary noise gives Leeson's figure exactly. The class-B core's
+# noise, which peaks where its ISF does, is expected to move it by a few dB and no more.
+LEESON_TOLERANCE = 6.0
+
 # integration band of the jitter row, and the frequency grid of the budget
 BAND = (1e4, 1e8)
 GRID = np.logspace(4, 8, 801)
@@ -522,17 +526,18 @@ def chain_levels(waves_path, vdd, after):
         else:
             slope = slope_at_crossings(time, waves[outputs[0]] - waves[outputs[1]], 0.0, after)
 
-        # the last rising input edge, where each level is passed once
-        middle = crossings(time, differential - centre, 0.0, "rise")
-        middle = middle[middle >= after]
-        if not len(middle):
-            raise BudgetError(f"{block}: no rising input edge after {after:.3g} s")
+        # the last input edge of either sense, where each level is passed once
+        edges = {edge: crossings(time, differential - centre, 0.0, edge) for edge in ("rise", "fall")}
+        last = max(((moment, edge) for edge, moments in edges.items() for moment in moments if moment >= after),
+                   default=None)
+        if last is None:
+            raise BudgetError(f"{block}: no input edge after {after:.3g} s")
         times = []
         for level in LEVELS:
-            passing = crossings(time, differential - centre, level * amplitude, "rise")
+            passing = crossings(time, differential - centre, level * amplitude, last[1])
             if not len(passing):
-                raise BudgetError(f"{block}: input never rises through {level:+.1f} of its swing")
-            times.append(passing[np.argmin(np.abs(passing - middle[-1]))])
+                raise BudgetError(f"{block}: input never passes {level:+.1f} of its swing")
+            times.append(passing[np.argmin(np.abs(passing - last[0]))])
         pins = {name: np.interp(times, time, waves[wave]) for name, wave in PINS.get(block, {}).items()}
         levels[block] = {"common": common, "centre": centre, "amplitude": amplitude, "weights": weights,
                          "slope": slope, "pins": pins}
@@ -703,6 +708,8 @@ def command_budget(arguments):
     print(f"osc_pn_1mhz_dbc = {isf_dbc:.6g}", file=out)
     print(f"leeson_1mhz_dbc = {leeson_dbc:.6g}", file=out)
     print(f"leeson_difference_db = {isf_dbc - leeson_dbc:.6g}", file=out)
+    verdict = "agrees" if abs(isf_dbc - leeson_dbc) <= LEESON_TOLERANCE else "disagrees"
+    print(f"leeson_check: the ISF estimate {verdict} with Leeson's within {LEESON_TOLERANCE:g} dB at 1 MHz", file=out)
     print(f"fine_cell_c_on_ff = {c_on * 1e15:.6g}", file=out)
     print(f"fine_cell_c_off_ff = {c_off * 1e15:.6g}", file=out)
     print(f"fine_cell_q_on = {q_on:.6g}", file=out)
@@ -718,11 +725,17 @@ def command_budget(arguments):
             for index, frequency in enumerate(offsets):
                 values = [psd[key][index] for key in psd] + [total[index]]
                 handle.write(f"{frequency:.6e} " + " ".join(f"{v:.6e}" for v in values) + "\n")
-    if arguments.plot:
-        plot(offsets, psd, total, arguments.plot)
 
 
-def plot(offsets, psd, total, path):
+def command_plot(arguments):
+    names, data = read_table(arguments.table, minimum_rows=10)
+    if names[0] != "frequency" or names[-1] != "total":
+        raise BudgetError(f"{arguments.table} is not a budget table")
+    psd = {name: data[:, index] for index, name in enumerate(names) if 0 < index < len(names) - 1}
+    plot(data[:, 0], psd, data[:, -1], arguments.out, arguments.title)
+
+
+def plot(offsets, psd, total, path, title=""):
     """Phase noise of I by source; needs matplotlib, which nothing else here does."""
     import matplotlib
     matplotlib.use("Agg")
@@ -737,6 +750,8 @@ def plot(offsets, psd, total, path):
     axis.set_ylim(-180, -80)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
+    if title:
+        axis.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
 
@@ -776,12 +791,16 @@ def main(argv=None):
     budget.add_argument("--after", type=float, default=0.6e-9)
     budget.add_argument("--pump-share", type=float, default=0.2)
     budget.add_argument("--table")
-    budget.add_argument("--plot")
+
+    drawing = commands.add_parser("plot", help="phase noise of I by source, from a budget table (needs matplotlib)")
+    drawing.add_argument("--table", required=True)
+    drawing.add_argument("--out", required=True)
+    drawing.add_argument("--title", default="")
 
     arguments = parser.parse_args(argv)
     try:
         {"kicks": command_kicks, "held": command_held, "levels": command_levels,
-         "budget": command_budget}[arguments.command](arguments)
+         "budget": command_budget, "plot": command_plot}[arguments.command](arguments)
     except BudgetError as error:
         print(f"noise_budget: {error}", file=sys.stderr)
         return 1
