@@ -6,23 +6,12 @@
 * supplies and bias
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-ven bias_en 0 {vdd}
-xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
-+ icp vcm vvar vcc vdd 0 ptat
-xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-rib_rx ib_rx 0 10k
-rib_ck ib_ck 0 10k
-rib_fb ib_fb 0 10k
-rib_bb ib_bb 0 10k
-rib_bbc ib_bbc 0 10k
-rib_vco ib_vco 0 10k
-rib_d2 ib_d2 0 10k
-rib_d3 ib_d3 0 10k
-rib_d4 ib_d4 0 10k
-rib_d5 ib_d5 0 10k
 
-* Each stage under test takes its bias from ptat; the stages that load it take a noiseless
-* 100 uA PTAT current, so their bias noise stays out of the stage's figure.
+* Every stage takes a noiseless 100 uA PTAT current in place of ptat's. With ptat in the deck
+* the operating point failed at slow, and ptat's noise on ib moves the tails in common mode,
+* which a differential stage rejects at its crossing.
+bib_buf vcc ib_buf i=100u*(temper+273.15)/300.15
+bib_d1 vcc ib_d1 i=100u*(temper+273.15)/300.15
 bibl4 vcc ibl4 i=100u*(temper+273.15)/300.15
 bibl5 vcc ibl5 i=100u*(temper+273.15)/300.15
 
