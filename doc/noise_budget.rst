@@ -30,7 +30,8 @@ Deck               What is simulated                                            
                    the core off                                                          tank admittance
 ``cml_*.sp``       ref_rx, clk_ref converter, bbpd, vco_buffer, D1, D2 to D5 and the     output noise at
                    clk_fb converter, each loaded by its next stage, inputs held at       five levels
-                   five levels across a transition
+                   five levels across a transition, biased from a noiseless PTAT
+                   current
 ``pump_noise.sp``  cp with ptat and the varactor's load, up and down both low, then      vctrl noise
                    both high
 ``bank_q.sp``      one fine cell at the oscillator frequency, switch off and on          cell C and Q
@@ -46,7 +47,11 @@ the latch nodes of every divider and of the sampler are pinned to their state in
 ``chain_tran.sp`` through 10 H inductors. The inductors hold the DC point and leave the nodes
 free at the noise frequencies. The converters are loaded by an inverter in place of the
 flip-flop's clock pin for the same reason, and the CML decks run as four separate ngspice
-runs because the operating point of all the stages together did not converge.
+runs because the operating point of all the stages together did not converge. With ptat in
+the CML decks the sampler's operating point failed at slow, so they bias every stage from a
+noiseless 100 uA PTAT current. ptat's noise on ib moves a stage's tail in common mode, which
+the stage rejects at its crossing. The pump and oscillator decks keep ptat, whose vcm and icp
+noise reach vctrl directly.
 
 From noise to jitter
 --------------------
@@ -102,7 +107,53 @@ gamma = Qoff/Qon, at the two codes that the modulator dithers between.
 Results
 -------
 
-RESULTS
+The figures below come from the trying bench (``tclsh bench/noise_try.tcl``, signoff bench
+``noise``), which runs the loop bench's fits and then ``noise::budget`` one ngspice at a time.
+Every figure is a model estimate from schematic device noise and sensitivities. The fast
+corner did not run through, because ``chain_tran.sp`` found no operating point there.
+
+==========================================  ==========================  ==========  ==========
+Figure                                      Plan's budget               typ         slow
+==========================================  ==========================  ==========  ==========
+integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.459 ps    0.533 ps
+delta-sigma quantisation                    0.46                        0.219 ps    0.245 ps
+oscillator core and tank                    0.06                        0.053 ps    0.052 ps
+pump, R and vctrl                           0.08                        0.399 ps    0.469 ps
+ref_rx and clk_ref converter (no PFD)       0.10                        0.011 ps    0.014 ps
+divider chain and clk_fb converter          0.10                        0.029 ps    0.033 ps
+vco_buffer, D1 and the I buffer             0.05                        0.007 ps    0.009 ps
+bang-bang dither (no limit cycles)          0.10                        0.005 ps    0.005 ps
+quantisation by the plan's formula                                      0.272 ps    0.302 ps
+sampler jitter, per edge                    0.25 to 0.6                 0.159 ps    0.168 ps
+fine step from the fit                      1.25 MHz                    0.736 MHz   0.818 MHz
+L(1 MHz) at 10 GHz, ISF                     at most -105 dBc/Hz         -106.1      -107.4
+L(1 MHz) at 10 GHz, Leeson                                              -111.0      -108.1
+tank Q and parallel resistance, core off                                9.09, 258   8.92, 255
+fine cell Q on and off                                                  15.0, 25.4  10.0, 26.7
+bank Q at the two codes in use                                          18.9, 18.7  14.2, 14.0
+                                                                        (35, 36)    (37, 38)
+ngspice CPU of the budget's decks                                       187 s       375 s
+==========================================  ==========================  ==========  ==========
+
+The row is met at both corners with margin, and so is the stretch figure of 1.0 ps. The plan's
+budget table does not hold row by row. The pump, R and vctrl row is five to six times its
+budget and is now the largest source. With cp's vcm taken from an ideal 0.6 V source in a
+copy of ``pump_noise.sp`` at typical, that share falls only to 0.306 ps (total 0.381 ps), so
+most of it is the pump's own noise during the 20 % of the cycle with both sources on and the
+low-frequency noise of its mirrors, which the loop suppresses only above a few hundred kHz.
+The quantisation row is below its budget only because the fitted fine step is 0.74 to 0.82
+MHz and not the planned 1.25 MHz. At 1.25 MHz it would scale to about 0.37 ps, and the total
+at typical to about 0.55 ps. The sampler jitter (0.16 to 0.17 ps) is below the 0.25 ps at
+which the plan sized the tracking gain, so the integral zero will sit higher than the plan
+assumed. The model bench should measure peaking with this figure injected.
+
+The ISF estimate of the oscillator lies 0.6 to 4.9 dB above Leeson's with the same tank and
+noise factor. The class-B core's noise peaks at the zero crossings, where the ISF peaks too.
+
+.. figure:: noise_budget_typ.png
+
+   Phase noise of I by source at typical, from the budget table of the typical run above
+   (``noise_budget.py plot``, model estimate).
 
 What the budget leaves out
 --------------------------

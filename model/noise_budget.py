@@ -16,7 +16,7 @@ LEESON_TOLERANCE = 6.0
 
 # integration band of the jitter row, and the frequency grid of the budget
 BAND = (1e4, 1e8)
-GRID = np.logspace(4, 8, 801)
+GRID = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 801)
 
 
 class BudgetError(Exception):
