@@ -5,10 +5,12 @@
 + f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79 vdd gnd
 
 * series divider
-* The series capacitors shrink the cell step to about 0.11 fF differential and
-* keep it within about 10% of mid-scale from code 0 to 80.
-xcs_p tp fp cap_cmim w=12.33u l=12.33u        $ 230 fF, 1 MHz steps at mid-scale
-xcs_n tn fn cap_cmim w=12.33u l=12.33u
+* The shunt capacitors hold the divider node near 0.4 pF a side, so the cells' own 49 fF
+* of travel bends the step by only about 2 % from code 0 to 80.
+xcs_p tp fp cap_cmim w=23.2u l=23.2u            $ 811 fF, 0.134 fF differential a step at typical
+xcs_n tn fn cap_cmim w=23.2u l=23.2u
+xch_p fp gnd cap_cmim w=12u l=12u               $ 218 fF shunt
+xch_n fn gnd cap_cmim w=12u l=12u
 xrf_p fp gnd gnd rppd w=0.5u l=38.3u             $ 20 kohm, DC level of the divider node
 xrf_n fn gnd gnd rppd w=0.5u l=38.3u
 
@@ -102,8 +104,8 @@ xcell79 fp fn f79 vsd gnd fine_cell
 * wire loads
 cw_tp tp gnd 0.5f
 cw_tn tn gnd 0.5f
-cw_fp fp gnd 1f
-cw_fn fn gnd 1f
+cw_fp fp gnd 1.5f
+cw_fn fn gnd 1.5f
 cw_vsd vsd gnd 1.5f
 
 .ends bank_fine
