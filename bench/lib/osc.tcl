@@ -1,0 +1,407 @@
+# Oscillator measurements for the osc bench
+
+package require Tcl 8.6
+package require measure
+package provide osc 1.0
+
+namespace eval osc {
+    namespace export tank_frequency swing window_extremes fit predict bands coverage overlap_pct \
+        serving step_range band_spacing reach_margin drift retarget_header draw_codes confirm \
+        worst_case
+    variable bits 7
+}
+
+# Waveforms
+
+# Rising zero crossings of the differential tank voltage from start on. At least cycles
+# whole periods are needed, so a tank that stopped or never started fails.
+proc osc::tank_frequency {times values start {cycles 5}} {
+    measure::check_number tank_frequency start $start
+    set edges {}
+    foreach edge [measure::crossings $times $values 0.0 rise] {
+        if {$edge >= $start} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < $cycles + 1} {
+        error "tank_frequency: [llength $edges] rising crossings after $start, at least [expr {$cycles + 1}] needed"
+    }
+    return [measure::frequency $edges]
+}
+
+# Lowest and highest value from start on
+proc osc::window_extremes {times values start} {
+    measure::check_number window_extremes start $start
+    measure::check_series window_extremes times $times 2
+    measure::check_values window_extremes values $values [llength $times]
+    set low {}
+    set high {}
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$low eq {} || $value < $low} {
+            set low $value
+        }
+        if {$high eq {} || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq {}} {
+        error "window_extremes: no sample after $start"
+    }
+    return [list $low $high]
+}
+
+# Peak differential swing, half the peak-to-peak of the tank voltage
+proc osc::swing {times values start} {
+    lassign [window_extremes $times $values $start] low high
+    return [expr {($high - $low) / 2.0}]
+}
+
+# Additive capacitance fit
+
+# 1/f^2 is linear in the tank capacitance, so each coarse bit adds its own term and the fine
+# code a term in n and n^2 (the series divider bends the step a little). y is in 1/GHz^2
+# and the fine code is scaled to 0..1 to keep the normal equations well conditioned.
+proc osc::terms {coarse fine cells quadratic} {
+    variable bits
+    set row [list 1.0]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend row [expr {($coarse >> $bit) & 1 ? 1.0 : 0.0}]
+    }
+    set x [expr {double($fine) / $cells}]
+    lappend row $x
+    if {$quadratic} {
+        lappend row [expr {$x * $x}]
+    }
+    return $row
+}
+
+proc osc::check_code {caller coarse fine cells} {
+    variable bits
+    if {![string is integer -strict $coarse] || $coarse < 0 || $coarse >= (1 << $bits)} {
+        error "$caller: coarse code \"$coarse\" out of range"
+    }
+    if {![string is integer -strict $fine] || $fine < 0 || $fine > $cells} {
+        error "$caller: fine code \"$fine\" out of range"
+    }
+}
+
+# Least squares by the normal equations and Gaussian elimination with partial pivoting
+proc osc::solve {rows targets} {
+    set size [llength [lindex $rows 0]]
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum 0.0
+            foreach row $rows target $targets {
+                set right [expr {$j < $size ? [lindex $row $j] : $target}]
+                set sum [expr {$sum + [lindex $row $i] * $right}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    set scale 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set scale [expr {max($scale, abs([lindex $matrix $i $i]))}]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-9 * $scale} {
+            error "fit: the runs do not determine term $column of the model"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $i $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $column $j]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# runs: list of {coarse fine frequency_hz}. The n^2 term is fitted when three or more fine
+# codes were run.
+proc osc::fit {runs cells} {
+    if {![string is integer -strict $cells] || $cells < 1} {
+        error "fit: cell count \"$cells\" is not a positive integer"
+    }
+    set fines {}
+    foreach run $runs {
+        if {[catch {llength $run} length] || $length != 3} {
+            error "fit: run \"$run\" is not {coarse fine frequency}"
+        }
+        lassign $run coarse fine frequency
+        check_code fit $coarse $fine $cells
+        measure::check_number fit frequency $frequency
+        if {$frequency <= 0} {
+            error "fit: frequency $frequency is not positive"
+        }
+        if {$fine ni $fines} {
+            lappend fines $fine
+        }
+    }
+    set quadratic [expr {[llength $fines] >= 3}]
+    set rows {}
+    set targets {}
+    foreach run $runs {
+        lassign $run coarse fine frequency
+        lappend rows [terms $coarse $fine $cells $quadratic]
+        lappend targets [expr {(1e9 / $frequency) ** 2}]
+    }
+    if {[llength $rows] < [llength [lindex $rows 0]]} {
+        error "fit: [llength $rows] runs for [llength [lindex $rows 0]] terms"
+    }
+    return [dict create cells $cells quadratic $quadratic terms [solve $rows $targets]]
+}
+
+proc osc::predict {model coarse fine} {
+    set cells [dict get $model cells]
+    check_code predict $coarse $fine $cells
+    set y 0.0
+    foreach term [dict get $model terms] value [terms $coarse $fine $cells [dict get $model quadratic]] {
+        set y [expr {$y + $term * $value}]
+    }
+    if {$y <= 0} {
+        error "predict: the model gives no frequency at coarse $coarse fine $fine"
+    }
+    return [expr {1e9 / sqrt($y)}]
+}
+
+# Bands and coverage
+
+# Each coarse code's band: {coarse high low}, fine code 0 at the top and every cell on at the bottom
+proc osc::bands {model} {
+    variable bits
+    set cells [dict get $model cells]
+    set result {}
+    for {set coarse 0} {$coarse < (1 << $bits)} {incr coarse} {
+        lappend result [list $coarse [predict $model $coarse 0] [predict $model $coarse $cells]]
+    }
+    return $result
+}
+
+proc osc::coverage {bands} {
+    set low {}
+    set high {}
+    foreach band $bands {
+        lassign $band coarse top bottom
+        if {$low eq {} || min($top, $bottom) < $low} {
+            set low [expr {min($top, $bottom)}]
+        }
+        if {$high eq {} || max($top, $bottom) > $high} {
+            set high [expr {max($top, $bottom)}]
+        }
+    }
+    if {$low eq {}} {
+        error "coverage: no bands"
+    }
+    return [list $low $high]
+}
+
+# Least overlap of adjacent coarse codes, as a share of the narrower band. A gap between
+# two bands gives a negative share.
+proc osc::overlap_pct {bands} {
+    if {[llength $bands] < 2} {
+        error "overlap_pct: at least two bands needed"
+    }
+    set worst {}
+    foreach first [lrange $bands 0 end-1] second [lrange $bands 1 end] {
+        lassign $first - top1 bottom1
+        lassign $second - top2 bottom2
+        set width [expr {min(abs($top1 - $bottom1), abs($top2 - $bottom2))}]
+        if {$width <= 0} {
+            error "overlap_pct: a band of zero width"
+        }
+        set shared [expr {min(max($top1, $bottom1), max($top2, $bottom2))
+            - max(min($top1, $bottom1), min($top2, $bottom2))}]
+        set share [expr {100.0 * $shared / $width}]
+        if {$worst eq {} || $share < $worst} {
+            set worst $share
+        }
+    }
+    return $worst
+}
+
+# Coarse codes whose band reaches into low..high
+proc osc::serving {bands low high} {
+    set result {}
+    foreach band $bands {
+        lassign $band coarse top bottom
+        if {max($top, $bottom) >= $low && min($top, $bottom) <= $high} {
+            lappend result $coarse
+        }
+    }
+    return $result
+}
+
+# Fine steps between codes n and n+1 whose frequencies both lie in low..high, as
+# {smallest largest}. A step that does not lower the frequency fails, since the bank must be
+# monotonic.
+proc osc::step_range {model low high} {
+    set cells [dict get $model cells]
+    set smallest {}
+    set largest {}
+    foreach coarse [serving [bands $model] $low $high] {
+        set previous [predict $model $coarse 0]
+        for {set fine 1} {$fine <= $cells} {incr fine} {
+            set frequency [predict $model $coarse $fine]
+            set step [expr {$previous - $frequency}]
+            if {$step <= 0} {
+                error "step_range: the fine bank is not monotonic at coarse $coarse fine $fine"
+            }
+            if {$previous <= $high && $frequency >= $low} {
+                if {$smallest eq {} || $step < $smallest} {
+                    set smallest $step
+                }
+                if {$largest eq {} || $step > $largest} {
+                    set largest $step
+                }
+            }
+            set previous $frequency
+        }
+    }
+    if {$smallest eq {}} {
+        error "step_range: no fine step lies in [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz"
+    }
+    return [list $smallest $largest]
+}
+
+# Widest spacing of adjacent coarse codes at the given fine code, over the codes that serve
+# low..high
+proc osc::band_spacing {model low high fine} {
+    set codes [serving [bands $model] $low $high]
+    set widest {}
+    foreach coarse $codes {
+        if {[incr coarse] ni $codes} {
+            continue
+        }
+        set spacing [expr {abs([predict $model [expr {$coarse - 1}] $fine] - [predict $model $coarse $fine])}]
+        if {$widest eq {} || $spacing > $widest} {
+            set widest $spacing
+        }
+    }
+    if {$widest eq {}} {
+        error "band_spacing: fewer than two adjacent codes serve the range"
+    }
+    return $widest
+}
+
+# Fine reach each side of mid-scale less the re-centring residual (half a band plus two
+# steps) and the drift, as a share of the reach
+proc osc::reach_margin {step halfSteps band drift} {
+    foreach name {step halfSteps band drift} {
+        measure::check_number reach_margin $name [set $name]
+    }
+    if {$step <= 0 || $halfSteps <= 0} {
+        error "reach_margin: step and reach must be positive"
+    }
+    set reach [expr {$halfSteps * $step}]
+    set residual [expr {abs($band) / 2.0 + 2.0 * $step}]
+    set margin [expr {$reach - $residual - abs($drift)}]
+    return [dict create reach $reach residual $residual margin $margin \
+        margin_pct [expr {100.0 * $margin / $reach}]]
+}
+
+# Frequency span of runs at one code, the full travel whichever way it goes
+proc osc::drift {frequencies} {
+    measure::check_values drift frequencies $frequencies [llength $frequencies]
+    if {[llength $frequencies] < 2} {
+        error "drift: at least two frequencies needed"
+    }
+    return [expr {[::tcl::mathfunc::max {*}$frequencies] - [::tcl::mathfunc::min {*}$frequencies]}]
+}
+
+# Corner header at another temperature or supply. The corner's model sections stay, so the
+# process is the corner's own.
+proc osc::retarget_header {text temp vdd vcc} {
+    foreach name {temp vdd vcc} {
+        measure::check_number retarget_header $name [set $name]
+    }
+    foreach {pattern replacement} [list \
+            {(?n)^\.temp\s+\S+\s*$} ".temp $temp" \
+            {(?n)^\.param\s+vdd\s*=\s*\S+\s*$} ".param vdd=$vdd" \
+            {(?n)^\.param\s+vcc\s*=\s*\S+\s*$} ".param vcc=$vcc"] {
+        set count [regsub -all $pattern $text $replacement text]
+        if {$count != 1} {
+            error "retarget_header: $count lines match \"$pattern\", expected one"
+        }
+    }
+    return $text
+}
+
+# Codes for the check of the sum, drawn by a fixed seed
+proc osc::draw_codes {seed count cells} {
+    variable bits
+    if {![string is integer -strict $seed] || ![string is integer -strict $count] || $count < 1} {
+        error "draw_codes: seed and count must be integers"
+    }
+    expr {srand($seed)}
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set coarse [expr {int(rand() * (1 << $bits))}]
+        set fine [expr {int(rand() * ($cells + 1))}]
+        lappend result [list $coarse $fine]
+    }
+    return $result
+}
+
+# Largest relative error of measured against predicted frequencies, in percent.
+# runs: list of {coarse fine frequency_hz}.
+proc osc::confirm {model runs} {
+    if {[llength $runs] == 0} {
+        error "confirm: no runs"
+    }
+    set worst 0.0
+    foreach run $runs {
+        if {[catch {llength $run} length] || $length != 3} {
+            error "confirm: run \"$run\" is not {coarse fine frequency}"
+        }
+        lassign $run coarse fine frequency
+        measure::check_number confirm frequency $frequency
+        set predicted [predict $model $coarse $fine]
+        set worst [expr {max($worst, 100.0 * abs($frequency - $predicted) / $predicted)}]
+    }
+    return $worst
+}
+
+# Worst of a figure over runs, with the run that gave it. pairs: list of {label value}.
+proc osc::worst_case {pairs {sense max}} {
+    if {$sense ni {max min}} {
+        error "worst_case: sense must be max or min, got \"$sense\""
+    }
+    if {[llength $pairs] == 0} {
+        error "worst_case: no values"
+    }
+    set values {}
+    foreach pair $pairs {
+        if {[catch {llength $pair} length] || $length != 2} {
+            error "worst_case: entry \"$pair\" is not {label value}"
+        }
+        lappend values [lindex $pair 1]
+    }
+    set worst [measure::worst_of {*}[expr {$sense eq "min" ? "-min" : ""}] $values]
+    foreach pair $pairs {
+        if {[lindex $pair 1] == $worst} {
+            return [list [lindex $pair 0] $worst]
+        }
+    }
+}

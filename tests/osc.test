@@ -1,0 +1,309 @@
+# Tests of the osc bench measurements
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. bench lib]
+package require measure
+package require osc
+
+set cases [file join $here cases]
+set pi [expr {acos(-1)}]
+
+# Helpers
+
+proc close_to {actual expected tolerance} {
+    if {abs($actual - $expected) <= $tolerance} {
+        return 1
+    }
+    return "$actual, expected $expected within $tolerance"
+}
+
+proc tank {frequency amplitude step stop {offset 0.0}} {
+    global pi
+    set times {}
+    set values {}
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        lappend values [expr {$offset + $amplitude * sin(2 * $pi * $frequency * $t + 0.3)}]
+    }
+    return [list $times $values]
+}
+
+# A tank whose capacitance is a sum of coarse bits and a fine term, with L fixed, so the
+# frequency follows 1/f^2 = a + sum b_i + k1 x + k2 x^2 exactly (y in 1/GHz^2).
+set truth {0.0080 {0.00002 0.00004 0.00008 0.00016 0.00032 0.00064 0.00128} 0.00020 -0.000008}
+proc true_frequency {coarse fine} {
+    lassign $::truth a bits k1 k2
+    set x [expr {$fine / 80.0}]
+    set y [expr {$a + $k1 * $x + $k2 * $x * $x}]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($coarse >> $bit) & 1} {
+            set y [expr {$y + [lindex $bits $bit]}]
+        }
+    }
+    return [expr {1e9 / sqrt($y)}]
+}
+
+# The bench's own run plan: each bit alone, none and all, at both fine ends, one run at
+# mid-scale
+proc plan_runs {{skip {}}} {
+    set codes {0 127}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend codes [expr {1 << $bit}]
+    }
+    set runs {}
+    foreach coarse $codes {
+        foreach fine {0 80} {
+            if {[list $coarse $fine] ne $skip} {
+                lappend runs [list $coarse $fine [true_frequency $coarse $fine]]
+            }
+        }
+    }
+    lappend runs [list 0 40 [true_frequency 0 40]]
+    return $runs
+}
+
+# Tank frequency
+
+test freq-1 {10 GHz tank sampled at 0.5 ps} -body {
+    lassign [tank 10e9 0.5 0.5e-12 2e-9] times values
+    close_to [osc::tank_frequency $times $values 0.5e-9] 10e9 1e5
+} -result 1
+
+test freq-2 {9.5 GHz is not read as 10 GHz or twice it} -body {
+    lassign [tank 9.5e9 0.5 0.5e-12 2e-9] times values
+    close_to [osc::tank_frequency $times $values 0.5e-9] 9.5e9 1e5
+} -result 1
+
+test freq-3 {crossings before the start are left out} -body {
+    lassign [tank 10e9 0.5 0.5e-12 1e-9] times values
+    osc::tank_frequency $times $values 0.7e-9
+} -returnCodes error -match glob -result {*at least 6 needed*}
+
+test freq-4 {a tank offset from zero never crosses and fails} -body {
+    lassign [tank 10e9 0.5 0.5e-12 2e-9 0.8] times values
+    osc::tank_frequency $times $values 0.0
+} -returnCodes error -match glob -result {*no rise crossing*}
+
+test freq-5 {non-numeric sample fails} -body {
+    lassign [tank 10e9 0.5 0.5e-12 1e-9] times values
+    lset values 10 nan
+    osc::tank_frequency $times $values 0.0
+} -returnCodes error -match glob -result {*not a number*}
+
+test freq-6 {garbled wrdata file fails on reading} -body {
+    measure::read_waves [file join $cases osc_waves_garbled.txt]
+} -returnCodes error -match glob -result {*non-numeric value*}
+
+test freq-7 {hand-written wrdata file of one and a half cycles has too few crossings} -body {
+    set waves [measure::read_waves [file join $cases osc_waves_short.txt]]
+    osc::tank_frequency [dict get $waves time] [dict get $waves v(tank)] 0.0
+} -returnCodes error -match glob -result {*rising crossings*}
+
+# Swing and extremes
+
+test swing-1 {peak differential swing of a 0.6 V sine} -body {
+    lassign [tank 10e9 0.6 0.5e-12 1e-9 0.1] times values
+    close_to [osc::swing $times $values 0.2e-9] 0.6 1e-3
+} -result 1
+
+test swing-2 {extremes only from the window} -body {
+    set times {0 1 2 3 4}
+    set values {5.0 -4.0 0.5 -0.25 0.75}
+    osc::window_extremes $times $values 2
+} -result {-0.25 0.75}
+
+test swing-3 {window after the last sample fails} -body {
+    osc::window_extremes {0 1 2} {0 1 2} 5
+} -returnCodes error -match glob -result {*no sample after*}
+
+# Additive capacitance fit
+
+test fit-1 {recovers every code from the bit runs} -body {
+    set model [osc::fit [plan_runs] 80]
+    set worst 0.0
+    foreach code {{0 0} {65 40} {127 80} {37 13} {100 79}} {
+        lassign $code coarse fine
+        set error [expr {abs([osc::predict $model $coarse $fine] / [true_frequency $coarse $fine] - 1)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test fit-2 {fitted terms have the right size and sign} -body {
+    set terms [dict get [osc::fit [plan_runs] 80] terms]
+    list [close_to [lindex $terms 0] 0.0080 1e-9] [close_to [lindex $terms 7] 0.00128 1e-9] \
+        [close_to [lindex $terms 8] 0.00020 1e-9] [close_to [lindex $terms 9] -0.000008 1e-9]
+} -result {1 1 1 1}
+
+test fit-3 {without a mid-scale run the fine term is linear} -body {
+    set model [osc::fit [lrange [plan_runs] 0 end-1] 80]
+    dict get $model quadratic
+} -result 0
+
+test fit-4 {without bit 3 alone or all bits on the model is undetermined} -body {
+    set runs {}
+    foreach run [plan_runs] {
+        if {[lindex $run 0] ni {8 127}} {
+            lappend runs $run
+        }
+    }
+    osc::fit $runs 80
+} -returnCodes error -match glob -result {*do not determine*}
+
+test fit-5 {garbled frequency fails} -body {
+    set runs [plan_runs]
+    lset runs 3 2 10.0e9x
+    osc::fit $runs 80
+} -returnCodes error -match glob -result {*not a number*}
+
+test fit-6 {fine code beyond the bank fails} -body {
+    osc::fit [list {0 81 10e9} {1 0 10e9}] 80
+} -returnCodes error -match glob -result {*fine code*out of range*}
+
+test fit-7 {confirmation error of a run 0.2 % off} -body {
+    set model [osc::fit [plan_runs] 80]
+    set good [true_frequency 50 20]
+    set off [expr {[true_frequency 90 60] * 1.002}]
+    close_to [osc::confirm $model [list [list 50 20 $good] [list 90 60 $off]]] 0.2 1e-6
+} -result 1
+
+test fit-8 {confirmation takes the worst in either order} -body {
+    set model [osc::fit [plan_runs] 80]
+    set low [list 50 20 [expr {[true_frequency 50 20] * 0.999}]]
+    set high [list 90 60 [expr {[true_frequency 90 60] * 1.003}]]
+    list [close_to [osc::confirm $model [list $low $high]] 0.3 1e-6] \
+        [close_to [osc::confirm $model [list $high $low]] 0.3 1e-6]
+} -result {1 1}
+
+test fit-9 {seeded codes repeat and stay in range} -body {
+    set first [osc::draw_codes 7 4 80]
+    set second [osc::draw_codes 7 4 80]
+    set inside 1
+    foreach code $first {
+        lassign $code coarse fine
+        if {$coarse < 0 || $coarse > 127 || $fine < 0 || $fine > 80} {
+            set inside 0
+        }
+    }
+    list [expr {$first eq $second}] [llength $first] $inside
+} -result {1 4 1}
+
+# Bands, overlap and steps
+
+test band-1 {overlap of two bands as a share of the narrower} -body {
+    # bands 10.0 to 9.9 and 9.94 to 9.84: 40 MHz shared of 100 MHz
+    close_to [osc::overlap_pct {{0 10.0e9 9.9e9} {1 9.94e9 9.84e9}}] 40.0 1e-6
+} -result 1
+
+test band-2 {narrower band sets the share, in either order} -body {
+    # 40 MHz shared, bands 100 and 200 MHz wide
+    list [close_to [osc::overlap_pct {{0 10.0e9 9.9e9} {1 9.94e9 9.74e9}}] 40.0 1e-6] \
+        [close_to [osc::overlap_pct {{0 10.0e9 9.8e9} {1 9.84e9 9.74e9}}] 40.0 1e-6]
+} -result {1 1}
+
+test band-3 {least overlap over three bands, in either order} -body {
+    set a {{0 10.0e9 9.9e9} {1 9.92e9 9.82e9} {2 9.9e9 9.8e9}}
+    set b {{0 10.0e9 9.9e9} {1 9.98e9 9.88e9} {2 9.9e9 9.8e9}}
+    list [close_to [osc::overlap_pct $a] 20.0 1e-6] [close_to [osc::overlap_pct $b] 20.0 1e-6]
+} -result {1 1}
+
+test band-4 {a gap gives a negative overlap} -body {
+    close_to [osc::overlap_pct {{0 10.0e9 9.9e9} {1 9.85e9 9.75e9}}] -50.0 1e-6
+} -result 1
+
+test band-5 {coverage takes the lowest and highest edge} -body {
+    osc::coverage {{0 11.0e9 10.9e9} {1 10.95e9 10.85e9} {2 9.7e9 9.6e9}}
+} -result {9600000000.0 11000000000.0}
+
+test band-6 {serving codes reach into the range} -body {
+    osc::serving {{0 10.4e9 10.3e9} {1 10.3e9 10.2e9} {2 10.0e9 9.9e9} {3 9.7e9 9.6e9}} 9.75e9 10.25e9
+} -result {1 2}
+
+test step-1 {fine steps of the fitted tank at 10 GHz, both ends} -body {
+    set model [osc::fit [plan_runs] 80]
+    lassign [osc::step_range $model 9.75e9 10.25e9] small large
+    # 1/f^2 slope 0.0025 per code in 1/GHz^2 at the quadratic's ends: f^3 k / 2
+    list [expr {$small > 0 && $small < $large}] [expr {$large / $small < 1.5}] \
+        [close_to [expr {$small / 1e6}] 3.0 2.0]
+} -result {1 1 1}
+
+test step-2 {a bank that raises the frequency fails} -body {
+    set model [osc::fit [plan_runs] 80]
+    dict set model terms [lreplace [dict get $model terms] 8 9 -0.0002 0.0]
+    osc::step_range $model 9.75e9 10.25e9
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test step-3 {no code in the range fails} -body {
+    osc::step_range [osc::fit [plan_runs] 80] 20e9 21e9
+} -returnCodes error -match glob -result {*no fine step*}
+
+test step-4 {widest coarse spacing over the codes in use} -body {
+    set model [osc::fit [plan_runs] 80]
+    set spacing [osc::band_spacing $model 9.75e9 10.25e9 40]
+    expr {$spacing > 0 && $spacing < 0.5e9}
+} -result 1
+
+# Reach margin and drift
+
+test reach-1 {plan's budget: 39.5 steps of 1 MHz, 16 MHz band, 20 MHz drift} -body {
+    set margin [osc::reach_margin 1e6 39.5 16e6 20e6]
+    list [close_to [dict get $margin reach] 39.5e6 1] [close_to [dict get $margin residual] 10e6 1] \
+        [close_to [dict get $margin margin_pct] 24.05 0.01]
+} -result {1 1 1}
+
+test reach-2 {drift of either sign costs margin} -body {
+    list [close_to [dict get [osc::reach_margin 1e6 39.5 16e6 -20e6] margin_pct] 24.05 0.01] \
+        [close_to [dict get [osc::reach_margin 1e6 39.5 16e6 40e6] margin_pct] -26.58 0.01]
+} -result {1 1}
+
+test reach-3 {garbled input fails} -body {
+    osc::reach_margin 1e6 39.5 abc 20e6
+} -returnCodes error -match glob -result {*band is not a number*}
+
+test drift-1 {drift is the full span, in any order} -body {
+    list [osc::drift {10.010e9 9.995e9 10.0e9}] [osc::drift {9.995e9 10.0e9 10.010e9}]
+} -result {15000000.0 15000000.0}
+
+test drift-2 {a single run gives no drift} -body {
+    osc::drift {10e9}
+} -returnCodes error -match glob -result {*at least two*}
+
+# Header at another temperature and supply
+
+set header "* slow\n.lib models.lib mos_ss\n.temp 125\n.param vdd=1.14\n.param vcc=2.375\n.include cells.spice\n"
+
+test header-1 {temperature and supplies are replaced, the process kept} -body {
+    osc::retarget_header $header -40 1.26 2.625
+} -result "* slow\n.lib models.lib mos_ss\n.temp -40\n.param vdd=1.26\n.param vcc=2.625\n.include cells.spice\n"
+
+test header-2 {a header without a temperature line fails} -body {
+    osc::retarget_header [string map {".temp 125\n" ""} $header] 27 1.2 2.5
+} -returnCodes error -match glob -result {*0 lines match*temp*}
+
+test header-3 {a header with vcc twice fails} -body {
+    osc::retarget_header "$header.param vcc=2.5\n" 27 1.2 2.5
+} -returnCodes error -match glob -result {*2 lines match*vcc*}
+
+# Worst of the runs
+
+test worst-1 {largest value with its run, in either order} -body {
+    list [osc::worst_case {{a 0.5} {b 0.9}}] [osc::worst_case {{b 0.9} {a 0.5}}]
+} -result {{b 0.9} {b 0.9}}
+
+test worst-2 {smallest value with its run, in either order} -body {
+    list [osc::worst_case {{a -0.05} {b 0.1}} min] [osc::worst_case {{b 0.1} {a -0.05}} min]
+} -result {{a -0.05} {a -0.05}}
+
+test worst-3 {no runs fails} -body {
+    osc::worst_case {}
+} -returnCodes error -match glob -result {*no values*}
+
+test worst-4 {garbled value fails} -body {
+    osc::worst_case {{a 0.5} {b x}}
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
