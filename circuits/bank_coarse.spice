@@ -8,7 +8,7 @@ xrm_bot vmid gnd gnd rppd w=0.5u l=115u
 xcm vmid gnd cap_cmim w=18u l=18u             $ 0.5 pF
 
 * fixed tank capacitance, sets the top of the range
-xcfix tp tn cap_cmim w=7.9u l=7.9u        $ 95 fF differential
+xcfix tp tn cap_cmim w=7.4u l=7.4u        $ 83 fF differential
 
 * bit 0
 xc0_p tp a0 cap_cmim w=2.29u l=2.29u    $ 8.3 fF, LSB after the off-state loss

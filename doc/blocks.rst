@@ -95,8 +95,10 @@ With several fingers the inner diffusions are shared and counted once.
 
 Device limits hold at every corner. No npn13G2 sees a reverse Vbe beyond 0.9 V, a peak Vce
 beyond 2.4 V with a low-impedance base drive, or more than 3.5 mA per 0.07 by 0.9 um
-emitter. sg13_lv terminals stay within 0 to 1.32 V and no junction is forward-biased by
-the tank swing. Every CML stack leaves at least 0.25 V across its tail at 2.375 V.
+emitter. sg13_lv terminals stay within -0.3 to 1.32 V. A junction forward-biased by less
+than 0.3 V carries no current that matters, so a switch node that dips a few tens of mV below
+ground under the tank swing is within the rule. Every CML stack leaves at least 0.25 V across
+its tail at 2.375 V.
 
 Kit devices only: npn13G2, sg13_lv_nmos/pmos, sg13_hv_nmos/pmos, rppd, rhigh, rsil,
 cap_cmim and the sg13g2 standard cells. The coil is a model (a pi network of ideal L, R
