@@ -29,6 +29,9 @@ namespace eval oscbench {
     variable cycles 8
     variable tstop 2.1e-9
 
+    # emitters of each switching-pair device
+    variable emitters 6
+
     variable cells 80
     variable low 9.75e9
     variable high 10.25e9
@@ -106,6 +109,7 @@ proc oscbench::limit_columns {} {
 proc oscbench::finish_run {job} {
     variable settle
     variable cycles
+    variable emitters
     set log [ngspice_finish $job]
     set waves [measure::read_waves [file join [lindex $job 1] waves.txt]]
     set times [dict get $waves time]
@@ -137,12 +141,12 @@ proc oscbench::finish_run {job} {
     dict set result lv_min [measure::worst_of -min $lows]
     dict set result lv_max [measure::worst_of $highs]
 
-    # collector current per emitter of the switching pair (four emitters each)
+    # collector current per emitter of the switching pair
     set peaks {}
     foreach name {@q.xosc.xcore.xq_p.qnpn13g2[ic] @q.xosc.xcore.xq_n.qnpn13g2[ic]} {
         lappend peaks [lindex [osc::window_extremes $times [dict get $waves $name] $settle] 1]
     }
-    dict set result ic_emitter [expr {[measure::worst_of $peaks] / 4.0}]
+    dict set result ic_emitter [expr {[measure::worst_of $peaks] / $emitters}]
     return $result
 }
 

@@ -2,12 +2,12 @@
 .subckt vco_core tp tn ib vco_en vcc vdd gnd
 
 * switching pair
-xq_p tp base_p emit gnd npn13G2 Nx=4           $ 4.5 mA tail, peaks near 3 mA per emitter
-xq_n tn base_n emit gnd npn13G2 Nx=4
+xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B current peaks of up to 16 mA at fast, under 3.5 mA per emitter
+xq_n tn base_n emit gnd npn13G2 Nx=6
 
 * base coupling
-xcc_p tn base_p cap_cmim w=11.4u l=11.4u      $ 197 fF, about 3x the base capacitance
-xcc_n tp base_n cap_cmim w=11.4u l=11.4u
+xcc_p tn base_p cap_cmim w=13.9u l=13.9u      $ 292 fF, scaled with the six-emitter pair
+xcc_n tp base_n cap_cmim w=13.9u l=13.9u
 xrb_p base_p vbias gnd rppd w=0.5u l=7.5u      $ 4 kohm, keeps the base node Q high
 xrb_n base_n vbias gnd rppd w=0.5u l=7.5u
 
@@ -18,14 +18,14 @@ xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
 xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.5 mA per emitter
-xre_tail temit gnd gnd rppd w=10u l=1.17u      $ 37 ohm, sets 4.5 mA
+xre_tail temit gnd gnd rppd w=10u l=1.3u       $ 41 ohm, sets 4.6 mA at typical, 4.4 to 4.5 mA at slow and fast
 xc_tail emit gnd cap_cmim w=26u l=26u          $ 1 pF
 
 * bias mirror from ib
 xq_ref ib ib remit gnd npn13G2 Nx=1
 xre_ref remit gnd gnd rppd w=0.5u l=6.54u      $ 3.5 kohm, 0.35 V drop
-xrf ib tbase gnd rppd w=0.5u l=9.3u            $ 5 kohm
-xcf tbase gnd cap_cmim w=26u l=26u             $ 1 pF, filters the mirror noise
+xrf ib tbase gnd rppd w=0.5u l=1.67u           $ 1 kohm, drops only 25 mV of tail base current at slow
+xcf tbase gnd cap_cmim w=57.7u l=57.7u         $ 5 pF, keeps the 32 MHz pole of the mirror noise filter
 
 * enable
 xinv en_b vco_en vdd gnd sg13g2_inv_1
