@@ -176,6 +176,21 @@ proc oscbench::run_all {runs} {
     return $results
 }
 
+# Small-signal loop gain at the code with the most capacitance switched in, where the tank's
+# loss is highest
+proc oscbench::loop_gain {} {
+    variable here
+    variable cells
+    set path [folder osc_loop_gain]
+    write_file [file join $path codes.spice] [code_sources 127 $cells]
+    set log [ngspice $path [file join $here osc loop_gain.sp]]
+    set gain [meas $log loop_gain]
+    if {[meas $log goff] <= 0} {
+        error "osc.tcl: the tank with its core off shows no loss at its resonance"
+    }
+    return [list $gain [meas $log fres]]
+}
+
 proc oscbench::cpu_seconds {results} {
     set total 0.0
     dict for {label result} $results {
@@ -336,7 +351,9 @@ proc oscbench::main {} {
     puts "reach [format %.2f [expr {[dict get $reach reach] / 1e6}]] MHz, residual [format %.2f [expr {[dict get $reach residual] / 1e6}]] MHz (band [format %.2f [expr {$band / 1e6}]] MHz), drift [format %.2f [expr {$drift / 1e6}]] MHz"
     puts "swing in use: least [format %.3f $swingMin] V at $swingWhere; largest of all runs [format %.3f $swingMax] V at $swingMaxWhere"
     puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, sg13_lv [format %.3f $lvLow] V at $lvLowWhere to [format %.3f $lvHigh] V at $lvHighWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
-    puts "cpu: [format %.0f [cpu_seconds $results]] s of ngspice analysis over [dict size $results] runs"
+    lassign [loop_gain] gain resonance
+    puts "loop gain: [format %.2f $gain] at coarse 127 fine $cells, core off resonance [format %.4f [expr {$resonance / 1e9}]] GHz"
+    puts "cpu: [format %.0f [cpu_seconds $results]] s of ngspice analysis over [dict size $results] transient runs"
 
     print fmin_ghz [expr {$fmin / 1e9}]
     print fmax_ghz [expr {$fmax / 1e9}]
@@ -355,6 +372,7 @@ proc oscbench::main {} {
     print lv_min_v $lvLow
     print lv_max_v $lvHigh
     print ic_emitter_ma [expr {$ic * 1e3}]
+    print loop_gain $gain
 
     if {$fitError > $tolerance_pct} {
         error "osc.tcl: the seeded codes miss the additive fit by [format %.3f $fitError] %, over $tolerance_pct %"
