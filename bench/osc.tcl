@@ -327,7 +327,9 @@ proc oscbench::main {} {
         set entry [list $label [dict get $result swing]]
         lappend all $entry
         set runTemp [lindex [dict get $result run] 3]
-        if {$frequency >= $low && $frequency <= $high && $runTemp eq ""} {
+        # the edge runs are in use by their choice, even a few kHz outside the range
+        set inRange [expr {$frequency >= $low && $frequency <= $high}]
+        if {($inRange || [string match edge_* $label]) && $runTemp eq ""} {
             lappend inUse $entry
         }
         foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {

@@ -18,7 +18,7 @@ xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
 xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.5 mA per emitter
-xre_tail temit gnd gnd rppd w=10u l=1.3u       $ 41 ohm, sets 4.6 mA at typical, 4.4 to 4.5 mA at slow and fast
+xre_tail temit gnd gnd rppd w=10u l=1.15u      $ 37 ohm, sets 4.9 mA at typical, 4.6 to 4.8 mA at slow and fast
 xc_tail emit gnd cap_cmim w=26u l=26u          $ 1 pF
 
 * bias mirror from ib
