@@ -7,7 +7,7 @@
 * series divider
 * The shunt capacitors hold the divider node near 0.4 pF a side, so the cells' own 49 fF
 * of travel bends the step by only about 1.5 % from code 0 to 80.
-xcs_p tp fp cap_cmim w=27.2u l=27.2u            $ 1.11 pF, 0.162 fF differential a step at typical
+xcs_p tp fp cap_cmim w=27.2u l=27.2u            $ 1.11 pF, steps of 1.1 to 1.3 MHz in use at typical
 xcs_n tn fn cap_cmim w=27.2u l=27.2u
 xch_p fp gnd cap_cmim w=12u l=12u               $ 218 fF shunt
 xch_n fn gnd cap_cmim w=12u l=12u
