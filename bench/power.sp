@@ -26,7 +26,7 @@
 vcc supply_cc 0 {vcc}
 vdd supply_dd 0 {vdd}
 
-* The logic's outputs are held. The coarse code is the loop bench's fit at typical (62, with
+* The logic's outputs are held, and the logic's own power is not in this deck. The coarse code is the loop bench's fit at typical (62, with
 * its fine preset at 35.1), and the fine code is at mid-scale (40). Set bits go to logic_high
 * and clear bits to ground.
 vhigh logic_high 0 {vdd}
@@ -71,6 +71,8 @@ xload_bb load_bb bb vdd_logic 0 sg13g2_inv_1
 
 btank tank 0 v=v(xpll.tp)-v(xpll.tn)
 .options method=trap
+
+* 2 ps maximum step, as in the loop bench's oscillator fit that gave the coarse code
 .tran 1p {tstop} 0 2p
 .save v(tank) v(clk_ref) v(clk_fb) v(xpll.vctrl) i(vcc) i(vdd) v(ip) v(in) v(qp) v(qn)
 
