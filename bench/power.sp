@@ -26,9 +26,9 @@
 vcc supply_cc 0 {vcc}
 vdd supply_dd 0 {vdd}
 
-* The logic's outputs are held, and the logic's own power is not in this deck. The coarse code is the loop bench's fit at typical (62, with
-* its fine preset at 35.1), and the fine code is at mid-scale (40). Set bits go to logic_high
-* and clear bits to ground.
+* The logic's outputs are held, and the logic's own power is not in this deck. The coarse
+* code is the loop bench's fit at typical (62, with its fine preset at 35.1), and the fine
+* code is at mid-scale (40). Set bits go to logic_high and clear bits to ground.
 vhigh logic_high 0 {vdd}
 vbias bias_en 0 {vdd}
 vvco vco_en 0 {vdd}
