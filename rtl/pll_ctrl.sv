@@ -1,7 +1,8 @@
 // pll_ctrl keeps the fine and coarse banks of the oscillator in step with the reference. It runs
 // from clk_ref, divides it by four to make clk_ctrl, and holds the logic in reset until 16 clean
 // clk_ref edges have followed rst_n. Bang-bang decisions are captured on the falling edge of clk_ref
-// and handed four at a time to the clk_ctrl domain, where the integral path and the registers live.
+// and handed four at a time to the clk_ctrl domain, where the sequencer, the frequency count, the
+// integral path and the registers live. In manual mode the registers set the codes and pfd_en.
 
 module pll_ctrl (
   input  logic        clk_ref,
@@ -25,7 +26,10 @@ module pll_ctrl (
   output logic        vco_en
 );
 
-  localparam int VCO_DELAY = 1;
+  localparam logic [6:0] VCO_DELAY = 7'd1;
+
+  // 94 clk_ctrl cycles are 1.2 us at the nominal reference.
+  localparam logic [6:0] POWER_READY = VCO_DELAY + 7'd94;
 
   logic [15:0] ref_ready;
   logic        ref_rst_n;
@@ -34,14 +38,50 @@ module pll_ctrl (
   logic [3:0]  bb_shift;
   logic [3:0]  bb_pack;
   logic        ctrl_rst_n;
-  logic [4:0]  vco_count;
+  logic [6:0]  power_count;
+  logic        power_ready;
   logic [3:0]  ctrl_reg;
   logic [15:0] coarse_reg;
   logic [15:0] fine_reg;
   logic [15:0] gain_reg;
+  logic [3:0]  search_log2;
+  logic [3:0]  correct_log2;
+  logic [6:0]  band_counts;
+  logic [8:0]  band_fine;
+  logic [2:0]  icp;
   logic        fine_write;
+  logic [15:0] status;
+  logic        automatic_mode;
   logic [3:0]  shift;
+  logic        integral_enable;
+  logic        load;
+  logic [22:0] load_value;
   logic [20:0] fine_code;
+  logic        at_min;
+  logic        at_max;
+  logic [11:0] gray;
+  logic        window_start;
+  logic [3:0]  window_log2;
+  logic        window_done;
+  logic [11:0] window_count;
+  logic        run_long;
+  logic        run_over;
+  logic        span_done;
+  logic [3:0]  state;
+  logic [6:0]  sequencer_coarse;
+  logic        sequencer_pfd_en;
+  logic        sequencer_integral;
+  logic [3:0]  sequencer_shift;
+  logic        sequencer_load;
+  logic [22:0] sequencer_load_value;
+  logic        tracking;
+  logic        lock_clear;
+  logic        sequencer_locked;
+  logic        sequencer_lol;
+  logic [1:0]  lol_cause;
+  logic        cal_fail;
+  logic [2:0]  cause;
+  logic [1:0]  recentres;
 
   // Reset release after 16 clk_ref edges
   // The first two stages double as the rst_n synchroniser.
@@ -91,16 +131,19 @@ module pll_ctrl (
       ctrl_rst_n <= 1'b1;
 
   // Power-up sequence
+  // bias_en and vco_en rise whatever CTRL holds, so a manual run finds the oscillator going.
   always_ff @(posedge clk_ctrl or negedge ctrl_rst_n)
     if (!ctrl_rst_n) begin
-      bias_en   <= 1'b0;
-      vco_en    <= 1'b0;
-      vco_count <= '0;
+      bias_en     <= 1'b0;
+      vco_en      <= 1'b0;
+      power_ready <= 1'b0;
+      power_count <= '0;
     end else begin
       bias_en <= 1'b1;
-      if (bias_en && vco_count != 5'(VCO_DELAY))
-        vco_count <= vco_count + 5'd1;
-      vco_en <= vco_count == 5'(VCO_DELAY);
+      if (bias_en && power_count != POWER_READY)
+        power_count <= power_count + 7'd1;
+      vco_en      <= power_count >= VCO_DELAY;
+      power_ready <= power_count == POWER_READY;
     end
 
   // Registers
@@ -113,30 +156,126 @@ module pll_ctrl (
     .paddr      (paddr),
     .pwdata     (pwdata),
     .prdata     (prdata),
-    .pready     (pready),
-    .ctrl_reg   (ctrl_reg),
-    .coarse_reg (coarse_reg),
-    .fine_reg   (fine_reg),
-    .gain_reg   (gain_reg),
-    .fine_write (fine_write),
-    .codes      ({1'b0, coarse, 1'b0, fine_code[20:14]})
+    .pready       (pready),
+    .ctrl_reg     (ctrl_reg),
+    .coarse_reg   (coarse_reg),
+    .fine_reg     (fine_reg),
+    .gain_reg     (gain_reg),
+    .search_log2  (search_log2),
+    .correct_log2 (correct_log2),
+    .band_counts  (band_counts),
+    .band_fine    (band_fine),
+    .icp          (icp),
+    .fine_write   (fine_write),
+    .status       (status),
+    .codes        ({1'b0, coarse, 1'b0, fine_code[20:14]}),
+    .count        (window_count)
+  );
+
+  assign status = {run_long && tracking, recentres, lol_cause, cause, at_min || at_max,
+                   cal_fail, lol, locked, state};
+
+  // Frequency count
+  pll_gray gray_counter (
+    .clk_fb (clk_fb),
+    .rst_n  (ref_rst_n),
+    .gray   (gray)
+  );
+
+  pll_counter counter (
+    .clk         (clk_ctrl),
+    .rst_n       (ctrl_rst_n),
+    .gray        (gray),
+    .start       (window_start),
+    .length_log2 (window_log2),
+    .done        (window_done),
+    .count       (window_count)
+  );
+
+  // Lock detection
+  pll_lock lock (
+    .clk       (clk_ctrl),
+    .rst_n     (ctrl_rst_n),
+    .active    (tracking),
+    .clear     (lock_clear),
+    .decisions (bb_pack),
+    .code      (fine_code),
+    .run_long  (run_long),
+    .run_over  (run_over),
+    .span_done (span_done)
+  );
+
+  // Sequencer
+  // It runs while CTRL asks for enable and auto.
+  assign automatic_mode = ctrl_reg[1];
+
+  pll_sequencer sequencer (
+    .clk          (clk_ctrl),
+    .rst_n        (ctrl_rst_n),
+    .run          (ctrl_reg[0] && ctrl_reg[1]),
+    .relock       (ctrl_reg[2]),
+    .power_ready  (power_ready),
+    .start_shift  (gain_reg[7:4]),
+    .track_shift  (gain_reg[3:0]),
+    .search_log2  (search_log2),
+    .correct_log2 (correct_log2),
+    .band_counts  (band_counts),
+    .band_fine    (band_fine),
+    .code         (fine_code),
+    .at_min       (at_min),
+    .at_max       (at_max),
+    .window_done  (window_done),
+    .window_count (window_count),
+    .run_long     (run_long),
+    .run_over     (run_over),
+    .span_done    (span_done),
+    .state        (state),
+    .coarse       (sequencer_coarse),
+    .pfd_en       (sequencer_pfd_en),
+    .integral_on  (sequencer_integral),
+    .shift        (sequencer_shift),
+    .load         (sequencer_load),
+    .load_value   (sequencer_load_value),
+    .window_start (window_start),
+    .window_log2  (window_log2),
+    .tracking     (tracking),
+    .lock_clear   (lock_clear),
+    .locked       (sequencer_locked),
+    .lol          (sequencer_lol),
+    .lol_cause    (lol_cause),
+    .cal_fail     (cal_fail),
+    .cause        (cause),
+    .recentres    (recentres)
   );
 
   // Gain selection
-  // GAIN hold keeps the loop at the schedule's start shift.
-  assign shift = gain_reg[15] ? gain_reg[7:4] : gain_reg[3:0];
+  // GAIN hold keeps the loop at the schedule's start shift in either mode.
+  always_comb
+    if (gain_reg[15])
+      shift = gain_reg[7:4];
+    else if (automatic_mode)
+      shift = sequencer_shift;
+    else
+      shift = gain_reg[3:0];
 
   // Integral path
+  // A FINE write wins over a load by the sequencer in the same cycle.
+  assign integral_enable = (automatic_mode ? sequencer_integral : ctrl_reg[0]) && !fine_reg[15];
+  assign load            = fine_write || sequencer_load;
+  assign load_value      = fine_write ? {2'b0, fine_reg[14:0], 6'b0} : sequencer_load_value;
+
   pll_integral integral (
-    .clk       (clk_ctrl),
-    .rst_n     (ctrl_rst_n),
-    .enable    (ctrl_reg[0] && !fine_reg[15]),
-    .decisions (bb_pack),
-    .shift     (shift),
-    .load      (fine_write),
-    .load_code (fine_reg[14:0]),
-    .code      (fine_code),
-    .fine      (fine)
+    .clk        (clk_ctrl),
+    .rst_n      (ctrl_rst_n),
+    .enable     (integral_enable),
+    .decisions  (bb_pack),
+    .shift      (shift),
+    .load       (load),
+    .load_value (load_value),
+    .code       (fine_code),
+    .at_min     (at_min),
+    .at_max     (at_max),
+    .fine       (fine)
   );
 
   // PFD enable on the falling edge
@@ -146,11 +285,11 @@ module pll_ctrl (
     if (!ctrl_rst_n)
       pfd_en <= 1'b0;
     else
-      pfd_en <= ctrl_reg[3];
+      pfd_en <= automatic_mode ? sequencer_pfd_en : ctrl_reg[3];
 
   // Outputs
-  assign coarse = coarse_reg[6:0];
-  assign locked = 1'b0;
-  assign lol    = 1'b0;
+  assign coarse = (!automatic_mode || coarse_reg[15]) ? coarse_reg[6:0] : sequencer_coarse;
+  assign locked = sequencer_locked;
+  assign lol    = sequencer_lol;
 
 endmodule

@@ -11,8 +11,10 @@ module pll_integral (
   input  logic [3:0]  decisions,
   input  logic [3:0]  shift,
   input  logic        load,
-  input  logic [14:0] load_code,
+  input  logic [22:0] load_value,
   output logic [20:0] code,
+  output logic        at_min,
+  output logic        at_max,
   output logic [79:0] fine
 );
 
@@ -43,9 +45,10 @@ module pll_integral (
   assign step  = 23'(vote) <<< scale;
 
   // Accumulator with clamps
+  // A load is signed, in units of 2^-14 of a step, and clamps like a step does.
   always_comb
     if (load)
-      sum = signed'({2'b0, load_code, 6'b0});
+      sum = signed'(load_value);
     else if (enable)
       sum = signed'({2'b0, code}) + step;
     else
@@ -59,6 +62,9 @@ module pll_integral (
       code <= CODE_RESET;
     else
       code <= code_next;
+
+  assign at_min = code == CODE_MIN;
+  assign at_max = code == CODE_MAX;
 
   // First-order modulator
   assign dither = code + {7'b0, residue};
