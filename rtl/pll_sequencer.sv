@@ -138,14 +138,15 @@ module pll_sequencer (
   assign coarse_down       = ({1'b0, move} > {1'b0, coarse}) ? 8'd0 : {1'b0, coarse} - {1'b0, move};
 
   // Clamp timer
-  // A new state or a coarse move starts it again.
+  // A coarse move starts it again. It runs on through the gain stages, because a clamp in
+  // acquisition usually begins part of the way through one.
   assign clamped = integral_on && (at_min || at_max);
   assign moved   = state != state_last || coarse != coarse_last;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       clamp_count <= '0;
-    else if (!clamped || moved)
+    else if (!clamped || coarse != coarse_last)
       clamp_count <= '0;
     else if (clamp_count != CLAMP_CYCLES)
       clamp_count <= clamp_count + 6'd1;
@@ -216,7 +217,7 @@ module pll_sequencer (
       // Watchdog
       // Each search step and each state gets the same allowance, which is far above the
       // longest window. Tracking after the first lock is open-ended.
-      if (moved || window_start)
+      if (moved || (window_start && state <= CORRECT))
         watchdog <= '0;
       else if (watchdog != WATCHDOG)
         watchdog <= watchdog + 10'd1;
@@ -375,8 +376,6 @@ module pll_sequencer (
                 locked      <= 1'b1;
                 lol         <= 1'b0;
                 ever_locked <= 1'b1;
-              end else if (lol && relock) begin
-                state <= SEARCH;
               end
             end else if (clamp_count == CLAMP_CYCLES) begin
               lose_lock(LOL_CLAMP);
@@ -472,6 +471,8 @@ module pll_sequencer (
     lol_cause  <= reason;
     lock_clear <= 1'b1;
     last_valid <= 1'b0;
+    if (relock)
+      state <= SEARCH;
   endtask
 
 endmodule

@@ -32,36 +32,43 @@ proc run {args} {
 }
 
 set build [make_build_folder]
-set bench [file join $build pll_ctrl_tb.vvp]
-set log ""
+set sources [lsort [glob -directory [file join $root rtl] *.sv]]
+set models [file join $root bench logic]
 
-test rtl-1.0 {the testbench and pll_ctrl compile} -body {
+# Compile a testbench with pll_ctrl and the behavioural oscillator, run it, and return its output
+proc run_bench {name} {
+    global root build sources models
     require_tool iverilog
-    set sources [lsort [glob -directory [file join $root rtl] *.sv]]
-    run iverilog -g2012 -o $bench [file join $root tests rtl pll_ctrl_tb.sv] {*}$sources
-    file exists $bench
-} -result 1
-
-test rtl-1.1 {the testbench reports no failure} -body {
     require_tool vvp
-    if {![file exists $bench]} {
-        error "no compiled testbench"
-    }
-    set ::log [run vvp -n $bench]
-    set failures [lsearch -all -inline -regexp [split $::log \n] {FAIL}]
+    set bench [file join $build $name.vvp]
+    run iverilog -g2012 -I $models -o $bench [file join $root tests rtl $name.sv] \
+        [file join $models osc_model.sv] {*}$sources
+    return [run vvp -n $bench]
+}
+
+# Failures of a testbench log, or an error when its summary is missing or short.
+# A bench cut short or garbled would print too few checks, so we ask for the full count.
+proc bench_verdict {log minimum} {
+    set failures [lsearch -all -inline -regexp [split $log \n] {FAIL}]
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
-    return ok
-} -result ok
-
-# A bench cut short or garbled would print too few checks, so we ask for the full count.
-test rtl-1.2 {the testbench passes all of its checks} -body {
-    if {![regexp -line {^PASS: ([0-9]+) checks$} $::log -> count]} {
+    if {![regexp -line {^PASS: ([0-9]+) checks$} $log -> count]} {
         error "no PASS summary in the testbench output"
     }
-    expr {$count >= 60}
-} -result 1
+    if {$count < $minimum} {
+        error "only $count checks passed, $minimum expected"
+    }
+    return ok
+}
+
+test rtl-1.0 {registers, capture, integral path and manual mode} -body {
+    bench_verdict [run_bench pll_ctrl_tb] 80
+} -result ok
+
+test rtl-2.0 {sequencer, re-centring, rescue, lock and loss of lock} -body {
+    bench_verdict [run_bench pll_sequence_tb] 58
+} -result ok
 
 file delete -force $build
 cleanupTests

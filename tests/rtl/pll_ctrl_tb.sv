@@ -241,7 +241,12 @@ module pll_ctrl_tb;
     expect_register(6'h01, 16'h0040, "COARSE");
     expect_register(6'h02, 16'h2800, "FINE");
     expect_register(6'h03, 16'h002C, "GAIN");
+    expect_register(6'h04, 16'h0907, "WINDOW");
+    expect_register(6'h05, 16'h740F, "BAND");
+    expect_register(6'h06, 16'h0004, "ICP");
+    expect_register(6'h08, 16'h0000, "STATUS");
     expect_register(6'h09, 16'h4028, "CODES");
+    expect_register(6'h0A, 16'h0000, "COUNT");
     check(code_now() == 40 * ONE_STEP, "accumulator resets to 40.0");
 
     // Write and read-back
@@ -264,6 +269,32 @@ module pll_ctrl_tb;
     expect_register(6'h09, 16'h4021, "CODES");
     apb_write(6'h3F, 16'h1234);
     expect_register(6'h3F, 16'h0000, "unmapped address");
+
+    // Window lengths saturate at 2^5 and 2^11
+    apb_write(6'h04, 16'hFF0A);
+    expect_register(6'h04, 16'h0B0A, "WINDOW above range");
+    apb_write(6'h04, 16'h0206);
+    expect_register(6'h04, 16'h0506, "WINDOW below range");
+    apb_write(6'h04, 16'h0907);
+    apb_write(6'h05, 16'h8A13);
+    expect_register(6'h05, 16'h8A13, "BAND");
+    check(dut.band_fine == 9'd276 && dut.band_counts == 7'd19, "BAND fields are BANDF 17.25 and 1.1875 counts");
+    apb_write(6'h05, 16'h740F);
+    apb_write(6'h06, 16'hFFFB);
+    expect_register(6'h06, 16'h0003, "ICP");
+    apb_write(6'h06, 16'h0004);
+
+    // Read-only registers ignore writes
+    apb_write(6'h08, 16'hFFFF);
+    expect_register(6'h08, 16'h0000, "STATUS after a write");
+    apb_write(6'h0A, 16'hFFFF);
+    expect_register(6'h0A, 16'h0000, "COUNT after a write");
+
+    // Manual mode leaves the sequencer idle
+    apb_write(6'h00, 16'h0009);
+    repeat (200) @(negedge clk_ctrl);
+    check(dut.state == 4'd0 && !locked && !lol, "manual mode keeps the sequencer idle");
+    apb_write(6'h00, 16'h0000);
 
     // Modulator mean for unequal codes
     expect_mean(133 * ONE_STEP / 4, "33.25");
