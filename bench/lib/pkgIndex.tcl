@@ -1,1 +1,2 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded logic_icarus 1.0 [list source [file join $dir logic_icarus.tcl]]

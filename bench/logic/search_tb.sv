@@ -107,6 +107,7 @@ module search_tb;
     int  misses;
     bit  known;
     bit  all_known;
+    string reason;
     worst     = 0.0;
     misses    = 0;
     longest   = 0;
@@ -136,10 +137,11 @@ module search_tb;
         end
       end
     end
-    report(name, misses == 0 && all_known,
-           $sformatf("worst residual %.1f MHz at target position %.3f bands, %0d of %0d runs outside 26 MHz or failed, longest search %0d cycles%s",
-                     worst / 1e6, worst_position, misses, targets * phases, longest,
-                     all_known ? "" : ", unknown output"));
+    reason = $sformatf("worst residual %.1f MHz at target position %.3f bands, %0d of %0d runs outside 26 MHz or failed, longest search %0d cycles",
+                       worst / 1e6, worst_position, misses, targets * phases, longest);
+    if (!all_known)
+      reason = {reason, ", unknown output"};
+    report(name, misses == 0 && all_known, reason);
   endtask
 
   // Calibration that must fail with a given cause within 20 us of the reset release
@@ -149,6 +151,7 @@ module search_tb;
     real elapsed;
     int  cause;
     time released;
+    string reason;
     start_run(0.0);
     released = $time;
     run_until(-1, cycles, known);
@@ -156,11 +159,12 @@ module search_tb;
     cause   = int'(dut.cause);
     repeat (8) @(negedge clk_ctrl);
     known = known && outputs_known();
+    reason = $sformatf("cal_fail %0d with cause %0d (expected %0d) after %.2f us, state %0d",
+                       dut.cal_fail, cause, expected_cause, elapsed, dut.state);
+    if (!known)
+      reason = {reason, ", unknown output"};
     report(name, dut.cal_fail && cause == expected_cause && elapsed <= 20.0 && known
-                 && int'(dut.state) == STATE_HOLD && !pfd_en,
-           $sformatf("cal_fail %0d with cause %0d (expected %0d) after %.2f us, state %0d, %s",
-                     dut.cal_fail, cause, expected_cause, elapsed, dut.state,
-                     known ? "outputs known" : "unknown output"));
+                 && int'(dut.state) == STATE_HOLD && !pfd_en, reason);
   endtask
 
   // Case list
