@@ -189,7 +189,8 @@ module pll_sequence_tb;
     set_model(18.0e6, 1.25e6, 63.37);
     power_up(16'h0003);
     wait_lock(4000, lock_us);
-    $display("nominal lock after %.2f us at coarse %0d, fine %.3f", lock_us, coarse, accumulator());
+    $display("nominal lock after %.2f us at coarse %0d, fine %.3f, search %0d and correction %0d cycles",
+             lock_us, coarse, accumulator(), lasted[SEARCH], lasted[CORRECT]);
     check(locked, "nominal: locked");
     check(lock_us < 10.0, $sformatf("nominal: lock after %.2f us, within 10 us", lock_us));
     check(search_start - vco_rise >= 1.2e6,
