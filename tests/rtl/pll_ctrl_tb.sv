@@ -79,6 +79,25 @@ module pll_ctrl_tb;
     endcase
   end
 
+  // Gray counter on clk_fb
+  // Exactly one bit may change on each clk_fb edge. The edge that meets the reset release is
+  // left out, because here clk_fb and clk_ref rise together and the release races the count.
+  int  gray_steps = 0;
+  bit  gray_single = 1'b1;
+  bit  gray_running = 1'b0;
+  logic [11:0] gray_last = '0;
+
+  always @(posedge clk_fb) begin
+    #100;
+    if (dut.ref_rst_n && gray_running) begin
+      if ($countones(dut.gray ^ gray_last) != 1)
+        gray_single = 1'b0;
+      gray_steps++;
+    end
+    gray_running = dut.ref_rst_n;
+    gray_last    = dut.gray;
+  end
+
   task automatic check(input bit condition, input string message);
     checks++;
     if (!condition) begin
@@ -360,6 +379,8 @@ module pll_ctrl_tb;
     expect_mean(CODE_MAX, "79.5");
     expect_mean(CODE_MIN, "0.5");
 
+    check(gray_steps > 1000 && gray_single,
+          $sformatf("Gray count moves one bit a clk_fb edge over %0d edges", gray_steps));
     check(outputs_known(), "outputs known at the end");
 
     if (errors == 0)

@@ -405,6 +405,8 @@ module pll_sequence_tb;
     apb_read(6'h08, data);
     check(data[3:0] == HOLD && data[6] && data[10:8] == 3'd4, $sformatf("watchdog: STATUS 0x%04h", data));
     check(!pfd_en && !dut.integral_enable, "watchdog: PFD and integral path off in hold");
+    apb_read(6'h0A, data);
+    check(data >= 16'd513 && data <= 16'd515, $sformatf("watchdog: COUNT %0d, expected 514 within 1", data));
     apb_write(6'h00, 16'h0000);
     repeat (2) @(negedge clk_ctrl);
     check(dut.state == IDLE && !dut.cal_fail, "watchdog: disable clears cal_fail");
