@@ -86,11 +86,15 @@ module pll_ctrl_tb;
   bit  gray_single = 1'b1;
   bit  gray_running = 1'b0;
   logic [11:0] gray_last = '0;
+  logic [11:0] gray_change;
 
   always @(posedge clk_fb) begin
     #100;
     if (dut.ref_rst_n && gray_running) begin
-      if ($countones(dut.gray ^ gray_last) != 1)
+      // The change is stored before it is counted, because Icarus 13's $countones miscounted
+      // the XOR expression written in its argument.
+      gray_change = dut.gray ^ gray_last;
+      if ($countones(gray_change) != 1)
         gray_single = 1'b0;
       gray_steps++;
     end
