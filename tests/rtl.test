@@ -1,4 +1,4 @@
-# pll_ctrl testbench in Icarus
+# pll_ctrl testbenches in Icarus
 
 package require tcltest
 namespace import ::tcltest::*
