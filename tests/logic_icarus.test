@@ -57,6 +57,10 @@ test logic-icarus-1.7 {an error line from a bench fails} -body {
     logic_icarus::parse "ERROR cannot read x.txt\nSUMMARY 0 cases 0 failed\n" error
 } -returnCodes error -match glob -result {*ERROR cannot read*}
 
+test logic-icarus-1.8 {a simulator error amid clean case lines fails} -body {
+    logic_icarus::parse "CASE a PASS fine\nVVP ERROR: %cmp/u operand width mismatch\nSUMMARY 1 cases 0 failed\n" vvp
+} -returnCodes error -match glob -result {*VVP ERROR*}
+
 # Runs
 
 set quick [list [file join $cases logic_search_dr7.txt] [file join $cases logic_reset_cases.txt]]

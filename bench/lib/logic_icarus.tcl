@@ -41,7 +41,7 @@ proc logic_icarus::parse {log label {reset 0}} {
             if {$unknowns ne "" || ![regexp {^RESET_UNKNOWNS ([0-9]+)$} $line -> unknowns]} {
                 error "logic_icarus: $label: unreadable reset count \"$line\""
             }
-        } elseif {[regexp {^(ERROR|FAIL)} $line]} {
+        } elseif {[regexp {^FAIL} $line] || [regexp -nocase {error} $line]} {
             error "logic_icarus: $label: $line"
         }
     }

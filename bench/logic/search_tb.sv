@@ -40,6 +40,10 @@ module search_tb;
   int cases  = 0;
   int failed = 0;
 
+  // WINDOW and BAND for a case, written before enable; 0 keeps the reset value
+  logic [15:0] window_register = '0;
+  logic [15:0] band_register   = '0;
+
   pll_ctrl dut (.*);
 
   osc_model model (
@@ -78,6 +82,10 @@ module search_tb;
     #(REF_PERIOD / 4);
     rst_n = 1'b1;
     wait (pready);
+    if (window_register != 16'h0000)
+      apb_write(6'h04, window_register);
+    if (band_register != 16'h0000)
+      apb_write(6'h05, band_register);
     apb_write(6'h00, 16'h0003);
   endtask
 
@@ -196,7 +204,10 @@ module search_tb;
       first  = 0.0;
       second = 0.0;
       third  = 0.0;
-      fields = $sscanf(line, "%s %s %f %f %f", name, kind, first, second, third);
+      window_register = '0;
+      band_register   = '0;
+      fields = $sscanf(line, "%s %s %f %f %f %h %h", name, kind, first, second, third,
+                       window_register, band_register);
       if (fields < 2 || name.substr(0, 0) == "#")
         continue;
 
