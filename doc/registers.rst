@@ -328,8 +328,10 @@ clk_fb edges over 128 reference cycles is above 128, which means the trial code 
 One count at 128 cycles is 78 MHz, which is far coarser than an 18 MHz band, so a longer count
 follows. Over 512 reference cycles a count is 19.5 MHz, and the coarse code moves by the count
 error divided by the band step in counts. For example, a count of 515 with BAND at 15/16 moves
-the code up (slower) by round(3.2) = 3. The frequency left after the correction is within one
-count plus half a band, about 29 MHz at most, and well inside the fine bank's reach of 50 MHz.
+the code up (slower) by round(3.2) = 3. What is left after the correction is at most one count
+plus half a band, plus the error of BAND against the part's real band step times the size of
+the move. That stays inside the fine bank's reach of 50 MHz, and the re-centring below takes
+up the rest.
 The Gray counter on clk_fb runs freely and clk_ctrl only samples it, so a dead oscillator gives
 a count of zero and cal_fail instead of a hang.
 
