@@ -222,7 +222,6 @@ module pll_sequence_tb;
   // Targets are spread over the codes around the carry. Every run must lock, and a re-centre
   // must leave the code no further from 40 than it found it, or be undone.
   task automatic recentre_carry(input string name, input int carry_code, input logic [15:0] band_register);
-    real lock_us;
     int  first_distance;
     int  final_distance;
     int  made;
@@ -431,35 +430,7 @@ module pll_sequence_tb;
     model.bb_mode = model.BB_FREQUENCY;
   endtask
 
-  // Exploration of targets, not a check  // Exploration of targets, not a check
-  task automatic probe(input real band, input real band_register);
-    real lock_us;
-    for (int t = 0; t < 40; t++) begin
-      set_model(band, 1.25e6, 40.0 + t * 0.113);
-      power_up(16'h0000);
-      if (band_register != 0)
-        apb_write(6'h05, 16'(int'(band_register)));
-      apb_write(6'h00, 16'h0003);
-      wait_lock(4000, lock_us);
-      $display("probe %.3f: coarse %0d fine %.2f recentres %0d rescues %0d locked %0d cal_fail %0d lock %.2f us residual %.1f MHz",
-               40.0 + t * 0.113, coarse, accumulator(), dut.recentres, dut.sequencer.rescues, locked,
-               dut.cal_fail, lock_us, (model.frequency_at(int'(dut.sequencer.coarse), 40) - TARGET) / 1e6);
-    end
-  endtask
-
   initial begin
-    real band;
-    real band_register;
-    if ($value$plusargs("probe=%f", band)) begin
-      band_register = 0;
-      void'($value$plusargs("band=%f", band_register));
-      probe(band * 1e6, band_register);
-      $finish;
-    end
-    if ($test$plusargs("rescue")) begin
-      clamp_rescue();
-      $finish;
-    end
     nominal_lock();
     recentre_carry("carry at 64, BANDF 12", 64, 16'h600F);
     recentre_carry("carry at 64, BANDF 18", 64, 16'h900F);
