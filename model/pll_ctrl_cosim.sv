@@ -7,9 +7,13 @@
 module pll_ctrl_cosim (
   input  logic [3:0]  din,
   output logic [13:0] dout,
+`ifdef LOGIC_BENCH
+  output logic [6:0]  fine_count
+`else
   output logic [31:0] fine_low,
   output logic [31:0] fine_mid,
   output logic [15:0] fine_high
+`endif
 );
 
   logic [3:0]  din_held;
@@ -71,9 +75,35 @@ module pll_ctrl_cosim (
     .done    (done)
   );
 
-  assign dout      = {done, coarse, lol, locked, vco_en, bias_en, pfd_en, clk_ctrl};
+  assign dout = {done, coarse, lol, locked, vco_en, bias_en, pfd_en, clk_ctrl};
+
+`ifndef LOGIC_BENCH
   assign fine_low  = fine[31:0];
   assign fine_mid  = fine[63:32];
   assign fine_high = fine[79:64];
+`else
+  // The logic bench sums the cells here, because the bank only ever adds them. Seven bridges in
+  // place of 80 make its long runs three times faster.
+  assign fine_count = 7'($countones(fine));
+
+  // Trace
+  // One row a clk_ctrl cycle, taken just before its rising edge. The ports carry no STATUS or
+  // accumulator, so the rows read them inside pll_ctrl. Each row is flushed at once, because
+  // ngspice ends the co-simulation without closing its files.
+  int trace;
+
+  initial begin
+    trace = $fopen("trace.txt", "w");
+    $fdisplay(trace, "time state locked lol cal_fail cause lol_cause recentres run_long shift code coarse pfd_en bb");
+  end
+
+  always @(posedge clk_ctrl) begin
+    $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time,
+              dut.status[3:0], locked, lol, dut.status[6], dut.status[10:8], dut.status[12:11],
+              dut.status[14:13], dut.status[15], dut.shift, dut.fine_code, coarse, pfd_en,
+              dut.bb_pack);
+    $fflush(trace);
+  end
+`endif
 
 endmodule

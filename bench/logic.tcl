@@ -1,0 +1,476 @@
+#!/usr/bin/env tclsh
+# truquad-clock logic bench: pll_ctrl closed around the behavioural loop, and its Icarus cases
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
+package require measure
+package require spice
+package require logicbench
+
+namespace eval logic {
+    namespace import ::spice::* ::logicbench::*
+    variable root [pwd]
+    variable here [file dirname [file normalize [info script]]]
+    variable run
+    variable vdd
+    variable vcc
+
+    # ngspice runs side by side; LOGIC_JOBS lowers it on a shared machine
+    variable jobs 8
+
+    # reference, division and the nominal oscillator
+    variable fref 312.5e6
+    variable ratio 32
+    variable fosc 10e9
+
+    # Typical model, from the loop bench's fits at typical: pump, R and ripple pole, PFD and reset
+    # delays. The sampler's delay is immaterial because the logic takes bb half a period later.
+    variable ip 0.9e-3
+    variable r 2000
+    variable pole 55e6
+    variable vcm 0.6
+    variable tpfd 200e-12
+    variable treset 420e-12
+    variable tbb 100e-12
+    variable kcoarse -18e6
+
+    # Coarse code of the target where a case starts from presets, and the wide carries: a bit 3
+    # half an LSB heavy makes the steps 7 to 8 and 119 to 120 one and a half LSB wide.
+    variable preset 64
+    variable carries {low {7 8.5} high {119 8.5}}
+
+    # Time step. The oscillator holds tfine within twin of its rising edges, and twin must not
+    # be shorter than the maximum step, or a step could jump over an edge.
+    variable tmax 20e-12
+    variable tfine 0.5e-12
+    variable twin 20e-12
+
+    # Sweep of the band search: band steps against the nominal 18 MHz that BAND holds, targets
+    # spread over four bands so that they meet the 128-cycle count at every phase of its step,
+    # and four starting phases of the oscillator. The plan's worst residual is 26 MHz.
+    variable sweep_steps {16.5 21.0}
+    variable sweep_targets 8
+    variable sweep_spacing 0.55
+    variable sweep_phases 4
+    variable sweep_limit 26.0
+}
+
+# Run folder of a case
+
+proc logic::weights {case} {
+    variable carries
+    set weights {1 2 4 8 16 32 64}
+    if {[dict get $case carry] ne "none"} {
+        lset weights 3 [lindex [dict get $carries [dict get $case carry]] 1]
+    }
+    return $weights
+}
+
+proc logic::weight_of {weights code} {
+    set sum 0.0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set sum [expr {$sum + [lindex $weights $bit]}]
+        }
+    }
+    return $sum
+}
+
+# The coarse code at whose band the target sits, offset_steps fine steps from mid-scale
+proc logic::target_code {case} {
+    variable preset
+    variable carries
+    if {[dict get $case carry] eq "none"} {
+        return $preset
+    }
+    return [lindex [dict get $carries [dict get $case carry]] 0]
+}
+
+proc logic::parameters {case} {
+    variable fosc
+    variable ratio
+    variable ip
+    variable r
+    variable pole
+    variable vcm
+    variable tpfd
+    variable treset
+    variable tbb
+    variable kcoarse
+    variable tfine
+    variable twin
+    set weights [weights $case]
+    set band $kcoarse
+    set fine $tfine
+    set phase 0
+    if {[dict exists $case sweep]} {
+        lassign [dict get $case sweep] band phase fine
+    }
+    set kfine [expr {-[dict get $case fine_step_mhz] * 1e6}]
+
+    # f = fpre + kfine (n - 40) + kcoarse (W - cpre) puts the target at the case's band with the
+    # fine code offset_steps from 40.
+    set cpre [expr {[weight_of $weights [target_code $case]] + $kfine * [dict get $case offset_steps] / $band}]
+    set values [dict create fpre $fosc kvp [kvp_for [expr {[dict get $case fc_mhz] * 1e6}] $ip $r $ratio] \
+        kfine $kfine kcoarse $band vpre $vcm npre 40 cpre $cpre \
+        ipup $ip ipdn $ip r $r cr [expr {1.0 / (2 * acos(-1) * $r * $pole)}] vcm $vcm \
+        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin phase0 $phase]
+    foreach weight $weights bit {0 1 2 3 4 5 6} {
+        dict set values w$bit $weight
+    }
+    if {[dict get $case step] eq "frequency"} {
+        dict set values fstep [expr {[dict get $case step_size] * 1e6 / $kcoarse}]
+        dict set values tfstep [expr {[dict get $case step_us] * 1e-6}]
+    }
+    return $values
+}
+
+# Register writes, one 24-bit word each: address in bits 21:16, data below. BAND keeps its
+# count of 15/16 and takes BANDF in 1/16 step. A case from presets holds the coarse code and
+# shortens the search windows to 32 reference cycles, since its search result is not used.
+proc logic::writes {case} {
+    set bandf [expr {int(round([dict get $case bandf] * 16))}]
+    set words [list [expr {(0x05 << 16) | ($bandf << 7) | 15}]]
+    if {[dict get $case start] eq "preset"} {
+        lappend words [expr {(0x04 << 16) | 0x0905}] [expr {(0x01 << 16) | 0x8000 | [target_code $case]}]
+    }
+    lappend words [expr {(0x00 << 16) | 0x3}]
+    return "[join [lmap word $words {format %06x $word}] \n]\n"
+}
+
+proc logic::edges_of {case} {
+    variable fref
+    set length [expr {[dict get $case length_us] * 1e-6}]
+    set count [expr {int(($length - 1e-9) * $fref) + 2}]
+    set step 0
+    set time inf
+    if {[dict get $case step] eq "phase"} {
+        set step [expr {[dict get $case step_size] * 1e-12}]
+        set time [expr {[dict get $case step_us] * 1e-6}]
+    }
+    return [reference_edges 1e-9 $count $fref [expr {[dict get $case jitter_ps] * 1e-12}] \
+        [dict get $case seed] $step $time]
+}
+
+proc logic::prepare {case} {
+    variable run
+    variable here
+    variable fref
+    variable vdd
+    variable vcc
+    variable tmax
+    set path [file join $run case_[dict get $case name]]
+    file delete -force $path
+    file mkdir $path
+
+    # The model needs no device library, so the header holds the supplies alone.
+    write_file [file join $path header.spice] ".param vdd=$vdd\n.param vcc=$vcc\n"
+    set lines {}
+    dict for {name value} [parameters $case] {
+        lappend lines ".param $name=$value"
+    }
+    write_file [file join $path model_params.spice] "[join $lines \n]\n"
+    write_file [file join $path reference.spice] [reference_pwl [edges_of $case] $fref $vdd clk_ref]
+    write_file [file join $path writes.hex] [writes $case]
+    write_file [file join $path tran.spice] ".tran 1p [dict get $case length_us]u 0 $tmax\n"
+    file copy [file join $here logic ctrl_dig.sp] [file join $run pll_ctrl_cosim.vvp] $path
+    return $path
+}
+
+# Parallel runs
+
+# Each job's pipe reaches end of file when its ngspice exits. The pipe goes back to blocking
+# before ngspice_finish closes it, so that the close reports the exit status.
+proc logic::run_all {cases} {
+    variable here
+    variable jobs
+    variable done
+    set limit $jobs
+    if {[info exists ::env(LOGIC_JOBS)] && $::env(LOGIC_JOBS) ne ""} {
+        set limit $::env(LOGIC_JOBS)
+        if {![string is integer -strict $limit] || $limit < 1} {
+            error "logic.tcl: LOGIC_JOBS must be a positive count, got \"$limit\""
+        }
+    }
+
+    # longest first
+    set queue [lsort -real -decreasing -index 1 [lmap case $cases {list $case [dict get $case length_us]}]]
+    set results [dict create]
+    set running 0
+    set done {}
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $limit} {
+            set case [lindex $queue 0 0]
+            set queue [lrange $queue 1 end]
+            set job [ngspice_start [prepare $case] [file join $here logic loop.sp]]
+            set channel [lindex $job 0]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list logic::job_event $channel $job [dict get $case name]]
+            incr running
+        }
+        vwait ::logic::done
+        foreach finished $done {
+            lassign $finished name job
+            fileevent [lindex $job 0] readable {}
+            fconfigure [lindex $job 0] -blocking 1
+            if {[catch {ngspice_finish $job} log]} {
+                dict set results $name [dict create error $log]
+            } else {
+                dict set results $name [dict create log $log path [lindex $job 1]]
+            }
+            incr running -1
+        }
+        set done {}
+    }
+    return $results
+}
+
+proc logic::job_event {channel job name} {
+    read $channel
+    if {[eof $channel]} {
+        lappend ::logic::done [list $name $job]
+    }
+}
+
+# Verdict of a case
+
+proc logic::cpu_of {log} {
+    if {[regexp -line {Transient analysis time = (\S+)} $log -> seconds] && [measure::is_number $seconds]} {
+        return $seconds
+    }
+    return ?
+}
+
+proc logic::verdict {case result} {
+    variable vdd
+    variable carries
+    variable kcoarse
+    if {[dict exists $result error]} {
+        return [list 0 "the run failed: [dict get $result error]" {}]
+    }
+    set path [dict get $result path]
+    set trace [read_trace [file join $path trace.txt]]
+    set facts [facts $case $trace]
+
+    if {"rms" in [dict get $case checks] && [dict get $facts locked] ne ""} {
+        set ref [edges_of $case]
+        set fb [rising_edges [file join $path waves.txt] v(clk_fb) [expr {$vdd / 2}]]
+        set errors [pfd_errors $ref $fb [dict get $facts locked] [expr {[dict get $facts end] - 1e-9}]]
+        dict set facts rms [rms $errors]
+        dict set facts rms_budget [rms_budget [expr {[dict get $case fine_step_mhz] * 1e6}] \
+            [expr {[dict get $case jitter_ps] * 1e-12}]]
+    }
+    if {"recentre" in [dict get $case checks]} {
+        set low [expr {[lindex [dict get $carries [dict get $case carry]] 0]}]
+        set start [dict get $facts pfd_en]
+        dict set facts carry_crossed [expr {$start ne "" && [crossed $trace $start $low]}]
+
+        # half the wide band, in fine steps, plus two
+        set wide [expr {1.5 * abs($kcoarse) / ([dict get $case fine_step_mhz] * 1e6)}]
+        dict set facts recentre_limit [expr {$wide / 2 + 2}]
+    }
+    file delete [file join $path waves.txt]
+    return [concat [judge $case $facts] [list $facts]]
+}
+
+proc logic::summary {case facts} {
+    set parts {}
+    foreach {key label} {pfd_en pfd_en tracking tracking locked locked} {
+        if {[dict exists $facts $key] && [dict get $facts $key] ne ""} {
+            lappend parts "$label [format %.2f [expr {[dict get $facts $key] * 1e6}]] us"
+        }
+    }
+    if {[llength [dict get $facts lol]]} {
+        lappend parts "lol [join [lmap time [dict get $facts lol] {format %.2f [expr {$time * 1e6}]}] {, }] us"
+    }
+    if {[dict exists $facts run_after_step]} {
+        lappend parts "longest run after the step [dict get $facts run_after_step]"
+    }
+    if {[dict exists $facts rms]} {
+        lappend parts "PFD error [format %.3f [expr {[dict get $facts rms] * 1e12}]] ps rms (budget [format %.3f [expr {[dict get $facts rms_budget] * 1e12}]])"
+    }
+    lappend parts "coarse [dict get $facts coarse_start] to [dict get $facts coarse_end], fine [format %.2f [dict get $facts code_end]], re-centres [dict get $facts recentres]"
+    return [join $parts {; }]
+}
+
+# Icarus part
+
+# The band-search and reset cases run in Icarus behind the package logic_icarus. It returns its
+# cases as {name passed reason} and the count of unknown outputs in the reset test.
+proc logic::icarus_part {} {
+    variable run
+    if {[catch {package require logic_icarus} message]} {
+        return [list [list [list icarus 0 "the Icarus cases can't run: $message"]] ""]
+    }
+    set path [file join $run icarus]
+    file mkdir $path
+    if {[catch {logic_icarus::run $path} result]} {
+        return [list [list [list icarus 0 "the Icarus cases failed to run: $result"]] ""]
+    }
+    return $result
+}
+
+# Bench
+
+proc logic::start {} {
+    variable run
+    variable vdd
+    variable vcc
+    variable root
+    set run [spice::init]
+    set vdd [setting SIGNOFF_VDD]
+    set vcc [setting SIGNOFF_VCC]
+
+    # the co-simulation with the bench's ports and its trace
+    set sources [concat [list [file join $root model pll_ctrl_cosim.sv] [file join $root model reg_writer.sv]] \
+        [lsort [glob -directory [file join $root rtl] *.sv]]]
+    exec iverilog -g2012 -DLOGIC_BENCH -o [file join $run pll_ctrl_cosim.vvp] {*}$sources 2>@1
+}
+
+proc logic::cases {} {
+    variable root
+    set files [lsort [glob -nocomplain -directory [file join $root tests cases] logic_case_*]]
+    if {[llength $files] == 0} {
+        error "logic.tcl: no case files tests/cases/logic_case_*"
+    }
+    return [lmap file $files {read_case $file}]
+}
+
+proc logic::bench {} {
+    set cases [cases]
+    lassign [icarus_part] icarus unknowns
+    set results [run_all $cases]
+
+    set failed {}
+    set crashed 0
+    foreach item $icarus {
+        lassign $item name passed reason
+        puts "icarus $name: [expr {$passed ? "pass" : "FAIL $reason"}]"
+        if {!$passed} {
+            lappend failed "icarus $name: $reason"
+        }
+    }
+    set total 0.0
+    set cpus {}
+    foreach case $cases {
+        set name [dict get $case name]
+        set result [dict get $results $name]
+        set cpu ?
+        if {[dict exists $result log]} {
+            set cpu [cpu_of [dict get $result log]]
+            if {$cpu ne "?"} {
+                set total [expr {$total + $cpu}]
+                lappend cpus $name $cpu
+            }
+        } else {
+            set crashed 1
+        }
+        if {[catch {verdict $case $result} outcome]} {
+            set outcome [list 0 "its result could not be read: $outcome" {}]
+        }
+        lassign $outcome passed reason facts
+        set line "case $name: [expr {$passed ? "pass" : "FAIL $reason"}] ($cpu s CPU)"
+        if {[dict size $facts]} {
+            append line "\n    [summary $case $facts]"
+        }
+        puts $line
+        if {!$passed} {
+            lappend failed "$name: $reason"
+        }
+    }
+    foreach item $failed {
+        puts "failed: $item"
+    }
+    puts "model runs: [llength $cases], [format %.1f [expr {$total / 60}]] minutes of ngspice analysis"
+    if {[llength $cpus]} {
+        lassign [worst_case $cpus] name cpu
+        puts "longest model run: $name, [format %.0f $cpu] s"
+    }
+    print failures [llength $failed]
+    if {$unknowns ne ""} {
+        print reset_unknowns $unknowns
+    }
+    if {$crashed || $unknowns eq ""} {
+        exit 1
+    }
+}
+
+# Band search and correction alone, with the PFD off, over the sweep. The residual is the
+# distance from the target to the chosen band's centre, by the model's frequency law.
+proc logic::sweep {} {
+    variable sweep_steps
+    variable sweep_targets
+    variable sweep_spacing
+    variable sweep_phases
+    variable sweep_limit
+    variable preset
+    variable tmax
+    set cases {}
+    foreach step $sweep_steps {
+        for {set target 0} {$target < $sweep_targets} {incr target} {
+            set position [expr {$target * $sweep_spacing}]
+            for {set phase 0} {$phase < $sweep_phases} {incr phase} {
+
+                # The PFD is off, so the oscillator needs no short step at its edges.
+                set case [dict create name sweep_${step}_${target}_$phase start search fc_mhz 4.48 \
+                    fine_step_mhz 1.25 jitter_ps 0 seed 1 bandf 14.5 carry none \
+                    offset_steps [expr {$position * $step / 1.25}] step none step_size 0 step_us 0 \
+                    length_us 7.2 checks {} \
+                    sweep [list [expr {-$step * 1e6}] [expr {2 * acos(-1) * $phase / $sweep_phases}] $tmax]]
+                lappend cases $case
+            }
+        }
+    }
+    set results [run_all $cases]
+
+    set residuals {}
+    set outside 0
+    set total 0.0
+    foreach case $cases {
+        set name [dict get $case name]
+        set result [dict get $results $name]
+        lassign [dict get $case sweep] band
+        set target [expr {$preset + [dict get $case offset_steps] * 1.25e6 / abs($band)}]
+        if {[dict exists $result error]} {
+            puts "sweep $name: FAIL the run failed: [dict get $result error]"
+            incr outside
+            continue
+        }
+        set total [expr {$total + [cpu_of [dict get $result log]]}]
+        set trace [read_trace [file join [dict get $result path] trace.txt]]
+        file delete [file join [dict get $result path] waves.txt]
+        set start [first_time $trace pfd_en 1]
+        if {$start eq "" || [first_time $trace cal_fail 1] ne ""} {
+            puts "sweep $name: FAIL the search did not end in pull-in"
+            incr outside
+            continue
+        }
+        set coarse [value_at $trace coarse $start]
+        set residual [expr {abs($band) * ($coarse - $target) / 1e6}]
+        lappend residuals $name [expr {abs($residual)}]
+        if {abs($residual) > $sweep_limit} {
+            incr outside
+        }
+        puts [format "sweep %s: band step %.1f MHz, target at code %.2f, coarse %d, residual %+.1f MHz" \
+            $name [expr {abs($band) / 1e6}] $target $coarse $residual]
+    }
+    lassign [worst_case $residuals] worst figure
+    puts "sweep: worst residual at $worst; [format %.1f [expr {$total / 60}]] minutes of ngspice analysis"
+    print sweep_worst_residual_mhz $figure
+    print sweep_outside $outside
+}
+
+# Run as a script, not when sourced
+# An error prints its trace on stdout and its message as the last line on stderr.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    set mode [lindex $::argv 0]
+    if {$mode ni {bench sweep}} {
+        puts stderr "usage: tclsh bench/logic.tcl bench|sweep"
+        exit 2
+    }
+    if {[catch {logic::start; logic::${mode}} message]} {
+        puts $::errorInfo
+        flush stdout
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,337 @@
+# Tests of the logic bench's case files and measurements
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. bench lib]
+package require logicbench
+namespace import ::logicbench::*
+
+set cases [file join $here cases]
+
+proc close_to {actual expected tolerance} {
+    if {abs($actual - $expected) <= $tolerance} {
+        return 1
+    }
+    return "$actual, expected $expected within $tolerance"
+}
+
+# A case file with every key, from which the tests below drop or spoil one line
+set good [file join $cases logic_case_dr4_step1ns]
+proc case_text {{drop ""} {replace {}}} {
+    global good
+    set lines {}
+    foreach line [split [string trim [tcltest::viewFile $good]] \n] {
+        set key [lindex $line 0]
+        if {$key eq $drop} {
+            continue
+        }
+        if {[dict exists $replace $key]} {
+            set line "$key [dict get $replace $key]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Case files
+
+test case-read {a committed case file gives its keys} -body {
+    set case [read_case $good]
+    list [dict get $case name] [dict get $case step] [dict get $case step_size] [dict get $case checks]
+} -result {dr4_step1ns phase 1000 lol}
+
+test case-all-committed {every committed case file reads} -body {
+    set names {}
+    foreach file [lsort [glob -directory $cases logic_case_*]] {
+        lappend names [dict get [read_case $file] name]
+    }
+    expr {[llength $names] >= 16}
+} -result 1
+
+test case-missing-key {a case file without one of its keys fails} -body {
+    read_case [makeFile [case_text seed] logic_case_noseed]
+} -returnCodes error -match glob -result {*has no seed}
+
+test case-missing-checks {a case file without its checks fails} -body {
+    read_case [makeFile [case_text checks] logic_case_nochecks]
+} -returnCodes error -match glob -result {*has no checks}
+
+test case-garbled-number {a value that is not a number fails} -body {
+    read_case [makeFile [case_text "" {fc_mhz 4.4x}] logic_case_garbled]
+} -returnCodes error -match glob -result {*fc_mhz must be a number*}
+
+test case-unknown-key {an unknown key fails} -body {
+    read_case [makeFile "[case_text]\nspeed 3" logic_case_unknown]
+} -returnCodes error -match glob -result {*unknown key speed}
+
+test case-twice {a key given twice fails} -body {
+    read_case [makeFile "[case_text]\nseed 4" logic_case_twice]
+} -returnCodes error -match glob -result {*gives seed twice}
+
+test case-bad-choice {a check that does not exist fails} -body {
+    read_case [makeFile [case_text "" {checks {lol lock_soon}}] logic_case_choice]
+} -returnCodes error -match glob -result {*unknown item lock_soon}
+
+test case-no-value {a key with no value fails} -body {
+    read_case [makeFile [case_text "" {seed {}}] logic_case_novalue]
+} -returnCodes error -match glob -result {*not a key and a value*}
+
+test case-step-late {a step after the run's end fails} -body {
+    read_case [makeFile [case_text "" {step_us 20}] logic_case_late]
+} -returnCodes error -match glob -result {*after the run's end}
+
+test case-missing-file {a missing case file fails} -body {
+    read_case [file join $cases logic_case_none]
+} -returnCodes error -match glob -result {*no case file*}
+
+# Loop parameters
+
+test kvp-slow {fc of 3.0 MHz at Ip R = 1.8 V and N = 32 needs 335.1 MHz/V} -body {
+    close_to [kvp_for 3.0e6 0.9e-3 2000 32] 335.10e6 0.05e6
+} -result 1
+
+test kvp-typical {Kvp of 500 MHz/V gives fc of 4.476 MHz, the inverse} -body {
+    close_to [kvp_for 4.476e6 0.9e-3 2000 32] 500.0e6 0.1e6
+} -result 1
+
+test kvp-garbled {a crossover that is not a number fails} -body {
+    kvp_for 3e6x 0.9e-3 2000 32
+} -returnCodes error -match glob -result {*not a number*}
+
+# Reference
+
+test gauss-moments {seeded Gaussian numbers have zero mean and unit spread} -body {
+    set values [gauss 20000 7]
+    set mean [expr {[tcl::mathop::+ {*}$values] / 20000.0}]
+    list [close_to $mean 0 0.03] [close_to [rms $values] 1.0 0.03]
+} -result {1 1}
+
+test gauss-seeded {a seed always gives the same numbers and another seed others} -body {
+    list [expr {[gauss 5 3] eq [gauss 5 3]}] [expr {[gauss 5 3] eq [gauss 5 4]}]
+} -result {1 0}
+
+test gauss-bad-seed {a seed that is not a positive integer fails} -body {
+    gauss 5 0
+} -returnCodes error -match glob -result {*seed must be*}
+
+test edges-periodic {without jitter the edges are periodic from the first} -body {
+    set edges [reference_edges 1e-9 4 312.5e6 0 1]
+    list [close_to [lindex $edges 0] 1e-9 1e-18] [close_to [lindex $edges 3] [expr {1e-9 + 3 / 312.5e6}] 1e-18]
+} -result {1 1}
+
+test edges-step-later {a positive phase step moves the edges from its time later} -body {
+    set plain [reference_edges 1e-9 6 312.5e6 0 1]
+    set moved [reference_edges 1e-9 6 312.5e6 0 1 40e-12 8e-9]
+    lmap a $plain b $moved {format %.1f [expr {($b - $a) * 1e12}]}
+} -result {0.0 0.0 0.0 40.0 40.0 40.0}
+
+test edges-jitter {the edges deviate from the grid by the jitter's rms} -body {
+    set edges [reference_edges 0 5000 312.5e6 0.5e-12 11]
+    set offsets {}
+    set index 0
+    foreach edge $edges {
+        lappend offsets [expr {$edge - $index / 312.5e6}]
+        incr index
+    }
+    close_to [rms $offsets] 0.5e-12 0.02e-12
+} -result 1
+
+test edges-step-too-large {a step of half a period or more fails} -body {
+    reference_edges 0 10 312.5e6 0 1 1.7e-9 0
+} -returnCodes error -match glob -result {*not within half*}
+
+test pwl-midpoint {the reference PWL passes mid-rail exactly at each edge} -body {
+    set text [reference_pwl {1e-9} 312.5e6 1.2 clk_ref]
+    regexp {pwl\((.*)\)} $text -> points
+    lrange $points 2 7
+} -result {9.850000000e-10 0 1.000000000e-09 0.6 1.015000000e-09 1.2}
+
+test pwl-garbled {edges that go back fail} -body {
+    reference_pwl {2e-9 1e-9} 312.5e6 1.2 clk_ref
+} -returnCodes error -match glob -result {*not increasing*}
+
+# Waveforms
+
+set wave [makeFile "time v(clk_fb)\n0 0\n1e-9 0\n1.5e-9 1.2\n2e-9 1.2\n2.5e-9 0\n3e-9 0\n3e-9 0.3\n3.2e-9 0.9\n" logic_waves_ok.txt]
+
+test edges-rising {rising crossings are interpolated, falling ones left out} -body {
+    lmap edge [rising_edges $wave v(clk_fb) 0.6] {format %.3f [expr {$edge * 1e9}]}
+} -result {1.250 3.100}
+
+test edges-missing-column {a column that is not there fails} -body {
+    rising_edges $wave v(clk_ref) 0.6
+} -returnCodes error -match glob -result {*no column v(clk_ref)}
+
+test edges-garbled {a garbled row fails} -body {
+    rising_edges [file join $cases waves_garbled.txt] v(clk_ref) 0.5
+} -returnCodes error -match glob -result {*not numeric*}
+
+test edges-short-row {a short row fails} -body {
+    rising_edges [makeFile "time v(clk_fb)\n0 0\n1e-9\n" logic_waves_short.txt] v(clk_fb) 0.6
+} -returnCodes error -match glob -result {*has 1 fields, expected 2}
+
+test edges-header-only {a file with no rows fails} -body {
+    rising_edges [file join $cases logic_waves_header_only.txt] v(clk_fb) 0.6
+} -returnCodes error -match glob -result {*no data rows}
+
+test edges-missing-file {a missing file fails} -body {
+    rising_edges [file join $cases logic_waves_none.txt] v(clk_fb) 0.6
+} -returnCodes error -match glob -result {*cannot read*}
+
+# Trace
+
+set trace [read_trace [file join $cases logic_trace_ok.txt]]
+
+test trace-times {trace times are read in ps and kept in s} -body {
+    format %.4f [expr {[lindex [dict get $trace time] 1] * 1e6}]
+} -result 1.0128
+
+test trace-garbled {a garbled trace fails} -body {
+    read_trace [file join $cases logic_trace_garbled.txt]
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test trace-missing-column {a trace without its decisions fails} -body {
+    read_trace [file join $cases logic_trace_no_bb.txt]
+} -returnCodes error -match glob -result {*no column bb}
+
+test trace-first {first row where a column takes a value} -body {
+    list [format %.4f [expr {[first_time $trace state 9] * 1e6}]] [first_time $trace cal_fail 1]
+} -result {1.0256 {}}
+
+test trace-rises {rises of lol and locked} -body {
+    list [lmap time [rises $trace lol] {format %.3f [expr {$time * 1e6}]}] \
+         [lmap time [rises $trace locked] {format %.4f [expr {$time * 1e6}]}]
+} -result {1.064 1.0512}
+
+test trace-value-at {the value in force at a time} -body {
+    list [value_at $trace coarse 1.01e-6] [value_at $trace coarse 1.02e-6]
+} -result {64 63}
+
+test trace-value-before {a time before the first row fails} -body {
+    value_at $trace coarse 0.5e-6
+} -returnCodes error -match glob -result {*no row*}
+
+test decisions-order {each row gives four decisions, the oldest from bit 3} -body {
+    decisions $trace 1.02e-6 1.04e-6
+} -result {1 0 0 0 1 1 1 1}
+
+test decisions-garbled {a pack above four bits fails} -body {
+    decisions [dict create time {0 1} bb {3 16}] 0 1
+} -returnCodes error -match glob -result {*not four bits}
+
+test run-longest {the longest run, with the longer one at either end} -body {
+    list [longest_run {1 1 1 0 0}] [longest_run {0 0 1 1 1}] [longest_run {0 1 0 1}] [longest_run {}]
+} -result {3 3 1 0}
+
+test run-garbled {a decision that is not 0 or 1 fails} -body {
+    longest_run {0 1 x}
+} -returnCodes error -match glob -result {*not a decision}
+
+test crossed-carry {a coarse move across the carry is seen, a move beside it is not} -body {
+    set moves [dict create time {0 1 2 3} coarse {9 8 7 7}]
+    list [crossed $moves 0 7] [crossed $moves 0 8] [crossed $moves 2 7] [crossed $moves 0 6]
+} -result {1 1 0 0}
+
+test code-travel {accumulator span in fine steps} -body {
+    code_travel $trace 1.0e-6 1.04e-6
+} -result 1.0
+
+test code-travel-empty {no rows in the span fails} -body {
+    code_travel $trace 2e-6 3e-6
+} -returnCodes error -match glob -result {*no rows*}
+
+# PFD error and its budget
+
+test pfd-late {a feedback edge 5 ps after the reference gives +5 ps} -body {
+    set ref {1e-9 4.2e-9 7.4e-9}
+    set fb {1.005e-9 4.205e-9 7.395e-9}
+    lmap error [pfd_errors $ref $fb 0 1] {format %.1f [expr {$error * 1e12}]}
+} -result {5.0 5.0 -5.0}
+
+test pfd-few-edges {fewer than two reference edges in the span fails} -body {
+    pfd_errors {1e-9 4.2e-9} {1e-9 4.2e-9} 2e-9 3e-9
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test rms-known {rms about the mean} -body {
+    list [rms {1 -1 1 -1}] [rms {0 2 0 2}] [rms {3 3 3}]
+} -result {1.0 1.0 0.0}
+
+test rms-garbled {a value that is not a number fails} -body {
+    rms {1 nan 2}
+} -returnCodes error -match glob -result {*not a number*}
+
+test budget-typical {1.25 MHz step without jitter: 0.462 ps of quantisation and 0.10 ps of dither} -body {
+    close_to [rms_budget 1.25e6 0] 0.4726e-12 0.0005e-12
+} -result 1
+
+test budget-slow {1.6 MHz step with 0.25 ps of jitter} -body {
+    close_to [rms_budget 1.6e6 0.25e-12] 0.6496e-12 0.0005e-12
+} -result 1
+
+# Verdicts
+
+set lolCase [read_case $good]
+proc lol_facts {lock lol} {
+    dict create pfd_en 4.6e-6 tracking 6.2e-6 locked $lock lol $lol cal_fail "" step 8e-6 \
+        end 13.2e-6 run_after_step 600 locked_at_end 0
+}
+
+test judge-lol-pass {lol 2 us after the step passes} -body {
+    judge $lolCase [lol_facts 7e-6 10e-6]
+} -result {1 {}}
+
+test judge-lol-late {lol 5.2 us after the step fails} -body {
+    lindex [judge $lolCase [lol_facts 7e-6 13.2e-6]] 0
+} -result 0
+
+test judge-lol-early {lol before the step fails} -body {
+    judge $lolCase [lol_facts 7e-6 {7.5e-6 9e-6}]
+} -result {0 {lol at 7.50 us, before the step}}
+
+test judge-lol-none {no lol fails} -body {
+    lindex [judge $lolCase [lol_facts 7e-6 {}]] 1
+} -match glob -result {no lol within 5.20 us*}
+
+test judge-lol-unlocked {lock after the step fails} -body {
+    lindex [judge $lolCase [lol_facts 9e-6 10e-6]] 1
+} -result {not locked before the step at 8.00 us}
+
+test judge-cal-fail {cal_fail fails every case} -body {
+    lindex [judge $lolCase [dict replace [lol_facts 7e-6 10e-6] cal_fail 3e-6]] 1
+} -result {cal_fail at 3.00 us}
+
+set lockCase [read_case [file join $cases logic_case_dr3_fc3_j0.1]]
+
+test judge-lock-budget {lock 2.47 us after pfd_en passes, 2.6 us fails} -body {
+    set facts [dict create pfd_en 4.6e-6 tracking 6.24e-6 locked 7.07e-6 lol {} cal_fail "" end 7.6e-6]
+    list [lindex [judge $lockCase $facts] 0] [lindex [judge $lockCase [dict replace $facts locked 7.2e-6]] 0] \
+         [lindex [judge $lockCase [dict replace $facts tracking 6.4e-6]] 0]
+} -result {1 0 0}
+
+set holdCase [read_case [file join $cases logic_case_dr12_tracking]]
+
+test judge-rms {PFD error over its budget fails, within it passes} -body {
+    set facts [dict create pfd_en 4.6e-6 tracking 6.2e-6 locked 7e-6 lol {} cal_fail "" end 27.3e-6 \
+        locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12]
+    list [lindex [judge $holdCase $facts] 0] [lindex [judge $holdCase [dict replace $facts rms 1.6e-12]] 0]
+} -result {1 0}
+
+test judge-hold {a run that ends too soon after lock fails} -body {
+    set facts [dict create pfd_en 4.6e-6 tracking 6.2e-6 locked 8e-6 lol {} cal_fail "" end 27.3e-6 \
+        locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12]
+    lindex [judge $holdCase $facts] 1
+} -result {the run ends 19.30 us after lock, 20 us needed}
+
+# Worst case
+
+test worst-both-orders {the largest figure wins whichever comes first} -body {
+    list [worst_case {a 3 b 7}] [worst_case {b 7 a 3}]
+} -result {{b 7} {b 7}}
+
+test worst-garbled {an odd list or a garbled figure fails} -body {
+    list [catch {worst_case {a 3 b}}] [catch {worst_case {a x}}]
+} -result {1 1}
+
+cleanupTests
