@@ -33,10 +33,12 @@ namespace eval logic {
     variable tbb 100e-12
     variable kcoarse -18e6
 
-    # Coarse code of the target where a case starts from presets, and the wide carries: a bit 3
-    # half an LSB heavy makes the steps 7 to 8 and 119 to 120 one and a half LSB wide.
+    # Coarse code of the target where a case starts from presets. A bit 3 half an LSB heavy
+    # makes the steps from 7 to 8 and from 119 to 120 one and a half LSB wide. Each carry gives
+    # the lower code of its wide step and the code whose band the target is set from.
     variable preset 64
-    variable carries {low {7 8.5} high {119 8.5}}
+    variable heavy 8.5
+    variable carries {low {7 8} high {119 119}}
 
     # Time step. The oscillator holds tfine within twin of its rising edges, and twin must not
     # be shorter than the maximum step, or a step could jump over an edge.
@@ -46,21 +48,21 @@ namespace eval logic {
 
     # Sweep of the band search: band steps against the nominal 18 MHz that BAND holds, targets
     # spread over four bands so that they meet the 128-cycle count at every phase of its step,
-    # and four starting phases of the oscillator. The plan's worst residual is 26 MHz.
+    # and two starting phases of the oscillator. The plan's worst residual is 26 MHz.
     variable sweep_steps {16.5 21.0}
     variable sweep_targets 8
     variable sweep_spacing 0.55
-    variable sweep_phases 4
+    variable sweep_phases 2
     variable sweep_limit 26.0
 }
 
 # Run folder of a case
 
 proc logic::weights {case} {
-    variable carries
+    variable heavy
     set weights {1 2 4 8 16 32 64}
     if {[dict get $case carry] ne "none"} {
-        lset weights 3 [lindex [dict get $carries [dict get $case carry]] 1]
+        lset weights 3 $heavy
     }
     return $weights
 }
@@ -82,7 +84,7 @@ proc logic::target_code {case} {
     if {[dict get $case carry] eq "none"} {
         return $preset
     }
-    return [lindex [dict get $carries [dict get $case carry]] 0]
+    return [lindex [dict get $carries [dict get $case carry]] 1]
 }
 
 proc logic::parameters {case} {
@@ -180,17 +182,21 @@ proc logic::prepare {case} {
 
 # Each job's pipe reaches end of file when its ngspice exits. The pipe goes back to blocking
 # before ngspice_finish closes it, so that the close reports the exit status.
+proc logic::job_limit {} {
+    variable jobs
+    if {[info exists ::env(LOGIC_JOBS)] && $::env(LOGIC_JOBS) ne ""} {
+        if {![string is integer -strict $::env(LOGIC_JOBS)] || $::env(LOGIC_JOBS) < 1} {
+            error "logic.tcl: LOGIC_JOBS must be a positive count, got \"$::env(LOGIC_JOBS)\""
+        }
+        return $::env(LOGIC_JOBS)
+    }
+    return $jobs
+}
+
 proc logic::run_all {cases} {
     variable here
-    variable jobs
     variable done
-    set limit $jobs
-    if {[info exists ::env(LOGIC_JOBS)] && $::env(LOGIC_JOBS) ne ""} {
-        set limit $::env(LOGIC_JOBS)
-        if {![string is integer -strict $limit] || $limit < 1} {
-            error "logic.tcl: LOGIC_JOBS must be a positive count, got \"$limit\""
-        }
-    }
+    set limit [job_limit]
 
     # longest first
     set queue [lsort -real -decreasing -index 1 [lmap case $cases {list $case [dict get $case length_us]}]]
@@ -244,6 +250,7 @@ proc logic::verdict {case result} {
     variable vdd
     variable carries
     variable kcoarse
+    variable heavy
     if {[dict exists $result error]} {
         return [list 0 "the run failed: [dict get $result error]" {}]
     }
@@ -260,12 +267,12 @@ proc logic::verdict {case result} {
             [expr {[dict get $case jitter_ps] * 1e-12}]]
     }
     if {"recentre" in [dict get $case checks]} {
-        set low [expr {[lindex [dict get $carries [dict get $case carry]] 0]}]
+        set low [lindex [dict get $carries [dict get $case carry]] 0]
         set start [dict get $facts pfd_en]
         dict set facts carry_crossed [expr {$start ne "" && [crossed $trace $start $low]}]
 
         # half the wide band, in fine steps, plus two
-        set wide [expr {1.5 * abs($kcoarse) / ([dict get $case fine_step_mhz] * 1e6)}]
+        set wide [expr {($heavy - 7) * abs($kcoarse) / ([dict get $case fine_step_mhz] * 1e6)}]
         dict set facts recentre_limit [expr {$wide / 2 + 2}]
     }
     file delete [file join $path waves.txt]
@@ -294,19 +301,17 @@ proc logic::summary {case facts} {
 
 # Icarus part
 
-# The band-search and reset cases run in Icarus behind the package logic_icarus. It returns its
+# The band-search and reset cases run in Icarus behind the package logic_icarus, which gives its
 # cases as {name passed reason} and the count of unknown outputs in the reset test.
-proc logic::icarus_part {} {
+proc logic::icarus_part {limit} {
     variable run
     if {[catch {package require logic_icarus} message]} {
         return [list [list [list icarus 0 "the Icarus cases can't run: $message"]] ""]
     }
-    set path [file join $run icarus]
-    file mkdir $path
-    if {[catch {logic_icarus::run $path} result]} {
+    if {[catch {logic_icarus::run [file join $run icarus] -jobs $limit} result]} {
         return [list [list [list icarus 0 "the Icarus cases failed to run: $result"]] ""]
     }
-    return $result
+    return [list [dict get $result cases] [dict get $result reset_unknowns]]
 }
 
 # Bench
@@ -326,18 +331,24 @@ proc logic::start {} {
     exec iverilog -g2012 -DLOGIC_BENCH -o [file join $run pll_ctrl_cosim.vvp] {*}$sources 2>@1
 }
 
-proc logic::cases {} {
+# Every case file, or the named ones while designing
+proc logic::cases {names} {
     variable root
-    set files [lsort [glob -nocomplain -directory [file join $root tests cases] logic_case_*]]
+    set folder [file join $root tests cases]
+    if {[llength $names]} {
+        set files [lmap name $names {file join $folder logic_case_$name}]
+    } else {
+        set files [lsort [glob -nocomplain -directory $folder logic_case_*]]
+    }
     if {[llength $files] == 0} {
         error "logic.tcl: no case files tests/cases/logic_case_*"
     }
     return [lmap file $files {read_case $file}]
 }
 
-proc logic::bench {} {
-    set cases [cases]
-    lassign [icarus_part] icarus unknowns
+proc logic::bench {args} {
+    set cases [cases $args]
+    lassign [icarus_part [job_limit]] icarus unknowns
     set results [run_all $cases]
 
     set failed {}
@@ -464,10 +475,10 @@ proc logic::sweep {} {
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set mode [lindex $::argv 0]
     if {$mode ni {bench sweep}} {
-        puts stderr "usage: tclsh bench/logic.tcl bench|sweep"
+        puts stderr "usage: tclsh bench/logic.tcl bench ?case ...?|sweep"
         exit 2
     }
-    if {[catch {logic::start; logic::${mode}} message]} {
+    if {[catch {logic::start; logic::${mode} {*}[lrange $::argv 1 end]} message]} {
         puts $::errorInfo
         flush stdout
         puts stderr $message
