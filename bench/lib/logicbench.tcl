@@ -414,14 +414,14 @@ proc logicbench::code_travel {trace from to} {
 
 # Verdicts
 
-# What a run showed, from its trace, for the case's checks; times in seconds
+# What a run showed, from its trace, for the case's checks; times in seconds. The tracking gain
+# counts as reached in the first row of the tracking state whose gain is not moved by a long run.
 proc logicbench::facts {case trace} {
     variable track_state
     set facts [dict create end [lindex [dict get $trace time] end]]
     dict set facts pfd_en [first_time $trace pfd_en 1]
     set tracking ""
-    foreach time [dict get $trace time] state [dict get $trace state] shift [dict get $trace shift] \
-            runLong [dict get $trace run_long] {
+    foreach time [dict get $trace time] state [dict get $trace state] runLong [dict get $trace run_long] {
         if {$state == $track_state && !$runLong} {
             set tracking $time
             break
