@@ -14,7 +14,7 @@ namespace eval logic {
     variable vdd
     variable vcc
 
-    # ngspice runs side by side; LOGIC_JOBS lowers it on a shared machine
+    # ngspice runs side by side, fewer with LOGIC_JOBS on a shared machine
     variable jobs 8
 
     # reference, division and the nominal oscillator
@@ -180,8 +180,6 @@ proc logic::prepare {case} {
 
 # Parallel runs
 
-# Each job's pipe reaches end of file when its ngspice exits. The pipe goes back to blocking
-# before ngspice_finish closes it, so that the close reports the exit status.
 proc logic::job_limit {} {
     variable jobs
     if {[info exists ::env(LOGIC_JOBS)] && $::env(LOGIC_JOBS) ne ""} {
@@ -193,6 +191,8 @@ proc logic::job_limit {} {
     return $jobs
 }
 
+# Each job's pipe reaches end of file when its ngspice exits. The pipe goes back to blocking
+# before ngspice_finish closes it, so that the close reports the exit status.
 proc logic::run_all {cases} {
     variable here
     variable done
@@ -446,7 +446,10 @@ proc logic::sweep {} {
             incr outside
             continue
         }
-        set total [expr {$total + [cpu_of [dict get $result log]]}]
+        set cpu [cpu_of [dict get $result log]]
+        if {$cpu ne "?"} {
+            set total [expr {$total + $cpu}]
+        }
         set trace [read_trace [file join [dict get $result path] trace.txt]]
         file delete [file join [dict get $result path] waves.txt]
         set start [first_time $trace pfd_en 1]

@@ -9,7 +9,7 @@ namespace eval logicbench {
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
         rms_budget crossed code_travel facts judge worst_case
 
-    # Every case file carries every key; the kinds say how each is read.
+    # Every case file carries every key, and its kind says how it is read.
     variable keys {
         start         {choice preset search}
         fc_mhz        positive
