@@ -83,7 +83,7 @@ nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml oscmodel
 + vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} phase0={phase0} tstart={tstart}
 + tfine={tfine} twin={twin}
 
-* The bench reads the feedback edges alone; the logic writes its own trace.
+* The bench reads only the feedback edges, and the logic writes its own trace.
 .save v(clk_fb)
 
 .control
