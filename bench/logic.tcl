@@ -289,6 +289,9 @@ proc logic::summary {case facts} {
     if {[llength [dict get $facts lol]]} {
         lappend parts "lol [join [lmap time [dict get $facts lol] {format %.2f [expr {$time * 1e6}]}] {, }] us"
     }
+    if {[dict exists $facts run_locked]} {
+        lappend parts "longest run in lock [dict get $facts run_locked], code travel [format %.2f [dict get $facts travel_locked]] step"
+    }
     if {[dict exists $facts run_after_step]} {
         lappend parts "longest run after the step [dict get $facts run_after_step]"
     }

@@ -437,10 +437,17 @@ proc logicbench::facts {case trace} {
     dict set facts coarse_end [lindex [dict get $trace coarse] end]
     set start [dict get $facts pfd_en]
     dict set facts coarse_start [expr {$start eq "" ? "" : [value_at $trace coarse $start]}]
+    set quiet [dict get $facts end]
     if {[dict get $case step] ne "none"} {
         set step [expr {[dict get $case step_us] * 1e-6}]
         dict set facts step $step
         dict set facts run_after_step [longest_run [decisions $trace $step [dict get $facts end]]]
+        set quiet $step
+    }
+    set locked [dict get $facts locked]
+    if {$locked ne "" && $locked < $quiet} {
+        dict set facts run_locked [longest_run [decisions $trace $locked $quiet]]
+        dict set facts travel_locked [code_travel $trace $locked $quiet]
     }
     return $facts
 }
