@@ -242,6 +242,14 @@ test code-travel-empty {no rows in the span fails} -body {
     code_travel $trace 2e-6 3e-6
 } -returnCodes error -match glob -result {*no rows*}
 
+test facts-trace {facts of a trace: times of pfd_en, tracking gain and lock, run and travel in lock} -body {
+    set noStep [dict create step none checks {}]
+    set facts [facts $noStep $trace]
+    list [format %.4f [expr {[dict get $facts pfd_en] * 1e6}]] [format %.4f [expr {[dict get $facts tracking] * 1e6}]] \
+         [format %.4f [expr {[dict get $facts locked] * 1e6}]] [dict get $facts run_locked] [dict get $facts travel_locked] \
+         [dict get $facts coarse_start] [dict get $facts coarse_end]
+} -result {1.0128 1.0384 1.0512 8 0.25 63 63}
+
 # PFD error and its budget
 
 test pfd-late {a feedback edge 5 ps after the reference gives +5 ps} -body {
