@@ -30,15 +30,19 @@ namespace eval bench {
     # vctrl held from vcm for the pump currents
     variable holds {-0.1 0.1}
 
-    # first reference edge, and a first guess of how far the feedback source must lag it
+    # first reference edge, a first guess of how far the feedback source must lag it, and the
+    # short runs that may be spent to put each skew within tolerance at the PFD
     variable first 2e-9
     variable guess 2e-12
+    variable tries 4
+    variable tolerance 0.3e-12
 
     # ngspice runs at a time, and the pool's state
     variable jobs 4
     variable waiting {}
     variable running {}
     variable logs {}
+    variable nodesets ""
 }
 
 # Runs
@@ -70,10 +74,32 @@ proc bench::finish {path} {
         }
         set job [lindex $running 0]
         set running [lrange $running 1 end]
-        dict set logs [lindex $job 1] [spice::ngspice_finish $job]
+        dict set logs [lindex $job 1] [finish_job $job]
         fill
     }
     return [dict get $logs $path]
+}
+
+# At fast the pump runs stop on a timestep too small at the first reference edge with a 10 ps
+# step. Such a run is made once more at half the step, and says so.
+proc bench::finish_job {job} {
+    variable tmax
+    if {![catch {spice::ngspice_finish $job} log]} {
+        return $log
+    }
+    set path [lindex $job 1]
+    set edges [lindex [glob -nocomplain -directory $path edges.spice hold.spice] 0]
+    if {![string match -nocase "*timestep too small*" $log] || $edges eq ""} {
+        error $log
+    }
+    set text [spice::read_file $edges]
+    set shorter [string map [list " 0 $tmax\n" " 0 [expr {$tmax / 2}]\n"] $text]
+    if {$shorter eq $text} {
+        error $log
+    }
+    puts "spur.tcl: $path stopped on a timestep too small at a [expr {$tmax * 1e12}] ps step; run again at [expr {$tmax * 0.5e12}] ps"
+    spice::write_file $edges $shorter
+    return [spice::ngspice_finish [spice::ngspice_start $path [file join $path deck.sp]]]
 }
 
 proc bench::total_cpu {} {
@@ -110,26 +136,127 @@ proc bench::falling {waves name} {
 # Reference path, PFD and pump
 
 # The reference's rising edges fall at first + k / fref, and the feedback source's at lag after them.
-proc bench::ripple_folder {name lag cycles} {
+proc bench::ripple_folder {name lag cycles {load varactor}} {
     variable decks
     variable fref
     variable first
     variable tmax
+    variable nodesets
     set path [spice::folder $name]
     set period [expr {1.0 / $fref}]
     set tstop [expr {$first + ($cycles - 0.5) * $period}]
     spice::write_file [file join $path edges.spice] \
         ".param period=$period tref=$first tfb=[expr {$first + $lag}]\n.tran 1p $tstop 0 $tmax\n"
+    spice::write_file [file join $path nodesets.spice] $nodesets
+    spice::write_file [file join $path load.spice] \
+        [expr {$load eq "varactor" ? "xvar vcc vcc vctrl vvar 0 varactor\n" : ""}]
     return [list $path [file join $decks ripple.sp]]
 }
 
-# How late the feedback edge reaches the PFD in the first cycle of a short run. The sampler's
-# kickback on the feedback source moves the converters' delays with the skew itself, so each
-# skew gets its own short run.
+# At fast the operating point of the whole deck fails in ptat's core npn13G2, while the deck
+# without the varactor converges, so every run starts from that solution's node voltages.
+proc bench::operating_point {} {
+    variable nodesets
+    variable guess
+    set nodesets ""
+    set run [ripple_folder start $guess 0 none]
+    add [list $run]
+    set nodesets [initial_nodesets [finish [lindex $run 0]] {vcc vdd bias_en}]
+}
+
+# Node voltages of a run's initial transient solution, from its log, as .nodeset lines. Branch
+# currents and the nodes in skip are left out.
+proc bench::initial_nodesets {log skip} {
+    set lines [split $log \n]
+    set start [lsearch -regexp $lines {^Initial Transient Solution}]
+    if {$start < 0} {
+        error "spur.tcl: the log holds no initial transient solution"
+    }
+    set text ""
+    set table 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {!$table} {
+            set table [regexp {^Node\s+Voltage\s*$} $line]
+            continue
+        }
+        if {[string match ----* $line]} {
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            break
+        }
+        if {[llength $line] != 2 || ![measure::is_number [lindex $line 1]]} {
+            error "spur.tcl: unreadable line in the initial transient solution: $line"
+        }
+        lassign $line node value
+        if {[string match *#* $node] || $node in $skip} {
+            continue
+        }
+        append text ".nodeset v($node)=$value\n"
+    }
+    if {$text eq ""} {
+        error "spur.tcl: the initial transient solution lists no node voltage"
+    }
+    return $text
+}
+
+# How late the feedback edge reaches the PFD in the first cycle of a short run
 proc bench::first_skew {path} {
     finish $path
     set waves [waves $path]
     return [expr {[lindex [rising $waves v(clk_fb)] 0] - [lindex [rising $waves v(clk_ref)] 0]}]
+}
+
+# The feedback source's lag that puts each skew at the PFD. The sampler's kickback on the
+# feedback source and on the reference path moves the converters' delays with the skew itself,
+# by up to 4 ps over 9 ps near the sampler's zero at fast, so each skew is found by secant
+# steps over short runs until its first edge lands within tolerance. The runs in beside start
+# after the first short runs.
+proc bench::lags {skews beside} {
+    variable guess
+    variable tries
+    variable tolerance
+    set lags [lmap skew $skews {expr {$guess + $skew}}]
+    set found [lrepeat [llength $skews] {}]
+    set history [lrepeat [llength $skews] {}]
+    for {set round 0} {$round < $tries} {incr round} {
+        set runs {}
+        foreach skew $skews lag $lags index [lsearch -all $skews *] done $found {
+            if {$done eq ""} {
+                lappend runs [list $index [ripple_folder zero_${index}_$round $lag 0.7]]
+            }
+        }
+        if {[llength $runs] == 0} {
+            break
+        }
+        add [lmap run $runs {lindex $run 1}]
+        if {$round == 0} {
+            add $beside
+        }
+        foreach run $runs {
+            lassign $run index folder
+            set skew [lindex $skews $index]
+            set lag [lindex $lags $index]
+            set measured [first_skew [lindex $folder 0]]
+            lset history $index end+1 [list $lag $measured]
+            if {abs($measured - $skew) <= $tolerance} {
+                lset found $index $lag
+                continue
+            }
+            set slope 1.0
+            if {[llength [lindex $history $index]] > 1} {
+                lassign [lindex $history $index end-1] before beforeMeasured
+                if {$lag != $before} {
+                    set slope [expr {($measured - $beforeMeasured) / ($lag - $before)}]
+                }
+                if {$slope < 0.3 || $slope > 3} {
+                    set slope 1.0
+                }
+            }
+            lset lags $index [expr {$lag + ($skew - $measured) / $slope}]
+        }
+    }
+    return [lmap lag $lags done $found {expr {$done eq "" ? $lag : $done}}]
 }
 
 # Ripple, skew and reset pulse of a sweep run over its last window cycles
@@ -259,18 +386,13 @@ proc bench::spur_mode {} {
     variable guess
 
     # the oscillator and pump runs go on beside the short runs and the sweep
+    operating_point
     set side [concat [kvp_runs] [pump_runs]]
-    set short {}
-    foreach skew $skews index [lsearch -all $skews *] {
-        lappend short [ripple_folder zero_$index [expr {$guess + $skew}] 0.7]
-    }
-    add [concat $short $side]
-    set runs {}
-    foreach skew $skews index [lsearch -all $skews *] run $short {
-        set lag [expr {$guess + 2 * $skew - [first_skew [lindex $run 0]]}]
-        lappend runs [ripple_folder ripple_$index $lag [expr {$settle + $window + 0.5}]]
-    }
-    set logs [run_all $runs]
+    set runs [lmap lag [lags $skews $side] index [lsearch -all $skews *] {
+        ripple_folder ripple_$index $lag [expr {$settle + $window + 0.5}]
+    }]
+    add $runs
+    set logs [lmap run $runs {finish [lindex $run 0]}]
     set sideLogs [lmap run $side {finish [lindex $run 0]}]
 
     set frequencies [lmap log [lrange $sideLogs 0 1] {spice::meas $log fosc}]
@@ -288,7 +410,7 @@ proc bench::spur_mode {} {
         dict set results $skew $result
         lappend cases [list $skew $dbc]
         puts "spur: skew [format %+.1f [expr {$skew * 1e12}]] ps (at the PFD [format %+.2f [expr {[dict get $result skew] * 1e12}]] ps), ripple [format %.3f [expr {[dict get $result amplitude] * 1e3}]] mV at fref ([format %.3f [expr {[dict get $result before] * 1e3}]] mV a cycle before), [format %.2f $dbc] dBc, reset pulse [format %.3f [expr {[dict get $result reset] * 1e9}]] ns; [spice::cpu_note $log]"
-        if {abs([dict get $result skew] - $skew) > 1e-12} {
+        if {abs([dict get $result skew] - $skew) > 0.75e-12} {
             error "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {[dict get $result skew] * 1e12}]] ps"
         }
     }

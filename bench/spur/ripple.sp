@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include edges.spice
+.include nodesets.spice
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -46,8 +47,8 @@ ven_pfd pfd_en 0 pwl(0 0 {tref-period/2} 0 {tref-period/2+30p} {vdd})
 xpfd clk_ref clk_fb pfd_en up dn vdd 0 pfd
 xcp up dn vctrl vcm icp vdd 0 cp
 
-* varactor with its tank side held at vcc, the tank's level
-xvar vcc vcc vctrl vvar 0 varactor
+* varactor with its tank side held at vcc, the tank's level, from load.spice
+.include load.spice
 
 * routing between blocks, 5 fF a net
 cw_rp rp 0 5f
