@@ -33,7 +33,7 @@ namespace eval bench {
     # first reference edge, a first guess of how far the feedback source must lag it, and the
     # short runs that may be spent to put each skew within tolerance at the PFD
     variable first 2e-9
-    variable guess 2e-12
+    variable guess 13e-12
     variable tries 4
     variable tolerance 0.3e-12
 
