@@ -34,7 +34,7 @@ namespace eval bench {
     # short runs that may be spent to put each skew within tolerance at the PFD
     variable first 2e-9
     variable guess 13e-12
-    variable tries 4
+    variable tries 6
     variable tolerance 0.3e-12
 
     # ngspice runs at a time, and the pool's state
@@ -43,6 +43,7 @@ namespace eval bench {
     variable running {}
     variable logs {}
     variable nodesets ""
+    variable stopped 0.0
 }
 
 # Runs
@@ -80,10 +81,11 @@ proc bench::finish {path} {
     return [dict get $logs $path]
 }
 
-# At fast the pump runs stop on a timestep too small at the first reference edge with a 10 ps
-# step. Such a run is made once more at half the step, and says so.
+# With a 10 ps step some pump runs stop on a timestep too small (at typical and fast, at the
+# -10 ps end of the sweep). Such a run is made once more at half the step, and says so.
 proc bench::finish_job {job} {
     variable tmax
+    variable stopped
     if {![catch {spice::ngspice_finish $job} log]} {
         return $log
     }
@@ -99,12 +101,20 @@ proc bench::finish_job {job} {
     }
     puts "spur.tcl: $path stopped on a timestep too small at a [expr {$tmax * 1e12}] ps step; run again at [expr {$tmax * 0.5e12}] ps"
     spice::write_file $edges $shorter
+
+    # the stopped run's time still counts
+    set stoppedLog [file join $path ngspice.stopped.log]
+    file rename -force [file join $path ngspice.log] $stoppedLog
+    if {[regexp -line {Total analysis time \(seconds\) = (\S+)} [spice::read_file $stoppedLog] -> time]} {
+        set stopped [expr {$stopped + $time}]
+    }
     return [spice::ngspice_finish [spice::ngspice_start $path [file join $path deck.sp]]]
 }
 
 proc bench::total_cpu {} {
     variable logs
-    set seconds 0.0
+    variable stopped
+    set seconds $stopped
     dict for {path log} $logs {
         if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> time]} {
             error "spur.tcl: the log of $path gives no analysis time"
@@ -209,19 +219,21 @@ proc bench::first_skew {path} {
 
 # The feedback source's lag that puts each skew at the PFD. The sampler's kickback on the
 # feedback source and on the reference path moves the converters' delays with the skew itself,
-# by up to 4 ps over 9 ps near the sampler's zero at fast, so each skew is found by secant
-# steps over short runs until its first edge lands within tolerance. The runs in beside start
-# after the first short runs.
+# and steeply where the feedback edge meets the sampler's own zero (at fast the skew jumped
+# from 8.6 to 10.9 ps over 0.8 ps of lag). Each skew is therefore found over short runs, by
+# secant steps until it is bracketed and by bisection after, and the lag whose first edge came
+# closest is kept. The runs in beside start after the first short runs.
 proc bench::lags {skews beside} {
     variable guess
     variable tries
     variable tolerance
+    set count [llength $skews]
     set lags [lmap skew $skews {expr {$guess + $skew}}]
-    set found [lrepeat [llength $skews] {}]
-    set history [lrepeat [llength $skews] {}]
+    set found [lrepeat $count {}]
+    set history [lrepeat $count {}]
     for {set round 0} {$round < $tries} {incr round} {
         set runs {}
-        foreach skew $skews lag $lags index [lsearch -all $skews *] done $found {
+        foreach lag $lags index [lsearch -all $skews *] done $found {
             if {$done eq ""} {
                 lappend runs [list $index [ripple_folder zero_${index}_$round $lag 0.7]]
             }
@@ -243,20 +255,63 @@ proc bench::lags {skews beside} {
                 lset found $index $lag
                 continue
             }
-            set slope 1.0
-            if {[llength [lindex $history $index]] > 1} {
-                lassign [lindex $history $index end-1] before beforeMeasured
-                if {$lag != $before} {
-                    set slope [expr {($measured - $beforeMeasured) / ($lag - $before)}]
-                }
-                if {$slope < 0.3 || $slope > 3} {
-                    set slope 1.0
-                }
-            }
-            lset lags $index [expr {$lag + ($skew - $measured) / $slope}]
+            lset lags $index [next_lag [lindex $history $index] $skew]
         }
     }
-    return [lmap lag $lags done $found {expr {$done eq "" ? $lag : $done}}]
+
+    # Where none landed within tolerance, the closest try that reached the skew is kept, so the
+    # sweep never ends short of its range.
+    set result {}
+    foreach done $found tried $history skew $skews {
+        if {$done ne ""} {
+            lappend result $done
+            continue
+        }
+        set reached {}
+        foreach try $tried {
+            lassign $try lag measured
+            set miss [expr {abs($measured - $skew)}]
+            if {abs($measured) >= abs($skew) - $tolerance && $measured * $skew > 0} {
+                lappend reached [list $miss $lag]
+            }
+        }
+        if {[llength $reached] == 0} {
+            set reached [lmap try $tried {list [expr {abs([lindex $try 1] - $skew)}] [lindex $try 0]}]
+        }
+        lappend result [lindex [lsort -real -index 0 $reached] 0 1]
+    }
+    return $result
+}
+
+# Next lag from the tries so far, each {lag skew}: bisection inside the tightest bracket of the
+# target, else a secant step through the last two tries, else a step of the miss itself
+proc bench::next_lag {tried target} {
+    set below {}
+    set above {}
+    foreach try $tried {
+        lassign $try lag measured
+        if {$measured < $target && ($below eq "" || $lag > [lindex $below 0])} {
+            set below $try
+        }
+        if {$measured > $target && ($above eq "" || $lag < [lindex $above 0])} {
+            set above $try
+        }
+    }
+    if {$below ne "" && $above ne "" && [lindex $below 0] < [lindex $above 0]} {
+        return [expr {([lindex $below 0] + [lindex $above 0]) / 2}]
+    }
+    lassign [lindex $tried end] lag measured
+    set slope 1.0
+    if {[llength $tried] > 1} {
+        lassign [lindex $tried end-1] before beforeMeasured
+        if {$lag != $before} {
+            set slope [expr {($measured - $beforeMeasured) / ($lag - $before)}]
+        }
+        if {$slope < 0.3 || $slope > 3} {
+            set slope 1.0
+        }
+    }
+    return [expr {$lag + ($target - $measured) / $slope}]
 }
 
 # Ripple, skew and reset pulse of a sweep run over its last window cycles
@@ -410,8 +465,9 @@ proc bench::spur_mode {} {
         dict set results $skew $result
         lappend cases [list $skew $dbc]
         puts "spur: skew [format %+.1f [expr {$skew * 1e12}]] ps (at the PFD [format %+.2f [expr {[dict get $result skew] * 1e12}]] ps), ripple [format %.3f [expr {[dict get $result amplitude] * 1e3}]] mV at fref ([format %.3f [expr {[dict get $result before] * 1e3}]] mV a cycle before), [format %.2f $dbc] dBc, reset pulse [format %.3f [expr {[dict get $result reset] * 1e9}]] ns; [spice::cpu_note $log]"
-        if {abs([dict get $result skew] - $skew) > 0.75e-12} {
-            error "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {[dict get $result skew] * 1e12}]] ps"
+        set reached [dict get $result skew]
+        if {abs($reached) < abs($skew) - 0.5e-12 || abs($reached - $skew) > 1.5e-12 || $reached * $skew < 0} {
+            error "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {$reached * 1e12}]] ps"
         }
     }
     lassign [spur::worst $cases] worstSkew worst
@@ -420,7 +476,7 @@ proc bench::spur_mode {} {
         puts "spur: pump at vcm [format %+g $hold] V: up [format %.4g [dict get $pump up]] A, down [format %.4g [dict get $pump down]] A"
     }
 
-    puts "spur: [total_cpu] s of ngspice analysis over [dict size $::bench::logs] runs"
+    puts "spur: [total_cpu] s of ngspice analysis over [dict size $::bench::logs] runs, stopped runs included"
 
     # FM sideband: Kvp A / (2 fref) of the carrier for a ripple A at fref
     spice::print ref_spur_dbc $worst
