@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole clean
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep clean
 
 all: models cosim
 
@@ -59,3 +59,7 @@ plots: all
 # the whole loop on transistors with the logic; hours a corner
 loop-whole: all
 	signoff sim $(CONFIG) whole --corner $(CORNER)
+
+# band search and correction around the model over target, count phase and band step; not in CI
+logic-sweep: all
+	signoff sim $(CONFIG) logic_sweep --corner typ
