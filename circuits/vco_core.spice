@@ -2,7 +2,7 @@
 .subckt vco_core tp tn ib vco_en vcc vdd gnd
 
 * switching pair
-xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B current peaks of up to 16 mA at fast, under 3.5 mA per emitter
+xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B peaks reach 21 mA at fast process and 125 C, 3.45 mA per emitter
 xq_n tn base_n emit gnd npn13G2 Nx=6
 
 * base coupling
@@ -17,14 +17,14 @@ xrd_bot vbias gnd gnd rppd w=0.5u l=32u        $ 17 kohm
 xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
-xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.5 mA per emitter
+xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.6 mA per emitter
 xre_tail temit gnd gnd rppd w=10u l=1.15u      $ 37 ohm, sets 4.9 mA at typical, 4.6 to 4.8 mA at slow and fast
 xc_tail emit gnd cap_cmim w=26u l=26u          $ 1 pF
 
 * bias mirror from ib
 xq_ref ib ib remit gnd npn13G2 Nx=1
 xre_ref remit gnd gnd rppd w=0.5u l=6.54u      $ 3.5 kohm, 0.35 V drop
-xrf ib tbase gnd rppd w=0.5u l=1.67u           $ 1 kohm, drops only 25 mV of tail base current at slow
+xrf ib tbase gnd rppd w=0.5u l=1.67u           $ 1 kohm, the tail base current drops about 25 mV at slow
 xcf tbase gnd cap_cmim w=57.7u l=57.7u         $ 5 pF, keeps the 32 MHz pole of the mirror noise filter
 
 * enable
