@@ -31,6 +31,34 @@ Tail current low.
   The tail was first sized from Vbe arithmetic and gave 3.0 mA instead of 4.5 mA. The mirror's
   reference and tail resistors were set by simulation (3.5 kOhm and 37 Ohm).
 
+Fine step short in the transient.
+  The fine divider was first sized for 80 cells from a small-signal AC analysis of the bank, and
+  the osc bench then measured 1.06 MHz at 10 GHz instead of the expected 1.25 MHz at the tank's
+  own swing. The series capacitors were sized again from the transient (1.11 pF with a 218 fF
+  shunt at each divider node).
+
+Pair current over the limit at fast.
+  The four-emitter pair peaked at 14.6 mA (3.66 mA an emitter) at coarse 0 at fast, because the
+  tail capacitor delivers the tail charge in short class-B pulses. The pair has six emitters and
+  peaks at 3.45 mA an emitter at most (osc bench at fast).
+
+Tail current following beta.
+  The tail's base current dropped 113 mV across the 5 kOhm mirror filter at slow and 13 mV at
+  fast, so the tail ran 3.7 mA at slow and 4.7 mA at fast, and the swing at slow fell to 0.76 V
+  at codes in use. The filter is 1 kOhm with 5 pF, which keeps its pole, and the tail holds 4.6
+  to 4.9 mA over the corners.
+
+Drift from the swing.
+  The drift at fixed codes is 16 to 27 MHz from -40 to 125 C (osc bench, schematic). The PTAT
+  tail lets the swing grow from 1.10 to 1.59 V at fast, and one run with a smaller tail put the
+  slope near -34 MHz/V, so about 17 of fast's 27 MHz come from the swing. The reach margin is
+  10.0 % at slow and -2.0 % at fast against 20 %.
+
+osc bench cost.
+  The oscillator with its 80 fine cells and 54 varactor devices costs about 11 ms of CPU a
+  0.5 ps step, half of it in the fine cells and a fifth in the varactor, so a corner's 28 or 29
+  runs take about 31 CPU minutes.
+
 Divider chain
 -------------
 
@@ -104,6 +132,43 @@ Steering kick.
   error at 0.85 V from -4.5 % to -2.9 %. The full fix, a vctrl follower on the dump node, is
   still to be done.
 
+Dip on vctrl at every reference edge.
+  In lock at typical, vctrl dips by about 22 mV for about 0.15 ns at every reference edge. A
+  block deck of pfd and cp into the varactor, with a probe in series with each output switch,
+  showed that before either switch conducts the falling gate of the 120 um PMOS up switch
+  pulls about 650 uA out of vctrl through its gate-drain capacitance for about 90 ps, while
+  the rising gate of the 48 um NMOS down switch pushes back only about 300 uA. The net 30 fC
+  on about 1.45 pF is the dip, and the overshoot of the source nodes returns it within 0.15 ns.
+  The PFD's up and dn edges arrive within 1 ps and the switch gates within 20 ps of each other,
+  and the dump switches act only on the source nodes. At zero skew the dip gives 1.38 mV at
+  fref (about -59 dBc at 500 MHz/V). Wider NMOS switches (84 and 120 um), an NMOS dummy on
+  vctrl gated by gdn and a 25 fF cap_cmim from gdn to vctrl each made the ripple 4 to 8 times
+  larger, because charge that reaches vctrl while the switches conduct partly leaves through
+  the dump switches into vcm at turn-off and becomes net charge. The pump is left as it was,
+  and the spur bench judges the dip with the skew.
+
+Spur bench settling.
+  A static skew of 10 ps moves the mean of vctrl by about 5 mV, and the pump's level then rings
+  at about 20 MHz for more than 80 ns while the vcm follower and the replica loop answer the new
+  current. In an 85 ns run at typical the ripple at fref swung between 2.3 and 3.2 mV before it
+  settled near 2.55 mV. The bench measures cycles 7 and 8, which lay within 0.2 dB of the
+  settled value in that run, and prints the figure a cycle earlier beside it.
+
+Spur bench step and operating point.
+  With a 20 ps step the pump run stopped at 6.8 ns on a timestep too small in ptat's core
+  npn13G2, and read the dip's fundamental 8 % high against a 2 ps step. The bench uses 10 ps
+  (2 % high) and reruns at 5 ps a run that stops. At fast the whole deck found no operating
+  point (gmin and source stepping failed in ptat's core), while the deck without the varactor
+  converged, so every run starts from that solution's node voltages.
+
+Sampler kickback on the feedback edge.
+  The feedback source drives the sampler's data input as well as its converter, and the
+  sampler's kickback moves the converters' delays with the skew itself. One calibration of
+  the PFD's zero put the ends of the sweep at -11.2 and +9.5 ps at typical, and at fast the
+  skew jumped from 8.6 to 10.9 ps over 0.8 ps of source lag. Each end is now found by secant
+  steps and bisection over short runs, and the lag that came closest while reaching the skew
+  is kept.
+
 Bias
 ----
 
@@ -143,6 +208,60 @@ Reset release racing.
 
 d_cosim's own delay.
   d_cosim's delay parameter defaults to 1 ns like the bridges'. It is set to 1 ps.
+
+Clamp rescue never fired.
+  The sequencer's clamp timer restarted at every change of state. A clamp in acquisition
+  begins part of the way through a 32-cycle gain stage, so the timer never reached 32 cycles
+  and the loop locked with the fine code on its clamp. The timer now restarts only on a
+  coarse move.
+
+Watchdog held off in tracking.
+  The watchdog restarted whenever a frequency window began, and the correction windows run
+  back to back in tracking, so a loop that never qualified lock stayed in TRACK without
+  cal_fail. Only the search's windows restart it now.
+
+Relock restarted without end.
+  The search was restarted whenever lol was high in TRACK before lock. lol stays high until
+  the next lock, so every new pass through TRACK restarted at once and the loop never locked
+  again. The restart is now taken once, when lol rises.
+
+Band-search residual over 26 MHz.
+  With BAND at its nominal 15/16 count, the Icarus sweeps at band steps of 16.5 and 21 MHz left
+  26.2 and -26.5 MHz after the correction, one run in 384 each (27.5 and -26.7 MHz in a denser
+  sweep of 1536 runs), against the plan's 26 MHz. One count over 512 reference cycles is
+  19.5 MHz, the rounding adds half a band, and BAND's error against the real band step scales
+  with the size of the move, which can reach 6 codes after the search. A 1024-cycle correction
+  window gave 20.2 MHz at 16.5 MHz bands but -26.5 MHz at 21 MHz. Not fixed. The fine reach
+  holds the residual, and the cases stay listed misses of the logic bench.
+
+Unknown outputs miscounted by Icarus.
+  Icarus 13 returned 1 from $isunknown on some wide concatenations of known bits (a 7-bit and a
+  60-bit vector gave 1, a 7-bit and a 56-bit vector gave 0), so the testbench's check of known
+  outputs failed once the fine code grew to 80 bits. The benches test with the reduction XOR,
+  which is x when any bit is x or z.
+
+No loss of lock on a 1 ns reference step.
+  A 1 ns step of the reference in lock at typical (fc 4.5 MHz) is pulled in by the
+  proportional path within a few tens of reference cycles. The longest run of equal decisions
+  after it is 83, the 512-cycle count stays within one and the fine code never clamps, so none
+  of the three lol rules fires (logic bench, model). Nothing is fixed yet. A run limit low
+  enough to see this step would fire in plain tracking, where the bench measured runs of 196,
+  so the case stays a listed miss until the rule or the review's case is settled.
+
+Model runs slow through the fine-cell bridges.
+  The co-simulation drove the 80 fine cells into ngspice through 80 dac_bridge outputs and 80
+  controlled sources, and a 2 us tracking run cost 40 s of CPU. The logic bench's build of the
+  wrapper sums the cells in Icarus and passes a 7-bit count through seven bridges, which took
+  the same run to 13 s with an identical trace.
+
+Re-centre cases that never crossed the carry.
+  The first DR14 cases used a 1.25 MHz fine step with BANDF 12 and 18 and put the target 14
+  steps off one band. The correction then chose the band nearest the target, whose residual
+  was below the re-centre threshold, and one case set its target from the wrong side of the
+  wide step, so three of four cases made no re-centre across it. Each case now pairs BANDF
+  with the fine step it stands for (12 with 1.5 MHz, 18 with 1.0 MHz) and puts the target
+  near the middle of the wide step, so both neighbouring bands leave a residual above the
+  threshold.
 
 Loop and benches
 ----------------
@@ -216,3 +335,18 @@ Operating point of the transistor run at fast.
   point all failed, the last on ptat's core npn13G2. Nodesets on ptat's core alone did not
   help. The locked pass now starts its operating point from every node voltage of its own free
   pass's solution, and converged at once.
+
+Supplies cut off inside the analog top.
+  The first run of the power bench drew no current from either supply, and the tank died
+  away. ngspice had replaced pll's supply ports, the 100th and 101st of its 102, with new
+  nodes named {vcc} and {vdd} that nothing else reached. It did so when the deck held a
+  .param of its own besides the corner's vdd and vcc. In a test deck a subcircuit with 99
+  ports ahead of vcc lost it with the corner's parameters alone, and with 98 it did not. A net
+  named like no parameter was never affected. The decks that instantiate pll name their supply
+  nets supply_cc and supply_dd.
+
+Power bench out of lock.
+  With the reference starting at 1 ns, clk_fb led clk_ref by 337 ps when pfd_en rose, so the
+  pump pulled vctrl down to 0.36 V and the oscillator ran 50 to 70 MHz low in the measuring
+  window. The reference now starts at 0.663 ns, read from that run's free-running edges, and
+  the PFD error over the window stays within 0.1 ps.
