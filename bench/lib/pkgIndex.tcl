@@ -1,3 +1,7 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
 package ifneeded spice 1.0 [list source [file join $dir spice.tcl]]
+package ifneeded logic_icarus 1.0 [list source [file join $dir logic_icarus.tcl]]
+package ifneeded logicbench 1.0 [list source [file join $dir logicbench.tcl]]
+package ifneeded spur 1.0 [list source [file join $dir spur.tcl]]
+package ifneeded osc 1.0 [list source [file join $dir osc.tcl]]
 package ifneeded noise 1.0 [list source [file join $dir noise.tcl]]
