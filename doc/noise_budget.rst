@@ -109,46 +109,54 @@ Results
 
 The figures below come from the trying bench (``tclsh bench/noise_try.tcl``, signoff bench
 ``noise``), which runs the loop bench's fits and then ``noise::budget`` one ngspice at a time.
-Every figure is a model estimate from schematic device noise and sensitivities. The fast
-corner did not run through, because ``chain_tran.sp`` found no operating point there.
+Every figure is a model estimate from schematic device noise and sensitivities. The typical
+column is from the circuits with the resized fine bank and core (fine step 1.24 MHz). The slow
+column is from the circuits before that change (fine step 0.82 MHz), and the fast corner did
+not run through, because ``chain_tran.sp`` found no operating point there.
 
 ==========================================  ==========================  ==========  ==========
 Figure                                      Plan's budget               typ         slow
 ==========================================  ==========================  ==========  ==========
-integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.459 ps    0.533 ps
-delta-sigma quantisation                    0.46                        0.219 ps    0.245 ps
-oscillator core and tank                    0.06                        0.053 ps    0.052 ps
-pump, R and vctrl                           0.08                        0.399 ps    0.469 ps
-ref_rx and clk_ref converter (no PFD)       0.10                        0.011 ps    0.014 ps
-divider chain and clk_fb converter          0.10                        0.029 ps    0.033 ps
-vco_buffer, D1 and the I buffer             0.05                        0.007 ps    0.009 ps
-bang-bang dither (no limit cycles)          0.10                        0.005 ps    0.005 ps
-quantisation by the plan's formula                                      0.272 ps    0.302 ps
-sampler jitter, per edge                    0.25 to 0.6                 0.159 ps    0.168 ps
-fine step from the fit                      1.25 MHz                    0.736 MHz   0.818 MHz
-L(1 MHz) at 10 GHz, ISF                     at most -105 dBc/Hz         -106.1      -107.4
-L(1 MHz) at 10 GHz, Leeson                                              -111.0      -108.1
-tank Q and parallel resistance, core off                                9.09, 258   8.92, 255
+integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.536 ps    0.533 ps
+delta-sigma quantisation                    0.46                        0.370 ps    0.245 ps
+oscillator core and tank                    0.06                        0.072 ps    0.052 ps
+pump, R and vctrl                           0.08                        0.380 ps    0.469 ps
+ref_rx and clk_ref converter (no PFD)       0.10                        0.010 ps    0.014 ps
+divider chain and clk_fb converter          0.10                        0.028 ps    0.033 ps
+vco_buffer, D1 and the I buffer             0.05                        0.006 ps    0.009 ps
+bang-bang dither (no limit cycles)          0.10                        0.007 ps    0.005 ps
+quantisation by the plan's formula                                      0.458 ps    0.302 ps
+sampler jitter, per edge                    0.25 to 0.6                 0.158 ps    0.168 ps
+fine step from the fit                      1.25 MHz                    1.239 MHz   0.818 MHz
+L(1 MHz) at 10 GHz, ISF                     at most -105 dBc/Hz         -102.8      -107.4
+L(1 MHz) at 10 GHz, Leeson                                              -113.1      -108.1
+tank Q and parallel resistance, core off                                8.94, 254   8.92, 255
+tank amplitude, peak differential                                       1.17 V      0.82 V
 fine cell Q on and off                                                  15.0, 25.4  10.0, 26.7
-bank Q at the two codes in use                                          18.9, 18.7  14.2, 14.0
-                                                                        (35, 36)    (37, 38)
-ngspice CPU of the budget's decks                                       187 s       375 s
+bank Q at the two codes in use                                          18.5, 18.4  14.2, 14.0
+                                                                        (38, 39)    (37, 38)
+linear loop -3 dB bandwidth and peaking                                 4.54 MHz,   5.82 MHz,
+                                                                        0.55 dB     0.24 dB
+ngspice CPU of the budget's decks                                       168 s       375 s
 ==========================================  ==========================  ==========  ==========
 
 The row is met at both corners with margin, and so is the stretch figure of 1.0 ps. The plan's
-budget table does not hold row by row. The pump, R and vctrl row is five to six times its
-budget and is now the largest source. With cp's vcm taken from an ideal 0.6 V source in a
-copy of ``pump_noise.sp`` at typical, that share falls only to 0.306 ps (total 0.381 ps), so
-most of it is the pump's own noise during the 20 % of the cycle with both sources on and the
-low-frequency noise of its mirrors, which the loop suppresses only above a few hundred kHz.
-The quantisation row is below its budget only because the fitted fine step is 0.74 to 0.82
-MHz and not the planned 1.25 MHz. At 1.25 MHz it would scale to about 0.37 ps, and the total
-at typical to about 0.55 ps. The sampler jitter (0.16 to 0.17 ps) is below the 0.25 ps at
-which the plan sized the tracking gain, so the integral zero will sit higher than the plan
-assumed. The model bench should measure peaking with this figure injected.
+budget table does not hold row by row. The pump, R and vctrl row is about five times its
+budget and is as large as the quantisation. In a copy of ``pump_noise.sp`` with cp's vcm taken
+from an ideal 0.6 V source (typical, circuits before the resize) the pump's share fell only
+from 0.399 to 0.306 ps, so most of it is the pump's own noise while both sources are on and
+the low-frequency noise of its mirrors, which the loop suppresses only above a few hundred
+kHz. The quantisation row holds at 0.37 ps against its 0.46 ps, because the loop removes its
+share below a few MHz. The sampler jitter (0.16 to 0.17 ps) is below the 0.25 ps at which the
+plan sized the tracking gain, so the integral zero will sit higher than the plan assumed, and
+the model bench should measure peaking with this figure injected.
 
-The ISF estimate of the oscillator lies 0.6 to 4.9 dB above Leeson's with the same tank and
-noise factor. The class-B core's noise peaks at the zero crossings, where the ISF peaks too.
+The oscillator misses its own budget at typical. The ISF estimate of L(1 MHz) is -102.8 dBc/Hz
+against the core's -105 dBc/Hz, and it lies 10.3 dB above Leeson's figure with the same tank
+and noise factor, so the budget's Leeson check fails there. Before the core was resized the
+two agreed within 0.6 dB (slow) and 4.9 dB (typical, -106.1 against -111.0 dBc/Hz). The
+class-B core's noise peaks where the ISF peaks, which Leeson's formula ignores. Why the resized
+core moves the estimate this far from Leeson's is not known yet.
 
 .. figure:: noise_budget_typ.png
 

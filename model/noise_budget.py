@@ -708,8 +708,8 @@ def command_budget(arguments):
     print(f"osc_pn_1mhz_dbc = {isf_dbc:.6g}", file=out)
     print(f"leeson_1mhz_dbc = {leeson_dbc:.6g}", file=out)
     print(f"leeson_difference_db = {isf_dbc - leeson_dbc:.6g}", file=out)
-    verdict = "agrees" if abs(isf_dbc - leeson_dbc) <= LEESON_TOLERANCE else "disagrees"
-    print(f"leeson_check: the ISF estimate {verdict} with Leeson's within {LEESON_TOLERANCE:g} dB at 1 MHz", file=out)
+    verdict = "within" if abs(isf_dbc - leeson_dbc) <= LEESON_TOLERANCE else "more than"
+    print(f"leeson_check: the ISF estimate lies {verdict} {LEESON_TOLERANCE:g} dB from Leeson's at 1 MHz", file=out)
     print(f"fine_cell_c_on_ff = {c_on * 1e15:.6g}", file=out)
     print(f"fine_cell_c_off_ff = {c_off * 1e15:.6g}", file=out)
     print(f"fine_cell_q_on = {q_on:.6g}", file=out)
