@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole clean
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole clean review-dr1 review-dr2
 
 all: models cosim
 
@@ -59,3 +59,10 @@ plots: all
 # the whole loop on transistors with the logic; hours a corner
 loop-whole: all
 	signoff sim $(CONFIG) whole --corner $(CORNER)
+
+# Review cases of the model at the corner's fits (DR1: Kvp and ripple-pole extremes; DR2: lowest
+# jitter with the lowest Kvp and the largest fine step). The results are kept in build/review.
+review-dr1 review-dr2: review-%: all
+	@mkdir -p build/review
+	-PLL_REVIEW=$* signoff sim $(CONFIG) model --corner $(CORNER)
+	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/$*_$(CORNER).txt

@@ -4,6 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require measure
 package require spice
+package require loopmodel
 
 namespace eval pll {
     namespace import ::spice::*
@@ -705,10 +706,27 @@ proc pll::run_model {osc pump} {
 }
 
 proc pll::model_mode {} {
+    variable run
     lassign [fits] osc pump
-    set model [run_model $osc $pump]
-    set lock [lock_of $model [rising [dict get $model waves] v(clk_fb) [expr {$::pll::vdd / 2}]] 1]
-    puts "model: behavioural loop settles in [format %.1f [dict get $lock settle_ns]] ns to [format %.2f [dict get $lock pfd_offset_ps]] ps, locked [dict get $lock locked]"
+    set parameters [model_parameters $osc $pump]
+    set review [expr {[info exists ::env(PLL_REVIEW)] ? $::env(PLL_REVIEW) : ""}]
+    if {$review ne ""} {
+        model_review $review $parameters
+        return
+    }
+
+    set runs [list [model_transfer_run transfer_a $parameters [model_case 1]] \
+                   [model_transfer_run transfer_b $parameters [model_case 2]] \
+                   [model_lock_run lock $parameters]]
+    set results [model_batch $runs]
+    set rows [model_transfer [lrange $results 0 1]]
+    puts "model: phase transfer [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
+    print bw_mhz [expr {[loopmodel::bandwidth [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]] / 1e6}]
+    print peaking_db [loopmodel::peaking [lmap row $rows {lindex $row 1}]]
+    model_lock [lindex $results 2]
+
+    # The noise budget gives jitter_ps. Until bench/lib/noise.tcl is there, nothing is printed.
+    puts "model: jitter_ps is not estimated yet, the noise budget is missing"
 }
 
 # The whole transistor loop would take hours a corner, so two runs stand in for it: the
@@ -834,6 +852,247 @@ proc pll::startup_mode {} {
     puts "startup: [cpu_note $log]"
     print clk_ctrl_edges_before_bias [llength $ticks]
     print bias_en_us [expr {$bias * 1e6}]
+}
+
+# Model rows
+
+namespace eval pll {
+    # The model rows run at a 20 ps maximum step, with the oscillator pre-warped for it.
+    variable tmax_model 20e-12
+
+    # ngspice runs started side by side, from PLL_JOBS
+    variable jobs 8
+
+    # Sampler jitter, injected as seeded reference timing noise. The low end of the plan's
+    # 0.25 to 0.6 ps stands until the noise budget gives the loop's own figure, because
+    # peaking is highest at the lowest jitter.
+    variable jitter 0.25e-12
+
+    # Phase modulation of the reference, in two runs. The low tones are 1 ps, which puts a few
+    # tenths of a picosecond on the sampler beside the jitter. The high tones are 2 ps, because
+    # the loop's own noise is highest near the bandwidth and the integral path does nothing
+    # there. Then the reference cycles before and of the analysis.
+    variable tones {1 {{2 5 6 9 12} 1e-12} 2 {{17 21 24 28 32 41 48 57} 2e-12}}
+    variable settle_cycles 320
+    variable span_cycles 1250
+
+    # longest cold start
+    variable lock_stop 14e-6
+}
+
+# Fitted parameters for the model rows. The fits give the chord of the coarse law from codes 32
+# and 96, and osc.va takes the slope of 1/f^2 at the preset, so the two frequencies are solved
+# for from the chord and the band at the preset.
+proc pll::model_parameters {osc pump} {
+    variable cells
+    set parameters [logic_parameters $osc $pump]
+    set fpre [dict get $osc fpre]
+    set centre [expr {$fpre + [dict get $osc kfine] * ($cells / 2 - [dict get $osc npre])}]
+    set cpre [dict get $osc cpre]
+    set chord [expr {64 * [dict get $osc kcoarse]}]
+    set base [expr {1.0 / $centre ** 2}]
+    set low 0.0
+    set high [expr {0.99 * $base / max($cpre - 32, 1)}]
+    for {set index 0} {$index < 100} {incr index} {
+        set slope [expr {($low + $high) / 2}]
+        set f32 [expr {1.0 / sqrt($base + $slope * (32 - $cpre))}]
+        set f96 [expr {1.0 / sqrt($base + $slope * (96 - $cpre))}]
+        if {$f96 - $f32 < $chord} {
+            set high $slope
+        } else {
+            set low $slope
+        }
+    }
+    dict set parameters kcoarse [expr {-$fpre ** 3 * $slope / 2}]
+    dict set parameters warp [model_warp $fpre]
+    return $parameters
+}
+
+# Relative frequency that trapezoidal integration loses at the model's step, from the oscillator
+# alone at fpre. A second run with the pre-warp must come out at fpre within 5 ppm.
+proc pll::model_warp {fpre} {
+    variable here
+    variable tmax_model
+    set warp 0.0
+    foreach pass {measure check} {
+        set path [folder model_warp_$pass]
+        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$tmax_model warp=$warp\n"
+        set fosc [meas [ngspice $path [file join $here model osc_warp.sp]] fosc]
+        if {$pass eq "measure"} {
+            set warp [expr {$fpre / $fosc - 1}]
+        } elseif {abs($fosc / $fpre - 1) > 5e-6} {
+            error "pll.tcl: the pre-warped oscillator runs at [format %.6g $fosc] Hz for [format %.6g $fpre] Hz"
+        }
+    }
+    puts "model: the oscillator loses [format %.2f [expr {$warp * 1e6}]] ppm at a [format %.0f [expr {$tmax_model * 1e12}]] ps step and is pre-warped by as much"
+    return $warp
+}
+
+# Tones of a transfer run in bins of the analysis span, with its own seed
+proc pll::model_case {index {overrides {}}} {
+    variable jitter
+    variable tones
+    lassign [dict get $tones $index] bins amplitude
+    return [dict create seed [expr {1000 + $index}] bins $bins jitter $jitter tone $amplitude \
+        overrides $overrides]
+}
+
+# Reference edges, register writes and run files of a model run. The reference starts at 1 ns.
+proc pll::model_files {path parameters edges ctrl tstop {coarse {}} {fine {}}} {
+    variable vdd
+    variable fref
+    variable tmax_model
+    set lines {}
+    if {$coarse ne ""} {
+        lappend lines [format %06x [expr {(0x01 << 16) | 0x8000 | $coarse}]] \
+            [format %06x [expr {(0x02 << 16) | int(round($fine * 256.0))}]]
+    }
+    lappend lines [format %06x [expr {(0x00 << 16) | $ctrl}]]
+    write_file [file join $path writes.hex] "[join $lines \n]\n"
+    set points [loopmodel::pwl $edges $vdd 30e-12 [expr {0.5 / $fref}]]
+    write_file [file join $path reference.spice] "vref clk_ref_source 0 pwl([join $points])\nrref clk_ref_source clk_ref 50\n"
+    logic_files $path
+    write_file [file join $path tran.spice] ".param tstop=$tstop\n.tran 1p $tstop 0 $tmax_model\n"
+    set text ""
+    dict for {name value} $parameters {
+        append text ".param $name=$value\n"
+    }
+    write_file [file join $path model_params.spice] $text
+}
+
+# Locked run from the presets in manual mode, with jitter and phase modulation on the reference
+proc pll::model_transfer_run {name parameters case} {
+    variable fref
+    variable settle_cycles
+    variable span_cycles
+    set period [expr {1.0 / $fref}]
+    set count [expr {$settle_cycles + $span_cycles + 64}]
+    set span [expr {$span_cycles * $period}]
+    set parameters [dict merge $parameters [dict get $case overrides]]
+
+    set tones [lmap bin [dict get $case bins] {list [expr {$bin / $span}] [dict get $case tone]}]
+    set noise [loopmodel::gaussian [dict get $case seed] $count [dict get $case jitter]]
+    set edges [loopmodel::edges 1e-9 $period $count $tones $noise]
+    set path [folder model_$name]
+    model_files $path $parameters $edges 0x9 [expr {[lindex $edges end] - 0.5 * $period}] \
+        [dict get $parameters cpre] [dict get $parameters npre]
+    return [dict create name $name path $path deck [deck_of model] edges $edges tones $tones \
+        case $case]
+}
+
+# Cold start in auto mode, with the reference jitter: band search, pull-in, gain schedule and
+# lock qualification. The run ends where locked rises.
+proc pll::model_lock_run {name parameters} {
+    variable fref
+    variable jitter
+    variable lock_stop
+    set period [expr {1.0 / $fref}]
+    set count [expr {int($lock_stop * $fref)}]
+    set edges [loopmodel::edges 1e-9 $period $count {} [loopmodel::gaussian 1003 $count $jitter]]
+    set path [folder model_$name]
+    model_files $path [dict merge $parameters {lockstop 1}] $edges 0x3 $lock_stop
+    return [dict create name $name path $path deck [deck_of model]]
+}
+
+# Every run, at most jobs at a time, each given its log and waves
+proc pll::model_batch {runs} {
+    variable jobs
+    if {[info exists ::env(PLL_JOBS)]} {
+        set jobs $::env(PLL_JOBS)
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "pll.tcl: PLL_JOBS must be a count of runs, got \"$jobs\""
+    }
+    set started {}
+    set results {}
+    set next 0
+    while {[llength $results] < [llength $runs]} {
+        while {$next < [llength $runs] && [llength $started] - [llength $results] < $jobs} {
+            set run [lindex $runs $next]
+            lappend started [ngspice_start [dict get $run path] [dict get $run deck]]
+            incr next
+        }
+        set index [llength $results]
+        set run [lindex $runs $index]
+        set log [ngspice_finish [lindex $started $index]]
+        set seconds ?
+        set points ?
+        regexp -line {Transient analysis time = (\S+)} $log -> seconds
+        regexp -line {Transient timepoints = (\S+)} $log -> points
+        puts "model: [dict get $run name] took $seconds s of analysis over $points time points"
+        lappend results [dict merge $run [dict create log $log waves [waves_of [dict get $run path]]]]
+    }
+    return $results
+}
+
+# Gain and phase of the reference-to-output transfer at every tone of the runs, by frequency
+proc pll::model_transfer {results} {
+    variable vdd
+    variable fref
+    variable settle_cycles
+    variable span_cycles
+    set period [expr {1.0 / $fref}]
+    set rows {}
+    foreach result $results {
+        set edges [dict get $result edges]
+        set first [lindex $edges $settle_cycles]
+        set last [lindex $edges [expr {$settle_cycles + $span_cycles - 1}]]
+        set input [loopmodel::deviations [lrange $edges $settle_cycles [expr {$settle_cycles + $span_cycles - 1}]] 1e-9 $period]
+        set fb [edges_between [rising [dict get $result waves] v(clk_fb) [expr {$vdd / 2}]] \
+            [expr {$first - 0.5 * $period}] [expr {$last + 0.5 * $period}]]
+        if {[llength $fb] != $span_cycles} {
+            error "pll.tcl: [dict get $result name] has [llength $fb] feedback edges over $span_cycles reference cycles"
+        }
+        set output [loopmodel::deviations $fb 1e-9 $period]
+        set frequencies [lmap tone [dict get $result tones] {lindex $tone 0}]
+        lappend rows {*}[loopmodel::transfer $input $output $period $frequencies]
+    }
+    return [lsort -real -index 0 $rows]
+}
+
+proc pll::model_lock {result} {
+    variable vdd
+    set waves [dict get $result waves]
+    set enable [first_rise $waves v(wdone)]
+    if {[catch {loopmodel::lock_time [column $waves time] [column $waves v(locked)] [expr {0.75 * $vdd}] $enable} lock]} {
+        if {![string match "lock_time: locked*" $lock]} {
+            error $lock
+        }
+        puts "model: no lock from the cold start: $lock"
+        return
+    }
+    print lock_us [expr {$lock * 1e6}]
+}
+
+# Review cases at the corner's fits: DR1 forces Kvp and the ripple pole to the ends of their
+# budgets, DR2 runs at the lowest sampler jitter with the lowest Kvp and the largest fine step.
+proc pll::model_review {review parameters} {
+    set r [dict get $parameters r]
+    set cases [dict create \
+        dr1 [dict create kvp_350 {kvp 350e6} kvp_600 {kvp 600e6} \
+                 pole_45 [list cr [expr {1 / (2 * acos(-1) * $r * 45e6)}]] \
+                 pole_67 [list cr [expr {1 / (2 * acos(-1) * $r * 67e6)}]]] \
+        dr2 [dict create jitter_0.25 {} kvp_350 {kvp 350e6} step_1.6 {kfine -1.6e6} \
+                 kvp_350_step_1.6 {kvp 350e6 kfine -1.6e6}]]
+    if {![dict exists $cases $review]} {
+        error "pll.tcl: PLL_REVIEW names no review case set: $review (dr1 or dr2)"
+    }
+    set runs {}
+    dict for {name overrides} [dict get $cases $review] {
+        foreach index {1 2} {
+            set case [model_case $index $overrides]
+            dict set case jitter 0.25e-12
+            lappend runs [model_transfer_run ${name}_$index $parameters $case]
+        }
+    }
+    set results [model_batch $runs]
+    foreach name [dict keys [dict get $cases $review]] {first second} $results {
+        set rows [model_transfer [list $first $second]]
+        set gains [lmap row $rows {lindex $row 1}]
+        set frequencies [lmap row $rows {lindex $row 0}]
+        puts "review [string toupper $review] $name ([dict get $cases $review $name], jitter 0.25 ps): bandwidth [format %.2f [expr {[loopmodel::bandwidth $frequencies $gains] / 1e6}]] MHz, peaking [format %.2f [loopmodel::peaking $gains]] dB"
+        puts "review [string toupper $review] $name: [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
+    }
 }
 
 # Run as a script, not when sourced

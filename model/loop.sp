@@ -1,6 +1,6 @@
 Behavioural loop of truquad-clock
 .include header.spice
-.param phase0=0 tstart=3.2n
+.param phase0=0 tstart=3.2n warp=0 lockstop=0
 .include model_params.spice
 .include tran.spice
 .options method=trap
@@ -150,18 +150,22 @@ gc6 0 ncoarse c6 0 {64/vdd}
 * oscillator and divider
 nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
-+ vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} phase0={phase0} tstart={tstart}
++ vpre={vpre} npre={npre} cpre={cpre} warp={warp} vhigh={vdd} phase0={phase0} tstart={tstart}
+
+* With lockstop at 1 the run ends where locked rises.
+block lockstop_flag 0 v={lockstop} * v(locked) / {vdd}
 
 * Only the vectors the bench reads are kept. A long run that keeps every node can take
 * gigabytes, and ngspice then crashes.
-.save v(clk_ref) v(clk_fb) v(vctrl) v(nfine) v(pfd_en) v(wdone)
+.save v(clk_ref) v(clk_fb) v(vctrl) v(nfine) v(pfd_en) v(wdone) v(locked) v(lockstop_flag)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+stop when v(lockstop_flag) > 0.75
 run
-wrdata waves.txt v(clk_ref) v(clk_fb) v(vctrl) v(nfine) v(pfd_en) v(wdone)
+wrdata waves.txt v(clk_ref) v(clk_fb) v(vctrl) v(nfine) v(pfd_en) v(wdone) v(locked)
 rusage trantime tranpoints
 quit
 .endc

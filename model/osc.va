@@ -17,6 +17,9 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     parameter real npre = 40;
     parameter real cpre = 64;
 
+    // relative frequency that the integration loses at the run's step
+    parameter real warp = 0 from (-0.01:0.01);
+
     // divided clock
     parameter real ndiv = 32 from (0:inf);
     parameter real vhigh = 1.2;
@@ -28,9 +31,8 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     parameter real vswing = 0.4 from (0:inf);
     parameter real tstart = 0 from [0:inf);
 
-    // time step near the rising edge of fb
-    parameter real tfine = 0.5e-12 from (0:inf);
-    parameter real twin = 50e-12 from (0:inf);
+    // time point at most this late after each rising edge of fb
+    parameter real tfine = 0.1e-12 from (0:inf);
 
     // One picofarad on each state keeps its currents near a milliamp, far
     // above the simulator's absolute current tolerance.
@@ -38,13 +40,19 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     parameter real greg = 0.1 from (0:inf);
     parameter real gstart = 1e3 from (0:inf);
 
-    real f, w, r2, sharp;
+    real band, fband, scale, f, w, r2, sharp, angle;
 
     analog begin
-        f = fpre + kvp * (V(vctrl) - vpre) + kfine * (V(nfine) - npre)
-            + kcoarse * (V(ncoarse) - cpre);
+        // Coarse band: 1/f^2 is linear in the coarse capacitance, with the
+        // slope kcoarse at the preset.
+        band = 1 / (fpre * fpre) - 2 * kcoarse / (fpre * fpre * fpre) * (V(ncoarse) - cpre);
+        fband = 1 / sqrt(max(band, 0.01 / (fpre * fpre)));
+
+        // fine bank and varactor, fixed capacitances that move f as f^3
+        scale = pow(fband / fpre, 3);
+        f = fband + scale * (kvp * (V(vctrl) - vpre) + kfine * (V(nfine) - npre));
         f = max(f, 0.1 * fpre);
-        w = `M_TWO_PI * f / ndiv;
+        w = `M_TWO_PI * f / ndiv * (1 + warp * pow(f / fpre, 2));
         r2 = V(x) * V(x) + V(y) * V(y);
 
         // quadrature states with amplitude regulation
@@ -61,7 +69,7 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
 
         // Trapezoidal integration loses half the rotation of the step that
         // crosses the release, so the steps shrink geometrically towards it.
-        if (tstart > 0 && $abstime < tstart && $abstime > tstart - twin)
+        if (tstart > 0 && $abstime < tstart && $abstime > tstart - 50e-12)
             $bound_step((tstart - $abstime) / 2 + tfine / 50);
 
         // divided clock, low while held, rising where the phase passes zero
@@ -77,8 +85,10 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
         end
 
         // The digital side sees an edge only at the first time point past the
-        // threshold, so the step is held short around every rising edge.
-        if (V(x) > 0 && abs(V(y)) < w * twin)
-            $bound_step(tfine);
+        // threshold, so the step ahead of each rising edge of fb ends at most
+        // tfine past it.
+        angle = atan2(V(y), V(x));
+        if (angle < 0 && angle > -`M_PI / 2)
+            $bound_step(-angle / w + tfine);
     end
 endmodule

@@ -1,2 +1,3 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
 package ifneeded spice 1.0 [list source [file join $dir spice.tcl]]
+package ifneeded loopmodel 1.0 [list source [file join $dir loopmodel.tcl]]
