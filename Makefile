@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole clean review-dr1 review-dr2
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole clean review review-dr1 review-dr2
 
 all: models cosim
 
@@ -66,3 +66,9 @@ review-dr1 review-dr2: review-%: all
 	@mkdir -p build/review
 	-PLL_REVIEW=$* signoff sim $(CONFIG) model --corner $(CORNER)
 	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/$*_$(CORNER).txt
+
+# both, on one set of fits
+review: all
+	@mkdir -p build/review
+	-PLL_REVIEW="dr1 dr2" signoff sim $(CONFIG) model --corner $(CORNER)
+	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/review_$(CORNER).txt

@@ -723,7 +723,12 @@ proc pll::model_mode {} {
     puts "model: phase transfer [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
     print bw_mhz [expr {[loopmodel::bandwidth [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]] / 1e6}]
     print peaking_db [loopmodel::peaking [lmap row $rows {lindex $row 1}]]
-    model_lock [lindex $results 2]
+    lassign [dict get [lindex $results 2] digest] kind lock
+    if {$kind eq "lock"} {
+        print lock_us [expr {$lock * 1e6}]
+    } else {
+        puts "model: no lock from the cold start: $lock"
+    }
 
     # The noise budget gives jitter_ps. Until bench/lib/noise.tcl is there, nothing is printed.
     puts "model: jitter_ps is not estimated yet, the noise budget is missing"
@@ -977,7 +982,7 @@ proc pll::model_transfer_run {name parameters case} {
     model_files $path $parameters $edges 0x9 [expr {[lindex $edges end] - 0.5 * $period}] \
         [dict get $parameters cpre] [dict get $parameters npre]
     return [dict create name $name path $path deck [deck_of model] edges $edges tones $tones \
-        case $case]
+        case $case digest pll::model_feedback]
 }
 
 # Cold start in auto mode, with the reference jitter: band search, pull-in, gain schedule and
@@ -991,10 +996,11 @@ proc pll::model_lock_run {name parameters} {
     set edges [loopmodel::edges 1e-9 $period $count {} [loopmodel::gaussian 1003 $count $jitter]]
     set path [folder model_$name]
     model_files $path [dict merge $parameters {lockstop 1}] $edges 0x3 $lock_stop
-    return [dict create name $name path $path deck [deck_of model]]
+    return [dict create name $name path $path deck [deck_of model] digest pll::model_lock]
 }
 
-# Every run, at most jobs at a time, each given its log and waves
+# Every run, at most jobs at a time. Each run's waves go to its digest command as soon as it
+# ends and only the digest is kept, because a dozen runs' waves would fill the memory.
 proc pll::model_batch {runs} {
     variable jobs
     if {[info exists ::env(PLL_JOBS)]} {
@@ -1020,48 +1026,58 @@ proc pll::model_batch {runs} {
         regexp -line {Transient analysis time = (\S+)} $log -> seconds
         regexp -line {Transient timepoints = (\S+)} $log -> points
         puts "model: [dict get $run name] took $seconds s of analysis over $points time points"
-        lappend results [dict merge $run [dict create log $log waves [waves_of [dict get $run path]]]]
+        set digest [{*}[dict get $run digest] $run [waves_of [dict get $run path]]]
+        lappend results [dict merge $run [dict create digest $digest]]
     }
     return $results
 }
 
+# Feedback edges over the analysis span of a transfer run
+proc pll::model_feedback {run waves} {
+    variable vdd
+    variable fref
+    variable settle_cycles
+    variable span_cycles
+    set period [expr {1.0 / $fref}]
+    set edges [dict get $run edges]
+    set first [lindex $edges $settle_cycles]
+    set last [lindex $edges [expr {$settle_cycles + $span_cycles - 1}]]
+    set fb [edges_between [rising $waves v(clk_fb) [expr {$vdd / 2}]] \
+        [expr {$first - 0.5 * $period}] [expr {$last + 0.5 * $period}]]
+    if {[llength $fb] != $span_cycles} {
+        error "pll.tcl: [dict get $run name] has [llength $fb] feedback edges over $span_cycles reference cycles"
+    }
+    return $fb
+}
+
 # Gain and phase of the reference-to-output transfer at every tone of the runs, by frequency
 proc pll::model_transfer {results} {
-    variable vdd
     variable fref
     variable settle_cycles
     variable span_cycles
     set period [expr {1.0 / $fref}]
     set rows {}
     foreach result $results {
-        set edges [dict get $result edges]
-        set first [lindex $edges $settle_cycles]
-        set last [lindex $edges [expr {$settle_cycles + $span_cycles - 1}]]
-        set input [loopmodel::deviations [lrange $edges $settle_cycles [expr {$settle_cycles + $span_cycles - 1}]] 1e-9 $period]
-        set fb [edges_between [rising [dict get $result waves] v(clk_fb) [expr {$vdd / 2}]] \
-            [expr {$first - 0.5 * $period}] [expr {$last + 0.5 * $period}]]
-        if {[llength $fb] != $span_cycles} {
-            error "pll.tcl: [dict get $result name] has [llength $fb] feedback edges over $span_cycles reference cycles"
-        }
-        set output [loopmodel::deviations $fb 1e-9 $period]
+        set edges [lrange [dict get $result edges] $settle_cycles [expr {$settle_cycles + $span_cycles - 1}]]
+        set input [loopmodel::deviations $edges 1e-9 $period]
+        set output [loopmodel::deviations [dict get $result digest] 1e-9 $period]
         set frequencies [lmap tone [dict get $result tones] {lindex $tone 0}]
         lappend rows {*}[loopmodel::transfer $input $output $period $frequencies]
     }
     return [lsort -real -index 0 $rows]
 }
 
-proc pll::model_lock {result} {
+# Enable to lock, or the reason there is none
+proc pll::model_lock {run waves} {
     variable vdd
-    set waves [dict get $result waves]
     set enable [first_rise $waves v(wdone)]
     if {[catch {loopmodel::lock_time [column $waves time] [column $waves v(locked)] [expr {0.75 * $vdd}] $enable} lock]} {
         if {![string match "lock_time: locked*" $lock]} {
             error $lock
         }
-        puts "model: no lock from the cold start: $lock"
-        return
+        return [list failed $lock]
     }
-    print lock_us [expr {$lock * 1e6}]
+    return [list lock $lock]
 }
 
 # Review cases at the corner's fits: DR1 forces Kvp and the ripple pole to the ends of their
@@ -1072,26 +1088,35 @@ proc pll::model_review {review parameters} {
         dr1 [dict create kvp_350 {kvp 350e6} kvp_600 {kvp 600e6} \
                  pole_45 [list cr [expr {1 / (2 * acos(-1) * $r * 45e6)}]] \
                  pole_67 [list cr [expr {1 / (2 * acos(-1) * $r * 67e6)}]]] \
-        dr2 [dict create jitter_0.25 {} kvp_350 {kvp 350e6} step_1.6 {kfine -1.6e6} \
+        dr2 [dict create kvp_350 {kvp 350e6} step_1.6 {kfine -1.6e6} \
                  kvp_350_step_1.6 {kvp 350e6 kfine -1.6e6}]]
-    if {![dict exists $cases $review]} {
-        error "pll.tcl: PLL_REVIEW names no review case set: $review (dr1 or dr2)"
-    }
+    set names {}
     set runs {}
-    dict for {name overrides} [dict get $cases $review] {
-        foreach index {1 2} {
-            set case [model_case $index $overrides]
-            dict set case jitter 0.25e-12
-            lappend runs [model_transfer_run ${name}_$index $parameters $case]
+    foreach set $review {
+        if {![dict exists $cases $set]} {
+            error "pll.tcl: PLL_REVIEW names no review case set: $set (dr1 or dr2)"
+        }
+        dict for {name overrides} [dict get $cases $set] {
+            lappend names [list $set $name $overrides]
+            foreach index {1 2} {
+                set case [model_case $index $overrides]
+                dict set case jitter 0.25e-12
+                lappend runs [model_transfer_run ${set}_${name}_$index $parameters $case]
+            }
         }
     }
     set results [model_batch $runs]
-    foreach name [dict keys [dict get $cases $review]] {first second} $results {
+    foreach entry $names {first second} $results {
+        lassign $entry set name overrides
         set rows [model_transfer [list $first $second]]
         set gains [lmap row $rows {lindex $row 1}]
         set frequencies [lmap row $rows {lindex $row 0}]
-        puts "review [string toupper $review] $name ([dict get $cases $review $name], jitter 0.25 ps): bandwidth [format %.2f [expr {[loopmodel::bandwidth $frequencies $gains] / 1e6}]] MHz, peaking [format %.2f [loopmodel::peaking $gains]] dB"
-        puts "review [string toupper $review] $name: [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
+        set review [string toupper $set]
+        if {[catch {format "%.2f MHz" [expr {[loopmodel::bandwidth $frequencies $gains] / 1e6}]} bandwidth]} {
+            set bandwidth "not found ($bandwidth)"
+        }
+        puts "review $review $name ($overrides, jitter 0.25 ps): bandwidth $bandwidth, peaking [format %.2f [loopmodel::peaking $gains]] dB"
+        puts "review $review $name: [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
     }
 }
 
