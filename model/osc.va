@@ -31,8 +31,10 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     parameter real vswing = 0.4 from (0:inf);
     parameter real tstart = 0 from [0:inf);
 
-    // time point at most this late after each rising edge of fb
-    parameter real tfine = 0.1e-12 from (0:inf);
+    // time step near the rising edge of fb: the step held within twin of it,
+    // and the time point at most tfine late after it
+    parameter real tfine = 0.5e-12 from (0:inf);
+    parameter real twin = 50e-12 from [0:inf);
 
     // One picofarad on each state keeps its currents near a milliamp, far
     // above the simulator's absolute current tolerance.
@@ -86,9 +88,12 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
 
         // The digital side sees an edge only at the first time point past the
         // threshold, so the step ahead of each rising edge of fb ends at most
-        // tfine past it.
+        // tfine past it. With twin at 0 that is all; the held window gives
+        // smooth CML edges to a transistor load.
         angle = atan2(V(y), V(x));
         if (angle < 0 && angle > -`M_PI / 2)
             $bound_step(-angle / w + tfine);
+        if (twin > 0 && V(x) > 0 && abs(V(y)) < w * twin)
+            $bound_step(tfine);
     end
 endmodule

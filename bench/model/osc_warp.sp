@@ -9,7 +9,7 @@ vf nfine 0 40
 vk ncoarse 0 64
 nosc vctrl nfine ncoarse fb fbp fbn oscmodel
 .model oscmodel osc fpre={fpre} kvp=5e8 kfine=-1.25e6 kcoarse=-18e6 vpre=0.6 npre=40 cpre=64
-+ warp={warp} vhigh=1.2 phase0=0 tstart=1n
++ warp={warp} vhigh=1.2 phase0=0 tstart=1n tfine=0.1p twin=0
 rfb fb 0 1meg
 rfbp fbp 0 1meg
 rfbn fbn 0 1meg

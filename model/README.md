@@ -47,21 +47,62 @@ The loop bench writes these files into a run folder and runs the deck there.
 | File | Contents |
 |---|---|
 | header.spice | The corner's model libraries and `.param vdd vcc` |
-| model_params.spice | `.param` lines for fpre kvp kfine kcoarse vpre npre cpre ipup ipdn r cr vcm, tpfd (PFD clock to output), treset (PFD reset pulse), tbb (sampler clock to output), and optionally phase0 and tstart |
+| model_params.spice | `.param` lines for fpre kvp kfine kcoarse vpre npre cpre ipup ipdn r cr vcm, tpfd (PFD clock to output), treset (PFD reset pulse), tbb (sampler clock to output), and optionally phase0, tstart, warp and lockstop (1 ends the run where locked rises) |
 | reference.spice | A source on clk_ref, 0 to vdd |
 | writes.hex, pll_ctrl_cosim.vvp, pll_ctrl_dig.spice | The logic, its register writes and its bridges |
 | tran.spice | `.param tstop` and the `.tran` line with its maximum step |
 
 `make models` compiles the two Verilog-A files into build/model with OpenVAF, and signoff loads
-them for every simulation. `make model` runs the loop bench's behavioural loop at the typical
-corner, with every parameter fitted to the block benches of that corner.
+them for every simulation. `make model` runs the model bench at the typical corner, with every
+parameter fitted to the block benches of that corner.
 
-The deck writes waves.txt with time, v(clk_ref), v(clk_fb), v(vctrl), v(nfine), v(pfd_en) and v(wdone).
+The deck writes waves.txt with time, v(clk_ref), v(clk_fb), v(vctrl), v(nfine), v(pfd_en), v(wdone) and v(locked).
 
 Note that ngspice 45 can crash while reading the deck when `sourcepath` is set in `.spiceinit` and the co-simulation's vvp file is given by a relative path. It depends on the length of the deck's path. An absolute path in sim_args, or no sourcepath, avoids it.
 
+## Model bench
+
+`bench/pll.tcl model` fits the blocks at the corner, as the loop bench does, and then runs the
+model three times at a 20 ps maximum step with the oscillator pre-warped. The runs are
+independent and start side by side, at most PLL_JOBS at a time (8 unless set).
+
+| Run | Start | Reference | Figures |
+|---|---|---|---|
+| transfer, low tones | presets, manual mode (CTRL enable and pfd_en) | jitter and 1 ps tones at 0.5, 1.25, 1.5, 2.25 and 3 MHz | bw_mhz, peaking_db |
+| transfer, high tones | as above | jitter and 2 ps tones from 4.25 to 14.25 MHz, eight of them | bw_mhz, peaking_db |
+| cold start | reset codes, auto mode (CTRL enable and auto) | jitter alone, up to 14 us | lock_us |
+
+The jitter is seeded Gaussian timing noise on every reference edge, 0.25 ps rms, the low end of
+the sampler jitter the plan allows. The bang-bang gain falls as the jitter rises, so this is the
+case with the strongest integral path and the most peaking. The noise budget will set the level
+when it lands. Without the noise the sampler would act as an ideal slicer and the integral path
+would look far stronger than it is.
+
+The transfer is read from edge times. After 320 reference cycles of settling, the deviations of
+the reference edges and of the feedback edges from the nominal grid over the next 1250 cycles
+(4 us) are each fitted with an offset, a slope, and a cosine and a sine at every tone, and the
+ratio of the two phasors is the gain and phase at that tone. The tones sit on whole cycles of
+the span, and each set is chosen so that few of its second- and third-order products fall on one
+of its own tones. Note that the loop's own noise near the bandwidth came to 0.03 to 0.07 ps in
+one bin of the span at typical (a trial run with 0.1 ps tones, which gave gains scattered by
+±3 dB), so the high tones are 2 ps. They swamp the jitter at the sampler, but by the fitted gains
+and the sampler's gain at 0.25 ps of Gaussian jitter the integral path's zero sits near 0.1 MHz
+(an estimate, not a run), far below them. bw_mhz is the first -3 dB crossing, interpolated in dB against log frequency, and
+peaking_db is the highest gain over the tones (0 dB when none is above unity).
+
+lock_us runs from the CTRL write to the rise of locked. The sequencer's power-up wait, band
+search, correction, pull-in, gain schedule and lock qualification all fall inside it, and the
+oscillator's coarse law gives the band search the fitted frequency at every code.
+
+jitter_ps is the noise budget's, which is not written yet, and the bench prints nothing for it.
+
+`make review` (or `make review-dr1`, `make review-dr2`) runs the transfer pair at the corner's
+fits with one parameter forced, and keeps the lines in build/review. DR1 forces Kvp to 350 and
+600 MHz/V and the ripple pole to 45 and 67 MHz. DR2 runs at 0.25 ps of jitter with Kvp at
+350 MHz/V, with the fine step at 1.6 MHz, and with both.
+
 ## Results
 
-The model's figures come from the loop bench, which fits the parameters at each corner and
-compares the model with the transistors on the response to a 40 ps reference step. They are
-in the README of the project, each with the run that made it.
+The loop bench compares the model with the transistors on the response to a 40 ps reference
+step, and the model bench gives the rows above. Their figures are in the README of the
+project, each with the run that made it.
