@@ -909,6 +909,9 @@ proc pll::model_parameters {osc pump} {
         }
     }
     dict set parameters kcoarse [expr {-$fpre ** 3 * $slope / 2}]
+    set top [expr {1.0 / sqrt($base - $slope * $cpre) / 1e9}]
+    set bottom [expr {1.0 / sqrt($base + $slope * (127 - $cpre)) / 1e9}]
+    puts "model: coarse law from [format %.3f $top] GHz at code 0 to [format %.3f $bottom] GHz at code 127, fine code [expr {$cells / 2}]"
     dict set parameters warp [model_warp $fpre]
     return $parameters
 }

@@ -103,6 +103,24 @@ fits with one parameter forced, and keeps the lines in build/review. DR1 forces 
 
 ## Results
 
+The rows below come from the model bench of this version, run once at each corner with
+`signoff sim signoff/truquad.toml model --corner C`. Every figure is from the model, with its
+parameters fitted to the schematic's block benches at that corner.
+
+| Corner | Kp fit: Ip, R, Kvp | Fine step | bw_mhz | peaking_db | lock_us |
+|---|---|---|---|---|---|
+| typ | 0.894 mA, 2009 Ω, 490 MHz/V | 0.736 MHz | 4.96 | 0 (highest gain -0.09 dB at 0.5 MHz) | 9.92 |
+| slow | 0.783 mA, 2278 Ω, 547 MHz/V | 0.818 MHz | 5.86 | 0 (-0.06 dB at 0.5 MHz) | 9.10 |
+| fast | 1.029 mA, 1790 Ω, 497 MHz/V | 0.638 MHz | 5.39 | 0 (-0.06 dB at 0.5 MHz) | 9.92 |
+
+The gain falls smoothly from the lowest tone, with no tone above unity at any corner. The lock
+times differ by 0.82 us, which is one re-centre of the fine code at typical and fast and none at
+slow. Every step of the sequence has a fixed length in clk_ctrl cycles, so runs that take the
+same path lock at the same time.
+
+At typical the bench took 12.6 CPU minutes. The fits took about 6 of them, and the three model
+runs 348 s of ngspice analysis (92 and 90 s for the transfer runs, 166 s for the cold start)
+plus about 30 s to read their waveforms.
+
 The loop bench compares the model with the transistors on the response to a 40 ps reference
-step, and the model bench gives the rows above. Their figures are in the README of the
-project, each with the run that made it.
+step. Its figures are in the README of the project, each with the run that made it.
