@@ -220,35 +220,4 @@ test lock-5 {a missing waveform file fails} -body {
     measure::read_waves [file join $cases loopmodel_no_such_file.txt]
 } -returnCodes error -match glob -result {read_waves: cannot read*}
 
-# Fine code that moves from 30 to 40 by 2 a window and dithers by one step
-proc code_ramp {} {
-    set times {}
-    set values {}
-    for {set k 0} {$k < 400} {incr k} {
-        set t [expr {$k * 0.05}]
-        set level [expr {min(30 + 2 * int($t), 40)}]
-        lappend times $t
-        lappend values [expr {$level + ($k % 2)}]
-    }
-    return [list $times $values]
-}
-
-test settle-1 {the code settles where its window means stay within a step} -body {
-    lassign [code_ramp] times values
-    settle_mean $times $values 0 1 1.0
-} -result 5
-
-test settle-2 {a falling code settles alike} -body {
-    lassign [code_ramp] times values
-    settle_mean $times [lmap value $values {expr {80 - $value}}] 0 1 1.0
-} -result 5
-
-test settle-3 {a code that never moves fails} -body {
-    settle_mean {0 1 2 3 4 5} {4 4 4 4 4 4} 0 1 1.0
-} -returnCodes error -match glob -result {settle_mean: the mean never leaves*}
-
-test settle-4 {a run shorter than two windows fails} -body {
-    settle_mean {0 1 2} {4 5 6} 0 2 1.0
-} -returnCodes error -match glob -result {settle_mean: fewer than two whole windows*}
-
 cleanupTests

@@ -6,7 +6,7 @@ package provide loopmodel 1.0
 
 namespace eval loopmodel {
     namespace export gaussian edges pwl deviations tones transfer bandwidth peaking \
-        lock_time settle_mean
+        lock_time
     variable pi [expr {acos(-1)}]
 }
 
@@ -326,56 +326,4 @@ proc loopmodel::lock_time {times flag level start} {
         error "lock_time: locked never rises after [format %.4g $start] s"
     }
     return [expr {$rise - $start}]
-}
-
-# Mean of values over consecutive windows of width from start, and the start of the first
-# window from which every mean stays within band of the last one. Returns that time less start.
-proc loopmodel::settle_mean {times values start width band} {
-    measure::check_series settle_mean times $times 2
-    measure::check_values settle_mean values $values [llength $times]
-    foreach name {start width band} {
-        measure::check_number settle_mean $name [set $name]
-    }
-    if {$width <= 0 || $band <= 0} {
-        error "settle_mean: width and band must be positive"
-    }
-
-    # time-weighted mean of each whole window
-    set means {}
-    set edge [expr {$start + $width}]
-    set area 0.0
-    set previousTime {}
-    set previousValue {}
-    foreach time $times value $values {
-        if {$previousTime ne "" && $time > $start} {
-            set from [expr {max($previousTime, $start)}]
-            while {$time > $edge} {
-                if {$edge > $from} {
-                    set area [expr {$area + $previousValue * ($edge - $from)}]
-                    set from $edge
-                }
-                lappend means [expr {$area / $width}]
-                set area 0.0
-                set edge [expr {$edge + $width}]
-            }
-            set area [expr {$area + $previousValue * ($time - $from)}]
-        }
-        set previousTime $time
-        set previousValue $value
-    }
-    if {[llength $means] < 2} {
-        error "settle_mean: fewer than two whole windows after [format %.4g $start] s"
-    }
-    set final [lindex $means end]
-    set settled [llength $means]
-    for {set index [expr {[llength $means] - 1}]} {$index >= 0} {incr index -1} {
-        if {abs([lindex $means $index] - $final) > $band} {
-            break
-        }
-        set settled $index
-    }
-    if {$settled == 0} {
-        error "settle_mean: the mean never leaves the band of $band around $final"
-    }
-    return [expr {$settled * $width}]
 }
