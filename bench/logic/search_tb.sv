@@ -40,6 +40,10 @@ module search_tb;
   int cases  = 0;
   int failed = 0;
 
+  // WINDOW and BAND for a case, written before enable; 0 keeps the reset value
+  logic [15:0] window_register = '0;
+  logic [15:0] band_register   = '0;
+
   pll_ctrl dut (.*);
 
   osc_model model (
@@ -78,6 +82,10 @@ module search_tb;
     #(REF_PERIOD / 4);
     rst_n = 1'b1;
     wait (pready);
+    if (window_register != 16'h0000)
+      apb_write(6'h04, window_register);
+    if (band_register != 16'h0000)
+      apb_write(6'h05, band_register);
     apb_write(6'h00, 16'h0003);
   endtask
 
@@ -107,6 +115,7 @@ module search_tb;
     int  misses;
     bit  known;
     bit  all_known;
+    string reason;
     worst     = 0.0;
     misses    = 0;
     longest   = 0;
@@ -136,10 +145,11 @@ module search_tb;
         end
       end
     end
-    report(name, misses == 0 && all_known,
-           $sformatf("worst residual %.1f MHz at target position %.3f bands, %0d of %0d runs outside 26 MHz or failed, longest search %0d cycles%s",
-                     worst / 1e6, worst_position, misses, targets * phases, longest,
-                     all_known ? "" : ", unknown output"));
+    reason = $sformatf("worst residual %.1f MHz at target position %.3f bands, %0d of %0d runs outside 26 MHz or failed, longest search %0d cycles",
+                       worst / 1e6, worst_position, misses, targets * phases, longest);
+    if (!all_known)
+      reason = {reason, ", unknown output"};
+    report(name, misses == 0 && all_known, reason);
   endtask
 
   // Calibration that must fail with a given cause within 20 us of the reset release
@@ -149,6 +159,7 @@ module search_tb;
     real elapsed;
     int  cause;
     time released;
+    string reason;
     start_run(0.0);
     released = $time;
     run_until(-1, cycles, known);
@@ -156,11 +167,12 @@ module search_tb;
     cause   = int'(dut.cause);
     repeat (8) @(negedge clk_ctrl);
     known = known && outputs_known();
+    reason = $sformatf("cal_fail %0d with cause %0d (expected %0d) after %.2f us, state %0d",
+                       dut.cal_fail, cause, expected_cause, elapsed, dut.state);
+    if (!known)
+      reason = {reason, ", unknown output"};
     report(name, dut.cal_fail && cause == expected_cause && elapsed <= 20.0 && known
-                 && int'(dut.state) == STATE_HOLD && !pfd_en,
-           $sformatf("cal_fail %0d with cause %0d (expected %0d) after %.2f us, state %0d, %s",
-                     dut.cal_fail, cause, expected_cause, elapsed, dut.state,
-                     known ? "outputs known" : "unknown output"));
+                 && int'(dut.state) == STATE_HOLD && !pfd_en, reason);
   endtask
 
   // Case list
@@ -192,7 +204,10 @@ module search_tb;
       first  = 0.0;
       second = 0.0;
       third  = 0.0;
-      fields = $sscanf(line, "%s %s %f %f %f", name, kind, first, second, third);
+      window_register = '0;
+      band_register   = '0;
+      fields = $sscanf(line, "%s %s %f %f %f %h %h", name, kind, first, second, third,
+                       window_register, band_register);
       if (fields < 2 || name.substr(0, 0) == "#")
         continue;
 
