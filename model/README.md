@@ -122,5 +122,24 @@ At typical the bench took 12.6 CPU minutes. The fits took about 6 of them, and t
 runs 348 s of ngspice analysis (92 and 90 s for the transfer runs, 166 s for the cold start)
 plus about 30 s to read their waveforms.
 
+The review cases come from one `make review CORNER=typ` (model, typical fits, 0.25 ps of
+jitter in every case). Each case forces only the parameters named.
+
+| Case | Forced | bw_mhz | peaking_db |
+|---|---|---|---|
+| DR1 | Kvp 350 MHz/V | 3.56 | 0 (-0.13 dB at 0.5 MHz) |
+| DR1 | Kvp 600 MHz/V | 6.67 | 0 (-0.01 dB at 0.5 MHz) |
+| DR1 | ripple pole 45 MHz (Cr 1.76 pF) | 5.32 | 0 (-0.02 dB at 0.5 MHz) |
+| DR1 | ripple pole 67 MHz (Cr 1.18 pF) | 4.92 | 0 (-0.06 dB at 0.5 MHz) |
+| DR2 | Kvp 350 MHz/V | 3.56 | 0 (the DR1 run again) |
+| DR2, DR13 | fine step 1.6 MHz | 6.07 | 0 (-0.05 dB at 0.5 MHz) |
+| DR2, DR13 | Kvp 350 MHz/V and fine step 1.6 MHz | 3.55 | 0.23 (at 0.5 MHz) |
+
+Every case meets the specification's 3 to 8 MHz and 1.5 dB. The bandwidth follows Kvp as the
+plan expects, and the ripple pole moves it by less than the scatter of the gains. With the
+1.6 MHz step the gains scatter by up to ±1 dB from tone to tone (-1.88 dB at 2.25 MHz and
+-0.81 dB at 3 MHz), because the modulator's steps are twice as large, so the 0.23 dB of the last
+case is as much noise as peaking. A longer span or a second seed would settle it.
+
 The loop bench compares the model with the transistors on the response to a 40 ps reference
 step. Its figures are in the README of the project, each with the run that made it.
