@@ -137,9 +137,9 @@ jitter in every case). Each case forces only the parameters named.
 
 Every case meets the specification's 3 to 8 MHz and 1.5 dB. The bandwidth follows Kvp as the
 plan expects, and the ripple pole moves it by less than the scatter of the gains. With the
-1.6 MHz step the gains scatter by up to ±1 dB from tone to tone (-1.88 dB at 2.25 MHz and
--0.81 dB at 3 MHz), because the modulator's steps are twice as large, so the 0.23 dB of the last
-case is as much noise as peaking. A longer span or a second seed would settle it.
+1.6 MHz step, about twice the fitted one, the gains scatter by up to ±1 dB from tone to tone
+(-1.88 dB at 2.25 MHz and -0.81 dB at 3 MHz), so the 0.23 dB of the last case may be as much
+noise as peaking. A longer span or a second seed would settle it.
 
 The loop bench compares the model with the transistors on the response to a 40 ps reference
 step. Its figures are in the README of the project, each with the run that made it.
