@@ -1,6 +1,6 @@
 Behavioural loop of truquad-clock
 .include header.spice
-.param phase0=0 tstart=3.2n warp=0 lockstop=0 tfine=0.1p twin=0
+.param phase0=0 tstart=3.2n warp=0 lockstop=0 tfine=0.1p twin=0 bandlaw=1
 .include model_params.spice
 .include tran.spice
 .options method=trap
@@ -151,7 +151,7 @@ gc6 0 ncoarse c6 0 {64/vdd}
 nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} warp={warp} vhigh={vdd} phase0={phase0} tstart={tstart}
-+ tfine={tfine} twin={twin}
++ tfine={tfine} twin={twin} bandlaw={bandlaw}
 
 * With lockstop at 1 the run ends where locked rises.
 block lockstop_flag 0 v={lockstop} * v(locked) / {vdd}

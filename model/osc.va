@@ -17,6 +17,9 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     parameter real npre = 40;
     parameter real cpre = 64;
 
+    // coarse law: 0 linear in the code, 1 with 1/f^2 linear in the code
+    parameter integer bandlaw = 0 from [0:1];
+
     // relative frequency that the integration loses at the run's step
     parameter real warp = 0 from (-0.01:0.01);
 
@@ -45,13 +48,18 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
     real band, fband, scale, f, w, r2, sharp, angle;
 
     analog begin
-        // Coarse band: 1/f^2 is linear in the coarse capacitance, with the
-        // slope kcoarse at the preset.
-        band = 1 / (fpre * fpre) - 2 * kcoarse / (fpre * fpre * fpre) * (V(ncoarse) - cpre);
-        fband = 1 / sqrt(max(band, 0.01 / (fpre * fpre)));
-
-        // fine bank and varactor, fixed capacitances that move f as f^3
-        scale = pow(fband / fpre, 3);
+        // Coarse band. 1/f^2 is linear in the coarse capacitance, with the slope
+        // kcoarse at the preset, and the fine bank and varactor are fixed
+        // capacitances that move f as f^3. The linear law keeps decks that set
+        // their bands by it.
+        if (bandlaw == 1) begin
+            band = 1 / (fpre * fpre) - 2 * kcoarse / (fpre * fpre * fpre) * (V(ncoarse) - cpre);
+            fband = 1 / sqrt(max(band, 0.01 / (fpre * fpre)));
+            scale = pow(fband / fpre, 3);
+        end else begin
+            fband = fpre + kcoarse * (V(ncoarse) - cpre);
+            scale = 1;
+        end
         f = fband + scale * (kvp * (V(vctrl) - vpre) + kfine * (V(nfine) - npre));
         f = max(f, 0.1 * fpre);
         w = `M_TWO_PI * f / ndiv * (1 + warp * pow(f / fpre, 2));

@@ -10,12 +10,13 @@ The oscillator holds two quadrature states x and y that rotate at the divided fr
 
 f = fband + (fband/fpre)³ (kvp (vctrl - vpre) + kfine (nfine - npre))
 
-The first line holds because 1/f² is linear in the coarse capacitance, and kcoarse is the slope at the preset. The second scales the fine step and Kvp as f³, as for any fixed capacitance on the tank. At the preset code the scale is 1 and the law is linear in vctrl and nfine, as before. nfine and ncoarse arrive as voltages of 1 V per unit, built in `loop.sp` from the bank bits. The divided clock fb is vhigh (1 + tanh(k y)) / 2, so it rises where the phase passes zero, with 10 to 90% edges of tedge (20 ps).
+The first line holds because 1/f² is linear in the coarse capacitance, and kcoarse is the slope at the preset. This is the law with bandlaw = 1, which `loop.sp` sets. The default, bandlaw = 0, keeps the older fband = fpre + kcoarse (ncoarse - cpre) with no f³ scale, for decks that place their bands by it (the logic bench). The second scales the fine step and Kvp as f³, as for any fixed capacitance on the tank. At the preset code the scale is 1 and the law is linear in vctrl and nfine, as before. nfine and ncoarse arrive as voltages of 1 V per unit, built in `loop.sp` from the bank bits. The divided clock fb is vhigh (1 + tanh(k y)) / 2, so it rises where the phase passes zero, with 10 to 90% edges of tedge (20 ps).
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | fpre, vpre, npre, cpre | 10 GHz, 0.6 V, 40, 64 | Preset point |
 | kvp, kfine, kcoarse | 450 MHz/V, -1 MHz, -18 MHz | Gains at the oscillator, at the preset |
+| bandlaw | 0 | Coarse law, 1 for the one above |
 | warp | 0 | Relative frequency that the integration loses at the run's step, added back |
 | vhigh, tedge | 1.2 V, 20 ps | Level and edge of fb |
 | phase0, tstart | 0, 0 | Starting phase in radians and its release time |
