@@ -706,7 +706,6 @@ proc pll::run_model {osc pump} {
 }
 
 proc pll::model_mode {} {
-    variable run
     lassign [fits] osc pump
     set parameters [model_parameters $osc $pump]
     set review [expr {[info exists ::env(PLL_REVIEW)] ? $::env(PLL_REVIEW) : ""}]
