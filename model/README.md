@@ -119,9 +119,10 @@ times differ by 0.82 us, which is one re-centre of the fine code at typical and 
 slow. Every step of the sequence has a fixed length in clk_ctrl cycles, so runs that take the
 same path lock at the same time.
 
-At typical the bench took 12.6 CPU minutes. The fits took about 6 of them, and the three model
-runs 348 s of ngspice analysis (92 and 90 s for the transfer runs, 166 s for the cold start)
-plus about 30 s to read their waveforms.
+The typical corner was run again on this version after the complete pll_ctrl was merged, and
+gave the same three figures. That run took 12.3 CPU minutes on one core (12.9 minutes wall).
+The fits took about 6 of them, and the three model runs 325 s of ngspice analysis (90 and 80 s
+for the transfer runs, 155 s for the cold start) plus about 30 s to read their waveforms.
 
 The review cases come from one `make review CORNER=typ` (model, typical fits, 0.25 ps of
 jitter in every case). Each case forces only the parameters named.
