@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep clean
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep clean review review-dr1 review-dr2
 
 all: models cosim
 
@@ -63,3 +63,16 @@ loop-whole: all
 # band search and correction around the model over target, count phase and band step; not in CI
 logic-sweep: all
 	signoff sim $(CONFIG) logic_sweep --corner typ
+
+# Review cases of the model at the corner's fits (DR1: Kvp and ripple-pole extremes; DR2: lowest
+# jitter with the lowest Kvp and the largest fine step). The results are kept in build/review.
+review-dr1 review-dr2: review-%: all
+	@mkdir -p build/review
+	-PLL_REVIEW=$* signoff sim $(CONFIG) model --corner $(CORNER)
+	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/$*_$(CORNER).txt
+
+# both, on one set of fits
+review: all
+	@mkdir -p build/review
+	-PLL_REVIEW="dr1 dr2" signoff sim $(CONFIG) model --corner $(CORNER)
+	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/review_$(CORNER).txt

@@ -4,29 +4,42 @@ The model is the whole PLL in ngspice with the analog blocks reduced to their lo
 
 ## Oscillator
 
-The oscillator holds two quadrature states x and y that rotate at the divided frequency, f/32, with a weak amplitude regulation that keeps them on the unit circle. Its frequency is linear about the preset point:
+The oscillator holds two quadrature states x and y that rotate at the divided frequency, f/32, with a weak amplitude regulation that keeps them on the unit circle. The coarse bank sets a band frequency fband, and the fine bank and the varactor move it from there:
 
-f = fpre + kvp (vctrl - vpre) + kfine (nfine - npre) + kcoarse (ncoarse - cpre)
+1/fband² = 1/fpre² - 2 kcoarse (ncoarse - cpre) / fpre³
 
-nfine and ncoarse arrive as voltages of 1 V per unit, built in `loop.sp` from the bank bits. The divided clock fb is vhigh (1 + tanh(k y)) / 2, so it rises where the phase passes zero, with 10 to 90% edges of tedge (20 ps).
+f = fband + (fband/fpre)³ (kvp (vctrl - vpre) + kfine (nfine - npre))
+
+The first line holds because 1/f² is linear in the coarse capacitance, and kcoarse is the slope at the preset. This is the law with bandlaw = 1, which `loop.sp` sets. The default, bandlaw = 0, keeps the older fband = fpre + kcoarse (ncoarse - cpre) with no f³ scale, for decks that place their bands by it (the logic bench). The second scales the fine step and Kvp as f³, as for any fixed capacitance on the tank. At the preset code the scale is 1 and the law is linear in vctrl and nfine, as before. nfine and ncoarse arrive as voltages of 1 V per unit, built in `loop.sp` from the bank bits. The divided clock fb is vhigh (1 + tanh(k y)) / 2, so it rises where the phase passes zero, with 10 to 90% edges of tedge (20 ps).
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| fpre, vpre, npre, cpre | 10 GHz, 0.6 V, 32, 64 | Preset point |
-| kvp, kfine, kcoarse | 450 MHz/V, -1 MHz, -18 MHz | Gains at the oscillator |
+| fpre, vpre, npre, cpre | 10 GHz, 0.6 V, 40, 64 | Preset point |
+| kvp, kfine, kcoarse | 450 MHz/V, -1 MHz, -18 MHz | Gains at the oscillator, at the preset |
+| bandlaw | 0 | Coarse law, 1 for the one above |
+| warp | 0 | Relative frequency that the integration loses at the run's step, added back |
 | vhigh, tedge | 1.2 V, 20 ps | Level and edge of fb |
 | phase0, tstart | 0, 0 | Starting phase in radians and its release time |
-| tfine, twin | 0.5 ps, 50 ps | Time step held within twin of each rising edge of fb |
+| tfine | 0.1 ps | Greatest delay of the time point after each rising edge of fb |
+
+The model bench gives the fits' coarse chord between codes 32 and 96 to osc.va as the slope at the preset, solved from the same law, so the band search sees the transistor oscillator's frequency over the whole coarse range.
 
 The states are pinned at phase phase0 until tstart and fb is held low meanwhile. While the codes and vctrl sit at the preset, fb then rises at tstart + (2πk - phase0) / ω, with ω = 2π fpre / 32. Note that fb also rises at tstart itself when sin(phase0) is positive. To start the loop with fb lagging a reference edge grid t = tstart + k / fref by a time e, set phase0 = -2π fref e. We checked this at typical with e = 0 and ±100 ps, and the error at the first compared edge came out within 0.05 ps of e plus the drift described below.
 
-The pin matters because pll_ctrl drives zeros on the bank until its first input event, which is 1.15 GHz away from the preset. `loop.sp` therefore sets tstart = 3.2 ns and gives rst_n a short high at the start, so the reset codes are on the bank from 0.2 ns. When a corner's preset differs from the reset codes (coarse 64, fine 32), the frequency is off until the COARSE and FINE writes land. Set tstart after the writes in that case.
+The pin matters because pll_ctrl drives zeros on the bank until its first input event, which is 1.15 GHz away from the preset. `loop.sp` therefore sets tstart = 3.2 ns and gives rst_n a short high at the start, so the reset codes are on the bank from 0.2 ns. When a corner's preset differs from the reset codes (coarse 64, fine 40), the frequency is off until the COARSE and FINE writes land. Set tstart after the writes in that case.
 
 ## Time step
 
-The PFD and sampler see an analog edge only at the first time point past the threshold, so the step sets their timing resolution. The oscillator holds the step at tfine around every rising edge of fb. The reference PWL should carry a point at each mid-rail crossing, which ngspice then lands on exactly.
+The PFD and sampler see an analog edge only at the first time point past the threshold, so the step sets their timing resolution. Ahead of every rising edge of fb the oscillator bounds the step to the time left to the edge plus tfine, so the simulator lands at most tfine past it, which costs one or two extra time points an edge. The reference PWL should carry a point at each mid-rail crossing, which ngspice then lands on exactly.
 
-Trapezoidal integration runs the states slow by (ωh)²/12 for a step h. At a 5 ps maximum step this is 8 ppm (80 kHz at 10 GHz, 0.1 ps of drift every 13 ns before the loop closes), and the loop takes it up as a small vctrl offset. Presets must come from a free-running pass with the same maximum step.
+Trapezoidal integration runs the states slow by (ωh)²/12 for a step h. We measured it with the oscillator alone (`bench/blocks/osc_model_method.sp`, 10 GHz):
+
+| Maximum step | Trapezoidal | Gear |
+|---|---|---|
+| 10 ps | 9.99967 GHz | 9.99872 GHz |
+| 20 ps | 9.99867 GHz | 9.99487 GHz |
+
+The model bench runs at 20 ps. It measures the loss at the corner's fpre with `bench/model/osc_warp.sp` (133 ppm at typical), passes it to osc.va as warp, and checks a second run with the warp within 5 ppm of fpre. The loop bench's step response runs at 2 ps with no warp (8 ppm, taken up as a small vctrl offset), and its settling run at 10 ps under gear, where warp would take out the 1.2 MHz it now leaves to vctrl. Presets must come from a free-running pass with the same maximum step.
 
 ## Running
 
@@ -35,21 +48,100 @@ The loop bench writes these files into a run folder and runs the deck there.
 | File | Contents |
 |---|---|
 | header.spice | The corner's model libraries and `.param vdd vcc` |
-| model_params.spice | `.param` lines for fpre kvp kfine kcoarse vpre npre cpre ipup ipdn r cr vcm, tpfd (PFD clock to output), treset (PFD reset pulse), tbb (sampler clock to output), and optionally phase0 and tstart |
+| model_params.spice | `.param` lines for fpre kvp kfine kcoarse vpre npre cpre ipup ipdn r cr vcm, tpfd (PFD clock to output), treset (PFD reset pulse), tbb (sampler clock to output), and optionally phase0, tstart, warp and lockstop (1 ends the run where locked rises) |
 | reference.spice | A source on clk_ref, 0 to vdd |
 | writes.hex, pll_ctrl_cosim.vvp, pll_ctrl_dig.spice | The logic, its register writes and its bridges |
 | tran.spice | `.param tstop` and the `.tran` line with its maximum step |
 
 `make models` compiles the two Verilog-A files into build/model with OpenVAF, and signoff loads
-them for every simulation. `make model` runs the loop bench's behavioural loop at the typical
-corner, with every parameter fitted to the block benches of that corner.
+them for every simulation. `make model` runs the model bench at the typical corner, with every
+parameter fitted to the block benches of that corner.
 
-The deck writes waves.txt with time, v(clk_ref), v(clk_fb), v(vctrl), v(nfine), v(pfd_en) and v(wdone).
+The deck writes waves.txt with time, v(clk_ref), v(clk_fb), v(vctrl), v(nfine), v(pfd_en), v(wdone) and v(locked).
 
 Note that ngspice 45 can crash while reading the deck when `sourcepath` is set in `.spiceinit` and the co-simulation's vvp file is given by a relative path. It depends on the length of the deck's path. An absolute path in sim_args, or no sourcepath, avoids it.
 
+## Model bench
+
+`bench/pll.tcl model` fits the blocks at the corner, as the loop bench does, and then runs the
+model three times at a 20 ps maximum step with the oscillator pre-warped. The runs are
+independent and start side by side, at most PLL_JOBS at a time (8 unless set).
+
+| Run | Start | Reference | Figures |
+|---|---|---|---|
+| transfer, low tones | presets, manual mode (CTRL enable and pfd_en) | jitter and 1 ps tones at 0.5, 1.25, 1.5, 2.25 and 3 MHz | bw_mhz, peaking_db |
+| transfer, high tones | as above | jitter and 2 ps tones from 4.25 to 14.25 MHz, eight of them | bw_mhz, peaking_db |
+| cold start | reset codes, auto mode (CTRL enable and auto) | jitter alone, up to 14 us | lock_us |
+
+The jitter is seeded Gaussian timing noise on every reference edge, 0.25 ps rms, the low end of
+the sampler jitter the plan allows. The bang-bang gain falls as the jitter rises, so this is the
+case with the strongest integral path and the most peaking. The noise budget will set the level
+when it lands. Without the noise the sampler would act as an ideal slicer and the integral path
+would look far stronger than it is.
+
+The transfer is read from edge times. After 320 reference cycles of settling, the deviations of
+the reference edges and of the feedback edges from the nominal grid over the next 1250 cycles
+(4 us) are each fitted with an offset, a slope, and a cosine and a sine at every tone, and the
+ratio of the two phasors is the gain and phase at that tone. The tones sit on whole cycles of
+the span, and each set is chosen so that few of its second- and third-order products fall on one
+of its own tones. Note that the loop's own noise near the bandwidth came to 0.03 to 0.07 ps in
+one bin of the span at typical (a trial run with 0.1 ps tones, which gave gains scattered by
+±3 dB), so the high tones are 2 ps. They swamp the jitter at the sampler, but by the fitted gains
+and the sampler's gain at 0.25 ps of Gaussian jitter the integral path's zero sits near 0.1 MHz
+(an estimate, not a run), far below them. bw_mhz is the first -3 dB crossing, interpolated in dB against log frequency, and
+peaking_db is the highest gain over the tones (0 dB when none is above unity).
+
+lock_us runs from the CTRL write to the rise of locked. The sequencer's power-up wait, band
+search, correction, pull-in, gain schedule and lock qualification all fall inside it, and the
+oscillator's coarse law gives the band search the fitted frequency at every code.
+
+jitter_ps is the noise budget's, which is not written yet, and the bench prints nothing for it.
+
+`make review` (or `make review-dr1`, `make review-dr2`) runs the transfer pair at the corner's
+fits with one parameter forced, and keeps the lines in build/review. DR1 forces Kvp to 350 and
+600 MHz/V and the ripple pole to 45 and 67 MHz. DR2 runs at 0.25 ps of jitter with Kvp at
+350 MHz/V, with the fine step at 1.6 MHz, and with both.
+
 ## Results
 
-The model's figures come from the loop bench, which fits the parameters at each corner and
-compares the model with the transistors on the response to a 40 ps reference step. They are
-in the README of the project, each with the run that made it.
+The rows below come from the model bench of this version, run once at each corner with
+`signoff sim signoff/truquad.toml model --corner C`. Every figure is from the model, with its
+parameters fitted to the schematic's block benches at that corner.
+
+| Corner | Kp fit: Ip, R, Kvp | Fine step | bw_mhz | peaking_db | lock_us |
+|---|---|---|---|---|---|
+| typ | 0.894 mA, 2009 Ω, 490 MHz/V | 0.736 MHz | 4.96 | 0 (highest gain -0.09 dB at 0.5 MHz) | 9.92 |
+| slow | 0.783 mA, 2278 Ω, 547 MHz/V | 0.818 MHz | 5.86 | 0 (-0.06 dB at 0.5 MHz) | 9.10 |
+| fast | 1.029 mA, 1790 Ω, 497 MHz/V | 0.638 MHz | 5.39 | 0 (-0.06 dB at 0.5 MHz) | 9.92 |
+
+The gain falls smoothly from the lowest tone, with no tone above unity at any corner. The lock
+times differ by 0.82 us, which is one re-centre of the fine code at typical and fast and none at
+slow. Every step of the sequence has a fixed length in clk_ctrl cycles, so runs that take the
+same path lock at the same time.
+
+The typical corner was run again on this version after the complete pll_ctrl was merged, and
+gave the same three figures. That run took 12.3 CPU minutes on one core (12.9 minutes wall).
+The fits took about 6 of them, and the three model runs 325 s of ngspice analysis (90 and 80 s
+for the transfer runs, 155 s for the cold start) plus about 30 s to read their waveforms.
+
+The review cases come from one `make review CORNER=typ` (model, typical fits, 0.25 ps of
+jitter in every case). Each case forces only the parameters named.
+
+| Case | Forced | bw_mhz | peaking_db |
+|---|---|---|---|
+| DR1 | Kvp 350 MHz/V | 3.56 | 0 (-0.13 dB at 0.5 MHz) |
+| DR1 | Kvp 600 MHz/V | 6.67 | 0 (-0.01 dB at 0.5 MHz) |
+| DR1 | ripple pole 45 MHz (Cr 1.76 pF) | 5.32 | 0 (-0.02 dB at 0.5 MHz) |
+| DR1 | ripple pole 67 MHz (Cr 1.18 pF) | 4.92 | 0 (-0.06 dB at 0.5 MHz) |
+| DR2 | Kvp 350 MHz/V | 3.56 | 0 (the DR1 run again) |
+| DR2, DR13 | fine step 1.6 MHz | 6.07 | 0 (-0.05 dB at 0.5 MHz) |
+| DR2, DR13 | Kvp 350 MHz/V and fine step 1.6 MHz | 3.55 | 0.23 (at 0.5 MHz) |
+
+Every case meets the specification's 3 to 8 MHz and 1.5 dB. The bandwidth follows Kvp as the
+plan expects, and the ripple pole moves it by less than the scatter of the gains. With the
+1.6 MHz step, about twice the fitted one, the gains scatter by up to ±1 dB from tone to tone
+(-1.88 dB at 2.25 MHz and -0.81 dB at 3 MHz), so the 0.23 dB of the last case may be as much
+noise as peaking. A longer span or a second seed would settle it.
+
+The loop bench compares the model with the transistors on the response to a 40 ps reference
+step. Its figures are in the README of the project, each with the run that made it.
