@@ -5,6 +5,7 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require measure
 package require spice
 package require loopmodel
+package require noise
 
 namespace eval pll {
     namespace import ::spice::*
@@ -706,7 +707,16 @@ proc pll::run_model {osc pump} {
 }
 
 proc pll::model_mode {} {
+    variable jitter
     lassign [fits] osc pump
+
+    # The noise budget sets the sampler jitter that the transfer runs inject.
+    set budget [noise::budget $osc $pump 1]
+    set jitter [expr {[dict get $budget sampler_jitter_ps] * 1e-12}]
+    foreach line [split [string trim [dict get $budget report]] \n] {
+        puts "noise budget: $line"
+    }
+    puts "noise budget: [format %.0f [dict get $budget analysis_seconds]] s of ngspice analysis"
     set parameters [model_parameters $osc $pump]
     set review [expr {[info exists ::env(PLL_REVIEW)] ? $::env(PLL_REVIEW) : ""}]
     if {$review ne ""} {
@@ -729,8 +739,7 @@ proc pll::model_mode {} {
         puts "model: no lock from the cold start: $lock"
     }
 
-    # The noise budget gives jitter_ps. Until bench/lib/noise.tcl is there, nothing is printed.
-    puts "model: jitter_ps is not estimated yet, the noise budget is missing"
+    print jitter_ps [dict get $budget jitter_ps]
 }
 
 # The whole transistor loop would take hours a corner, so two runs stand in for it: the
@@ -867,9 +876,9 @@ namespace eval pll {
     # ngspice runs started side by side, from PLL_JOBS
     variable jobs 8
 
-    # Sampler jitter, injected as seeded reference timing noise. The low end of the plan's
-    # 0.25 to 0.6 ps stands until the noise budget gives the loop's own figure, because
-    # peaking is highest at the lowest jitter.
+    # Sampler jitter, injected as seeded reference timing noise. The model bench takes the
+    # noise budget's figure; the review runs keep the low end of the plan's 0.25 to 0.6 ps,
+    # because peaking is highest at the lowest jitter.
     variable jitter 0.25e-12
 
     # Phase modulation of the reference, in two runs. The low tones are 1 ps, which puts a few
