@@ -7,8 +7,11 @@
 .include run.spice
 
 * supplies
+* The 1.2 V net is named dvdd because ngspice 45 turns a node named after a parameter into
+* that parameter's value once the node stands past the hundredth on an instance line, and
+* the pll's vdd stands there: named vdd, every vdd net inside the pll floated.
 vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+vdd dvdd 0 {vdd}
 
 * The logic's outputs are held at the locked codes for these few cycles; pfd_en comes from
 * codes.spice, half a reference period ahead of the first compared edge.
@@ -23,7 +26,7 @@ xpll refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_en vco_en
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 + f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79
-+ vcc vdd 0 pll
++ vcc dvdd 0 pll
 
 * outputs into 100 fF per side
 cip ip 0 100f
@@ -32,7 +35,7 @@ cqp qp 0 100f
 cqn qn 0 100f
 
 * load of the logic's bb input
-xbbload bb_load bb vdd 0 sg13g2_inv_1
+xbbload bb_load bb dvdd 0 sg13g2_inv_1
 
 * start from a small imbalance of the tank
 .ic v(xpll.tp)={vcc+0.02} v(xpll.tn)={vcc-0.02}

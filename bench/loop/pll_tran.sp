@@ -7,8 +7,11 @@
 .include run.spice
 
 * supplies
+* The 1.2 V net is named dvdd because ngspice 45 turns a node named after a parameter into
+* that parameter's value once the node stands past the hundredth on an instance line, and
+* the pll's vdd stands there: named vdd, every vdd net inside the pll floated.
 vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+vdd dvdd 0 {vdd}
 
 * logic reset, released at 5 ns as in the model, so that the register writes fall on the same
 * reference edges. The co-simulation sees no level before the first input event, so a short
@@ -25,7 +28,7 @@ xpll refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_on vco_en
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 + f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79
-+ vcc vdd 0 pll
++ vcc dvdd 0 pll
 xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
@@ -33,7 +36,7 @@ xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
 + f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
 + f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79
-+ wdone vdd 0 pll_ctrl_dig
++ wdone dvdd 0 pll_ctrl_dig
 
 * outputs into 100 fF per side
 cip ip 0 100f
