@@ -200,23 +200,30 @@ proc pll::osc_sources {path coarse fine tune} {
     variable tmax
     set text [code_sources $coarse $fine]
     append text ".param tune=$tune\n"
-    append text ".tran 1p 7.5n 0 $tmax\n"
+    append text ".tran 1p 5.2n 0 $tmax\n"
     write_file [file join $path codes.spice] $text
 }
 
-# Frequencies of (coarse fine tune) points, all run side by side
-proc pll::osc_batch {tag points} {
+# Frequencies of (coarse fine tune) points, all run side by side, or one after another with
+# the script between evaluated after each
+proc pll::osc_batch {tag points {between {}}} {
     variable here
     set jobs {}
+    set results {}
     set index 0
     foreach point $points {
         lassign $point coarse fine tune
         set path [folder osc_${tag}_$index]
         osc_sources $path $coarse $fine $tune
-        lappend jobs [ngspice_start $path [file join $here loop osc_fit.sp]]
+        set job [ngspice_start $path [file join $here loop osc_fit.sp]]
+        if {$between eq ""} {
+            lappend jobs $job
+        } else {
+            lappend results [meas [ngspice_finish $job] fosc]
+            uplevel #0 $between
+        }
         incr index
     }
-    set results {}
     foreach job $jobs {
         lappend results [meas [ngspice_finish $job] fosc]
     }
@@ -227,6 +234,25 @@ proc pll::osc_batch {tag points} {
 # that reaches it, and the gains about that point. 1/f^2 is linear in the coarse code, so
 # two codes across the bank give the first guess.
 proc pll::osc_fit {} {
+    return [osc_band {*}[osc_coarse]]
+}
+
+# First guess of the coarse code, with the frequencies at codes 32 and 96
+proc pll::osc_coarse {} {
+    variable fref
+    variable ratio
+    variable cells
+    set target [expr {$ratio * $fref}]
+    set middle [expr {$cells / 2}]
+    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]]] upper lower
+    set slope [expr {(1.0 / $lower ** 2 - 1.0 / $upper ** 2) / 64}]
+    set coarse [expr {int(round(32 + (1.0 / $target ** 2 - 1.0 / $upper ** 2) / $slope))}]
+    return [list [expr {min(max($coarse, 0), 127)}] $upper $lower]
+}
+
+# The band, fine preset and gains from the first guess on. With a script in between, the
+# runs go one at a time.
+proc pll::osc_band {coarse upper lower {between {}}} {
     variable fref
     variable ratio
     variable fine_low
@@ -236,16 +262,12 @@ proc pll::osc_fit {} {
     set top [expr {$cells - $margin}]
     set target [expr {$ratio * $fref}]
 
-    set middle [expr {$cells / 2}]
-    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]]] upper lower
-    set slope [expr {(1.0 / $lower ** 2 - 1.0 / $upper ** 2) / 64}]
-    set coarse [expr {int(round(32 + (1.0 / $target ** 2 - 1.0 / $upper ** 2) / $slope))}]
-
     set fine {}
     for {set tries 0} {$tries < 3} {incr tries} {
         set coarse [expr {min(max($coarse, 0), 127)}]
-        lassign [osc_batch fine [list [list $coarse $fine_low 0] [list $coarse $fine_high 0]]] low high
+        lassign [osc_batch fine [list [list $coarse $fine_low 0] [list $coarse $fine_high 0]] $between] low high
         set kfine [expr {($high - $low) / ($fine_high - $fine_low)}]
+        set ::pll::kfine_fit $kfine
         if {$kfine >= 0} {
             error "pll.tcl: the fine bank does not lower the frequency at coarse code $coarse"
         }
@@ -263,26 +285,32 @@ proc pll::osc_fit {} {
     }
 
     lassign [osc_batch kvp [list [list $coarse [expr {int(round($fine))}] -0.05] \
-                                 [list $coarse [expr {int(round($fine))}] 0.05]]] down up
+                                 [list $coarse [expr {int(round($fine))}] 0.05]] $between] down up
     return [dict create coarse $coarse fine $fine fpre $target kvp [expr {($up - $down) / 0.1}] \
         kfine $kfine kcoarse [expr {($lower - $upper) / 64}] cpre $coarse npre $fine]
 }
 
 # Pump and PFD at the corner
 
-proc pll::pump_fit {} {
+proc pll::pump_fit {{between {}}} {
     variable here
-    set currents [folder pump_tran]
-    set impedance [folder pump_ac]
-    set varactor [folder var_ac]
-    set jobs [list [ngspice_start $currents [file join $here loop pump_tran.sp]] \
-                   [ngspice_start $impedance [file join $here loop pump_ac.sp]] \
-                   [ngspice_start $varactor [file join $here loop var_ac.sp]]]
-    set tran [ngspice_finish [lindex $jobs 0]]
-    set ac [ngspice_finish [lindex $jobs 1]]
-    set load [ngspice_finish [lindex $jobs 2]]
+    set logs {}
+    set jobs {}
+    foreach name {pump_tran pump_ac var_ac} {
+        set job [ngspice_start [folder $name] [file join $here loop $name.sp]]
+        if {$between eq ""} {
+            lappend jobs $job
+        } else {
+            lappend logs [ngspice_finish $job]
+            uplevel #0 $between
+        }
+    }
+    foreach job $jobs {
+        lappend logs [ngspice_finish $job]
+    }
+    lassign $logs tran ac load
     set fit [dict create]
-    foreach name {ipup ipdn tpfd treset} {
+    foreach name {ipup ipdn tpfd treset tnet} {
         dict set fit $name [meas $tran $name]
     }
     foreach name {r pole} {
@@ -443,13 +471,15 @@ proc pll::schedule {facts source} {
 }
 
 # Phase error at every reference edge from the first one after pfd_en, the step, from the PFD's
-# inputs. Times count from that edge.
+# inputs. Times count from that edge. An edge within 0.15 ns of the run's end may lack its
+# feedback edge and is left out.
 proc pll::response {waves} {
     variable vdd
     set half [expr {$vdd / 2}]
+    set end [expr {[lindex [column $waves time] end] - 0.15e-9}]
     set ref [edges_between [rising $waves v(clk_ref) $half] [first_rise $waves v(pfd_en)] 1]
     set tstep [lindex $ref 0]
-    set ref [lrange $ref 0 end-1]
+    set ref [edges_between $ref 0 $end]
     set pairs [measure::phase_errors $ref [rising $waves v(clk_fb) $half]]
     set times {}
     set errors {}
@@ -499,19 +529,21 @@ proc pll::cycle_sources {path coarse fine enable tstop} {
     write_file [file join $path run.spice] ".tran 1p [format %.6e $tstop] 0 $tmax\n"
 }
 
-# The free pass runs to a little past the planned enable, half a period after a reference edge
+# The divided clock runs within a nanosecond of the start, so the free pass needs one reference
+# edge and a period of feedback edges after it.
 proc pll::cycles_free {coarse fine} {
     variable fref
     set period [expr {1.0 / $fref}]
     set path [folder cycles_free]
-    set source [periodic 1e-9 5]
+    set source [periodic 2e-9 2]
     reference_for $path transistor $source
-    cycle_sources $path $coarse $fine 1 [expr {[lindex $source 2] + $period + 0.8e-9}]
+    cycle_sources $path $coarse $fine 1 [expr {[lindex $source 0] + $period + 0.9e-9}]
     return [list $source [ngspice_start $path [deck_of cycles]]]
 }
 
-# The locked pass delays the reference from its second edge on, so that the first edge after pfd_en
-# finds the feedback late by the step; pfd_en rises half a period before it.
+# The locked pass delays the whole reference, so that its first edge, the first after pfd_en,
+# finds the feedback late by the step; pfd_en rises half a period before it. The run ends
+# just after the edge that closes the tenth cycle.
 proc pll::cycles_plan {waves source {scale 1.0}} {
     variable vdd
     variable fref
@@ -520,14 +552,12 @@ proc pll::cycles_plan {waves source {scale 1.0}} {
     set half [expr {$vdd / 2}]
     set ref [rising $waves v(clk_ref) $half]
     set fb [lmap edge [rising $waves v(clk_fb) $half] {expr {$edge * $scale}}]
-    set first [last_before $ref [lindex $source 2]]
-    incr first
-    set tref [lindex $ref $first]
+    set tref [lindex $ref 0]
     set delta [delay_to_step $tref $fb]
-    set edges [delayed [periodic 1e-9 [expr {$cycles + 6}]] [last_before $source [lindex $ref [expr {$first - 1}]]] $delta]
+    set edges [periodic [expr {[lindex $source 0] + $delta}] [expr {$cycles + 2}]]
     set tstep [expr {$tref + $delta}]
     return [dict create edges $edges tstep $tstep enable [expr {$tstep - 0.5 * $period}] \
-        tstop [expr {$tstep + ($cycles + 1.3) * $period}]]
+        tstop [expr {$tstep + $cycles * $period + 0.3e-9}]]
 }
 
 # The fine code held in the transistor run, from the free pass of the same deck: its tank
@@ -538,7 +568,7 @@ proc pll::cycles_preset {waves held kfine} {
     variable ratio
     variable cells
     set times [column $waves time]
-    set frequency [measure::frequency [edges_between [rising $waves v(tank) 0] 4e-9 [expr {[lindex $times end] - 0.3e-9}]]]
+    set frequency [measure::frequency [edges_between [rising $waves v(tank) 0] 1.5e-9 [expr {[lindex $times end] - 0.3e-9}]]]
     set code [expr {int(round($held + ($frequency - $ratio * $fref) / -$kfine))}]
     set code [expr {min(max($code, 0), $cells)}]
     set moved [expr {$frequency + $kfine * ($code - $held)}]
@@ -619,6 +649,31 @@ proc pll::cycles_verdict {result} {
         first_ps [expr {[lindex $errors 0] * 1e12}] last_ps [expr {[lindex $errors end] * 1e12}]]
 }
 
+# The transistor run's own frequency error over its ten cycles, with the loop's correction taken
+# out: the tank's mean frequency in each cycle less Kvp times the mean vctrl above its level in
+# the half period before pfd_en, against the target.
+proc pll::open_loop_error {result kvp} {
+    variable cycles
+    variable fref
+    variable ratio
+    set waves [dict get $result waves]
+    set period [expr {1.0 / $fref}]
+    set ref [lrange [dict get $result ref] 0 $cycles]
+    if {[llength $ref] < $cycles + 1} {
+        error "pll.tcl: the transistor run holds [llength $ref] reference edges after pfd_en, [expr {$cycles + 1}] needed"
+    }
+    set first [lindex $ref 0]
+    set rest [mean_between $waves v(xpll.vctrl) [expr {$first - $period}] [expr {$first - 0.5 * $period}]]
+    set tank [rising $waves v(tank) 0]
+    set sum 0.0
+    foreach start [lrange $ref 0 end-1] stop [lrange $ref 1 end] {
+        set frequency [measure::frequency [edges_between $tank $start $stop]]
+        set level [mean_between $waves v(xpll.vctrl) $start $stop]
+        set sum [expr {$sum + $frequency - $kvp * ($level - $rest)}]
+    }
+    return [expr {$sum / $cycles - $ratio * $fref}]
+}
+
 # Verdicts
 
 # Lock by the loop bench's definition over the last 64 reference cycles. Where the oscillator
@@ -683,9 +738,13 @@ proc pll::start {} {
 proc pll::fits {} {
     set osc [osc_fit]
     set pump [pump_fit]
-    puts "fit: coarse [dict get $osc coarse], fine preset [format %.3f [dict get $osc fine]], kfine [format %.4g [dict get $osc kfine]] Hz, kvp [format %.4g [dict get $osc kvp]] Hz/V, kcoarse [format %.4g [dict get $osc kcoarse]] Hz"
-    puts "fit: Ip up [format %.4g [dict get $pump ipup]] A, down [format %.4g [dict get $pump ipdn]] A, R [format %.4g [dict get $pump r]] ohm, Cr [format %.4g [dict get $pump cr]] F, vcm [format %.4g [dict get $pump vcm]] V, varactor [format %.4g [dict get $pump cvar]] F, PFD [format %.3g [dict get $pump tpfd]] s, reset [format %.3g [dict get $pump treset]] s"
+    fit_lines $osc $pump
     return [list $osc $pump]
+}
+
+proc pll::fit_lines {osc pump} {
+    puts "fit: coarse [dict get $osc coarse], fine preset [format %.3f [dict get $osc fine]], kfine [format %.4g [dict get $osc kfine]] Hz, kvp [format %.4g [dict get $osc kvp]] Hz/V, kcoarse [format %.4g [dict get $osc kcoarse]] Hz"
+    puts "fit: Ip up [format %.4g [dict get $pump ipup]] A, down [format %.4g [dict get $pump ipdn]] A, R [format %.4g [dict get $pump r]] ohm, Cr [format %.4g [dict get $pump cr]] F, vcm [format %.4g [dict get $pump vcm]] V, varactor [format %.4g [dict get $pump cvar]] F, PFD [format %.3g [dict get $pump tpfd]] s, reset [format %.3g [dict get $pump treset]] s, net charge at zero error [format %.3g [dict get $pump tnet]] s of up current"
 }
 
 # Behavioural loop from the block fits, with its step response. Its free pass also gives the
@@ -704,6 +763,47 @@ proc pll::run_model {osc pump} {
     return [dict merge [response [waves_of [lindex $job 1]]] [dict create write $write source $source]]
 }
 
+# The model's free pass alone: the reference edge of the CTRL write, which the settling run and
+# the model's step run share
+proc pll::model_free {osc pump} {
+    set parameters [logic_parameters $osc $pump]
+    lassign [free_pass model [dict get $osc coarse] [dict get $osc fine] $parameters] source job
+    ngspice_finish $job
+    set facts [free_facts [waves_of [lindex $job 1]]]
+    return [dict create write [last_before $source [dict get $facts written]] source $source]
+}
+
+# The behavioural loop's response to the step, with its oscillator at the transistor run's own
+# frequency at the held codes. The oscillator is held and released as in the settling run.
+proc pll::model_step {parameters model offset} {
+    variable fref
+    variable ratio
+    variable step
+    variable cycles
+    set period [expr {1.0 / $fref}]
+    dict set parameters fpre [expr {$ratio * $fref + $offset}]
+    set first [lindex [dict get $model source] [expr {[dict get $model write] + 1}]]
+    set omega [expr {2 * acos(-1) * [dict get $parameters fpre] / $ratio}]
+    dict set parameters tstart [expr {$first + $step - 0.25 * $period}]
+    dict set parameters phase0 [expr {2 * acos(-1) - 0.25 * $omega * $period}]
+    set tstop [expr {$first + ($cycles + 1.5) * $period}]
+    set edges [periodic 1e-9 [expr {int(($tstop - 1e-9) * $fref) + 2}]]
+    set path [folder model_step]
+    pass_files model $path [dict get $parameters cpre] [dict get $parameters npre] 0x9 $edges $tstop $parameters
+    ngspice_finish [ngspice_start $path [deck_of model]]
+    return [response [waves_of $path]]
+}
+
+# Whether a run started with ngspice_start has ended, without waiting for it
+proc pll::job_done {job} {
+    set channel [lindex $job 0]
+    fconfigure $channel -blocking 0
+    read $channel
+    set done [eof $channel]
+    fconfigure $channel -blocking 1
+    return $done
+}
+
 proc pll::model_mode {} {
     lassign [fits] osc pump
     set model [run_model $osc $pump]
@@ -714,25 +814,29 @@ proc pll::model_mode {} {
 # The whole transistor loop would take hours a corner, so two runs stand in for it: the
 # settling run, with behavioural oscillator and dividers fitted at this corner and every other
 # block on transistors, and ten reference cycles on transistors alone, started in lock.
+# The transistor run takes most of the time, so it starts once the coarse band is known and
+# keeps one core, while the fits, the model's free pass and the settling run share the other.
 proc pll::loop_mode {} {
     variable step
     variable cycles
     variable vdd
-    lassign [fits] osc pump
-    set coarse [dict get $osc coarse]
-    set fine [dict get $osc fine]
-    set held [expr {int(round($fine))}]
-    set parameters [logic_parameters $osc $pump]
+    variable cells
+    variable transistor
+    variable kfine_fit {}
+    lassign [osc_coarse] coarse upper lower
+    set held [expr {$cells / 2}]
+    lassign [cycles_free $coarse $held] source job
+    set transistor [dict create stage free coarse $coarse held $held source $source job $job]
 
-    # the free pass on transistors runs while the model does
-    lassign [cycles_free $coarse $held] cycleSource cycleJob
-    set model [run_model $osc $pump]
-    set settleJob [settle_pass $coarse $fine $parameters $model]
-    set cycleFreeLog [ngspice_finish $cycleJob]
-    set cycleFree [waves_of [lindex $cycleJob 1]]
-    lassign [cycles_preset $cycleFree $held [dict get $osc kfine]] preset scale free
-    set cyclePlan [cycles_plan $cycleFree $cycleSource $scale]
-    set cycleJob [cycles_locked $coarse $preset $cyclePlan $cycleFreeLog]
+    set poll {pll::cycles_advance 0}
+    set osc [osc_band $coarse $upper $lower $poll]
+    set pump [pump_fit $poll]
+    fit_lines $osc $pump
+    set model [model_free $osc $pump]
+    cycles_advance 0
+    set parameters [logic_parameters $osc $pump]
+    set settleJob [settle_pass [dict get $osc coarse] [dict get $osc fine] $parameters $model]
+    cycles_advance 1
 
     set settleLog [ngspice_finish $settleJob]
     set settle [response [waves_of [lindex $settleJob 1]]]
@@ -742,26 +846,57 @@ proc pll::loop_mode {} {
     }
     set lock [lock_of $settle [rising [dict get $settle waves] v(clk_fb) [expr {$vdd / 2}]] 1]
     set sampler [sampler_check $settle]
+    puts "settling run: [cpu_note $settleLog]"
+    puts "settling run: PFD error [format %.1f [expr {$start * 1e12}]] ps at the step, peak-to-peak [format %.2f [dict get $lock pfd_pp_ps]] ps and fine span [dict get $lock fine_span] over the last 64 cycles, locked [dict get $lock locked]"
+    puts "settling run: sampler $sampler"
 
+    set cycleJob [dict get $transistor job]
     set cycleLog [ngspice_finish $cycleJob]
-    set transistor [response [waves_of [lindex $cycleJob 1]]]
-    set check [cycles_verdict $transistor]
-    set transistorSampler [sampler_check $transistor]
-    set span [lrange [dict get $transistor times] 0 $cycles]
-    set agreement [measure::step_error_pct $span [lrange [dict get $transistor errors] 0 $cycles] \
+    set result [response [waves_of [lindex $cycleJob 1]]]
+    set check [cycles_verdict $result]
+    set transistorSampler [sampler_check $result]
+    set offset [open_loop_error $result [dict get $osc kvp]]
+    set model [model_step $parameters $model $offset]
+    set span [lrange [dict get $result times] 0 $cycles]
+    set agreement [measure::step_error_pct $span [lrange [dict get $result errors] 0 $cycles] \
         [dict get $model times] [dict get $model errors] 0 $step 0]
 
-    puts "settling run: [cpu_note $settleLog]"
-    puts "settling run: PFD error [format %.1f [expr {[lindex [dict get $settle errors] 0] * 1e12}]] ps at the step, peak-to-peak [format %.2f [dict get $lock pfd_pp_ps]] ps and fine span [dict get $lock fine_span] over the last 64 cycles, locked [dict get $lock locked]"
-    puts "settling run: sampler $sampler"
-    puts "transistor run: its free pass runs at [format %.5f [expr {$free / 1e9}]] GHz with fine code $held, so the run holds fine code $preset"
+    puts "transistor run: its free pass runs at [format %.5f [expr {[dict get $transistor free] / 1e9}]] GHz with coarse code [dict get $transistor coarse] and fine code $held, so the run holds fine code [dict get $transistor preset]"
     puts "transistor run: [cpu_note $cycleLog]"
     puts "transistor run: sampler $transistorSampler"
     puts "transistor run: counts [dict get $check counts], PFD error [format %.1f [dict get $check first_ps]] ps to [format %.1f [dict get $check last_ps]] ps in $cycles cycles, vctrl [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]] mV above its level before the step on average"
+    puts "transistor run: the tank runs [format %+.2f [expr {$offset / 1e6}]] MHz from the target over the ten cycles with the loop's correction taken out"
+    puts "model step run: PFD error [format %.1f [expr {[lindex [dict get $model errors] 0] * 1e12}]] ps to [format %.1f [expr {[lindex [dict get $model errors] $cycles] * 1e12}]] ps in $cycles cycles, its oscillator at that frequency"
     print locked [expr {[dict get $lock locked] && [dict get $check count_ok] && [dict get $check sign_ok]}]
     print settle_ns [dict get $lock settle_ns]
     print pfd_offset_ps [dict get $lock pfd_offset_ps]
     print step_error_pct $agreement
+}
+
+# The transistor run's next pass once its free pass has ended and the fine step is known. With
+# wait set, it waits for both.
+proc pll::cycles_advance {wait} {
+    variable transistor
+    variable kfine_fit
+    if {[dict get $transistor stage] ne "free"} {
+        return
+    }
+    set job [dict get $transistor job]
+    if {!$wait && ($kfine_fit eq "" || ![job_done $job])} {
+        return
+    }
+    if {$kfine_fit eq ""} {
+        error "pll.tcl: the transistor run has no fine step to set its preset with"
+    }
+    set log [ngspice_finish $job]
+    set waves [waves_of [lindex $job 1]]
+    lassign [cycles_preset $waves [dict get $transistor held] $kfine_fit] preset scale free
+    set plan [cycles_plan $waves [dict get $transistor source] $scale]
+    puts "transistor run: free pass [cpu_note $log]"
+    dict set transistor job [cycles_locked [dict get $transistor coarse] $preset $plan $log]
+    dict set transistor stage locked
+    dict set transistor preset $preset
+    dict set transistor free $free
 }
 
 # The whole loop on transistors with the logic, from presets of its own free-running pass.
@@ -818,6 +953,103 @@ proc pll::tuning_mode {} {
     print tuning_points [expr {[llength $rows] - 1}]
 }
 
+# Sampler offset
+
+# Skews of the sweep, interleaved from both ends so that every decision follows one of the
+# other sign
+proc pll::sweep_skews {span step} {
+    set skews {}
+    set count [expr {int(round($span / $step))}]
+    for {set index $count} {$index > 0} {incr index -1} {
+        lappend skews [expr {-$index * $step}] [expr {$index * $step}]
+    }
+    lappend skews 0.0
+    return $skews
+}
+
+proc pll::sampler_pass {name edges tstop} {
+    variable here
+    variable tmax
+    set path [folder $name]
+    reference_for $path transistor $edges
+    write_file [file join $path run.spice] ".tran 1p [format %.6e $tstop] 0 $tmax\n"
+    ngspice $path [file join $here loop sampler.sp]
+    return [waves_of $path]
+}
+
+# PFD error and bb at every reference edge from index first on. The logic reads bb on the
+# falling edge of clk_ref, so bb is taken half a period after each edge.
+proc pll::sampler_samples {waves first} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2}]
+    set ref [lrange [rising $waves v(clk_ref) $half] $first end]
+    set times [column $waves time]
+    set values [column $waves v(bb)]
+    set last [expr {[llength $times] - 1}]
+    set index 0
+    set samples {}
+    foreach pair [measure::phase_errors $ref [rising $waves v(clk_fb) $half]] {
+        lassign $pair tref error
+        set sample [expr {$tref + 0.5 / $fref}]
+        if {$sample > [lindex $times end]} {
+            break
+        }
+        while {$index < $last && [lindex $times $index+1] < $sample} {
+            incr index
+        }
+        lappend samples [list $error [expr {[lindex $values $index] > $half}]]
+    }
+    return $samples
+}
+
+# Decision point from {error bit} samples: midway between the latest feedback edge that bb
+# took as early (1) and the earliest it took as late (0)
+proc pll::decision_point {samples} {
+    set early {}
+    set late {}
+    foreach sample $samples {
+        lassign $sample error bit
+        lappend [expr {$bit ? "early" : "late"}] $error
+    }
+    if {[llength $early] == 0 || [llength $late] == 0} {
+        error "pll.tcl: the sampler read [expr {[llength $late] ? 0 : 1}] at every skew of the sweep"
+    }
+    set earliestLate [measure::worst_of -min $late]
+    set latestEarly [measure::worst_of $early]
+    if {[measure::worst_of $late] < [measure::worst_of -min $early]} {
+        error "pll.tcl: bb reads 1 with the feedback late and 0 with it early; the sampler's sense is reversed"
+    }
+    if {$earliestLate < $latestEarly} {
+        error "pll.tcl: the sampler's decisions overlap from [format %.2f [expr {$earliestLate * 1e12}]] to [format %.2f [expr {$latestEarly * 1e12}]] ps"
+    }
+    return [dict create offset [expr {($earliestLate + $latestEarly) / 2}] \
+        resolution [expr {$earliestLate - $latestEarly}]]
+}
+
+# bbpd's decision point against the PFD's zero: a free pass finds where the feedback edges
+# fall, and a second pass moves each reference edge by a skew of the sweep around them.
+proc pll::sampler_mode {} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set warm 2
+    set free [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]]
+    set errors [lmap sample [sampler_samples $free 1] {lindex $sample 0}]
+    set shift [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
+
+    set skews [sweep_skews 8e-12 2e-12]
+    set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $skews]}]]
+    set index $warm
+    foreach skew $skews {
+        lset edges $index [expr {[lindex $edges $index] - $skew}]
+        incr index
+    }
+    set sweep [sampler_pass sampler_sweep $edges [expr {[lindex $edges end] + 0.6 * $period}]]
+    set decision [decision_point [sampler_samples $sweep $warm]]
+    puts "sampler: feedback [format %.1f [expr {$shift * 1e12}]] ps from the reference at the PFD with the sources aligned, decision resolved to [format %.2f [expr {[dict get $decision resolution] * 1e12}]] ps"
+    print sampler_offset_ps [expr {[dict get $decision offset] * 1e12}]
+}
+
 # Cold start of the always-on path: clk_ctrl must run before bias_en rises
 proc pll::startup_mode {} {
     variable here
@@ -841,8 +1073,8 @@ proc pll::startup_mode {} {
 # line a sign-off report quotes.
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set mode [lindex $::argv 0]
-    if {$mode ni {model loop startup whole tuning}} {
-        puts stderr "usage: tclsh bench/pll.tcl model|loop|startup|whole|tuning"
+    if {$mode ni {model loop startup whole tuning sampler}} {
+        puts stderr "usage: tclsh bench/pll.tcl model|loop|startup|whole|tuning|sampler"
         exit 2
     }
     if {[catch {pll::start; pll::${mode}_mode} message]} {

@@ -177,14 +177,14 @@ proc free_facts {offset {fbStop 200e-9}} {
     return [dict create written 40.3e-9 ref $ref fb $fb]
 }
 
-# Free pass on transistors: five source edges, clk_ref 150 ps behind them, clk_fb from fbFirst
+# Free pass on transistors: five source edges from 2 ns, clk_ref 150 ps behind them, clk_fb from fbFirst
 proc cycle_free_waves {fbFirst {fbStop 1}} {
     set times [grid 0 11.4e-9 5e-12]
     set fb [lmap edge [edges $fbFirst 5] {
         if {$edge > $fbStop} continue
         set edge
     }]
-    return [dict create time $times v(clk_ref) [clock $times [shifted [edges 1e-9 5] 150e-12]] \
+    return [dict create time $times v(clk_ref) [clock $times [shifted [edges 2e-9 5] 150e-12]] \
         v(clk_fb) [clock $times $fb]]
 }
 
@@ -276,7 +276,7 @@ test response-1 {late feedback gives +40 ps from the first edge after pfd_en} -b
         [close_to [dict get $result tstep] [expr {1e-9 + 6 * $period}] 1e-15] \
         [lindex [dict get $result times] 0] [close_to [lindex [dict get $result times] 1] $period 1e-18] \
         [llength [dict get $result errors]]
-} -result {40.000 1 0.0 1 13}
+} -result {40.000 1 0.0 1 14}
 
 test response-2 {early feedback gives -25 ps} -body {
     set result [pll::response [pfd_waves -25e-12]]
@@ -291,7 +291,7 @@ test response-3 {times count from the step edge} -body {
             set ok 0
         }
     }
-    list $ok [close_to [lindex [dict get $result times] end] [expr {12 * $period}] 1e-15]
+    list $ok [close_to [lindex [dict get $result times] end] [expr {13 * $period}] 1e-15]
 } -result {1 1}
 
 test response-4 {pfd_en that never rises fails} -body {
@@ -326,6 +326,50 @@ test sampler-5 {a missing bb column fails} -body {
     dict unset result waves v(bb)
     pll::sampler_check $result
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(bb)}
+
+# sampler offset sweep
+
+test skews-1 {skews alternate from both ends and end at zero} -body {
+    lmap skew [pll::sweep_skews 3e-12 1e-12] {format %.0f [expr {$skew * 1e12}]}
+} -result {-3 3 -2 2 -1 1 0}
+
+test decision-1 {midway between the latest early and the earliest late edge} -body {
+    set decision [pll::decision_point {{-4e-12 1} {6e-12 0} {-2e-12 1} {2e-12 0} {0.5e-12 1} {4e-12 0}}]
+    list [format %.2f [expr {[dict get $decision offset] * 1e12}]] \
+        [format %.2f [expr {[dict get $decision resolution] * 1e12}]]
+} -result {1.25 1.50}
+
+test decision-2 {the same decision in either order of the samples} -body {
+    set samples {{-7e-12 1} {-5e-12 1} {-3e-12 0} {1e-12 0}}
+    list [dict get [pll::decision_point $samples] offset] [dict get [pll::decision_point [lreverse $samples]] offset]
+} -result {-4e-12 -4e-12}
+
+test decision-3 {bb at 1 for late feedback and 0 for early fails as reversed} -body {
+    pll::decision_point {{-4e-12 0} {-2e-12 0} {2e-12 1} {4e-12 1}}
+} -returnCodes error -match glob -result {*sense is reversed}
+
+test decision-4 {overlapping decisions fail} -body {
+    pll::decision_point {{-4e-12 1} {-1e-12 0} {1e-12 1} {4e-12 0}}
+} -returnCodes error -match glob -result {*decisions overlap from -1.00 to 1.00 ps}
+
+test decision-5 {a sweep that never crosses the decision point fails} -body {
+    pll::decision_point {{-4e-12 0} {-1e-12 0} {4e-12 0}}
+} -returnCodes error -result {pll.tcl: the sampler read 0 at every skew of the sweep}
+
+test samples-1 {PFD error and bb half a period after each edge} -body {
+    set ref [edges 1e-9 4]
+    set times [grid 0.5e-9 [expr {[lindex $ref end] + $::period}] 5e-12]
+    set fb [lmap edge $ref error {8e-12 -3e-12 5e-12 -6e-12} {expr {$edge + $error}}]
+    set bb [lmap t $times {
+        set k [expr {int(floor(($t - 1e-9) / $::period))}]
+        expr {$k >= 0 && [lindex {0 1 0 1} $k] ? $::pll::vdd : 0.0}
+    }]
+    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] v(bb) $bb]
+    lmap sample [pll::sampler_samples $waves 1] {
+        lassign $sample error bit
+        list [format %.1f [expr {$error * 1e12}]] $bit
+    }
+} -result {{-3.0 1} {5.0 0} {-6.0 1}}
 
 # cycles_verdict
 
@@ -441,44 +485,90 @@ test schedule-7 {a write after the second last reference edge fails} -body {
     pll::schedule $facts [edges 1e-9 64]
 } -returnCodes error -result {pll.tcl: the free pass ended before its first compared edge}
 
+# open_loop_error
+
+# Ten-cycle run whose tank runs at 10 GHz plus offset, plus kvp times vctrl above 0.6 V; vctrl
+# steps by jump at the first reference edge
+proc open_loop_run {offset kvp jump} {
+    set ref [edges 2e-9 12]
+    set times [grid 0 [expr {[lindex $ref 10] + 0.2e-9}] 1e-12]
+    set vctrl {}
+    set tank {}
+    set phase 0.0
+    set previous 0.0
+    foreach t $times {
+        set level [expr {$t >= [lindex $ref 0] ? 0.6 + $jump : 0.6}]
+        set frequency [expr {10e9 + $offset + $kvp * ($level - 0.6)}]
+        set phase [expr {$phase + 2 * $::pi * $frequency * ($t - $previous)}]
+        set previous $t
+        lappend vctrl $level
+        lappend tank [expr {sin($phase)}]
+    }
+    dict create waves [dict create time $times v(tank) $tank v(xpll.vctrl) $vctrl] ref $ref
+}
+
+test openloop-1 {a tank 2 MHz fast with vctrl at rest} -body {
+    format %.3f [expr {[pll::open_loop_error [open_loop_run 2e6 0 0] 500e6] / 1e6}]
+} -result 2.000
+
+test openloop-2 {a vctrl step of 10 mV at 500 MHz/V is the loop's, not the tank's} -body {
+    format %.3f [expr {[pll::open_loop_error [open_loop_run -3e6 500e6 0.01] 500e6] / 1e6}]
+} -result -3.000
+
+test openloop-3 {the same run read with half the Kvp leaves half the step} -body {
+    format %.3f [expr {[pll::open_loop_error [open_loop_run 0 500e6 0.01] 250e6] / 1e6}]
+} -result 2.500
+
+test openloop-4 {a run without vctrl fails} -body {
+    set result [open_loop_run 0 0 0]
+    dict unset result waves v(xpll.vctrl)
+    pll::open_loop_error $result 500e6
+} -returnCodes error -result {pll.tcl: the waveform file has no column v(xpll.vctrl)}
+
+test openloop-5 {fewer than eleven reference edges fail} -body {
+    set result [open_loop_run 0 0 0]
+    dict set result ref [lrange [dict get $result ref] 0 8]
+    pll::open_loop_error $result 500e6
+} -returnCodes error -result {pll.tcl: the transistor run holds 9 reference edges after pfd_en, 11 needed}
+
 # cycles_plan
 
 test plan-1 {feedback 300 ps behind the reference} -body {
-    set plan [pll::cycles_plan [cycle_free_waves 1.45e-9] [edges 1e-9 5]]
+    set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
     lmap key {tstep enable tstop} {format %.4f [expr {[dict get $plan $key] * 1e9}]}
-} -result {7.8100 6.2100 43.9700}
+} -result {2.4100 0.8100 34.7100}
 
 test plan-2 {feedback 500 ps ahead of the reference} -body {
-    set plan [pll::cycles_plan [cycle_free_waves 0.65e-9] [edges 1e-9 5]]
+    set plan [pll::cycles_plan [cycle_free_waves 1.65e-9] [edges 2e-9 5]]
     set tstep [dict get $plan tstep]
     list [format %.4f [expr {$tstep * 1e9}]] \
-        [close_to [expr {10.25e-9 - $tstep}] 40e-12 1e-15] \
+        [close_to [expr {4.85e-9 - $tstep}] 40e-12 1e-15] \
         [close_to [expr {$tstep - [dict get $plan enable]}] [expr {$period / 2}] 1e-18]
-} -result {10.2100 1 1}
+} -result {4.8100 1 1}
 
-test plan-3 {the reference moves from its second edge on} -body {
-    set plan [pll::cycles_plan [cycle_free_waves 1.45e-9] [edges 1e-9 5]]
+test plan-3 {the whole reference moves by the delay} -body {
+    set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
     set planned [dict get $plan edges]
     set moved 1
-    foreach edge [lrange $planned 1 end] original [lrange [edges 1e-9 16] 1 end] {
+    foreach edge $planned original [edges 2e-9 12] {
         if {abs($edge - $original - 0.26e-9) > 1e-15} {
             set moved 0
         }
     }
-    list [llength $planned] [lindex $planned 0] $moved
-} -result {16 1e-9 1}
+    list [llength $planned] $moved
+} -result {12 1}
 
 test plan-4 {a divided clock that stops early fails} -body {
-    pll::cycles_plan [cycle_free_waves 1.45e-9 7e-9] [edges 1e-9 5]
+    pll::cycles_plan [cycle_free_waves 1.65e-9 2e-9] [edges 2e-9 5]
 } -returnCodes error -match glob -result {pll.tcl: no feedback edge within a period after*}
 
 # The locked pass ends at tstop, so the response and verdict must still see the ten cycles.
 test plan-5 {the locked pass holds ten judged cycles} -body {
-    set source [edges 1e-9 5]
-    set plan [pll::cycles_plan [cycle_free_waves 1.45e-9] $source]
+    set source [edges 2e-9 5]
+    set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] $source]
     set times [grid 0 [dict get $plan tstop] 5e-12]
     set ref [shifted [dict get $plan edges] 150e-12]
-    set fb [edges 1.45e-9 16]
+    set fb [edges 2.45e-9 16]
     set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] \
         v(pfd_en) [rise_at $times [dict get $plan enable]] v(tank) [tank $times $ref {}] \
         v(xpll.vctrl) [lrepeat [llength $times] 0.8]]

@@ -51,6 +51,9 @@ vhold vctrl vcm 0
 .meas tran ipdn param='-idn'
 .meas tran tpfd param='tup-tref'
 .meas tran treset param='tfall-trise'
+* net charge of the pulses when both edges arrive together, as time at the up current
+.meas tran qboth integ i(vhold) from=17.9n to=19.9n
+.meas tran tnet param='qboth/iup'
 
 .control
 run

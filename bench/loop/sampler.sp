@@ -1,0 +1,70 @@
+* truquad-clock sampler offset: bbpd's decision point against the PFD's zero
+.include header.spice
+.include cells.spice
+.include reference.spice
+.include run.spice
+
+* supplies and bias
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+ven bias_en 0 {vdd}
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
++ icp vcm vvar vcc vdd 0 ptat
+xqvco ib_vco ib_vco 0 0 npn13G2 Nx=1
+xqbuf ib_buf ib_buf 0 0 npn13G2 Nx=1
+xqd1 ib_d1 ib_d1 0 0 npn13G2 Nx=1
+xqd2 ib_d2 ib_d2 0 0 npn13G2 Nx=1
+xqd3 ib_d3 ib_d3 0 0 npn13G2 Nx=1
+xqd4 ib_d4 ib_d4 0 0 npn13G2 Nx=1
+
+* the divided clock at CML levels through D5's output resistance, as in the settling run
+vfbp fbp_source 0 pulse({vcc-0.4} {vcc} 0.3n 40p 40p 1.56n 3.2n)
+vfbn fbn_source 0 pulse({vcc} {vcc-0.4} 0.3n 40p 40p 1.56n 3.2n)
+rfbp fbp_source fbp 1.2k
+rfbn fbn_source fbn 1.2k
+xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
+
+* reference, sampler, converters as in the analog top
+xrx refp refn rp rn ib_rx vcc 0 ref_rx
+xbb fbp fbn rp rn bbp bbn ib_bb vcc 0 bbpd
+xcref rp rn clk_ref ib_ck vcc vdd 0 cml2cmos
+xcfb fbp fbn clk_fb ib_fb vcc vdd 0 cml2cmos
+xcbb bbp bbn bb ib_bbc vcc vdd 0 cml2cmos
+
+* The PFD and pump load the converters, vctrl held at vcm. An enabled PFD has no operating
+* point with its clocks at rest, so pfd_en rises after it.
+ven_pfd pfd_en 0 pwl(0 0 0.5n 0 0.53n {vdd})
+xpfd clk_ref clk_fb pfd_en up dn vdd 0 pfd
+xcp up dn vctrl vcm icp vdd 0 cp
+vhold vctrl vcm 0
+
+* load of the logic's bb input
+xbbload bb_load bb vdd 0 sg13g2_inv_1
+
+* routing between blocks, 5 fF a net
+cw_fbp fbp 0 5f
+cw_fbn fbn 0 5f
+cw_rp rp 0 5f
+cw_rn rn 0 5f
+cw_bbp bbp 0 5f
+cw_bbn bbn 0 5f
+cw_clk_ref clk_ref 0 5f
+cw_clk_fb clk_fb 0 5f
+cw_bb bb 0 5f
+cw_up up 0 5f
+cw_dn dn 0 5f
+
+* At fast the operating point converges only with the tighter tolerance.
+.options method=trap reltol=1e-4
+.save v(clk_ref) v(clk_fb) v(bb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+rusage all
+wrdata waves.txt v(clk_ref) v(clk_fb) v(bb)
+quit
+.endc
+.end
