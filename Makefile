@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole clean
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole sampler review-dr8 clean
 
 all: models cosim
 
@@ -59,3 +59,20 @@ plots: all
 # the whole loop on transistors with the logic; hours a corner
 loop-whole: all
 	signoff sim $(CONFIG) whole --corner $(CORNER)
+
+# bbpd's decision point against the PFD's zero at one corner
+sampler: all
+	signoff sim $(CONFIG) sampler --corner $(CORNER)
+
+# Design review case DR8: the loop bench at slow in a copy of the committed tree for each test
+# patch (fine preset 2 MHz off, sampler offset planted). Each log ends with pfd_offset_ps.
+DR8_PATCHES := $(wildcard tests/cases/dr8_*.patch)
+
+review-dr8: all
+	@for patch in $(DR8_PATCHES); do \
+		case=$$(basename $$patch .patch); copy=build/review/$$case; \
+		rm -rf $$copy && mkdir -p $$copy && git archive HEAD | tar -x -C $$copy && \
+		patch -s -d $$copy -p1 < $$patch && $(MAKE) -s -C $$copy all && \
+		(cd $$copy && signoff sim $(CONFIG) loop --corner slow) > build/review/$$case.log 2>&1; \
+		grep -H "pfd_offset_ps\|locked\|step_error" build/review/$$case.log; \
+	done

@@ -524,20 +524,25 @@ proc pll::cycle_sources {path coarse fine enable tstop} {
     variable vdd
     variable tmax
     set text [code_sources $coarse $fine]
-    append text "vpfd pfd_en 0 pwl(0 0 [format %.6e $enable] 0 [format %.6e [expr {$enable + 30e-12}]] $vdd)\n"
+    if {$enable < $tstop} {
+        append text "vpfd pfd_en 0 pwl(0 0 [format %.6e $enable] 0 [format %.6e [expr {$enable + 30e-12}]] $vdd)\n"
+    } else {
+        append text "vpfd pfd_en 0 0\n"
+    }
     write_file [file join $path codes.spice] $text
     write_file [file join $path run.spice] ".tran 1p [format %.6e $tstop] 0 $tmax\n"
 }
 
 # The divided clock runs within a nanosecond of the start, so the free pass needs one reference
-# edge and a period of feedback edges after it.
+# edge and a period of feedback edges after it. Its stop time lies off the 2 ps grid: at 6.1 ns
+# the last step came to 2.5e-24 s and ngspice stopped with a timestep too small.
 proc pll::cycles_free {coarse fine} {
     variable fref
     set period [expr {1.0 / $fref}]
     set path [folder cycles_free]
     set source [periodic 2e-9 2]
     reference_for $path transistor $source
-    cycle_sources $path $coarse $fine 1 [expr {[lindex $source 0] + $period + 0.9e-9}]
+    cycle_sources $path $coarse $fine 1 [expr {[lindex $source 0] + $period + 0.9013e-9}]
     return [list $source [ngspice_start $path [deck_of cycles]]]
 }
 

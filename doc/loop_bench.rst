@@ -10,21 +10,23 @@ Block fits
 ----------
 
 The oscillator is simulated on transistors at fixed codes (``bench/loop/osc_fit.sp``: tank,
-banks, varactor, coil, vco_buffer with D1's input as load, and ptat for its bias). Two coarse
-codes across the bank give a first guess of the band, since 1/f^2 is linear in the coarse
-capacitance. Two fine codes in that band give the fine step and the fine preset with its
-fraction, and vctrl 50 mV either side of vcm gives Kvp. Every transient uses the loop's own
-2 ps maximum step, so the trapezoidal shift of the tank (13 MHz at 2 ps) is in the presets.
+banks, varactor, coil, vco_buffer with D1's input as load, and ptat for its bias). Each run
+lasts 5.2 ns and counts 30 tank cycles from 1.5 ns on. Two coarse codes across the bank give a
+first guess of the band, since 1/f^2 is linear in the coarse capacitance. Two fine codes in
+that band give the fine step and the fine preset with its fraction, and vctrl 50 mV either side
+of vcm gives Kvp. Every transient uses the loop's own 2 ps maximum step, so the trapezoidal
+shift of the tank (13 MHz at 2 ps) is in the presets.
 
 The pump fits give the up and down currents with vctrl held at vcm, the PFD's clock-to-output
-delay and reset pulse, R and the total capacitance on vctrl from an AC run with the varactor's
-load, and the varactor's own capacitance on vctrl.
+delay and reset pulse, the net charge when both edges arrive together (printed as a time at the
+up current), R and the total capacitance on vctrl from an AC run with the varactor's load, and
+the varactor's own capacitance on vctrl.
 
 The runs
 --------
 
-The whole loop on transistors costs about 37 ms of CPU a time step at typical, so a 480 ns run
-at 2 ps would take about 2.5 hours a corner. Two runs stand in for it, as the specification allows,
+The whole loop on transistors costs about 40 ms of CPU a time step, so a 480 ns run at 2 ps
+would take close to three hours a corner. Two runs stand in for it, as the specification allows,
 and every figure names its run.
 
 ==================  =================================================================  ===================================
@@ -35,28 +37,51 @@ settling run        ptat, ref_rx, bbpd, the three cml2cmos, pfd and cp on       
                     behavioural and fitted at the corner, about 470 ns
 transistor run      the whole analog top on transistors with the codes held at the    locked (count and sign),
                     preset, ten reference cycles after pfd_en                          step_error_pct (against the model)
-behavioural loop    the model: Verilog-A oscillator and filter, XSPICE PFD and         step_error_pct (reference)
-                    sampler, pll_ctrl co-simulated
+model step run      the model: Verilog-A oscillator and filter, XSPICE PFD and         step_error_pct (reference)
+                    sampler, pll_ctrl co-simulated, its oscillator at the transistor
+                    run's own frequency
 ==================  =================================================================  ===================================
 
 Every run starts from presets with a phase error, with the bias already on, as the sequencer
-leaves it after its 1.2 us wait (the cold start is the start-up bench's case). The logic's reset
-is released after 16
-clk_ref edges, and the bench then writes COARSE, FINE (code with fraction) and CTRL through
-the register port. pfd_en rises on a falling edge of clk_ref, half a period away from the
-compared edges, and the reference is placed so that the first feedback edge the PFD sees is
-40 ps late. That is the 40 ps reference phase step. In the transistor run a free-running pass
-of the same deck gives the feedback edges that place the reference. In the settling run the
-behavioural oscillator is held until a quarter period before the first compared edge and then
-released at the phase that gives the step.
+leaves it after its 1.2 us wait (the cold start is the start-up bench's case). In the settling
+run and the model step run the logic's reset is released after 16 clk_ref edges, and the bench
+then writes COARSE, FINE (code with fraction) and CTRL through the register port. pfd_en rises
+on a falling edge of clk_ref, half a period away from the compared edges. The behavioural
+oscillator is held until a quarter period before the first compared edge and then released at
+the phase that brings its first edge 40 ps late. That is the 40 ps reference phase step. The
+reference edge of the CTRL write comes from a free-running pass of the model.
+
+The transistor run holds its codes with sources. Its free pass holds the coarse code of the
+first guess and fine code 40, and runs for one reference edge and a period after it; the
+divided clock runs within a nanosecond of the start. The free pass gives the tank's frequency,
+from which the fitted fine step sets the held code, and the feedback edges, scaled for the code
+change. The locked pass delays the whole reference so that its first edge finds the feedback
+40 ps late, raises pfd_en half a period before it, and ends just after the edge that closes the
+tenth cycle. Its operating point starts from the free pass's node voltages.
+
+The tank does not hold its frequency in these runs. Every npn13G2 heats with the kit's thermal
+network (rth times cth is about 5 ns), and from the cold operating point the tank falls by
+several MHz over the first tens of nanoseconds. The free pass can't see where it ends, so the
+transistor run holds a code that leaves the tank some MHz from the target. The bench measures
+that error over the ten cycles, from the tank's mean frequency in each cycle less Kvp times
+vctrl's rise above its level before pfd_en, and runs the model step run with its oscillator at
+the same frequency. step_error_pct then compares two loops with the same frequency error.
 
 The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
 trapezoidal rule the settling run stopped with a timestep too small in bias npn13G2s at slow
 and fast, and it holds no LC tank whose frequency gear would pull. Gear's cost there is a
 frequency error of the behavioural oscillator, run alone at the settling run's 10 ps maximum
 step (``bench/blocks/osc_model_method.sp``): 9.99876 GHz for 10 GHz, against 9.99968 GHz under
-the trapezoidal rule. The
-loop takes that 1.2 MHz out with about 2.5 mV of vctrl.
+the trapezoidal rule.
+
+CPU time
+--------
+
+The transistor run takes most of the bench's time, so it starts as soon as the coarse band is
+known and keeps one core to the end. The other core runs the rest of the fits one at a time,
+the model's free pass and the settling run. Between those runs the bench starts the transistor
+run's locked pass once its free pass has ended and the fine step is known. The model step run
+follows the transistor run.
 
 Lock
 ----
@@ -70,6 +95,24 @@ cycles, vctrl rising and the PFD error falling, and bb reading 0 while the feedb
 late. A reversed sampler stops the bench with an error, because in a run this short the
 integral path moves less than a tenth of a fine step and would not show it.
 
+Note that pfd_offset_ps of the settling run is not the sampler's decision point. At the
+tracking shift of 12 the integral path moves about a fortieth of a fine step in the run's 100
+cycles, so the loop settles where the proportional path cancels what is left of the frequency
+error: the behavioural oscillator's gear error (about 1.2 MHz) and the pump's net charge at zero
+phase error. The loop reaches the sampler's decision point only once the integral path has
+taken the frequency error out, thousands of cycles later.
+
 settle_ns is the time from the step until the error stays within 4 ps (10 % of the step) of
 its final mean. step_error_pct is the largest difference between the transistor run's and the
-model's responses over the ten cycles, as a share of the step.
+model step run's responses over the ten cycles, as a share of the step.
+
+Sampler offset
+--------------
+
+``tclsh bench/pll.tcl sampler`` finds bbpd's decision point against the PFD's zero
+(``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, the
+divided clock at CML levels through D5's 1.2 kOhm, and the PFD and pump as the converters'
+load. A free pass finds where the feedback edges fall at the PFD. A second pass moves the
+reference edge by a skew from -8 to +8 ps in 2 ps steps, taken alternately from both ends, and
+the logic's reading of bb half a period later gives the decision. The offset printed is midway
+between the latest feedback edge read as early and the earliest read as late, as a PFD error.

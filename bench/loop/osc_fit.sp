@@ -43,9 +43,9 @@ cw_ckn ckn 0 25f
 
 btank tank 0 v=v(tp)-v(tn)
 .options method=trap
-.meas tran ta when v(tank)=0 rise=1 td=3n
-.meas tran tb when v(tank)=0 rise=41 td=3n
-.meas tran fosc param='40/(tb-ta)'
+.meas tran ta when v(tank)=0 rise=1 td=1.5n
+.meas tran tb when v(tank)=0 rise=31 td=1.5n
+.meas tran fosc param='30/(tb-ta)'
 
 .control
 run
