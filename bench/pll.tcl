@@ -1008,6 +1008,26 @@ proc pll::sampler_samples {waves first} {
     return $samples
 }
 
+# Delay of the clk_fb converter less that of the clk_ref converter, from the differential
+# crossings at their inputs to their outputs at vdd/2, over the free pass's edges after the first
+proc pll::converter_mismatch {waves} {
+    variable vdd
+    set times [column $waves time]
+    set half [expr {$vdd / 2}]
+    set delays {}
+    foreach {plus minus output} {v(rp) v(rn) v(clk_ref) v(fbp) v(fbn) v(clk_fb)} {
+        set difference [lmap a [column $waves $plus] b [column $waves $minus] {expr {$a - $b}}]
+        set inputs [lrange [measure::crossings $times $difference 0 rise] 1 end]
+        set outputs [rising $waves $output $half]
+        set sum 0.0
+        foreach pair [measure::phase_errors $inputs $outputs] {
+            set sum [expr {$sum + [lindex $pair 1]}]
+        }
+        lappend delays [expr {$sum / [llength $inputs]}]
+    }
+    return [expr {[lindex $delays 1] - [lindex $delays 0]}]
+}
+
 # Decision point from {error bit} samples: midway between the latest feedback edge that bb
 # took as early (1) and the earliest it took as late (0)
 proc pll::decision_point {samples} {
@@ -1041,8 +1061,9 @@ proc pll::sampler_mode {} {
     set free [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]]
     set errors [lmap sample [sampler_samples $free 1] {lindex $sample 0}]
     set shift [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
+    set mismatch [converter_mismatch $free]
 
-    set skews [sweep_skews 8e-12 2e-12]
+    set skews [sweep_skews 16e-12 2e-12]
     set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $skews]}]]
     set index $warm
     foreach skew $skews {
@@ -1052,6 +1073,7 @@ proc pll::sampler_mode {} {
     set sweep [sampler_pass sampler_sweep $edges [expr {[lindex $edges end] + 0.6 * $period}]]
     set decision [decision_point [sampler_samples $sweep $warm]]
     puts "sampler: feedback [format %.1f [expr {$shift * 1e12}]] ps from the reference at the PFD with the sources aligned, decision resolved to [format %.2f [expr {[dict get $decision resolution] * 1e12}]] ps"
+    puts "sampler: the clk_fb converter is [format %.2f [expr {$mismatch * 1e12}]] ps slower than the clk_ref converter, so bbpd alone decides at [format %.2f [expr {([dict get $decision offset] - $mismatch) * 1e12}]] ps of skew at its inputs"
     print sampler_offset_ps [expr {[dict get $decision offset] * 1e12}]
 }
 

@@ -113,6 +113,6 @@ Sampler offset
 (``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, the
 divided clock at CML levels through D5's 1.2 kOhm, and the PFD and pump as the converters'
 load. A free pass finds where the feedback edges fall at the PFD. A second pass moves the
-reference edge by a skew from -8 to +8 ps in 2 ps steps, taken alternately from both ends, and
+reference edge by a skew from -16 to +16 ps in 2 ps steps, taken alternately from both ends, and
 the logic's reading of bb half a period later gives the decision. The offset printed is midway
 between the latest feedback edge read as early and the earliest read as late, as a PFD error.

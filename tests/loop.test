@@ -371,6 +371,30 @@ test samples-1 {PFD error and bb half a period after each edge} -body {
     }
 } -result {{-3.0 1} {5.0 0} {-6.0 1}}
 
+# Converter inputs crossing at edges from 1 ns, clk_ref refDelay and clk_fb fbDelay after them
+proc converter_waves {refDelay fbDelay} {
+    set ref [edges 1e-9 4]
+    set times [grid 0 [expr {[lindex $ref end] + 1e-9}] 5e-12]
+    set input [clock $times $ref]
+    set inverse [lmap value $input {expr {$::pll::vdd - $value}}]
+    dict create time $times v(rp) $input v(rn) $inverse v(fbp) $input v(fbn) $inverse \
+        v(clk_ref) [clock $times [shifted $ref $refDelay]] v(clk_fb) [clock $times [shifted $ref $fbDelay]]
+}
+
+test mismatch-1 {a clk_fb converter 12 ps slower} -body {
+    format %.2f [expr {[pll::converter_mismatch [converter_waves 250e-12 262e-12]] * 1e12}]
+} -result 12.00
+
+test mismatch-2 {the same converters swapped} -body {
+    format %.2f [expr {[pll::converter_mismatch [converter_waves 262e-12 250e-12]] * 1e12}]
+} -result -12.00
+
+test mismatch-3 {a run without the feedback inputs fails} -body {
+    set waves [converter_waves 250e-12 262e-12]
+    dict unset waves v(fbn)
+    pll::converter_mismatch $waves
+} -returnCodes error -result {pll.tcl: the waveform file has no column v(fbn)}
+
 # cycles_verdict
 
 proc verdict {result} {

@@ -56,7 +56,7 @@ cw_dn dn 0 5f
 
 * At fast the operating point converges only with the tighter tolerance.
 .options method=trap reltol=1e-4
-.save v(clk_ref) v(clk_fb) v(bb)
+.save v(clk_ref) v(clk_fb) v(bb) v(rp) v(rn) v(fbp) v(fbn)
 
 .control
 set wr_singlescale
@@ -64,7 +64,7 @@ set wr_vecnames
 option numdgt=12
 run
 rusage all
-wrdata waves.txt v(clk_ref) v(clk_fb) v(bb)
+wrdata waves.txt v(clk_ref) v(clk_fb) v(bb) v(rp) v(rn) v(fbp) v(fbn)
 quit
 .endc
 .end
