@@ -25,8 +25,9 @@ the varactor's own capacitance on vctrl.
 The runs
 --------
 
-The whole loop on transistors costs about 40 ms of CPU a time step, so a 480 ns run at 2 ps
-would take close to three hours a corner. Two runs stand in for it, as the specification allows,
+The whole loop on transistors costs 40 to 55 ms of CPU a time step (the transistor run at
+typical, with the machine's other benches running), so a 480 ns run at 2 ps would take three
+hours or more a corner. Two runs stand in for it, as the specification allows,
 and every figure names its run.
 
 ==================  =================================================================  ===================================
@@ -60,12 +61,13 @@ change. The locked pass delays the whole reference so that its first edge finds 
 tenth cycle. Its operating point starts from the free pass's node voltages.
 
 The tank does not hold its frequency in these runs. Every npn13G2 heats with the kit's thermal
-network (rth times cth is about 5 ns), and from the cold operating point the tank falls by
-several MHz over the first tens of nanoseconds. The free pass can't see where it ends, so the
-transistor run holds a code that leaves the tank some MHz from the target. The bench measures
+network (rth times cth is about 5 ns), and from the cold operating point the tank falls by a
+few MHz over the first tens of nanoseconds. The free pass can't see where it ends, so the
+transistor run holds a code that leaves the tank some way from the target. The bench measures
 that error over the ten cycles, from the tank's mean frequency in each cycle less Kvp times
 vctrl's rise above its level before pfd_en, and runs the model step run with its oscillator at
-the same frequency. step_error_pct then compares two loops with the same frequency error.
+the mean of it. For example, the transistor run at typical measured +1.9 MHz in its first cycle
+and -0.75 MHz in its tenth, +0.26 MHz on average.
 
 The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
 trapezoidal rule the settling run stopped with a timestep too small in bias npn13G2s at slow
@@ -110,9 +112,10 @@ Sampler offset
 --------------
 
 ``tclsh bench/pll.tcl sampler`` finds bbpd's decision point against the PFD's zero
-(``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, the
-divided clock at CML levels through D5's 1.2 kOhm, and the PFD and pump as the converters'
-load. A free pass finds where the feedback edges fall at the PFD. A second pass moves the
-reference edge by a skew from -16 to +16 ps in 2 ps steps, taken alternately from both ends, and
-the logic's reading of bb half a period later gives the decision. The offset printed is midway
-between the latest feedback edge read as early and the earliest read as late, as a PFD error.
+(``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, D5 clocked
+at 625 MHz, whose own load resistors drive the divided clock as in the analog top, and the PFD
+and pump as the converters' load. A free pass finds where the feedback edges fall at the PFD. A
+second pass moves the reference edge by a skew from -16 to +16 ps in 2 ps steps, taken
+alternately from both ends, and the logic's reading of bb half a period later gives the
+decision. The offset printed is midway between the latest feedback edge read as early and the
+earliest read as late, as a PFD error.
