@@ -112,10 +112,14 @@ Sampler offset
 --------------
 
 ``tclsh bench/pll.tcl sampler`` finds bbpd's decision point against the PFD's zero
-(``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, D5 clocked
-at 625 MHz, whose own load resistors drive the divided clock as in the analog top, and the PFD
-and pump as the converters' load. A free pass finds where the feedback edges fall at the PFD. A
-second pass moves the reference edge by a skew from -16 to +16 ps in 2 ps steps, taken
-alternately from both ends, and the logic's reading of bb half a period later gives the
-decision. The offset printed is midway between the latest feedback edge read as early and the
-earliest read as late, as a PFD error.
+(``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, the divided
+clock at CML levels through D5's 1.2 kOhm as in the settling run, and the PFD and pump as the
+converters' load. A free pass finds where the feedback edges fall at the PFD. A second pass
+moves the reference edge by a skew from -16 to +16 ps in 2 ps steps, taken alternately from both
+ends, and the logic's reading of bb half a period later gives the decision. The offset printed
+is midway between the latest feedback edge read as early and the earliest read as late, as a PFD
+error.
+
+With the ±8 ps sweep that the deck first used, the decision point came out at -2.3 ps at
+typical and +3.6 ps at fast, and at slow bb read 0 down to -7.1 ps, so the point lies beyond
+the sweep there (sampler deck, schematic). The ±16 ps sweep is there to find it.

@@ -17,13 +17,12 @@ xqd2 ib_d2 ib_d2 0 0 npn13G2 Nx=1
 xqd3 ib_d3 ib_d3 0 0 npn13G2 Nx=1
 xqd4 ib_d4 ib_d4 0 0 npn13G2 Nx=1
 
-* D4's output at 625 MHz into the last divider, whose own load resistors drive the divided
-* clock, so that its edges follow the corner as in the analog top
-vd4p d4p_source 0 pulse({vcc-0.4} {vcc} 0.3n 40p 40p 0.76n 1.6n)
-vd4n d4n_source 0 pulse({vcc} {vcc-0.4} 0.3n 40p 40p 0.76n 1.6n)
-rd4p d4p_source d5p 1.2k
-rd4n d4n_source d5n 1.2k
-xd5 d5p d5n fbp fbn ib_d5 vcc 0 div2 nx=2
+* the divided clock at CML levels through D5's output resistance, as in the settling run
+vfbp fbp_source 0 pulse({vcc-0.4} {vcc} 0.3n 40p 40p 1.56n 3.2n)
+vfbn fbn_source 0 pulse({vcc} {vcc-0.4} 0.3n 40p 40p 1.56n 3.2n)
+rfbp fbp_source fbp 1.2k
+rfbn fbn_source fbn 1.2k
+xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
 
 * reference, sampler, converters as in the analog top
 xrx refp refn rp rn ib_rx vcc 0 ref_rx
@@ -43,8 +42,6 @@ vhold vctrl vcm 0
 xbbload bb_load bb vdd 0 sg13g2_inv_1
 
 * routing between blocks, 5 fF a net
-cw_d5p d5p 0 5f
-cw_d5n d5n 0 5f
 cw_fbp fbp 0 5f
 cw_fbn fbn 0 5f
 cw_rp rp 0 5f
