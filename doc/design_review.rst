@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. Each finding below was shown by arithmetic or a phase-domain
 model, and the plan was changed before design started. A second review of the plan
-added the cases R1 to R4. The last column names the test or run that covers each case, or
+added the cases R1 to R4, and a review of the changes that followed the first loop found
+DR12 to DR17. The last column names the test or run that covers each case, or
 the item of ``signoff/pending`` under which it still waits.
 
 .. list-table::
@@ -22,52 +23,65 @@ the item of ``signoff/pending`` under which it still waits.
      - Breaks a binding row
      - The -3 dB bandwidth is budgeted instead: fc of 4.0 MHz at typical (Ip R = 1.8 V),
        Kvp held to 350 to 600 MHz/V, ripple pole at least 45 MHz, loop delay below 2.4 ns.
-     - Model bench at every corner and model runs at the Kvp and ripple-pole extremes. Not
-       built yet (pending ``review_dr1``).
+     - Model bench at every corner, with the noise budget's sampler jitter injected (bandwidth in the
+       README), and ``make review`` at typical: Kvp 350 and 600 MHz/V give 3.56 and 6.67 MHz,
+       ripple poles of 45 and 67 MHz give 5.32 and 4.92 MHz, with no peaking (model, fits from
+       the schematic).
    * - DR2
      - The integral zero moves up as the sampler's jitter falls. At 300 MHz/V and 0.4 ps of
        jitter it sat at fc/5, and peaking reached 1.5 dB.
      - Breaks a binding row
      - Tracking gain of 2^-11 of a fine step per decision, and bandwidth and peaking are
        measured with the loop's own jitter injected as seeded reference timing noise.
-     - Model bench peaking with the injected jitter at its lowest value. Not built yet
-       (pending ``review_dr2``).
+     - Model bench peaking at every corner with the noise budget's sampler jitter (0.16 ps at typical,
+       below the plan's 0.25 ps), and ``make review`` at typical with 0.25 ps and Kvp 350
+       MHz/V: 0 dB (model).
    * - DR3
      - At the acquisition gain the bang-bang path limit-cycles in runs of 26 to 49 decisions,
        so a lock test on short runs never passed and a relaxed one declared lock 4.5 steps off.
      - Breaks the loop
      - The gain steps down on a fixed schedule, and lock is judged only at the tracking gain.
-     - Logic bench around the model at fc of 3.0 and 6.5 MHz. Not built yet (pending
-       ``review_dr3``).
+     - Logic bench (model): from presets at fc of 3.0 and 6.5 MHz with 0.1 and 0.5 ps of injected
+       jitter, every case reaches the tracking gain 1.64 us and declares lock 2.47 us after
+       pfd_en.
    * - DR4
      - lol on a run of 64 equal decisions fired during the bench's own 40 ps step and during
        noiseless tracking.
      - Breaks the loop
      - lol on a 32-cycle clamp, a count error above 2, or a run longer than 512 decisions.
-     - Logic bench lol cases. Not built yet (pending ``review_dr4``).
+     - Logic bench (model): 20 us of noiseless tracking at fc = 3.0 MHz (longest run 196) and a 40 ps
+       step there (longest run 204) raise no lol, and a 5 MHz oscillator step raises lol 1.67
+       us after it. A 1 ns reference step raises none, because the proportional path pulls it
+       in with runs of at most 83 decisions (pending ``review_dr4``).
    * - DR5
      - A count over 128 or 256 reference cycles resolves 78 or 39 MHz against an 18 MHz band, so
        the search could leave 96 MHz, beyond the fine reach and sometimes beyond the varactor.
      - Breaks the loop
      - Seven 128-cycle steps, then one 512-cycle correction scaled by the BAND register. The
        worst residual is about 26 MHz.
-     - Logic bench sweep of target and count phase. Not built yet (pending ``review_dr5``).
+     - Logic bench, Icarus band-search sweeps at band steps of 16.5 and 21 MHz over 48 targets and 8
+       count phases: worst residuals 26.2 and -26.5 MHz, one run in 384 over 26 MHz in each
+       (listed misses, pending ``review_dr5``). ``make logic-sweep`` around the model (32 runs)
+       left at most 21.4 MHz. Model lock_us at every corner.
    * - DR6
      - bias_en came from the logic, whose clock passes through blocks that bias_en fed, so
        nothing could ever raise it.
      - Breaks the loop
      - ptat, ref_rx and the clk_ref converter are always on, the logic's reset is released
        after 16 clean clk_ref edges, and bias_en gates only the switched blocks.
-     - ``make startup`` (bench startup): cold start of ptat, ref_rx, the clk_ref converter and
-       pll_ctrl on transistors at typical. Slow and fast wait (pending ``startup_corners``).
+     - ``make startup`` (bench startup) at typical, slow and fast, at slow with -40 C, and at fast
+       with 125 C at 2.625 V and at 2.375 V and 1.14 V: clk_ctrl runs 5 cycles before bias_en,
+       which rises at 0.211 us in every run. ptat_start.sp at the same corners: the core starts
+       by 0.22 us and every output settles within 1 % by 0.77 us (schematic).
    * - DR7
      - The count window was handed to the clk_fb domain, so a dead oscillator hung the search
        and cal_fail never rose.
      - Breaks the loop
      - clk_fb clocks only a free-running Gray counter that clk_ctrl samples, and every state has
        a watchdog.
-     - Logic bench cases with clk_fb stuck and a target above the top band. Not built yet
-       (pending ``review_dr7``).
+     - Logic bench, Icarus cases: clk_fb stuck low (cal_fail after 1.73 us), clk_fb fixed at 250 MHz
+       (6.45 us), targets 100 MHz and 1.5 GHz above the top band and 100 MHz below the bottom
+       (8.06 and 6.45 us), each with its cause in STATUS, the codes held and no unknown output.
    * - DR8
      - Trapezoidal steps of 2 ps run the tank 13 MHz slow. Presets from a bench with other step
        control were several MHz off, which the tracking gain can't remove in a 500 ns run.
@@ -75,29 +89,29 @@ the item of ``signoff/pending`` under which it still waits.
      - Presets come from free-running passes of the same transistor deck with the same options
        and step. Lock is judged on the PFD error's peak-to-peak and mean, and the mean is
        reported as pfd_offset_ps.
-     - Loop bench: the transistor run holds the fine code that a free-running pass of its own
-       deck at 2 ps puts on target. At typical that pass ran 4.8 MHz above the oscillator fit,
-       which is five fine cells. The loop bench now locks at slow, typical and fast. The
-       slow-corner variants (preset 2 MHz off, 10 ps sampler offset in a copy) are not built
-       yet (pending ``review_dr8``).
+     - Loop bench: presets come from a free-running pass of the transistor deck with the same step.
+       The sampler's decision point is now measured by its own deck (``make sampler``): -2.3 ps
+       at typical and +3.6 ps at fast, beyond -7.1 ps at slow (pending ``bbpd_offset``). ``make
+       review-dr8`` holds the preset case; the planted sampler offset and both runs wait
+       (pending ``review_dr8``).
    * - DR9
      - The kit's flip-flop clears in 0.2 to 0.5 ns, so a 100 to 200 ps reset pulse was
        impossible, and the spur budget assumed one.
      - Wastes margin
      - Reset pulse budget of 0.25 to 0.6 ns, pump mismatch within 2 %, and the spur recomputed
        at about -49 dBc.
-     - pfd reset pulse at every corner and the spur bench. Not built yet (pending
-       ``review_dr9``).
+     - Pump bench (``signoff sim ... pump``): reset pulse 0.30, 0.42 and 0.59 ns at fast, typical and
+       slow and 0.575 ns at slow and cold, pump mismatch within 2 % at vcm +-0.1 V at every
+       corner. Spur bench at every corner (figures in the README).
    * - DR10
      - The benches summed to 180 to 230 CPU minutes a landing, and a 30 ms step would make the
        whole transistor loop run two hours a corner.
      - Breaks the CI aim
      - Tighter bench budgets, the cost of one step measured on the first loop, and the two-run
        scheme of the specification where a corner would take longer than 30 minutes.
-     - Loop bench at typical: 37 ms of CPU a 2 ps step on the whole analog top, so the
-       whole loop would take about 2.5 hours a corner and the two runs stand in for it. The
-       loop bench took 21.9 minutes (32.4 minutes of ngspice analysis), over its 15-minute
-       budget (pending ``loop_cpu``). The figures are in the README.
+     - A whole CI run in a clean clone, with each bench's CPU time read from its report (README). The
+       loop bench and several others are still over their budgets (pending ``loop_cpu``,
+       ``osc_cpu``, ``spur_cpu``, ``power_cpu``, ``logic_cpu``, ``model_cpu``, ``noise_cpu``).
    * - DR11
      - bb captured on the rising edge of clk_ref races the logic's clock tree, because the
        sampler's output moves 0.1 to 0.4 ns after that edge.
@@ -105,37 +119,90 @@ the item of ``signoff/pending`` under which it still waits.
      - bb is captured on the falling edge of clk_ref, half a cycle after the sampler resolved.
      - tests/rtl.test checks the falling-edge capture. The flow's slack on the bb input waits
        for the flow (pending ``review_dr11``).
+   * - DR12
+     - At slow parameters the tracking rule's move to 2^-6 after 128 equal decisions overshoots by 0.3
+       step, so the rule fires the other way in a limit cycle of about 1.6 ps rms, and a 5 MHz
+       step ran about 400 equal decisions, so lol never rose.
+     - Breaks the loop and the jitter row
+     - The rule moves the gain to 2^-8 (overshoot 0.08 step). A 1 MHz step is tracked in about 330
+       decisions and a 5 MHz step still reaches 512.
+     - Logic bench (model) at Kvp 350 MHz/V, a 1.6 MHz step and 0.25 ps of jitter: 20 us of tracking
+       gives a PFD error of 0.557 ps rms against a 0.650 ps budget and no lol, a 1 MHz step is
+       tracked (longest run 280), a 5 MHz step raises lol after 1.68 us.
+   * - DR13
+     - Raising the fine step raised the integral zero, because the tracking gain is a share of a step:
+       fc/6.4 at 1.25 MHz and fc/5.0 at 1.6 MHz, 1.1 to 1.5 dB of peaking with the path's
+       latency.
+     - Breaks a binding row
+     - Tracking shift 12 by default, with 7 integer and 14 fractional bits in the accumulator.
+     - tests/rtl.test (shift 12 out of reset, 4 LSB a decision). ``make review`` at typical: a 1.6 MHz
+       step gives 6.07 MHz and 0 dB, and 0.23 dB with Kvp 350 MHz/V (model).
+   * - DR14
+     - A re-centre across a coarse carry 1.5 LSB wide jumps 21.6 steps against a BANDF of 14.5, the
+       one repeated 2^-6 stage moves 2 steps, and the code settles 14 steps from mid-scale.
+     - Breaks tracking over temperature
+     - After a re-centre the 2^-4 and 2^-6 stages run again, and a re-centre that leaves the code
+       further from mid-scale is undone.
+     - Logic bench (model) with a carry 1.5 LSB wide planted at codes 7/8 and 119/120: BANDF 12 and 18
+       re-centre across it and lock with the fine code 8.6 and 12.9 steps from mid-scale (BANDF
+       18 with two re-centres and one undo). pll_sequence_tb.sv re-centres at codes 64, 2 and
+       126. The osc bench's reach margin is in R1.
+   * - DR15
+     - At a 1.0 MHz step 64 cells reach 31.5 MHz, and a code 9.9 MHz off plus a 20 MHz drift leaves
+       1.6 MHz.
+     - Breaks tracking over temperature at fast
+     - 80 fine cells of about 1.25 MHz, within +-20 % over the codes in use.
+     - osc bench at every corner: step 1.12 to 1.32 MHz at typical, 1.05 to 1.52 MHz at slow and 1.00
+       to 1.22 MHz at fast (pending ``fine_step_spread``), reach margin in R1 (schematic).
+   * - DR16
+     - The logic bench's cases need about 95 us of model time at 2.5 to 5 CPU minutes per 10 us, 24 to
+       48 CPU minutes as one script.
+     - Breaks the CI aim
+     - One job a case from preset codes, the band-search cases in Icarus with a behavioural clk_fb,
+       and the full sweep around the model as a make target.
+     - Logic bench: 16 model jobs, 35.2 CPU minutes of ngspice analysis (pending ``logic_cpu``), and
+       the CI time read from the report (README).
+   * - DR17
+     - The schedule alone fills 1.43 us, so two re-centres or the lowest reference frequency take lock
+       to about 10.1 us.
+     - Stretch row only
+     - Lock budget restated at 9.9 us with one re-centre, and the stretch row printed with its figure.
+     - Model bench lock_us from a cold start in auto mode at every corner (README).
    * - R1
      - The band search may leave 26 MHz and the fine bank reaches 32 MHz, so a part that
        locks cold keeps only about 6 MHz for drift. Nothing re-centres the fine code as the
        die warms, and the accumulator ends on its clamp.
      - Breaks the loop over temperature
      - The fine reach must cover the search residual plus the drift at fixed codes over
-       temperature and supply. At typical process and supply the oscillator moves 16.8 MHz
-       from -40 to 125 C at coarse 65 and fine 32 (oscillator fit deck, schematic), and the
-       fine bank reaches 27.7 MHz either side, so the case holds for this design.
-     - Still open (pending ``review_r1``).
+       temperature and supply. The first loop measured a drift of 16.8 MHz at typical against
+       27.7 MHz of reach, so the plan raised the step, grew the bank to 80 cells and added the
+       re-centre (DR14, DR15).
+     - The fine bank now has 80 cells of about 1.25 MHz and the sequencer re-centres. The osc bench
+       measures the drift at fixed codes over temperature and supply and the reach margin at
+       every corner: 33.1 % at typical, 10.0 % at slow and -2.0 % at fast against 20 %, because
+       the drift is 21 to 27 MHz at slow and fast (pending ``review_r1`` and the goal).
    * - R2
      - Started from a 26-step residual, the schedule's travel (16 + 4 + 1 + 0.25 steps) leaves
        about 5 steps for the tracking gain, a run of thousands of decisions, so lol fires.
      - Breaks the loop
      - Gains 2^-2, 2^-4 and 2^-6 are held for 32 clk_ctrl cycles each, which gives about 42
        steps of travel.
-     - Not built yet, the rule is in the gain schedule's description (pending ``gain_schedule``
-       and ``review_r2``).
+     - The gain schedule holds 2^-2, 2^-4 and 2^-6 for 32 clk_ctrl cycles each (pll_sequence_tb.sv).
+       No logic bench case starts from a 26-step residual yet (pending ``review_r2``).
    * - R3
      - The transistor loop runs about 500 ns at the tracking gain, so the integral path moves
        less than 0.1 step. A swapped sampler output, or a large sampler skew, still locks.
      - Hides a reversed integral path
      - The loop bench fails with an error when bb reads 1 while the feedback edge is more
        than 20 ps late, in both of its runs, and reports the range of PFD error over which bb
-       read 0 and 1. A sweep of the skew at every corner is to follow.
-     - Loop bench polarity check. The skew sweep is still open (pending ``review_r3``).
+       read 0 and 1. The spur bench sweeps the skew at every corner.
+     - Loop bench polarity check in both runs, and the spur bench sweeps the sampler skew over +-10 ps
+       at every corner. The model does not take the skew yet (pending ``review_r3``).
    * - R4
      - A 1 MHz supply step in lock leaves about 4 ps of PFD offset, far above the sampler's
        jitter, so every decision has one sign for about 1,500 decisions and lol fires while
        the output is good.
      - False loss of lock
-     - After 128 equal decisions the gain moves to 2^-6 until the sign changes.
-     - Not built yet, the rule is in the loss-of-lock description (pending ``loss_of_lock``
-       and ``review_r4``).
+     - After 128 equal decisions the gain moves to 2^-8 until the sign changes (see DR12).
+     - Logic bench (model) at the plan's slow parameters: a 1 MHz frequency step is tracked without
+       lol (longest run 280) and a 5 MHz step raises lol after 1.68 us.
