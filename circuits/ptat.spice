@@ -121,12 +121,18 @@ xvcm_decap_10 vcm gnd cap_cmim w=75u l=75u $ 8.4 pF
 xvcm_decap_11 vcm gnd cap_cmim w=75u l=75u $ 8.4 pF
 
 * varactor gate bias
-xvvar_feed vvar ptat_gate vcc vcc sg13_hv_pmos w=4u l=2u $ 5 uA
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xvvar_replica vvar vvar vcm gnd sg13_hv_nmos w=40u l=0.5u $ near threshold at 5 uA
-+ as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* The replica runs on a CTAT current, deep in weak inversion and over a resistor, so vvar
+* falls about 0.9 mV/K relative to vcm. The tank's frequency falls as it warms, mostly because
+* the PTAT tail swings it harder, and the lower gate bias takes out enough varactor capacitance
+* to cancel most of that.
+xvvar_feed vvar ctat_gate vcc vcc sg13_hv_pmos w=3.72u l=2u $ 5 uA CTAT share
++ as=1.265p ad=1.265p ps=8.12u pd=8.12u
+xvvar_replica vvar vvar vvar_source gnd sg13_hv_nmos w=100u l=0.5u $ wide for a steep Vgs fall
++ as=34p ad=34p ps=200.7u pd=200.7u
+xvvar_resistor vvar_source vcm gnd rppd w=0.5u l=11.3u $ 6 kohm, 30 mV at 5 uA
 xvvar_decap vvar gnd cap_cmim w=18u l=18u $ 0.5 pF
 cw_vvar vvar gnd 2f
+cw_vvar_source vvar_source gnd 1f
 
 * always-on outputs
 xout_rx ib_rx ptat_gate vcc vcc sg13_hv_pmos w=80u l=2u $ 4x core unit
