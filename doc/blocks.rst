@@ -44,7 +44,8 @@ icp     temperature-flat current set by a flat voltage across an rppd resistor,
         sunk from the pump's diode-connected sg13_lv_pmos (50 uA at typical)
 vcm     0.6 V, rest level of vctrl and far end of the pump resistor
 vvar    varactor gate bias, vcm plus the gate-source voltage of a diode-connected
-        sg13_hv_nmos replica (about 1.3 V at typical)
+        sg13_hv_nmos replica on a CTAT current over a 6 kOhm rppd resistor (about
+        1.35 V at typical), falling as the chip warms
 ======  ==========================================================================
 
 Subcircuits
