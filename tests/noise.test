@@ -79,6 +79,15 @@ test noise-4.3 {coarse 65 sets c0 and c6, fine 37 sets f0 to f36} {
         [regexp -all {\mf\d+\M} [lindex [regexp -inline {xosc[^\n]*(\n\+[^\n]*)*} $text] 0]]
 } {2 1 1 37 1 1 80}
 
+test noise-5.1 {nodesets from the last point of a settling run, voltages only, tp skipped} {
+    noise::settled_nodesets [file join $root tests cases noise_settle.raw] {tp tn}
+} ".nodeset v(bias_en)=1.260000000000000e+00\n.nodeset v(xptat.core_a)=8.123450000000000e-01\n"
+
+test noise-5.2 {a settling run cut off inside its last point fails} {
+    list [catch {noise::settled_nodesets [file join $root tests cases noise_settle_cut.raw] {}} message] \
+        [string match {*not whole points of 6 variables} $message]
+} {1 1}
+
 file delete -force $scratch
 
 cleanupTests

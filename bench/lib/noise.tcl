@@ -81,6 +81,41 @@ proc noise::codes {path coarse fine} {
     return $cells
 }
 
+# Node voltages at the last point of an ASCII raw file, as .nodeset lines. Branch currents,
+# internal nodes and the nodes in skip are left out.
+proc noise::settled_nodesets {raw skip} {
+    set text [spice::read_file $raw]
+    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count]
+            || ![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
+        error "$raw is no ASCII raw file"
+    }
+    set names [split [string trim $names] \n]
+    if {[llength $names] != $count} {
+        error "$raw lists [llength $names] variables, expected $count"
+    }
+    set values [regexp -all -inline {\S+} $values]
+    set points [expr {[llength $values] / ($count + 1)}]
+    if {$points == 0 || [llength $values] % ($count + 1) != 0} {
+        error "$raw holds [llength $values] values, not whole points of $count variables"
+    }
+    set last [lrange $values end-[expr {$count - 1}] end]
+    set nodesets ""
+    foreach line $names value $last {
+        if {[llength $line] != 3 || ![measure::is_number $value]} {
+            error "$raw: unreadable variable \"$line\" or value \"$value\""
+        }
+        set name [lindex $line 1]
+        if {![regexp {^v\((.*)\)$} $name -> node] || [string match *#* $node] || $node in $skip} {
+            continue
+        }
+        append nodesets ".nodeset v($node)=$value\n"
+    }
+    if {$nodesets eq ""} {
+        error "$raw holds no node voltage"
+    }
+    return $nodesets
+}
+
 proc noise::analysis_seconds {log} {
     if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
         return 0
@@ -105,8 +140,15 @@ proc noise::prepare {name osc} {
             budget_step kicks --folder $path --f0 [dict get $osc fpre] --count $kicks \
                 --spacing $spacing --charge $charge --step $tmax
         }
+        settle {
+            codes $path $coarse $held
+            file copy -force [file join $decks chain.spice] $path
+        }
         chain {
             codes $path $coarse $held
+            file copy -force [file join $decks chain.spice] $path
+            spice::write_file [file join $path nodesets.spice] \
+                [settled_nodesets [file join $spice::run noise_settle settle.raw] {tp tn}]
         }
         osc {
             codes $path $coarse $held
@@ -129,7 +171,7 @@ proc noise::deck {name} {
     if {[string match cml_* $name]} {
         return [file join $decks $name.sp]
     }
-    return [file join $decks [dict get {isf osc_isf.sp chain chain_tran.sp osc osc_noise.sp
+    return [file join $decks [dict get {isf osc_isf.sp settle chain_settle.sp chain chain_tran.sp osc osc_noise.sp
         pump pump_noise.sp bank bank_q.sp} $name]]
 }
 
@@ -142,22 +184,17 @@ proc noise::budget {osc pump {parallel 0}} {
     variable points
     set seconds 0.0
     if {$parallel} {
-        set jobs {}
-        foreach name {isf chain pump bank} {
-            lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
-        }
-        foreach {name job} $jobs {
-            set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
-        }
-        set jobs {}
-        foreach name {osc cml_ref cml_bb cml_d1 cml_div} {
-            lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
-        }
-        foreach {name job} $jobs {
-            set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
+        foreach wave {{isf settle pump bank} {chain osc} {cml_ref cml_bb cml_d1 cml_div}} {
+            set jobs {}
+            foreach name $wave {
+                lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
+            }
+            foreach {name job} $jobs {
+                set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
+            }
         }
     } else {
-        foreach name {isf chain osc cml_ref cml_bb cml_d1 cml_div pump bank} {
+        foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank} {
             set log [spice::ngspice [prepare $name $osc] [deck $name]]
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
