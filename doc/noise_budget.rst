@@ -16,31 +16,43 @@ fref = 312.5 MHz, and returns jitter_ps, each source's share and the sampler jit
 The runs
 --------
 
-=================  ====================================================================  =================
-Deck               What is simulated                                                     Result
-=================  ====================================================================  =================
-``osc_isf.sp``     oscillator (coil, banks at the fitted codes, varactor at vcm, core,   ISF, amplitude,
-                   ptat) with vco_buffer and 25 fF a side as load, 20 kicks of 10 fC     held points
-                   into tp and out of tn, one every 4.38 periods, 2 ps maximum step
-``chain_tran.sp``  the same oscillator driving vco_buffer, D1 with its I/Q loads, D2     input levels,
-                   to D5, ref_rx from a 50 ohm source with 30 ps edges, bbpd and the     time weights,
-                   three converters, 2.2 ns at 2 ps                                      edge slopes
-``osc_noise.sp``   the oscillator with tp and tn held at 16 points of its cycle, the    noise current
-                   bases and the tail held at DC only (10 H), and the tank alone with    into the tank,
-                   the core off                                                          tank admittance
-``cml_*.sp``       ref_rx, clk_ref converter, bbpd, vco_buffer, D1, D2 to D5 and the     output noise at
-                   clk_fb converter, each loaded by its next stage, inputs held at       five levels
-                   five levels across a transition, biased from a noiseless PTAT
-                   current
-``pump_noise.sp``  cp with ptat and the varactor's load, up and down both low, then      vctrl noise
-                   both high
-``bank_q.sp``      one fine cell at the oscillator frequency, switch off and on          cell C and Q
-=================  ====================================================================  =================
+====================  ====================================================================  =================
+Deck                  What is simulated                                                     Result
+====================  ====================================================================  =================
+``osc_isf.sp``        oscillator (coil, banks at the fitted codes, varactor at vcm, core,   ISF, amplitude,
+                      ptat) with vco_buffer and 25 fF a side as load, 20 kicks of 10 fC     held points
+                      into tp and out of tn, one every 4.38 periods, 2 ps maximum step
+``chain_settle.sp``   the circuit of ``chain_tran.sp`` from zero (uic), supplies, enables   node voltages for
+                      and the reference's resting levels ramped up over 5 ns, 60 ns by      the chain deck's
+                      gear at a 100 ps maximum step                                         nodesets
+``chain_tran.sp``     the same oscillator driving vco_buffer, D1 with its I/Q loads, D2     input levels,
+                      to D5, ref_rx from a 50 ohm source with 30 ps edges, bbpd and the     time weights,
+                      three converters, 2.2 ns at 2 ps                                      edge slopes
+``osc_noise.sp``      the oscillator with tp and tn held at 16 points of its cycle, the     noise current
+                      bases and the tail held at DC only (10 H), and the tank alone with    into the tank,
+                      the core off                                                          tank admittance
+``cml_*.sp``          ref_rx, clk_ref converter, bbpd, vco_buffer, D1, D2 to D5 and the     output noise at
+                      clk_fb converter, each loaded by its next stage, inputs held at       five levels
+                      five levels across a transition, biased from a noiseless PTAT
+                      current
+``pump_noise.sp``     cp with ptat and the varactor's load, up and down both low, then      vctrl noise
+                      both high
+``bank_q.sp``         one fine cell at the oscillator frequency, switch off and on          cell C and Q
+====================  ====================================================================  =================
 
 The kicks walk across the cycle by a golden fraction of a period, so they cover it evenly
 whatever the oscillator's actual frequency. The rising zero crossings of the tank are fitted
 with a slow cubic drift plus one step after each kick, leaving out the two periods after a kick
 while the amplitude recovers. The steps, divided by the kick's charge, give the ISF in rad/C.
+
+At fast, Newton found no operating point of ``chain_tran.sp`` from zero. Gmin and source
+stepping failed with the fast models at -40, 27 and 125 C alike, and the transient operating
+point stopped on a timestep too small. The chain deck therefore starts its operating point from
+nodesets, every node voltage at the end of ``chain_settle.sp``, which runs the same circuit
+(``chain.spice``) from zero with the supplies ramped up, as a cold start would. ptat starts
+near 25 ns and the dividers' bias is within 2 % of its final value by 40 ns. vcm and the
+oscillator's tail are still rising at 60 ns, and Newton finishes them from there. Every corner
+runs the chain deck this way, and the transient itself is unchanged.
 
 A latch with its clock held part-way has no operating point that Newton finds from zero, so
 the latch nodes of every divider and of the sampler are pinned to their state in

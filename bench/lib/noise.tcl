@@ -84,15 +84,18 @@ proc noise::codes {path coarse fine} {
 # Node voltages at the last point of an ASCII raw file, as .nodeset lines. Branch currents,
 # internal nodes and the nodes in skip are left out.
 proc noise::settled_nodesets {raw skip} {
-    set text [spice::read_file $raw]
-    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count]
-            || ![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
+    set lines [split [spice::read_file $raw] \n]
+    set count [lsearch -regexp -inline $lines {^No\. Variables:}]
+    set first [lsearch -exact $lines Variables:]
+    set start [lsearch -exact $lines Values:]
+    if {![regexp {^No\. Variables:\s*(\d+)\s*$} $count -> count] || $first < 0 || $start < $first} {
         error "$raw is no ASCII raw file"
     }
-    set names [split [string trim $names] \n]
+    set names [lrange $lines [expr {$first + 1}] [expr {$start - 1}]]
     if {[llength $names] != $count} {
         error "$raw lists [llength $names] variables, expected $count"
     }
+    set values [join [lrange $lines [expr {$start + 1}] end]]
     set values [regexp -all -inline {\S+} $values]
     set points [expr {[llength $values] / ($count + 1)}]
     if {$points == 0 || [llength $values] % ($count + 1) != 0} {
