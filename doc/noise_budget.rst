@@ -121,54 +121,63 @@ Results
 
 The figures below come from the trying bench (``tclsh bench/noise_try.tcl``, signoff bench
 ``noise``), which runs the loop bench's fits and then ``noise::budget`` one ngspice at a time.
-Every figure is a model estimate from schematic device noise and sensitivities. The typical
-column is from the circuits with the resized fine bank and core (fine step 1.24 MHz). The slow
-column is from the circuits before that change (fine step 0.82 MHz), and the fast corner did
-not run through, because ``chain_tran.sp`` found no operating point there.
+Every figure is a model estimate from schematic device noise and sensitivities. The typical and
+fast columns are from runs with the settling run in place, on the circuits with the resized fine
+bank and core. The typical run gave the same figures as the run before the settling run was
+added. The slow column is from the circuits before the resize (fine step 0.82 MHz).
 
-==========================================  ==========================  ==========  ==========
-Figure                                      Plan's budget               typ         slow
-==========================================  ==========================  ==========  ==========
-integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.536 ps    0.533 ps
-delta-sigma quantisation                    0.46                        0.370 ps    0.245 ps
-oscillator core and tank                    0.06                        0.072 ps    0.052 ps
-pump, R and vctrl                           0.08                        0.380 ps    0.469 ps
-ref_rx and clk_ref converter (no PFD)       0.10                        0.010 ps    0.014 ps
-divider chain and clk_fb converter          0.10                        0.028 ps    0.033 ps
-vco_buffer, D1 and the I buffer             0.05                        0.006 ps    0.009 ps
-bang-bang dither (no limit cycles)          0.10                        0.007 ps    0.005 ps
-quantisation by the plan's formula                                      0.458 ps    0.302 ps
-sampler jitter, per edge                    0.25 to 0.6                 0.158 ps    0.168 ps
-fine step from the fit                      1.25 MHz                    1.239 MHz   0.818 MHz
-L(1 MHz) at 10 GHz, ISF                     at most -105 dBc/Hz         -102.8      -107.4
-L(1 MHz) at 10 GHz, Leeson                                              -113.1      -108.1
-tank Q and parallel resistance, core off                                8.94, 254   8.92, 255
-tank amplitude, peak differential                                       1.17 V      0.82 V
-fine cell Q on and off                                                  15.0, 25.4  10.0, 26.7
-bank Q at the two codes in use                                          18.5, 18.4  14.2, 14.0
-                                                                        (38, 39)    (37, 38)
-linear loop -3 dB bandwidth and peaking                                 4.54 MHz,   5.82 MHz,
-                                                                        0.55 dB     0.24 dB
-ngspice CPU of the budget's decks                                       168 s       375 s
-==========================================  ==========================  ==========  ==========
+==========================================  ==========================  ==========  ==========  ==========
+Figure                                      Plan's budget               typ         slow        fast
+==========================================  ==========================  ==========  ==========  ==========
+integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.536 ps    0.533 ps    0.478 ps
+delta-sigma quantisation                    0.46                        0.370 ps    0.245 ps    0.330 ps
+oscillator core and tank                    0.06                        0.072 ps    0.052 ps    0.041 ps
+pump, R and vctrl                           0.08                        0.380 ps    0.469 ps    0.341 ps
+ref_rx and clk_ref converter (no PFD)       0.10                        0.010 ps    0.014 ps    0.010 ps
+divider chain and clk_fb converter          0.10                        0.028 ps    0.033 ps    0.027 ps
+vco_buffer, D1 and the I buffer             0.05                        0.006 ps    0.009 ps    0.006 ps
+bang-bang dither (no limit cycles)          0.10                        0.007 ps    0.005 ps    0.006 ps
+quantisation by the plan's formula                                      0.458 ps    0.302 ps    0.412 ps
+sampler jitter, per edge                    0.25 to 0.6                 0.158 ps    0.168 ps    0.150 ps
+fine step from the fit                      1.25 MHz                    1.239 MHz   0.818 MHz   1.115 MHz
+L(1 MHz) at 10 GHz, ISF                     at most -105 dBc/Hz         -102.8      -107.4      -106.1
+L(1 MHz) at 10 GHz, Leeson                                              -113.1      -108.1      -114.6
+tank Q and parallel resistance, core off                                8.94, 254   8.92, 255   8.93, 252
+tank amplitude, peak differential                                       1.17 V      0.82 V      1.13 V
+fine cell Q on and off                                                  15.0, 25.4  10.0, 26.7  22.5, 24.5
+bank Q at the two codes in use                                          18.5, 18.4  14.2, 14.0  23.3, 23.3
+                                                                        (38, 39)    (37, 38)    (40, 41)
+linear loop -3 dB bandwidth and peaking                                 4.54 MHz,   5.82 MHz,   4.94 MHz,
+                                                                        0.55 dB     0.24 dB     0.44 dB
+ngspice CPU of the budget's decks                                       206 s       375 s       300 s
+==========================================  ==========================  ==========  ==========  ==========
 
-The row is met at both corners with margin, and so is the stretch figure of 1.0 ps. The plan's
-budget table does not hold row by row. The pump, R and vctrl row is about five times its
+The row is met at every corner with margin, and so is the stretch figure of 1.0 ps. The plan's
+budget table does not hold row by row. The pump, R and vctrl row is four to six times its
 budget and is as large as the quantisation. In a copy of ``pump_noise.sp`` with cp's vcm taken
 from an ideal 0.6 V source (typical, circuits before the resize) the pump's share fell only
 from 0.399 to 0.306 ps, so most of it is the pump's own noise while both sources are on and
 the low-frequency noise of its mirrors, which the loop suppresses only above a few hundred
-kHz. The quantisation row holds at 0.37 ps against its 0.46 ps, because the loop removes its
-share below a few MHz. The sampler jitter (0.16 to 0.17 ps) is below the 0.25 ps at which the
-plan sized the tracking gain, so the integral zero will sit higher than the plan assumed, and
-the model bench should measure peaking with this figure injected.
+kHz. The quantisation row holds at 0.33 to 0.37 ps against its 0.46 ps, because the loop
+removes its share below a few MHz. The sampler jitter (0.15 to 0.17 ps) is below the 0.25 ps at
+which the plan sized the tracking gain, so the integral zero will sit higher than the plan
+assumed, and the model bench should measure peaking with this figure injected.
 
 The oscillator misses its own budget at typical. The ISF estimate of L(1 MHz) is -102.8 dBc/Hz
 against the core's -105 dBc/Hz, and it lies 10.3 dB above Leeson's figure with the same tank
-and noise factor, so the budget's Leeson check fails there. Before the core was resized the
-two agreed within 0.6 dB (slow) and 4.9 dB (typical, -106.1 against -111.0 dBc/Hz). The
-class-B core's noise peaks where the ISF peaks, which Leeson's formula ignores. Why the resized
-core moves the estimate this far from Leeson's is not known yet.
+and noise factor, so the budget's Leeson check fails there. At fast the estimate meets the
+core's figure (-106.1 dBc/Hz) but still lies 8.5 dB above Leeson's, so the check fails there
+too. Before the core was resized the two agreed within 0.6 dB (slow) and 4.9 dB (typical,
+-106.1 against -111.0 dBc/Hz). The class-B core's noise peaks where the ISF peaks, which
+Leeson's formula ignores. Why the resized core moves the estimate this far from Leeson's is not
+known yet.
+
+The typical and fast runs shared the machine with other benches on every core, and their CPU
+figures are higher than those of earlier runs of the same decks (the typical chain transient
+took 53.9 s against 47.6 s, the ISF transient 78.6 s against 70.4 s). The settling run itself
+costs 25 to 26 s a corner. At fast the ISF transient (104 s), the chain transient (81 s) and the
+divider noise deck (46 s) take most of the 300 s, which is over the 3 minutes planned for the
+budget's decks.
 
 .. figure:: noise_budget_typ.png
 
