@@ -124,7 +124,9 @@ The figures below come from the trying bench (``tclsh bench/noise_try.tcl``, sig
 Every figure is a model estimate from schematic device noise and sensitivities. The typical and
 fast columns are from runs with the settling run in place, on the circuits with the resized fine
 bank and core. The typical run gave the same figures as the run before the settling run was
-added. The slow column is from the circuits before the resize (fine step 0.82 MHz).
+added. The slow column is from the circuits before the resize (fine step 0.82 MHz). A slow
+run on the resized circuits stopped in the loop bench's oscillator fit (a frequency measure
+out of its interval at one coarse end) before the budget started.
 
 ==========================================  ==========================  ==========  ==========  ==========
 Figure                                      Plan's budget               typ         slow        fast
