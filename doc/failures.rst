@@ -49,10 +49,21 @@ Tail current following beta.
   to 4.9 mA over the corners.
 
 Drift from the swing.
-  The drift at fixed codes is 16 to 27 MHz from -40 to 125 C (osc bench, schematic). The PTAT
-  tail lets the swing grow from 1.10 to 1.59 V at fast, and one run with a smaller tail put the
-  slope near -34 MHz/V, so about 17 of fast's 27 MHz come from the swing. The reach margin is
-  10.0 % at slow and -2.0 % at fast against 20 %.
+  The drift at fixed codes was 16 to 27 MHz from -40 to 125 C, and the reach margin 10.0 % at
+  slow and -2.0 % at fast against 20 % (osc bench, schematic). A smaller tail at fast and 125 C
+  put the swing slope near -27 MHz/V, and a raised vvar gave about -260 MHz/V, so vvar's replica
+  was already cancelling about 23 MHz of drift (short deck at fixed codes, schematic). The tail
+  can't be flattened, because slow at 125 C needs its current for a loop gain of 3.1 and fast at
+  -40 C has 0.15 V left below the sg13_lv limit at coarse 0. The replica now runs on a CTAT
+  current, is 100 um wide and sits on a 6 kOhm rppd resistor, so vvar falls about 150 mV relative
+  to vcm from -40 to 125 C. A feed from the CTAT current alone gave 23.8 % at fast (osc bench).
+  With the wide replica and its resistor the drift fell to 6.3, 4.9 and 8.2 MHz and the margin
+  rose to 55.5, 48.8 and 46.6 % at typical, slow and fast (osc bench, schematic).
+
+Drift taken at the ends only.
+  The osc bench takes the drift between -40 and 125 C. At fast the frequency peaks near 27 C, so
+  the span over the range is 15.8 MHz rather than 7.5 MHz (short deck, schematic), which leaves a
+  margin of about 27 %. The bench does not take 27 C yet.
 
 osc bench cost.
   The oscillator with its 80 fine cells and 54 varactor devices costs about 11 ms of CPU a
@@ -263,6 +274,52 @@ Re-centre cases that never crossed the carry.
   near the middle of the wide step, so both neighbouring bands leave a residual above the
   threshold.
 
+Transfer tones lost in the loop's own noise.
+  The first transfer run of the model bench carried seven 1 ps tones, and their sums and
+  differences left 0.03 to 0.08 ps in the bins between them. Tones sized to about 0.1 ps at the
+  sampler then sank into the loop's own noise near the bandwidth, 0.03 to 0.07 ps a bin over a
+  4 us span, and the gains scattered by +-3 dB. The tones now go in two runs, 1 ps from 0.5 to
+  3 MHz and 2 ps from 4.25 to 14.25 MHz, in sets that put few second- and third-order products on
+  their own tones.
+
+Model runs reported no CPU time.
+  The shared CPU note looks for "Total analysis time", but the model deck's rusage prints
+  "Transient analysis time", so every model run showed "?". The model bench reads the transient
+  lines itself.
+
+Noise budget
+------------
+
+Kicks bunched in part of the cycle.
+  The first ISF transient placed kick k at k times (5 + 1/20) nominal periods, but the
+  oscillator ran at 9.946 GHz, so the 20 kicks covered only 140 degrees of the cycle. The
+  periodic fit then extrapolated the ISF to an rms of 2e14 rad/C and the budget to 43 ps. The
+  kicks now walk by a golden fraction of a period, which spreads them over the cycle at any
+  frequency, and the budget fails when the kicks leave more than 45 degrees unsampled.
+
+Latches with the clock held part-way.
+  With every divider, the sampler and their loads in one .noise deck, and the clock held at
+  levels across its transition, Newton found no operating point and the transient operating
+  point ran for over ten minutes. The latch nodes are now pinned to their state in the chain
+  transient through 10 H inductors, which hold the DC point and leave the nodes free at the
+  noise frequencies. The converters drive an inverter in place of a flip-flop clock pin, and
+  the stages run as four decks.
+
+CML decks at slow.
+  With ptat biasing the stages under test, the sampler deck found no operating point at slow
+  (gmin and source stepping failed, then the transient operating point). The CML decks now
+  bias every stage from a noiseless 100 uA PTAT current. ptat's noise on ib moves the tails in
+  common mode, which a differential stage rejects at its crossing.
+
+Operating point of the chain deck at fast.
+  At fast the noise budget's chain transient found no operating point. Gmin and source
+  stepping failed with the fast models at -40, 27 and 125 C alike, and the transient operating
+  point stopped on a timestep too small with NaN on every node. Nodesets from the oscillator
+  deck's operating point did not help. The deck now takes every node voltage at the end of a
+  settling run of the same circuit, ramped up from zero over 5 ns and run 60 ns by gear at a
+  100 ps step, as nodesets. With a 2 ns step the settling run stopped at 38 ns on a timestep too
+  small in a converter's npn.
+
 Loop and benches
 ----------------
 
@@ -342,11 +399,44 @@ Supplies cut off inside the analog top.
   nodes named {vcc} and {vdd} that nothing else reached. It did so when the deck held a
   .param of its own besides the corner's vdd and vcc. In a test deck a subcircuit with 99
   ports ahead of vcc lost it with the corner's parameters alone, and with 98 it did not. A net
-  named like no parameter was never affected. The decks that instantiate pll name their supply
-  nets supply_cc and supply_dd.
+  named like no parameter was never affected. The loop bench met the same with 80 fine cells:
+  pll's vdd, its 101st port, floated, the converters gave no clock and the free pass stopped.
+  The power bench names the supply nets supply_cc and supply_dd, and the loop decks name the
+  1.2 V net dvdd.
 
 Power bench out of lock.
   With the reference starting at 1 ns, clk_fb led clk_ref by 337 ps when pfd_en rose, so the
   pump pulled vctrl down to 0.36 V and the oscillator ran 50 to 70 MHz low in the measuring
   window. The reference now starts at 0.663 ns, read from that run's free-running edges, and
   the PFD error over the window stays within 0.1 ps.
+
+Last time step at the stop time.
+  The transistor run's free pass stopped at 6.1 ns, on the 2 ps grid, where ngspice took a last
+  step of 2.5e-24 s and stopped with a timestep too small in ptat's start-up sense transistor.
+  The stop time now lies off the grid.
+
+Operating points at fast.
+  With the 80-cell logic the settling run found no operating point at fast, and the sampler deck
+  found none at any corner while its PFD was enabled from the start. Both decks run at reltol
+  1e-4, and the sampler deck raises pfd_en at 0.5 ns. The tighter tolerance costs the settling
+  run at fast 83,653 time points.
+
+Settling run's offset is not the sampler's.
+  The settling run's pfd_offset_ps (+5.8 ps at typical) was read as bbpd's decision offset, but
+  the sampler deck puts the decision at -2.3 ps at typical. At the tracking shift of 12 the
+  integral path moves about a fortieth of a fine step in the run's 100 cycles, so the loop
+  settles where the proportional path cancels the behavioural oscillator's gear error and the
+  pump's net charge. The sampler's offset is now measured by its own deck, which puts it at
+  +3.6 ps at fast and beyond -7.1 ps at slow. That spread needs a circuit change, not a trim.
+
+Transistor run held off by the pump.
+  At typical the transistor run's PFD error stopped at 26 ps from the seventh cycle on, while the
+  model's fell to 15.7 ps. The tank followed Kvp times vctrl in every cycle, but vctrl's rise
+  fell from 17 mV in the third cycle to 1 mV in the tenth with the error unchanged, so the pump's
+  net charge for a given error collapses in the first 30 ns after pfd_en, which fits the
+  steering kick's recovery. The tank's own frequency also fell from +1.9 to -0.75 MHz over the
+  ten cycles as the npn13G2s heated. The model step run now uses the transistor run's mean
+  open-loop frequency. The step now comes about 2.5 ns after the transistor run's start instead
+  of about 14 ns, to save time, which puts more of the start-up transient inside the ten cycles.
+  The row is still missed (26.4 % at typical, 33.3 % at fast in the loop bench's own runs); the
+  fix to build is pfd_en raised a few cycles ahead of a step taken in lock.
