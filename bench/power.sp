@@ -27,8 +27,8 @@ vcc supply_cc 0 {vcc}
 vdd supply_dd 0 {vdd}
 
 * The logic's outputs are held, and the logic's own power is not in this deck. The coarse
-* code is the loop bench's fit at typical (62, with its fine preset at 35.1), and the fine
-* code is at mid-scale (40). Set bits go to logic_high and clear bits to ground.
+* code and the fine code are the loop bench's fit at typical (coarse 55, fine preset 34.39,
+* held at 34). Set bits go to logic_high and clear bits to ground.
 vhigh logic_high 0 {vdd}
 vbias bias_en 0 {vdd}
 vvco vco_en 0 {vdd}
@@ -40,16 +40,17 @@ vrefn refn_source 0 pulse({vcc-0.3} {vcc-0.5} {tfirst-15p} 30p 30p {tref/2-30p} 
 rrefp refp_source refp 50
 rrefn refn_source refn 50
 
-* analog top, coarse 62 = 0111110
+* analog top, coarse 55 = 0110111, c0 first
 xpll refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_en vco_en
-+ 0 logic_high logic_high logic_high logic_high logic_high 0
-+ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
-+ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
-+ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
-+ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
-+ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ logic_high logic_high logic_high 0 logic_high logic_high 0
++ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
++ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
++ logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
++ logic_high logic_high logic_high logic_high 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0
 + supply_cc supply_dd 0 pll
 
 * I and Q into 100 fF per side

@@ -394,14 +394,19 @@ proc bench::kvp_runs {} {
 
 # Pump currents with vctrl held
 
+# At fast, with vvar's CTAT replica, ptat's core finds no operating point in the pump deck
+# either, so the pump runs start ptat from the start run's node voltages where there is one.
 proc bench::pump_runs {} {
     variable decks
     variable holds
     variable tmax
+    variable nodesets
+    set ptat [join [lsearch -all -inline -glob [split $nodesets \n] {.nodeset v(xptat.*}] \n]
     set runs {}
     foreach hold $holds index {0 1} {
         set path [spice::folder pump_$index]
         spice::write_file [file join $path hold.spice] ".param hold=$hold\n.tran 1p 16.5n 0 $tmax\n"
+        spice::write_file [file join $path nodesets.spice] "$ptat\n"
         lappend runs [list $path [file join $decks pump.sp]]
     }
     return $runs

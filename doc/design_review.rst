@@ -152,8 +152,9 @@ the item of ``signoff/pending`` under which it still waits.
        1.6 MHz.
      - Breaks tracking over temperature at fast
      - 80 fine cells of about 1.25 MHz, within +-20 % over the codes in use.
-     - osc bench at every corner: step 1.12 to 1.32 MHz at typical, 1.05 to 1.52 MHz at slow and 1.00
-       to 1.22 MHz at fast (pending ``fine_step_spread``), reach margin in R1 (schematic).
+     - osc bench at every corner (CI sign-off run, schematic): step 1.13 to 1.32 MHz at typical, 1.05
+       to 1.50 MHz at slow and 1.00 to 1.23 MHz at fast over the codes in use, at the edges of
+       the budget (pending ``fine_step_spread``), reach margin in R1.
    * - DR16
      - The logic bench's cases need about 95 us of model time at 2.5 to 5 CPU minutes per 10 us, 24 to
        48 CPU minutes as one script.
@@ -177,10 +178,13 @@ the item of ``signoff/pending`` under which it still waits.
        temperature and supply. The first loop measured a drift of 16.8 MHz at typical against
        27.7 MHz of reach, so the plan raised the step, grew the bank to 80 cells and added the
        re-centre (DR14, DR15).
-     - The fine bank now has 80 cells of about 1.25 MHz and the sequencer re-centres. The osc bench
-       measures the drift at fixed codes over temperature and supply and the reach margin at
-       every corner: 33.1 % at typical, 10.0 % at slow and -2.0 % at fast against 20 %, because
-       the drift is 21 to 27 MHz at slow and fast (pending ``review_r1`` and the goal).
+     - The fine bank now has 80 cells of about 1.25 MHz, the sequencer re-centres, and vvar's replica
+       runs on a CTAT current so that it cancels most of the oscillator's drift. The osc bench
+       measures the drift at fixed codes from -40 to 125 C (6.3, 4.9 and 8.2 MHz) and over
+       supply (1.6, 1.4 and 1.6 MHz) and the reach margin (55.5, 48.8 and 46.6 % against 20 %)
+       at typical, slow and fast (CI sign-off run, schematic). The bench takes the ends of the
+       temperature range only, and at fast the frequency peaks near 27 C (pending
+       ``osc_drift_mid``).
    * - R2
      - Started from a 26-step residual, the schedule's travel (16 + 4 + 1 + 0.25 steps) leaves
        about 5 steps for the tracking gain, a run of thousands of decisions, so lol fires.

@@ -41,7 +41,9 @@ xbbload bb_load bb dvdd 0 sg13g2_inv_1
 .ic v(xpll.tp)={vcc+0.02} v(xpll.tn)={vcc-0.02}
 
 btank tank 0 v=v(xpll.tp)-v(xpll.tn)
-.options method=trap
+* With vvar's CTAT replica, ptat's core found no operating point at slow and fast until gmin
+* was raised to 1e-10 S, which is far below any current that sets a bias here.
+.options method=trap gmin=1e-10
 * Only the vectors the bench reads are kept. A long run that keeps every node can take
 * gigabytes, and ngspice then crashes.
 .save v(clk_ref) v(clk_fb) v(tank) v(xpll.vctrl) v(pfd_en) v(bb)

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include hold.spice
+.include nodesets.spice
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -44,7 +45,10 @@ vhold vctrl vcm {hold}
 
 * Each current is taken 3 to 4 ns after its side switched on, less the held source's current
 * before the first edge, which is the resistor's share.
-.options method=trap
+* At fast ptat's core finds no operating point here with vctrl held 0.1 V above vcm, even from
+* the start run's node voltages. A 1 Tohm shunt on every node lets it converge; the pump
+* currents at -0.1 V moved by under 0.01 % with it.
+.options method=trap rshunt=1e12
 .meas tran ibase avg i(vhold) from=0.5n to=0.95n
 .meas tran iupon avg i(vhold) from=4n to=5n
 .meas tran idnon avg i(vhold) from=11.5n to=12.5n

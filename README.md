@@ -24,39 +24,56 @@ first-order delta-sigma dither. There is no integrating capacitor and nothing to
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the runs named in the
-last column, at the typical corner unless a corner is named. The loop figures come from the
-loop bench of this version run at each corner by `signoff sim signoff/truquad.toml loop
---corner C`, the bench that `make loop` runs at typical and CI's `signoff run` at every
-corner. Rows that are not met or not measured yet stand in `signoff/pending` with their
-reasons.
+Every figure below is from the CI sign-off run of this version (`signoff run
+signoff/truquad.toml` in a clean clone), at the corner named, unless another run is named.
+The oscillator, spur, power and loop figures are from the schematic (no layout is drawn yet);
+the model's figures are from the behavioural loop with its parameters fitted to the
+schematic's block benches at the same corner. Rows that are not met or not measured yet stand
+in `signoff/pending` with their reasons.
 
-| Row of the specification | Limit | Result | Run |
-|---|---|---|---|
-| lock_typical | locked | locked (1) | loop bench at typical: settling run and transistor run |
-| lock | locked at every corner | locked (1) at slow, typical and fast | loop bench at each corner |
-| model_agreement | at most 20 % | 4.3 % at slow, 17.8 % at typical, 26.4 % at fast (missed, pending) | loop bench at each corner: transistor run against the behavioural loop |
-| settle_ns, pfd_offset_ps (reported) | | 72.5 ns, +1.9 ps at slow; 82.3 ns, +5.7 ps at typical; 87.4 ns, +3.2 ps at fast | loop bench at each corner: settling run |
-| osc_low_end, osc_high_end | at most 9.75, at least 10.25 GHz | 9.02 to 11.42 GHz over all codes (not yet the osc bench) | `make plots`: tuning bench |
-| band_overlap, bandwidth, peaking, jitter, reference_spur, quadrature, duty, power, logic, flow | see the specification | not measured yet | pending |
+| Row of the specification | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| osc_low_end (GHz) | at most 9.75 | 8.902 | 8.519 | 9.329 | osc, schematic |
+| osc_high_end (GHz) | at least 10.25 | 11.214 | 10.877 | 11.596 | osc, schematic |
+| band_overlap (%) | at least 30 | 81.9 | 77.0 | 77.7 | osc, schematic |
+| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.76 | 4.78 | 5.37 | model |
+| peaking (dB) | at most 1.5 | 0.03 | 0 | 0 | model |
+| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.543 | 0.583 | 0.484 | model: noise budget, an estimate from schematic device noise and sensitivities |
+| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
+| reference_spur (dBc) | at most -40 | -54.5 | -52.1 | @SPURFAST@ | spur, schematic |
+| power (mW) | at most 100 at typical | @POWER@ | | | power, schematic, analog top without the logic |
+| lock_typical, lock | locked | @LOCKT@ | @LOCKS@ | @LOCKF@ | loop, schematic and model (two runs) |
+| model_agreement (%) | at most 20 | @AGT@ | @AGS@ | @AGF@ | loop: transistor run against the model (missed, pending) |
+| logic_bench (failures) | 0 | 3 | | | logic, model and Icarus (three listed misses, pending) |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
+| quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
+| setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-What the loop bench measured on the way, from the same run at typical:
+The benches print more than the rows. From the same run:
 
-| Figure | Value | Source |
-|---|---|---|
-| coarse code and fine preset for 10 GHz | 65 and 31.63 | oscillator fit, transistors |
-| fine step | -0.88 MHz | oscillator fit, transistors |
-| Kvp at the preset, vcm +-50 mV | 498 MHz/V | oscillator fit, transistors |
-| Ip up and down at vcm | 0.894 and 0.895 mA | pump fit, transistors |
-| R, capacitance on vctrl, ripple pole | 2009 Ohm, 1.45 pF, 54.5 MHz | pump fit with the varactor, transistors |
-| settling run: PFD error at the step, peak-to-peak and fine span over the last 64 cycles | 39.4 ps, 2.68 ps, one step | settling run |
-| transistor run: free pass at fine code 32, fine code then held | 10.00480 GHz, 37 | transistor run |
-| transistor run: oscillator cycles in each of ten reference cycles | 32 in every one | transistor run |
-| transistor run: PFD error over ten cycles, mean vctrl above its level before the step | 39.7 to 23.1 ps, +15.8 mV | transistor run |
+| Figure | typ | slow | fast | Bench |
+|---|---|---|---|---|
+| fine step over the codes in use (MHz) | 1.13 to 1.32 | 1.05 to 1.50 | 1.00 to 1.23 | osc |
+| drift at fixed codes, -40 to 125 C and supply +-5 % (MHz) | 6.3 and 1.6 | 4.9 and 1.4 | 8.2 and 1.6 | osc |
+| fine reach margin (goal at least 20 %) | 55.5 % | 48.8 % | 46.6 % | osc |
+| least tank swing at the codes in use (V peak differential) | 1.06 | 0.97 | 1.03 | osc |
+| sampler jitter from the noise budget, injected in the model (ps) | @SJT@ | @SJS@ | @SJF@ | model |
+| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.65 | 3.68 | @RIPF@ | spur |
+| PFD reset pulse (ns) | 0.42 | 0.59 | @RESF@ | spur |
+| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | @MISF@ | spur |
+| settle_ns, pfd_offset_ps | @SETT@ | @SETS@ | @SETF@ | loop: settling run |
 
-The cold start of the always-on path (`make startup`, transistors and co-simulated logic)
-shows clk_ctrl running for 5 cycles before bias_en rises at 0.21 us, which is the plan's
-review finding DR6.
+The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
+The cold start of the always-on path (`make startup`, transistors and co-simulated logic) at
+typical, slow and fast, at slow with -40 C, and at fast with 125 C at 2.625 V and at 2.375 V,
+shows clk_ctrl running for 5 cycles before bias_en rises at 0.211 us in every run (bench
+startup of the version before the vvar change, schematic). Every CML tail keeps at least 0.42 V
+at ss, -40 C and 2.375 V (bench/blocks/headroom.sp, same version).
+
+![Phase noise by source](doc/noise_budget_typ.png)
+
+The lock transient and the tuning curves below were drawn from the runs of the first loop, with
+64 fine cells, and have not been redrawn for this version.
 
 ![Lock transient](doc/lock_transient.png)
 
