@@ -40,14 +40,21 @@ in `signoff/pending` with their reasons.
 | peaking (dB) | at most 1.5 | 0.03 | 0 | 0 | model |
 | jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.543 | 0.583 | 0.484 | model: noise budget, an estimate from schematic device noise and sensitivities |
 | lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
-| reference_spur (dBc) | at most -40 | -54.5 | -52.1 | @SPURFAST@ | spur, schematic |
-| power (mW) | at most 100 at typical | @POWER@ | | | power, schematic, analog top without the logic |
+| reference_spur (dBc) | at most -40 | -54.5 | -52.1 | -52.1 (1) | spur, schematic |
+| power (mW) | at most 100 at typical | 73.0 (1) | | | power, schematic, analog top without the logic |
 | lock_typical, lock | locked | @LOCKT@ | @LOCKS@ | @LOCKF@ | loop, schematic and model (two runs) |
 | model_agreement (%) | at most 20 | @AGT@ | @AGS@ | @AGF@ | loop: transistor run against the model (missed, pending) |
 | logic_bench (failures) | 0 | 3 | | | logic, model and Icarus (three listed misses, pending) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
+
+(1) The CI sign-off run stopped on an ngspice failure in the spur bench's pump deck at fast and
+printed the power deck's oscillator 100 MHz off lock, with the codes of the bank before its
+resize. Both were mended after it, and these figures are from `signoff sim
+signoff/truquad.toml spur --corner fast` and `... power --corner typ` of this version. Power
+splits into 70.9 mW from vcc (28.36 mA) and 2.1 mW from vdd (1.75 mA), with the oscillator at
+10.0022 GHz and the PFD error within 7 ps over the measuring window.
 
 The benches print more than the rows. From the same run:
 
@@ -57,10 +64,10 @@ The benches print more than the rows. From the same run:
 | drift at fixed codes, -40 to 125 C and supply +-5 % (MHz) | 6.3 and 1.6 | 4.9 and 1.4 | 8.2 and 1.6 | osc |
 | fine reach margin (goal at least 20 %) | 55.5 % | 48.8 % | 46.6 % | osc |
 | least tank swing at the codes in use (V peak differential) | 1.06 | 0.97 | 1.03 | osc |
-| sampler jitter from the noise budget, injected in the model (ps) | @SJT@ | @SJS@ | @SJF@ | model |
-| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.65 | 3.68 | @RIPF@ | spur |
-| PFD reset pulse (ns) | 0.42 | 0.59 | @RESF@ | spur |
-| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | @MISF@ | spur |
+| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.170 | 0.150 | model |
+| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.65 | 3.68 | 3.12 (1) | spur |
+| PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 (1) | spur |
+| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 (1) | spur |
 | settle_ns, pfd_offset_ps | @SETT@ | @SETS@ | @SETF@ | loop: settling run |
 
 The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
@@ -83,7 +90,8 @@ The lock transient and the tuning curves below were drawn from the runs of the f
 ## Running
 
 Two commands do all the set-up on a fresh machine of the project's kind (ngspice 45, OpenVAF,
-Icarus Verilog 13, Tcl 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`):
+Icarus Verilog 13, Tcl 8.6 with tcllib, Python 3 with numpy for the noise budget, and the IHP
+SG13G2 kit under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
@@ -93,39 +101,48 @@ Icarus Verilog 13, Tcl 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`
 The project needs the sign-off command `signoff`, which judges every row of the specification
 over the corners (`signoff run signoff/truquad.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows that are not met yet are listed, each with its reason, in
-`signoff/pending`, which CI prints. `make startup` runs the cold start of the always-on path,
-and `make model` the behavioural loop alone.
+`signoff/pending`, which CI prints. Other targets run one bench outside CI and keep its result:
+`make model` (the model bench at one corner), `make startup` (the cold start of the always-on
+path), `make sampler` (bbpd's decision point), `make review` (the DR1 and DR2 model runs),
+`make review-dr8`, `make logic-sweep` (the band search around the model) and `make synth`.
 
 ## CPU time
 
-The whole analog top on transistors costs about 37 ms of CPU for each 2 ps time step (the
-transistor run of the loop bench at typical: 863 s over 23,499 steps for 47 ns). The 480 ns of a
-settling loop would take about 240,000 steps, or about 2.5 hours a corner, so the loop bench
-uses the two runs that the specification allows and each figure names its run. The whole run
-stays the make target `make loop-whole`, which has not been run yet.
+CI runs every bench at every corner at once on 8 cores, so the wall times below are those of
+a shared machine. They are from the CI sign-off run of this version, which took 46.6 minutes in
+all with the loop bench stopping early at slow and fast (so a whole run takes longer, pending
+`ci_time`).
 
-| Run of the loop bench at typical | Simulated | Steps | CPU |
-|---|---|---|---|
-| transistor free pass, 2 ps maximum step | 11.4 ns | 5,751 | 230 s |
-| transistor run, 2 ps maximum step | 47 ns | 23,499 | 863 s |
-| settling run, 10 ps maximum step, gear | 483 ns | 58,432 | 853 s |
-| the whole loop bench, fits and model included | | | 32.4 min of ngspice analysis over 14 runs, 21.9 min wall beside the fast corner's run |
+| Bench | Wall time a corner in CI | Budget in the plan (CPU) |
+|---|---|---|
+| osc | 17 to 18 min (29 transients of 2.1 ns at 0.5 ps, about 31 CPU min) | 4 min |
+| model, fits and noise budget included | 26 to 30 min | 5 min |
+| spur | 15 to 17 min | 2 min |
+| power, typical only | 12 min (382 s of analysis alone) | 3 min |
+| loop | 29 min at typical | 15 min |
+| logic, no corners | 12 min (16 model cases, 35 CPU min) | 4 min wall |
 
-The loop bench is over its 15-minute budget, which stands in `signoff/pending`.
+The whole analog top on transistors costs 40 to 55 ms of CPU for each 2 ps time step (the
+loop bench's transistor run, with other benches running), so a settling loop of 480 ns would
+take hours a corner. The loop bench uses the two runs that the specification allows, each
+figure names its run, and the whole run stays the make target `make loop-whole`, which has not
+been run yet. Every bench over its budget stands in `signoff/pending`.
 
-The loop bench and its decks are described in [the loop bench](doc/loop_bench.rst), the block
-ports and the rules for wire loads and junction areas in [blocks](doc/blocks.rst), the review
-findings and the runs that cover them in [the design review](doc/design_review.rst), and every
-failure met so far in [design failures](doc/failures.rst).
+The loop bench and its decks are described in [the loop bench](doc/loop_bench.rst), the noise
+budget in [the noise budget](doc/noise_budget.rst), pll_ctrl's registers and sequence in [the
+register map](doc/registers.rst), the block ports and the rules for wire loads and junction
+areas in [blocks](doc/blocks.rst), the review findings and the runs that cover them in [the
+design review](doc/design_review.rst), and every failure met so far in [design
+failures](doc/failures.rst).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the parents `oscillator` and `pll` |
-| `rtl/` | pll_ctrl in SystemVerilog |
-| `model/` | the behavioural loop: Verilog-A oscillator and filter, and the co-simulation wrapper of pll_ctrl |
-| `bench/` | the loop bench `pll.tcl`, its decks under `bench/loop/` and the block testbenches under `bench/blocks/` |
+| `rtl/` | pll_ctrl in SystemVerilog: sequencer, Gray counter, count windows, lock detector, integral path and registers |
+| `model/` | the behavioural loop (Verilog-A oscillator and filter, the co-simulation wrapper of pll_ctrl) and the noise budget in Python |
+| `bench/` | one script or deck a bench (`osc.tcl`, `pll.tcl` for model and loop, `spur.tcl`, `power.sp`, `logic.tcl`), their decks in folders of the same names, block testbenches under `bench/blocks/`, shared Tcl under `bench/lib/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the waveform measurements and of pll_ctrl |
-| `doc/` | block interfaces, the design review and the design failures |
+| `tests/` | tests of the measurements, the noise budget and pll_ctrl, with their inputs under `tests/cases/` |
+| `doc/` | block interfaces, registers, the noise budget, the design review and the design failures |
