@@ -42,8 +42,8 @@ in `signoff/pending` with their reasons.
 | lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
 | reference_spur (dBc) | at most -40 | -54.5 | -52.1 | -52.1 (1) | spur, schematic |
 | power (mW) | at most 100 at typical | 73.0 (1) | | | power, schematic, analog top without the logic |
-| lock_typical, lock | locked | @LOCKT@ | @LOCKS@ | @LOCKF@ | loop, schematic and model (two runs) |
-| model_agreement (%) | at most 20 | @AGT@ | @AGS@ | @AGF@ | loop: transistor run against the model (missed, pending) |
+| lock_typical, lock | locked | locked (2) | locked (2) | locked (2) | loop, schematic and model (two runs) |
+| model_agreement (%) | at most 20 | 27.97 (2) | 8.08 (2) | 34.67 (2) | loop: transistor run against the model (missed, pending) |
 | logic_bench (failures) | 0 | 3 | | | logic, model and Icarus (three listed misses, pending) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
@@ -55,6 +55,13 @@ resize. Both were mended after it, and these figures are from `signoff sim
 signoff/truquad.toml spur --corner fast` and `... power --corner typ` of this version. Power
 splits into 70.9 mW from vcc (28.36 mA) and 2.1 mW from vdd (1.75 mA), with the oscillator at
 10.0022 GHz and the PFD error within 7 ps over the measuring window.
+
+(2) In the CI sign-off run the loop bench's transistor free pass found no operating point at
+slow and fast. With gmin raised in the loop decks, `signoff sim signoff/truquad.toml loop
+--corner C` of this version locked at all three corners and gave these figures (typical gave
+the same as in the CI run, 27.96 %). Each lock is the settling run (schematic blocks with the
+oscillator and dividers behavioural and fitted at the corner) together with the ten-cycle
+transistor run (schematic), and model_agreement compares the transistor run with the model.
 
 The benches print more than the rows. From the same run:
 
@@ -68,7 +75,7 @@ The benches print more than the rows. From the same run:
 | ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.65 | 3.68 | 3.12 (1) | spur |
 | PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 (1) | spur |
 | pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 (1) | spur |
-| settle_ns, pfd_offset_ps | @SETT@ | @SETS@ | @SETF@ | loop: settling run |
+| settle_ns, pfd_offset_ps | 96.9 ns, +5.23 ps (2) | 81.5 ns, +1.88 ps (2) | 86.4 ns, +2.56 ps (2) | loop: settling run |
 
 The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
 The cold start of the always-on path (`make startup`, transistors and co-simulated logic) at
