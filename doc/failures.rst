@@ -440,3 +440,12 @@ Transistor run held off by the pump.
   of about 14 ns, to save time, which puts more of the start-up transient inside the ten cycles.
   The row is still missed (26.4 % at typical, 33.3 % at fast in the loop bench's own runs); the
   fix to build is pfd_en raised a few cycles ahead of a step taken in lock.
+
+Operating points after the vvar change.
+  With vvar's replica on a CTAT current, the CI sign-off run found no operating point in ptat's
+  core npn13G2 in the loop bench's transistor free pass at slow and fast and in the spur bench's
+  pump deck at fast, so those rows had no figure there. Gmin raised to 1e-10 S let the free pass
+  converge at both corners, where a 1 Tohm shunt on every node helped only at slow. The loop's
+  transistor and settling decks now run at that gmin, and the pump deck starts ptat from the
+  spur bench's own start run with the shunt, which moved the pump currents by under 0.01 %. The
+  loop then locked at all three corners (loop bench runs after the change, schematic).
