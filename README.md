@@ -24,8 +24,10 @@ first-order delta-sigma dither. There is no integrating capacitor and nothing to
 
 ## Results
 
-Every figure below is from the CI sign-off run of this version (`signoff run
+Every figure below is from the CI sign-off run of commit 6c119e6 (`signoff run
 signoff/truquad.toml` in a clean clone), at the corner named, unless another run is named.
+Its osc, model and logic benches and their circuits are unchanged since then; the spur, power
+and loop decks were mended after it, as notes (1) and (2) say.
 The oscillator, spur, power and loop figures are from the schematic (no layout is drawn yet);
 the model's figures are from the behavioural loop with its parameters fitted to the
 schematic's block benches at the same corner. Rows that are not met or not measured yet stand
