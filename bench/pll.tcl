@@ -582,43 +582,6 @@ proc pll::cycles_preset {waves held kfine} {
     return [list $code [expr {$frequency / $moved}] $frequency]
 }
 
-# Node voltages of a run's initial transient solution, from its log, as .nodeset lines. Branch
-# currents and the nodes in skip are left out.
-proc pll::op_nodesets {log skip} {
-    set lines [split $log \n]
-    set start [lsearch -regexp $lines {^Initial Transient Solution}]
-    if {$start < 0} {
-        error "pll.tcl: the log holds no initial transient solution"
-    }
-    set text ""
-    set count 0
-    set table 0
-    foreach line [lrange $lines [expr {$start + 1}] end] {
-        if {!$table} {
-            set table [regexp {^Node\s+Voltage\s*$} $line]
-            continue
-        }
-        if {[string match ----* $line]} {
-            continue
-        }
-        if {[string trim $line] eq ""} {
-            break
-        }
-        if {[llength $line] != 2 || ![measure::is_number [lindex $line 1]]} {
-            error "pll.tcl: unreadable line in the initial transient solution: $line"
-        }
-        lassign $line node value
-        if {[string match *#* $node] || $node in $skip} {
-            continue
-        }
-        append text ".nodeset v($node)=$value\n"
-        incr count
-    }
-    if {$count == 0} {
-        error "pll.tcl: the initial transient solution lists no node voltage"
-    }
-    return $text
-}
 
 # The locked pass differs from the free pass only in its codes and pfd_en, so its operating
 # point starts from the free pass's own: at fast the Newton iteration from zero failed for a

@@ -171,43 +171,7 @@ proc bench::operating_point {} {
     set nodesets ""
     set run [ripple_folder start $guess 0 none]
     add [list $run]
-    set nodesets [initial_nodesets [finish [lindex $run 0]] {vcc vdd bias_en}]
-}
-
-# Node voltages of a run's initial transient solution, from its log, as .nodeset lines. Branch
-# currents and the nodes in skip are left out.
-proc bench::initial_nodesets {log skip} {
-    set lines [split $log \n]
-    set start [lsearch -regexp $lines {^Initial Transient Solution}]
-    if {$start < 0} {
-        error "spur.tcl: the log holds no initial transient solution"
-    }
-    set text ""
-    set table 0
-    foreach line [lrange $lines [expr {$start + 1}] end] {
-        if {!$table} {
-            set table [regexp {^Node\s+Voltage\s*$} $line]
-            continue
-        }
-        if {[string match ----* $line]} {
-            continue
-        }
-        if {[string trim $line] eq ""} {
-            break
-        }
-        if {[llength $line] != 2 || ![measure::is_number [lindex $line 1]]} {
-            error "spur.tcl: unreadable line in the initial transient solution: $line"
-        }
-        lassign $line node value
-        if {[string match *#* $node] || $node in $skip} {
-            continue
-        }
-        append text ".nodeset v($node)=$value\n"
-    }
-    if {$text eq ""} {
-        error "spur.tcl: the initial transient solution lists no node voltage"
-    }
-    return $text
+    set nodesets [spice::op_nodesets [finish [lindex $run 0]] {vcc vdd bias_en}]
 }
 
 # How late the feedback edge reaches the PFD in the first cycle of a short run

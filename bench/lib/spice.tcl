@@ -6,7 +6,7 @@ package provide spice 1.0
 
 namespace eval spice {
     namespace export setting need write_file read_file folder ngspice_start ngspice_finish \
-        ngspice meas print cpu_note
+        ngspice meas op_nodesets print cpu_note
     variable root
     variable run
     variable parents {oscillator pll}
@@ -132,6 +132,44 @@ proc spice::meas {log name} {
         }
     }
     error "measure $name failed or is missing"
+}
+
+# Node voltages of a run's initial transient solution, from its log, as .nodeset lines. Branch
+# currents and the nodes in skip are left out.
+proc spice::op_nodesets {log skip} {
+    set lines [split $log \n]
+    set start [lsearch -regexp $lines {^Initial Transient Solution}]
+    if {$start < 0} {
+        error "the log holds no initial transient solution"
+    }
+    set text ""
+    set count 0
+    set table 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {!$table} {
+            set table [regexp {^Node\s+Voltage\s*$} $line]
+            continue
+        }
+        if {[string match ----* $line]} {
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            break
+        }
+        if {[llength $line] != 2 || ![measure::is_number [lindex $line 1]]} {
+            error "unreadable line in the initial transient solution: $line"
+        }
+        lassign $line node value
+        if {[string match *#* $node] || $node in $skip} {
+            continue
+        }
+        append text ".nodeset v($node)=$value\n"
+        incr count
+    }
+    if {$count == 0} {
+        error "the initial transient solution lists no node voltage"
+    }
+    return $text
 }
 
 # Results
