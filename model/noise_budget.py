@@ -14,6 +14,11 @@ BOLTZMANN = 1.380649e-23
 # noise, which peaks where its ISF does, is expected to move it by a few dB and no more.
 LEESON_TOLERANCE = 6.0
 
+# The tail step after the kicks: each level is held this long, and its first part is left out
+# of the frequency fit. A kick or a step leaves the frequency settling for about 1 ns.
+PUSH_WINDOW = 1.4e-9
+PUSH_SETTLE = 0.8e-9
+
 # integration band of the jitter row, and the frequency grid of the budget
 BAND = (1e4, 1e8)
 GRID = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 801)
@@ -72,6 +77,71 @@ def read_noise(path):
     if np.any(density < 0):
         raise BudgetError(f"{path}: negative noise density")
     return frequency, density
+
+
+def read_raw(path):
+    """Names and values (points by vectors) of an ngspice ASCII raw file holding one real plot."""
+    if not os.path.isfile(path):
+        raise BudgetError(f"{path} is missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    counts = {}
+    for line in lines:
+        for key in ("No. Variables", "No. Points"):
+            if line.startswith(key + ":"):
+                field = line.split(":", 1)[1].strip()
+                if not field.isdigit():
+                    raise BudgetError(f"{path}: {key} is not a count")
+                counts[key] = int(field)
+    if len(counts) != 2 or "Variables:" not in lines or "Values:" not in lines:
+        raise BudgetError(f"{path} is not an ASCII raw file")
+    variables, points = counts["No. Variables"], counts["No. Points"]
+    first, start = lines.index("Variables:"), lines.index("Values:")
+    names = [line.split("\t")[2] if len(line.split("\t")) > 2 else "" for line in lines[first + 1:start]]
+    if len(names) != variables or not all(names):
+        raise BudgetError(f"{path} lists {len(names)} readable variables, {variables} expected")
+    tokens = " ".join(lines[start + 1:]).split()
+    if points < 1 or len(tokens) != points * (variables + 1):
+        raise BudgetError(f"{path} holds {len(tokens)} values, not {points} points of {variables} variables")
+    try:
+        table = np.array([float(token) for token in tokens]).reshape(points, variables + 1)
+    except ValueError:
+        raise BudgetError(f"{path} holds a value that is not a number")
+    if not np.all(np.isfinite(table)):
+        raise BudgetError(f"{path} holds a value that is not finite")
+    return names, table[:, 1:]
+
+
+FLICKER = ("flicker", "1overf", "1/f")
+
+
+def read_flicker(path, instance):
+    """Frequency and the flicker density at the output of the devices under one instance, from
+    a .noise run with a summary of every device's sources."""
+    names, data = read_raw(path)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise BudgetError(f"{path} is not a .noise spectrum")
+    columns = [index for index, name in enumerate(names)
+               if name.startswith("onoise_") and f".{instance}." in name and any(key in name for key in FLICKER)]
+    if not columns:
+        raise BudgetError(f"{path} holds no flicker source of {instance}")
+    frequency = data[:, names.index("frequency")]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BudgetError(f"{path}: frequencies are not positive and increasing")
+    return frequency, np.sqrt(np.sum(data[:, columns] ** 2, axis=1))
+
+
+def gated_pump(off, on, flicker, duty):
+    """Mean vctrl noise (V^2/Hz) of a pump whose sources conduct for duty of each cycle.
+
+    Noise of the sources while they conduct is white noise chopped by the duty, which keeps
+    duty of its power, or flicker, whose slow part passes the chopper as duty squared.
+    """
+    if not 0 < duty < 1:
+        raise BudgetError(f"pump duty {duty:.3g} is outside 0 to 1")
+    gated = np.maximum(on - off, 0.0)
+    flicker = np.clip(flicker, 0.0, gated)
+    return off + duty * (gated - flicker) + duty ** 2 * flicker
 
 
 def read_waves(path, needed):
@@ -164,8 +234,9 @@ def kick_times(frequency, count, spacing, start):
     return [start + period * k * walk for k in range(count)]
 
 
-def write_kicks(spice_path, list_path, times, charge, width, stop, step):
-    """Kicks of charge into tp and out of tn, each a triangle of width seconds."""
+def write_kicks(spice_path, list_path, times, charge, width, stop, step, push=None):
+    """Kicks of charge into tp and out of tn, each a triangle of width seconds, and a step of
+    extra tail current (push: up, down, current) after the kicks."""
     positive = ["0 0"]
     for time in times:
         peak = 2 * charge / width
@@ -174,14 +245,51 @@ def write_kicks(spice_path, list_path, times, charge, width, stop, step):
     with open(spice_path, "w") as handle:
         handle.write(f"ikick_p 0 tp pwl({source})\n")
         handle.write(f"ikick_n tn 0 pwl({source})\n")
+        if push:
+            up, down, current = push
+            handle.write(f"ipush xosc.xcore.emit 0 pwl(0 0 {up:.6e} 0 {up + width:.6e} {current:.6e} "
+                         f"{down:.6e} {current:.6e} {down + width:.6e} 0)\n")
         handle.write(f".tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}\n")
     with open(list_path, "w") as handle:
         handle.write("time charge\n")
         for time in times:
             handle.write(f"{time + width / 2:.9e} {charge:.6e}\n")
+    if push:
+        with open(os.path.join(os.path.dirname(list_path), "push.txt"), "w") as handle:
+            handle.write("up down current\n")
+            handle.write(f"{push[0] + width / 2:.9e} {push[1] + width / 2:.9e} {push[2]:.6e}\n")
 
 
-def impulse_sensitivity(time, tank, kicks, charges, settle=2, order=3):
+def read_push(path):
+    """Times and current of the tail step, as written by write_kicks."""
+    names, data = read_table(path, minimum_rows=1)
+    if names != ["up", "down", "current"] or len(data) != 1:
+        raise BudgetError(f"{path} is not a tail step")
+    up, down, current = data[0]
+    if not up < down or current == 0:
+        raise BudgetError(f"{path}: the tail step is empty")
+    return up, down, current
+
+
+def tail_pushing(time, tank, up, down, current, settle):
+    """Frequency shift per ampere of extra tail current (Hz/A).
+
+    The tank's frequency is fitted over three windows, before the step, on it and after it,
+    each starting settle seconds after an edge of the step; the mean of the outer two takes
+    out a linear drift of the free-running frequency.
+    """
+    edges = crossings(time, tank, 0.0, "rise")
+    windows = [(up - (down - up) + settle, up), (up + settle, down), (down + settle, 2 * down - up)]
+    frequencies = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 4:
+            raise BudgetError(f"{len(inside)} tank cycles from {start:.4g} to {stop:.4g} s, too few for the tail step")
+        frequencies.append(1.0 / np.polyfit(np.arange(len(inside)), inside, 1)[0])
+    return (frequencies[1] - 0.5 * (frequencies[0] + frequencies[2])) / current
+
+
+def impulse_sensitivity(time, tank, kicks, charges, settle=2, order=3, end=None):
     """Phase of each kick in the cycle and the phase step per charge (rad/C).
 
     Rising zero crossings of the tank are fitted with a slow polynomial drift plus one step after
@@ -190,6 +298,8 @@ def impulse_sensitivity(time, tank, kicks, charges, settle=2, order=3):
     """
     edges = crossings(time, tank, 0.0, "rise")
     edges = edges[edges > kicks[0] - 6e-10]
+    if end is not None:
+        edges = edges[edges < end]
     if len(edges) < 4 * len(kicks):
         raise BudgetError(f"{len(edges)} tank cycles around {len(kicks)} kicks, too few to fit")
     period = float(np.median(np.diff(edges)))
@@ -241,8 +351,9 @@ def fourier_fit(phases, values, harmonics=6):
     return evaluate
 
 
-def held_points(time, waves, start, count):
-    """Node voltages at count phases of the first whole tank cycle after start."""
+def held_points(time, waves, start, count, end=None):
+    """Node voltages at count phases of the first whole tank cycle after start, and the tank's
+    amplitude from start to end."""
     edges = crossings(time, waves["tank"], 0.0, "rise")
     edges = edges[edges >= start]
     if len(edges) < 2:
@@ -254,18 +365,22 @@ def held_points(time, waves, start, count):
     held = {}
     for key, name in nodes.items():
         held[key] = np.interp(first + period * phases / (2 * math.pi), time, waves[name])
-    amplitude = 0.5 * (waves["tank"][time >= start].max() - waves["tank"][time >= start].min())
+    span = (time >= start) & (time < (time[-1] if end is None else end))
+    amplitude = 0.5 * (waves["tank"][span].max() - waves["tank"][span].min())
     return phases, held, amplitude
 
 
 # Oscillator
 
-def oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, flicker_reference=1e8):
-    """Open-loop phase noise S_phi (rad^2/Hz, one-sided) of the oscillator at offsets.
+def oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, pushing, flicker_reference=1e8):
+    """Open-loop phase noise S_phi (rad^2/Hz, one-sided) of the oscillator at offsets, white
+    and flicker parts.
 
     spectra holds, for every held point, the frequency and the density of i(tp) - i(tn), which
     is twice the differential noise current. White noise near f0 goes through the rms of the
-    effective ISF; the excess at low frequency over flicker_reference goes through its mean.
+    effective ISF. The excess at low frequency over flicker_reference is the tail current's
+    slow noise, which the conducting side carries whole at most points of the cycle; its median
+    over the points moves the frequency by pushing (Hz/A).
     """
     sensitivity = isf(point_phases)
     white = []
@@ -277,11 +392,10 @@ def oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, flicker_refe
         floor = log_interpolate(frequency, current, [flicker_reference])[0]
         flicker.append(np.maximum(low - floor, 0.0))
     white = np.array(white)
-    flicker = np.array(flicker)
-    effective_white = float(np.mean(sensitivity ** 2 * white))
-    effective_flicker = np.mean(sensitivity[:, None] * np.sqrt(flicker), axis=0) ** 2
+    tail = np.median(np.array(flicker), axis=0)
     omega = 2 * math.pi * np.asarray(offsets)
-    return (effective_white + effective_flicker) / omega ** 2, white
+    effective_white = float(np.mean(sensitivity ** 2 * white))
+    return effective_white / omega ** 2, (2 * math.pi * pushing) ** 2 * tail / omega ** 2, white
 
 
 def tank_from_admittance(frequency, real, imaginary):
@@ -574,9 +688,11 @@ def write_held(path, phases, held):
 
 def command_kicks(arguments):
     times = kick_times(arguments.f0, arguments.count, arguments.spacing, arguments.start)
-    stop = times[-1] + (arguments.spacing + 1) / arguments.f0
+    up = times[-1] + PUSH_WINDOW
+    down = up + PUSH_WINDOW
+    stop = down + PUSH_WINDOW
     write_kicks(os.path.join(arguments.folder, "kicks.spice"), os.path.join(arguments.folder, "kicks.txt"),
-                times, arguments.charge, arguments.width, stop, arguments.step)
+                times, arguments.charge, arguments.width, stop, arguments.step, (up, down, arguments.push))
 
 
 def command_held(arguments):
@@ -596,17 +712,20 @@ def oscillator_results(isf_folder, noise_folder, points, offsets):
     time, waves = read_waves(os.path.join(isf_folder, "isf_waves.txt"),
                              ["tank", "v(tp)", "v(tn)", "v(xosc.xcore.base_p)", "v(xosc.xcore.base_n)", "v(xosc.xcore.emit)"])
     kicks, charges = read_kicks(os.path.join(isf_folder, "kicks.txt"))
-    phases, sensitivity, f0, residual = impulse_sensitivity(time, waves["tank"], kicks, charges)
-    point_phases, _, amplitude = held_points(time, waves, kicks[0] - 3.0 / f0, points)
+    up, down, current = read_push(os.path.join(isf_folder, "push.txt"))
+    phases, sensitivity, f0, residual = impulse_sensitivity(time, waves["tank"], kicks, charges, end=up)
+    point_phases, _, amplitude = held_points(time, waves, kicks[0] - 3.0 / f0, points, up)
+    pushing = tail_pushing(time, waves["tank"], up, down, current, PUSH_SETTLE)
     spectra = [read_noise(os.path.join(noise_folder, f"osc_noise_{index}.txt")) for index in range(points)]
     isf = fourier_fit(phases, sensitivity)
-    s_phi, white = oscillator_phase_noise(isf, point_phases, spectra, f0, offsets)
+    s_white, s_flicker, white = oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, pushing)
+    s_phi = s_white + s_flicker
     names, data = read_table(os.path.join(noise_folder, "tank_ac.txt"), minimum_rows=5)
     if names != ["frequency", "yreal", "yimag"]:
         raise BudgetError("tank_ac.txt is not the tank admittance")
     resonance, resistance, quality = tank_from_admittance(data[:, 0], data[:, 1], data[:, 2])
     return dict(phases=phases, sensitivity=sensitivity, f0=f0, residual=residual, amplitude=amplitude,
-                s_phi=s_phi, white=white, resonance=resonance, resistance=resistance, quality=quality,
+                s_phi=s_phi, s_white=s_white, pushing=pushing, white=white, resonance=resonance, resistance=resistance, quality=quality,
                 isf=isf, point_phases=point_phases)
 
 
@@ -630,7 +749,7 @@ def block_results(levels, folders, fref):
 
 def command_budget(arguments):
     parameters = read_parameters(arguments.parameters)
-    for name in ("ipup", "ipdn", "r", "cr", "kvp", "kfine", "fref", "ratio", "shift", "tpfd", "npre", "temp"):
+    for name in ("ipup", "ipdn", "r", "cr", "kvp", "kfine", "fref", "ratio", "shift", "tpfd", "treset", "npre", "temp"):
         if name not in parameters:
             raise BudgetError(f"loop parameter {name} is missing")
     f0 = parameters["fref"] * parameters["ratio"]
@@ -645,12 +764,16 @@ def command_budget(arguments):
     blocks = block_results(levels, arguments.cml, parameters["fref"])
     sampler = math.sqrt(sum(blocks[name]["sigma"] ** 2 for name in ("rx", "bb", "d1", "d2", "d3", "d4", "d5")))
 
-    # pump, both sources on for a share of the cycle
+    # pump, both sources on for the PFD's reset pulse
     on_frequency, on_density = read_noise(os.path.join(arguments.pump, "pump_noise_on.txt"))
     off_frequency, off_density = read_noise(os.path.join(arguments.pump, "pump_noise_off.txt"))
-    share = arguments.pump_share
-    vctrl = share * log_interpolate(on_frequency, on_density, offsets) ** 2 \
-        + (1 - share) * log_interpolate(off_frequency, off_density, offsets) ** 2
+    on_flicker = read_flicker(os.path.join(arguments.pump, "pump_on.raw"), "xcp")
+    off_flicker = read_flicker(os.path.join(arguments.pump, "pump_off.raw"), "xcp")
+    duty = parameters["treset"] * parameters["fref"]
+    vctrl = gated_pump(log_interpolate(off_frequency, off_density, offsets) ** 2,
+                       log_interpolate(on_frequency, on_density, offsets) ** 2,
+                       log_interpolate(*on_flicker, offsets) ** 2 - log_interpolate(*off_flicker, offsets) ** 2,
+                       duty)
 
     # fine bank cells
     c_off, q_off = read_cell(os.path.join(arguments.bank, "cell_off.txt"))
@@ -683,6 +806,7 @@ def command_budget(arguments):
     factor = float(np.mean(osc["white"])) / tank_noise
     leeson_dbc = leeson(offset, osc["f0"], osc["quality"], osc["resistance"], osc["amplitude"], factor, temperature)
     isf_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_phi"])) / 2)
+    white_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_white"])) / 2)
 
     out = sys.stdout
     print(f"jitter_ps = {total_jitter * 1e12:.6g}", file=out)
@@ -693,6 +817,7 @@ def command_budget(arguments):
         print(f"about_{name}: {description}", file=out)
     print(f"dsm_formula_ps = {dsm_formula(loop.step, loop.control_rate, f0) * 1e12:.6g}", file=out)
     print(f"sampler_jitter_ps = {sampler * 1e12:.6g}", file=out)
+    print(f"pump_duty = {duty:.6g}", file=out)
     for block in BLOCKS:
         print(f"edge_{block}_fs = {blocks[block]['sigma'] * 1e15:.6g}", file=out)
     print(f"loop_bandwidth_mhz = {bandwidth / 1e6:.6g}", file=out)
@@ -705,11 +830,13 @@ def command_budget(arguments):
     print(f"tank_resistance_ohm = {osc['resistance']:.6g}", file=out)
     print(f"tank_q = {osc['quality']:.6g}", file=out)
     print(f"noise_factor = {factor:.6g}", file=out)
+    print(f"osc_pushing_mhz_per_ma = {osc['pushing'] / 1e9:.6g}", file=out)
     print(f"osc_pn_1mhz_dbc = {isf_dbc:.6g}", file=out)
+    print(f"osc_pn_1mhz_white_dbc = {white_dbc:.6g}", file=out)
     print(f"leeson_1mhz_dbc = {leeson_dbc:.6g}", file=out)
-    print(f"leeson_difference_db = {isf_dbc - leeson_dbc:.6g}", file=out)
-    verdict = "within" if abs(isf_dbc - leeson_dbc) <= LEESON_TOLERANCE else "more than"
-    print(f"leeson_check: the ISF estimate lies {verdict} {LEESON_TOLERANCE:g} dB from Leeson's at 1 MHz", file=out)
+    print(f"leeson_difference_db = {white_dbc - leeson_dbc:.6g}", file=out)
+    verdict = "within" if abs(white_dbc - leeson_dbc) <= LEESON_TOLERANCE else "more than"
+    print(f"leeson_check: the ISF estimate of thermal noise lies {verdict} {LEESON_TOLERANCE:g} dB from Leeson's at 1 MHz", file=out)
     print(f"fine_cell_c_on_ff = {c_on * 1e15:.6g}", file=out)
     print(f"fine_cell_c_off_ff = {c_off * 1e15:.6g}", file=out)
     print(f"fine_cell_q_on = {q_on:.6g}", file=out)
@@ -769,6 +896,7 @@ def main(argv=None):
     kicks.add_argument("--charge", type=float, default=10e-15)
     kicks.add_argument("--width", type=float, default=4e-12)
     kicks.add_argument("--step", type=float, default=2e-12)
+    kicks.add_argument("--push", type=float, default=0.2e-3)
 
     held = commands.add_parser("held", help="held tank points from the ISF transient")
     held.add_argument("--isf", required=True)
@@ -789,7 +917,6 @@ def main(argv=None):
     budget.add_argument("--parameters", required=True)
     budget.add_argument("--points", type=int, default=16)
     budget.add_argument("--after", type=float, default=0.6e-9)
-    budget.add_argument("--pump-share", type=float, default=0.2)
     budget.add_argument("--table")
 
     drawing = commands.add_parser("plot", help="phase noise of I by source, from a budget table (needs matplotlib)")

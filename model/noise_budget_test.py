@@ -53,7 +53,8 @@ def test_isf_matches_leeson():
     frequency = np.logspace(5, 11, 31)
     density = 2 * math.sqrt(4 * nb.BOLTZMANN * temperature / resistance) * np.ones_like(frequency)
     points = 2 * math.pi * np.arange(16) / 16
-    s_phi, _ = nb.oscillator_phase_noise(isf, points, [(frequency, density)] * 16, f0, np.array([1e6]))
+    s_phi, s_flicker, _ = nb.oscillator_phase_noise(isf, points, [(frequency, density)] * 16, f0, np.array([1e6]), 1e10)
+    close(s_flicker[0], 0.0, 1e-30, "flicker part of white noise")
     expected = nb.leeson(1e6, f0, quality, resistance, amplitude, 1.0, temperature)
     close(10 * math.log10(s_phi[0] / 2), expected, 0.5, "ISF phase noise against Leeson")
 
@@ -155,6 +156,71 @@ def test_isf_sign():
     at_zero = sensitivity[np.argmin(np.abs(np.angle(np.exp(1j * phases))))]
     if at_zero <= 0:
         raise Failure(f"a phase advance came out as {at_zero:.3g} rad/C")
+
+
+def synthetic_push(pushing, drift=0.0):
+    """Tank crossings of a 10 GHz oscillator with a 0.2 mA tail step from 3 to 5 ns"""
+    f0, current, up, down = 10e9, 0.2e-3, 3e-9, 5e-9
+    time = np.arange(0, 7e-9, 0.5e-12)
+    frequency = f0 + drift * time + pushing * current * ((time >= up) & (time < down))
+    phase = 2 * math.pi * np.cumsum(frequency) * 0.5e-12
+    return time, np.sin(phase), up, down, current
+
+
+def test_pushing_known():
+    # 6.7 MHz/mA over a drift of 50 MHz/us, and the opposite sign
+    for pushing in (6.7e9, -3.1e9):
+        time, tank, up, down, current = synthetic_push(pushing, drift=5e13)
+        close(nb.tail_pushing(time, tank, up, down, current, 0.5e-9), pushing, 0.01 * abs(pushing), "tail pushing")
+
+
+def test_flicker_pushing():
+    # 1e-19 A^2/Hz of slow tail noise at 1 MHz, less its 1e-21 at 100 MHz, pushed at 5 MHz/mA,
+    # is (5e9 / 1e6)^2 0.99e-19 = 2.475e-12 rad^2/Hz. One point with ten times the excess must
+    # not move the median.
+    f0 = 10e9
+    frequency = np.logspace(5, 11, 61)
+    floor = 1e-22
+    excess = 1e-19 * (1e6 / frequency)
+    spectra = []
+    for index in range(16):
+        scale = 10.0 if index == 3 else 1.0
+        spectra.append((frequency, 2 * np.sqrt(floor + scale * excess)))
+    isf = nb.fourier_fit(2 * math.pi * np.arange(24) / 24, np.cos(2 * math.pi * np.arange(24) / 24) * 1e12)
+    points = 2 * math.pi * np.arange(16) / 16
+    _, s_flicker, _ = nb.oscillator_phase_noise(isf, points, spectra, f0, np.array([1e6]), 5e9)
+    close(s_flicker[0] / 2.475e-12, 1.0, 0.01, "flicker phase noise over its known value")
+
+
+def test_push_garbled():
+    time, tank, up, down, current = synthetic_push(6.7e9)
+    raises(nb.tail_pushing, time[time < 4e-9], tank[time < 4e-9], up, down, current, 0.5e-9)
+    raises(nb.read_push, case("noise_kicks_garbled.txt"))
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "push.txt")
+        with open(path, "w") as handle:
+            handle.write("up down current\n5e-9 3e-9 2e-4\n")
+        raises(nb.read_push, path)
+
+
+def test_pump_gating():
+    # off 1, on 1 + 4 white + 9 flicker, duty 0.1: 1 + 0.4 + 0.09
+    off, on, flicker = np.array([1.0]), np.array([14.0]), np.array([9.0])
+    close(nb.gated_pump(off, on, flicker, 0.1)[0], 1.49, 1e-9, "chopped pump noise")
+    close(nb.gated_pump(off, on, np.array([0.0]), 0.1)[0], 2.3, 1e-9, "chopped white pump noise")
+    raises(nb.gated_pump, off, on, flicker, 1.5)
+
+
+def test_raw_flicker():
+    # pump flicker sources 3e-8 and 4e-8 V/sqrt(Hz) at the first point, 6e-8 and 8e-8 at the
+    # second, beside a flicker source outside the pump and thermal noise inside it
+    frequency, flicker = nb.read_flicker(case("noise_pump_ok.raw"), "xcp")
+    close(frequency[1], 1e4, 1e-6, "second frequency")
+    close(flicker[0], 5e-8, 1e-12, "pump flicker at 1 kHz")
+    close(flicker[1], 1e-7, 1e-12, "pump flicker at 10 kHz")
+    raises(nb.read_flicker, case("noise_pump_ok.raw"), "xpfd")
+    raises(nb.read_flicker, case("noise_pump_cut.raw"), "xcp")
+    raises(nb.read_flicker, case("noise_missing.raw"), "xcp")
 
 
 # Worst picks

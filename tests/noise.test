@@ -31,6 +31,10 @@ test noise-1.9 {edge jitter weights levels by time, in both orders} {check edge_
 test noise-1.10 {loop crossover and transfer limits} {check loop_crossover} pass
 test noise-1.11 {ISF recovered from a tank with known phase steps} {check isf_known} pass
 test noise-1.12 {a phase advance comes out positive} {check isf_sign} pass
+test noise-1.13 {tail pushing of both signs over a drifting frequency} {check pushing_known} pass
+test noise-1.14 {slow tail noise through the pushing, median over the held points} {check flicker_pushing} pass
+test noise-1.15 {pump noise chopped by the reset pulse, white and flicker} {check pump_gating} pass
+test noise-1.16 {pump flicker summed from a raw file of every device's sources} {check raw_flicker} pass
 
 # Worst picks
 test noise-2.1 {largest source and worst corner with unequal values in both orders} {check worst_both_orders} pass
@@ -43,7 +47,8 @@ test noise-3.4 {garbled ISF waves and kick lists fail} {check isf_garbled} pass
 test noise-3.5 {kicks that leave part of the cycle unsampled fail} {check isf_unsampled} pass
 test noise-3.6 {garbled loop parameters fail} {check parameters_garbled} pass
 test noise-3.7 {the budget fails when its runs are missing} {check budget_missing_run} pass
-test noise-3.8 {an unknown check name fails} {string match pass [check no_such_check]} 0
+test noise-3.8 {a garbled tail step or too few cycles around it fails} {check push_garbled} pass
+test noise-3.9 {an unknown check name fails} {string match pass [check no_such_check]} 0
 
 # Bank codes for the decks
 lappend auto_path [file join $root bench lib]

@@ -210,7 +210,7 @@ proc noise::budget {osc pump {parallel 0}} {
         lappend parameters $name=[dict get $osc $name]
     }
     lappend parameters npre=[dict get $osc fine]
-    foreach name {ipup ipdn r cr tpfd} {
+    foreach name {ipup ipdn r cr tpfd treset} {
         lappend parameters $name=[dict get $pump $name]
     }
     set run $spice::run

@@ -36,15 +36,20 @@ xvar vcc vcc vctrl vvar 0 varactor
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(vctrl) vup dec 10 1e3 1e10
+set filetype=ascii
+
+* every device's sources are kept, so the budget can chop the pump's flicker apart
+noise v(vctrl) vup dec 10 1e3 1e10 1
 setplot noise1
 wrdata pump_noise_off.txt onoise_spectrum
+write pump_off.raw
 setplot const
 alter vup dc = $&vdd_level
 alter vdn dc = $&vdd_level
-noise v(vctrl) vup dec 10 1e3 1e10
+noise v(vctrl) vup dec 10 1e3 1e10 1
 setplot noise3
 wrdata pump_noise_on.txt onoise_spectrum
+write pump_on.raw
 rusage time
 quit
 .endc
