@@ -778,8 +778,10 @@ proc pll::model_mode {} {
     variable jitter
     lassign [fits] osc pump
 
-    # The noise budget sets the sampler jitter that the transfer runs inject.
-    set budget [noise::budget $osc $pump 1]
+    # The noise budget sets the sampler jitter that the transfer runs inject. Its decks run
+    # side by side unless PLL_JOBS asks for one run at a time.
+    set parallel [expr {!([info exists ::env(PLL_JOBS)] && $::env(PLL_JOBS) eq "1")}]
+    set budget [noise::budget $osc $pump $parallel]
     set jitter [expr {[dict get $budget sampler_jitter_ps] * 1e-12}]
     foreach line [split [string trim [dict get $budget report]] \n] {
         puts "noise budget: $line"
@@ -1204,7 +1206,9 @@ proc pll::model_transfer_run {name parameters case} {
     variable settle_cycles
     variable span_cycles
     set period [expr {1.0 / $fref}]
-    set count [expr {$settle_cycles + $span_cycles + 64}]
+
+    # The run stops 3.5 periods after the span, which leaves room for the last feedback edge.
+    set count [expr {$settle_cycles + $span_cycles + 4}]
     set span [expr {$span_cycles * $period}]
     set parameters [dict merge $parameters [dict get $case overrides]]
 
