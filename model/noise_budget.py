@@ -585,7 +585,7 @@ SOURCES = [
     ("dsm", "delta-sigma quantisation of the fine bank"),
     ("oscillator", "oscillator core and tank"),
     ("pump", "pump, R and vctrl"),
-    ("reference", "ref_rx and clk_ref converter"),
+    ("reference", "ref_rx, clk_ref converter and PFD"),
     ("chain", "divider chain D1 to D5 and clk_fb converter"),
     ("d1", "vco_buffer, D1 and the I buffer"),
     ("bang_bang", "bang-bang dither"),
@@ -617,6 +617,185 @@ PINS = {
 for _stage, (_master, _slave) in {"d2": ("xd2", "d3"), "d3": ("xd3", "d4"), "d4": ("xd4", "d5"), "d5": ("xd5", "fb")}.items():
     PINS[_stage] = {f"{_stage}_mp": f"v({_master}.mp)", f"{_stage}_mn": f"v({_master}.mn)",
                     f"{_stage}_op": f"v({_slave}p)", f"{_stage}_on": f"v({_slave}n)"}
+
+
+# PFD stages that time UP: the flip-flop's clock to Q path at the reference edge, and its
+# reset to Q path. Each is an input node, an output node and the edge of UP it belongs to.
+# The common reset logic moves UP and DN together, so it is left out.
+PFD_STAGES = [
+    ("rise", "ref", "xpfd.xffup.clkneg"),
+    ("rise", "xpfd.xffup.clkneg", "xpfd.xffup.clkpos"),
+    ("rise", "xpfd.xffup.clkpos", "xpfd.xffup.net5"),
+    ("rise", "xpfd.xffup.net5", "xpfd.xffup.net1"),
+    ("rise", "xpfd.xffup.net1", "up"),
+    ("fall", "xpfd.rstb", "xpfd.xffup.net6"),
+    ("fall", "xpfd.xffup.net6", "xpfd.xffup.net4"),
+    ("fall", "xpfd.xffup.net4", "xpfd.xffup.net5"),
+    ("fall", "xpfd.xffup.net5", "xpfd.xffup.net1"),
+    ("fall", "xpfd.xffup.net1", "up"),
+]
+
+
+def pfd_instants(raw_path, vdd):
+    """Held instants of every PFD stage: node voltages where its input passes each level on
+    the way to its output's edge, the time the input spends near each level, and the output's
+    slope at each instant and at its crossing."""
+    names, data = read_raw(raw_path)
+    if "time" not in names:
+        raise BudgetError(f"{raw_path} is not a transient")
+    time = data[:, names.index("time")]
+    nodes = {name[2:-1]: data[:, index] for index, name in enumerate(names)
+             if name.startswith("v(") and name.endswith(")")}
+    held = sorted(name for name in nodes if name.startswith("xpfd.") or name in ("ref", "fb", "up", "dn"))
+    missing = [name for stage in PFD_STAGES for name in stage[1:] if name not in nodes]
+    if missing:
+        raise BudgetError(f"{raw_path} lacks {' '.join(sorted(set(missing)))}")
+    middle = vdd / 2
+    edges = {edge: crossings(time, nodes["up"], middle, edge) for edge in ("rise", "fall")}
+    if not len(edges["rise"]) or not len(edges["fall"]) or edges["fall"][0] < edges["rise"][0]:
+        raise BudgetError("UP does not rise and then fall in the PFD run")
+    stages = []
+    for edge, source, target in PFD_STAGES:
+        moment = edges[edge][0]
+        outputs = np.concatenate([crossings(time, nodes[target], middle, sense) for sense in ("rise", "fall")])
+        outputs = outputs[(outputs <= moment + 1e-12) & (outputs > moment - 1e-9)]
+        if not len(outputs):
+            raise BudgetError(f"{target} does not switch before UP's {edge}")
+        output = outputs.max()
+        inputs = {sense: crossings(time, nodes[source], middle, sense) for sense in ("rise", "fall")}
+        candidates = [(output - moment_in, sense, moment_in) for sense, moments in inputs.items()
+                      for moment_in in moments if moment_in <= output]
+        if not candidates:
+            raise BudgetError(f"{source} does not switch before {target}")
+        _, sense, crossing = min(candidates)
+        instants = []
+        for level in LEVELS:
+            passing = crossings(time, nodes[source], middle * (1 + level), sense)
+            if not len(passing):
+                raise BudgetError(f"{source} never passes {level:+.1f} of its swing")
+            instants.append(passing[np.argmin(np.abs(passing - crossing))])
+        input_rate = np.abs(np.gradient(nodes[source], time))
+        output_rate = np.abs(np.gradient(nodes[target], time))
+        step = (LEVELS[1] - LEVELS[0]) * middle
+
+        # Charge into the output moves its crossing only from where the output leaves its rail
+        # (by a tenth of the swing) to the crossing, so each level's dwell is cut to that window.
+        before = time < output
+        rising = float(np.interp(output + 2e-12, time, nodes[target])) > middle
+        resting = nodes[target] < 0.1 * vdd if rising else nodes[target] > 0.9 * vdd
+        rest = time[before & resting]
+        if not len(rest):
+            raise BudgetError(f"{target} does not start its edge from a rail")
+        begin = rest[-1]
+        dwell = []
+        for instant in instants:
+            length = step / max(float(np.interp(instant, time, input_rate)), 1e3)
+            dwell.append(max(0.0, min(instant + length / 2, output) - max(instant - length / 2, begin)))
+        if sum(dwell) <= 0:
+            raise BudgetError(f"no held instant of {source} falls inside the edge of {target}")
+        rates = [float(np.interp(instant, time, output_rate)) for instant in instants]
+        values = {name: np.interp(instants, time, nodes[name]) for name in held}
+        stages.append(dict(edge=edge, source=source, target=target, dwell=dwell, rates=rates,
+                           slope=float(np.interp(output, time, output_rate)), values=values))
+    return held, stages
+
+
+def write_pfd_runs(path, held, stages):
+    """Pins through 10 H on every held node and the runs at each instant of each stage.
+
+    The stage's input and output are pinned through 1 fH instead, which holds them at noise
+    frequencies, and the output's pin current is written as a voltage: its noise (.noise) and
+    its DC value (the stage's charging current at that instant).
+    """
+    lines = []
+    for index, name in enumerate(held):
+        lines.append(f"vpin{index} pin{index} 0 dc {stages[0]['values'][name][0]:.6f} ac 1")
+        lines.append(f"lpin{index} pin{index} {name} 10")
+        lines.append(f"hpin{index} sense{index} 0 vpin{index} 1")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    plot = 1
+    for number, stage in enumerate(stages):
+        quiet = held.index(stage["source"])
+        output = held.index(stage["target"])
+        lines += [f"alter lpin{quiet} = 1e-15", f"alter lpin{output} = 1e-15"]
+        for level in range(len(LEVELS)):
+            for index, name in enumerate(held):
+                lines.append(f"alter vpin{index} dc = {stage['values'][name][level]:.6f}")
+            lines.append(f"noise v(sense{output}) vpin{quiet} dec 5 1e5 1e11")
+            lines.append(f"setplot noise{plot}")
+            lines.append(f"wrdata pfd_noise_{number}_{level}.txt onoise_spectrum")
+            lines.append("op")
+            lines.append(f"let current = v(sense{output})")
+            lines.append(f"wrdata pfd_current_{number}_{level}.txt current")
+            lines.append("setplot const")
+            plot += 2
+        lines += [f"alter lpin{quiet} = 10", f"alter lpin{output} = 10"]
+    lines += ["rusage time", "quit", ".endc"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_current(path):
+    names, data = read_table(path, minimum_rows=1)
+    if len(names) < 1 or names[-1] != "current" or len(data) != 1:
+        raise BudgetError(f"{path} is not one pin current")
+    return float(data[0, -1])
+
+
+def pfd_edge(spectra, currents, stage, rate, white_reference=1e9):
+    """Timing noise of one stage's output edge and its PSD function (s^2/Hz, one-sided).
+
+    Noise current into the output while the stage switches moves its crossing by the charge
+    over C times the output slope. The node capacitance is the charging current over the
+    output's slope at the instant where the output moves fastest. White current is summed over
+    the dwell at each level and sampled once an edge; the slow excess over its value at
+    white_reference stays correlated and adds coherently over the levels.
+    """
+    fastest = int(np.argmax(stage["rates"]))
+    if stage["rates"][fastest] <= 0 or currents[fastest] == 0:
+        raise BudgetError(f"{stage['target']} does not move at any held instant")
+    charge_rate = abs(currents[fastest]) / stage["rates"][fastest] * stage["slope"]
+    white = sum(log_interpolate(frequency, density, [white_reference])[0] ** 2 * dwell / 2
+                for (frequency, density), dwell in zip(spectra, stage["dwell"]))
+    variance = white / charge_rate ** 2
+    nyquist = rate / 2
+
+    def slow(points):
+        points = np.asarray(points, float)
+        total = np.zeros_like(points)
+        for (frequency, density), dwell in zip(spectra, stage["dwell"]):
+            floor = log_interpolate(frequency, density, [white_reference])[0] ** 2
+            total += dwell * np.sqrt(np.maximum(log_interpolate(frequency, density, points) ** 2 - floor, 0.0))
+        return total ** 2 / charge_rate ** 2
+
+    grid = np.logspace(math.log10(spectra[0][0][0]), math.log10(nyquist), 400)
+    variance += float(np.trapezoid(slow(grid), grid))
+
+    def psd(points):
+        points = np.asarray(points, float)
+        return np.where(points < nyquist, slow(points) + variance_white / nyquist, 0.0)
+
+    variance_white = white / charge_rate ** 2
+    return math.sqrt(variance), psd
+
+
+def pfd_results(raw_path, folder, vdd, fref):
+    """Timing noise of UP's two edges and the PSD function of the PFD; DN's flip-flop adds as
+    much as UP's."""
+    _, stages = pfd_instants(raw_path, vdd)
+    variance = {"rise": 0.0, "fall": 0.0}
+    parts = []
+    for number, stage in enumerate(stages):
+        spectra = [read_noise(os.path.join(folder, f"pfd_noise_{number}_{level}.txt")) for level in range(len(LEVELS))]
+        currents = [read_current(os.path.join(folder, f"pfd_current_{number}_{level}.txt")) for level in range(len(LEVELS))]
+        sigma, psd = pfd_edge(spectra, currents, stage, fref)
+        variance[stage["edge"]] += sigma ** 2
+        parts.append(psd)
+
+    def psd(points):
+        return 2 * sum(part(points) for part in parts)
+
+    return math.sqrt(variance["rise"]), math.sqrt(variance["fall"]), psd
 
 
 def chain_levels(waves_path, vdd, after):
@@ -747,6 +926,11 @@ def block_results(levels, folders, fref):
     return results
 
 
+def command_pfd(arguments):
+    held, stages = pfd_instants(os.path.join(arguments.tran, "pfd.raw"), arguments.vdd)
+    write_pfd_runs(os.path.join(arguments.folder, "pfd_runs.spice"), held, stages)
+
+
 def command_budget(arguments):
     parameters = read_parameters(arguments.parameters)
     for name in ("ipup", "ipdn", "r", "cr", "kvp", "kfine", "fref", "ratio", "shift", "tpfd", "treset", "npre", "temp"):
@@ -763,6 +947,8 @@ def command_budget(arguments):
     levels = chain_levels(os.path.join(arguments.chain, "chain_waves.txt"), parameters.get("vdd", 1.2), arguments.after)
     blocks = block_results(levels, arguments.cml, parameters["fref"])
     sampler = math.sqrt(sum(blocks[name]["sigma"] ** 2 for name in ("rx", "bb", "d1", "d2", "d3", "d4", "d5")))
+    pfd_rise, pfd_fall, pfd_psd = pfd_results(os.path.join(arguments.pfd_tran, "pfd.raw"), arguments.pfd,
+                                              parameters.get("vdd", 1.2), parameters["fref"])
 
     # pump, both sources on for the PFD's reset pulse
     on_frequency, on_density = read_noise(os.path.join(arguments.pump, "pump_noise_on.txt"))
@@ -791,7 +977,7 @@ def command_budget(arguments):
         "dsm": dsm_psd(offsets, loop.step, loop.control_rate, f0) * to_output,
         "oscillator": osc["s_phi"] / omega0 ** 2 * to_output,
         "pump": parameters["kvp"] ** 2 * vctrl / offsets ** 2 / omega0 ** 2 * to_output,
-        "reference": (blocks["rx"]["psd"](offsets) + blocks["cref"]["psd"](offsets)) * from_reference,
+        "reference": (blocks["rx"]["psd"](offsets) + blocks["cref"]["psd"](offsets) + pfd_psd(offsets)) * from_reference,
         "chain": sum(blocks[name]["psd"](offsets) for name in ("d1", "d2", "d3", "d4", "d5", "cfb")) * from_reference,
         "d1": blocks["buf"]["psd"](offsets) + blocks["d1i"]["psd"](offsets),
         "bang_bang": bang_bang_psd(offsets, loop, f0) * to_output,
@@ -820,6 +1006,8 @@ def command_budget(arguments):
     print(f"pump_duty = {duty:.6g}", file=out)
     for block in BLOCKS:
         print(f"edge_{block}_fs = {blocks[block]['sigma'] * 1e15:.6g}", file=out)
+    print(f"edge_pfd_rise_fs = {pfd_rise * 1e15:.6g}", file=out)
+    print(f"edge_pfd_fall_fs = {pfd_fall * 1e15:.6g}", file=out)
     print(f"loop_bandwidth_mhz = {bandwidth / 1e6:.6g}", file=out)
     print(f"loop_peaking_db = {peaking:.6g}", file=out)
     print(f"osc_frequency_ghz = {osc['f0'] / 1e9:.6g}", file=out)
@@ -910,8 +1098,13 @@ def main(argv=None):
     levels.add_argument("--vdd", type=float, required=True)
     levels.add_argument("--after", type=float, default=0.6e-9)
 
+    pfd = commands.add_parser("pfd", help="held instants of the PFD stages")
+    pfd.add_argument("--tran", required=True)
+    pfd.add_argument("--folder", required=True)
+    pfd.add_argument("--vdd", type=float, required=True)
+
     budget = commands.add_parser("budget", help="the jitter budget")
-    for name in ("isf", "osc", "chain", "pump", "bank"):
+    for name in ("isf", "osc", "chain", "pump", "bank", "pfd", "pfd-tran"):
         budget.add_argument(f"--{name}", required=True)
     budget.add_argument("--cml", nargs="+", required=True)
     budget.add_argument("--parameters", required=True)
@@ -926,7 +1119,7 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        {"kicks": command_kicks, "held": command_held, "levels": command_levels,
+        {"kicks": command_kicks, "held": command_held, "levels": command_levels, "pfd": command_pfd,
          "budget": command_budget, "plot": command_plot}[arguments.command](arguments)
     except BudgetError as error:
         print(f"noise_budget: {error}", file=sys.stderr)

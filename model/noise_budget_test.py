@@ -223,6 +223,90 @@ def test_raw_flicker():
     raises(nb.read_flicker, case("noise_missing.raw"), "xcp")
 
 
+def write_raw(path, columns):
+    """An ASCII raw file of one transient from a dict of equal-length columns, time first"""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: case", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.9e}")
+        lines += [f"\t{columns[name][point]:.9e}" for name in names[1:]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def pfd_columns():
+    """UP rising 50 ps after ref and falling 50 ps after rstb, each stage 10 ps after the last,
+    every node a 20 ps ramp between 0 and 1.2 V"""
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ramp = lambda moment, rising: np.clip((time - moment) / 20e-12 + 0.5, 0, 1) * 1.2 if rising \
+        else (1 - np.clip((time - moment) / 20e-12 + 0.5, 0, 1)) * 1.2
+    both = lambda first, second: ramp(first, True) - ramp(second, True)
+    down_up = lambda first, second: 1.2 - ramp(first, True) + ramp(second, True)
+    return {
+        "time": time,
+        "v(ref)": ramp(1.00e-9, True),
+        "v(xpfd.xffup.clkneg)": ramp(1.01e-9, False),
+        "v(xpfd.xffup.clkpos)": ramp(1.02e-9, True),
+        "v(xpfd.xffup.net5)": both(1.03e-9, 1.43e-9),
+        "v(xpfd.xffup.net1)": down_up(1.04e-9, 1.44e-9),
+        "v(up)": both(1.05e-9, 1.45e-9),
+        "v(xpfd.rstb)": ramp(1.40e-9, False),
+        "v(xpfd.xffup.net6)": ramp(1.41e-9, True),
+        "v(xpfd.xffup.net4)": ramp(1.42e-9, False),
+    }
+
+
+def test_pfd_instants():
+    # Every input level lasts 0.24 V / 60 mV/ps = 4 ps. The output leaves its rail 8 ps before
+    # its crossing, 2 ps after the input's, so the two levels past the middle fall inside its
+    # edge, 8 ps in all, and up to one 0.5 ps sample more where the rail is left between samples.
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "pfd.raw")
+        write_raw(path, pfd_columns())
+        held, stages = nb.pfd_instants(path, 1.2)
+    if len(stages) != len(nb.PFD_STAGES) or "up" not in held:
+        raise Failure(f"{len(stages)} stages and held nodes {held}")
+    for stage in stages:
+        close(stage["slope"], 6e10, 1.2e9, f"slope of {stage['target']}")
+        close(sum(stage["dwell"]), 8e-12, 0.6e-12, f"dwell inside the edge of {stage['target']}")
+    # net5 to net1 comes twice; UP is still low at the rising one and high at the falling one
+    close(float(np.max(stages[3]["values"]["up"])), 0.0, 1e-6, "UP at the rising net5 instants")
+    close(float(np.min(stages[8]["values"]["up"])), 1.2, 1e-6, "UP at the falling net5 instants")
+    close(float(stages[0]["values"]["ref"][2]), 0.6, 0.01, "ref at the middle level")
+
+
+def test_pfd_edge():
+    # 3 pA/sqrt(Hz) for 8 ps on 5 fF (100 uA at 20 mV/ps) that crosses at 30 mV/ps, so 150 uA:
+    # sqrt(9e-24 8e-12 / 2) / 1.5e-4 = 40 fs. Flat noise has no slow part.
+    frequency = np.logspace(5, 11, 31)
+    spectra = [(frequency, np.full_like(frequency, 3e-12))] * 5
+    stage = dict(target="up", dwell=[0, 0, 0, 4e-12, 4e-12], rates=[1e9, 1e9, 1e9, 2e10, 1e10], slope=3e10)
+    sigma, psd = nb.pfd_edge(spectra, [1e-6, 1e-6, 1e-6, 1e-4, 5e-5], stage, 312.5e6)
+    close(sigma, 40e-15, 0.4e-15, "PFD stage jitter")
+    close(float(psd([1e6])[0]) * 156.25e6, 1.6e-27, 0.02e-27, "flat PSD over half the rate")
+    doubled = [(frequency, np.full_like(frequency, 6e-12))] * 5
+    close(nb.pfd_edge(doubled, [1e-6, 1e-6, 1e-6, 1e-4, 5e-5], stage, 312.5e6)[0], 80e-15, 0.8e-15,
+          "PFD stage jitter with twice the noise")
+
+
+def test_pfd_garbled():
+    raises(nb.pfd_instants, case("noise_pump_ok.raw"), 1.2)
+    columns = pfd_columns()
+    del columns["v(xpfd.xffup.net6)"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "pfd.raw")
+        write_raw(path, columns)
+        raises(nb.pfd_instants, path, 1.2)
+        columns = pfd_columns()
+        columns["v(up)"] = np.zeros_like(columns["time"])
+        write_raw(path, columns)
+        raises(nb.pfd_instants, path, 1.2)
+
+
 # Worst picks
 
 def test_worst_both_orders():
@@ -277,7 +361,8 @@ def test_parameters_garbled():
 def test_budget_missing_run():
     with tempfile.TemporaryDirectory() as folder:
         status = nb.main(["budget", "--isf", folder, "--osc", folder, "--chain", folder, "--cml", folder, folder,
-                          "--pump", folder, "--bank", folder, "--parameters", "kvp=1"])
+                          "--pump", folder, "--bank", folder, "--pfd", folder, "--pfd-tran", folder,
+                          "--parameters", "kvp=1"])
     if status == 0:
         raise Failure("the budget passed without any run")
 

@@ -35,6 +35,8 @@ test noise-1.13 {tail pushing of both signs over a drifting frequency} {check pu
 test noise-1.14 {slow tail noise through the pushing, median over the held points} {check flicker_pushing} pass
 test noise-1.15 {pump noise chopped by the reset pulse, white and flicker} {check pump_gating} pass
 test noise-1.16 {pump flicker summed from a raw file of every device's sources} {check raw_flicker} pass
+test noise-1.17 {PFD stages held on the right edge, with their slopes and the dwell inside it} {check pfd_instants} pass
+test noise-1.18 {PFD stage jitter from white noise current on a known node} {check pfd_edge} pass
 
 # Worst picks
 test noise-2.1 {largest source and worst corner with unequal values in both orders} {check worst_both_orders} pass
@@ -48,7 +50,8 @@ test noise-3.5 {kicks that leave part of the cycle unsampled fail} {check isf_un
 test noise-3.6 {garbled loop parameters fail} {check parameters_garbled} pass
 test noise-3.7 {the budget fails when its runs are missing} {check budget_missing_run} pass
 test noise-3.8 {a garbled tail step or too few cycles around it fails} {check push_garbled} pass
-test noise-3.9 {an unknown check name fails} {string match pass [check no_such_check]} 0
+test noise-3.9 {a PFD run that is no transient, lacks a node or whose UP never rises fails} {check pfd_garbled} pass
+test noise-3.10 {an unknown check name fails} {string match pass [check no_such_check]} 0
 
 # Bank codes for the decks
 lappend auto_path [file join $root bench lib]

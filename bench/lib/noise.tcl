@@ -165,6 +165,10 @@ proc noise::prepare {name osc} {
         bank {
             spice::write_file [file join $path frequency.spice] ".csparam f0=[dict get $osc fpre]\n"
         }
+        pfd {
+            budget_step pfd --tran [file join $spice::run noise_pfd_tran] --folder $path \
+                --vdd [spice::setting SIGNOFF_VDD]
+        }
     }
     return $path
 }
@@ -175,7 +179,7 @@ proc noise::deck {name} {
         return [file join $decks $name.sp]
     }
     return [file join $decks [dict get {isf osc_isf.sp settle chain_settle.sp chain chain_tran.sp osc osc_noise.sp
-        pump pump_noise.sp bank bank_q.sp} $name]]
+        pump pump_noise.sp bank bank_q.sp pfd_tran pfd_tran.sp pfd pfd_noise.sp} $name]]
 }
 
 # The budget at this corner from the block fits (pll::fits gives osc and pump). With parallel
@@ -187,7 +191,7 @@ proc noise::budget {osc pump {parallel 0}} {
     variable points
     set seconds 0.0
     if {$parallel} {
-        foreach wave {{isf settle pump bank} {chain osc} {cml_ref cml_bb cml_d1 cml_div}} {
+        foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
             set jobs {}
             foreach name $wave {
                 lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
@@ -197,7 +201,7 @@ proc noise::budget {osc pump {parallel 0}} {
             }
         }
     } else {
-        foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank} {
+        foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank pfd_tran pfd} {
             set log [spice::ngspice [prepare $name $osc] [deck $name]]
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
@@ -219,6 +223,7 @@ proc noise::budget {osc pump {parallel 0}} {
         --chain [file join $run noise_chain] \
         --cml {*}[lmap name {ref bb d1 div} {file join $run noise_cml_$name}] \
         --pump [file join $run noise_pump] --bank [file join $run noise_bank] \
+        --pfd [file join $run noise_pfd] --pfd-tran [file join $run noise_pfd_tran] \
         --points $points --parameters [join $parameters] \
         --table [file join $run noise_budget.txt]]
 
