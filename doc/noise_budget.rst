@@ -20,8 +20,9 @@ The runs
 Deck                  What is simulated                                                     Result
 ====================  ====================================================================  =================
 ``osc_isf.sp``        oscillator (coil, banks at the fitted codes, varactor at vcm, core,   ISF, amplitude,
-                      ptat) with vco_buffer and 25 fF a side as load, 20 kicks of 10 fC     held points
-                      into tp and out of tn, one every 4.38 periods, 2 ps maximum step
+                      ptat) with vco_buffer and 25 fF a side as load, 20 kicks of 10 fC     held points,
+                      into tp and out of tn, one every 4.38 periods, then 0.2 mA more       tail pushing
+                      tail current for 1.4 ns, 2 ps maximum step
 ``chain_settle.sp``   the circuit of ``chain_tran.sp`` from zero (uic), supplies, enables   node voltages for
                       and the reference's resting levels ramped up over 5 ns, 60 ns by      the chain deck's
                       gear at a 100 ps maximum step                                         nodesets
@@ -35,15 +36,25 @@ Deck                  What is simulated                                         
                       clk_fb converter, each loaded by its next stage, inputs held at       five levels
                       five levels across a transition, biased from a noiseless PTAT
                       current
-``pump_noise.sp``     cp with ptat and the varactor's load, up and down both low, then      vctrl noise
-                      both high
+``pump_noise.sp``     cp with ptat and the varactor's load, up and down both low, then      vctrl noise,
+                      both high, with every device's sources kept                           pump flicker
 ``bank_q.sp``         one fine cell at the oscillator frequency, switch off and on          cell C and Q
+``pfd_tran.sp``       pfd driven through sg13g2 inverters from 30 ps edges, fb 20 ps after  PFD node voltages
+                      ref, the pump as load, 2 ps maximum step
+``pfd_noise.sp``      the same pfd with every node pinned to its transient voltage at five  output noise of
+                      instants of each stage that times UP, the stage's input held          each stage
 ====================  ====================================================================  =================
 
 The kicks walk across the cycle by a golden fraction of a period, so they cover it evenly
 whatever the oscillator's actual frequency. The rising zero crossings of the tank are fitted
 with a slow cubic drift plus one step after each kick, leaving out the two periods after a kick
 while the amplitude recovers. The steps, divided by the kick's charge, give the ISF in rad/C.
+
+After the last kick the tail takes 0.2 mA more, drawn from the emitter node, for 1.4 ns. The
+tank's frequency is fitted over the last 0.6 ns before, on and after the step, and the step in
+frequency over the outer two windows' mean, per ampere, is the tail pushing. A kick or a change
+of tail current leaves the frequency settling for about 1 ns, so the first 0.8 ns of each window
+is left out. The ISF fit and the amplitude stop where the step begins.
 
 At fast, Newton found no operating point of ``chain_tran.sp`` from zero. Gmin and source
 stepping failed with the fast models at -40, 27 and 125 C alike, and the transient operating
@@ -72,13 +83,43 @@ The oscillator's open-loop phase noise is
 
 .. math::
 
-   S_\phi(f) = \frac{\overline{h(x)^2 S_i(x, f_0)} + \left(\overline{h(x) \sqrt{S_{1/f}(x, f)}}\right)^2}{(2\pi f)^2}
+   S_\phi(f) = \frac{\overline{h(x)^2 S_i(x, f_0)} + (2\pi K_t)^2 \, \mathrm{median}_x S_{1/f}(x, f)}{(2\pi f)^2}
 
 where h is the ISF in rad/C, S_i the differential noise current into the held tank at point x
-of the cycle, and S_1/f its excess at low frequency over its value at 100 MHz. The mean runs
-over the 16 held points. The Leeson check uses the tank's resonance, differential parallel
+of the cycle, K_t the tail pushing in Hz/A, and S_1/f the excess of S_i at low frequency over
+its value at 100 MHz. The mean and the median run over the 16 held points. The slow excess is
+the tail current's noise, mostly from ptat, and the conducting side of the pair carries all of
+it at every held point but the two nearest the crossings. A slow tail current moves the
+frequency through the amplitude and the bias of the pair, which the tail step measures
+directly. We do not take it from the ISF's mean. A differential kick a half period later is the
+mirror image of the same kick with its sign turned, so the ISF of the symmetric core has no
+mean. The mean that the fit returns is 0.18 of the ISF's rms at typical with the cubic drift
+and 0.07 of it with a linear one. The frequency settles for about 1 ns
+after a kick while the fit takes a step after two periods, so the ISF's part in phase with the
+tank voltage is not reliable either.
+
+Leeson's formula gives the thermal noise of the tank in the 1/f^2 region, so the Leeson check
+compares it with the white part alone. It uses the tank's resonance, differential parallel
 resistance and Q from the admittance run, the amplitude from the transient, and a noise factor
-equal to the mean held noise current over 4kT/R.
+equal to the mean held noise current over 4kT/R. For a sinusoidal ISF, h = cos(x) / (Cd A)
+with Cd = Q / (2 pi f0 R), and noise 4kT/R at every point, the two agree exactly. With the
+typical tank (R = 254 ohm, Q = 8.94, A = 1.17 V, so Cd = 0.57 pF) both give -120.2 dBc/Hz at
+1 MHz for F = 1. The measured ISF's rms is 0.5 dB above the sinusoid's, and the held noise
+peaks where the ISF is small, which takes 2.4 dB off, so the ISF estimate lies about 2 dB
+below Leeson's with the same F.
+
+The pump's sources conduct for the reset pulse of every reference cycle, so their noise is
+chopped by a duty d = treset fref (0.13 at typical). White noise keeps d of its power, while
+flicker, being slow, passes the chopper as its mean, d^2 of its power. The vctrl noise in lock
+is therefore
+
+.. math::
+
+   S_v = S_{off} + d \, (S_{on} - S_{off} - S_{fl}) + d^2 S_{fl}
+
+where S_off and S_on are the vctrl noise with both sources off and on, and S_fl the flicker of
+the pump's own devices with both on less their flicker with both off, summed from every
+device's sources in the raw file of the run.
 
 A CML stage's edge jitter is the time-weighted output noise over the output slope at its
 crossing. The weights are the shares of the cycle that the input spends near each held level.
@@ -98,14 +139,23 @@ Source                      Spectrum before the loop                            
 delta-sigma quantisation    2 (step^2 / 12) T^3 sinc^4(f T) in cycles^2, T = 1 / 78.125  high-pass 1/(1+G)
                             MHz (the budget figure is step / (fs f0 sqrt(12)))
 oscillator core and tank    S_phi above                                                  high-pass
-pump, R and vctrl           Kvp^2 S_v / f^2, with S_v weighted 20 % both sources on      high-pass
-ref_rx and clk_ref          edge jitter of ref_rx and the converter                      low-pass G/(1+G)
-converter
+pump, R and vctrl           Kvp^2 S_v / f^2, with S_v above                              high-pass
+ref_rx, clk_ref converter   edge jitter of ref_rx and the converter, and of UP's and      low-pass G/(1+G)
+and PFD                     DN's two edges
 divider chain               edge jitter of D1 (to D2), D2 to D5 and the clk_fb           low-pass
                             converter
 vco_buffer, D1, I buffer    edge jitter of vco_buffer and of D1 to I                     none
 bang-bang dither            decision noise (1 - 2/pi) through the integral path          high-pass
 ==========================  ===========================================================  ===================
+
+The PFD's stages are treated as the CML stages are, one at a time. UP rises through the
+flip-flop's clock inverters, the slave's transmission gate and two inverters to Q, and falls
+from rstb through the master's reset node, the transmission gate and the same inverters. Each
+stage's input is held at five levels across its own edge, with every other PFD node pinned to
+its voltage at that instant, and the levels are weighted by the time the input spends near
+each. The reset logic before rstb moves UP and DN together and adds no net charge, so it is
+left out. DN's flip-flop is taken to add as much as UP's, and the PFD's timing noise joins the
+reference row.
 
 The integrated jitter of I is taken from 10 kHz to 100 MHz. I runs at 5 GHz, so its phase
 noise is the 10 GHz phase noise less 6 dB, and its jitter in seconds is the same. The sampler
@@ -189,8 +239,9 @@ budget's decks.
 What the budget leaves out
 --------------------------
 
-The PFD's flip-flops are not simulated for noise, so the row for ref_rx, the converters and the
-PFD holds ref_rx and the converter only. Limit cycles of the bang-bang path are not linear and
-only the model's transient shows them. The reference source is noiseless, as the row
-requires. Baseband current into the tank is weighted by the ISF's mean as if it charged the
-tank, although the coil carries most of it to vcc, so the flicker term is pessimistic.
+Limit cycles of the bang-bang path are not linear and only the model's transient shows them.
+The reference source is noiseless, as the row requires. The PFD deck drives its clocks from
+sg13g2 inverters rather than from the converters, whose edges it does not copy. Slow noise of
+ptat's vvar output, which biases the varactor's gate, is not in the pump row. The oscillator's
+slow noise is taken as tail current at every held point, and noise that enters the pair's bases
+near the crossings is left to the white term.

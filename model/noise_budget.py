@@ -721,7 +721,7 @@ def write_pfd_runs(path, held, stages):
         for level in range(len(LEVELS)):
             for index, name in enumerate(held):
                 lines.append(f"alter vpin{index} dc = {stage['values'][name][level]:.6f}")
-            lines.append(f"noise v(sense{output}) vpin{quiet} dec 5 1e5 1e11")
+            lines.append(f"noise v(sense{output}) vpin{quiet} dec 5 1e5 1e9")
             lines.append(f"setplot noise{plot}")
             lines.append(f"wrdata pfd_noise_{number}_{level}.txt onoise_spectrum")
             lines.append("op")
