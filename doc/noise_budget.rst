@@ -41,8 +41,9 @@ Deck                  What is simulated                                         
 ``bank_q.sp``         one fine cell at the oscillator frequency, switch off and on          cell C and Q
 ``pfd_tran.sp``       pfd driven through sg13g2 inverters from 30 ps edges, fb 20 ps after  PFD node voltages
                       ref, the pump as load, 2 ps maximum step
-``pfd_noise.sp``      the same pfd with every node pinned to its transient voltage at five  output noise of
-                      instants of each stage that times UP, the stage's input held          each stage
+``pfd_noise.sp``      the same pfd with every node pinned to its transient voltage at five  noise current and
+                      instants of each stage that times UP, the stage's input and output    charging current
+                      held                                                                  of each stage
 ====================  ====================================================================  =================
 
 The kicks walk across the cycle by a golden fraction of a period, so they cover it evenly
@@ -148,14 +149,20 @@ vco_buffer, D1, I buffer    edge jitter of vco_buffer and of D1 to I            
 bang-bang dither            decision noise (1 - 2/pi) through the integral path          high-pass
 ==========================  ===========================================================  ===================
 
-The PFD's stages are treated as the CML stages are, one at a time. UP rises through the
-flip-flop's clock inverters, the slave's transmission gate and two inverters to Q, and falls
-from rstb through the master's reset node, the transmission gate and the same inverters. Each
-stage's input is held at five levels across its own edge, with every other PFD node pinned to
-its voltage at that instant, and the levels are weighted by the time the input spends near
-each. The reset logic before rstb moves UP and DN together and adds no net charge, so it is
-left out. DN's flip-flop is taken to add as much as UP's, and the PFD's timing noise joins the
-reference row.
+The PFD's stages are CMOS, and a CMOS stage at its trip point has a high gain and a node time
+constant several times its edge, so the output voltage noise at held levels, which serves the
+CML stages, overstates them. UP rises through the flip-flop's clock inverters, the slave's
+transmission gate and two inverters to Q, and falls from rstb through the master's reset node,
+the transmission gate and the same inverters. For each stage the input is held at five levels
+across its edge, every other PFD node is pinned to its voltage at that instant, and the output
+is held too. The noise current into the held output, over the time the input spends near each
+level, is counted only from where the output leaves its rail to its crossing, because charge
+before that is restored and charge after it comes too late. The crossing moves by the charge
+over C times the output slope, where C is the pin current at the instant the output moves
+fastest over its slope there. The white part (the current at 1 GHz) is sampled once an edge,
+and the slow excess adds coherently over the levels. The reset logic before rstb moves UP and
+DN together and adds no net charge, so it is left out. DN's flip-flop is taken to add as much
+as UP's, and the PFD's timing noise joins the reference row.
 
 The integrated jitter of I is taken from 10 kHz to 100 MHz. I runs at 5 GHz, so its phase
 noise is the 10 GHz phase noise less 6 dB, and its jitter in seconds is the same. The sampler
@@ -169,71 +176,78 @@ gamma = Qoff/Qon, at the two codes that the modulator dithers between.
 Results
 -------
 
-The figures below come from the trying bench (``tclsh bench/noise_try.tcl``, signoff bench
-``noise``), which runs the loop bench's fits and then ``noise::budget`` one ngspice at a time.
-Every figure is a model estimate from schematic device noise and sensitivities. The typical and
-fast columns are from runs with the settling run in place, on the circuits with the resized fine
-bank and core. The typical run gave the same figures as the run before the settling run was
-added. The slow column is from the circuits before the resize (fine step 0.82 MHz). A slow
-run on the resized circuits stopped in the loop bench's oscillator fit (a frequency measure
-out of its interval at one coarse end) before the budget started.
+The typical column comes from the model bench on this branch (``signoff sim signoff/truquad.toml
+model --corner typ`` with ``PLL_JOBS=1``), which ran every deck. The slow and fast columns
+take the decks of the CI sign-off run at those corners and rerun the ISF, pump and PFD decks
+with the present budget and the same fits. The other decks and the circuits are unchanged
+since that run. Every figure is a model estimate from schematic device noise and sensitivities.
 
 ==========================================  ==========================  ==========  ==========  ==========
 Figure                                      Plan's budget               typ         slow        fast
 ==========================================  ==========================  ==========  ==========  ==========
-integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.536 ps    0.533 ps    0.478 ps
-delta-sigma quantisation                    0.46                        0.370 ps    0.245 ps    0.330 ps
-oscillator core and tank                    0.06                        0.072 ps    0.052 ps    0.041 ps
-pump, R and vctrl                           0.08                        0.380 ps    0.469 ps    0.341 ps
-ref_rx and clk_ref converter (no PFD)       0.10                        0.010 ps    0.014 ps    0.010 ps
-divider chain and clk_fb converter          0.10                        0.028 ps    0.033 ps    0.027 ps
-vco_buffer, D1 and the I buffer             0.05                        0.006 ps    0.009 ps    0.006 ps
-bang-bang dither (no limit cycles)          0.10                        0.007 ps    0.005 ps    0.006 ps
-quantisation by the plan's formula                                      0.458 ps    0.302 ps    0.412 ps
-sampler jitter, per edge                    0.25 to 0.6                 0.158 ps    0.168 ps    0.150 ps
-fine step from the fit                      1.25 MHz                    1.239 MHz   0.818 MHz   1.115 MHz
-L(1 MHz) at 10 GHz, ISF                     at most -105 dBc/Hz         -102.8      -107.4      -106.1
-L(1 MHz) at 10 GHz, Leeson                                              -113.1      -108.1      -114.6
-tank Q and parallel resistance, core off                                8.94, 254   8.92, 255   8.93, 252
-tank amplitude, peak differential                                       1.17 V      0.82 V      1.13 V
+integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.515 ps    0.608 ps    0.449 ps
+delta-sigma quantisation                    0.46                        0.371 ps    0.383 ps    0.335 ps
+oscillator core and tank                    0.06                        0.032 ps    0.038 ps    0.036 ps
+pump, R and vctrl                           0.08                        0.317 ps    0.396 ps    0.268 ps
+ref_rx, clk_ref converter and PFD           0.10                        0.159 ps    0.251 ps    0.124 ps
+divider chain and clk_fb converter          0.10                        0.028 ps    0.031 ps    0.027 ps
+vco_buffer, D1 and the I buffer             0.05                        0.006 ps    0.008 ps    0.006 ps
+bang-bang dither (no limit cycles)          0.10                        0.007 ps    0.007 ps    0.006 ps
+quantisation by the plan's formula                                      0.459 ps    0.471 ps    0.418 ps
+sampler jitter, per edge                    0.25 to 0.6                 0.157 ps    0.170 ps    0.150 ps
+UP's timing noise, rising and falling edge                              253, 329 fs 406, 545 fs 156, 241 fs
+pump duty (reset pulse times fref)          at most 0.2                 0.131       0.185       0.094
+fine step from the fit                      1.25 MHz                    1.241 MHz   1.275 MHz   1.131 MHz
+L(1 MHz) at 10 GHz, ISF and pushing         at most -105 dBc/Hz         -111.6      -111.4      -108.5
+L(1 MHz) at 10 GHz, thermal part                                        -115.2      -112.4      -116.2
+L(1 MHz) at 10 GHz, Leeson                                              -113.2      -110.3      -114.6
+tail pushing                                                            7.2 MHz/mA  4.9 MHz/mA  12.0 MHz/mA
+tank Q and parallel resistance, core off                                8.94, 254   8.67, 249   8.92, 251
+tank amplitude, peak differential                                       1.17 V      1.03 V      1.13 V
 fine cell Q on and off                                                  15.0, 25.4  10.0, 26.7  22.5, 24.5
-bank Q at the two codes in use                                          18.5, 18.4  14.2, 14.0  23.3, 23.3
-                                                                        (38, 39)    (37, 38)    (40, 41)
-linear loop -3 dB bandwidth and peaking                                 4.54 MHz,   5.82 MHz,   4.94 MHz,
-                                                                        0.55 dB     0.24 dB     0.44 dB
-ngspice CPU of the budget's decks                                       206 s       375 s       300 s
+bank Q at the two codes in use                                          19.0, 18.9  13.0, 12.9  23.3, 23.3
+                                                                        (34, 35)    (45, 46)    (42, 43)
+linear loop -3 dB bandwidth and peaking                                 4.59 MHz,   4.67 MHz,   5.11 MHz,
+                                                                        0.54 dB     0.52 dB     0.43 dB
 ==========================================  ==========================  ==========  ==========  ==========
 
-The row is met at every corner with margin, and so is the stretch figure of 1.0 ps. The plan's
-budget table does not hold row by row. The pump, R and vctrl row is four to six times its
-budget and is as large as the quantisation. In a copy of ``pump_noise.sp`` with cp's vcm taken
-from an ideal 0.6 V source (typical, circuits before the resize) the pump's share fell only
-from 0.399 to 0.306 ps, so most of it is the pump's own noise while both sources are on and
-the low-frequency noise of its mirrors, which the loop suppresses only above a few hundred
-kHz. The quantisation row holds at 0.33 to 0.37 ps against its 0.46 ps, because the loop
-removes its share below a few MHz. The sampler jitter (0.15 to 0.17 ps) is below the 0.25 ps at
-which the plan sized the tracking gain, so the integral zero will sit higher than the plan
-assumed, and the model bench should measure peaking with this figure injected.
+The row is met at every corner, and so is the stretch figure of 1.0 ps. The plan's budget table
+does not hold row by row, and two rows are over.
 
-The oscillator misses its own budget at typical. The ISF estimate of L(1 MHz) is -102.8 dBc/Hz
-against the core's -105 dBc/Hz, and it lies 10.3 dB above Leeson's figure with the same tank
-and noise factor, so the budget's Leeson check fails there. At fast the estimate meets the
-core's figure (-106.1 dBc/Hz) but still lies 8.5 dB above Leeson's, so the check fails there
-too. Before the core was resized the two agreed within 0.6 dB (slow) and 4.9 dB (typical,
--106.1 against -111.0 dBc/Hz). The class-B core's noise peaks where the ISF peaks, which
-Leeson's formula ignores. Why the resized core moves the estimate this far from Leeson's is not
-known yet.
+The pump, R and vctrl row is four to five times its budget. Only part of it is the pump. At
+typical it splits into 0.254 ps of noise that is there with both sources off, 0.183 ps of the
+pump's white noise chopped by the reset pulse and 0.050 ps of its chopped flicker. The first
+part is almost all vcm, whose noise is 50 to 60 nV/sqrt(Hz) from 1 to 10 MHz. At 3 MHz ptat's
+vcm reference gives 85 % of it (reference_ctat 38 %, reference_resistor 18 %, reference_ptat 16
+%, ctat_mirror 13 %), and R itself under 2 %. Filtering the reference ahead of vcm's follower
+would remove most of this part. With both sources on, the replica devices of cp (uprep 48 %,
+dnrep 33 % at 3 MHz) carry most of the pump's own noise.
 
-The typical and fast runs shared the machine with other benches on every core, and their CPU
-figures are higher than those of earlier runs of the same decks (the typical chain transient
-took 53.9 s against 47.6 s, the ISF transient 78.6 s against 70.4 s). The settling run itself
-costs 25 to 26 s a corner. At fast the ISF transient (104 s), the chain transient (81 s) and the
-divider noise deck (46 s) take most of the 300 s, which is over the 3 minutes planned for the
-budget's decks.
+The reference row is 1.2 to 2.5 times its budget, and the PFD's flip-flops make most of it. UP
+rises through five stages of sg13g2_dfrbp_1 and falls through five more. The slave's
+transmission gate (net5) and the master's reset node (net6) switch at only 8 to 12 mV/ps and
+carry about 190 to 210 fs each at typical, against 30 to 120 fs for each inverter. ref_rx and
+the converter alone gave 0.010 ps. A flip-flop with more drive on these nodes, or a PFD of
+larger gates, would be needed to bring the row to 0.10 ps.
+
+The oscillator meets its own budget at every corner, with 3.5 to 6.6 dB of margin on L(1 MHz).
+The thermal part lies 1.5 to 2.1 dB below Leeson's figure. The slow part comes from the tail
+current's noise (3.9e-10 A/sqrt(Hz) at 1 MHz at typical), and at a held point at 90 degrees
+ptat's core makes 85 % of it (core_resistor 36 %, core_mirror_b 21 %, the core npn pair 21 %),
+the tail npn 9 % and the mirror's reference resistor 2 %. A lower pole than the 32 MHz of the
+tail mirror's filter would cut it.
+The quantisation row holds at 0.34 to 0.38 ps against its 0.46 ps, because the loop removes its
+share below a few MHz. The sampler jitter (0.15 to 0.17 ps) is below the 0.25 ps at which the
+plan sized the tracking gain, and the model bench measures peaking with it injected.
+
+The ngspice CPU (user and system) of the budget's decks at typical, in the model bench run above, was 119 s for
+the ISF transient, 58 s for the chain transient, 28 s for the settling run, 23 s for the held
+oscillator points, 30 s for the CML decks, 60 s for the two PFD decks and 3 s for the pump and
+bank, 321 s in all. The PFD noise deck took 101 s at slow and 68 s at fast.
 
 .. figure:: noise_budget_typ.png
 
-   Phase noise of I by source at typical, from the budget table of the typical run above
+   Phase noise of I by source at typical, from the budget table of the model bench run above
    (``noise_budget.py plot``, model estimate).
 
 What the budget leaves out
