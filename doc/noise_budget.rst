@@ -95,9 +95,9 @@ frequency through the amplitude and the bias of the pair, which the tail step me
 directly. We do not take it from the ISF's mean. A differential kick a half period later is the
 mirror image of the same kick with its sign turned, so the ISF of the symmetric core has no
 mean. The mean that the fit returns is 0.18 of the ISF's rms at typical with the cubic drift
-and 0.07 of it with a linear one. The frequency settles for about 1 ns
-after a kick while the fit takes a step after two periods, so the ISF's part in phase with the
-tank voltage is not reliable either.
+and 0.07 of it with a linear one. The frequency settles for about 1 ns after a kick while the
+fit takes a step after two periods, so the ISF's part in phase with the tank voltage is not
+reliable either.
 
 Leeson's formula gives the thermal noise of the tank in the 1/f^2 region, so the Leeson check
 compares it with the white part alone. It uses the tank's resonance, differential parallel
