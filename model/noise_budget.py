@@ -700,6 +700,13 @@ def pfd_instants(raw_path, vdd):
     return held, stages
 
 
+def pfd_levels(stage):
+    """Levels a stage needs runs at: those inside its output's edge, and where the output moves
+    fastest, which gives the node capacitance."""
+    return sorted({index for index, dwell in enumerate(stage["dwell"]) if dwell > 0}
+                  | {int(np.argmax(stage["rates"]))})
+
+
 def write_pfd_runs(path, held, stages):
     """Pins through 10 H on every held node and the runs at each instant of each stage.
 
@@ -718,7 +725,7 @@ def write_pfd_runs(path, held, stages):
         quiet = held.index(stage["source"])
         output = held.index(stage["target"])
         lines += [f"alter lpin{quiet} = 1e-15", f"alter lpin{output} = 1e-15"]
-        for level in range(len(LEVELS)):
+        for level in pfd_levels(stage):
             for index, name in enumerate(held):
                 lines.append(f"alter vpin{index} dc = {stage['values'][name][level]:.6f}")
             lines.append(f"noise v(sense{output}) vpin{quiet} dec 5 1e5 1e9")
@@ -755,27 +762,27 @@ def pfd_edge(spectra, currents, stage, rate, white_reference=1e9):
     if stage["rates"][fastest] <= 0 or currents[fastest] == 0:
         raise BudgetError(f"{stage['target']} does not move at any held instant")
     charge_rate = abs(currents[fastest]) / stage["rates"][fastest] * stage["slope"]
+    inside = [(spectrum, dwell) for spectrum, dwell in zip(spectra, stage["dwell"]) if dwell > 0]
     white = sum(log_interpolate(frequency, density, [white_reference])[0] ** 2 * dwell / 2
-                for (frequency, density), dwell in zip(spectra, stage["dwell"]))
-    variance = white / charge_rate ** 2
+                for (frequency, density), dwell in inside)
+    variance_white = white / charge_rate ** 2
     nyquist = rate / 2
 
     def slow(points):
         points = np.asarray(points, float)
         total = np.zeros_like(points)
-        for (frequency, density), dwell in zip(spectra, stage["dwell"]):
+        for (frequency, density), dwell in inside:
             floor = log_interpolate(frequency, density, [white_reference])[0] ** 2
             total += dwell * np.sqrt(np.maximum(log_interpolate(frequency, density, points) ** 2 - floor, 0.0))
         return total ** 2 / charge_rate ** 2
 
-    grid = np.logspace(math.log10(spectra[0][0][0]), math.log10(nyquist), 400)
-    variance += float(np.trapezoid(slow(grid), grid))
+    grid = np.logspace(math.log10(inside[0][0][0][0]), math.log10(nyquist), 400)
+    variance = variance_white + float(np.trapezoid(slow(grid), grid))
 
     def psd(points):
         points = np.asarray(points, float)
         return np.where(points < nyquist, slow(points) + variance_white / nyquist, 0.0)
 
-    variance_white = white / charge_rate ** 2
     return math.sqrt(variance), psd
 
 
@@ -786,8 +793,11 @@ def pfd_results(raw_path, folder, vdd, fref):
     variance = {"rise": 0.0, "fall": 0.0}
     parts = []
     for number, stage in enumerate(stages):
-        spectra = [read_noise(os.path.join(folder, f"pfd_noise_{number}_{level}.txt")) for level in range(len(LEVELS))]
-        currents = [read_current(os.path.join(folder, f"pfd_current_{number}_{level}.txt")) for level in range(len(LEVELS))]
+        spectra = [None] * len(LEVELS)
+        currents = [0.0] * len(LEVELS)
+        for level in pfd_levels(stage):
+            spectra[level] = read_noise(os.path.join(folder, f"pfd_noise_{number}_{level}.txt"))
+            currents[level] = read_current(os.path.join(folder, f"pfd_current_{number}_{level}.txt"))
         sigma, psd = pfd_edge(spectra, currents, stage, fref)
         variance[stage["edge"]] += sigma ** 2
         parts.append(psd)

@@ -282,13 +282,16 @@ def test_pfd_instants():
 def test_pfd_edge():
     # 3 pA/sqrt(Hz) for 8 ps on 5 fF (100 uA at 20 mV/ps) that crosses at 30 mV/ps, so 150 uA:
     # sqrt(9e-24 8e-12 / 2) / 1.5e-4 = 40 fs. Flat noise has no slow part.
+    # Levels outside the edge are not run, and their spectra are missing.
     frequency = np.logspace(5, 11, 31)
-    spectra = [(frequency, np.full_like(frequency, 3e-12))] * 5
+    spectra = [None] * 3 + [(frequency, np.full_like(frequency, 3e-12))] * 2
     stage = dict(target="up", dwell=[0, 0, 0, 4e-12, 4e-12], rates=[1e9, 1e9, 1e9, 2e10, 1e10], slope=3e10)
+    if nb.pfd_levels(stage) != [3, 4] or nb.pfd_levels(dict(stage, rates=[3e10, 0, 0, 1, 1])) != [0, 3, 4]:
+        raise Failure("PFD levels to run")
     sigma, psd = nb.pfd_edge(spectra, [1e-6, 1e-6, 1e-6, 1e-4, 5e-5], stage, 312.5e6)
     close(sigma, 40e-15, 0.4e-15, "PFD stage jitter")
     close(float(psd([1e6])[0]) * 156.25e6, 1.6e-27, 0.02e-27, "flat PSD over half the rate")
-    doubled = [(frequency, np.full_like(frequency, 6e-12))] * 5
+    doubled = [None] * 3 + [(frequency, np.full_like(frequency, 6e-12))] * 2
     close(nb.pfd_edge(doubled, [1e-6, 1e-6, 1e-6, 1e-4, 5e-5], stage, 312.5e6)[0], 80e-15, 0.8e-15,
           "PFD stage jitter with twice the noise")
 

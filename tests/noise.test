@@ -36,7 +36,7 @@ test noise-1.14 {slow tail noise through the pushing, median over the held point
 test noise-1.15 {pump noise chopped by the reset pulse, white and flicker} {check pump_gating} pass
 test noise-1.16 {pump flicker summed from a raw file of every device's sources} {check raw_flicker} pass
 test noise-1.17 {PFD stages held on the right edge, with their slopes and the dwell inside it} {check pfd_instants} pass
-test noise-1.18 {PFD stage jitter from white noise current on a known node} {check pfd_edge} pass
+test noise-1.18 {PFD stage jitter from white noise current on a known node, and the levels run} {check pfd_edge} pass
 
 # Worst picks
 test noise-2.1 {largest source and worst corner with unequal values in both orders} {check worst_both_orders} pass
