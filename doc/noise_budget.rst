@@ -240,10 +240,12 @@ The quantisation row holds at 0.34 to 0.38 ps against its 0.46 ps, because the l
 share below a few MHz. The sampler jitter (0.15 to 0.17 ps) is below the 0.25 ps at which the
 plan sized the tracking gain, and the model bench measures peaking with it injected.
 
-The ngspice CPU (user and system) of the budget's decks at typical, in the model bench run above, was 119 s for
-the ISF transient, 58 s for the chain transient, 28 s for the settling run, 23 s for the held
-oscillator points, 30 s for the CML decks, 60 s for the two PFD decks and 3 s for the pump and
-bank, 321 s in all. The PFD noise deck took 101 s at slow and 68 s at fast.
+The ngspice CPU (user and system) of the budget's decks at typical, in the model bench run
+above, was 119 s for the ISF transient, 58 s for the chain transient, 28 s for the settling run,
+23 s for the held oscillator points, 30 s for the CML decks, 60 s for the two PFD decks and 3 s
+for the pump and bank, 321 s in all. The PFD noise deck then ran at every level of every stage.
+It now runs only at the levels inside each stage's edge, with the same figures, and took 17 s at
+typical, 37 s at slow and 26 s at fast in reruns of that deck alone (12 s for the PFD transient).
 
 .. figure:: noise_budget_typ.png
 
