@@ -195,7 +195,7 @@ vco_buffer, D1 and the I buffer             0.05                        0.006 ps
 bang-bang dither (no limit cycles)          0.10                        0.007 ps    0.007 ps    0.006 ps
 quantisation by the plan's formula                                      0.459 ps    0.471 ps    0.418 ps
 sampler jitter, per edge                    0.25 to 0.6                 0.157 ps    0.170 ps    0.150 ps
-UP's timing noise, rising and falling edge                              253, 329 fs 406, 545 fs 156, 241 fs
+UP's timing noise, rising and falling (fs)                              253, 329    406, 545    156, 241
 pump duty (reset pulse times fref)          at most 0.2                 0.131       0.185       0.094
 fine step from the fit                      1.25 MHz                    1.241 MHz   1.275 MHz   1.131 MHz
 L(1 MHz) at 10 GHz, ISF and pushing         at most -105 dBc/Hz         -111.6      -111.4      -108.5
