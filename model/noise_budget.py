@@ -10,8 +10,8 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
-# A sinusoidal ISF with stationary noise gives Leeson's figure exactly. The class-B core's
-# noise, which peaks where its ISF does, is expected to move it by a few dB and no more.
+# A sinusoidal ISF with stationary noise gives Leeson's thermal figure exactly. The class-B
+# core's noise peaks away from the ISF's peaks, which should move it by a few dB and no more.
 LEESON_TOLERANCE = 6.0
 
 # The tail step after the kicks: each level is held this long, and its first part is left out
