@@ -256,7 +256,7 @@ Sequencer states
      - 7 windows, 274 cycles at the defaults
    * - 3
      - CORRECT
-     - One correction window at the search's code, then the coarse code moves by the count error divided by the band step in counts, rounded
+     - One correction window two codes slower than the search's result (2^(correction - search - 1) codes for other windows), then the coarse code moves by the count error divided by the band step in counts, rounded
      - about 150 cycles
    * - 4
      - PULLIN
@@ -325,14 +325,21 @@ The sequence
 After the power-up wait the search looks for the coarse code whose frequency is just above the
 target. It tries each bit from the top, with code 64 first, and keeps the bit when the count of
 clk_fb edges over 128 reference cycles is above 128, which means the trial code is still fast.
-One count at 128 cycles is 78 MHz, which is far coarser than an 18 MHz band, so a longer count
-follows. Over 512 reference cycles a count is 19.5 MHz, and the coarse code moves by the count
-error divided by the band step in counts. For example, a count of 515 with BAND at 15/16 moves
-the code up (slower) by round(3.2) = 3. What is left after the correction is at most one count
-plus half a band, plus the error of BAND against the part's real band step times the size of
-the move. That stays inside the fine bank's reach of 50 MHz, and the re-centring below takes
-up the rest.
-The Gray counter on clk_fb runs freely and clk_ctrl only samples it, so a dead oscillator gives
+One count at 128 cycles is 78 MHz, which is far coarser than an 18 MHz band, so the search ends
+anywhere from 0 to 78 MHz plus a band above the target, and a longer count follows.
+
+The correction window is counted two codes slower than the search's result, near the middle of
+that span. Over 512 reference cycles a count is 19.5 MHz, and the coarse code moves by the count
+error divided by the band step in counts. For example, a count of 514 with BAND at 15/16 moves
+the code up (slower) by round(2.13) = 2. The count can be off by almost one (19.5 MHz) depending
+on where the window starts against clk_fb, and a count is not a band, so a move of n counts
+lands up to |19.5 n - b m| MHz from where it aims, for a real band step b and a move of m codes.
+Starting two codes slower keeps the count error within about three, which holds that term to
+a few MHz. Counted at the search's own code, the error reached five or six counts and the
+residual went past 26 MHz. Worked out over every count error and start phase, the residual
+stays within 25.6 MHz for band steps from 16.5 to 21 MHz, and the Icarus sweeps of the logic
+bench (384 runs at each step) left at most 22.6 MHz. That stays inside the fine bank's reach of
+50 MHz, and the re-centring below takes up the rest. The Gray counter on clk_fb runs freely and clk_ctrl only samples it, so a dead oscillator gives
 a count of zero and cal_fail instead of a hang.
 
 The PFD is then enabled, the proportional path pulls in for 16 cycles, and the integral gain

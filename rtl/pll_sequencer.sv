@@ -112,6 +112,9 @@ module pll_sequencer (
   logic [7:0]  coarse_up;
   logic [7:0]  coarse_down;
   logic [22:0] fine_band;
+  logic [6:0]  search_kept;
+  logic [5:0]  search_gap;
+  logic [7:0]  search_end;
 
   // Count error of the window that just ended
   assign window_log2   = (state == SEARCH) ? search_log2 : correct_log2;
@@ -136,6 +139,16 @@ module pll_sequencer (
   assign move              = (rounded[14:1] > 14'd127) ? 7'd127 : rounded[7:1];
   assign coarse_up         = ({1'b0, coarse} + {1'b0, move} > 8'd127) ? 8'd127 : {1'b0, coarse} + {1'b0, move};
   assign coarse_down       = ({1'b0, move} > {1'b0, coarse}) ? 8'd0 : {1'b0, coarse} - {1'b0, move};
+
+  // Hand-off from the search to the correction
+  // The search stops on the fast side of a dead zone one search count wide (78 MHz at the
+  // defaults), so the correction window starts half a search count slower. Taking a band as one
+  // correction count, that is 2^(correct - search - 1) bands, 2 at the defaults. The correction
+  // then moves the code by at most about three bands, and the residual does not grow with a
+  // band step that differs from BAND.
+  assign search_kept = (error > 0) ? coarse : coarse & ~mask;
+  assign search_gap  = (correct_log2 > search_log2) ? 6'd1 << (correct_log2 - search_log2 - 4'd1) : 6'd0;
+  assign search_end  = {1'b0, search_kept} + {2'b0, search_gap};
 
   // Clamp timer
   // A coarse move starts it again. It runs on through the gain stages, because a clamp in
@@ -277,7 +290,7 @@ module pll_sequencer (
                 phase <= 2'd0;
                 timer <= SETTLE_CYCLES;
                 if (mask[0]) begin
-                  coarse <= (error > 0) ? coarse : coarse & ~mask;
+                  coarse <= search_end[7] ? 7'd127 : search_end[6:0];
                   state  <= CORRECT;
                 end else begin
                   coarse <= ((error > 0) ? coarse : coarse & ~mask) | (mask >> 1);

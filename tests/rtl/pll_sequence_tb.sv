@@ -91,6 +91,8 @@ module pll_sequence_tb;
   bit  known = 1'b1;
   real search_start;
   real vco_rise;
+  int  handoff_expected = -1;
+  int  handoff_seen = -1;
 
   always @(posedge vco_en)
     vco_rise = $realtime;
@@ -116,8 +118,15 @@ module pll_sequence_tb;
       shifts[dut.state] = 0;
       if (dut.state == SEARCH)
         search_start = $realtime;
+      if (dut.state == CORRECT)
+        handoff_seen = int'(coarse);
       previous = dut.state;
     end
+
+    // The search's last window, with the code it keeps; the correction counts two codes slower.
+    if (dut.state == SEARCH && dut.sequencer.window_done && dut.sequencer.mask == 7'd1)
+      handoff_expected = (((dut.sequencer.error > 0) ? int'(coarse) : int'(coarse) & ~1) + 2 > 127)
+                         ? 127 : ((dut.sequencer.error > 0) ? int'(coarse) : int'(coarse) & ~1) + 2;
     shifts[dut.state] |= 1 << dut.shift;
     if ((dut.state == SEARCH || dut.state == CORRECT) && dut.sequencer.phase == 2'd1
         && (pfd_en || $countones(fine) != 40))
@@ -196,6 +205,9 @@ module pll_sequence_tb;
     check(search_start - vco_rise >= 1.2e6,
           $sformatf("nominal: search starts %.3f us after vco_en", (search_start - vco_rise) / 1e6));
     check(search_clean, "nominal: pfd_en low and fine code 40 while the search counts");
+    check(handoff_expected > 0 && handoff_seen == handoff_expected,
+          $sformatf("nominal: correction window at coarse %0d, expected %0d, two codes slower than the search's end",
+                    handoff_seen, handoff_expected));
     check(lasted[PULLIN] == 16 && lasted[GAIN2] == 32 && lasted[GAIN4] == 32 && lasted[GAIN6] == 32
           && lasted[GAIN8] == 16,
           $sformatf("nominal: stages last %0d, %0d, %0d, %0d, %0d cycles, expected 16, 32, 32, 32, 16",
@@ -220,8 +232,11 @@ module pll_sequence_tb;
   // Re-centre across a coarse carry
   // The band at the carry is 1.5 codes wide, so a jump across it misses BANDF by about 7 steps.
   // Targets are spread over the codes around the carry. Every run must lock, and a re-centre
-  // must leave the code no further from 40 than it found it, or be undone.
-  task automatic recentre_carry(input string name, input int carry_code, input logic [15:0] band_register);
+  // must leave the code no further from 40 than it found it, or be undone. Each BANDF comes with
+  // the fine step it stands for (12 with 1.5 MHz, 18 with 1.0 MHz), so that half the wide band
+  // lies beyond the re-centre threshold and the nearest band can still call for a re-centre.
+  task automatic recentre_carry(input string name, input int carry_code, input logic [15:0] band_register,
+                                input real fine_step);
     int  first_distance;
     int  final_distance;
     int  made;
@@ -233,7 +248,7 @@ module pll_sequence_tb;
     worse    = 0;
     unlocked = 0;
     for (int k = 0; k < 12; k++) begin
-      set_model(18.0e6, 1.25e6, carry_code - 1.5 + k * 0.25);
+      set_model(18.0e6, fine_step, carry_code - 1.5 + k * 0.25);
       model.carry_code  = carry_code;
       model.carry_extra = 9.0e6;
       power_up(16'h0000);
@@ -278,7 +293,8 @@ module pll_sequence_tb;
 
   // Clamp rescue
   // A band step of 7.9 counts in BAND makes the correction move little or nothing, so the
-  // search's own error of up to about 80 MHz is left beyond the fine reach.
+  // search's own error of up to about 80 MHz is left beyond the fine reach. The correction
+  // window is set to the search's 128 cycles, which removes the hand-off's two codes.
   task automatic clamp_rescue();
     real lock_us;
     int  rescued;
@@ -288,6 +304,7 @@ module pll_sequence_tb;
     for (int k = 0; k < 8; k++) begin
       set_model(18.0e6, 1.25e6, 50.0 + k * 0.37);
       power_up(16'h0000);
+      apb_write(6'h04, 16'h0707);
       apb_write(6'h05, 16'h747F);
       apb_write(6'h00, 16'h0003);
       wait_lock(6000, lock_us);
@@ -432,12 +449,12 @@ module pll_sequence_tb;
 
   initial begin
     nominal_lock();
-    recentre_carry("carry at 64, BANDF 12", 64, 16'h600F);
-    recentre_carry("carry at 64, BANDF 18", 64, 16'h900F);
-    recentre_carry("carry at 2, BANDF 12", 2, 16'h600F);
-    recentre_carry("carry at 2, BANDF 18", 2, 16'h900F);
-    recentre_carry("carry at 126, BANDF 12", 126, 16'h600F);
-    recentre_carry("carry at 126, BANDF 18", 126, 16'h900F);
+    recentre_carry("carry at 64, BANDF 12", 64, 16'h600F, 1.5e6);
+    recentre_carry("carry at 64, BANDF 18", 64, 16'h900F, 1.0e6);
+    recentre_carry("carry at 2, BANDF 12", 2, 16'h600F, 1.5e6);
+    recentre_carry("carry at 2, BANDF 18", 2, 16'h900F, 1.0e6);
+    recentre_carry("carry at 126, BANDF 12", 126, 16'h600F, 1.5e6);
+    recentre_carry("carry at 126, BANDF 18", 126, 16'h900F, 1.0e6);
     range_end("top end", -0.9);
     range_end("bottom end", 127.9);
     clamp_rescue();
