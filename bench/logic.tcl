@@ -40,11 +40,14 @@ namespace eval logic {
     variable heavy 8.5
     variable carries {low {7 8} high {119 119}}
 
-    # Time step. The oscillator holds tfine within twin of its rising edges, and twin must not
-    # be shorter than the maximum step, or a step could jump over an edge.
-    variable tmax 20e-12
+    # Time step. The oscillator ends the step that crosses each rising edge of clk_fb at most
+    # tfine past it, which is all the PFD and the logic need, so no window of short steps is held
+    # about the edge (twin 0). Trapezoidal integration runs the oscillator slow by (w tmax)^2 / 12
+    # at its divided rate w, 5.1 MHz at 40 ps, and the model is pre-warped by that much. The
+    # dither of that error from cycle to cycle grows as tmax^3, about 0.02 ps a step at 40 ps.
+    variable tmax 40e-12
     variable tfine 0.5e-12
-    variable twin 20e-12
+    variable twin 0
 
     # Sweep of the band search: band steps against the nominal 18 MHz that BAND holds, targets
     # spread over four bands so that they meet the 128-cycle count at every phase of its step,
@@ -100,6 +103,7 @@ proc logic::parameters {case} {
     variable kcoarse
     variable tfine
     variable twin
+    variable tmax
     set weights [weights $case]
     set band $kcoarse
     set fine $tfine
@@ -108,14 +112,19 @@ proc logic::parameters {case} {
         lassign [dict get $case sweep] band phase fine
     }
     set kfine [expr {-[dict get $case fine_step_mhz] * 1e6}]
+    set warp [expr {(2 * acos(-1) * $fosc / $ratio * $tmax) ** 2 / 12}]
 
     # f = fpre + kfine (n - 40) + kcoarse (W - cpre) puts the target at the case's band with the
-    # fine code offset_steps from 40.
-    set cpre [expr {[weight_of $weights [target_code $case]] + $kfine * [dict get $case offset_steps] / $band}]
+    # fine code offset_steps from 40. A residual case keeps the target on its band for the search
+    # and plants the offset when pfd_en rises (see residual).
+    set cpre [weight_of $weights [target_code $case]]
+    if {[dict get $case start] ne "residual"} {
+        set cpre [expr {$cpre + $kfine * [dict get $case offset_steps] / $band}]
+    }
     set values [dict create fpre $fosc kvp [kvp_for [expr {[dict get $case fc_mhz] * 1e6}] $ip $r $ratio] \
         kfine $kfine kcoarse $band vpre $vcm npre 40 cpre $cpre \
         ipup $ip ipdn $ip r $r cr [expr {1.0 / (2 * acos(-1) * $r * $pole)}] vcm $vcm \
-        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin phase0 $phase]
+        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin warp $warp phase0 $phase]
     foreach weight $weights bit {0 1 2 3 4 5 6} {
         dict set values w$bit $weight
     }
@@ -128,15 +137,45 @@ proc logic::parameters {case} {
 
 # Register writes, one 24-bit word each: address in bits 21:16, data below. BAND keeps its
 # count of 15/16 and takes BANDF in 1/16 step. A case from presets holds the coarse code and
-# shortens the search windows to 32 reference cycles, since its search result is not used.
+# shortens the search windows to 32 reference cycles, since its search result is not used. A
+# residual case shortens them too but keeps the search's code, so that it can re-centre.
 proc logic::writes {case} {
     set bandf [expr {int(round([dict get $case bandf] * 16))}]
     set words [list [expr {(0x05 << 16) | ($bandf << 7) | 15}]]
+    if {[dict get $case start] in {preset residual}} {
+        lappend words [expr {(0x04 << 16) | 0x0905}]
+    }
     if {[dict get $case start] eq "preset"} {
-        lappend words [expr {(0x04 << 16) | 0x0905}] [expr {(0x01 << 16) | 0x8000 | [target_code $case]}]
+        lappend words [expr {(0x01 << 16) | 0x8000 | [target_code $case]}]
     }
     lappend words [expr {(0x00 << 16) | 0x3}]
     return "[join [lmap word $words {format %06x $word}] \n]\n"
+}
+
+# A residual case holds the coarse code that the search leaves when pfd_en rises and, while
+# pfd_en stays high, moves the oscillator from that band to the target's band plus offset_steps
+# fine steps. Acquisition then starts from the planted residual wherever the correction landed,
+# and a later coarse move, such as a re-centre, still moves the frequency by its own bands. A
+# held flag ramps with the held bits, so the move grows smoothly from zero as they settle.
+proc logic::residual {case} {
+    variable kcoarse
+    if {[dict get $case start] ne "residual"} {
+        return "* none\n"
+    }
+    set weights [weights $case]
+    set kfine [expr {-[dict get $case fine_step_mhz] * 1e6}]
+    set planted [expr {[weight_of $weights [target_code $case]] - $kfine * [dict get $case offset_steps] / $kcoarse}]
+    set bits {0 1 2 3 4 5 6}
+    set held [join [lmap bit $bits {format "[lindex $weights $bit]*v(held$bit)"}] +]
+    set lines [list "acode \[[join [lmap bit $bits {format c$bit}]]\] \[[join [lmap bit $bits {format dcode$bit}]]\] slicer"]
+    foreach bit $bits {
+        lappend lines "ahold$bit dcode$bit den NULL NULL dheld$bit NULL holdflop"
+    }
+    lappend lines "aholdon dhigh den NULL NULL dheldon NULL holdflop" \
+        ".model holdflop d_dff(clk_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)" \
+        "aheld \[[join [lmap bit $bits {format dheld$bit}]] dheldon\] \[[join [lmap bit $bits {format held$bit}]] heldon\] driver" \
+        "bresidual 0 ncoarse i=v(pfd_en)/{vdd}*([format %.6f $planted]*v(heldon)-($held))/{vdd}"
+    return "[join $lines \n]\n"
 }
 
 proc logic::edges_of {case} {
@@ -173,6 +212,7 @@ proc logic::prepare {case} {
     write_file [file join $path model_params.spice] "[join $lines \n]\n"
     write_file [file join $path reference.spice] [reference_pwl [edges_of $case] $fref $vdd clk_ref]
     write_file [file join $path writes.hex] [writes $case]
+    write_file [file join $path residual.spice] [residual $case]
     write_file [file join $path tran.spice] ".tran 1p [dict get $case length_us]u 0 $tmax\n"
     file copy [file join $here logic ctrl_dig.sp] [file join $run pll_ctrl_cosim.vvp] $path
     return $path
@@ -260,19 +300,23 @@ proc logic::verdict {case result} {
 
     if {"rms" in [dict get $case checks] && [dict get $facts locked] ne ""} {
         set ref [edges_of $case]
-        set fb [rising_edges [file join $path waves.txt] v(clk_fb) [expr {$vdd / 2}]]
+        set fb [rising_edges [file join $path waves.txt] v(clk_fb) [expr {$vdd / 2}] [list tanh_level $vdd]]
         set errors [pfd_errors $ref $fb [dict get $facts locked] [expr {[dict get $facts end] - 1e-9}]]
         dict set facts rms [rms $errors]
         dict set facts rms_budget [rms_budget [expr {[dict get $case fine_step_mhz] * 1e6}] \
             [expr {[dict get $case jitter_ps] * 1e-12}]]
     }
     if {"recentre" in [dict get $case checks]} {
-        set low [lindex [dict get $carries [dict get $case carry]] 0]
-        set start [dict get $facts pfd_en]
-        dict set facts carry_crossed [expr {$start ne "" && [crossed $trace $start $low]}]
+        set width 1.0
+        if {[dict get $case carry] ne "none"} {
+            set low [lindex [dict get $carries [dict get $case carry]] 0]
+            set start [dict get $facts pfd_en]
+            dict set facts carry_crossed [expr {$start ne "" && [crossed $trace $start $low]}]
+            set width [expr {$heavy - 7}]
+        }
 
-        # half the wide band, in fine steps, plus two
-        set wide [expr {($heavy - 7) * abs($kcoarse) / ([dict get $case fine_step_mhz] * 1e6)}]
+        # half the band re-centred across, in fine steps, plus two
+        set wide [expr {$width * abs($kcoarse) / ([dict get $case fine_step_mhz] * 1e6)}]
         dict set facts recentre_limit [expr {$wide / 2 + 2}]
     }
     file delete [file join $path waves.txt]

@@ -160,6 +160,41 @@ test edges-rising {rising crossings are interpolated, falling ones left out} -bo
     lmap edge [rising_edges $wave v(clk_fb) 0.6] {format %.3f [expr {$edge * 1e9}]}
 } -result {1.250 3.100}
 
+# A tanh edge of 20 ps crossing at 2 ns and at 5.2 ns, sampled 38 ps before and 0.4 ps after
+# the first crossing and 5 ps before and 35 ps after the second, as a 40 ps step leaves it
+proc tanh_wave {} {
+    set rows {}
+    foreach {time crossing} {1.0e-9 {} 1.962e-9 2.0e-9 2.0004e-9 2.0e-9 2.05e-9 2.0e-9 3.6e-9 {}
+                             5.195e-9 5.2e-9 5.235e-9 5.2e-9 5.3e-9 5.2e-9} {
+        set value 0.0
+        if {$crossing ne ""} {
+            set value [expr {0.6 * (1 + tanh(2.197 * ($time - $crossing) / 20e-12))}]
+        }
+        lappend rows "$time $value"
+    }
+    return "time v(clk_fb)\n[join $rows \n]\n"
+}
+set tanhWave [makeFile [tanh_wave] logic_waves_tanh.txt]
+
+test edges-tanh-shape {a tanh edge between widely spaced rows is found exactly through its shape} -body {
+    lmap edge [rising_edges $tanhWave v(clk_fb) 0.6 [list tanh_level 1.2]] {format %.5f [expr {$edge * 1e9}]}
+} -result {2.00000 5.20000}
+
+test edges-tanh-linear {the same rows interpolated as straight lines miss both crossings} -body {
+    lmap edge [rising_edges $tanhWave v(clk_fb) 0.6] crossing {2.0e-9 5.2e-9} {
+        format %.1f [expr {($edge - $crossing) * 1e12}]
+    }
+} -result {-1.2 8.3}
+
+test tanh-level-known {the tanh shape's argument at mid-rail, one unit up and at the rail} -body {
+    list [format %.6f [tanh_level 1.2 0.6]] [format %.6f [tanh_level 1.2 [expr {0.6 * (1 + tanh(1.0))}]]] \
+         [expr {[tanh_level 1.2 1.2] > 15}]
+} -result {0.000000 1.000000 1}
+
+test tanh-level-garbled {a value that is not a number fails} -body {
+    tanh_level 1.2 abc
+} -returnCodes error -match glob -result {*}
+
 test edges-missing-column {a column that is not there fails} -body {
     rising_edges $wave v(clk_ref) 0.6
 } -returnCodes error -match glob -result {*no column v(clk_ref)}
@@ -331,6 +366,19 @@ test judge-hold {a run that ends too soon after lock fails} -body {
         locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12]
     lindex [judge $holdCase $facts] 1
 } -result {the run ends 19.30 us after lock, 20 us needed}
+
+set residualCase [read_case [file join $cases logic_case_r2_residual26]]
+proc residual_facts {} {
+    dict create pfd_en 4.6e-6 tracking 7.0e-6 locked 7.8e-6 lol {} cal_fail "" end 8.0e-6 \
+        locked_at_end 1 recentres 1 code_end 47.2 recentre_limit 11.0 coarse_start 64 coarse_end 65
+}
+
+test judge-recentre-no-carry {a re-centre without a carry is judged on the code it leaves} -body {
+    set facts [residual_facts]
+    list [lindex [judge $residualCase $facts] 0] [lindex [judge $residualCase [dict replace $facts code_end 52.5]] 1] \
+         [lindex [judge $residualCase [dict replace $facts recentres 0]] 1] \
+         [lindex [judge $residualCase [dict replace $facts locked 8.0e-6]] 0]
+} -result {1 {fine code 52.50 is 12.50 steps from mid-scale, limit 11.00} {no re-centre was made} 0}
 
 # Worst case
 

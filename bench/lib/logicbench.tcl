@@ -5,13 +5,13 @@ package require measure
 package provide logicbench 1.0
 
 namespace eval logicbench {
-    namespace export read_case kvp_for gauss reference_edges reference_pwl rising_edges \
+    namespace export read_case kvp_for gauss reference_edges reference_pwl rising_edges tanh_level \
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
         rms_budget crossed code_travel facts judge worst_case
 
     # Every case file carries every key, and its kind says how it is read.
     variable keys {
-        start         {choice preset search}
+        start         {choice preset search residual}
         fc_mhz        positive
         fine_step_mhz positive
         jitter_ps     nonnegative
@@ -200,8 +200,10 @@ proc logicbench::reference_pwl {edges fref vdd node} {
 
 # Rising crossings of level in one column of a wrdata file, read a line at a time, because a
 # run of 20 us holds millions of rows. Rows with the time of the row before are ngspice's
-# rounding of a short step, and the later one is kept.
-proc logicbench::rising_edges {path column level} {
+# rounding of a short step, and the later one is kept. A shape command, when given, maps the
+# two values about each crossing and the level before they are interpolated, so that an edge
+# known to follow that shape is found exactly between widely spaced rows.
+proc logicbench::rising_edges {path column level {shape {}}} {
     measure::check_number rising_edges level $level
     if {![file isfile $path] || ![file readable $path]} {
         error "rising_edges: cannot read $path"
@@ -246,7 +248,15 @@ proc logicbench::rising_edges {path column level} {
                     continue
                 }
                 if {$lastValue < $level && $value >= $level} {
-                    lappend edges [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
+                    set from $lastValue
+                    set to $value
+                    set mark $level
+                    if {[llength $shape]} {
+                        set from [{*}$shape $lastValue]
+                        set to [{*}$shape $value]
+                        set mark [{*}$shape $level]
+                    }
+                    lappend edges [expr {$lastTime + ($mark - $from) * ($time - $lastTime) / ($to - $from)}]
                 }
             }
             set previous [list $time $value]
@@ -258,6 +268,19 @@ proc logicbench::rising_edges {path column level} {
         error "rising_edges: $path has no data rows"
     }
     return $edges
+}
+
+# The model's clk_fb is high (1 + tanh(u)) / 2 with u linear in time about each edge, so u
+# interpolates exactly where the level itself does not. Values at the rails are held just
+# inside them.
+proc logicbench::tanh_level {high value} {
+    measure::check_number tanh_level high $high
+    measure::check_number tanh_level value $value
+    if {$high <= 0} {
+        error "tanh_level: the high level must be positive"
+    }
+    set x [expr {min(max(2.0 * $value / $high - 1.0, -1.0 + 1e-15), 1.0 - 1e-15)}]
+    return [expr {0.5 * log((1.0 + $x) / (1.0 - $x))}]
 }
 
 # The trace of the co-simulated logic, a row a clk_ctrl cycle with its time in ps, as columns
@@ -523,7 +546,7 @@ proc logicbench::judge {case facts} {
                 if {[dict get $facts recentres] < 1} {
                     return [list 0 "no re-centre was made"]
                 }
-                if {![dict get $facts carry_crossed]} {
+                if {[dict get $case carry] ne "none" && ![dict get $facts carry_crossed]} {
                     return [list 0 "the re-centre did not cross the carry (coarse [dict get $facts coarse_start] to [dict get $facts coarse_end])"]
                 }
                 set distance [expr {abs([dict get $facts code_end] - 40)}]

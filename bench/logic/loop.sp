@@ -2,7 +2,7 @@ Logic bench loop: the behavioural model around the co-simulated pll_ctrl
 .include header.spice
 .param phase0=0 tstart=3.2n
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32 w6=64
-.param fstep=0 tfstep=1
+.param fstep=0 tfstep=1 warp=0
 .include model_params.spice
 .include tran.spice
 .options method=trap
@@ -77,11 +77,14 @@ gc6 0 ncoarse c6 0 {w6/vdd}
 * Oscillator frequency step of fstep coarse units at tfstep, as a supply step would push it
 istep 0 ncoarse pwl(0 0 {tfstep} 0 {tfstep+1n} {fstep})
 
+* A residual case's offset at the start of acquisition, empty in the other cases
+.include residual.spice
+
 * oscillator and divider
 nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} phase0={phase0} tstart={tstart}
-+ tfine={tfine} twin={twin}
++ tfine={tfine} twin={twin} warp={warp}
 
 * The bench reads only the feedback edges, and the logic writes its own trace.
 .save v(clk_fb)
