@@ -42,10 +42,13 @@ namespace eval logic {
 
     # Time step. The oscillator ends the step that crosses each rising edge of clk_fb at most
     # tfine past it, which is all the PFD and the logic need, so no window of short steps is held
-    # about the edge (twin 0). Trapezoidal integration runs the oscillator slow by (w tmax)^2 / 12
-    # at its divided rate w, 5.1 MHz at 40 ps, and the model is pre-warped by that much. The
-    # dither of that error from cycle to cycle grows as tmax^3, about 0.02 ps a step at 40 ps.
+    # about the edge (twin 0). Trapezoidal integration runs the oscillator slow by (w h)^2 / 12
+    # at its divided rate w and maximum step h, 5.1 MHz at 40 ps, and the model is pre-warped by
+    # that much. Each step also lags by (w h)^3 / 12, 0.02 ps at 40 ps, and the spread of that lag
+    # from cycle to cycle broke up the long sign runs of the noiseless cases (runs of 42 where
+    # 20 ps gives 196), so a case without jitter keeps 20 ps.
     variable tmax 40e-12
+    variable tmax_noiseless 20e-12
     variable tfine 0.5e-12
     variable twin 0
 
@@ -90,6 +93,16 @@ proc logic::target_code {case} {
     return [lindex [dict get $carries [dict get $case carry]] 1]
 }
 
+# Maximum step of a case. The sweep judges the search alone, with the PFD off.
+proc logic::step_of {case} {
+    variable tmax
+    variable tmax_noiseless
+    if {[dict exists $case sweep] || [dict get $case jitter_ps] > 0} {
+        return $tmax
+    }
+    return $tmax_noiseless
+}
+
 proc logic::parameters {case} {
     variable fosc
     variable ratio
@@ -103,7 +116,6 @@ proc logic::parameters {case} {
     variable kcoarse
     variable tfine
     variable twin
-    variable tmax
     set weights [weights $case]
     set band $kcoarse
     set fine $tfine
@@ -112,7 +124,7 @@ proc logic::parameters {case} {
         lassign [dict get $case sweep] band phase fine
     }
     set kfine [expr {-[dict get $case fine_step_mhz] * 1e6}]
-    set warp [expr {(2 * acos(-1) * $fosc / $ratio * $tmax) ** 2 / 12}]
+    set warp [expr {(2 * acos(-1) * $fosc / $ratio * [step_of $case]) ** 2 / 12}]
 
     # f = fpre + kfine (n - 40) + kcoarse (W - cpre) puts the target at the case's band with the
     # fine code offset_steps from 40. A residual case keeps the target on its band for the search
@@ -198,7 +210,6 @@ proc logic::prepare {case} {
     variable fref
     variable vdd
     variable vcc
-    variable tmax
     set path [file join $run case_[dict get $case name]]
     file delete -force $path
     file mkdir $path
@@ -213,7 +224,7 @@ proc logic::prepare {case} {
     write_file [file join $path reference.spice] [reference_pwl [edges_of $case] $fref $vdd clk_ref]
     write_file [file join $path writes.hex] [writes $case]
     write_file [file join $path residual.spice] [residual $case]
-    write_file [file join $path tran.spice] ".tran 1p [dict get $case length_us]u 0 $tmax\n"
+    write_file [file join $path tran.spice] ".tran 1p [dict get $case length_us]u 0 [step_of $case]\n"
     file copy [file join $here logic ctrl_dig.sp] [file join $run pll_ctrl_cosim.vvp] $path
     return $path
 }
