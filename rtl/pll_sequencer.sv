@@ -141,11 +141,11 @@ module pll_sequencer (
   assign coarse_down       = ({1'b0, move} > {1'b0, coarse}) ? 8'd0 : {1'b0, coarse} - {1'b0, move};
 
   // Hand-off from the search to the correction
-  // The search stops on the fast side of a dead zone one search count wide (78 MHz at the
-  // defaults), so the correction window starts half a search count slower. Taking a band as one
+  // The search stops up to one search count (78 MHz at the defaults) plus a band fast of the
+  // target, so the correction window starts half a search count slower. Taking a band as one
   // correction count, that is 2^(correct - search - 1) bands, 2 at the defaults. The correction
-  // then moves the code by at most about three bands, and the residual does not grow with a
-  // band step that differs from BAND.
+  // then moves the code by about three bands at most, so a real band step that differs from
+  // BAND adds little to the residual.
   assign search_kept = (error > 0) ? coarse : coarse & ~mask;
   assign search_gap  = (correct_log2 > search_log2) ? 6'd1 << (correct_log2 - search_log2 - 4'd1) : 6'd0;
   assign search_end  = {1'b0, search_kept} + {2'b0, search_gap};
