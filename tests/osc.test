@@ -120,6 +120,100 @@ test swing-3 {window after the last sample fails} -body {
     osc::window_extremes {0 1 2} {0 1 2} 5
 } -returnCodes error -match glob -result {*no sample after*}
 
+# Start-up kick
+
+test cycle-1 {every whole cycle of a steady 0.6 V tank swings 0.6 V} -body {
+    lassign [tank 10e9 0.6 0.5e-12 0.6e-9 0.1] times values
+    set swings [osc::cycle_swings $times $values]
+    set worst 0.0
+    foreach cycle $swings {
+        set worst [expr {max($worst, abs([lindex $cycle 1] - 0.6))}]
+    }
+    list [llength $swings] [expr {$worst < 1e-3}]
+} -result {5 1}
+
+test cycle-2 {a tank settling from 1.0 to 0.6 V gives falling swings in time order} -body {
+    global pi
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 0.5e-12}]
+        lappend times $t
+        lappend values [expr {(0.6 + 0.4 * exp(-$t / 0.1e-9)) * sin(2 * $pi * 10e9 * $t + 0.3)}]
+    }
+    set swings [lmap cycle [osc::cycle_swings $times $values] {lindex $cycle 1}]
+    set falling 1
+    foreach a [lrange $swings 0 end-1] b [lrange $swings 1 end] {
+        if {$b >= $a} {
+            set falling 0
+        }
+    }
+    list $falling [expr {[lindex $swings 0] > 0.68 && [lindex $swings end] < 0.61}]
+} -result {1 1}
+
+test cycle-3 {a tank with one rising crossing has no whole cycle} -body {
+    lassign [tank 10e9 0.6 0.5e-12 0.12e-9] times values
+    osc::cycle_swings $times $values
+} -returnCodes error -match glob -result {*no whole cycle*}
+
+test cycle-4 {garbled sample fails} -body {
+    lassign [tank 10e9 0.6 0.5e-12 0.5e-9] times values
+    lset values 7 0.1.2
+    osc::cycle_swings $times $values
+} -returnCodes error -match glob -result {*not a number*}
+
+test settle-1 {geometric approach from above and from below extrapolates to its end} -body {
+    set above [lmap k {0 1 2 3} {expr {0.84 + 0.12 * 0.6 ** $k}}]
+    set below [lmap k {0 1 2 3} {expr {1.54 - 0.05 * 0.5 ** $k}}]
+    list [close_to [osc::settled_swing $above] 0.84 1e-9] [close_to [osc::settled_swing $below] 1.54 1e-9]
+} -result {1 1}
+
+test settle-5 {a slow approach is extrapolated as if it closed by 0.7 a cycle} -body {
+    close_to [osc::settled_swing {1.1479 1.1520 1.1557}] [expr {1.1557 + 0.0037 * 0.7 / 0.3}] 1e-9
+} -result 1
+
+test settle-2 {flat, ringing or diverging swings give the last swing} -body {
+    list [osc::settled_swing {0.9 0.9 0.9}] [osc::settled_swing {0.9 0.95 0.92}] \
+        [osc::settled_swing {0.9 0.91 0.93}]
+} -result {0.9 0.92 0.93}
+
+test settle-3 {two cycles are too few} -body {
+    osc::settled_swing {0.9 0.88}
+} -returnCodes error -match glob -result {*at least 3*}
+
+test settle-4 {garbled swing fails} -body {
+    osc::settled_swing {0.9 x 0.88}
+} -returnCodes error -match glob -result {*not a number*}
+
+test kick-1 {a kick that overshoots by 16 % is cut by 18 %} -body {
+    close_to [osc::matched_kick 0.045 0.9767 0.841] [expr {0.045 * (0.841 / 0.9767) ** 1.3}] 1e-12
+} -result 1
+
+test kick-2 {a kick that falls short by 20 % grows by 34 %} -body {
+    close_to [osc::matched_kick 0.030 0.70 0.84] [expr {0.030 * 1.2 ** 1.3}] 1e-12
+} -result 1
+
+test kick-3 {a dead first cycle fails} -body {
+    osc::matched_kick 0.04 0.0 0.84
+} -returnCodes error -match glob -result {*first must be positive*}
+
+test kick-4 {at the same bank code the kick goes as f^0.8, both ways} -body {
+    list [close_to [osc::scale_kick 0.044 {11.2e9 0 0} {8.9e9 0 0} 80] 0.036609 1e-6] \
+        [close_to [osc::scale_kick 0.036609 {8.9e9 0 0} {11.2e9 0 0} 80] 0.044 1e-6] \
+        [close_to [osc::scale_kick 0.04 {10e9 5 5} {20e9 5 5} 80] [expr {0.04 * 2 ** 0.8}] 1e-12]
+} -result {1 1 1}
+
+test kick-5 {coarse code raises it and fine code lowers it, with signs kept either way} -body {
+    list [close_to [osc::scale_kick 0.04 {10e9 0 40} {10e9 127 40} 80] [expr {0.04 * 1.032}] 1e-12] \
+        [close_to [osc::scale_kick 0.04 {10e9 48 0} {10e9 48 80} 80] [expr {0.04 * 0.965}] 1e-12] \
+        [close_to [osc::scale_kick 0.04 {10e9 48 80} {10e9 48 0} 80] [expr {0.04 * 1.035}] 1e-12]
+} -result {1 1 1}
+
+test kick-6 {garbled or short code fails} -body {
+    list [catch {osc::scale_kick 0.04 {10e9 0 0} {abc 0 0} 80} message] $message \
+        [catch {osc::scale_kick 0.04 {10e9 0} {10e9 0 0} 80} message] $message
+} -match glob -result {1 *not a number* 1 *not {frequency coarse fine}*}
+
 # Additive capacitance fit
 
 test fit-1 {recovers every code from the bit runs} -body {
@@ -272,21 +366,35 @@ test drift-2 {a single run gives no drift} -body {
     osc::drift {10e9}
 } -returnCodes error -match glob -result {*at least two*}
 
-# Header at another temperature and supply
+# Sessions of the bench
 
-set header "* slow\n.lib models.lib mos_ss\n.temp 125\n.param vdd=1.14\n.param vcc=2.375\n.include cells.spice\n"
+source [file join $here .. bench osc.tcl]
 
-test header-1 {temperature and supplies are replaced, the process kept} -body {
-    osc::retarget_header $header -40 1.26 2.625
-} -result "* slow\n.lib models.lib mos_ss\n.temp -40\n.param vdd=1.26\n.param vcc=2.625\n.include cells.spice\n"
+test session-1 {runs split into neighbouring sessions, every run once and in order} -body {
+    set oscbench::jobs 2
+    set first [oscbench::batches {a b c d e f g h i j k}]
+    set oscbench::jobs 8
+    list $first [oscbench::batches {a b c}]
+} -result {{{a b c d e f} {g h i j k}} {a b c}}
 
-test header-2 {a header without a temperature line fails} -body {
-    osc::retarget_header [string map {".temp 125\n" ""} $header] 27 1.2 2.5
-} -returnCodes error -match glob -result {*0 lines match*temp*}
+test session-2 {conditions compare alike however computed} -body {
+    list [oscbench::condition 125 [expr {0.95 * 1.2}] [expr {0.95 * 2.5}]] \
+        [expr {[oscbench::condition 27 1.2 2.5] eq [oscbench::condition 27.0 1.20 2.5]}]
+} -result {{125 1.14 2.375} 1}
 
-test header-3 {a header with vcc twice fails} -body {
-    osc::retarget_header "$header.param vcc=2.5\n" 27 1.2 2.5
-} -returnCodes error -match glob -result {*2 lines match*vcc*}
+test session-3 {an operating point only where the condition changes, codes at its own vdd} -body {
+    set oscbench::temp 27
+    set oscbench::vdd 1.2
+    set oscbench::vcc 2.5
+    set runs [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9] \
+        [oscbench::run b 6 0 {27 1.2 2.5} 0.04 0.7e-9] \
+        [oscbench::run c 1 80 {-40 1.26 2.625} 0.03 0.8e-9]]
+    set text [oscbench::control_script $runs]
+    list [regexp -all -line {^op$} $text] [regexp -all -line {^reset$} $text] \
+        [regexp -all -line {^option temp = -40$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
+        [regexp -all -line {^alter vf79 = 1.26$} $text] [dict get [lindex $runs 0] corner] \
+        [dict get [lindex $runs 2] corner]
+} -result {2 5 2 3 1 1 0}
 
 # Worst of the runs
 

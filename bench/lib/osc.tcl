@@ -6,8 +6,8 @@ package provide osc 1.0
 
 namespace eval osc {
     namespace export tank_frequency swing window_extremes fit predict bands coverage overlap_pct \
-        serving step_range band_spacing reach_margin drift retarget_header draw_codes confirm \
-        worst_case
+        serving step_range band_spacing reach_margin drift draw_codes confirm \
+        worst_case cycle_swings settled_swing matched_kick scale_kick
     variable bits 7
 }
 
@@ -57,6 +57,93 @@ proc osc::window_extremes {times values start} {
 proc osc::swing {times values start} {
     lassign [window_extremes $times $values $start] low high
     return [expr {($high - $low) / 2.0}]
+}
+
+# Start-up kick
+
+# Peak differential swing of each whole cycle between rising crossings, as {start swing}
+proc osc::cycle_swings {times values} {
+    measure::check_series cycle_swings times $times 2
+    measure::check_values cycle_swings values $values [llength $times]
+    set edges [measure::crossings $times $values 0.0 rise]
+    if {[llength $edges] < 2} {
+        error "cycle_swings: [llength $edges] rising crossing, no whole cycle"
+    }
+    set result {}
+    set index 0
+    set count [llength $times]
+    foreach start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        set low {}
+        set high {}
+        while {$index < $count && [lindex $times $index] < $start} {
+            incr index
+        }
+        for {set i $index} {$i < $count && [lindex $times $i] <= $end} {incr i} {
+            set value [lindex $values $i]
+            if {$low eq {} || $value < $low} {
+                set low $value
+            }
+            if {$high eq {} || $value > $high} {
+                set high $value
+            }
+        }
+        lappend result [list $start [expr {($high - $low) / 2.0}]]
+    }
+    return $result
+}
+
+# Settled swing from the last three cycle swings, by Aitken's extrapolation of a geometric
+# approach. The swing's own loop closes by a ratio of 0.55 to 0.67 a cycle. A slower approach
+# is the bias network's, which the short runs never see, so its ratio is taken as 0.7. A
+# sequence that does not close in (flat, diverging or ringing) gives its last swing.
+proc osc::settled_swing {swings} {
+    measure::check_values settled_swing swings $swings [llength $swings]
+    if {[llength $swings] < 3} {
+        error "settled_swing: [llength $swings] cycle swings, at least 3 needed"
+    }
+    lassign [lrange $swings end-2 end] first second third
+    set step1 [expr {$second - $first}]
+    set step2 [expr {$third - $second}]
+    if {$step1 == 0.0 || $step2 * $step1 <= 0.0 || abs($step2) >= abs($step1)} {
+        return $third
+    }
+    set ratio [expr {min($step2 / $step1, 0.7)}]
+    return [expr {$third + $step2 * $ratio / (1.0 - $ratio)}]
+}
+
+# Kick that starts the tank at its settled swing. The first cycle's swing moves about 0.77 %
+# for 1 % of kick, because part of it comes from the core's own start, so the correction is
+# taken to the power 1.3.
+proc osc::matched_kick {kick first settled} {
+    foreach name {kick first settled} {
+        measure::check_number matched_kick $name [set $name]
+        if {[set $name] <= 0} {
+            error "matched_kick: $name must be positive, got [set $name]"
+        }
+    }
+    return [expr {$kick * ($settled / $first) ** 1.3}]
+}
+
+# The matched kick at another code, from and to as {frequency coarse fine}. At the typical
+# corner it went as f^0.8 over the coarse range (about 44 mV at 11.2 GHz and 37 mV at 8.9 GHz),
+# 3.2 % higher again at coarse 127 than at 0 and 3.5 % lower with every fine cell on, since
+# the switches' loss lowers the swing more than the frequency shows.
+proc osc::scale_kick {kick from to cells} {
+    measure::check_number scale_kick kick $kick
+    foreach name {from to} {
+        if {[catch {llength [set $name]} length] || $length != 3} {
+            error "scale_kick: $name \"[set $name]\" is not {frequency coarse fine}"
+        }
+        measure::check_values scale_kick $name [set $name] 3
+    }
+    lassign $from fromFrequency fromCoarse fromFine
+    lassign $to toFrequency toCoarse toFine
+    if {$kick <= 0 || $fromFrequency <= 0 || $toFrequency <= 0} {
+        error "scale_kick: kick and frequencies must be positive"
+    }
+    return [expr {$kick * ($toFrequency / $fromFrequency) ** 0.8
+        * (1.0 + 0.032 * ($toCoarse - $fromCoarse) / 127.0)
+        * (1.0 - 0.035 * ($toFine - $fromFine) / double($cells))}]
 }
 
 # Additive capacitance fit
@@ -328,24 +415,6 @@ proc osc::drift {frequencies} {
         error "drift: at least two frequencies needed"
     }
     return [expr {[::tcl::mathfunc::max {*}$frequencies] - [::tcl::mathfunc::min {*}$frequencies]}]
-}
-
-# Corner header at another temperature or supply. The corner's model sections stay, so the
-# process is the corner's own.
-proc osc::retarget_header {text temp vdd vcc} {
-    foreach name {temp vdd vcc} {
-        measure::check_number retarget_header $name [set $name]
-    }
-    foreach {pattern replacement} [list \
-            {(?n)^\.temp\s+\S+\s*$} ".temp $temp" \
-            {(?n)^\.param\s+vdd\s*=\s*\S+\s*$} ".param vdd=$vdd" \
-            {(?n)^\.param\s+vcc\s*=\s*\S+\s*$} ".param vcc=$vcc"] {
-        set count [regsub -all $pattern $text $replacement text]
-        if {$count != 1} {
-            error "retarget_header: $count lines match \"$pattern\", expected one"
-        }
-    }
-    return $text
 }
 
 # Codes for the check of the sum, drawn by a fixed seed

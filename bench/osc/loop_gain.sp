@@ -64,6 +64,7 @@ meas ac gon find g_on at=$&fres
 meas ac goff find g_off at=$&fres
 let loop_gain = (goff - gon) / goff
 print fres goff gon loop_gain
+rusage all
 quit
 .endc
 .end

@@ -41,17 +41,6 @@ cw_ckn ckn 0 25f
 btank tank 0 v=v(tp)-v(tn)
 .options method=trap
 
-* Only the tank and the nodes that the device limits read are kept.
-.control
-save v(tank) v(tp) v(tn) v(xosc.xcore.base_p) v(xosc.xcore.base_n) v(xosc.xcore.emit) v(xosc.xcore.tbase) v(xosc.xcore.temit)
-+ v(xosc.xcoarse.a0) v(xosc.xcoarse.b0) v(xosc.xcoarse.a1) v(xosc.xcoarse.b1) v(xosc.xcoarse.a2) v(xosc.xcoarse.b2) v(xosc.xcoarse.a3) v(xosc.xcoarse.b3) v(xosc.xcoarse.a4) v(xosc.xcoarse.b4) v(xosc.xcoarse.a5) v(xosc.xcoarse.b5) v(xosc.xcoarse.a6) v(xosc.xcoarse.b6)
-+ v(xosc.xfine.xcell0.a) v(xosc.xfine.xcell0.b) v(xosc.xfine.xcell79.a) v(xosc.xfine.xcell79.b)
-+ @q.xosc.xcore.xq_p.qnpn13g2[ic] @q.xosc.xcore.xq_n.qnpn13g2[ic]
-run
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(tank) v(tp) v(tn) v(xosc.xcore.base_p) v(xosc.xcore.base_n) v(xosc.xcore.emit) v(xosc.xcore.tbase) v(xosc.xcore.temit) v(xosc.xcoarse.a0) v(xosc.xcoarse.b0) v(xosc.xcoarse.a1) v(xosc.xcoarse.b1) v(xosc.xcoarse.a2) v(xosc.xcoarse.b2) v(xosc.xcoarse.a3) v(xosc.xcoarse.b3) v(xosc.xcoarse.a4) v(xosc.xcoarse.b4) v(xosc.xcoarse.a5) v(xosc.xcoarse.b5) v(xosc.xcoarse.a6) v(xosc.xcoarse.b6) v(xosc.xfine.xcell0.a) v(xosc.xfine.xcell0.b) v(xosc.xfine.xcell79.a) v(xosc.xfine.xcell79.b) @q.xosc.xcore.xq_p.qnpn13g2[ic] @q.xosc.xcore.xq_n.qnpn13g2[ic]
-quit
-.endc
+* the runs, put in place of this include by the bench
+.include control.spice
 .end
