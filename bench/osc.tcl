@@ -33,6 +33,11 @@ namespace eval oscbench {
     variable probe_stop 0.5e-9
     variable settle 0.35e-9
     variable cycles 3
+
+    # At fast and 125 C the swing grows by a quarter after the first cycle, which no kick
+    # reaches, and the frequency moves 3 MHz after 0.35 ns. The drift runs, whose spans set the
+    # reach margin, settle for 1 ns, within 0.2 MHz of runs of 3 ns.
+    variable drift_settle 1.0e-9
     variable spare_cycles 1.15
 
     # nominal bank, relative to the tank at code 0, for the kick and run length only
@@ -64,15 +69,19 @@ namespace eval oscbench {
 
 # Runs and decks
 
-# A run is a dict: label coarse fine temp vdd vcc kick stop, and corner (1 at the corner's own
-# temperature and supplies).
-proc oscbench::run {label coarse fine condition kick stop} {
+# A run is a dict: label coarse fine temp vdd vcc kick settle stop, and corner (1 at the
+# corner's own temperature and supplies).
+proc oscbench::run {label coarse fine condition kick stop {start {}}} {
     variable temp
     variable vdd
     variable vcc
+    variable settle
+    if {$start eq {}} {
+        set start $settle
+    }
     lassign $condition t d c
     return [dict create label $label coarse $coarse fine $fine temp $t vdd $d vcc $c \
-        kick $kick stop $stop corner [expr {$condition eq [condition $temp $vdd $vcc]}]]
+        kick $kick settle $start stop $stop corner [expr {$condition eq [condition $temp $vdd $vcc]}]]
 }
 
 # A condition as {temp vdd vcc}, written alike however it was computed (0.95 * 1.2 is not 1.14)
@@ -98,11 +107,14 @@ proc oscbench::nominal_load {coarse fine} {
 }
 
 # Length of a run whose frequency is near the one given
-proc oscbench::run_stop {frequency} {
+proc oscbench::run_stop {frequency {start {}}} {
     variable settle
     variable cycles
     variable spare_cycles
-    return [expr {$settle + ($cycles + $spare_cycles) / $frequency}]
+    if {$start eq {}} {
+        set start $settle
+    }
+    return [expr {$start + ($cycles + $spare_cycles) / $frequency}]
 }
 
 proc oscbench::saved {} {
@@ -214,9 +226,9 @@ proc oscbench::limit_columns {} {
 
 # Frequency, swing and device limits of one finished run, and the swing of its first cycle
 proc oscbench::measure_run {path run} {
-    variable settle
     variable cycles
     variable emitters
+    set settle [dict get $run settle]
     set waves [measure::read_waves [file join $path [dict get $run label].txt]]
     set times [dict get $waves time]
     set tank [dict get $waves v(tank)]
@@ -368,6 +380,7 @@ proc oscbench::main {} {
     variable probe_code
     variable probe_kick
     variable probe_stop
+    variable drift_settle
     variable cpu {}
 
     spice::init
@@ -489,7 +502,7 @@ proc oscbench::main {} {
             lappend second [run $label $fixed $middle $condition \
                 [osc::scale_kick [dict get $kicks $condition] [list [dict get $probeFrequency $condition] {*}$probe_code] \
                     [list $frequency $fixed $middle] $cells] \
-                [run_stop $frequency]]
+                [run_stop $frequency $drift_settle] $drift_settle]
         }
     }
     set results [dict merge $results [run_all second $second measure_run]]
