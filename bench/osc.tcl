@@ -117,6 +117,7 @@ proc oscbench::run_stop {frequency {start {}}} {
     return [expr {$start + ($cycles + $spare_cycles) / $frequency}]
 }
 
+# Only the tank and the nodes that the device limits read are kept
 proc oscbench::saved {} {
     set core xosc.xcore
     set names [list v(tank) v(tp) v(tn) v($core.base_p) v($core.base_n) v($core.emit) \
