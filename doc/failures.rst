@@ -63,12 +63,35 @@ Drift from the swing.
 Drift taken at the ends only.
   The osc bench takes the drift between -40 and 125 C. At fast the frequency peaks near 27 C, so
   the span over the range is 15.8 MHz rather than 7.5 MHz (short deck, schematic), which leaves a
-  margin of about 27 %. The bench does not take 27 C yet.
+  margin of about 27 %. The bench now takes the span over -40, 27 and 125 C at the corner's
+  supplies, and over both supply ends and the corner's own supply at its temperature. At fast
+  the temperature span is 16.9 MHz and the margin 26.3 % (osc bench, signoff sim, schematic).
 
 osc bench cost.
   The oscillator with its 80 fine cells and 54 varactor devices costs about 11 ms of CPU a
   0.5 ps step, half of it in the fine cells and a fifth in the varactor, so a corner's 28 or 29
-  runs take about 31 CPU minutes.
+  runs take about 31 CPU minutes. The runs now share seven ngspice sessions, start from the
+  probe's kick and measure three cycles from 0.35 ns (1 ns for the drift runs). A corner has
+  52,000 to 57,000 time points instead of 118,000 to 122,000, and took about 15 CPU minutes in
+  signoff sim at a machine load of 5 to 8.
+
+osc bench start-up.
+  The osc bench started every run from the same 45 mV .ic offset on the tank and measured
+  from 1 ns. The offset also charged the base coupling capacitors, so the pair's bases
+  started about 90 mV apart, and that offset leaks away through the 4 kOhm base resistors
+  over about 2 ns. A kick that missed the settled swing (by a third at -40 C) added its own
+  slow approach. Against runs of 3 to 6 ns the frequency read low by 1.0 to 1.1 MHz at
+  coarse 64 and 127 and by 2.1 MHz at the drift code at -40 C (typical corner, schematic),
+  and one side of the pair peaked at 16.3 mA against 14.65 mA on the other. A probe run at
+  each condition now sets the kick from the swing it settles to, and the bases start 0.7 of
+  the kick the other way. From 0.35 ns the runs then agree with the long runs within
+  0.2 MHz at those codes.
+
+Kick at fast and 125 C.
+  At fast and 125 C the swing grows from 1.45 V in the first cycle to 1.59 V, and a larger
+  kick barely raises the first cycle. Measured from 0.35 ns the drift code read 3.3 MHz
+  above a 3 ns run, and the temperature span came out 13.9 MHz instead of 16.9 MHz
+  (schematic). The drift runs now settle for 1 ns.
 
 Divider chain
 -------------
@@ -238,12 +261,39 @@ Relock restarted without end.
 
 Band-search residual over 26 MHz.
   With BAND at its nominal 15/16 count, the Icarus sweeps at band steps of 16.5 and 21 MHz left
-  26.2 and -26.5 MHz after the correction, one run in 384 each (27.5 and -26.7 MHz in a denser
-  sweep of 1536 runs), against the plan's 26 MHz. One count over 512 reference cycles is
-  19.5 MHz, the rounding adds half a band, and BAND's error against the real band step scales
-  with the size of the move, which can reach 6 codes after the search. A 1024-cycle correction
-  window gave 20.2 MHz at 16.5 MHz bands but -26.5 MHz at 21 MHz. Not fixed. The fine reach
-  holds the residual, and the cases stay listed misses of the logic bench.
+  26.2 and -26.5 MHz after the correction, one run in 384 each, against the plan's 26 MHz. The
+  search keeps a bit only when the 128-cycle count is above 128, so it stopped 0 to 78 MHz plus a
+  band fast of the target, and the correction counted up to five counts there. A count can be
+  off by almost one (19.5 MHz) with the window's start phase, and a count is not a band, so a
+  move of n counts lands up to |19.5 n - b m| MHz from where it aims. In the failing 16.5 MHz
+  run the count read 3 of a true 3.88 and three codes left 26.2 MHz. In the 21 MHz run it read
+  5 of a true 4.02 and five codes left -26.5 MHz. The correction window now starts two codes
+  slower than the search's result, so the count error stays within about three. Worked out over
+  every count error and phase, the residual stays within 25.6 MHz for band steps of 16.5 to
+  21 MHz. The sweeps leave 22.6 and -21.9 MHz (Icarus, 384 runs each), and 22.6, 19.3 and
+  22.3 MHz at 16.5, 18 and 21 MHz over 1536 runs.
+
+Carry cases of the sequencer testbench without a re-centre.
+  Once the correction landed on the nearest band, no run about the carry at code 126 with
+  BANDF 18 and a 1.25 MHz step made a re-centre, because half the 27 MHz wide band is 10.8
+  steps, inside the threshold of 11. The testbench pairs BANDF 12 with a 1.5 MHz step and 18
+  with 1.0 MHz, as the logic bench does, and each carry case makes one to four re-centres.
+
+Residual case off its band.
+  The first R2 case needed the search to end on the target's band, but the correction landed
+  one band slower and acquisition started 8 steps off instead of 26. The bench now holds the
+  coarse code when pfd_en rises and plants the residual from it.
+
+Logic bench model runs slow at the edges.
+  The model runs held 0.5 ps steps for 20 ps on each side of every clk_fb edge and 20 ps steps
+  elsewhere, 88 time points a ns, each a hand-over to the co-simulated logic. The PFD and logic
+  see an edge at the first time point past it, which the oscillator's own bound puts at most
+  0.5 ps late, so the window is dropped, the maximum step is 40 ps with the oscillator
+  pre-warped by (w h)^2 / 12, and the PFD error is read through the edge's tanh shape. A DR3
+  case went from 668,000 time points and 73 s of CPU to 276,000 and 35 s, locking in the same
+  cycle. At 40 ps the noiseless tracking case's longest run fell from 196 to 42, because the
+  step-to-step spread of the trapezoidal lag dithers the phase, so cases without jitter keep
+  20 ps.
 
 Unknown outputs miscounted by Icarus.
   Icarus 13 returned 1 from $isunknown on some wide concatenations of known bits (a 7-bit and a
@@ -252,12 +302,12 @@ Unknown outputs miscounted by Icarus.
   which is x when any bit is x or z.
 
 No loss of lock on a 1 ns reference step.
-  A 1 ns step of the reference in lock at typical (fc 4.5 MHz) is pulled in by the
-  proportional path within a few tens of reference cycles. The longest run of equal decisions
-  after it is 83, the 512-cycle count stays within one and the fine code never clamps, so none
-  of the three lol rules fires (logic bench, model). Nothing is fixed yet. A run limit low
-  enough to see this step would fire in plain tracking, where the bench measured runs of 196,
-  so the case stays a listed miss until the rule or the review's case is settled.
+  A 1 ns step in lock at typical is pulled in by the proportional path without a cycle slip.
+  The longest run after it is 80 to 83 decisions, the 512-cycle count stays within one (the
+  step is 0.31 of a clk_fb period) and the fine code never clamps, so no lol rule fires
+  (logic bench, model). No run limit can separate it from noiseless tracking (runs of 168 to
+  196) or the 40 ps step at fc 3 MHz (105 to 204). Seeing it needs a phase measure, which is a
+  change to the plan. The case stays a listed miss.
 
 Model runs slow through the fine-cell bridges.
   The co-simulation drove the 80 fine cells into ngspice through 80 dac_bridge outputs and 80
@@ -319,6 +369,43 @@ Operating point of the chain deck at fast.
   settling run of the same circuit, ramped up from zero over 5 ns and run 60 ns by gear at a
   100 ps step, as nodesets. With a 2 ns step the settling run stopped at 38 ns on a timestep too
   small in a converter's npn.
+
+Oscillator flicker through the ISF's mean.
+  The budget took the oscillator's slow noise through the mean of the ISF over the held points,
+  with the magnitude of the excess current at each point. A differential kick half a period
+  later is the mirror image of the same kick with its sign turned, so the ISF of the symmetric
+  core has no mean. The fitted mean (0.18 of the ISF's rms at typical, 0.07 with a linear drift
+  in place of the cubic one) came from the drift fit and from the frequency, which settles for
+  about 1 ns after each kick, while every held point but two carries the tail's slow noise
+  whole. L(1 MHz) came out at -99.2 dBc/Hz at typical in the CI sign-off run, 14.0 dB above
+  Leeson's figure. A step of 0.2 mA of tail current after the kicks now measures the pushing
+  (7.2 MHz/mA at typical), the slow noise goes through it, and the Leeson check compares the
+  thermal part alone, as Leeson's formula does. L(1 MHz) is -111.6 dBc/Hz at typical and the
+  thermal part lies 2.1 dB below Leeson's figure.
+
+Tail pushing read while the frequency settled.
+  The first tail step left 0.5 ns after each change of current out of its windows and gave
+  9.0 MHz/mA at typical, against 6.7 MHz/mA from a 13 ns run with 2 ns windows. The frequency
+  still moves for about 1 ns after a kick or a step of current. The windows now leave out
+  0.8 ns, which gives 7.2 MHz/mA.
+
+Pump flicker weighted as white noise.
+  The pump's noise with both sources on was weighted by a fixed 20 % of the cycle in power,
+  flicker and white noise alike. The sources conduct for the reset pulse (13 % of the cycle at
+  typical), and chopped flicker keeps the square of that share. The budget now takes the duty
+  from the pump fit and sums the pump's own flicker from every device's sources in the .noise
+  run. The row fell from 0.38 to 0.32 ps at typical, and most of what is left is ptat's vcm
+  reference, which conducts all the time.
+
+Held levels on a CMOS stage.
+  The PFD's stages were first treated as the CML stages are, with the output's voltage noise
+  at held input levels over the output slope. A CMOS stage at its trip point has a high gain
+  and a node time constant several times its edge, and the PFD came out at 0.83 ps of I's
+  jitter at typical. Taking the noise current into the held output over the input's whole edge
+  gave 1.2 ps of timing noise a reference cycle, because it counted charge that arrives after
+  the output has crossed. The budget now counts the current only from where the output leaves
+  its rail to its crossing, and divides the charge by the node capacitance times the slope:
+  0.59 ps a cycle and 0.16 ps for the reference row at typical.
 
 Loop and benches
 ----------------
