@@ -52,7 +52,9 @@ the item of ``signoff/pending`` under which it still waits.
      - Logic bench (model): 20 us of noiseless tracking at fc = 3.0 MHz (longest run 196) and a 40 ps
        step there (longest run 204) raise no lol, and a 5 MHz oscillator step raises lol 1.67
        us after it. A 1 ns reference step raises none, because the proportional path pulls it
-       in with runs of at most 83 decisions (pending ``review_dr4``).
+       in with runs of at most 80 decisions and the count stays within one. A quarter-period
+       phase window beside bbpd would see it, and waits for the review of that change (pending
+       ``review_dr4``).
    * - DR5
      - A count over 128 or 256 reference cycles resolves 78 or 39 MHz against an 18 MHz band, so
        the search could leave 96 MHz, beyond the fine reach and sometimes beyond the varactor.
@@ -60,9 +62,11 @@ the item of ``signoff/pending`` under which it still waits.
      - Seven 128-cycle steps, then one 512-cycle correction scaled by the BAND register. The
        worst residual is about 26 MHz.
      - Logic bench, Icarus band-search sweeps at band steps of 16.5 and 21 MHz over 48 targets and 8
-       count phases: worst residuals 26.2 and -26.5 MHz, one run in 384 over 26 MHz in each
-       (listed misses, pending ``review_dr5``). ``make logic-sweep`` around the model (32 runs)
-       left at most 21.4 MHz. Model lock_us at every corner.
+       count phases: worst residuals 22.6 and -21.9 MHz, with the correction window counted two
+       codes slower than the search's result (26.2 and -26.5 MHz before that change). Denser
+       sweeps of 1536 runs at 16.5, 18 and 21 MHz left 22.6, 19.3 and 22.3 MHz. ``make
+       logic-sweep`` around the model (32 runs) left at most 21.4 MHz before the change and has
+       not been run since. Model lock_us at every corner.
    * - DR6
      - bias_en came from the logic, whose clock passes through blocks that bias_en fed, so
        nothing could ever raise it.
@@ -161,8 +165,9 @@ the item of ``signoff/pending`` under which it still waits.
      - Breaks the CI aim
      - One job a case from preset codes, the band-search cases in Icarus with a behavioural clk_fb,
        and the full sweep around the model as a make target.
-     - Logic bench: 16 model jobs, 35.2 CPU minutes of ngspice analysis (pending ``logic_cpu``), and
-       the CI time read from the report (README).
+     - Logic bench: 17 model jobs at a 40 ps maximum step with the oscillator pre-warped (20 ps for
+       the noiseless cases), about 8.8 million time points against 18.4 million before (pending
+       ``logic_cpu``), and the CI time read from the report (README).
    * - DR17
      - The schedule alone fills 1.43 us, so two re-centres or the lowest reference frequency take lock
        to about 10.1 us.
@@ -180,11 +185,10 @@ the item of ``signoff/pending`` under which it still waits.
        re-centre (DR14, DR15).
      - The fine bank now has 80 cells of about 1.25 MHz, the sequencer re-centres, and vvar's replica
        runs on a CTAT current so that it cancels most of the oscillator's drift. The osc bench
-       measures the drift at fixed codes from -40 to 125 C (6.3, 4.9 and 8.2 MHz) and over
-       supply (1.6, 1.4 and 1.6 MHz) and the reach margin (55.5, 48.8 and 46.6 % against 20 %)
-       at typical, slow and fast (CI sign-off run, schematic). The bench takes the ends of the
-       temperature range only, and at fast the frequency peaks near 27 C (pending
-       ``osc_drift_mid``).
+       measures the drift at fixed codes over -40, 27 and 125 C (6.9, 4.3 and 16.9 MHz) and
+       over supply (1.6, 1.5 and 1.7 MHz) and the reach margin (53.1, 49.4 and 26.3 % against
+       20 %) at typical, slow and fast (signoff sim runs of the osc bench, schematic). At fast
+       the frequency peaks near 27 C, which sets the smallest margin.
    * - R2
      - Started from a 26-step residual, the schedule's travel (16 + 4 + 1 + 0.25 steps) leaves
        about 5 steps for the tracking gain, a run of thousands of decisions, so lol fires.
@@ -192,7 +196,8 @@ the item of ``signoff/pending`` under which it still waits.
      - Gains 2^-2, 2^-4 and 2^-6 are held for 32 clk_ctrl cycles each, which gives about 42
        steps of travel.
      - The gain schedule holds 2^-2, 2^-4 and 2^-6 for 32 clk_ctrl cycles each (pll_sequence_tb.sv).
-       No logic bench case starts from a 26-step residual yet (pending ``review_r2``).
+       Logic bench case r2_residual26 (model) plants a 26-step residual at a 1.0 MHz step with
+       BANDF 18: one re-centre, the tracking gain 2.46 us and lock 3.29 us after pfd_en.
    * - R3
      - The transistor loop runs about 500 ns at the tracking gain, so the integral path moves
        less than 0.1 step. A swapped sampler output, or a large sampler skew, still locks.
