@@ -966,14 +966,28 @@ proc pll::sweep_skews {span step} {
     return $skews
 }
 
-proc pll::sampler_pass {name edges tstop} {
+# The deck's operating point fails in ptat's core at one corner or another under any single
+# set of options tried, so each pass tries these in order, and the sweep keeps the set that
+# served the free pass.
+proc pll::sampler_pass {name edges tstop {settings {}}} {
     variable here
     variable tmax
-    set path [folder $name]
-    reference_for $path transistor $edges
-    write_file [file join $path run.spice] ".tran 1p [format %.6e $tstop] 0 $tmax\n"
-    ngspice $path [file join $here loop sampler.sp]
-    return [waves_of $path]
+    if {$settings eq ""} {
+        set settings {"reltol=1e-4 gmin=1e-10" "reltol=1e-4 gmin=1e-11" "reltol=1e-4 gmin=1e-12" "reltol=1e-4 gmin=1e-9"}
+    }
+    foreach options $settings {
+        set path [folder $name]
+        reference_for $path transistor $edges
+        write_file [file join $path run.spice] ".options method=trap $options\n.tran 1p [format %.6e $tstop] 0 $tmax\n"
+        if {![catch {ngspice $path [file join $here loop sampler.sp]} message]} {
+            return [list [waves_of $path] $options]
+        }
+        if {![string match "*op failed*" $message] && ![string match "*operating point*" $message]} {
+            error $message
+        }
+        puts "sampler: no operating point in $name with $options"
+    }
+    error "pll.tcl: no operating point in $name with any of the options tried"
 }
 
 # PFD error and bb at every reference edge from index first on. The logic reads bb on the
@@ -1002,9 +1016,9 @@ proc pll::sampler_samples {waves first} {
     return $samples
 }
 
-# Delay of the clk_fb converter less that of the clk_ref converter, from the differential
-# crossings at their inputs to their outputs at vdd/2, over the free pass's edges after the first
-proc pll::converter_mismatch {waves} {
+# Delays of the clk_ref and clk_fb converters, from the differential crossings at their
+# inputs to their outputs at vdd/2, over the free pass's edges after the first
+proc pll::converter_delays {waves} {
     variable vdd
     set times [column $waves time]
     set half [expr {$vdd / 2}]
@@ -1019,12 +1033,46 @@ proc pll::converter_mismatch {waves} {
         }
         lappend delays [expr {$sum / [llength $inputs]}]
     }
-    return [expr {[lindex $delays 1] - [lindex $delays 0]}]
+    return $delays
+}
+
+# Delay of the clk_fb converter less that of the clk_ref converter
+proc pll::converter_mismatch {waves} {
+    lassign [converter_delays $waves] reference feedback
+    return [expr {$feedback - $reference}]
+}
+
+# Mean time a differential CML input takes from -100 mV to +100 mV on its rising edges
+proc pll::input_edge {waves plus minus} {
+    set times [column $waves time]
+    set difference [lmap a [column $waves $plus] b [column $waves $minus] {expr {$a - $b}}]
+    set starts [measure::crossings $times $difference -0.1 rise]
+    set sum 0.0
+    set count 0
+    foreach end [measure::crossings $times $difference 0.1 rise] {
+        set start ""
+        foreach time $starts {
+            if {$time < $end} {
+                set start $time
+            }
+        }
+        if {$start ne ""} {
+            set sum [expr {$sum + $end - $start}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "pll.tcl: no rising edge of $plus - $minus from -100 to +100 mV"
+    }
+    return [expr {$sum / $count}]
 }
 
 # Decision point from {error bit} samples: midway between the latest feedback edge that bb
 # took as early (1) and the earliest it took as late (0)
 proc pll::decision_point {samples} {
+    if {[llength $samples] == 0} {
+        error "pll.tcl: the sweep gave no samples"
+    }
     set early {}
     set late {}
     foreach sample $samples {
@@ -1052,20 +1100,28 @@ proc pll::sampler_mode {} {
     variable fref
     set period [expr {1.0 / $fref}]
     set warm 2
-    set free [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]]
+    lassign [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]] free options
     set errors [lmap sample [sampler_samples $free 1] {lindex $sample 0}]
     set shift [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
-    set mismatch [converter_mismatch $free]
+    lassign [converter_delays $free] referenceDelay feedbackDelay
+    set mismatch [expr {$feedbackDelay - $referenceDelay}]
+    puts "sampler: converter delays [format %.2f [expr {$referenceDelay * 1e12}]] ps (clk_ref) and [format %.2f [expr {$feedbackDelay * 1e12}]] ps (clk_fb), input edges from -100 to +100 mV [format %.2f [expr {[input_edge $free v(rp) v(rn)] * 1e12}]] ps (reference) and [format %.2f [expr {[input_edge $free v(fbp) v(fbn)] * 1e12}]] ps (feedback)"
 
-    set skews [sweep_skews 16e-12 2e-12]
-    set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $skews]}]]
-    set index $warm
-    foreach skew $skews {
-        lset edges $index [expr {[lindex $edges $index] - $skew}]
-        incr index
+    # A coarse sweep finds the decision within 8 ps, and a fine one around it resolves it.
+    set centre 0.0
+    foreach {span step} {32e-12 8e-12 6e-12 2e-12} {
+        set skews [lmap skew [sweep_skews $span $step] {expr {$centre + $skew}}]
+        set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $skews]}]]
+        set index $warm
+        foreach skew $skews {
+            lset edges $index [expr {[lindex $edges $index] - $skew}]
+            incr index
+        }
+        set name sampler_sweep_[expr {int(round($step * 1e12))}]ps
+        set sweep [lindex [sampler_pass $name $edges [expr {[lindex $edges end] + 0.6 * $period}] [list $options]] 0]
+        set decision [decision_point [sampler_samples $sweep $warm]]
+        set centre [dict get $decision offset]
     }
-    set sweep [sampler_pass sampler_sweep $edges [expr {[lindex $edges end] + 0.6 * $period}]]
-    set decision [decision_point [sampler_samples $sweep $warm]]
     puts "sampler: feedback [format %.1f [expr {$shift * 1e12}]] ps from the reference at the PFD with the sources aligned, decision resolved to [format %.2f [expr {[dict get $decision resolution] * 1e12}]] ps"
     puts "sampler: the clk_fb converter is [format %.2f [expr {$mismatch * 1e12}]] ps slower than the clk_ref converter, so bbpd alone decides at [format %.2f [expr {([dict get $decision offset] - $mismatch) * 1e12}]] ps of skew at its inputs"
     print sampler_offset_ps [expr {[dict get $decision offset] * 1e12}]

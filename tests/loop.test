@@ -356,6 +356,18 @@ test decision-5 {a sweep that never crosses the decision point fails} -body {
     pll::decision_point {{-4e-12 0} {-1e-12 0} {4e-12 0}}
 } -returnCodes error -result {pll.tcl: the sampler read 0 at every skew of the sweep}
 
+test decision-6 {an empty sweep fails} -body {
+    pll::decision_point {}
+} -returnCodes error -result {pll.tcl: the sweep gave no samples}
+
+test decision-7 {the latest early and earliest late edge in either order} -body {
+    set samples {{-9e-12 1} {-3e-12 1} {-6e-12 1} {5e-12 0} {1e-12 0} {8e-12 0}}
+    lmap order [list $samples [lreverse $samples]] {
+        set decision [pll::decision_point $order]
+        format %.2f/%.2f [expr {[dict get $decision offset] * 1e12}] [expr {[dict get $decision resolution] * 1e12}]
+    }
+} -result {-1.00/4.00 -1.00/4.00}
+
 test samples-1 {PFD error and bb half a period after each edge} -body {
     set ref [edges 1e-9 4]
     set times [grid 0.5e-9 [expr {[lindex $ref end] + $::period}] 5e-12]
@@ -389,11 +401,55 @@ test mismatch-2 {the same converters swapped} -body {
     format %.2f [expr {[pll::converter_mismatch [converter_waves 262e-12 250e-12]] * 1e12}]
 } -result -12.00
 
+test mismatch-4 {each converter's own delay} -body {
+    lmap delay [pll::converter_delays [converter_waves 250e-12 262e-12]] {format %.2f [expr {$delay * 1e12}]}
+} -result {250.00 262.00}
+
 test mismatch-3 {a run without the feedback inputs fails} -body {
     set waves [converter_waves 250e-12 262e-12]
     dict unset waves v(fbn)
     pll::converter_mismatch $waves
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(fbn)}
+
+# Differential input with linear edges of the given length from -vdd to +vdd
+proc edge_waves {ramp} {
+    set ref [edges 1e-9 3]
+    set times [grid 0 [expr {[lindex $ref end] + 1e-9}] 2.5e-12]
+    set values {}
+    foreach t $times {
+        set x [expr {fmod($t - 1e-9 + $::period, $::period)}]
+        if {$x < $ramp / 2 || $x > $::period - $ramp / 2} {
+            set x [expr {$x > $::period / 2 ? $x - $::period : $x}]
+            lappend values [expr {$::pll::vdd * $x / $ramp}]
+        } elseif {$x < $::period / 2 - $ramp / 2} {
+            lappend values [expr {$::pll::vdd / 2}]
+        } elseif {$x < $::period / 2 + $ramp / 2} {
+            lappend values [expr {$::pll::vdd * ($::period / 2 - $x) / $ramp}]
+        } else {
+            lappend values [expr {-$::pll::vdd / 2}]
+        }
+    }
+    set inverse [lmap value $values {expr {-$value}}]
+    dict create time $times v(rp) $values v(rn) $inverse
+}
+
+test edge-1 {a 60 ps edge from -1.2 to +1.2 V takes 5 ps from -100 to +100 mV} -body {
+    format %.2f [expr {[pll::input_edge [edge_waves 60e-12] v(rp) v(rn)] * 1e12}]
+} -result 5.00
+
+test edge-2 {an edge twice as long takes twice the time} -body {
+    format %.2f [expr {[pll::input_edge [edge_waves 120e-12] v(rp) v(rn)] * 1e12}]
+} -result 10.00
+
+test edge-3 {an input that never leaves +-100 mV fails} -body {
+    set waves [edge_waves 60e-12]
+    dict set waves v(rn) [dict get $waves v(rp)]
+    pll::input_edge $waves v(rp) v(rn)
+} -returnCodes error -match glob -result {crossings: no rise crossing*}
+
+test edge-4 {a missing input fails} -body {
+    pll::input_edge [edge_waves 60e-12] v(fbp) v(fbn)
+} -returnCodes error -result {pll.tcl: the waveform file has no column v(fbp)}
 
 # cycles_verdict
 

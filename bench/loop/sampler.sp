@@ -17,12 +17,15 @@ xqd2 ib_d2 ib_d2 0 0 npn13G2 Nx=1
 xqd3 ib_d3 ib_d3 0 0 npn13G2 Nx=1
 xqd4 ib_d4 ib_d4 0 0 npn13G2 Nx=1
 
-* the divided clock at CML levels through D5's output resistance, as in the settling run
-vfbp fbp_source 0 pulse({vcc-0.4} {vcc} 0.3n 40p 40p 1.56n 3.2n)
-vfbn fbn_source 0 pulse({vcc} {vcc-0.4} 0.3n 40p 40p 1.56n 3.2n)
-rfbp fbp_source fbp 1.2k
-rfbn fbn_source fbn 1.2k
-xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
+* D5 makes the divided clock from a 625 MHz CML clock, as D4 drives it in the loop. Its own
+* output stage sets the feedback edges, so they follow the corner as they do in the loop.
+* The clock starts balanced and swings from 0.34 ns on. With either level held at the
+* operating point, D5's latches made the deck fail to converge at typical or at slow.
+vd5p d5p_source 0 pwl(0 {vcc-0.2} 0.3n {vcc-0.2} 0.34n {vcc} 1.1n {vcc} 1.14n {vcc-0.4} 1.9n {vcc-0.4} 1.94n {vcc}) r=0.34n
+vd5n d5n_source 0 pwl(0 {vcc-0.2} 0.3n {vcc-0.2} 0.34n {vcc-0.4} 1.1n {vcc-0.4} 1.14n {vcc} 1.9n {vcc} 1.94n {vcc-0.4}) r=0.34n
+rd5p d5p_source d5p 1.2k
+rd5n d5n_source d5n 1.2k
+xd5 d5p d5n fbp fbn ib_d5 vcc 0 div2 nx=2
 
 * reference, sampler, converters as in the analog top
 xrx refp refn rp rn ib_rx vcc 0 ref_rx
@@ -42,6 +45,8 @@ vhold vctrl vcm 0
 xbbload bb_load bb vdd 0 sg13g2_inv_1
 
 * routing between blocks, 5 fF a net
+cw_d5p d5p 0 5f
+cw_d5n d5n 0 5f
 cw_fbp fbp 0 5f
 cw_fbn fbn 0 5f
 cw_rp rp 0 5f
@@ -54,8 +59,8 @@ cw_bb bb 0 5f
 cw_up up 0 5f
 cw_dn dn 0 5f
 
-* At fast the operating point converges only with the tighter tolerance.
-.options method=trap reltol=1e-4
+* The bench writes the options with the run, because the operating point needs a different
+* gmin at one corner or another. At fast it converges only with reltol at 1e-4.
 .save v(clk_ref) v(clk_fb) v(bb) v(rp) v(rn) v(fbp) v(fbn)
 
 .control
