@@ -5,9 +5,23 @@
 xqbias ib ib ebias gnd npn13G2 Nx=1                 ; unit diode for 100 uA
 xrbias ebias gnd gnd rppd w=0.5u l=3.66u            ; 2 k, lifts ib to about 1 V
 
+* clock replica
+* The reference passes through a copy of the master latch held transparent, with the same
+* tail and pair and a dummy of the idle regenerative pair. Its delay then follows the
+* master's data-to-output delay over corners, and its smaller load centres the decision.
+* The dummies have base on emitter, so that no node of the copy is left floating.
+xqtailc tailc ib etailc gnd npn13G2 Nx=3            ; 3x mirror, 300 uA as the master
+xretailc etailc gnd gnd rppd w=1u l=2.34u           ; 667 ohm as the master
+xqcin1 cbn ckp tailc gnd npn13G2 Nx=1               ; as the master data pair
+xqcin2 cbp ckn tailc gnd npn13G2 Nx=1               ; as the master data pair
+xqcd1 cbn cbp cbp gnd npn13G2 Nx=1                  ; dummy of the idle regenerative pair
+xqcd2 cbp cbn cbn gnd npn13G2 Nx=1                  ; dummy of the idle regenerative pair
+xrcbp vcc cbp gnd rppd w=1u l=3.65u                 ; 1 k, three quarters of the master load
+xrcbn vcc cbn gnd rppd w=1u l=3.65u                 ; 1 k, three quarters of the master load
+
 * clock followers
-xqfolp vcc ckp ckpl gnd npn13G2 Nx=1                ; one Vbe down for the stacked clock pairs
-xqfoln vcc ckn ckpn gnd npn13G2 Nx=1                ; matched to xqfolp
+xqfolp vcc cbp ckpl gnd npn13G2 Nx=1                ; one Vbe down for the stacked clock pairs
+xqfoln vcc cbn ckpn gnd npn13G2 Nx=1                ; matched to xqfolp
 xqsinkp ckpl ib esinkp gnd npn13G2 Nx=1             ; 100 uA follower current
 xrsinkp esinkp gnd gnd rppd w=0.5u l=3.66u          ; 2 k as the bias
 xqsinkn ckpn ib esinkn gnd npn13G2 Nx=1             ; 100 uA follower current
@@ -16,10 +30,8 @@ xrsinkn esinkn gnd gnd rppd w=0.5u l=3.66u          ; 2 k as the bias
 * master latch, transparent while the clock is low
 xqtailm tailm ib etailm gnd npn13G2 Nx=3            ; 3x mirror, 300 uA
 xretailm etailm gnd gnd rppd w=1u l=2.34u           ; 667 ohm, a third of the bias resistor
-xqckm1 trackm ckmn tailm gnd npn13G2 Nx=1           ; clock low steers to track
-xqckm2 holdm ckmp tailm gnd npn13G2 Nx=1            ; clock high steers to hold
-xrckmn ckpn ckmn gnd rppd w=1u l=3.65u              ; 1 k, skew trim
-xrckmp ckpl ckmp gnd rppd w=1u l=3.65u              ; 1 k, skew trim
+xqckm1 trackm ckpn tailm gnd npn13G2 Nx=1           ; clock low steers to track
+xqckm2 holdm ckpl tailm gnd npn13G2 Nx=1            ; clock high steers to hold
 xqdm1 mn dp trackm gnd npn13G2 Nx=1                 ; data pair
 xqdm2 mp dn trackm gnd npn13G2 Nx=1                 ; data pair
 xqlm1 mn mp holdm gnd npn13G2 Nx=1                  ; regenerative pair
@@ -40,14 +52,16 @@ xrqp vcc qp gnd rppd w=1u l=4.94u                   ; 1.33 k for 0.4 V swing
 xrqn vcc qn gnd rppd w=1u l=4.94u                   ; 1.33 k for 0.4 V swing
 
 * wire load
-cw_ib ib gnd 3f
+cw_ib ib gnd 3.5f
 cw_ebias ebias gnd 1f
 cw_ckp ckp gnd 0.5f
 cw_ckn ckn gnd 0.5f
+cw_tailc tailc gnd 1.5f
+cw_etailc etailc gnd 1f
+cw_cbp cbp gnd 3f
+cw_cbn cbn gnd 3f
 cw_ckpl ckpl gnd 2f
 cw_ckpn ckpn gnd 2f
-cw_ckmp ckmp gnd 1f
-cw_ckmn ckmn gnd 1f
 cw_esinkp esinkp gnd 1f
 cw_esinkn esinkn gnd 1f
 cw_etailm etailm gnd 1f
