@@ -77,13 +77,16 @@ review: all
 	-PLL_REVIEW="dr1 dr2" signoff sim $(CONFIG) model --corner $(CORNER)
 	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/review_$(CORNER).txt
 
-# bbpd's decision point against the PFD's zero at one corner
+# bbpd's decision point against the PFD's zero at one corner, kept in build/review
 sampler: all
+	@mkdir -p build/review
 	signoff sim $(CONFIG) sampler --corner $(CORNER)
+	cp build/signoff/truquad.sim.sampler/spec/sampler/$(CORNER)/command.log build/review/sampler_$(CORNER).txt
 
 # Design review case DR8: the loop bench at slow in a copy of the committed tree for each test
-# patch (fine preset 2 MHz off, sampler offset planted). Each log ends with pfd_offset_ps.
-DR8_PATCHES := $(wildcard tests/cases/dr8_*.patch)
+# patch (fine preset 2 MHz off, sampler offset planted), and the sampler bench in the same copy.
+# Each loop log ends with pfd_offset_ps and each sampler log with sampler_offset_ps.
+DR8_PATCHES := tests/cases/dr8_preset.patch tests/cases/dr8_sampler.patch
 
 review-dr8: all
 	@for patch in $(DR8_PATCHES); do \
@@ -92,4 +95,6 @@ review-dr8: all
 		patch -s -d $$copy -p1 < $$patch && $(MAKE) -s -C $$copy all && \
 		(cd $$copy && signoff sim $(CONFIG) loop --corner slow) > build/review/$$case.log 2>&1; \
 		grep -H "pfd_offset_ps\|locked\|step_error" build/review/$$case.log; \
+		(cd $$copy && signoff sim $(CONFIG) sampler --corner slow) > build/review/$${case}_sampler.log 2>&1; \
+		grep -H "sampler" build/review/$${case}_sampler.log; \
 	done
