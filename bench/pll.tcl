@@ -1017,7 +1017,9 @@ proc pll::sampler_samples {waves first} {
 }
 
 # Delays of the clk_ref and clk_fb converters, from the differential crossings at their
-# inputs to their outputs at vdd/2, over the free pass's edges after the first
+# inputs to their outputs at vdd/2, over the free pass's output edges after the first. Each
+# output edge is paired with the last input crossing before it, because D5 can give a short
+# pulse as it starts, which the converter does not pass.
 proc pll::converter_delays {waves} {
     variable vdd
     set times [column $waves time]
@@ -1025,13 +1027,25 @@ proc pll::converter_delays {waves} {
     set delays {}
     foreach {plus minus output} {v(rp) v(rn) v(clk_ref) v(fbp) v(fbn) v(clk_fb)} {
         set difference [lmap a [column $waves $plus] b [column $waves $minus] {expr {$a - $b}}]
-        set inputs [lrange [measure::crossings $times $difference 0 rise] 1 end]
-        set outputs [rising $waves $output $half]
+        set inputs [measure::crossings $times $difference 0 rise]
         set sum 0.0
-        foreach pair [measure::phase_errors $inputs $outputs] {
-            set sum [expr {$sum + [lindex $pair 1]}]
+        set count 0
+        foreach edge [lrange [rising $waves $output $half] 1 end] {
+            set input ""
+            foreach crossing $inputs {
+                if {$crossing < $edge} {
+                    set input $crossing
+                }
+            }
+            if {$input ne ""} {
+                set sum [expr {$sum + $edge - $input}]
+                incr count
+            }
         }
-        lappend delays [expr {$sum / [llength $inputs]}]
+        if {$count == 0} {
+            error "pll.tcl: no input crossing before any $output edge"
+        }
+        lappend delays [expr {$sum / $count}]
     }
     return $delays
 }

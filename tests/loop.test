@@ -405,6 +405,26 @@ test mismatch-4 {each converter's own delay} -body {
     lmap delay [pll::converter_delays [converter_waves 250e-12 262e-12]] {format %.2f [expr {$delay * 1e12}]}
 } -result {250.00 262.00}
 
+test mismatch-5 {short pulses at the feedback input before its clock starts are skipped} -body {
+    set waves [converter_waves 250e-12 262e-12]
+    set plus {}
+    set minus {}
+    foreach t [dict get $waves time] p [dict get $waves v(fbp)] n [dict get $waves v(fbn)] {
+        set pulse [expr {($t >= 0.3e-9 && $t < 0.32e-9) || ($t >= 0.5e-9 && $t < 0.52e-9)}]
+        lappend plus [expr {$pulse ? $::pll::vdd : $p}]
+        lappend minus [expr {$pulse ? 0.0 : $n}]
+    }
+    dict set waves v(fbp) $plus
+    dict set waves v(fbn) $minus
+    format %.2f [expr {[pll::converter_mismatch $waves] * 1e12}]
+} -result 12.00
+
+test mismatch-6 {a feedback input that never crosses fails} -body {
+    set waves [converter_waves 250e-12 262e-12]
+    dict set waves v(fbp) [dict get $waves v(fbn)]
+    pll::converter_mismatch $waves
+} -returnCodes error -match glob -result {crossings: no rise crossing*}
+
 test mismatch-3 {a run without the feedback inputs fails} -body {
     set waves [converter_waves 250e-12 262e-12]
     dict unset waves v(fbn)
