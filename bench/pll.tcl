@@ -966,9 +966,9 @@ proc pll::sweep_skews {span step} {
     return $skews
 }
 
-# The deck's operating point fails in ptat's core at one corner or another under any single
-# set of options tried, so each pass tries these in order, and the sweep keeps the set that
-# served the free pass.
+# While the deck was changed, its operating point failed in ptat's core and the PFD's
+# flip-flops at one corner or another under each single set of options. Each pass therefore
+# tries these in order, and the sweep keeps the set that served the free pass.
 proc pll::sampler_pass {name edges tstop {settings {}}} {
     variable here
     variable tmax

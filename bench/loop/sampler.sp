@@ -59,8 +59,8 @@ cw_bb bb 0 5f
 cw_up up 0 5f
 cw_dn dn 0 5f
 
-* The bench writes the options with the run, because the operating point needs a different
-* gmin at one corner or another. At fast it converges only with reltol at 1e-4.
+* The bench writes the options with the run, so that it can retry the operating point with
+* another gmin. At fast the operating point converges only with reltol at 1e-4.
 .save v(clk_ref) v(clk_fb) v(bb) v(rp) v(rn) v(fbp) v(fbn)
 
 .control
