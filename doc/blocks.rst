@@ -82,6 +82,73 @@ UP pulses and the frequency rises with it.
 The tank nets tp and tn sit at vcc through the coil's centre tap. Everything that hangs on
 the tank (banks, varactor, buffer input) is AC-coupled or sized for that level.
 
+bbpd
+----
+
+bbpd is a CML master-slave flip-flop. Its data input is the divided clock (fbp, fbn from
+D5) and its clock is the received reference (rp, rn from ref_rx). The master tracks while
+the reference is low and holds from its rising edge, and the slave passes the held bit to
+qp and qn, which the bb converter turns into a CMOS level for the logic. Every tail is a 3x
+mirror of the block's 100 uA bias.
+
+The decision point must sit on the PFD's zero within +-5 ps at every corner. The feedback
+reaches the master's output through its 1.33 kOhm loads, which is some 30 ps of RC, and
+that RC grows at slow with rppd and the npn13G2 capacitances. When the clock reached the
+master through followers and a fixed 1 kOhm trim, the sampler decided early, and more so
+at slow. The reference now passes through a copy of the master latch held transparent,
+with the same tail and pair, a dummy of the idle regenerative pair and 1 kOhm loads. The
+copy's delay follows the master's over process, supply and temperature, and its smaller
+load puts the decision near zero. One follower a side then drops the clock by a Vbe for the
+stacked clock pairs.
+
+The sampler bench (``make sampler``) gives the decision point as the PFD error, positive
+for a late feedback edge, at which bb turns from 1 to 0. D5 makes the feedback in that
+deck, because its output edges move with the corner as the reference's do.
+
+=======  ===================================  ==================================
+Corner   Decision point, fixed trim (ps)      Decision point, replica clock (ps)
+=======  ===================================  ==================================
+typ      -4.02                                +0.92
+slow     -8.93                                -1.21
+fast     not run with D5                      +0.48
+=======  ===================================  ==================================
+
+Both columns are from ``signoff sim signoff/truquad.toml sampler --corner C`` with D5 in
+the deck (schematic), resolved to 2 ps. The fast corner was not run with the fixed trim and
+D5. An earlier version of the bench drove the feedback from an ideal source through
+1.2 kOhm and gave -2.29 ps at typical and -10.03 ps at slow with the fixed trim.
+
+Taken at its own inputs, bbpd with the copy decides at +2.50, +2.49 and +1.08 ps of skew
+at typical, slow and fast, so what is left of the spread comes from the converters below.
+
+cml2cmos
+--------
+
+Three instances turn CML into 1.2 V CMOS: clk_ref from the reference, clk_fb from D5 and bb
+from the sampler. Each has input followers, an npn limiter (150 uA into 4 kOhm loads, so
+0.6 V of swing), a follower into a 6 k over 11 k rppd divider with ratio-matched cap_cmim,
+an NMOS comparator with a PMOS mirror load, and two inverters. The limiter switches fully
+on the smallest CML input, so the delay does not follow the input amplitude. The clk_ref
+and clk_fb instances must match in delay within 5 ps, because any difference moves the
+PFD's zero against the sampler.
+
+The two converters see different edges. The reference comes from ref_rx's 1 kOhm loads
+and the feedback from D5's latch, which is about three times slower through the middle of
+its swing. The delays below are from the free pass of the same sampler bench runs
+(schematic), measured from the differential zero crossing at the input to vdd/2 at the
+output. The typical row was taken from that run's waveforms with the bench's own
+measurement after its pairing of edges was mended (see design failures).
+
+=======  ==============  =============  ======================  ============================
+Corner   clk_ref (ps)    clk_fb (ps)    clk_fb less clk_ref     Input edges, -100 to +100
+                                        (ps)                    mV, reference and feedback
+                                                                (ps)
+=======  ==============  =============  ======================  ============================
+typ      247.56          245.98         -1.58                   8.44 and 22.73
+slow     347.43          343.74         -3.70                   8.15 and 20.32
+fast     187.72          187.13         -0.59                   9.03 and 20.81
+=======  ==============  =============  ======================  ============================
+
 Drawing rules for the schematics
 --------------------------------
 
