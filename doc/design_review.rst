@@ -94,10 +94,11 @@ the item of ``signoff/pending`` under which it still waits.
        and step. Lock is judged on the PFD error's peak-to-peak and mean, and the mean is
        reported as pfd_offset_ps.
      - Loop bench: presets come from a free-running pass of the transistor deck with the same step.
-       The sampler's decision point is now measured by its own deck (``make sampler``): -2.3 ps
-       at typical and +3.6 ps at fast, beyond -7.1 ps at slow (pending ``bbpd_offset``). ``make
-       review-dr8`` holds the preset case; the planted sampler offset and both runs wait
-       (pending ``review_dr8``).
+       The sampler's decision point is measured by its own deck (``make sampler``): +0.92, -1.21
+       and +0.48 ps at typical, slow and fast since the reference reaches bbpd's clock through a
+       copy of its master latch (schematic). ``make review-dr8`` holds the preset case and a
+       planted slip in bbpd that moves the decision at slow to +6.70 ps (sampler bench on a
+       patched copy). Neither loop case has been run (pending ``review_dr8``).
    * - DR9
      - The kit's flip-flop clears in 0.2 to 0.5 ns, so a 100 to 200 ps reset pulse was
        impossible, and the spur budget assumed one.

@@ -203,6 +203,33 @@ Sampler kickback on the feedback edge.
   steps and bisection over short runs, and the lag that came closest while reaching the skew
   is kept.
 
+Sampler deck's feedback source.
+  The sampler deck drove the feedback from an ideal 40 ps pulse through an ideal 1.2 kOhm,
+  so its edges did not follow the corner while the reference's did. With D5 making the
+  feedback the decision point moved from -2.29 to -4.02 ps at typical and from -10.03 to
+  -8.93 ps at slow. D5 now drives the feedback in the deck.
+
+Sampler offset over corners.
+  With the feedback from D5, bbpd alone decided at -2.85 ps of input skew at typical and
+  -5.72 ps at slow. The master's data reaches its output through the RC of its 1.33 kOhm
+  loads, which grows at slow, while the clock came through a follower and a fixed 1 kOhm
+  trim. The reference now passes through a copy of the master latch held transparent, with
+  1 kOhm loads, in place of the trims. bbpd alone decides at +2.50, +2.49 and +1.08 ps and
+  the decision point is +0.92, -1.21 and +0.48 ps at typical, slow and fast (sampler bench,
+  schematic).
+
+Sampler deck without an operating point.
+  With D5's clock held at either level at the start, the sampler deck found no operating
+  point at typical or at slow (gmin and source stepping failed in ptat and the PFD's
+  flip-flops). Nodesets from ptat's own solution and a transient operating point did not
+  help. D5's clock now starts balanced, the replica's dummies have base on emitter, and
+  the bench retries with other gmin values.
+
+Converter delay paired with a start-up pulse.
+  D5 gives short pulses as its clock starts, which the converter does not pass, so pairing
+  each input crossing with the nearest output put the clk_fb converter at 473 ps in place
+  of 246 ps. Each output edge is now paired with the last input crossing before it.
+
 Bias
 ----
 
