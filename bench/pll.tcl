@@ -34,6 +34,10 @@ namespace eval pll {
     variable after_step 100
     variable cycles 10
 
+    # reference cycles in lock ahead of the step, in the run on transistors alone and in the
+    # model's step run
+    variable lead 5
+
     # maximum step of the settling run, whose oscillator and dividers are behavioural
     variable tmax_settle 10e-12
 }
@@ -472,16 +476,19 @@ proc pll::schedule {facts source} {
     return [dict create edges $edges tstep $tstep tstop $tstop delta $delta]
 }
 
-# Phase error at every reference edge from the first one after pfd_en, the step, from the PFD's
-# inputs. Times count from that edge. An edge within 0.15 ns of the run's end may lack its
-# feedback edge and is left out.
-proc pll::response {waves} {
+# Phase error at every reference edge from the first one after pfd_en, from the PFD's inputs.
+# The step falls on the edge lead places after that one, and times count from it. An edge within
+# 0.15 ns of the run's end may lack its feedback edge and is left out.
+proc pll::response {waves {lead 0}} {
     variable vdd
     set half [expr {$vdd / 2}]
     set end [expr {[lindex [column $waves time] end] - 0.15e-9}]
     set ref [edges_between [rising $waves v(clk_ref) $half] [first_rise $waves v(pfd_en)] 1]
-    set tstep [lindex $ref 0]
     set ref [edges_between $ref 0 $end]
+    if {[llength $ref] <= $lead} {
+        error "pll.tcl: the run holds [llength $ref] reference edges after pfd_en, none at the step"
+    }
+    set tstep [lindex $ref $lead]
     set pairs [measure::phase_errors $ref [rising $waves v(clk_fb) $half]]
     set times {}
     set errors {}
@@ -490,7 +497,8 @@ proc pll::response {waves} {
         lappend times [expr {$time - $tstep}]
         lappend errors $error
     }
-    return [dict create times $times errors $errors ref $ref pairs $pairs waves $waves tstep $tstep]
+    return [dict create times $times errors $errors ref $ref pairs $pairs waves $waves tstep $tstep \
+        lead $lead]
 }
 
 # The settling run needs no free pass: its behavioural oscillator is held until a quarter period
@@ -549,22 +557,30 @@ proc pll::cycles_free {coarse fine} {
 }
 
 # The locked pass delays the whole reference, so that its first edge, the first after pfd_en,
-# finds the feedback late by the step; pfd_en rises half a period before it. The run ends
-# just after the edge that closes the tenth cycle.
+# meets a feedback edge; pfd_en rises half a period before it. The loop then runs in lock for
+# lead cycles, and the reference steps 40 ps earlier: from then on each edge is placed the step
+# ahead of where the feedback edge would fall. The run ends just after the edge that closes the
+# tenth cycle after the step.
 proc pll::cycles_plan {waves source {scale 1.0}} {
     variable vdd
     variable fref
     variable cycles
+    variable lead
+    variable step
     set period [expr {1.0 / $fref}]
     set half [expr {$vdd / 2}]
     set ref [rising $waves v(clk_ref) $half]
     set fb [lmap edge [rising $waves v(clk_fb) $half] {expr {$edge * $scale}}]
     set tref [lindex $ref 0]
     set delta [delay_to_step $tref $fb]
-    set edges [periodic [expr {[lindex $source 0] + $delta}] [expr {$cycles + 2}]]
-    set tstep [expr {$tref + $delta}]
-    return [dict create edges $edges tstep $tstep enable [expr {$tstep - 0.5 * $period}] \
-        tstop [expr {$tstep + $cycles * $period + 0.3e-9}]]
+    set edges {}
+    foreach edge [periodic [expr {[lindex $source 0] + $delta}] [expr {$lead + $cycles + 2}]] {
+        lappend edges [expr {[llength $edges] < $lead ? $edge + $step : $edge}]
+    }
+    set tstep [expr {$tref + $delta + $lead * $period}]
+    set first [expr {$tref + $delta + ($lead > 0 ? $step : 0)}]
+    return [dict create edges $edges tstep $tstep enable [expr {$first - 0.5 * $period}] \
+        tstop [expr {$tstep + $cycles * $period + 0.3e-9}] lead $lead]
 }
 
 # The fine code held in the transistor run, from the free pass of the same deck: its tank
@@ -595,53 +611,57 @@ proc pll::cycles_locked {coarse fine plan freeLog} {
     return [ngspice_start $path [deck_of cycles]]
 }
 
-# Right count and right sign: 32 oscillator cycles in every reference cycle, and while the
-# feedback edge is late, vctrl above its level before the step on average (the pump's net
-# charge is up) and the phase error falling. The proportional path leaves no lasting step on
-# vctrl, because R Cr is shorter than a reference period.
+# Right count and right sign over the ten cycles after the step: 32 oscillator cycles in every
+# reference cycle, and while the feedback edge is late, vctrl above its mean over the cycle
+# before the step (the pump's net charge is up) and the phase error falling. The proportional
+# path leaves no lasting step on vctrl, because R Cr is shorter than a reference period.
 proc pll::cycles_verdict {result} {
     variable cycles
     variable ratio
+    variable fref
     set waves [dict get $result waves]
-    if {[llength [dict get $result ref]] < $cycles + 1} {
-        error "pll.tcl: the transistor run holds [llength [dict get $result ref]] reference edges after pfd_en, [expr {$cycles + 1}] needed"
+    set lead [dict get $result lead]
+    set last [expr {$lead + $cycles}]
+    if {[llength [dict get $result ref]] < $last + 1} {
+        error "pll.tcl: the transistor run holds [llength [dict get $result ref]] reference edges after pfd_en, [expr {$last + 1}] needed"
     }
-    set ref [lrange [dict get $result ref] 0 $cycles]
+    set ref [lrange [dict get $result ref] $lead $last]
     set counts [measure::cycle_counts $ref [rising $waves v(tank) 0]]
-    set errors [lrange [dict get $result errors] 0 $cycles]
+    set errors [lrange [dict get $result errors] $lead $last]
     set first [lindex $ref 0]
-    set last [lindex $ref end]
-    set rise [expr {[mean_between $waves v(xpll.vctrl) $first $last]
-                    - [mean_between $waves v(xpll.vctrl) [expr {$first - 0.2e-9}] $first]}]
+    set before [expr {$first - ($lead > 0 ? 1.0 / $fref : 0.2e-9)}]
+    set rise [expr {[mean_between $waves v(xpll.vctrl) $first [lindex $ref end]]
+                    - [mean_between $waves v(xpll.vctrl) $before $first]}]
     set count_ok [expr {[llength [lsearch -all -exact -not $counts $ratio]] == 0}]
     set sign_ok [expr {$rise > 0 && [lindex $errors end] < [lindex $errors 0]}]
     return [dict create counts $counts count_ok $count_ok sign_ok $sign_ok vctrl_rise $rise \
-        first_ps [expr {[lindex $errors 0] * 1e12}] last_ps [expr {[lindex $errors end] * 1e12}]]
+        first_ps [expr {[lindex $errors 0] * 1e12}] last_ps [expr {[lindex $errors end] * 1e12}] \
+        enable_ps [expr {[lindex [dict get $result errors] 0] * 1e12}]]
 }
 
-# The transistor run's own frequency error over its ten cycles, with the loop's correction taken
-# out: the tank's mean frequency in each cycle less Kvp times the mean vctrl above its level in
-# the half period before pfd_en, against the target.
-proc pll::open_loop_error {result kvp} {
+# The transistor run's own frequency error in each cycle from pfd_en to the tenth after the
+# step, with the loop's correction taken out: the tank's mean frequency less Kvp times vctrl's
+# mean above vcm, against the target. The model's vctrl rests on its own vcm, so this is the
+# frequency its oscillator needs at vpre.
+proc pll::open_loop_errors {result kvp} {
     variable cycles
     variable fref
     variable ratio
     set waves [dict get $result waves]
-    set period [expr {1.0 / $fref}]
-    set ref [lrange [dict get $result ref] 0 $cycles]
-    if {[llength $ref] < $cycles + 1} {
-        error "pll.tcl: the transistor run holds [llength $ref] reference edges after pfd_en, [expr {$cycles + 1}] needed"
+    set last [expr {[dict get $result lead] + $cycles}]
+    set ref [lrange [dict get $result ref] 0 $last]
+    if {[llength $ref] < $last + 1} {
+        error "pll.tcl: the transistor run holds [llength $ref] reference edges after pfd_en, [expr {$last + 1}] needed"
     }
-    set first [lindex $ref 0]
-    set rest [mean_between $waves v(xpll.vctrl) [expr {$first - $period}] [expr {$first - 0.5 * $period}]]
     set tank [rising $waves v(tank) 0]
-    set sum 0.0
+    set offsets {}
     foreach start [lrange $ref 0 end-1] stop [lrange $ref 1 end] {
         set frequency [measure::frequency [edges_between $tank $start $stop]]
-        set level [mean_between $waves v(xpll.vctrl) $start $stop]
-        set sum [expr {$sum + $frequency - $kvp * ($level - $rest)}]
+        set level [expr {[mean_between $waves v(xpll.vctrl) $start $stop]
+                         - [mean_between $waves v(xpll.vcm) $start $stop]}]
+        lappend offsets [expr {$frequency - $kvp * $level - $ratio * $fref}]
     }
-    return [expr {$sum / $cycles - $ratio * $fref}]
+    return $offsets
 }
 
 # Verdicts
@@ -743,25 +763,30 @@ proc pll::model_free {osc pump} {
     return [dict create write [last_before $source [dict get $facts written]] source $source]
 }
 
-# The behavioural loop's response to the step, with its oscillator at the transistor run's own
-# frequency at the held codes. The oscillator is held and released as in the settling run.
-proc pll::model_step {parameters model offset} {
+# The behavioural loop's response to the step, started as the transistor run was: its oscillator
+# at that run's own frequency at the held codes, and released as in the settling run but with
+# its first edge as late as the transistor run's first compared edge. The loop runs in lock for
+# lead cycles before the reference steps 40 ps earlier.
+proc pll::model_step {parameters model offset first_error} {
     variable fref
     variable ratio
     variable step
     variable cycles
+    variable lead
     set period [expr {1.0 / $fref}]
     dict set parameters fpre [expr {$ratio * $fref + $offset}]
-    set first [lindex [dict get $model source] [expr {[dict get $model write] + 1}]]
+    set index [expr {[dict get $model write] + 1}]
+    set first [lindex [dict get $model source] $index]
     set omega [expr {2 * acos(-1) * [dict get $parameters fpre] / $ratio}]
-    dict set parameters tstart [expr {$first + $step - 0.25 * $period}]
+    dict set parameters tstart [expr {$first + $first_error - 0.25 * $period}]
     dict set parameters phase0 [expr {2 * acos(-1) - 0.25 * $omega * $period}]
-    set tstop [expr {$first + ($cycles + 1.5) * $period}]
+    set tstop [expr {$first + ($lead + $cycles + 1.5) * $period}]
     set edges [periodic 1e-9 [expr {int(($tstop - 1e-9) * $fref) + 2}]]
+    set edges [delayed $edges [expr {$index + $lead}] [expr {-$step}]]
     set path [folder model_step]
     pass_files model $path [dict get $parameters cpre] [dict get $parameters npre] 0x9 $edges $tstop $parameters
     ngspice_finish [ngspice_start $path [deck_of model]]
-    return [response [waves_of $path]]
+    return [response [waves_of $path] $lead]
 }
 
 # Whether a run started with ngspice_start has ended, without waiting for it
@@ -818,6 +843,7 @@ proc pll::model_mode {} {
 proc pll::loop_mode {} {
     variable step
     variable cycles
+    variable lead
     variable vdd
     variable cells
     variable transistor
@@ -851,21 +877,24 @@ proc pll::loop_mode {} {
 
     set cycleJob [dict get $transistor job]
     set cycleLog [ngspice_finish $cycleJob]
-    set result [response [waves_of [lindex $cycleJob 1]]]
+    set result [response [waves_of [lindex $cycleJob 1]] $lead]
     set check [cycles_verdict $result]
     set transistorSampler [sampler_check $result]
-    set offset [open_loop_error $result [dict get $osc kvp]]
-    set model [model_step $parameters $model $offset]
-    set span [lrange [dict get $result times] 0 $cycles]
-    set agreement [measure::step_error_pct $span [lrange [dict get $result errors] 0 $cycles] \
-        [dict get $model times] [dict get $model errors] 0 $step 0]
+    set offsets [open_loop_errors $result [dict get $osc kvp]]
+    set offset [expr {[::tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+    set model [model_step $parameters $model $offset [lindex [dict get $result errors] 0]]
+    set last [expr {$lead + $cycles}]
+    set agreement [measure::step_error_pct [lrange [dict get $result times] 0 $last] \
+        [lrange [dict get $result errors] 0 $last] [dict get $model times] [dict get $model errors] \
+        0 $step 0]
 
     puts "transistor run: its free pass runs at [format %.5f [expr {[dict get $transistor free] / 1e9}]] GHz with coarse code [dict get $transistor coarse] and fine code $held, so the run holds fine code [dict get $transistor preset]"
     puts "transistor run: [cpu_note $cycleLog]"
     puts "transistor run: sampler $transistorSampler"
-    puts "transistor run: counts [dict get $check counts], PFD error [format %.1f [dict get $check first_ps]] ps to [format %.1f [dict get $check last_ps]] ps in $cycles cycles, vctrl [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]] mV above its level before the step on average"
-    puts "transistor run: the tank runs [format %+.2f [expr {$offset / 1e6}]] MHz from the target over the ten cycles with the loop's correction taken out"
-    puts "model step run: PFD error [format %.1f [expr {[lindex [dict get $model errors] 0] * 1e12}]] ps to [format %.1f [expr {[lindex [dict get $model errors] $cycles] * 1e12}]] ps in $cycles cycles, its oscillator at that frequency"
+    puts "transistor run: PFD error [join [lmap error [lrange [dict get $result errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, the step at edge $lead"
+    puts "transistor run: counts [dict get $check counts], PFD error [format %.1f [dict get $check first_ps]] ps to [format %.1f [dict get $check last_ps]] ps in $cycles cycles, vctrl [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]] mV above its mean in the cycle before the step"
+    puts "transistor run: the tank runs [join [lmap value $offsets {format %+.2f [expr {$value / 1e6}]}]] MHz from the target with the loop's correction taken out, [format %+.2f [expr {$offset / 1e6}]] MHz on average"
+    puts "model step run: PFD error [join [lmap error [lrange [dict get $model errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, its oscillator at that average"
     print locked [expr {[dict get $lock locked] && [dict get $check count_ok] && [dict get $check sign_ok]}]
     print settle_ns [dict get $lock settle_ns]
     print pfd_offset_ps [dict get $lock pfd_offset_ps]

@@ -136,7 +136,7 @@ proc cycle_result {counts slope first change} {
         lappend errors [expr {$first + $k * $change}]
     }
     set waves [dict create time $times v(tank) [tank $times $ref $counts] v(xpll.vctrl) $vctrl]
-    return [dict create waves $waves ref $ref errors $errors]
+    return [dict create waves $waves ref $ref errors $errors lead 0]
 }
 
 # bb reads bit k from a quarter to three quarters of cycle k and the opposite near its edges
@@ -395,6 +395,17 @@ test mismatch-3 {a run without the feedback inputs fails} -body {
     pll::converter_mismatch $waves
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(fbn)}
 
+test response-5 {with a lead of 2 times count from the third edge after pfd_en} -body {
+    set result [pll::response [pfd_waves 40e-12] 2]
+    list [close_to [dict get $result tstep] [expr {1e-9 + 8 * $period}] 1e-15] \
+        [close_to [lindex [dict get $result times] 0] [expr {-2 * $period}] 1e-18] \
+        [lindex [dict get $result times] 2] [dict get $result lead] [llength [dict get $result errors]]
+} -result {1 1 0.0 2 14}
+
+test response-6 {a lead past the run's last edge fails} -body {
+    pll::response [pfd_waves 40e-12] 14
+} -returnCodes error -result {pll.tcl: the run holds 14 reference edges after pfd_en, none at the step}
+
 # cycles_verdict
 
 proc verdict {result} {
@@ -434,6 +445,24 @@ test verdict-7 {fewer than eleven reference edges fail} -body {
     dict set result errors [lrange [dict get $result errors] 0 9]
     pll::cycles_verdict $result
 } -returnCodes error -match glob -result {pll.tcl: *}
+
+# Two cycles in lock ahead of the step: the counts start at the step, and vctrl's level before
+# the step is its mean over the cycle before it.
+test verdict-9 {a lead of 2 judges the ten cycles after the step} -body {
+    set result [cycle_result {31 33} 1e6 40e-12 -1e-12]
+    dict set result lead 2
+    set check [pll::cycles_verdict $result]
+    list [dict get $check counts] [dict get $check count_ok] [dict get $check sign_ok] \
+        [format %.1f [dict get $check first_ps]] [format %.1f [dict get $check enable_ps]] \
+        [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]]
+} -result [list [lrepeat 10 32] 1 1 38.0 40.0 17.6]
+
+test verdict-10 {a lead of 2 needs thirteen reference edges} -body {
+    set result [cycle_result {} 1e6 40e-12 -1e-12]
+    dict set result lead 2
+    dict set result ref [lrange [dict get $result ref] 0 11]
+    pll::cycles_verdict $result
+} -returnCodes error -result {pll.tcl: the transistor run holds 12 reference edges after pfd_en, 13 needed}
 
 test verdict-8 {a missing tank column fails} -body {
     set result [cycle_result {} 1e6 40e-12 -1e-12]
@@ -509,95 +538,130 @@ test schedule-7 {a write after the second last reference edge fails} -body {
     pll::schedule $facts [edges 1e-9 64]
 } -returnCodes error -result {pll.tcl: the free pass ended before its first compared edge}
 
-# open_loop_error
+# open_loop_errors
 
-# Ten-cycle run whose tank runs at 10 GHz plus offset, plus kvp times vctrl above 0.6 V; vctrl
-# steps by jump at the first reference edge
-proc open_loop_run {offset kvp jump} {
-    set ref [edges 2e-9 12]
-    set times [grid 0 [expr {[lindex $ref 10] + 0.2e-9}] 1e-12]
+# Run whose tank runs at 10 GHz plus offset, plus kvp times vctrl above vcm at 0.6 V; vctrl
+# steps by jump at the first reference edge, and vcm by drift with it
+proc open_loop_run {offset kvp jump {drift 0} {lead 0}} {
+    set ref [edges 2e-9 14]
+    set times [grid 0 [expr {[lindex $ref 12] + 0.2e-9}] 1e-12]
     set vctrl {}
+    set vcm {}
     set tank {}
     set phase 0.0
     set previous 0.0
     foreach t $times {
-        set level [expr {$t >= [lindex $ref 0] ? 0.6 + $jump : 0.6}]
+        set stepped [expr {$t >= [lindex $ref 0]}]
+        set level [expr {$stepped ? 0.6 + $jump : 0.6}]
         set frequency [expr {10e9 + $offset + $kvp * ($level - 0.6)}]
         set phase [expr {$phase + 2 * $::pi * $frequency * ($t - $previous)}]
         set previous $t
         lappend vctrl $level
+        lappend vcm [expr {$stepped ? 0.6 + $drift : 0.6}]
         lappend tank [expr {sin($phase)}]
     }
-    dict create waves [dict create time $times v(tank) $tank v(xpll.vctrl) $vctrl] ref $ref
+    dict create waves [dict create time $times v(tank) $tank v(xpll.vctrl) $vctrl v(xpll.vcm) $vcm] \
+        ref $ref lead $lead
 }
 
-test openloop-1 {a tank 2 MHz fast with vctrl at rest} -body {
-    format %.3f [expr {[pll::open_loop_error [open_loop_run 2e6 0 0] 500e6] / 1e6}]
-} -result 2.000
+proc offsets_mhz {result kvp} {
+    lsort -unique [lmap value [pll::open_loop_errors $result $kvp] {format %.2f [expr {$value / 1e6}]}]
+}
+
+test openloop-1 {a tank 2 MHz fast with vctrl at vcm} -body {
+    list [llength [pll::open_loop_errors [open_loop_run 2e6 0 0] 500e6]] [offsets_mhz [open_loop_run 2e6 0 0] 500e6]
+} -result {10 2.00}
 
 test openloop-2 {a vctrl step of 10 mV at 500 MHz/V is the loop's, not the tank's} -body {
-    format %.3f [expr {[pll::open_loop_error [open_loop_run -3e6 500e6 0.01] 500e6] / 1e6}]
-} -result -3.000
+    offsets_mhz [open_loop_run -3e6 500e6 0.01] 500e6
+} -result -3.00
 
 test openloop-3 {the same run read with half the Kvp leaves half the step} -body {
-    format %.3f [expr {[pll::open_loop_error [open_loop_run 0 500e6 0.01] 250e6] / 1e6}]
-} -result 2.500
+    offsets_mhz [open_loop_run 0 500e6 0.01] 250e6
+} -result 2.50
 
-test openloop-4 {a run without vctrl fails} -body {
+test openloop-4 {vcm rising with vctrl moves the tank's own frequency} -body {
+    offsets_mhz [open_loop_run -3e6 500e6 0.01 0.01] 500e6
+} -result 2.00
+
+test openloop-5 {a lead of 2 reads twelve cycles} -body {
+    llength [pll::open_loop_errors [open_loop_run 1e6 0 0 0 2] 500e6]
+} -result 12
+
+test openloop-6 {a run without vctrl fails} -body {
     set result [open_loop_run 0 0 0]
     dict unset result waves v(xpll.vctrl)
-    pll::open_loop_error $result 500e6
+    pll::open_loop_errors $result 500e6
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(xpll.vctrl)}
 
-test openloop-5 {fewer than eleven reference edges fail} -body {
+test openloop-7 {a run without vcm fails} -body {
+    set result [open_loop_run 0 0 0]
+    dict unset result waves v(xpll.vcm)
+    pll::open_loop_errors $result 500e6
+} -returnCodes error -result {pll.tcl: the waveform file has no column v(xpll.vcm)}
+
+test openloop-8 {fewer than eleven reference edges fail} -body {
     set result [open_loop_run 0 0 0]
     dict set result ref [lrange [dict get $result ref] 0 8]
-    pll::open_loop_error $result 500e6
+    pll::open_loop_errors $result 500e6
 } -returnCodes error -result {pll.tcl: the transistor run holds 9 reference edges after pfd_en, 11 needed}
 
 # cycles_plan
 
 test plan-1 {feedback 300 ps behind the reference} -body {
     set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
-    lmap key {tstep enable tstop} {format %.4f [expr {[dict get $plan $key] * 1e9}]}
-} -result {2.4100 0.8100 34.7100}
+    list {*}[lmap key {tstep enable tstop} {format %.4f [expr {[dict get $plan $key] * 1e9}]}] \
+        [dict get $plan lead]
+} -result {18.4100 0.8500 50.7100 5}
 
 test plan-2 {feedback 500 ps ahead of the reference} -body {
     set plan [pll::cycles_plan [cycle_free_waves 1.65e-9] [edges 2e-9 5]]
     set tstep [dict get $plan tstep]
     list [format %.4f [expr {$tstep * 1e9}]] \
-        [close_to [expr {4.85e-9 - $tstep}] 40e-12 1e-15] \
-        [close_to [expr {$tstep - [dict get $plan enable]}] [expr {$period / 2}] 1e-18]
-} -result {4.8100 1 1}
+        [close_to [expr {4.85e-9 + 5 * $period - $tstep}] 40e-12 1e-15] \
+        [close_to [expr {$tstep - 5 * $period + 40e-12 - [dict get $plan enable]}] [expr {$period / 2}] 1e-18]
+} -result {20.8100 1 1}
 
-test plan-3 {the whole reference moves by the delay} -body {
+test plan-3 {the reference moves by the delay, and by the step more ahead of the step} -body {
     set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
     set planned [dict get $plan edges]
-    set moved 1
-    foreach edge $planned original [edges 2e-9 12] {
-        if {abs($edge - $original - 0.26e-9) > 1e-15} {
-            set moved 0
-        }
+    set moved {}
+    foreach edge $planned original [edges 2e-9 17] {
+        lappend moved [format %.2f [expr {($edge - $original) * 1e12}]]
     }
-    list [llength $planned] $moved
-} -result {12 1}
+    list [llength $planned] [lsort -unique [lrange $moved 0 4]] [lsort -unique [lrange $moved 5 end]]
+} -result {17 300.00 260.00}
 
 test plan-4 {a divided clock that stops early fails} -body {
     pll::cycles_plan [cycle_free_waves 1.65e-9 2e-9] [edges 2e-9 5]
 } -returnCodes error -match glob -result {pll.tcl: no feedback edge within a period after*}
 
-# The locked pass ends at tstop, so the response and verdict must still see the ten cycles.
-test plan-5 {the locked pass holds ten judged cycles} -body {
+test plan-5 {without a lead the first compared edge is the step} -body {
+    set pll::lead 0
+    set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
+    list {*}[lmap key {tstep enable tstop} {format %.4f [expr {[dict get $plan $key] * 1e9}]}] \
+        [llength [dict get $plan edges]]
+} -cleanup {
+    set pll::lead 5
+} -result {2.4100 0.8100 34.7100 12}
+
+# The locked pass ends at tstop, so the response and verdict must still see the five cycles
+# in lock and the ten after the step, with the feedback on time until the step and 40 ps late
+# at it.
+test plan-6 {the locked pass holds ten judged cycles after five in lock} -body {
     set source [edges 2e-9 5]
     set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] $source]
     set times [grid 0 [dict get $plan tstop] 5e-12]
     set ref [shifted [dict get $plan edges] 150e-12]
-    set fb [edges 2.45e-9 16]
+    set fb [edges 2.45e-9 21]
     set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] \
         v(pfd_en) [rise_at $times [dict get $plan enable]] v(tank) [tank $times $ref {}] \
         v(xpll.vctrl) [lrepeat [llength $times] 0.8]]
-    llength [dict get [pll::cycles_verdict [pll::response $waves]] counts]
-} -result 10
+    set result [pll::response $waves [dict get $plan lead]]
+    set errors [lmap error [dict get $result errors] {format %.1f [expr {$error * 1e12}]}]
+    list [llength [dict get [pll::cycles_verdict $result] counts]] [llength $errors] \
+        [lsort -unique [lrange $errors 0 4]] [lsort -unique [lrange $errors 5 end]]
+} -result {10 16 0.0 40.0}
 
 # lock_of
 

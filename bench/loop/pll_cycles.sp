@@ -46,7 +46,7 @@ btank tank 0 v=v(xpll.tp)-v(xpll.tn)
 .options method=trap gmin=1e-10
 * Only the vectors the bench reads are kept. A long run that keeps every node can take
 * gigabytes, and ngspice then crashes.
-.save v(clk_ref) v(clk_fb) v(tank) v(xpll.vctrl) v(pfd_en) v(bb)
+.save v(clk_ref) v(clk_fb) v(tank) v(xpll.vctrl) v(pfd_en) v(bb) v(xpll.vcm)
 
 .control
 set wr_singlescale
@@ -54,7 +54,7 @@ set wr_vecnames
 option numdgt=12
 run
 rusage all
-wrdata waves.txt v(clk_ref) v(clk_fb) v(tank) v(xpll.vctrl) v(pfd_en) v(bb)
+wrdata waves.txt v(clk_ref) v(clk_fb) v(tank) v(xpll.vctrl) v(pfd_en) v(bb) v(xpll.vcm)
 quit
 .endc
 .end
