@@ -37,37 +37,47 @@ settling run        ptat, ref_rx, bbpd, the three cml2cmos, pfd and cp on       
                     transistors, pll_ctrl co-simulated, the oscillator and dividers     settle_ns, pfd_offset_ps
                     behavioural and fitted at the corner, about 470 ns
 transistor run      the whole analog top on transistors with the codes held at the    locked (count and sign),
-                    preset, ten reference cycles after pfd_en                          step_error_pct (against the model)
+                    preset, five reference cycles in lock after pfd_en and ten after   step_error_pct (against the model)
+                    the step
 model step run      the model: Verilog-A oscillator and filter, XSPICE PFD and         step_error_pct (reference)
-                    sampler, pll_ctrl co-simulated, its oscillator at the transistor
-                    run's own frequency
+                    sampler, pll_ctrl co-simulated, started as the transistor run
+                    and with its oscillator at that run's own frequency
 ==================  =================================================================  ===================================
 
-Every run starts from presets with a phase error, with the bias already on, as the sequencer
-leaves it after its 1.2 us wait (the cold start is the start-up bench's case). In the settling
-run and the model step run the logic's reset is released after 16 clk_ref edges, and the bench
-then writes COARSE, FINE (code with fraction) and CTRL through the register port. pfd_en rises
-on a falling edge of clk_ref, half a period away from the compared edges. The behavioural
-oscillator is held until a quarter period before the first compared edge and then released at
-the phase that brings its first edge 40 ps late. That is the 40 ps reference phase step. The
-reference edge of the CTRL write comes from a free-running pass of the model.
+Every run starts from presets with the bias already on, as the sequencer leaves it after its
+1.2 us wait (the cold start is the start-up bench's case). In the settling run and the model
+step run the logic's reset is released after 16 clk_ref edges, and the bench then writes
+COARSE, FINE (code with fraction) and CTRL through the register port. pfd_en rises on a falling
+edge of clk_ref, half a period away from the compared edges. The reference edge of the CTRL
+write comes from a free-running pass of the model. The behavioural oscillator is held until a
+quarter period before the first compared edge and then released at a chosen phase. In the
+settling run that phase brings its first edge 40 ps late, so the step is taken as the loop
+closes.
 
 The transistor run holds its codes with sources. Its free pass holds the coarse code of the
 first guess and fine code 40, and runs for one reference edge and a period after it; the
 divided clock runs within a nanosecond of the start. The free pass gives the tank's frequency,
 from which the fitted fine step sets the held code, and the feedback edges, scaled for the code
-change. The locked pass delays the whole reference so that its first edge finds the feedback
-40 ps late, raises pfd_en half a period before it, and ends just after the edge that closes the
-tenth cycle. Its operating point starts from the free pass's node voltages.
+change. The locked pass delays the whole reference so that its first edge meets a feedback
+edge, and raises pfd_en half a period before it. The loop runs in lock for five reference
+cycles, and from the sixth edge on the reference comes 40 ps earlier. That is the 40 ps
+reference phase step. The run ends just after the edge that closes the tenth cycle after the
+step, and its operating point starts from the free pass's node voltages. The model step run
+starts the same way: its oscillator is released with its first edge as late as the transistor
+run's first compared edge, and the reference steps 40 ps earlier five cycles later.
 
-The tank does not hold its frequency in these runs. Every npn13G2 heats with the kit's thermal
-network (rth times cth is about 5 ns), and from the cold operating point the tank falls by a
-few MHz over the first tens of nanoseconds. The free pass can't see where it ends, so the
-transistor run holds a code that leaves the tank some way from the target. The bench measures
-that error over the ten cycles, from the tank's mean frequency in each cycle less Kvp times
-vctrl's rise above its level before pfd_en, and runs the model step run with its oscillator at
-the mean of it. For example, the transistor run at typical measured +1.9 MHz in its first cycle
-and -0.75 MHz in its tenth, +0.26 MHz on average.
+The five cycles in lock are there because the first cycles after the operating point are not
+a clean start. The tank builds up from a small imbalance, and its swing reaches vctrl through
+the varactor, so vctrl sits a few millivolts above vcm before pfd_en (5 mV at typical), and the
+tank's own frequency keeps moving as every npn13G2 heats with the kit's thermal network (rth
+times cth is about 5 ns). The free pass can't see where the tank ends, so the transistor run
+holds a code that leaves it some way from the target. The bench measures that error in every
+cycle from pfd_en to the tenth after the step, as the tank's mean frequency less Kvp times
+vctrl's mean above vcm, and runs the model step run with its oscillator at the mean of it. The
+model's own vctrl rests on its vcm, so vcm and not vctrl's level before pfd_en is the
+reference. For example, the transistor run at typical measured -1.97 MHz in the first cycle
+after pfd_en and -5.97 MHz in the tenth after the step, -3.82 MHz on average (loop bench run,
+schematic).
 
 The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
 trapezoidal rule the settling run stopped with a timestep too small in bias npn13G2s at slow
@@ -92,9 +102,9 @@ The loop counts as locked when, over its last 64 reference cycles, the oscillato
 exactly 32 cycles in each reference cycle, the PFD phase error varies by at most 5 ps
 peak-to-peak and its mean lies within 15 ps, and the fine code moves by at most one step. The
 mean is pfd_offset_ps. In the settling run the behavioural divided clock is counted once a
-reference cycle. The transistor run must also show 32 tank cycles in each of its ten reference
-cycles, vctrl rising and the PFD error falling, and bb reading 0 while the feedback edge is
-late. A reversed sampler stops the bench with an error, because in a run this short the
+reference cycle. The transistor run must also show 32 tank cycles in each of the ten reference
+cycles after the step, vctrl rising above its mean in the cycle before the step, the PFD error
+falling, and bb reading 0 while the feedback edge is late. A reversed sampler stops the bench with an error, because in a run this short the
 integral path moves less than a tenth of a fine step and would not show it.
 
 Note that pfd_offset_ps of the settling run is not the sampler's decision point. At the
@@ -106,7 +116,8 @@ taken the frequency error out, thousands of cycles later.
 
 settle_ns is the time from the step until the error stays within 4 ps (10 % of the step) of
 its final mean. step_error_pct is the largest difference between the transistor run's and the
-model step run's responses over the ten cycles, as a share of the step.
+model step run's PFD errors over the ten cycles after the step, as a share of the step. Both
+runs start alike, so the errors are compared as they are, with no baseline taken off.
 
 Sampler offset
 --------------
