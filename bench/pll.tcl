@@ -641,9 +641,10 @@ proc pll::cycles_verdict {result} {
 
 # The transistor run's own frequency error in each cycle from pfd_en to the tenth after the
 # step, with the loop's correction taken out: the tank's mean frequency less Kvp times vctrl's
-# mean above vcm, against the target. The model's vctrl rests on its own vcm, so this is the
-# frequency its oscillator needs at vpre.
-proc pll::open_loop_errors {result kvp} {
+# mean above vpre, the level at which the model's oscillator runs at its preset, against the
+# target. vcm is not the reference, because the pump's current returns through R into vcm and
+# moves it by a few millivolts, which is the loop's doing and not the tank's.
+proc pll::open_loop_errors {result kvp vpre} {
     variable cycles
     variable fref
     variable ratio
@@ -657,8 +658,7 @@ proc pll::open_loop_errors {result kvp} {
     set offsets {}
     foreach start [lrange $ref 0 end-1] stop [lrange $ref 1 end] {
         set frequency [measure::frequency [edges_between $tank $start $stop]]
-        set level [expr {[mean_between $waves v(xpll.vctrl) $start $stop]
-                         - [mean_between $waves v(xpll.vcm) $start $stop]}]
+        set level [expr {[mean_between $waves v(xpll.vctrl) $start $stop] - $vpre}]
         lappend offsets [expr {$frequency - $kvp * $level - $ratio * $fref}]
     }
     return $offsets
@@ -880,7 +880,7 @@ proc pll::loop_mode {} {
     set result [response [waves_of [lindex $cycleJob 1]] $lead]
     set check [cycles_verdict $result]
     set transistorSampler [sampler_check $result]
-    set offsets [open_loop_errors $result [dict get $osc kvp]]
+    set offsets [open_loop_errors $result [dict get $osc kvp] [dict get $pump vcm]]
     set offset [expr {[::tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     set model [model_step $parameters $model $offset [lindex [dict get $result errors] 0]]
     set last [expr {$lead + $cycles}]
@@ -894,6 +894,11 @@ proc pll::loop_mode {} {
     puts "transistor run: PFD error [join [lmap error [lrange [dict get $result errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, the step at edge $lead"
     puts "transistor run: counts [dict get $check counts], PFD error [format %.1f [dict get $check first_ps]] ps to [format %.1f [dict get $check last_ps]] ps in $cycles cycles, vctrl [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]] mV above its mean in the cycle before the step"
     puts "transistor run: the tank runs [join [lmap value $offsets {format %+.2f [expr {$value / 1e6}]}]] MHz from the target with the loop's correction taken out, [format %+.2f [expr {$offset / 1e6}]] MHz on average"
+    set ref [lrange [dict get $result ref] 0 $last]
+    set drift [lmap start [lrange $ref 0 end-1] stop [lrange $ref 1 end] {
+        expr {[mean_between [dict get $result waves] v(xpll.vcm) $start $stop] - [dict get $pump vcm]}
+    }]
+    puts "transistor run: vcm [join [lmap value $drift {format %+.2f [expr {$value * 1e3}]}]] mV from the pump fit's in each cycle"
     puts "model step run: PFD error [join [lmap error [lrange [dict get $model errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, its oscillator at that average"
     print locked [expr {[dict get $lock locked] && [dict get $check count_ok] && [dict get $check sign_ok]}]
     print settle_ns [dict get $lock settle_ns]

@@ -68,16 +68,15 @@ run's first compared edge, and the reference steps 40 ps earlier five cycles lat
 
 The five cycles in lock are there because the first cycles after the operating point are not
 a clean start. The tank builds up from a small imbalance, and its swing reaches vctrl through
-the varactor, so vctrl sits a few millivolts above vcm before pfd_en (5 mV at typical), and the
+the varactor, so vctrl sat 5 mV above vcm before pfd_en at typical in the CI sign-off run, and the
 tank's own frequency keeps moving as every npn13G2 heats with the kit's thermal network (rth
 times cth is about 5 ns). The free pass can't see where the tank ends, so the transistor run
 holds a code that leaves it some way from the target. The bench measures that error in every
 cycle from pfd_en to the tenth after the step, as the tank's mean frequency less Kvp times
-vctrl's mean above vcm, and runs the model step run with its oscillator at the mean of it. The
-model's own vctrl rests on its vcm, so vcm and not vctrl's level before pfd_en is the
-reference. For example, the transistor run at typical measured -1.97 MHz in the first cycle
-after pfd_en and -5.97 MHz in the tenth after the step, -3.82 MHz on average (loop bench run,
-schematic).
+vctrl's mean above the pump fit's vcm, and runs the model step run with its oscillator at the
+mean of it. The model's oscillator runs at its preset with vctrl at that same vcm. The run's own
+vcm is not the reference, because the pump's current returns through R into vcm and moves it
+by one to two millivolts, which is the loop's doing and not the tank's.
 
 The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
 trapezoidal rule the settling run stopped with a timestep too small in bias npn13G2s at slow

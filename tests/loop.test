@@ -540,8 +540,8 @@ test schedule-7 {a write after the second last reference edge fails} -body {
 
 # open_loop_errors
 
-# Run whose tank runs at 10 GHz plus offset, plus kvp times vctrl above vcm at 0.6 V; vctrl
-# steps by jump at the first reference edge, and vcm by drift with it
+# Run whose tank runs at 10 GHz plus offset, plus kvp times vctrl above 0.6 V; vctrl steps by
+# jump at the first reference edge, and vcm by drift with it
 proc open_loop_run {offset kvp jump {drift 0} {lead 0}} {
     set ref [edges 2e-9 14]
     set times [grid 0 [expr {[lindex $ref 12] + 0.2e-9}] 1e-12]
@@ -564,12 +564,12 @@ proc open_loop_run {offset kvp jump {drift 0} {lead 0}} {
         ref $ref lead $lead
 }
 
-proc offsets_mhz {result kvp} {
-    lsort -unique [lmap value [pll::open_loop_errors $result $kvp] {format %.2f [expr {$value / 1e6}]}]
+proc offsets_mhz {result kvp {vpre 0.6}} {
+    lsort -unique [lmap value [pll::open_loop_errors $result $kvp $vpre] {format %.2f [expr {$value / 1e6}]}]
 }
 
-test openloop-1 {a tank 2 MHz fast with vctrl at vcm} -body {
-    list [llength [pll::open_loop_errors [open_loop_run 2e6 0 0] 500e6]] [offsets_mhz [open_loop_run 2e6 0 0] 500e6]
+test openloop-1 {a tank 2 MHz fast with vctrl at vpre} -body {
+    list [llength [pll::open_loop_errors [open_loop_run 2e6 0 0] 500e6 0.6]] [offsets_mhz [open_loop_run 2e6 0 0] 500e6]
 } -result {10 2.00}
 
 test openloop-2 {a vctrl step of 10 mV at 500 MHz/V is the loop's, not the tank's} -body {
@@ -580,30 +580,28 @@ test openloop-3 {the same run read with half the Kvp leaves half the step} -body
     offsets_mhz [open_loop_run 0 500e6 0.01] 250e6
 } -result 2.50
 
-test openloop-4 {vcm rising with vctrl moves the tank's own frequency} -body {
+test openloop-4 {vcm rising with vctrl is the loop's, not the tank's} -body {
     offsets_mhz [open_loop_run -3e6 500e6 0.01 0.01] 500e6
-} -result 2.00
+} -result -3.00
+
+test openloop-9 {a tank at 10 GHz read against a vpre 10 mV low is 5 MHz slow} -body {
+    offsets_mhz [open_loop_run 0 500e6 0] 500e6 0.59
+} -result -5.00
 
 test openloop-5 {a lead of 2 reads twelve cycles} -body {
-    llength [pll::open_loop_errors [open_loop_run 1e6 0 0 0 2] 500e6]
+    llength [pll::open_loop_errors [open_loop_run 1e6 0 0 0 2] 500e6 0.6]
 } -result 12
 
 test openloop-6 {a run without vctrl fails} -body {
     set result [open_loop_run 0 0 0]
     dict unset result waves v(xpll.vctrl)
-    pll::open_loop_errors $result 500e6
+    pll::open_loop_errors $result 500e6 0.6
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(xpll.vctrl)}
-
-test openloop-7 {a run without vcm fails} -body {
-    set result [open_loop_run 0 0 0]
-    dict unset result waves v(xpll.vcm)
-    pll::open_loop_errors $result 500e6
-} -returnCodes error -result {pll.tcl: the waveform file has no column v(xpll.vcm)}
 
 test openloop-8 {fewer than eleven reference edges fail} -body {
     set result [open_loop_run 0 0 0]
     dict set result ref [lrange [dict get $result ref] 0 8]
-    pll::open_loop_errors $result 500e6
+    pll::open_loop_errors $result 500e6 0.6
 } -returnCodes error -result {pll.tcl: the transistor run holds 9 reference edges after pfd_en, 11 needed}
 
 # cycles_plan
