@@ -76,7 +76,17 @@ cycle from pfd_en to the tenth after the step, as the tank's mean frequency less
 vctrl's mean above the pump fit's vcm, and runs the model step run with its oscillator at the
 mean of it. The model's oscillator runs at its preset with vctrl at that same vcm. The run's own
 vcm is not the reference, because the pump's current returns through R into vcm and moves it
-by one to two millivolts, which is the loop's doing and not the tank's.
+by one to two millivolts, which is the loop's doing and not the tank's. For example, the
+transistor run at slow measured -2.05 MHz in the first cycle after pfd_en and -3.35 MHz in the
+tenth after the step, -2.59 MHz on average (loop bench run, schematic).
+
+What the model leaves out shows in the last cycles after the step. The tank's own frequency
+keeps falling as it heats, by 3.0 MHz over the run at typical, 3.6 MHz at fast and 1.3 MHz at
+slow, while the model's oscillator holds the mean. vcm, which the model holds still, rises by up
+to 2.4 mV while the pump's net charge flows into it and then swings back, and the pump's net
+charge through R falls from about 1.1 times the fitted pump's in the first cycles after the
+step to about 0.7 times in the last. These figures were read from the transistor runs' vctrl
+and vcm in the loop bench runs at the three corners (schematic).
 
 The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
 trapezoidal rule the settling run stopped with a timestep too small in bias npn13G2s at slow
@@ -88,11 +98,26 @@ the trapezoidal rule.
 CPU time
 --------
 
-The transistor run takes most of the bench's time, so it starts as soon as the coarse band is
-known and keeps one core to the end. The other core runs the rest of the fits one at a time,
-the model's free pass and the settling run. Between those runs the bench starts the transistor
-run's locked pass once its free pass has ended and the fine step is known. The model step run
-follows the transistor run.
+The transistor run starts as soon as the coarse band is known and keeps one core to the end.
+The other core runs the rest of the fits one at a time, the model's free pass and the settling
+run. Between those runs the bench starts the transistor run's locked pass once its free pass has
+ended and the fine step is known. The model step run follows both.
+
+==========================  ===================  ===================  ===================
+Run                         typical              fast                 slow
+==========================  ===================  ===================  ===================
+transistor run, free pass   129 s, 3078 points   185 s, 3078 points   164 s, 3078 points
+transistor run, locked      999 s, 26392 points  1349 s, 26350 points 1554 s, 26460 points
+settling run                1331 s, 80136 points 1704 s, 83638 points 2470 s, 72811 points
+model step run              63 s                 95 s                 98 s
+whole bench, wall           29 min               37 min               50 min
+==========================  ===================  ===================  ===================
+
+These are ngspice's analysis times in the loop bench runs with two runs at once, with the other
+benches of the machine running beside them. The settling run is the longest, and its first
+160 ns, before the oscillator's release, hold a quarter of its time points. Each of the five
+cycles in lock adds about 1600 time points to the transistor run, which still ends before the
+settling run.
 
 Lock
 ----
