@@ -563,3 +563,23 @@ Operating points after the vvar change.
   transistor and settling decks now run at that gmin, and the pump deck starts ptat from the
   spur bench's own start run with the shunt, which moved the pump currents by under 0.01 %. The
   loop then locked at all three corners (loop bench runs after the change, schematic).
+
+Model's oscillator set from a disturbed vctrl.
+  The transistor run took the step 2.5 ns after an operating point at which the tank had not
+  started, and the tank's swing reaches vctrl through the varactor, so vctrl's level before
+  pfd_en sat 5 mV above vcm. The bench read the tank's own frequency against that level and set
+  the model step run's oscillator about 4 MHz fast at typical (+0.52 MHz where the pump fit's
+  vcm gives -3.61 MHz), about 16 ps of static error with the proportional path alone. The same
+  model step run with -3.61 MHz gives 3.56 % on the CI sign-off run's own transistor run at
+  typical, against 27.97 %. The pump's net charge had not collapsed after pfd_en, so the cause
+  recorded under "Transistor run held off by the pump" was wrong. The tank's frequency is now
+  read against the pump fit's vcm, and both runs take the step after five reference cycles in
+  lock. step_error_pct came to 9.58 % at typical, 11.69 % at fast and 12.75 % at slow (loop
+  bench runs, schematic).
+
+vcm moved by the pump's charge.
+  R returns the pump's net charge into vcm, and after the step vcm rises by up to 2.4 mV and
+  swings back, while the net charge through R falls from about 1.1 to about 0.7 times the fitted
+  pump's over ten cycles (transistor runs at the three corners, schematic). The model holds vcm
+  still, so this is most of what is left of step_error_pct at slow. A lower output impedance of
+  ptat's vcm buffer in the tens of MHz would remove it. No circuit change is made yet.
