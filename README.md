@@ -12,7 +12,7 @@ first-order delta-sigma dither. There is no integrating capacitor and nothing to
                      └─► cml2cmos ─► clk_ref ─┬─► pfd ─► cp (R, Cr) ─► vctrl              │
                                               │                          │                 ▼
                                               │     coarse[6:0] ◄─── pll_ctrl (SystemVerilog, clk_ctrl = clk_ref/4)
-                                              │     fine[63:0]  ◄───   integral + delta-sigma
+                                              │     fine[79:0]  ◄───   integral + delta-sigma
                                               ▼                          │
  coil ═ vco_core ═ bank_coarse ═ bank_fine ═ varactor ◄─ vctrl           │ clk_fb
         │                                                                │
