@@ -1064,24 +1064,11 @@ proc pll::converter_delays {waves} {
     foreach {plus minus output} {v(rp) v(rn) v(clk_ref) v(fbp) v(fbn) v(clk_fb)} {
         set difference [lmap a [column $waves $plus] b [column $waves $minus] {expr {$a - $b}}]
         set inputs [measure::crossings $times $difference 0 rise]
-        set sum 0.0
-        set count 0
-        foreach edge [lrange [rising $waves $output $half] 1 end] {
-            set input ""
-            foreach crossing $inputs {
-                if {$crossing < $edge} {
-                    set input $crossing
-                }
-            }
-            if {$input ne ""} {
-                set sum [expr {$sum + $edge - $input}]
-                incr count
-            }
-        }
-        if {$count == 0} {
+        set lag [mean_lag $inputs [lrange [rising $waves $output $half] 1 end]]
+        if {$lag eq ""} {
             error "pll.tcl: no input crossing before any $output edge"
         }
-        lappend delays [expr {$sum / $count}]
+        lappend delays $lag
     }
     return $delays
 }
@@ -1096,10 +1083,20 @@ proc pll::converter_mismatch {waves} {
 proc pll::input_edge {waves plus minus} {
     set times [column $waves time]
     set difference [lmap a [column $waves $plus] b [column $waves $minus] {expr {$a - $b}}]
-    set starts [measure::crossings $times $difference -0.1 rise]
+    set lag [mean_lag [measure::crossings $times $difference -0.1 rise] \
+        [measure::crossings $times $difference 0.1 rise]]
+    if {$lag eq ""} {
+        error "pll.tcl: no rising edge of $plus - $minus from -100 to +100 mV"
+    }
+    return $lag
+}
+
+# Mean time from the last of the starts before each end to that end, or empty where no end
+# has a start before it
+proc pll::mean_lag {starts ends} {
     set sum 0.0
     set count 0
-    foreach end [measure::crossings $times $difference 0.1 rise] {
+    foreach end $ends {
         set start ""
         foreach time $starts {
             if {$time < $end} {
@@ -1111,10 +1108,7 @@ proc pll::input_edge {waves plus minus} {
             incr count
         }
     }
-    if {$count == 0} {
-        error "pll.tcl: no rising edge of $plus - $minus from -100 to +100 mV"
-    }
-    return [expr {$sum / $count}]
+    return [expr {$count ? $sum / $count : ""}]
 }
 
 # Decision point from {error bit} samples: midway between the latest feedback edge that bb

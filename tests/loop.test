@@ -471,6 +471,18 @@ test edge-4 {a missing input fails} -body {
     pll::input_edge [edge_waves 60e-12] v(fbp) v(fbn)
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(fbp)}
 
+test lag-1 {each end pairs with the last start before it} -body {
+    format %.3f [pll::mean_lag {1.0 2.0 5.0} {2.5 5.5 7.0}]
+} -result 1.000
+
+test lag-2 {an end before every start is left out} -body {
+    format %.3f [pll::mean_lag {3.0 6.0} {1.0 4.0 8.0}]
+} -result 1.500
+
+test lag-3 {no end after a start gives nothing} -body {
+    pll::mean_lag {5.0} {1.0 2.0}
+} -result {}
+
 test response-5 {with a lead of 2 times count from the third edge after pfd_en} -body {
     set result [pll::response [pfd_waves 40e-12] 2]
     list [close_to [dict get $result tstep] [expr {1e-9 + 8 * $period}] 1e-15] \
