@@ -216,3 +216,45 @@ the item of ``signoff/pending`` under which it still waits.
      - After 128 equal decisions the gain moves to 2^-8 until the sign changes (see DR12).
      - Logic bench (model) at the plan's slow parameters: a 1 MHz frequency step is tracked without
        lol (longest run 280) and a 5 MHz step raises lol after 1.68 us.
+
+Phase window for lol
+--------------------
+
+None of the plan's three lol rules sees the 1 ns reference step of DR4, so a change was
+proposed: a second CML flip-flop like bbpd samples D5's master latch on the reference edge.
+That output sits a quarter of a clk_fb period from clk_fb's edge, so in lock it reads one
+level, and it reads the other only when the reference is more than about 0.8 ns from the
+feedback edge. A reviewer with only the specification and the plan worked cases through it.
+The first reading after a 1 ns step of either sign falls outside the window at every fc,
+corner and reference frequency, jitter, supply pushing, the 5 MHz step and the acquisition
+limit cycles stay far inside it, and capture beside bb meets timing at 320.3 MHz. No rule
+from the PFD's pulses or the sampler alone serves. The review asks for five amendments
+before the change is built, and it has not been built yet (pending ``review_dr4``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Failing case
+     - Severity
+     - Amendment
+   * - lol held for one clk_ctrl cycle is missed by a slower reader of STATUS.
+     - Breaks a row
+     - lol is sticky, with its own cause bit, until a register write or a restart.
+   * - Sampling the window once a clk_ctrl cycle misses a two-reading excursion at fc 6.5 MHz
+       with a probability of 1/2 to 3/4.
+     - Breaks a row
+     - The four readings of a clk_ctrl cycle are packed as bb's are and ORed.
+   * - A window stuck at the wrong level, or with its sense reversed, raises lol after every
+       lock, and with relock on lol the loop restarts every 10 us.
+     - Breaks the loop
+     - The rule is armed only when the window read its lock level through the lock
+       qualification, and otherwise a STATUS cause is set.
+   * - A window stuck at the lock level is silently dead.
+     - Breaks a row
+     - During the band search the phase walks through every value, so the window must read both
+       levels there, or STATUS flags it.
+   * - A relock on a window event costs a cold start of about 10 us for an error that the
+       proportional path removes in 0.16 to 0.28 us.
+     - False loss of lock
+     - A window-caused lol does not restart the sequence unless CTRL asks for it separately.
