@@ -40,6 +40,9 @@ namespace eval pll {
 
     # maximum step of the settling run, whose oscillator and dividers are behavioural
     variable tmax_settle 10e-12
+
+    # gmin of the transistor decks, in the order tried where a run finds no operating point
+    variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9}
 }
 
 proc pll::logic_files {path} {
@@ -505,6 +508,7 @@ proc pll::response {waves {lead 0}} {
 # before the first compared edge, then released at the phase that brings its first rising edge
 # late by the step. The CTRL write falls on the same reference edge as in the model's free pass.
 proc pll::settle_pass {coarse fine parameters model} {
+    variable op_settings
     variable fref
     variable ratio
     variable step
@@ -518,7 +522,7 @@ proc pll::settle_pass {coarse fine parameters model} {
     set edges [periodic 1e-9 [expr {int(($tstop - 1e-9) * $fref) + 2}]]
     set path [folder settle_locked]
     pass_files settle $path $coarse $fine 0x9 $edges $tstop $parameters
-    return [ngspice_start $path [deck_of settle]]
+    return [ngspice_start_options $path [deck_of settle] $op_settings]
 }
 
 proc pll::locked_pass {kind coarse fine parameters plan} {
@@ -547,13 +551,14 @@ proc pll::cycle_sources {path coarse fine enable tstop} {
 # edge and a period of feedback edges after it. Its stop time lies off the 2 ps grid: at 6.1 ns
 # the last step came to 2.5e-24 s and ngspice stopped with a timestep too small.
 proc pll::cycles_free {coarse fine} {
+    variable op_settings
     variable fref
     set period [expr {1.0 / $fref}]
     set path [folder cycles_free]
     set source [periodic 2e-9 2]
     reference_for $path transistor $source
     cycle_sources $path $coarse $fine 1 [expr {[lindex $source 0] + $period + 0.9013e-9}]
-    return [list $source [ngspice_start $path [deck_of cycles]]]
+    return [list $source [ngspice_start_options $path [deck_of cycles] $op_settings]]
 }
 
 # The locked pass delays the whole reference, so that its first edge, the first after pfd_en,
@@ -602,13 +607,16 @@ proc pll::cycles_preset {waves held kfine} {
 # The locked pass differs from the free pass only in its codes and pfd_en, so its operating
 # point starts from the free pass's own: at fast the Newton iteration from zero failed for a
 # held fine code of 36 and converged at once from these. The tank's .ic nodes keep their .ic.
-proc pll::cycles_locked {coarse fine plan freeLog} {
+# The gmin that served the free pass is tried first.
+proc pll::cycles_locked {coarse fine plan freeLog options} {
+    variable op_settings
     set path [folder cycles_locked]
     reference_for $path transistor [dict get $plan edges]
     cycle_sources $path $coarse $fine [dict get $plan enable] [dict get $plan tstop]
     set codes [file join $path codes.spice]
     write_file $codes "[read_file $codes][op_nodesets $freeLog {xpll.tp xpll.tn}]"
-    return [ngspice_start $path [deck_of cycles]]
+    set settings [concat [list $options] [lsearch -all -inline -not -exact $op_settings $options]]
+    return [ngspice_start_options $path [deck_of cycles] $settings]
 }
 
 # Right count and right sign over the ten cycles after the step: 32 oscillator cycles in every
@@ -865,7 +873,7 @@ proc pll::loop_mode {} {
     set settleJob [settle_pass [dict get $osc coarse] [dict get $osc fine] $parameters $model]
     cycles_advance 1
 
-    set settleLog [ngspice_finish $settleJob]
+    set settleLog [ngspice_finish_options $settleJob]
     set settle [response [waves_of [lindex $settleJob 1]]]
     set start [lindex [dict get $settle errors] 0]
     if {abs($start - $step) > 20e-12} {
@@ -878,7 +886,7 @@ proc pll::loop_mode {} {
     puts "settling run: sampler $sampler"
 
     set cycleJob [dict get $transistor job]
-    set cycleLog [ngspice_finish $cycleJob]
+    set cycleLog [ngspice_finish_options $cycleJob]
     set result [response [waves_of [lindex $cycleJob 1]] $lead]
     set check [cycles_verdict $result]
     set transistorSampler [sampler_check $result]
@@ -923,12 +931,13 @@ proc pll::cycles_advance {wait} {
     if {$kfine_fit eq ""} {
         error "pll.tcl: the transistor run has no fine step to set its preset with"
     }
-    set log [ngspice_finish $job]
+    set log [ngspice_finish_options $job]
     set waves [waves_of [lindex $job 1]]
     lassign [cycles_preset $waves [dict get $transistor held] $kfine_fit] preset scale free
     set plan [cycles_plan $waves [dict get $transistor source] $scale]
-    puts "transistor run: free pass [cpu_note $log]"
-    dict set transistor job [cycles_locked [dict get $transistor coarse] $preset $plan $log]
+    set options [options_used [lindex $job 1]]
+    puts "transistor run: free pass [cpu_note $log], $options"
+    dict set transistor job [cycles_locked [dict get $transistor coarse] $preset $plan $log $options]
     dict set transistor stage locked
     dict set transistor preset $preset
     dict set transistor free $free

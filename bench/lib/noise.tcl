@@ -15,6 +15,9 @@ namespace eval noise {
     # points of the tank cycle held for .noise
     variable points 16
 
+    # solver options of the chain deck, in the order tried where a run finds no operating point
+    variable chain_options {{} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+
     # every transient here measures phase or an edge, so it keeps this step
     variable tmax 2e-12
 
@@ -173,6 +176,16 @@ proc noise::prepare {name osc} {
     return $path
 }
 
+# The chain deck's operating point needs other solver options at some corners. The other
+# decks run once under their own options.
+proc noise::start {name path} {
+    variable chain_options
+    if {$name eq "chain"} {
+        return [spice::ngspice_start_options $path [deck $name] $chain_options]
+    }
+    return [list {*}[spice::ngspice_start $path [deck $name]] {""} 0]
+}
+
 proc noise::deck {name} {
     variable decks
     if {[string match cml_* $name]} {
@@ -194,15 +207,15 @@ proc noise::budget {osc pump {parallel 0}} {
         foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
             set jobs {}
             foreach name $wave {
-                lappend jobs $name [spice::ngspice_start [prepare $name $osc] [deck $name]]
+                lappend jobs $name [start $name [prepare $name $osc]]
             }
             foreach {name job} $jobs {
-                set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish $job]]}]
+                set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish_options $job]]}]
             }
         }
     } else {
         foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank pfd_tran pfd} {
-            set log [spice::ngspice [prepare $name $osc] [deck $name]]
+            set log [spice::ngspice_finish_options [start $name [prepare $name $osc]]]
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
     }

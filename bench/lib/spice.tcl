@@ -6,10 +6,12 @@ package provide spice 1.0
 
 namespace eval spice {
     namespace export setting need write_file read_file folder ngspice_start ngspice_finish \
-        ngspice meas op_nodesets print cpu_note
+        ngspice meas op_nodesets print cpu_note ngspice_start_options ngspice_finish_options \
+        options_used
     variable root
     variable run
     variable parents {oscillator pll}
+    variable options_used [dict create]
 }
 
 # Environment and files
@@ -118,6 +120,45 @@ proc spice::ngspice_finish {job {tries 2}} {
         error "ngspice failed in $path: $message; its log ends with: $last"
     }
     return $log
+}
+
+# The operating points of decks that hold ptat's core, the PFD's flip-flops and bbpd converge
+# under one set of solver options at one corner and fail under the same set at another, and a
+# small change of a block moves which. Such a deck includes options.spice from its folder, and
+# a run that finds no operating point is made again with the next set of the list.
+proc spice::ngspice_start_options {path deck settings {index 0}} {
+    set options [lindex $settings $index]
+    write_file [file join $path options.spice] \
+        [expr {$options eq "" ? "* solver options of the deck\n" : ".options $options\n"}]
+    return [list {*}[ngspice_start $path $deck] $settings $index]
+}
+
+proc spice::ngspice_finish_options {job} {
+    variable options_used
+    lassign $job channel path settings index
+    while {[catch {ngspice_finish [list $channel $path]} log]} {
+        if {![string match -nocase "*op failed*" $log] && ![string match -nocase "*initial timepoint*" $log]} {
+            error $log
+        }
+        if {$index + 1 >= [llength $settings]} {
+            error "$log (no operating point with any of the [llength $settings] option sets)"
+        }
+        file rename -force [file join $path ngspice.log] [file join $path ngspice.op$index.log]
+        puts "no operating point in $path with options \"[lindex $settings $index]\"; running again with \"[lindex $settings $index+1]\""
+        incr index
+        lassign [ngspice_start_options $path [file join $path deck.sp] $settings $index] channel
+    }
+    dict set options_used $path [lindex $settings $index]
+    return $log
+}
+
+# The option set with which a run of ngspice_finish_options found its operating point
+proc spice::options_used {path} {
+    variable options_used
+    if {![dict exists $options_used $path]} {
+        error "no run in $path has ended with an operating point"
+    }
+    return [dict get $options_used $path]
 }
 
 proc spice::ngspice {path deck} {

@@ -41,9 +41,11 @@ xbbload bb_load bb dvdd 0 sg13g2_inv_1
 .ic v(xpll.tp)={vcc+0.02} v(xpll.tn)={vcc-0.02}
 
 btank tank 0 v=v(xpll.tp)-v(xpll.tn)
-* With vvar's CTAT replica, ptat's core found no operating point at slow and fast until gmin
-* was raised to 1e-10 S, which is far below any current that sets a bias here.
-.options method=trap gmin=1e-10
+* ptat's core finds its operating point under one gmin at one corner and not at another, so
+* the bench writes gmin into options.spice and tries the next value where a run finds none.
+* Every value tried is far below any current that sets a bias here.
+.options method=trap
+.include options.spice
 * Only the vectors the bench reads are kept. A long run that keeps every node can take
 * gigabytes, and ngspice then crashes.
 .save v(clk_ref) v(clk_fb) v(tank) v(xpll.vctrl) v(pfd_en) v(bb) v(xpll.vcm)

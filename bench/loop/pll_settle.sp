@@ -97,9 +97,10 @@ xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 * bench/blocks), it gives 9.99876 GHz under gear and 9.99968 GHz under the trapezoidal rule.
 * The loop takes the 1.2 MHz out with about 2.5 mV of vctrl.
 * With the 80-cell logic the operating point at fast converged only with reltol 1e-4.
-* With vvar's CTAT replica the transistor run's free pass found no operating point in ptat's
-* core at slow and fast until gmin was raised to 1e-10 S, and this deck holds the same ptat.
-.options method=gear reltol=1e-4 gmin=1e-10
+* ptat's core finds its operating point under one gmin at one corner and not at another, so
+* the bench writes gmin into options.spice and tries the next value where a run finds none.
+.options method=gear reltol=1e-4
+.include options.spice
 * Only the vectors the bench reads are kept. A long run that keeps every node can take
 * gigabytes, and ngspice then crashes.
 .save v(clk_ref) v(clk_fb) v(nfine) v(vctrl) v(pfd_en) v(wdone) v(bb)

@@ -22,7 +22,11 @@ rrefp srcp refp 50
 rrefn srcn refn 50
 
 .ic v(tp)={vcc+0.05} v(tn)={vcc-0.05}
+* The operating point from the settled nodesets still fails under one set of solver options
+* or another as the corner changes, so the budget writes them into options.spice and tries the
+* next set where a run finds none.
 .options method=trap
+.include options.spice
 .tran 1p 2.2n 0 2p
 
 .control
