@@ -564,6 +564,19 @@ Operating points after the vvar change.
   spur bench's own start run with the shunt, which moved the pump currents by under 0.01 %. The
   loop then locked at all three corners (loop bench runs after the change, schematic).
 
+Operating points after bbpd's clock copy.
+  With the copy of bbpd's master latch in the reference's path, the CI sign-off run found no
+  operating point at fast in the loop bench's transistor free pass (ptat's core npn13G2, at
+  gmin 1e-10 S) and in the noise budget's chain deck (at the default gmin), so the loop and
+  model rows had no figure there. Run to their operating points alone, the free pass converged
+  at fast with gmin 1e-11 S and failed with 1e-9 and 1e-12, the settling deck at fast failed
+  with 1e-10 and converged with the others, and the chain deck converged with 1e-11 or reltol
+  1e-4 and failed with 1e-10 and 1e-12. No single value served every deck at every corner. The
+  loop's transistor and settling decks and the chain deck now read their solver options from a
+  file of the run, and a run that finds no operating point is made again with the next set of
+  a short list, first the one that served before, and says so. The locked transistor pass
+  starts with the set that served its free pass.
+
 Model's oscillator set from a disturbed vctrl.
   The transistor run took the step 2.5 ns after an operating point at which the tank had not
   started, and the tank's swing reaches vctrl through the varactor, so vctrl's level before
