@@ -96,6 +96,22 @@ test noise-5.2 {a settling run cut off inside its last point fails} {
         [string match {*not whole points of 6 variables} $message]
 } {1 1}
 
+test noise-6.1 {bbpd's master crossing after the settling time is seen} {
+    noise::master_crosses [file join $root tests cases noise_master_crossing.txt] 0.6e-9
+} 1
+
+test noise-6.2 {a crossing before the settling time does not count} {
+    noise::master_crosses [file join $root tests cases noise_master_crossing.txt] 1.6e-9
+} 0
+
+test noise-6.3 {a master holding one level has no crossing} {
+    noise::master_crosses [file join $root tests cases noise_master_held.txt] 0.6e-9
+} 0
+
+test noise-6.4 {a chain run without the master's nodes fails} {
+    list [catch {noise::master_crosses [file join $root tests cases noise_master_nodes_missing.txt] 0.6e-9}]
+} 1
+
 file delete -force $scratch
 
 cleanupTests

@@ -18,6 +18,7 @@ namespace eval noise {
     # solver options of the chain deck, in the order tried where a run finds no operating point
     variable chain_options {{} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
 
+
     # every transient here measures phase or an edge, so it keeps this step
     variable tmax 2e-12
 
@@ -152,6 +153,7 @@ proc noise::prepare {name osc} {
         }
         chain {
             codes $path $coarse $held
+            phase $path 1e-9 2.2e-9
             file copy -force [file join $decks chain.spice] $path
             spice::write_file [file join $path nodesets.spice] \
                 [settled_nodesets [file join $spice::run noise_settle settle.raw] {tp tn}]
@@ -178,6 +180,64 @@ proc noise::prepare {name osc} {
 
 # The chain deck's operating point needs other solver options at some corners. The other
 # decks run once under their own options.
+# The budget holds bbpd's master across a feedback edge in its track phase, which ends at the
+# reference's rising edge. Where no feedback edge falls in that phase after the budget's
+# settling time, the master holds one level throughout, so the chain runs again with the
+# reference edge placed 0.25 ns after the first feedback edge past 0.75 ns.
+proc noise::finish {name job} {
+    set log [spice::ngspice_finish_options $job]
+    set path [lindex $job 1]
+    set file [file join $path chain_waves.txt]
+    if {$name ne "chain" || [master_crosses $file 0.6e-9]} {
+        return $log
+    }
+    set waves [measure::read_waves $file]
+    set difference [lmap plus [dict get $waves v(fbp)] minus [dict get $waves v(fbn)] {expr {$plus - $minus}}]
+    set edges [concat [measure::crossings [dict get $waves time] $difference 0 rise] \
+        [measure::crossings [dict get $waves time] $difference 0 fall]]
+    set later [lsort -real [lmap edge $edges {expr {$edge > 0.75e-9 ? $edge : [continue]}}]]
+    if {[llength $later] == 0} {
+        error "noise budget: no feedback edge after 0.75 ns in $path"
+    }
+    set reference [expr {[lindex $later 0] + 0.25e-9}]
+    puts "noise budget: bbpd's master holds one level in $path; running the chain again with the reference edge at [format %.3g $reference] s"
+    file rename -force $file [file join $path chain_waves.held.txt]
+    phase $path $reference [expr {max(2.2e-9, $reference + 0.45e-9)}]
+    set log [spice::ngspice_finish_options [spice::ngspice_start_options $path \
+        [file join $path deck.sp] [list [spice::options_used $path]]]]
+    if {![master_crosses $file 0.6e-9]} {
+        error "noise budget: bbpd's master holds one level in $path with the reference edge at $reference s"
+    }
+    return $log
+}
+
+proc noise::phase {path reference stop} {
+    spice::write_file [file join $path phase.spice] ".param tref=$reference\n.tran 1p $stop 0 2p\n"
+}
+
+# Whether bbpd's master output crosses zero after the given time
+proc noise::master_crosses {file after} {
+    set waves [measure::read_waves $file]
+    set times [dict get $waves time]
+    set difference [lmap plus [dict get $waves v(xbb.mp)] minus [dict get $waves v(xbb.mn)] {
+        expr {$plus - $minus}
+    }]
+    foreach sense {rise fall} {
+        if {[catch {measure::crossings $times $difference 0 $sense} found]} {
+            if {![string match "crossings: no *" $found]} {
+                error $found
+            }
+            continue
+        }
+        foreach time $found {
+            if {$time > $after} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 proc noise::start {name path} {
     variable chain_options
     if {$name eq "chain"} {
@@ -210,12 +270,12 @@ proc noise::budget {osc pump {parallel 0}} {
                 lappend jobs $name [start $name [prepare $name $osc]]
             }
             foreach {name job} $jobs {
-                set seconds [expr {$seconds + [analysis_seconds [spice::ngspice_finish_options $job]]}]
+                set seconds [expr {$seconds + [analysis_seconds [finish $name $job]]}]
             }
         }
     } else {
         foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank pfd_tran pfd} {
-            set log [spice::ngspice_finish_options [start $name [prepare $name $osc]]]
+            set log [finish $name [start $name [prepare $name $osc]]]
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
     }

@@ -15,9 +15,11 @@ vdd vdd 0 {vdd}
 ven bias_en 0 {vdd}
 vvco vco_en 0 {vdd}
 
-* reference, 200 mV a side at vcc - 0.4 V, 50 ohm a side, 30 ps edges
-vrefp srcp 0 pulse({vcc-0.5} {vcc-0.3} 1n 30p 30p 1.57n 3.2n)
-vrefn srcn 0 pulse({vcc-0.3} {vcc-0.5} 1n 30p 30p 1.57n 3.2n)
+* reference, 200 mV a side at vcc - 0.4 V, 50 ohm a side, 30 ps edges, its first rising
+* edge at tref; phase.spice also gives the stop time
+.include phase.spice
+vrefp srcp 0 pulse({vcc-0.5} {vcc-0.3} {tref} 30p 30p 1.57n 3.2n)
+vrefn srcn 0 pulse({vcc-0.3} {vcc-0.5} {tref} 30p 30p 1.57n 3.2n)
 rrefp srcp refp 50
 rrefn srcn refn 50
 
@@ -27,7 +29,6 @@ rrefn srcn refn 50
 * next set where a run finds none.
 .options method=trap
 .include options.spice
-.tran 1p 2.2n 0 2p
 
 .control
 run
