@@ -434,6 +434,16 @@ Held levels on a CMOS stage.
   its rail to its crossing, and divides the charge by the node capacitance times the slope:
   0.59 ps a cycle and 0.16 ps for the reference row at typical.
 
+Sampler master held in the chain deck.
+  With the copy of bbpd's master latch in the reference's path, the chain deck at fast ran with
+  its feedback edges 0.38 and 1.94 ns from the start and the reference edge at 1 ns, so no
+  feedback edge fell in the master's track phase after the budget's 0.6 ns of settling. The
+  master held one level (80 mV of swing), the budget found no crossing to hold levels across,
+  and the model bench had no figure at fast in the CI sign-off run. Where the master holds one
+  level, the chain now runs again with the reference edge 0.25 ns after the first feedback edge
+  past 0.75 ns, and the run stops 0.45 ns after it. At fast the rerun put the reference at
+  2.19 ns and the master crossed (chain deck alone from the CI run's files, schematic).
+
 Loop and benches
 ----------------
 
