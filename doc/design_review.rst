@@ -157,9 +157,9 @@ the item of ``signoff/pending`` under which it still waits.
        1.6 MHz.
      - Breaks tracking over temperature at fast
      - 80 fine cells of about 1.25 MHz, within +-20 % over the codes in use.
-     - osc bench at every corner (CI sign-off run, schematic): step 1.13 to 1.32 MHz at typical, 1.05
-       to 1.50 MHz at slow and 1.00 to 1.23 MHz at fast over the codes in use, at the edges of
-       the budget (pending ``fine_step_spread``), reach margin in R1.
+     - osc bench at every corner (CI sign-off run of bc1de25, schematic): step 1.11 to 1.33 MHz at
+       typical, 1.03 to 1.52 MHz at slow and 1.01 to 1.21 MHz at fast over the codes in use, at
+       the edges of the budget (pending ``fine_step_spread``), reach margin in R1.
    * - DR16
      - The logic bench's cases need about 95 us of model time at 2.5 to 5 CPU minutes per 10 us, 24 to
        48 CPU minutes as one script.
@@ -188,7 +188,7 @@ the item of ``signoff/pending`` under which it still waits.
        runs on a CTAT current so that it cancels most of the oscillator's drift. The osc bench
        measures the drift at fixed codes over -40, 27 and 125 C (6.9, 4.3 and 16.9 MHz) and
        over supply (1.6, 1.5 and 1.7 MHz) and the reach margin (53.1, 49.4 and 26.3 % against
-       20 %) at typical, slow and fast (signoff sim runs of the osc bench, schematic). At fast
+       20 %) at typical, slow and fast (CI sign-off run of bc1de25, schematic). At fast
        the frequency peaks near 27 C, which sets the smallest margin.
    * - R2
      - Started from a 26-step residual, the schedule's travel (16 + 4 + 1 + 0.25 steps) leaves

@@ -24,60 +24,57 @@ first-order delta-sigma dither. There is no integrating capacitor and nothing to
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 6c119e6 (`signoff run
-signoff/truquad.toml` in a clean clone), at the corner named, unless another run is named.
-Its osc, model and logic benches and their circuits are unchanged since then; the spur, power
-and loop decks were mended after it, as notes (1) and (2) say.
-The oscillator, spur, power and loop figures are from the schematic (no layout is drawn yet);
-the model's figures are from the behavioural loop with its parameters fitted to the
-schematic's block benches at the same corner. Rows that are not met or not measured yet stand
-in `signoff/pending` with their reasons.
+Every figure below is from the CI sign-off run of commit bc1de25 (`signoff run
+signoff/truquad.toml` in a clean clone with an empty HOME), at the corner named, unless a note
+names another run. That run stopped at fast in the model bench, whose noise chain deck held
+bbpd's master at one level (see the design failures). The chain deck was mended after it, and
+the model's figures at fast come from `signoff sim signoff/truquad.toml model --corner fast`
+of the mended version (note 1). The oscillator, spur, power and loop figures are from the
+schematic, since no layout is drawn yet. The model's figures are from the behavioural loop with
+its parameters fitted to the schematic's block benches at the same corner. Rows that are not
+met or not measured yet stand in `signoff/pending` with their reasons.
 
 | Row of the specification | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_low_end (GHz) | at most 9.75 | 8.902 | 8.519 | 9.329 | osc, schematic |
-| osc_high_end (GHz) | at least 10.25 | 11.214 | 10.877 | 11.596 | osc, schematic |
-| band_overlap (%) | at least 30 | 81.9 | 77.0 | 77.7 | osc, schematic |
-| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.76 | 4.78 | 5.37 | model |
-| peaking (dB) | at most 1.5 | 0.03 | 0 | 0 | model |
-| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.543 | 0.583 | 0.484 | model: noise budget, an estimate from schematic device noise and sensitivities |
-| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
-| reference_spur (dBc) | at most -40 | -54.5 | -52.1 | -52.1 (1) | spur, schematic |
-| power (mW) | at most 100 at typical | 73.0 (1) | | | power, schematic, analog top without the logic |
-| lock_typical, lock | locked | locked (2) | locked (2) | locked (2) | loop, schematic and model (two runs) |
-| model_agreement (%) | at most 20 | 27.97 (2) | 8.08 (2) | 34.67 (2) | loop: transistor run against the model (missed, pending) |
-| logic_bench (failures) | 0 | 3 | | | logic, model and Icarus (three listed misses, pending) |
+| osc_low_end (GHz) | at most 9.75 | 8.903 | 8.520 | 9.331 | osc, schematic |
+| osc_high_end (GHz) | at least 10.25 | 11.215 | 10.877 | 11.597 | osc, schematic |
+| band_overlap (%) | at least 30 | 81.5 | 76.8 | 78.9 | osc, schematic |
+| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.74 | 4.80 | MODEL_FAST_BW (1) | model |
+| peaking (dB) | at most 1.5 | 0 | 0 | MODEL_FAST_PK (1) | model |
+| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.515 | 0.608 | MODEL_FAST_JIT (1) | model: noise budget, an estimate from schematic device noise and sensitivities |
+| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | MODEL_FAST_LOCK (1) | model: cold start in auto mode |
+| reference_spur (dBc) | at most -40 | -54.9 | -52.0 | -52.3 | spur, schematic |
+| power (mW) | at most 100 at typical | 73.7 | | | power, schematic, analog top without the logic |
+| lock_typical, lock | locked | locked | locked | locked | loop, schematic and model (two runs) |
+| model_agreement (%) | at most 20 | 7.74 | 13.20 | 11.84 | loop: transistor run against the model |
+| logic_bench (failures) | 0 | 1 | | | logic, model and Icarus (one listed miss, pending) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-(1) The CI sign-off run stopped on an ngspice failure in the spur bench's pump deck at fast and
-printed the power deck's oscillator 100 MHz off lock, with the codes of the bank before its
-resize. Both were mended after it, and these figures are from `signoff sim
-signoff/truquad.toml spur --corner fast` and `... power --corner typ` of this version. Power
-splits into 70.9 mW from vcc (28.36 mA) and 2.1 mW from vdd (1.75 mA), with the oscillator at
-10.0022 GHz and the PFD error within 7 ps over the measuring window.
+(1) MODEL_FAST_NOTE
 
-(2) In the CI sign-off run the loop bench's transistor free pass found no operating point at
-slow and fast. With gmin raised in the loop decks, `signoff sim signoff/truquad.toml loop
---corner C` of this version locked at all three corners and gave these figures (typical gave
-the same as in the CI run, 27.96 %). Each lock is the settling run (schematic blocks with the
-oscillator and dividers behavioural and fitted at the corner) together with the ten-cycle
-transistor run (schematic), and model_agreement compares the transistor run with the model.
+Each lock is the settling run (schematic blocks with the oscillator and dividers behavioural and
+fitted at the corner) together with the ten-cycle transistor run (schematic), which takes the
+reference step after five cycles in lock. model_agreement compares the transistor run with the
+model's response to the same step.
 
 The benches print more than the rows. From the same run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| fine step over the codes in use (MHz) | 1.13 to 1.32 | 1.05 to 1.50 | 1.00 to 1.23 | osc |
-| drift at fixed codes, -40 to 125 C and supply +-5 % (MHz) | 6.3 and 1.6 | 4.9 and 1.4 | 8.2 and 1.6 | osc |
-| fine reach margin (goal at least 20 %) | 55.5 % | 48.8 % | 46.6 % | osc |
-| least tank swing at the codes in use (V peak differential) | 1.06 | 0.97 | 1.03 | osc |
-| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.170 | 0.150 | model |
-| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.65 | 3.68 | 3.12 (1) | spur |
-| PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 (1) | spur |
-| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 (1) | spur |
-| settle_ns, pfd_offset_ps | 96.9 ns, +5.23 ps (2) | 81.5 ns, +1.88 ps (2) | 86.4 ns, +2.56 ps (2) | loop: settling run |
+| fine step over the codes in use (MHz) | 1.11 to 1.33 | 1.03 to 1.52 | 1.01 to 1.21 | osc |
+| drift at fixed codes over -40, 27 and 125 C, and over supply +-5 % (MHz) | 6.9 and 1.6 | 4.3 and 1.4 | 16.9 and 1.7 | osc |
+| fine reach margin (goal at least 20 %) | 53.1 % | 49.4 % | 26.3 % | osc |
+| least tank swing at the codes in use (V peak differential) | 1.05 | 0.97 | 1.03 | osc |
+| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.174 | SAMPLER_FAST (1) | model |
+| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.53 | 3.73 | 3.06 | spur |
+| PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 | spur |
+| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 | spur |
+| settle_ns, pfd_offset_ps | 85.0 ns, +5.20 ps | 77.0 ns, +1.85 ps | 85.2 ns, +2.53 ps | loop: settling run |
+| bbpd's decision point against the PFD's zero (ps) | +0.92 | -1.21 | +0.48 | sampler (`signoff sim ... sampler` of the bbpd change), schematic |
+
+Power splits into 71.6 mW from vcc (28.65 mA) and 2.1 mW from vdd (1.74 mA).
 
 The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
 The cold start of the always-on path (`make startup`, transistors and co-simulated logic) at
@@ -117,19 +114,20 @@ path), `make sampler` (bbpd's decision point), `make review` (the DR1 and DR2 mo
 
 ## CPU time
 
-CI runs every bench at every corner at once on 8 cores, so the wall times below are those of
-a shared machine. They are from the CI sign-off run of this version, which took 46.6 minutes in
-all with the loop bench stopping early at slow and fast (so a whole run takes longer, pending
-`ci_time`).
+CI runs every bench at every corner at once on 8 cores, so the wall times below are those of a
+shared machine, from the CI sign-off run of commit bc1de25. Its spec check took 53.4 minutes,
+over the 45 minutes aimed at (pending `ci_time`), and the model bench at fast stopped early
+there. ngspice's analysis time, which the benches print, is elapsed time and grows with the
+machine's load.
 
 | Bench | Wall time a corner in CI | Budget in the plan (CPU) |
 |---|---|---|
-| osc | 17 to 18 min (29 transients of 2.1 ns at 0.5 ps, about 31 CPU min) | 4 min |
-| model, fits and noise budget included | 26 to 30 min | 5 min |
-| spur | 15 to 17 min | 2 min |
-| power, typical only | 12 min (382 s of analysis alone) | 3 min |
-| loop | 29 min at typical | 15 min |
-| logic, no corners | 12 min (16 model cases, 35 CPU min) | 4 min wall |
+| osc | 10 min (30 transients of 0.7 to 1.4 ns and 4 or 5 probes at 0.5 ps in seven ngspice sessions) | 4 min |
+| model, fits and noise budget included | 30 to 32 min | 5 min |
+| spur | 5 to 21 min | 2 min |
+| power, typical only | 16 min | 3 min |
+| loop | 37 to 39 min (settling run 1251 to 1578 s, transistor run 1233 to 1578 s of analysis) | 15 min |
+| logic, no corners | 11 min (17 model cases) | 4 min wall |
 
 The whole analog top on transistors costs 40 to 55 ms of CPU for each 2 ps time step (the
 loop bench's transistor run, with other benches running), so a settling loop of 480 ns would
