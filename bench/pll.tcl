@@ -36,7 +36,7 @@ namespace eval pll {
 
     # reference cycles in lock ahead of the step, in the run on transistors alone and in the
     # model's step run
-    variable lead 5
+    variable inlock 5
 
     # maximum step of the settling run, whose oscillator and dividers are behavioural
     variable tmax_settle 10e-12
@@ -480,18 +480,18 @@ proc pll::schedule {facts source} {
 }
 
 # Phase error at every reference edge from the first one after pfd_en, from the PFD's inputs.
-# The step falls on the edge lead places after that one, and times count from it. An edge within
-# 0.15 ns of the run's end may lack its feedback edge and is left out.
-proc pll::response {waves {lead 0}} {
+# The step falls inlock edges after that one (the cycles in lock before it), and times count
+# from it. An edge within 0.15 ns of the run's end may lack its feedback edge and is left out.
+proc pll::response {waves {inlock 0}} {
     variable vdd
     set half [expr {$vdd / 2}]
     set end [expr {[lindex [column $waves time] end] - 0.15e-9}]
     set ref [edges_between [rising $waves v(clk_ref) $half] [first_rise $waves v(pfd_en)] 1]
     set ref [edges_between $ref 0 $end]
-    if {[llength $ref] <= $lead} {
+    if {[llength $ref] <= $inlock} {
         error "pll.tcl: the run holds [llength $ref] reference edges after pfd_en, none at the step"
     }
-    set tstep [lindex $ref $lead]
+    set tstep [lindex $ref $inlock]
     set pairs [measure::phase_errors $ref [rising $waves v(clk_fb) $half]]
     set times {}
     set errors {}
@@ -501,7 +501,7 @@ proc pll::response {waves {lead 0}} {
         lappend errors $error
     }
     return [dict create times $times errors $errors ref $ref pairs $pairs waves $waves tstep $tstep \
-        lead $lead]
+        inlock $inlock]
 }
 
 # The settling run needs no free pass: its behavioural oscillator is held until a quarter period
@@ -563,14 +563,14 @@ proc pll::cycles_free {coarse fine} {
 
 # The locked pass delays the whole reference, so that its first edge, the first after pfd_en,
 # meets a feedback edge; pfd_en rises half a period before it. The loop then runs in lock for
-# lead cycles, and the reference steps 40 ps earlier: from then on each edge is placed the step
+# inlock cycles, and the reference steps 40 ps earlier: from then on each edge is placed the step
 # ahead of where the feedback edge would fall. The run ends just after the edge that closes the
 # tenth cycle after the step.
 proc pll::cycles_plan {waves source {scale 1.0}} {
     variable vdd
     variable fref
     variable cycles
-    variable lead
+    variable inlock
     variable step
     set period [expr {1.0 / $fref}]
     set half [expr {$vdd / 2}]
@@ -579,13 +579,13 @@ proc pll::cycles_plan {waves source {scale 1.0}} {
     set tref [lindex $ref 0]
     set delta [delay_to_step $tref $fb]
     set edges {}
-    foreach edge [periodic [expr {[lindex $source 0] + $delta}] [expr {$lead + $cycles + 2}]] {
-        lappend edges [expr {[llength $edges] < $lead ? $edge + $step : $edge}]
+    foreach edge [periodic [expr {[lindex $source 0] + $delta}] [expr {$inlock + $cycles + 2}]] {
+        lappend edges [expr {[llength $edges] < $inlock ? $edge + $step : $edge}]
     }
-    set tstep [expr {$tref + $delta + $lead * $period}]
-    set first [expr {$tref + $delta + ($lead > 0 ? $step : 0)}]
+    set tstep [expr {$tref + $delta + $inlock * $period}]
+    set first [expr {$tref + $delta + ($inlock > 0 ? $step : 0)}]
     return [dict create edges $edges tstep $tstep enable [expr {$first - 0.5 * $period}] \
-        tstop [expr {$tstep + $cycles * $period + 0.3e-9}] lead $lead]
+        tstop [expr {$tstep + $cycles * $period + 0.3e-9}] inlock $inlock]
 }
 
 # The fine code held in the transistor run, from the free pass of the same deck: its tank
@@ -628,16 +628,16 @@ proc pll::cycles_verdict {result} {
     variable ratio
     variable fref
     set waves [dict get $result waves]
-    set lead [dict get $result lead]
-    set last [expr {$lead + $cycles}]
+    set inlock [dict get $result inlock]
+    set last [expr {$inlock + $cycles}]
     if {[llength [dict get $result ref]] < $last + 1} {
         error "pll.tcl: the transistor run holds [llength [dict get $result ref]] reference edges after pfd_en, [expr {$last + 1}] needed"
     }
-    set ref [lrange [dict get $result ref] $lead $last]
+    set ref [lrange [dict get $result ref] $inlock $last]
     set counts [measure::cycle_counts $ref [rising $waves v(tank) 0]]
-    set errors [lrange [dict get $result errors] $lead $last]
+    set errors [lrange [dict get $result errors] $inlock $last]
     set first [lindex $ref 0]
-    set before [expr {$first - ($lead > 0 ? 1.0 / $fref : 0.2e-9)}]
+    set before [expr {$first - ($inlock > 0 ? 1.0 / $fref : 0.2e-9)}]
     set rise [expr {[mean_between $waves v(xpll.vctrl) $first [lindex $ref end]]
                     - [mean_between $waves v(xpll.vctrl) $before $first]}]
     set count_ok [expr {[llength [lsearch -all -exact -not $counts $ratio]] == 0}]
@@ -657,7 +657,7 @@ proc pll::open_loop_errors {result kvp vpre} {
     variable fref
     variable ratio
     set waves [dict get $result waves]
-    set last [expr {[dict get $result lead] + $cycles}]
+    set last [expr {[dict get $result inlock] + $cycles}]
     set ref [lrange [dict get $result ref] 0 $last]
     if {[llength $ref] < $last + 1} {
         error "pll.tcl: the transistor run holds [llength $ref] reference edges after pfd_en, [expr {$last + 1}] needed"
@@ -774,13 +774,13 @@ proc pll::model_free {osc pump} {
 # The behavioural loop's response to the step, started as the transistor run was: its oscillator
 # at that run's own frequency at the held codes, and released as in the settling run but with
 # its first edge as late as the transistor run's first compared edge. The loop runs in lock for
-# lead cycles before the reference steps 40 ps earlier.
+# inlock cycles before the reference steps 40 ps earlier.
 proc pll::model_step {parameters model offset first_error} {
     variable fref
     variable ratio
     variable step
     variable cycles
-    variable lead
+    variable inlock
     set period [expr {1.0 / $fref}]
     dict set parameters fpre [expr {$ratio * $fref + $offset}]
     set index [expr {[dict get $model write] + 1}]
@@ -788,13 +788,13 @@ proc pll::model_step {parameters model offset first_error} {
     set omega [expr {2 * acos(-1) * [dict get $parameters fpre] / $ratio}]
     dict set parameters tstart [expr {$first + $first_error - 0.25 * $period}]
     dict set parameters phase0 [expr {2 * acos(-1) - 0.25 * $omega * $period}]
-    set tstop [expr {$first + ($lead + $cycles + 1.5) * $period}]
+    set tstop [expr {$first + ($inlock + $cycles + 1.5) * $period}]
     set edges [periodic 1e-9 [expr {int(($tstop - 1e-9) * $fref) + 2}]]
-    set edges [delayed $edges [expr {$index + $lead}] [expr {-$step}]]
+    set edges [delayed $edges [expr {$index + $inlock}] [expr {-$step}]]
     set path [folder model_step]
     pass_files model $path [dict get $parameters cpre] [dict get $parameters npre] 0x9 $edges $tstop $parameters
     ngspice_finish [ngspice_start $path [deck_of model]]
-    return [response [waves_of $path] $lead]
+    return [response [waves_of $path] $inlock]
 }
 
 # Whether a run started with ngspice_start has ended, without waiting for it
@@ -853,7 +853,7 @@ proc pll::model_mode {} {
 proc pll::loop_mode {} {
     variable step
     variable cycles
-    variable lead
+    variable inlock
     variable vdd
     variable cells
     variable transistor
@@ -887,13 +887,13 @@ proc pll::loop_mode {} {
 
     set cycleJob [dict get $transistor job]
     set cycleLog [ngspice_finish_options $cycleJob]
-    set result [response [waves_of [lindex $cycleJob 1]] $lead]
+    set result [response [waves_of [lindex $cycleJob 1]] $inlock]
     set check [cycles_verdict $result]
     set transistorSampler [sampler_check $result]
     set offsets [open_loop_errors $result [dict get $osc kvp] [dict get $pump vcm]]
     set offset [expr {[::tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     set model [model_step $parameters $model $offset [lindex [dict get $result errors] 0]]
-    set last [expr {$lead + $cycles}]
+    set last [expr {$inlock + $cycles}]
     set agreement [measure::step_error_pct [lrange [dict get $result times] 0 $last] \
         [lrange [dict get $result errors] 0 $last] [dict get $model times] [dict get $model errors] \
         0 $step 0]
@@ -901,7 +901,7 @@ proc pll::loop_mode {} {
     puts "transistor run: its free pass runs at [format %.5f [expr {[dict get $transistor free] / 1e9}]] GHz with coarse code [dict get $transistor coarse] and fine code $held, so the run holds fine code [dict get $transistor preset]"
     puts "transistor run: [cpu_note $cycleLog]"
     puts "transistor run: sampler $transistorSampler"
-    puts "transistor run: PFD error [join [lmap error [lrange [dict get $result errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, the step at edge $lead"
+    puts "transistor run: PFD error [join [lmap error [lrange [dict get $result errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, the step at edge $inlock"
     puts "transistor run: counts [dict get $check counts], PFD error [format %.1f [dict get $check first_ps]] ps to [format %.1f [dict get $check last_ps]] ps in $cycles cycles, vctrl [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]] mV above its mean in the cycle before the step"
     puts "transistor run: the tank runs [join [lmap value $offsets {format %+.2f [expr {$value / 1e6}]}]] MHz from the target with the loop's correction taken out, [format %+.2f [expr {$offset / 1e6}]] MHz on average"
     set ref [lrange [dict get $result ref] 0 $last]

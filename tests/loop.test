@@ -136,7 +136,7 @@ proc cycle_result {counts slope first change} {
         lappend errors [expr {$first + $k * $change}]
     }
     set waves [dict create time $times v(tank) [tank $times $ref $counts] v(xpll.vctrl) $vctrl]
-    return [dict create waves $waves ref $ref errors $errors lead 0]
+    return [dict create waves $waves ref $ref errors $errors inlock 0]
 }
 
 # bb reads bit k from a quarter to three quarters of cycle k and the opposite near its edges
@@ -483,14 +483,14 @@ test lag-3 {no end after a start gives nothing} -body {
     pll::mean_lag {5.0} {1.0 2.0}
 } -result {}
 
-test response-5 {with a lead of 2 times count from the third edge after pfd_en} -body {
+test response-5 {with 2 cycles in lock, times count from the third edge after pfd_en} -body {
     set result [pll::response [pfd_waves 40e-12] 2]
     list [close_to [dict get $result tstep] [expr {1e-9 + 8 * $period}] 1e-15] \
         [close_to [lindex [dict get $result times] 0] [expr {-2 * $period}] 1e-18] \
-        [lindex [dict get $result times] 2] [dict get $result lead] [llength [dict get $result errors]]
+        [lindex [dict get $result times] 2] [dict get $result inlock] [llength [dict get $result errors]]
 } -result {1 1 0.0 2 14}
 
-test response-6 {a lead past the run's last edge fails} -body {
+test response-6 {cycles in lock past the run's last edge fails} -body {
     pll::response [pfd_waves 40e-12] 14
 } -returnCodes error -result {pll.tcl: the run holds 14 reference edges after pfd_en, none at the step}
 
@@ -536,18 +536,18 @@ test verdict-7 {fewer than eleven reference edges fail} -body {
 
 # Two cycles in lock ahead of the step: the counts start at the step, and vctrl's level before
 # the step is its mean over the cycle before it.
-test verdict-9 {a lead of 2 judges the ten cycles after the step} -body {
+test verdict-9 {with 2 cycles in lock, the verdict judges the ten cycles after the step} -body {
     set result [cycle_result {31 33} 1e6 40e-12 -1e-12]
-    dict set result lead 2
+    dict set result inlock 2
     set check [pll::cycles_verdict $result]
     list [dict get $check counts] [dict get $check count_ok] [dict get $check sign_ok] \
         [format %.1f [dict get $check first_ps]] [format %.1f [dict get $check enable_ps]] \
         [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]]
 } -result [list [lrepeat 10 32] 1 1 38.0 40.0 17.6]
 
-test verdict-10 {a lead of 2 needs thirteen reference edges} -body {
+test verdict-10 {2 cycles in lock need thirteen reference edges} -body {
     set result [cycle_result {} 1e6 40e-12 -1e-12]
-    dict set result lead 2
+    dict set result inlock 2
     dict set result ref [lrange [dict get $result ref] 0 11]
     pll::cycles_verdict $result
 } -returnCodes error -result {pll.tcl: the transistor run holds 12 reference edges after pfd_en, 13 needed}
@@ -630,7 +630,7 @@ test schedule-7 {a write after the second last reference edge fails} -body {
 
 # Run whose tank runs at 10 GHz plus offset, plus kvp times vctrl above 0.6 V; vctrl steps by
 # jump at the first reference edge, and vcm by drift with it
-proc open_loop_run {offset kvp jump {drift 0} {lead 0}} {
+proc open_loop_run {offset kvp jump {drift 0} {inlock 0}} {
     set ref [edges 2e-9 14]
     set times [grid 0 [expr {[lindex $ref 12] + 0.2e-9}] 1e-12]
     set vctrl {}
@@ -649,7 +649,7 @@ proc open_loop_run {offset kvp jump {drift 0} {lead 0}} {
         lappend tank [expr {sin($phase)}]
     }
     dict create waves [dict create time $times v(tank) $tank v(xpll.vctrl) $vctrl v(xpll.vcm) $vcm] \
-        ref $ref lead $lead
+        ref $ref inlock $inlock
 }
 
 proc offsets_mhz {result kvp {vpre 0.6}} {
@@ -676,7 +676,7 @@ test openloop-9 {a tank at 10 GHz read against a vpre 10 mV low is 5 MHz slow} -
     offsets_mhz [open_loop_run 0 500e6 0] 500e6 0.59
 } -result -5.00
 
-test openloop-5 {a lead of 2 reads twelve cycles} -body {
+test openloop-5 {2 cycles in lock read twelve cycles} -body {
     llength [pll::open_loop_errors [open_loop_run 1e6 0 0 0 2] 500e6 0.6]
 } -result 12
 
@@ -697,7 +697,7 @@ test openloop-8 {fewer than eleven reference edges fail} -body {
 test plan-1 {feedback 300 ps behind the reference} -body {
     set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
     list {*}[lmap key {tstep enable tstop} {format %.4f [expr {[dict get $plan $key] * 1e9}]}] \
-        [dict get $plan lead]
+        [dict get $plan inlock]
 } -result {18.4100 0.8500 50.7100 5}
 
 test plan-2 {feedback 500 ps ahead of the reference} -body {
@@ -722,13 +722,13 @@ test plan-4 {a divided clock that stops early fails} -body {
     pll::cycles_plan [cycle_free_waves 1.65e-9 2e-9] [edges 2e-9 5]
 } -returnCodes error -match glob -result {pll.tcl: no feedback edge within a period after*}
 
-test plan-5 {without a lead the first compared edge is the step} -body {
-    set pll::lead 0
+test plan-5 {with no cycle in lock the first compared edge is the step} -body {
+    set pll::inlock 0
     set plan [pll::cycles_plan [cycle_free_waves 2.45e-9] [edges 2e-9 5]]
     list {*}[lmap key {tstep enable tstop} {format %.4f [expr {[dict get $plan $key] * 1e9}]}] \
         [llength [dict get $plan edges]]
 } -cleanup {
-    set pll::lead 5
+    set pll::inlock 5
 } -result {2.4100 0.8100 34.7100 12}
 
 # The locked pass ends at tstop, so the response and verdict must still see the five cycles
@@ -743,7 +743,7 @@ test plan-6 {the locked pass holds ten judged cycles after five in lock} -body {
     set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] \
         v(pfd_en) [rise_at $times [dict get $plan enable]] v(tank) [tank $times $ref {}] \
         v(xpll.vctrl) [lrepeat [llength $times] 0.8]]
-    set result [pll::response $waves [dict get $plan lead]]
+    set result [pll::response $waves [dict get $plan inlock]]
     set errors [lmap error [dict get $result errors] {format %.1f [expr {$error * 1e12}]}]
     list [llength [dict get [pll::cycles_verdict $result] counts]] [llength $errors] \
         [lsort -unique [lrange $errors 0 4]] [lsort -unique [lrange $errors 5 end]]
