@@ -39,10 +39,10 @@ met or not measured yet stand in `signoff/pending` with their reasons.
 | osc_low_end (GHz) | at most 9.75 | 8.903 | 8.520 | 9.331 | osc, schematic |
 | osc_high_end (GHz) | at least 10.25 | 11.215 | 10.877 | 11.597 | osc, schematic |
 | band_overlap (%) | at least 30 | 81.5 | 76.8 | 78.9 | osc, schematic |
-| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.74 | 4.80 | MODEL_FAST_BW (1) | model |
-| peaking (dB) | at most 1.5 | 0 | 0 | MODEL_FAST_PK (1) | model |
-| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.515 | 0.608 | MODEL_FAST_JIT (1) | model: noise budget, an estimate from schematic device noise and sensitivities |
-| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | MODEL_FAST_LOCK (1) | model: cold start in auto mode |
+| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.74 | 4.80 | 5.36 (1) | model |
+| peaking (dB) | at most 1.5 | 0 | 0 | 0 (1) | model |
+| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.515 | 0.608 | 0.449 (1) | model: noise budget, an estimate from schematic device noise and sensitivities |
+| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 (1) | model: cold start in auto mode |
 | reference_spur (dBc) | at most -40 | -54.9 | -52.0 | -52.3 | spur, schematic |
 | power (mW) | at most 100 at typical | 73.7 | | | power, schematic, analog top without the logic |
 | lock_typical, lock | locked | locked | locked | locked | loop, schematic and model (two runs) |
@@ -52,7 +52,7 @@ met or not measured yet stand in `signoff/pending` with their reasons.
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-(1) MODEL_FAST_NOTE
+(1) The CI sign-off run of bc1de25 gave no model figure at fast: its noise chain deck held bbpd's master at one level. After the mend (commit da528c5), `signoff sim signoff/truquad.toml model --corner fast` gave these figures, with bbpd's master crossing once the chain ran again with the reference edge at 2.19 ns.
 
 Each lock is the settling run (schematic blocks with the oscillator and dividers behavioural and
 fitted at the corner) together with the ten-cycle transistor run (schematic), which takes the
@@ -67,7 +67,7 @@ The benches print more than the rows. From the same run:
 | drift at fixed codes over -40, 27 and 125 C, and over supply +-5 % (MHz) | 6.9 and 1.6 | 4.3 and 1.4 | 16.9 and 1.7 | osc |
 | fine reach margin (goal at least 20 %) | 53.1 % | 49.4 % | 26.3 % | osc |
 | least tank swing at the codes in use (V peak differential) | 1.05 | 0.97 | 1.03 | osc |
-| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.174 | SAMPLER_FAST (1) | model |
+| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.174 | 0.150 (1) | model |
 | ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.53 | 3.73 | 3.06 | spur |
 | PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 | spur |
 | pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 | spur |
