@@ -64,7 +64,16 @@ nodesets, every node voltage at the end of ``chain_settle.sp``, which runs the s
 (``chain.spice``) from zero with the supplies ramped up, as a cold start would. ptat starts
 near 25 ns and the dividers' bias is within 2 % of its final value by 40 ns. vcm and the
 oscillator's tail are still rising at 60 ns, and Newton finishes them from there. Every corner
-runs the chain deck this way, and the transient itself is unchanged.
+runs the chain deck this way, and the transient itself is unchanged. Since bbpd's clock passes
+through a copy of its master latch, even those nodesets leave no operating point at fast under
+the default gmin, so the budget tries a short list of solver options in turn (gmin of 1e-11 S
+served at fast in the CI sign-off run of bc1de25).
+
+The sampler's levels are held across a feedback edge that falls in the master's track phase,
+which ends at the reference's rising edge (1 ns into the run). Where the feedback edges fall
+outside that phase after 0.6 ns, the master holds one level, and the chain runs again with the
+reference edge 0.25 ns after the first feedback edge past 0.75 ns. At fast this put the
+reference at 2.19 ns (model bench run of da528c5).
 
 A latch with its clock held part-way has no operating point that Newton finds from zero, so
 the latch nodes of every divider and of the sampler are pinned to their state in
