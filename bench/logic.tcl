@@ -140,6 +140,9 @@ proc logic::parameters {case} {
     foreach weight $weights bit {0 1 2 3 4 5 6} {
         dict set values w$bit $weight
     }
+    if {[dict get $case start] eq "preset"} {
+        dict set values searchband 1
+    }
     if {[dict get $case step] eq "frequency"} {
         dict set values fstep [expr {[dict get $case step_size] * 1e6 / $kcoarse}]
         dict set values tfstep [expr {[dict get $case step_us] * 1e-6}]
@@ -190,6 +193,27 @@ proc logic::residual {case} {
     return "[join $lines \n]\n"
 }
 
+# The phase window samples clk_q on the reference edge as the sampler samples clk_fb. A fault
+# case ties it low or high, or takes the flip-flop's inverted output.
+proc logic::window {case} {
+    set model ".model windowflop d_dff(clk_delay={tbb-1p} reset_delay=1p rise_delay=1p fall_delay=1p ic=0)"
+    switch -- [dict get $case window] {
+        normal {
+            return "awindow dq dref NULL NULL dwin NULL windowflop\n$model\n"
+        }
+        reversed {
+            return "awindow dq dref NULL NULL NULL dwin windowflop\n$model\n"
+        }
+        low {
+            return "awindow dwin windowlow\n.model windowlow d_pulldown\n"
+        }
+        high {
+            return "awindow dwin windowhigh\n.model windowhigh d_pullup\n"
+        }
+    }
+    error "logic.tcl: unknown window [dict get $case window]"
+}
+
 proc logic::edges_of {case} {
     variable fref
     set length [expr {[dict get $case length_us] * 1e-6}]
@@ -224,6 +248,7 @@ proc logic::prepare {case} {
     write_file [file join $path reference.spice] [reference_pwl [edges_of $case] $fref $vdd clk_ref]
     write_file [file join $path writes.hex] [writes $case]
     write_file [file join $path residual.spice] [residual $case]
+    write_file [file join $path window.spice] [window $case]
     write_file [file join $path tran.spice] ".tran 1p [dict get $case length_us]u 0 [step_of $case]\n"
     file copy [file join $here logic ctrl_dig.sp] [file join $run pll_ctrl_cosim.vvp] $path
     return $path
@@ -349,6 +374,22 @@ proc logic::summary {case facts} {
     }
     if {[dict exists $facts run_after_step]} {
         lappend parts "longest run after the step [dict get $facts run_after_step]"
+    }
+    if {[dict get $facts armed] eq ""} {
+        lappend parts "window never armed"
+    } else {
+        lappend parts "window armed [logicbench::us [dict get $facts armed]] us"
+    }
+    if {[llength [dict get $facts window_lol]]} {
+        lappend parts "window lol [join [lmap time [dict get $facts window_lol] {logicbench::us $time}] {, }] us"
+    } else {
+        lappend parts "no window lol"
+    }
+    if {[dict get $facts fault_lock_end] || [dict get $facts fault_search_end]} {
+        lappend parts "window faults lock [dict get $facts fault_lock_end] search [dict get $facts fault_search_end]"
+    }
+    if {[llength [dict get $facts restarts]]} {
+        lappend parts "search restarted [join [lmap time [dict get $facts restarts] {logicbench::us $time}] {, }] us"
     }
     if {[dict exists $facts rms]} {
         lappend parts "PFD error [format %.3f [expr {[dict get $facts rms] * 1e12}]] ps rms (budget [format %.3f [expr {[dict get $facts rms_budget] * 1e12}]])"
@@ -483,7 +524,7 @@ proc logic::sweep {} {
                 set case [dict create name sweep_${step}_${target}_$phase start search fc_mhz 4.48 \
                     fine_step_mhz 1.25 jitter_ps 0 seed 1 bandf 14.5 carry none \
                     offset_steps [expr {$position * $step / 1.25}] step none step_size 0 step_us 0 \
-                    length_us 7.2 checks {} \
+                    length_us 7.2 checks {} window normal \
                     sweep [list [expr {-$step * 1e6}] [expr {2 * acos(-1) * $phase / $sweep_phases}] $tmax]]
                 lappend cases $case
             }

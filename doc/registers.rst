@@ -17,7 +17,7 @@ mode. It writes COARSE = 0x8000 plus the code, FINE = code × 256 and then CTRL 
 Register map
 ------------
 
-Unmapped addresses read as 0 and ignore writes. STATUS, CODES and COUNT are read-only.
+Unmapped addresses read as 0 and ignore writes. STATUS, CODES, COUNT and PHASE are read-only.
 
 .. list-table::
    :header-rows: 1
@@ -43,14 +43,14 @@ Unmapped addresses read as 0 and ignore writes. STATUS, CODES and COUNT are read
      - 1
      - 0
      - RW
-     - Auto mode. Clearing enable or auto returns the sequencer to IDLE and clears locked, lol and cal_fail
+     - Auto mode. Clearing enable or auto returns the sequencer to IDLE and clears locked, lol, cal_fail and PHASE
    * -
      -
      - relock
      - 2
      - 0
      - RW
-     - Restart the search from the top when lol rises
+     - Restart the search from the top when the clamp, count or sign-run rule raises lol
    * -
      -
      - pfd_en
@@ -58,6 +58,20 @@ Unmapped addresses read as 0 and ignore writes. STATUS, CODES and COUNT are read
      - 0
      - RW
      - pfd_en in manual mode, applied on the falling edge of clk_ref
+   * -
+     -
+     - window relock
+     - 4
+     - 0
+     - RW
+     - Restart the search from the top when the phase window raises lol
+   * -
+     -
+     - window clear
+     - 5
+     - 0
+     - W
+     - Writing 1 clears the window's lol and its cause bit in PHASE. Not stored, reads as 0
    * - 0x01
      - COARSE
      - override
@@ -162,7 +176,7 @@ Unmapped addresses read as 0 and ignore writes. STATUS, CODES and COUNT are read
      - 12:11
      - 0
      - RO
-     - Cause of the last lol, see below
+     - Cause of the last lol from the clamp, count or sign-run rule, see below. A window lol leaves it as it was
    * -
      -
      - cal_fail cause
@@ -190,7 +204,7 @@ Unmapped addresses read as 0 and ignore writes. STATUS, CODES and COUNT are read
      - 5
      - 0
      - RO
-     - Lock was lost and not qualified again since
+     - Lock was lost to a rule and not qualified again since, or the window raised lol and it has not been cleared
    * -
      -
      - locked
@@ -226,6 +240,34 @@ Unmapped addresses read as 0 and ignore writes. STATUS, CODES and COUNT are read
      - 0
      - RO
      - clk_fb edges in the last completed window
+   * - 0x0B
+     - PHASE
+     - search fault
+     - 3
+     - 0
+     - RO
+     - The window read only one level through the last band search
+   * -
+     -
+     - lock fault
+     - 2
+     - 0
+     - RO
+     - The window did not read high through the lock qualification
+   * -
+     -
+     - armed
+     - 1
+     - 0
+     - RO
+     - The window rule is armed
+   * -
+     -
+     - window lol
+     - 0
+     - 0
+     - RO
+     - The window raised lol. Held until CTRL window clear, disable or reset
 
 The band step in counts comes from the correction window. With 512 reference cycles one count
 is 32 × 312.5 MHz / 512 = 19.5 MHz of oscillator frequency, so an 18 MHz band is 0.92 counts
@@ -319,6 +361,8 @@ cause 4.
    * - 3
      - One bang-bang sign ran for more than 512 decisions
 
+A lol from the phase window is flagged in PHASE bit 0 and not in this field.
+
 The sequence
 ------------
 
@@ -363,4 +407,45 @@ after enable, depending on whether a re-centre was made. When 128 equal decision
 row the gain is raised to the 2^-8 stage's until the sign changes, so that a slow frequency
 step (about 1 MHz) is tracked without reaching the 512-decision rule, while a 5 MHz step still
 reaches it and raises lol. After lol the loop keeps tracking, and lock may be qualified again,
-which clears lol. With relock set the sequencer restarts the search instead.
+which clears a lol raised by these three rules. With relock set the sequencer restarts the
+search instead. The phase window below adds a fourth rule with its own sticky lol.
+
+Phase window
+------------
+
+The three rules above all miss a large phase step of the reference. A 1 ns step, for example,
+is removed by the proportional path in 0.16 to 0.28 µs, so the count stays within one and the
+sign run stays far below 512 decisions. A second CML flip-flop beside bbpd therefore samples
+D5's master latch on the reference edge. That latch runs a quarter of a clk_fb period ahead of
+clk_fb, so the flip-flop output ``win`` reads high while the reference edge falls within about
+±0.8 ns of the feedback edge and low outside. pll_ctrl captures ``win`` exactly as it captures
+bb, on the falling edge of clk_ref, and hands four readings to each clk_ctrl cycle.
+
+In lock ``win`` always reads high, because jitter, supply pushing and a 5 MHz frequency step
+move the reference edge by tens of picoseconds at most. Once the rule is armed, a clk_ctrl cycle
+in TRACK with lock declared in which any of the four readings is low is a window event. The
+event raises lol and sets PHASE bit 0. Both stay set until CTRL is written with window clear,
+until enable or auto is cleared, or until reset, so a slow reader of STATUS can't miss them.
+The event also drops ``locked`` and restarts the lock qualification, but the sequence is not
+restarted unless CTRL window relock is set. The loop keeps tracking, and ``locked`` rises
+again once the normal rules qualify lock, typically 1 to 2 µs later. From then on ``locked``
+and lol are both high until lol is cleared, which means lock was lost to the window and has
+been qualified again since. With window relock set, the search restarts from the top and lol
+is held through it.
+
+A window that is stuck or reversed would raise lol after every lock, so the rule arms only when
+``win`` has shown that it works:
+
+* During the band search pfd_en is low and the phase walks through every value, so ``win``
+  must read both levels somewhere in SEARCH and CORRECT. If it read only one, PHASE bit 3 is
+  set at the next lock and the rule stays disarmed. This catches a window stuck high, which
+  would otherwise be silently dead.
+* At the first lock after a search, ``win`` must have read high in every reading of the 64
+  cycles before lock was declared. Otherwise PHASE bit 2 is set and the rule stays disarmed.
+  This catches a window stuck low or with its sense reversed.
+
+After a lol from any rule or from the window, the rule disarms. When lock is qualified again
+the phase excursion may still be dying away, so the rule arms again only after 64 cycles in a
+row with every reading high. If ``win`` still reads low in the cycle where lock is qualified
+again, PHASE bit 2 is set instead. Both fault bits and the armed state are cleared when a new
+search starts. In manual mode the sequencer stays in IDLE and the rule is never armed.

@@ -16,7 +16,7 @@ vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
 
 * logic
 .include pll_ctrl_dig.spice
-xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
+xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63
@@ -26,7 +26,7 @@ xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 * clocks into the digital domain
 * The threshold sits 1 uV below mid-rail, so a time point placed exactly on a
 * reference crossing already reads high.
-aclocks [clk_ref clk_fb pfd_en] [dref dfb den] slicer
+aclocks [clk_ref clk_fb pfd_en clk_q] [dref dfb den dq] slicer
 .model slicer adc_bridge(in_low={vdd/2-1u} in_high={vdd/2-1u} rise_delay=1p fall_delay=1p)
 
 * PFD
@@ -48,8 +48,11 @@ areset [dboth denb] dreset resetor
 asample dfb dref NULL NULL dbb NULL sampleflop
 .model sampleflop d_dff(clk_delay={tbb-1p} reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
+* phase window
+awindow dq dref NULL NULL dwin NULL sampleflop
+
 * back to analog
-adrive [dup ddn dbb] [up dn bb] driver
+adrive [dup ddn dbb dwin] [up dn bb win] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 * pump and filter
@@ -148,7 +151,7 @@ gc5 0 ncoarse c5 0 {32/vdd}
 gc6 0 ncoarse c6 0 {64/vdd}
 
 * oscillator and divider
-nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml oscmodel
+nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml clk_q oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} warp={warp} vhigh={vdd} phase0={phase0} tstart={tstart}
 + tfine={tfine} twin={twin} bandlaw={bandlaw}

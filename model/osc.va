@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
+module osc(vctrl, nfine, ncoarse, fb, fbp, fbn, clk_q);
     input vctrl, nfine, ncoarse;
-    output fb, fbp, fbn;
-    electrical vctrl, nfine, ncoarse, fb, fbp, fbn;
+    output fb, fbp, fbn, clk_q;
+    electrical vctrl, nfine, ncoarse, fb, fbp, fbn, clk_q;
     electrical x, y;
 
     // frequency law about the preset point
@@ -84,14 +84,19 @@ module osc(vctrl, nfine, ncoarse, fb, fbp, fbn);
 
         // divided clock, low while held, rising where the phase passes zero
         sharp = 2.197 / (`M_TWO_PI * fpre / ndiv * tedge);
+        // clk_q leads fb by a quarter period, as D5's master latch does, so it
+        // is high from a quarter period before each rising edge of fb to a
+        // quarter period after it.
         if ($abstime <= tstart) begin
             V(fb) <+ 0;
             V(fbp) <+ vtop - vswing;
             V(fbn) <+ vtop;
+            V(clk_q) <+ 0;
         end else begin
             V(fb) <+ vhigh * (1 + tanh(sharp * V(y))) / 2;
             V(fbp) <+ vtop - vswing * (1 - tanh(sharp * V(y))) / 2;
             V(fbn) <+ vtop - vswing * (1 + tanh(sharp * V(y))) / 2;
+            V(clk_q) <+ vhigh * (1 + tanh(sharp * V(x))) / 2;
         end
 
         // The digital side sees an edge only at the first time point past the

@@ -5,7 +5,7 @@
 // The Icarus shim of d_cosim carries each port in one 32-bit word and hangs on a wider port, so
 // the fine code leaves through three ports of at most 32 bits behind the 14 other outputs.
 module pll_ctrl_cosim (
-  input  logic [3:0]  din,
+  input  logic [4:0]  din,
   output logic [13:0] dout,
 `ifdef LOGIC_BENCH
   output logic [6:0]  fine_count
@@ -16,7 +16,7 @@ module pll_ctrl_cosim (
 `endif
 );
 
-  logic [3:0]  din_held;
+  logic [4:0]  din_held;
   logic        psel;
   logic        penable;
   logic        pwrite;
@@ -38,7 +38,7 @@ module pll_ctrl_cosim (
   // adc_bridge reports an unknown level between its thresholds, and 0 to x counts as a posedge in
   // Verilog, so every edge would clock twice. Each input keeps its last known level instead.
   always @(din)
-    for (int i = 0; i < 4; i++)
+    for (int i = 0; i < 5; i++)
       if (!$isunknown(din[i]))
         din_held[i] = din[i];
 
@@ -46,7 +46,8 @@ module pll_ctrl_cosim (
     .clk_ref  (din_held[0]),
     .clk_fb   (din_held[1]),
     .bb       (din_held[2]),
-    .rst_n    (din_held[3]),
+    .win      (din_held[3]),
+    .rst_n    (din_held[4]),
     .psel     (psel),
     .penable  (penable),
     .pwrite   (pwrite),
@@ -94,14 +95,15 @@ module pll_ctrl_cosim (
 
   initial begin
     trace = $fopen("trace.txt", "w");
-    $fdisplay(trace, "time state locked lol cal_fail cause lol_cause recentres run_long shift code coarse pfd_en bb");
+    $fdisplay(trace, "time state locked lol cal_fail cause lol_cause recentres run_long shift code coarse pfd_en bb win window_lol armed fault_lock fault_search");
   end
 
   always @(posedge clk_ctrl) begin
-    $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time,
+    $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time,
               dut.status[3:0], locked, lol, dut.status[6], dut.status[10:8], dut.status[12:11],
               dut.status[14:13], dut.status[15], dut.shift, dut.fine_code, coarse, pfd_en,
-              dut.bb_pack);
+              dut.bb_pack, dut.win_pack, dut.window_lol, dut.window_armed, dut.window_fault_lock,
+              dut.window_fault_search);
     $fflush(trace);
   end
 `endif

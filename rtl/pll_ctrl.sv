@@ -1,13 +1,15 @@
 // pll_ctrl keeps the fine and coarse banks of the oscillator in step with the reference. It runs
 // from clk_ref, divides it by four to make clk_ctrl, and holds the logic in reset until 16 clean
-// clk_ref edges have followed rst_n. Bang-bang decisions are captured on the falling edge of clk_ref
-// and handed four at a time to the clk_ctrl domain, where the sequencer, the frequency count, the
-// integral path and the registers live. In manual mode the registers set the codes and pfd_en.
+// clk_ref edges have followed rst_n. Bang-bang decisions and the phase window are captured on the
+// falling edge of clk_ref and handed four at a time to the clk_ctrl domain, where the sequencer,
+// the frequency count, the integral path, the lock rules and the registers live. In manual mode
+// the registers set the codes and pfd_en.
 
 module pll_ctrl (
   input  logic        clk_ref,
   input  logic        clk_fb,
   input  logic        bb,
+  input  logic        win,
   input  logic        rst_n,
   input  logic        psel,
   input  logic        penable,
@@ -27,6 +29,7 @@ module pll_ctrl (
 );
 
   localparam logic [6:0] VCO_DELAY = 7'd1;
+  localparam logic [3:0] IDLE      = 4'd0;
 
   // 94 clk_ctrl cycles are 1.2 us at the nominal reference.
   localparam logic [6:0] POWER_READY = VCO_DELAY + 7'd94;
@@ -37,10 +40,13 @@ module pll_ctrl (
   logic [1:0]  ref_phase;
   logic [3:0]  bb_shift;
   logic [3:0]  bb_pack;
+  logic [3:0]  win_shift;
+  logic [3:0]  win_pack;
   logic        ctrl_rst_n;
   logic [6:0]  power_count;
   logic        power_ready;
-  logic [3:0]  ctrl_reg;
+  logic [4:0]  ctrl_reg;
+  logic        window_clear;
   logic [15:0] coarse_reg;
   logic [15:0] fine_reg;
   logic [15:0] gain_reg;
@@ -82,6 +88,13 @@ module pll_ctrl (
   logic        cal_fail;
   logic [2:0]  cause;
   logic [1:0]  recentres;
+  logic        searching;
+  logic        search_start;
+  logic        window_event;
+  logic        window_lol;
+  logic        window_armed;
+  logic        window_fault_lock;
+  logic        window_fault_search;
 
   // Reset release after 16 clk_ref edges
   // The first two stages double as the rst_n synchroniser.
@@ -105,21 +118,28 @@ module pll_ctrl (
 
   assign clk_ctrl = ref_phase[1];
 
-  // Decision capture on the falling edge
+  // Decision and window capture on the falling edge
   always_ff @(negedge clk_ref or negedge ref_rst_n)
-    if (!ref_rst_n)
-      bb_shift <= '0;
-    else
-      bb_shift <= {bb_shift[2:0], bb};
+    if (!ref_rst_n) begin
+      bb_shift  <= '0;
+      win_shift <= '0;
+    end else begin
+      bb_shift  <= {bb_shift[2:0], bb};
+      win_shift <= {win_shift[2:0], win};
+    end
 
-  // Four decisions per clk_ctrl cycle
-  // bb_pack is loaded on the clk_ref edge where clk_ctrl falls, so it is steady for two clk_ref
-  // periods on either side of the clk_ctrl rising edge that reads it. Constrain it as a two-cycle path.
+  // Four decisions and window readings per clk_ctrl cycle
+  // bb_pack and win_pack are loaded on the clk_ref edge where clk_ctrl falls, so they are steady
+  // for two clk_ref periods on either side of the clk_ctrl rising edge that reads them. Constrain
+  // both as two-cycle paths.
   always_ff @(posedge clk_ref or negedge ref_rst_n)
-    if (!ref_rst_n)
-      bb_pack <= '0;
-    else if (ref_phase == 2'd3)
-      bb_pack <= bb_shift;
+    if (!ref_rst_n) begin
+      bb_pack  <= '0;
+      win_pack <= '0;
+    end else if (ref_phase == 2'd3) begin
+      bb_pack  <= bb_shift;
+      win_pack <= win_shift;
+    end
 
   // clk_ctrl domain reset
   // Release on the clk_ref edge where clk_ctrl falls, half a clk_ctrl period ahead of its next
@@ -158,6 +178,7 @@ module pll_ctrl (
     .prdata     (prdata),
     .pready       (pready),
     .ctrl_reg     (ctrl_reg),
+    .window_clear (window_clear),
     .coarse_reg   (coarse_reg),
     .fine_reg     (fine_reg),
     .gain_reg     (gain_reg),
@@ -169,7 +190,8 @@ module pll_ctrl (
     .fine_write   (fine_write),
     .status       (status),
     .codes        ({1'b0, coarse, 1'b0, fine_code[20:14]}),
-    .count        (window_count)
+    .count        (window_count),
+    .phase        ({window_fault_search, window_fault_lock, window_armed, window_lol})
   );
 
   assign status = {run_long && tracking, recentres, lol_cause, cause, at_min || at_max,
@@ -214,6 +236,7 @@ module pll_ctrl (
     .rst_n        (ctrl_rst_n),
     .run          (ctrl_reg[0] && ctrl_reg[1]),
     .relock       (ctrl_reg[2]),
+    .window_relock (ctrl_reg[4]),
     .power_ready  (power_ready),
     .start_shift  (gain_reg[7:4]),
     .track_shift  (gain_reg[3:0]),
@@ -229,6 +252,7 @@ module pll_ctrl (
     .run_long     (run_long),
     .run_over     (run_over),
     .span_done    (span_done),
+    .window_event (window_event),
     .state        (state),
     .coarse       (sequencer_coarse),
     .pfd_en       (sequencer_pfd_en),
@@ -239,6 +263,8 @@ module pll_ctrl (
     .window_start (window_start),
     .window_log2  (window_log2),
     .tracking     (tracking),
+    .searching    (searching),
+    .search_start (search_start),
     .lock_clear   (lock_clear),
     .locked       (sequencer_locked),
     .lol          (sequencer_lol),
@@ -246,6 +272,24 @@ module pll_ctrl (
     .cal_fail     (cal_fail),
     .cause        (cause),
     .recentres    (recentres)
+  );
+
+  // Phase window
+  pll_window window (
+    .clk          (clk_ctrl),
+    .rst_n        (ctrl_rst_n),
+    .idle         (state == IDLE),
+    .search_start (search_start),
+    .searching    (searching),
+    .tracking     (tracking),
+    .locked       (sequencer_locked),
+    .clear        (window_clear),
+    .readings     (win_pack),
+    .event_low    (window_event),
+    .window_lol   (window_lol),
+    .armed        (window_armed),
+    .fault_lock   (window_fault_lock),
+    .fault_search (window_fault_search)
   );
 
   // Gain selection
@@ -290,6 +334,6 @@ module pll_ctrl (
   // Outputs
   assign coarse = (!automatic_mode || coarse_reg[15]) ? coarse_reg[6:0] : sequencer_coarse;
   assign locked = sequencer_locked;
-  assign lol    = sequencer_lol;
+  assign lol    = sequencer_lol || window_lol;
 
 endmodule

@@ -10,7 +10,8 @@ module pll_regs (
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
   output logic        pready,
-  output logic [3:0]  ctrl_reg,
+  output logic [4:0]  ctrl_reg,
+  output logic        window_clear,
   output logic [15:0] coarse_reg,
   output logic [15:0] fine_reg,
   output logic [15:0] gain_reg,
@@ -22,7 +23,8 @@ module pll_regs (
   output logic        fine_write,
   input  logic [15:0] status,
   input  logic [15:0] codes,
-  input  logic [11:0] count
+  input  logic [11:0] count,
+  input  logic [3:0]  phase
 );
 
   localparam logic [5:0] ADDR_CTRL   = 6'h00;
@@ -35,6 +37,7 @@ module pll_regs (
   localparam logic [5:0] ADDR_STATUS = 6'h08;
   localparam logic [5:0] ADDR_CODES  = 6'h09;
   localparam logic [5:0] ADDR_COUNT  = 6'h0A;
+  localparam logic [5:0] ADDR_PHASE  = 6'h0B;
 
   logic write;
 
@@ -66,12 +69,14 @@ module pll_regs (
       band_fine    <= 9'd232;
       icp          <= 3'd4;
       fine_write   <= 1'b0;
+      window_clear <= 1'b0;
     end else begin
-      pready     <= 1'b1;
-      fine_write <= write && paddr == ADDR_FINE;
+      pready       <= 1'b1;
+      fine_write   <= write && paddr == ADDR_FINE;
+      window_clear <= write && paddr == ADDR_CTRL && pwdata[5];
       if (write)
         case (paddr)
-          ADDR_CTRL:   ctrl_reg   <= pwdata[3:0];
+          ADDR_CTRL:   ctrl_reg   <= pwdata[4:0];
           ADDR_COARSE: coarse_reg <= {pwdata[15], 8'b0, pwdata[6:0]};
           ADDR_FINE:   fine_reg   <= pwdata;
           ADDR_GAIN:   gain_reg   <= {pwdata[15], 7'b0, pwdata[7:0]};
@@ -91,7 +96,7 @@ module pll_regs (
   // Read-back
   always_comb
     case (paddr)
-      ADDR_CTRL:   prdata = {12'b0, ctrl_reg};
+      ADDR_CTRL:   prdata = {11'b0, ctrl_reg};
       ADDR_COARSE: prdata = coarse_reg;
       ADDR_FINE:   prdata = fine_reg;
       ADDR_GAIN:   prdata = gain_reg;
@@ -101,6 +106,7 @@ module pll_regs (
       ADDR_STATUS: prdata = status;
       ADDR_CODES:  prdata = codes;
       ADDR_COUNT:  prdata = {4'b0, count};
+      ADDR_PHASE:  prdata = {12'b0, phase};
       default:     prdata = '0;
     endcase
 

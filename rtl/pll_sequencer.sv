@@ -3,12 +3,14 @@
 // longer count, then enables the PFD and steps the integral gain down on a fixed schedule, with
 // up to two re-centres of the fine code and up to four rescues from a clamp. At the tracking gain
 // it qualifies lock, watches for its loss, and holds its codes with a cause when calibration fails.
+// A phase-window event drops lock without the rules' lol and restarts only when asked to.
 
 module pll_sequencer (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        run,
   input  logic        relock,
+  input  logic        window_relock,
   input  logic        power_ready,
   input  logic [3:0]  start_shift,
   input  logic [3:0]  track_shift,
@@ -24,6 +26,7 @@ module pll_sequencer (
   input  logic        run_long,
   input  logic        run_over,
   input  logic        span_done,
+  input  logic        window_event,
   output logic [3:0]  state,
   output logic [6:0]  coarse,
   output logic        pfd_en,
@@ -34,6 +37,8 @@ module pll_sequencer (
   output logic        window_start,
   output logic [3:0]  window_log2,
   output logic        tracking,
+  output logic        searching,
+  output logic        search_start,
   output logic        lock_clear,
   output logic        locked,
   output logic        lol,
@@ -166,7 +171,9 @@ module pll_sequencer (
 
   // Gain and path enables by state
   // The states from PULLIN to TRACK are numbered in the order they run.
-  assign tracking  = state == TRACK;
+  assign tracking     = state == TRACK;
+  assign searching    = state == SEARCH || state == CORRECT;
+  assign search_start = state == SEARCH && state_last != SEARCH;
 
   always_comb begin
     integral_on = state >= GAIN2 && state <= TRACK;
@@ -396,6 +403,8 @@ module pll_sequencer (
               lose_lock(LOL_COUNT);
             end else if (run_over) begin
               lose_lock(LOL_RUN);
+            end else if (window_event) begin
+              lose_window();
             end
           end
 
@@ -485,6 +494,15 @@ module pll_sequencer (
     lock_clear <= 1'b1;
     last_valid <= 1'b0;
     if (relock)
+      state <= SEARCH;
+  endtask
+
+  // The window keeps its own lol, so lol and lol_cause are left as they are.
+  task automatic lose_window();
+    locked     <= 1'b0;
+    lock_clear <= 1'b1;
+    last_valid <= 1'b0;
+    if (window_relock)
       state <= SEARCH;
   endtask
 

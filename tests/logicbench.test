@@ -40,14 +40,14 @@ proc case_text {{drop ""} {replace {}}} {
 test case-read {a committed case file gives its keys} -body {
     set case [read_case $good]
     list [dict get $case name] [dict get $case step] [dict get $case step_size] [dict get $case checks]
-} -result {dr4_step1ns phase 1000 lol}
+} -result {dr4_step1ns phase 1000 {lol window_lol locked_at_end}}
 
 test case-all-committed {every committed case file reads} -body {
     set names {}
     foreach file [lsort [glob -directory $cases logic_case_*]] {
         lappend names [dict get [read_case $file] name]
     }
-    expr {[llength $names] >= 16}
+    expr {[llength $names] >= 21}
 } -result 1
 
 test case-missing-key {a case file without one of its keys fails} -body {
@@ -248,6 +248,11 @@ test trace-value-before {a time before the first row fails} -body {
     value_at $trace coarse 0.5e-6
 } -returnCodes error -match glob -result {*no row*}
 
+test trace-window {rises of the window's lol and its arming} -body {
+    list [lmap time [rises $trace window_lol] {format %.3f [expr {$time * 1e6}]}] \
+         [format %.4f [expr {[first_time $trace armed 1] * 1e6}]]
+} -result {1.064 1.0512}
+
 test decisions-order {each row gives four decisions, the oldest from bit 3} -body {
     decisions $trace 1.02e-6 1.04e-6
 } -result {1 0 0 0 1 1 1 1}
@@ -285,6 +290,15 @@ test facts-trace {facts of a trace: times of pfd_en, tracking gain and lock, run
          [dict get $facts coarse_start] [dict get $facts coarse_end]
 } -result {1.0128 1.0384 1.0512 8 0.25 63 63}
 
+test facts-window {window facts of a trace, and a return to the search after pfd_en as a restart} -body {
+    set noStep [dict create step none checks {}]
+    set facts [facts $noStep $trace]
+    set restarted [dict replace $trace state {3 4 9 2 9 9}]
+    list [lmap time [dict get $facts window_lol] {format %.3f [expr {$time * 1e6}]}] \
+         [dict get $facts armed_end] [dict get $facts restarts] \
+         [lmap time [dict get [facts $noStep $restarted] restarts] {format %.4f [expr {$time * 1e6}]}]
+} -result {1.064 0 {} 1.0384}
+
 # PFD error and its budget
 
 test pfd-late {a feedback edge 5 ps after the reference gives +5 ps} -body {
@@ -315,10 +329,10 @@ test budget-slow {1.6 MHz step with 0.25 ps of jitter} -body {
 
 # Verdicts
 
-set lolCase [read_case $good]
+set lolCase [read_case [file join $cases logic_case_dr4_freq5mhz]]
 proc lol_facts {lock lol} {
     dict create pfd_en 4.6e-6 tracking 6.2e-6 locked $lock lol $lol cal_fail "" step 8e-6 \
-        end 13.2e-6 run_after_step 600 locked_at_end 0
+        end 13.2e-6 run_after_step 600 locked_at_end 0 window_lol {} armed 7.1e-6 restarts {}
 }
 
 test judge-lol-pass {lol 2 us after the step passes} -body {
@@ -348,7 +362,8 @@ test judge-cal-fail {cal_fail fails every case} -body {
 set lockCase [read_case [file join $cases logic_case_dr3_fc3_j0.1]]
 
 test judge-lock-budget {lock 2.47 us after pfd_en passes, 2.6 us fails} -body {
-    set facts [dict create pfd_en 4.6e-6 tracking 6.24e-6 locked 7.07e-6 lol {} cal_fail "" end 7.6e-6]
+    set facts [dict create pfd_en 4.6e-6 tracking 6.24e-6 locked 7.07e-6 lol {} cal_fail "" end 7.6e-6 \
+        window_lol {} armed 7.08e-6]
     list [lindex [judge $lockCase $facts] 0] [lindex [judge $lockCase [dict replace $facts locked 7.2e-6]] 0] \
          [lindex [judge $lockCase [dict replace $facts tracking 6.4e-6]] 0]
 } -result {1 0 0}
@@ -357,20 +372,21 @@ set holdCase [read_case [file join $cases logic_case_dr12_tracking]]
 
 test judge-rms {PFD error over its budget fails, within it passes} -body {
     set facts [dict create pfd_en 4.6e-6 tracking 6.2e-6 locked 7e-6 lol {} cal_fail "" end 27.3e-6 \
-        locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12]
+        locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12 window_lol {} armed 7.01e-6]
     list [lindex [judge $holdCase $facts] 0] [lindex [judge $holdCase [dict replace $facts rms 1.6e-12]] 0]
 } -result {1 0}
 
 test judge-hold {a run that ends too soon after lock fails} -body {
     set facts [dict create pfd_en 4.6e-6 tracking 6.2e-6 locked 8e-6 lol {} cal_fail "" end 27.3e-6 \
-        locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12]
+        locked_at_end 1 rms 0.6e-12 rms_budget 0.65e-12 window_lol {} armed 8.01e-6]
     lindex [judge $holdCase $facts] 1
 } -result {the run ends 19.30 us after lock, 20 us needed}
 
 set residualCase [read_case [file join $cases logic_case_r2_residual26]]
 proc residual_facts {} {
     dict create pfd_en 4.6e-6 tracking 7.0e-6 locked 7.8e-6 lol {} cal_fail "" end 8.0e-6 \
-        locked_at_end 1 recentres 1 code_end 47.2 recentre_limit 11.0 coarse_start 64 coarse_end 65
+        locked_at_end 1 recentres 1 code_end 47.2 recentre_limit 11.0 coarse_start 64 coarse_end 65 \
+        window_lol {} armed 7.81e-6
 }
 
 test judge-recentre-no-carry {a re-centre without a carry is judged on the code it leaves} -body {
@@ -379,6 +395,56 @@ test judge-recentre-no-carry {a re-centre without a carry is judged on the code 
          [lindex [judge $residualCase [dict replace $facts recentres 0]] 1] \
          [lindex [judge $residualCase [dict replace $facts locked 8.0e-6]] 0]
 } -result {1 {fine code 52.50 is 12.50 steps from mid-scale, limit 11.00} {no re-centre was made} 0}
+
+# Phase window verdicts
+
+set stepCase [read_case $good]
+proc step_facts {} {
+    dict create pfd_en 4.6e-6 tracking 6.2e-6 locked 7.07e-6 lol 7.33e-6 cal_fail "" step 7.3e-6 \
+        end 12.5e-6 run_after_step 80 locked_at_end 1 window_lol 7.33e-6 armed 7.08e-6 restarts {}
+}
+
+test judge-window-step {a window lol after the step without restart passes, the other outcomes fail} -body {
+    set facts [step_facts]
+    list [judge $stepCase $facts] [lindex [judge $stepCase [dict replace $facts window_lol {}]] 1] \
+         [lindex [judge $stepCase [dict replace $facts window_lol {7.2e-6} lol {7.2e-6}]] 1] \
+         [lindex [judge $stepCase [dict replace $facts restarts 7.4e-6]] 1] \
+         [lindex [judge $stepCase [dict replace $facts locked_at_end 0]] 1]
+} -result {{1 {}} {no window lol after the step} {lol at 7.20 us, before the step} {the search restarted at 7.40 us} {not locked at the end}}
+
+test judge-no-window-lol {a window lol or a rule never armed fails a case that forbids it} -body {
+    set facts [dict create pfd_en 4.6e-6 tracking 6.24e-6 locked 7.07e-6 lol {} cal_fail "" end 7.6e-6 \
+        window_lol {} armed 7.08e-6]
+    list [lindex [judge $lockCase $facts] 0] [lindex [judge $lockCase [dict replace $facts window_lol 7.3e-6]] 1] \
+         [lindex [judge $lockCase [dict replace $facts armed {}]] 1]
+} -result {1 {window lol at 7.30 us} {the window rule was never armed}}
+
+proc fault_case {kind} {
+    global cases
+    dict replace [read_case [file join $cases logic_case_window_reversed]] window $kind
+}
+proc fault_facts {lock search} {
+    dict create pfd_en 4.6e-6 tracking 6.24e-6 locked 7.07e-6 lol {} cal_fail "" end 9e-6 locked_at_end 1 \
+        window_lol {} armed "" fault_lock_end $lock fault_search_end $search restarts {}
+}
+
+test judge-window-faults {each fault of the window needs its own bits, in both orders} -body {
+    list [lindex [judge [fault_case low] [fault_facts 1 1]] 0] [lindex [judge [fault_case high] [fault_facts 0 1]] 0] \
+         [lindex [judge [fault_case reversed] [fault_facts 1 0]] 0] [lindex [judge [fault_case high] [fault_facts 1 0]] 1] \
+         [lindex [judge [fault_case reversed] [fault_facts 0 1]] 1]
+} -result {1 1 1 {fault bits lock 1 and search 0 at the end, expected 0 and 1} {fault bits lock 0 and search 1 at the end, expected 1 and 0}}
+
+test judge-window-fault-storm {a fault case that arms, raises lol or restarts fails} -body {
+    set facts [fault_facts 1 0]
+    set case [fault_case reversed]
+    list [lindex [judge $case [dict replace $facts armed 7.1e-6]] 1] [lindex [judge $case [dict replace $facts lol 7.5e-6]] 1] \
+         [lindex [judge $case [dict replace $facts restarts 7.5e-6]] 1] \
+         [lindex [judge [dict replace $case window normal] $facts] 1]
+} -result {{the window rule armed at 7.10 us} {lol at 7.50 us} {the search restarted at 7.50 us} {window fault check on a case whose window is normal}}
+
+test case-window-choice {a window that is not one of its kinds fails} -body {
+    read_case [makeFile [case_text "" {window stuck}] logic_case_window_stuck]
+} -returnCodes error -match glob -result {*window must be one of*}
 
 # Worst case
 

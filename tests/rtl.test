@@ -63,11 +63,11 @@ proc bench_verdict {log minimum} {
 }
 
 test rtl-1.0 {registers, capture, integral path and manual mode} -body {
-    bench_verdict [run_bench pll_ctrl_tb] 81
+    bench_verdict [run_bench pll_ctrl_tb] 87
 } -result ok
 
-test rtl-2.0 {sequencer, re-centring, rescue, lock and loss of lock} -body {
-    bench_verdict [run_bench pll_sequence_tb] 59
+test rtl-2.0 {sequencer, re-centring, rescue, lock, loss of lock and the phase window} -body {
+    bench_verdict [run_bench pll_sequence_tb] 91
 } -result ok
 
 file delete -force $build

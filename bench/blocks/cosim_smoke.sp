@@ -19,7 +19,10 @@ vrst rst_n 0 pwl(0 0 5n 0 5.03n {vdd})
 vtoggle bb_toggle 0 pulse(0 {vdd} 1.3n 30p 30p 3.17n 6.4n)
 bbb bb 0 v = time < tbb1 ? v(bb_toggle) : (time < tbb0 ? vdd : 0)
 
-xdig clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
+* The smoke test runs in manual mode, where the window rule is idle.
+vwin win 0 {vdd}
+
+xdig clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23
 + f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45

@@ -23,7 +23,8 @@ namespace eval logicbench {
         step_size     number
         step_us       nonnegative
         length_us     positive
-        checks        {list lock no_lol lol rms recentre locked_at_end}
+        checks        {list lock no_lol lol rms recentre locked_at_end window_lol no_window_lol window_fault}
+        window        {choice normal low high reversed}
         tracking_us   nonnegative
         lock_us       nonnegative
         hold_us       nonnegative
@@ -31,7 +32,11 @@ namespace eval logicbench {
     }
 
     # States of the sequencer as STATUS gives them
+    variable search_state 2
     variable track_state 9
+
+    # Fault bits that each fault of the window must leave in PHASE, as {lock search}
+    variable window_faults {low {1 1} high {0 1} reversed {1 0}}
 
     # clk_ctrl and the oscillator at the nominal reference
     variable control_hz 78.125e6
@@ -286,7 +291,8 @@ proc logicbench::tanh_level {high value} {
 # The trace of the co-simulated logic, a row a clk_ctrl cycle with its time in ps, as columns
 proc logicbench::read_trace {path} {
     set trace [measure::read_waves $path]
-    foreach name {time state locked lol cal_fail cause lol_cause recentres run_long shift code coarse pfd_en bb} {
+    foreach name {time state locked lol cal_fail cause lol_cause recentres run_long shift code coarse pfd_en bb
+                  win window_lol armed fault_lock fault_search} {
         if {![dict exists $trace $name]} {
             error "read_trace: $path has no column $name"
         }
@@ -441,6 +447,7 @@ proc logicbench::code_travel {trace from to} {
 # counts as reached in the first row of the tracking state whose gain is not moved by a long run.
 proc logicbench::facts {case trace} {
     variable track_state
+    variable search_state
     set facts [dict create end [lindex [dict get $trace time] end]]
     dict set facts pfd_en [first_time $trace pfd_en 1]
     set tracking ""
@@ -472,6 +479,23 @@ proc logicbench::facts {case trace} {
         dict set facts run_locked [longest_run [decisions $trace $locked $quiet]]
         dict set facts travel_locked [code_travel $trace $locked $quiet]
     }
+
+    # Phase window
+    dict set facts window_lol [rises $trace window_lol]
+    dict set facts armed [first_time $trace armed 1]
+    foreach name {armed fault_lock fault_search} {
+        dict set facts ${name}_end [lindex [dict get $trace $name] end]
+    }
+    set restarts {}
+    if {$start ne ""} {
+        foreach time [rises [dict create time [dict get $trace time] \
+                                 searching [lmap state [dict get $trace state] {expr {$state == $search_state}}]] searching] {
+            if {$time > $start} {
+                lappend restarts $time
+            }
+        }
+    }
+    dict set facts restarts $restarts
     return $facts
 }
 
@@ -557,6 +581,50 @@ proc logicbench::judge {case facts} {
             locked_at_end {
                 if {![dict get $facts locked_at_end]} {
                     return [list 0 "not locked at the end"]
+                }
+            }
+            window_lol {
+                set step [dict get $facts step]
+                set window [dict get $facts window_lol]
+                if {[llength $window] == 0} {
+                    return [list 0 "no window lol after the step"]
+                }
+                if {[lindex $window 0] < $step} {
+                    return [list 0 "window lol at [us [lindex $window 0]] us, before the step"]
+                }
+                if {[llength $window] > 1} {
+                    return [list 0 "window lol raised [llength $window] times"]
+                }
+                if {[llength [dict get $facts restarts]]} {
+                    return [list 0 "the search restarted at [us [lindex [dict get $facts restarts] 0]] us"]
+                }
+            }
+            no_window_lol {
+                if {[llength [dict get $facts window_lol]]} {
+                    return [list 0 "window lol at [us [lindex [dict get $facts window_lol] 0]] us"]
+                }
+                if {$locked ne "" && [dict get $facts armed] eq ""} {
+                    return [list 0 "the window rule was never armed"]
+                }
+            }
+            window_fault {
+                variable window_faults
+                set kind [dict get $case window]
+                if {![dict exists $window_faults $kind]} {
+                    return [list 0 "window fault check on a case whose window is $kind"]
+                }
+                lassign [dict get $window_faults $kind] lock search
+                if {[dict get $facts fault_lock_end] != $lock || [dict get $facts fault_search_end] != $search} {
+                    return [list 0 "fault bits lock [dict get $facts fault_lock_end] and search [dict get $facts fault_search_end] at the end, expected $lock and $search"]
+                }
+                if {[dict get $facts armed] ne ""} {
+                    return [list 0 "the window rule armed at [us [dict get $facts armed]] us"]
+                }
+                if {[llength $lol]} {
+                    return [list 0 "lol at [us [lindex $lol 0]] us"]
+                }
+                if {[llength [dict get $facts restarts]]} {
+                    return [list 0 "the search restarted at [us [lindex [dict get $facts restarts] 0]] us"]
                 }
             }
         }

@@ -1,16 +1,16 @@
 * pll_ctrl for the logic bench: co-simulated in Icarus with its fine code as a count of cells
 
-.subckt pll_ctrl_bench clk_ref clk_fb bb rst_n pfd_en c0 c1 c2 c3 c4 c5 c6
+.subckt pll_ctrl_bench clk_ref clk_fb bb win rst_n pfd_en c0 c1 c2 c3 c4 c5 c6
 + n0 n1 n2 n3 n4 n5 n6 vdd
 
 * Input bridges
-ain [rst_n bb clk_fb clk_ref] [d_rst_n d_bb d_clk_fb d_clk_ref] bench_in
+ain [rst_n win bb clk_fb clk_ref] [d_rst_n d_win d_bb d_clk_fb d_clk_ref] bench_in
 .model bench_in adc_bridge in_low=0.45 in_high=0.75 rise_delay=1p fall_delay=1p
 
 * Logic
 * Outputs from the most significant bit: dout (the writer's done flag, c6 to clk_ctrl), then the
 * count of fine cells that are on, n6 to n0. The trace in the co-simulation carries the rest.
-acosim [d_rst_n d_bb d_clk_fb d_clk_ref]
+acosim [d_rst_n d_win d_bb d_clk_fb d_clk_ref]
 + [d_wdone d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_lol d_locked d_vco_en d_bias_en d_pfd_en d_clk_ctrl
 + d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0]
 + bench_cosim

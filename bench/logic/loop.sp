@@ -2,7 +2,7 @@ Logic bench loop: the behavioural model around the co-simulated pll_ctrl
 .include header.spice
 .param phase0=0 tstart=3.2n
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32 w6=64
-.param fstep=0 tfstep=1 warp=0
+.param fstep=0 tfstep=1 warp=0 searchband=0
 .include model_params.spice
 .include tran.spice
 .options method=trap
@@ -18,13 +18,13 @@ vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
 
 * logic
 .include ctrl_dig.sp
-xctrl clk_ref clk_fb bb rst_n pfd_en c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 n6 vdd
+xctrl clk_ref clk_fb bb win rst_n pfd_en c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 n6 vdd
 + pll_ctrl_bench
 
 * clocks into the digital domain
 * The threshold sits 1 uV below mid-rail, so a time point placed exactly on a
 * reference crossing already reads high.
-aclocks [clk_ref clk_fb pfd_en] [dref dfb den] slicer
+aclocks [clk_ref clk_fb pfd_en clk_q] [dref dfb den dq] slicer
 .model slicer adc_bridge(in_low={vdd/2-1u} in_high={vdd/2-1u} rise_delay=1p fall_delay=1p)
 
 * PFD
@@ -46,8 +46,11 @@ areset [dboth denb] dreset resetor
 asample dfb dref NULL NULL dbb NULL sampleflop
 .model sampleflop d_dff(clk_delay={tbb-1p} reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
+* phase window, or the case's fault of it
+.include window.spice
+
 * back to analog
-adrive [dup ddn dbb] [up dn bb] driver
+adrive [dup ddn dbb dwin] [up dn bb win] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 * pump and filter
@@ -77,11 +80,15 @@ gc6 0 ncoarse c6 0 {w6/vdd}
 * Oscillator frequency step of fstep coarse units at tfstep, as a supply step would push it
 istep 0 ncoarse pwl(0 0 {tfstep} 0 {tfstep+1n} {fstep})
 
+* A preset case holds the coarse code of the target through the search, so the oscillator
+* is moved searchband bands off while pfd_en is low to walk the phase as a real search does.
+bsearch 0 ncoarse i={searchband}*(1-v(pfd_en)/{vdd})
+
 * A residual case's offset at the start of acquisition, empty in the other cases
 .include residual.spice
 
 * oscillator and divider
-nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml oscmodel
+nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml clk_q oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} phase0={phase0} tstart={tstart}
 + tfine={tfine} twin={twin} warp={warp}

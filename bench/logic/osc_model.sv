@@ -7,8 +7,10 @@ module osc_model (
   input  logic        vco_en,
   input  logic [6:0]  coarse,
   input  logic [79:0] fine,
+  input  logic        pfd_en,
   output logic        clk_fb,
-  output logic        bb
+  output logic        bb,
+  output logic        win
 );
 
   localparam int CLOCK_RUNNING = 0;
@@ -19,6 +21,13 @@ module osc_model (
   localparam int BB_ALTERNATE = 1;
   localparam int BB_HIGH      = 2;
   localparam int BB_LOW       = 3;
+
+  localparam int WIN_PHASE    = 0;
+  localparam int WIN_LOW      = 1;
+  localparam int WIN_HIGH     = 2;
+  localparam int WIN_REVERSED = 3;
+
+  localparam real REF_PERIOD = 3200.0;
 
   // Tuning, set by the testbench
   // Coarse code 0 is the highest band. A carry code makes the step into it wider by carry_extra,
@@ -33,6 +42,7 @@ module osc_model (
   real fixed_hz    = 250.0e6;
   int  clock_mode  = CLOCK_RUNNING;
   int  bb_mode     = BB_FREQUENCY;
+  int  win_mode    = WIN_PHASE;
   bit  running     = 1'b0;
 
   function automatic real frequency_at(input int coarse_code, input int cells);
@@ -72,20 +82,50 @@ module osc_model (
     clk_fb = 1'b0;
   end
 
-  // Sampler
-  // bb is 1 when the oscillator runs fast, and changes 300 ps after the reference edge.
+  // Feedback edge against the reference edge, in ps
+  // The frequency error walks it every reference cycle, and while pfd_en is high the
+  // proportional path pulls it back with a time constant of 50 reference cycles. A testbench
+  // adds a phase step to it directly.
+  real offset = 0.0;
+
+  function automatic real wrapped(input real value);
+    real result;
+    result = value;
+    while (result > REF_PERIOD / 2)
+      result = result - REF_PERIOD;
+    while (result <= -REF_PERIOD / 2)
+      result = result + REF_PERIOD;
+    return result;
+  endfunction
+
+  // Sampler and window
+  // bb is 1 when the oscillator runs fast, and win is 1 while the edges lie within a quarter
+  // period of each other. Both change 300 ps after the reference edge.
   int decision_count = 0;
 
-  initial bb = 1'b0;
+  initial begin
+    bb  = 1'b0;
+    win = 1'b0;
+  end
 
   always @(posedge clk_ref) begin
     decision_count++;
+    if (running && vco_en)
+      offset = wrapped(offset + REF_PERIOD * (frequency() - target) / target);
+    if (pfd_en)
+      offset = offset * (1.0 - 1.0 / 50.0);
     #300.0;
     case (bb_mode)
       BB_ALTERNATE: bb = decision_count[0];
       BB_HIGH:      bb = 1'b1;
       BB_LOW:       bb = 1'b0;
       default:      bb = frequency() > target;
+    endcase
+    case (win_mode)
+      WIN_LOW:      win = 1'b0;
+      WIN_HIGH:     win = 1'b1;
+      WIN_REVERSED: win = !(offset > -REF_PERIOD / 4 && offset < REF_PERIOD / 4);
+      default:      win = offset > -REF_PERIOD / 4 && offset < REF_PERIOD / 4;
     endcase
   end
 

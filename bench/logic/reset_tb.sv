@@ -10,6 +10,7 @@ module reset_tb;
   logic        clk_ref = 1'b0;
   logic        clk_fb;
   logic        bb;
+  logic        win;
   logic        rst_n   = 1'b1;
   logic        psel    = 1'b0;
   logic        penable = 1'b0;
@@ -38,8 +39,10 @@ module reset_tb;
     .vco_en  (vco_en),
     .coarse  (coarse),
     .fine    (fine),
+    .pfd_en  (pfd_en),
     .clk_fb  (clk_fb),
-    .bb      (bb)
+    .bb      (bb),
+    .win     (win)
   );
 
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;

@@ -20,6 +20,7 @@ module search_tb;
   logic        clk_ref = 1'b0;
   logic        clk_fb;
   logic        bb;
+  logic        win;
   logic        rst_n   = 1'b0;
   logic        psel    = 1'b0;
   logic        penable = 1'b0;
@@ -51,8 +52,10 @@ module search_tb;
     .vco_en  (vco_en),
     .coarse  (coarse),
     .fine    (fine),
+    .pfd_en  (pfd_en),
     .clk_fb  (clk_fb),
-    .bb      (bb)
+    .bb      (bb),
+    .win     (win)
   );
 
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;

@@ -30,7 +30,7 @@ xqd4 ib_d4 ib_d4 0 0 npn13G2 Nx=1
 xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
 
 * behavioural oscillator and dividers, with D5's output resistance
-nosc vctrl nfine ncoarse fb_logic fbp_model fbn_model oscmodel
+nosc vctrl nfine ncoarse fb_logic fbp_model fbn_model fbq_model oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} vtop={vtop} vswing={vswing}
 + phase0={phase0} tstart={tstart} tfine=2p
@@ -81,7 +81,9 @@ cw_dn dn 0 5f
 cw_vctrl vctrl 0 5f
 
 * logic
-xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
+* The loop bench runs in manual mode, where the window rule is idle.
+vwin win 0 {vdd}
+xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31

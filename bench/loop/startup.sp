@@ -37,7 +37,9 @@ xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.6
 * logic, with the feedback clock and bb idle
 vfb clk_fb 0 0
 vbb bb 0 0
-xctrl clk_ref clk_fb bb rst_n clk_ctrl pfd_en bias_en vco_en locked lol
+* The start-up run never reaches lock, where the window rule acts.
+vwin win 0 {vdd}
+xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31

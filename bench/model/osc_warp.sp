@@ -7,7 +7,7 @@ Behavioural oscillator alone at the model's maximum step
 vc vctrl 0 0.6
 vf nfine 0 40
 vk ncoarse 0 64
-nosc vctrl nfine ncoarse fb fbp fbn oscmodel
+nosc vctrl nfine ncoarse fb fbp fbn fbq oscmodel
 .model oscmodel osc fpre={fpre} kvp=5e8 kfine=-1.25e6 kcoarse=-18e6 vpre=0.6 npre=40 cpre=64
 + warp={warp} vhigh=1.2 phase0=0 tstart=1n tfine=0.1p twin=0
 rfb fb 0 1meg

@@ -14,6 +14,7 @@ module pll_ctrl_tb;
   logic        clk_ref = 1'b0;
   logic        clk_fb  = 1'b0;
   logic        bb      = 1'b0;
+  logic        win     = 1'b1;
   logic        rst_n   = 1'b0;
   logic        psel    = 1'b0;
   logic        penable = 1'b0;
@@ -77,6 +78,22 @@ module pll_ctrl_tb;
       BB_FALLING_LOW:  bb = 1'b1;
       default: ;
     endcase
+  end
+
+  // Window stimulus
+  // With win_falling set, win is low only around the falling edges of clk_ref.
+  logic win_level   = 1'b1;
+  bit   win_falling = 1'b0;
+
+  always @(posedge clk_ref) begin
+    #300;
+    win = win_falling ? 1'b0 : win_level;
+  end
+
+  always @(negedge clk_ref) begin
+    #700;
+    if (win_falling)
+      win = 1'b1;
   end
 
   // Gray counter on clk_fb
@@ -270,11 +287,13 @@ module pll_ctrl_tb;
     expect_register(6'h08, 16'h0000, "STATUS");
     expect_register(6'h09, 16'h4028, "CODES");
     expect_register(6'h0A, 16'h0000, "COUNT");
+    expect_register(6'h0B, 16'h0000, "PHASE");
     check(code_now() == 40 * ONE_STEP, "accumulator resets to 40.0");
 
     // Write and read-back
+    // CTRL bit 5 clears the window lol and is not stored.
     apb_write(6'h00, 16'hFFF8);
-    expect_register(6'h00, 16'h0008, "CTRL");
+    expect_register(6'h00, 16'h0018, "CTRL");
     check(pfd_en, "pfd_en follows CTRL bit 3");
     apb_write(6'h00, 16'h0006);
     expect_register(6'h00, 16'h0006, "CTRL");
@@ -312,6 +331,24 @@ module pll_ctrl_tb;
     expect_register(6'h08, 16'h0000, "STATUS after a write");
     apb_write(6'h0A, 16'hFFFF);
     expect_register(6'h0A, 16'h0000, "COUNT after a write");
+    apb_write(6'h0B, 16'hFFFF);
+    expect_register(6'h0B, 16'h0000, "PHASE after a write");
+
+    // Window capture
+    // win is packed as bb is, so a low level only around the falling edges reaches every reading.
+    win_level = 1'b1;
+    repeat (4) @(negedge clk_ctrl);
+    check(dut.win_pack == 4'b1111, $sformatf("win high packs 0x%h, expected 0xf", dut.win_pack));
+    win_level = 1'b0;
+    repeat (4) @(negedge clk_ctrl);
+    check(dut.win_pack == 4'b0000, $sformatf("win low packs 0x%h, expected 0x0", dut.win_pack));
+    win_level   = 1'b1;
+    win_falling = 1'b1;
+    repeat (4) @(negedge clk_ctrl);
+    check(dut.win_pack == 4'b0000, $sformatf("win low around falling edges packs 0x%h, expected 0x0", dut.win_pack));
+    win_falling = 1'b0;
+    repeat (4) @(negedge clk_ctrl);
+    check(dut.win_pack == 4'b1111, "win high again packs 0xf");
 
     // Manual mode leaves the sequencer idle
     apb_write(6'h00, 16'h0009);

@@ -23,6 +23,7 @@ module pll_sequence_tb;
   logic        clk_ref = 1'b0;
   logic        clk_fb;
   logic        bb;
+  logic        win;
   logic        rst_n   = 1'b0;
   logic        psel    = 1'b0;
   logic        penable = 1'b0;
@@ -50,8 +51,10 @@ module pll_sequence_tb;
     .vco_en  (vco_en),
     .coarse  (coarse),
     .fine    (fine),
+    .pfd_en  (pfd_en),
     .clk_fb  (clk_fb),
-    .bb      (bb)
+    .bb      (bb),
+    .win     (win)
   );
 
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
@@ -145,6 +148,8 @@ module pll_sequence_tb;
     model.carry_extra = 0.0;
     model.clock_mode  = model.CLOCK_RUNNING;
     model.bb_mode     = model.BB_FREQUENCY;
+    model.win_mode    = model.WIN_PHASE;
+    model.offset      = 0.0;
     model.start_delay = 0.0;
   endtask
 
@@ -367,11 +372,12 @@ module pll_sequence_tb;
           $sformatf("5 MHz step: lol %0d with cause %0d after %.2f us", lol, dut.lol_cause, cycles * 0.0128));
   endtask
 
-  // Count error above 2 with the sampler blind to it
+  // Count error above 2 with the sampler and the window blind to it
   task automatic count_error();
     int cycles;
     lock_then(16'h0003);
-    model.bb_mode = model.BB_ALTERNATE;
+    model.bb_mode  = model.BB_ALTERNATE;
+    model.win_mode = model.WIN_HIGH;
     model.top     = model.top + 60.0e6;
     wait_cycles_until_lol(300, cycles);
     check(lol && dut.lol_cause == 2'd2,
@@ -402,6 +408,79 @@ module pll_sequence_tb;
     check(dut.state == SEARCH && !pfd_en, $sformatf("relock: state %0d after lol, expected the search", dut.state));
     wait_lock(4000, lock_us);
     check(locked && !lol, $sformatf("relock: locked again after %.2f us", lock_us));
+  endtask
+
+  task automatic expect_phase(input string name, input logic [3:0] expected);
+    logic [15:0] data;
+    apb_read(6'h0B, data);
+    check(data == {12'b0, expected},
+          $sformatf("%s: PHASE 0x%04h, expected 0x%04h", name, data, {12'b0, expected}));
+  endtask
+
+  // Phase window
+  // A 1 ns step raises a sticky lol with the window's cause and no restart, and lock is
+  // qualified again by the normal rules. The rule arms again 64 clean cycles later.
+  task automatic window_step(input real step);
+    int cycles;
+    bit restarted;
+    lock_then(16'h0003);
+    expect_phase("window step", 4'b0010);
+    model.offset = model.offset + step;
+    wait_cycles_until_lol(8, cycles);
+    check(lol && !locked, $sformatf("window step: lol %0d, locked %0d %0d cycles after a %.0f ps step",
+                                    lol, locked, cycles, step));
+    expect_status("window step", TRACK, 1'b0, 1'b1, 0);
+    expect_phase("window step", 4'b0001);
+    restarted = 1'b0;
+    for (int i = 0; i < 1000 && !locked; i++) begin
+      @(negedge clk_ctrl);
+      restarted |= dut.state != TRACK;
+    end
+    check(!restarted, "window step: no restart");
+    check(locked && lol, "window step: lock qualified again with lol still held");
+    repeat (70) @(negedge clk_ctrl);
+    expect_phase("window step, later", 4'b0011);
+    apb_write(6'h00, 16'h0023);
+    repeat (2) @(negedge clk_ctrl);
+    check(locked && !lol, "window step: CTRL clear drops lol and keeps lock");
+    expect_phase("window step, cleared", 4'b0010);
+  endtask
+
+  // With CTRL's window relock the search restarts, and lol is held through it.
+  task automatic window_relock();
+    int  cycles;
+    real lock_us;
+    lock_then(16'h0013);
+    model.offset = model.offset + 1000.0;
+    wait_cycles_until_lol(8, cycles);
+    repeat (4) @(negedge clk_ctrl);
+    check(lol && dut.state == SEARCH, $sformatf("window relock: lol %0d, state %0d", lol, dut.state));
+    wait_lock(4000, lock_us);
+    repeat (2) @(negedge clk_ctrl);
+    check(locked && lol && dut.window_armed, $sformatf("window relock: locked %0d, lol %0d, armed %0d after %.2f us",
+                                                        locked, lol, dut.window_armed, lock_us));
+    apb_write(6'h00, 16'h0000);
+    repeat (2) @(negedge clk_ctrl);
+    check(!lol, "window relock: disable clears lol");
+    expect_phase("window relock, disabled", 4'b0000);
+  endtask
+
+  // Window faults
+  // Each must leave its fault bits set and the rule disarmed, so a step raises no lol.
+  task automatic window_fault(input string name, input int mode, input logic [3:0] expected);
+    real lock_us;
+    int  cycles;
+    set_model(18.0e6, 1.25e6, 63.37);
+    model.win_mode = mode;
+    power_up(16'h0003);
+    wait_lock(4000, lock_us);
+    check(locked, $sformatf("%s: locked", name));
+    repeat (70) @(negedge clk_ctrl);
+    expect_phase(name, expected);
+    model.offset = model.offset + 1000.0;
+    wait_cycles_until_lol(300, cycles);
+    check(!lol && locked && dut.state == TRACK, $sformatf("%s: lol %0d, locked %0d, state %0d after a step",
+                                                          name, lol, locked, dut.state));
   endtask
 
   // Watchdog
@@ -463,6 +542,12 @@ module pll_sequence_tb;
     count_error();
     clamp_lol();
     relock();
+    window_step(1000.0);
+    window_step(-1000.0);
+    window_relock();
+    window_fault("window stuck low", model.WIN_LOW, 4'b1100);
+    window_fault("window stuck high", model.WIN_HIGH, 4'b1000);
+    window_fault("window reversed", model.WIN_REVERSED, 4'b0100);
     watchdog();
     holds();
     check(known, "outputs known throughout");

@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is the whole PLL in ngspice with the analog blocks reduced to their loop behaviour. `osc.va` is the oscillator with the divide-by-32 folded in, `filter.va` is the proportional pump with R and Cr, and `loop.sp` ties them to an XSPICE PFD and sampler and to the real pll_ctrl, which runs in Icarus through d_cosim (`pll_ctrl_dig.spice`).
+The model is the whole PLL in ngspice with the analog blocks reduced to their loop behaviour. `osc.va` is the oscillator with the divide-by-32 folded in, `filter.va` is the proportional pump with R and Cr, and `loop.sp` ties them to an XSPICE PFD, sampler and phase window and to the real pll_ctrl, which runs in Icarus through d_cosim (`pll_ctrl_dig.spice`).
 
 ## Oscillator
 
@@ -10,7 +10,7 @@ The oscillator holds two quadrature states x and y that rotate at the divided fr
 
 f = fband + (fband/fpre)³ (kvp (vctrl - vpre) + kfine (nfine - npre))
 
-The first line holds because 1/f² is linear in the coarse capacitance, and kcoarse is the slope at the preset. This is the law with bandlaw = 1, which `loop.sp` sets. The default, bandlaw = 0, keeps the older fband = fpre + kcoarse (ncoarse - cpre) with no f³ scale, for decks that place their bands by it (the logic bench). The second scales the fine step and Kvp as f³, as for any fixed capacitance on the tank. At the preset code the scale is 1 and the law is linear in vctrl and nfine, as before. nfine and ncoarse arrive as voltages of 1 V per unit, built in `loop.sp` from the bank bits. The divided clock fb is vhigh (1 + tanh(k y)) / 2, so it rises where the phase passes zero, with 10 to 90% edges of tedge (20 ps).
+The first line holds because 1/f² is linear in the coarse capacitance, and kcoarse is the slope at the preset. This is the law with bandlaw = 1, which `loop.sp` sets. The default, bandlaw = 0, keeps the older fband = fpre + kcoarse (ncoarse - cpre) with no f³ scale, for decks that place their bands by it (the logic bench). The second scales the fine step and Kvp as f³, as for any fixed capacitance on the tank. At the preset code the scale is 1 and the law is linear in vctrl and nfine, as before. nfine and ncoarse arrive as voltages of 1 V per unit, built in `loop.sp` from the bank bits. The divided clock fb is vhigh (1 + tanh(k y)) / 2, so it rises where the phase passes zero, with 10 to 90% edges of tedge (20 ps). A second output, clk_q, is vhigh (1 + tanh(k x)) / 2, the same clock a quarter period ahead, as D5's master latch gives it. The phase window is a d_dff like the sampler that samples clk_q on the reference edge, so it reads high while the reference edge lies within a quarter period (0.8 ns) of fb's rising edge.
 
 | Parameter | Default | Meaning |
 |---|---|---|
