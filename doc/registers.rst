@@ -253,7 +253,7 @@ Unmapped addresses read as 0 and ignore writes. STATUS, CODES, COUNT and PHASE a
      - 2
      - 0
      - RO
-     - The window did not read high through the lock qualification
+     - The window did not read high through the first lock qualification after the search, or read low where lock was qualified again
    * -
      -
      - armed
@@ -377,7 +377,7 @@ that span. Over 512 reference cycles a count is 19.5 MHz, and the coarse code mo
 error divided by the band step in counts. For example, a count of 514 with BAND at 15/16 moves
 the code up (slower) by round(2.13) = 2. The count can be off by almost one (19.5 MHz) depending
 on where the window starts against clk_fb, and a count is not a band, so a move of n counts
-lands up to |19.5 n - b m| MHz from where it aims, for a real band step b and a move of m codes.
+lands up to ``|19.5 n - b m|`` MHz from where it aims, for a real band step b and a move of m codes.
 Starting two codes slower keeps the count error within about three, which holds that term to
 a few MHz. Counted at the search's own code, the error reached five or six counts and the
 residual went past 26 MHz. Worked out over every count error and start phase, the residual

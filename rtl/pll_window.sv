@@ -1,8 +1,8 @@
 // Phase-window rule of loss of lock. A second sampler reads a clock a quarter of a clk_fb period
-// ahead of clk_fb on the reference edge, so it reads high while the reference falls within about
-// 0.8 ns of the feedback edge and low outside. The band search must see both levels, and the
-// window must read high through the lock qualification, before the rule is armed. Once armed, a
-// clk_ctrl cycle in lock with any of its four readings low is a window event.
+// ahead of clk_fb on the reference edge, so it reads high while the reference lies within about
+// 0.8 ns of the feedback edge. The rule arms only after the band search has seen both levels and
+// the lock qualification has seen only high ones. Once armed, a clk_ctrl cycle in lock with any of
+// its four readings low is a window event.
 
 module pll_window (
   input  logic       clk,
