@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 sampler review-dr8 clean
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 sampler window review-dr8 clean
 
 all: models cosim
 
@@ -82,6 +82,12 @@ sampler: all
 	@mkdir -p build/review
 	signoff sim $(CONFIG) sampler --corner $(CORNER)
 	cp build/signoff/truquad.sim.sampler/spec/sampler/$(CORNER)/command.log build/review/sampler_$(CORNER).txt
+
+# edges of the window flip-flop's phase window at one corner, kept in build/review
+window: all
+	@mkdir -p build/review
+	signoff sim $(CONFIG) window --corner $(CORNER)
+	cp build/signoff/truquad.sim.window/spec/window/$(CORNER)/command.log build/review/window_$(CORNER).txt
 
 # Design review case DR8: the loop bench at slow in a copy of the committed tree for each test
 # patch (fine preset 2 MHz off, sampler offset planted), and the sampler bench in the same copy.

@@ -1180,6 +1180,137 @@ proc pll::sampler_mode {} {
     print sampler_offset_ps [expr {[dict get $decision offset] * 1e12}]
 }
 
+# Phase window
+
+# Offset of every reference edge from index first on against the nearest rising edge of
+# clk_fb, with win read as the logic reads bb, half a reference period after the edge
+proc pll::window_samples {waves first} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2}]
+    set ref [lrange [rising $waves v(clk_ref) $half] $first end]
+    set times [column $waves time]
+    set values [column $waves v(win)]
+    set last [expr {[llength $times] - 1}]
+    set index 0
+    set samples {}
+    foreach pair [measure::phase_errors $ref [rising $waves v(clk_fb) $half]] {
+        lassign $pair tref error
+        set sample [expr {$tref + 0.5 / $fref}]
+        if {$sample > [lindex $times end]} {
+            break
+        }
+        while {$index < $last && [lindex $times $index+1] < $sample} {
+            incr index
+        }
+        lappend samples [list [expr {-$error}] [expr {[lindex $values $index] > $half}]]
+    }
+    return $samples
+}
+
+# One edge of the window from {offset bit} samples around it. sign is -1 for the early edge,
+# where win rises with the offset, and +1 for the late one, where it falls.
+proc pll::window_edge {samples sign} {
+    set inside {}
+    set outside {}
+    foreach sample $samples {
+        lassign $sample offset bit
+        lappend [expr {$bit ? "inside" : "outside"}] [expr {$sign * $offset}]
+    }
+    set side [expr {$sign < 0 ? "early" : "late"}]
+    if {[llength $inside] == 0 || [llength $outside] == 0} {
+        error "pll.tcl: win read [expr {[llength $inside] ? 1 : 0}] at every offset around the $side edge"
+    }
+    set lastInside [measure::worst_of $inside]
+    set firstOutside [measure::worst_of -min $outside]
+    if {$firstOutside < $lastInside} {
+        error "pll.tcl: win's readings around the $side edge overlap from [format %.3f [expr {$sign * $firstOutside * 1e9}]] to [format %.3f [expr {$sign * $lastInside * 1e9}]] ns"
+    }
+    return [dict create edge [expr {$sign * ($lastInside + $firstOutside) / 2}] \
+        resolution [expr {$firstOutside - $lastInside}]]
+}
+
+# The samples below (sign -1) or above (sign +1) a given offset
+proc pll::window_side {samples middle sign} {
+    set side {}
+    foreach sample $samples {
+        if {$sign * ([lindex $sample 0] - $middle) > 0} {
+            lappend side $sample
+        }
+    }
+    return $side
+}
+
+# Reference edges at the given offsets from clk_fb's rising edges. The warm edges take the
+# first offset, because a reference edge less than a period after one before it can end its
+# low phase too soon for the converter to pass it.
+proc pll::window_edges_at {shift warm offsets} {
+    set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $offsets]}]]
+    set index 0
+    foreach offset [concat [lrepeat $warm [lindex $offsets 0]] $offsets] {
+        lset edges $index [expr {[lindex $edges $index] + $offset}]
+        incr index
+    }
+    return $edges
+}
+
+# The window flip-flop's edges: a free pass lines the sources up at the PFD, a coarse sweep of
+# the reference's offset from clk_fb's rising edge over most of a period finds both edges, and
+# finer sweeps around each resolve them. The coarse sweep runs in rising order, so that no two
+# reference edges come closer than a period.
+proc pll::window_mode {} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set warm 2
+    lassign [sampler_pass window_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]] free options
+    set errors [lmap sample [sampler_samples $free 1] {lindex $sample 0}]
+    set shift [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
+
+    set offsets {}
+    for {set index -6} {$index <= 6} {incr index} {
+        lappend offsets [expr {$index * 0.25e-9}]
+    }
+    set edges [window_edges_at $shift $warm $offsets]
+    set coarse [window_samples [lindex [sampler_pass window_coarse $edges \
+        [expr {[lindex $edges end] + 0.6 * $period}] [list $options]] 0] $warm]
+    set lock ""
+    foreach sample $coarse {
+        lassign $sample offset bit
+        if {$lock eq "" || abs($offset) < abs([lindex $lock 0])} {
+            set lock $sample
+        }
+    }
+    if {![lindex $lock 1]} {
+        error "pll.tcl: win reads 0 at [format %.1f [expr {[lindex $lock 0] * 1e12}]] ps from clk_fb's edge, where the loop locks"
+    }
+    set early [window_edge [window_side $coarse 0 -1] -1]
+    set late [window_edge [window_side $coarse 0 1] 1]
+
+    foreach {span spacing} {150e-12 30e-12 24e-12 6e-12} {
+        set offsets {}
+        foreach centre [list [dict get $early edge] [dict get $late edge]] {
+            foreach skew [sweep_skews $span $spacing] {
+                lappend offsets [expr {$centre + $skew}]
+            }
+        }
+        set edges [window_edges_at $shift $warm $offsets]
+        set name window_sweep_[expr {int(round($spacing * 1e12))}]ps
+        set samples [window_samples [lindex [sampler_pass $name $edges \
+            [expr {[lindex $edges end] + 0.6 * $period}] [list $options]] 0] $warm]
+        set middle [expr {([dict get $early edge] + [dict get $late edge]) / 2}]
+        set early [window_edge [window_side $samples $middle -1] -1]
+        set late [window_edge [window_side $samples $middle 1] 1]
+    }
+
+    set earlyEdge [dict get $early edge]
+    set lateEdge [dict get $late edge]
+    puts "window: with the sources aligned the feedback reached the PFD [format %.1f [expr {$shift * 1e12}]] ps after the reference, win high in lock at [format %.1f [expr {[lindex $lock 0] * 1e12}]] ps, edges resolved to [format %.1f [expr {[dict get $early resolution] * 1e12}]] ps (early) and [format %.1f [expr {[dict get $late resolution] * 1e12}]] ps (late)"
+    puts "window: a 1 ns reference step leaves it by [format %.3f [expr {1e9 * (1e-9 + $earlyEdge)}]] ns early and [format %.3f [expr {1e9 * (1e-9 - $lateEdge)}]] ns late, and 0.2 ns of phase error stays [format %.3f [expr {1e9 * (-0.2e-9 - $earlyEdge)}]] and [format %.3f [expr {1e9 * ($lateEdge - 0.2e-9)}]] ns inside it"
+    print window_early_ns [expr {$earlyEdge * 1e9}]
+    print window_late_ns [expr {$lateEdge * 1e9}]
+    print window_lock_level 1
+}
+
 # Cold start of the always-on path: clk_ctrl must run before bias_en rises
 proc pll::startup_mode {} {
     variable here
@@ -1469,8 +1600,8 @@ proc pll::model_review {review parameters} {
 # line a sign-off report quotes.
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set mode [lindex $::argv 0]
-    if {$mode ni {model loop startup whole tuning sampler}} {
-        puts stderr "usage: tclsh bench/pll.tcl model|loop|startup|whole|tuning|sampler"
+    if {$mode ni {model loop startup whole tuning sampler window}} {
+        puts stderr "usage: tclsh bench/pll.tcl model|loop|startup|whole|tuning|sampler|window"
         exit 2
     }
     if {[catch {pll::start; pll::${mode}_mode} message]} {

@@ -22,7 +22,7 @@
 * supplies
 * The analog top's supply nets have their own names here. ngspice's parameter pass turns a
 * node named like a parameter (vcc, vdd) into a new, unconnected node when it stands at the
-* 100th port or later of an instance, and pll has 102 ports.
+* 100th port or later of an instance, and pll has 103 ports.
 vcc supply_cc 0 {vcc}
 vdd supply_dd 0 {vdd}
 
@@ -41,7 +41,7 @@ rrefp refp_source refp 50
 rrefn refn_source refn 50
 
 * analog top, coarse 55 = 0110111, c0 first
-xpll refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_en vco_en
+xpll refp refn ip in qp qn clk_ref clk_fb bb win pfd_en bias_en vco_en
 + logic_high logic_high logic_high 0 logic_high logic_high 0
 + logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
 + logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high logic_high
@@ -59,13 +59,14 @@ cin in 0 100f
 cqp qp 0 100f
 cqn qn 0 100f
 
-* logic inputs on clk_ref, clk_fb and bb
+* logic inputs on clk_ref, clk_fb, bb and win
 * The load inverters run from their own supply, because their switching belongs to the
 * logic's power and not to the analog top's.
 vlogic vdd_logic 0 {vdd}
 xload_ref load_ref clk_ref vdd_logic 0 sg13g2_inv_1
 xload_fb load_fb clk_fb vdd_logic 0 sg13g2_inv_1
 xload_bb load_bb bb vdd_logic 0 sg13g2_inv_1
+xload_win load_win win vdd_logic 0 sg13g2_inv_1
 
 * start from a small imbalance of the tank
 .ic v(xpll.tp)={vcc+0.02} v(xpll.tn)={vcc-0.02}

@@ -1,5 +1,5 @@
 * div2: CML master-slave divide-by-2, tail currents scale with nx
-.subckt div2 ckp ckn op on ib vcc gnd nx=2
+.subckt div2 ckp ckn op on mp mn ib vcc gnd nx=2
 
 * bias mirror, 100 uA reference
 xqref ib ib eref gnd npn13G2 Nx=1                     ; one emitter at 100 uA

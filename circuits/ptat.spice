@@ -1,6 +1,6 @@
 * ptat: bandgap core, bias currents and loop references
 
-.subckt ptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 icp vcm vvar vcc vdd gnd
+.subckt ptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc icp vcm vvar vcc vdd gnd
 
 * enable level shift
 xinverter_p enable_n bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ plain inverter
@@ -183,6 +183,14 @@ xout_d5 tap_d5 ptat_gate vcc vcc sg13_hv_pmos w=80u l=2u $ 4x core unit
 + as=27.2p ad=27.2p ps=160.7u pd=160.7u
 xswitch_d5 ib_d5 level_n tap_d5 vcc sg13_hv_pmos w=10u l=0.45u $ drop below 50 mV
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xout_win tap_win ptat_gate vcc vcc sg13_hv_pmos w=80u l=2u $ 4x core unit
++ as=27.2p ad=27.2p ps=160.7u pd=160.7u
+xswitch_win ib_win level_n tap_win vcc sg13_hv_pmos w=10u l=0.45u $ drop below 50 mV
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xout_winc tap_winc ptat_gate vcc vcc sg13_hv_pmos w=80u l=2u $ 4x core unit
++ as=27.2p ad=27.2p ps=160.7u pd=160.7u
+xswitch_winc ib_winc level_n tap_winc vcc sg13_hv_pmos w=10u l=0.45u $ drop below 50 mV
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
 cw_tap_fb tap_fb gnd 1f
 cw_ib_fb ib_fb gnd 0.5f
 cw_tap_bb tap_bb gnd 1f
@@ -203,5 +211,9 @@ cw_tap_d4 tap_d4 gnd 1f
 cw_ib_d4 ib_d4 gnd 0.5f
 cw_tap_d5 tap_d5 gnd 1f
 cw_ib_d5 ib_d5 gnd 0.5f
+cw_tap_win tap_win gnd 1f
+cw_ib_win ib_win gnd 0.5f
+cw_tap_winc tap_winc gnd 1f
+cw_ib_winc ib_winc gnd 0.5f
 
 .ends ptat

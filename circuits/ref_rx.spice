@@ -4,16 +4,16 @@
 * bias
 xqbias ib ib ebias gnd npn13G2 Nx=1                 ; unit diode for 100 uA
 xrbias ebias gnd gnd rppd w=0.5u l=3.66u            ; 2 k, lifts ib to about 1 V
-xqtail tail ib etail gnd npn13G2 Nx=4               ; 4x mirror, 400 uA tail
-xrtail etail gnd gnd rppd w=2u l=3.63u              ; 500 ohm, a quarter of the bias resistor
+xqtail tail ib etail gnd npn13G2 Nx=6               ; 6x mirror, 600 uA tail for two sampler clocks
+xrtail etail gnd gnd rppd w=3u l=3.63u              ; 333 ohm, a sixth of the bias resistor
 
 * input pair
-xqinp on refp tail gnd npn13G2 Nx=1                 ; 400 uA peak, well below 3.5 mA
+xqinp on refp tail gnd npn13G2 Nx=1                 ; 600 uA peak, well below 3.5 mA
 xqinn op refn tail gnd npn13G2 Nx=1                 ; matched to xqinp
 
 * loads
-xrloadp vcc op gnd rppd w=1u l=3.65u                ; 1 k for 0.4 V swing
-xrloadn vcc on gnd rppd w=1u l=3.65u                ; 1 k for 0.4 V swing
+xrloadp vcc op gnd rppd w=1.5u l=3.65u              ; 667 ohm for 0.4 V swing
+xrloadn vcc on gnd rppd w=1.5u l=3.65u              ; 667 ohm for 0.4 V swing
 
 * wire load
 cw_ib ib gnd 1.5f

@@ -62,22 +62,26 @@ varactor       tp tn vctrl vvar gnd                                             
 oscillator     tp tn c0 ... c6 f0 ... f79 vctrl vvar ib vco_en vcc vdd gnd         parent
 vco_buffer     tp tn op on ib vcc gnd                                              2.5 V
 div2_iq        ckp ckn ip in qp qn d2p d2n ib vcc gnd                              2.5 V
-div2           ckp ckn op on ib vcc gnd (parameter nx, tail scale)                 2.5 V
+div2           ckp ckn op on mp mn ib vcc gnd (parameter nx, tail scale)           2.5 V
 ref_rx         refp refn op on ib vcc gnd                                          2.5 V
 bbpd           dp dn ckp ckn qp qn ib vcc gnd                                      2.5 V
 cml2cmos       inp inn out ib vcc vdd gnd                                          2.5 V to 1.2 V
 pfd            ref fb en up dn vdd gnd                                             1.2 V
 cp             up dn vctrl vcm icp vdd gnd                                         1.2 V
 ptat           bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2    2.5 V, 1.2 V
-               ib_d3 ib_d4 ib_d5 icp vcm vvar vcc vdd gnd
-pll            refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_en vco_en       parent
+               ib_d3 ib_d4 ib_d5 ib_win ib_winc icp vcm vvar vcc vdd gnd
+pll            refp refn ip in qp qn clk_ref clk_fb bb win pfd_en bias_en vco_en   parent
                c0 ... c6 f0 ... f79 vcc vdd gnd
 =============  ==================================================================  ==========
 
 Code inputs (c0 to c6, f0 to f79, vco_en, en) are 1.2 V CMOS levels from the logic. A set
 bank bit switches its capacitor in and lowers the frequency. bb is 1 when the divided
-clock was already high at the reference edge, so the oscillator is fast. vctrl rises for
-UP pulses and the frequency rises with it.
+clock was already high at the reference edge, so the oscillator is fast. win is 1 while
+the reference edge falls within about 0.8 ns of clk_fb's rising edge, as it does in lock.
+vctrl rises for UP pulses and the frequency rises with it.
+
+div2's mp and mn are the outputs of its master latch. Only D5's pair is used, by the window
+flip-flop, and D2 to D4 leave theirs on nets of their own.
 
 The tank nets tp and tn sit at vcc through the coil's centre tap. Everything that hangs on
 the tank (banks, varactor, buffer input) is AC-coupled or sized for that level.
@@ -121,18 +125,54 @@ D5. An earlier version of the bench drove the feedback from an ideal source thro
 Taken at its own inputs, bbpd with the copy decides at +2.50, +2.49 and +1.08 ps of skew
 at typical, slow and fast, so what is left of the spread comes from the converters below.
 
+Window flip-flop
+----------------
+
+The window flip-flop gives the logic its phase window for loss of lock. It is a second
+instance of bbpd (xwin) with its own cml2cmos (xcwin), clocked by the same rp and rn as bbpd,
+and its data is D5's master latch (mp, mn). That latch takes the level which D5's output will
+take half a D5 input period later, so it leads fbp by a quarter of a feedback period, 0.8 ns
+at 312.5 MHz. It is high from 0.8 ns before fbp's rising edge to 0.8 ns after it. Sampled on
+the reference edge, win therefore reads 1 while the reference edge lies within about 0.8 ns of
+clk_fb's rising edge, as in lock, and 0 once the reference is further off. A 1 ns reference
+step must land outside the window at every corner, and 0.2 ns of phase error must stay inside.
+Both cells take bias outputs of their own from ptat (ib_win and ib_winc), sized like ib_bb and
+ib_bbc.
+
+The second clock replica on rp and rn slowed the reference edge there from 8.44 to 12.68 ps
+(-100 to +100 mV, sampler bench at typical). ref_rx now runs a 600 uA tail into 667 ohm loads,
+which keeps the 0.4 V swing and brings the edge back to 8.07 ps.
+
+The window bench (``make window``, or ``tclsh bench/pll.tcl window``) runs the sampler
+bench's deck, in which the window flip-flop and its converter hang on rp, rn and D5's master
+as in the analog top. A free pass lines the reference up with clk_fb at the PFD. The reference
+edge is then placed from -1.5 to +1.5 ns around clk_fb's rising edge in 0.25 ns steps, and
+twice more around each edge of the window in 30 ps and 6 ps steps, and win is read as the
+logic reads bb, half a reference period after the edge. An edge is the offset of clk_ref's
+rising edge from clk_fb's at which win changes level, negative for an early reference.
+
+=======  ================  ===============  ===========  ================  ================
+Corner   Early edge (ns)   Late edge (ns)   win in lock  Margin to a 1 ns  Margin beyond
+                                                         step (ns)         0.2 ns (ns)
+=======  ================  ===============  ===========  ================  ================
+WINDOW_ROWS
+=======  ================  ===============  ===========  ================  ================
+
+The figures are from ``signoff sim signoff/truquad.toml window --corner C`` (schematic),
+with each edge resolved to 6 ps. The margins are the smaller of the two sides.
+
 cml2cmos
 --------
 
-Three instances turn CML into 1.2 V CMOS: clk_ref from the reference, clk_fb from D5 and bb
-from the sampler. Each has input followers, an npn limiter (150 uA into 4 kOhm loads, so
+Four instances turn CML into 1.2 V CMOS: clk_ref from the reference, clk_fb from D5, bb
+from the sampler and win from the window flip-flop. Each has input followers, an npn limiter (150 uA into 4 kOhm loads, so
 0.6 V of swing), a follower into a 6 k over 11 k rppd divider with ratio-matched cap_cmim,
 an NMOS comparator with a PMOS mirror load, and two inverters. The limiter switches fully
 on the smallest CML input, so the delay does not follow the input amplitude. The clk_ref
 and clk_fb instances must match in delay within 5 ps, because any difference moves the
 PFD's zero against the sampler.
 
-The two converters see different edges. The reference comes from ref_rx's 1 kOhm loads
+The two converters see different edges. The reference comes from ref_rx's 667 ohm loads
 and the feedback from D5's latch, which is about three times slower through the middle of
 its swing. The delays below are from the free pass of the same sampler bench runs
 (schematic), measured from the differential zero crossing at the input to vdd/2 at the

@@ -35,7 +35,8 @@ Run                 What is simulated                                           
 ==================  =================================================================  ===================================
 settling run        ptat, ref_rx, bbpd, the three cml2cmos, pfd and cp on              locked (with the transistor run),
                     transistors, pll_ctrl co-simulated, the oscillator and dividers     settle_ns, pfd_offset_ps
-                    behavioural and fitted at the corner, about 470 ns
+                    behavioural and fitted at the corner, about 470 ns, with the
+                    window flip-flop as a load of the reference
 transistor run      the whole analog top on transistors with the codes held at the    locked (count and sign),
                     preset, five reference cycles in lock after pfd_en and ten after   step_error_pct (against the model)
                     the step
@@ -147,9 +148,9 @@ Sampler offset
 --------------
 
 ``tclsh bench/pll.tcl sampler`` finds bbpd's decision point against the PFD's zero
-(``bench/loop/sampler.sp``): ref_rx, bbpd and the three converters with ptat's bias, the divided
-clock at CML levels through D5's 1.2 kOhm as in the settling run, and the PFD and pump as the
-converters' load. A free pass finds where the feedback edges fall at the PFD. A second pass
+(``bench/loop/sampler.sp``): ref_rx, bbpd, the window flip-flop and the four converters with
+ptat's bias, the divided clock at CML levels through D5's 1.2 kOhm as in the settling run, and
+the PFD and pump as the converters' load. A free pass finds where the feedback edges fall at the PFD. A second pass
 moves the reference edge by a skew from -16 to +16 ps in 2 ps steps, taken alternately from both
 ends, and the logic's reading of bb half a period later gives the decision. The offset printed
 is midway between the latest feedback edge read as early and the earliest read as late, as a PFD

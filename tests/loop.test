@@ -383,6 +383,50 @@ test samples-1 {PFD error and bb half a period after each edge} -body {
     }
 } -result {{-3.0 1} {5.0 0} {-6.0 1}}
 
+# phase window
+
+test window-samples-1 {offset from the nearest feedback edge and win half a period on} -body {
+    set fb [edges 1e-9 5]
+    set ref [lmap edge [lrange $fb 0 3] offset {0 -0.9e-9 0.4e-9 1.2e-9} {expr {$edge + $offset}}]
+    set times [grid 0.5e-9 [expr {[lindex $fb end] + $::period}] 5e-12]
+    set win [lmap t $times {
+        set k [expr {int(floor(($t - 1e-9) / $::period))}]
+        expr {$k >= 0 && [lindex {1 0 1 0 0 0} $k] ? $::pll::vdd : 0.0}
+    }]
+    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] v(win) $win]
+    lmap sample [pll::window_samples $waves 1] {
+        lassign $sample offset bit
+        list [format %.2f [expr {$offset * 1e9}]] $bit
+    }
+} -result {{-0.90 0} {0.40 1} {1.20 0}}
+
+test window-edge-1 {both edges midway between the last reading inside and the first outside} -body {
+    set samples {{-1.0e-9 0} {-0.85e-9 0} {-0.75e-9 1} {0 1} {0.7e-9 1} {0.8e-9 0} {1.2e-9 0}}
+    lmap sign {-1 1} {
+        set edge [pll::window_edge [pll::window_side $samples 0 $sign] $sign]
+        format %.3f/%.0f [expr {[dict get $edge edge] * 1e9}] [expr {[dict get $edge resolution] * 1e12}]
+    }
+} -result {-0.800/100 0.750/100}
+
+test window-edge-2 {the same edges in either order of the samples} -body {
+    set samples {{0.9e-9 0} {-0.6e-9 1} {0.5e-9 1} {-0.9e-9 0}}
+    lmap order [list $samples [lreverse $samples]] {
+        format %.2f [expr {[dict get [pll::window_edge [pll::window_side $order 0 1] 1] edge] * 1e9}]
+    }
+} -result {0.70 0.70}
+
+test window-edge-3 {readings that overlap around an edge fail} -body {
+    pll::window_edge {{-0.9e-9 1} {-0.8e-9 0} {-0.7e-9 1}} -1
+} -returnCodes error -match glob -result {*around the early edge overlap from -0.800 to -0.900 ns}
+
+test window-edge-4 {win high at every offset fails} -body {
+    pll::window_edge {{0.5e-9 1} {1.0e-9 1} {1.5e-9 1}} 1
+} -returnCodes error -result {pll.tcl: win read 1 at every offset around the late edge}
+
+test window-side-1 {samples split at a middle offset} -body {
+    list [pll::window_side {{-2 0} {1 1} {3 0}} 1 -1] [pll::window_side {{-2 0} {1 1} {3 0}} 1 1]
+} -result {{{-2 0}} {{3 0}}}
+
 # Converter inputs crossing at edges from 1 ns, clk_ref refDelay and clk_fb fbDelay after them
 proc converter_waves {refDelay fbDelay} {
     set ref [edges 1e-9 4]

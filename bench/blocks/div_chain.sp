@@ -32,10 +32,10 @@ ibd5 vcc_d5 ib_d5 100u
 * chain
 xbuf tp tn ckp ckn ib_buf vcc_buf 0 vco_buffer
 xd1 ckp ckn ip in qp qn d2p d2n ib_d1 vcc_d1 0 div2_iq
-xd2 d2p d2n d3p d3n ib_d2 vcc_d2 0 div2 nx=4
-xd3 d3p d3n d4p d4n ib_d3 vcc_d3 0 div2 nx=3
-xd4 d4p d4n d5p d5n ib_d4 vcc_d4 0 div2 nx=2
-xd5 d5p d5n fbp fbn ib_d5 vcc_d5 0 div2 nx=2
+xd2 d2p d2n d3p d3n d2mp d2mn ib_d2 vcc_d2 0 div2 nx=4
+xd3 d3p d3n d4p d4n d3mp d3mn ib_d3 vcc_d3 0 div2 nx=3
+xd4 d4p d4n d5p d5n d4mp d4mn ib_d4 vcc_d4 0 div2 nx=2
+xd5 d5p d5n fbp fbn d5mp d5mn ib_d5 vcc_d5 0 div2 nx=2
 
 * routing between blocks
 crckp ckp 0 5f

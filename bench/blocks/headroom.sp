@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 
 * bias from ptat, switched branches on
 venable bias_en 0 {vdd}
-xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc
 + icp vcm vvar vcc vdd 0 ptat
 xqvco ib_vco ib_vco 0 0 npn13G2 Nx=1
 xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -34,10 +34,10 @@ rrefn refn_source refn 50
 * divider chain
 xbuf tp tn ckp ckn ib_buf vcc 0 vco_buffer
 xd1 ckp ckn ip in qp qn d2p d2n ib_d1 vcc 0 div2_iq
-xd2 d2p d2n d3p d3n ib_d2 vcc 0 div2 nx=4
-xd3 d3p d3n d4p d4n ib_d3 vcc 0 div2 nx=3
-xd4 d4p d4n d5p d5n ib_d4 vcc 0 div2 nx=2
-xd5 d5p d5n fbp fbn ib_d5 vcc 0 div2 nx=2
+xd2 d2p d2n d3p d3n d2mp d2mn ib_d2 vcc 0 div2 nx=4
+xd3 d3p d3n d4p d4n d3mp d3mn ib_d3 vcc 0 div2 nx=3
+xd4 d4p d4n d5p d5n d4mp d4mn ib_d4 vcc 0 div2 nx=2
+xd5 d5p d5n fbp fbn d5mp d5mn ib_d5 vcc 0 div2 nx=2
 
 * reference path and sampler
 xrx refp refn rp rn ib_rx vcc 0 ref_rx

@@ -9,7 +9,7 @@ vsupply_dd vdd 0 pwl(0 0 100n {vdd})
 venable enable_source 0 pwl(0 0 200n 0 200.1n {vdd})
 renable enable_source bias_en 50
 
-xptat bias_en rx ck fb bb bbc vco buf d1 d2 d3 d4 d5 icp vcm vvar vcc vdd 0 ptat
+xptat bias_en rx ck fb bb bbc vco buf d1 d2 d3 d4 d5 win winc icp vcm vvar vcc vdd 0 ptat
 
 * block mirror input, one npn13G2 diode over 1 kohm
 .subckt mirror_load in
@@ -29,6 +29,8 @@ xload_d2 d2 mirror_load
 xload_d3 d3 mirror_load
 xload_d4 d4 mirror_load
 xload_d5 d5 mirror_load
+xload_win win mirror_load
+xload_winc winc mirror_load
 
 * pump reference diode
 vsense_icp pump icp 0
@@ -59,6 +61,8 @@ meas tran ib_d2 avg i(v.xload_d2.vsense) from=1.4u to=1.5u
 meas tran ib_d3 avg i(v.xload_d3.vsense) from=1.4u to=1.5u
 meas tran ib_d4 avg i(v.xload_d4.vsense) from=1.4u to=1.5u
 meas tran ib_d5 avg i(v.xload_d5.vsense) from=1.4u to=1.5u
+meas tran ib_win avg i(v.xload_win.vsense) from=1.4u to=1.5u
+meas tran ib_winc avg i(v.xload_winc.vsense) from=1.4u to=1.5u
 meas tran icp avg i(vsense_icp) from=1.4u to=1.5u
 meas tran vcm_final avg v(vcm) from=1.4u to=1.5u
 meas tran vvar_final avg v(vvar) from=1.4u to=1.5u
@@ -71,7 +75,7 @@ meas tran icp_off find i(vsense_icp) at=195n
 meas tran ib_rx_early find i(v.xload_rx.vsense) at=195n
 
 * a failed measurement leaves no vector, so the deck stops here
-let outputs = ib_rx + ib_ck + ib_fb + ib_bb + ib_bbc + ib_vco + ib_buf + ib_d1 + ib_d2 + ib_d3 + ib_d4 + ib_d5
+let outputs = ib_rx + ib_ck + ib_fb + ib_bb + ib_bbc + ib_vco + ib_buf + ib_d1 + ib_d2 + ib_d3 + ib_d4 + ib_d5 + ib_win + ib_winc
 let icc = -icc_supply
 let icc_own = icc - outputs
 let idd_own = -idd_supply - icp
@@ -87,6 +91,8 @@ echo "ib_d2 = $&ib_d2"
 echo "ib_d3 = $&ib_d3"
 echo "ib_d4 = $&ib_d4"
 echo "ib_d5 = $&ib_d5"
+echo "ib_win = $&ib_win"
+echo "ib_winc = $&ib_winc"
 echo "icp = $&icp"
 echo "vcm = $&vcm_final"
 echo "vvar = $&vvar_final"

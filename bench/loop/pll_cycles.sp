@@ -19,7 +19,7 @@ vbias bias_en 0 {vdd}
 vvco vco_en 0 {vdd}
 
 * analog top
-xpll refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_en vco_en
+xpll refp refn ip in qp qn clk_ref clk_fb bb win pfd_en bias_en vco_en
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
@@ -34,8 +34,9 @@ cin in 0 100f
 cqp qp 0 100f
 cqn qn 0 100f
 
-* load of the logic's bb input
+* loads of the logic's bb and win inputs
 xbbload bb_load bb dvdd 0 sg13g2_inv_1
+xwinload win_load win dvdd 0 sg13g2_inv_1
 
 * start from a small imbalance of the tank
 .ic v(xpll.tp)={vcc+0.02} v(xpll.tn)={vcc-0.02}

@@ -19,7 +19,7 @@ vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
 * bias, on from the start as the sequencer leaves it after its wait, with the mirror inputs
 * of the blocks that the model stands in for. The logic's own bias_en drives nothing here.
 vbias bias_on 0 {vdd}
-xptat bias_on ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
+xptat bias_on ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc
 + icp vcm vvar vcc vdd 0 ptat
 xqvco ib_vco ib_vco 0 0 npn13G2 Nx=1
 xqbuf ib_buf ib_buf 0 0 npn13G2 Nx=1
@@ -61,6 +61,15 @@ xbb fbp fbn rp rn bbp bbn ib_bb vcc 0 bbpd
 xcref rp rn clk_ref ib_ck vcc vdd 0 cml2cmos
 xcfb fbp fbn clk_fb ib_fb vcc vdd 0 cml2cmos
 xcbb bbp bbn bb ib_bbc vcc vdd 0 cml2cmos
+
+* window flip-flop, a load of rp and rn only
+* D5's master latch is behavioural here, so the data pair is held at a high level. The
+* reference sees only the clock replica's pair, which the data level does not move, and the
+* held data spares the run the latches' switching. Its converter is left out and its bias
+* output goes into a mirror diode.
+vwin_low win_dn 0 {vcc-0.4}
+xwin vcc win_dn rp rn window_p window_n ib_win vcc 0 bbpd
+xqwinc ib_winc ib_winc 0 0 npn13G2 Nx=1
 
 * proportional path
 xpfd clk_ref clk_fb pfd_en up dn vdd 0 pfd

@@ -21,7 +21,7 @@ vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
 * analog top and logic. The bias is on from the start, as the sequencer leaves it after its
 * wait, and the logic's own bias_en drives nothing here.
 vbias bias_on 0 {vdd}
-xpll refp refn ip in qp qn clk_ref clk_fb bb pfd_en bias_on vco_en
+xpll refp refn ip in qp qn clk_ref clk_fb bb win pfd_en bias_on vco_en
 + c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31

@@ -13,7 +13,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 vrst rst_n 0 pwl(0 0 105n 0 105.05n {vdd} 105.5n {vdd} 105.55n 0 120n 0 120.05n {vdd})
 
 * always-on path
-xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc
 + icp vcm vvar vcc vdd 0 ptat
 xrx refp refn rp rn ib_rx vcc 0 ref_rx
 xcref rp rn clk_ref ib_ck vcc vdd 0 cml2cmos
@@ -32,6 +32,8 @@ xqd2 ib_d2 ib_d2 0 0 npn13G2 Nx=1
 xqd3 ib_d3 ib_d3 0 0 npn13G2 Nx=1
 xqd4 ib_d4 ib_d4 0 0 npn13G2 Nx=1
 xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
+xqwin ib_win ib_win 0 0 npn13G2 Nx=1
+xqwinc ib_winc ib_winc 0 0 npn13G2 Nx=1
 xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * logic, with the feedback clock and bb idle

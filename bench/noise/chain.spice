@@ -1,7 +1,7 @@
 * Bias, divider chain, reference path and converters shared by the chain decks
 
 * bias
-xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc
 + icp vcm vvar vcc vdd 0 ptat
 xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -9,12 +9,14 @@ xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.6
 vtune vctrl vcm 0
 
 * divider chain
+* The master latch nets take the names of the latch nodes inside each divider (xd2.mp and
+* so on), because the noise budget reads them under those names.
 xbuf tp tn ckp ckn ib_buf vcc 0 vco_buffer
 xd1 ckp ckn ip in qp qn d2p d2n ib_d1 vcc 0 div2_iq
-xd2 d2p d2n d3p d3n ib_d2 vcc 0 div2 nx=4
-xd3 d3p d3n d4p d4n ib_d3 vcc 0 div2 nx=3
-xd4 d4p d4n d5p d5n ib_d4 vcc 0 div2 nx=2
-xd5 d5p d5n fbp fbn ib_d5 vcc 0 div2 nx=2
+xd2 d2p d2n d3p d3n xd2.mp xd2.mn ib_d2 vcc 0 div2 nx=4
+xd3 d3p d3n d4p d4n xd3.mp xd3.mn ib_d3 vcc 0 div2 nx=3
+xd4 d4p d4n d5p d5n xd4.mp xd4.mn ib_d4 vcc 0 div2 nx=2
+xd5 d5p d5n fbp fbn xd5.mp xd5.mn ib_d5 vcc 0 div2 nx=2
 cl_ip ip 0 100f
 cl_in in 0 100f
 cl_qp qp 0 100f

@@ -24,10 +24,12 @@ cw_ckp_b ckp_b 0 5f
 cw_ckn_b ckn_b 0 5f
 
 * D1 with its I and Q loads and D2
+* The master latch nets keep the names of the latch nodes inside each divider (xd1_d2.mp and
+* so on), because the pins below name them so.
 vd1_p ckp_1 0 dc {d1_p_0} ac 1
 vd1_n ckn_1 0 dc {d1_n_0}
 xd1 ckp_1 ckn_1 ip_1 in_1 qp_1 qn_1 d2p_1 d2n_1 ib_d1 vcc 0 div2_iq
-xd1_d2 d2p_1 d2n_1 d3p_1 d3n_1 ibl5 vcc 0 div2 nx=4
+xd1_d2 d2p_1 d2n_1 d3p_1 d3n_1 xd1_d2.mp xd1_d2.mn ibl5 vcc 0 div2 nx=4
 cl_ip_1 ip_1 0 100f
 cl_in_1 in_1 0 100f
 cl_qp_1 qp_1 0 100f

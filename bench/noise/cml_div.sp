@@ -24,27 +24,29 @@ vrest_p rest_p 0 {vcc-0.1}
 vrest_n rest_n 0 {vcc-0.3}
 
 * D2 to D5, each loaded by the next
+* The master latch nets keep the names of the latch nodes inside each divider (xd2.mp and
+* so on), because the pins below name them so.
 vd2_p d2p_2 0 dc {d2_p_0} ac 1
 vd2_n d2n_2 0 dc {d2_n_0}
-xd2 d2p_2 d2n_2 d3p_2 d3n_2 ib_d2 vcc 0 div2 nx=4
-xd2_d3 d3p_2 d3n_2 d4p_2 d4n_2 ibl6 vcc 0 div2 nx=3
+xd2 d2p_2 d2n_2 d3p_2 d3n_2 xd2.mp xd2.mn ib_d2 vcc 0 div2 nx=4
+xd2_d3 d3p_2 d3n_2 d4p_2 d4n_2 xd2_d3.mp xd2_d3.mn ibl6 vcc 0 div2 nx=3
 cw_d3p_2 d3p_2 0 5f
 cw_d3n_2 d3n_2 0 5f
 vd3_p d3p_3 0 dc {d3_p_0} ac 1
 vd3_n d3n_3 0 dc {d3_n_0}
-xd3 d3p_3 d3n_3 d4p_3 d4n_3 ib_d3 vcc 0 div2 nx=3
-xd3_d4 d4p_3 d4n_3 d5p_3 d5n_3 ibl7 vcc 0 div2 nx=2
+xd3 d3p_3 d3n_3 d4p_3 d4n_3 xd3.mp xd3.mn ib_d3 vcc 0 div2 nx=3
+xd3_d4 d4p_3 d4n_3 d5p_3 d5n_3 xd3_d4.mp xd3_d4.mn ibl7 vcc 0 div2 nx=2
 cw_d4p_3 d4p_3 0 5f
 cw_d4n_3 d4n_3 0 5f
 vd4_p d4p_4 0 dc {d4_p_0} ac 1
 vd4_n d4n_4 0 dc {d4_n_0}
-xd4 d4p_4 d4n_4 d5p_4 d5n_4 ib_d4 vcc 0 div2 nx=2
-xd4_d5 d5p_4 d5n_4 fbp_4 fbn_4 ibl8 vcc 0 div2 nx=2
+xd4 d4p_4 d4n_4 d5p_4 d5n_4 xd4.mp xd4.mn ib_d4 vcc 0 div2 nx=2
+xd4_d5 d5p_4 d5n_4 fbp_4 fbn_4 xd4_d5.mp xd4_d5.mn ibl8 vcc 0 div2 nx=2
 cw_d5p_4 d5p_4 0 5f
 cw_d5n_4 d5n_4 0 5f
 vd5_p d5p_5 0 dc {d5_p_0} ac 1
 vd5_n d5n_5 0 dc {d5_n_0}
-xd5 d5p_5 d5n_5 fbp_5 fbn_5 ib_d5 vcc 0 div2 nx=2
+xd5 d5p_5 d5n_5 fbp_5 fbn_5 xd5.mp xd5.mn ib_d5 vcc 0 div2 nx=2
 xd5_bb fbp_5 fbn_5 rest_p rest_n bbp_5 bbn_5 ibl9 vcc 0 bbpd
 xd5_c fbp_5 fbn_5 clk_fb_5 ibl10 vcc vdd 0 cml2cmos
 cw_fbp_5 fbp_5 0 5f

@@ -10,7 +10,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ven bias_en 0 {vdd}
 vvco vco_en 0 {vdd}
-xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc
 + icp vcm vvar vcc vdd 0 ptat
 xmcp icp icp vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

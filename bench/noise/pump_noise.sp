@@ -6,7 +6,7 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ven bias_en 0 {vdd}
-xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5
+xptat bias_en ib_rx ib_ck ib_fb ib_bb ib_bbc ib_vco ib_buf ib_d1 ib_d2 ib_d3 ib_d4 ib_d5 ib_win ib_winc
 + icp vcm vvar vcc vdd 0 ptat
 rb_rx ib_rx 0 10k
 rb_ck ib_ck 0 10k
@@ -20,6 +20,8 @@ rb_d2 ib_d2 0 10k
 rb_d3 ib_d3 0 10k
 rb_d4 ib_d4 0 10k
 rb_d5 ib_d5 0 10k
+rb_win ib_win 0 10k
+rb_winc ib_winc 0 10k
 
 .csparam vdd_level={vdd}
 
