@@ -8,7 +8,7 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 sampler window review-dr8 clean
+.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
 
 all: models cosim
 
@@ -65,8 +65,9 @@ logic-sweep: all
 	signoff sim $(CONFIG) logic_sweep --corner typ
 
 # Review cases of the model at the corner's fits (DR1: Kvp and ripple-pole extremes; DR2: lowest
-# jitter with the lowest Kvp and the largest fine step). The results are kept in build/review.
-review-dr1 review-dr2: review-%: all
+# jitter with the lowest Kvp and the largest fine step; R3: sampler skew of -10 and +10 ps). The
+# results are kept in build/review.
+review-dr1 review-dr2 review-r3: review-%: all
 	@mkdir -p build/review
 	-PLL_REVIEW=$* signoff sim $(CONFIG) model --corner $(CORNER)
 	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/$*_$(CORNER).txt

@@ -352,6 +352,7 @@ proc pll::logic_parameters {osc pump} {
     # The logic takes bb half a reference period after the sampler's edge, so any sampler
     # delay below 1.6 ns gives the same decisions.
     dict set parameters tbb 100e-12
+    dict set parameters skew 0.0
 
     # CML levels of the behavioural divided clock in the settling run
     dict set parameters vtop $vcc
@@ -1556,7 +1557,8 @@ proc pll::model_lock {run waves} {
 }
 
 # Review cases at the corner's fits: DR1 forces Kvp and the ripple pole to the ends of their
-# budgets, DR2 runs at the lowest sampler jitter with the lowest Kvp and the largest fine step.
+# budgets, DR2 runs at the lowest sampler jitter with the lowest Kvp and the largest fine step,
+# and R3 skews the sampler by 10 ps either way against the PFD.
 proc pll::model_review {review parameters} {
     set r [dict get $parameters r]
     set cases [dict create \
@@ -1564,12 +1566,13 @@ proc pll::model_review {review parameters} {
                  pole_45 [list cr [expr {1 / (2 * acos(-1) * $r * 45e6)}]] \
                  pole_67 [list cr [expr {1 / (2 * acos(-1) * $r * 67e6)}]]] \
         dr2 [dict create kvp_350 {kvp 350e6} step_1.6 {kfine -1.6e6} \
-                 kvp_350_step_1.6 {kvp 350e6 kfine -1.6e6}]]
+                 kvp_350_step_1.6 {kvp 350e6 kfine -1.6e6}] \
+        r3 [dict create skew_-10 {skew -10e-12} skew_+10 {skew 10e-12}]]
     set names {}
     set runs {}
     foreach set $review {
         if {![dict exists $cases $set]} {
-            error "pll.tcl: PLL_REVIEW names no review case set: $set (dr1 or dr2)"
+            error "pll.tcl: PLL_REVIEW names no review case set: $set (dr1, dr2 or r3)"
         }
         dict for {name overrides} [dict get $cases $set] {
             lappend names [list $set $name $overrides]

@@ -51,10 +51,13 @@ the item of ``signoff/pending`` under which it still waits.
      - lol on a 32-cycle clamp, a count error above 2, or a run longer than 512 decisions.
      - Logic bench (model): 20 us of noiseless tracking at fc = 3.0 MHz (longest run 196) and a 40 ps
        step there (longest run 204) raise no lol, and a 5 MHz oscillator step raises lol 1.67
-       us after it. A 1 ns reference step raises none, because the proportional path pulls it
-       in with runs of at most 80 decisions and the count stays within one. A quarter-period
-       phase window beside bbpd would see it, and waits for the review of that change (pending
-       ``review_dr4``).
+       us after it. A 1 ns reference step is pulled in by the proportional path with runs of at
+       most 80 decisions and the count within one, so none of those rules sees it. The phase
+       window below sees it: in the logic bench (model) a 1 ns step raises the window's lol at
+       7.33 us (late reference) and 7.32 us (early reference), the sequence stays in TRACK,
+       lock is qualified again at 8.56 and 8.55 us, and the rule arms again at 8.57 us. The
+       20 us tracking, 40 ps and 5 MHz cases, DR3, DR12, DR14, R2 and the cold start raise no
+       window lol and arm the rule (logic bench at typical, model).
    * - DR5
      - A count over 128 or 256 reference cycles resolves 78 or 39 MHz against an 18 MHz band, so
        the search could leave 96 MHz, beyond the fine reach and sometimes beyond the varactor.
@@ -65,8 +68,9 @@ the item of ``signoff/pending`` under which it still waits.
        count phases: worst residuals 22.6 and -21.9 MHz, with the correction window counted two
        codes slower than the search's result (26.2 and -26.5 MHz before that change). Denser
        sweeps of 1536 runs at 16.5, 18 and 21 MHz left 22.6, 19.3 and 22.3 MHz. ``make
-       logic-sweep`` around the model (32 runs) left at most 21.4 MHz before the change and has
-       not been run since. Model lock_us at every corner.
+       logic-sweep`` around the model (32 runs at band steps of 16.5 and 21 MHz) left at most
+       16.8 MHz and no run outside the fine reach (commit b39720c), against 21.4 MHz before the
+       change. Model lock_us at every corner.
    * - DR6
      - bias_en came from the logic, whose clock passes through blocks that bias_en fed, so
        nothing could ever raise it.
@@ -96,9 +100,13 @@ the item of ``signoff/pending`` under which it still waits.
      - Loop bench: presets come from a free-running pass of the transistor deck with the same step.
        The sampler's decision point is measured by its own deck (``make sampler``): +0.92, -1.21
        and +0.48 ps at typical, slow and fast since the reference reaches bbpd's clock through a
-       copy of its master latch (schematic). ``make review-dr8`` holds the preset case and a
-       planted slip in bbpd that moves the decision at slow to +6.70 ps (sampler bench on a
-       patched copy). Neither loop case has been run (pending ``review_dr8``).
+       copy of its master latch (schematic). ``make review-dr8`` runs two planted slips at slow
+       on copies of commit b39720c (schematic). With the settling run's fine preset 2 MHz off,
+       the loop bench still reads locked, with pfd_offset_ps -7.07 (+1.85 without the slip),
+       settle_ns 89.1 and step_error_pct 13.2. The slip in bbpd's clock replica moves the
+       decision to +6.70 ps (sampler bench), but its loop run stopped at 164 ns of the settling
+       run with a time step too small in ptat's start-up sense device, so that case has no loop
+       figure (pending ``review_dr8``).
    * - DR9
      - The kit's flip-flop clears in 0.2 to 0.5 ns, so a 100 to 200 ps reset pulse was
        impossible, and the spur budget assumed one.
@@ -228,8 +236,9 @@ feedback edge. A reviewer with only the specification and the plan worked cases 
 The first reading after a 1 ns step of either sign falls outside the window at every fc,
 corner and reference frequency, jitter, supply pushing, the 5 MHz step and the acquisition
 limit cycles stay far inside it, and capture beside bb meets timing at 320.3 MHz. No rule
-from the PFD's pulses or the sampler alone serves. The review asks for five amendments
-before the change is built, and it has not been built yet (pending ``review_dr4``).
+from the PFD's pulses or the sampler alone serves. The review asked for five amendments
+before the change was built, and the window was then built with all five (the register map
+gives the PHASE register and the CTRL bits).
 
 .. list-table::
    :header-rows: 1

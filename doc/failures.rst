@@ -364,6 +364,24 @@ Model runs reported no CPU time.
   "Transient analysis time", so every model run showed "?". The model bench reads the transient
   lines itself.
 
+Count-error test taken by the window.
+  With the phase window in pll_ctrl, the Icarus count-error test's 60 MHz jump walks the phase
+  by 19 ps a reference cycle, so the window raised lol before the count rule could. That test
+  already blinds the sampler, and it now holds win high as well.
+
+Preset cases flagged a healthy window.
+  A preset case holds the target's coarse code through the band search, so the phase never
+  walked and win read one level there, which sets the search fault. The logic bench now moves
+  the model's oscillator one band (18 MHz) off while pfd_en is low in preset cases.
+
+Window arming after a lol.
+  Read literally, the arming rule wants every win reading high through the lock qualification.
+  After a real 1 ns step, lock is qualified again about 64 clk_ctrl cycles after the event while
+  win still reads low for about the first 20, so every true event would have set the lock
+  fault. This was found by working the timing through before the run. The rule now demands a
+  clean qualification only at the first lock after a search, and after a lol it arms again once
+  64 clean cycles have passed.
+
 Noise budget
 ------------
 

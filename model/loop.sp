@@ -45,7 +45,13 @@ areset [dboth denb] dreset resetor
 .model resetor d_or(rise_delay=1p fall_delay=1p)
 
 * sampler
-asample dfb dref NULL NULL dbb NULL sampleflop
+* skew is the feedback's lag at the PFD where the sampler balances. A positive skew delays the
+* reference into the sampler and a negative one the feedback, each on top of a 1 ps floor.
+askewref dref dref_bb skewref
+.model skewref d_buffer(rise_delay={1p+max(skew,0)} fall_delay={1p+max(skew,0)})
+askewfb dfb dfb_bb skewfb
+.model skewfb d_buffer(rise_delay={1p+max(-skew,0)} fall_delay={1p+max(-skew,0)})
+asample dfb_bb dref_bb NULL NULL dbb NULL sampleflop
 .model sampleflop d_dff(clk_delay={tbb-1p} reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
 * phase window
