@@ -215,7 +215,10 @@ the item of ``signoff/pending`` under which it still waits.
        than 20 ps late, in both of its runs, and reports the range of PFD error over which bb
        read 0 and 1. The spur bench sweeps the skew at every corner.
      - Loop bench polarity check in both runs, and the spur bench sweeps the sampler skew over +-10 ps
-       at every corner. The model does not take the skew yet (pending ``review_r3``).
+       at every corner. ``make review-r3`` runs the model's phase transfer with the sampler skewed
+       by -10 and +10 ps against the PFD: 4.79 and 4.66 MHz of bandwidth with 0.02 and 0 dB of
+       peaking at typical (model, commit f164f83), against 4.74 MHz and 0 dB without skew in the
+       CI sign-off run of bc1de25.
    * - R4
      - A 1 MHz supply step in lock leaves about 4 ps of PFD offset, far above the sampler's
        jitter, so every decision has one sign for about 1,500 decisions and lol fires while
