@@ -1241,17 +1241,31 @@ proc pll::window_side {samples middle sign} {
     return $side
 }
 
-# Reference edges at the given offsets from clk_fb's rising edges. The warm edges take the
-# first offset, because a reference edge less than a period after one before it can end its
-# low phase too soon for the converter to pass it.
+# Reference edges at the given offsets from clk_fb's rising edges. The warm edges stay in
+# lock, as in the free pass, so that D5 starts as it did there, and a period is left out after
+# them, because a reference edge less than a period after the one before can end its low phase
+# too soon for the converter to pass it.
 proc pll::window_edges_at {shift warm offsets} {
-    set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $offsets]}]]
-    set index 0
-    foreach offset [concat [lrepeat $warm [lindex $offsets 0]] $offsets] {
-        lset edges $index [expr {[lindex $edges $index] + $offset}]
-        incr index
+    set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + 1 + [llength $offsets]}]]
+    set placed [lrange $edges 0 $warm-1]
+    foreach edge [lrange $edges $warm+1 end] offset $offsets {
+        lappend placed [expr {$edge + $offset}]
     }
-    return $edges
+    return $placed
+}
+
+# Offsets read back from a run, checked against those placed. D5 can start in either phase,
+# and in the other one every offset would be half a feedback period off.
+proc pll::window_placed {samples offsets} {
+    if {[llength $samples] != [llength $offsets]} {
+        error "pll.tcl: the window run gave [llength $samples] readings for [llength $offsets] reference edges"
+    }
+    foreach sample $samples offset $offsets {
+        if {abs([lindex $sample 0] - $offset) > 0.1e-9} {
+            error "pll.tcl: a reference edge placed [format %.3f [expr {$offset * 1e9}]] ns from clk_fb's edge fell at [format %.3f [expr {[lindex $sample 0] * 1e9}]] ns"
+        }
+    }
+    return $samples
 }
 
 # The window flip-flop's edges: a free pass lines the sources up at the PFD, a coarse sweep of
@@ -1262,6 +1276,10 @@ proc pll::window_mode {} {
     variable fref
     set period [expr {1.0 / $fref}]
     set warm 2
+
+    # win is read half a period after clk_ref's edge, and at slow clk_ref comes 0.35 ns after
+    # the source's edge, so every run goes on for three quarters of a period after the last.
+    set tail [expr {0.75 * $period}]
     lassign [sampler_pass window_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]] free options
     set errors [lmap sample [sampler_samples $free 1] {lindex $sample 0}]
     set shift [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
@@ -1271,8 +1289,8 @@ proc pll::window_mode {} {
         lappend offsets [expr {$index * 0.25e-9}]
     }
     set edges [window_edges_at $shift $warm $offsets]
-    set coarse [window_samples [lindex [sampler_pass window_coarse $edges \
-        [expr {[lindex $edges end] + 0.6 * $period}] [list $options]] 0] $warm]
+    set coarse [window_placed [window_samples [lindex [sampler_pass window_coarse $edges \
+        [expr {[lindex $edges end] + $tail}] [list $options]] 0] $warm] $offsets]
     set lock ""
     foreach sample $coarse {
         lassign $sample offset bit
@@ -1286,7 +1304,7 @@ proc pll::window_mode {} {
     set early [window_edge [window_side $coarse 0 -1] -1]
     set late [window_edge [window_side $coarse 0 1] 1]
 
-    foreach {span spacing} {150e-12 30e-12 24e-12 6e-12} {
+    foreach {span spacing} {120e-12 40e-12 30e-12 10e-12} {
         set offsets {}
         foreach centre [list [dict get $early edge] [dict get $late edge]] {
             foreach skew [sweep_skews $span $spacing] {
@@ -1295,8 +1313,8 @@ proc pll::window_mode {} {
         }
         set edges [window_edges_at $shift $warm $offsets]
         set name window_sweep_[expr {int(round($spacing * 1e12))}]ps
-        set samples [window_samples [lindex [sampler_pass $name $edges \
-            [expr {[lindex $edges end] + 0.6 * $period}] [list $options]] 0] $warm]
+        set samples [window_placed [window_samples [lindex [sampler_pass $name $edges \
+            [expr {[lindex $edges end] + $tail}] [list $options]] 0] $warm] $offsets]
         set middle [expr {([dict get $early edge] + [dict get $late edge]) / 2}]
         set early [window_edge [window_side $samples $middle -1] -1]
         set late [window_edge [window_side $samples $middle 1] 1]

@@ -125,6 +125,26 @@ D5. An earlier version of the bench drove the feedback from an ideal source thro
 Taken at its own inputs, bbpd with the copy decides at +2.50, +2.49 and +1.08 ps of skew
 at typical, slow and fast, so what is left of the spread comes from the converters below.
 
+Both columns were taken before the window flip-flop was added. With it in the deck, and
+ref_rx at 600 uA, the sampler bench stops at typical (schematic). Its 8 ps sweep puts the point between
+-7.86 and +0.06 ps, and its 2 ps sweep around -3.9 ps then reads 1 at every skew up to
++1.98 ps. bbpd tends to repeat its last decision, and the sweep does not allow for that. We
+ran the sampler deck at typical by hand, from the bench's own run folders, with each probe
+edge after a reference edge 20 ps late (bb reads 1) or 20 ps early (bb reads 0), in 1 ps
+steps of PFD error (schematic). The first row is the deck of commit 219cc23.
+
+=================================  ======================  ======================
+Deck                               Point after a 0 (ps)    Point after a 1 (ps)
+=================================  ======================  ======================
+without the window flip-flop       +0.02 to +1.03          +3.06 to +4.06
+with the window flip-flop          -0.95 to +0.07          +2.09 to +3.10
+=================================  ======================  ======================
+
+The window flip-flop moves the point by about 1 ps toward an early feedback and leaves the
+band of 2 to 3 ps between the two readings as it was. Every reading stays within +-5 ps at
+typical. At slow the sampler bench gives -2.83 ps, resolved to 2.06
+ps, against -1.21 ps before. The bench was not run at fast with the window flip-flop.
+
 Window flip-flop
 ----------------
 
@@ -140,14 +160,17 @@ Both cells take bias outputs of their own from ptat (ib_win and ib_winc), sized 
 ib_bbc.
 
 The second clock replica on rp and rn slowed the reference edge there from 8.44 to 12.68 ps
-(-100 to +100 mV, sampler bench at typical). ref_rx now runs a 600 uA tail into 667 ohm loads,
-which keeps the 0.4 V swing and brings the edge back to 8.07 ps.
+(-100 to +100 mV, free pass of the sampler bench at typical, schematic). ref_rx now runs a
+600 uA tail into 667 ohm loads, which keeps the 0.4 V swing and brings the edge back to
+8.07 ps in the same pass. With the window flip-flop, its converter and the larger tail, the
+power bench gives 78.85 mW at typical (schematic), against 73.7 mW in the CI sign-off run of
+bc1de25.
 
 The window bench (``make window``, or ``tclsh bench/pll.tcl window``) runs the sampler
 bench's deck, in which the window flip-flop and its converter hang on rp, rn and D5's master
 as in the analog top. A free pass lines the reference up with clk_fb at the PFD. The reference
 edge is then placed from -1.5 to +1.5 ns around clk_fb's rising edge in 0.25 ns steps, and
-twice more around each edge of the window in 30 ps and 6 ps steps, and win is read as the
+twice more around each edge of the window in 40 ps and 10 ps steps, and win is read as the
 logic reads bb, half a reference period after the edge. An edge is the offset of clk_ref's
 rising edge from clk_fb's at which win changes level, negative for an early reference.
 
@@ -155,11 +178,17 @@ rising edge from clk_fb's at which win changes level, negative for an early refe
 Corner   Early edge (ns)   Late edge (ns)   win in lock  Margin to a 1 ns  Margin beyond
                                                          step (ns)         0.2 ns (ns)
 =======  ================  ===============  ===========  ================  ================
-WINDOW_ROWS
+typ      -0.798            +0.800           1            0.200             0.598
+slow     -0.798            +0.800           1            0.200             0.598
+fast     -0.800            +0.797           1            0.200             0.597
 =======  ================  ===============  ===========  ================  ================
 
 The figures are from ``signoff sim signoff/truquad.toml window --corner C`` (schematic),
-with each edge resolved to 6 ps. The margins are the smaller of the two sides.
+with each edge resolved to 10 ps. The margins are the smaller of the two sides. The typical
+run was made while each run still ended 0.6 of a period after its last reference edge rather
+than 0.75, which cost slow its last reading. At typical every reading fell inside the shorter
+runs. The width is half of D5's input period, which the bench drives from a fixed source, so
+the corners move the edges by a few ps only.
 
 cml2cmos
 --------
@@ -188,6 +217,11 @@ typ      247.56          245.98         -1.58                   8.44 and 22.73
 slow     347.43          343.74         -3.70                   8.15 and 20.32
 fast     187.72          187.13         -0.59                   9.03 and 20.81
 =======  ==============  =============  ======================  ============================
+
+With the window flip-flop in the deck and ref_rx at 600 uA, the free pass at typical gives
+247.50 ps (clk_ref) and 245.76 ps (clk_fb), -1.74 ps between them, and input edges of 8.07
+and 23.23 ps (sampler bench, schematic). At slow the same pass gives 347.23 and
+343.40 ps, -3.83 ps between them, and input edges of 7.75 and 22.94 ps.
 
 Drawing rules for the schematics
 --------------------------------

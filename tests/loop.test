@@ -423,6 +423,22 @@ test window-edge-4 {win high at every offset fails} -body {
     pll::window_edge {{0.5e-9 1} {1.0e-9 1} {1.5e-9 1}} 1
 } -returnCodes error -result {pll.tcl: win read 1 at every offset around the late edge}
 
+test window-edges-1 {warm edges in lock, a period left out, then the offsets} -body {
+    lmap edge [pll::window_edges_at 0.2e-9 2 {-1.5e-9 0.5e-9}] {format %.2f [expr {$edge * 1e9}]}
+} -result {2.20 5.40 10.30 15.50}
+
+test window-placed-1 {offsets read back as placed pass} -body {
+    pll::window_placed {{-1.502e-9 0} {0.498e-9 1}} {-1.5e-9 0.5e-9}
+} -result {{-1.502e-9 0} {0.498e-9 1}}
+
+test window-placed-2 {offsets half a period off fail} -body {
+    pll::window_placed {{0.1e-9 1} {0.35e-9 1}} {-1.5e-9 -1.25e-9}
+} -returnCodes error -result {pll.tcl: a reference edge placed -1.500 ns from clk_fb's edge fell at 0.100 ns}
+
+test window-placed-3 {a missing reading fails} -body {
+    pll::window_placed {{0.1e-9 1}} {0.1e-9 0.2e-9}
+} -returnCodes error -result {pll.tcl: the window run gave 1 readings for 2 reference edges}
+
 test window-side-1 {samples split at a middle offset} -body {
     list [pll::window_side {{-2 0} {1 1} {3 0}} 1 -1] [pll::window_side {{-2 0} {1 1} {3 0}} 1 1]
 } -result {{{-2 0}} {{3 0}}}

@@ -63,10 +63,10 @@ xcfb fbp fbn clk_fb ib_fb vcc vdd 0 cml2cmos
 xcbb bbp bbn bb ib_bbc vcc vdd 0 cml2cmos
 
 * window flip-flop, a load of rp and rn only
-* D5's master latch is behavioural here, so the data pair is held at a high level. The
-* reference sees only the clock replica's pair, which the data level does not move, and the
-* held data spares the run the latches' switching. Its converter is left out and its bias
-* output goes into a mirror diode.
+* D5's master latch is behavioural here, so the data pair is held high. The reference sees
+* only the clock replica's pair, which no data level moves, and with the data held the latches
+* never toggle and cost the run no extra steps. The converter is left out, and its bias goes
+* into a mirror diode.
 vwin_low win_dn 0 {vcc-0.4}
 xwin vcc win_dn rp rn window_p window_n ib_win vcc 0 bbpd
 xqwinc ib_winc ib_winc 0 0 npn13G2 Nx=1
