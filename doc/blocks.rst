@@ -126,12 +126,12 @@ Taken at its own inputs, bbpd with the copy decides at +2.50, +2.49 and +1.08 ps
 at typical, slow and fast, so what is left of the spread comes from the converters below.
 
 Both columns were taken before the window flip-flop was added. With it in the deck, and
-ref_rx at 600 uA, the sampler bench stops at typical (schematic). Its 8 ps sweep puts the point between
--7.86 and +0.06 ps, and its 2 ps sweep around -3.9 ps then reads 1 at every skew up to
-+1.98 ps. bbpd tends to repeat its last decision, and the sweep does not allow for that. We
-ran the sampler deck at typical by hand, from the bench's own run folders, with each probe
-edge after a reference edge 20 ps late (bb reads 1) or 20 ps early (bb reads 0), in 1 ps
-steps of PFD error (schematic). The first row is the deck of commit 219cc23.
+ref_rx at 600 uA, the sampler bench stops at typical (schematic). Its 8 ps sweep puts the
+point between -7.86 and +0.06 ps, and its 2 ps sweep around -3.9 ps then reads 1 at every
+skew up to +1.98 ps. bbpd tends to repeat its last decision, and the sweep does not allow
+for that. We ran the sampler deck at typical by hand, from the bench's own run folders, with
+each probe edge after a reference edge 20 ps late (bb reads 1) or 20 ps early (bb reads 0),
+in 1 ps steps of PFD error (schematic). The first row is the deck of commit 219cc23.
 
 =================================  ======================  ======================
 Deck                               Point after a 0 (ps)    Point after a 1 (ps)
@@ -142,8 +142,8 @@ with the window flip-flop          -0.95 to +0.07          +2.09 to +3.10
 
 The window flip-flop moves the point by about 1 ps toward an early feedback and leaves the
 band of 2 to 3 ps between the two readings as it was. Every reading stays within +-5 ps at
-typical. At slow the sampler bench gives -2.83 ps, resolved to 2.06
-ps, against -1.21 ps before. The bench was not run at fast with the window flip-flop.
+typical. At slow the sampler bench gives -2.83 ps, resolved to 2.06 ps, against -1.21 ps
+before. The bench was not run at fast with the window flip-flop.
 
 Window flip-flop
 ----------------
@@ -193,13 +193,13 @@ the corners move the edges by a few ps only.
 cml2cmos
 --------
 
-Four instances turn CML into 1.2 V CMOS: clk_ref from the reference, clk_fb from D5, bb
-from the sampler and win from the window flip-flop. Each has input followers, an npn limiter (150 uA into 4 kOhm loads, so
-0.6 V of swing), a follower into a 6 k over 11 k rppd divider with ratio-matched cap_cmim,
-an NMOS comparator with a PMOS mirror load, and two inverters. The limiter switches fully
-on the smallest CML input, so the delay does not follow the input amplitude. The clk_ref
-and clk_fb instances must match in delay within 5 ps, because any difference moves the
-PFD's zero against the sampler.
+Four instances turn CML into 1.2 V CMOS: clk_ref from the reference, clk_fb from D5, bb from
+the sampler and win from the window flip-flop. Each has input followers, an npn limiter (150
+uA into 4 kOhm loads, so 0.6 V of swing), a follower into a 6 k over 11 k rppd divider with
+ratio-matched cap_cmim, an NMOS comparator with a PMOS mirror load, and two inverters. The
+limiter switches fully on the smallest CML input, so the delay does not follow the input
+amplitude. The clk_ref and clk_fb instances must match in delay within 5 ps, because any
+difference moves the PFD's zero against the sampler.
 
 The two converters see different edges. The reference comes from ref_rx's 667 ohm loads
 and the feedback from D5's latch, which is about three times slower through the middle of
@@ -220,8 +220,8 @@ fast     187.72          187.13         -0.59                   9.03 and 20.81
 
 With the window flip-flop in the deck and ref_rx at 600 uA, the free pass at typical gives
 247.50 ps (clk_ref) and 245.76 ps (clk_fb), -1.74 ps between them, and input edges of 8.07
-and 23.23 ps (sampler bench, schematic). At slow the same pass gives 347.23 and
-343.40 ps, -3.83 ps between them, and input edges of 7.75 and 22.94 ps.
+and 23.23 ps (sampler bench, schematic). At slow the same pass gives 347.23 and 343.40 ps,
+-3.83 ps between them, and input edges of 7.75 and 22.94 ps.
 
 Drawing rules for the schematics
 --------------------------------
