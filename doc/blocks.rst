@@ -142,8 +142,8 @@ with the window flip-flop          -0.95 to +0.07          +2.09 to +3.10
 
 The window flip-flop moves the point by about 1 ps toward an early feedback and leaves the
 band of 2 to 3 ps between the two readings as it was. Every reading stays within +-5 ps at
-typical. At slow the sampler bench gives -2.83 ps, resolved to 2.06 ps, against -1.21 ps
-before. The bench was not run at fast with the window flip-flop.
+typical. The sampler bench gives -2.83 ps at slow, resolved to 2.06 ps, and +2.57 ps at fast,
+resolved to 1.91 ps, against -1.21 and +0.48 ps before.
 
 Window flip-flop
 ----------------
@@ -221,7 +221,8 @@ fast     187.72          187.13         -0.59                   9.03 and 20.81
 With the window flip-flop in the deck and ref_rx at 600 uA, the free pass at typical gives
 247.50 ps (clk_ref) and 245.76 ps (clk_fb), -1.74 ps between them, and input edges of 8.07
 and 23.23 ps (sampler bench, schematic). At slow the same pass gives 347.23 and 343.40 ps,
--3.83 ps between them, and input edges of 7.75 and 22.94 ps.
+-3.83 ps between them, and input edges of 7.75 and 22.94 ps. At fast it gives 187.71 and
+187.00 ps, -0.71 ps between them, and input edges of 8.64 and 21.37 ps.
 
 Drawing rules for the schematics
 --------------------------------
