@@ -100,7 +100,9 @@ the item of ``signoff/pending`` under which it still waits.
      - Loop bench: presets come from a free-running pass of the transistor deck with the same step.
        The sampler's decision point is measured by its own deck (``make sampler``): +0.92, -1.21
        and +0.48 ps at typical, slow and fast since the reference reaches bbpd's clock through a
-       copy of its master latch (schematic). ``make review-dr8`` runs two planted slips at slow
+       copy of its master latch, and -2.83 and +2.57 ps at slow and fast with the phase window's
+       flip-flop beside it (schematic). At typical that bench now stops, because bbpd's decision
+       after a 0 lies 2 to 3 ps below its decision after a 1 (pending ``sampler_history``). ``make review-dr8`` runs two planted slips at slow
        on copies of commit b39720c (schematic). With the settling run's fine preset 2 MHz off,
        the loop bench still reads locked, with pfd_offset_ps -7.07 (+1.85 without the slip),
        settle_ns 89.1 and step_error_pct 13.2. The slip in bbpd's clock replica moves the
@@ -270,3 +272,21 @@ gives the PHASE register and the CTRL bits).
        proportional path removes in 0.16 to 0.28 us.
      - False loss of lock
      - A window-caused lol does not restart the sequence unless CTRL asks for it separately.
+
+As built, the window flip-flop is a second bbpd on D5's master latch, clocked by ref_rx's
+output beside bbpd, with its own cml2cmos, and win reads high in lock. Its clock replica slowed
+the reference edge on rp and rn from 8.44 to 12.68 ps, so ref_rx's tail went from 400 to 600 uA
+with loads of 667 ohm for the same swing, which brings the edge back to 8.07 ps. The window
+bench (``make window``, schematic, the version merged as b38bb56) puts the window's edges at
+-0.798 and +0.800 ns from clk_fb's rising edge at typical and slow, and at -0.800 and +0.797 ns
+at fast. A 1 ns step therefore lands 0.2 ns outside, and 0.2 ns of phase error stays 0.6 ns
+inside. pll_ctrl takes win on the falling edge of clk_ref and packs four readings a clk_ctrl
+cycle as it does bb's. The rule arms at the first lock only if the band search saw both levels
+and every reading of the 64-cycle qualification was high. After a window event, lock is
+qualified again while the proportional path may still be pulling the phase in, so the rule arms
+again only after 64 clean cycles in a row, and a fault is flagged only if win still reads low
+when lock is declared. The window's lol and its cause bit in PHASE stay set until CTRL clears
+them or the sequencer goes idle, and a window event restarts the search only when CTRL asks for
+it. The logic bench plants the window stuck low, stuck high and reversed in the model. Each run
+ends locked with the rule disarmed, no lol and no restart, with the lock fault (stuck low,
+reversed) or the search fault (stuck low, stuck high) flagged.

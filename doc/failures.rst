@@ -137,6 +137,21 @@ Converter without output at slow.
   2 um PMOS mirror loads at 100 uA a side dropped the diode node to about 0.3 V. The loads run
   at 50 uA a side.
 
+Reference edge slowed by the window's clock replica.
+  The phase window's flip-flop is a second bbpd on rp and rn, and its clock replica slowed the
+  reference edge there from 8.44 to 12.68 ps (sampler deck at typical, schematic). ref_rx's tail
+  went from 400 to 600 uA with 667 ohm loads, which keeps the 0.4 V swing and brings the edge
+  to 8.07 ps for about 0.5 mW.
+
+bbpd remembers its last decision.
+  bbpd's decision point after a 0 lies 2 to 3 ps below its decision point after a 1 at typical
+  (hand runs of the sampler deck probing each edge after a far-early or far-late edge, before and
+  after the window flip-flop, schematic). The sampler bench reads its sweep in order, so with the
+  window flip-flop in the deck its centre sample came after a 0 and its fine sweep then read 1
+  everywhere, and the bench stopped at typical. Every reading lies within the +-5 ps budget. The
+  cause is not mended yet. The bench must probe each skew after a reading of each sign, and the
+  coupling from bbpd's slave back to its master needs a look.
+
 PFD and pump
 ------------
 
@@ -624,3 +639,17 @@ vcm moved by the pump's charge.
   pump's over ten cycles (transistor runs at the three corners, schematic). The model holds vcm
   still, so this is most of what is left of step_error_pct at slow. A lower output impedance of
   ptat's vcm buffer in the tens of MHz would remove it. No circuit change is made yet.
+
+Window bench readings lost.
+  The window bench first lost its first reading, because a reference edge only 1.7 ns after the
+  one before left the converter too short a low phase, and one period is now left out after the
+  warm edges. At slow, moving the warm edges put a PWL point before zero and D5 started in the
+  other phase, so the warm edges stay in lock and every offset read back is checked against the
+  one placed. The last reading was cut off at slow, where clk_ref comes 0.35 ns late, and the
+  tail is now 0.75 of a period. The sampler bench has the same tail and loses its last reading at
+  slow. At a 10 ps maximum step ngspice lost ptat's core with a time step too small, so the window
+  bench uses the sampler's 2 ps step, and at fast it needs 60 minutes.
+
+Noise decks named div2's inner nets.
+  The noise decks read D2 to D5's master latch as v(xd2.mp) and so on, which broke once mp and mn
+  became ports of div2. The outer nets now carry those names.
