@@ -20,7 +20,10 @@ namespace eval bench {
     variable window 2
 
     # maximum steps: the pump runs, and the oscillator, whose frequency is measured
-    variable tmax 10e-12
+    # At 10 ps the -10 ps end of the sweep stopped on a time step too small, and its rerun at 5 ps
+    # reached the PFD 1.4 ps from where the short runs at 10 ps had put it, so every pump run
+    # takes 5 ps.
+    variable tmax 5e-12
     variable tmax_osc 2e-12
 
     # oscillator at a mid code, vctrl either side of vcm
@@ -81,8 +84,7 @@ proc bench::finish {path} {
     return [dict get $logs $path]
 }
 
-# With a 10 ps step some pump runs stop on a timestep too small (at typical and fast, at the
-# -10 ps end of the sweep). Such a run is made once more at half the step, and says so.
+# A pump run that stops on a timestep too small is made once more at half the step, and says so.
 proc bench::finish_job {job} {
     variable tmax
     variable stopped

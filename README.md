@@ -5,7 +5,9 @@ reference by 32 in an npn13G2 class-B oscillator, and its first CML divide-by-2 
 forwarded 5 GHz I and Q clocks of a die-to-die link. The loop is hybrid. A tri-state PFD and a
 proportional charge pump drive an AC-coupled MOS varactor through a resistor, and a CML
 bang-bang sampler feeds a digital integral path that moves a unary fine bank through
-first-order delta-sigma dither. There is no integrating capacitor and nothing to leak.
+first-order delta-sigma dither. There is no integrating capacitor and nothing to leak. A
+second sampler reads D5's master latch on the reference edge, a quarter of a clk_fb period
+ahead of clk_fb, and gives pll_ctrl a phase window of about +-0.8 ns for loss of lock.
 
 ```
  refp/n ──► ref_rx ──┬──────────────► bbpd (samples fb on ref edge) ──► cml2cmos ──► bb ──┐
