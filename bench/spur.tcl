@@ -402,6 +402,10 @@ proc bench::start {} {
     set vcc [spice::setting SIGNOFF_VCC]
 }
 
+proc bench::skew_missed {skew reached} {
+    expr {abs($reached) < abs($skew) - 0.5e-12 || abs($reached - $skew) > 1.5e-12 || $reached * $skew < 0}
+}
+
 proc bench::spur_mode {} {
     variable skews
     variable settle
@@ -414,7 +418,8 @@ proc bench::spur_mode {} {
     # the oscillator and pump runs go on beside the short runs and the sweep
     operating_point
     set side [concat [kvp_runs] [pump_runs]]
-    set runs [lmap lag [lags $skews $side] index [lsearch -all $skews *] {
+    set lags [lags $skews $side]
+    set runs [lmap lag $lags index [lsearch -all $skews *] {
         ripple_folder ripple_$index $lag [expr {$settle + $window + 0.5}]
     }]
     add $runs
@@ -429,15 +434,26 @@ proc bench::spur_mode {} {
     set pumps [lmap log [lrange $sideLogs 2 3] {pump_of $log}]
 
     set cases {}
-    foreach run $runs skew $skews log $logs {
+    foreach run $runs skew $skews log $logs lag $lags index [lsearch -all $skews *] {
         set result [ripple_of [lindex $run 0]]
+
+        # The long run's kickback can leave its skew off the short runs' by more than they
+        # allow, so such a run is made once more with its lag moved by the miss.
+        set reached [dict get $result skew]
+        if {[skew_missed $skew $reached]} {
+            puts "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {$reached * 1e12}]] ps; run again with the lag moved by the miss"
+            set run [ripple_folder ripple_${index}_again [expr {$lag + $skew - $reached}] [expr {$settle + $window + 0.5}]]
+            add [list $run]
+            set log [finish [lindex $run 0]]
+            set result [ripple_of [lindex $run 0]]
+        }
         set dbc [spur::sideband_dbc $kvp [dict get $result amplitude] $fref]
         dict set result dbc $dbc
         dict set results $skew $result
         lappend cases [list $skew $dbc]
         puts "spur: skew [format %+.1f [expr {$skew * 1e12}]] ps (at the PFD [format %+.2f [expr {[dict get $result skew] * 1e12}]] ps), ripple [format %.3f [expr {[dict get $result amplitude] * 1e3}]] mV at fref ([format %.3f [expr {[dict get $result before] * 1e3}]] mV a cycle before), [format %.2f $dbc] dBc, reset pulse [format %.3f [expr {[dict get $result reset] * 1e9}]] ns; [spice::cpu_note $log]"
         set reached [dict get $result skew]
-        if {abs($reached) < abs($skew) - 0.5e-12 || abs($reached - $skew) > 1.5e-12 || $reached * $skew < 0} {
+        if {[skew_missed $skew $reached]} {
             error "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {$reached * 1e12}]] ps"
         }
     }

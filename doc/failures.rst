@@ -653,3 +653,16 @@ Window bench readings lost.
 Noise decks named div2's inner nets.
   The noise decks read D2 to D5's master latch as v(xd2.mp) and so on, which broke once mp and mn
   became ports of div2. The outer nets now carry those names.
+
+Pump fit's operating point at fast.
+  With the window's two bias outputs on ptat, the pump fit's AC deck found no operating point at
+  fast: Newton ran ptat's core and its thermal node to NaN within the default 100 iterations,
+  whatever gmin was tried. The same deck converges to the same vcm (0.5998 V) with itl1=1000,
+  noopiter or reltol=1e-4. The configuration now raises itl1 to 1000 for every simulation, which
+  changes no operating point that converged before.
+
+Spur sweep's end moved by the step.
+  At a 10 ps maximum step the -10 ps end of the spur sweep stopped on a time step too small, and
+  its rerun at 5 ps reached the PFD at -8.60 ps, 1.4 ps from where the short runs at 10 ps had
+  placed it, so the bench stopped at typical after ref_rx's faster edge. Every pump run of the
+  spur bench now takes 5 ps.

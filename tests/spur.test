@@ -196,4 +196,16 @@ test mismatch-3 {a dead side fails} -body {
     mismatch_pct 0.9e-3 0
 } -returnCodes error -result {mismatch_pct: down current must be positive, got 0}
 
+# The bench's own acceptance of a skew reached at the PFD
+source [file join $here .. bench spur.tcl]
+
+test skew-missed-1 {a skew within half a picosecond short of its target is kept} -body {
+    list [bench::skew_missed -10e-12 -9.6e-12] [bench::skew_missed 10e-12 10.14e-12]
+} -result {0 0}
+
+test skew-missed-2 {a skew short by more, far past, or of the other sign is a miss} -body {
+    list [bench::skew_missed -10e-12 -9.43e-12] [bench::skew_missed 10e-12 11.6e-12] \
+        [bench::skew_missed 10e-12 -10e-12]
+} -result {1 1 1}
+
 cleanupTests
