@@ -1036,15 +1036,15 @@ proc pll::sampler_pass {name edges tstop {settings {}}} {
     error "pll.tcl: no operating point in $name with any of the options tried"
 }
 
-# PFD error and bb at every reference edge from index first on. The logic reads bb on the
-# falling edge of clk_ref, so bb is taken half a period after each edge.
-proc pll::sampler_samples {waves first} {
+# PFD error and bb (or another sampler's output) at every reference edge from index first on.
+# The logic reads bb on the falling edge of clk_ref, so bb is taken half a period after each edge.
+proc pll::sampler_samples {waves first {node v(bb)}} {
     variable vdd
     variable fref
     set half [expr {$vdd / 2}]
     set ref [lrange [rising $waves v(clk_ref) $half] $first end]
     set times [column $waves time]
-    set values [column $waves v(bb)]
+    set values [column $waves $node]
     set last [expr {[llength $times] - 1}]
     set index 0
     set samples {}
@@ -1186,27 +1186,10 @@ proc pll::sampler_mode {} {
 # Offset of every reference edge from index first on against the nearest rising edge of
 # clk_fb, with win read as the logic reads bb, half a reference period after the edge
 proc pll::window_samples {waves first} {
-    variable vdd
-    variable fref
-    set half [expr {$vdd / 2}]
-    set ref [lrange [rising $waves v(clk_ref) $half] $first end]
-    set times [column $waves time]
-    set values [column $waves v(win)]
-    set last [expr {[llength $times] - 1}]
-    set index 0
-    set samples {}
-    foreach pair [measure::phase_errors $ref [rising $waves v(clk_fb) $half]] {
-        lassign $pair tref error
-        set sample [expr {$tref + 0.5 / $fref}]
-        if {$sample > [lindex $times end]} {
-            break
-        }
-        while {$index < $last && [lindex $times $index+1] < $sample} {
-            incr index
-        }
-        lappend samples [list [expr {-$error}] [expr {[lindex $values $index] > $half}]]
-    }
-    return $samples
+    return [lmap sample [sampler_samples $waves $first v(win)] {
+        lassign $sample error bit
+        list [expr {-$error}] $bit
+    }]
 }
 
 # One edge of the window from {offset bit} samples around it. sign is -1 for the early edge,
