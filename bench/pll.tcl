@@ -42,7 +42,9 @@ namespace eval pll {
     variable tmax_settle 10e-12
 
     # gmin of the transistor decks, in the order tried where a run finds no operating point
-    variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9}
+    # The last set puts 1 Gohm from every node to ground, 2.6 nA at most, under which source
+    # stepping completed for the settling deck at fast where every gmin failed.
+    variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9 rshunt=1e9}
 }
 
 proc pll::logic_files {path} {
