@@ -666,3 +666,13 @@ Spur sweep's end moved by the step.
   its rerun at 5 ps reached the PFD at -8.60 ps, 1.4 ps from where the short runs at 10 ps had
   placed it, so the bench stopped at typical after ref_rx's faster edge. Every pump run of the
   spur bench now takes 5 ps.
+
+Settling deck without an operating point at fast.
+  In the CI sign-off run of 40cb1fc the loop bench's settling deck found no operating point at
+  fast with any of gmin 1e-10, 1e-11, 1e-12 and 1e-9, and at slow only with the last. Newton
+  meets a NaN in a thermal node of an npn13G2 at once, and gmin and source stepping then fail.
+  Leaving out the window's flip-flop, the old ref_rx, ptat's two new outputs, the behavioural
+  oscillator, a higher itl1, noopiter or reltol=1e-4 did not help (runs of that deck's operating
+  point alone). With 1 Gohm from every node to ground (rshunt=1e9) source stepping completes, so
+  the loop bench now tries that as a fifth option set. What sends Newton to the NaN is not
+  found yet.

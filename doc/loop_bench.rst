@@ -45,6 +45,10 @@ model step run      the model: Verilog-A oscillator and filter, XSPICE PFD and  
                     and with its oscillator at that run's own frequency
 ==================  =================================================================  ===================================
 
+Where a transistor deck finds no operating point, the bench runs it again with gmin of 1e-10,
+1e-11, 1e-12 and 1e-9 S in turn, and last with 1 Gohm from every node to ground, and its log
+names the set that served. At fast the settling deck needs the last set.
+
 Every run starts from presets with the bias already on, as the sequencer leaves it after its
 1.2 us wait (the cold start is the start-up bench's case). In the settling run and the model
 step run the logic's reset is released after 16 clk_ref edges, and the bench then writes

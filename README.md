@@ -26,35 +26,35 @@ ahead of clk_fb, and gives pll_ctrl a phase window of about +-0.8 ns for loss of
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit bc1de25 (`signoff run
+Every figure below is from the CI sign-off run of commit 40cb1fc (`signoff run
 signoff/truquad.toml` in a clean clone with an empty HOME), at the corner named, unless a note
-names another run. That run stopped at fast in the model bench, whose noise chain deck held
-bbpd's master at one level (see the design failures). The chain deck was mended after it, and
-the model's figures at fast come from `signoff sim signoff/truquad.toml model --corner fast`
-of the mended version (note 1). The oscillator, spur, power and loop figures are from the
-schematic, since no layout is drawn yet. The model's figures are from the behavioural loop with
-its parameters fitted to the schematic's block benches at the same corner. Rows that are not
-met or not measured yet stand in `signoff/pending` with their reasons.
+names another run. That run failed at fast in the loop bench, whose settling deck found no
+operating point with any of its four option sets (see the design failures). A fifth set was
+added after it, and the loop's figures at fast come from `signoff sim signoff/truquad.toml loop
+--corner fast` of that version (note 1). The oscillator, spur, power and loop figures are from
+the schematic, since no layout is drawn yet. The model's figures are from the behavioural loop
+with its parameters fitted to the schematic's block benches at the same corner. Rows that are
+not met or not measured yet stand in `signoff/pending` with their reasons.
 
 | Row of the specification | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
 | osc_low_end (GHz) | at most 9.75 | 8.903 | 8.520 | 9.331 | osc, schematic |
 | osc_high_end (GHz) | at least 10.25 | 11.215 | 10.877 | 11.597 | osc, schematic |
 | band_overlap (%) | at least 30 | 81.5 | 76.8 | 78.9 | osc, schematic |
-| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.74 | 4.80 | 5.36 (1) | model |
-| peaking (dB) | at most 1.5 | 0 | 0 | 0 (1) | model |
-| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.515 | 0.608 | 0.449 (1) | model: noise budget, an estimate from schematic device noise and sensitivities |
-| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 (1) | model: cold start in auto mode |
-| reference_spur (dBc) | at most -40 | -54.9 | -52.0 | -52.3 | spur, schematic |
-| power (mW) | at most 100 at typical | 73.7 | | | power, schematic, analog top without the logic |
-| lock_typical, lock | locked | locked | locked | locked | loop, schematic and model (two runs) |
-| model_agreement (%) | at most 20 | 7.74 | 13.20 | 11.84 | loop: transistor run against the model |
-| logic_bench (failures) | 0 | 1 | | | logic, model and Icarus (one listed miss, pending) |
+| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.74 | 4.79 | 5.07 | model |
+| peaking (dB) | at most 1.5 | 0.02 | 0 | 0 | model |
+| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.514 | 0.607 | 0.448 | model: noise budget, an estimate from schematic device noise and sensitivities |
+| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
+| reference_spur (dBc) | at most -40 | -54.4 | -51.9 | -52.2 | spur, schematic |
+| power (mW) | at most 100 at typical | 78.9 | | | power, schematic, analog top without the logic |
+| lock_typical, lock | locked | locked | locked | LOOP_FAST_LOCK | loop, schematic and model (two runs) |
+| model_agreement (%) | at most 20 | 7.49 | 13.44 | LOOP_FAST_AGREE | loop: transistor run against the model |
+| logic_bench (failures) | 0 | 0 | | | logic, model and Icarus |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-(1) The CI sign-off run of bc1de25 gave no model figure at fast: its noise chain deck held bbpd's master at one level. After the mend (commit da528c5), `signoff sim signoff/truquad.toml model --corner fast` gave these figures, with bbpd's master crossing once the chain ran again with the reference edge at 2.19 ns.
+(1) LOOP_NOTE
 
 Each lock is the settling run (schematic blocks with the oscillator and dividers behavioural and
 fitted at the corner) together with the ten-cycle transistor run (schematic), which takes the
@@ -69,14 +69,17 @@ The benches print more than the rows. From the same run:
 | drift at fixed codes over -40, 27 and 125 C, and over supply +-5 % (MHz) | 6.9 and 1.6 | 4.3 and 1.4 | 16.9 and 1.7 | osc |
 | fine reach margin (goal at least 20 %) | 53.1 % | 49.4 % | 26.3 % | osc |
 | least tank swing at the codes in use (V peak differential) | 1.05 | 0.97 | 1.03 | osc |
-| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.174 | 0.150 (1) | model |
-| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.53 | 3.73 | 3.06 | spur |
+| sampler jitter from the noise budget, injected in the model (ps) | 0.155 | 0.168 | 0.149 | model |
+| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.68 | 3.76 | 3.08 | spur |
 | PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 | spur |
-| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 | spur |
-| settle_ns, pfd_offset_ps | 85.0 ns, +5.20 ps | 77.0 ns, +1.85 ps | 85.2 ns, +2.53 ps | loop: settling run |
-| bbpd's decision point against the PFD's zero (ps) | +0.92 | -1.21 | +0.48 | sampler (`signoff sim ... sampler` of the bbpd change), schematic |
+| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.48, -1.04 | +0.41, -1.22 | spur |
+| settle_ns, pfd_offset_ps | 85.8 ns, +5.18 ps | 78.7 ns, +1.93 ps | LOOP_FAST_SETTLE | loop: settling run |
+| bbpd's decision point against the PFD's zero (ps) | (2) | -2.83 | +2.57 | sampler (`signoff sim ... sampler` of the window flip-flop's version, merged as b38bb56), schematic |
+| phase window's edges from clk_fb's rising edge (ns) | -0.798, +0.800 | -0.798, +0.800 | -0.800, +0.797 | window (`make window`, same version), schematic |
 
-Power splits into 71.6 mW from vcc (28.65 mA) and 2.1 mW from vdd (1.74 mA).
+(2) At typical the sampler bench stops, because bbpd's decision after a 0 lies 2 to 3 ps below its decision after a 1 (hand runs of the sampler deck, schematic, pending `sampler_history`). Every reading lies within the +-5 ps budget.
+
+Power splits into 76.6 mW from vcc (30.65 mA) and 2.2 mW from vdd (1.86 mA).
 
 The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
 The cold start of the always-on path (`make startup`, transistors and co-simulated logic) at
@@ -111,25 +114,27 @@ over the corners (`signoff run signoff/truquad.toml`). Its last line is the verd
 SIGNOFF PASS is signed off. Rows that are not met yet are listed, each with its reason, in
 `signoff/pending`, which CI prints. Other targets run one bench outside CI and keep its result:
 `make model` (the model bench at one corner), `make startup` (the cold start of the always-on
-path), `make sampler` (bbpd's decision point), `make review` (the DR1 and DR2 model runs),
+path), `make sampler` (bbpd's decision point), `make window` (the phase window's edges),
+`make review` (the DR1 and DR2 model runs), `make review-r3` (the model with the sampler skewed),
 `make review-dr8`, `make logic-sweep` (the band search around the model) and `make synth`.
 
 ## CPU time
 
-CI runs every bench at every corner at once on 8 cores, so the wall times below are those of a
-shared machine, from the CI sign-off run of commit bc1de25. Its spec check took 53.4 minutes,
-over the 45 minutes aimed at (pending `ci_time`), and the model bench at fast stopped early
-there. ngspice's analysis time, which the benches print, is elapsed time and grows with the
-machine's load.
+CI runs every bench at every corner on 8 cores, eight runs at a time, so the wall times below are
+those of a shared machine, from the CI sign-off run of commit 40cb1fc. Its spec check took 64
+minutes, over the 45 minutes aimed at (pending `ci_time`). The loop bench's corners, the longest
+runs, started 14 to 18 minutes in, once the first osc, model and spur runs had finished.
+ngspice's analysis time, which the benches print, is elapsed time and grows with the machine's
+load.
 
 | Bench | Wall time a corner in CI | Budget in the plan (CPU) |
 |---|---|---|
-| osc | 10 min (30 transients of 0.7 to 1.4 ns and 4 or 5 probes at 0.5 ps in seven ngspice sessions) | 4 min |
-| model, fits and noise budget included | 30 to 32 min | 5 min |
-| spur | 5 to 21 min | 2 min |
-| power, typical only | 16 min | 3 min |
-| loop | 37 to 39 min (settling run 1251 to 1578 s, transistor run 1233 to 1578 s of analysis) | 15 min |
-| logic, no corners | 11 min (17 model cases) | 4 min wall |
+| osc | 14 min (30 transients of 0.7 to 1.4 ns and 4 or 5 probes at 0.5 ps in seven ngspice sessions) | 4 min |
+| model, fits and noise budget included | 41 to 47 min | 5 min |
+| spur | 9 to 18 min (pump runs at 5 ps steps) | 2 min |
+| power, typical only | 15 min | 3 min |
+| loop | 45 to 47 min at typical and slow (settling run 1672 to 2073 s, transistor run 2272 to 2329 s of analysis) | 15 min |
+| logic, no corners | 12 min (21 model cases, 43.2 min of analysis) | 4 min wall |
 
 The whole analog top on transistors costs 40 to 55 ms of CPU for each 2 ps time step (the
 loop bench's transistor run, with other benches running), so a settling loop of 480 ns would
