@@ -47,14 +47,14 @@ not met or not measured yet stand in `signoff/pending` with their reasons.
 | lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
 | reference_spur (dBc) | at most -40 | -54.4 | -51.9 | -52.2 | spur, schematic |
 | power (mW) | at most 100 at typical | 78.9 | | | power, schematic, analog top without the logic |
-| lock_typical, lock | locked | locked | locked | LOOP_FAST_LOCK | loop, schematic and model (two runs) |
-| model_agreement (%) | at most 20 | 7.49 | 13.44 | LOOP_FAST_AGREE | loop: transistor run against the model |
+| lock_typical, lock | locked | locked | locked | locked (1) | loop, schematic and model (two runs) |
+| model_agreement (%) | at most 20 | 7.49 | 13.44 | 11.91 (1) | loop: transistor run against the model |
 | logic_bench (failures) | 0 | 0 | | | logic, model and Icarus |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-(1) LOOP_NOTE
+(1) The CI sign-off run of 40cb1fc gave no loop figure at fast: its settling deck found no operating point with any of the four option sets. After the fifth set was added (commit 3bb3cc5), `signoff sim signoff/truquad.toml loop --corner fast` found one with 1 Gohm shunts (rshunt=1e9) and gave these figures.
 
 Each lock is the settling run (schematic blocks with the oscillator and dividers behavioural and
 fitted at the corner) together with the ten-cycle transistor run (schematic), which takes the
@@ -73,7 +73,7 @@ The benches print more than the rows. From the same run:
 | ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.68 | 3.76 | 3.08 | spur |
 | PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 | spur |
 | pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.48, -1.04 | +0.41, -1.22 | spur |
-| settle_ns, pfd_offset_ps | 85.8 ns, +5.18 ps | 78.7 ns, +1.93 ps | LOOP_FAST_SETTLE | loop: settling run |
+| settle_ns, pfd_offset_ps | 85.8 ns, +5.18 ps | 78.7 ns, +1.93 ps | 86.1 ns, +2.13 ps (1) | loop: settling run |
 | bbpd's decision point against the PFD's zero (ps) | (2) | -2.83 | +2.57 | sampler (`signoff sim ... sampler` of the window flip-flop's version, merged as b38bb56), schematic |
 | phase window's edges from clk_fb's rising edge (ns) | -0.798, +0.800 | -0.798, +0.800 | -0.800, +0.797 | window (`make window`, same version), schematic |
 
