@@ -8,6 +8,15 @@ MODELS := build/model/osc.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
+# signoff sim of one bench at one corner, with the bench's own lines shown as they come: the
+# run going and its simulated time
+define sim
+	@rm -rf build/signoff/truquad.sim.$(1)
+	@signoff sim $(CONFIG) $(1) --corner $(2) & sim=$$!; \
+	tail -n +1 -F --pid=$$sim build/signoff/truquad.sim.$(1)/spec/$(1)/$(2)/command.log 2> /dev/null; \
+	wait $$sim
+endef
+
 .PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
 
 all: models cosim
@@ -32,10 +41,10 @@ test: all
 
 # the whole transistor loop locking at one corner
 loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(call sim,loop,$(CORNER))
 
 model: all
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(call sim,model,$(CORNER))
 
 signoff: all
 	signoff run $(CONFIG)
@@ -49,7 +58,7 @@ clean:
 
 # cold start of ptat, ref_rx, the clk_ref converter and the logic
 startup: all
-	signoff sim $(CONFIG) startup --corner $(CORNER)
+	$(call sim,startup,$(CORNER))
 
 # datasheet plots, from the last make loop and a tuning run
 plots: all
@@ -58,11 +67,11 @@ plots: all
 
 # the whole loop on transistors with the logic; hours a corner
 loop-whole: all
-	signoff sim $(CONFIG) whole --corner $(CORNER)
+	$(call sim,whole,$(CORNER))
 
 # band search and correction around the model over target, count phase and band step; not in CI
 logic-sweep: all
-	signoff sim $(CONFIG) logic_sweep --corner typ
+	$(call sim,logic_sweep,typ)
 
 # Review cases of the model at the corner's fits (DR1: Kvp and ripple-pole extremes; DR2: lowest
 # jitter with the lowest Kvp and the largest fine step; R3: sampler skew of -10 and +10 ps). The
@@ -81,13 +90,13 @@ review: all
 # bbpd's decision point against the PFD's zero at one corner, kept in build/review
 sampler: all
 	@mkdir -p build/review
-	signoff sim $(CONFIG) sampler --corner $(CORNER)
+	$(call sim,sampler,$(CORNER))
 	cp build/signoff/truquad.sim.sampler/spec/sampler/$(CORNER)/command.log build/review/sampler_$(CORNER).txt
 
 # edges of the window flip-flop's phase window at one corner, kept in build/review
 window: all
 	@mkdir -p build/review
-	signoff sim $(CONFIG) window --corner $(CORNER)
+	$(call sim,window,$(CORNER))
 	cp build/signoff/truquad.sim.window/spec/window/$(CORNER)/command.log build/review/window_$(CORNER).txt
 
 # Design review case DR8: the loop bench at slow in a copy of the committed tree for each test

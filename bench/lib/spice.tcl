@@ -12,7 +12,13 @@ namespace eval spice {
     variable run
     variable parents {oscillator pll}
     variable options_used [dict create]
+
+    # seconds between progress lines of a run that is still going
+    variable progress_every 60
 }
+
+# Progress lines reach the run's log as they are printed, not when the bench ends
+fconfigure stdout -buffering line
 
 # Environment and files
 
@@ -94,8 +100,41 @@ proc spice::ngspice_start {path deck} {
     return [list $channel $path]
 }
 
+# While a run goes on, its simulated time from ngspice's own progress lines, every
+# progress_every seconds
+proc spice::wait_run {channel path} {
+    variable progress_every
+    set started [clock seconds]
+    set next [expr {$started + $progress_every}]
+    fconfigure $channel -blocking 0
+    while {1} {
+        read $channel
+        if {[eof $channel]} {
+            break
+        }
+        after 1000
+        if {[clock seconds] < $next} {
+            continue
+        }
+        incr next $progress_every
+        set minutes [expr {([clock seconds] - $started) / 60}]
+        set simulated ""
+        catch {
+            set log [read_file [file join $path ngspice.log]]
+            set simulated [lindex [regexp -all -inline {Reference value\s*:\s*(\S+)} $log] end]
+        }
+        if {[measure::is_number $simulated]} {
+            puts [format "run %s: %.2f ns simulated after %d min" [file tail $path] [expr {$simulated * 1e9}] $minutes]
+        } else {
+            puts [format "run %s: still going after %d min" [file tail $path] $minutes]
+        }
+    }
+    fconfigure $channel -blocking 1
+}
+
 proc spice::ngspice_finish {job {tries 2}} {
     lassign $job channel path
+    wait_run $channel $path
     set failed [catch {close $channel} message]
 
     # ngspice 45 has crashed in some runs of decks that hold the co-simulation (the failure notes
