@@ -95,16 +95,19 @@ proc spice::ngspice_start {path deck} {
     if {[file normalize [need $deck]] ne [file normalize $copy]} {
         file copy -force $deck $copy
     }
-    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0
-    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp < /dev/null > ngspice.log 2>&1"]" r]
+    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0. ngspice
+    # keeps the pipe open on descriptor 3, so its end, and not its log's redirection, ends the
+    # pipe that wait_run watches.
+    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp 3>&1 < /dev/null > ngspice.log 2>&1"]" r]
     return [list $channel $path]
 }
 
 # While a run goes on, its simulated time from ngspice's own progress lines, every
-# progress_every seconds
+# progress_every seconds. The clock is called by its full name, because the loop bench's tests
+# define a clock of their own.
 proc spice::wait_run {channel path} {
     variable progress_every
-    set started [clock seconds]
+    set started [::tcl::clock::seconds]
     set next [expr {$started + $progress_every}]
     fconfigure $channel -blocking 0
     while {1} {
@@ -113,11 +116,11 @@ proc spice::wait_run {channel path} {
             break
         }
         after 1000
-        if {[clock seconds] < $next} {
+        if {[::tcl::clock::seconds] < $next} {
             continue
         }
         incr next $progress_every
-        set minutes [expr {([clock seconds] - $started) / 60}]
+        set minutes [expr {([::tcl::clock::seconds] - $started) / 60}]
         set simulated ""
         catch {
             set log [read_file [file join $path ngspice.log]]
