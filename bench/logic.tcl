@@ -14,8 +14,9 @@ namespace eval logic {
     variable vdd
     variable vcc
 
-    # ngspice runs side by side, fewer with LOGIC_JOBS on a shared machine
-    variable jobs 8
+    # One ngspice run at a time, since signoff runs the benches side by side. LOGIC_JOBS can ask
+    # for more on a machine of one's own.
+    variable jobs 1
 
     # reference, division and the nominal oscillator
     variable fref 312.5e6
@@ -267,57 +268,96 @@ proc logic::job_limit {} {
     return $jobs
 }
 
-# Each job's pipe reaches end of file when its ngspice exits. The pipe goes back to blocking
-# before ngspice_finish closes it, so that the close reports the exit status.
+# Runs go longest first, and the loop looks at them five times a second. A run's pipe reaches
+# end of file as soon as its shell hands the output to ngspice.log, so the process itself is
+# watched.
 proc logic::run_all {cases} {
     variable here
-    variable done
     set limit [job_limit]
-
-    # longest first
     set queue [lsort -real -decreasing -index 1 [lmap case $cases {list $case [dict get $case length_us]}]]
     set results [dict create]
-    set running 0
-    set done {}
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $limit} {
+    set running [dict create]
+    set started 0
+    set report [expr {[clock seconds] + $spice::progress_every}]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $limit} {
             set case [lindex $queue 0 0]
             set queue [lrange $queue 1 end]
-            set job [ngspice_start [prepare $case] [file join $here logic loop.sp]]
-            set channel [lindex $job 0]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list logic::job_event $channel $job [dict get $case name]]
-            incr running
+            set name [dict get $case name]
+            incr started
+            puts [format "case %s: started, %d of %d, %g us at a %g ps maximum step" $name $started \
+                [llength $cases] [dict get $case length_us] [expr {[step_of $case] * 1e12}]]
+            dict set running $name [ngspice_start [prepare $case] [file join $here logic loop.sp]]
         }
-        vwait ::logic::done
-        foreach finished $done {
-            lassign $finished name job
-            fileevent [lindex $job 0] readable {}
-            fconfigure [lindex $job 0] -blocking 1
+        after 200
+        dict for {name job} $running {
+            if {![ended $job]} {
+                continue
+            }
+            set cpu [cpu_seconds $job]
             if {[catch {ngspice_finish $job} log]} {
                 dict set results $name [dict create error $log]
+                puts "case $name: ngspice failed"
             } else {
-                dict set results $name [dict create log $log path [lindex $job 1]]
+                dict set results $name [dict create log $log path [lindex $job 1] cpu $cpu]
+                puts "case $name: finished, $cpu s CPU, [points_of $log] time points"
             }
-            incr running -1
+            dict unset running $name
         }
-        set done {}
+        if {[clock seconds] >= $report} {
+            incr report $spice::progress_every
+            dict for {name job} $running {
+                puts "case $name: [simulated [lindex $job 1]] simulated"
+            }
+        }
     }
     return $results
 }
 
-proc logic::job_event {channel job name} {
-    read $channel
-    if {[eof $channel]} {
-        lappend ::logic::done [list $name $job]
+# A job's ngspice has ended when its process is a zombie. Without /proc the answer is yes, and
+# ngspice_finish then waits for the exit.
+proc logic::ended {job} {
+    if {[catch {read_file /proc/[pid [lindex $job 0]]/stat} stat]} {
+        return 1
     }
+    return [regexp {^\d+ \(.*\) Z } $stat]
+}
+
+# CPU seconds of an ended job's ngspice, the co-simulated logic included, since Icarus runs
+# inside its process. ngspice's own analysis time is elapsed time and grows with the machine's
+# load.
+proc logic::cpu_seconds {job} {
+    if {[catch {stat_cpu [read_file /proc/[pid [lindex $job 0]]/stat]} seconds]} {
+        return ?
+    }
+    return [format %.1f $seconds]
+}
+
+# Simulated time of a run so far, from ngspice's progress lines
+proc logic::simulated {path} {
+    set simulated ""
+    catch {
+        set simulated [lindex [regexp -all -inline {Reference value\s*:\s*(\S+)} \
+            [read_file [file join $path ngspice.log]]] end]
+    }
+    if {![measure::is_number $simulated]} {
+        return "no time yet"
+    }
+    return [format "%.2f us" [expr {$simulated * 1e6}]]
 }
 
 # Verdict of a case
 
-proc logic::cpu_of {log} {
+proc logic::analysis_of {log} {
     if {[regexp -line {Transient analysis time = (\S+)} $log -> seconds] && [measure::is_number $seconds]} {
         return $seconds
+    }
+    return ?
+}
+
+proc logic::points_of {log} {
+    if {[regexp -line {Transient timepoints = (\S+)} $log -> points] && [string is integer -strict $points]} {
+        return $points
     }
     return ?
 }
@@ -407,7 +447,8 @@ proc logic::icarus_part {limit} {
     if {[catch {package require logic_icarus} message]} {
         return [list [list [list icarus 0 "the Icarus cases can't run: $message"]] ""]
     }
-    if {[catch {logic_icarus::run [file join $run icarus] -jobs $limit} result]} {
+    if {[catch {logic_icarus::run [file join $run icarus] -jobs $limit \
+                    -report [list apply {{name} {puts "icarus $name: started"}}]} result]} {
         return [list [list [list icarus 0 "the Icarus cases failed to run: $result"]] ""]
     }
     return [list [dict get $result cases] [dict get $result reset_unknowns]]
@@ -460,16 +501,22 @@ proc logic::bench {args} {
         }
     }
     set total 0.0
-    set cpus {}
+    set cpuTotal 0.0
+    set times {}
     foreach case $cases {
         set name [dict get $case name]
         set result [dict get $results $name]
+        set analysis ?
         set cpu ?
         if {[dict exists $result log]} {
-            set cpu [cpu_of [dict get $result log]]
+            set analysis [analysis_of [dict get $result log]]
+            set cpu [dict get $result cpu]
+            if {$analysis ne "?"} {
+                set total [expr {$total + $analysis}]
+                lappend times $name $analysis
+            }
             if {$cpu ne "?"} {
-                set total [expr {$total + $cpu}]
-                lappend cpus $name $cpu
+                set cpuTotal [expr {$cpuTotal + $cpu}]
             }
         } else {
             set crashed 1
@@ -478,7 +525,7 @@ proc logic::bench {args} {
             set outcome [list 0 "its result could not be read: $outcome" {}]
         }
         lassign $outcome passed reason facts
-        set line "case $name: [expr {$passed ? "pass" : "FAIL $reason"}] ($cpu s CPU)"
+        set line "case $name: [expr {$passed ? "pass" : "FAIL $reason"}] ($cpu s CPU, $analysis s of analysis)"
         if {[dict size $facts]} {
             append line "\n    [summary $case $facts]"
         }
@@ -490,10 +537,11 @@ proc logic::bench {args} {
     foreach item $failed {
         puts "failed: $item"
     }
-    puts "model runs: [llength $cases], [format %.1f [expr {$total / 60}]] minutes of ngspice analysis"
-    if {[llength $cpus]} {
-        lassign [worst_case $cpus] name cpu
-        puts "longest model run: $name, [format %.0f $cpu] s"
+    puts "model runs: [llength $cases], [format %.1f [expr {$cpuTotal / 60}]] CPU minutes,\
+        [format %.1f [expr {$total / 60}]] minutes of ngspice analysis"
+    if {[llength $times]} {
+        lassign [worst_case $times] name analysis
+        puts "longest model run: $name, [format %.0f $analysis] s of analysis"
     }
     print failures [llength $failed]
     if {$unknowns ne ""} {
@@ -545,9 +593,9 @@ proc logic::sweep {} {
             incr outside
             continue
         }
-        set cpu [cpu_of [dict get $result log]]
-        if {$cpu ne "?"} {
-            set total [expr {$total + $cpu}]
+        set analysis [analysis_of [dict get $result log]]
+        if {$analysis ne "?"} {
+            set total [expr {$total + $analysis}]
         }
         set trace [read_trace [file join [dict get $result path] trace.txt]]
         file delete [file join [dict get $result path] waves.txt]

@@ -80,14 +80,19 @@ test logic-icarus-2.1 {a missing case list fails} -body {
     logic_icarus::run [scratch] -lists [list [file join $cases logic_search_none.txt]]
 } -returnCodes error -match glob -result {*cannot be read}
 
-test logic-icarus-2.2 {the calibration failures and the reset test pass} -body {
-    set result [logic_icarus::run [scratch] -lists $quick -jobs 2]
+test logic-icarus-2.2 {the calibration failures and the reset test pass, each list reported as it starts} -body {
+    set ::started {}
+    set result [logic_icarus::run [scratch] -lists $quick -jobs 2 -report {lappend ::started}]
     set verdicts {}
     foreach case [dict get $result cases] {
         lappend verdicts [lindex $case 0] [lindex $case 1]
     }
-    list $verdicts [dict get $result reset_unknowns]
-} -result {{dr7_stuck_low 1 dr7_fixed_250 1 dr7_above_top 1 dr7_far_above_top 1 below_bottom 1 reset_power_on 1 reset_auto 1 reset_in_search 1 reset_stuck_clock 1} 0}
+    list $verdicts [dict get $result reset_unknowns] $::started
+} -result {{dr7_stuck_low 1 dr7_fixed_250 1 dr7_above_top 1 dr7_far_above_top 1 below_bottom 1 reset_power_on 1 reset_auto 1 reset_in_search 1 reset_stuck_clock 1} 0 {logic_search_dr7 logic_reset_cases}}
+
+test logic-icarus-2.4 {an unknown option fails} -body {
+    logic_icarus::run [scratch] -lists $quick -reports {lappend ::started}
+} -returnCodes error -match glob -result {*options are*}
 
 # A copy of the RTL whose sequencer leaves the coarse code unknown out of reset must show those
 # 7 bits and their copy in CODES, 14 in all, in each of the three cases that run the sequencer.

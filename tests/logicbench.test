@@ -456,4 +456,27 @@ test worst-garbled {an odd list or a garbled figure fails} -body {
     list [catch {worst_case {a 3 b}}] [catch {worst_case {a x}}]
 } -result {1 1}
 
+# CPU of a process
+
+test stat-cpu-known {user and system time of the process and its children, in seconds} -body {
+    stat_cpu "21504 (ngspice) Z 21503 21504 7689 0 -1 4227084 158 83 0 0 250 30 200 20 20 0 1 0 156299"
+} -result 5.0
+
+test stat-cpu-order {each of the four times counts once, whatever its place} -body {
+    list [stat_cpu "7 (a) S 1 1 1 0 -1 0 0 0 0 0 100 0 0 0 20"] [stat_cpu "7 (a) S 1 1 1 0 -1 0 0 0 0 0 0 0 0 100 20"] \
+        [stat_cpu "7 (a) S 1 1 1 0 -1 0 0 0 0 0 0 0 0 0 100"]
+} -result {1.0 1.0 0.0}
+
+test stat-cpu-name {a name with spaces and parentheses is skipped whole} -body {
+    stat_cpu "7 (a) b (c)) R 1 1 1 0 -1 0 0 0 0 0 300 100 0 0 20"
+} -result 4.0
+
+test stat-cpu-garbled {a line cut short fails} -body {
+    stat_cpu "7 (ngspice) Z 1 1 1 0 -1 0 0 0"
+} -returnCodes error -match glob -result {*not a process status line*}
+
+test stat-cpu-empty {an empty line fails} -body {
+    stat_cpu ""
+} -returnCodes error -match glob -result {*not a process status line*}
+
 cleanupTests

@@ -6,6 +6,7 @@ package provide logic_icarus 1.0
 namespace eval logic_icarus {
     namespace export run parse
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable report {}
 }
 
 proc logic_icarus::require_tool {name} {
@@ -79,17 +80,21 @@ proc logic_icarus::compile {folder name rtl} {
 
 # Run the benches in the run folder, a process for each case list, at most jobs at a time
 # Options: -lists FILES (default every tests/cases/logic_search_*.txt and logic_reset_*.txt),
-# -jobs N (default 1), -rtl FOLDER (default rtl/, another for a planted fault). Returns a dict: cases, a list of {name passed reason} over every list,
-# and reset_unknowns, the unknown output bits summed over the reset cases.
+# -jobs N (default 1), -rtl FOLDER (default rtl/, another for a planted fault), -report COMMAND
+# (called with a list's name as its vvp starts). Returns a dict: cases, a list of
+# {name passed reason} over every list, and reset_unknowns, the unknown output bits summed over
+# the reset cases.
 proc logic_icarus::run {folder args} {
     variable root
+    variable report
     if {[llength $args] % 2} {
         error "logic_icarus: options come in pairs"
     }
-    set options [dict merge [dict create -lists {} -jobs 1 -rtl [file join $root rtl]] $args]
-    if {[dict size $options] != 3} {
-        error "logic_icarus: options are -lists, -jobs and -rtl"
+    set options [dict merge [dict create -lists {} -jobs 1 -rtl [file join $root rtl] -report {}] $args]
+    if {[dict size $options] != 4} {
+        error "logic_icarus: options are -lists, -jobs, -rtl and -report"
     }
+    set report [dict get $options -report]
     set lists [dict get $options -lists]
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -148,6 +153,7 @@ proc logic_icarus::run {folder args} {
 # vvp processes through pipes, at most jobs at once; a log is written for each next to the
 # compiled benches, and a process that exits with an error is an error.
 proc logic_icarus::run_all {folder runs jobs} {
+    variable report
     variable done
     variable output
     array unset output
@@ -157,6 +163,9 @@ proc logic_icarus::run_all {folder runs jobs} {
     while {[llength $done] < $total} {
         while {$started < $total && $started - [llength $done] < $jobs} {
             lassign [lindex $runs $started] bench list
+            if {[llength $report]} {
+                {*}$report [file rootname [file tail $list]]
+            }
             set channel [open [list | vvp -n $bench +cases=$list 2>@1] r]
             fconfigure $channel -blocking 0
             set output($started) ""

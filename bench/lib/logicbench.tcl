@@ -7,7 +7,7 @@ package provide logicbench 1.0
 namespace eval logicbench {
     namespace export read_case kvp_for gauss reference_edges reference_pwl rising_edges tanh_level \
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
-        rms_budget crossed code_travel facts judge worst_case
+        rms_budget crossed code_travel facts judge worst_case stat_cpu
 
     # Every case file carries every key, and its kind says how it is read.
     variable keys {
@@ -649,4 +649,14 @@ proc logicbench::worst_case {figures} {
         }
     }
     return $worst
+}
+
+# CPU seconds in a /proc/PID/stat line: user and system time of the process and of its reaped
+# children, counted in Linux's clock ticks of 1/100 s. The name in parentheses may hold spaces
+# and parentheses itself.
+proc logicbench::stat_cpu {text} {
+    if {![regexp {^\d+ \(.*\) [A-Za-z] ((?:-?\d+ ){14}-?\d+)} $text -> fields]} {
+        error "stat_cpu: not a process status line: \"[string range $text 0 60]\""
+    }
+    return [expr {[tcl::mathop::+ {*}[lrange $fields 10 13]] / 100.0}]
 }
