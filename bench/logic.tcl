@@ -246,7 +246,10 @@ proc logic::prepare {case} {
         lappend lines ".param $name=$value"
     }
     write_file [file join $path model_params.spice] "[join $lines \n]\n"
-    write_file [file join $path reference.spice] [reference_pwl [edges_of $case] $fref $vdd clk_ref]
+
+    # The reference reaches the PFD 1 ps after its edge, as the feedback does through its slicer.
+    set edges [lmap edge [edges_of $case] {expr {$edge + 1e-12}}]
+    write_file [file join $path reference.txt] [reference_source $edges $fref]
     write_file [file join $path writes.hex] [writes $case]
     write_file [file join $path residual.spice] [residual $case]
     write_file [file join $path window.spice] [window $case]

@@ -142,15 +142,33 @@ test edges-step-too-large {a step of half a period or more fails} -body {
     reference_edges 0 10 312.5e6 0 1 1.7e-9 0
 } -returnCodes error -match glob -result {*not within half*}
 
-test pwl-midpoint {the reference PWL passes mid-rail exactly at each edge} -body {
-    set text [reference_pwl {1e-9} 312.5e6 1.2 clk_ref]
-    regexp {pwl\((.*)\)} $text -> points
-    lrange $points 2 7
-} -result {9.850000000e-10 0 1.000000000e-09 0.6 1.015000000e-09 1.2}
+test source-edges {each edge rises at its time and falls half a nominal period later} -body {
+    split [string trim [reference_source {1e-9 4.2e-9} 312.5e6]] \n
+} -result {{0 0s} {1.000000000000e-09 1s} {2.600000000000e-09 0s} {4.200000000000e-09 1s} {5.800000000000e-09 0s}}
 
-test pwl-garbled {edges that go back fail} -body {
-    reference_pwl {2e-9 1e-9} 312.5e6 1.2 clk_ref
+test source-jittered {a jittered edge keeps its own time to a femtosecond} -body {
+    set edges [reference_edges 1e-9 3 312.5e6 0.5e-12 7]
+    set lines [split [string trim [reference_source $edges 312.5e6]] \n]
+    lmap {rise fall} [lrange $lines 1 end] edge $edges {
+        list [lindex $rise 1] [expr {abs([lindex $rise 0] - $edge) < 1e-15}] [lindex $fall 1]
+    }
+} -result {{1s 1 0s} {1s 1 0s} {1s 1 0s}}
+
+test source-garbled {edges that go back fail} -body {
+    reference_source {2e-9 1e-9} 312.5e6
 } -returnCodes error -match glob -result {*not increasing*}
+
+test source-crowded {an edge within half a period of the one before fails} -body {
+    reference_source {1e-9 2.5e-9} 312.5e6
+} -returnCodes error -match glob -result {*within half a period*}
+
+test source-not-number {an edge that is not a number fails} -body {
+    reference_source {1e-9 x} 312.5e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test source-before-start {an edge at or before time 0 fails} -body {
+    reference_source {0 2e-9} 312.5e6
+} -returnCodes error -match glob -result {*after time 0}
 
 # Waveforms
 

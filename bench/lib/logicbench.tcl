@@ -5,7 +5,7 @@ package require measure
 package provide logicbench 1.0
 
 namespace eval logicbench {
-    namespace export read_case kvp_for gauss reference_edges reference_pwl rising_edges tanh_level \
+    namespace export read_case kvp_for gauss reference_edges reference_source rising_edges tanh_level \
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
         rms_budget crossed code_travel facts judge worst_case stat_cpu
 
@@ -183,22 +183,27 @@ proc logicbench::reference_edges {first count fref sigma seed {step 0} {time inf
     return $edges
 }
 
-# PWL of the reference at logic levels: 30 ps ramps, high for half a nominal period, with a
-# point on each mid-rail crossing so that a time step lands on every edge.
-proc logicbench::reference_pwl {edges fref vdd node} {
-    measure::check_series reference_pwl edges $edges 1
-    set half [expr {0.5 / $fref}]
-    set ramp 15e-12
-    set middle [expr {$vdd / 2.0}]
-    set points [list 0 0]
-    foreach edge $edges {
-        foreach {time level} [list [expr {$edge - $ramp}] 0 $edge $middle [expr {$edge + $ramp}] $vdd \
-                                  [expr {$edge + $half - $ramp}] $vdd [expr {$edge + $half}] $middle \
-                                  [expr {$edge + $half + $ramp}] 0] {
-            lappend points [format %.9e $time] $level
-        }
+# The reference as an XSPICE d_source file, high from each rising edge for half a nominal period
+proc logicbench::reference_source {edges fref} {
+    measure::check_series reference_source edges $edges 1
+    measure::check_number reference_source fref $fref
+    if {$fref <= 0} {
+        error "reference_source: fref must be positive"
     }
-    return "v$node $node 0 pwl([join $points])\n"
+    if {[lindex $edges 0] <= 0} {
+        error "reference_source: the first edge must come after time 0"
+    }
+    set half [expr {0.5 / $fref}]
+    set lines [list "0 0s"]
+    set last ""
+    foreach edge $edges {
+        if {$last ne "" && $edge <= $last + $half} {
+            error "reference_source: the edge at $edge s comes within half a period of the one before"
+        }
+        lappend lines [format "%.12e 1s" $edge] [format "%.12e 0s" [expr {$edge + $half}]]
+        set last $edge
+    }
+    return "[join $lines \n]\n"
 }
 
 # Waveforms

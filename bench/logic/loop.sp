@@ -14,7 +14,12 @@ vdd vdd 0 {vdd}
 vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
 
 * reference clock, its edges moved by the case's jitter and steps
-.include reference.spice
+* A digital source puts one time point on each edge, where each corner of a PWL
+* cut the step and took four or five more to grow it back. The PFD and sampler
+* take it straight, and the logic through the driver below and its own bridge:
+* fed straight from a source, the co-simulation reported time reversal.
+aref [dref] reference
+.model reference d_source(input_file="reference.txt")
 
 * logic
 .include ctrl_dig.sp
@@ -23,8 +28,8 @@ xctrl clk_ref clk_fb bb win rst_n pfd_en c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 
 
 * clocks into the digital domain
 * The threshold sits 1 uV below mid-rail, so a time point placed exactly on a
-* reference crossing already reads high.
-aclocks [clk_ref clk_fb pfd_en clk_q] [dref dfb den dq] slicer
+* crossing already reads high.
+aclocks [clk_fb pfd_en clk_q] [dfb den dq] slicer
 .model slicer adc_bridge(in_low={vdd/2-1u} in_high={vdd/2-1u} rise_delay=1p fall_delay=1p)
 
 * PFD
@@ -50,7 +55,7 @@ asample dfb dref NULL NULL dbb NULL sampleflop
 .include window.spice
 
 * back to analog
-adrive [dup ddn dbb dwin] [up dn bb win] driver
+adrive [dup ddn dbb dwin dref] [up dn bb win clk_ref] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 * pump and filter
