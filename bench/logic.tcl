@@ -44,12 +44,18 @@ namespace eval logic {
     # Time step. The oscillator ends the step that crosses each rising edge of clk_fb at most
     # tfine past it, which is all the PFD and the logic need, so no window of short steps is held
     # about the edge (twin 0). Trapezoidal integration runs the oscillator slow by (w h)^2 / 12
-    # at its divided rate w and maximum step h, 5.1 MHz at 40 ps, and the model is pre-warped by
-    # that much. Each step also lags by (w h)^3 / 12, 0.02 ps at 40 ps, and the spread of that lag
-    # from cycle to cycle broke up the long sign runs of the noiseless cases (runs of 42 where
-    # 20 ps gives 196), so a case without jitter keeps 20 ps.
-    variable tmax 40e-12
+    # at its divided rate w and maximum step h, 13 MHz at 64 ps and 5.1 MHz at 40 ps, and the
+    # model is pre-warped by that much. A case with jitter takes 64 ps, 50 steps a divided cycle,
+    # because its checks read lock, counts and phase events. Each step also lags by
+    # (w h)^3 / 12, 0.08 ps at 64 ps and 0.02 ps at 40 ps. The PFD error's rms is read at 40 ps,
+    # where that lag sits well inside the 0.08 ps between the figure and its budget. The spread
+    # of the lag from cycle to cycle broke up the long sign runs of the noiseless cases (runs of
+    # 42 at 40 ps where 20 ps gives 196), so a case without jitter keeps 20 ps. The sweep keeps
+    # the 40 ps its recorded runs used.
+    variable tmax 64e-12
+    variable tmax_rms 40e-12
     variable tmax_noiseless 20e-12
+    variable tmax_sweep 40e-12
     variable tfine 0.5e-12
     variable twin 0
 
@@ -94,14 +100,22 @@ proc logic::target_code {case} {
     return [lindex [dict get $carries [dict get $case carry]] 1]
 }
 
-# Maximum step of a case. The sweep judges the search alone, with the PFD off.
+# Maximum step of a case
 proc logic::step_of {case} {
     variable tmax
+    variable tmax_rms
     variable tmax_noiseless
-    if {[dict exists $case sweep] || [dict get $case jitter_ps] > 0} {
-        return $tmax
+    variable tmax_sweep
+    if {[dict exists $case sweep]} {
+        return $tmax_sweep
     }
-    return $tmax_noiseless
+    if {[dict get $case jitter_ps] == 0} {
+        return $tmax_noiseless
+    }
+    if {"rms" in [dict get $case checks]} {
+        return $tmax_rms
+    }
+    return $tmax
 }
 
 proc logic::parameters {case} {
@@ -564,7 +578,7 @@ proc logic::sweep {} {
     variable sweep_phases
     variable sweep_limit
     variable preset
-    variable tmax
+    variable tmax_sweep
     set cases {}
     foreach step $sweep_steps {
         for {set target 0} {$target < $sweep_targets} {incr target} {
@@ -576,7 +590,7 @@ proc logic::sweep {} {
                     fine_step_mhz 1.25 jitter_ps 0 seed 1 bandf 14.5 carry none \
                     offset_steps [expr {$position * $step / 1.25}] step none step_size 0 step_us 0 \
                     length_us 7.2 checks {} window normal \
-                    sweep [list [expr {-$step * 1e6}] [expr {2 * acos(-1) * $phase / $sweep_phases}] $tmax]]
+                    sweep [list [expr {-$step * 1e6}] [expr {2 * acos(-1) * $phase / $sweep_phases}] $tmax_sweep]]
                 lappend cases $case
             }
         }
