@@ -151,7 +151,8 @@ proc logic::parameters {case} {
     set values [dict create fpre $fosc kvp [kvp_for [expr {[dict get $case fc_mhz] * 1e6}] $ip $r $ratio] \
         kfine $kfine kcoarse $band vpre $vcm npre 40 cpre $cpre \
         ipup $ip ipdn $ip r $r cr [expr {1.0 / (2 * acos(-1) * $r * $pole)}] vcm $vcm \
-        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin warp $warp phase0 $phase]
+        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin warp $warp phase0 $phase \
+        lolfail [lol_deadline $case]]
     foreach weight $weights bit {0 1 2 3 4 5 6} {
         dict set values w$bit $weight
     }
@@ -418,6 +419,9 @@ proc logic::verdict {case result} {
 
 proc logic::summary {case facts} {
     set parts {}
+    if {[dict get $facts end] < [dict get $case length_us] * 1e-6 - 30e-9} {
+        lappend parts "run stopped at [logicbench::us [dict get $facts end]] us"
+    }
     foreach {key label} {pfd_en pfd_en tracking tracking locked locked} {
         if {[dict exists $facts $key] && [dict get $facts $key] ne ""} {
             lappend parts "$label [format %.2f [expr {[dict get $facts $key] * 1e6}]] us"

@@ -474,6 +474,21 @@ test worst-garbled {an odd list or a garbled figure fails} -body {
     list [catch {worst_case {a 3 b}}] [catch {worst_case {a x}}]
 } -result {1 1}
 
+# Early stop
+
+test lol-deadline {a lol decides no_lol and window_fault cases at any time, lol cases before the step} -body {
+    set base [read_case $good]
+    list [format %.3e [lol_deadline [dict replace $base checks {no_lol locked_at_end}]]] \
+         [format %.3e [lol_deadline [dict replace $base checks {window_fault locked_at_end}]]] \
+         [format %.3e [lol_deadline $base]] [lol_deadline [dict replace $base checks {lock no_window_lol}]] \
+         [lol_deadline [dict replace $base checks {recentre window_lol}]]
+} -result {1.250e-05 1.250e-05 7.270e-06 0 0}
+
+test judge-stopped {a trace that ends short of the case's length fails even where every check passed} -body {
+    set facts [lol_facts 7e-6 10e-6]
+    list [lindex [judge $lolCase [dict replace $facts end 12.48e-6]] 0] [judge $lolCase [dict replace $facts end 10.1e-6]]
+} -result {1 {0 {the run ended at 10.10 us of 12.5 us}}}
+
 # CPU of a process
 
 test stat-cpu-known {user and system time of the process and its children, in seconds} -body {

@@ -7,7 +7,7 @@ package provide logicbench 1.0
 namespace eval logicbench {
     namespace export read_case kvp_for gauss reference_edges reference_source rising_edges tanh_level \
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
-        rms_budget crossed code_travel facts judge worst_case stat_cpu
+        rms_budget crossed code_travel facts judge worst_case stat_cpu lol_deadline
 
     # Every case file carries every key, and its kind says how it is read.
     variable keys {
@@ -504,7 +504,24 @@ proc logicbench::facts {case trace} {
     return $facts
 }
 
-# A case passes when every one of its checks does. The reason names the first that failed.
+# Time before which a lol decides that the case fails, so that its run can stop there, or 0
+# where no lol does. A lol fails a case with no_lol or window_fault at any time in the run,
+# and a case with lol before its step. The last 30 ns before the step are left to the trace,
+# which dates a lol up to one clk_ctrl cycle after the bridge shows it.
+proc logicbench::lol_deadline {case} {
+    set checks [dict get $case checks]
+    if {"no_lol" in $checks || "window_fault" in $checks} {
+        return [expr {[dict get $case length_us] * 1e-6}]
+    }
+    if {"lol" in $checks} {
+        return [expr {max([dict get $case step_us] * 1e-6 - 30e-9, 0.0)}]
+    }
+    return 0
+}
+
+# A case passes when every one of its checks does. The reason names the first that failed. A
+# trace that ends more than 30 ns short of the case's length, two clk_ctrl rows, comes from a
+# run that stopped on a decided failure or broke off, and never passes.
 proc logicbench::judge {case facts} {
     set start [dict get $facts pfd_en]
     set locked [dict get $facts locked]
@@ -633,6 +650,9 @@ proc logicbench::judge {case facts} {
                 }
             }
         }
+    }
+    if {[dict get $facts end] < [dict get $case length_us] * 1e-6 - 30e-9} {
+        return [list 0 "the run ended at [us [dict get $facts end]] us of [dict get $case length_us] us"]
     }
     return [list 1 ""]
 }

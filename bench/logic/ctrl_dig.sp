@@ -1,6 +1,6 @@
 * pll_ctrl for the logic bench: co-simulated in Icarus with its fine code as a count of cells
 
-.subckt pll_ctrl_bench clk_ref clk_fb bb win rst_n pfd_en c0 c1 c2 c3 c4 c5 c6
+.subckt pll_ctrl_bench clk_ref clk_fb bb win rst_n pfd_en lol c0 c1 c2 c3 c4 c5 c6
 + n0 n1 n2 n3 n4 n5 n6 vdd
 
 * Input bridges
@@ -16,9 +16,9 @@ acosim [d_rst_n d_win d_bb d_clk_fb d_clk_ref]
 + bench_cosim
 .model bench_cosim d_cosim simulation="ivlng" sim_args=["./pll_ctrl_cosim.vvp"] delay=1p
 
-* Output bridges, only where the loop needs a level
-aout [d_pfd_en d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6]
-+ [pfd_en c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 n6]
+* Output bridges, where the loop needs a level and for lol, which can end a run
+aout [d_pfd_en d_lol d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6]
++ [pfd_en lol c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 n6]
 + bench_out
 .model bench_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=30p t_fall=30p input_load=1f

@@ -2,7 +2,7 @@ Logic bench loop: the behavioural model around the co-simulated pll_ctrl
 .include header.spice
 .param phase0=0 tstart=3.2n
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32 w6=64
-.param fstep=0 tfstep=1 warp=0 searchband=0
+.param fstep=0 tfstep=1 warp=0 searchband=0 lolfail=0
 .include model_params.spice
 .include tran.spice
 .options method=trap
@@ -23,8 +23,14 @@ aref [dref] reference
 
 * logic
 .include ctrl_dig.sp
-xctrl clk_ref clk_fb bb win rst_n pfd_en c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 n6 vdd
+xctrl clk_ref clk_fb bb win rst_n pfd_en lol c0 c1 c2 c3 c4 c5 c6 n0 n1 n2 n3 n4 n5 n6 vdd
 + pll_ctrl_bench
+
+* A lol before lolfail fails the case, so the run stops there. The RC holds the
+* stop off for about 45 ns, which lets the trace show the lol first.
+bfailed failed 0 v=(v(lol) > {vdd/2} && time < {lolfail}) ? 1 : 0
+rdecided failed decided 20k
+cdecided decided 0 1p
 
 * clocks into the digital domain
 * The threshold sits 1 uV below mid-rail, so a time point placed exactly on a
@@ -99,12 +105,13 @@ nosc vctrl nfine ncoarse clk_fb fbp_cml fbn_cml clk_q oscmodel
 + tfine={tfine} twin={twin} warp={warp}
 
 * The bench reads only the feedback edges, and the logic writes its own trace.
-.save v(clk_fb)
+.save v(clk_fb) v(decided)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+stop when v(decided) > 0.9
 run
 wrdata waves.txt v(clk_fb)
 rusage trantime tranpoints
