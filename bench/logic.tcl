@@ -325,7 +325,8 @@ proc logic::run_all {cases} {
         if {[clock seconds] >= $report} {
             incr report $spice::progress_every
             dict for {name job} $running {
-                puts "case $name: [simulated [lindex $job 1]] simulated"
+                set simulated [simulated [lindex $job 1]]
+                puts "case $name: [expr {$simulated eq "" ? "still starting" : "$simulated simulated"}]"
             }
         }
     }
@@ -351,7 +352,7 @@ proc logic::cpu_seconds {job} {
     return [format %.1f $seconds]
 }
 
-# Simulated time of a run so far, from ngspice's progress lines
+# Simulated time of a run so far, from ngspice's progress lines, or "" before the first
 proc logic::simulated {path} {
     set simulated ""
     catch {
@@ -359,7 +360,7 @@ proc logic::simulated {path} {
             [read_file [file join $path ngspice.log]]] end]
     }
     if {![measure::is_number $simulated]} {
-        return "no time yet"
+        return ""
     }
     return [format "%.2f us" [expr {$simulated * 1e6}]]
 }
