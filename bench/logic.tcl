@@ -48,7 +48,7 @@ namespace eval logic {
     # model is pre-warped by that much. A case with jitter takes 64 ps, 50 steps a divided cycle,
     # because its checks read lock, counts and phase events. Each step also lags by
     # (w h)^3 / 12, 0.08 ps at 64 ps and 0.02 ps at 40 ps. The PFD error's rms is read at 40 ps,
-    # where that lag sits well inside the 0.08 ps between the figure and its budget. The spread
+    # where that lag is a small part of the margin between the figure and its budget. The spread
     # of the lag from cycle to cycle broke up the long sign runs of the noiseless cases (runs of
     # 42 at 40 ps where 20 ps gives 196), so a case without jitter keeps 20 ps. The sweep keeps
     # the 40 ps its recorded runs used.
