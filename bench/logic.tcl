@@ -14,8 +14,9 @@ namespace eval logic {
     variable vdd
     variable vcc
 
-    # ngspice runs side by side, fewer with LOGIC_JOBS on a shared machine
-    variable jobs 8
+    # One ngspice run at a time, since signoff runs the benches side by side. LOGIC_JOBS can ask
+    # for more on a machine of one's own.
+    variable jobs 1
 
     # reference, division and the nominal oscillator
     variable fref 312.5e6
@@ -43,12 +44,18 @@ namespace eval logic {
     # Time step. The oscillator ends the step that crosses each rising edge of clk_fb at most
     # tfine past it, which is all the PFD and the logic need, so no window of short steps is held
     # about the edge (twin 0). Trapezoidal integration runs the oscillator slow by (w h)^2 / 12
-    # at its divided rate w and maximum step h, 5.1 MHz at 40 ps, and the model is pre-warped by
-    # that much. Each step also lags by (w h)^3 / 12, 0.02 ps at 40 ps, and the spread of that lag
-    # from cycle to cycle broke up the long sign runs of the noiseless cases (runs of 42 where
-    # 20 ps gives 196), so a case without jitter keeps 20 ps.
-    variable tmax 40e-12
+    # at its divided rate w and maximum step h, 13 MHz at 64 ps and 5.1 MHz at 40 ps, and the
+    # model is pre-warped by that much. A case with jitter takes 64 ps, 50 steps a divided cycle,
+    # because its checks read lock, counts and phase events. Each step also lags by
+    # (w h)^3 / 12, 0.08 ps at 64 ps and 0.02 ps at 40 ps. The PFD error's rms is read at 40 ps,
+    # where that lag is a small part of the margin between the figure and its budget. The spread
+    # of the lag from cycle to cycle broke up the long sign runs of the noiseless cases (runs of
+    # 42 at 40 ps where 20 ps gives 196), so a case without jitter keeps 20 ps. The sweep keeps
+    # the 40 ps its recorded runs used.
+    variable tmax 64e-12
+    variable tmax_rms 40e-12
     variable tmax_noiseless 20e-12
+    variable tmax_sweep 40e-12
     variable tfine 0.5e-12
     variable twin 0
 
@@ -93,14 +100,22 @@ proc logic::target_code {case} {
     return [lindex [dict get $carries [dict get $case carry]] 1]
 }
 
-# Maximum step of a case. The sweep judges the search alone, with the PFD off.
+# Maximum step of a case
 proc logic::step_of {case} {
     variable tmax
+    variable tmax_rms
     variable tmax_noiseless
-    if {[dict exists $case sweep] || [dict get $case jitter_ps] > 0} {
-        return $tmax
+    variable tmax_sweep
+    if {[dict exists $case sweep]} {
+        return $tmax_sweep
     }
-    return $tmax_noiseless
+    if {[dict get $case jitter_ps] == 0} {
+        return $tmax_noiseless
+    }
+    if {"rms" in [dict get $case checks]} {
+        return $tmax_rms
+    }
+    return $tmax
 }
 
 proc logic::parameters {case} {
@@ -136,7 +151,8 @@ proc logic::parameters {case} {
     set values [dict create fpre $fosc kvp [kvp_for [expr {[dict get $case fc_mhz] * 1e6}] $ip $r $ratio] \
         kfine $kfine kcoarse $band vpre $vcm npre 40 cpre $cpre \
         ipup $ip ipdn $ip r $r cr [expr {1.0 / (2 * acos(-1) * $r * $pole)}] vcm $vcm \
-        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin warp $warp phase0 $phase]
+        tpfd $tpfd treset $treset tbb $tbb tfine $fine twin $twin warp $warp phase0 $phase \
+        lolfail [lol_deadline $case]]
     foreach weight $weights bit {0 1 2 3 4 5 6} {
         dict set values w$bit $weight
     }
@@ -245,7 +261,10 @@ proc logic::prepare {case} {
         lappend lines ".param $name=$value"
     }
     write_file [file join $path model_params.spice] "[join $lines \n]\n"
-    write_file [file join $path reference.spice] [reference_pwl [edges_of $case] $fref $vdd clk_ref]
+
+    # The reference reaches the PFD 1 ps after its edge, as the feedback does through its slicer.
+    set edges [lmap edge [edges_of $case] {expr {$edge + 1e-12}}]
+    write_file [file join $path reference.txt] [reference_source $edges $fref]
     write_file [file join $path writes.hex] [writes $case]
     write_file [file join $path residual.spice] [residual $case]
     write_file [file join $path window.spice] [window $case]
@@ -267,57 +286,97 @@ proc logic::job_limit {} {
     return $jobs
 }
 
-# Each job's pipe reaches end of file when its ngspice exits. The pipe goes back to blocking
-# before ngspice_finish closes it, so that the close reports the exit status.
+# Runs go longest first, and the loop looks at them five times a second. A run's pipe reaches
+# end of file as soon as its shell hands the output to ngspice.log, so the process itself is
+# watched.
 proc logic::run_all {cases} {
     variable here
-    variable done
     set limit [job_limit]
-
-    # longest first
     set queue [lsort -real -decreasing -index 1 [lmap case $cases {list $case [dict get $case length_us]}]]
     set results [dict create]
-    set running 0
-    set done {}
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $limit} {
+    set running [dict create]
+    set started 0
+    set report [expr {[clock seconds] + $spice::progress_every}]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $limit} {
             set case [lindex $queue 0 0]
             set queue [lrange $queue 1 end]
-            set job [ngspice_start [prepare $case] [file join $here logic loop.sp]]
-            set channel [lindex $job 0]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list logic::job_event $channel $job [dict get $case name]]
-            incr running
+            set name [dict get $case name]
+            incr started
+            puts [format "case %s: started, %d of %d, %g us at a %g ps maximum step" $name $started \
+                [llength $cases] [dict get $case length_us] [expr {[step_of $case] * 1e12}]]
+            dict set running $name [ngspice_start [prepare $case] [file join $here logic loop.sp]]
         }
-        vwait ::logic::done
-        foreach finished $done {
-            lassign $finished name job
-            fileevent [lindex $job 0] readable {}
-            fconfigure [lindex $job 0] -blocking 1
+        after 200
+        dict for {name job} $running {
+            if {![ended $job]} {
+                continue
+            }
+            set cpu [cpu_seconds $job]
             if {[catch {ngspice_finish $job} log]} {
                 dict set results $name [dict create error $log]
+                puts "case $name: ngspice failed"
             } else {
-                dict set results $name [dict create log $log path [lindex $job 1]]
+                dict set results $name [dict create log $log path [lindex $job 1] cpu $cpu]
+                puts "case $name: finished, $cpu s CPU, [points_of $log] time points"
             }
-            incr running -1
+            dict unset running $name
         }
-        set done {}
+        if {[clock seconds] >= $report} {
+            incr report $spice::progress_every
+            dict for {name job} $running {
+                set simulated [simulated [lindex $job 1]]
+                puts "case $name: [expr {$simulated eq "" ? "still starting" : "$simulated simulated"}]"
+            }
+        }
     }
     return $results
 }
 
-proc logic::job_event {channel job name} {
-    read $channel
-    if {[eof $channel]} {
-        lappend ::logic::done [list $name $job]
+# A job's ngspice has ended when its process is a zombie. Without /proc the answer is yes, and
+# ngspice_finish then waits for the exit.
+proc logic::ended {job} {
+    if {[catch {read_file /proc/[pid [lindex $job 0]]/stat} stat]} {
+        return 1
     }
+    return [regexp {^\d+ \(.*\) Z } $stat]
+}
+
+# CPU seconds of an ended job's ngspice, the co-simulated logic included, since Icarus runs
+# inside its process. ngspice's own analysis time is elapsed time and grows with the machine's
+# load.
+proc logic::cpu_seconds {job} {
+    if {[catch {stat_cpu [read_file /proc/[pid [lindex $job 0]]/stat]} seconds]} {
+        return ?
+    }
+    return [format %.1f $seconds]
+}
+
+# Simulated time of a run so far, from ngspice's progress lines, or "" before the first
+proc logic::simulated {path} {
+    set simulated ""
+    catch {
+        set simulated [lindex [regexp -all -inline {Reference value\s*:\s*(\S+)} \
+            [read_file [file join $path ngspice.log]]] end]
+    }
+    if {![measure::is_number $simulated]} {
+        return ""
+    }
+    return [format "%.2f us" [expr {$simulated * 1e6}]]
 }
 
 # Verdict of a case
 
-proc logic::cpu_of {log} {
+proc logic::analysis_of {log} {
     if {[regexp -line {Transient analysis time = (\S+)} $log -> seconds] && [measure::is_number $seconds]} {
         return $seconds
+    }
+    return ?
+}
+
+proc logic::points_of {log} {
+    if {[regexp -line {Transient timepoints = (\S+)} $log -> points] && [string is integer -strict $points]} {
+        return $points
     }
     return ?
 }
@@ -361,6 +420,9 @@ proc logic::verdict {case result} {
 
 proc logic::summary {case facts} {
     set parts {}
+    if {[dict get $facts end] < [dict get $case length_us] * 1e-6 - 30e-9} {
+        lappend parts "run stopped at [logicbench::us [dict get $facts end]] us"
+    }
     foreach {key label} {pfd_en pfd_en tracking tracking locked locked} {
         if {[dict exists $facts $key] && [dict get $facts $key] ne ""} {
             lappend parts "$label [format %.2f [expr {[dict get $facts $key] * 1e6}]] us"
@@ -407,7 +469,8 @@ proc logic::icarus_part {limit} {
     if {[catch {package require logic_icarus} message]} {
         return [list [list [list icarus 0 "the Icarus cases can't run: $message"]] ""]
     }
-    if {[catch {logic_icarus::run [file join $run icarus] -jobs $limit} result]} {
+    if {[catch {logic_icarus::run [file join $run icarus] -jobs $limit \
+                    -report [list apply {{name} {puts "icarus $name: started"}}]} result]} {
         return [list [list [list icarus 0 "the Icarus cases failed to run: $result"]] ""]
     }
     return [list [dict get $result cases] [dict get $result reset_unknowns]]
@@ -460,16 +523,22 @@ proc logic::bench {args} {
         }
     }
     set total 0.0
-    set cpus {}
+    set cpuTotal 0.0
+    set times {}
     foreach case $cases {
         set name [dict get $case name]
         set result [dict get $results $name]
+        set analysis ?
         set cpu ?
         if {[dict exists $result log]} {
-            set cpu [cpu_of [dict get $result log]]
+            set analysis [analysis_of [dict get $result log]]
+            set cpu [dict get $result cpu]
+            if {$analysis ne "?"} {
+                set total [expr {$total + $analysis}]
+                lappend times $name $analysis
+            }
             if {$cpu ne "?"} {
-                set total [expr {$total + $cpu}]
-                lappend cpus $name $cpu
+                set cpuTotal [expr {$cpuTotal + $cpu}]
             }
         } else {
             set crashed 1
@@ -478,7 +547,7 @@ proc logic::bench {args} {
             set outcome [list 0 "its result could not be read: $outcome" {}]
         }
         lassign $outcome passed reason facts
-        set line "case $name: [expr {$passed ? "pass" : "FAIL $reason"}] ($cpu s CPU)"
+        set line "case $name: [expr {$passed ? "pass" : "FAIL $reason"}] ($cpu s CPU, $analysis s of analysis)"
         if {[dict size $facts]} {
             append line "\n    [summary $case $facts]"
         }
@@ -490,10 +559,11 @@ proc logic::bench {args} {
     foreach item $failed {
         puts "failed: $item"
     }
-    puts "model runs: [llength $cases], [format %.1f [expr {$total / 60}]] minutes of ngspice analysis"
-    if {[llength $cpus]} {
-        lassign [worst_case $cpus] name cpu
-        puts "longest model run: $name, [format %.0f $cpu] s"
+    puts "model runs: [llength $cases], [format %.1f [expr {$cpuTotal / 60}]] CPU minutes,\
+        [format %.1f [expr {$total / 60}]] minutes of ngspice analysis"
+    if {[llength $times]} {
+        lassign [worst_case $times] name analysis
+        puts "longest model run: $name, [format %.0f $analysis] s of analysis"
     }
     print failures [llength $failed]
     if {$unknowns ne ""} {
@@ -513,7 +583,7 @@ proc logic::sweep {} {
     variable sweep_phases
     variable sweep_limit
     variable preset
-    variable tmax
+    variable tmax_sweep
     set cases {}
     foreach step $sweep_steps {
         for {set target 0} {$target < $sweep_targets} {incr target} {
@@ -525,7 +595,7 @@ proc logic::sweep {} {
                     fine_step_mhz 1.25 jitter_ps 0 seed 1 bandf 14.5 carry none \
                     offset_steps [expr {$position * $step / 1.25}] step none step_size 0 step_us 0 \
                     length_us 7.2 checks {} window normal \
-                    sweep [list [expr {-$step * 1e6}] [expr {2 * acos(-1) * $phase / $sweep_phases}] $tmax]]
+                    sweep [list [expr {-$step * 1e6}] [expr {2 * acos(-1) * $phase / $sweep_phases}] $tmax_sweep]]
                 lappend cases $case
             }
         }
@@ -545,9 +615,9 @@ proc logic::sweep {} {
             incr outside
             continue
         }
-        set cpu [cpu_of [dict get $result log]]
-        if {$cpu ne "?"} {
-            set total [expr {$total + $cpu}]
+        set analysis [analysis_of [dict get $result log]]
+        if {$analysis ne "?"} {
+            set total [expr {$total + $analysis}]
         }
         set trace [read_trace [file join [dict get $result path] trace.txt]]
         file delete [file join [dict get $result path] waves.txt]

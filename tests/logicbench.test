@@ -142,15 +142,33 @@ test edges-step-too-large {a step of half a period or more fails} -body {
     reference_edges 0 10 312.5e6 0 1 1.7e-9 0
 } -returnCodes error -match glob -result {*not within half*}
 
-test pwl-midpoint {the reference PWL passes mid-rail exactly at each edge} -body {
-    set text [reference_pwl {1e-9} 312.5e6 1.2 clk_ref]
-    regexp {pwl\((.*)\)} $text -> points
-    lrange $points 2 7
-} -result {9.850000000e-10 0 1.000000000e-09 0.6 1.015000000e-09 1.2}
+test source-edges {each edge rises at its time and falls half a nominal period later} -body {
+    split [string trim [reference_source {1e-9 4.2e-9} 312.5e6]] \n
+} -result {{0 0s} {1.000000000000e-09 1s} {2.600000000000e-09 0s} {4.200000000000e-09 1s} {5.800000000000e-09 0s}}
 
-test pwl-garbled {edges that go back fail} -body {
-    reference_pwl {2e-9 1e-9} 312.5e6 1.2 clk_ref
+test source-jittered {a jittered edge keeps its own time to a femtosecond} -body {
+    set edges [reference_edges 1e-9 3 312.5e6 0.5e-12 7]
+    set lines [split [string trim [reference_source $edges 312.5e6]] \n]
+    lmap {rise fall} [lrange $lines 1 end] edge $edges {
+        list [lindex $rise 1] [expr {abs([lindex $rise 0] - $edge) < 1e-15}] [lindex $fall 1]
+    }
+} -result {{1s 1 0s} {1s 1 0s} {1s 1 0s}}
+
+test source-garbled {edges that go back fail} -body {
+    reference_source {2e-9 1e-9} 312.5e6
 } -returnCodes error -match glob -result {*not increasing*}
+
+test source-crowded {an edge within half a period of the one before fails} -body {
+    reference_source {1e-9 2.5e-9} 312.5e6
+} -returnCodes error -match glob -result {*within half a period*}
+
+test source-not-number {an edge that is not a number fails} -body {
+    reference_source {1e-9 x} 312.5e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test source-before-start {an edge at or before time 0 fails} -body {
+    reference_source {0 2e-9} 312.5e6
+} -returnCodes error -match glob -result {*after time 0}
 
 # Waveforms
 
@@ -455,5 +473,43 @@ test worst-both-orders {the largest figure wins whichever comes first} -body {
 test worst-garbled {an odd list or a garbled figure fails} -body {
     list [catch {worst_case {a 3 b}}] [catch {worst_case {a x}}]
 } -result {1 1}
+
+# Early stop
+
+test lol-deadline {a lol decides no_lol and window_fault cases at any time, lol cases before the step} -body {
+    set base [read_case $good]
+    list [format %.3e [lol_deadline [dict replace $base checks {no_lol locked_at_end}]]] \
+         [format %.3e [lol_deadline [dict replace $base checks {window_fault locked_at_end}]]] \
+         [format %.3e [lol_deadline $base]] [lol_deadline [dict replace $base checks {lock no_window_lol}]] \
+         [lol_deadline [dict replace $base checks {recentre window_lol}]]
+} -result {1.250e-05 1.250e-05 7.270e-06 0 0}
+
+test judge-stopped {a trace that ends short of the case's length fails even where every check passed} -body {
+    set facts [lol_facts 7e-6 10e-6]
+    list [lindex [judge $lolCase [dict replace $facts end 12.48e-6]] 0] [judge $lolCase [dict replace $facts end 10.1e-6]]
+} -result {1 {0 {the run ended at 10.10 us of 12.5 us}}}
+
+# CPU of a process
+
+test stat-cpu-known {user and system time of the process and its children, in seconds} -body {
+    stat_cpu "21504 (ngspice) Z 21503 21504 7689 0 -1 4227084 158 83 0 0 250 30 200 20 20 0 1 0 156299"
+} -result 5.0
+
+test stat-cpu-order {each of the four times counts once, whatever its place} -body {
+    list [stat_cpu "7 (a) S 1 1 1 0 -1 0 0 0 0 0 100 0 0 0 20"] [stat_cpu "7 (a) S 1 1 1 0 -1 0 0 0 0 0 0 0 0 100 20"] \
+        [stat_cpu "7 (a) S 1 1 1 0 -1 0 0 0 0 0 0 0 0 0 100"]
+} -result {1.0 1.0 0.0}
+
+test stat-cpu-name {a name with spaces and parentheses is skipped whole} -body {
+    stat_cpu "7 (a) b (c)) R 1 1 1 0 -1 0 0 0 0 0 300 100 0 0 20"
+} -result 4.0
+
+test stat-cpu-garbled {a line cut short fails} -body {
+    stat_cpu "7 (ngspice) Z 1 1 1 0 -1 0 0 0"
+} -returnCodes error -match glob -result {*not a process status line*}
+
+test stat-cpu-empty {an empty line fails} -body {
+    stat_cpu ""
+} -returnCodes error -match glob -result {*not a process status line*}
 
 cleanupTests

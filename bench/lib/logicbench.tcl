@@ -5,9 +5,9 @@ package require measure
 package provide logicbench 1.0
 
 namespace eval logicbench {
-    namespace export read_case kvp_for gauss reference_edges reference_pwl rising_edges tanh_level \
+    namespace export read_case kvp_for gauss reference_edges reference_source rising_edges tanh_level \
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
-        rms_budget crossed code_travel facts judge worst_case
+        rms_budget crossed code_travel facts judge worst_case stat_cpu lol_deadline
 
     # Every case file carries every key, and its kind says how it is read.
     variable keys {
@@ -183,22 +183,27 @@ proc logicbench::reference_edges {first count fref sigma seed {step 0} {time inf
     return $edges
 }
 
-# PWL of the reference at logic levels: 30 ps ramps, high for half a nominal period, with a
-# point on each mid-rail crossing so that a time step lands on every edge.
-proc logicbench::reference_pwl {edges fref vdd node} {
-    measure::check_series reference_pwl edges $edges 1
-    set half [expr {0.5 / $fref}]
-    set ramp 15e-12
-    set middle [expr {$vdd / 2.0}]
-    set points [list 0 0]
-    foreach edge $edges {
-        foreach {time level} [list [expr {$edge - $ramp}] 0 $edge $middle [expr {$edge + $ramp}] $vdd \
-                                  [expr {$edge + $half - $ramp}] $vdd [expr {$edge + $half}] $middle \
-                                  [expr {$edge + $half + $ramp}] 0] {
-            lappend points [format %.9e $time] $level
-        }
+# The reference as an XSPICE d_source file, high from each rising edge for half a nominal period
+proc logicbench::reference_source {edges fref} {
+    measure::check_series reference_source edges $edges 1
+    measure::check_number reference_source fref $fref
+    if {$fref <= 0} {
+        error "reference_source: fref must be positive"
     }
-    return "v$node $node 0 pwl([join $points])\n"
+    if {[lindex $edges 0] <= 0} {
+        error "reference_source: the first edge must come after time 0"
+    }
+    set half [expr {0.5 / $fref}]
+    set lines [list "0 0s"]
+    set last ""
+    foreach edge $edges {
+        if {$last ne "" && $edge <= $last + $half} {
+            error "reference_source: the edge at $edge s comes within half a period of the one before"
+        }
+        lappend lines [format "%.12e 1s" $edge] [format "%.12e 0s" [expr {$edge + $half}]]
+        set last $edge
+    }
+    return "[join $lines \n]\n"
 }
 
 # Waveforms
@@ -499,7 +504,24 @@ proc logicbench::facts {case trace} {
     return $facts
 }
 
-# A case passes when every one of its checks does. The reason names the first that failed.
+# Time before which a lol decides that the case fails, so that its run can stop there, or 0
+# where no lol does. A lol fails a case with no_lol or window_fault at any time in the run,
+# and a case with lol before its step. The last 30 ns before the step are left to the trace,
+# which dates a lol up to one clk_ctrl cycle after the bridge shows it.
+proc logicbench::lol_deadline {case} {
+    set checks [dict get $case checks]
+    if {"no_lol" in $checks || "window_fault" in $checks} {
+        return [expr {[dict get $case length_us] * 1e-6}]
+    }
+    if {"lol" in $checks} {
+        return [expr {max([dict get $case step_us] * 1e-6 - 30e-9, 0.0)}]
+    }
+    return 0
+}
+
+# A case passes when every one of its checks does. The reason names the first that failed. A
+# trace that ends more than 30 ns short of the case's length, two clk_ctrl rows, comes from a
+# run that stopped on a decided failure or broke off, and never passes.
 proc logicbench::judge {case facts} {
     set start [dict get $facts pfd_en]
     set locked [dict get $facts locked]
@@ -629,6 +651,9 @@ proc logicbench::judge {case facts} {
             }
         }
     }
+    if {[dict get $facts end] < [dict get $case length_us] * 1e-6 - 30e-9} {
+        return [list 0 "the run ended at [us [dict get $facts end]] us of [dict get $case length_us] us"]
+    }
     return [list 1 ""]
 }
 
@@ -649,4 +674,14 @@ proc logicbench::worst_case {figures} {
         }
     }
     return $worst
+}
+
+# CPU seconds in a /proc/PID/stat line: user and system time of the process and of its reaped
+# children, counted in Linux's clock ticks of 1/100 s. The name in parentheses may hold spaces
+# and parentheses itself.
+proc logicbench::stat_cpu {text} {
+    if {![regexp {^\d+ \(.*\) [A-Za-z] ((?:-?\d+ ){14}-?\d+)} $text -> fields]} {
+        error "stat_cpu: not a process status line: \"[string range $text 0 60]\""
+    }
+    return [expr {[tcl::mathop::+ {*}[lrange $fields 10 13]] / 100.0}]
 }
