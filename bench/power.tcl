@@ -25,18 +25,23 @@ namespace eval power {
     variable fine_high 44
     variable fine_margin 8
 
-    # free pass: where the search for clk_fb's edge starts, and the least time from clk_fb
-    # going low to that edge, in which pfd_en rises
+    # where the free pass starts to look for clk_fb's first edge
     variable search 0.3e-9
-    variable lead 0.4e-9
 
-    # The window opens this far ahead of the first compared edge, so that it holds the PFD's
-    # pulses of that edge and not those of the next. The run ends this far after the second.
+    # The first compared edge is clk_fb's edge a period after the free pass's, because over the
+    # cycle after the first edge the dividers' delay still grows by about 2 ps at typical and 4 ps
+    # at slow. pfd_en rises a quarter period ahead of it. The window opens this far ahead of
+    # it, so that it holds the PFD's pulses of that edge and not those of the next, and the
+    # run ends this far after the second compared edge.
+    variable enable 0.8e-9
     variable ahead 0.1e-9
     variable after 0.15e-9
 
     # Loop at rest, in ps: the loop bench's bound on the mean PFD error in lock, and the drift
-    # over one reference cycle of a tank 6 MHz off its target.
+    # over one reference cycle of a tank 6 MHz off its target. At the fit's codes the analog
+    # top runs 5.6 to 6.6 MHz above the fit deck in the window at the three corners, since
+    # the deck loads the buffer with 25 fF in place of D1 and vctrl still holds an offset from
+    # the start, and its PFD error drifts 1.1 to 1.9 ps there.
     variable mean_limit 15.0
     variable drift_limit 2.0
 
@@ -174,13 +179,12 @@ proc power::free_pass {coarse fine} {
     variable op_settings
     variable here
     variable search
-    variable lead
     variable fref
     set finish [off_grid [expr {$search + 2.2 / $fref}]]
     set path [folder free]
     set held [expr {2 * $finish}]
     pass_files $path $coarse $fine \
-        [dict create tsearch $search tlead $lead tsource $held tenable $held tfinish $finish] \
+        [dict create tsearch $search tsource $held tenable $held tfinish $finish] \
         $finish free.spice
     puts [format "power: free pass of the analog top at coarse %d fine %d, to clk_fb's first rising edge after %.2f ns" \
         $coarse $fine [expr {$search * 1e9}]]
@@ -195,12 +199,12 @@ proc power::free_pass {coarse fine} {
     return $facts
 }
 
-# Times of the locked pass from the free pass. The reference moves so that its first edge
-# meets clk_fb's edge at the PFD, through the reference path's delay measured on the free
-# pass's edge. pfd_en rises while clk_fb is low, half a period ahead of that edge where it can.
+# Times of the locked pass from the free pass. The reference is placed so that its first edge
+# meets clk_fb's edge a period after the free pass's at the PFD, through the reference path's
+# delay measured on the free pass's own edge.
 proc power::plan {facts} {
     variable fref
-    variable lead
+    variable enable
     variable ahead
     variable after
     foreach name {fb_low fb_rise ref_source ref_rise} {
@@ -210,22 +214,17 @@ proc power::plan {facts} {
         measure::check_number plan $name [dict get $facts $name]
     }
     set period [expr {1.0 / $fref}]
-    set low [dict get $facts fb_low]
-    set compare [dict get $facts fb_rise]
+    set first [dict get $facts fb_rise]
+    if {$first <= [dict get $facts fb_low]} {
+        error "plan: clk_fb's edge at [format %.4g $first] s does not follow its low level at [format %.4g [dict get $facts fb_low]] s"
+    }
     set delay [expr {[dict get $facts ref_rise] - [dict get $facts ref_source]}]
     if {$delay <= 0 || $delay >= $period / 2} {
         error "plan: the reference path's delay [format %.4g $delay] s is not within half a period"
     }
-    if {$compare - $low < $lead} {
-        error "plan: clk_fb rises [format %.4g [expr {$compare - $low}]] s after it was seen low, less than the [format %.4g $lead] s that pfd_en needs"
-    }
-    set source [expr {$compare - $delay}]
-    if {$source < 50e-12} {
-        error "plan: the reference edge would fall at [format %.4g $source] s, before the source can make it"
-    }
-    set enable [expr {max($low, $compare - $period / 2)}]
-    set start [expr {$compare - $ahead}]
-    return [dict create tsource $source tenable $enable tstart $start tcompare $compare delay $delay \
+    set compare [expr {$first + $period}]
+    return [dict create tsource [expr {$compare - $delay}] tenable [expr {$compare - $enable}] \
+        tstart [expr {$compare - $ahead}] tcompare $compare delay $delay \
         tstop [off_grid [expr {$compare + $period + $after}]]]
 }
 

@@ -126,30 +126,28 @@ test fit-3 {no band within three tries fails} -body {
 
 set facts {fb_low 0.3002e-9 fb_rise 0.9227e-9 ref_source 1.0025e-9 ref_rise 1.2653e-9}
 
-test plan-1 {the reference edge leads clk_fb's edge by the path's delay} -body {
+test plan-1 {the reference edge leads clk_fb's edge a period after the free one by the path's delay} -body {
     set plan [power::plan $facts]
-    list [close_to [dict get $plan delay] 0.2628e-9 1e-15] [close_to [dict get $plan tsource] 0.6599e-9 1e-15] \
-        [close_to [dict get $plan tstart] 0.8227e-9 1e-15] [close_to [dict get $plan tenable] 0.3002e-9 1e-15] \
-        [close_to [dict get $plan tstop] [expr {0.9227e-9 + 3.2e-9 + 0.15e-9}] 2e-12]
-} -result {1 1 1 1 1}
+    list [close_to [dict get $plan delay] 0.2628e-9 1e-15] [close_to [dict get $plan tcompare] 4.1227e-9 1e-15] \
+        [close_to [dict get $plan tsource] 3.8599e-9 1e-15] [close_to [dict get $plan tenable] 3.3227e-9 1e-15] \
+        [close_to [dict get $plan tstart] 4.0227e-9 1e-15] \
+        [close_to [dict get $plan tstop] [expr {4.1227e-9 + 3.2e-9 + 0.15e-9}] 2e-12]
+} -result {1 1 1 1 1 1}
 
-test plan-2 {pfd_en rises half a period ahead of the edge where clk_fb went low earlier} -body {
-    set plan [power::plan {fb_low 1.0e-9 fb_rise 2.6e-9 ref_source 2.67e-9 ref_rise 2.92e-9}]
-    list [close_to [dict get $plan tenable] 1.0e-9 1e-15] [close_to [dict get $plan tsource] 2.35e-9 1e-15] \
-        [close_to [dict get [power::plan {fb_low 0.3e-9 fb_rise 2.6e-9 ref_source 2.67e-9 ref_rise 2.92e-9}] tenable] 1.0e-9 1e-15]
+test plan-2 {twice the path's delay moves the reference edge twice as far ahead} -body {
+    set plan [power::plan {fb_low 1.0e-9 fb_rise 2.6e-9 ref_source 2.67e-9 ref_rise 3.19e-9}]
+    list [close_to [dict get $plan delay] 0.52e-9 1e-15] [close_to [dict get $plan tsource] 5.28e-9 1e-15] \
+        [close_to [dict get $plan tenable] 5.0e-9 1e-15]
 } -result {1 1 1}
 
-test plan-3 {an edge too soon after clk_fb went low fails} -body {
-    power::plan {fb_low 0.3e-9 fb_rise 0.6e-9 ref_source 0.7e-9 ref_rise 0.95e-9}
-} -returnCodes error -match glob -result {*that pfd_en needs*}
+test plan-3 {a clk_fb edge ahead of its low level fails} -body {
+    power::plan {fb_low 1.0e-9 fb_rise 0.9e-9 ref_source 1.0e-9 ref_rise 1.25e-9}
+} -returnCodes error -match glob -result {*does not follow its low level*}
 
-test plan-4 {a reference edge ahead of its source fails} -body {
-    power::plan {fb_low 0.3e-9 fb_rise 0.9e-9 ref_source 1.2e-9 ref_rise 1.0e-9}
-} -returnCodes error -match glob -result {*not within half a period*}
-
-test plan-5 {a reference edge that would fall before the run's start fails} -body {
-    power::plan {fb_low 0.1e-9 fb_rise 0.6e-9 ref_source 0.7e-9 ref_rise 1.3e-9}
-} -returnCodes error -match glob -result {*before the source can make it*}
+test plan-4 {a reference edge ahead of its source, or more than half a period after it, fails} -body {
+    list [catch {power::plan {fb_low 0.3e-9 fb_rise 0.9e-9 ref_source 1.2e-9 ref_rise 1.0e-9}} message] $message \
+        [catch {power::plan {fb_low 0.3e-9 fb_rise 0.9e-9 ref_source 1.0e-9 ref_rise 2.7e-9}}]
+} -result {1 {plan: the reference path's delay -2e-10 s is not within half a period} 1}
 
 test plan-6 {a missing or garbled fact fails} -body {
     list [catch {power::plan {fb_low 0.3e-9 fb_rise 0.9e-9 ref_rise 1.2e-9}} missing] $missing \
@@ -250,11 +248,11 @@ test free-2 {clk_fb low at the search time and rising 0.9 ns later: that edge} -
     list [close_to [dict get $facts fb_low] 0.3e-9 2.1e-12] [close_to [dict get $facts fb_rise] 1.2e-9 0.1e-12]
 } -result {1 1}
 
-test free-3 {an edge 0.2 ns after the search time is too soon, and the next one is taken} -body {
+test free-3 {clk_fb low at the search time and rising 0.2 ns later: that edge} -body {
     set facts [free_run soon "0 0 0.49n 0 0.51n 1.2 2.09n 1.2 2.11n 0 3.69n 0 3.71n 1.2"]
-    list [expr {[dict get $facts fb_low] > 2.1e-9 && [dict get $facts fb_low] < 2.11e-9}] \
-        [close_to [dict get $facts fb_rise] 3.7e-9 0.1e-12]
-} -result {1 1}
+    list [close_to [dict get $facts fb_low] 0.3e-9 2.1e-12] [close_to [dict get $facts fb_rise] 0.5e-9 0.1e-12] \
+        [close_to [expr {[dict get $facts ref_rise] - [dict get $facts ref_source]}] 0.25e-9 0.1e-12]
+} -result {1 1 1}
 
 test free-4 {clk_fb that never goes low fails} -body {
     free_run stuck_high "0 1.2 1n 1.2"

@@ -1,12 +1,10 @@
-* Free pass: clk_fb's first rising edge after the search time that leaves room to raise
-* pfd_en while clk_fb is low, then the reference path's delay on one edge given after it.
-* The reference is held until then, because an edge of it near the start can flip the
-* dividers' first state, and the locked pass gives none before its compared edge either.
+* Free pass: clk_fb's first rising edge after the search time, then the reference path's
+* delay on one edge given after it. The reference is held until then, because an edge of it
+* near the start can flip the dividers' first state, and the locked pass gives none that early.
 .csparam vdd_level={vdd}
 .csparam vcc_level={vcc}
 .csparam period={tref}
 .csparam search={tsearch}
-.csparam lead={tlead}
 .csparam finish={tfinish}
 
 .control
@@ -36,25 +34,6 @@ if last >= finish
 end
 let edge_fb = -1
 meas tran edge_fb when v(clk_fb)=$&half rise=1 td=$&low_fb
-
-* An edge too soon after clk_fb went low leaves no time for pfd_en, so the next one is taken.
-if edge_fb - low_fb < lead
-  delete all
-  stop when v(clk_fb) < $&low
-  resume
-  let low_fb = time[length(time) - 1]
-  delete all
-  stop when v(clk_fb) > $&high
-  resume
-  let last = time[length(time) - 1]
-  if last >= finish
-    echo power: clk_fb stopped before its second edge
-    quit 1
-  end
-  let edge_fb = -1
-  meas tran edge_fb when v(clk_fb)=$&half rise=1 td=$&low_fb
-end
-
 if edge_fb < 0
   echo power: clk_fb edge missing
   quit 1
