@@ -39,15 +39,15 @@ namespace eval power {
 
     # Loop at rest, in ps: the loop bench's bound on the mean PFD error in lock, and the drift
     # over one reference cycle of a tank 6 MHz off its target. At the fit's codes the analog
-    # top runs 5.6 to 6.6 MHz above the fit deck in the window at the three corners, since
-    # the deck loads the buffer with 25 fF in place of D1 and vctrl still holds an offset from
-    # the start, and its PFD error drifts 1.1 to 1.9 ps there.
+    # top runs 5.6 to 6.6 MHz above the target in the window at the three corners, which the
+    # loop cannot pull in within a few cycles, and its PFD error drifts 1.1 to 1.9 ps there.
     variable mean_limit 15.0
     variable drift_limit 2.0
 
-    # gmin of the transistor passes, in the order tried where a pass finds no operating point,
-    # as in the loop bench
-    variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9 rshunt=1e9}
+    # Option sets of the transistor passes, in the order tried where a pass finds no operating
+    # point. They are the loop bench's, with the 1 Gohm shunts moved up to second: at fast only
+    # they served the free pass, after four failed tries that took six minutes.
+    variable op_settings {gmin=1e-10 rshunt=1e9 gmin=1e-11 gmin=1e-12 gmin=1e-9}
 }
 
 # Codes
