@@ -397,6 +397,30 @@ Window arming after a lol.
   clean qualification only at the first lock after a search, and after a lol it arms again once
   64 clean cycles have passed.
 
+Model runs lost to the reference's corners.
+  Each corner of the reference PWL, six a reference cycle, was a breakpoint, after which
+  ngspice cut the step to a tenth and took four or five steps to grow it back. The reference
+  is now an XSPICE d_source, whose edges cost one time point each, and the cases with jitter
+  take 64 ps steps. The 21 model cases fell from 10.25 to 7.25 million time points, and the
+  bench from 809 s to 276 s wall on one core (a run of 7351200 one case at a time, and
+  signoff sim of 8014543, model).
+
+Time reversal in the co-simulation.
+  Fed straight from the d_source, d_cosim printed "time reversal" from the Icarus shim at many
+  reference edges, with Icarus a few picoseconds ahead of the time ngspice then asked for. It
+  came and went with the digits of the edge times, and a 1 ps buffer did not cure it. The
+  logic now takes the reference through a dac_bridge and its own adc_bridge, as it takes bb
+  and win, so every input event of the co-simulation comes from a bridge.
+
+Noiseless tracking without its long runs.
+  At 7351200 noiseless tracking showed sign runs of at most 36 in lock, and the 40 ps step case
+  90 after the step, against 196 and 105 to 204 recorded earlier. The reference's breakpoints
+  most likely dithered the oscillator's trapezoidal lag from cycle to cycle (an inference, not
+  shown by a separate run). With the digital reference they are 212 and 236, and the DR12
+  tracking case's PFD error fell from 0.569 to 0.389 ps rms against its budget of 0.650 ps
+  (logic bench, model, signoff sim of 8014543).
+
+
 Noise budget
 ------------
 
@@ -676,3 +700,30 @@ Settling deck without an operating point at fast.
   point alone). With 1 Gohm from every node to ground (rshunt=1e9) source stepping completes, so
   the loop bench now tries that as a fifth option set. What sends Newton to the NaN is not
   found yet.
+
+Reference edge sets the dividers' start.
+  The power bench's first free pass gave the reference an edge at 0.1 ns. That edge flipped
+  D5's first state, so clk_fb's phase there was half a period away from the locked pass's, and
+  the locked pass found no second feedback edge. The free pass now holds the reference until it
+  has clk_fb's edge and then gives one edge to measure the reference path's delay. The locked
+  pass gives no reference edge before that time either.
+
+Locked pass from the free pass's nodesets.
+  The power bench's locked pass started its operating point from the free pass's solution, as
+  the loop bench does. At typical this went through gmin stepping to another state of ptat,
+  with the tank 99 MHz high, and the rest check failed with a mean PFD error of -838 ps. The
+  locked pass now finds its own operating point, starting with the option set that served the
+  free pass.
+
+First reference cycle still settling.
+  Over the first reference cycle after clk_fb's first edge, the dividers' delay still grows by
+  about 2 ps at typical and 4 ps at slow. At slow the PFD error drifted +2.09 ps against the
+  2 ps bound. The power bench now measures the cycle that starts at the next feedback edge,
+  where the drift is -1.1 to -1.9 ps at the three corners (signoff sim of 56d9903, schematic).
+
+Progress timer in the loop tests.
+  tests/loop.test defines a proc named clock, which replaced Tcl's own, so spice::wait_run
+  failed from the commit that added progress lines, and seven of the loop tests failed. Its
+  pipe also ended as soon as the shell handed ngspice's output to the log, so no progress line
+  printed. wait_run now reads ::tcl::clock::seconds, and ngspice keeps the pipe open on a
+  third descriptor until it ends.
