@@ -13,6 +13,7 @@ set stand [makeDirectory stand_in]
 set script [file join $stand ngspice]
 set handle [open $script w]
 puts $handle {#!/bin/sh
+if [ -f slow ]; then sleep 3; fi
 if [ -f fails ]; then echo "Error: unknown subckt: xbad"; exit 1; fi
 if grep -q -F -x -f converges options.spice; then
   echo "Total analysis time (seconds) = 1.5"
@@ -70,5 +71,18 @@ test options-5 {an empty set leaves the deck's own options} -body {
 test options-6 {a folder without a finished run has no options} -body {
     spice::options_used [file join [temporaryDirectory] nowhere]
 } -returnCodes error -match glob -result {no run in * has ended with an operating point}
+
+test progress-1 {a run that goes on prints its progress and is waited for} -setup {
+    set path [run_folder slow_run ".options gmin=1e-10"]
+    spice::write_file [file join $path slow] "\n"
+    spice::write_file [file join $path options.spice] ".options gmin=1e-10\n"
+    set spice::progress_every 1
+} -body {
+    set started [clock milliseconds]
+    spice::ngspice_finish [spice::ngspice_start $path [file join $path deck.sp]]
+    expr {[clock milliseconds] - $started >= 2500}
+} -cleanup {
+    set spice::progress_every 60
+} -output {*run slow_run: still going after 0 min*run slow_run: still going after 0 min*} -match glob -result 1
 
 cleanupTests
