@@ -106,7 +106,9 @@ proc spice::ngspice_start {path deck} {
 # progress_every seconds
 proc spice::wait_run {channel path} {
     variable progress_every
-    set started [clock seconds]
+
+    # The loop tests define a global proc named clock, so Tcl's own is named in full.
+    set started [::tcl::clock::seconds]
     set next [expr {$started + $progress_every}]
     fconfigure $channel -blocking 0
     while {1} {
@@ -115,11 +117,11 @@ proc spice::wait_run {channel path} {
             break
         }
         after 1000
-        if {[clock seconds] < $next} {
+        if {[::tcl::clock::seconds] < $next} {
             continue
         }
         incr next $progress_every
-        set minutes [expr {([clock seconds] - $started) / 60}]
+        set minutes [expr {([::tcl::clock::seconds] - $started) / 60}]
         set simulated ""
         catch {
             set log [read_file [file join $path ngspice.log]]
