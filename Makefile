@@ -17,7 +17,7 @@ define sim
 	wait $$sim
 endef
 
-.PHONY: all models cosim test loop model signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
+.PHONY: all models cosim test loop model osc signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
 
 all: models cosim
 
@@ -45,6 +45,11 @@ loop: all
 
 model: all
 	$(call sim,model,$(CORNER))
+
+# the oscillator's range, overlap, fine step, drift and limits at one corner; OSC_JOBS=4 runs
+# four ngspice sessions side by side where the machine has the cores
+osc: all
+	$(call sim,osc,$(CORNER))
 
 signoff: all
 	signoff run $(CONFIG)
