@@ -13,14 +13,23 @@ namespace eval oscbench {
     variable vcc
     variable temp
 
-    # ngspice runs side by side; OSC_JOBS overrides it on a shared machine
-    variable jobs 8
+    # One ngspice session at a time, as under signoff; make osc may set OSC_JOBS higher
+    variable jobs 1
     if {[info exists ::env(OSC_JOBS)] && [string is integer -strict $::env(OSC_JOBS)]} {
         set jobs $::env(OSC_JOBS)
     }
 
-    # Trapezoidal integration runs a 10 GHz tank (omega h)^2/12 slow, 0.8 MHz at this step.
-    variable tmax 0.5e-12
+    # Trapezoidal integration runs the tank (omega h)^2/12 slow. At 1 ps the runs at typical
+    # read 1.9 MHz (8.9 GHz) to 4.0 MHz (11.2 GHz) below the same runs at 0.5 ps, so the lag
+    # itself is 2.5 to 5.3 MHz, under 0.05 %. The ends keep over 4 % to their limits, and the
+    # lag adds a constant to 1/f^2, which the fit's first term takes up, so every other figure
+    # is a difference of runs at this step.
+    variable tmax 1e-12
+
+    # Newton's limit for the operating points of the runs. The corner's 1000 iterations all fail
+    # here before gmin stepping finds the point in about 190, so the default of 100 saves 1.9 s
+    # a run.
+    variable op_iterations 100
 
     # The .ic offset drives a DC current through the coil halves, and its energy starts the
     # tank. A probe run at each condition finds the offset that starts it at its settled
@@ -56,6 +65,9 @@ namespace eval oscbench {
     variable seed 1221
     variable checks 4
     variable tolerance_pct 0.1
+
+    # carries into the two top coarse bits, run at both fine ends
+    variable carries {31 63 95}
 
     # drift conditions about the corner
     variable temps {-40 27 125}
@@ -166,28 +178,32 @@ proc oscbench::code_alters {coarse fine level} {
 
 # One ngspice session runs a list of runs. The base voltage for the .ic comes from an
 # operating point at each new condition, and every run starts from reset, because alterparam
-# reaches the .ic lines only through it.
+# reaches the .ic lines only through it. The save list is given again after every reset, since
+# device currents saved before a reset stay at their operating-point value.
 proc oscbench::control_script {runs} {
     variable tmax
+    variable op_iterations
     set names [join [saved] " "]
-    set text ".control\nsave $names\n"
+    set text ".control\n"
     set condition {}
     foreach run $runs {
         dict with run {
             append text "\n* $label\nalterparam vdd = $vdd\nalterparam vcc = $vcc\n"
             if {[list $temp $vdd $vcc] ne $condition} {
                 set condition [list $temp $vdd $vcc]
-                append text "reset\noption temp = $temp\nop\n"
+                append text "reset\noption temp = $temp itl1 = $op_iterations\nop\n"
                 append text "let opbase = (v(xosc.xcore.base_p) + v(xosc.xcore.base_n)) / 2\n"
                 append text "echo \"vbase $label = \$&opbase\"\nalterparam vbase = \$&opbase\ndestroy all\n"
             }
-            append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp\n"
+            append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp itl1 = $op_iterations\n"
+            append text "save $names\n"
             append text [code_alters $coarse $fine $vdd]
+            append text "echo \"osc run $label\"\n"
             append text "tran $tmax [format %.6g $stop] 0 $tmax\n"
-            append text "set wr_singlescale\nset wr_vecnames\nwrdata $label.txt $names\ndestroy all\n"
+            append text "set wr_singlescale\nset wr_vecnames\nwrdata $label.txt $names\nrusage all\ndestroy all\n"
         }
     }
-    append text "\nrusage all\nquit\n.endc\n"
+    append text "\nquit\n.endc\n"
     return $text
 }
 
@@ -301,29 +317,91 @@ proc oscbench::batches {runs} {
     return $result
 }
 
-# Runs every batch side by side; returns label -> result. measure is measure_run or
-# measure_probe.
+# Waits for a session and prints each run as ngspice starts it
+proc oscbench::follow {name job count} {
+    lassign $job channel path
+    fconfigure $channel -blocking 0
+    set seen 0
+    while {1} {
+        read $channel
+        set done [eof $channel]
+        set log ""
+        catch {set log [read_file [file join $path ngspice.log]]}
+        set started [regexp -all -inline -line {^osc run (\S+)$} $log]
+        foreach {line label} [lrange $started [expr {2 * $seen}] end] {
+            incr seen
+            puts "session $name: run $label going ($seen of $count)"
+        }
+        if {$done} {
+            break
+        }
+        after 1000
+    }
+    fconfigure $channel -blocking 1
+    return [ngspice_finish $job]
+}
+
+# Time points and analysis seconds of each run of a session, from the rusage report that
+# follows it: label -> {points seconds}
+proc oscbench::run_costs {log labels} {
+    set result [dict create]
+    set blocks [lrange [regexp -all -inline -line -indices {^osc run (\S+)$} $log] 0 end]
+    set starts {}
+    foreach {line label} $blocks {
+        lappend starts [list [string range $log {*}$label] [lindex $line 0]]
+    }
+    foreach start $starts next [lrange $starts 1 end] {
+        lassign $start label from
+        set to [expr {$next eq {} ? [string length $log] : [lindex $next 1]}]
+        set block [string range $log $from $to]
+        if {![regexp -line {^Accepted timepoints = (\d+)\s*$} $block -> points]
+            || ![regexp -line {^Total analysis time \(seconds\) = (\S+)\s*$} $block -> seconds]
+            || ![measure::is_number $seconds]} {
+            error "osc.tcl: no time points or analysis time after run $label in the session log"
+        }
+        dict set result $label [list $points $seconds]
+    }
+    foreach label $labels {
+        if {![dict exists $result $label]} {
+            error "osc.tcl: run $label is missing from the session log"
+        }
+    }
+    return $result
+}
+
+# Runs every batch and returns label -> result. measure is measure_run or measure_probe.
 proc oscbench::run_all {name runs measure} {
     variable cpu
+    variable points
+    if {[llength $runs] == 0} {
+        error "osc.tcl: session $name has no runs"
+    }
     set jobs {}
     set index 0
-    foreach batch [batches $runs] {
-        lappend jobs [list $batch [start_batch ${name}_$index $batch]]
+    set batches [batches $runs]
+    foreach batch $batches {
+        set session ${name}_$index
+        puts "session $session: [llength $batch] runs, [join [lmap run $batch {dict get $run label}] { }]"
+        lappend jobs [list $session $batch [start_batch $session $batch]]
         incr index
     }
     set results [dict create]
     foreach entry $jobs {
-        lassign $entry batch job
-        set log [ngspice_finish $job]
+        lassign $entry session batch job
+        set log [follow $session $job [llength $batch]]
         lappend cpu [session_seconds $log]
+        set costs [run_costs $log [lmap run $batch {dict get $run label}]]
         set path [lindex $job 1]
         foreach run $batch {
             set label [dict get $run label]
             set result [$measure $path $run]
             dict set result run $run
             dict set results $label $result
+            lassign [dict get $costs $label] count seconds
+            incr points $count
             puts "run $label [condition_of $run]: [format %.6f [expr {[dict get $result frequency] / 1e9}]] GHz,\
-                kick [format %.1f [expr {[dict get $run kick] * 1e3}]] mV, first cycle [format %.3f [dict get $result first]] V[swing_note $result]"
+                kick [format %.1f [expr {[dict get $run kick] * 1e3}]] mV, first cycle [format %.3f [dict get $result first]] V[swing_note $result],\
+                $count points in [format %.1f $seconds] s"
         }
     }
     return $results
@@ -336,13 +414,14 @@ proc oscbench::swing_note {result} {
     return ", settled [format %.3f [dict get $result settled]] V"
 }
 
-# Time of an ngspice session from its start, as its own rusage reports it. ngspice restarts
-# its analysis time at every reset, so that figure would count only the last run.
+# Time of an ngspice session from its start, as its last rusage reports it. ngspice restarts
+# its analysis time at every reset, so that figure would count only one run.
 proc oscbench::session_seconds {log} {
-    if {![regexp -line {^Total elapsed time \(seconds\) = (\S+)} $log -> seconds]} {
+    set times [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)} $log]
+    if {[llength $times] == 0 || ![measure::is_number [lindex $times end]]} {
         error "osc.tcl: no elapsed time in the session log"
     }
-    return $seconds
+    return [lindex $times end]
 }
 
 # Small-signal loop gain at the code with the most capacitance switched in, where the tank's
@@ -382,7 +461,9 @@ proc oscbench::main {} {
     variable probe_kick
     variable probe_stop
     variable drift_settle
+    variable carries
     variable cpu {}
+    variable points 0
 
     spice::init
     set vdd [setting SIGNOFF_VDD]
@@ -426,6 +507,8 @@ proc oscbench::main {} {
         dict set probeFrequency [condition_of $probe] [dict get $result frequency]
     }
     set cornerFrequency [dict get $probeFrequency $corner]
+    set kick [dict get $kicks $corner]
+    set from [list $cornerFrequency {*}$probe_code]
 
     # each coarse bit alone, none and all, at both fine ends, and one mid-scale run for the
     # bend of the fine step
@@ -439,8 +522,7 @@ proc oscbench::main {} {
         lassign $code coarse fine
         set frequency [nominal_frequency $cornerFrequency $probe_code $coarse $fine]
         lappend runs [run c${coarse}_f$fine $coarse $fine $corner \
-            [osc::scale_kick [dict get $kicks $corner] [list $cornerFrequency {*}$probe_code] \
-                [list $frequency $coarse $fine] $cells] [run_stop $frequency]]
+            [osc::scale_kick $kick $from [list $frequency $coarse $fine] $cells] [run_stop $frequency]]
     }
     set results [run_all bits $runs measure_run]
     set measured {}
@@ -450,36 +532,27 @@ proc oscbench::main {} {
     set model [osc::fit $measured $cells]
     set bands [osc::bands $model]
 
-    # the sum checked at seeded codes, the swing at both ends of the range in use, and the
-    # drift at the code nearest the target
+    # Second session: the sum checked at seeded codes, the codes in use at both ends of the
+    # range for the swing, the fit's worst-overlap pair and the major carries at both fine ends,
+    # and the drift at the code nearest the target. A code already run is not run again.
     set serving [osc::serving $bands $low $high]
     if {[llength $serving] == 0} {
         error "osc.tcl: no coarse code serves [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz"
     }
-    set codes {}
-    foreach code [osc::draw_codes $seed $checks $cells] {
-        lassign $code coarse fine
-        lappend codes [list check_c${coarse}_f$fine $coarse $fine]
-    }
-    set top [lindex $serving 0]
-    set bottom [lindex $serving end]
-    set topFine 0
-    while {$topFine < $cells && [osc::predict $model $top $topFine] > $high} {
-        incr topFine
-    }
-    set bottomFine $cells
-    while {$bottomFine > 0 && [osc::predict $model $bottom $bottomFine] < $low} {
-        incr bottomFine -1
-    }
-    lappend codes [list edge_c${top}_f$topFine $top $topFine]
-    lappend codes [list edge_c${bottom}_f$bottomFine $bottom $bottomFine]
+    set done [corner_codes $results]
     set second {}
-    foreach code $codes {
-        lassign $code label coarse fine
-        set frequency [osc::predict $model $coarse $fine]
-        lappend second [run $label $coarse $fine $corner \
-            [osc::scale_kick [dict get $kicks $corner] [list $cornerFrequency {*}$probe_code] \
-                [list $frequency $coarse $fine] $cells] [run_stop $frequency]]
+    foreach code [osc::draw_codes $seed $checks $cells] {
+        lappend second {*}[corner_runs check $code $model $kick $from done]
+    }
+    set ends [osc::end_codes $model $low $high]
+    foreach code $ends {
+        lappend second {*}[corner_runs end $code $model $kick $from done]
+    }
+    lassign [osc::worst_pair $bands] fitPair fitOverlap
+    foreach coarse [lsort -unique -integer [list $fitPair {*}$carries]] {
+        foreach code [list [list $coarse 0] [list $coarse $cells] [list [expr {$coarse + 1}] 0] [list [expr {$coarse + 1}] $cells]] {
+            lappend second {*}[corner_runs pair $code $model $kick $from done]
+        }
     }
 
     set middle [expr {$cells / 2}]
@@ -490,14 +563,16 @@ proc oscbench::main {} {
         }
     }
     set drifts [dict create temp {} supply {}]
+    set driftRuns {}
     foreach {kind members} [list temp $temperatureSet supply $supplySet] {
         foreach condition $members {
             lassign $condition t d c
             set label [format "drift_c%d_f%d_t%g_vcc%.4g" $fixed $middle $t $c]
             dict lappend drifts $kind $label
-            if {[lsearch -exact [lmap run $second {dict get $run label}] $label] >= 0} {
+            if {$label in $driftRuns} {
                 continue
             }
+            lappend driftRuns $label
             set frequency [expr {[osc::predict $model $fixed $middle]
                 * [dict get $probeFrequency $condition] / $cornerFrequency}]
             lappend second [run $label $fixed $middle $condition \
@@ -508,17 +583,51 @@ proc oscbench::main {} {
     }
     set results [dict merge $results [run_all second $second measure_run]]
 
-    # the check of the sum
-    set checked {}
-    foreach run [lrange $second 0 [expr {$checks - 1}]] {
-        lappend checked [list [dict get $run coarse] [dict get $run fine] \
-            [dict get $results [dict get $run label] frequency]]
+    # The overlap takes each pair from its simulated bands where all four ends were run, and
+    # from the fit otherwise. Where a pair of the fit alone decides it, that pair is run too.
+    set round 0
+    while {1} {
+        set simulated [corner_frequencies $results]
+        lassign [overlap_of $bands $simulated $cells] overlapPair overlap overlapSource
+        if {$overlapSource eq "simulated" || $round > 0} {
+            break
+        }
+        incr round
+        set extra {}
+        foreach code [list [list $overlapPair 0] [list $overlapPair $cells] \
+            [list [expr {$overlapPair + 1}] 0] [list [expr {$overlapPair + 1}] $cells]] {
+            lappend extra {*}[corner_runs pair $code $model $kick $from done]
+        }
+        set results [dict merge $results [run_all pair $extra measure_run]]
     }
-    set fitError [osc::confirm $model $checked]
 
-    # coverage, overlap and fine step
-    lassign [osc::coverage $bands] fmin fmax
-    set overlap [osc::overlap_pct $bands]
+    # every run at the corner against the fit
+    set errors {}
+    dict for {label result} $results {
+        if {[dict get $result run corner]} {
+            lappend errors [list $label [osc::confirm $model [list [list [dict get $result run coarse] \
+                [dict get $result run fine] [dict get $result frequency]]]]]
+        }
+    }
+    lassign [osc::worst_case $errors max] fitWhere fitError
+
+    # simulated ends of the range, which the fit must place at the same codes
+    set simulated [corner_frequencies $results]
+    lassign [osc::range_ends $bands $cells] topCode bottomCode
+    foreach code [list $topCode $bottomCode] {
+        if {![dict exists $simulated $code]} {
+            error "osc.tcl: the fit puts an end of the range at coarse [lindex $code 0] fine [lindex $code 1], which was not run"
+        }
+    }
+    set fmax [dict get $simulated $topCode]
+    set fmin [dict get $simulated $bottomCode]
+    dict for {code frequency} $simulated {
+        if {$frequency < $fmin || $frequency > $fmax} {
+            error "osc.tcl: the run at coarse [lindex $code 0] fine [lindex $code 1] lies outside the runs at the ends of the range"
+        }
+    }
+
+    # fine step and band spacing from the fit
     lassign [osc::step_range $model $low $high] stepMin stepMax
     set band [osc::band_spacing $model $low $high $middle]
 
@@ -533,7 +642,8 @@ proc oscbench::main {} {
     }
     set reach [osc::reach_margin $stepMin $half_steps $band $drift]
 
-    # swing over the runs whose frequency is in use, device limits over every run
+    # swing at the codes in use at both ends and at every corner run inside the range, device
+    # limits over every run
     set inUse {}
     set all {}
     foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {
@@ -543,17 +653,19 @@ proc oscbench::main {} {
         set frequency [dict get $result frequency]
         set entry [list $label [dict get $result swing]]
         lappend all $entry
-        # the edge runs are in use by their choice, even a few kHz outside the range
+        set code [list [dict get $result run coarse] [dict get $result run fine]]
         set inRange [expr {$frequency >= $low && $frequency <= $high}]
-        if {($inRange || [string match edge_* $label]) && [dict get $result run corner]} {
+        if {($inRange || $code in $ends) && [dict get $result run corner]} {
             lappend inUse $entry
         }
         foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {
             lappend pairs($figure) [list $label [dict get $result $figure]]
         }
     }
-    if {[llength $inUse] == 0} {
-        error "osc.tcl: no run landed in [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz for the swing"
+    foreach code $ends {
+        if {![dict exists $simulated $code]} {
+            error "osc.tcl: the code in use coarse [lindex $code 0] fine [lindex $code 1] was not run"
+        }
     }
     lassign [osc::worst_case $inUse min] swingWhere swingMin
     lassign [osc::worst_case $all max] swingMaxWhere swingMax
@@ -563,16 +675,25 @@ proc oscbench::main {} {
     lassign [osc::worst_case $pairs(lv_max) max] lvHighWhere lvHigh
     lassign [osc::worst_case $pairs(ic_emitter) max] icWhere ic
 
-    puts "fit: [format %.4f [expr {$fitError}]] % worst error at the seeded codes [lmap run $checked {lrange $run 0 1}]"
+    puts "ends: [format %.6f [expr {$fmax / 1e9}]] GHz at coarse [lindex $topCode 0] fine [lindex $topCode 1], [format %.6f [expr {$fmin / 1e9}]] GHz at coarse [lindex $bottomCode 0] fine [lindex $bottomCode 1], simulated"
+    if {![dict get $model quadratic] || ![dict get $model cross]} {
+        error "osc.tcl: the bit runs leave the fit without its n^2 or coarse-by-fine term"
+    }
+    lassign [lrange [dict get $model terms] end-2 end] linear square cross
+    puts "fit: [format %.4f $fitError] % worst error at $fitWhere over [llength $errors] runs at the corner; the fine range in 1/f^2 grows [format %.1f [expr {100.0 * $cross / ($linear + $square)}]] % from coarse 0 to 127"
+    set runPairs [simulated_pairs $bands $simulated $cells]
+    lassign [lindex [lsort -real -index 1 $runPairs] 0] leastPair leastShare
+    puts "overlap: [format %.2f $overlap] % at coarse $overlapPair and [expr {$overlapPair + 1}] ($overlapSource); the fit's least [format %.2f $fitOverlap] % at coarse $fitPair and [expr {$fitPair + 1}]; least of the [llength $runPairs] pairs run in full [format %.2f $leastShare] % at coarse $leastPair and [expr {$leastPair + 1}]"
     puts "fine step: [format %.3f [expr {$stepMin / 1e6}]] to [format %.3f [expr {$stepMax / 1e6}]] MHz over coarse codes $serving"
     puts "drift at coarse $fixed fine $middle: [format %.2f [expr {[dict get $spans temp] / 1e6}]] MHz over $temps C, [format %.2f [expr {[dict get $spans supply] / 1e6}]] MHz over supply +-5 %"
     puts "reach [format %.2f [expr {[dict get $reach reach] / 1e6}]] MHz, residual [format %.2f [expr {[dict get $reach residual] / 1e6}]] MHz (band [format %.2f [expr {$band / 1e6}]] MHz), drift [format %.2f [expr {$drift / 1e6}]] MHz"
-    puts "swing in use: least [format %.3f $swingMin] V at $swingWhere; largest of all runs [format %.3f $swingMax] V at $swingMaxWhere"
+    puts "swing in use: least [format %.3f $swingMin] V at $swingWhere (codes at the ends: [join [lmap code $ends {format c%d_f%d {*}$code}] { }]); largest of all runs [format %.3f $swingMax] V at $swingMaxWhere"
     puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, sg13_lv [format %.3f $lvLow] V at $lvLowWhere to [format %.3f $lvHigh] V at $lvHighWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
+    puts "session loop_gain: AC run at coarse 127 fine $cells"
     lassign [loop_gain] gain resonance cpuGain
     lappend cpu $cpuGain
     puts "loop gain: [format %.2f $gain] at coarse 127 fine $cells, core off resonance [format %.4f [expr {$resonance / 1e9}]] GHz"
-    puts "cpu: [format %.0f [::tcl::mathop::+ {*}$cpu]] s over [llength $cpu] ngspice sessions, [dict size $results] transient runs and [llength $probes] probes"
+    puts "ngspice: [format %.0f [::tcl::mathop::+ {*}$cpu]] s elapsed over [llength $cpu] sessions, [dict size $results] transient runs and [llength $probes] probes, $points time points"
 
     print fmin_ghz [expr {$fmin / 1e9}]
     print fmax_ghz [expr {$fmax / 1e9}]
@@ -594,8 +715,81 @@ proc oscbench::main {} {
     print loop_gain $gain
 
     if {$fitError > $tolerance_pct} {
-        error "osc.tcl: the seeded codes miss the additive fit by [format %.3f $fitError] %, over $tolerance_pct %"
+        error "osc.tcl: $fitWhere misses the fit by [format %.3f $fitError] %, over $tolerance_pct %"
     }
+}
+
+# Runs at the corner
+
+# Frequencies of the runs at the corner: "coarse fine" -> frequency
+proc oscbench::corner_frequencies {results} {
+    set simulated [dict create]
+    dict for {label result} $results {
+        if {[dict get $result run corner]} {
+            dict set simulated [list [dict get $result run coarse] [dict get $result run fine]] [dict get $result frequency]
+        }
+    }
+    return $simulated
+}
+
+proc oscbench::corner_codes {results} {
+    return [dict keys [corner_frequencies $results]]
+}
+
+# A run at the corner for a code not yet run, as a list of none or one; doneVar names the
+# list of codes run or planned, which grows by this one
+proc oscbench::corner_runs {kind code model kick from doneVar} {
+    variable temp
+    variable vdd
+    variable vcc
+    variable cells
+    upvar 1 $doneVar done
+    if {$code in $done} {
+        return {}
+    }
+    lappend done $code
+    lassign $code coarse fine
+    set frequency [osc::predict $model $coarse $fine]
+    return [list [run ${kind}_c${coarse}_f$fine $coarse $fine [condition $temp $vdd $vcc] \
+        [osc::scale_kick $kick $from [list $frequency $coarse $fine] $cells] [run_stop $frequency]]]
+}
+
+# Pairs of adjacent codes whose four ends were all run, with their simulated overlap
+proc oscbench::simulated_pairs {bands simulated cells} {
+    set result {}
+    foreach pair [osc::pair_overlaps [osc::simulated_bands $bands $simulated $cells]] {
+        set coarse [lindex $pair 0]
+        set complete 1
+        foreach code [list [list $coarse 0] [list $coarse $cells] [list [expr {$coarse + 1}] 0] [list [expr {$coarse + 1}] $cells]] {
+            if {![dict exists $simulated $code]} {
+                set complete 0
+            }
+        }
+        if {$complete} {
+            lappend result $pair
+        }
+    }
+    return $result
+}
+
+# Least overlap over the pairs of adjacent codes, each pair from its simulated bands where all
+# four ends were run and from the fit otherwise: {coarse share source}
+proc oscbench::overlap_of {bands simulated cells} {
+    set shares [dict create]
+    foreach pair [osc::pair_overlaps $bands] {
+        dict set shares [lindex $pair 0] [list [lindex $pair 1] fit]
+    }
+    foreach pair [simulated_pairs $bands $simulated $cells] {
+        dict set shares [lindex $pair 0] [list [lindex $pair 1] simulated]
+    }
+    set worst {}
+    dict for {coarse entry} $shares {
+        lassign $entry share source
+        if {$worst eq {} || $share < [lindex $worst 1]} {
+            set worst [list $coarse $share $source]
+        }
+    }
+    return $worst
 }
 
 # An error prints its trace on stdout and its message as the last line on stderr.

@@ -33,12 +33,13 @@ proc tank {frequency amplitude step stop {offset 0.0}} {
 }
 
 # A tank whose capacitance is a sum of coarse bits and a fine term, with L fixed, so the
-# frequency follows 1/f^2 = a + sum b_i + k1 x + k2 x^2 exactly (y in 1/GHz^2).
-set truth {0.0080 {0.00002 0.00004 0.00008 0.00016 0.00032 0.00064 0.00128} 0.00020 -0.000008}
+# frequency follows 1/f^2 = a + sum b_i + k1 x + k2 x^2 + k3 x c / 127 exactly (y in 1/GHz^2).
+# The fine range grows by 14 % from coarse 0 to 127, as at slow.
+set truth {0.0080 {0.00002 0.00004 0.00008 0.00016 0.00032 0.00064 0.00128} 0.00020 -0.000008 0.000028}
 proc true_frequency {coarse fine} {
-    lassign $::truth a bits k1 k2
+    lassign $::truth a bits k1 k2 k3
     set x [expr {$fine / 80.0}]
-    set y [expr {$a + $k1 * $x + $k2 * $x * $x}]
+    set y [expr {$a + $k1 * $x + $k2 * $x * $x + $k3 * $x * $coarse / 127.0}]
     for {set bit 0} {$bit < 7} {incr bit} {
         if {($coarse >> $bit) & 1} {
             set y [expr {$y + [lindex $bits $bit]}]
@@ -230,8 +231,31 @@ test fit-1 {recovers every code from the bit runs} -body {
 test fit-2 {fitted terms have the right size and sign} -body {
     set terms [dict get [osc::fit [plan_runs] 80] terms]
     list [close_to [lindex $terms 0] 0.0080 1e-9] [close_to [lindex $terms 7] 0.00128 1e-9] \
-        [close_to [lindex $terms 8] 0.00020 1e-9] [close_to [lindex $terms 9] -0.000008 1e-9]
-} -result {1 1 1 1}
+        [close_to [lindex $terms 8] 0.00020 1e-9] [close_to [lindex $terms 9] -0.000008 1e-9] \
+        [close_to [lindex $terms 10] 0.000028 1e-9]
+} -result {1 1 1 1 1}
+
+test fit-10 {with both fine ends at one coarse code only, no coarse-by-fine term, and code 127 misses} -body {
+    set runs {}
+    foreach run [plan_runs] {
+        lassign $run coarse fine
+        if {$fine == 0 || $coarse == 0} {
+            lappend runs $run
+        }
+    }
+    set model [osc::fit $runs 80]
+    set error [osc::confirm $model [list [list 127 80 [true_frequency 127 80]]]]
+    list [dict get $model cross] [expr {$error > 0.1 && $error < 1.0}]
+} -result {0 1}
+
+test fit-11 {the coarse-by-fine term takes a fine range that shrinks with the code too} -body {
+    set saved $::truth
+    lset ::truth 4 -0.000028
+    set model [osc::fit [plan_runs] 80]
+    set terms [dict get $model terms]
+    set ::truth $saved
+    list [dict get $model cross] [close_to [lindex $terms 10] -0.000028 1e-9]
+} -result {1 1}
 
 test fit-3 {without a mid-scale run the fine term is linear} -body {
     set model [osc::fit [lrange [plan_runs] 0 end-1] 80]
@@ -308,6 +332,70 @@ test band-3 {least overlap over three bands, in either order} -body {
 test band-4 {a gap gives a negative overlap} -body {
     close_to [osc::overlap_pct {{0 10.0e9 9.9e9} {1 9.85e9 9.75e9}}] -50.0 1e-6
 } -result 1
+
+test band-7 {overlap of every pair in the order of the bands, with the lower code} -body {
+    set shares [osc::pair_overlaps {{4 10.0e9 9.9e9} {5 9.94e9 9.84e9} {6 9.9e9 9.8e9}}]
+    list [lmap pair $shares {lindex $pair 0}] [close_to [lindex $shares 0 1] 40.0 1e-6] \
+        [close_to [lindex $shares 1 1] 60.0 1e-6]
+} -result {{4 5} 1 1}
+
+test band-8 {the worst pair is found first or last} -body {
+    # pair 0-1 shares 40 MHz of 100 and pair 1-2 60 MHz, then the bands reversed in value
+    list [osc::worst_pair {{0 10.0e9 9.9e9} {1 9.94e9 9.84e9} {2 9.9e9 9.8e9}}] \
+        [osc::worst_pair {{0 10.0e9 9.9e9} {1 9.96e9 9.86e9} {2 9.9e9 9.8e9}}]
+} -match glob -result {{0 40.0*} {1 40.0*}}
+
+test band-9 {a garbled band fails} -body {
+    osc::pair_overlaps {{0 10.0e9 9.9e9} {1 9.94e9 x}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test band-10 {simulated ends replace the fit's, and only those} -body {
+    set bands {{0 10.0e9 9.9e9} {1 9.94e9 9.84e9}}
+    osc::simulated_bands $bands [dict create {0 80} 9.91e9 {1 0} 9.93e9 {5 0} 8e9] 80
+} -result {{0 10.0e9 9.91e9} {1 9.93e9 9.84e9}}
+
+test band-11 {a garbled simulated end fails} -body {
+    osc::simulated_bands {{0 10.0e9 9.9e9}} [dict create {0 0} 10.0e9x] 80
+} -returnCodes error -match glob -result {*not a number*}
+
+test band-12 {ends of the range at their codes, in either order} -body {
+    list [osc::range_ends {{0 11.0e9 10.9e9} {1 10.95e9 10.85e9} {2 9.7e9 9.6e9}} 80] \
+        [osc::range_ends {{2 9.6e9 9.7e9} {1 10.95e9 10.85e9} {0 10.9e9 11.0e9}} 80]
+} -result {{{0 0} {2 80}} {{0 80} {2 0}}}
+
+test band-13 {codes in use at each end: the lowest and highest coarse code, inside the range} -body {
+    set model [osc::fit [plan_runs] 80]
+    set codes [osc::end_codes $model 9.75e9 10.25e9]
+    set good 1
+    foreach code $codes {
+        lassign $code coarse fine
+        set frequency [osc::predict $model $coarse $fine]
+        if {$frequency < 9.75e9 || $frequency > 10.25e9} {
+            set good 0
+        }
+        # the next fine code out of the range would leave it
+        if {$frequency > 10.0e9 && $fine > 0 && [osc::predict $model $coarse [expr {$fine - 1}]] <= 10.25e9} {
+            set good 0
+        }
+        if {$frequency < 10.0e9 && $fine < 80 && [osc::predict $model $coarse [expr {$fine + 1}]] >= 9.75e9} {
+            set good 0
+        }
+    }
+    set highCodes {}
+    foreach band [osc::bands $model] {
+        lassign $band coarse top bottom
+        if {$bottom <= 10.25e9 && 10.25e9 <= $top} {
+            lappend highCodes $coarse
+        }
+    }
+    list [llength $codes] $good [lindex $codes 0 0] [lindex $codes 1 0] \
+        [expr {[lindex $codes 0 0] == [lindex $highCodes 0] && [lindex $codes 1 0] == [lindex $highCodes end]}] \
+        [expr {[lindex $codes 2 0] < [lindex $codes 3 0]}]
+} -match glob -result {4 1 * * 1 1}
+
+test band-14 {an end that no band holds fails} -body {
+    osc::end_codes [osc::fit [plan_runs] 80] 9.75e9 30e9
+} -returnCodes error -match glob -result {*no band holds 30.0 GHz*}
 
 test band-5 {coverage takes the lowest and highest edge} -body {
     osc::coverage {{0 11.0e9 10.9e9} {1 10.95e9 10.85e9} {2 9.7e9 9.6e9}}
@@ -391,10 +479,58 @@ test session-3 {an operating point only where the condition changes, codes at it
         [oscbench::run c 1 80 {-40 1.26 2.625} 0.03 0.8e-9]]
     set text [oscbench::control_script $runs]
     list [regexp -all -line {^op$} $text] [regexp -all -line {^reset$} $text] \
-        [regexp -all -line {^option temp = -40$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
+        [regexp -all -line {^option temp = -40 itl1 = 100$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
         [regexp -all -line {^alter vf79 = 1.26$} $text] [dict get [lindex $runs 0] corner] \
         [dict get [lindex $runs 2] corner]
 } -result {2 5 2 3 1 1 0}
+
+test session-4 {every run saves its vectors after its own reset, then runs} -body {
+    set oscbench::temp 27
+    set oscbench::vdd 1.2
+    set oscbench::vcc 2.5
+    set runs [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9] [oscbench::run b 6 0 {27 1.2 2.5} 0.04 0.7e-9]]
+    set order {}
+    foreach line [split [oscbench::control_script $runs] \n] {
+        foreach word {reset save tran wrdata} {
+            if {[string match "$word*" $line]} {
+                lappend order $word
+            }
+        }
+    }
+    set order
+} -result {reset reset save tran wrdata reset save tran wrdata}
+
+test session-5 {time points and analysis time of each run from the session log} -body {
+    set log [spice::read_file [file join $cases osc_session.log]]
+    oscbench::run_costs $log {c0_f0 c127_f80}
+} -result {c0_f0 {728 6.45086} c127_f80 {828 6.9451}}
+
+test session-6 {a run without its report, or a garbled one, fails} -body {
+    set log [spice::read_file [file join $cases osc_session.log]]
+    list [catch {oscbench::run_costs $log {c0_f0 c127_f80 c64_f80}} message] $message \
+        [catch {oscbench::run_costs [string map {6.9451 6.9x51} $log] {c0_f0 c127_f80}} message] $message
+} -result {1 {osc.tcl: run c64_f80 is missing from the session log} 1 {osc.tcl: no time points or analysis time after run c127_f80 in the session log}}
+
+test session-7 {session time is the last elapsed time} -body {
+    oscbench::session_seconds [spice::read_file [file join $cases osc_session.log]]
+} -result 18.426
+
+test session-8 {overlap from a pair run in full, else from the fit, in either order} -body {
+    # the fit has pair 0-1 at 40 % and 1-2 at 60 %; simulation puts 1-2 at 20 %
+    set bands {{0 10.0e9 9.9e9} {1 9.94e9 9.84e9} {2 9.9e9 9.8e9}}
+    set full [dict create {1 0} 9.94e9 {1 80} 9.84e9 {2 0} 9.86e9 {2 80} 9.76e9]
+    set partial [dict create {1 0} 9.94e9 {2 0} 9.86e9 {2 80} 9.76e9]
+    set reversed [dict create {0 0} 10.0e9 {0 80} 9.9e9 {1 0} 9.98e9 {1 80} 9.88e9]
+    list [lreplace [oscbench::overlap_of $bands $full 80] 1 1 [format %.1f [lindex [oscbench::overlap_of $bands $full 80] 1]]] \
+        [lreplace [oscbench::overlap_of $bands $partial 80] 1 1 [format %.1f [lindex [oscbench::overlap_of $bands $partial 80] 1]]] \
+        [lreplace [oscbench::overlap_of $bands $reversed 80] 1 1 [format %.1f [lindex [oscbench::overlap_of $bands $reversed 80] 1]]]
+} -result {{1 20.0 simulated} {0 40.0 fit} {1 60.0 fit}}
+
+test session-9 {only pairs with all four ends run count as simulated} -body {
+    set bands {{0 10.0e9 9.9e9} {1 9.94e9 9.84e9} {2 9.9e9 9.8e9}}
+    set simulated [dict create {0 0} 10.0e9 {0 80} 9.9e9 {1 0} 9.94e9 {1 80} 9.84e9 {2 0} 9.9e9]
+    lmap pair [oscbench::simulated_pairs $bands $simulated 80] {format "%d %.1f" {*}$pair}
+} -result {{0 40.0}}
 
 # Worst of the runs
 

@@ -7,7 +7,8 @@ package provide osc 1.0
 namespace eval osc {
     namespace export tank_frequency swing window_extremes fit predict bands coverage overlap_pct \
         serving step_range band_spacing reach_margin drift draw_codes confirm \
-        worst_case cycle_swings settled_swing matched_kick scale_kick
+        worst_case cycle_swings settled_swing matched_kick scale_kick pair_overlaps worst_pair \
+        simulated_bands end_codes range_ends
     variable bits 7
 }
 
@@ -149,9 +150,12 @@ proc osc::scale_kick {kick from to cells} {
 # Additive capacitance fit
 
 # 1/f^2 is linear in the tank capacitance, so each coarse bit adds its own term and the fine
-# code a term in n and n^2 (the series divider bends the step a little). y is in 1/GHz^2
-# and the fine code is scaled to 0..1 to keep the normal equations well conditioned.
-proc osc::terms {coarse fine cells quadratic} {
+# code a term in n and n^2 (the series divider bends the step a little). The fine range also
+# grows with the coarse code, by about 14 % in 1/f^2 from code 0 to 127 at slow, because the
+# swing falls and the switches' junctions see less of it, so a coarse-by-fine term is fitted as
+# well. y is in 1/GHz^2 and both codes are scaled to 0..1 to keep the normal equations well
+# conditioned.
+proc osc::terms {coarse fine cells quadratic cross} {
     variable bits
     set row [list 1.0]
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -161,6 +165,9 @@ proc osc::terms {coarse fine cells quadratic} {
     lappend row $x
     if {$quadratic} {
         lappend row [expr {$x * $x}]
+    }
+    if {$cross} {
+        lappend row [expr {$x * $coarse / double((1 << $bits) - 1)}]
     }
     return $row
 }
@@ -226,12 +233,14 @@ proc osc::solve {rows targets} {
 }
 
 # runs: list of {coarse fine frequency_hz}. The n^2 term is fitted when three or more fine
-# codes were run.
+# codes were run, and the coarse-by-fine term when two or more coarse codes were run at two
+# fine codes each.
 proc osc::fit {runs cells} {
     if {![string is integer -strict $cells] || $cells < 1} {
         error "fit: cell count \"$cells\" is not a positive integer"
     }
     set fines {}
+    set finesAt [dict create]
     foreach run $runs {
         if {[catch {llength $run} length] || $length != 3} {
             error "fit: run \"$run\" is not {coarse fine frequency}"
@@ -245,26 +254,36 @@ proc osc::fit {runs cells} {
         if {$fine ni $fines} {
             lappend fines $fine
         }
+        if {![dict exists $finesAt $coarse] || $fine ni [dict get $finesAt $coarse]} {
+            dict lappend finesAt $coarse $fine
+        }
     }
     set quadratic [expr {[llength $fines] >= 3}]
+    set spread 0
+    dict for {coarse list} $finesAt {
+        if {[llength $list] >= 2} {
+            incr spread
+        }
+    }
+    set cross [expr {$spread >= 2}]
     set rows {}
     set targets {}
     foreach run $runs {
         lassign $run coarse fine frequency
-        lappend rows [terms $coarse $fine $cells $quadratic]
+        lappend rows [terms $coarse $fine $cells $quadratic $cross]
         lappend targets [expr {(1e9 / $frequency) ** 2}]
     }
     if {[llength $rows] < [llength [lindex $rows 0]]} {
         error "fit: [llength $rows] runs for [llength [lindex $rows 0]] terms"
     }
-    return [dict create cells $cells quadratic $quadratic terms [solve $rows $targets]]
+    return [dict create cells $cells quadratic $quadratic cross $cross terms [solve $rows $targets]]
 }
 
 proc osc::predict {model coarse fine} {
     set cells [dict get $model cells]
     check_code predict $coarse $fine $cells
     set y 0.0
-    foreach term [dict get $model terms] value [terms $coarse $fine $cells [dict get $model quadratic]] {
+    foreach term [dict get $model terms] value [terms $coarse $fine $cells [dict get $model quadratic] [dict get $model cross]] {
         set y [expr {$y + $term * $value}]
     }
     if {$y <= 0} {
@@ -304,28 +323,86 @@ proc osc::coverage {bands} {
     return [list $low $high]
 }
 
-# Least overlap of adjacent coarse codes, as a share of the narrower band. A gap between
-# two bands gives a negative share.
-proc osc::overlap_pct {bands} {
+# Overlap of each pair of adjacent coarse codes, as a share of the narrower band, in the order
+# of the bands: {coarse share} with the lower code of the pair. A gap between two bands gives
+# a negative share.
+proc osc::pair_overlaps {bands} {
     if {[llength $bands] < 2} {
-        error "overlap_pct: at least two bands needed"
+        error "pair_overlaps: at least two bands needed"
     }
-    set worst {}
+    set result {}
     foreach first [lrange $bands 0 end-1] second [lrange $bands 1 end] {
-        lassign $first - top1 bottom1
+        foreach band [list $first $second] {
+            if {[catch {llength $band} length] || $length != 3} {
+                error "pair_overlaps: band \"$band\" is not {coarse high low}"
+            }
+            measure::check_values pair_overlaps band [lrange $band 1 2] 2
+        }
+        lassign $first coarse top1 bottom1
         lassign $second - top2 bottom2
         set width [expr {min(abs($top1 - $bottom1), abs($top2 - $bottom2))}]
         if {$width <= 0} {
-            error "overlap_pct: a band of zero width"
+            error "pair_overlaps: a band of zero width at coarse $coarse"
         }
         set shared [expr {min(max($top1, $bottom1), max($top2, $bottom2))
             - max(min($top1, $bottom1), min($top2, $bottom2))}]
-        set share [expr {100.0 * $shared / $width}]
-        if {$worst eq {} || $share < $worst} {
-            set worst $share
+        lappend result [list $coarse [expr {100.0 * $shared / $width}]]
+    }
+    return $result
+}
+
+# The pair with the least overlap, as {coarse share}; the first of equal pairs
+proc osc::worst_pair {bands} {
+    set worst {}
+    foreach pair [pair_overlaps $bands] {
+        if {$worst eq {} || [lindex $pair 1] < [lindex $worst 1]} {
+            set worst $pair
         }
     }
     return $worst
+}
+
+proc osc::overlap_pct {bands} {
+    return [lindex [worst_pair $bands] 1]
+}
+
+# Bands with every simulated end in place of the fit's. simulated: dict of "coarse fine" to
+# frequency, at fine 0 or cells.
+proc osc::simulated_bands {bands simulated cells} {
+    set result {}
+    foreach band $bands {
+        lassign $band coarse top bottom
+        foreach name {top bottom} fine [list 0 $cells] {
+            if {[dict exists $simulated [list $coarse $fine]]} {
+                set value [dict get $simulated [list $coarse $fine]]
+                measure::check_number simulated_bands frequency $value
+                set $name $value
+            }
+        }
+        lappend result [list $coarse $top $bottom]
+    }
+    return $result
+}
+
+# Codes of the bands with the highest and the lowest frequency, as {{coarse fine} {coarse fine}}
+proc osc::range_ends {bands cells} {
+    set high {}
+    set low {}
+    foreach band $bands {
+        lassign $band coarse top bottom
+        foreach value [list $top $bottom] fine [list 0 $cells] {
+            if {$high eq {} || $value > [lindex $high 0]} {
+                set high [list $value $coarse $fine]
+            }
+            if {$low eq {} || $value < [lindex $low 0]} {
+                set low [list $value $coarse $fine]
+            }
+        }
+    }
+    if {$high eq {}} {
+        error "range_ends: no bands"
+    }
+    return [list [lrange $high 1 2] [lrange $low 1 2]]
 }
 
 # Coarse codes whose band reaches into low..high
@@ -335,6 +412,43 @@ proc osc::serving {bands low high} {
         lassign $band coarse top bottom
         if {max($top, $bottom) >= $low && min($top, $bottom) <= $high} {
             lappend result $coarse
+        }
+    }
+    return $result
+}
+
+# Codes in use at each end of low..high: of the coarse codes whose band holds the end, the
+# lowest and the highest, each at its fine code nearest the end inside the range. Returns
+# {{coarse fine} ...} for the high end, then the low end, each code once.
+proc osc::end_codes {model low high} {
+    set cells [dict get $model cells]
+    set result {}
+    foreach end [list $high $low] {
+        set codes {}
+        foreach band [bands $model] {
+            lassign $band coarse top bottom
+            if {$bottom <= $end && $end <= $top} {
+                lappend codes $coarse
+            }
+        }
+        if {[llength $codes] == 0} {
+            error "end_codes: no band holds [expr {$end / 1e9}] GHz"
+        }
+        foreach coarse [lsort -unique -integer [list [lindex $codes 0] [lindex $codes end]]] {
+            if {$end == $high} {
+                set fine 0
+                while {$fine < $cells && [predict $model $coarse $fine] > $high} {
+                    incr fine
+                }
+            } else {
+                set fine $cells
+                while {$fine > 0 && [predict $model $coarse $fine] < $low} {
+                    incr fine -1
+                }
+            }
+            if {[list $coarse $fine] ni $result} {
+                lappend result [list $coarse $fine]
+            }
         }
     }
     return $result
