@@ -676,11 +676,9 @@ proc oscbench::main {} {
     lassign [osc::worst_case $pairs(ic_emitter) max] icWhere ic
 
     puts "ends: [format %.6f [expr {$fmax / 1e9}]] GHz at coarse [lindex $topCode 0] fine [lindex $topCode 1], [format %.6f [expr {$fmin / 1e9}]] GHz at coarse [lindex $bottomCode 0] fine [lindex $bottomCode 1], simulated"
-    if {![dict get $model quadratic] || ![dict get $model cross]} {
-        error "osc.tcl: the bit runs leave the fit without its n^2 or coarse-by-fine term"
-    }
-    lassign [lrange [dict get $model terms] end-2 end] linear square cross
-    puts "fit: [format %.4f $fitError] % worst error at $fitWhere over [llength $errors] runs at the corner; the fine range in 1/f^2 grows [format %.1f [expr {100.0 * $cross / ($linear + $square)}]] % from coarse 0 to 127"
+    set range [expr {[osc::term $model fine] + [osc::term $model fine2]}]
+    set coarseSpan [expr {[::tcl::mathop::+ {*}[lmap bit {0 1 2 3 4 5 6} {osc::term $model bit$bit}]] + [osc::term $model bow]}]
+    puts "fit: [format %.4f $fitError] % worst error at $fitWhere over [llength $errors] runs at the corner; in 1/f^2 the fine range grows [format %.1f [expr {100.0 * [osc::term $model cross] / $range}]] % from coarse 0 to 127, and the bow is [format %.2f [expr {100.0 * [osc::term $model bow] / $coarseSpan}]] % of the coarse span"
     set runPairs [simulated_pairs $bands $simulated $cells]
     lassign [lindex [lsort -real -index 1 $runPairs] 0] leastPair leastShare
     puts "overlap: [format %.2f $overlap] % at coarse $overlapPair and [expr {$overlapPair + 1}] ($overlapSource); the fit's least [format %.2f $fitOverlap] % at coarse $fitPair and [expr {$fitPair + 1}]; least of the [llength $runPairs] pairs run in full [format %.2f $leastShare] % at coarse $leastPair and [expr {$leastPair + 1}]"

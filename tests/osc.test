@@ -33,13 +33,15 @@ proc tank {frequency amplitude step stop {offset 0.0}} {
 }
 
 # A tank whose capacitance is a sum of coarse bits and a fine term, with L fixed, so the
-# frequency follows 1/f^2 = a + sum b_i + k1 x + k2 x^2 + k3 x c / 127 exactly (y in 1/GHz^2).
-# The fine range grows by 14 % from coarse 0 to 127, as at slow.
-set truth {0.0080 {0.00002 0.00004 0.00008 0.00016 0.00032 0.00064 0.00128} 0.00020 -0.000008 0.000028}
+# frequency follows 1/f^2 = a + sum b_i + k1 x + k2 x^2 + k3 x c + k4 c^2 exactly, with c the
+# coarse code over 127 (y in 1/GHz^2). The fine range grows by 14 % from coarse 0 to 127 and the
+# carry into bit 6 runs about 0.15 % off the bits' sum, as at slow.
+set truth {0.0080 {0.00002 0.00004 0.00008 0.00016 0.00032 0.00064 0.00128} 0.00020 -0.000008 0.000028 -0.00018}
 proc true_frequency {coarse fine} {
-    lassign $::truth a bits k1 k2 k3
+    lassign $::truth a bits k1 k2 k3 k4
     set x [expr {$fine / 80.0}]
-    set y [expr {$a + $k1 * $x + $k2 * $x * $x + $k3 * $x * $coarse / 127.0}]
+    set c [expr {$coarse / 127.0}]
+    set y [expr {$a + $k1 * $x + $k2 * $x * $x + $k3 * $x * $c + $k4 * $c * $c}]
     for {set bit 0} {$bit < 7} {incr bit} {
         if {($coarse >> $bit) & 1} {
             set y [expr {$y + [lindex $bits $bit]}]
@@ -232,8 +234,29 @@ test fit-2 {fitted terms have the right size and sign} -body {
     set terms [dict get [osc::fit [plan_runs] 80] terms]
     list [close_to [lindex $terms 0] 0.0080 1e-9] [close_to [lindex $terms 7] 0.00128 1e-9] \
         [close_to [lindex $terms 8] 0.00020 1e-9] [close_to [lindex $terms 9] -0.000008 1e-9] \
-        [close_to [lindex $terms 10] 0.000028 1e-9]
-} -result {1 1 1 1 1}
+        [close_to [lindex $terms 10] 0.000028 1e-9] [close_to [lindex $terms 11] -0.00018 1e-9]
+} -result {1 1 1 1 1 1}
+
+test fit-12 {terms by name, and a name the model lacks fails} -body {
+    set model [osc::fit [plan_runs] 80]
+    list [close_to [osc::term $model bit6] 0.00128 1e-9] \
+        [close_to [osc::term $model cross] 0.000028 1e-9] [close_to [osc::term $model bow] -0.00018 1e-9] \
+        [catch {osc::term [osc::fit [lrange [plan_runs] 0 end-1] 80] fine2} message] $message
+} -result {1 1 1 1 {term: the model has no term fine2}}
+
+test fit-13 {without a run of several coarse bits there is no bow, and the carry misses} -body {
+    set runs {}
+    foreach run [plan_runs] {
+        if {[lindex $run 0] != 127} {
+            lappend runs $run
+        }
+    }
+    set model [osc::fit $runs 80]
+    set error [osc::confirm $model [list [list 63 0 [true_frequency 63 0]]]]
+    set full [osc::fit [plan_runs] 80]
+    list [dict get $model bow] [expr {$error > 0.1 && $error < 0.3}] [dict get $full bow] \
+        [expr {[osc::confirm $full [list [list 63 0 [true_frequency 63 0]]]] < 1e-7}]
+} -result {0 1 1 1}
 
 test fit-10 {with both fine ends at one coarse code only, no coarse-by-fine term, and code 127 misses} -body {
     set runs {}
@@ -252,9 +275,8 @@ test fit-11 {the coarse-by-fine term takes a fine range that shrinks with the co
     set saved $::truth
     lset ::truth 4 -0.000028
     set model [osc::fit [plan_runs] 80]
-    set terms [dict get $model terms]
     set ::truth $saved
-    list [dict get $model cross] [close_to [lindex $terms 10] -0.000028 1e-9]
+    list [dict get $model cross] [close_to [osc::term $model cross] -0.000028 1e-9]
 } -result {1 1}
 
 test fit-3 {without a mid-scale run the fine term is linear} -body {

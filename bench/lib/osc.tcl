@@ -8,7 +8,7 @@ namespace eval osc {
     namespace export tank_frequency swing window_extremes fit predict bands coverage overlap_pct \
         serving step_range band_spacing reach_margin drift draw_codes confirm \
         worst_case cycle_swings settled_swing matched_kick scale_kick pair_overlaps worst_pair \
-        simulated_bands end_codes range_ends
+        simulated_bands end_codes range_ends term
     variable bits 7
 }
 
@@ -153,9 +153,11 @@ proc osc::scale_kick {kick from to cells} {
 # code a term in n and n^2 (the series divider bends the step a little). The fine range also
 # grows with the coarse code, by about 14 % in 1/f^2 from code 0 to 127 at slow, because the
 # swing falls and the switches' junctions see less of it, so a coarse-by-fine term is fitted as
-# well. y is in 1/GHz^2 and both codes are scaled to 0..1 to keep the normal equations well
-# conditioned.
-proc osc::terms {coarse fine cells quadratic cross} {
+# well. For the same reason the coarse bits do not quite add up: at slow the carries into bits 5
+# and 6 ran 0.14 to 0.15 % above their bits' sum, so a term in the square of the coarse code
+# takes the bow. y is in 1/GHz^2 and both codes are scaled to 0..1 to keep the normal equations
+# well conditioned.
+proc osc::terms {coarse fine cells quadratic cross bow} {
     variable bits
     set row [list 1.0]
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -166,10 +168,34 @@ proc osc::terms {coarse fine cells quadratic cross} {
     if {$quadratic} {
         lappend row [expr {$x * $x}]
     }
+    set scaled [expr {$coarse / double((1 << $bits) - 1)}]
     if {$cross} {
-        lappend row [expr {$x * $coarse / double((1 << $bits) - 1)}]
+        lappend row [expr {$x * $scaled}]
+    }
+    if {$bow} {
+        lappend row [expr {$scaled * $scaled}]
     }
     return $row
+}
+
+# One fitted term by name: constant, bit0 to bit6, fine, fine2, cross or bow
+proc osc::term {model name} {
+    variable bits
+    set names [list constant]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend names bit$bit
+    }
+    lappend names fine
+    foreach flag {quadratic cross bow} label {fine2 cross bow} {
+        if {[dict get $model $flag]} {
+            lappend names $label
+        }
+    }
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        error "term: the model has no term $name"
+    }
+    return [lindex [dict get $model terms] $index]
 }
 
 proc osc::check_code {caller coarse fine cells} {
@@ -233,14 +259,15 @@ proc osc::solve {rows targets} {
 }
 
 # runs: list of {coarse fine frequency_hz}. The n^2 term is fitted when three or more fine
-# codes were run, and the coarse-by-fine term when two or more coarse codes were run at two
-# fine codes each.
+# codes were run, the coarse-by-fine term when two or more coarse codes were run at two fine
+# codes each, and the bow when a run had two or more coarse bits set.
 proc osc::fit {runs cells} {
     if {![string is integer -strict $cells] || $cells < 1} {
         error "fit: cell count \"$cells\" is not a positive integer"
     }
     set fines {}
     set finesAt [dict create]
+    set bow 0
     foreach run $runs {
         if {[catch {llength $run} length] || $length != 3} {
             error "fit: run \"$run\" is not {coarse fine frequency}"
@@ -257,6 +284,9 @@ proc osc::fit {runs cells} {
         if {![dict exists $finesAt $coarse] || $fine ni [dict get $finesAt $coarse]} {
             dict lappend finesAt $coarse $fine
         }
+        if {$coarse & ($coarse - 1)} {
+            set bow 1
+        }
     }
     set quadratic [expr {[llength $fines] >= 3}]
     set spread 0
@@ -270,20 +300,20 @@ proc osc::fit {runs cells} {
     set targets {}
     foreach run $runs {
         lassign $run coarse fine frequency
-        lappend rows [terms $coarse $fine $cells $quadratic $cross]
+        lappend rows [terms $coarse $fine $cells $quadratic $cross $bow]
         lappend targets [expr {(1e9 / $frequency) ** 2}]
     }
     if {[llength $rows] < [llength [lindex $rows 0]]} {
         error "fit: [llength $rows] runs for [llength [lindex $rows 0]] terms"
     }
-    return [dict create cells $cells quadratic $quadratic cross $cross terms [solve $rows $targets]]
+    return [dict create cells $cells quadratic $quadratic cross $cross bow $bow terms [solve $rows $targets]]
 }
 
 proc osc::predict {model coarse fine} {
     set cells [dict get $model cells]
     check_code predict $coarse $fine $cells
     set y 0.0
-    foreach term [dict get $model terms] value [terms $coarse $fine $cells [dict get $model quadratic] [dict get $model cross]] {
+    foreach term [dict get $model terms] value [terms $coarse $fine $cells [dict get $model quadratic] [dict get $model cross] [dict get $model bow]] {
         set y [expr {$y + $term * $value}]
     }
     if {$y <= 0} {
