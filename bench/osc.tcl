@@ -26,10 +26,10 @@ namespace eval oscbench {
     # is a difference of runs at this step.
     variable tmax 1e-12
 
-    # Newton's limit for the operating points of the runs. The corner's 1000 iterations all fail
-    # here before gmin stepping finds the point in about 190, so the default of 100 saves 1.9 s
-    # a run.
-    variable op_iterations 100
+    # Operating points go straight to gmin stepping. Under the project's itl1 of 1000 each point
+    # used all 1000 Newton iterations and failed before gmin stepping found it in about 190, so
+    # this saves 2.1 s a run. An option set before a reset is lost, so it follows every reset.
+    variable op_options "itl1 = 100 noopiter"
 
     # The .ic offset drives a DC current through the coil halves, and its energy starts the
     # tank. A probe run at each condition finds the offset that starts it at its settled
@@ -182,7 +182,7 @@ proc oscbench::code_alters {coarse fine level} {
 # device currents saved before a reset stay at their operating-point value.
 proc oscbench::control_script {runs} {
     variable tmax
-    variable op_iterations
+    variable op_options
     set names [join [saved] " "]
     set text ".control\n"
     set condition {}
@@ -191,11 +191,11 @@ proc oscbench::control_script {runs} {
             append text "\n* $label\nalterparam vdd = $vdd\nalterparam vcc = $vcc\n"
             if {[list $temp $vdd $vcc] ne $condition} {
                 set condition [list $temp $vdd $vcc]
-                append text "reset\noption temp = $temp itl1 = $op_iterations\nop\n"
+                append text "reset\noption temp = $temp $op_options\nop\n"
                 append text "let opbase = (v(xosc.xcore.base_p) + v(xosc.xcore.base_n)) / 2\n"
                 append text "echo \"vbase $label = \$&opbase\"\nalterparam vbase = \$&opbase\ndestroy all\n"
             }
-            append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp itl1 = $op_iterations\n"
+            append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp $op_options\n"
             append text "save $names\n"
             append text [code_alters $coarse $fine $vdd]
             append text "echo \"osc run $label\"\n"

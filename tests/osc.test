@@ -501,7 +501,7 @@ test session-3 {an operating point only where the condition changes, codes at it
         [oscbench::run c 1 80 {-40 1.26 2.625} 0.03 0.8e-9]]
     set text [oscbench::control_script $runs]
     list [regexp -all -line {^op$} $text] [regexp -all -line {^reset$} $text] \
-        [regexp -all -line {^option temp = -40 itl1 = 100$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
+        [regexp -all -line {^option temp = -40 itl1 = 100 noopiter$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
         [regexp -all -line {^alter vf79 = 1.26$} $text] [dict get [lindex $runs 0] corner] \
         [dict get [lindex $runs 2] corner]
 } -result {2 5 2 3 1 1 0}
