@@ -22,9 +22,13 @@ namespace eval oscbench {
     # Trapezoidal integration runs the tank (omega h)^2/12 slow. At 1 ps the runs at typical
     # read 1.9 MHz (8.9 GHz) to 4.0 MHz (11.2 GHz) below the same runs at 0.5 ps, so the lag
     # itself is 2.5 to 5.3 MHz, under 0.05 %. The ends keep over 4 % to their limits, and the
-    # lag adds a constant to 1/f^2, which the fit's first term takes up, so every other figure
-    # is a difference of runs at this step.
+    # lag adds a constant to 1/f^2, which the fit's first term takes up.
     variable tmax 1e-12
+
+    # The lag also grows with the swing. At fast, coarse 81, 1 ps read 2.7 MHz low at 27 C and
+    # 4.3 MHz low at 125 C against 0.5 ps, which added 1.6 MHz to a temperature span of 16.9
+    # MHz, so the drift runs keep 0.5 ps. The fit and its checks take the runs at tmax alone.
+    variable drift_step 0.5e-12
 
     # Operating points go straight to gmin stepping. Under the project's itl1 of 1000 each point
     # used all 1000 Newton iterations and failed before gmin stepping found it in about 190, so
@@ -81,19 +85,29 @@ namespace eval oscbench {
 
 # Runs and decks
 
-# A run is a dict: label coarse fine temp vdd vcc kick settle stop, and corner (1 at the
+# A run is a dict: label coarse fine temp vdd vcc kick settle stop step, and corner (1 at the
 # corner's own temperature and supplies).
-proc oscbench::run {label coarse fine condition kick stop {start {}}} {
+proc oscbench::run {label coarse fine condition kick stop {start {}} {step {}}} {
     variable temp
     variable vdd
     variable vcc
     variable settle
+    variable tmax
     if {$start eq {}} {
         set start $settle
     }
+    if {$step eq {}} {
+        set step $tmax
+    }
     lassign $condition t d c
     return [dict create label $label coarse $coarse fine $fine temp $t vdd $d vcc $c \
-        kick $kick settle $start stop $stop corner [expr {$condition eq [condition $temp $vdd $vcc]}]]
+        kick $kick settle $start stop $stop step $step corner [expr {$condition eq [condition $temp $vdd $vcc]}]]
+}
+
+# A run at the corner's own condition and at the fit's step
+proc oscbench::fit_run {run} {
+    variable tmax
+    return [expr {[dict get $run corner] && [dict get $run step] == $tmax}]
 }
 
 # A condition as {temp vdd vcc}, written alike however it was computed (0.95 * 1.2 is not 1.14)
@@ -181,7 +195,6 @@ proc oscbench::code_alters {coarse fine level} {
 # reaches the .ic lines only through it. The save list is given again after every reset, since
 # device currents saved before a reset stay at their operating-point value.
 proc oscbench::control_script {runs} {
-    variable tmax
     variable op_options
     set names [join [saved] " "]
     set text ".control\n"
@@ -199,7 +212,7 @@ proc oscbench::control_script {runs} {
             append text "save $names\n"
             append text [code_alters $coarse $fine $vdd]
             append text "echo \"osc run $label\"\n"
-            append text "tran $tmax [format %.6g $stop] 0 $tmax\n"
+            append text "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]\n"
             append text "set wr_singlescale\nset wr_vecnames\nwrdata $label.txt $names\nrusage all\ndestroy all\n"
         }
     }
@@ -461,6 +474,8 @@ proc oscbench::main {} {
     variable probe_kick
     variable probe_stop
     variable drift_settle
+    variable drift_step
+    variable tmax
     variable carries
     variable cpu {}
     variable points 0
@@ -578,7 +593,7 @@ proc oscbench::main {} {
             lappend second [run $label $fixed $middle $condition \
                 [osc::scale_kick [dict get $kicks $condition] [list [dict get $probeFrequency $condition] {*}$probe_code] \
                     [list $frequency $fixed $middle] $cells] \
-                [run_stop $frequency $drift_settle] $drift_settle]
+                [run_stop $frequency $drift_settle] $drift_settle $drift_step]
         }
     }
     set results [dict merge $results [run_all second $second measure_run]]
@@ -601,10 +616,10 @@ proc oscbench::main {} {
         set results [dict merge $results [run_all pair $extra measure_run]]
     }
 
-    # every run at the corner against the fit
+    # every run at the corner and the fit's step against the fit
     set errors {}
     dict for {label result} $results {
-        if {[dict get $result run corner]} {
+        if {[fit_run [dict get $result run]]} {
             lappend errors [list $label [osc::confirm $model [list [list [dict get $result run coarse] \
                 [dict get $result run fine] [dict get $result frequency]]]]]
         }
@@ -678,7 +693,7 @@ proc oscbench::main {} {
     puts "ends: [format %.6f [expr {$fmax / 1e9}]] GHz at coarse [lindex $topCode 0] fine [lindex $topCode 1], [format %.6f [expr {$fmin / 1e9}]] GHz at coarse [lindex $bottomCode 0] fine [lindex $bottomCode 1], simulated"
     set range [expr {[osc::term $model fine] + [osc::term $model fine2]}]
     set coarseSpan [expr {[::tcl::mathop::+ {*}[lmap bit {0 1 2 3 4 5 6} {osc::term $model bit$bit}]] + [osc::term $model bow]}]
-    puts "fit: [format %.4f $fitError] % worst error at $fitWhere over [llength $errors] runs at the corner; in 1/f^2 the fine range grows [format %.1f [expr {100.0 * [osc::term $model cross] / $range}]] % from coarse 0 to 127, and the bow is [format %.2f [expr {100.0 * [osc::term $model bow] / $coarseSpan}]] % of the coarse span"
+    puts "fit: [format %.4f $fitError] % worst error at $fitWhere over [llength $errors] runs at the corner and [format %.3g [expr {$tmax * 1e12}]] ps; in 1/f^2 the fine range grows [format %.1f [expr {100.0 * [osc::term $model cross] / $range}]] % from coarse 0 to 127, and the bow is [format %.2f [expr {100.0 * [osc::term $model bow] / $coarseSpan}]] % of the coarse span"
     set runPairs [simulated_pairs $bands $simulated $cells]
     lassign [lindex [lsort -real -index 1 $runPairs] 0] leastPair leastShare
     puts "overlap: [format %.2f $overlap] % at coarse $overlapPair and [expr {$overlapPair + 1}] ($overlapSource); the fit's least [format %.2f $fitOverlap] % at coarse $fitPair and [expr {$fitPair + 1}]; least of the [llength $runPairs] pairs run in full [format %.2f $leastShare] % at coarse $leastPair and [expr {$leastPair + 1}]"
@@ -719,11 +734,11 @@ proc oscbench::main {} {
 
 # Runs at the corner
 
-# Frequencies of the runs at the corner: "coarse fine" -> frequency
+# Frequencies of the runs at the corner and the fit's step: "coarse fine" -> frequency
 proc oscbench::corner_frequencies {results} {
     set simulated [dict create]
     dict for {label result} $results {
-        if {[dict get $result run corner]} {
+        if {[fit_run [dict get $result run]]} {
             dict set simulated [list [dict get $result run coarse] [dict get $result run fine]] [dict get $result frequency]
         }
     }

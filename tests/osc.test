@@ -522,6 +522,17 @@ test session-4 {every run saves its vectors after its own reset, then runs} -bod
     set order
 } -result {reset reset save tran wrdata reset save tran wrdata}
 
+test session-10 {each run takes its own step, the fit's by default} -body {
+    set oscbench::temp 27
+    set oscbench::vdd 1.2
+    set oscbench::vcc 2.5
+    set runs [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9] \
+        [oscbench::run b 6 0 {27 1.2 2.5} 0.04 1.4e-9 1e-9 0.5e-12]]
+    list [regexp -all -inline -line {^tran .*$} [oscbench::control_script $runs]] \
+        [oscbench::fit_run [lindex $runs 0]] [oscbench::fit_run [lindex $runs 1]] \
+        [oscbench::fit_run [oscbench::run c 6 0 {125 1.2 2.5} 0.04 0.7e-9]]
+} -result {{{tran 1e-12 7e-10 0 1e-12} {tran 5e-13 1.4e-09 0 5e-13}} 1 0 0}
+
 test session-5 {time points and analysis time of each run from the session log} -body {
     set log [spice::read_file [file join $cases osc_session.log]]
     oscbench::run_costs $log {c0_f0 c127_f80}
