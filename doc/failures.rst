@@ -93,6 +93,32 @@ Kick at fast and 125 C.
   above a 3 ns run, and the temperature span came out 13.9 MHz instead of 16.9 MHz
   (schematic). The drift runs now settle for 1 ns.
 
+Device current read after a reset.
+  The osc bench saved the pair's collector current once, before the runs' resets. After a reset
+  ngspice keeps such a device vector at its operating-point value, so the bench printed the
+  current of the kicked operating point (2.40 mA an emitter at typical) instead of the class-B
+  peaks. The save list now follows every reset. The pair peaks at 2.56, 2.10 and 3.35 mA an
+  emitter at typical, slow and fast (osc bench, signoff sim of 75711e2, schematic).
+
+Carries off the additive fit.
+  At slow the carries into bits 5 and 6 ran 0.14 to 0.15 % above the sum of their bits' runs
+  (code 31 at fine 0 by 0.149 %), and the fine range grew 21.5 % in 1/f^2 from code 0 to 127,
+  because the switches' capacitance follows the tank swing, which falls as the code rises. The
+  fit now has a coarse-by-fine term and a term in the square of the coarse code, and every run
+  at the corner lies within 0.02 % of it. Without them the one mid-scale run took the misfit
+  into the n^2 term, which spread the fine step over the codes in use to 1.07 to 1.52 MHz at
+  slow instead of 1.21 to 1.36 MHz (osc bench, signoff sim of 75711e2, schematic).
+
+osc bench at 1 ps.
+  At 0.5 ps a corner took 515 s of CPU with one session at a time (typical). Most of it was
+  time points at about 6 ms each, and every run's operating point spent the project's 1000
+  Newton iterations failing before gmin stepping found it. The runs now take 1 ps steps and go
+  straight to gmin stepping, and a corner takes 236 to 240 s (signoff sim of 75711e2). At 1 ps
+  the runs read 1.9 to 4.0 MHz below 0.5 ps at typical, a lag under 0.05 % that the fit's
+  constant term absorbs. The lag also grows with the swing: at fast it added 1.6 MHz to the
+  temperature span of 16.9 MHz, so the drift runs keep 0.5 ps.
+
+
 Divider chain
 -------------
 
