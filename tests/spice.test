@@ -14,6 +14,7 @@ set script [file join $stand ngspice]
 set handle [open $script w]
 puts $handle {#!/bin/sh
 if [ -f fails ]; then echo "Error: unknown subckt: xbad"; exit 1; fi
+if [ -f slow ]; then sleep 3; echo "Total analysis time (seconds) = 3"; exit 0; fi
 if grep -q -F -x -f converges options.spice; then
   echo "Total analysis time (seconds) = 1.5"
   exit 0
@@ -66,6 +67,19 @@ test options-5 {an empty set leaves the deck's own options} -body {
     spice::ngspice_finish_options [spice::ngspice_start_options $path [file join $path deck.sp] [list "" gmin=1e-11]]
     list [spice::options_used $path] [string trim [spice::read_file [file join $path options.spice]]]
 } -result {{} {* solver options of the deck}}
+
+test progress-1 {a run of three seconds prints a line every second until it ends} -setup {
+    set every $spice::progress_every
+    set spice::progress_every 1
+} -body {
+    set path [run_folder slow_run ""]
+    spice::write_file [file join $path slow] "\n"
+    set started [clock milliseconds]
+    set log [spice::ngspice [file join $path] [file join $path deck.sp]]
+    list [expr {[clock milliseconds] - $started >= 2500}] [string trim $log]
+} -cleanup {
+    set spice::progress_every $every
+} -output "run slow_run: still going after 0 min\n*run slow_run: still going after 0 min\n*" -match glob -result {1 {Total analysis time (seconds) = 3}}
 
 test options-6 {a folder without a finished run has no options} -body {
     spice::options_used [file join [temporaryDirectory] nowhere]

@@ -95,8 +95,10 @@ proc spice::ngspice_start {path deck} {
     if {[file normalize [need $deck]] ne [file normalize $copy]} {
         file copy -force $deck $copy
     }
-    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0
-    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp < /dev/null > ngspice.log 2>&1"]" r]
+    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0. ngspice
+    # keeps the pipe open on descriptor 3, so its end, and not its log's redirection, ends the
+    # pipe that wait_run watches.
+    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp 3>&1 < /dev/null > ngspice.log 2>&1"]" r]
     return [list $channel $path]
 }
 
