@@ -103,10 +103,11 @@ proc spice::ngspice_start {path deck} {
 }
 
 # While a run goes on, its simulated time from ngspice's own progress lines, every
-# progress_every seconds
+# progress_every seconds. The clock is called by its full name, because the loop bench's tests
+# define a clock of their own.
 proc spice::wait_run {channel path} {
     variable progress_every
-    set started [clock seconds]
+    set started [::tcl::clock::seconds]
     set next [expr {$started + $progress_every}]
     fconfigure $channel -blocking 0
     while {1} {
@@ -115,11 +116,11 @@ proc spice::wait_run {channel path} {
             break
         }
         after 1000
-        if {[clock seconds] < $next} {
+        if {[::tcl::clock::seconds] < $next} {
             continue
         }
         incr next $progress_every
-        set minutes [expr {([clock seconds] - $started) / 60}]
+        set minutes [expr {([::tcl::clock::seconds] - $started) / 60}]
         set simulated ""
         catch {
             set log [read_file [file join $path ngspice.log]]
