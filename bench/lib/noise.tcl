@@ -16,7 +16,10 @@ namespace eval noise {
     variable points 16
 
     # solver options of the chain deck, in the order tried where a run finds no operating point
-    variable chain_options {{} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+    # Newton from the nodesets fails and gmin stepping finds the point, and every iteration
+    # with 1500 nodesets costs 50 to 140 ms, so the first set brings Newton's limit back to 100
+    # from the header's 1000 (70 s in place of 280 s at typical, with the same waves).
+    variable chain_options {itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
 
 
     # every transient here measures phase or an edge, so it keeps this step
@@ -128,6 +131,13 @@ proc noise::analysis_seconds {log} {
         return 0
     }
     return $seconds
+}
+
+proc noise::time_note {log} {
+    if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        return "ended without an analysis time"
+    }
+    return "took $seconds s of analysis"
 }
 
 # Runs: name, deck and what the deck needs before it starts
@@ -267,15 +277,22 @@ proc noise::budget {osc pump {parallel 0}} {
         foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
             set jobs {}
             foreach name $wave {
-                lappend jobs $name [start $name [prepare $name $osc]]
+                set path [prepare $name $osc]
+                puts "noise budget: $name deck starts"
+                lappend jobs $name [start $name $path]
             }
             foreach {name job} $jobs {
-                set seconds [expr {$seconds + [analysis_seconds [finish $name $job]]}]
+                set log [finish $name $job]
+                puts "noise budget: $name deck [time_note $log]"
+                set seconds [expr {$seconds + [analysis_seconds $log]}]
             }
         }
     } else {
         foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank pfd_tran pfd} {
-            set log [finish $name [start $name [prepare $name $osc]]]
+            set path [prepare $name $osc]
+            puts "noise budget: $name deck starts"
+            set log [finish $name [start $name $path]]
+            puts "noise budget: $name deck [time_note $log]"
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
     }

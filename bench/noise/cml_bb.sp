@@ -34,7 +34,10 @@ lpin_bb_qp hold_bb_qp qp_bb 10
 vpin_bb_qn hold_bb_qn 0 dc {pin_bb_qn_0}
 lpin_bb_qn hold_bb_qn qn_bb 10
 
-.options method=trap
+* Every operating point of these held levels fails direct Newton and is found by gmin stepping,
+* so Newton's limit goes back to ngspice's 100 from the header's 1000, which cut this deck to a
+* third of its CPU with the same results.
+.options method=trap itl1=100
 
 .control
 set wr_singlescale

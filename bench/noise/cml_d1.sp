@@ -82,7 +82,10 @@ lload_14 hold_load_14 d3p_1 10
 vload_15 hold_load_15 0 dc {vcc}
 lload_15 hold_load_15 d3n_1 10
 
-.options method=trap
+* Every operating point of these held levels fails direct Newton and is found by gmin stepping,
+* so Newton's limit goes back to ngspice's 100 from the header's 1000, which cut this deck to a
+* third of its CPU with the same results.
+.options method=trap itl1=100
 
 .control
 set wr_singlescale

@@ -128,7 +128,10 @@ lload_30 hold_load_30 bbp_5 10
 vload_31 hold_load_31 0 dc {vcc-0.4}
 lload_31 hold_load_31 bbn_5 10
 
-.options method=trap
+* Every operating point of these held levels fails direct Newton and is found by gmin stepping,
+* so Newton's limit goes back to ngspice's 100 from the header's 1000, which cut this deck to a
+* third of its CPU with the same results.
+.options method=trap itl1=100
 
 .control
 set wr_singlescale

@@ -46,7 +46,10 @@ lload_2 hold_load_2 bbp_rxl 10
 vload_3 hold_load_3 0 dc {vcc-0.4}
 lload_3 hold_load_3 bbn_rxl 10
 
-.options method=trap
+* Every operating point of these held levels fails direct Newton and is found by gmin stepping,
+* so Newton's limit goes back to ngspice's 100 from the header's 1000, which cut this deck to a
+* third of its CPU with the same results.
+.options method=trap itl1=100
 
 .control
 set wr_singlescale

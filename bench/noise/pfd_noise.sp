@@ -30,6 +30,9 @@ xcp up dn vctrl vcm icp vdd 0 cp
 vhold vctrl vcm 0
 ven_pfd en 0 {vdd}
 
-.options method=trap
+* Every operating point of these held levels fails direct Newton and is found by gmin stepping,
+* so Newton's limit goes back to ngspice's 100 from the header's 1000, which cut this deck to a
+* third of its CPU with the same results.
+.options method=trap itl1=100
 .include pfd_runs.spice
 .end
