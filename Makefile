@@ -43,6 +43,10 @@ test: all
 loop: all
 	$(call sim,loop,$(CORNER))
 
+# The model bench runs one ngspice at a time under signoff; by hand it may take more.
+MODEL_JOBS ?= 4
+model review review-dr1 review-dr2 review-r3: export PLL_JOBS = $(MODEL_JOBS)
+
 model: all
 	$(call sim,model,$(CORNER))
 

@@ -206,39 +206,71 @@ proc pll::code_sources {coarse fine} {
     return $text
 }
 
-# Codes, vctrl offset from vcm and the run length, for bench/loop/osc_fit.sp
-proc pll::osc_sources {path coarse fine tune} {
+# Codes, vctrl offset from vcm, the run length and the cycles counted from 1.5 ns, for
+# bench/loop/osc_fit.sp. The run leaves room for the count down to 8.4 GHz, below every band
+# that the fits visit.
+proc pll::osc_sources {path coarse fine tune {cycles 20}} {
     variable tmax
     set text [code_sources $coarse $fine]
     append text ".param tune=$tune\n"
-    append text ".tran 1p 5.2n 0 $tmax\n"
+    append text ".tran 1p [format %.4g [expr {1.5e-9 + ($cycles + 1) / 8.4e9}]] 0 $tmax\n"
     write_file [file join $path codes.spice] $text
+    set text ".meas tran tb when v(tank)=0 rise=[expr {$cycles + 1}] td=1.5n\n"
+    append text ".meas tran fosc param='$cycles/(tb-ta)'\n"
+    write_file [file join $path count.spice] $text
 }
 
-# Frequencies of (coarse fine tune) points, all run side by side, or one after another with
-# the script between evaluated after each
-proc pll::osc_batch {tag points {between {}}} {
+# Frequencies of (coarse fine tune) points over cycles tank cycles, up to job_count runs at a
+# time, or one after another with the script between evaluated after each
+proc pll::osc_batch {tag points {between {}} {cycles 20}} {
     variable here
-    set jobs {}
-    set results {}
+    set runs {}
     set index 0
     foreach point $points {
         lassign $point coarse fine tune
         set path [folder osc_${tag}_$index]
-        osc_sources $path $coarse $fine $tune
-        set job [ngspice_start $path [file join $here loop osc_fit.sp]]
-        if {$between eq ""} {
-            lappend jobs $job
-        } else {
-            lappend results [meas [ngspice_finish $job] fosc]
-            uplevel #0 $between
-        }
+        osc_sources $path $coarse $fine $tune $cycles
+        lappend runs [list $path "coarse $coarse, fine $fine, vctrl [format %+.3f $tune] V from vcm, $cycles cycles"]
         incr index
     }
-    foreach job $jobs {
-        lappend results [meas [ngspice_finish $job] fosc]
+    set results {}
+    foreach log [fit_runs $runs [file join $here loop osc_fit.sp] $between] {
+        lappend results [meas $log fosc]
     }
     return $results
+}
+
+# Runs of one deck in their folders ({path what}), up to job_count at a time, or one at a time
+# with the script between evaluated after each. The logs come back in the runs' order.
+proc pll::fit_runs {runs deck {between {}}} {
+    set limit [expr {$between eq "" ? [job_count] : 1}]
+    set started {}
+    set logs {}
+    while {[llength $logs] < [llength $runs]} {
+        while {[llength $started] < [llength $runs] && [llength $started] - [llength $logs] < $limit} {
+            lassign [lindex $runs [llength $started]] path what
+            puts "fit: [file tail $path] starts ($what)"
+            lappend started [ngspice_start $path [expr {$deck eq "" ? [file join $path deck.sp] : $deck}]]
+        }
+        lappend logs [ngspice_finish [lindex $started [llength $logs]]]
+        if {$between ne ""} {
+            uplevel #0 $between
+        }
+    }
+    return $logs
+}
+
+# ngspice runs at a time, from PLL_JOBS; one unless asked, since signoff runs the benches side
+# by side, about one a core
+proc pll::job_count {} {
+    if {![info exists ::env(PLL_JOBS)] || $::env(PLL_JOBS) eq ""} {
+        return 1
+    }
+    set jobs $::env(PLL_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "pll.tcl: PLL_JOBS must be a count of runs, got \"$jobs\""
+    }
+    return $jobs
 }
 
 # Oscillator facts at the corner: the coarse band that holds the target, the fine preset
@@ -248,14 +280,15 @@ proc pll::osc_fit {} {
     return [osc_band {*}[osc_coarse]]
 }
 
-# First guess of the coarse code, with the frequencies at codes 32 and 96
+# First guess of the coarse code, with the frequencies at codes 32 and 96. A band is about
+# 17 MHz wide, so ten cycles serve here.
 proc pll::osc_coarse {} {
     variable fref
     variable ratio
     variable cells
     set target [expr {$ratio * $fref}]
     set middle [expr {$cells / 2}]
-    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]]] upper lower
+    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]] {} 10] upper lower
     set slope [expr {(1.0 / $lower ** 2 - 1.0 / $upper ** 2) / 64}]
     set coarse [expr {int(round(32 + (1.0 / $target ** 2 - 1.0 / $upper ** 2) / $slope))}]
     return [list [expr {min(max($coarse, 0), 127)}] $upper $lower]
@@ -305,20 +338,13 @@ proc pll::osc_band {coarse upper lower {between {}}} {
 
 proc pll::pump_fit {{between {}}} {
     variable here
-    set logs {}
-    set jobs {}
-    foreach name {pump_tran pump_ac var_ac} {
-        set job [ngspice_start [folder $name] [file join $here loop $name.sp]]
-        if {$between eq ""} {
-            lappend jobs $job
-        } else {
-            lappend logs [ngspice_finish $job]
-            uplevel #0 $between
-        }
+    set runs {}
+    foreach name {pump_tran pump_ac var_ac} what {{PFD and pump transient} {pump AC with the varactor} {varactor AC}} {
+        set path [folder $name]
+        file copy [file join $here loop $name.sp] [file join $path deck.sp]
+        lappend runs [list $path $what]
     }
-    foreach job $jobs {
-        lappend logs [ngspice_finish $job]
-    }
+    set logs [fit_runs $runs {} $between]
     lassign $logs tran ac load
     set fit [dict create]
     foreach name {ipup ipdn tpfd treset tnet} {
@@ -814,10 +840,8 @@ proc pll::model_mode {} {
     variable jitter
     lassign [fits] osc pump
 
-    # The noise budget sets the sampler jitter that the transfer runs inject. Its decks run
-    # side by side unless PLL_JOBS asks for one run at a time.
-    set parallel [expr {!([info exists ::env(PLL_JOBS)] && $::env(PLL_JOBS) eq "1")}]
-    set budget [noise::budget $osc $pump $parallel]
+    # The noise budget sets the sampler jitter that the transfer runs inject.
+    set budget [noise::budget $osc $pump [expr {[job_count] > 1}]]
     set jitter [expr {[dict get $budget sampler_jitter_ps] * 1e-12}]
     foreach line [split [string trim [dict get $budget report]] \n] {
         puts "noise budget: $line"
@@ -1336,11 +1360,12 @@ proc pll::startup_mode {} {
 # Model rows
 
 namespace eval pll {
-    # The model rows run at a 20 ps maximum step, with the oscillator pre-warped for it.
+    # The transfer runs read phase and take a 20 ps maximum step, 160 a period of the divided
+    # clock. The cold start's figure is a count of clk_ctrl cycles and takes 40 ps, 80 a period,
+    # which gave the same lock time within 1 ps at typical. The oscillator is pre-warped for
+    # each step.
     variable tmax_model 20e-12
-
-    # ngspice runs started side by side, from PLL_JOBS
-    variable jobs 8
+    variable tmax_lock 40e-12
 
     # Sampler jitter, injected as seeded reference timing noise. The model bench takes the
     # noise budget's figure; the review runs keep the low end of the plan's 0.25 to 0.6 ps,
@@ -1392,13 +1417,16 @@ proc pll::model_parameters {osc pump} {
 
 # Relative frequency that trapezoidal integration loses at the model's step, from the oscillator
 # alone at fpre. A second run with the pre-warp must come out at fpre within 5 ppm.
-proc pll::model_warp {fpre} {
+proc pll::model_warp {fpre {step {}}} {
     variable here
     variable tmax_model
+    if {$step eq ""} {
+        set step $tmax_model
+    }
     set warp 0.0
     foreach pass {measure check} {
-        set path [folder model_warp_$pass]
-        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$tmax_model warp=$warp\n"
+        set path [folder model_warp_${pass}_[format %.0f [expr {$step * 1e12}]]ps]
+        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$step warp=$warp\n"
         set fosc [meas [ngspice $path [file join $here model osc_warp.sp]] fosc]
         if {$pass eq "measure"} {
             set warp [expr {$fpre / $fosc - 1}]
@@ -1406,7 +1434,7 @@ proc pll::model_warp {fpre} {
             error "pll.tcl: the pre-warped oscillator runs at [format %.6g $fosc] Hz for [format %.6g $fpre] Hz"
         }
     }
-    puts "model: the oscillator loses [format %.2f [expr {$warp * 1e6}]] ppm at a [format %.0f [expr {$tmax_model * 1e12}]] ps step and is pre-warped by as much"
+    puts "model: the oscillator loses [format %.2f [expr {$warp * 1e6}]] ppm at a [format %.0f [expr {$step * 1e12}]] ps step and is pre-warped by as much"
     return $warp
 }
 
@@ -1419,11 +1447,33 @@ proc pll::model_case {index {overrides {}}} {
         overrides $overrides]
 }
 
+# The logic of the model rows' deck, built once a bench run from the RTL with its fine code as
+# a count of cells
+proc pll::count_files {path} {
+    variable root
+    variable here
+    variable run
+    set logic [file join $run count_logic pll_ctrl_cosim.vvp]
+    if {![file exists $logic]} {
+        file mkdir [file dirname $logic]
+        set sources [concat [list [file join $root model pll_ctrl_cosim.sv] [file join $root model reg_writer.sv]] \
+            [lsort [glob -directory [file join $root rtl] *.sv]]]
+        if {[catch {exec iverilog -g2012 -DLOGIC_BENCH -o $logic {*}$sources 2>@1} message]} {
+            file delete $logic
+            error "pll.tcl: iverilog failed on the model rows' logic: $message"
+        }
+    }
+    file copy [need $logic] [need [file join $here model ctrl_count.sp]] $path
+}
+
 # Reference edges, register writes and run files of a model run. The reference starts at 1 ns.
-proc pll::model_files {path parameters edges ctrl tstop {coarse {}} {fine {}}} {
+proc pll::model_files {path parameters edges ctrl tstop {coarse {}} {fine {}} {step {}}} {
     variable vdd
     variable fref
     variable tmax_model
+    if {$step eq ""} {
+        set step $tmax_model
+    }
     set lines {}
     if {$coarse ne ""} {
         lappend lines [format %06x [expr {(0x01 << 16) | 0x8000 | $coarse}]] \
@@ -1433,8 +1483,8 @@ proc pll::model_files {path parameters edges ctrl tstop {coarse {}} {fine {}}} {
     write_file [file join $path writes.hex] "[join $lines \n]\n"
     set points [loopmodel::pwl $edges $vdd 30e-12 [expr {0.5 / $fref}]]
     write_file [file join $path reference.spice] "vref clk_ref_source 0 pwl([join $points])\nrref clk_ref_source clk_ref 50\n"
-    logic_files $path
-    write_file [file join $path tran.spice] ".param tstop=$tstop\n.tran 1p $tstop 0 $tmax_model\n"
+    count_files $path
+    write_file [file join $path tran.spice] ".param tstop=$tstop\n.tran 1p $tstop 0 $step\n"
     set text ""
     dict for {name value} $parameters {
         append text ".param $name=$value\n"
@@ -1444,6 +1494,7 @@ proc pll::model_files {path parameters edges ctrl tstop {coarse {}} {fine {}}} {
 
 # Locked run from the presets in manual mode, with jitter and phase modulation on the reference
 proc pll::model_transfer_run {name parameters case} {
+    variable here
     variable fref
     variable settle_cycles
     variable span_cycles
@@ -1460,40 +1511,40 @@ proc pll::model_transfer_run {name parameters case} {
     set path [folder model_$name]
     model_files $path $parameters $edges 0x9 [expr {[lindex $edges end] - 0.5 * $period}] \
         [dict get $parameters cpre] [dict get $parameters npre]
-    return [dict create name $name path $path deck [deck_of model] edges $edges tones $tones \
-        case $case digest pll::model_feedback]
+    set what "transfer in manual mode, [llength $tones] tones of [format %.0f [expr {[dict get $case tone] * 1e12}]] ps, [format %.3f [expr {[dict get $case jitter] * 1e12}]] ps of jitter, $count reference cycles"
+    return [dict create name $name path $path deck [file join $here model loop.sp] edges $edges tones $tones \
+        case $case digest pll::model_feedback what $what]
 }
 
 # Cold start in auto mode, with the reference jitter: band search, pull-in, gain schedule and
 # lock qualification. The run ends where locked rises.
 proc pll::model_lock_run {name parameters} {
+    variable here
     variable fref
     variable jitter
     variable lock_stop
+    variable tmax_lock
     set period [expr {1.0 / $fref}]
     set count [expr {int($lock_stop * $fref)}]
     set edges [loopmodel::edges 1e-9 $period $count {} [loopmodel::gaussian 1003 $count $jitter]]
+    dict set parameters warp [model_warp [dict get $parameters fpre] $tmax_lock]
     set path [folder model_$name]
-    model_files $path [dict merge $parameters {lockstop 1}] $edges 0x3 $lock_stop
-    return [dict create name $name path $path deck [deck_of model] digest pll::model_lock]
+    model_files $path [dict merge $parameters {lockstop 1}] $edges 0x3 $lock_stop {} {} $tmax_lock
+    set what "cold start in auto mode, up to [format %.0f [expr {$lock_stop * 1e6}]] us"
+    return [dict create name $name path $path deck [file join $here model loop.sp] digest pll::model_lock what $what]
 }
 
-# Every run, at most jobs at a time. Each run's waves go to its digest command as soon as it
+# Every run, at most job_count at a time. Each run's waves go to its digest command as soon as it
 # ends and only the digest is kept, because a dozen runs' waves would fill the memory.
 proc pll::model_batch {runs} {
-    variable jobs
-    if {[info exists ::env(PLL_JOBS)]} {
-        set jobs $::env(PLL_JOBS)
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "pll.tcl: PLL_JOBS must be a count of runs, got \"$jobs\""
-    }
+    set jobs [job_count]
     set started {}
     set results {}
     set next 0
     while {[llength $results] < [llength $runs]} {
         while {$next < [llength $runs] && [llength $started] - [llength $results] < $jobs} {
             set run [lindex $runs $next]
+            puts "model: [dict get $run name] starts ([dict get $run what])"
             lappend started [ngspice_start [dict get $run path] [dict get $run deck]]
             incr next
         }

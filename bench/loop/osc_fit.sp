@@ -44,10 +44,13 @@ cw_ckn ckn 0 25f
 .ic v(tp)={vcc+0.05} v(tn)={vcc-0.05}
 
 btank tank 0 v=v(tp)-v(tn)
-.options method=trap
+* Newton from zero fails at every corner and gmin stepping finds the point, so Newton's limit
+* goes back to ngspice's 100 from the header's 1000, with the same frequencies.
+.options method=trap itl1=100
 .meas tran ta when v(tank)=0 rise=1 td=1.5n
-.meas tran tb when v(tank)=0 rise=31 td=1.5n
-.meas tran fosc param='30/(tb-ta)'
+
+* tb and fosc over the number of cycles that the bench counts
+.include count.spice
 
 .control
 run
