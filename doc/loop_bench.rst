@@ -11,16 +11,25 @@ Block fits
 
 The oscillator is simulated on transistors at fixed codes (``bench/loop/osc_fit.sp``: tank,
 banks, varactor, coil, vco_buffer with D1's input as load, and ptat for its bias). Each run
-lasts 5.2 ns and counts 30 tank cycles from 1.5 ns on. Two coarse codes across the bank give a
-first guess of the band, since 1/f^2 is linear in the coarse capacitance. Two fine codes in
-that band give the fine step and the fine preset with its fraction, and vctrl 50 mV either side
-of vcm gives Kvp. Every transient uses the loop's own 2 ps maximum step, so the trapezoidal
-shift of the tank (13 MHz at 2 ps) is in the presets.
+counts tank cycles from 1.5 ns on and stops once the count would be complete at 8.4 GHz. Two
+coarse codes across the bank give a first guess of the band from ten cycles each (2.8 ns runs),
+since 1/f^2 is linear in the coarse capacitance and a band is about 17 MHz wide. Two fine codes
+in that band give the fine step and the fine preset with its fraction, and vctrl 50 mV either
+side of vcm gives Kvp, from twenty cycles each (4.0 ns runs). In a hand run of the Kvp fit at
+typical (schematic), the frequency rose by 1.4 MHz between 1.5 and 3 ns as the tank settled,
+and twenty cycles read 0.13 MHz below thirty, which the fine step and Kvp take out as
+differences. Every transient uses the
+loop's own 2 ps maximum step, so the trapezoidal shift of the tank (13 MHz at 2 ps) is in the
+presets.
 
 The pump fits give the up and down currents with vctrl held at vcm, the PFD's clock-to-output
 delay and reset pulse, the net charge when both edges arrive together (printed as a time at the
 up current), R and the total capacitance on vctrl from an AC run with the varactor's load, and
-the varactor's own capacitance on vctrl.
+the varactor's own capacitance on vctrl. The pump transient takes a 5 ps maximum step, which
+moved the delays by under 0.2 ps and the net charge by 0.02 ps against 2 ps at typical.
+
+Under signoff the fits run one at a time. ``PLL_JOBS`` allows more ngspice runs at once, and
+``make model`` and the review targets ask for four (``MODEL_JOBS``).
 
 The runs
 --------

@@ -39,7 +39,7 @@ Trapezoidal integration runs the states slow by (ωh)²/12 for a step h. We meas
 | 10 ps | 9.99967 GHz | 9.99872 GHz |
 | 20 ps | 9.99867 GHz | 9.99487 GHz |
 
-The model bench runs at 20 ps. It measures the loss at the corner's fpre with `bench/model/osc_warp.sp` (133 ppm at typical), passes it to osc.va as warp, and checks a second run with the warp within 5 ppm of fpre. The loop bench's step response runs at 2 ps with no warp (8 ppm, taken up as a small vctrl offset), and its settling run at 10 ps under gear, where warp would take out the 1.2 MHz it now leaves to vctrl. Presets must come from a free-running pass with the same maximum step.
+The model bench's transfer runs take 20 ps and its cold start 40 ps. For each step it measures the loss at the corner's fpre with `bench/model/osc_warp.sp` (133 ppm at 20 ps and 546 ppm at 40 ps at typical), passes it to osc.va as warp, and checks a second run with the warp within 5 ppm of fpre. The loop bench's step response runs at 2 ps with no warp (8 ppm, taken up as a small vctrl offset), and its settling run at 10 ps under gear, where warp would take out the 1.2 MHz it now leaves to vctrl. Presets must come from a free-running pass with the same maximum step.
 
 ## Running
 
@@ -58,6 +58,8 @@ them for every simulation. `make model` runs the model bench at the typical corn
 parameter fitted to the block benches of that corner.
 
 The deck writes waves.txt with time, v(clk_ref), v(clk_fb), v(vctrl), v(nfine), v(pfd_en), v(wdone) and v(locked).
+
+The model bench's own runs use `bench/model/loop.sp`, the same loop with the logic of `bench/model/ctrl_count.sp`. That build of the co-simulation (`-DLOGIC_BENCH`, as the logic bench compiles it) passes the fine code as a 7-bit count of cells in place of 80 bits, which made a transfer run three times cheaper (17 s in place of 54 s at typical) with feedback edges within 0.14 ps of the 80-bit build's. That deck writes time, v(clk_fb), v(wdone) and v(locked).
 
 Note that ngspice 45 can crash while reading the deck when `sourcepath` is set in `.spiceinit` and the co-simulation's vvp file is given by a relative path. It depends on the length of the deck's path. An absolute path in sim_args, or no sourcepath, avoids it.
 
