@@ -249,17 +249,24 @@ The quantisation row holds at 0.34 to 0.38 ps against its 0.46 ps, because the l
 share below a few MHz. The sampler jitter (0.15 to 0.17 ps) is below the 0.25 ps at which the
 plan sized the tracking gain, and the model bench measures peaking with it injected.
 
-The ngspice CPU (user and system) of the budget's decks at typical, in the model bench run
-above, was 119 s for the ISF transient, 58 s for the chain transient, 28 s for the settling run,
-23 s for the held oscillator points, 30 s for the CML decks, 60 s for the two PFD decks and 3 s
-for the pump and bank, 321 s in all. The PFD noise deck then ran at every level of every stage.
-It now runs only at the levels inside each stage's edge, with the same figures, and took 17 s at
-typical, 37 s at slow and 26 s at fast in reruns of that deck alone (12 s for the PFD transient).
+Every operating point of the held decks, and the chain deck's from its nodesets, fails direct
+Newton and is found by gmin stepping. The project's header raises Newton's limit to 1000 for
+the pump fit, so these decks set it back to ngspice's 100, which skips 900 iterations of each
+failing attempt. In reruns of the same run folders at typical this took the chain deck from
+281 s to 70 s, the D2 to D5 deck from 97 s to 42 s, the held oscillator deck from 36 s to 10 s
+and the PFD noise deck from 36 s to 8 s, with identical output files. The held oscillator and
+PFD decks gave identical files at slow and fast too. An iteration of the chain deck with its
+1500 nodesets costs about 50 ms, against 4 ms in its transient.
+
+In the model bench run of commit 3768840 at typical (``signoff sim``, one ngspice at a time),
+ngspice's analysis times were 37 s for the ISF transient, 8 s for the settling run, 50 s for
+the chain transient, 7 s for the held oscillator points, 36 s for the CML decks (31 s of it D2
+to D5), 10 s for the two PFD decks and 1 s for the pump and bank, 148 s in all.
 
 .. figure:: noise_budget_typ.png
 
-   Phase noise of I by source at typical, from the budget table of the model bench run above
-   (``noise_budget.py plot``, model estimate).
+   Phase noise of I by source at typical, from the budget table of the model bench run that
+   gave the typical column above (``noise_budget.py plot``, model estimate).
 
 What the budget leaves out
 --------------------------
