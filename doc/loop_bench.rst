@@ -26,7 +26,8 @@ The pump fits give the up and down currents with vctrl held at vcm, the PFD's cl
 delay and reset pulse, the net charge when both edges arrive together (printed as a time at the
 up current), R and the total capacitance on vctrl from an AC run with the varactor's load, and
 the varactor's own capacitance on vctrl. The pump transient takes a 5 ps maximum step, which
-moved the delays by under 0.2 ps and the net charge by 0.02 ps against 2 ps at typical.
+moved the delays by 0.2 ps at most and the net charge by 0.02 ps against 2 ps in hand runs of
+the fit's deck at typical and fast (schematic).
 
 Under signoff the fits run one at a time. ``PLL_JOBS`` allows more ngspice runs at once, and
 ``make model`` and the review targets ask for four (``MODEL_JOBS``).

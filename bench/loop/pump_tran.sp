@@ -41,8 +41,9 @@ xpfd ref fb en up dn vdd 0 pfd
 xcp up dn vctrl vcm icp vdd 0 cp
 vhold vctrl vcm 0
 
-* A 5 ps maximum step moved the delays by under 0.2 ps, the currents by under 0.01 % and the
-* net charge by 0.02 ps of up current against a 2 ps step at typical, in 40 % of the CPU.
+* A 5 ps maximum step moved the delays by 0.2 ps at most, the currents by under 0.01 % and the
+* net charge by 0.02 ps of up current against a 2 ps step at typical and fast, in 40 % of the
+* CPU.
 .options method=trap
 .tran 1p 22n 0 5p
 .meas tran iup avg i(vhold) from=4n to=5.5n

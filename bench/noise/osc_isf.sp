@@ -24,7 +24,7 @@ cw_ckn ckn 0 25f
 
 .ic v(tp)={vcc+0.05} v(tn)={vcc-0.05}
 * Newton from zero fails and gmin stepping finds the point, as in the oscillator fit, so
-* Newton's limit goes back to ngspice's 100 from the header's 1000.
+* Newton's limit goes back to ngspice's 100 from the header's 1000, with the same waves.
 .options method=trap itl1=100
 
 .control
