@@ -841,7 +841,7 @@ proc pll::model_mode {} {
     lassign [fits] osc pump
 
     # The noise budget sets the sampler jitter that the transfer runs inject.
-    set budget [noise::budget $osc $pump [expr {[job_count] > 1}]]
+    set budget [noise::budget $osc $pump [job_count]]
     set jitter [expr {[dict get $budget sampler_jitter_ps] * 1e-12}]
     foreach line [split [string trim [dict get $budget report]] \n] {
         puts "noise budget: $line"

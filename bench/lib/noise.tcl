@@ -265,33 +265,25 @@ proc noise::deck {name} {
         pump pump_noise.sp bank bank_q.sp pfd_tran pfd_tran.sp pfd pfd_noise.sp} $name]]
 }
 
-# The budget at this corner from the block fits (pll::fits gives osc and pump). With parallel
-# set, the decks that need nothing of another run start together; otherwise one runs at a time.
-proc noise::budget {osc pump {parallel 0}} {
+# The budget at this corner from the block fits (pll::fits gives osc and pump), with at most
+# jobs decks running at once. A wave's decks need nothing of each other, only of earlier waves.
+proc noise::budget {osc pump {jobs 1}} {
     variable shift
     variable ratio
     variable fref
     variable points
     set seconds 0.0
-    if {$parallel} {
-        foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
-            set jobs {}
-            foreach name $wave {
+    foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
+        set running {}
+        while {[llength $wave] || [llength $running]} {
+            while {[llength $wave] && [llength $running] < 2 * max($jobs, 1)} {
+                set wave [lassign $wave name]
                 set path [prepare $name $osc]
                 puts "noise budget: $name deck starts"
-                lappend jobs $name [start $name $path]
+                lappend running $name [start $name $path]
             }
-            foreach {name job} $jobs {
-                set log [finish $name $job]
-                puts "noise budget: $name deck [time_note $log]"
-                set seconds [expr {$seconds + [analysis_seconds $log]}]
-            }
-        }
-    } else {
-        foreach name {isf settle chain osc cml_ref cml_bb cml_d1 cml_div pump bank pfd_tran pfd} {
-            set path [prepare $name $osc]
-            puts "noise budget: $name deck starts"
-            set log [finish $name [start $name $path]]
+            set running [lassign $running name job]
+            set log [finish $name $job]
             puts "noise budget: $name deck [time_note $log]"
             set seconds [expr {$seconds + [analysis_seconds $log]}]
         }
