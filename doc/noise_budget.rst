@@ -258,10 +258,10 @@ and the PFD noise deck from 36 s to 8 s, with identical output files. The held o
 PFD decks gave identical files at slow and fast too. An iteration of the chain deck with its
 1500 nodesets costs about 50 ms, against 4 ms in its transient.
 
-In the model bench run of commit 3768840 at typical (``signoff sim``, one ngspice at a time),
-ngspice's analysis times were 37 s for the ISF transient, 8 s for the settling run, 50 s for
-the chain transient, 7 s for the held oscillator points, 36 s for the CML decks (31 s of it D2
-to D5), 10 s for the two PFD decks and 1 s for the pump and bank, 148 s in all.
+In the model bench run of commit 7325e76 at typical (``signoff sim``, one ngspice at a time),
+ngspice's analysis times were 36 s for the ISF transient, 8 s for the settling run, 50 s for
+the chain transient, 7 s for the held oscillator points, 35 s for the CML decks (30 s of it D2
+to D5), 9 s for the two PFD decks and 1 s for the pump and bank, 146 s in all.
 
 .. figure:: noise_budget_typ.png
 
