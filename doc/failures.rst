@@ -753,3 +753,23 @@ Progress timer in the loop tests.
   pipe also ended as soon as the shell handed ngspice's output to the log, so no progress line
   printed. wait_run now reads ::tcl::clock::seconds, and ngspice keeps the pipe open on a
   third descriptor until it ends.
+
+Newton's limit of 1000 in every deck.
+  The project's [spice] options raise itl1 to 1000 for the pump fit at fast, and every deck
+  inherits it. Every operating point of the noise budget's held decks, of the chain deck from
+  its nodesets and of the oscillator fit fails direct Newton and is found by gmin stepping, so
+  each paid 900 more iterations first. With 1500 nodesets a chain iteration cost about 140 ms,
+  and the chain deck took 281 s at typical. These decks set itl1=100 (the chain tries it first),
+  which gave identical output files at typical and, for the held oscillator, PFD and ISF decks
+  and the oscillator fit, at slow or fast as well.
+
+Fits side by side under signoff.
+  osc_batch and pump_fit started their runs together when no script ran between them, so the
+  model bench ran two oscillator fits and then three pump fits at once whatever PLL_JOBS said,
+  and its noise decks ran side by side unless PLL_JOBS was 1. Every part now runs one ngspice at
+  a time unless PLL_JOBS asks for more.
+
+Model rows through the fine-cell bridges.
+  The model bench's transfer and lock runs still drove the fine bank through 80 dac_bridges
+  after the logic bench had moved to a count. They use bench/model/loop.sp with the 7-bit count,
+  17 s in place of 54 s for a transfer run at typical, with feedback edges within 0.14 ps.
