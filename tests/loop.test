@@ -48,7 +48,7 @@ proc shifted {edges offset} {
 
 # Clock from 0 to vdd rising at each edge, 30 ps linear edges, high for half a period.
 # Edges must lie at least a period apart.
-proc clock {times edges} {
+proc clock_wave {times edges} {
     set ramp 30e-12
     set half [expr {$::period / 2}]
     set high $::pll::vdd
@@ -120,8 +120,8 @@ proc write_waves {folder columns waves} {
 proc pfd_waves {offset} {
     set ref [edges 1e-9 20]
     set times [grid 0 63e-9 5e-12]
-    return [dict create time $times v(clk_ref) [clock $times $ref] \
-        v(clk_fb) [clock $times [shifted $ref $offset]] \
+    return [dict create time $times v(clk_ref) [clock_wave $times $ref] \
+        v(clk_fb) [clock_wave $times [shifted $ref $offset]] \
         v(pfd_en) [rise_at $times [expr {1e-9 + 5.5 * $::period}]]]
 }
 
@@ -184,8 +184,8 @@ proc cycle_free_waves {fbFirst {fbStop 1}} {
         if {$edge > $fbStop} continue
         set edge
     }]
-    return [dict create time $times v(clk_ref) [clock $times [shifted [edges 2e-9 5] 150e-12]] \
-        v(clk_fb) [clock $times $fb]]
+    return [dict create time $times v(clk_ref) [clock_wave $times [shifted [edges 2e-9 5] 150e-12]] \
+        v(clk_fb) [clock_wave $times $fb]]
 }
 
 # Delay that puts the first feedback edge at or after tref + step
@@ -376,7 +376,7 @@ test samples-1 {PFD error and bb half a period after each edge} -body {
         set k [expr {int(floor(($t - 1e-9) / $::period))}]
         expr {$k >= 0 && [lindex {0 1 0 1} $k] ? $::pll::vdd : 0.0}
     }]
-    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] v(bb) $bb]
+    set waves [dict create time $times v(clk_ref) [clock_wave $times $ref] v(clk_fb) [clock_wave $times $fb] v(bb) $bb]
     lmap sample [pll::sampler_samples $waves 1] {
         lassign $sample error bit
         list [format %.1f [expr {$error * 1e12}]] $bit
@@ -393,7 +393,7 @@ test window-samples-1 {offset from the nearest feedback edge and win half a peri
         set k [expr {int(floor(($t - 1e-9) / $::period))}]
         expr {$k >= 0 && [lindex {1 0 1 0 0 0} $k] ? $::pll::vdd : 0.0}
     }]
-    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] v(win) $win]
+    set waves [dict create time $times v(clk_ref) [clock_wave $times $ref] v(clk_fb) [clock_wave $times $fb] v(win) $win]
     lmap sample [pll::window_samples $waves 1] {
         lassign $sample offset bit
         list [format %.2f [expr {$offset * 1e9}]] $bit
@@ -447,10 +447,10 @@ test window-side-1 {samples split at a middle offset} -body {
 proc converter_waves {refDelay fbDelay} {
     set ref [edges 1e-9 4]
     set times [grid 0 [expr {[lindex $ref end] + 1e-9}] 5e-12]
-    set input [clock $times $ref]
+    set input [clock_wave $times $ref]
     set inverse [lmap value $input {expr {$::pll::vdd - $value}}]
     dict create time $times v(rp) $input v(rn) $inverse v(fbp) $input v(fbn) $inverse \
-        v(clk_ref) [clock $times [shifted $ref $refDelay]] v(clk_fb) [clock $times [shifted $ref $fbDelay]]
+        v(clk_ref) [clock_wave $times [shifted $ref $refDelay]] v(clk_fb) [clock_wave $times [shifted $ref $fbDelay]]
 }
 
 test mismatch-1 {a clk_fb converter 12 ps slower} -body {
@@ -800,7 +800,7 @@ test plan-6 {the locked pass holds ten judged cycles after five in lock} -body {
     set times [grid 0 [dict get $plan tstop] 5e-12]
     set ref [shifted [dict get $plan edges] 150e-12]
     set fb [edges 2.45e-9 21]
-    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] \
+    set waves [dict create time $times v(clk_ref) [clock_wave $times $ref] v(clk_fb) [clock_wave $times $fb] \
         v(pfd_en) [rise_at $times [dict get $plan enable]] v(tank) [tank $times $ref {}] \
         v(xpll.vctrl) [lrepeat [llength $times] 0.8]]
     set result [pll::response $waves [dict get $plan inlock]]

@@ -57,8 +57,10 @@ proc spice::init {} {
     set root [pwd]
     set run [setting SIGNOFF_DIR]
     set lines {}
+    # norefvalue goes too, because wait_run reads the simulated time from ngspice's
+    # "Reference value" lines.
     foreach line [split [read_file [file join [setting SPICE_USERINIT_DIR] .spiceinit]] \n] {
-        if {![string match -nocase "*sourcepath*" $line]} {
+        if {![string match -nocase "*sourcepath*" $line] && ![string match -nocase "*norefvalue*" $line]} {
             lappend lines $line
         }
     }
@@ -95,8 +97,10 @@ proc spice::ngspice_start {path deck} {
     if {[file normalize [need $deck]] ne [file normalize $copy]} {
         file copy -force $deck $copy
     }
-    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0
-    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp < /dev/null > ngspice.log 2>&1"]" r]
+    # stdin from /dev/null, so that no file of the run can take a closed descriptor 0.
+    # ngspice keeps the pipe open on descriptor 3, so the channel reaches its end only when
+    # the run does; with its stdout on the log alone, wait_run saw the end at once.
+    set channel [open "|[list sh -c "cd [list $path] && exec ngspice -b deck.sp 3>&1 < /dev/null > ngspice.log 2>&1"]" r]
     return [list $channel $path]
 }
 
