@@ -437,6 +437,79 @@ test step-7 {a baseline that is no count fails} -body {
     step_error_pct $timesA $errorsA $timesA $errorsA 64e-9 40e-12 -1
 } -returnCodes error -match glob -result {*baseline must be a count*}
 
+test step-8 {each response from its own level before the step} -body {
+    lassign [response 50e-9 1.0 3e-12 0] timesA errorsA
+    lassign [response 50e-9 0.9 -5e-12 0] timesB errorsB
+    set expected [expr {10.0 * (1 - exp(-(149 * 3.2e-9 - 64e-9) / 50e-9))}]
+    list [close_to [step_error_pct $timesA $errorsA $timesB $errorsB 64e-9 40e-12 2] $expected 0.01] \
+        [close_to [step_error_pct $timesA $errorsA $timesB $errorsB 64e-9 40e-12 0] [expr {$expected + 20.0}] 0.01]
+} -result {1 1}
+
+# end_slope and slope_gap_pct
+
+# Ten cycles after a step at 0: flat at level, then from edge bend on falling by fall a cycle
+proc ramp {level fall bend} {
+    set times {}
+    set errors {}
+    for {set k -3} {$k <= 10} {incr k} {
+        lappend times [expr {$k * 3.2e-9}]
+        lappend errors [expr {$level - ($k > $bend ? ($k - $bend) * $fall : 0)}]
+    }
+    return [list $times $errors]
+}
+
+test slope-1 {a fall of 0.5 ps a cycle over the last five edges} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    close_to [end_slope $times $errors 5] [expr {-0.5e-12 / 3.2e-9}] 1e-9
+} -result 1
+
+test slope-2 {a bend before the last edges is not seen} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    lassign [ramp 30e-12 0.5e-12 7] bentTimes bentErrors
+    list [close_to [end_slope $times $errors 6] [expr {-0.5e-12 / 3.2e-9}] 1e-9] \
+        [close_to [end_slope $bentTimes $bentErrors 3] [expr {-0.5e-12 / 3.2e-9}] 1e-9]
+} -result {1 1}
+
+test slope-3 {a count below two fails} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    end_slope $times $errors 1
+} -returnCodes error -match glob -result {end_slope: count must be at least 2*}
+
+test slope-4 {a garbled error fails} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    end_slope $times [lreplace $errors end end 1.2e-12x] 5
+} -returnCodes error -match glob -result {end_slope: errors element 13 is not a number*}
+
+test slope-gap-1 {a flat end against 0.5 ps a cycle is 12.5 % of 40 ps over ten cycles, either way} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    lassign [ramp 25e-12 0.5e-12 4] timesB errorsB
+    list [close_to [slope_gap_pct $timesA $errorsA $timesB $errorsB 0 40e-12 5] 12.5 1e-6] \
+        [close_to [slope_gap_pct $timesB $errorsB $timesA $errorsA 0 -40e-12 5] 12.5 1e-6]
+} -result {1 1}
+
+test slope-gap-2 {twice the fall is twice the gap, and equal falls agree} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    lassign [ramp 25e-12 1e-12 4] timesB errorsB
+    lassign [ramp 35e-12 1e-12 2] timesC errorsC
+    list [close_to [slope_gap_pct $timesA $errorsA $timesB $errorsB 0 40e-12 5] 25.0 1e-6] \
+        [close_to [slope_gap_pct $timesB $errorsB $timesC $errorsC 0 40e-12 5] 0.0 1e-6]
+} -result {1 1}
+
+test slope-gap-3 {samples before the step are not counted} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    slope_gap_pct $timesA $errorsA $timesA $errorsA 28.8e-9 40e-12 5
+} -returnCodes error -result {slope_gap_pct: response A has 2 samples after the step, 5 needed}
+
+test slope-gap-4 {a missing error fails} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    slope_gap_pct $timesA $errorsA $timesA [lrange $errorsA 0 end-1] 0 40e-12 5
+} -returnCodes error -result {slope_gap_pct: errors B has 13 values, expected 14}
+
+test slope-gap-5 {a zero step fails} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    slope_gap_pct $timesA $errorsA $timesA $errorsA 0 0 5
+} -returnCodes error -result {slope_gap_pct: step size is zero}
+
 # worst_of
 
 test worst-1 {largest value in either order} -body {

@@ -5,7 +5,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_waves crossings frequency phase_errors cycle_counts \
-        lock_verdict settle_time step_error_pct worst_of
+        lock_verdict settle_time step_error_pct end_slope slope_gap_pct worst_of
 }
 
 # Input checks
@@ -424,6 +424,57 @@ proc measure::step_error_pct {timesA errorsA timesB errorsB tStep step {baseline
         error "step_error_pct: responses A and B do not overlap after the step"
     }
     return [expr {100.0 * $worst / abs($step)}]
+}
+
+# Least-squares slope of a response's last count samples, in error per unit time
+proc measure::end_slope {times errors count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "end_slope: count must be at least 2, got \"$count\""
+    }
+    check_series end_slope times $times $count
+    check_values end_slope errors $errors [llength $times]
+    set times [lrange $times end-[expr {$count - 1}] end]
+    set errors [lrange $errors end-[expr {$count - 1}] end]
+    set meanTime [expr {[::tcl::mathop::+ {*}$times] / double($count)}]
+    set meanError [expr {[::tcl::mathop::+ {*}$errors] / double($count)}]
+    set numerator 0.0
+    set denominator 0.0
+    foreach time $times error $errors {
+        set numerator [expr {$numerator + ($time - $meanTime) * ($error - $meanError)}]
+        set denominator [expr {$denominator + ($time - $meanTime) ** 2}]
+    }
+    return [expr {$numerator / $denominator}]
+}
+
+# The gap that two responses' end slopes, each over its last count samples after the step,
+# open over a span as long as the one they share after it, as a share of the step
+proc measure::slope_gap_pct {timesA errorsA timesB errorsB tStep step count} {
+    check_number slope_gap_pct "step time" $tStep
+    check_number slope_gap_pct "step" $step
+    if {$step == 0} {
+        error "slope_gap_pct: step size is zero"
+    }
+    set slopes {}
+    set ends {}
+    foreach label {A B} times [list $timesA $timesB] errors [list $errorsA $errorsB] {
+        check_series slope_gap_pct "times $label" $times 2
+        check_values slope_gap_pct "errors $label" $errors [llength $times]
+        set after {}
+        set values {}
+        foreach time $times error $errors {
+            if {$time >= $tStep} {
+                lappend after $time
+                lappend values $error
+            }
+        }
+        if {[llength $after] < $count} {
+            error "slope_gap_pct: response $label has [llength $after] samples after the step, $count needed"
+        }
+        lappend slopes [end_slope $after $values $count]
+        lappend ends [lindex $after end]
+    }
+    set span [expr {[::tcl::mathfunc::min {*}$ends] - $tStep}]
+    return [expr {100.0 * abs([lindex $slopes 0] - [lindex $slopes 1]) * $span / abs($step)}]
 }
 
 # Worst case
