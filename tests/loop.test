@@ -752,6 +752,98 @@ test openloop-8 {fewer than eleven reference edges fail} -body {
     pll::open_loop_errors $result 500e6 0.6
 } -returnCodes error -result {pll.tcl: the transistor run holds 9 reference edges after pfd_en, 11 needed}
 
+# drift_line
+
+# Open-loop errors from -2 MHz falling by 0.5 MHz a cycle, with the cycles after the step far off
+proc drift_case {inlock} {
+    set ref [edges 2e-9 [expr {$inlock + 11}]]
+    set offsets {}
+    for {set k 0} {$k < $inlock + 10} {incr k} {
+        lappend offsets [expr {$k < $inlock ? -2e6 - 0.5e6 * $k : 30e6}]
+    }
+    list $offsets $ref
+}
+
+test drift-1 {a line through the cycles in lock, held before the first edge and carried to the end} -body {
+    lassign [drift_case 5] offsets ref
+    set tstop [expr {[lindex $ref end] + 0.3e-9}]
+    set line [pll::drift_line $offsets $ref 5 $tstop]
+    set slope [expr {-0.5e6 / $period}]
+    set middle [expr {2e-9 + 0.5 * $period}]
+    list [close_to [lindex $line 1] [expr {-2e6 + $slope * (2e-9 - $middle)}] 1] \
+        [close_to [lindex $line 3] [lindex $line 1] 1e-9] \
+        [close_to [lindex $line 5] [expr {-2e6 + $slope * ($tstop - $middle)}] 1] \
+        [close_to [lindex $line 4] $tstop 1e-18]
+} -result {1 1 1 1}
+
+test drift-2 {one cycle in lock gives a flat line at its error} -body {
+    lassign [drift_case 1] offsets ref
+    lmap value [lrange [pll::drift_line $offsets $ref 1 50e-9] 1 end] {format %.3g $value}
+} -result {-2e+06 2e-09 -2e+06 5e-08 -2e+06}
+
+test drift-3 {no cycle in lock fails} -body {
+    lassign [drift_case 5] offsets ref
+    pll::drift_line $offsets $ref 0 50e-9
+} -returnCodes error -result {pll.tcl: no cycle in lock before the step to read the drift from}
+
+test drift-4 {too few open-loop errors fail} -body {
+    lassign [drift_case 5] offsets ref
+    pll::drift_line [lrange $offsets 0 2] $ref 5 50e-9
+} -returnCodes error -result {pll.tcl: 3 open-loop errors before the step, 5 needed}
+
+# agreement
+
+# A step run as response gives it: five edges in lock at level, then the step's decay with time
+# constant tau, plus a fall a cycle from edge bend on
+proc step_run {level tau {fall 0} {bend 10}} {
+    set times {}
+    set errors {}
+    for {set k -5} {$k <= 10} {incr k} {
+        set t [expr {$k * $::period}]
+        lappend times $t
+        set value [expr {$k < 0 ? $level : $level + 40e-12 * exp(-$t / $tau)}]
+        if {$k > $bend} {
+            set value [expr {$value - ($k - $bend) * $fall}]
+        }
+        lappend errors $value
+    }
+    dict create times $times errors $errors inlock 5
+}
+
+test agreement-1 {equal decays from unequal levels agree} -body {
+    set check [pll::agreement [step_run 2e-12 40e-9] [step_run -3e-12 40e-9]]
+    list [format %.3f [dict get $check gap]] [format %.3f [dict get $check slope]] [format %.3f [dict get $check figure]]
+} -result {0.000 0.000 0.000}
+
+test agreement-2 {a slower decay in either run gives the same gap} -body {
+    set tenth [expr {10 * $period}]
+    set expected [expr {100 * (exp(-$tenth / 60e-9) - exp(-$tenth / 40e-9))}]
+    set one [pll::agreement [step_run 0 40e-9] [step_run 0 60e-9]]
+    set other [pll::agreement [step_run 0 60e-9] [step_run 0 40e-9]]
+    list [close_to [dict get $one gap] $expected 1e-6] [close_to [dict get $other gap] $expected 1e-6] \
+        [expr {[dict get $one figure] == max([dict get $one gap], [dict get $one slope])}]
+} -result {1 1 1}
+
+test agreement-3 {a run still falling by 0.5 ps a cycle at the end reads 12.5 % on its slope} -body {
+    set check [pll::agreement [step_run 0 1e-6] [step_run 0 1e-6 0.5e-12 5]]
+    list [format %.2f [dict get $check gap]] [format %.2f [dict get $check slope]] [format %.2f [dict get $check figure]]
+} -result {6.25 12.50 12.50}
+
+test agreement-4 {a model run short of the tenth cycle fails} -body {
+    set model [step_run 0 40e-9]
+    dict set model times [lrange [dict get $model times] 0 end-1]
+    dict set model errors [lrange [dict get $model errors] 0 end-1]
+    pll::agreement [step_run 0 40e-9] $model
+} -returnCodes error -result {pll.tcl: a step run holds 15 compared edges, 16 needed}
+
+test agreement-5 {too few cycles before the step for the baseline fail} -body {
+    set run [step_run 0 40e-9]
+    dict set run times [lrange [dict get $run times] 4 end]
+    dict set run errors [lrange [dict get $run errors] 4 end]
+    dict set run inlock 1
+    pll::agreement $run $run
+} -returnCodes error -match glob -result {*has 1 samples before the step, 2 needed}
+
 # cycles_plan
 
 test plan-1 {feedback 300 ps behind the reference} -body {
