@@ -1,7 +1,7 @@
 * truquad-clock settling run: behavioural oscillator and dividers, every other block on transistors
 .include header.spice
 .include cells.spice
-.param phase0=0 tstart=0
+.param phase0=0 tstart=0 warp=0
 .include model_params.spice
 .include pll_ctrl_dig.spice
 .include reference.spice
@@ -33,7 +33,7 @@ xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
 nosc vctrl nfine ncoarse fb_logic fbp_model fbn_model fbq_model oscmodel
 .model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} vtop={vtop} vswing={vswing}
-+ phase0={phase0} tstart={tstart} tfine=2p
++ phase0={phase0} tstart={tstart} tfine=2p warp={warp}
 rfbp fbp_model fbp 1.2k
 rfbn fbn_model fbn 1.2k
 
@@ -103,10 +103,10 @@ xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 
 * Gear integration: under the trapezoidal rule Newton stopped converging in the bias npn13G2s
 * (timestep too small at 163 ns at slow and at 1.04 ns at fast), and under gear the same decks
-* ran past both points. With no LC tank here, its cost is a frequency error of the behavioural
-* oscillator: set to 10 GHz and run alone at the 10 ps maximum step (osc_model_method.sp in
-* bench/blocks), it gives 9.99876 GHz under gear and 9.99968 GHz under the trapezoidal rule.
-* The loop takes the 1.2 MHz out with about 2.5 mV of vctrl.
+* ran past both points. With no LC tank here, its cost is a frequency loss of the behavioural
+* oscillator, 124 ppm at a 10 ps maximum step and 495 ppm at 20 ps (osc_gear.sp, the
+* oscillator alone). The bench measures the loss at this run's step and pre-warps the
+* oscillator by it, so the loop is not left to take it out with vctrl and a static phase error.
 * With the 80-cell logic the operating point at fast converged only with reltol 1e-4.
 * ptat's core finds its operating point under one gmin at one corner and not at another, so
 * the bench writes gmin into options.spice and tries the next value where a run finds none.
