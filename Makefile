@@ -39,7 +39,9 @@ $(COSIM): model/pll_ctrl_cosim.sv model/reg_writer.sv $(RTL)
 test: all
 	tclsh tests/all.tcl
 
-# the whole transistor loop locking at one corner
+# the loop bench at one corner, one ngspice run at a time unless PLL_JOBS=2 is given, which
+# lets the transistor run go beside the fits and the settling run
+loop: export PLL_JOBS ?= 1
 loop: all
 	$(call sim,loop,$(CORNER))
 

@@ -38,8 +38,12 @@ namespace eval pll {
     # model's step run
     variable inlock 5
 
+    # the agreement's baseline before the step, and the edges at the end that give each slope
+    variable baseline 2
+    variable slope_samples 5
+
     # maximum step of the settling run, whose oscillator and dividers are behavioural
-    variable tmax_settle 10e-12
+    variable tmax_settle 20e-12
 
     # gmin of the transistor decks, in the order tried where a run finds no operating point
     # The last set puts 1 Gohm from every node to ground, 2.6 nA at most, under which source
@@ -369,7 +373,8 @@ proc pll::deck_of {kind} {
         model [file join $root model loop.sp] \
         settle [file join $here loop pll_settle.sp] \
         whole [file join $here loop pll_tran.sp] \
-        cycles [file join $here loop pll_cycles.sp]] $kind]
+        cycles [file join $here loop pll_cycles.sp] \
+        step [file join $here loop model_step.sp]] $kind]
 }
 
 proc pll::pass_files {kind path coarse fine ctrl edges tstop parameters} {
@@ -507,6 +512,27 @@ proc pll::response {waves {inlock 0}} {
         inlock $inlock]
 }
 
+# Gear's frequency loss at the settling run's maximum step, from the oscillator alone, and the
+# pre-warp that takes it out. The oscillator runs at that step over nearly all of its cycle in
+# the settling run too, because the short steps near edges cover little time.
+proc pll::settle_warp {fpre} {
+    variable here
+    variable tmax_settle
+    set warp 0.0
+    foreach pass {measure check} {
+        set path [folder settle_warp_$pass]
+        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$tmax_settle warp=$warp\n"
+        set fosc [meas [ngspice $path [file join $here loop osc_gear.sp]] fosc]
+        if {$pass eq "measure"} {
+            set warp [expr {$fpre / $fosc - 1}]
+        } elseif {abs($fosc / $fpre - 1) > 5e-6} {
+            error "pll.tcl: the pre-warped oscillator runs at [format %.6g $fosc] Hz for [format %.6g $fpre] Hz"
+        }
+    }
+    puts "settling run: gear loses [format %.1f [expr {$warp * 1e6}]] ppm of the oscillator's frequency at a [format %.0f [expr {$tmax_settle * 1e12}]] ps step, and the run is pre-warped by as much"
+    return $warp
+}
+
 # The settling run needs no free pass: its behavioural oscillator is held until a quarter period
 # before the first compared edge, then released at the phase that brings its first rising edge
 # late by the step. The CTRL write falls on the same reference edge as in the model's free pass.
@@ -521,10 +547,12 @@ proc pll::settle_pass {coarse fine parameters model} {
     set omega [expr {2 * acos(-1) * [dict get $parameters fpre] / $ratio}]
     dict set parameters tstart [expr {$first + $step - 0.25 * $period}]
     dict set parameters phase0 [expr {2 * acos(-1) - 0.25 * $omega * $period}]
-    set tstop [expr {$first + ($after_step + 0.5) * $period}]
+    dict set parameters warp [settle_warp [dict get $parameters fpre]]
+    set tstop [expr {$first + $after_step * $period + 0.3e-9}]
     set edges [periodic 1e-9 [expr {int(($tstop - 1e-9) * $fref) + 2}]]
     set path [folder settle_locked]
     pass_files settle $path $coarse $fine 0x9 $edges $tstop $parameters
+    puts "settling run: starts in settle_locked, [format %.1f [expr {$tstop * 1e9}]] ns with the oscillator released at [format %.1f [expr {[dict get $parameters tstart] * 1e9}]] ns"
     return [ngspice_start_options $path [deck_of settle] $op_settings]
 }
 
@@ -536,11 +564,26 @@ proc pll::locked_pass {kind coarse fine parameters plan} {
 
 # Ten reference cycles on transistors alone
 
-# Codes held at the preset, pfd_en rising at enable, for bench/loop/pll_cycles.sp
-proc pll::cycle_sources {path coarse fine enable tstop} {
+# Codes held at the preset, pfd_en rising at enable, for bench/loop/pll_cycles.sp. With a start
+# code, the fine bits that differ from it switch 0.1 ns into the run.
+proc pll::cycle_sources {path coarse fine enable tstop {start {}}} {
     variable vdd
     variable tmax
+    variable cells
     set text [code_sources $coarse $fine]
+    if {$start ne "" && $start != $fine} {
+        set moved ""
+        foreach line [split [string trimright $text \n] \n] {
+            if {[regexp {^vf(\d+) } $line -> index]
+                && ($index < $start) != ($index < $fine)} {
+                set from [expr {$index < $start ? $vdd : 0}]
+                set to [expr {$index < $fine ? $vdd : 0}]
+                set line "vf$index f$index 0 pwl(0 $from 0.1n $from 0.13n $to)"
+            }
+            append moved $line \n
+        }
+        set text $moved
+    }
     if {$enable < $tstop} {
         append text "vpfd pfd_en 0 pwl(0 0 [format %.6e $enable] 0 [format %.6e [expr {$enable + 30e-12}]] $vdd)\n"
     } else {
@@ -607,17 +650,15 @@ proc pll::cycles_preset {waves held kfine} {
 }
 
 
-# The locked pass differs from the free pass only in its codes and pfd_en, so its operating
-# point starts from the free pass's own: at fast the Newton iteration from zero failed for a
-# held fine code of 36 and converged at once from these. The tank's .ic nodes keep their .ic.
-# The gmin that served the free pass is tried first.
-proc pll::cycles_locked {coarse fine plan freeLog options} {
+# The locked pass starts at the free pass's own codes, so its operating point is the free pass's
+# and is found under the same options, and moves to the held fine code 0.1 ns in, while the tank
+# is still building up. Operating points from the free pass's node voltages as nodesets cost
+# 330 s at typical, because each Newton iteration with 1686 nodesets took 25 times as long.
+proc pll::cycles_locked {coarse fine plan start options} {
     variable op_settings
     set path [folder cycles_locked]
     reference_for $path transistor [dict get $plan edges]
-    cycle_sources $path $coarse $fine [dict get $plan enable] [dict get $plan tstop]
-    set codes [file join $path codes.spice]
-    write_file $codes "[read_file $codes][op_nodesets $freeLog {xpll.tp xpll.tn}]"
+    cycle_sources $path $coarse $fine [dict get $plan enable] [dict get $plan tstop] $start
     set settings [concat [list $options] [lsearch -all -inline -not -exact $op_settings $options]]
     return [ngspice_start_options $path [deck_of cycles] $settings]
 }
@@ -727,6 +768,19 @@ proc pll::sampler_check {result} {
 
 # Modes
 
+# ngspice runs at a time. Under signoff every bench already has its core, so the loop bench
+# runs one; make loop can ask for two, and the transistor run then goes beside the rest.
+proc pll::jobs {} {
+    if {![info exists ::env(PLL_JOBS)] || $::env(PLL_JOBS) eq ""} {
+        return 1
+    }
+    set value $::env(PLL_JOBS)
+    if {![string is integer -strict $value] || $value < 1} {
+        error "pll.tcl: PLL_JOBS must be a count of runs, got \"$value\""
+    }
+    return [expr {min($value, 2)}]
+}
+
 proc pll::start {} {
     variable run
     variable vdd
@@ -774,30 +828,80 @@ proc pll::model_free {osc pump} {
     return [dict create write [last_before $source [dict get $facts written]] source $source]
 }
 
-# The behavioural loop's response to the step, started as the transistor run was: its oscillator
-# at that run's own frequency at the held codes, and released as in the settling run but with
-# its first edge as late as the transistor run's first compared edge. The loop runs in lock for
-# inlock cycles before the reference steps 40 ps earlier.
-proc pll::model_step {parameters model offset first_error} {
+# The model's answer to the same step, on the transistor run's own time axis: its reference
+# edges at the PFD, pfd_en at the same instant, and the codes held as that run holds them, so
+# the integral path is out of both loops. The oscillator is released with its first compared
+# edge as late as the transistor run's, and nfine carries the tank's drift as a code offset,
+# so that at vctrl = vpre the model runs where the tank would.
+proc pll::model_step {parameters result coarse held drift} {
     variable fref
     variable ratio
-    variable step
-    variable cycles
-    variable inlock
+    variable vdd
+    variable tmax
     set period [expr {1.0 / $fref}]
-    dict set parameters fpre [expr {$ratio * $fref + $offset}]
-    set index [expr {[dict get $model write] + 1}]
-    set first [lindex [dict get $model source] $index]
-    set omega [expr {2 * acos(-1) * [dict get $parameters fpre] / $ratio}]
-    dict set parameters tstart [expr {$first + $first_error - 0.25 * $period}]
+    set half [expr {$vdd / 2}]
+    set waves [dict get $result waves]
+    set target [expr {$ratio * $fref}]
+    dict set parameters fpre $target
+    dict set parameters cpre $coarse
+    dict set parameters npre $held
+    set first [lindex [dict get $result ref] 0]
+    set omega [expr {2 * acos(-1) * $target / $ratio}]
+    dict set parameters tstart [expr {$first + [lindex [dict get $result errors] 0] - 0.25 * $period}]
     dict set parameters phase0 [expr {2 * acos(-1) - 0.25 * $omega * $period}]
-    set tstop [expr {$first + ($inlock + $cycles + 1.5) * $period}]
-    set edges [periodic 1e-9 [expr {int(($tstop - 1e-9) * $fref) + 2}]]
-    set edges [delayed $edges [expr {$index + $inlock}] [expr {-$step}]]
+
     set path [folder model_step]
-    pass_files model $path [dict get $parameters cpre] [dict get $parameters npre] 0x9 $edges $tstop $parameters
-    ngspice_finish [ngspice_start $path [deck_of model]]
-    return [response [waves_of $path] $inlock]
+    reference_for $path logic [rising $waves v(clk_ref) $half]
+    set enable [lindex [rising $waves v(pfd_en) $half] 0]
+    set tstop [lindex [column $waves time] end]
+    set kfine [dict get $parameters kfine]
+    set points {}
+    foreach {time offset} $drift {
+        lappend points [format %.6e $time] [format %.9g [expr {$held + $offset / $kfine}]]
+    }
+    set text "vcoarse ncoarse 0 $coarse\n"
+    append text "vfine nfine 0 pwl([join $points])\n"
+    append text "vpfd pfd_en 0 pwl(0 0 [format %.6e [expr {$enable - 15e-12}]] 0 [format %.6e [expr {$enable + 15e-12}]] $vdd)\n"
+    write_file [file join $path codes.spice] $text
+    write_file [file join $path run.spice] ".tran 1p [format %.6e $tstop] 0 $tmax\n"
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    write_file [file join $path model_params.spice] "[join $lines \n]\n"
+    puts "model step run: starts in model_step, the behavioural loop with coarse $coarse and fine $held held, [format %.1f [expr {$tstop * 1e9}]] ns"
+    set log [ngspice_finish [ngspice_start $path [deck_of step]]]
+    puts "model step run: [cpu_note $log]"
+    return [response [waves_of $path] [dict get $result inlock]]
+}
+
+# The tank's drift through the transistor run, as (time, frequency offset) points for the model:
+# a straight line through the open-loop errors of the cycles in lock before the step, held from
+# the first compared edge and carried on to the run's end. After the step vctrl moves with the
+# loop's correction, and any error in the fitted Kvp would then leak that correction into the
+# drift and hide it from the comparison, so those cycles are not used.
+proc pll::drift_line {offsets ref inlock tstop} {
+    if {$inlock < 1} {
+        error "pll.tcl: no cycle in lock before the step to read the drift from"
+    }
+    set times {}
+    foreach start [lrange $ref 0 [expr {$inlock - 1}]] stop [lrange $ref 1 $inlock] {
+        lappend times [expr {($start + $stop) / 2}]
+    }
+    set values [lrange $offsets 0 [expr {$inlock - 1}]]
+    if {[llength $values] != $inlock || [llength $times] != $inlock} {
+        error "pll.tcl: [llength $values] open-loop errors before the step, $inlock needed"
+    }
+    set slope 0.0
+    if {$inlock > 1} {
+        set slope [measure::end_slope $times $values $inlock]
+    }
+    set meanTime [expr {[::tcl::mathop::+ {*}$times] / $inlock}]
+    set meanValue [expr {[::tcl::mathop::+ {*}$values] / $inlock}]
+    set first [lindex $ref 0]
+    return [list 0 [expr {$meanValue + $slope * ($first - $meanTime)}] \
+        $first [expr {$meanValue + $slope * ($first - $meanTime)}] \
+        $tstop [expr {$meanValue + $slope * ($tstop - $meanTime)}]]
 }
 
 # Whether a run started with ngspice_start has ended, without waiting for it
@@ -851,8 +955,9 @@ proc pll::model_mode {} {
 # The whole transistor loop would take hours a corner, so two runs stand in for it: the
 # settling run, with behavioural oscillator and dividers fitted at this corner and every other
 # block on transistors, and ten reference cycles on transistors alone, started in lock.
-# The transistor run takes most of the time, so it starts once the coarse band is known and
-# keeps one core, while the fits, the model's free pass and the settling run share the other.
+# With one run at a time they go in that order after the fits. With two, the transistor run
+# starts once the coarse band is known and keeps one core, while the fits, the model's free
+# pass and the settling run share the other.
 proc pll::loop_mode {} {
     variable step
     variable cycles
@@ -861,20 +966,31 @@ proc pll::loop_mode {} {
     variable cells
     variable transistor
     variable kfine_fit {}
-    lassign [osc_coarse] coarse upper lower
+    set jobs [jobs]
     set held [expr {$cells / 2}]
-    lassign [cycles_free $coarse $held] source job
-    set transistor [dict create stage free coarse $coarse held $held source $source job $job]
 
-    set poll {pll::cycles_advance 0}
+    puts "fits: the oscillator at fixed codes, then the pump and PFD, $jobs ngspice run[expr {$jobs > 1 ? "s" : ""}] at a time"
+    if {$jobs > 1} {
+        lassign [osc_coarse] coarse upper lower
+        cycles_begin $coarse $held
+        set poll {pll::cycles_advance 0}
+    } else {
+        lassign [coarse_in_turn] coarse upper lower
+        set poll { }
+    }
     set osc [osc_band $coarse $upper $lower $poll]
     set pump [pump_fit $poll]
     fit_lines $osc $pump
+    puts "model free pass: starts in model_free, for the reference edge of the CTRL write"
     set model [model_free $osc $pump]
-    cycles_advance 0
+    if {$jobs > 1} {
+        cycles_advance 0
+    }
     set parameters [logic_parameters $osc $pump]
     set settleJob [settle_pass [dict get $osc coarse] [dict get $osc fine] $parameters $model]
-    cycles_advance 1
+    if {$jobs > 1} {
+        cycles_advance 1
+    }
 
     set settleLog [ngspice_finish_options $settleJob]
     set settle [response [waves_of [lindex $settleJob 1]]]
@@ -884,39 +1000,102 @@ proc pll::loop_mode {} {
     }
     set lock [lock_of $settle [rising [dict get $settle waves] v(clk_fb) [expr {$vdd / 2}]] 1]
     set sampler [sampler_check $settle]
-    puts "settling run: [cpu_note $settleLog]"
+    puts "settling run: [cpu_note $settleLog], [options_used [lindex $settleJob 1]]"
     puts "settling run: PFD error [format %.1f [expr {$start * 1e12}]] ps at the step, peak-to-peak [format %.2f [dict get $lock pfd_pp_ps]] ps and fine span [dict get $lock fine_span] over the last 64 cycles, locked [dict get $lock locked]"
     puts "settling run: sampler $sampler"
 
+    if {$jobs == 1} {
+        cycles_begin [dict get $osc coarse] $held
+        cycles_advance 1
+    }
     set cycleJob [dict get $transistor job]
     set cycleLog [ngspice_finish_options $cycleJob]
     set result [response [waves_of [lindex $cycleJob 1]] $inlock]
     set check [cycles_verdict $result]
     set transistorSampler [sampler_check $result]
-    set offsets [open_loop_errors $result [dict get $osc kvp] [dict get $pump vcm]]
-    set offset [expr {[::tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-    set model [model_step $parameters $model $offset [lindex [dict get $result errors] 0]]
     set last [expr {$inlock + $cycles}]
-    set agreement [measure::step_error_pct [lrange [dict get $result times] 0 $last] \
-        [lrange [dict get $result errors] 0 $last] [dict get $model times] [dict get $model errors] \
-        0 $step 0]
-
+    set ref [lrange [dict get $result ref] 0 $last]
+    set offsets [open_loop_errors $result [dict get $osc kvp] [dict get $pump vcm]]
     puts "transistor run: its free pass runs at [format %.5f [expr {[dict get $transistor free] / 1e9}]] GHz with coarse code [dict get $transistor coarse] and fine code $held, so the run holds fine code [dict get $transistor preset]"
     puts "transistor run: [cpu_note $cycleLog]"
     puts "transistor run: sampler $transistorSampler"
     puts "transistor run: PFD error [join [lmap error [lrange [dict get $result errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, the step at edge $inlock"
     puts "transistor run: counts [dict get $check counts], PFD error [format %.1f [dict get $check first_ps]] ps to [format %.1f [dict get $check last_ps]] ps in $cycles cycles, vctrl [format %.1f [expr {[dict get $check vctrl_rise] * 1e3}]] mV above its mean in the cycle before the step"
-    puts "transistor run: the tank runs [join [lmap value $offsets {format %+.2f [expr {$value / 1e6}]}]] MHz from the target with the loop's correction taken out, [format %+.2f [expr {$offset / 1e6}]] MHz on average"
-    set ref [lrange [dict get $result ref] 0 $last]
+    puts "transistor run: the tank runs [join [lmap value $offsets {format %+.2f [expr {$value / 1e6}]}]] MHz from the target with the loop's correction taken out"
     set drift [lmap start [lrange $ref 0 end-1] stop [lrange $ref 1 end] {
         expr {[mean_between [dict get $result waves] v(xpll.vcm) $start $stop] - [dict get $pump vcm]}
     }]
     puts "transistor run: vcm [join [lmap value $drift {format %+.2f [expr {$value * 1e3}]}]] mV from the pump fit's in each cycle"
-    puts "model step run: PFD error [join [lmap error [lrange [dict get $model errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en, its oscillator at that average"
+
+    set tstop [lindex [column [dict get $result waves] time] end]
+    set line [drift_line $offsets $ref $inlock $tstop]
+    puts "model step run: the tank's drift from the cycles in lock, [format %+.2f [expr {[lindex $line 3] / 1e6}]] MHz at the first compared edge and [format %+.2f [expr {[lindex $line 5] / 1e6}]] MHz at the end"
+    set model [model_step $parameters $result [dict get $transistor coarse] [dict get $transistor preset] $line]
+    puts "model step run: PFD error [join [lmap error [lrange [dict get $model errors] 0 $last] {format %.1f [expr {$error * 1e12}]}]] ps from pfd_en"
+    set agreement [agreement $result $model]
+    puts "agreement: [dict get $agreement note]"
+
+    print settle_locked [dict get $lock locked]
+    print cycles_count_ok [dict get $check count_ok]
+    print cycles_sign_ok [dict get $check sign_ok]
     print locked [expr {[dict get $lock locked] && [dict get $check count_ok] && [dict get $check sign_ok]}]
     print settle_ns [dict get $lock settle_ns]
     print pfd_offset_ps [dict get $lock pfd_offset_ps]
-    print step_error_pct $agreement
+    print step_gap_pct [dict get $agreement gap]
+    print end_slope_gap_pct [dict get $agreement slope]
+    print step_error_pct [dict get $agreement figure]
+}
+
+# First guess of the coarse code as osc_coarse makes it, with its two runs one after the other
+proc pll::coarse_in_turn {} {
+    variable fref
+    variable ratio
+    variable cells
+    set target [expr {$ratio * $fref}]
+    set middle [expr {$cells / 2}]
+    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]] { }] upper lower
+    set slope [expr {(1.0 / $lower ** 2 - 1.0 / $upper ** 2) / 64}]
+    set coarse [expr {int(round(32 + (1.0 / $target ** 2 - 1.0 / $upper ** 2) / $slope))}]
+    return [list [expr {min(max($coarse, 0), 127)}] $upper $lower]
+}
+
+# The transistor run's free pass, started at the coarse code that the run will hold
+proc pll::cycles_begin {coarse held} {
+    variable transistor
+    puts "transistor run: free pass starts in cycles_free, coarse code $coarse and fine code $held"
+    lassign [cycles_free $coarse $held] source job
+    set transistor [dict create stage free coarse $coarse held $held source $source job $job]
+}
+
+# Agreement of the two responses to the step, each taken from its own level before it: the
+# largest gap over the cycles after the step, and the gap that their slopes over the last
+# cycles would open over as many cycles again. The figure is the larger of the two.
+proc pll::agreement {result model} {
+    variable cycles
+    variable step
+    variable baseline
+    variable slope_samples
+    variable fref
+    set inlock [dict get $result inlock]
+    set last [expr {$inlock + $cycles}]
+    set runs {}
+    foreach run [list $result $model] {
+        if {[llength [dict get $run times]] < $last + 1} {
+            error "pll.tcl: a step run holds [llength [dict get $run times]] compared edges, [expr {$last + 1}] needed"
+        }
+        lappend runs [lrange [dict get $run times] 0 $last] [lrange [dict get $run errors] 0 $last]
+    }
+    set gap [measure::step_error_pct {*}$runs 0 $step $baseline]
+    set slope [measure::slope_gap_pct {*}$runs 0 $step $slope_samples]
+    set slopes {}
+    foreach {times errors} $runs {
+        lappend slopes [measure::end_slope [lrange $times end-[expr {$slope_samples - 1}] end] \
+            [lrange $errors end-[expr {$slope_samples - 1}] end] $slope_samples]
+    }
+    set note [format "largest gap %.2f %% of the step from the mean of the last %d cycles before it; end slopes %+.3f ps a cycle on transistors and %+.3f ps a cycle in the model over the last %d edges, %.2f %% of the step over %d cycles" \
+        $gap $baseline {*}[lmap value $slopes {expr {$value * 1e12 / $fref}}] \
+        $slope_samples $slope $cycles]
+    return [dict create gap $gap slope $slope figure [expr {max($gap, $slope)}] note $note]
 }
 
 # The transistor run's next pass once its free pass has ended and the fine step is known. With
@@ -940,7 +1119,8 @@ proc pll::cycles_advance {wait} {
     set plan [cycles_plan $waves [dict get $transistor source] $scale]
     set options [options_used [lindex $job 1]]
     puts "transistor run: free pass [cpu_note $log], $options"
-    dict set transistor job [cycles_locked [dict get $transistor coarse] $preset $plan $log $options]
+    puts "transistor run: locked pass starts in cycles_locked, fine code $preset held, [format %.1f [expr {[dict get $plan tstop] * 1e9}]] ns with the step at [format %.1f [expr {[dict get $plan tstep] * 1e9}]] ns"
+    dict set transistor job [cycles_locked [dict get $transistor coarse] $preset $plan [dict get $transistor held] $options]
     dict set transistor stage locked
     dict set transistor preset $preset
     dict set transistor free $free
