@@ -43,12 +43,16 @@ namespace eval pll {
     variable slope_samples 5
 
     # maximum step of the settling run, whose oscillator and dividers are behavioural
-    variable tmax_settle 20e-12
+    variable tmax_settle 10e-12
 
     # gmin of the transistor decks, in the order tried where a run finds no operating point
     # The last set puts 1 Gohm from every node to ground, 2.6 nA at most, under which source
     # stepping completed for the settling deck at fast where every gmin failed.
     variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9 rshunt=1e9}
+
+    # The transistor run solves with KLU, 17 % faster than Sparse in its transient at typical.
+    # KLU moves which option set finds an operating point, so Sparse's sets follow as a fallback.
+    variable cycle_settings [concat [lmap set $op_settings {string cat $set " klu"}] $op_settings]
 }
 
 proc pll::logic_files {path} {
@@ -569,7 +573,6 @@ proc pll::locked_pass {kind coarse fine parameters plan} {
 proc pll::cycle_sources {path coarse fine enable tstop {start {}}} {
     variable vdd
     variable tmax
-    variable cells
     set text [code_sources $coarse $fine]
     if {$start ne "" && $start != $fine} {
         set moved ""
@@ -597,14 +600,14 @@ proc pll::cycle_sources {path coarse fine enable tstop {start {}}} {
 # edge and a period of feedback edges after it. Its stop time lies off the 2 ps grid: at 6.1 ns
 # the last step came to 2.5e-24 s and ngspice stopped with a timestep too small.
 proc pll::cycles_free {coarse fine} {
-    variable op_settings
+    variable cycle_settings
     variable fref
     set period [expr {1.0 / $fref}]
     set path [folder cycles_free]
     set source [periodic 2e-9 2]
     reference_for $path transistor $source
     cycle_sources $path $coarse $fine 1 [expr {[lindex $source 0] + $period + 0.9013e-9}]
-    return [list $source [ngspice_start_options $path [deck_of cycles] $op_settings]]
+    return [list $source [ngspice_start_options $path [deck_of cycles] $cycle_settings]]
 }
 
 # The locked pass delays the whole reference, so that its first edge, the first after pfd_en,
@@ -655,11 +658,11 @@ proc pll::cycles_preset {waves held kfine} {
 # is still building up. Operating points from the free pass's node voltages as nodesets cost
 # 330 s at typical, because each Newton iteration with 1686 nodesets took 25 times as long.
 proc pll::cycles_locked {coarse fine plan start options} {
-    variable op_settings
+    variable cycle_settings
     set path [folder cycles_locked]
     reference_for $path transistor [dict get $plan edges]
     cycle_sources $path $coarse $fine [dict get $plan enable] [dict get $plan tstop] $start
-    set settings [concat [list $options] [lsearch -all -inline -not -exact $op_settings $options]]
+    set settings [concat [list $options] [lsearch -all -inline -not -exact $cycle_settings $options]]
     return [ngspice_start_options $path [deck_of cycles] $settings]
 }
 
