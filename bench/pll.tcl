@@ -722,13 +722,16 @@ proc pll::open_loop_errors {result kvp vpre} {
 # Verdicts
 
 # Lock by the loop bench's definition over the last 64 reference cycles. Where the oscillator
-# and dividers are behavioural, the divided clock is counted, once a reference cycle.
+# and dividers are behavioural, the divided clock is counted, once a reference cycle, over cycles
+# centred on the reference edges.
 proc pll::lock_of {result oscillator per_cycle} {
     variable step
+    variable fref
     set waves [dict get $result waves]
     set fine [lmap value [column $waves v(nfine)] {expr {round($value * 1000) / 1000.0}}]
     set inputs [dict create ref_edges [dict get $result ref] phase_errors [dict get $result pairs] \
-        osc_edges $oscillator fine_times [column $waves time] fine_counts $fine N $per_cycle]
+        osc_edges $oscillator fine_times [column $waves time] fine_counts $fine N $per_cycle \
+        count_shift [expr {$per_cycle == 1 ? -0.5 / $fref : 0}]]
     set lock [measure::lock_verdict $inputs]
     set final [expr {[dict get $lock pfd_offset_ps] * 1e-12}]
     set settle [measure::settle_time [dict get $result times] [dict get $result errors] 0 \

@@ -752,6 +752,29 @@ test openloop-8 {fewer than eleven reference edges fail} -body {
     pll::open_loop_errors $result 500e6 0.6
 } -returnCodes error -result {pll.tcl: the transistor run holds 9 reference edges after pfd_en, 11 needed}
 
+# jobs
+
+proc jobs_with {value} {
+    set saved [array get ::env PLL_JOBS]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(PLL_JOBS)
+    } else {
+        set ::env(PLL_JOBS) $value
+    }
+    set failed [catch {pll::jobs} result]
+    unset -nocomplain ::env(PLL_JOBS)
+    array set ::env $saved
+    list $failed $result
+}
+
+test jobs-1 {one run at a time unless PLL_JOBS asks for more, and at most two} -body {
+    list [jobs_with unset] [jobs_with ""] [jobs_with 1] [jobs_with 2] [jobs_with 3]
+} -result {{0 1} {0 1} {0 1} {0 2} {0 2}}
+
+test jobs-2 {a garbled or zero PLL_JOBS fails} -body {
+    list [lindex [jobs_with two] 0] [lindex [jobs_with 0] 0] [lindex [jobs_with 1.5] 0]
+} -result {1 1 1}
+
 # drift_line
 
 # Open-loop errors from -2 MHz falling by 0.5 MHz a cycle, with the cycles after the step far off

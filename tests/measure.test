@@ -335,6 +335,58 @@ test lock-11 {phase errors not covering the window fail} -body {
     lock_verdict $inputs
 } -returnCodes error -match glob -result {*63 phase errors in the last 64 reference cycles*}
 
+# A divided clock, one edge a cycle, on the reference edges within the error of each cycle
+proc divided_inputs {errors} {
+    set period 3.2e-9
+    set ref {}
+    set pairs {}
+    set divided {}
+    set k 0
+    foreach error $errors {
+        set tref [expr {100e-9 + $k * $period}]
+        lappend ref $tref
+        lappend pairs [list $tref $error]
+        if {$error ne "none"} {
+            lappend divided [expr {$tref + $error}]
+        }
+        incr k
+    }
+    set pairs [lmap pair $pairs {expr {[lindex $pair 1] eq "none" ? [list [lindex $pair 0] 0.0] : $pair}}]
+    return [dict create ref_edges $ref phase_errors [lrange $pairs 1 end] osc_edges $divided \
+        fine_times $ref fine_counts [lrepeat [llength $ref] 20] N 1 window 64]
+}
+
+proc crossing_errors {{missing -1}} {
+    set errors {}
+    for {set k 0} {$k < 70} {incr k} {
+        lappend errors [expr {$k == $missing ? "none" : ($k / 10) % 2 ? -0.2e-12 : 0.3e-12}]
+    }
+    return $errors
+}
+
+test lock-12 {an error crossing zero reads 2 and 0 between the reference edges, and 1 centred on them} -body {
+    set inputs [divided_inputs [crossing_errors]]
+    set plain [lock_verdict $inputs]
+    dict set inputs count_shift -1.6e-9
+    set centred [lock_verdict $inputs]
+    list [dict get $plain count_ok] [dict get $plain count_min] [dict get $plain count_max] \
+        [dict get $centred count_ok] [dict get $centred count_min] [dict get $centred count_max] \
+        [dict get $centred locked]
+} -result {0 0 2 1 1 1 1}
+
+test lock-13 {a missing divided edge still fails with the cycles centred} -body {
+    set inputs [divided_inputs [crossing_errors 40]]
+    dict set inputs count_shift -1.6e-9
+    set result [lock_verdict $inputs]
+    list [dict get $result count_ok] [dict get $result count_min] [dict get $result locked]
+} -result {0 0 0}
+
+test lock-14 {a garbled count shift fails} -body {
+    set inputs [divided_inputs [crossing_errors]]
+    dict set inputs count_shift -1.6e-9s
+    lock_verdict $inputs
+} -returnCodes error -match glob -result {lock_verdict: count shift is not a number*}
+
 # settle_time
 
 proc decay {amplitude tau tStep final} {

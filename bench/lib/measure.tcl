@@ -236,8 +236,12 @@ proc measure::cycle_counts {refEdges oscEdges} {
 
 # Lock
 
+# The oscillator's edges are counted over reference cycles moved by count_shift. A divided clock
+# in lock has its edges on the reference edges, so it is counted over cycles centred on them
+# (a shift of half a period back): counted between the reference edges, an error crossing zero
+# reads 2 and 0.
 proc measure::lock_verdict {inputs} {
-    set settings [dict merge {N 32 window 64} $inputs]
+    set settings [dict merge {N 32 window 64 count_shift 0} $inputs]
     foreach key {ref_edges phase_errors osc_edges fine_times fine_counts} {
         if {![dict exists $settings $key]} {
             error "lock_verdict: input $key missing"
@@ -256,7 +260,10 @@ proc measure::lock_verdict {inputs} {
     set stop [lindex $refEdges end]
 
     # cycle count
-    set counts [lrange [cycle_counts $refEdges [dict get $settings osc_edges]] end-[expr {$window - 1}] end]
+    set shift [dict get $settings count_shift]
+    check_number lock_verdict "count shift" $shift
+    set windows [lmap edge $refEdges {expr {$edge + $shift}}]
+    set counts [lrange [cycle_counts $windows [dict get $settings osc_edges]] end-[expr {$window - 1}] end]
     set countOk 1
     foreach count $counts {
         if {$count != $ratio} {
