@@ -25,104 +25,160 @@ the varactor's own capacitance on vctrl.
 The runs
 --------
 
-The whole loop on transistors costs 40 to 55 ms of CPU a time step (the transistor run at
-typical, with the machine's other benches running), so a 480 ns run at 2 ps would take three
-hours or more a corner. Two runs stand in for it, as the specification allows,
-and every figure names its run.
+The whole analog top on transistors costs about 12 ms of CPU a 2 ps time step at typical (the
+transistor run below), so the 480 ns of the settling run would take close to an hour a corner
+on transistors alone. Two runs stand in for it, as the specification allows, and a third, on
+the model, gives the transistor run something to be compared with. Every figure names its run.
 
-==================  =================================================================  ===================================
+==================  =================================================================  ======================================
 Run                 What is simulated                                                  Figures
-==================  =================================================================  ===================================
-settling run        ptat, ref_rx, bbpd, the three cml2cmos, pfd and cp on              locked (with the transistor run),
-                    transistors, pll_ctrl co-simulated, the oscillator and dividers     settle_ns, pfd_offset_ps
-                    behavioural and fitted at the corner, about 470 ns, with the
+==================  =================================================================  ======================================
+settling run        ptat, ref_rx, bbpd, the three cml2cmos, pfd and cp on              settle_locked, settle_ns,
+                    transistors, pll_ctrl co-simulated, the oscillator and dividers     pfd_offset_ps
+                    behavioural and fitted at the corner, about 480 ns, with the
                     window flip-flop as a load of the reference
-transistor run      the whole analog top on transistors with the codes held at the    locked (count and sign),
-                    preset, five reference cycles in lock after pfd_en and ten after   step_error_pct (against the model)
-                    the step
-model step run      the model: Verilog-A oscillator and filter, XSPICE PFD and         step_error_pct (reference)
-                    sampler, pll_ctrl co-simulated, started as the transistor run
-                    and with its oscillator at that run's own frequency
-==================  =================================================================  ===================================
+transistor run      the whole analog top on transistors with the codes held at the    cycles_count_ok, cycles_sign_ok,
+                    preset, five reference cycles in lock after pfd_en and ten after   step_gap_pct, end_slope_gap_pct,
+                    the step                                                           step_error_pct (against the model)
+model step run      the model's Verilog-A oscillator and filter and XSPICE PFD, with   the model's side of the three
+                    the transistor run's codes held, its reference edges and its      agreement figures
+                    pfd_en, and the tank's drift carried over
+==================  =================================================================  ======================================
+
+locked is the AND of settle_locked, cycles_count_ok and cycles_sign_ok, so the locked rows read
+both runs.
 
 Where a transistor deck finds no operating point, the bench runs it again with gmin of 1e-10,
 1e-11, 1e-12 and 1e-9 S in turn, and last with 1 Gohm from every node to ground, and its log
-names the set that served. At fast the settling deck needs the last set.
+names the set that served. At fast the settling deck needs the last set. The transistor run
+solves with KLU, which took 17 % less time than Sparse in its transient at typical, and tries
+every set with KLU before it tries them with Sparse, because the solver also moves which set
+finds an operating point.
 
-Every run starts from presets with the bias already on, as the sequencer leaves it after its
-1.2 us wait (the cold start is the start-up bench's case). In the settling run and the model
-step run the logic's reset is released after 16 clk_ref edges, and the bench then writes
-COARSE, FINE (code with fraction) and CTRL through the register port. pfd_en rises on a falling
-edge of clk_ref, half a period away from the compared edges. The reference edge of the CTRL
-write comes from a free-running pass of the model. The behavioural oscillator is held until a
-quarter period before the first compared edge and then released at a chosen phase. In the
-settling run that phase brings its first edge 40 ps late, so the step is taken as the loop
-closes.
+Settling run
+------------
+
+The run starts from presets with the bias already on, as the sequencer leaves it after its
+1.2 us wait (the cold start is the start-up bench's case). The logic's reset is released after
+16 clk_ref edges, and the bench then writes COARSE, FINE (code with fraction) and CTRL through
+the register port. pfd_en rises on a falling edge of clk_ref, half a period away from the
+compared edges. The reference edge of the CTRL write comes from a free-running pass of the
+model. The behavioural oscillator is held until a quarter period before the first compared
+edge and is then released at the phase that brings its first edge 40 ps late, so the step is
+taken as the loop closes. The run ends 0.3 ns after the hundredth reference edge after the
+step.
+
+The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
+trapezoidal rule it stopped with a timestep too small in bias npn13G2s at slow and fast, and it
+holds no LC tank whose frequency gear would pull. Gear costs the behavioural oscillator
+frequency: run alone (``bench/loop/osc_gear.sp``) it loses 124 ppm at a 10 ps maximum step and
+495 ppm at 20 ps. The bench measures that loss at the run's own 10 ps step at the start of the
+run and pre-warps the oscillator by it, and a second run of the oscillator alone must then come
+within 5 ppm of the target. Before the pre-warp the loop took the loss out with a static phase
+error of about 5 ps, which showed up in pfd_offset_ps.
+
+The pre-warp is exact only for the oscillator alone. In the settling run the short steps around
+the pump's pulses take a share of each cycle, so the oscillator loses less there and the
+pre-warp overshoots by a part of the loss. At a 20 ps step that part is large: the run took
+67,656 time points instead of about 80,000, but its error settled to -10 ps and was still
+drifting by 4 ps over the lock window at typical (``signoff sim`` of commit 9b3ebef, schematic).
+The step stays at 10 ps, where the whole loss is 1.24 MHz and accounts for about 5.0 ps of
+static error at typical. There pfd_offset_ps moved by -5.5, -5.6 and -5.2 ps at typical, slow
+and fast against the runs without the pre-warp in the project's README, so what is left of the
+loss is about half a picosecond.
+
+Transistor run
+--------------
 
 The transistor run holds its codes with sources. Its free pass holds the coarse code of the
-first guess and fine code 40, and runs for one reference edge and a period after it; the
+band fit and fine code 40, and runs for one reference edge and a period after it, since the
 divided clock runs within a nanosecond of the start. The free pass gives the tank's frequency,
 from which the fitted fine step sets the held code, and the feedback edges, scaled for the code
 change. The locked pass delays the whole reference so that its first edge meets a feedback
 edge, and raises pfd_en half a period before it. The loop runs in lock for five reference
 cycles, and from the sixth edge on the reference comes 40 ps earlier. That is the 40 ps
-reference phase step. The run ends just after the edge that closes the tenth cycle after the
-step, and its operating point starts from the free pass's node voltages. The model step run
-starts the same way: its oscillator is released with its first edge as late as the transistor
-run's first compared edge, and the reference steps 40 ps earlier five cycles later.
+reference phase step. The run ends 0.3 ns after the edge that closes the tenth cycle after the
+step.
 
-The five cycles in lock are there because the first cycles after the operating point are not
-a clean start. The tank builds up from a small imbalance, and its swing reaches vctrl through
-the varactor, so vctrl sat 5 mV above vcm before pfd_en at typical in the CI sign-off run, and the
-tank's own frequency keeps moving as every npn13G2 heats with the kit's thermal network (rth
-times cth is about 5 ns). The free pass can't see where the tank ends, so the transistor run
-holds a code that leaves it some way from the target. The bench measures that error in every
-cycle from pfd_en to the tenth after the step, as the tank's mean frequency less Kvp times
-vctrl's mean above the pump fit's vcm, and runs the model step run with its oscillator at the
-mean of it. The model's oscillator runs at its preset with vctrl at that same vcm. The run's own
-vcm is not the reference, because the pump's current returns through R into vcm and moves it
-by one to two millivolts, which is the loop's doing and not the tank's. For example, the
-transistor run at slow measured -2.05 MHz in the first cycle after pfd_en and -3.35 MHz in the
-tenth after the step, -2.59 MHz on average (loop bench run, schematic).
+The locked pass starts at the free pass's codes, so that its operating point is the free
+pass's own and is found under the same options, and its fine sources move to the held code
+0.1 ns into the run, while the tank is still building up. Starting the locked pass from the
+free pass's node voltages as nodesets, as the bench did before, took 330 s of the operating
+point at typical (``signoff sim`` of commit 7351200), because each of its 2000 Newton
+iterations with 1686 nodesets took about 25 times as long as a plain one.
 
-What the model leaves out shows in the last cycles after the step. The tank's own frequency
-keeps falling as it heats, by 3.0 MHz over the run at typical, 3.6 MHz at fast and 1.3 MHz at
-slow, while the model's oscillator holds the mean. vcm, which the model holds still, rises by up
-to 2.4 mV while the pump's net charge flows into it and then swings back, and the pump's net
-charge through R falls from about 1.1 times the fitted pump's in the first cycles after the
-step to about 0.7 times in the last. These figures were read from the transistor runs' vctrl
-and vcm in the loop bench runs at the three corners (schematic).
+The five cycles in lock give the agreement its baseline and the tank's drift. The tank builds
+up from a small imbalance, its swing reaches vctrl through the varactor, and its own frequency
+keeps moving as every npn13G2 heats with the kit's thermal network and the slow bias nodes
+settle. The bench measures the tank's open-loop error in every cycle, as its mean frequency
+less Kvp times vctrl's mean above the pump fit's vcm, against the target. The run's own vcm is
+not the reference, because the pump's current returns through R into vcm and moves it by one
+to two millivolts, which is the loop's doing and not the tank's. At typical the error ran from
+-2.37 MHz in the first cycle after pfd_en to -3.32 MHz in the fifth and -5.39 MHz in the tenth
+after the step (``signoff sim`` of commit 087488a, schematic).
 
-The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
-trapezoidal rule the settling run stopped with a timestep too small in bias npn13G2s at slow
-and fast, and it holds no LC tank whose frequency gear would pull. Gear's cost there is a
-frequency error of the behavioural oscillator, run alone at the settling run's 10 ps maximum
-step (``bench/blocks/osc_model_method.sp``): 9.99876 GHz for 10 GHz, against 9.99968 GHz under
-the trapezoidal rule.
+Model step run and agreement
+----------------------------
+
+The model step run is the behavioural loop on the transistor run's own time axis. Its reference
+is a source with the transistor run's clk_ref edges, pfd_en rises where that run's does, and
+the coarse and fine codes are held at that run's codes, so neither loop has an integral path.
+Its oscillator is released with its first compared edge as late as the transistor run's. The
+oscillator runs at the target at vctrl = vpre, plus the tank's drift, which nfine carries as a
+code offset. The drift is a straight line fitted to the open-loop errors of the five cycles in
+lock and carried on to the end of the run. The cycles after the step are left out of the fit,
+because vctrl then carries the loop's correction, and any error in the fitted Kvp would leak
+that correction into the drift and hide it from the comparison.
+
+Each run's PFD errors are taken from its own level, the mean of its last two cycles before the
+step. step_gap_pct is the largest difference between the two over the ten cycles after the
+step, as a share of the step. end_slope_gap_pct is the gap that the two runs' end slopes (a
+least-squares line through each run's last five errors) would open over another ten cycles, as
+a share of the step, so a model that is still falling where the transistors have flattened
+counts against it. step_error_pct, the row's figure, is the larger of the two.
+
+What the model leaves out shows in the end slopes. The transistor loop's correction, vctrl's
+mean above vpre in each cycle, rises above the model's in the first cycles after the step and
+falls below it from the sixth on: at fast 25.3 mV against 21.9 mV in the third cycle after the
+step and 11.6 mV against 16.5 mV in the ninth. About half of the fall is vcm, which ptat holds
+and the pump's resistor returns to, swinging from +2.35 mV to -2.40 mV, and the rest is vctrl's
+part above vcm, 14.0 mV against the model's 16.5 mV at a larger error. The model drives a fixed
+vcm through R and Cr with the pump currents fitted at vcm, so it has neither. Its error keeps
+falling by 1.0 ps a cycle where the transistors' has flattened at 31 ps, and at fast
+step_error_pct comes to 20.29 %, over the specification's 20 %. Typical shows the same pattern
+at a smaller size (26.7 mV against 22.2 mV in the fourth cycle, 12.8 mV against 17.9 mV in the
+tenth). These figures are from the transistor and model step runs of ``signoff sim`` of commit
+087488a (schematic).
 
 CPU time
 --------
 
-The transistor run starts as soon as the coarse band is known and keeps one core to the end.
-The other core runs the rest of the fits one at a time, the model's free pass and the settling
-run. Between those runs the bench starts the transistor run's locked pass once its free pass has
-ended and the fine step is known. The model step run follows both.
+Under signoff the bench runs one ngspice at a time, in this order: the oscillator fits, the pump
+fits, the model's free pass, the settling run, the transistor run's free and locked passes, and
+the model step run. Each run prints a line as it starts, and bench/lib/spice.tcl adds its
+simulated time every minute. ``make loop PLL_JOBS=2`` starts the transistor run as soon as the
+coarse band is known, beside the rest.
 
-==========================  ===================  ===================  ===================
-Run                         typical              fast                 slow
-==========================  ===================  ===================  ===================
-transistor run, free pass   129 s, 3078 points   185 s, 3078 points   164 s, 3078 points
-transistor run, locked      999 s, 26392 points  1349 s, 26350 points 1554 s, 26460 points
-settling run                1331 s, 80136 points 1704 s, 83638 points 2470 s, 72811 points
-model step run              63 s                 95 s                 98 s
-whole bench, wall           29 min               37 min               50 min
-==========================  ===================  ===================  ===================
+The table gives ngspice's analysis time of each run (elapsed, with the other benches of the
+machine running) and its time points, from ``signoff sim signoff/truquad.toml loop --corner X``
+of commit 087488a, the three corners side by side, one ngspice each (schematic).
 
-These are ngspice's analysis times in the loop bench runs with two runs at once, with the other
-benches of the machine running beside them. The settling run is the longest, and its first
-160 ns, before the oscillator's release, hold a quarter of its time points. Each of the five
-cycles in lock adds about 1600 time points to the transistor run, which still ends before the
-settling run.
+==============================  ======================  ======================  ======================
+Run                             typical                 slow                    fast
+==============================  ======================  ======================  ======================
+oscillator and pump fits        114 s, 9 runs           123 s, 9 runs           132 s, 9 runs
+model free pass                 11 s                    12 s                    12 s
+settling run                    572 s, 79,856 points    497 s, 72,746 points    543 s, 83,831 points
+transistor run, free pass       39 s, 3078 points       46 s, 3078 points       49 s, 3078 points
+transistor run, locked pass     312 s, 26,398 points    302 s, 26,465 points    399 s, 26,356 points
+model step run                  0.2 s                   0.2 s                   0.2 s
+whole bench, CPU (wall)         17.4 min (17.7 min)     16.5 min (16.7 min)     19.5 min (19.7 min)
+==============================  ======================  ======================  ======================
+
+At fast the settling deck found its operating point only with the fifth option set, after four
+that found none (about 40 s). Before these changes the bench took 35.5 CPU minutes at typical
+(``signoff sim`` of 7351200 on the same machine, two runs at a time): the settling run 904 s,
+and the transistor run 968 s, of which 330 s went to its operating point from nodesets.
 
 Lock
 ----
@@ -131,22 +187,25 @@ The loop counts as locked when, over its last 64 reference cycles, the oscillato
 exactly 32 cycles in each reference cycle, the PFD phase error varies by at most 5 ps
 peak-to-peak and its mean lies within 15 ps, and the fine code moves by at most one step. The
 mean is pfd_offset_ps. In the settling run the behavioural divided clock is counted once a
-reference cycle. The transistor run must also show 32 tank cycles in each of the ten reference
-cycles after the step, vctrl rising above its mean in the cycle before the step, the PFD error
-falling, and bb reading 0 while the feedback edge is late. A reversed sampler stops the bench with an error, because in a run this short the
-integral path moves less than a tenth of a fine step and would not show it.
+reference cycle, over cycles centred on the reference edges, and this verdict is
+settle_locked. Counted between the reference edges, a loop that settles with its error within
+a picosecond of zero reads 2 in the cycle where the error crosses zero and 0 where it crosses
+back, which made the pre-warped typical run of f521c25 read as unlocked. The transistor run must show 32 tank cycles
+in each of the ten reference cycles after the step (cycles_count_ok), and vctrl rising above
+its mean in the cycle before the step with the PFD error falling (cycles_sign_ok). bb must read
+0 while the feedback edge is late. A reversed sampler stops the bench with an error, because in
+a run this short the integral path moves less than a tenth of a fine step and would not show
+it.
 
 Note that pfd_offset_ps of the settling run is not the sampler's decision point. At the
 tracking shift of 12 the integral path moves about a fortieth of a fine step in the run's 100
 cycles, so the loop settles where the proportional path cancels what is left of the frequency
-error: the behavioural oscillator's gear error (about 1.2 MHz) and the pump's net charge at zero
-phase error. The loop reaches the sampler's decision point only once the integral path has
-taken the frequency error out, thousands of cycles later.
+error: the fine code's dither about its fraction and the pump's net charge at zero phase error.
+The loop reaches the sampler's decision point only once the integral path has taken the
+frequency error out, thousands of cycles later.
 
 settle_ns is the time from the step until the error stays within 4 ps (10 % of the step) of
-its final mean. step_error_pct is the largest difference between the transistor run's and the
-model step run's PFD errors over the ten cycles after the step, as a share of the step. Both
-runs start alike, so the errors are compared as they are, with no baseline taken off.
+its final mean.
 
 Sampler offset
 --------------
