@@ -84,7 +84,7 @@ pre-warp overshoots by a part of the loss. At a 20 ps step that part is large: t
 drifting by 4 ps over the lock window at typical (``signoff sim`` of commit 9b3ebef, schematic).
 The step stays at 10 ps, where the whole loss is 1.24 MHz and accounts for about 5.0 ps of
 static error at typical. There pfd_offset_ps moved by -5.5, -5.6 and -5.2 ps at typical, slow
-and fast against the runs without the pre-warp in the project's README, so what is left of the
+and fast against the runs without the pre-warp (truquad-clock, Results), so what is left of the
 loss is about half a picosecond.
 
 Transistor run
