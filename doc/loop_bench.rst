@@ -172,7 +172,7 @@ settling run                    572 s, 79,856 points    497 s, 72,746 points    
 transistor run, free pass       39 s, 3078 points       46 s, 3078 points       49 s, 3078 points
 transistor run, locked pass     312 s, 26,398 points    302 s, 26,465 points    399 s, 26,356 points
 model step run                  0.2 s                   0.2 s                   0.2 s
-whole bench, CPU (wall)         17.4 min (17.7 min)     16.5 min (16.7 min)     19.5 min (19.7 min)
+whole bench, CPU (wall)         17.5 min (17.7 min)     16.6 min (16.7 min)     19.6 min (19.7 min)
 ==============================  ======================  ======================  ======================
 
 At fast the settling deck found its operating point only with the fifth option set, after four
