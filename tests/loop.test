@@ -48,7 +48,7 @@ proc shifted {edges offset} {
 
 # Clock from 0 to vdd rising at each edge, 30 ps linear edges, high for half a period.
 # Edges must lie at least a period apart.
-proc clock {times edges} {
+proc clock_wave {times edges} {
     set ramp 30e-12
     set half [expr {$::period / 2}]
     set high $::pll::vdd
@@ -120,8 +120,8 @@ proc write_waves {folder columns waves} {
 proc pfd_waves {offset} {
     set ref [edges 1e-9 20]
     set times [grid 0 63e-9 5e-12]
-    return [dict create time $times v(clk_ref) [clock $times $ref] \
-        v(clk_fb) [clock $times [shifted $ref $offset]] \
+    return [dict create time $times v(clk_ref) [clock_wave $times $ref] \
+        v(clk_fb) [clock_wave $times [shifted $ref $offset]] \
         v(pfd_en) [rise_at $times [expr {1e-9 + 5.5 * $::period}]]]
 }
 
@@ -184,8 +184,8 @@ proc cycle_free_waves {fbFirst {fbStop 1}} {
         if {$edge > $fbStop} continue
         set edge
     }]
-    return [dict create time $times v(clk_ref) [clock $times [shifted [edges 2e-9 5] 150e-12]] \
-        v(clk_fb) [clock $times $fb]]
+    return [dict create time $times v(clk_ref) [clock_wave $times [shifted [edges 2e-9 5] 150e-12]] \
+        v(clk_fb) [clock_wave $times $fb]]
 }
 
 # Delay that puts the first feedback edge at or after tref + step
@@ -376,7 +376,7 @@ test samples-1 {PFD error and bb half a period after each edge} -body {
         set k [expr {int(floor(($t - 1e-9) / $::period))}]
         expr {$k >= 0 && [lindex {0 1 0 1} $k] ? $::pll::vdd : 0.0}
     }]
-    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] v(bb) $bb]
+    set waves [dict create time $times v(clk_ref) [clock_wave $times $ref] v(clk_fb) [clock_wave $times $fb] v(bb) $bb]
     lmap sample [pll::sampler_samples $waves 1] {
         lassign $sample error bit
         list [format %.1f [expr {$error * 1e12}]] $bit
@@ -393,7 +393,7 @@ test window-samples-1 {offset from the nearest feedback edge and win half a peri
         set k [expr {int(floor(($t - 1e-9) / $::period))}]
         expr {$k >= 0 && [lindex {1 0 1 0 0 0} $k] ? $::pll::vdd : 0.0}
     }]
-    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] v(win) $win]
+    set waves [dict create time $times v(clk_ref) [clock_wave $times $ref] v(clk_fb) [clock_wave $times $fb] v(win) $win]
     lmap sample [pll::window_samples $waves 1] {
         lassign $sample offset bit
         list [format %.2f [expr {$offset * 1e9}]] $bit
@@ -447,10 +447,10 @@ test window-side-1 {samples split at a middle offset} -body {
 proc converter_waves {refDelay fbDelay} {
     set ref [edges 1e-9 4]
     set times [grid 0 [expr {[lindex $ref end] + 1e-9}] 5e-12]
-    set input [clock $times $ref]
+    set input [clock_wave $times $ref]
     set inverse [lmap value $input {expr {$::pll::vdd - $value}}]
     dict create time $times v(rp) $input v(rn) $inverse v(fbp) $input v(fbn) $inverse \
-        v(clk_ref) [clock $times [shifted $ref $refDelay]] v(clk_fb) [clock $times [shifted $ref $fbDelay]]
+        v(clk_ref) [clock_wave $times [shifted $ref $refDelay]] v(clk_fb) [clock_wave $times [shifted $ref $fbDelay]]
 }
 
 test mismatch-1 {a clk_fb converter 12 ps slower} -body {
@@ -752,6 +752,121 @@ test openloop-8 {fewer than eleven reference edges fail} -body {
     pll::open_loop_errors $result 500e6 0.6
 } -returnCodes error -result {pll.tcl: the transistor run holds 9 reference edges after pfd_en, 11 needed}
 
+# jobs
+
+proc jobs_with {value} {
+    set saved [array get ::env PLL_JOBS]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(PLL_JOBS)
+    } else {
+        set ::env(PLL_JOBS) $value
+    }
+    set failed [catch {pll::jobs} result]
+    unset -nocomplain ::env(PLL_JOBS)
+    array set ::env $saved
+    list $failed $result
+}
+
+test jobs-1 {one run at a time unless PLL_JOBS asks for more, and at most two} -body {
+    list [jobs_with unset] [jobs_with ""] [jobs_with 1] [jobs_with 2] [jobs_with 3]
+} -result {{0 1} {0 1} {0 1} {0 2} {0 2}}
+
+test jobs-2 {a garbled or zero PLL_JOBS fails} -body {
+    list [lindex [jobs_with two] 0] [lindex [jobs_with 0] 0] [lindex [jobs_with 1.5] 0]
+} -result {1 1 1}
+
+# drift_line
+
+# Open-loop errors from -2 MHz falling by 0.5 MHz a cycle, with the cycles after the step far off
+proc drift_case {inlock} {
+    set ref [edges 2e-9 [expr {$inlock + 11}]]
+    set offsets {}
+    for {set k 0} {$k < $inlock + 10} {incr k} {
+        lappend offsets [expr {$k < $inlock ? -2e6 - 0.5e6 * $k : 30e6}]
+    }
+    list $offsets $ref
+}
+
+test drift-1 {a line through the cycles in lock, held before the first edge and carried to the end} -body {
+    lassign [drift_case 5] offsets ref
+    set tstop [expr {[lindex $ref end] + 0.3e-9}]
+    set line [pll::drift_line $offsets $ref 5 $tstop]
+    set slope [expr {-0.5e6 / $period}]
+    set middle [expr {2e-9 + 0.5 * $period}]
+    list [close_to [lindex $line 1] [expr {-2e6 + $slope * (2e-9 - $middle)}] 1] \
+        [close_to [lindex $line 3] [lindex $line 1] 1e-9] \
+        [close_to [lindex $line 5] [expr {-2e6 + $slope * ($tstop - $middle)}] 1] \
+        [close_to [lindex $line 4] $tstop 1e-18]
+} -result {1 1 1 1}
+
+test drift-2 {one cycle in lock gives a flat line at its error} -body {
+    lassign [drift_case 1] offsets ref
+    lmap value [lrange [pll::drift_line $offsets $ref 1 50e-9] 1 end] {format %.3g $value}
+} -result {-2e+06 2e-09 -2e+06 5e-08 -2e+06}
+
+test drift-3 {no cycle in lock fails} -body {
+    lassign [drift_case 5] offsets ref
+    pll::drift_line $offsets $ref 0 50e-9
+} -returnCodes error -result {pll.tcl: no cycle in lock before the step to read the drift from}
+
+test drift-4 {too few open-loop errors fail} -body {
+    lassign [drift_case 5] offsets ref
+    pll::drift_line [lrange $offsets 0 2] $ref 5 50e-9
+} -returnCodes error -result {pll.tcl: 3 open-loop errors before the step, 5 needed}
+
+# agreement
+
+# A step run as response gives it: five edges in lock at level, then the step's decay with time
+# constant tau, plus a fall a cycle from edge bend on
+proc step_run {level tau {fall 0} {bend 10}} {
+    set times {}
+    set errors {}
+    for {set k -5} {$k <= 10} {incr k} {
+        set t [expr {$k * $::period}]
+        lappend times $t
+        set value [expr {$k < 0 ? $level : $level + 40e-12 * exp(-$t / $tau)}]
+        if {$k > $bend} {
+            set value [expr {$value - ($k - $bend) * $fall}]
+        }
+        lappend errors $value
+    }
+    dict create times $times errors $errors inlock 5
+}
+
+test agreement-1 {equal decays from unequal levels agree} -body {
+    set check [pll::agreement [step_run 2e-12 40e-9] [step_run -3e-12 40e-9]]
+    list [format %.3f [dict get $check gap]] [format %.3f [dict get $check slope]] [format %.3f [dict get $check figure]]
+} -result {0.000 0.000 0.000}
+
+test agreement-2 {a slower decay in either run gives the same gap} -body {
+    set tenth [expr {10 * $period}]
+    set expected [expr {100 * (exp(-$tenth / 60e-9) - exp(-$tenth / 40e-9))}]
+    set one [pll::agreement [step_run 0 40e-9] [step_run 0 60e-9]]
+    set other [pll::agreement [step_run 0 60e-9] [step_run 0 40e-9]]
+    list [close_to [dict get $one gap] $expected 1e-6] [close_to [dict get $other gap] $expected 1e-6] \
+        [expr {[dict get $one figure] == max([dict get $one gap], [dict get $one slope])}]
+} -result {1 1 1}
+
+test agreement-3 {a run still falling by 0.5 ps a cycle at the end reads 12.5 % on its slope} -body {
+    set check [pll::agreement [step_run 0 1e-6] [step_run 0 1e-6 0.5e-12 5]]
+    list [format %.2f [dict get $check gap]] [format %.2f [dict get $check slope]] [format %.2f [dict get $check figure]]
+} -result {6.25 12.50 12.50}
+
+test agreement-4 {a model run short of the tenth cycle fails} -body {
+    set model [step_run 0 40e-9]
+    dict set model times [lrange [dict get $model times] 0 end-1]
+    dict set model errors [lrange [dict get $model errors] 0 end-1]
+    pll::agreement [step_run 0 40e-9] $model
+} -returnCodes error -result {pll.tcl: a step run holds 15 compared edges, 16 needed}
+
+test agreement-5 {too few cycles before the step for the baseline fail} -body {
+    set run [step_run 0 40e-9]
+    dict set run times [lrange [dict get $run times] 4 end]
+    dict set run errors [lrange [dict get $run errors] 4 end]
+    dict set run inlock 1
+    pll::agreement $run $run
+} -returnCodes error -match glob -result {*has 1 samples before the step, 2 needed}
+
 # cycles_plan
 
 test plan-1 {feedback 300 ps behind the reference} -body {
@@ -800,7 +915,7 @@ test plan-6 {the locked pass holds ten judged cycles after five in lock} -body {
     set times [grid 0 [dict get $plan tstop] 5e-12]
     set ref [shifted [dict get $plan edges] 150e-12]
     set fb [edges 2.45e-9 21]
-    set waves [dict create time $times v(clk_ref) [clock $times $ref] v(clk_fb) [clock $times $fb] \
+    set waves [dict create time $times v(clk_ref) [clock_wave $times $ref] v(clk_fb) [clock_wave $times $fb] \
         v(pfd_en) [rise_at $times [dict get $plan enable]] v(tank) [tank $times $ref {}] \
         v(xpll.vctrl) [lrepeat [llength $times] 0.8]]
     set result [pll::response $waves [dict get $plan inlock]]

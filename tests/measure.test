@@ -335,6 +335,58 @@ test lock-11 {phase errors not covering the window fail} -body {
     lock_verdict $inputs
 } -returnCodes error -match glob -result {*63 phase errors in the last 64 reference cycles*}
 
+# A divided clock, one edge a cycle, on the reference edges within the error of each cycle
+proc divided_inputs {errors} {
+    set period 3.2e-9
+    set ref {}
+    set pairs {}
+    set divided {}
+    set k 0
+    foreach error $errors {
+        set tref [expr {100e-9 + $k * $period}]
+        lappend ref $tref
+        lappend pairs [list $tref $error]
+        if {$error ne "none"} {
+            lappend divided [expr {$tref + $error}]
+        }
+        incr k
+    }
+    set pairs [lmap pair $pairs {expr {[lindex $pair 1] eq "none" ? [list [lindex $pair 0] 0.0] : $pair}}]
+    return [dict create ref_edges $ref phase_errors [lrange $pairs 1 end] osc_edges $divided \
+        fine_times $ref fine_counts [lrepeat [llength $ref] 20] N 1 window 64]
+}
+
+proc crossing_errors {{missing -1}} {
+    set errors {}
+    for {set k 0} {$k < 70} {incr k} {
+        lappend errors [expr {$k == $missing ? "none" : ($k / 10) % 2 ? -0.2e-12 : 0.3e-12}]
+    }
+    return $errors
+}
+
+test lock-12 {an error crossing zero reads 2 and 0 between the reference edges, and 1 centred on them} -body {
+    set inputs [divided_inputs [crossing_errors]]
+    set plain [lock_verdict $inputs]
+    dict set inputs count_shift -1.6e-9
+    set centred [lock_verdict $inputs]
+    list [dict get $plain count_ok] [dict get $plain count_min] [dict get $plain count_max] \
+        [dict get $centred count_ok] [dict get $centred count_min] [dict get $centred count_max] \
+        [dict get $centred locked]
+} -result {0 0 2 1 1 1 1}
+
+test lock-13 {a missing divided edge still fails with the cycles centred} -body {
+    set inputs [divided_inputs [crossing_errors 40]]
+    dict set inputs count_shift -1.6e-9
+    set result [lock_verdict $inputs]
+    list [dict get $result count_ok] [dict get $result count_min] [dict get $result locked]
+} -result {0 0 0}
+
+test lock-14 {a garbled count shift fails} -body {
+    set inputs [divided_inputs [crossing_errors]]
+    dict set inputs count_shift -1.6e-9s
+    lock_verdict $inputs
+} -returnCodes error -match glob -result {lock_verdict: count shift is not a number*}
+
 # settle_time
 
 proc decay {amplitude tau tStep final} {
@@ -436,6 +488,79 @@ test step-7 {a baseline that is no count fails} -body {
     lassign [response 50e-9 1.0 0 0] timesA errorsA
     step_error_pct $timesA $errorsA $timesA $errorsA 64e-9 40e-12 -1
 } -returnCodes error -match glob -result {*baseline must be a count*}
+
+test step-8 {each response from its own level before the step} -body {
+    lassign [response 50e-9 1.0 3e-12 0] timesA errorsA
+    lassign [response 50e-9 0.9 -5e-12 0] timesB errorsB
+    set expected [expr {10.0 * (1 - exp(-(149 * 3.2e-9 - 64e-9) / 50e-9))}]
+    list [close_to [step_error_pct $timesA $errorsA $timesB $errorsB 64e-9 40e-12 2] $expected 0.01] \
+        [close_to [step_error_pct $timesA $errorsA $timesB $errorsB 64e-9 40e-12 0] [expr {$expected + 20.0}] 0.01]
+} -result {1 1}
+
+# end_slope and slope_gap_pct
+
+# Ten cycles after a step at 0: flat at level, then from edge bend on falling by fall a cycle
+proc ramp {level fall bend} {
+    set times {}
+    set errors {}
+    for {set k -3} {$k <= 10} {incr k} {
+        lappend times [expr {$k * 3.2e-9}]
+        lappend errors [expr {$level - ($k > $bend ? ($k - $bend) * $fall : 0)}]
+    }
+    return [list $times $errors]
+}
+
+test slope-1 {a fall of 0.5 ps a cycle over the last five edges} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    close_to [end_slope $times $errors 5] [expr {-0.5e-12 / 3.2e-9}] 1e-9
+} -result 1
+
+test slope-2 {a bend before the last edges is not seen} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    lassign [ramp 30e-12 0.5e-12 7] bentTimes bentErrors
+    list [close_to [end_slope $times $errors 6] [expr {-0.5e-12 / 3.2e-9}] 1e-9] \
+        [close_to [end_slope $bentTimes $bentErrors 3] [expr {-0.5e-12 / 3.2e-9}] 1e-9]
+} -result {1 1}
+
+test slope-3 {a count below two fails} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    end_slope $times $errors 1
+} -returnCodes error -match glob -result {end_slope: count must be at least 2*}
+
+test slope-4 {a garbled error fails} -body {
+    lassign [ramp 30e-12 0.5e-12 5] times errors
+    end_slope $times [lreplace $errors end end 1.2e-12x] 5
+} -returnCodes error -match glob -result {end_slope: errors element 13 is not a number*}
+
+test slope-gap-1 {a flat end against 0.5 ps a cycle is 12.5 % of 40 ps over ten cycles, either way} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    lassign [ramp 25e-12 0.5e-12 4] timesB errorsB
+    list [close_to [slope_gap_pct $timesA $errorsA $timesB $errorsB 0 40e-12 5] 12.5 1e-6] \
+        [close_to [slope_gap_pct $timesB $errorsB $timesA $errorsA 0 -40e-12 5] 12.5 1e-6]
+} -result {1 1}
+
+test slope-gap-2 {twice the fall is twice the gap, and equal falls agree} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    lassign [ramp 25e-12 1e-12 4] timesB errorsB
+    lassign [ramp 35e-12 1e-12 2] timesC errorsC
+    list [close_to [slope_gap_pct $timesA $errorsA $timesB $errorsB 0 40e-12 5] 25.0 1e-6] \
+        [close_to [slope_gap_pct $timesB $errorsB $timesC $errorsC 0 40e-12 5] 0.0 1e-6]
+} -result {1 1}
+
+test slope-gap-3 {samples before the step are not counted} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    slope_gap_pct $timesA $errorsA $timesA $errorsA 28.8e-9 40e-12 5
+} -returnCodes error -result {slope_gap_pct: response A has 2 samples after the step, 5 needed}
+
+test slope-gap-4 {a missing error fails} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    slope_gap_pct $timesA $errorsA $timesA [lrange $errorsA 0 end-1] 0 40e-12 5
+} -returnCodes error -result {slope_gap_pct: errors B has 13 values, expected 14}
+
+test slope-gap-5 {a zero step fails} -body {
+    lassign [ramp 20e-12 0 0] timesA errorsA
+    slope_gap_pct $timesA $errorsA $timesA $errorsA 0 0 5
+} -returnCodes error -result {slope_gap_pct: step size is zero}
 
 # worst_of
 

@@ -57,8 +57,10 @@ proc spice::init {} {
     set root [pwd]
     set run [setting SIGNOFF_DIR]
     set lines {}
+    # norefvalue goes too, because wait_run reads the simulated time from ngspice's
+    # "Reference value" lines.
     foreach line [split [read_file [file join [setting SPICE_USERINIT_DIR] .spiceinit]] \n] {
-        if {![string match -nocase "*sourcepath*" $line]} {
+        if {![string match -nocase "*sourcepath*" $line] && ![string match -nocase "*norefvalue*" $line]} {
             lappend lines $line
         }
     }
