@@ -803,14 +803,7 @@ proc pll::sampler_check {result} {
 # ngspice runs at a time. Under signoff every bench already has its core, so the loop bench
 # runs one; make loop can ask for two, and the transistor run then goes beside the rest.
 proc pll::jobs {} {
-    if {![info exists ::env(PLL_JOBS)] || $::env(PLL_JOBS) eq ""} {
-        return 1
-    }
-    set value $::env(PLL_JOBS)
-    if {![string is integer -strict $value] || $value < 1} {
-        error "pll.tcl: PLL_JOBS must be a count of runs, got \"$value\""
-    }
-    return [expr {min($value, 2)}]
+    return [expr {min([job_count], 2)}]
 }
 
 proc pll::start {} {
@@ -1000,13 +993,11 @@ proc pll::loop_mode {} {
     set held [expr {$cells / 2}]
 
     puts "fits: the oscillator at fixed codes, then the pump and PFD, $jobs ngspice run[expr {$jobs > 1 ? "s" : ""}] at a time"
+    lassign [osc_coarse] coarse upper lower
+    set poll { }
     if {$jobs > 1} {
-        lassign [osc_coarse] coarse upper lower
         cycles_begin $coarse $held
         set poll {pll::cycles_advance 0}
-    } else {
-        lassign [coarse_in_turn] coarse upper lower
-        set poll { }
     }
     set osc [osc_band $coarse $upper $lower $poll]
     set pump [pump_fit $poll]
@@ -1074,19 +1065,6 @@ proc pll::loop_mode {} {
     print step_gap_pct [dict get $agreement gap]
     print end_slope_gap_pct [dict get $agreement slope]
     print step_error_pct [dict get $agreement figure]
-}
-
-# First guess of the coarse code as osc_coarse makes it, with its two runs one after the other
-proc pll::coarse_in_turn {} {
-    variable fref
-    variable ratio
-    variable cells
-    set target [expr {$ratio * $fref}]
-    set middle [expr {$cells / 2}]
-    lassign [osc_batch coarse [list [list 32 $middle 0] [list 96 $middle 0]] { }] upper lower
-    set slope [expr {(1.0 / $lower ** 2 - 1.0 / $upper ** 2) / 64}]
-    set coarse [expr {int(round(32 + (1.0 / $target ** 2 - 1.0 / $upper ** 2) / $slope))}]
-    return [list [expr {min(max($coarse, 0), 127)}] $upper $lower]
 }
 
 # The transistor run's free pass, started at the coarse code that the run will hold
