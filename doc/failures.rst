@@ -773,3 +773,39 @@ Model rows through the fine-cell bridges.
   The model bench's transfer and lock runs still drove the fine bank through 80 dac_bridges
   after the logic bench had moved to a count. They use bench/model/loop.sp with the 7-bit count,
   17 s in place of 54 s for a transfer run at typical, with feedback edges within 0.14 ps.
+
+Transistor run's operating point from nodesets.
+  The loop bench's locked transistor pass started from 1686 nodesets of its free pass, which
+  made each Newton iteration about 25 times slower and cost 330 s of operating point at
+  typical. The locked pass now starts at the free pass's own codes and moves to the held fine
+  code 0.1 ns in, and its operating point takes about 13 s.
+
+Settling run at a 20 ps step.
+  The settling run was tried at a 20 ps maximum step with the pre-warp measured on the
+  behavioural oscillator alone. The pre-warp overshot in the real run, and the PFD error settled
+  at -10 ps while it still drifted by 4 ps across the lock window. The step stays at 10 ps, and
+  gear's frequency loss at that step (124 ppm) is now measured at the start of the run and
+  pre-warped, which removed about 5 ps of false static offset from pfd_offset_ps.
+
+Divided-clock count at zero error.
+  Counted between reference edges, an error that crosses zero reads 2 and 0 divided edges in
+  neighbouring cycles, which made the pre-warped typical settling run of f521c25 read as
+  unlocked. The settling run now counts over cycles centred on the reference edges, and a
+  missing edge still fails.
+
+Agreement of two different loops.
+  model_agreement compared a transistor run that held its codes with a model whose integral
+  path moved the fine code, set the model's oscillator to the transistor run's mean open-loop
+  error though that error ramped, and took the largest gap with no baseline. The model's step
+  run now runs on the transistor run's own reference edges, pfd_en and held codes, with the
+  tank's drift as a line fitted to the five cycles before the step, and each run is taken from
+  its own level before the step, with the end slopes compared too. At fast the figure rose from
+  11.9 to 20.29 %, over the specification's 20 %. From the sixth cycle after the step the
+  transistor loop's correction falls 5 mV below the model's. About half of that is ptat's vcm,
+  which swings from +2.35 to -2.40 mV, and the rest is the pump's part falling at larger error
+  (14.0 against 16.5 mV), and the model's filter has neither (loop bench, signoff sim of
+  087488a, schematic against the model).
+
+Settling deck's operating point.
+  A settling deck that drove the fine bank as a count of cells, or that carried a second
+  behavioural oscillator, found no operating point under any option set, so neither is used.
