@@ -63,14 +63,6 @@ proc pll::logic_files {path} {
 
 # Sources
 
-proc pll::bits {value count} {
-    set bits {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend bits [expr {($value >> $index) & 1}]
-    }
-    return $bits
-}
-
 # Register writes, one 24-bit word each: address in bits 21:16, data below. FINE holds the
 # code in 7.8 fixed point.
 proc pll::writes {path coarse fine ctrl} {
@@ -200,18 +192,10 @@ proc pll::last_before {edges time} {
 
 # Oscillator at fixed codes
 
-# Bank codes held by sources at the logic's levels: binary coarse, thermometer fine
 proc pll::code_sources {coarse fine} {
     variable vdd
     variable cells
-    set text ""
-    foreach bit [bits $coarse 7] index {0 1 2 3 4 5 6} {
-        append text "vc$index c$index 0 [expr {$bit ? $vdd : 0}]\n"
-    }
-    for {set index 0} {$index < $cells} {incr index} {
-        append text "vf$index f$index 0 [expr {$index < $fine ? $vdd : 0}]\n"
-    }
-    return $text
+    return [bank_sources $coarse $fine $vdd $cells]
 }
 
 # Codes, vctrl offset from vcm, the run length and the cycles counted from 1.5 ns, for

@@ -52,26 +52,10 @@ namespace eval power {
 
 # Codes
 
-proc power::bits {value count} {
-    set bits {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend bits [expr {($value >> $index) & 1}]
-    }
-    return $bits
-}
-
-# Bank codes held by sources at the logic's levels: binary coarse, thermometer fine
 proc power::code_sources {coarse fine} {
     variable vdd
     variable cells
-    set text ""
-    foreach bit [bits $coarse 7] index {0 1 2 3 4 5 6} {
-        append text "vc$index c$index 0 [expr {$bit ? $vdd : 0}]\n"
-    }
-    for {set index 0} {$index < $cells} {incr index} {
-        append text "vf$index f$index 0 [expr {$index < $fine ? $vdd : 0}]\n"
-    }
-    return $text
+    return [spice::bank_sources $coarse $fine $vdd $cells]
 }
 
 # Oscillator fit
@@ -110,6 +94,7 @@ proc power::fine_preset {low high target} {
     return [expr {$fine_low + ($target - $low) / $kfine}]
 }
 
+# The loop bench's oscillator deck with vctrl at vcm, ten cycles counted from fit_settle
 proc power::osc_run {tag coarse fine} {
     variable here
     variable tmax
@@ -117,10 +102,13 @@ proc power::osc_run {tag coarse fine} {
     variable fit_stop
     set path [folder osc_$tag]
     set text [code_sources $coarse $fine]
-    append text ".param tsettle=$fit_settle\n.tran 1p [off_grid $fit_stop] 0 $tmax\n"
+    append text ".param tune=0\n.tran 1p [off_grid $fit_stop] 0 $tmax\n"
     write_file [file join $path codes.spice] $text
+    set text ".meas tran tb when v(tank)=0 rise=11 td=$fit_settle\n"
+    append text ".meas tran fosc param='10/(tb-ta)'\n"
+    write_file [file join $path count.spice] $text
     puts "power: fit run osc_$tag, oscillator at coarse $coarse fine $fine"
-    set log [ngspice $path [file join $here power osc_fit.sp]]
+    set log [ngspice $path [file join $here loop osc_fit.sp]]
     set frequency [meas $log fosc]
     puts [format "power: osc_%s gives %.5f GHz; %s" $tag [expr {$frequency / 1e9}] [cpu_note $log]]
     return $frequency

@@ -7,7 +7,7 @@ package provide spice 1.0
 namespace eval spice {
     namespace export setting need write_file read_file folder ngspice_start ngspice_finish \
         ngspice meas op_nodesets print cpu_note ngspice_start_options ngspice_finish_options \
-        options_used
+        options_used bank_sources
     variable root
     variable run
     variable parents {oscillator pll}
@@ -87,6 +87,18 @@ proc spice::folder {name} {
     }
     write_file [file join $path parents.spice] $text
     return $path
+}
+
+# Bank codes held by sources at the logic's levels: binary coarse, thermometer fine
+proc spice::bank_sources {coarse fine vdd cells} {
+    set text ""
+    for {set index 0} {$index < 7} {incr index} {
+        append text "vc$index c$index 0 [expr {($coarse >> $index) & 1 ? $vdd : 0}]\n"
+    }
+    for {set index 0} {$index < $cells} {incr index} {
+        append text "vf$index f$index 0 [expr {$index < $fine ? $vdd : 0}]\n"
+    }
+    return $text
 }
 
 # Running ngspice

@@ -54,6 +54,7 @@ btank tank 0 v=v(tp)-v(tn)
 
 .control
 run
+rusage all
 quit
 .endc
 .end
