@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 requirements and the plan. Each finding below was shown by arithmetic or a phase-domain
 model, and the plan was changed before design started. A second review of the plan
 added the cases R1 to R4, and a review of the changes that followed the first loop found
-DR12 to DR17. The last column names the test or run that covers each case, or
-the item of ``signoff/pending`` under which it still waits.
+DR12 to DR17. A review of the benches against their run folders found DR23. The last column
+names the test or run that covers each case, or the item of ``signoff/pending`` under which
+it still waits.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +186,26 @@ the item of ``signoff/pending`` under which it still waits.
      - Stretch row only
      - Lock budget restated at 9.9 us with one re-centre, and the stretch row printed with its figure.
      - Model bench lock_us from a cold start in auto mode at every corner (README).
+   * - DR23
+     - The benches' figures leaned on fits and convenient points. model_agreement compared a
+       transistor run that held its codes with a model whose integral path moved them, from no
+       baseline (11.9 % printed at fast, 19.75 % from each run's own value at the step). The lock
+       row was one AND of two runs. spur took Kvp at coarse 64, outside the codes in use at slow,
+       and read a ripple that had not settled (-51.9 dBc became about -48.9). osc printed fmin
+       and fmax from its additive fit and never simulated the worst-overlap pair. power held its
+       codes and start time as literals and never checked the PFD error it ran at.
+     - Could pass a wrong design
+     - The model's step run holds the transistor run's codes, runs on its reference edges and
+       carries the tank's drift, each run is taken from its own level before the step, and the
+       end slopes are compared too. Each run's part of the lock is printed and held as a row of
+       the project's configuration. spur takes Kvp at the top code in use and reads a settled
+       ripple in two windows. osc prints its simulated ends, runs the worst-overlap pair and the
+       major carries and checks every run against a fit with a coarse-by-fine term. power takes
+       its codes from the corner's fit and fails unless the loop is at rest.
+     - Loop bench at every corner (signoff sim of 087488a, schematic against the model): locked
+       with each part met, agreement 11.42, 7.09 and 20.29 % at typical, slow and fast, the last
+       over the specification's 20 % and listed (pending ``truquad:spec:model_agreement``, with
+       its cause). osc, spur and power benches at their corners (figures in the README).
    * - R1
      - The band search may leave 26 MHz and the fine bank reaches 32 MHz, so a part that
        locks cold keeps only about 6 MHz for drift. Nothing re-centres the fine code as the
