@@ -113,10 +113,14 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 over the corners (`signoff run signoff/truquad.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows that are not met yet are listed, each with its reason, in
 `signoff/pending`, which CI prints. Other targets run one bench outside CI and keep its result:
-`make model` (the model bench at one corner), `make startup` (the cold start of the always-on
+`make model` (the model bench at one corner), `make osc` (the oscillator bench at one corner), `make startup` (the cold start of the always-on
 path), `make sampler` (bbpd's decision point), `make window` (the phase window's edges),
 `make review` (the DR1 and DR2 model runs), `make review-r3` (the model with the sampler skewed),
 `make review-dr8`, `make logic-sweep` (the band search around the model) and `make synth`.
+Under `signoff run` every bench runs one ngspice at a time, because signoff already runs the
+benches side by side. The make targets print each run as it starts and its progress every
+minute, and may run more at once: `PLL_JOBS=2 make loop`, `MODEL_JOBS=4 make model` (the
+default for that target), `OSC_JOBS=4 make osc`, and `LOGIC_JOBS`, `SPUR_JOBS` likewise.
 
 ## CPU time
 
@@ -156,7 +160,7 @@ failures](doc/failures.rst).
 | `circuits/` | one SPICE subcircuit a block, and the parents `oscillator` and `pll` |
 | `rtl/` | pll_ctrl in SystemVerilog: sequencer, Gray counter, count windows, lock detector, integral path and registers |
 | `model/` | the behavioural loop (Verilog-A oscillator and filter, the co-simulation wrapper of pll_ctrl) and the noise budget in Python |
-| `bench/` | one script or deck a bench (`osc.tcl`, `pll.tcl` for model and loop, `spur.tcl`, `power.sp`, `logic.tcl`), their decks in folders of the same names, block testbenches under `bench/blocks/`, shared Tcl under `bench/lib/` |
+| `bench/` | one script or deck a bench (`osc.tcl`, `pll.tcl` for model and loop, `spur.tcl`, `power.tcl`, `logic.tcl`), their decks in folders of the same names, block testbenches under `bench/blocks/`, shared Tcl under `bench/lib/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the noise budget and pll_ctrl, with their inputs under `tests/cases/` |
 | `doc/` | block interfaces, registers, the noise budget, the design review and the design failures |
