@@ -5,7 +5,8 @@ package require measure 1.0
 package provide spur 1.0
 
 namespace eval spur {
-    namespace export fundamental sideband_dbc worst reset_pulses mismatch_pct
+    namespace export fundamental sideband_dbc worst reset_pulses mismatch_pct trap_frequency \
+        coarse_for fine_for mean_drift spread_pct
 }
 
 proc spur::positive {caller name value} {
@@ -158,4 +159,91 @@ proc spur::mismatch_pct {up down} {
     positive mismatch_pct "up current" $up
     positive mismatch_pct "down current" $down
     return [expr {200.0 * ($up - $down) / ($up + $down)}]
+}
+
+# Oscillator code search
+
+# Trapezoidal integration runs an LC tank slow: at a fixed step h it turns omega into
+# (2/h) atan(omega h / 2). This undoes that for a frequency counted in a run whose steps were
+# all h.
+proc spur::trap_frequency {frequency step} {
+    positive trap_frequency frequency $frequency
+    positive trap_frequency step $step
+    set pi [expr {acos(-1)}]
+    if {$frequency * $step >= 0.25} {
+        error "trap_frequency: [format %.4g $frequency] Hz at a [format %.4g $step] s step is under 4 steps a cycle"
+    }
+    return [expr {tan($pi * $frequency * $step) / ($pi * $step)}]
+}
+
+# Coarse code at which the frequency reaches target, from two codes' frequencies at the same
+# fine code. The bank adds capacitance in proportion to the code, so 1/f^2 is straight in it.
+proc spur::coarse_for {codeA frequencyA codeB frequencyB target} {
+    foreach name {codeA codeB} {
+        measure::check_number coarse_for $name [set $name]
+    }
+    foreach name {frequencyA frequencyB target} {
+        positive coarse_for $name [set $name]
+    }
+    if {$codeA == $codeB || $frequencyA == $frequencyB} {
+        error "coarse_for: codes $codeA and $codeB give no slope at [format %.6g $frequencyA] and [format %.6g $frequencyB] Hz"
+    }
+    set slope [expr {(1.0 / $frequencyB ** 2 - 1.0 / $frequencyA ** 2) / ($codeB - $codeA)}]
+    return [expr {$codeA + (1.0 / $target ** 2 - 1.0 / $frequencyA ** 2) / $slope}]
+}
+
+# Fine code nearest target, from tries {fine frequency} at one coarse code. Each cell switched
+# on lowers the frequency. The slope comes from the last two tries at different codes, or from
+# step (Hz a cell) while there is only one.
+proc spur::fine_for {tried target step} {
+    positive fine_for target $target
+    positive fine_for step $step
+    if {[catch {llength $tried} count] || $count == 0} {
+        error "fine_for: no tries"
+    }
+    foreach try $tried {
+        if {[catch {llength $try} size] || $size != 2} {
+            error "fine_for: \"$try\" is not a fine code and a frequency"
+        }
+        measure::check_number fine_for "fine code" [lindex $try 0]
+        positive fine_for frequency [lindex $try 1]
+    }
+    lassign [lindex $tried end] fine frequency
+    set slope [expr {-$step}]
+    foreach try [lreverse [lrange $tried 0 end-1]] {
+        lassign $try other otherFrequency
+        if {$other != $fine} {
+            set slope [expr {($frequency - $otherFrequency) / ($fine - $other)}]
+            break
+        }
+    }
+    if {$slope >= 0} {
+        error "fine_for: the frequency does not fall as fine cells switch on ([format %.4g $slope] Hz a cell)"
+    }
+    return [expr {int(round($fine + ($target - $frequency) / $slope))}]
+}
+
+# Settling of the ripple
+
+# Largest change between consecutive cycle means
+proc spur::mean_drift {means} {
+    if {[catch {llength $means} count]} {
+        error "mean_drift: means is not a list"
+    }
+    measure::check_values mean_drift means $means $count
+    if {$count < 2} {
+        error "mean_drift: $count cycle means, at least 2 needed"
+    }
+    set largest 0.0
+    foreach before [lrange $means 0 end-1] after [lrange $means 1 end] {
+        set largest [expr {max($largest, abs($after - $before))}]
+    }
+    return $largest
+}
+
+# How far apart two window figures are, in percent of the smaller
+proc spur::spread_pct {first second} {
+    positive spread_pct "first window" $first
+    positive spread_pct "second window" $second
+    return [expr {100.0 * abs($first - $second) / min($first, $second)}]
 }
