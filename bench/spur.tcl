@@ -15,44 +15,66 @@ namespace eval bench {
     # sampler skews: how late the feedback edge reaches the PFD, from the PFD's zero
     variable skews {-10e-12 10e-12}
 
-    # reference cycles before the Fourier window, and in it
-    variable settle 6
+    # The ripple is read in the last two windows of window cycles of a run of cycles. The cycle
+    # mean of vctrl must move less than max_drift a cycle over the windows and the cycle before
+    # them, or the run is made once more at twice the length, and the windows must agree within
+    # max_spread_pct. At typical the -10 ps run met the drift after 20 cycles and +10 ps after 14.
+    variable cycles 20
     variable window 2
+    variable max_drift 0.1e-3
+    variable max_spread_pct 5.0
 
-    # maximum steps: the pump runs, and the oscillator, whose frequency is measured
-    # At 10 ps the -10 ps end of the sweep stopped on a time step too small, and its rerun at 5 ps
-    # reached the PFD 1.4 ps from where the short runs at 10 ps had put it, so every pump run
-    # takes 5 ps.
-    variable tmax 5e-12
+    # Maximum steps of the pump runs, and of the oscillator, whose frequency is measured. At
+    # 10 ps the ripple at a given skew at the PFD came within 0.3 % of runs at 5 ps, and the pump
+    # currents within 0.01 %. A run that stops on a timestep too small is made again at half
+    # the step.
+    variable tmax 10e-12
     variable tmax_osc 2e-12
 
-    # oscillator at a mid code, vctrl either side of vcm
-    variable coarse 64
+    # Kvp is taken at the top of the range, where it is largest (it grows as f^3), at the coarse
+    # and fine codes that land within landing of it. The first fine guess takes a nominal step,
+    # scaled as f^3 from 10 GHz.
+    variable top 10.25e9
+    variable landing 5e6
+    variable search_codes {32 96}
+    variable cells 80
+    variable nominal_step 1.25e6
     variable tunes {-0.05 0.05}
+
+    # Cycles counted for a frequency: Kvp is a difference of two counts, so it takes more
+    variable search_cycles 4
+    variable kvp_cycles 12
 
     # vctrl held from vcm for the pump currents
     variable holds {-0.1 0.1}
 
-    # first reference edge, a first guess of how far the feedback source must lag it, and the
-    # short runs that may be spent to put each skew within tolerance at the PFD
+    # First reference edge, a first guess of how far the feedback source must lag it, and the
+    # short runs that may be spent to put each skew within tolerance at the PFD. The skew at the
+    # PFD grew by 0.25 to 0.35 ps from the first cycle to the settled ones at typical, at either
+    # sign, so the short runs aim that much below each skew.
     variable first 2e-9
     variable guess 13e-12
     variable tries 6
     variable tolerance 0.3e-12
+    variable growth 0.3e-12
+
+    # Operating-point options, tried in turn: gmin stepping at once, which takes a third of
+    # the iterations here, then ngspice's own order
+    variable op_settings {noopiter {}}
 
     # ngspice runs at a time, and the pool's state
-    variable jobs 4
+    variable jobs 1
     variable waiting {}
     variable running {}
     variable logs {}
-    variable nodesets ""
     variable stopped 0.0
+    variable pump_current {}
 }
 
 # Runs
 
-# A pool of runs, at most jobs at a time. Runs finish in the order they were added, so a run
-# that waits on another's result is added only once that result is in.
+# A pool of runs, at most jobs at a time, each {path deck what}. Runs finish in the order they
+# were added, so a run that waits on another's result is added only once that result is in.
 proc bench::add {runs} {
     variable waiting
     lappend waiting {*}$runs
@@ -63,9 +85,12 @@ proc bench::fill {} {
     variable jobs
     variable waiting
     variable running
+    variable op_settings
     while {[llength $waiting] && [llength $running] < $jobs} {
-        lappend running [spice::ngspice_start {*}[lindex $waiting 0]]
+        lassign [lindex $waiting 0] path deck what
         set waiting [lrange $waiting 1 end]
+        puts "spur: run [file tail $path] starts: $what"
+        lappend running [spice::ngspice_start_options $path $deck $op_settings]
     }
 }
 
@@ -84,11 +109,12 @@ proc bench::finish {path} {
     return [dict get $logs $path]
 }
 
-# A pump run that stops on a timestep too small is made once more at half the step, and says so.
+# A run that stops on a timestep too small is made once more at half the step, and says so.
 proc bench::finish_job {job} {
     variable tmax
     variable stopped
-    if {![catch {spice::ngspice_finish $job} log]} {
+    variable op_settings
+    if {![catch {spice::ngspice_finish_options $job} log]} {
         return $log
     }
     set path [lindex $job 1]
@@ -101,7 +127,7 @@ proc bench::finish_job {job} {
     if {$shorter eq $text} {
         error $log
     }
-    puts "spur.tcl: $path stopped on a timestep too small at a [expr {$tmax * 1e12}] ps step; run again at [expr {$tmax * 0.5e12}] ps"
+    puts "spur: run [file tail $path] stopped on a timestep too small at a [expr {$tmax * 1e12}] ps step; run again at [expr {$tmax * 0.5e12}] ps"
     spice::write_file $edges $shorter
 
     # the stopped run's time still counts
@@ -110,7 +136,7 @@ proc bench::finish_job {job} {
     if {[regexp -line {Total analysis time \(seconds\) = (\S+)} [spice::read_file $stoppedLog] -> time]} {
         set stopped [expr {$stopped + $time}]
     }
-    return [spice::ngspice_finish [spice::ngspice_start $path [file join $path deck.sp]]]
+    return [spice::ngspice_finish_options [spice::ngspice_start_options $path [file join $path deck.sp] $op_settings]]
 }
 
 proc bench::total_cpu {} {
@@ -145,35 +171,80 @@ proc bench::falling {waves name} {
     return [measure::crossings [dict get $waves time] [dict get $waves $name] [expr {$vdd / 2}] fall]
 }
 
+proc bench::ps {seconds} {
+    format %+.2f [expr {$seconds * 1e12}]
+}
+
 # Reference path, PFD and pump
 
-# The reference's rising edges fall at first + k / fref, and the feedback source's at lag after them.
-proc bench::ripple_folder {name lag cycles {load varactor}} {
+# The reference's rising edges fall at first + k / fref, and the feedback source's at lag
+# after them. A long run measures the mean of vctrl over each reference cycle from the one
+# before the windows on.
+proc bench::ripple_folder {name skew lag cycles {long 0}} {
     variable decks
     variable fref
     variable first
     variable tmax
-    variable nodesets
+    variable vcc
+    variable window
     set path [spice::folder $name]
     set period [expr {1.0 / $fref}]
-    set tstop [expr {$first + ($cycles - 0.5) * $period}]
-    spice::write_file [file join $path edges.spice] \
-        ".param period=$period tref=$first tfb=[expr {$first + $lag}]\n.tran 1p $tstop 0 $tmax\n"
-    spice::write_file [file join $path nodesets.spice] $nodesets
-    spice::write_file [file join $path load.spice] \
-        [expr {$load eq "varactor" ? "xvar vcc vcc vctrl vvar 0 varactor\n" : ""}]
-    return [list $path [file join $decks ripple.sp]]
+    set tstop [expr {$first + $cycles * $period}]
+    set text ".param period=$period tref=$first tfb=[expr {$first + $lag}] ipre=[prebias $skew]\n"
+    append text ".tran 1p $tstop 0 $tmax\n"
+    append text [edge_guide $tstop]
+    if {$long} {
+        for {set cycle [expr {$cycles - 2 * $window - 1}]} {$cycle < $cycles} {incr cycle} {
+            append text ".meas tran mean$cycle avg v(vctrl) from=[expr {$first + $cycle * $period}] to=[expr {$first + ($cycle + 1) * $period}]\n"
+        }
+    }
+    spice::write_file [file join $path edges.spice] $text
+
+    # The sampler's output latch starts as it will stay at this skew (low while the feedback
+    # edge comes late), so it does not flip at the first edge.
+    set low [expr {$vcc - 0.39}]
+    lassign [expr {$skew > 0 ? [list $low $vcc] : [list $vcc $low]}] bbp bbn
+    spice::write_file [file join $path nodesets.spice] ".nodeset v(bbp)=$bbp v(bbn)=$bbn\n"
+
+    set what [format "reference path, PFD and pump at %s ps of lag, %g cycles" [ps $lag] $cycles]
+    return [list $path [file join $decks ripple.sp] $what]
 }
 
-# At fast the operating point of the whole deck fails in ptat's core npn13G2, while the deck
-# without the varactor converges, so every run starts from that solution's node voltages.
-proc bench::operating_point {} {
-    variable nodesets
-    variable guess
-    set nodesets ""
-    set run [ripple_folder start $guess 0 none]
-    add [list $run]
-    set nodesets [spice::op_nodesets [finish [lindex $run 0]] {vcc vdd bias_en}]
+# The sampler decides at every rising reference edge, and at -10 ps of skew its zero lies near
+# the feedback edge, so it resolves slowly. There runs at 10 ps steps stopped on a timestep too
+# small in the sampler, ptat's core or ref_rx's tail, in the first cycle or a later one, and
+# the skew at the PFD moved by up to 2 ps with the step pattern about the edge. Breakpoints
+# every 5 ps from 20 ps before to 200 ps after each rising edge, from a source on a node of its
+# own, keep the steps there at 1 to 4 ps.
+proc bench::edge_guide {stop} {
+    variable first
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set corners {}
+    for {set cycle 0} {$first + $cycle * $period < $stop} {incr cycle} {
+        for {set index -4} {$index < 40} {incr index} {
+            set time [expr {$first + $cycle * $period + $index * 5e-12}]
+            if {$time < $stop} {
+                lappend corners "[format %.6e $time] [expr {$index % 2 ? 1e-3 : 0}]"
+            }
+        }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $corners]} {incr index 8} {
+        lappend lines "+ [join [lrange $corners $index [expr {$index + 7}]]]"
+    }
+    return "vguide guide 0 pwl(\n[join $lines \n])\nrguide guide 0 1k\n"
+}
+
+# The pump's mean current at a skew, Ip skew fref, for the bench source that holds it before
+# the first edge
+proc bench::prebias {skew} {
+    variable pump_current
+    variable fref
+    if {$pump_current eq ""} {
+        error "spur.tcl: the pump runs must end before the ripple runs are written"
+    }
+    return [expr {$pump_current * $skew * $fref}]
 }
 
 # How late the feedback edge reaches the PFD in the first cycle of a short run
@@ -193,15 +264,17 @@ proc bench::lags {skews beside} {
     variable guess
     variable tries
     variable tolerance
+    variable growth
     set count [llength $skews]
-    set lags [lmap skew $skews {expr {$guess + $skew}}]
+    set aims [lmap skew $skews {expr {$skew - $growth}}]
+    set lags [lmap aim $aims {expr {$guess + $aim}}]
     set found [lrepeat $count {}]
     set history [lrepeat $count {}]
     for {set round 0} {$round < $tries} {incr round} {
         set runs {}
         foreach lag $lags index [lsearch -all $skews *] done $found {
             if {$done eq ""} {
-                lappend runs [list $index [ripple_folder zero_${index}_$round $lag 0.7]]
+                lappend runs [list $index [ripple_folder zero_${index}_$round [lindex $skews $index] $lag 0.2]]
             }
         }
         if {[llength $runs] == 0} {
@@ -213,22 +286,23 @@ proc bench::lags {skews beside} {
         }
         foreach run $runs {
             lassign $run index folder
-            set skew [lindex $skews $index]
+            set aim [lindex $aims $index]
             set lag [lindex $lags $index]
             set measured [first_skew [lindex $folder 0]]
+            puts "spur: run [file tail [lindex $folder 0]] reaches the PFD at [ps $measured] ps in its first cycle, aiming at [ps $aim] ps"
             lset history $index end+1 [list $lag $measured]
-            if {abs($measured - $skew) <= $tolerance} {
+            if {abs($measured - $aim) <= $tolerance} {
                 lset found $index $lag
                 continue
             }
-            lset lags $index [next_lag [lindex $history $index] $skew]
+            lset lags $index [next_lag [lindex $history $index] $aim]
         }
     }
 
-    # Where none landed within tolerance, the closest try that reached the skew is kept, so the
+    # Where none landed within tolerance, the closest try that reached the aim is kept, so the
     # sweep never ends short of its range.
     set result {}
-    foreach done $found tried $history skew $skews {
+    foreach done $found tried $history aim $aims {
         if {$done ne ""} {
             lappend result $done
             continue
@@ -236,13 +310,13 @@ proc bench::lags {skews beside} {
         set reached {}
         foreach try $tried {
             lassign $try lag measured
-            set miss [expr {abs($measured - $skew)}]
-            if {abs($measured) >= abs($skew) - $tolerance && $measured * $skew > 0} {
+            set miss [expr {abs($measured - $aim)}]
+            if {abs($measured) >= abs($aim) - $tolerance && $measured * $aim > 0} {
                 lappend reached [list $miss $lag]
             }
         }
         if {[llength $reached] == 0} {
-            set reached [lmap try $tried {list [expr {abs([lindex $try 1] - $skew)}] [lindex $try 0]}]
+            set reached [lmap try $tried {list [expr {abs([lindex $try 1] - $aim)}] [lindex $try 0]}]
         }
         lappend result [lindex [lsort -real -index 0 $reached] 0 1]
     }
@@ -280,31 +354,42 @@ proc bench::next_lag {tried target} {
     return [expr {$lag + ($target - $measured) / $slope}]
 }
 
-# Ripple, skew and reset pulse of a sweep run over its last window cycles
-proc bench::ripple_of {path} {
+# Ripple in the last two windows of a run of cycles, the cycle means' largest move over them
+# and the cycle before, and the skew and reset pulse at the end
+proc bench::ripple_of {path log cycles} {
     variable fref
     variable window
+    variable first
+    if {![string is integer -strict $cycles] || $cycles <= 2 * $window} {
+        error "spur.tcl: a run of \"$cycles\" cycles holds no two windows of $window and a cycle before them"
+    }
+    set settle [expr {$cycles - 2 * $window}]
     set waves [waves $path]
     set period [expr {1.0 / $fref}]
-    set stop [lindex [dict get $waves time] end]
-    set start [expr {$stop - $window * $period}]
-
     set times [dict get $waves time]
     set vctrl [dict get $waves v(vctrl)]
-    set amplitude [spur::fundamental $times $vctrl $fref $start $window]
-    set before [spur::fundamental $times $vctrl $fref [expr {$start - $period}] $window]
+    set amplitudes {}
+    foreach index {0 1} {
+        set start [expr {$first + ($settle + $index * $window) * $period}]
+        lappend amplitudes [spur::fundamental $times $vctrl $fref $start $window]
+    }
+    set means {}
+    for {set cycle [expr {$settle - 1}]} {$cycle < $cycles} {incr cycle} {
+        lappend means [spice::meas $log mean$cycle]
+    }
 
     set kept {}
     foreach edge [rising $waves v(clk_ref)] {
-        if {$edge >= $start - $period} {
+        if {$edge >= $first + ($settle + $window) * $period} {
             lappend kept $edge
         }
     }
     set pairs [measure::phase_errors $kept [rising $waves v(clk_fb)]]
     set pulses [spur::reset_pulses [rising $waves v(up)] [falling $waves v(up)] \
         [rising $waves v(dn)] [falling $waves v(dn)]]
-    return [dict create amplitude $amplitude before $before skew [lindex $pairs end 1] \
-        reset [lindex $pulses end]]
+    return [dict create windows $amplitudes amplitude [tcl::mathfunc::max {*}$amplitudes] \
+        spread [spur::spread_pct {*}$amplitudes] drift [spur::mean_drift $means] \
+        skew [lindex $pairs end 1] reset [lindex $pulses end] settle $settle]
 }
 
 # Oscillator gain
@@ -320,60 +405,110 @@ proc bench::oscillator_ports {} {
     return $ports
 }
 
-proc bench::code_sources {coarse tune} {
+# Binary coarse code, thermometer fine code (the lowest fine cells on)
+proc bench::code_sources {coarse fine tune cycles} {
     variable vdd
     variable tmax_osc
+    variable cells
     set ports [oscillator_ports]
-    set fine [lsearch -all -inline -regexp $ports {^f[0-9]+$}]
-    set cells [llength $fine]
-    if {$cells == 0 || [lsearch -regexp $ports {^c6$}] < 0} {
-        error "spur.tcl: the oscillator's ports hold no bank codes: $ports"
+    set finePorts [lsearch -all -inline -regexp $ports {^f[0-9]+$}]
+    if {[llength $finePorts] != $cells || [lsearch -regexp $ports {^c6$}] < 0} {
+        error "spur.tcl: the oscillator's ports hold no 7-bit coarse code and $cells fine cells: $ports"
     }
     set text ""
     foreach index {0 1 2 3 4 5 6} {
         append text "vc$index c$index 0 [expr {($coarse >> $index) & 1 ? $vdd : 0}]\n"
     }
-
-    # mid-scale: the lower half of the fine cells on
-    foreach port $fine {
-        set index [string range $port 1 end]
-        append text "v$port $port 0 [expr {$index < $cells / 2 ? $vdd : 0}]\n"
+    foreach port $finePorts {
+        append text "v$port $port 0 [expr {[string range $port 1 end] < $fine ? $vdd : 0}]\n"
     }
     set nodes [lmap port $ports {expr {$port eq "gnd" ? 0 : $port eq "ib" ? "ib_vco" : $port}}]
     append text "xosc [join $nodes] oscillator\n"
-    append text ".param tune=$tune\n.tran 1p 2.6n 0 $tmax_osc\n"
+    append text ".param tune=$tune\n.tran 1p [osc_stop $cycles] 0 $tmax_osc\n"
+
+    # The tank's frequency settles within 0.3 MHz by 1.2 ns, so the count starts there.
+    append text ".meas tran ta when v(tank)=0 rise=1 td=1.2n\n"
+    append text ".meas tran tb when v(tank)=0 rise=[expr {$cycles + 1}] td=1.2n\n"
+    append text ".meas tran fosc param='$cycles/(tb-ta)'\n"
     return $text
 }
 
-proc bench::kvp_runs {} {
+# Run length for a count of cycles, with room for periods up to 0.11 ns
+proc bench::osc_stop {cycles} {
+    expr {1.2e-9 + ($cycles + 1) * 0.11e-9}
+}
+
+proc bench::osc_run {name coarse fine tune cycles} {
     variable decks
-    variable coarse
+    set path [spice::folder $name]
+    spice::write_file [file join $path codes.spice] [code_sources $coarse $fine $tune $cycles]
+    set what [format "oscillator at coarse %d, fine %d, vctrl %+g V from vcm, %d cycles counted" $coarse $fine $tune $cycles]
+    return [list $path [file join $decks kvp.sp] $what $cycles]
+}
+
+# Counted frequency of an oscillator run's log, with the step's slowing undone. Every step of
+# the run must have been the maximum one, or the correction would not hold.
+proc bench::counted_frequency {log cycles} {
+    variable tmax_osc
+    if {![regexp -line {Accepted timepoints = (\d+)} $log -> points]} {
+        error "spur.tcl: the oscillator run's log gives no time points"
+    }
+    set stop [osc_stop $cycles]
+    if {$points > 1.02 * $stop / $tmax_osc + 20} {
+        error "spur.tcl: the oscillator run took $points time points over [expr {$stop * 1e9}] ns, so not every step was [expr {$tmax_osc * 1e12}] ps"
+    }
+    return [spur::trap_frequency [spice::meas $log fosc] $tmax_osc]
+}
+
+proc bench::osc_frequency {run} {
+    lassign $run path - - cycles
+    return [counted_frequency [finish $path] $cycles]
+}
+
+# Coarse code for the top of the range, from a straight 1/f^2 through two codes at mid-scale
+proc bench::top_coarse {runs} {
+    variable search_codes
+    variable top
+    lassign [lmap run $runs {osc_frequency $run}] upper lower
+    set coarse [expr {int(round([spur::coarse_for [lindex $search_codes 0] $upper \
+        [lindex $search_codes 1] $lower $top]))}]
+    puts "spur: oscillator at mid-scale [format %.4f [expr {$upper / 1e9}]] GHz at coarse [lindex $search_codes 0], [format %.4f [expr {$lower / 1e9}]] GHz at coarse [lindex $search_codes 1]"
+    return [expr {min(max($coarse, 0), 127)}]
+}
+
+# The pair of runs about vcm at one code, and from them Kvp and the frequency at vcm
+proc bench::kvp_pair {coarse fine attempt} {
     variable tunes
+    variable kvp_cycles
     set runs {}
     foreach tune $tunes index {0 1} {
-        set path [spice::folder kvp_$index]
-        spice::write_file [file join $path codes.spice] [code_sources $coarse $tune]
-        lappend runs [list $path [file join $decks kvp.sp]]
+        lappend runs [osc_run kvp_${attempt}_$index $coarse $fine $tune $kvp_cycles]
     }
     return $runs
 }
 
+proc bench::kvp_of {runs} {
+    variable tunes
+    lassign [lmap run $runs {osc_frequency $run}] low high
+    lassign $tunes tuneLow tuneHigh
+    set kvp [expr {($high - $low) / ($tuneHigh - $tuneLow)}]
+    if {$kvp <= 0} {
+        error "spur.tcl: the oscillator's gain is [format %.4g $kvp] Hz/V, not positive"
+    }
+    return [dict create kvp $kvp low $low high $high middle [expr {($low + $high) / 2}]]
+}
+
 # Pump currents with vctrl held
 
-# At fast, with vvar's CTAT replica, ptat's core finds no operating point in the pump deck
-# either, so the pump runs start ptat from the start run's node voltages where there is one.
 proc bench::pump_runs {} {
     variable decks
     variable holds
     variable tmax
-    variable nodesets
-    set ptat [join [lsearch -all -inline -glob [split $nodesets \n] {.nodeset v(xptat.*}] \n]
     set runs {}
     foreach hold $holds index {0 1} {
         set path [spice::folder pump_$index]
         spice::write_file [file join $path hold.spice] ".param hold=$hold\n.tran 1p 16.5n 0 $tmax\n"
-        spice::write_file [file join $path nodesets.spice] "$ptat\n"
-        lappend runs [list $path [file join $decks pump.sp]]
+        lappend runs [list $path [file join $decks pump.sp] "pump currents with vctrl held $hold V from vcm"]
     }
     return $runs
 }
@@ -406,70 +541,134 @@ proc bench::skew_missed {skew reached} {
     expr {abs($reached) < abs($skew) - 0.5e-12 || abs($reached - $skew) > 1.5e-12 || $reached * $skew < 0}
 }
 
+# The top of the range: a coarse code from two codes at mid-scale, the fine code from a run at
+# that coarse code, then Kvp from a pair about vcm, which must land within landing of the top.
+# One more pair may be spent, its fine code from the two frequencies at that coarse code.
+proc bench::top_kvp {searches} {
+    variable search_cycles
+    variable top
+    variable landing
+    variable cells
+    variable nominal_step
+    set coarse [top_coarse $searches]
+    set middle [expr {$cells / 2}]
+    set probe [osc_run osc_top $coarse $middle 0 $search_cycles]
+    add [list $probe]
+    set tried [list [list $middle [osc_frequency $probe]]]
+    set step [expr {$nominal_step * ($top / 10e9) ** 3}]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set fine [spur::fine_for $tried $top $step]
+        if {$fine < 0 || $fine > $cells} {
+            error "spur.tcl: coarse code $coarse reaches [expr {$top / 1e9}] GHz only at fine code $fine, outside 0 to $cells"
+        }
+        set pair [kvp_pair $coarse $fine $attempt]
+        add $pair
+        set result [kvp_of $pair]
+        set miss [expr {[dict get $result middle] - $top}]
+        puts "spur: oscillator at coarse $coarse, fine $fine: [format %.4f [expr {[dict get $result low] / 1e9}]] and [format %.4f [expr {[dict get $result high] / 1e9}]] GHz, [format %+.2f [expr {$miss / 1e6}]] MHz from the top at vcm, Kvp [format %.1f [expr {[dict get $result kvp] / 1e6}]] MHz/V"
+        if {abs($miss) <= $landing} {
+            return [dict merge $result [dict create coarse $coarse fine $fine]]
+        }
+        lappend tried [list $fine [dict get $result middle]]
+    }
+    error "spur.tcl: no fine code at coarse $coarse came within [expr {$landing / 1e6}] MHz of [expr {$top / 1e9}] GHz"
+}
+
+# A ripple run at one skew, made once more at twice the length while the cycle mean still
+# moves. It must have settled, and its windows must agree.
+proc bench::settled_ripple {name skew lag} {
+    variable cycles
+    variable max_drift
+    variable max_spread_pct
+    set length $cycles
+    foreach attempt {0 1} {
+        set folder [expr {$attempt ? "${name}_longer" : $name}]
+        set run [ripple_folder $folder $skew $lag $length 1]
+        add [list $run]
+        set log [finish [lindex $run 0]]
+        set result [ripple_of [lindex $run 0] $log $length]
+        dict set result log $log
+        if {[dict get $result drift] < $max_drift || $attempt} {
+            break
+        }
+        puts "spur: run $folder: the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle at its end; run again with [expr {2 * $length}] cycles"
+        set length [expr {2 * $length}]
+    }
+    if {[dict get $result drift] >= $max_drift} {
+        error "spur.tcl: at [ps $skew] ps of skew the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle after $length cycles"
+    }
+    if {[dict get $result spread] > $max_spread_pct} {
+        error "spur.tcl: at [ps $skew] ps of skew the ripple's two windows, [join [lmap value [dict get $result windows] {format %.3f [expr {$value * 1e3}]}] " and "] mV, are [format %.1f [dict get $result spread]] % apart"
+    }
+    return $result
+}
+
 proc bench::spur_mode {} {
+    variable search_cycles
     variable skews
-    variable settle
     variable window
     variable fref
     variable tunes
     variable holds
-    variable guess
+    variable search_codes
+    variable cells
+    variable pump_current
 
-    # the oscillator and pump runs go on beside the short runs and the sweep
-    operating_point
-    set side [concat [kvp_runs] [pump_runs]]
-    set lags [lags $skews $side]
-    set runs [lmap lag $lags index [lsearch -all $skews *] {
-        ripple_folder ripple_$index $lag [expr {$settle + $window + 0.5}]
-    }]
-    add $runs
-    set logs [lmap run $runs {finish [lindex $run 0]}]
-    set sideLogs [lmap run $side {finish [lindex $run 0]}]
-
-    set frequencies [lmap log [lrange $sideLogs 0 1] {spice::meas $log fosc}]
-    set kvp [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / ([lindex $tunes 1] - [lindex $tunes 0])}]
-    if {$kvp <= 0} {
-        error "spur.tcl: the oscillator's gain is [format %.4g $kvp] Hz/V, not positive"
+    # pumps first, since their current sets the ripple runs' start, then the code search
+    set pumpRuns [pump_runs]
+    set searches [lmap code $search_codes {osc_run osc_search_$code $code [expr {$cells / 2}] 0 $search_cycles}]
+    add [concat $pumpRuns $searches]
+    set pumps [lmap run $pumpRuns {pump_of [finish [lindex $run 0]]}]
+    set currents {}
+    foreach pump $pumps {
+        lappend currents [dict get $pump up] [dict get $pump down]
     }
-    set pumps [lmap log [lrange $sideLogs 2 3] {pump_of $log}]
+    set pump_current [expr {[tcl::mathop::+ {*}$currents] / [llength $currents]}]
+
+    set lags [lags $skews {}]
+    set oscillator [top_kvp $searches]
+    set kvp [dict get $oscillator kvp]
 
     set cases {}
-    foreach run $runs skew $skews log $logs lag $lags index [lsearch -all $skews *] {
-        set result [ripple_of [lindex $run 0]]
+    foreach skew $skews lag $lags index [lsearch -all $skews *] {
+        set result [settled_ripple ripple_$index $skew $lag]
 
         # The long run's kickback can leave its skew off the short runs' by more than they
         # allow, so such a run is made once more with its lag moved by the miss.
         set reached [dict get $result skew]
         if {[skew_missed $skew $reached]} {
-            puts "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {$reached * 1e12}]] ps; run again with the lag moved by the miss"
-            set run [ripple_folder ripple_${index}_again [expr {$lag + $skew - $reached}] [expr {$settle + $window + 0.5}]]
-            add [list $run]
-            set log [finish [lindex $run 0]]
-            set result [ripple_of [lindex $run 0]]
+            puts "spur: the run for [ps $skew] ps of skew reaches the PFD at [ps $reached] ps; run again with the lag moved by the miss"
+            set result [settled_ripple ripple_${index}_again $skew [expr {$lag + $skew - $reached}]]
         }
         set dbc [spur::sideband_dbc $kvp [dict get $result amplitude] $fref]
         dict set result dbc $dbc
         dict set results $skew $result
         lappend cases [list $skew $dbc]
-        puts "spur: skew [format %+.1f [expr {$skew * 1e12}]] ps (at the PFD [format %+.2f [expr {[dict get $result skew] * 1e12}]] ps), ripple [format %.3f [expr {[dict get $result amplitude] * 1e3}]] mV at fref ([format %.3f [expr {[dict get $result before] * 1e3}]] mV a cycle before), [format %.2f $dbc] dBc, reset pulse [format %.3f [expr {[dict get $result reset] * 1e9}]] ns; [spice::cpu_note $log]"
+        lassign [dict get $result windows] early late
+        set cycles [dict get $result settle]
+        puts "spur: skew [ps $skew] ps (at the PFD [ps [dict get $result skew]] ps): ripple at fref [format %.3f [expr {$early * 1e3}]] mV in cycles $cycles to [expr {$cycles + $window - 1}] and [format %.3f [expr {$late * 1e3}]] mV in the next $window ([format %.1f [dict get $result spread]] % apart), cycle mean moving at most [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle, [format %.2f $dbc] dBc, reset pulse [format %.3f [expr {[dict get $result reset] * 1e9}]] ns; [spice::cpu_note [dict get $result log]]"
         set reached [dict get $result skew]
         if {[skew_missed $skew $reached]} {
-            error "spur.tcl: the run for [format %.1f [expr {$skew * 1e12}]] ps of skew reaches the PFD at [format %.2f [expr {$reached * 1e12}]] ps"
+            error "spur.tcl: the run for [ps $skew] ps of skew reaches the PFD at [ps $reached] ps"
         }
     }
     lassign [spur::worst $cases] worstSkew worst
-    puts "spur: oscillator [format %.5g [lindex $frequencies 0]] and [format %.5g [lindex $frequencies 1]] Hz at vcm [format %+g [lindex $tunes 0]] and [format %+g [lindex $tunes 1]] V"
     foreach pump $pumps hold $holds {
         puts "spur: pump at vcm [format %+g $hold] V: up [format %.4g [dict get $pump up]] A, down [format %.4g [dict get $pump down]] A"
     }
-
     puts "spur: [total_cpu] s of ngspice analysis over [dict size $::bench::logs] runs, stopped runs included"
 
     # FM sideband: Kvp A / (2 fref) of the carrier for a ripple A at fref
+    set worstResult [dict get $results $worstSkew]
     spice::print ref_spur_dbc $worst
     spice::print worst_skew_ps [expr {$worstSkew * 1e12}]
-    spice::print ripple_mv [expr {[dict get $results $worstSkew amplitude] * 1e3}]
+    spice::print ripple_mv [expr {[dict get $worstResult amplitude] * 1e3}]
+    spice::print window_spread_pct [dict get $worstResult spread]
+    spice::print mean_drift_mv [expr {[dict get $worstResult drift] * 1e3}]
     spice::print kvp_mhz_per_v [expr {$kvp / 1e6}]
+    spice::print kvp_ghz [expr {[dict get $oscillator middle] / 1e9}]
+    spice::print kvp_coarse [dict get $oscillator coarse]
+    spice::print kvp_fine [dict get $oscillator fine]
     spice::print reset_ns [expr {[dict get [lindex $pumps 0] reset] * 1e9}]
     spice::print mismatch_low_pct [dict get [lindex $pumps 0] mismatch]
     spice::print mismatch_high_pct [dict get [lindex $pumps 1] mismatch]

@@ -3,6 +3,7 @@
 .include cells.spice
 .include parents.spice
 .include codes.spice
+.include options.spice
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -36,12 +37,9 @@ cw_ckn ckn 0 25f
 * start from a small imbalance of the tank
 .ic v(tp)={vcc+0.05} v(tn)={vcc-0.05}
 
-* The tank's frequency settles within 0.3 MHz by 1.2 ns, so the count starts there.
+* tank voltage, whose rising zero crossings codes.spice counts
 btank tank 0 v=v(tp)-v(tn)
 .options method=trap
-.meas tran ta when v(tank)=0 rise=1 td=1.2n
-.meas tran tb when v(tank)=0 rise=13 td=1.2n
-.meas tran fosc param='12/(tb-ta)'
 
 .control
 run

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .include hold.spice
-.include nodesets.spice
+.include options.spice
 
 * supplies and bias
 vcc vcc 0 {vcc}

@@ -3,6 +3,7 @@
 .include cells.spice
 .include edges.spice
 .include nodesets.spice
+.include options.spice
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -49,8 +50,13 @@ ven_pfd pfd_en 0 pwl(0 0 {tref-period/2} 0 {tref-period/2+30p} {vdd})
 xpfd clk_ref clk_fb pfd_en up dn vdd 0 pfd
 xcp up dn vctrl vcm icp vdd 0 cp
 
-* varactor with its tank side held at vcc, the tank's level, from load.spice
-.include load.spice
+* varactor with its tank side held at vcc, the tank's level
+xvar vcc vcc vctrl vvar 0 varactor
+
+* The pump's expected mean current, from a bench source until the first compared edge, starts
+* the vcm follower and the pump's replica loop near their settled state. Without it they ring
+* at about 20 MHz for some 20 reference cycles. The source is off for the whole measurement.
+ipre 0 vctrl pwl(0 {ipre} {tref-100p} {ipre} {tref} 0)
 
 * routing between blocks, 5 fF a net
 cw_rp rp 0 5f
