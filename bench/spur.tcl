@@ -15,24 +15,30 @@ namespace eval bench {
     # sampler skews: how late the feedback edge reaches the PFD, from the PFD's zero
     variable skews {-10e-12 10e-12}
 
-    # The ripple is read in the last two windows of window cycles of a run of cycles. The cycle
-    # mean of vctrl must move less than max_drift a cycle over the windows and the cycle before
-    # them, or the run is made once more at twice the length, and the windows must agree within
-    # max_spread_pct. At typical the -10 ps run met the drift after 20 cycles and +10 ps after 14.
-    variable cycles 20
+    # A scout run of scout cycles measures the pump's mean current at each skew, which the
+    # ripple run then holds before its first edge. The ripple is read in the last two windows of
+    # window cycles of a run of cycles. The cycle mean of vctrl must move less than max_drift a
+    # cycle over the windows and the cycle before them, or the run is made once more from the
+    # current of its own last cycle, and the windows must agree within max_spread_pct. From
+    # Ip skew fref alone the -10 ps run at slow still moved 0.2 mV a cycle after 20 cycles.
+    variable scout 6
+    variable cycles 14
     variable window 2
     variable max_drift 0.1e-3
     variable max_spread_pct 5.0
 
-    # Maximum steps of the pump runs, and of the oscillator, whose frequency is measured. At
-    # 10 ps the ripple at a given skew at the PFD came within 0.3 % of runs at 5 ps, and the pump
-    # currents within 0.01 %. A run that stops on a timestep too small is made again at half
-    # the step.
+    # Maximum steps of the pump runs, and of the oscillator, whose frequency is measured. At fast
+    # the ripple runs at 10 ps read the ripple 0.6 % below (+10 ps) and 2.2 % above (-10 ps) the
+    # same runs at 5 ps, with the skew at the PFD within 0.03 ps, and at typical the pump runs
+    # moved the currents by under 0.01 % and the reset pulse by 0.5 ps. That is under 0.2 dB of
+    # spur, against a margin of over 11 dB to the specification's limit. A run that stops on a
+    # timestep too small is made again at half the step.
     variable tmax 10e-12
     variable tmax_osc 2e-12
 
-    # Kvp is taken at the top of the range, where it is largest (it grows as f^3), at the coarse
-    # and fine codes that land within landing of it. The first fine guess takes a nominal step,
+    # Kvp is taken at the top of the range, where the tank holds the least capacitance and the
+    # varactor's share is largest, at coarse and fine codes that land within landing of it (a
+    # gain that grows as f^3 moves 0.15 % over 5 MHz). The first fine guess takes a nominal step,
     # scaled as f^3 from 10 GHz.
     variable top 10.25e9
     variable landing 5e6
@@ -59,8 +65,9 @@ namespace eval bench {
     variable growth 0.3e-12
 
     # Operating-point options, tried in turn: gmin stepping at once, which takes a third of
-    # the iterations here, then ngspice's own order
-    variable op_settings {noopiter {}}
+    # the iterations at typical and slow, then ngspice's own order, which alone converged at
+    # fast, then gmin at 1e-10 S. The set that served last is tried first.
+    variable op_settings {noopiter {} {noopiter gmin=1e-10}}
 
     # ngspice runs at a time, and the pool's state
     variable jobs 1
@@ -114,12 +121,13 @@ proc bench::finish_job {job} {
     variable tmax
     variable stopped
     variable op_settings
+    set path [lindex $job 1]
     if {![catch {spice::ngspice_finish_options $job} log]} {
+        served [spice::options_used $path]
         return $log
     }
-    set path [lindex $job 1]
     set edges [lindex [glob -nocomplain -directory $path edges.spice hold.spice] 0]
-    if {![string match -nocase "*timestep too small*" $log] || $edges eq ""} {
+    if {![regexp -nocase {TRAN:\s+Timestep too small} $log] || $edges eq ""} {
         error $log
     }
     set text [spice::read_file $edges]
@@ -136,7 +144,14 @@ proc bench::finish_job {job} {
     if {[regexp -line {Total analysis time \(seconds\) = (\S+)} [spice::read_file $stoppedLog] -> time]} {
         set stopped [expr {$stopped + $time}]
     }
-    return [spice::ngspice_finish_options [spice::ngspice_start_options $path [file join $path deck.sp] $op_settings]]
+    set log [spice::ngspice_finish_options [spice::ngspice_start_options $path [file join $path deck.sp] $op_settings]]
+    served [spice::options_used $path]
+    return $log
+}
+
+proc bench::served {options} {
+    variable op_settings
+    set op_settings [linsert [lsearch -all -inline -not -exact $op_settings $options] 0 $options]
 }
 
 proc bench::total_cpu {} {
@@ -180,49 +195,49 @@ proc bench::ps {seconds} {
 # The reference's rising edges fall at first + k / fref, and the feedback source's at lag
 # after them. A long run measures the mean of vctrl over each reference cycle from the one
 # before the windows on.
-proc bench::ripple_folder {name skew lag cycles {long 0}} {
+proc bench::ripple_folder {name skew lag cycles {long 0} {current {}}} {
     variable decks
     variable fref
     variable first
     variable tmax
-    variable vcc
     variable window
     set path [spice::folder $name]
     set period [expr {1.0 / $fref}]
     set tstop [expr {$first + $cycles * $period}]
-    set text ".param period=$period tref=$first tfb=[expr {$first + $lag}] ipre=[prebias $skew]\n"
+    if {$current eq ""} {
+        set current [prebias $skew]
+    }
+    set text ".param period=$period tref=$first tfb=[expr {$first + $lag}] ipre=$current\n"
     append text ".tran 1p $tstop 0 $tmax\n"
     append text [edge_guide $tstop]
     if {$long} {
+        foreach node {vctrl vcm} {
+            append text ".meas tran ${node}_start find v($node) at=0\n"
+            append text ".meas tran ${node}_last avg v($node) from=[expr {$tstop - $period}] to=$tstop\n"
+        }
         for {set cycle [expr {$cycles - 2 * $window - 1}]} {$cycle < $cycles} {incr cycle} {
             append text ".meas tran mean$cycle avg v(vctrl) from=[expr {$first + $cycle * $period}] to=[expr {$first + ($cycle + 1) * $period}]\n"
         }
     }
     spice::write_file [file join $path edges.spice] $text
 
-    # The sampler's output latch starts as it will stay at this skew (low while the feedback
-    # edge comes late), so it does not flip at the first edge.
-    set low [expr {$vcc - 0.39}]
-    lassign [expr {$skew > 0 ? [list $low $vcc] : [list $vcc $low]}] bbp bbn
-    spice::write_file [file join $path nodesets.spice] ".nodeset v(bbp)=$bbp v(bbn)=$bbn\n"
-
-    set what [format "reference path, PFD and pump at %s ps of lag, %g cycles" [ps $lag] $cycles]
-    return [list $path [file join $decks ripple.sp] $what]
+    set what [format "reference path, PFD and pump at %s ps of lag, %g cycles, %.3f uA held before the first edge" [ps $lag] $cycles [expr {$current * 1e6}]]
+    return [list $path [file join $decks ripple.sp] $what $current]
 }
 
 # The sampler decides at every rising reference edge, and at -10 ps of skew its zero lies near
 # the feedback edge, so it resolves slowly. There runs at 10 ps steps stopped on a timestep too
 # small in the sampler, ptat's core or ref_rx's tail, in the first cycle or a later one, and
 # the skew at the PFD moved by up to 2 ps with the step pattern about the edge. Breakpoints
-# every 5 ps from 20 ps before to 200 ps after each rising edge, from a source on a node of its
-# own, keep the steps there at 1 to 4 ps.
+# every 5 ps from 20 ps before to 120 ps after each rising edge, from a source on a node of its
+# own, keep the steps there at 1 to 4 ps. Every stop seen fell 40 to 50 ps after the edge.
 proc bench::edge_guide {stop} {
     variable first
     variable fref
     set period [expr {1.0 / $fref}]
     set corners {}
     for {set cycle 0} {$first + $cycle * $period < $stop} {incr cycle} {
-        for {set index -4} {$index < 40} {incr index} {
+        for {set index -4} {$index < 24} {incr index} {
             set time [expr {$first + $cycle * $period + $index * 5e-12}]
             if {$time < $stop} {
                 lappend corners "[format %.6e $time] [expr {$index % 2 ? 1e-3 : 0}]"
@@ -574,28 +589,40 @@ proc bench::top_kvp {searches} {
     error "spur.tcl: no fine code at coarse $coarse came within [expr {$landing / 1e6}] MHz of [expr {$top / 1e9}] GHz"
 }
 
-# A ripple run at one skew, made once more at twice the length while the cycle mean still
-# moves. It must have settled, and its windows must agree.
+# The pump's mean current in the last cycle of a long run
+proc bench::run_current {run log} {
+    foreach name {vctrl_start vcm_start vctrl_last vcm_last} {
+        set $name [spice::meas $log $name]
+    }
+    return [spur::pump_mean [lindex $run 3] [expr {$vctrl_start - $vcm_start}] [expr {$vctrl_last - $vcm_last}]]
+}
+
+# A ripple run at one skew, started from the mean current of a scout run, and made once more
+# from its own while the cycle mean still moves. It must have settled, and its windows must
+# agree.
 proc bench::settled_ripple {name skew lag} {
     variable cycles
+    variable scout
     variable max_drift
     variable max_spread_pct
-    set length $cycles
+    set run [ripple_folder ${name}_scout $skew $lag $scout 1]
+    add [list $run]
+    set current [run_current $run [finish [lindex $run 0]]]
     foreach attempt {0 1} {
-        set folder [expr {$attempt ? "${name}_longer" : $name}]
-        set run [ripple_folder $folder $skew $lag $length 1]
+        set folder [expr {$attempt ? "${name}_again" : $name}]
+        set run [ripple_folder $folder $skew $lag $cycles 1 $current]
         add [list $run]
         set log [finish [lindex $run 0]]
-        set result [ripple_of [lindex $run 0] $log $length]
+        set result [ripple_of [lindex $run 0] $log $cycles]
         dict set result log $log
         if {[dict get $result drift] < $max_drift || $attempt} {
             break
         }
-        puts "spur: run $folder: the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle at its end; run again with [expr {2 * $length}] cycles"
-        set length [expr {2 * $length}]
+        set current [run_current $run $log]
+        puts "spur: run $folder: the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle at its end; run again from its last cycle's [format %.3f [expr {$current * 1e6}]] uA"
     }
     if {[dict get $result drift] >= $max_drift} {
-        error "spur.tcl: at [ps $skew] ps of skew the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle after $length cycles"
+        error "spur.tcl: at [ps $skew] ps of skew the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle after two runs of $cycles cycles"
     }
     if {[dict get $result spread] > $max_spread_pct} {
         error "spur.tcl: at [ps $skew] ps of skew the ripple's two windows, [join [lmap value [dict get $result windows] {format %.3f [expr {$value * 1e3}]}] " and "] mV, are [format %.1f [dict get $result spread]] % apart"
@@ -638,7 +665,7 @@ proc bench::spur_mode {} {
         set reached [dict get $result skew]
         if {[skew_missed $skew $reached]} {
             puts "spur: the run for [ps $skew] ps of skew reaches the PFD at [ps $reached] ps; run again with the lag moved by the miss"
-            set result [settled_ripple ripple_${index}_again $skew [expr {$lag + $skew - $reached}]]
+            set result [settled_ripple ripple_${index}_moved $skew [expr {$lag + $skew - $reached}]]
         }
         set dbc [spur::sideband_dbc $kvp [dict get $result amplitude] $fref]
         dict set result dbc $dbc

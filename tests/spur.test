@@ -323,6 +323,32 @@ test spread-4 {a window without ripple fails} -body {
     spread_pct 2.5e-3 0
 } -returnCodes error -result {spread_pct: second window must be positive, got 0}
 
+# pump_mean
+
+test pump-mean-1 {2.8 uA gave 5.6 mV across R, so 4.8 mV is 2.4 uA} -body {
+    close_to [pump_mean 2.8e-6 5.6e-3 4.8e-3] 2.4e-6 1e-15
+} -result 1
+
+test pump-mean-2 {twice the drop is twice the current} -body {
+    close_to [pump_mean 2.8e-6 5.6e-3 9.6e-3] 4.8e-6 1e-15
+} -result 1
+
+test pump-mean-3 {the pump's mean can have the other sign from the current held} -body {
+    close_to [pump_mean -2.8e-6 -5.6e-3 0.4e-3] 0.2e-6 1e-15
+} -result 1
+
+test pump-mean-4 {no drop at the start fails} -body {
+    pump_mean 2.8e-6 0 4.8e-3
+} -returnCodes error -match glob -result {pump_mean: *gave 0 V across R}
+
+test pump-mean-5 {a drop against the current held fails} -body {
+    pump_mean 2.8e-6 -5.6e-3 4.8e-3
+} -returnCodes error -match glob -result {pump_mean: *across R}
+
+test pump-mean-6 {a garbled drop fails} -body {
+    pump_mean 2.8e-6 5.6e-3 {}
+} -returnCodes error -match glob -result {pump_mean: last is not a number*}
+
 # The bench's own acceptance of a skew reached at the PFD
 source [file join $here .. bench spur.tcl]
 

@@ -47,8 +47,8 @@ vhold vctrl vcm {hold}
 
 * Each current is taken 3 to 4 ns after its side switched on, less the held source's current
 * before the first edge, which is the resistor's share.
-* At fast ptat's core finds no operating point here with vctrl held 0.1 V above vcm, even from
-* the start run's node voltages. A 1 Tohm shunt on every node lets it converge; the pump
+* At fast ptat's core found no operating point here with vctrl held 0.1 V above vcm, even from
+* node voltages of the ripple deck. A 1 Tohm shunt on every node lets it converge; the pump
 * currents at -0.1 V moved by under 0.01 % with it.
 .options method=trap rshunt=1e12
 .meas tran ibase avg i(vhold) from=0.5n to=0.95n

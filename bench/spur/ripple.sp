@@ -2,7 +2,6 @@
 .include header.spice
 .include cells.spice
 .include edges.spice
-.include nodesets.spice
 .include options.spice
 
 * supplies and bias
@@ -73,7 +72,7 @@ cw_dn dn 0 5f
 cw_vctrl vctrl 0 5f
 
 .options method=trap
-.save v(vctrl) v(clk_ref) v(clk_fb) v(up) v(dn)
+.save v(vctrl) v(vcm) v(clk_ref) v(clk_fb) v(up) v(dn)
 
 .control
 set wr_singlescale
