@@ -15,14 +15,13 @@ namespace eval bench {
     # sampler skews: how late the feedback edge reaches the PFD, from the PFD's zero
     variable skews {-10e-12 10e-12}
 
-    # A scout run of scout cycles measures the pump's mean current at each skew, which the
-    # ripple run then holds before its first edge. The ripple is read in the last two windows of
-    # window cycles of a run of cycles. The cycle mean of vctrl must move less than max_drift a
-    # cycle over the windows and the cycle before them, or the run is made once more from the
-    # current of its own last cycle, and the windows must agree within max_spread_pct. From
-    # Ip skew fref alone the -10 ps run at slow still moved 0.2 mV a cycle after 20 cycles.
-    variable scout 6
-    variable cycles 14
+    # The ripple run holds Ip skew fref into vctrl before its first edge, and the ripple is read
+    # in the last two windows of window cycles of a run of cycles. The cycle mean of vctrl must
+    # move less than max_drift a cycle over the windows and the cycle before them, or the run is
+    # made once more holding the pump's mean current of its own last cycle, and the windows must
+    # agree within max_spread_pct. At typical the -10 ps run needed 20 cycles, and at slow its
+    # second run.
+    variable cycles 20
     variable window 2
     variable max_drift 0.1e-3
     variable max_spread_pct 5.0
@@ -597,17 +596,13 @@ proc bench::run_current {run log} {
     return [spur::pump_mean [lindex $run 3] [expr {$vctrl_start - $vcm_start}] [expr {$vctrl_last - $vcm_last}]]
 }
 
-# A ripple run at one skew, started from the mean current of a scout run, and made once more
-# from its own while the cycle mean still moves. It must have settled, and its windows must
-# agree.
+# A ripple run at one skew, made once more from the pump's mean current in its last cycle
+# while the cycle mean still moves. It must have settled, and its windows must agree.
 proc bench::settled_ripple {name skew lag} {
     variable cycles
-    variable scout
     variable max_drift
     variable max_spread_pct
-    set run [ripple_folder ${name}_scout $skew $lag $scout 1]
-    add [list $run]
-    set current [run_current $run [finish [lindex $run 0]]]
+    set current [prebias $skew]
     foreach attempt {0 1} {
         set folder [expr {$attempt ? "${name}_again" : $name}]
         set run [ripple_folder $folder $skew $lag $cycles 1 $current]
