@@ -18,9 +18,9 @@ namespace eval bench {
     # The ripple run holds Ip skew fref into vctrl before its first edge, and the ripple is read
     # in the last two windows of window cycles of a run of cycles. The cycle mean of vctrl must
     # move less than max_drift a cycle over the windows and the cycle before them, or the run is
-    # made once more holding the pump's mean current of its own last cycle, and the windows must
-    # agree within max_spread_pct. At typical the -10 ps run needed 20 cycles, and at slow its
-    # second run.
+    # made once more at twice the length, holding the pump's mean current of its own last cycle,
+    # and the windows must agree within max_spread_pct. At typical the -10 ps run needed 20
+    # cycles. At slow it still moved 0.14 mV a cycle after a second run of 20 and settled in 40.
     variable cycles 20
     variable window 2
     variable max_drift 0.1e-3
@@ -596,28 +596,31 @@ proc bench::run_current {run log} {
     return [spur::pump_mean [lindex $run 3] [expr {$vctrl_start - $vcm_start}] [expr {$vctrl_last - $vcm_last}]]
 }
 
-# A ripple run at one skew, made once more from the pump's mean current in its last cycle
-# while the cycle mean still moves. It must have settled, and its windows must agree.
+# A ripple run at one skew, made once more at twice the length from the pump's mean current in
+# its last cycle while the cycle mean still moves. It must have settled, and its windows must
+# agree.
 proc bench::settled_ripple {name skew lag} {
     variable cycles
     variable max_drift
     variable max_spread_pct
     set current [prebias $skew]
+    set length $cycles
     foreach attempt {0 1} {
         set folder [expr {$attempt ? "${name}_again" : $name}]
-        set run [ripple_folder $folder $skew $lag $cycles 1 $current]
+        set run [ripple_folder $folder $skew $lag $length 1 $current]
         add [list $run]
         set log [finish [lindex $run 0]]
-        set result [ripple_of [lindex $run 0] $log $cycles]
+        set result [ripple_of [lindex $run 0] $log $length]
         dict set result log $log
         if {[dict get $result drift] < $max_drift || $attempt} {
             break
         }
         set current [run_current $run $log]
-        puts "spur: run $folder: the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle at its end; run again from its last cycle's [format %.3f [expr {$current * 1e6}]] uA"
+        set length [expr {2 * $cycles}]
+        puts "spur: run $folder: the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle at its end; run again for $length cycles from its last cycle's [format %.3f [expr {$current * 1e6}]] uA"
     }
     if {[dict get $result drift] >= $max_drift} {
-        error "spur.tcl: at [ps $skew] ps of skew the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle after two runs of $cycles cycles"
+        error "spur.tcl: at [ps $skew] ps of skew the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle after $length cycles"
     }
     if {[dict get $result spread] > $max_spread_pct} {
         error "spur.tcl: at [ps $skew] ps of skew the ripple's two windows, [join [lmap value [dict get $result windows] {format %.3f [expr {$value * 1e3}]}] " and "] mV, are [format %.1f [dict get $result spread]] % apart"

@@ -53,8 +53,10 @@ xcp up dn vctrl vcm icp vdd 0 cp
 xvar vcc vcc vctrl vvar 0 varactor
 
 * The pump's expected mean current, from a bench source until the first compared edge, starts
-* the vcm follower and the pump's replica loop near their settled state. Without it they ring
-* at about 20 MHz for some 20 reference cycles. The source is off for the whole measurement.
+* vctrl, the vcm follower and the pump's replica loop nearer their settled state. At typical
+* the cycle mean of the +10 ps run moved more than 0.1 mV a cycle until cycle 19 without it (at
+* 20 ps steps) and until cycle 5 with it (at 10 ps). The source is off for the whole
+* measurement.
 ipre 0 vctrl pwl(0 {ipre} {tref-100p} {ipre} {tref} 0)
 
 * routing between blocks, 5 fF a net
