@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 .include edges.spice
-.include nodesets.spice
+.include options.spice
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -49,8 +49,15 @@ ven_pfd pfd_en 0 pwl(0 0 {tref-period/2} 0 {tref-period/2+30p} {vdd})
 xpfd clk_ref clk_fb pfd_en up dn vdd 0 pfd
 xcp up dn vctrl vcm icp vdd 0 cp
 
-* varactor with its tank side held at vcc, the tank's level, from load.spice
-.include load.spice
+* varactor with its tank side held at vcc, the tank's level
+xvar vcc vcc vctrl vvar 0 varactor
+
+* The pump's expected mean current, from a bench source until the first compared edge, starts
+* vctrl, the vcm follower and the pump's replica loop nearer their settled state. At typical
+* the cycle mean of the +10 ps run moved more than 0.1 mV a cycle until cycle 19 without it (at
+* 20 ps steps) and until cycle 5 with it (at 10 ps). The source is off for the whole
+* measurement.
+ipre 0 vctrl pwl(0 {ipre} {tref-100p} {ipre} {tref} 0)
 
 * routing between blocks, 5 fF a net
 cw_rp rp 0 5f
@@ -67,7 +74,7 @@ cw_dn dn 0 5f
 cw_vctrl vctrl 0 5f
 
 .options method=trap
-.save v(vctrl) v(clk_ref) v(clk_fb) v(up) v(dn)
+.save v(vctrl) v(vcm) v(clk_ref) v(clk_fb) v(up) v(dn)
 
 .control
 set wr_singlescale
