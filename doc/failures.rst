@@ -809,3 +809,51 @@ Agreement of two different loops.
 Settling deck's operating point.
   A settling deck that drove the fine bank as a count of cells, or that carried a second
   behavioural oscillator, found no operating point under any option set, so neither is used.
+
+Spur bench operating points.
+  Every run of the ripple deck started from .nodeset lines for about 470 nodes, taken from a
+  start run without the varactor. With them the operating point took about 2,500 Newton
+  iterations at about 18 ms each, 43 of the 48 s of a short run at typical, while the same deck
+  without nodesets converged in 3.4 s, and in 1.7 s with gmin stepping at once (noopiter). The
+  bench now has no start run and no nodesets. It tries noopiter, then ngspice's own order, then
+  gmin at 1e-10 S, and starts each run with the set that served last. At fast only the default
+  order converged, and nodesets on the sampler's output latch alone made it fail, so they went
+  too.
+
+Spur bench Kvp at code 64.
+  The bench took Kvp at coarse code 64 at every corner, which at slow ran at 9.45 to 9.49 GHz,
+  outside the codes in use. It now finds the codes that serve 10.25 GHz at the corner (a
+  straight 1/f^2 through coarse 32 and 96, a run at the chosen code, then a pair about vcm that
+  must land within 5 MHz, counts corrected for the trapezoidal step) and takes Kvp there:
+  458.9 MHz/V at coarse 42 fine 34 (typical), 458.9 at coarse 24 fine 39 (slow) and 497.1 at
+  coarse 65 fine 41 (fast), against 442.2 at code 64 at typical (spur bench runs of 6eac226,
+  schematic).
+
+Spur bench settling.
+  The ripple was read after 6 cycles while the cycle mean of vctrl still moved 0.3 to 0.6 mV a
+  cycle, and moving the window back by 1 to 3 cycles raised it from 2.68 to 3.26 mV at typical.
+  The pump's mean current, Ip skew fref, is now held into vctrl by a bench source until the
+  first edge, the run lasts 20 cycles, and the ripple is read in cycles 16 to 19 in two windows
+  that must agree within 5 %, after the cycle mean has moved less than 0.1 mV a cycle over
+  them. A run that still moves is made again for 40 cycles from the mean current of its own
+  last cycle. At slow and fast the -10 ps run needed that second run. Settled this way, the
+  worst ripple is 2.50, 3.01 and 3.24 mV at typical, slow and fast (spur bench runs of
+  6eac226, schematic), below the 3.26 mV that the unsettled window read at typical. A six-cycle
+  scout for the held current left the -10 ps run at typical moving 0.19 mV a cycle after two
+  runs of 14 cycles, so it was dropped.
+
+Spur bench timestep at the sampler's zero.
+  At -10 ps of skew the feedback edge reaches the sampler near its own zero, so its latch
+  resolves slowly at every rising edge. Runs at 10 ps steps stopped on a timestep too small 40
+  to 50 ps after a rising edge, with the trouble named in the sampler, ptat's core or ref_rx's
+  tail, and the skew at the PFD moved by up to 2 ps with the step pattern about the edge.
+  Breakpoints every 5 ps from 20 ps before to 120 ps after each rising edge now keep the steps
+  there at 1 to 4 ps, and the 5 ps step of every run is gone. At fast the runs at 10 ps then gave
+  the skew within 0.03 ps of runs at 5 ps, and the ripple 0.6 % lower at +10 ps and 2.2 % higher
+  at -10 ps, under 0.2 dB of spur.
+
+Stop and resume in the spur bench.
+  A control block that paused the ripple run after every cycle, measured the cycle mean and
+  resumed until it settled was tried and dropped. A resumed run sometimes paused again one step
+  later, short of its stop, and the run at typical took about 30 s of CPU a cycle instead of
+  3.5 s. The bench runs a fixed count of cycles instead.
