@@ -532,17 +532,7 @@ proc pll::response {waves {inlock 0}} {
 proc pll::settle_warp {fpre} {
     variable here
     variable tmax_settle
-    set warp 0.0
-    foreach pass {measure check} {
-        set path [folder settle_warp_$pass]
-        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$tmax_settle warp=$warp\n"
-        set fosc [meas [ngspice $path [file join $here loop osc_gear.sp]] fosc]
-        if {$pass eq "measure"} {
-            set warp [expr {$fpre / $fosc - 1}]
-        } elseif {abs($fosc / $fpre - 1) > 5e-6} {
-            error "pll.tcl: the pre-warped oscillator runs at [format %.6g $fosc] Hz for [format %.6g $fpre] Hz"
-        }
-    }
+    set warp [prewarp settle_warp [file join $here loop osc_gear.sp] $fpre $tmax_settle]
     puts "settling run: gear loses [format %.1f [expr {$warp * 1e6}]] ppm of the oscillator's frequency at a [format %.0f [expr {$tmax_settle * 1e12}]] ps step, and the run is pre-warped by as much"
     return $warp
 }
@@ -1563,6 +1553,23 @@ proc pll::model_parameters {osc pump} {
     return $parameters
 }
 
+# Pre-warp of the behavioural oscillator in deck at its step: a run at fpre measures the loss,
+# and a second run with the pre-warp must come out at fpre within 5 ppm
+proc pll::prewarp {name deck fpre step} {
+    set warp 0.0
+    foreach pass {measure check} {
+        set path [folder ${name}_$pass]
+        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$step warp=$warp\n"
+        set fosc [meas [ngspice $path $deck] fosc]
+        if {$pass eq "measure"} {
+            set warp [expr {$fpre / $fosc - 1}]
+        } elseif {abs($fosc / $fpre - 1) > 5e-6} {
+            error "pll.tcl: the pre-warped oscillator runs at [format %.6g $fosc] Hz for [format %.6g $fpre] Hz"
+        }
+    }
+    return $warp
+}
+
 # Relative frequency that trapezoidal integration loses at the model's step, from the oscillator
 # alone at fpre. A second run with the pre-warp must come out at fpre within 5 ppm.
 proc pll::model_warp {fpre {step {}}} {
@@ -1571,17 +1578,7 @@ proc pll::model_warp {fpre {step {}}} {
     if {$step eq ""} {
         set step $tmax_model
     }
-    set warp 0.0
-    foreach pass {measure check} {
-        set path [folder model_warp_${pass}_[format %.0f [expr {$step * 1e12}]]ps]
-        write_file [file join $path warp.spice] ".param fpre=$fpre tstep=$step warp=$warp\n"
-        set fosc [meas [ngspice $path [file join $here model osc_warp.sp]] fosc]
-        if {$pass eq "measure"} {
-            set warp [expr {$fpre / $fosc - 1}]
-        } elseif {abs($fosc / $fpre - 1) > 5e-6} {
-            error "pll.tcl: the pre-warped oscillator runs at [format %.6g $fosc] Hz for [format %.6g $fpre] Hz"
-        }
-    }
+    set warp [prewarp model_warp_[format %.0f [expr {$step * 1e12}]]ps [file join $here model osc_warp.sp] $fpre $step]
     puts "model: the oscillator loses [format %.2f [expr {$warp * 1e6}]] ppm at a [format %.0f [expr {$step * 1e12}]] ps step and is pre-warped by as much"
     return $warp
 }
