@@ -11,10 +11,10 @@ RTL := $(wildcard rtl/*.sv)
 # signoff sim of one bench at one corner, with the bench's own lines shown as they come: the
 # run going and its simulated time
 define sim
-	@rm -rf build/signoff/truquad.sim.$(1)
-	@signoff sim $(CONFIG) $(1) --corner $(2) & sim=$$!; \
+	@rm -rf build/signoff/truquad.sim.$(1) && mkdir -p build/signoff
+	@signoff sim $(CONFIG) $(1) --corner $(2) > build/signoff/sim.$(1).txt 2>&1 & sim=$$!; \
 	tail -n +1 -F --pid=$$sim build/signoff/truquad.sim.$(1)/spec/$(1)/$(2)/command.log 2> /dev/null; \
-	wait $$sim
+	wait $$sim; status=$$?; cat build/signoff/sim.$(1).txt; exit $$status
 endef
 
 .PHONY: all models cosim test loop model osc signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
