@@ -857,3 +857,16 @@ Stop and resume in the spur bench.
   resumed until it settled was tried and dropped. A resumed run sometimes paused again one step
   later, short of its stop, and the run at typical took about 30 s of CPU a cycle instead of
   3.5 s. The bench runs a fixed count of cycles instead.
+
+Model agreement at fast with vcm's source.
+  A second attempt at the agreement gave the model's step run vcm's measured source impedance
+  (an AC deck into ptat's vcm: about 10 ohm at DC, rising to a damped peak of 121 ohm at
+  26.3 MHz at fast, then about 90 pF, carried as a four-element source) and returned the pump's
+  dump currents to it. step_error_pct moved from 20.31 to 20.77 % at fast (11.80 % at typical,
+  7.54 % at slow, loop bench runs of that trial, schematic against the model), so the trial was
+  not kept. With the pump and ptat alone and a constant 40 ps error, vcm rings at about 31 MHz
+  (+2.06 mV, then -2.10 mV) and vctrl's part above vcm rings in phase from 22.8 to 17.4 mV (a
+  run of the pump deck at fast), while the fitted source gives at most 0.7 mV. The likely cause
+  is the down current's matching loop, which follows vctrl and draws from vcm, acting with
+  ptat's follower. No run has checked that yet. The next step is to fit the pump's own response
+  to an error step and carry it in the model, in the model bench and the step run alike.
