@@ -50,8 +50,8 @@ it still waits.
        noiseless tracking.
      - Breaks the loop
      - lol on a 32-cycle clamp, a count error above 2, or a run longer than 512 decisions.
-     - Logic bench (model): 20 us of noiseless tracking at fc = 3.0 MHz (longest run 196) and a 40 ps
-       step there (longest run 204) raise no lol, and a 5 MHz oscillator step raises lol 1.67
+     - Logic bench (model): 20 us of noiseless tracking at fc = 3.0 MHz (longest run 212) and a 40 ps
+       step there (longest run 236 after the step, signoff sim of 8014543) raise no lol, and a 5 MHz oscillator step raises lol 1.67
        us after it. A 1 ns reference step is pulled in by the proportional path with runs of at
        most 80 decisions and the count within one, so none of those rules sees it. The phase
        window below sees it: in the logic bench (model) a 1 ns step raises the window's lol at
@@ -125,9 +125,9 @@ it still waits.
      - Breaks the CI aim
      - Tighter bench budgets, the cost of one step measured on the first loop, and the two-run
        scheme of the specification where a corner would take longer than 30 minutes.
-     - A whole CI run in a clean clone, with each bench's CPU time read from its report (README). The
-       loop bench and several others are still over their budgets (pending ``loop_cpu``,
-       ``osc_cpu``, ``spur_cpu``, ``power_cpu``, ``logic_cpu``, ``model_cpu``, ``noise_cpu``).
+     - A whole CI run in a clean clone, timed, with each bench's wall time read from its run folder
+       (README and the verification cost below). Benches still over the plan's own budgets are
+       listed (pending ``loop_cpu``, ``spur_cpu``, ``model_cpu``, ``noise_cpu``).
    * - DR11
      - bb captured on the rising edge of clk_ref races the logic's clock tree, because the
        sampler's output moves 0.1 to 0.4 ns after that edge.
@@ -177,9 +177,10 @@ it still waits.
      - Breaks the CI aim
      - One job a case from preset codes, the band-search cases in Icarus with a behavioural clk_fb,
        and the full sweep around the model as a make target.
-     - Logic bench: 17 model jobs at a 40 ps maximum step with the oscillator pre-warped (20 ps for
-       the noiseless cases), about 8.8 million time points against 18.4 million before (pending
-       ``logic_cpu``), and the CI time read from the report (README).
+     - Logic bench: one ngspice at a time, the reference as a digital source, 64 ps steps for the
+       cases with jitter (40 ps for the PFD error's rms, 20 ps without jitter), 7.25 million time
+       points over 21 model cases, 276 s wall on one core (signoff sim of 8014543, model), and
+       its time in the CI run of the README.
    * - DR17
      - The schedule alone fills 1.43 us, so two re-centres or the lowest reference frequency take lock
        to about 10.1 us.
@@ -202,10 +203,11 @@ it still waits.
        ripple in two windows. osc prints its simulated ends, runs the worst-overlap pair and the
        major carries and checks every run against a fit with a coarse-by-fine term. power takes
        its codes from the corner's fit and fails unless the loop is at rest.
-     - Loop bench at every corner (signoff sim of 087488a, schematic against the model): locked
-       with each part met, agreement 11.42, 7.09 and 20.29 % at typical, slow and fast, the last
+     - Loop bench at every corner (CI sign-off run of 28086db, schematic against the model): locked
+       with each part met, agreement 11.45, 7.09 and 20.31 % at typical, slow and fast, the last
        over the specification's 20 % and listed (pending ``truquad:spec:model_agreement``, with
-       its cause). osc, spur and power benches at their corners (figures in the README).
+       its cause and both attempts). osc, spur and power benches at their corners in the same
+       run (figures in the README).
    * - R1
      - The band search may leave 26 MHz and the fine bank reaches 32 MHz, so a part that
        locks cold keeps only about 6 MHz for drift. Nothing re-centres the fine code as the
@@ -250,6 +252,52 @@ it still waits.
      - After 128 equal decisions the gain moves to 2^-8 until the sign changes (see DR12).
      - Logic bench (model) at the plan's slow parameters: a 1 MHz frequency step is tracked without
        lol (longest run 280) and a 5 MHz step raises lol after 1.68 us.
+
+Verification cost
+-----------------
+
+The CI run of dd52428 took 64.5 minutes and 387 CPU minutes on 8 cores, before the drawn
+divider's mismatch runs, the flow and the faults. signoff runs the benches side by side, about
+one a core, and the benches started their own ngspice jobs on top of that, so 30 to 35
+processes shared the 8 cores and the loop bench's corners, which start last, ran slowly. The
+budget is now 45 minutes of wall time and 240 CPU minutes for the whole .ci/run, and under
+signoff every bench runs one ngspice at a time (make targets may run more). Each bench was
+measured first and cut where its time went:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 50 35
+
+   * - Bench
+     - Where the time went
+     - Cut
+   * - loop
+     - The locked transistor pass's operating point from 1686 nodesets (330 s), the transistor run
+       at 66 ms a point, the settling run's tail after the lock window, and a model step run that
+       co-simulated the logic (60 s).
+     - The locked pass starts at its free pass's codes, KLU first, the settling run ends after its
+       last edge, and the model's step run holds the codes without the logic.
+   * - model
+     - Newton's limit of 1000 in every deck, paid before gmin stepping found each operating point
+       (the chain deck 281 s), and the fine bank driven through 80 bridges.
+     - itl1 of 100 where gmin stepping finds the point, the fine code as a count, shorter fits.
+   * - osc
+     - Time points at 0.5 ps and the same Newton limit.
+     - 1 ps where the figure is a difference or has margin over the step's error (measured),
+       0.5 ps kept for the drift.
+   * - spur
+     - Operating points from 470 nodesets (43 of 48 s a run) and 5 ps steps.
+     - No nodesets, 10 ps steps with breakpoints about each edge.
+   * - power
+     - 20 ns of the whole top at 2 ps, with the window 10 ns in.
+     - A short free pass to clk_fb's edge and one reference cycle in lock.
+   * - logic
+     - The reference PWL's six breakpoints a cycle, and 8 cases side by side.
+     - A digital reference, 64 ps steps with jitter, one case at a time.
+
+The whole .ci/run of a clean clone of 28086db took 29.1 minutes of wall time and 116 CPU
+minutes, with the spec check's longest corner (the loop bench at fast) 22.7 minutes. The
+README gives each bench's time from the same run.
 
 Phase window for lol
 --------------------

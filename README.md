@@ -26,35 +26,45 @@ ahead of clk_fb, and gives pll_ctrl a phase window of about +-0.8 ns for loss of
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 40cb1fc (`signoff run
-signoff/truquad.toml` in a clean clone with an empty HOME), at the corner named, unless a note
-names another run. That run failed at fast in the loop bench, whose settling deck found no
-operating point with any of its four option sets (see the design failures). A fifth set was
-added after it, and the loop's figures at fast come from `signoff sim signoff/truquad.toml loop
---corner fast` of that version (note 1). The oscillator, spur, power and loop figures are from
-the schematic, since no layout is drawn yet. The model's figures are from the behavioural loop
-with its parameters fitted to the schematic's block benches at the same corner. Rows that are
-not met or not measured yet stand in `signoff/pending` with their reasons.
+Every figure below is from the CI sign-off run of commit 28086db (`signoff run
+signoff/truquad.toml` in a clean clone with an empty HOME), at the corner named. The
+oscillator, spur, power and loop figures are from the schematic, since no layout is drawn yet.
+The model's figures are from the behavioural loop with its parameters fitted to the
+schematic's block benches at the same corner. Rows that are not met or not measured yet stand
+in `signoff/pending` with their reasons.
 
 | Row of the specification | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_low_end (GHz) | at most 9.75 | 8.903 | 8.520 | 9.331 | osc, schematic |
-| osc_high_end (GHz) | at least 10.25 | 11.215 | 10.877 | 11.597 | osc, schematic |
-| band_overlap (%) | at least 30 | 81.5 | 76.8 | 78.9 | osc, schematic |
-| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.74 | 4.79 | 5.07 | model |
-| peaking (dB) | at most 1.5 | 0.02 | 0 | 0 | model |
-| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.514 | 0.607 | 0.448 | model: noise budget, an estimate from schematic device noise and sensitivities |
+| osc_low_end (GHz) | at most 9.75 | 8.899 | 8.513 | 9.328 | osc, schematic: simulated at coarse 127, fine 80 |
+| osc_high_end (GHz) | at least 10.25 | 11.208 | 10.866 | 11.593 | osc, schematic: simulated at coarse 0, fine 0 |
+| band_overlap (%) | at least 30 | 81.6 | 79.3 | 82.6 | osc, schematic: the worst pair simulated |
+| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.71 | 4.82 | 5.34 | model |
+| peaking (dB) | at most 1.5 | 0 | 0 | 0 | model |
+| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.515 | 0.610 | 0.446 | model: noise budget, an estimate from schematic device noise and sensitivities |
 | lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
-| reference_spur (dBc) | at most -40 | -54.4 | -51.9 | -52.2 | spur, schematic |
+| reference_spur (dBc) | at most -40 | -54.7 | -53.1 | -51.8 | spur, schematic, Kvp at the top code in use |
 | power (mW) | at most 100 at typical | 78.9 | | | power, schematic, analog top without the logic |
-| lock_typical, lock | locked | locked | locked | locked (1) | loop, schematic and model (two runs) |
-| model_agreement (%) | at most 20 | 7.49 | 13.44 | 11.91 (1) | loop: transistor run against the model |
+| lock_typical, lock | locked | locked | locked | locked | loop: settling run and transistor run, each part below |
+| model_agreement (%) | at most 20 | 11.45 | 7.09 | 20.31, missed | loop: transistor run against the model with the same codes held |
 | logic_bench (failures) | 0 | 0 | | | logic, model and Icarus |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-(1) The CI sign-off run of 40cb1fc gave no loop figure at fast: its settling deck found no operating point with any of the four option sets. After the fifth set was added (commit 3bb3cc5), `signoff sim signoff/truquad.toml loop --corner fast` found one with 1 Gohm shunts (rshunt=1e9) and gave these figures.
+The project's own configuration holds four more rows. Each part of the lock is a row of its own
+(settle_lock for the settling run's 64-cycle rule, cycles_count and cycles_sign for the
+transistor run's count and the sign of its correction), all met at every corner, and
+reach_margin holds the fine reach left for drift at 20 % of the reach at least (55.5, 60.0 and
+28.9 %).
+
+model_agreement misses at fast. The model's step run now holds the transistor run's codes,
+runs on its reference edges with the tank's drift carried as a line, and each run is taken from
+its own level before the step, with the end slopes compared. From the sixth cycle after the
+step the transistor loop's correction falls about 5 mV below the model's. About half of it is
+ptat's vcm, which swings by +-2.4 mV under the pump's current, and the rest is the pump's net
+charge falling as the error grows. The model's filter has neither yet. A second attempt that gave the model's step run vcm's
+fitted source impedance moved the figure to 20.77 % and was not kept (pending, with both
+attempts in the design failures).
 
 Each lock is the settling run (schematic blocks with the oscillator and dividers behavioural and
 fitted at the corner) together with the ten-cycle transistor run (schematic), which takes the
@@ -65,21 +75,28 @@ The benches print more than the rows. From the same run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| fine step over the codes in use (MHz) | 1.11 to 1.33 | 1.03 to 1.52 | 1.01 to 1.21 | osc |
+| fine step over the codes in use (MHz) | 1.16 to 1.32 | 1.21 to 1.36 | 1.03 to 1.21 | osc |
 | drift at fixed codes over -40, 27 and 125 C, and over supply +-5 % (MHz) | 6.9 and 1.6 | 4.3 and 1.4 | 16.9 and 1.7 | osc |
-| fine reach margin (goal at least 20 %) | 53.1 % | 49.4 % | 26.3 % | osc |
-| least tank swing at the codes in use (V peak differential) | 1.05 | 0.97 | 1.03 | osc |
-| sampler jitter from the noise budget, injected in the model (ps) | 0.155 | 0.168 | 0.149 | model |
-| ripple at fref on vctrl, worst skew of +-10 ps (mV) | 2.68 | 3.76 | 3.08 | spur |
+| least tank swing at the codes in use at each end of the range (V peak differential) | 1.04 | 0.93 | 1.02 | osc |
+| sampler jitter from the noise budget, injected in the model (ps) | 0.155 | 0.168 | 0.147 | model |
+| Kvp at the code serving 10.25 GHz (MHz/V) | 458.9 (coarse 42, fine 34) | 458.9 (coarse 24, fine 39) | 497.1 (coarse 65, fine 41) | spur |
+| ripple at fref on vctrl, worst skew of +-10 ps, settled (mV) | 2.50 | 3.01 | 3.24 | spur |
 | PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 | spur |
-| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.48, -1.04 | +0.41, -1.22 | spur |
-| settle_ns, pfd_offset_ps | 85.8 ns, +5.18 ps | 78.7 ns, +1.93 ps | 86.1 ns, +2.13 ps (1) | loop: settling run |
-| bbpd's decision point against the PFD's zero (ps) | (2) | -2.83 | +2.57 | sampler (`signoff sim ... sampler` of the window flip-flop's version, merged as b38bb56), schematic |
+| pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 | spur |
+| settle_ns, pfd_offset_ps | 97.6 ns, -0.31 ps | 93.3 ns, -3.67 ps | 100.2 ns, -3.08 ps | loop: settling run |
+| bbpd's decision point against the PFD's zero (ps) | (1) | -2.83 | +2.57 | sampler (`signoff sim ... sampler` of the window flip-flop's version, merged as b38bb56), schematic |
 | phase window's edges from clk_fb's rising edge (ns) | -0.798, +0.800 | -0.798, +0.800 | -0.800, +0.797 | window (`make window`, same version), schematic |
 
-(2) At typical the sampler bench stops, because bbpd's decision after a 0 lies 2 to 3 ps below its decision after a 1 (hand runs of the sampler deck, schematic, pending `sampler_history`). Every reading lies within the +-5 ps budget.
+Kvp reads the same at typical and slow. ngspice prints the .meas times with six digits, which
+sets Kvp in steps of about 0.3 % (0.03 dB of spur), and both corners run the pair at the same
+frequency near 10.25 GHz.
 
-Power splits into 76.6 mW from vcc (30.65 mA) and 2.2 mW from vdd (1.86 mA).
+(1) At typical the sampler bench stops, because bbpd's decision after a 0 lies 2 to 3 ps below its decision after a 1 (hand runs of the sampler deck, schematic, pending `sampler_history`). Every reading lies within the +-5 ps budget.
+
+The power bench takes the coarse and fine codes from the corner's oscillator fit (coarse 55,
+fine 34 at typical) and fails unless the loop is at rest over its window (PFD error -1.19 ps on
+average, drifting -1.31 ps over the cycle). Power splits into 76.69 mW from vcc (30.68 mA) and
+2.23 mW from vdd (1.86 mA).
 
 The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
 The cold start of the always-on path (`make startup`, transistors and co-simulated logic) at
@@ -124,27 +141,34 @@ default for that target), `OSC_JOBS=4 make osc`, and `LOGIC_JOBS`, `SPUR_JOBS` l
 
 ## CPU time
 
-CI runs every bench at every corner on 8 cores, eight runs at a time, so the wall times below are
-those of a shared machine, from the CI sign-off run of commit 40cb1fc. Its spec check took 64
-minutes, over the 45 minutes aimed at (pending `ci_time`). The loop bench's corners, the longest
-runs, started 14 to 18 minutes in, once the first osc, model and spur runs had finished.
-ngspice's analysis time, which the benches print, is elapsed time and grows with the machine's
-load.
+Verification cost is held to a budget like power: the whole .ci/run within 45 minutes of wall
+time on 8 cores and 240 CPU minutes, against the specification's aim of 30 minutes, with room
+left for the iq bench, the flow and the four faults still to come. signoff runs the benches side
+by side, about one a core, in the order of the specification's rows, and under it every bench
+runs one ngspice at a time. The whole .ci/run of a clean clone of 28086db, with an empty HOME, took
+29.1 minutes of wall time and 116 CPU minutes (user and system time of every process), within
+both. Its spec check took 28.0 minutes, and make all with make test about a minute.
 
-| Bench | Wall time a corner in CI | Budget in the plan (CPU) |
+| Bench | Wall time a corner in that run | Budget in the plan (CPU) |
 |---|---|---|
-| osc | 14 min (30 transients of 0.7 to 1.4 ns and 4 or 5 probes at 0.5 ps in seven ngspice sessions) | 4 min |
-| model, fits and noise budget included | 41 to 47 min | 5 min |
-| spur | 9 to 18 min (pump runs at 5 ps steps) | 2 min |
-| power, typical only | 15 min | 3 min |
-| loop | 45 to 47 min at typical and slow (settling run 1672 to 2073 s, transistor run 2272 to 2329 s of analysis) | 15 min |
-| logic, no corners | 12 min (21 model cases, 43.2 min of analysis) | 4 min wall |
+| osc | 4.3 to 4.5 min (39 or 40 transients at 1 ps, drift runs at 0.5 ps, probes, four sessions) | 4 min |
+| model, fits and noise budget included | 5.3 to 6.8 min (fits, noise decks, two transfer runs and the cold start) | 5 min |
+| spur | 3.3 to 6.7 min (code search, Kvp pair, pump runs and two ripple runs, 10 ps steps) | 2 min |
+| power, typical only | 2.2 min (fit, free pass, one reference cycle in lock) | 3 min |
+| loop | 19.5 to 22.7 min (fits, settling run, transistor run, model step run) | 15 min |
+| logic, no corners | 5.6 min (21 model cases one at a time and the Icarus cases) | 4 min wall |
 
-The whole analog top on transistors costs 40 to 55 ms of CPU for each 2 ps time step (the
-loop bench's transistor run, with other benches running), so a settling loop of 480 ns would
-take hours a corner. The loop bench uses the two runs that the specification allows, each
-figure names its run, and the whole run stays the make target `make loop-whole`, which has not
-been run yet. Every bench over its budget stands in `signoff/pending`.
+No more runs than cores went at once in that run, so a bench's wall time should stand close to
+its CPU time, which signoff does not report a bench at a time. The
+loop bench's corners start once the first osc, model and spur runs free their places, four to
+five minutes in, and the loop bench at fast is the last to end. The benches that stay over the plan's
+own budgets stand in `signoff/pending` with their figures.
+
+The whole analog top on transistors costs about 12 to 15 ms of CPU for each 2 ps time step in
+the loop bench's transistor run (solved with KLU), so a settling loop of 480 ns would still take
+hours a corner. The loop bench uses the two runs that the specification allows, each figure
+names its run, and the whole run stays the make target `make loop-whole`, which has not been
+run yet.
 
 The loop bench and its decks are described in [the loop bench](doc/loop_bench.rst), the noise
 budget in [the noise budget](doc/noise_budget.rst), pll_ctrl's registers and sequence in [the
