@@ -66,8 +66,9 @@ Note that ngspice 45 can crash while reading the deck when `sourcepath` is set i
 ## Model bench
 
 `bench/pll.tcl model` fits the blocks at the corner, as the loop bench does, and then runs the
-model three times at a 20 ps maximum step with the oscillator pre-warped. The runs are
-independent and start side by side, at most PLL_JOBS at a time (8 unless set).
+model three times, the two transfer runs at a 20 ps maximum step and the cold start at 40 ps,
+with the oscillator pre-warped at each step. The runs are independent and go one at a time
+unless PLL_JOBS asks for more (`make model` asks for four).
 
 | Run | Start | Reference | Figures |
 |---|---|---|---|
