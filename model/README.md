@@ -39,7 +39,7 @@ Trapezoidal integration runs the states slow by (ωh)²/12 for a step h. We meas
 | 10 ps | 9.99967 GHz | 9.99872 GHz |
 | 20 ps | 9.99867 GHz | 9.99487 GHz |
 
-The model bench's transfer runs take 20 ps and its cold start 40 ps. For each step it measures the loss at the corner's fpre with `bench/model/osc_warp.sp` (133 ppm at 20 ps and 546 ppm at 40 ps at typical), passes it to osc.va as warp, and checks a second run with the warp within 5 ppm of fpre. The loop bench's step response runs at 2 ps with no warp (8 ppm, taken up as a small vctrl offset), and its settling run at 10 ps under gear, where warp would take out the 1.2 MHz it now leaves to vctrl. Presets must come from a free-running pass with the same maximum step.
+The model bench's transfer runs take 20 ps and its cold start 40 ps. For each step it measures the loss at the corner's fpre with `bench/model/osc_warp.sp` (133 ppm at 20 ps and 546 ppm at 40 ps at typical), passes it to osc.va as warp, and checks a second run with the warp within 5 ppm of fpre. The loop bench's step response runs at 2 ps with no warp (8 ppm, taken up as a small vctrl offset), and its settling run at 10 ps under gear is pre-warped the same way with `bench/loop/osc_gear.sp` (124 ppm at typical). Presets must come from a free-running pass with the same maximum step.
 
 ## Running
 
