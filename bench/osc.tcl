@@ -160,14 +160,7 @@ proc oscbench::saved {} {
 
 proc oscbench::code_sources {coarse fine} {
     variable cells
-    set text ""
-    for {set bit 0} {$bit < 7} {incr bit} {
-        append text "vc$bit c$bit 0 [expr {($coarse >> $bit) & 1 ? "{vdd}" : 0}]\n"
-    }
-    for {set index 0} {$index < $cells} {incr index} {
-        append text "vf$index f$index 0 [expr {$index < $fine ? "{vdd}" : 0}]\n"
-    }
-    return $text
+    return [bank_sources $coarse $fine "{vdd}" $cells]
 }
 
 # Sources at code 0 that the runs alter, and the start-up parameters
