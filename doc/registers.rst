@@ -402,12 +402,15 @@ clamp and starts the schedule again from 2^-2, at most 4 times. The fifth clamp,
 end of the coarse range, sets cal_fail.
 
 In TRACK, lock is declared when the accumulator has stayed within one fine step for 64 cycles
-and the last correction window counted its length within one. Lock typically comes 9 to 10 µs
+and the last correction window counted its length within one, provided that the accumulator is
+off its clamps and the current sign run is shorter than 128 decisions. Lock typically comes 9 to 10 µs
 after enable, depending on whether a re-centre was made. When 128 equal decisions arrive in a
 row the gain is raised to the 2^-8 stage's until the sign changes, so that a slow frequency
 step (about 1 MHz) is tracked without reaching the 512-decision rule, while a 5 MHz step still
 reaches it and raises lol. After lol the loop keeps tracking, and lock may be qualified again,
-which clears a lol raised by these three rules. With relock set the sequencer restarts the
+which clears a lol raised by these three rules. The clamp and run conditions above hold there
+too, so a code parked on its clamp or still running after a step keeps lol up instead of
+declaring lock for a cycle at a time. With relock set the sequencer restarts the
 search instead. The phase window below adds a fourth rule with its own sticky lol.
 
 Phase window

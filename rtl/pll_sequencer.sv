@@ -111,6 +111,7 @@ module pll_sequencer (
   logic        can_up;
   logic        can_down;
   logic        clamped;
+  logic        settled;
   logic [7:0]  remainder_shifted;
   logic [14:0] rounded;
   logic [6:0]  move;
@@ -168,6 +169,11 @@ module pll_sequencer (
       clamp_count <= '0;
     else if (clamp_count != CLAMP_CYCLES)
       clamp_count <= clamp_count + 6'd1;
+
+  // Lock, and the clearing of a rule's lol, also need the conditions of two rules to be clear. A
+  // code held on a clamp, or a sign run long enough to raise the gain, can sit still within one
+  // step while the loop is not tracking at all.
+  assign settled = !at_min && !at_max && !run_long;
 
   // Gain and path enables by state
   // The states from PULLIN to TRACK are numbered in the order they run.
@@ -392,7 +398,7 @@ module pll_sequencer (
             if (!ever_locked && clamp_count == CLAMP_CYCLES) begin
               rescue();
             end else if (!locked) begin
-              if (span_done && last_valid && last_close) begin
+              if (span_done && last_valid && last_close && settled) begin
                 locked      <= 1'b1;
                 lol         <= 1'b0;
                 ever_locked <= 1'b1;
