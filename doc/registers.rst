@@ -384,7 +384,10 @@ residual went past 26 MHz. Worked out over every count error and start phase, th
 stays within 25.6 MHz for band steps from 16.5 to 21 MHz, and the Icarus sweeps of the logic
 bench (384 runs at each step) left at most 22.6 MHz. That stays inside the fine bank's reach of
 50 MHz, and the re-centring below takes up the rest. The Gray counter on clk_fb runs freely and clk_ctrl only samples it, so a dead oscillator gives
-a count of zero and cal_fail instead of a hang.
+a count of zero and cal_fail instead of a hang. A window that ends in the very cycle where the
+next one starts is dropped, so a state never takes the count of a window that an earlier state
+began (after a relock, for example, the search's first step could otherwise read the tracking
+window's 512).
 
 The PFD is then enabled, the proportional path pulls in for 16 cycles, and the integral gain
 steps down from 2^-2 to 2^-8 on a fixed schedule. We don't wait for a quiet sign run, because at

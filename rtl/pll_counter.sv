@@ -20,6 +20,7 @@ module pll_counter (
   logic [11:0] base;
   logic [9:0]  remaining;
   logic        busy;
+  logic        finished;
 
   // Gray to binary
   always_comb begin
@@ -40,29 +41,32 @@ module pll_counter (
     end
 
   // Window
-  // A start while a window runs begins a new one.
+  // A start while a window runs begins a new one. A window that ended on the edge where the next
+  // one starts is dropped, because its count belongs to the state that asked for it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy      <= 1'b0;
-      done      <= 1'b0;
+      finished  <= 1'b0;
       base      <= '0;
       remaining <= '0;
       count     <= '0;
     end else begin
-      done <= 1'b0;
+      finished <= 1'b0;
       if (start) begin
         busy      <= 1'b1;
         base      <= sampled;
         remaining <= 10'((11'd1 << (length_log2 - 4'd2)) - 11'd1);
       end else if (busy) begin
         if (remaining == 10'd0) begin
-          busy  <= 1'b0;
-          done  <= 1'b1;
-          count <= sampled - base;
+          busy     <= 1'b0;
+          finished <= 1'b1;
+          count    <= sampled - base;
         end else begin
           remaining <= remaining - 10'd1;
         end
       end
     end
+
+  assign done = finished && !start;
 
 endmodule
