@@ -111,6 +111,7 @@ module pll_sequencer (
   logic        can_up;
   logic        can_down;
   logic        clamped;
+  logic        clamp_due;
   logic        settled;
   logic [7:0]  remainder_shifted;
   logic [14:0] rounded;
@@ -159,8 +160,12 @@ module pll_sequencer (
   // Clamp timer
   // A coarse move starts it again. It runs on through the gain stages, because a clamp in
   // acquisition usually begins part of the way through one.
-  assign clamped = integral_on && (at_min || at_max);
-  assign moved   = state != state_last || coarse != coarse_last;
+  assign clamped   = integral_on && (at_min || at_max);
+  assign moved     = state != state_last || coarse != coarse_last;
+
+  // The count restarts only on the edge after a coarse move, so it is not read in that cycle.
+  // Otherwise a rescue would be followed at once by a second one on the same clamp.
+  assign clamp_due = clamp_count == CLAMP_CYCLES && !moved;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -365,7 +370,7 @@ module pll_sequencer (
             end
 
           GAIN2, GAIN4, GAIN6, GAIN8:
-            if (clamp_count == CLAMP_CYCLES)
+            if (clamp_due)
               rescue();
             else if (timer == 10'd1)
               case (state)
@@ -395,7 +400,7 @@ module pll_sequencer (
           // Lock and loss of lock
           TRACK: begin
             check_window();
-            if (!ever_locked && clamp_count == CLAMP_CYCLES) begin
+            if (!ever_locked && clamp_due) begin
               rescue();
             end else if (!locked) begin
               if (span_done && last_valid && last_close && settled) begin
