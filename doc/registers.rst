@@ -340,7 +340,7 @@ cause 4.
    * - Cause
      - Meaning
    * - 1
-     - A window counted no clk_fb edge, in the search or before the first lock
+     - A window counted no clk_fb edge, or clk_fb had stopped when it ended, in the search or before the first lock
    * - 2
      - The correction window, or a window before the first lock, was off by more than 1/8 of its length
    * - 3

@@ -10,13 +10,15 @@ module pll_counter (
   input  logic        start,
   input  logic [3:0]  length_log2,
   output logic        done,
-  output logic [11:0] count
+  output logic [11:0] count,
+  output logic        stopped
 );
 
   (* async_reg = "true" *) logic [11:0] gray_meta;
   (* async_reg = "true" *) logic [11:0] gray_sync;
   logic [11:0] binary;
   logic [11:0] sampled;
+  logic [11:0] sampled_last;
   logic [11:0] base;
   logic [9:0]  remaining;
   logic        busy;
@@ -31,16 +33,20 @@ module pll_counter (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-      sampled   <= '0;
+      gray_meta    <= '0;
+      gray_sync    <= '0;
+      sampled      <= '0;
+      sampled_last <= '0;
     end else begin
-      gray_meta <= gray;
-      gray_sync <= gray_meta;
-      sampled   <= binary;
+      gray_meta    <= gray;
+      gray_sync    <= gray_meta;
+      sampled      <= binary;
+      sampled_last <= sampled;
     end
 
   // Window
+  // clk_fb makes at least three edges in every clk_ctrl cycle, so a count that did not move in
+  // the window's last cycle means clk_fb has stopped, even where the window counted edges before.
   // A start while a window runs begins a new one. A window that ended on the edge where the next
   // one starts is dropped, because its count belongs to the state that asked for it.
   always_ff @(posedge clk or negedge rst_n)
@@ -50,6 +56,7 @@ module pll_counter (
       base      <= '0;
       remaining <= '0;
       count     <= '0;
+      stopped   <= 1'b0;
     end else begin
       finished <= 1'b0;
       if (start) begin
@@ -61,6 +68,7 @@ module pll_counter (
           busy     <= 1'b0;
           finished <= 1'b1;
           count    <= sampled - base;
+          stopped  <= sampled == sampled_last;
         end else begin
           remaining <= remaining - 10'd1;
         end

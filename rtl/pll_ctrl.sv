@@ -70,6 +70,7 @@ module pll_ctrl (
   logic [3:0]  window_log2;
   logic        window_done;
   logic [11:0] window_count;
+  logic        window_stopped;
   logic        run_long;
   logic        run_over;
   logic        span_done;
@@ -211,7 +212,8 @@ module pll_ctrl (
     .start       (window_start),
     .length_log2 (window_log2),
     .done        (window_done),
-    .count       (window_count)
+    .count       (window_count),
+    .stopped     (window_stopped)
   );
 
   // Lock detection
@@ -249,6 +251,7 @@ module pll_ctrl (
     .at_max       (at_max),
     .window_done  (window_done),
     .window_count (window_count),
+    .window_stopped (window_stopped),
     .run_long     (run_long),
     .run_over     (run_over),
     .span_done    (span_done),

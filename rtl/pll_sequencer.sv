@@ -23,6 +23,7 @@ module pll_sequencer (
   input  logic        at_max,
   input  logic        window_done,
   input  logic [11:0] window_count,
+  input  logic        window_stopped,
   input  logic        run_long,
   input  logic        run_over,
   input  logic        span_done,
@@ -106,6 +107,7 @@ module pll_sequencer (
   logic signed [12:0] error;
   logic [11:0] error_size;
   logic        count_off;
+  logic        no_edge;
   logic [6:0]  distance;
   logic        far;
   logic        can_up;
@@ -129,6 +131,7 @@ module pll_sequencer (
   assign error         = signed'({1'b0, window_count}) - signed'({1'b0, window_length});
   assign error_size    = error[12] ? 12'(-error) : error[11:0];
   assign count_off     = error_size > (window_length >> 3);
+  assign no_edge       = window_count == 12'd0 || window_stopped;
 
   // Re-centre test
   // The fine code is too far out when its distance from 40 exceeds BANDF / 2 + 2, which in the
@@ -300,7 +303,7 @@ module pll_sequencer (
                 timer <= timer - 10'd1;
               end
             end else if (window_done) begin
-              if (window_count == 12'd0) begin
+              if (no_edge) begin
                 state    <= HOLD;
                 cal_fail <= 1'b1;
                 cause    <= CAUSE_NO_EDGE;
@@ -328,7 +331,7 @@ module pll_sequencer (
               end
             end else if (phase == 2'd1) begin
               if (window_done) begin
-                if (window_count == 12'd0) begin
+                if (no_edge) begin
                   state    <= HOLD;
                   cal_fail <= 1'b1;
                   cause    <= CAUSE_NO_EDGE;
@@ -432,7 +435,7 @@ module pll_sequencer (
       window_start <= 1'b1;
       last_valid   <= 1'b1;
       last_close   <= error_size <= 12'd1;
-      if (!ever_locked && window_count == 12'd0) begin
+      if (!ever_locked && no_edge) begin
         state    <= HOLD;
         cal_fail <= 1'b1;
         cause    <= CAUSE_NO_EDGE;
