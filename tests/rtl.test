@@ -67,7 +67,7 @@ test rtl-1.0 {registers, capture, integral path and manual mode} -body {
 } -result ok
 
 test rtl-2.0 {sequencer, re-centring, rescue, lock, loss of lock and the phase window} -body {
-    bench_verdict [run_bench pll_sequence_tb] 91
+    bench_verdict [run_bench pll_sequence_tb] 103
 } -result ok
 
 file delete -force $build

@@ -17,10 +17,11 @@ module osc_model (
   localparam int CLOCK_STUCK   = 1;
   localparam int CLOCK_FIXED   = 2;
 
-  localparam int BB_FREQUENCY = 0;
+  localparam int BB_PHASE     = 0;
   localparam int BB_ALTERNATE = 1;
   localparam int BB_HIGH      = 2;
   localparam int BB_LOW       = 3;
+  localparam int BB_PATTERN   = 4;
 
   localparam int WIN_PHASE    = 0;
   localparam int WIN_LOW      = 1;
@@ -32,18 +33,20 @@ module osc_model (
   // Tuning, set by the testbench
   // Coarse code 0 is the highest band. A carry code makes the step into it wider by carry_extra,
   // as a coarse DNL error would.
-  real top         = 11.3e9;
-  real band        = 18.0e6;
-  real fine_step   = 1.25e6;
-  int  carry_code  = -1;
-  real carry_extra = 0.0;
-  real target      = 10.0e9;
-  real start_delay = 0.0;
-  real fixed_hz    = 250.0e6;
-  int  clock_mode  = CLOCK_RUNNING;
-  int  bb_mode     = BB_FREQUENCY;
-  int  win_mode    = WIN_PHASE;
-  bit  running     = 1'b0;
+  real         top          = 11.3e9;
+  real         band         = 18.0e6;
+  real         fine_step    = 1.25e6;
+  int          carry_code   = -1;
+  real         carry_extra  = 0.0;
+  int          coarse_stuck = -1;
+  real         target       = 10.0e9;
+  real         start_delay  = 0.0;
+  real         fixed_hz     = 250.0e6;
+  int          clock_mode   = CLOCK_RUNNING;
+  int          bb_mode      = BB_PHASE;
+  logic [15:0] bb_pattern   = 16'b0;
+  int          win_mode     = WIN_PHASE;
+  bit          running      = 1'b0;
 
   function automatic real frequency_at(input int coarse_code, input int cells);
     real frequency;
@@ -53,8 +56,9 @@ module osc_model (
     return frequency;
   endfunction
 
+  // A coarse bank that has stopped responding stays at coarse_stuck.
   function automatic real frequency();
-    return frequency_at(int'(coarse), $countones(fine));
+    return frequency_at((coarse_stuck >= 0) ? coarse_stuck : int'(coarse), $countones(fine));
   endfunction
 
   // Divided clock
@@ -82,7 +86,7 @@ module osc_model (
     clk_fb = 1'b0;
   end
 
-  // Feedback edge against the reference edge, in ps
+  // Lead of the feedback edge over the reference edge, in ps
   // The frequency error walks it every reference cycle, and while pfd_en is high the
   // proportional path pulls it back with a time constant of 50 reference cycles. A testbench
   // adds a phase step to it directly.
@@ -99,8 +103,11 @@ module osc_model (
   endfunction
 
   // Sampler and window
-  // bb is 1 when the oscillator runs fast, and win is 1 while the edges lie within a quarter
-  // period of each other. Both change 300 ps after the reference edge.
+  // bb is 1 while the feedback edge leads the reference edge, and win is 1 while the edges lie
+  // within a quarter period of each other. Both change 300 ps after the reference edge. A
+  // frequency error reaches bb only through the phase it walks, so after the code crosses the
+  // target the sign holds until the proportional path has brought the phase back, about 50
+  // reference cycles, as in the loop.
   int decision_count = 0;
 
   initial begin
@@ -119,7 +126,8 @@ module osc_model (
       BB_ALTERNATE: bb = decision_count[0];
       BB_HIGH:      bb = 1'b1;
       BB_LOW:       bb = 1'b0;
-      default:      bb = frequency() > target;
+      BB_PATTERN:   bb = bb_pattern[decision_count % 16];
+      default:      bb = offset > 0.0;
     endcase
     case (win_mode)
       WIN_LOW:      win = 1'b0;

@@ -125,7 +125,7 @@ module search_tb;
     all_known = 1'b1;
     model.band       = band;
     model.clock_mode = model.CLOCK_RUNNING;
-    model.bb_mode    = model.BB_FREQUENCY;
+    model.bb_mode    = model.BB_PHASE;
     model.fine_step  = 1.25e6;
     model.carry_code = -1;
     for (int t = 0; t < targets; t++) begin
@@ -220,7 +220,7 @@ module search_tb;
       model.carry_code  = -1;
       model.target      = TARGET;
       model.clock_mode  = model.CLOCK_RUNNING;
-      model.bb_mode     = model.BB_FREQUENCY;
+      model.bb_mode     = model.BB_PHASE;
 
       // Icarus 13 cannot take a string as a case expression, so the kinds are compared in turn.
       if (kind == "sweep") begin

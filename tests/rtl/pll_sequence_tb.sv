@@ -60,6 +60,7 @@ module pll_sequence_tb;
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
   `include "apb.svh"
+  `include "watch.svh"
 
   task automatic check(input bit condition, input string message);
     checks++;
@@ -147,7 +148,7 @@ module pll_sequence_tb;
     model.carry_code  = -1;
     model.carry_extra = 0.0;
     model.clock_mode  = model.CLOCK_RUNNING;
-    model.bb_mode     = model.BB_FREQUENCY;
+    model.bb_mode     = model.BB_PHASE;
     model.win_mode    = model.WIN_PHASE;
     model.offset      = 0.0;
     model.start_delay = 0.0;
@@ -236,10 +237,14 @@ module pll_sequence_tb;
 
   // Re-centre across a coarse carry
   // The band at the carry is 1.5 codes wide, so a jump across it misses BANDF by about 7 steps.
-  // Targets are spread over the codes around the carry. Every run must lock, and a re-centre
-  // must leave the code no further from 40 than it found it, or be undone. Each BANDF comes with
-  // the fine step it stands for (12 with 1.5 MHz, 18 with 1.0 MHz), so that half the wide band
-  // lies beyond the re-centre threshold and the nearest band can still call for a re-centre.
+  // Targets are spread over the codes around the carry. Every run must lock, every move must keep
+  // the frequency within its bound, and a re-centre must leave the code no further from 40 than
+  // it found it, or be undone, which puts the coarse code back. The code is read at the end of a
+  // 2^-6 stage, where the loop's limit cycle still moves it by most of a step, so a run whose
+  // re-centre was undone can settle one integer code further out than that reading. Each BANDF
+  // comes with the fine step it stands for (12 with 1.5 MHz, 18 with 1.0 MHz), so that half the
+  // wide band lies beyond the re-centre threshold and the nearest band can still call for a
+  // re-centre.
   task automatic recentre_carry(input string name, input int carry_code, input logic [15:0] band_register,
                                 input real fine_step);
     int  first_distance;
@@ -247,11 +252,19 @@ module pll_sequence_tb;
     int  made;
     int  undone;
     int  worse;
+    int  not_back;
     int  unlocked;
+    int  last_move;
+    int  coarse_before;
+    int  coarse_undone;
+    int  state_before;
+    bit  undo_seen;
     made     = 0;
     undone   = 0;
     worse    = 0;
+    not_back = 0;
     unlocked = 0;
+    clear_watch();
     for (int k = 0; k < 12; k++) begin
       set_model(18.0e6, fine_step, carry_code - 1.5 + k * 0.25);
       model.carry_code  = carry_code;
@@ -260,27 +273,47 @@ module pll_sequence_tb;
       apb_write(6'h05, band_register);
       apb_write(6'h00, 16'h0003);
       first_distance = -1;
+      last_move      = 0;
+      undo_seen      = 1'b0;
+      coarse_undone  = -1;
+      state_before   = int'(dut.state);
+      coarse_before  = int'(coarse);
       for (int i = 0; i < 4000 && !locked && !dut.cal_fail; i++) begin
         @(negedge clk_ctrl);
         if (first_distance < 0 && dut.recentres != 2'd0)
           first_distance = dut.sequencer.distance_before;
+        if (state_before == GAIN6 && int'(dut.state) == GAIN4 && int'(coarse) != coarse_before) begin
+          if (last_move != 0 && int'(coarse) - coarse_before == -last_move) begin
+            undo_seen     = 1'b1;
+            coarse_undone = int'(coarse);
+          end
+          last_move = int'(coarse) - coarse_before;
+        end
+        state_before  = int'(dut.state);
+        coarse_before = int'(coarse);
       end
       final_distance = distance_from_centre();
       if (!locked)
         unlocked++;
       if (first_distance >= 0) begin
         made++;
-        if (dut.sequencer.recentre_stop)
+        if (undo_seen) begin
           undone++;
-        if (final_distance > first_distance)
+          if (int'(coarse) != coarse_undone)
+            not_back++;
+        end else if (final_distance > first_distance) begin
           worse++;
+        end
       end
     end
-    $display("%s: %0d re-centres in 12 runs, %0d undone, %0d left further out, %0d not locked",
-             name, made, undone, worse, unlocked);
+    $display("%s: %0d re-centres in 12 runs, %0d undone, %0d left further out, %0d not locked, %0d moves with %0d over their bound",
+             name, made, undone, worse, unlocked, recentre_moves, recentre_over);
     check(unlocked == 0, $sformatf("%s: %0d runs not locked", name, unlocked));
     check(made > 0, $sformatf("%s: no re-centre made", name));
     check(worse == 0, $sformatf("%s: %0d re-centres left the code further out", name, worse));
+    check(not_back == 0, $sformatf("%s: %0d undos left the coarse code elsewhere", name, not_back));
+    check(recentre_over == 0, $sformatf("%s: %0d moves changed the frequency beyond their bound, by up to %.2f MHz",
+                                        name, recentre_over, recentre_excess / 1e6));
   endtask
 
   // No re-centre past the ends of the coarse range
@@ -335,6 +368,10 @@ module pll_sequence_tb;
   task automatic sign_run();
     int cycles;
     lock_then(16'h0003);
+
+    // The phase model's own run may already be high, so the forced run starts after two low cycles.
+    model.bb_mode = model.BB_LOW;
+    repeat (2) @(negedge clk_ctrl);
     model.bb_mode = model.BB_HIGH;
     repeat (30) @(negedge clk_ctrl);
     check(dut.shift == 4'd12, $sformatf("sign run: shift %0d after 120 equal decisions, expected 12", dut.shift));
@@ -349,7 +386,7 @@ module pll_sequence_tb;
     check(lol && cycles >= 126 && cycles <= 132,
           $sformatf("sign run: lol after %0d cycles of one sign, expected 129 to 131", cycles + 3));
     expect_status("sign run", TRACK, 1'b0, 1'b1, 3);
-    model.bb_mode = model.BB_FREQUENCY;
+    model.bb_mode = model.BB_PHASE;
     wait_cycles_until_lol(1, cycles);
     for (int i = 0; i < 1000 && !locked; i++)
       @(negedge clk_ctrl);
@@ -403,7 +440,7 @@ module pll_sequence_tb;
     model.bb_mode = model.BB_HIGH;
     wait_cycles_until_lol(400, cycles);
     check(lol, "relock: lol");
-    model.bb_mode = model.BB_FREQUENCY;
+    model.bb_mode = model.BB_PHASE;
     repeat (4) @(negedge clk_ctrl);
     check(dut.state == SEARCH && !pfd_en, $sformatf("relock: state %0d after lol, expected the search", dut.state));
     wait_lock(4000, lock_us);
@@ -523,7 +560,7 @@ module pll_sequence_tb;
     check(dut.fine_code == start && start == 40 * ONE_STEP, "FINE hold in auto: accumulator loaded and held");
     apb_write(6'h01, 16'h8011);
     check(coarse == 7'h11, "COARSE override in auto");
-    model.bb_mode = model.BB_FREQUENCY;
+    model.bb_mode = model.BB_PHASE;
   endtask
 
   initial begin
