@@ -421,26 +421,34 @@ module search_tb;
     model.bb_mode = model.BB_PHASE;
   endtask
 
-  // clk_fb stopping after the given state has begun
-  // The window that spans the stop has counted edges, but it ends with clk_fb still, so the
-  // cause must be 1 and not 2.
+  // clk_fb stopping 8 cycles after the given state has begun
+  // The target is moved to fine code 40 at the corrected coarse code when the pull-in begins, so
+  // no re-centre starts a fresh window. The window that spans the stop has counted edges, but it
+  // ends with clk_fb still, so the cause must be 1 and not 2.
   task automatic clock_dies(input string name, input int state);
     int  cycles;
+    int  restarts;
     bit  reached;
-    bit  known;
     time stopped;
     string reason;
     nominal_model();
     start_run(0.0);
+    run_until(STATE_PULLIN, cycles, known_dummy);
+    model.top = TARGET + model.band * int'(coarse);
     wait_state(state, 4000, reached);
     repeat (8) @(negedge clk_ctrl);
     model.clock_mode = model.CLOCK_STUCK;
-    stopped = $time;
-    run_until(-1, cycles, known);
-    reason = $sformatf("cal_fail %0d with cause %0d %.2f us after clk_fb stopped in state %0d, state %0d",
-                       dut.cal_fail, dut.cause, ($time - stopped) / 1.0e6, state, dut.state);
-    report(name, reached && dut.cal_fail && dut.cause == CAUSE_NO_EDGE && int'(dut.state) == STATE_HOLD
-                 && ($time - stopped) < 5.0e6, reason);
+    stopped  = $time;
+    restarts = 0;
+    for (int i = 0; i < CYCLE_LIMIT && !dut.cal_fail; i++) begin
+      if (dut.window_start)
+        restarts++;
+      @(negedge clk_ctrl);
+    end
+    reason = $sformatf("cal_fail %0d with cause %0d %.2f us after clk_fb stopped in state %0d, %0d windows started since, state %0d",
+                       dut.cal_fail, dut.cause, ($time - stopped) / 1.0e6, state, restarts, dut.state);
+    report(name, reached && restarts == 0 && dut.cal_fail && dut.cause == CAUSE_NO_EDGE
+                 && int'(dut.state) == STATE_HOLD && ($time - stopped) < 5.0e6, reason);
   endtask
 
   // Window event with all four readings low
