@@ -413,6 +413,8 @@ proc logic::verdict {case result} {
         # half the band re-centred across, in fine steps, plus two
         set wide [expr {$width * abs($kcoarse) / ([dict get $case fine_step_mhz] * 1e6)}]
         dict set facts recentre_limit [expr {$wide / 2 + 2}]
+        dict set facts moves [recentre_moves $trace [weights $case] $kcoarse \
+            [expr {-[dict get $case fine_step_mhz] * 1e6}] [dict get $case bandf]]
     }
     file delete [file join $path waves.txt]
     return [concat [judge $case $facts] [list $facts]]
@@ -436,6 +438,13 @@ proc logic::summary {case facts} {
     }
     if {[dict exists $facts run_after_step]} {
         lappend parts "longest run after the step [dict get $facts run_after_step]"
+    }
+    lappend parts "lock declared [dict get $facts lock_rises] times"
+    if {[dict exists $facts moves]} {
+        set moves [lmap move [dict get $facts moves] {
+            format "%+.2f (bound %.2f)" [expr {[lindex $move 1] / 1e6}] [expr {[lindex $move 2] / 1e6}]
+        }]
+        lappend parts "frequency across the coarse moves [join $moves {, }] MHz"
     }
     if {[dict get $facts armed] eq ""} {
         lappend parts "window never armed"

@@ -292,6 +292,69 @@ test crossed-carry {a coarse move across the carry is seen, a move beside it is 
     list [crossed $moves 0 7] [crossed $moves 0 8] [crossed $moves 2 7] [crossed $moves 0 6]
 } -result {1 1 0 0}
 
+# Lock declarations: 32 rows of four high decisions make a run of 128 in row 31, which the
+# detector reads two rows later. The code is read one row before the rise.
+proc lock_trace {rise {code 655360}} {
+    set rows 40
+    set trace [dict create time {} bb {} locked {} code {}]
+    for {set row 0} {$row < $rows} {incr row} {
+        dict lappend trace time [expr {$row * 12.8e-9}]
+        dict lappend trace bb [expr {$row < 32 ? 15 : 0}]
+        dict lappend trace locked [expr {$row >= $rise}]
+        dict lappend trace code [expr {$row == $rise - 1 ? $code : 655360}]
+    }
+    return $trace
+}
+
+test dirty-lock-run {a lock taken on a run of 128 is found, one taken a row earlier on 124 is not} -body {
+    list [lmap lock [dirty_locks [lock_trace 33]] {lrange $lock 1 2}] [dirty_locks [lock_trace 32]] \
+         [dirty_locks [lock_trace 36]]
+} -result {{{128 655360}} {} {}}
+
+test dirty-lock-clamp {a lock taken with the code on either clamp is found} -body {
+    list [lmap lock [dirty_locks [lock_trace 36 1302528]] {lindex $lock 2}] \
+         [lmap lock [dirty_locks [lock_trace 36 8192]] {lindex $lock 2}] \
+         [dirty_locks [lock_trace 36 1302527]]
+} -result {1302528 8192 {}}
+
+test dirty-lock-garbled {a pack above four bits fails} -body {
+    dirty_locks [dict replace [lock_trace 33] bb [lreplace [dict get [lock_trace 33] bb] 3 3 16]]
+} -returnCodes error -match glob -result {*not four bits*}
+
+# Re-centre moves: the coarse code moves in the second row and the accumulator is loaded in
+# the third. 52 - 14.5 steps at 1.25 MHz against an 18 MHz band leaves +0.125 MHz, bound 0.75.
+set plain {1 2 4 8 16 32 64}
+proc move_trace {from to code loaded} {
+    dict create time {1e-6 2e-6 3e-6 4e-6} state {7 6 6 6} coarse [list $from $to $to $to] \
+        code [list [expr {int($code * 16384)}] [expr {int($code * 16384)}] [expr {int($loaded * 16384)}] \
+                   [expr {int($loaded * 16384)}]]
+}
+proc mhz {moves} {
+    lmap move $moves {list [format %.3f [expr {[lindex $move 1] / 1e6}]] [format %.3f [expr {[lindex $move 2] / 1e6}]]}
+}
+
+test recentre-move-known {a move by BANDF leaves the band's misfit, up and down} -body {
+    list [mhz [recentre_moves [move_trace 64 65 52 37.5] $plain -18e6 -1.25e6 14.5]] \
+         [mhz [recentre_moves [move_trace 65 64 28 42.5] $plain -18e6 -1.25e6 14.5]]
+} -result {{{0.125 0.750}} {{-0.125 0.750}}}
+
+test recentre-move-half {a move by half of BANDF goes far past its bound} -body {
+    mhz [recentre_moves [move_trace 64 65 52 44.75] $plain -18e6 -1.25e6 14.5]
+} -result {{-8.938 0.750}}
+
+test recentre-move-carry {a move across a carry 1.5 codes wide is allowed the carry's misfit} -body {
+    mhz [recentre_moves [move_trace 7 8 52 37.5] {1 2 4 8.5 16 32 64} -18e6 -1.25e6 14.5]
+} -result {{-8.875 9.500}}
+
+test recentre-move-none {a coarse move outside the 2^-6 stage is not a re-centre} -body {
+    recentre_moves [dict replace [move_trace 64 65 52 37.5] state {5 5 5 5}] $plain -18e6 -1.25e6 14.5
+} -result {}
+
+test recentre-move-cut {a trace that ends before the load fails} -body {
+    set cut [dict create time {1e-6 2e-6} state {7 6} coarse {64 65} code {851968 851968}]
+    recentre_moves $cut $plain -18e6 -1.25e6 14.5
+} -returnCodes error -match glob -result {*ends before the load*}
+
 test code-travel {accumulator span in fine steps} -body {
     code_travel $trace 1.0e-6 1.04e-6
 } -result 1.0
@@ -350,7 +413,8 @@ test budget-slow {1.6 MHz step with 0.25 ps of jitter} -body {
 set lolCase [read_case [file join $cases logic_case_dr4_freq5mhz]]
 proc lol_facts {lock lol} {
     dict create pfd_en 4.6e-6 tracking 6.2e-6 locked $lock lol $lol cal_fail "" step 8e-6 \
-        end 13.2e-6 run_after_step 600 locked_at_end 0 window_lol {} armed 7.1e-6 restarts {}
+        end 13.2e-6 run_after_step 600 locked_at_end 0 window_lol {} armed 7.1e-6 restarts {} \
+        dirty_locks {}
 }
 
 test judge-lol-pass {lol 2 us after the step passes} -body {
@@ -404,7 +468,7 @@ set residualCase [read_case [file join $cases logic_case_r2_residual26]]
 proc residual_facts {} {
     dict create pfd_en 4.6e-6 tracking 7.0e-6 locked 7.8e-6 lol {} cal_fail "" end 8.0e-6 \
         locked_at_end 1 recentres 1 code_end 47.2 recentre_limit 11.0 coarse_start 64 coarse_end 65 \
-        window_lol {} armed 7.81e-6
+        window_lol {} armed 7.81e-6 moves {{7.0e-6 1.0e5 7.5e5}}
 }
 
 test judge-recentre-no-carry {a re-centre without a carry is judged on the code it leaves} -body {
@@ -413,6 +477,21 @@ test judge-recentre-no-carry {a re-centre without a carry is judged on the code 
          [lindex [judge $residualCase [dict replace $facts recentres 0]] 1] \
          [lindex [judge $residualCase [dict replace $facts locked 8.0e-6]] 0]
 } -result {1 {fine code 52.50 is 12.50 steps from mid-scale, limit 11.00} {no re-centre was made} 0}
+
+test judge-recentre-move {a re-centre that moves the frequency past its bound fails, either way} -body {
+    set facts [residual_facts]
+    list [lindex [judge $residualCase [dict replace $facts moves {{7.0e-6 -8.9e6 7.5e5}}]] 1] \
+         [lindex [judge $residualCase [dict replace $facts moves {{7.0e-6 1.0e5 7.5e5} {7.5e-6 9.1e6 7.5e5}}]] 1] \
+         [lindex [judge $residualCase [dict replace $facts moves {}]] 1]
+} -result {{the frequency moved -8.90 MHz across the coarse move at 7.00 us, bound 0.75 MHz} {the frequency moved +9.10 MHz across the coarse move at 7.50 us, bound 0.75 MHz} {no re-centre move was found in the trace}}
+
+test judge-clean-lock {a lock declared on a long run fails a case that checks it} -body {
+    set cleanCase [read_case [file join $cases logic_case_dr4_freq5mhz]]
+    set facts [dict create pfd_en 4.6e-6 tracking 6.2e-6 locked 7.07e-6 lol {8.9e-6} cal_fail "" step 7.3e-6 \
+        end 12.5e-6 run_after_step 600 locked_at_end 0 window_lol {} armed 7.08e-6 restarts {} \
+        dirty_locks {{9.8e-6 640 720896}}]
+    list [lindex [judge $cleanCase $facts] 1] [lindex [judge $cleanCase [dict replace $facts dirty_locks {}]] 0]
+} -result {{lock declared at 9.80 us with a sign run of 640 decisions and the code at 44.00} 1}
 
 # Phase window verdicts
 

@@ -7,7 +7,8 @@ package provide logicbench 1.0
 namespace eval logicbench {
     namespace export read_case kvp_for gauss reference_edges reference_source rising_edges tanh_level \
         read_trace first_time rises value_at decisions longest_run pfd_errors rms \
-        rms_budget crossed code_travel facts judge worst_case stat_cpu lol_deadline
+        rms_budget crossed code_travel dirty_locks recentre_moves facts judge worst_case stat_cpu \
+        lol_deadline
 
     # Every case file carries every key, and its kind says how it is read.
     variable keys {
@@ -23,7 +24,7 @@ namespace eval logicbench {
         step_size     number
         step_us       nonnegative
         length_us     positive
-        checks        {list lock no_lol lol rms recentre locked_at_end window_lol no_window_lol window_fault}
+        checks        {list lock no_lol lol clean_lock rms recentre locked_at_end window_lol no_window_lol window_fault}
         window        {choice normal low high reversed}
         tracking_us   nonnegative
         lock_us       nonnegative
@@ -33,7 +34,12 @@ namespace eval logicbench {
 
     # States of the sequencer as STATUS gives them
     variable search_state 2
+    variable gain4_state 6
+    variable gain6_state 7
     variable track_state 9
+
+    # The accumulator's clamps at 0.5 and 79.5, in its units of 2^-14 step
+    variable clamp_codes {8192 1302528}
 
     # Fault bits that each fault of the window must leave in PHASE, as {lock search}
     variable window_faults {low {1 1} high {0 1} reversed {1 0}}
@@ -446,6 +452,102 @@ proc logicbench::code_travel {trace from to} {
     return [expr {([tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]) / 16384.0}]
 }
 
+# Lock declarations made with a sign run of 128 decisions or more, or with the accumulator on a
+# clamp, as {time run code}. The row that first reads locked follows the edge that declared it,
+# which took the run from the decisions up to two rows back and the code from the row before.
+# The run counted here is never cleared, but lock needs 64 cycles of tracking after a clear, so a
+# run that reaches back past one is long in the detector too.
+proc logicbench::dirty_locks {trace} {
+    variable clamp_codes
+    set runs {}
+    set run 0
+    set sign ""
+    foreach time [dict get $trace time] pack [dict get $trace bb] {
+        if {![string is integer -strict $pack] || $pack < 0 || $pack > 15} {
+            error "dirty_locks: packed decisions \"$pack\" at $time are not four bits"
+        }
+        foreach shift {3 2 1 0} {
+            set bit [expr {($pack >> $shift) & 1}]
+            set run [expr {$bit eq $sign ? $run + 1 : 1}]
+            set sign $bit
+        }
+        lappend runs $run
+    }
+    set found {}
+    set last 0
+    set index 0
+    foreach time [dict get $trace time] locked [dict get $trace locked] {
+        if {$locked && !$last} {
+            if {$index < 2} {
+                error "dirty_locks: lock declared in the first rows of the trace, at $time"
+            }
+            set run [lindex $runs [expr {$index - 2}]]
+            set code [lindex [dict get $trace code] [expr {$index - 1}]]
+            if {$run >= 128 || $code in $clamp_codes} {
+                lappend found [list $time $run $code]
+            }
+        }
+        set last $locked
+        incr index
+    }
+    return $found
+}
+
+# Frequency moves across each re-centre and undo by the model's law, f = kfine n + kcoarse W, with
+# W the coarse code's weight, as {time moved bound} in Hz. The coarse code moves between a row of
+# the 2^-6 stage and the next row of the 2^-4 stage, and the accumulator is loaded one row later,
+# so the row before the move and the row after the load are compared. The bound is the move's
+# own misfit, the band's weight against BANDF fine steps, plus half a step for the one update of
+# the accumulator between the rows and the load's rounding.
+proc logicbench::recentre_moves {trace weights kcoarse kfine bandf} {
+    variable gain4_state
+    variable gain6_state
+    foreach name {kcoarse kfine bandf} {
+        measure::check_number recentre_moves $name [set $name]
+    }
+    if {[llength $weights] != 7} {
+        error "recentre_moves: seven coarse weights needed"
+    }
+    set times [dict get $trace time]
+    set states [dict get $trace state]
+    set coarse [dict get $trace coarse]
+    set codes [dict get $trace code]
+    set moves {}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set before [expr {$index - 1}]
+        if {[lindex $states $before] != $gain6_state || [lindex $states $index] != $gain4_state
+            || [lindex $coarse $index] == [lindex $coarse $before]} {
+            continue
+        }
+        set after [expr {$index + 1}]
+        if {$after >= [llength $times]} {
+            error "recentre_moves: the trace ends before the load of the move at [lindex $times $index]"
+        }
+        set from [lindex $coarse $before]
+        set to [lindex $coarse $after]
+        set shift [expr {[code_weight $weights $to] - [code_weight $weights $from]}]
+        set side [expr {$to > $from ? 1 : -1}]
+        set steps [expr {([lindex $codes $after] - [lindex $codes $before]) / 16384.0}]
+        set moved [expr {$kfine * $steps + $kcoarse * $shift}]
+        set misfit [expr {$kcoarse * $shift - $kfine * $bandf * $side}]
+        lappend moves [list [lindex $times $index] $moved [expr {abs($misfit) + 0.5 * abs($kfine)}]]
+    }
+    return $moves
+}
+
+proc logicbench::code_weight {weights code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "code_weight: \"$code\" is not a coarse code"
+    }
+    set sum 0.0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set sum [expr {$sum + [lindex $weights $bit]}]
+        }
+    }
+    return $sum
+}
+
 # Verdicts
 
 # What a run showed, from its trace, for the case's checks; times in seconds. The tracking gain
@@ -478,6 +580,10 @@ proc logicbench::facts {case trace} {
         dict set facts step $step
         dict set facts run_after_step [longest_run [decisions $trace $step [dict get $facts end]]]
         set quiet $step
+    }
+    dict set facts lock_rises [llength [rises $trace locked]]
+    if {"clean_lock" in [dict get $case checks]} {
+        dict set facts dirty_locks [dirty_locks $trace]
     }
     set locked [dict get $facts locked]
     if {$locked ne "" && $locked < $quiet} {
@@ -577,6 +683,13 @@ proc logicbench::judge {case facts} {
                     return [list 0 "lol [us [expr {[lindex $after 0] - $step}]] us after the step, limit [dict get $case lol_us] us"]
                 }
             }
+            clean_lock {
+                set dirty [dict get $facts dirty_locks]
+                if {[llength $dirty]} {
+                    lassign [lindex $dirty 0] time run code
+                    return [list 0 "lock declared at [us $time] us with a sign run of $run decisions and the code at [format %.2f [expr {$code / 16384.0}]]"]
+                }
+            }
             rms {
                 if {![dict exists $facts rms]} {
                     return [list 0 "no PFD error was measured"]
@@ -591,6 +704,15 @@ proc logicbench::judge {case facts} {
                 }
                 if {[dict get $facts recentres] < 1} {
                     return [list 0 "no re-centre was made"]
+                }
+                if {[llength [dict get $facts moves]] == 0} {
+                    return [list 0 "no re-centre move was found in the trace"]
+                }
+                foreach move [dict get $facts moves] {
+                    lassign $move time moved bound
+                    if {abs($moved) > $bound} {
+                        return [list 0 "the frequency moved [format %+.2f [expr {$moved / 1e6}]] MHz across the coarse move at [us $time] us, bound [format %.2f [expr {$bound / 1e6}]] MHz"]
+                    }
                 }
                 if {[dict get $case carry] ne "none" && ![dict get $facts carry_crossed]} {
                     return [list 0 "the re-centre did not cross the carry (coarse [dict get $facts coarse_start] to [dict get $facts coarse_end])"]
