@@ -475,8 +475,9 @@ test judge-recentre-no-carry {a re-centre without a carry is judged on the code 
     set facts [residual_facts]
     list [lindex [judge $residualCase $facts] 0] [lindex [judge $residualCase [dict replace $facts code_end 52.5]] 1] \
          [lindex [judge $residualCase [dict replace $facts recentres 0]] 1] \
+         [lindex [judge $residualCase [dict replace $facts recentres 3]] 1] \
          [lindex [judge $residualCase [dict replace $facts locked 8.0e-6]] 0]
-} -result {1 {fine code 52.50 is 12.50 steps from mid-scale, limit 11.00} {no re-centre was made} 0}
+} -result {1 {fine code 52.50 is 12.50 steps from mid-scale, limit 11.00} {no re-centre was made} {3 re-centres were made, at most two are allowed} 0}
 
 test judge-recentre-move {a re-centre that moves the frequency past its bound fails, either way} -body {
     set facts [residual_facts]

@@ -705,6 +705,9 @@ proc logicbench::judge {case facts} {
                 if {[dict get $facts recentres] < 1} {
                     return [list 0 "no re-centre was made"]
                 }
+                if {[dict get $facts recentres] > 2} {
+                    return [list 0 "[dict get $facts recentres] re-centres were made, at most two are allowed"]
+                }
                 if {[llength [dict get $facts moves]] == 0} {
                     return [list 0 "no re-centre move was found in the trace"]
                 }
