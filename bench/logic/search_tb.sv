@@ -1,4 +1,5 @@
-// Band-search and calibration-failure cases of pll_ctrl with a behavioural oscillator
+// Icarus cases of pll_ctrl with a behavioural oscillator: band search, calibration failures,
+// relock, and the rules of lock, rescue, phase window and re-centre
 
 `timescale 1ps/1fs
 
@@ -44,7 +45,6 @@ module search_tb;
 
   int cases  = 0;
   int failed = 0;
-  bit known_dummy;
 
   // WINDOW, BAND and GAIN for a case, written before enable; 0 keeps the reset value
   logic [15:0] window_register = '0;
@@ -361,10 +361,11 @@ module search_tb;
     int  shortest;
     int  since;
     int  last;
+    bit  known;
     string reason;
     nominal_model();
     start_run(0.0);
-    run_until(STATE_PULLIN, cycles, known_dummy);
+    run_until(STATE_PULLIN, cycles, known);
     stuck = int'(coarse);
     model.coarse_stuck = stuck;
     model.top = model.top + offset;
@@ -429,11 +430,12 @@ module search_tb;
     int  cycles;
     int  restarts;
     bit  reached;
+    bit  known;
     time stopped;
     string reason;
     nominal_model();
     start_run(0.0);
-    run_until(STATE_PULLIN, cycles, known_dummy);
+    run_until(STATE_PULLIN, cycles, known);
     model.top = TARGET + model.band * int'(coarse);
     wait_state(state, 4000, reached);
     repeat (8) @(negedge clk_ctrl);
