@@ -88,8 +88,10 @@ module osc_model (
 
   // Lead of the feedback edge over the reference edge, in ps
   // The frequency error walks it every reference cycle, and while pfd_en is high the
-  // proportional path pulls it back with a time constant of 50 reference cycles. A testbench
-  // adds a phase step to it directly.
+  // proportional path pulls it back with a time constant of 50 reference cycles. That pull holds
+  // a frequency error of up to 1% (100 MHz) without a slip, near the varactor's 87 MHz, so the
+  // cases that park the fine code on a clamp stay within it. A testbench adds a phase step to it
+  // directly.
   real offset = 0.0;
 
   function automatic real wrapped(input real value);
