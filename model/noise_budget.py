@@ -376,20 +376,20 @@ def oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, pushing, fli
     """Open-loop phase noise S_phi (rad^2/Hz, one-sided) of the oscillator at offsets, white
     and flicker parts.
 
-    spectra holds, for every held point, the frequency and the density of i(tp) - i(tn), which
-    is twice the differential noise current. White noise near f0 goes through the rms of the
-    effective ISF. The excess at low frequency over flicker_reference is the tail current's
-    slow noise, which the conducting side carries whole at most points of the cycle; its median
-    over the points moves the frequency by pushing (Hz/A).
+    spectra holds, for every held point, the frequency and the density of i(tp) - i(tn). A
+    differential source shows there twice, so white noise near f0 is taken at half that density
+    and goes through the rms of the effective ISF. The excess at low frequency over
+    flicker_reference is the tail current's slow noise. It flows into the conducting side alone
+    at most points of the cycle, so the difference carries it whole and is not halved. Its
+    median over the points moves the frequency by pushing (Hz/A).
     """
     sensitivity = isf(point_phases)
     white = []
     flicker = []
     for frequency, density in spectra:
-        current = (density / 2) ** 2
-        white.append(log_interpolate(frequency, current, [f0])[0])
-        low = log_interpolate(frequency, current, offsets)
-        floor = log_interpolate(frequency, current, [flicker_reference])[0]
+        white.append(log_interpolate(frequency, (density / 2) ** 2, [f0])[0])
+        low = log_interpolate(frequency, density ** 2, offsets)
+        floor = log_interpolate(frequency, density ** 2, [flicker_reference])[0]
         flicker.append(np.maximum(low - floor, 0.0))
     white = np.array(white)
     tail = np.median(np.array(flicker), axis=0)

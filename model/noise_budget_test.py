@@ -176,8 +176,9 @@ def test_pushing_known():
 
 def test_flicker_pushing():
     # 1e-19 A^2/Hz of slow tail noise at 1 MHz, less its 1e-21 at 100 MHz, pushed at 5 MHz/mA,
-    # is (5e9 / 1e6)^2 0.99e-19 = 2.475e-12 rad^2/Hz. One point with ten times the excess must
-    # not move the median.
+    # is (5e9 / 1e6)^2 0.99e-19 = 2.475e-12 rad^2/Hz. The tail current flows into tp alone,
+    # beside a differential white floor that shows twice in i(tp) - i(tn). One point with ten
+    # times the excess must not move the median.
     f0 = 10e9
     frequency = np.logspace(5, 11, 61)
     floor = 1e-22
@@ -185,7 +186,8 @@ def test_flicker_pushing():
     spectra = []
     for index in range(16):
         scale = 10.0 if index == 3 else 1.0
-        spectra.append((frequency, 2 * np.sqrt(floor + scale * excess)))
+        tail_into_tp = scale * excess
+        spectra.append((frequency, np.sqrt(4 * floor + tail_into_tp)))
     isf = nb.fourier_fit(2 * math.pi * np.arange(24) / 24, np.cos(2 * math.pi * np.arange(24) / 24) * 1e12)
     points = 2 * math.pi * np.arange(16) / 16
     _, s_flicker, _ = nb.oscillator_phase_noise(isf, points, spectra, f0, np.array([1e6]), 5e9)
