@@ -1,4 +1,4 @@
-* truquad-clock pump, resistor and vctrl noise, idle and with both sources on
+* truquad-clock pump, resistor, vctrl and vvar noise across the varactor, idle and with both sources on
 .include header.spice
 .include cells.spice
 
@@ -33,6 +33,11 @@ xcp up dn vctrl vcm icp vdd 0 cp
 * the varactor loads vctrl, its tank side held at vcc
 xvar vcc vcc vctrl vvar 0 varactor
 
+* The varactors see vctrl against their gates, which sit on vvar through 40 kohm, so the noise
+* is read across them: vctrl less the mean of the two gates.
+egate_p gate_half 0 xvar.gate_p 0 0.5
+egate_n gate_mean gate_half xvar.gate_n 0 0.5
+
 .options method=trap
 
 .control
@@ -41,14 +46,14 @@ set wr_vecnames
 set filetype=ascii
 
 * every device's sources are kept, so the budget can chop the pump's flicker apart
-noise v(vctrl) vup dec 10 1e3 1e10 1
+noise v(vctrl, gate_mean) vup dec 10 1e3 1e10 1
 setplot noise1
 wrdata pump_noise_off.txt onoise_spectrum
 write pump_off.raw
 setplot const
 alter vup dc = $&vdd_level
 alter vdn dc = $&vdd_level
-noise v(vctrl) vup dec 10 1e3 1e10 1
+noise v(vctrl, gate_mean) vup dec 10 1e3 1e10 1
 setplot noise3
 wrdata pump_noise_on.txt onoise_spectrum
 write pump_on.raw
