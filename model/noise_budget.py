@@ -19,6 +19,14 @@ LEESON_TOLERANCE = 6.0
 PUSH_WINDOW = 1.4e-9
 PUSH_SETTLE = 0.8e-9
 
+# The modulator's fraction is swept on a grid of 1/1024 and refined within 16 LSBs of the
+# accumulator's 14 fractional bits. The largest fine step in use is the one at the top of the
+# specification's range, since a fixed capacitance moves the frequency as f^3.
+FRACTION_GRID = 1024
+FRACTION_BITS = 14
+FRACTION_REFINE = 16
+RANGE_TOP = 10.25e9
+
 # integration band of the jitter row, and the frequency grid of the budget
 BAND = (1e4, 1e8)
 GRID = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 801)
@@ -560,6 +568,87 @@ def dsm_psd(frequency, step, rate, f0):
     return cycles / f0 ** 2
 
 
+def dsm_lines(numerator, denominator, step, rate, high):
+    """Lines of the phase (cycles^2, two-sided, at |frequency|) of a first-order modulator
+    held at the fraction numerator / denominator.
+
+    The phase is the step times the modulator's residue over the rate, a sawtooth that steps
+    by the fraction each update and is linearly interpolated between updates. For a fraction
+    p / q in lowest terms, harmonic m of the residue (1 <= m < q) lies at frac(m p / q) times
+    the rate with a magnitude of 1 / (2 q sin(pi m / q)). Its images m p / q + j times the rate
+    carry the same line through the interpolation's sinc^2.
+    """
+    if denominator < 2 or not 0 < numerator < denominator:
+        raise BudgetError(f"modulator fraction {numerator}/{denominator} is not inside 0 to 1")
+    if step <= 0 or rate <= 0:
+        raise BudgetError("the modulator's step and rate must be positive")
+    common = math.gcd(int(numerator), int(denominator))
+    p, q = int(numerator) // common, int(denominator) // common
+    harmonic = np.arange(1, q)
+    base = (harmonic * p % q) / q
+    magnitude = (step / rate) ** 2 / (2 * q * np.sin(math.pi * harmonic / q)) ** 2
+    images = np.arange(-int(math.ceil(high / rate)) - 1, int(math.ceil(high / rate)) + 1)
+    cycles = base[:, None] + images[None, :]
+    power = magnitude[:, None] * np.sinc(cycles) ** 4
+    return np.abs(cycles).ravel() * rate, power.ravel()
+
+
+def dsm_tone_variance(numerator, denominator, step, rate, f0, transfer, band=BAND):
+    """Timing variance (s^2) of the modulator's lines inside band, each weighted by transfer"""
+    frequency, power = dsm_lines(numerator, denominator, step, rate, band[1])
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.sum(power[inside] * transfer(frequency[inside]))) / f0 ** 2
+
+
+def dsm_worst(fractions, step, rate, f0, transfer, band=BAND):
+    """The fraction (numerator, denominator) of several with the largest timing variance, and
+    that variance; ties keep the first"""
+    if not len(fractions):
+        raise BudgetError("no modulator fractions to sweep")
+    worst_fraction, worst_variance = None, -1.0
+    for numerator, denominator in fractions:
+        variance = dsm_tone_variance(numerator, denominator, step, rate, f0, transfer, band)
+        if variance > worst_variance:
+            worst_fraction, worst_variance = (numerator, denominator), variance
+    return worst_fraction, worst_variance
+
+
+def dsm_sweep(step, rate, f0, transfer, band=BAND):
+    """Worst fraction of the modulator over every multiple of 1/1024 up to 1/2, then over the
+    accumulator's 14-bit fractions within 16 of its own LSBs of that one.
+
+    A fraction and one less it give the same lines, so half the range serves. Between two
+    multiples of 1/1024 the fundamental moves by 76 kHz at 78.125 MHz, a small part of the
+    loop's bandwidth, and the refinement looks at the fractions in between near the worst.
+    """
+    coarse = FRACTION_GRID
+    fine = 2 ** FRACTION_BITS
+    (numerator, _), _ = dsm_worst([(k, coarse) for k in range(1, coarse // 2 + 1)], step, rate, f0, transfer, band)
+    centre = numerator * fine // coarse
+    near = [(k, fine) for k in range(max(centre - FRACTION_REFINE, 1), min(centre + FRACTION_REFINE, fine // 2) + 1)]
+    return dsm_worst(near, step, rate, f0, transfer, band)
+
+
+def deposit(grid, frequency, power):
+    """A PSD on grid whose trapezoid integral puts each line's power at its frequency, shared
+    between the two nearest grid points; lines outside the grid are dropped"""
+    grid = np.asarray(grid, float)
+    weights = np.empty_like(grid)
+    weights[1:-1] = 0.5 * (grid[2:] - grid[:-2])
+    weights[0] = 0.5 * (grid[1] - grid[0])
+    weights[-1] = 0.5 * (grid[-1] - grid[-2])
+    frequency = np.asarray(frequency, float)
+    power = np.asarray(power, float)
+    inside = (frequency >= grid[0]) & (frequency <= grid[-1])
+    frequency, power = frequency[inside], power[inside]
+    index = np.clip(np.searchsorted(grid, frequency, side="right") - 1, 0, len(grid) - 2)
+    share = (frequency - grid[index]) / (grid[index + 1] - grid[index])
+    psd = np.zeros_like(grid)
+    np.add.at(psd, index, (1 - share) * power / weights[index])
+    np.add.at(psd, index + 1, share * power / weights[index + 1])
+    return psd
+
+
 def bang_bang_psd(frequency, loop, f0):
     """Timing PSD at f0 of the sampler's decision noise through the integral path, open loop."""
     variance = 1 - 2 / math.pi
@@ -983,8 +1072,15 @@ def command_budget(arguments):
     from_reference = loop.reference(offsets)
     omega0 = 2 * math.pi * f0
 
+    # modulator tones at the worst fraction and the largest step in use
+    step_top = loop.step * (RANGE_TOP / f0) ** 3
+    (numerator, denominator), _ = dsm_sweep(step_top, loop.control_rate, f0, loop.oscillator)
+    line_frequency, line_power = dsm_lines(numerator, denominator, step_top, loop.control_rate, BAND[1])
+    tones = deposit(offsets, line_frequency, line_power * loop.oscillator(line_frequency) / f0 ** 2)
+    white_dsm = jitter(offsets, dsm_psd(offsets, step_top, loop.control_rate, f0) * to_output)
+
     psd = {
-        "dsm": dsm_psd(offsets, loop.step, loop.control_rate, f0) * to_output,
+        "dsm": tones,
         "oscillator": osc["s_phi"] / omega0 ** 2 * to_output,
         "pump": parameters["kvp"] ** 2 * vctrl / offsets ** 2 / omega0 ** 2 * to_output,
         "reference": (blocks["rx"]["psd"](offsets) + blocks["cref"]["psd"](offsets) + pfd_psd(offsets)) * from_reference,
@@ -1012,6 +1108,10 @@ def command_budget(arguments):
         print(f"share_{name}_ps = {shares[name] * 1e12:.6g}", file=out)
         print(f"about_{name}: {description}", file=out)
     print(f"dsm_formula_ps = {dsm_formula(loop.step, loop.control_rate, f0) * 1e12:.6g}", file=out)
+    print(f"dsm_step_mhz = {step_top / 1e6:.6g}", file=out)
+    print(f"dsm_step_preset_mhz = {loop.step / 1e6:.6g}", file=out)
+    print(f"dsm_worst_fraction = {numerator / denominator:.6g}", file=out)
+    print(f"dsm_white_ps = {white_dsm * 1e12:.6g}", file=out)
     print(f"sampler_jitter_ps = {sampler * 1e12:.6g}", file=out)
     print(f"pump_duty = {duty:.6g}", file=out)
     for block in BLOCKS:
@@ -1050,6 +1150,7 @@ def command_budget(arguments):
             for index, frequency in enumerate(offsets):
                 values = [psd[key][index] for key in psd] + [total[index]]
                 handle.write(f"{frequency:.6e} " + " ".join(f"{v:.6e}" for v in values) + "\n")
+
 
 
 def command_plot(arguments):

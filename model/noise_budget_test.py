@@ -95,6 +95,71 @@ def test_dsm_spectrum():
     close(math.sqrt(variance), math.sqrt(2 / 3) * nb.dsm_formula(step, rate, f0), 0.01e-12, "modulator jitter")
 
 
+def modulator_phase(numerator, denominator, step, rate, periods=8, points=64):
+    """Phase in cycles of the fine bank under the modulator of pll_integral at a constant
+    fraction, step by step as the logic does it, at points per update"""
+    fraction = numerator / denominator
+    residue, levels = 0.0, []
+    for _ in range(periods * denominator):
+        dither = fraction + residue
+        level = math.floor(dither + 1e-12)
+        residue = dither - level
+        levels.append(level - fraction)
+    ends = np.concatenate([[0.0], np.cumsum(levels)]) * step / rate
+    time = np.arange(len(levels) * points) / points
+    return time / rate, np.interp(time, np.arange(len(ends)), ends)
+
+
+def test_dsm_half():
+    # At a fraction of 1/2 the phase is a triangle of +-1/4 of step / rate at 39 MHz, whose
+    # fundamental holds 2 / pi^4 of (step / rate)^2: 0.2293 ps at 1.25 MHz and 10 GHz. Its
+    # third harmonic lies past 100 MHz.
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    variance = nb.dsm_tone_variance(1, 2, step, rate, f0, np.ones_like)
+    close(math.sqrt(variance) * 1e12, 0.2293, 0.001, "modulator tone at a fraction of 1/2")
+    close(math.sqrt(nb.dsm_tone_variance(1, 2, 2 * step, rate, f0, np.ones_like)) * 1e12, 0.4586, 0.002,
+          "the same tone at twice the step")
+
+
+def test_dsm_tenth():
+    # The lines at a fraction of 1/10 against the modulator run step by step, its phase
+    # transformed over eight whole periods
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    time, phase = modulator_phase(1, 10, step, rate)
+    spectrum = np.fft.rfft(phase - phase.mean()) / len(phase)
+    frequency = np.fft.rfftfreq(len(phase), time[1] - time[0])
+    inside = (frequency >= nb.BAND[0]) & (frequency <= nb.BAND[1])
+    expected = math.sqrt(2 * np.sum(np.abs(spectrum[inside]) ** 2)) / f0
+    actual = math.sqrt(nb.dsm_tone_variance(1, 10, step, rate, f0, np.ones_like))
+    close(actual / expected, 1.0, 0.01, "modulator lines at 1/10 over the step-by-step run")
+
+
+def test_dsm_worst():
+    # Only 20 to 30 MHz passes. A fraction of 3/10 puts its fundamental at 23.4 MHz, 1/10 its
+    # third harmonic, which is weaker. A narrow pass at 0.3 of the rate finds a fraction near 0.3.
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    window = lambda frequency: ((frequency > 20e6) & (frequency < 30e6)).astype(float)
+    for order in ([(1, 10), (3, 10)], [(3, 10), (1, 10)]):
+        if nb.dsm_worst(order, step, rate, f0, window)[0] != (3, 10):
+            raise Failure(f"worst of {order}")
+    narrow = lambda frequency: (np.abs(frequency - 0.3 * rate) < 0.2e6).astype(float)
+    (numerator, denominator), _ = nb.dsm_sweep(step, rate, f0, narrow)
+    close(numerator / denominator, 0.3, 0.003, "worst fraction under a narrow pass at 0.3 of the rate")
+
+
+def test_dsm_deposit():
+    # 2 and 3 s^2 at 1.5 and 30 MHz come back as 5 from the grid; a line past the grid is dropped
+    psd = nb.deposit(nb.GRID, [1.5e6, 30e6, 2e8], [2.0, 3.0, 7.0])
+    close(float(np.trapezoid(psd, nb.GRID)), 5.0, 1e-9, "deposited lines")
+
+
+def test_dsm_garbled():
+    raises(nb.dsm_lines, 0, 10, 1.25e6, 78.125e6, 1e8)
+    raises(nb.dsm_lines, 10, 10, 1.25e6, 78.125e6, 1e8)
+    raises(nb.dsm_lines, 1, 10, -1.25e6, 78.125e6, 1e8)
+    raises(nb.dsm_worst, [], 1.25e6, 78.125e6, 10e9, np.ones_like)
+
+
 def test_edge_white():
     # 10 nV/rtHz from 100 kHz to 100 GHz over 10 V/ns is 316 fs
     frequency = np.logspace(5, 11, 31)

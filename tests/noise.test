@@ -32,14 +32,18 @@ test noise-1.10 {loop crossover and transfer limits} {check loop_crossover} pass
 test noise-1.11 {ISF recovered from a tank with known phase steps} {check isf_known} pass
 test noise-1.12 {a phase advance comes out positive} {check isf_sign} pass
 test noise-1.13 {tail pushing of both signs over a drifting frequency} {check pushing_known} pass
-test noise-1.14 {slow tail noise through the pushing, median over the held points} {check flicker_pushing} pass
+test noise-1.14 {slow tail noise fed into one side reaches the tank whole, median over the held points} {check flicker_pushing} pass
 test noise-1.15 {pump noise chopped by the reset pulse, white and flicker} {check pump_gating} pass
 test noise-1.16 {pump flicker summed from a raw file of every device's sources} {check raw_flicker} pass
 test noise-1.17 {PFD stages held on the right edge, with their slopes and the dwell inside it} {check pfd_instants} pass
 test noise-1.18 {PFD stage jitter from white noise current on a known node, and the levels run} {check pfd_edge} pass
+test noise-1.19 {modulator tone at a fraction of 1/2, and at twice the step} {check dsm_half} pass
+test noise-1.20 {modulator lines at a fraction of 1/10 against the modulator run step by step} {check dsm_tenth} pass
+test noise-1.21 {lines put on the budget's grid keep their power} {check dsm_deposit} pass
 
 # Worst picks
 test noise-2.1 {largest source and worst corner with unequal values in both orders} {check worst_both_orders} pass
+test noise-2.2 {worst modulator fraction in both orders, and the sweep under a narrow pass} {check dsm_worst} pass
 
 # Inputs that must fail
 test noise-3.1 {a good .noise file is read} {check noise_ok} pass
@@ -52,6 +56,7 @@ test noise-3.7 {the budget fails when its runs are missing} {check budget_missin
 test noise-3.8 {a garbled tail step or too few cycles around it fails} {check push_garbled} pass
 test noise-3.9 {a PFD run that is no transient, lacks a node or whose UP never rises fails} {check pfd_garbled} pass
 test noise-3.10 {an unknown check name fails} {string match pass [check no_such_check]} 0
+test noise-3.11 {a modulator fraction outside 0 to 1, a negative step or no fraction fails} {check dsm_garbled} pass
 
 # Bank codes for the decks
 lappend auto_path [file join $root bench lib]
