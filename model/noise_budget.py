@@ -10,9 +10,14 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
-# A sinusoidal ISF with stationary noise gives Leeson's thermal figure exactly. The class-B
-# core's noise peaks away from the ISF's peaks, which should move it by a few dB and no more.
-LEESON_TOLERANCE = 6.0
+# Leeson's check. The core's noise factor is stated, not measured: 1 for the tank, about 0.6
+# for the pair's shot noise (Rael and Abidi's pair term with shot noise, gamma = 1/2, at our
+# tail current and swing) and 0.9 for the base resistance of the pair and the buffer's input.
+# The tail's slow noise is added to it from its own reading and the tail pushing. Two figures
+# a factor of 2 apart lie 3 dB apart, so both can never lie within 1.5 dB of Leeson's.
+LEESON_CORE_FACTOR = 2.5
+LEESON_BOUND = 1.5
+LEESON_OFFSET = 1e6
 
 # The tail step after the kicks: each level is held this long, and its first part is left out
 # of the frequency fit. A kick or a step leaves the frequency settling for about 1 ns.
@@ -431,6 +436,33 @@ def leeson(offset, f0, quality, resistance, amplitude, noise_factor, temperature
     power = amplitude ** 2 / (2 * resistance)
     ratio = 2 * noise_factor * BOLTZMANN * temperature / power * (f0 / (2 * quality * offset)) ** 2
     return 10 * math.log10(ratio)
+
+
+def leeson_whole(offset, f0, quality, resistance, amplitude, pushing, tail, temperature,
+                 core=LEESON_CORE_FACTOR, flicker_reference=1e8):
+    """Leeson's estimate (dBc/Hz) with the core's stated noise factor and the tail's share, and
+    that share.
+
+    tail is the frequency and density of the pair's summed current at a point where one side
+    conducts. Its slow excess S_t over flicker_reference, pushed by K_t (Hz/A), adds
+    K_t^2 S_t P Q^2 / (k T f0^2) to the noise factor, with P the tank power.
+    """
+    frequency, density = tail
+    slow = log_interpolate(frequency, density ** 2, [offset])[0] - \
+        log_interpolate(frequency, density ** 2, [flicker_reference])[0]
+    power = amplitude ** 2 / (2 * resistance)
+    share = pushing ** 2 * max(slow, 0.0) * power * quality ** 2 / (BOLTZMANN * temperature * f0 ** 2)
+    return leeson(offset, f0, quality, resistance, amplitude, core + share, temperature), share
+
+
+def leeson_verdict(estimate_dbc, leeson_dbc, bound=LEESON_BOUND):
+    """The estimate less Leeson's, in dB; a failure beyond the bound"""
+    difference = estimate_dbc - leeson_dbc
+    if not abs(difference) <= bound:
+        raise BudgetError(f"the oscillator's L({LEESON_OFFSET / 1e6:g} MHz) of {estimate_dbc:.1f} dBc/Hz lies "
+                          f"{difference:+.2f} dB from Leeson's estimate of {leeson_dbc:.1f} dBc/Hz, beyond the "
+                          f"{bound:g} dB bound")
+    return difference
 
 
 # Bank Q
@@ -995,6 +1027,7 @@ def oscillator_results(isf_folder, noise_folder, points, offsets):
     point_phases, _, amplitude = held_points(time, waves, kicks[0] - 3.0 / f0, points, up)
     pushing = tail_pushing(time, waves["tank"], up, down, current, PUSH_SETTLE)
     spectra = [read_noise(os.path.join(noise_folder, f"osc_noise_{index}.txt")) for index in range(points)]
+    tail = read_noise(os.path.join(noise_folder, "osc_noise_tail.txt"))
     isf = fourier_fit(phases, sensitivity)
     s_white, s_flicker, white = oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, pushing)
     s_phi = s_white + s_flicker
@@ -1004,7 +1037,7 @@ def oscillator_results(isf_folder, noise_folder, points, offsets):
     resonance, resistance, quality = tank_from_admittance(data[:, 0], data[:, 1], data[:, 2])
     return dict(phases=phases, sensitivity=sensitivity, f0=f0, residual=residual, amplitude=amplitude,
                 s_phi=s_phi, s_white=s_white, pushing=pushing, white=white, resonance=resonance, resistance=resistance, quality=quality,
-                isf=isf, point_phases=point_phases)
+                isf=isf, point_phases=point_phases, tail=tail)
 
 
 def find_result(folders, name):
@@ -1092,11 +1125,12 @@ def command_budget(arguments):
     shares = {name: jitter(offsets, values) for name, values in psd.items()}
     total_jitter = jitter(offsets, total)
 
-    # Leeson against the ISF estimate at 1 MHz
-    offset = 1e6
+    # Leeson against the whole oscillator term
+    offset = LEESON_OFFSET
     tank_noise = 4 * BOLTZMANN * temperature / osc["resistance"]
-    factor = float(np.mean(osc["white"])) / tank_noise
-    leeson_dbc = leeson(offset, osc["f0"], osc["quality"], osc["resistance"], osc["amplitude"], factor, temperature)
+    held_factor = float(np.mean(osc["white"])) / tank_noise
+    leeson_dbc, tail_factor = leeson_whole(offset, osc["f0"], osc["quality"], osc["resistance"], osc["amplitude"],
+                                           osc["pushing"], osc["tail"], temperature)
     isf_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_phi"])) / 2)
     white_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_white"])) / 2)
 
@@ -1127,14 +1161,16 @@ def command_budget(arguments):
     print(f"tank_resonance_ghz = {osc['resonance'] / 1e9:.6g}", file=out)
     print(f"tank_resistance_ohm = {osc['resistance']:.6g}", file=out)
     print(f"tank_q = {osc['quality']:.6g}", file=out)
-    print(f"noise_factor = {factor:.6g}", file=out)
+    print(f"held_noise_factor = {held_factor:.6g}", file=out)
     print(f"osc_pushing_mhz_per_ma = {osc['pushing'] / 1e9:.6g}", file=out)
     print(f"osc_pn_1mhz_dbc = {isf_dbc:.6g}", file=out)
     print(f"osc_pn_1mhz_white_dbc = {white_dbc:.6g}", file=out)
+    print(f"leeson_core_factor = {LEESON_CORE_FACTOR:.6g}", file=out)
+    print(f"leeson_tail_factor = {tail_factor:.6g}", file=out)
     print(f"leeson_1mhz_dbc = {leeson_dbc:.6g}", file=out)
-    print(f"leeson_difference_db = {white_dbc - leeson_dbc:.6g}", file=out)
-    verdict = "within" if abs(white_dbc - leeson_dbc) <= LEESON_TOLERANCE else "more than"
-    print(f"leeson_check: the ISF estimate of thermal noise lies {verdict} {LEESON_TOLERANCE:g} dB from Leeson's at 1 MHz", file=out)
+    print(f"leeson_difference_db = {isf_dbc - leeson_dbc:.6g}", file=out)
+    verdict = "within" if abs(isf_dbc - leeson_dbc) <= LEESON_BOUND else "beyond"
+    print(f"leeson_check: the whole oscillator term lies {verdict} {LEESON_BOUND:g} dB of Leeson's estimate at 1 MHz", file=out)
     print(f"fine_cell_c_on_ff = {c_on * 1e15:.6g}", file=out)
     print(f"fine_cell_c_off_ff = {c_off * 1e15:.6g}", file=out)
     print(f"fine_cell_q_on = {q_on:.6g}", file=out)
@@ -1151,6 +1187,9 @@ def command_budget(arguments):
                 values = [psd[key][index] for key in psd] + [total[index]]
                 handle.write(f"{frequency:.6e} " + " ".join(f"{v:.6e}" for v in values) + "\n")
 
+    # every figure is out before Leeson's check can stop the bench
+    out.flush()
+    leeson_verdict(isf_dbc, leeson_dbc)
 
 
 def command_plot(arguments):

@@ -59,6 +59,51 @@ def test_isf_matches_leeson():
     close(10 * math.log10(s_phi[0] / 2), expected, 0.5, "ISF phase noise against Leeson")
 
 
+def leeson_case(scale):
+    """The budget's oscillator term and Leeson's estimate at 1 MHz for a tank of 250 ohm, Q 10
+    and 1 V, whose held points carry the stated core noise differentially and a tail current
+    into tp alone, pushed at 5 MHz/mA; scale multiplies the held noise power"""
+    f0, quality, resistance, amplitude, temperature, pushing = 10e9, 10.0, 250.0, 1.0, 300.0, 5e9
+    capacitance = quality / (2 * math.pi * f0 * resistance)
+    phases = 2 * math.pi * np.arange(24) / 24
+    isf = nb.fourier_fit(phases, -np.sin(phases) / (capacitance * amplitude))
+    frequency = np.logspace(5, 11, 61)
+    core = nb.LEESON_CORE_FACTOR * 4 * nb.BOLTZMANN * temperature / resistance
+    tail = 1e-19 * (1e6 / frequency)
+    held = (frequency, np.sqrt(scale * (4 * core + tail)))
+    points = 2 * math.pi * np.arange(16) / 16
+    s_white, s_flicker, _ = nb.oscillator_phase_noise(isf, points, [held] * 16, f0, np.array([1e6]), pushing)
+    estimate = 10 * math.log10((s_white[0] + s_flicker[0]) / 2)
+    expected, share = nb.leeson_whole(1e6, f0, quality, resistance, amplitude, pushing,
+                                      (frequency, np.sqrt(core + tail)), temperature)
+    return estimate, expected, share
+
+
+def test_leeson_whole():
+    # The tail's share of F is 25e18 0.99e-19 2e-3 100 / (kT 1e20) = 1.195. With the core's
+    # stated 2.5 the budget's term lies on Leeson's, and with the held noise doubled 3 dB
+    # above it, past the bound.
+    estimate, expected, share = leeson_case(1.0)
+    close(share, 1.195, 0.005, "tail's share of the noise factor")
+    close(expected, nb.leeson(1e6, 10e9, 10.0, 250.0, 1.0, nb.LEESON_CORE_FACTOR + share, 300.0), 1e-9,
+          "Leeson's estimate with the tail's share")
+    difference = nb.leeson_verdict(estimate, expected)
+    close(difference, 0.0, 0.5, "the budget's term against Leeson's")
+    estimate, expected, _ = leeson_case(2.0)
+    raises(nb.leeson_verdict, estimate, expected)
+    estimate, expected, _ = leeson_case(0.5)
+    raises(nb.leeson_verdict, estimate, expected)
+
+
+def test_leeson_bound():
+    # 1.4 dB either side passes, 1.6 either side and a figure that is not a number fail
+    close(nb.leeson_verdict(-108.6, -110.0), 1.4, 1e-9, "1.4 dB above")
+    close(nb.leeson_verdict(-111.4, -110.0), -1.4, 1e-9, "1.4 dB below")
+    raises(nb.leeson_verdict, -108.4, -110.0)
+    raises(nb.leeson_verdict, -111.6, -110.0)
+    raises(nb.leeson_verdict, float("nan"), -110.0)
+
+
 def test_bank_q_known():
     # 40 of 80 cells on: (40 x 1.3 + 40 x 1.0) / (40 x 1.3 / 15 + 40 x 1.0 / 25) = 18.158,
     # and 20 on: (26 + 60) / (1.733 + 2.4) = 20.806

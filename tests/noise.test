@@ -40,6 +40,7 @@ test noise-1.18 {PFD stage jitter from white noise current on a known node, and 
 test noise-1.19 {modulator tone at a fraction of 1/2, and at twice the step} {check dsm_half} pass
 test noise-1.20 {modulator lines at a fraction of 1/10 against the modulator run step by step} {check dsm_tenth} pass
 test noise-1.21 {lines put on the budget's grid keep their power} {check dsm_deposit} pass
+test noise-1.22 {oscillator term on Leeson's estimate, and past the bound with its noise doubled or halved} {check leeson_whole} pass
 
 # Worst picks
 test noise-2.1 {largest source and worst corner with unequal values in both orders} {check worst_both_orders} pass
@@ -57,6 +58,7 @@ test noise-3.8 {a garbled tail step or too few cycles around it fails} {check pu
 test noise-3.9 {a PFD run that is no transient, lacks a node or whose UP never rises fails} {check pfd_garbled} pass
 test noise-3.10 {an unknown check name fails} {string match pass [check no_such_check]} 0
 test noise-3.11 {a modulator fraction outside 0 to 1, a negative step or no fraction fails} {check dsm_garbled} pass
+test noise-3.12 {Leeson's check fails beyond 1.5 dB either side and on a figure that is not a number} {check leeson_bound} pass
 
 # Bank codes for the decks
 lappend auto_path [file join $root bench lib]

@@ -26,6 +26,7 @@ vhp tp 0 dc {vcc} ac 0.5
 vhn tn 0 dc {vcc} ac 0.5 180
 hsense sense 0 vhp 1
 hdiff out sense vhn -1
+hsum total sense vhn 1
 
 * bases and tail held at DC only, free at the noise frequencies
 vbp hold_bp 0 dc 1.7
@@ -85,6 +86,29 @@ while index < npoints
   let plot_number = plot_number + 2
   let index = index + 1
 end
+
+* The tail current a quarter cycle on, where one side carries it, from the sum of the pair's
+* currents. Leeson's check reads it apart from the points that the budget uses.
+let index = floor(npoints / 4)
+set name = hold_tp_$&index
+let level = $name
+alter vhp dc = $&level
+set name = hold_tn_$&index
+let level = $name
+alter vhn dc = $&level
+set name = hold_bp_$&index
+let level = $name
+alter vbp dc = $&level
+set name = hold_bn_$&index
+let level = $name
+alter vbn dc = $&level
+set name = hold_e_$&index
+let level = $name
+alter ve dc = $&level
+noise v(total) vhp dec 4 1e5 1e11
+set plot_name = noise$&plot_number
+setplot $plot_name
+wrdata osc_noise_tail.txt onoise_spectrum
 rusage time
 quit
 .endc
