@@ -76,11 +76,11 @@ unless PLL_JOBS asks for more (`make model` asks for four).
 | transfer, high tones | as above | jitter and 2 ps tones from 4.25 to 14.25 MHz, eight of them | bw_mhz, peaking_db |
 | cold start | reset codes, auto mode (CTRL enable and auto) | jitter alone, up to 14 us | lock_us |
 
-The jitter is seeded Gaussian timing noise on every reference edge, 0.25 ps rms, the low end of
-the sampler jitter the plan allows. The bang-bang gain falls as the jitter rises, so this is the
-case with the strongest integral path and the most peaking. The noise budget will set the level
-when it lands. Without the noise the sampler would act as an ideal slicer and the integral path
-would look far stronger than it is.
+The jitter is seeded Gaussian timing noise on every reference edge, at the sampler jitter of the
+corner's noise budget (0.155, 0.168 and 0.147 ps rms at typical, slow and fast in the runs
+below), which the budget runs first. The bang-bang gain falls as the jitter rises. Without the
+noise the sampler would act as an ideal slicer and the integral path would look far stronger
+than it is. The review runs keep 0.25 ps, the low end of what the plan allows.
 
 The transfer is read from edge times. After 320 reference cycles of settling, the deviations of
 the reference edges and of the feedback edges from the nominal grid over the next 1250 cycles
@@ -98,7 +98,8 @@ lock_us runs from the CTRL write to the rise of locked. The sequencer's power-up
 search, correction, pull-in, gain schedule and lock qualification all fall inside it, and the
 oscillator's coarse law gives the band search the fitted frequency at every code.
 
-jitter_ps is the noise budget's, which is not written yet, and the bench prints nothing for it.
+jitter_ps is the noise budget's, described in the project's notes on the noise budget, and is an
+estimate from schematic device noise and sensitivities.
 
 `make review` (or `make review-dr1`, `make review-dr2`) runs the transfer pair at the corner's
 fits with one parameter forced, and keeps the lines in build/review. DR1 forces Kvp to 350 and
@@ -107,25 +108,24 @@ fits with one parameter forced, and keeps the lines in build/review. DR1 forces 
 
 ## Results
 
-The rows below come from the model bench of this version, run once at each corner with
+The rows below come from the model bench of commit 6a9750c, run once at each corner with
 `signoff sim signoff/truquad.toml model --corner C`. Every figure is from the model, with its
 parameters fitted to the schematic's block benches at that corner.
 
-| Corner | Kp fit: Ip, R, Kvp | Fine step | bw_mhz | peaking_db | lock_us |
-|---|---|---|---|---|---|
-| typ | 0.894 mA, 2009 Ω, 490 MHz/V | 0.736 MHz | 4.96 | 0 (highest gain -0.09 dB at 0.5 MHz) | 9.92 |
-| slow | 0.783 mA, 2278 Ω, 547 MHz/V | 0.818 MHz | 5.86 | 0 (-0.06 dB at 0.5 MHz) | 9.10 |
-| fast | 1.029 mA, 1790 Ω, 497 MHz/V | 0.638 MHz | 5.39 | 0 (-0.06 dB at 0.5 MHz) | 9.92 |
+| Corner | Kp fit: Ip, R, Kvp | Fine step | bw_mhz | peaking_db | lock_us | jitter_ps |
+|---|---|---|---|---|---|---|
+| typ | 0.894 mA, 2009 Ω, 444 MHz/V | 1.242 MHz | 4.71 | 0 (highest gain -0.04 dB at 0.5 MHz) | 9.10 | 0.555 |
+| slow | 0.784 mA, 2277 Ω, 448 MHz/V | 1.288 MHz | 4.82 | 0 (-0.09 dB at 0.5 MHz) | 9.10 | 0.647 |
+| fast | 1.031 mA, 1790 Ω, 481 MHz/V | 1.122 MHz | 5.34 | 0 (-0.08 dB at 0.5 MHz) | 9.10 | 0.481 |
 
-The gain falls smoothly from the lowest tone, with no tone above unity at any corner. The lock
-times differ by 0.82 us, which is one re-centre of the fine code at typical and fast and none at
-slow. Every step of the sequence has a fixed length in clk_ctrl cycles, so runs that take the
-same path lock at the same time.
+The gain falls from the lowest tone, with no tone above unity at any corner. Every corner locks
+at the same time. Every step of the sequence has a fixed length in clk_ctrl cycles, so runs that
+take the same path lock at the same time.
 
-The typical corner was run again on this version after the complete pll_ctrl was merged, and
-gave the same three figures. That run took 12.3 CPU minutes on one core (12.9 minutes wall).
-The fits took about 6 of them, and the three model runs 325 s of ngspice analysis (90 and 80 s
-for the transfer runs, 155 s for the cold start) plus about 30 s to read their waveforms.
+Those runs took 5.9, 8.2 and 6.7 minutes wall at typical, slow and fast, and 5.6, 7.9 and 6.4
+CPU minutes (user and system time of every process), on a machine shared with other runs. The
+noise budget's decks took 177, 309 and 207 s of ngspice analysis, and the three model runs
+54 to 56 s at each corner (16 to 19 s for each transfer run, 20 to 21 s for the cold start).
 
 The review cases come from one `make review CORNER=typ` (model, typical fits, 0.25 ps of
 jitter in every case). Each case forces only the parameters named.
