@@ -10,14 +10,27 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
-# A sinusoidal ISF with stationary noise gives Leeson's thermal figure exactly. The class-B
-# core's noise peaks away from the ISF's peaks, which should move it by a few dB and no more.
-LEESON_TOLERANCE = 6.0
+# Leeson's check. The core's noise factor is stated, not measured: 1 for the tank, about 0.6
+# for the pair's shot noise (Rael and Abidi's pair term with shot noise, gamma = 1/2, at our
+# tail current and swing) and 0.9 for the base resistance of the pair and the buffer's input.
+# The tail's slow noise is added to it from its own reading and the tail pushing. Two figures
+# a factor of 2 apart lie 3 dB apart, so both can never lie within 1.5 dB of Leeson's.
+LEESON_CORE_FACTOR = 2.5
+LEESON_BOUND = 1.5
+LEESON_OFFSET = 1e6
 
 # The tail step after the kicks: each level is held this long, and its first part is left out
 # of the frequency fit. A kick or a step leaves the frequency settling for about 1 ns.
 PUSH_WINDOW = 1.4e-9
 PUSH_SETTLE = 0.8e-9
+
+# The modulator's fraction is swept on a grid of 1/1024 and refined within 16 LSBs of the
+# accumulator's 14 fractional bits. The largest fine step in use is the one at the top of the
+# specification's range, since a fixed capacitance moves the frequency as f^3.
+FRACTION_GRID = 1024
+FRACTION_BITS = 14
+FRACTION_REFINE = 16
+RANGE_TOP = 10.25e9
 
 # integration band of the jitter row, and the frequency grid of the budget
 BAND = (1e4, 1e8)
@@ -376,20 +389,20 @@ def oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, pushing, fli
     """Open-loop phase noise S_phi (rad^2/Hz, one-sided) of the oscillator at offsets, white
     and flicker parts.
 
-    spectra holds, for every held point, the frequency and the density of i(tp) - i(tn), which
-    is twice the differential noise current. White noise near f0 goes through the rms of the
-    effective ISF. The excess at low frequency over flicker_reference is the tail current's
-    slow noise, which the conducting side carries whole at most points of the cycle; its median
-    over the points moves the frequency by pushing (Hz/A).
+    spectra holds, for every held point, the frequency and the density of i(tp) - i(tn). A
+    differential source shows there twice, so white noise near f0 is taken at half that density
+    and goes through the rms of the effective ISF. The excess at low frequency over
+    flicker_reference is the tail current's slow noise. It flows into the conducting side alone
+    at most points of the cycle, so the difference carries it whole and is not halved. Its
+    median over the points moves the frequency by pushing (Hz/A).
     """
     sensitivity = isf(point_phases)
     white = []
     flicker = []
     for frequency, density in spectra:
-        current = (density / 2) ** 2
-        white.append(log_interpolate(frequency, current, [f0])[0])
-        low = log_interpolate(frequency, current, offsets)
-        floor = log_interpolate(frequency, current, [flicker_reference])[0]
+        white.append(log_interpolate(frequency, (density / 2) ** 2, [f0])[0])
+        low = log_interpolate(frequency, density ** 2, offsets)
+        floor = log_interpolate(frequency, density ** 2, [flicker_reference])[0]
         flicker.append(np.maximum(low - floor, 0.0))
     white = np.array(white)
     tail = np.median(np.array(flicker), axis=0)
@@ -423,6 +436,33 @@ def leeson(offset, f0, quality, resistance, amplitude, noise_factor, temperature
     power = amplitude ** 2 / (2 * resistance)
     ratio = 2 * noise_factor * BOLTZMANN * temperature / power * (f0 / (2 * quality * offset)) ** 2
     return 10 * math.log10(ratio)
+
+
+def leeson_whole(offset, f0, quality, resistance, amplitude, pushing, tail, temperature,
+                 core=LEESON_CORE_FACTOR, flicker_reference=1e8):
+    """Leeson's estimate (dBc/Hz) with the core's stated noise factor and the tail's share, and
+    that share.
+
+    tail is the frequency and density of the pair's summed current at a point where one side
+    conducts. Its slow excess S_t over flicker_reference, pushed by K_t (Hz/A), adds
+    K_t^2 S_t P Q^2 / (k T f0^2) to the noise factor, with P the tank power.
+    """
+    frequency, density = tail
+    slow = log_interpolate(frequency, density ** 2, [offset])[0] - \
+        log_interpolate(frequency, density ** 2, [flicker_reference])[0]
+    power = amplitude ** 2 / (2 * resistance)
+    share = pushing ** 2 * max(slow, 0.0) * power * quality ** 2 / (BOLTZMANN * temperature * f0 ** 2)
+    return leeson(offset, f0, quality, resistance, amplitude, core + share, temperature), share
+
+
+def leeson_verdict(estimate_dbc, leeson_dbc, bound=LEESON_BOUND):
+    """The estimate less Leeson's, in dB; a failure beyond the bound"""
+    difference = estimate_dbc - leeson_dbc
+    if not abs(difference) <= bound:
+        raise BudgetError(f"the oscillator's L({LEESON_OFFSET / 1e6:g} MHz) of {estimate_dbc:.1f} dBc/Hz lies "
+                          f"{difference:+.2f} dB from Leeson's estimate of {leeson_dbc:.1f} dBc/Hz, beyond the "
+                          f"{bound:g} dB bound")
+    return difference
 
 
 # Bank Q
@@ -558,6 +598,87 @@ def dsm_psd(frequency, step, rate, f0):
     period = 1.0 / rate
     cycles = 2 * (step ** 2 / 12) * period ** 3 * np.sinc(np.asarray(frequency) * period) ** 4
     return cycles / f0 ** 2
+
+
+def dsm_lines(numerator, denominator, step, rate, high):
+    """Lines of the phase (cycles^2, two-sided, at |frequency|) of a first-order modulator
+    held at the fraction numerator / denominator.
+
+    The phase is the step times the modulator's residue over the rate, a sawtooth that steps
+    by the fraction each update and is linearly interpolated between updates. For a fraction
+    p / q in lowest terms, harmonic m of the residue (1 <= m < q) lies at frac(m p / q) times
+    the rate with a magnitude of 1 / (2 q sin(pi m / q)). Its images m p / q + j times the rate
+    carry the same line through the interpolation's sinc^2.
+    """
+    if denominator < 2 or not 0 < numerator < denominator:
+        raise BudgetError(f"modulator fraction {numerator}/{denominator} is not inside 0 to 1")
+    if step <= 0 or rate <= 0:
+        raise BudgetError("the modulator's step and rate must be positive")
+    common = math.gcd(int(numerator), int(denominator))
+    p, q = int(numerator) // common, int(denominator) // common
+    harmonic = np.arange(1, q)
+    base = (harmonic * p % q) / q
+    magnitude = (step / rate) ** 2 / (2 * q * np.sin(math.pi * harmonic / q)) ** 2
+    images = np.arange(-int(math.ceil(high / rate)) - 1, int(math.ceil(high / rate)) + 1)
+    cycles = base[:, None] + images[None, :]
+    power = magnitude[:, None] * np.sinc(cycles) ** 4
+    return np.abs(cycles).ravel() * rate, power.ravel()
+
+
+def dsm_tone_variance(numerator, denominator, step, rate, f0, transfer, band=BAND):
+    """Timing variance (s^2) of the modulator's lines inside band, each weighted by transfer"""
+    frequency, power = dsm_lines(numerator, denominator, step, rate, band[1])
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.sum(power[inside] * transfer(frequency[inside]))) / f0 ** 2
+
+
+def dsm_worst(fractions, step, rate, f0, transfer, band=BAND):
+    """The fraction (numerator, denominator) of several with the largest timing variance, and
+    that variance; ties keep the first"""
+    if not len(fractions):
+        raise BudgetError("no modulator fractions to sweep")
+    worst_fraction, worst_variance = None, -1.0
+    for numerator, denominator in fractions:
+        variance = dsm_tone_variance(numerator, denominator, step, rate, f0, transfer, band)
+        if variance > worst_variance:
+            worst_fraction, worst_variance = (numerator, denominator), variance
+    return worst_fraction, worst_variance
+
+
+def dsm_sweep(step, rate, f0, transfer, band=BAND):
+    """Worst fraction of the modulator over every multiple of 1/1024 up to 1/2, then over the
+    accumulator's 14-bit fractions within 16 of its own LSBs of that one.
+
+    A fraction and one less it give the same lines, so half the range serves. Between two
+    multiples of 1/1024 the fundamental moves by 76 kHz at 78.125 MHz, a small part of the
+    loop's bandwidth, and the refinement looks at the fractions in between near the worst.
+    """
+    coarse = FRACTION_GRID
+    fine = 2 ** FRACTION_BITS
+    (numerator, _), _ = dsm_worst([(k, coarse) for k in range(1, coarse // 2 + 1)], step, rate, f0, transfer, band)
+    centre = numerator * fine // coarse
+    near = [(k, fine) for k in range(max(centre - FRACTION_REFINE, 1), min(centre + FRACTION_REFINE, fine // 2) + 1)]
+    return dsm_worst(near, step, rate, f0, transfer, band)
+
+
+def deposit(grid, frequency, power):
+    """A PSD on grid whose trapezoid integral puts each line's power at its frequency, shared
+    between the two nearest grid points; lines outside the grid are dropped"""
+    grid = np.asarray(grid, float)
+    weights = np.empty_like(grid)
+    weights[1:-1] = 0.5 * (grid[2:] - grid[:-2])
+    weights[0] = 0.5 * (grid[1] - grid[0])
+    weights[-1] = 0.5 * (grid[-1] - grid[-2])
+    frequency = np.asarray(frequency, float)
+    power = np.asarray(power, float)
+    inside = (frequency >= grid[0]) & (frequency <= grid[-1])
+    frequency, power = frequency[inside], power[inside]
+    index = np.clip(np.searchsorted(grid, frequency, side="right") - 1, 0, len(grid) - 2)
+    share = (frequency - grid[index]) / (grid[index + 1] - grid[index])
+    psd = np.zeros_like(grid)
+    np.add.at(psd, index, (1 - share) * power / weights[index])
+    np.add.at(psd, index + 1, share * power / weights[index + 1])
+    return psd
 
 
 def bang_bang_psd(frequency, loop, f0):
@@ -906,6 +1027,7 @@ def oscillator_results(isf_folder, noise_folder, points, offsets):
     point_phases, _, amplitude = held_points(time, waves, kicks[0] - 3.0 / f0, points, up)
     pushing = tail_pushing(time, waves["tank"], up, down, current, PUSH_SETTLE)
     spectra = [read_noise(os.path.join(noise_folder, f"osc_noise_{index}.txt")) for index in range(points)]
+    tail = read_noise(os.path.join(noise_folder, "osc_noise_tail.txt"))
     isf = fourier_fit(phases, sensitivity)
     s_white, s_flicker, white = oscillator_phase_noise(isf, point_phases, spectra, f0, offsets, pushing)
     s_phi = s_white + s_flicker
@@ -915,7 +1037,7 @@ def oscillator_results(isf_folder, noise_folder, points, offsets):
     resonance, resistance, quality = tank_from_admittance(data[:, 0], data[:, 1], data[:, 2])
     return dict(phases=phases, sensitivity=sensitivity, f0=f0, residual=residual, amplitude=amplitude,
                 s_phi=s_phi, s_white=s_white, pushing=pushing, white=white, resonance=resonance, resistance=resistance, quality=quality,
-                isf=isf, point_phases=point_phases)
+                isf=isf, point_phases=point_phases, tail=tail)
 
 
 def find_result(folders, name):
@@ -983,8 +1105,15 @@ def command_budget(arguments):
     from_reference = loop.reference(offsets)
     omega0 = 2 * math.pi * f0
 
+    # modulator tones at the worst fraction and the largest step in use
+    step_top = loop.step * (RANGE_TOP / f0) ** 3
+    (numerator, denominator), _ = dsm_sweep(step_top, loop.control_rate, f0, loop.oscillator)
+    line_frequency, line_power = dsm_lines(numerator, denominator, step_top, loop.control_rate, BAND[1])
+    tones = deposit(offsets, line_frequency, line_power * loop.oscillator(line_frequency) / f0 ** 2)
+    white_dsm = jitter(offsets, dsm_psd(offsets, step_top, loop.control_rate, f0) * to_output)
+
     psd = {
-        "dsm": dsm_psd(offsets, loop.step, loop.control_rate, f0) * to_output,
+        "dsm": tones,
         "oscillator": osc["s_phi"] / omega0 ** 2 * to_output,
         "pump": parameters["kvp"] ** 2 * vctrl / offsets ** 2 / omega0 ** 2 * to_output,
         "reference": (blocks["rx"]["psd"](offsets) + blocks["cref"]["psd"](offsets) + pfd_psd(offsets)) * from_reference,
@@ -996,11 +1125,12 @@ def command_budget(arguments):
     shares = {name: jitter(offsets, values) for name, values in psd.items()}
     total_jitter = jitter(offsets, total)
 
-    # Leeson against the ISF estimate at 1 MHz
-    offset = 1e6
+    # Leeson against the whole oscillator term
+    offset = LEESON_OFFSET
     tank_noise = 4 * BOLTZMANN * temperature / osc["resistance"]
-    factor = float(np.mean(osc["white"])) / tank_noise
-    leeson_dbc = leeson(offset, osc["f0"], osc["quality"], osc["resistance"], osc["amplitude"], factor, temperature)
+    held_factor = float(np.mean(osc["white"])) / tank_noise
+    leeson_dbc, tail_factor = leeson_whole(offset, osc["f0"], osc["quality"], osc["resistance"], osc["amplitude"],
+                                           osc["pushing"], osc["tail"], temperature)
     isf_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_phi"])) / 2)
     white_dbc = 10 * math.log10(float(np.interp(offset, offsets, osc["s_white"])) / 2)
 
@@ -1012,6 +1142,10 @@ def command_budget(arguments):
         print(f"share_{name}_ps = {shares[name] * 1e12:.6g}", file=out)
         print(f"about_{name}: {description}", file=out)
     print(f"dsm_formula_ps = {dsm_formula(loop.step, loop.control_rate, f0) * 1e12:.6g}", file=out)
+    print(f"dsm_step_mhz = {step_top / 1e6:.6g}", file=out)
+    print(f"dsm_step_preset_mhz = {loop.step / 1e6:.6g}", file=out)
+    print(f"dsm_worst_fraction = {numerator / denominator:.6g}", file=out)
+    print(f"dsm_white_ps = {white_dsm * 1e12:.6g}", file=out)
     print(f"sampler_jitter_ps = {sampler * 1e12:.6g}", file=out)
     print(f"pump_duty = {duty:.6g}", file=out)
     for block in BLOCKS:
@@ -1027,14 +1161,16 @@ def command_budget(arguments):
     print(f"tank_resonance_ghz = {osc['resonance'] / 1e9:.6g}", file=out)
     print(f"tank_resistance_ohm = {osc['resistance']:.6g}", file=out)
     print(f"tank_q = {osc['quality']:.6g}", file=out)
-    print(f"noise_factor = {factor:.6g}", file=out)
+    print(f"held_noise_factor = {held_factor:.6g}", file=out)
     print(f"osc_pushing_mhz_per_ma = {osc['pushing'] / 1e9:.6g}", file=out)
     print(f"osc_pn_1mhz_dbc = {isf_dbc:.6g}", file=out)
     print(f"osc_pn_1mhz_white_dbc = {white_dbc:.6g}", file=out)
+    print(f"leeson_core_factor = {LEESON_CORE_FACTOR:.6g}", file=out)
+    print(f"leeson_tail_factor = {tail_factor:.6g}", file=out)
     print(f"leeson_1mhz_dbc = {leeson_dbc:.6g}", file=out)
-    print(f"leeson_difference_db = {white_dbc - leeson_dbc:.6g}", file=out)
-    verdict = "within" if abs(white_dbc - leeson_dbc) <= LEESON_TOLERANCE else "more than"
-    print(f"leeson_check: the ISF estimate of thermal noise lies {verdict} {LEESON_TOLERANCE:g} dB from Leeson's at 1 MHz", file=out)
+    print(f"leeson_difference_db = {isf_dbc - leeson_dbc:.6g}", file=out)
+    verdict = "within" if abs(isf_dbc - leeson_dbc) <= LEESON_BOUND else "beyond"
+    print(f"leeson_check: the whole oscillator term lies {verdict} {LEESON_BOUND:g} dB of Leeson's estimate at 1 MHz", file=out)
     print(f"fine_cell_c_on_ff = {c_on * 1e15:.6g}", file=out)
     print(f"fine_cell_c_off_ff = {c_off * 1e15:.6g}", file=out)
     print(f"fine_cell_q_on = {q_on:.6g}", file=out)
@@ -1050,6 +1186,10 @@ def command_budget(arguments):
             for index, frequency in enumerate(offsets):
                 values = [psd[key][index] for key in psd] + [total[index]]
                 handle.write(f"{frequency:.6e} " + " ".join(f"{v:.6e}" for v in values) + "\n")
+
+    # every figure is out before Leeson's check can stop the bench
+    out.flush()
+    leeson_verdict(isf_dbc, leeson_dbc)
 
 
 def command_plot(arguments):

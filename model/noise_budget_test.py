@@ -59,6 +59,51 @@ def test_isf_matches_leeson():
     close(10 * math.log10(s_phi[0] / 2), expected, 0.5, "ISF phase noise against Leeson")
 
 
+def leeson_case(scale):
+    """The budget's oscillator term and Leeson's estimate at 1 MHz for a tank of 250 ohm, Q 10
+    and 1 V, whose held points carry the stated core noise differentially and a tail current
+    into tp alone, pushed at 5 MHz/mA; scale multiplies the held noise power"""
+    f0, quality, resistance, amplitude, temperature, pushing = 10e9, 10.0, 250.0, 1.0, 300.0, 5e9
+    capacitance = quality / (2 * math.pi * f0 * resistance)
+    phases = 2 * math.pi * np.arange(24) / 24
+    isf = nb.fourier_fit(phases, -np.sin(phases) / (capacitance * amplitude))
+    frequency = np.logspace(5, 11, 61)
+    core = nb.LEESON_CORE_FACTOR * 4 * nb.BOLTZMANN * temperature / resistance
+    tail = 1e-19 * (1e6 / frequency)
+    held = (frequency, np.sqrt(scale * (4 * core + tail)))
+    points = 2 * math.pi * np.arange(16) / 16
+    s_white, s_flicker, _ = nb.oscillator_phase_noise(isf, points, [held] * 16, f0, np.array([1e6]), pushing)
+    estimate = 10 * math.log10((s_white[0] + s_flicker[0]) / 2)
+    expected, share = nb.leeson_whole(1e6, f0, quality, resistance, amplitude, pushing,
+                                      (frequency, np.sqrt(core + tail)), temperature)
+    return estimate, expected, share
+
+
+def test_leeson_whole():
+    # The tail's share of F is 25e18 0.99e-19 2e-3 100 / (kT 1e20) = 1.195. With the core's
+    # stated 2.5 the budget's term lies on Leeson's, and with the held noise doubled 3 dB
+    # above it, past the bound.
+    estimate, expected, share = leeson_case(1.0)
+    close(share, 1.195, 0.005, "tail's share of the noise factor")
+    close(expected, nb.leeson(1e6, 10e9, 10.0, 250.0, 1.0, nb.LEESON_CORE_FACTOR + share, 300.0), 1e-9,
+          "Leeson's estimate with the tail's share")
+    difference = nb.leeson_verdict(estimate, expected)
+    close(difference, 0.0, 0.5, "the budget's term against Leeson's")
+    estimate, expected, _ = leeson_case(2.0)
+    raises(nb.leeson_verdict, estimate, expected)
+    estimate, expected, _ = leeson_case(0.5)
+    raises(nb.leeson_verdict, estimate, expected)
+
+
+def test_leeson_bound():
+    # 1.4 dB either side passes, 1.6 either side and a figure that is not a number fail
+    close(nb.leeson_verdict(-108.6, -110.0), 1.4, 1e-9, "1.4 dB above")
+    close(nb.leeson_verdict(-111.4, -110.0), -1.4, 1e-9, "1.4 dB below")
+    raises(nb.leeson_verdict, -108.4, -110.0)
+    raises(nb.leeson_verdict, -111.6, -110.0)
+    raises(nb.leeson_verdict, float("nan"), -110.0)
+
+
 def test_bank_q_known():
     # 40 of 80 cells on: (40 x 1.3 + 40 x 1.0) / (40 x 1.3 / 15 + 40 x 1.0 / 25) = 18.158,
     # and 20 on: (26 + 60) / (1.733 + 2.4) = 20.806
@@ -93,6 +138,71 @@ def test_dsm_spectrum():
     frequency = np.linspace(1.0, 40 * rate, 400001)
     variance = np.trapezoid(nb.dsm_psd(frequency, step, rate, f0), frequency)
     close(math.sqrt(variance), math.sqrt(2 / 3) * nb.dsm_formula(step, rate, f0), 0.01e-12, "modulator jitter")
+
+
+def modulator_phase(numerator, denominator, step, rate, periods=8, points=64):
+    """Phase in cycles of the fine bank under the modulator of pll_integral at a constant
+    fraction, step by step as the logic does it, at points per update"""
+    fraction = numerator / denominator
+    residue, levels = 0.0, []
+    for _ in range(periods * denominator):
+        dither = fraction + residue
+        level = math.floor(dither + 1e-12)
+        residue = dither - level
+        levels.append(level - fraction)
+    ends = np.concatenate([[0.0], np.cumsum(levels)]) * step / rate
+    time = np.arange(len(levels) * points) / points
+    return time / rate, np.interp(time, np.arange(len(ends)), ends)
+
+
+def test_dsm_half():
+    # At a fraction of 1/2 the phase is a triangle of +-1/4 of step / rate at 39 MHz, whose
+    # fundamental holds 2 / pi^4 of (step / rate)^2: 0.2293 ps at 1.25 MHz and 10 GHz. Its
+    # third harmonic lies past 100 MHz.
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    variance = nb.dsm_tone_variance(1, 2, step, rate, f0, np.ones_like)
+    close(math.sqrt(variance) * 1e12, 0.2293, 0.001, "modulator tone at a fraction of 1/2")
+    close(math.sqrt(nb.dsm_tone_variance(1, 2, 2 * step, rate, f0, np.ones_like)) * 1e12, 0.4586, 0.002,
+          "the same tone at twice the step")
+
+
+def test_dsm_tenth():
+    # The lines at a fraction of 1/10 against the modulator run step by step, its phase
+    # transformed over eight whole periods
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    time, phase = modulator_phase(1, 10, step, rate)
+    spectrum = np.fft.rfft(phase - phase.mean()) / len(phase)
+    frequency = np.fft.rfftfreq(len(phase), time[1] - time[0])
+    inside = (frequency >= nb.BAND[0]) & (frequency <= nb.BAND[1])
+    expected = math.sqrt(2 * np.sum(np.abs(spectrum[inside]) ** 2)) / f0
+    actual = math.sqrt(nb.dsm_tone_variance(1, 10, step, rate, f0, np.ones_like))
+    close(actual / expected, 1.0, 0.01, "modulator lines at 1/10 over the step-by-step run")
+
+
+def test_dsm_worst():
+    # Only 20 to 30 MHz passes. A fraction of 3/10 puts its fundamental at 23.4 MHz, 1/10 its
+    # third harmonic, which is weaker. A narrow pass at 0.3 of the rate finds a fraction near 0.3.
+    step, rate, f0 = 1.25e6, 78.125e6, 10e9
+    window = lambda frequency: ((frequency > 20e6) & (frequency < 30e6)).astype(float)
+    for order in ([(1, 10), (3, 10)], [(3, 10), (1, 10)]):
+        if nb.dsm_worst(order, step, rate, f0, window)[0] != (3, 10):
+            raise Failure(f"worst of {order}")
+    narrow = lambda frequency: (np.abs(frequency - 0.3 * rate) < 0.2e6).astype(float)
+    (numerator, denominator), _ = nb.dsm_sweep(step, rate, f0, narrow)
+    close(numerator / denominator, 0.3, 0.003, "worst fraction under a narrow pass at 0.3 of the rate")
+
+
+def test_dsm_deposit():
+    # 2 and 3 s^2 at 1.5 and 30 MHz come back as 5 from the grid; a line past the grid is dropped
+    psd = nb.deposit(nb.GRID, [1.5e6, 30e6, 2e8], [2.0, 3.0, 7.0])
+    close(float(np.trapezoid(psd, nb.GRID)), 5.0, 1e-9, "deposited lines")
+
+
+def test_dsm_garbled():
+    raises(nb.dsm_lines, 0, 10, 1.25e6, 78.125e6, 1e8)
+    raises(nb.dsm_lines, 10, 10, 1.25e6, 78.125e6, 1e8)
+    raises(nb.dsm_lines, 1, 10, -1.25e6, 78.125e6, 1e8)
+    raises(nb.dsm_worst, [], 1.25e6, 78.125e6, 10e9, np.ones_like)
 
 
 def test_edge_white():
@@ -176,8 +286,9 @@ def test_pushing_known():
 
 def test_flicker_pushing():
     # 1e-19 A^2/Hz of slow tail noise at 1 MHz, less its 1e-21 at 100 MHz, pushed at 5 MHz/mA,
-    # is (5e9 / 1e6)^2 0.99e-19 = 2.475e-12 rad^2/Hz. One point with ten times the excess must
-    # not move the median.
+    # is (5e9 / 1e6)^2 0.99e-19 = 2.475e-12 rad^2/Hz. The tail current flows into tp alone,
+    # beside a differential white floor that shows twice in i(tp) - i(tn). One point with ten
+    # times the excess must not move the median.
     f0 = 10e9
     frequency = np.logspace(5, 11, 61)
     floor = 1e-22
@@ -185,7 +296,8 @@ def test_flicker_pushing():
     spectra = []
     for index in range(16):
         scale = 10.0 if index == 3 else 1.0
-        spectra.append((frequency, 2 * np.sqrt(floor + scale * excess)))
+        tail_into_tp = scale * excess
+        spectra.append((frequency, np.sqrt(4 * floor + tail_into_tp)))
     isf = nb.fourier_fit(2 * math.pi * np.arange(24) / 24, np.cos(2 * math.pi * np.arange(24) / 24) * 1e12)
     points = 2 * math.pi * np.arange(16) / 16
     _, s_flicker, _ = nb.oscillator_phase_noise(isf, points, spectra, f0, np.array([1e6]), 5e9)
