@@ -446,6 +446,37 @@ Noiseless tracking without its long runs.
   tracking case's PFD error fell from 0.569 to 0.389 ps rms against its budget of 0.650 ps
   (logic bench, model, signoff sim of 8014543).
 
+Lock declared on a clamp and on a long run.
+  Lock, and with it the clearing of lol, needed only a still accumulator and a close count, so
+  a code parked on its clamp was declared locked for one cycle every 128 cycles (35 times in
+  77 us in the Icarus case dr20_fine_top on a copy with the old rule), and after a 5 MHz step
+  lock was declared with a sign run of 1158 (model case dr4_freq5mhz on the RTL of 84a5124).
+  Lock now also needs the code off both clamps and the run below 128 decisions.
+
+Relock took the tracking window's count.
+  The tracking window could end on the edge where the search started its own, and the search's
+  first step then took its count of 511 and kept bit 6 (one of 130 phases in dr20_relock_21,
+  where one relock ended without lock on a copy with the old counter). A window that ends as
+  the next one starts is now dropped.
+
+Two rescues for one clamp.
+  The clamp count restarts on the edge after a coarse move, so the sequencer still read 32
+  there and rescued again at once. Each clamp moved the code two bands and used two of the four
+  rescues (Icarus cases dr20_rescues and dr20_track_rescue). A rescue now waits for the count
+  to restart.
+
+A dying clk_fb read as a count error.
+  clk_fb stopping part of the way through a window left a partial count, so cal_fail came with
+  cause 2. A window whose count did not move in its last clk_ctrl cycle now counts as no edge,
+  which gives cause 1 (Icarus case dr20_fb_dies_gain4).
+
+Icarus sampler decided from frequency.
+  The Icarus oscillator model gave bb as frequency above target, so a sign run ended as soon as
+  the code crossed, where a loop flips only when the phase error returns. bb now comes from the
+  model's phase. In the sequence test the forced sign run then needed two low cycles first, and
+  two undone carry re-centres read as further out because the code at the end of the 2^-6 stage
+  had not settled. Undone runs are now checked for the coarse code returning.
+
 
 Noise budget
 ------------
@@ -526,6 +557,34 @@ Sampler master held in the chain deck.
   level, the chain now runs again with the reference edge 0.25 ns after the first feedback edge
   past 0.75 ns, and the run stops 0.45 ns after it. At fast the rerun put the reference at
   2.19 ns and the master crossed (chain deck alone from the CI run's files, schematic).
+
+Tail noise halved.
+  The budget took half of i(tp) - i(tn) for the tail's slow excess, as for a differential
+  source, but the tail current flows into the conducting side alone and shows whole in the
+  difference. Its test built its input the same way, so it could not see it. The term now takes
+  the difference whole, and its test feeds the tail into one side. L(1 MHz) moved from -111.6,
+  -111.4 and -108.5 to -107.6, -109.5 and -103.5 dBc/Hz at typical, slow and fast (model bench
+  runs of 6a9750c, model).
+
+Leeson's check that could not fail.
+  Its tolerance was 6 dB, it only printed, and its noise factor came from the same held noise
+  as the estimate. It now compares the whole oscillator term with Leeson's estimate from the
+  simulated tank, a stated core noise factor of 2.5 and the tail's own reading, and stops the
+  budget beyond 1.5 dB. It reads +0.17, +0.64 and +0.06 dB at the three corners (same runs).
+  Part of the stated factor (0.9 of 2.5) was set after the run at typical, so at typical the
+  check holds that run's figure.
+
+Pump noise at vctrl.
+  The pump's noise was read at vctrl, but the varactor sees vctrl against its gates on vvar.
+  The deck now reads it across the varactor. With both sources off at typical this is 30.6 and
+  43.4 nV/sqrt(Hz) at 1 and 5 MHz, against 53.9 and 54.9 at vctrl.
+
+Modulator taken as white.
+  The delta-sigma term assumed white quantisation at the preset's step. A first-order
+  modulator at a nearly constant fraction gives lines instead. The budget now sweeps the
+  fraction and uses the largest step in use at the corner, which gives 0.458 ps at typical where
+  white quantisation at the preset's step gave 0.371.
+
 
 Loop and benches
 ----------------

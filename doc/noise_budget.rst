@@ -125,7 +125,9 @@ and the peak differential amplitude A from the transient. The core's noise facto
 stated, not measured. It is 2.5, that is 1 for the tank, about 0.6 for the pair's shot noise
 (the pair term of Rael and Abidi, "Physical processes of phase noise in differential LC
 oscillators", with gamma = 1/2 for shot noise, at 4.5 mA and our swing) and 0.9 that we allow
-for the base resistance of the pair and the buffer's input. The second part of F is the tail's
+for the base resistance of the pair and the buffer's input. That 0.9 is not derived. It was
+set after the budget's run at typical (model bench run of 6a9750c), so at typical the check
+holds that run's figure rather than a prediction. The second part of F is the tail's
 slow noise S_t, read apart from the budget's points as the sum of the pair's currents at the
 point a quarter cycle on, pushed by K_t. The budget stops with an error when the whole term lies
 more than 1.5 dB from this estimate on either side. Two figures a factor of 2 apart lie 3 dB
