@@ -1179,18 +1179,21 @@ proc pll::sweep_skews {span step} {
 # While the deck was changed, its operating point failed in ptat's core and the PFD's
 # flip-flops at one corner or another under each single set of options. Each pass therefore
 # tries these in order, and the sweep keeps the set that served the free pass.
-proc pll::sampler_pass {name edges tstop {settings {}}} {
+proc pll::sampler_pass {name edges tstop {settings {}} {step ""}} {
     variable here
     variable tmax
     if {$settings eq ""} {
         set settings {"reltol=1e-4 gmin=1e-10" "reltol=1e-4 gmin=1e-11" "reltol=1e-4 gmin=1e-12" "reltol=1e-4 gmin=1e-9"}
     }
+    if {$step eq ""} {
+        set step $tmax
+    }
     foreach options $settings {
         set path [folder $name]
         reference_for $path transistor $edges
-        write_file [file join $path run.spice] ".options method=trap $options\n.tran 1p [format %.6e $tstop] 0 $tmax\n"
+        write_file [file join $path run.spice] ".options method=trap $options\n.tran 1p [format %.6e $tstop] 0 $step\n"
         if {![catch {ngspice $path [file join $here loop sampler.sp]} message]} {
-            return [list [waves_of $path] $options]
+            return [list [waves_of $path] $options $message]
         }
         if {![string match "*op failed*" $message] && ![string match "*operating point*" $message]} {
             error $message
@@ -1312,37 +1315,212 @@ proc pll::decision_point {samples} {
         resolution [expr {$earliestLate - $latestEarly}]]
 }
 
-# bbpd's decision point against the PFD's zero: a free pass finds where the feedback edges
-# fall, and a second pass moves each reference edge by a skew of the sweep around them.
+namespace eval pll {
+    # Every probe of the sampler bench follows a setting edge whose feedback comes this much
+    # early (bb reads 1) or late (bb reads 0), so that the probe decides after a known decision.
+    variable setting 40e-12
+
+    # Skews of the first round for either history, the probes a later round adds inside each
+    # bracket, and the search's end: both decision points bracketed within resolution, in at
+    # most rounds transients.
+    variable first_skews {-6e-12 0.0 6e-12}
+    variable round_probes 2
+    variable resolution 0.1e-12
+    variable rounds 8
+
+    # The probe runs take steps of at most 8 ps, 200 a cycle of D5's clock, with trtol at 1 so
+    # that the truncation error sets the step on the edges. In a free pass at typical that moved
+    # clk_ref's edges by +0.16 ps and clk_fb's by -0.14 ps against steps of 2 ps, at 56 % of
+    # their CPU time. Sparse took 20 % more time than KLU there, so KLU goes first.
+    variable probe_step 8e-12
+    variable probe_settings {"trtol=1 reltol=1e-4 gmin=1e-10 klu" "trtol=1 reltol=1e-4 gmin=1e-11 klu"
+        "trtol=1 reltol=1e-4 gmin=1e-12 klu" "trtol=1 reltol=1e-4 gmin=1e-9 klu"
+        "trtol=1 reltol=1e-4 gmin=1e-10" "trtol=1 reltol=1e-4 gmin=1e-11"
+        "trtol=1 reltol=1e-4 gmin=1e-12" "trtol=1 reltol=1e-4 gmin=1e-9"}
+}
+
+# Reference edges of a probe run: warm edges in line with the feedback, then a setting edge and
+# a probe edge for every {history skew} probe. A skew is how late the feedback edge comes, so
+# the reference edge moves the other way.
+proc pll::probe_edges {shift warm probes} {
+    variable setting
+    set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + 2 * [llength $probes]}]]
+    set index $warm
+    foreach probe $probes {
+        lassign $probe history skew
+        if {$history ni {0 1}} {
+            error "pll.tcl: a probe's history must be 0 or 1, not \"$history\""
+        }
+        lset edges $index [expr {[lindex $edges $index] + ($history ? $setting : -$setting)}]
+        lset edges $index+1 [expr {[lindex $edges $index+1] - $skew}]
+        incr index 2
+    }
+    return $edges
+}
+
+# {history skew error bit} of every probe, from the {error bit} samples of the setting and
+# probe edges in turn. A setting edge that did not read its history leaves its probe unknown.
+proc pll::probe_readings {samples probes} {
+    if {[llength $samples] != 2 * [llength $probes]} {
+        error "pll.tcl: the probe run gave [llength $samples] readings for [expr {2 * [llength $probes]}] setting and probe edges"
+    }
+    set readings {}
+    foreach probe $probes {setting reading} $samples {
+        lassign $probe history skew
+        lassign $setting settingError settingBit
+        if {$settingBit != $history || ($history ? $settingError >= 0 : $settingError <= 0)} {
+            error "pll.tcl: the setting edge at [format %.1f [expr {$settingError * 1e12}]] ps of PFD error read $settingBit, so the probe after it does not follow a $history"
+        }
+        lappend readings [list $history $skew {*}$reading]
+    }
+    return $readings
+}
+
+# The decision point after a 1 and after a 0 from all readings so far
+proc pll::history_decisions {readings} {
+    set decisions {}
+    foreach history {1 0} {
+        set samples {}
+        foreach reading $readings {
+            if {[lindex $reading 0] == $history} {
+                lappend samples [lrange $reading 2 3]
+            }
+        }
+        if {[llength $samples] == 0} {
+            error "pll.tcl: no probe followed a $history"
+        }
+        if {[catch {decision_point $samples} decision]} {
+            error "$decision after a $history"
+        }
+        dict set decisions $history $decision
+    }
+    return $decisions
+}
+
+# Bracket of one history's decision point from the readings so far: the latest feedback edge
+# read as early and the earliest read as late, either empty while no probe has read it
+proc pll::history_bracket {readings history} {
+    set early {}
+    set late {}
+    foreach reading $readings {
+        lassign $reading probeHistory skew error bit
+        if {$probeHistory == $history} {
+            lappend [expr {$bit ? "early" : "late"}] $error
+        }
+    }
+    if {[llength $early] + [llength $late] == 0} {
+        error "pll.tcl: no probe followed a $history"
+    }
+    set latestEarly [expr {[llength $early] ? [measure::worst_of $early] : ""}]
+    set earliestLate [expr {[llength $late] ? [measure::worst_of -min $late] : ""}]
+    if {$latestEarly ne "" && $earliestLate ne "" && $earliestLate < $latestEarly} {
+        error "pll.tcl: after a $history the sampler's decisions overlap from [format %.2f [expr {$earliestLate * 1e12}]] to [format %.2f [expr {$latestEarly * 1e12}]] ps"
+    }
+    return [list $latestEarly $earliestLate]
+}
+
+proc pll::bracket_text {latestEarly earliestLate} {
+    if {$latestEarly eq ""} {
+        return [format "below %+.2f ps" [expr {$earliestLate * 1e12}]]
+    }
+    if {$earliestLate eq ""} {
+        return [format "above %+.2f ps" [expr {$latestEarly * 1e12}]]
+    }
+    return [format "between %+.2f and %+.2f ps" [expr {$latestEarly * 1e12}] [expr {$earliestLate * 1e12}]]
+}
+
+# Skews of the next round for one history: count probes spread over the bracket, or stepped
+# out beyond the last reading while one side is missing, each moved back by the mean amount
+# that the last round's probes of that history came out late at the PFD
+proc pll::next_skews {bracket readings history count {reach 12e-12}} {
+    lassign $bracket latestEarly earliestLate
+    set sum 0.0
+    set seen 0
+    foreach reading $readings {
+        lassign $reading probeHistory skew error
+        if {$probeHistory == $history} {
+            set sum [expr {$sum + $error - $skew}]
+            incr seen
+        }
+    }
+    set lag [expr {$seen ? $sum / $seen : 0.0}]
+    set skews {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {$latestEarly eq ""} {
+            set target [expr {$earliestLate - $reach * $index}]
+        } elseif {$earliestLate eq ""} {
+            set target [expr {$latestEarly + $reach * $index}]
+        } else {
+            set target [expr {$latestEarly + ($earliestLate - $latestEarly) * $index / ($count + 1)}]
+        }
+        lappend skews [expr {$target - $lag}]
+    }
+    return $skews
+}
+
+# bbpd's decision point against the PFD's zero, after a 1 and after a 0: a free pass finds
+# where the feedback edges fall, and each probe run then moves the reference edges around them,
+# every probe after a setting edge. Each round narrows both brackets.
 proc pll::sampler_mode {} {
     variable fref
+    variable setting
+    variable first_skews
+    variable round_probes
+    variable resolution
+    variable rounds
+    variable probe_step
+    variable probe_settings
     set period [expr {1.0 / $fref}]
-    set warm 2
-    lassign [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}]] free options
+    set warm 1
+    lassign [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}] $probe_settings $probe_step] free options log
+    puts "sampler: free pass with $options, [cpu_note $log]"
     set errors [lmap sample [sampler_samples $free 1] {lindex $sample 0}]
     set shift [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
     lassign [converter_delays $free] referenceDelay feedbackDelay
     set mismatch [expr {$feedbackDelay - $referenceDelay}]
     puts "sampler: converter delays [format %.2f [expr {$referenceDelay * 1e12}]] ps (clk_ref) and [format %.2f [expr {$feedbackDelay * 1e12}]] ps (clk_fb), input edges from -100 to +100 mV [format %.2f [expr {[input_edge $free v(rp) v(rn)] * 1e12}]] ps (reference) and [format %.2f [expr {[input_edge $free v(fbp) v(fbn)] * 1e12}]] ps (feedback)"
 
-    # A coarse sweep finds the decision within 8 ps, and a fine one around it resolves it.
-    set centre 0.0
-    foreach {span step} {32e-12 8e-12 6e-12 2e-12} {
-        set skews [lmap skew [sweep_skews $span $step] {expr {$centre + $skew}}]
-        set edges [periodic [expr {2e-9 + $shift}] [expr {$warm + [llength $skews]}]]
-        set index $warm
-        foreach skew $skews {
-            lset edges $index [expr {[lindex $edges $index] - $skew}]
-            incr index
-        }
-        set name sampler_sweep_[expr {int(round($step * 1e12))}]ps
-        set sweep [lindex [sampler_pass $name $edges [expr {[lindex $edges end] + 0.6 * $period}] [list $options]] 0]
-        set decision [decision_point [sampler_samples $sweep $warm]]
-        set centre [dict get $decision offset]
+    set probes {}
+    foreach skew $first_skews {
+        lappend probes [list 1 $skew] [list 0 $skew]
     }
-    puts "sampler: feedback [format %.1f [expr {$shift * 1e12}]] ps from the reference at the PFD with the sources aligned, decision resolved to [format %.2f [expr {[dict get $decision resolution] * 1e12}]] ps"
-    puts "sampler: the clk_fb converter is [format %.2f [expr {$mismatch * 1e12}]] ps slower than the clk_ref converter, so bbpd alone decides at [format %.2f [expr {([dict get $decision offset] - $mismatch) * 1e12}]] ps of skew at its inputs"
-    print sampler_offset_ps [expr {[dict get $decision offset] * 1e12}]
+    set readings {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set edges [probe_edges $shift $warm $probes]
+        set tstop [expr {[lindex $edges end] + 0.75 * $period}]
+        set name sampler_round_$round
+        puts "sampler: round $round, [llength $probes] probes at [join [lmap probe $probes {format {%+.2f ps after a %d} [expr {[lindex $probe 1] * 1e12}] [lindex $probe 0]}] {, }]"
+        lassign [sampler_pass $name $edges $tstop [list $options] $probe_step] waves used log
+        set fresh [probe_readings [sampler_samples $waves $warm] $probes]
+        lappend readings {*}$fresh
+        puts "sampler: round $round read [join [lmap reading $fresh {format {%d at %+.2f ps} [lindex $reading 3] [expr {[lindex $reading 2] * 1e12}]}] {, }]; [cpu_note $log]"
+        set probes {}
+        foreach history {1 0} {
+            lassign [history_bracket $readings $history] latestEarly earliestLate
+            puts "sampler: after a $history the decision lies [bracket_text $latestEarly $earliestLate]"
+            if {$latestEarly eq "" || $earliestLate eq "" || $earliestLate - $latestEarly > $resolution} {
+                foreach skew [next_skews [list $latestEarly $earliestLate] $fresh $history $round_probes] {
+                    lappend probes [list $history $skew]
+                }
+            }
+        }
+        if {[llength $probes] == 0} {
+            break
+        }
+    }
+    if {[llength $probes]} {
+        error "pll.tcl: the decision points are not resolved to [format %.2f [expr {$resolution * 1e12}]] ps after $rounds probe runs"
+    }
+    set decisions [history_decisions $readings]
+
+    set one [dict get $decisions 1 offset]
+    set zero [dict get $decisions 0 offset]
+    set offset [expr {($one + $zero) / 2}]
+    puts "sampler: feedback [format %.1f [expr {$shift * 1e12}]] ps from the reference at the PFD with the sources aligned, each probe after a setting edge [format %.0f [expr {$setting * 1e12}]] ps early or late"
+    puts "sampler: decision [format %+.2f [expr {$one * 1e12}]] ps after a 1 and [format %+.2f [expr {$zero * 1e12}]] ps after a 0, resolved to [format %.2f [expr {[dict get $decisions 1 resolution] * 1e12}]] and [format %.2f [expr {[dict get $decisions 0 resolution] * 1e12}]] ps"
+    puts "sampler: the clk_fb converter is [format %.2f [expr {$mismatch * 1e12}]] ps slower than the clk_ref converter, so bbpd alone decides at [format %.2f [expr {($offset - $mismatch) * 1e12}]] ps of skew at its inputs"
+    print sampler_offset_ps [expr {$offset * 1e12}]
+    print sampler_history_ps [expr {($one - $zero) * 1e12}]
 }
 
 # Phase window
