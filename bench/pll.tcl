@@ -1324,9 +1324,9 @@ namespace eval pll {
     # bracket, and the search's end: both decision points bracketed within resolution, in at
     # most rounds transients.
     variable first_skews {-6e-12 0.0 6e-12}
-    variable round_probes 2
+    variable round_probes 1
     variable resolution 0.1e-12
-    variable rounds 8
+    variable rounds 10
 
     # The probe runs take steps of at most 8 ps, 200 a cycle of D5's clock, with trtol at 1 so
     # that the truncation error sets the step on the edges. In a free pass at typical that moved
@@ -1376,14 +1376,76 @@ proc pll::probe_readings {samples probes} {
     return $readings
 }
 
-# The decision point after a 1 and after a 0 from all readings so far
+# Bracket of one history's decision point from the readings so far: the reading at the latest
+# skew that bb took as early and the one at the earliest skew it took as late, either empty
+# while no probe has read it. Skews are the source's, because the sampler's kickback moves the
+# converters' edges with its own decision, so the PFD errors of two probes close together at
+# the source can straddle a gap (0.13 ps at fast for probes 0.12 ps apart).
+proc pll::history_bracket {readings history} {
+    set early ""
+    set late ""
+    set seen 0
+    foreach reading $readings {
+        lassign $reading probeHistory skew error bit
+        if {$probeHistory != $history} {
+            continue
+        }
+        incr seen
+        if {$bit && ($early eq "" || $skew > [lindex $early 1])} {
+            set early $reading
+        }
+        if {!$bit && ($late eq "" || $skew < [lindex $late 1])} {
+            set late $reading
+        }
+    }
+    if {$seen == 0} {
+        error "pll.tcl: no probe followed a $history"
+    }
+    if {$early ne "" && $late ne "" && [lindex $late 1] < [lindex $early 1]} {
+        error "pll.tcl: after a $history the sampler's decisions overlap from [format %.2f [expr {[lindex $late 1] * 1e12}]] to [format %.2f [expr {[lindex $early 1] * 1e12}]] ps of skew"
+    }
+    return [list $early $late]
+}
+
+proc pll::bracket_text {bracket} {
+    lassign $bracket early late
+    if {$early eq ""} {
+        return [format "below %+.2f ps" [expr {[lindex $late 1] * 1e12}]]
+    }
+    if {$late eq ""} {
+        return [format "above %+.2f ps" [expr {[lindex $early 1] * 1e12}]]
+    }
+    return [format "between %+.2f and %+.2f ps" [expr {[lindex $early 1] * 1e12}] [expr {[lindex $late 1] * 1e12}]]
+}
+
+# Skews of the next round for one history: count probes spread over the bracket, or stepped
+# out beyond the last reading while one side is missing
+proc pll::next_skews {bracket count {reach 6e-12}} {
+    lassign $bracket early late
+    set skews {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {$early eq ""} {
+            lappend skews [expr {[lindex $late 1] - $reach * $index}]
+        } elseif {$late eq ""} {
+            lappend skews [expr {[lindex $early 1] + $reach * $index}]
+        } else {
+            set low [lindex $early 1]
+            lappend skews [expr {$low + ([lindex $late 1] - $low) * $index / ($count + 1)}]
+        }
+    }
+    return $skews
+}
+
+# The decision point after a 1 and after a 0 against the PFD's zero: midway between the PFD
+# errors of the two probes that bracket it at the source, with the bracket's width at the
+# source as its resolution and the gap between the two errors
 proc pll::history_decisions {readings} {
     set decisions {}
     foreach history {1 0} {
         set samples {}
         foreach reading $readings {
             if {[lindex $reading 0] == $history} {
-                lappend samples [lrange $reading 2 3]
+                lappend samples [list [lindex $reading 1] [lindex $reading 3]]
             }
         }
         if {[llength $samples] == 0} {
@@ -1392,70 +1454,13 @@ proc pll::history_decisions {readings} {
         if {[catch {decision_point $samples} decision]} {
             error "$decision after a $history"
         }
-        dict set decisions $history $decision
+        lassign [history_bracket $readings $history] early late
+        dict set decisions $history [dict create \
+            offset [expr {([lindex $early 2] + [lindex $late 2]) / 2}] \
+            resolution [dict get $decision resolution] \
+            gap [expr {[lindex $late 2] - [lindex $early 2]}]]
     }
     return $decisions
-}
-
-# Bracket of one history's decision point from the readings so far: the latest feedback edge
-# read as early and the earliest read as late, either empty while no probe has read it
-proc pll::history_bracket {readings history} {
-    set early {}
-    set late {}
-    foreach reading $readings {
-        lassign $reading probeHistory skew error bit
-        if {$probeHistory == $history} {
-            lappend [expr {$bit ? "early" : "late"}] $error
-        }
-    }
-    if {[llength $early] + [llength $late] == 0} {
-        error "pll.tcl: no probe followed a $history"
-    }
-    set latestEarly [expr {[llength $early] ? [measure::worst_of $early] : ""}]
-    set earliestLate [expr {[llength $late] ? [measure::worst_of -min $late] : ""}]
-    if {$latestEarly ne "" && $earliestLate ne "" && $earliestLate < $latestEarly} {
-        error "pll.tcl: after a $history the sampler's decisions overlap from [format %.2f [expr {$earliestLate * 1e12}]] to [format %.2f [expr {$latestEarly * 1e12}]] ps"
-    }
-    return [list $latestEarly $earliestLate]
-}
-
-proc pll::bracket_text {latestEarly earliestLate} {
-    if {$latestEarly eq ""} {
-        return [format "below %+.2f ps" [expr {$earliestLate * 1e12}]]
-    }
-    if {$earliestLate eq ""} {
-        return [format "above %+.2f ps" [expr {$latestEarly * 1e12}]]
-    }
-    return [format "between %+.2f and %+.2f ps" [expr {$latestEarly * 1e12}] [expr {$earliestLate * 1e12}]]
-}
-
-# Skews of the next round for one history: count probes spread over the bracket, or stepped
-# out beyond the last reading while one side is missing, each moved back by the mean amount
-# that the last round's probes of that history came out late at the PFD
-proc pll::next_skews {bracket readings history count {reach 12e-12}} {
-    lassign $bracket latestEarly earliestLate
-    set sum 0.0
-    set seen 0
-    foreach reading $readings {
-        lassign $reading probeHistory skew error
-        if {$probeHistory == $history} {
-            set sum [expr {$sum + $error - $skew}]
-            incr seen
-        }
-    }
-    set lag [expr {$seen ? $sum / $seen : 0.0}]
-    set skews {}
-    for {set index 1} {$index <= $count} {incr index} {
-        if {$latestEarly eq ""} {
-            set target [expr {$earliestLate - $reach * $index}]
-        } elseif {$earliestLate eq ""} {
-            set target [expr {$latestEarly + $reach * $index}]
-        } else {
-            set target [expr {$latestEarly + ($earliestLate - $latestEarly) * $index / ($count + 1)}]
-        }
-        lappend skews [expr {$target - $lag}]
-    }
-    return $skews
 }
 
 # bbpd's decision point against the PFD's zero, after a 1 and after a 0: a free pass finds
@@ -1493,13 +1498,14 @@ proc pll::sampler_mode {} {
         lassign [sampler_pass $name $edges $tstop [list $options] $probe_step] waves used log
         set fresh [probe_readings [sampler_samples $waves $warm] $probes]
         lappend readings {*}$fresh
-        puts "sampler: round $round read [join [lmap reading $fresh {format {%d at %+.2f ps} [lindex $reading 3] [expr {[lindex $reading 2] * 1e12}]}] {, }]; [cpu_note $log]"
+        puts "sampler: round $round read [join [lmap reading $fresh {format {%d at %+.2f ps (%+.2f ps at the source)} [lindex $reading 3] [expr {[lindex $reading 2] * 1e12}] [expr {[lindex $reading 1] * 1e12}]}] {, }]; [cpu_note $log]"
         set probes {}
         foreach history {1 0} {
-            lassign [history_bracket $readings $history] latestEarly earliestLate
-            puts "sampler: after a $history the decision lies [bracket_text $latestEarly $earliestLate]"
-            if {$latestEarly eq "" || $earliestLate eq "" || $earliestLate - $latestEarly > $resolution} {
-                foreach skew [next_skews [list $latestEarly $earliestLate] $fresh $history $round_probes] {
+            set bracket [history_bracket $readings $history]
+            puts "sampler: after a $history the decision lies [bracket_text $bracket] of skew at the source"
+            lassign $bracket early late
+            if {$early eq "" || $late eq "" || [lindex $late 1] - [lindex $early 1] > $resolution} {
+                foreach skew [next_skews $bracket $round_probes] {
                     lappend probes [list $history $skew]
                 }
             }
@@ -1517,7 +1523,10 @@ proc pll::sampler_mode {} {
     set zero [dict get $decisions 0 offset]
     set offset [expr {($one + $zero) / 2}]
     puts "sampler: feedback [format %.1f [expr {$shift * 1e12}]] ps from the reference at the PFD with the sources aligned, each probe after a setting edge [format %.0f [expr {$setting * 1e12}]] ps early or late"
-    puts "sampler: decision [format %+.2f [expr {$one * 1e12}]] ps after a 1 and [format %+.2f [expr {$zero * 1e12}]] ps after a 0, resolved to [format %.2f [expr {[dict get $decisions 1 resolution] * 1e12}]] and [format %.2f [expr {[dict get $decisions 0 resolution] * 1e12}]] ps"
+    foreach history {1 0} {
+        set decision [dict get $decisions $history]
+        puts "sampler: after a $history bbpd decides at [format %+.2f [expr {[dict get $decision offset] * 1e12}]] ps of PFD error, resolved to [format %.2f [expr {[dict get $decision resolution] * 1e12}]] ps at the source, with the bracketing probes [format %.2f [expr {[dict get $decision gap] * 1e12}]] ps apart at the PFD"
+    }
     puts "sampler: the clk_fb converter is [format %.2f [expr {$mismatch * 1e12}]] ps slower than the clk_ref converter, so bbpd alone decides at [format %.2f [expr {($offset - $mismatch) * 1e12}]] ps of skew at its inputs"
     print sampler_offset_ps [expr {$offset * 1e12}]
     print sampler_history_ps [expr {($one - $zero) * 1e12}]

@@ -103,38 +103,42 @@ test readings-4 {a missing reading fails} -body {
 set readings {{1 -6e-12 -6.1e-12 1} {0 -6e-12 -5.9e-12 1} {1 0 0.2e-12 0} {0 0 -0.1e-12 0}
     {1 -3e-12 -2.8e-12 1} {0 -3e-12 -3.1e-12 0} {1 6e-12 6.1e-12 0}}
 
-test bracket-1 {latest early and earliest late reading of each history} -body {
-    list [ps [pll::history_bracket $readings 1]] [ps [pll::history_bracket $readings 0]]
-} -result {{-2.80 0.20} {-5.90 -3.10}}
+test bracket-1 {probes at the latest early and earliest late skew of each history} -body {
+    list [pll::history_bracket $readings 1] [pll::history_bracket $readings 0]
+} -result {{{1 -3e-12 -2.8e-12 1} {1 0 0.2e-12 0}} {{0 -6e-12 -5.9e-12 1} {0 -3e-12 -3.1e-12 0}}}
 
 test bracket-2 {the same brackets in either order of the readings} -body {
     set reversed [lreverse $readings]
-    list [ps [pll::history_bracket $reversed 1]] [ps [pll::history_bracket $reversed 0]]
-} -result {{-2.80 0.20} {-5.90 -3.10}}
+    list [pll::history_bracket $reversed 1] [pll::history_bracket $reversed 0]
+} -result {{{1 -3e-12 -2.8e-12 1} {1 0 0.2e-12 0}} {{0 -6e-12 -5.9e-12 1} {0 -3e-12 -3.1e-12 0}}}
 
 test bracket-3 {one side missing leaves it empty} -body {
-    pll::history_bracket {{1 0 1e-12 1} {1 2e-12 2e-12 1}} 1
-} -result {2e-12 {}}
+    pll::history_bracket {{1 0 1e-12 1} {1 2e-12 2.1e-12 1}} 1
+} -result {{1 2e-12 2.1e-12 1} {}}
 
 test bracket-4 {overlapping readings fail} -body {
-    pll::history_bracket {{0 0 -1e-12 0} {0 0 1e-12 1}} 0
-} -returnCodes error -result {pll.tcl: after a 0 the sampler's decisions overlap from -1.00 to 1.00 ps}
+    pll::history_bracket {{0 -1e-12 -1e-12 0} {0 1e-12 1e-12 1}} 0
+} -returnCodes error -result {pll.tcl: after a 0 the sampler's decisions overlap from -1.00 to 1.00 ps of skew}
 
 test bracket-5 {a history without probes fails} -body {
     pll::history_bracket {{1 0 1e-12 1}} 0
 } -returnCodes error -result {pll.tcl: no probe followed a 0}
 
-test next-1 {probes spread over the bracket less the last round's lag} -body {
-    ps [pll::next_skews {-3e-12 0} {{1 0 0.3e-12 0} {1 -3e-12 -2.9e-12 1} {0 0 5e-12 0}} 1 2]
-} -result {-2.20 -1.20}
+test next-1 {probes spread over the bracket at the source} -body {
+    ps [pll::next_skews [pll::history_bracket $readings 1] 2]
+} -result {-2.00 -1.00}
 
 test next-2 {probes step out below a bracket that has no early reading} -body {
-    ps [pll::next_skews {{} -6e-12} {} 0 2]
-} -result {-18.00 -30.00}
+    ps [pll::next_skews {{} {0 -6e-12 -6.2e-12 0}} 2]
+} -result {-12.00 -18.00}
 
 test next-3 {probes step out above a bracket that has no late reading} -body {
-    ps [pll::next_skews {6e-12 {}} {} 1 1]
-} -result 18.00
+    ps [pll::next_skews {{1 6e-12 6.1e-12 1} {}} 1]
+} -result 12.00
+
+test text-1 {a bracket's text names its skews at the source} -body {
+    list [pll::bracket_text [pll::history_bracket $readings 0]] [pll::bracket_text {{} {0 -6e-12 -6.2e-12 0}}]
+} -result {{between -6.00 and -3.00 ps} {below -6.00 ps}}
 
 # Decision points after each sign
 
@@ -150,22 +154,32 @@ test decisions-3 {the history's sign follows the sampler's} -body {
     decisions_of {{1 -7e-12} {0 -5e-12} {1 -5.5e-12} {0 -3e-12}} -6.25e-12 -3.75e-12
 } -result {-6.25 -4.00}
 
-test decisions-4 {no probe after a 0 fails} -body {
+test decisions-4 {PFD errors that jump with the decision: midway between the bracketing probes} -body {
+    set readings {{1 2.25e-12 3.10e-12 1} {1 2.37e-12 3.35e-12 0} {0 0 1.01e-12 1} {0 0.1e-12 1.02e-12 0}
+        {1 2e-12 2.9e-12 1} {0 1e-12 1.9e-12 0}}
+    set decisions [pll::history_decisions $readings]
+    lmap history {1 0} {
+        set decision [dict get $decisions $history]
+        ps [list [dict get $decision offset] [dict get $decision resolution] [dict get $decision gap]]
+    }
+} -result {{3.23 0.12 0.25} {1.02 0.10 0.01}}
+
+test decisions-5 {no probe after a 0 fails} -body {
     decisions_of {{1 -5e-12} {1 -3e-12}} -3.75e-12 -6.25e-12
 } -returnCodes error -result {pll.tcl: no probe followed a 0}
 
-test decisions-5 {a history that never crosses its decision point fails} -body {
+test decisions-6 {a history that never crosses its decision point fails} -body {
     decisions_of {{1 -5e-12} {0 -7e-12} {1 -3e-12} {0 -8e-12}} -3.75e-12 -6.25e-12
 } -returnCodes error -result {pll.tcl: the sampler read 1 at every skew of the sweep after a 0}
 
-test decisions-6 {a missing bb column fails} -body {
+test decisions-7 {a missing bb column fails} -body {
     set probes {{1 -5e-12} {0 -7e-12}}
     set waves [probe_waves $probes -3.75e-12 -6.25e-12]
     dict unset waves v(bb)
     pll::sampler_samples $waves 1
 } -returnCodes error -result {pll.tcl: the waveform file has no column v(bb)}
 
-test decisions-7 {a garbled waveform file fails} -body {
+test decisions-8 {a garbled waveform file fails} -body {
     set folder [file join [tcltest::temporaryDirectory] sampler_garbled]
     file mkdir $folder
     file copy -force [file join $cases sampler_waves_garbled.txt] [file join $folder waves.txt]
