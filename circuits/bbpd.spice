@@ -48,6 +48,11 @@ xqds1 qn mp tracks gnd npn13G2 Nx=1                 ; data pair
 xqds2 qp mn tracks gnd npn13G2 Nx=1                 ; data pair
 xqls1 qn qp holds gnd npn13G2 Nx=1                  ; regenerative pair
 xqls2 qp qn holds gnd npn13G2 Nx=1                  ; regenerative pair
+* The data pair's base-collector capacitance carries the slave's old decision onto the master
+* while it regenerates, which gave a decision point after a 1 about 3 to 4 ps later than after
+* a 0. A copy of that capacitance from each master output to the other slave output cancels it.
+xqns1 qp mp mp gnd npn13G2 Nx=1                     ; neutralises xqds1, off with base on emitter
+xqns2 qn mn mn gnd npn13G2 Nx=1                     ; neutralises xqds2, off with base on emitter
 xrqp vcc qp gnd rppd w=1u l=4.94u                   ; 1.33 k for 0.4 V swing
 xrqn vcc qn gnd rppd w=1u l=4.94u                   ; 1.33 k for 0.4 V swing
 
