@@ -223,12 +223,40 @@ Sampler offset
 ``tclsh bench/pll.tcl sampler`` finds bbpd's decision point against the PFD's zero
 (``bench/loop/sampler.sp``): ref_rx, bbpd, the window flip-flop and the four converters with
 ptat's bias, the divided clock at CML levels through D5's 1.2 kOhm as in the settling run, and
-the PFD and pump as the converters' load. A free pass finds where the feedback edges fall at the PFD. A second pass
-moves the reference edge by a skew from -16 to +16 ps in 2 ps steps, taken alternately from both
-ends, and the logic's reading of bb half a period later gives the decision. The offset printed
-is midway between the latest feedback edge read as early and the earliest read as late, as a PFD
-error.
+the PFD and pump as the converters' load. A free pass finds where the feedback edges fall at
+the PFD, and probe runs then move the reference edges around them. The logic's reading of bb
+half a period after each edge gives the decision.
 
-With the ±8 ps sweep that the deck first used, the decision point came out at -2.3 ps at
-typical and +3.6 ps at fast, and at slow bb read 0 down to -7.1 ps, so the point lies beyond
-the sweep there (sampler deck, schematic). The ±16 ps sweep is there to find it.
+A latch can remember its last decision, so the bench finds the decision point twice, after a 1
+and after a 0. Every probe edge follows a setting edge whose feedback comes 40 ps early (bb
+reads 1) or 40 ps late (bb reads 0), and a setting edge that reads the other bit stops the
+bench. The first probe run tries -6, 0 and +6 ps after each sign. Every later run halves both
+brackets, or steps 6 ps out where a bracket is still open on one side, until each is at most
+0.1 ps wide. That took seven runs at every corner.
+
+The brackets are kept in skews of the reference source, not in PFD errors. The sampler's
+kickback moves the converters' edges with its own decision, so two probes close together at
+the source can land further apart at the PFD (0.12 ps apart at the source, 0.25 ps apart at
+the PFD, at fast before the neutralising devices went in). Each decision point is taken midway
+between the PFD errors of its two bracketing probes. The bench prints both, and as figures
+sampler_offset_ps (their mean) and sampler_history_ps (the point after a 1 less the point after
+a 0). The project's configuration holds the offset within +-5 ps and the history within
++-0.5 ps at every corner.
+
+The probe runs step at most 8 ps, 200 a cycle of D5's clock, with trtol at 1, so that the
+truncation error shortens the steps on the edges. In a free pass at typical this moved
+clk_ref's edges by +0.16 ps and clk_fb's by -0.14 ps against steps of 2 ps, for 56 % of the
+CPU time. The history is a difference of decisions taken in the same runs. A corner takes 3.5
+to 4.5 minutes with one ngspice at a time.
+
+=========================================  ======  ======  ======
+Decision point (ps of PFD error)           typ     slow    fast
+=========================================  ======  ======  ======
+after a 1, before neutralising             +2.85   +2.05   +3.25
+after a 0, before neutralising             -0.08   -1.91   +1.05
+after a 1, with xqns1 and xqns2            -0.51   -2.41   +0.65
+after a 0, with xqns1 and xqns2            -0.57   -2.66   +0.51
+=========================================  ======  ======  ======
+
+The rows before neutralising are from ``signoff sim`` of commit ab9ff8e and the others from
+commit c401638 (typical from the same netlist before it was committed), all on the schematic.
