@@ -51,8 +51,12 @@ xqls2 qp qn holds gnd npn13G2 Nx=1                  ; regenerative pair
 * The data pair's base-collector capacitance carries the slave's old decision onto the master
 * while it regenerates, which gave a decision point after a 1 about 3 to 4 ps later than after
 * a 0. A copy of that capacitance from each master output to the other slave output cancels it.
-xqns1 qp mp mp gnd npn13G2 Nx=1                     ; neutralises xqds1, off with base on emitter
-xqns2 qn mn mn gnd npn13G2 Nx=1                     ; neutralises xqds2, off with base on emitter
+* The copies hold their emitters at the base through a resistor, because with base tied to
+* emitter the spur bench's ripple deck found no operating point at slow.
+xqns1 qp mp ens1 gnd npn13G2 Nx=1                   ; neutralises xqds1, off
+xrns1 ens1 mp gnd rppd w=0.5u l=3.66u               ; 2 k, keeps xqns1 off
+xqns2 qn mn ens2 gnd npn13G2 Nx=1                   ; neutralises xqds2, off
+xrns2 ens2 mn gnd rppd w=0.5u l=3.66u               ; 2 k, keeps xqns2 off
 xrqp vcc qp gnd rppd w=1u l=4.94u                   ; 1.33 k for 0.4 V swing
 xrqn vcc qn gnd rppd w=1u l=4.94u                   ; 1.33 k for 0.4 V swing
 
