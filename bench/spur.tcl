@@ -65,10 +65,8 @@ namespace eval bench {
 
     # Operating-point options, tried in turn: gmin stepping at once, which takes a third of
     # the iterations at typical and slow, then ngspice's own order, which alone converged at
-    # fast, then gmin at 1e-10 S, then ngspice's order at reltol 1e-4, which alone found the
-    # ripple deck's operating point at slow once bbpd carried its neutralising devices. The set
-    # that served last is tried first.
-    variable op_settings {noopiter {} {noopiter gmin=1e-10} reltol=1e-4}
+    # fast, then gmin at 1e-10 S. The set that served last is tried first.
+    variable op_settings {noopiter {} {noopiter gmin=1e-10}}
 
     # ngspice runs at a time, and the pool's state
     variable jobs 1
