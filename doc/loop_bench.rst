@@ -237,7 +237,8 @@ brackets, or steps 6 ps out where a bracket is still open on one side, until eac
 The brackets are kept in skews of the reference source, not in PFD errors. The sampler's
 kickback moves the converters' edges with its own decision, so two probes close together at
 the source can land further apart at the PFD (0.12 ps apart at the source, 0.25 ps apart at
-the PFD, at fast before the neutralising devices went in). Each decision point is taken midway
+the PFD, at fast before the neutralising devices went in, ``signoff sim`` of commit bd96ac8).
+The bracket still closes at the source, where the reference edge is placed. Each decision point is taken midway
 between the PFD errors of its two bracketing probes. The bench prints both, and as figures
 sampler_offset_ps (their mean) and sampler_history_ps (the point after a 1 less the point after
 a 0). The project's configuration holds the offset within +-5 ps and the history within
@@ -246,17 +247,20 @@ a 0). The project's configuration holds the offset within +-5 ps and the history
 The probe runs step at most 8 ps, 200 a cycle of D5's clock, with trtol at 1, so that the
 truncation error shortens the steps on the edges. In a free pass at typical this moved
 clk_ref's edges by +0.16 ps and clk_fb's by -0.14 ps against steps of 2 ps, for 56 % of the
-CPU time. The history is a difference of decisions taken in the same runs. A corner takes 3.5
-to 4.5 minutes with one ngspice at a time.
+CPU time. The history is a difference of decisions taken in the same runs. A corner took 4.4
+minutes of CPU at typical, 4.6 at slow and 5.6 at fast, one ngspice at a time.
 
 =========================================  ======  ======  ======
 Decision point (ps of PFD error)           typ     slow    fast
 =========================================  ======  ======  ======
 after a 1, before neutralising             +2.85   +2.05   +3.25
 after a 0, before neutralising             -0.08   -1.91   +1.05
-after a 1, with xqns1 and xqns2            -0.51   -2.41   +0.65
-after a 0, with xqns1 and xqns2            -0.57   -2.66   +0.51
+after a 1, with xqns1 and xqns2            -0.95   -2.86   +0.17
+after a 0, with xqns1 and xqns2            -1.10   -3.12   +0.09
 =========================================  ======  ======  ======
 
-The rows before neutralising are from ``signoff sim`` of commit ab9ff8e and the others from
-commit c401638 (typical from the same netlist before it was committed), all on the schematic.
+The rows before neutralising are from ``signoff sim`` of commit ab9ff8e, and the others from
+commit 39b8a3a at typical and 53f4091 at slow and fast, with the same bbpd, all on the
+schematic. The offset is then -1.03, -2.99 and +0.13 ps and the history +0.15, +0.27 and
++0.08 ps. Both points lie within the +-5 ps budget at every corner without moving the clock
+replica, so its loads stay at three quarters of the master's.
