@@ -81,6 +81,19 @@ namespace eval oscbench {
 
     # fine reach each side of mid-scale, from code 40 to the clamps at 0.5 and 79.5
     variable half_steps 39.5
+
+    # the core's swing and loop gain, and the device limits at every code
+    variable limits {
+        swing_min_v {min 0.8}
+        loop_gain {min 3}
+        vbe_reverse_v {max 0.9}
+        vce_peak_v {max 2.4}
+        ic_emitter_ma {max 3.5}
+        vbc_forward_v {max 0.3}
+        lv_min_v {min -0.3}
+        lv_max_v {max 1.32}
+        lv_pair_v {max 1.32}
+    }
 }
 
 # Runs and decks
@@ -147,12 +160,17 @@ proc oscbench::run_stop {frequency {start {}}} {
 proc oscbench::saved {} {
     set core xosc.xcore
     set names [list v(tank) v(tp) v(tn) v($core.base_p) v($core.base_n) v($core.emit) \
-        v($core.tbase) v($core.temit)]
+        v($core.tbase) v($core.temit) v($core.en_b) v(vcc) v(vdd) v(xosc.xcoarse.vmid) v(xosc.xfine.vsd)]
     for {set bit 0} {$bit < 7} {incr bit} {
-        lappend names v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit)
+        lappend names v(c$bit) v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit) v(xosc.xcoarse.x$bit)
     }
     foreach cell {0 79} {
-        lappend names v(xosc.xfine.xcell$cell.a) v(xosc.xfine.xcell$cell.b)
+        lappend names v(f$cell) v(xosc.xfine.xcell$cell.a) v(xosc.xfine.xcell$cell.b)
+    }
+    foreach name [follower_bases] {
+        if {$name ni $names} {
+            lappend names $name
+        }
     }
     lappend names @q.$core.xq_p.qnpn13g2\[ic\] @q.$core.xq_n.qnpn13g2\[ic\]
     return $names
@@ -236,15 +254,50 @@ proc oscbench::limit_columns {} {
             [list v($core.emit) v($core.base_p)] [list v($core.emit) v($core.base_n)] \
             [list v($core.temit) v($core.tbase)]] \
         vce [list [list v(tp) v($core.emit)] [list v(tn) v($core.emit)] \
-            [list v($core.emit) v($core.temit)]] \
-        lv {}]
+            [list v($core.emit) v($core.temit)]]]
+    return $result
+}
+
+# Bases of the buffer's followers
+proc oscbench::follower_bases {} {
+    return {v(tp) v(tn)}
+}
+
+# Base-collector junctions held below forward bias: device -> {base collector}
+proc oscbench::junctions {} {
+    set core xosc.xcore
+    lassign [follower_bases] followerP followerN
+    return [dict create \
+        $core.xq_p [list v($core.base_p) v(tp)] \
+        $core.xq_n [list v($core.base_n) v(tn)] \
+        xbuf.xqfp [list $followerP v(vcc)] \
+        xbuf.xqfn [list $followerN v(vcc)]]
+}
+
+# Every sg13_lv device of the oscillator that the runs reach: device -> {d g s b}, each a
+# column or 0 for ground. Of the fine cells, 0 is on and 79 off at every code but fine 80.
+proc oscbench::lv_devices {} {
+    set coarse xosc.xcoarse
+    set result [dict create]
     for {set bit 0} {$bit < 7} {incr bit} {
-        dict lappend result lv v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit)
+        dict set result $coarse.xs$bit [list v($coarse.a$bit) v(c$bit) v($coarse.b$bit) 0]
+        dict set result $coarse.xmu$bit [list v($coarse.x$bit) v(c$bit) v($coarse.vmid) v(vdd)]
+        dict set result $coarse.xmd$bit [list v($coarse.x$bit) v(c$bit) 0 0]
     }
     foreach cell {0 79} {
-        dict lappend result lv v(xosc.xfine.xcell$cell.a) v(xosc.xfine.xcell$cell.b)
+        dict set result xosc.xfine.xcell$cell.xs \
+            [list v(xosc.xfine.xcell$cell.a) v(f$cell) v(xosc.xfine.xcell$cell.b) 0]
     }
+    dict set result xosc.xcore.xm_off [list v(xosc.xcore.tbase) v(xosc.xcore.en_b) 0 0]
     return $result
+}
+
+# A column of the waves file, or a constant
+proc oscbench::terminal {waves name} {
+    if {[string is double -strict $name]} {
+        return $name
+    }
+    return [dict get $waves $name]
 }
 
 # Frequency, swing and device limits of one finished run, and the swing of its first cycle
@@ -273,15 +326,35 @@ proc oscbench::measure_run {path run} {
         lappend worst [lindex [osc::window_extremes $times [difference $waves $high $low] $settle] 1]
     }
     dict set result vce [measure::worst_of $worst]
+
+    # forward base-collector bias
+    set forward {}
+    dict for {device pins} [junctions] {
+        lassign $pins base collector
+        lappend forward [list $device [osc::forward_peak $times [terminal $waves $base] [terminal $waves $collector] $settle]]
+    }
+    dict set result vbc_forward [osc::worst_case $forward max]
+
+    # sg13_lv: every terminal against ground and every pair of terminals
     set lows {}
     set highs {}
-    foreach name [dict get $columns lv] {
-        lassign [osc::window_extremes $times [dict get $waves $name] $settle] bottom top
-        lappend lows $bottom
-        lappend highs $top
+    set spreads {}
+    dict for {device pins} [lv_devices] {
+        set terminals [dict create]
+        foreach pin {d g s b} name $pins {
+            dict set terminals $pin [terminal $waves $name]
+            if {![string is double -strict $name]} {
+                lassign [osc::window_extremes $times [dict get $waves $name] $settle] bottom top
+                lappend lows [list "$device $pin" $bottom]
+                lappend highs [list "$device $pin" $top]
+            }
+        }
+        lassign [osc::terminal_spread $times $terminals $settle] volts first second
+        lappend spreads [list "$device $first-$second" $volts]
     }
-    dict set result lv_min [measure::worst_of -min $lows]
-    dict set result lv_max [measure::worst_of $highs]
+    dict set result lv_min [osc::worst_case $lows min]
+    dict set result lv_max [osc::worst_case $highs max]
+    dict set result lv_pair [osc::worst_case $spreads max]
 
     # collector current per emitter of the switching pair
     set peaks {}
@@ -470,6 +543,7 @@ proc oscbench::main {} {
     variable drift_step
     variable tmax
     variable carries
+    variable limits
     variable cpu {}
     variable points 0
 
@@ -654,7 +728,7 @@ proc oscbench::main {} {
     # limits over every run
     set inUse {}
     set all {}
-    foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {
+    foreach figure {vbe_reverse vce ic_emitter vbc_forward lv_min lv_max lv_pair} {
         set pairs($figure) {}
     }
     dict for {label result} $results {
@@ -666,8 +740,12 @@ proc oscbench::main {} {
         if {($inRange || $code in $ends) && [dict get $result run corner]} {
             lappend inUse $entry
         }
-        foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {
+        foreach figure {vbe_reverse vce ic_emitter} {
             lappend pairs($figure) [list $label [dict get $result $figure]]
+        }
+        foreach figure {vbc_forward lv_min lv_max lv_pair} {
+            lassign [dict get $result $figure] where value
+            lappend pairs($figure) [list "$label $where" $value]
         }
     }
     foreach code $ends {
@@ -682,6 +760,8 @@ proc oscbench::main {} {
     lassign [osc::worst_case $pairs(lv_min) min] lvLowWhere lvLow
     lassign [osc::worst_case $pairs(lv_max) max] lvHighWhere lvHigh
     lassign [osc::worst_case $pairs(ic_emitter) max] icWhere ic
+    lassign [osc::worst_case $pairs(vbc_forward) max] vbcWhere vbc
+    lassign [osc::worst_case $pairs(lv_pair) max] lvPairWhere lvPair
 
     puts "ends: [format %.6f [expr {$fmax / 1e9}]] GHz at coarse [lindex $topCode 0] fine [lindex $topCode 1], [format %.6f [expr {$fmin / 1e9}]] GHz at coarse [lindex $bottomCode 0] fine [lindex $bottomCode 1], simulated"
     set range [expr {[osc::term $model fine] + [osc::term $model fine2]}]
@@ -694,7 +774,10 @@ proc oscbench::main {} {
     puts "drift at coarse $fixed fine $middle: [format %.2f [expr {[dict get $spans temp] / 1e6}]] MHz over $temps C, [format %.2f [expr {[dict get $spans supply] / 1e6}]] MHz over supply +-5 %"
     puts "reach [format %.2f [expr {[dict get $reach reach] / 1e6}]] MHz, residual [format %.2f [expr {[dict get $reach residual] / 1e6}]] MHz (band [format %.2f [expr {$band / 1e6}]] MHz), drift [format %.2f [expr {$drift / 1e6}]] MHz"
     puts "swing in use: least [format %.3f $swingMin] V at $swingWhere (codes at the ends: [join [lmap code $ends {format c%d_f%d {*}$code}] { }]); largest of all runs [format %.3f $swingMax] V at $swingMaxWhere"
-    puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, sg13_lv [format %.3f $lvLow] V at $lvLowWhere to [format %.3f $lvHigh] V at $lvHighWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
+    puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
+    puts "limits: forward Vbc [format %.3f $vbc] V at $vbcWhere"
+    puts "limits: sg13_lv to ground [format %.3f $lvLow] V at $lvLowWhere, [format %.3f $lvHigh] V at $lvHighWhere"
+    puts "limits: sg13_lv between terminals [format %.3f $lvPair] V at $lvPairWhere"
     puts "session loop_gain: AC run at coarse 127 fine $cells"
     lassign [loop_gain] gain resonance cpuGain
     lappend cpu $cpuGain
@@ -718,10 +801,18 @@ proc oscbench::main {} {
     print lv_min_v $lvLow
     print lv_max_v $lvHigh
     print ic_emitter_ma [expr {$ic * 1e3}]
+    print vbc_forward_v $vbc
+    print lv_pair_v $lvPair
     print loop_gain $gain
 
     if {$fitError > $tolerance_pct} {
         error "osc.tcl: $fitWhere misses the fit by [format %.3f $fitError] %, over $tolerance_pct %"
+    }
+    set misses [osc::limit_misses [dict create swing_min_v $swingMin vbe_reverse_v $vbe vce_peak_v $vce \
+        ic_emitter_ma [expr {$ic * 1e3}] vbc_forward_v $vbc lv_min_v $lvLow lv_max_v $lvHigh \
+        lv_pair_v $lvPair loop_gain $gain] $limits]
+    if {[llength $misses] > 0} {
+        error "osc.tcl: limits crossed: [join $misses {; }]"
     }
 }
 

@@ -123,6 +123,70 @@ test swing-3 {window after the last sample fails} -body {
     osc::window_extremes {0 1 2} {0 1 2} 5
 } -returnCodes error -match glob -result {*no sample after*}
 
+# Device limits
+
+test vbc-1 {follower base on a 0.5 V tank at vcc, collector at vcc} -body {
+    lassign [tank 10e9 0.5 0.5e-12 0.5e-9 2.5] times base
+    close_to [osc::forward_peak $times $base 2.5 0.1e-9] 0.5 0.001
+} -result 1
+
+test vbc-2 {pair base swinging against its collector, and the junction taken the right way} -body {
+    # base 1.7 V + 0.3 V, collector 2.5 V - 0.6 V in opposite phase: -0.8 + 0.9 forward
+    lassign [tank 10e9 0.3 0.5e-12 0.5e-9 1.7] times base
+    lassign [tank 10e9 -0.6 0.5e-12 0.5e-9 2.5] - collector
+    list [close_to [osc::forward_peak $times $base $collector 0.1e-9] 0.1 0.001] \
+        [close_to [osc::forward_peak $times $collector $base 0.1e-9] 1.7 0.001]
+} -result {1 1}
+
+test vbc-3 {only the window counts} -body {
+    set times {0 1e-10 2e-10 3e-10}
+    osc::forward_peak $times {2.9 2.4 2.6 2.5} 2.5 1.5e-10
+} -result 0.10000000000000009
+
+test vbc-4 {a garbled or short terminal fails} -body {
+    set times {0 1e-10 2e-10}
+    list [catch {osc::forward_peak $times {2.4 x 2.6} 2.5 0} message] $message \
+        [catch {osc::forward_peak $times {2.4 2.6} 2.5 0} message] $message \
+        [catch {osc::forward_peak $times {2.4 2.5 2.6} vcc 0} message] $message
+} -result {1 {forward_peak: anode element 1 is not a number: "x"} 1 {forward_peak: anode has 2 values, expected 3} 1 {forward_peak: cathode is not a number: "vcc"}}
+
+test spread-1 {off switch with 0.7 V on each side in opposite phase sees 1.4 V drain to source} -body {
+    lassign [tank 10e9 0.7 0.5e-12 0.5e-9 0.6] times drain
+    lassign [tank 10e9 -0.7 0.5e-12 0.5e-9 0.6] - source
+    lassign [osc::terminal_spread $times [dict create d $drain g 0 s $source b 0] 0] volts first second
+    list [close_to $volts 1.4 0.002] $first $second
+} -result {1 d s}
+
+test spread-2 {the worst pair is found first or last, with its names} -body {
+    set times {0 1e-10 2e-10}
+    list [osc::terminal_spread $times [dict create d {0.2 1.3 0.2} g 1.2 s {0.2 0.2 0.2} b 0] 0] \
+        [osc::terminal_spread $times [dict create b 0 s {0.2 0.2 0.2} g 1.2 d {0.2 -0.3 0.2}] 0]
+} -result {{1.3 d b} {1.5 g d}}
+
+test spread-3 {a gate below its source counts as much as above} -body {
+    set times {0 1e-10 2e-10}
+    osc::terminal_spread $times [dict create g 0 s {0.5 1.1 0.5}] 0
+} -result {1.1 g s}
+
+test spread-4 {one terminal, or a garbled one, fails} -body {
+    set times {0 1e-10 2e-10}
+    list [catch {osc::terminal_spread $times [dict create d {0.1 0.2 0.3}] 0} message] $message \
+        [catch {osc::terminal_spread $times [dict create d {0.1 nan 0.3} s 0] 0} message] $message
+} -result {1 {terminal_spread: at least two terminals needed} 1 {terminal_spread: d element 1 is not a number: "nan"}}
+
+test limits-1 {a figure over a max or under a min is listed, one on its limit is not} -body {
+    set limits {swing_min_v {min 0.8} vbc_forward_v {max 0.3} lv_pair_v {max 1.32}}
+    list [osc::limit_misses {swing_min_v 0.71 vbc_forward_v 0.3 lv_pair_v 1.35} $limits] \
+        [osc::limit_misses {swing_min_v 0.8 vbc_forward_v 0.69 lv_pair_v 1.0} $limits] \
+        [osc::limit_misses {swing_min_v 0.9 vbc_forward_v 0.1 lv_pair_v 1.0} $limits]
+} -result {{{swing_min_v 0.71 against min 0.8} {lv_pair_v 1.35 against max 1.32}} {{vbc_forward_v 0.69 against max 0.3}} {}}
+
+test limits-2 {a missing or garbled figure, or a garbled limit, fails} -body {
+    list [catch {osc::limit_misses {swing_min_v 0.9} {swing_min_v {min 0.8} loop_gain {min 3}}} message] $message \
+        [catch {osc::limit_misses {loop_gain x} {loop_gain {min 3}}} message] $message \
+        [catch {osc::limit_misses {loop_gain 4} {loop_gain {above 3}}} message] $message
+} -result {1 {limit_misses: no figure loop_gain} 1 {limit_misses: loop_gain is not a number: "x"} 1 {limit_misses: limit of loop_gain is not {min|max value}}}
+
 # Start-up kick
 
 test cycle-1 {every whole cycle of a steady 0.6 V tank swings 0.6 V} -body {
@@ -564,6 +628,26 @@ test session-9 {only pairs with all four ends run count as simulated} -body {
     set simulated [dict create {0 0} 10.0e9 {0 80} 9.9e9 {1 0} 9.94e9 {1 80} 9.84e9 {2 0} 9.9e9]
     lmap pair [oscbench::simulated_pairs $bands $simulated 80] {format "%d %.1f" {*}$pair}
 } -result {{0 40.0}}
+
+test session-11 {every node that the device limits read is saved} -body {
+    set saved [oscbench::saved]
+    set missing {}
+    dict for {device pins} [dict merge [oscbench::junctions] [oscbench::lv_devices]] {
+        foreach name $pins {
+            if {![string is double -strict $name] && $name ni $saved} {
+                lappend missing "$device $name"
+            }
+        }
+    }
+    dict for {kind pairs} [oscbench::limit_columns] {
+        foreach name [concat {*}$pairs] {
+            if {$name ni $saved} {
+                lappend missing "$kind $name"
+            }
+        }
+    }
+    list $missing [dict size [oscbench::lv_devices]] [dict size [oscbench::junctions]]
+} -result {{} 24 4}
 
 # Worst of the runs
 

@@ -8,7 +8,7 @@ namespace eval osc {
     namespace export tank_frequency swing window_extremes fit predict bands coverage overlap_pct \
         serving step_range band_spacing reach_margin drift draw_codes confirm \
         worst_case cycle_swings settled_swing matched_kick scale_kick pair_overlaps worst_pair \
-        simulated_bands end_codes range_ends term
+        simulated_bands end_codes range_ends term forward_peak terminal_spread limit_misses
     variable bits 7
 }
 
@@ -58,6 +58,81 @@ proc osc::window_extremes {times values start} {
 proc osc::swing {times values start} {
     lassign [window_extremes $times $values $start] low high
     return [expr {($high - $low) / 2.0}]
+}
+
+# Device limits
+
+# A terminal's samples, or a constant such as ground written as one number
+proc osc::samples {caller name value count} {
+    if {[llength $value] == 1} {
+        measure::check_number $caller $name $value
+        return [lrepeat $count $value]
+    }
+    measure::check_values $caller $name $value $count
+    return $value
+}
+
+# Largest forward bias of a junction from start on, anode less cathode (base less collector
+# for the base-collector junction of an npn)
+proc osc::forward_peak {times anode cathode start} {
+    measure::check_series forward_peak times $times 2
+    set count [llength $times]
+    set anode [samples forward_peak anode $anode $count]
+    set cathode [samples forward_peak cathode $cathode $count]
+    set difference [lmap a $anode c $cathode {expr {$a - $c}}]
+    return [lindex [window_extremes $times $difference $start] 1]
+}
+
+# Largest voltage between any two terminals of one device from start on. terminals: a dict of
+# terminal name to samples or a constant. Returns {volts first second}, the pair named in the
+# order of the dict.
+proc osc::terminal_spread {times terminals start} {
+    measure::check_series terminal_spread times $times 2
+    if {[catch {dict size $terminals} size] || $size < 2} {
+        error "terminal_spread: at least two terminals needed"
+    }
+    set count [llength $times]
+    set names [dict keys $terminals]
+    set series [dict create]
+    foreach name $names {
+        dict set series $name [samples terminal_spread $name [dict get $terminals $name] $count]
+    }
+    set worst {}
+    foreach first [lrange $names 0 end-1] {
+        set rest [lrange $names [expr {[lsearch -exact $names $first] + 1}] end]
+        foreach second $rest {
+            set difference [lmap a [dict get $series $first] b [dict get $series $second] {expr {$a - $b}}]
+            lassign [window_extremes $times $difference $start] low high
+            set volts [expr {max(abs($low), abs($high))}]
+            if {$worst eq {} || $volts > [lindex $worst 0]} {
+                set worst [list $volts $first $second]
+            }
+        }
+    }
+    return $worst
+}
+
+# Figures that cross their limits. figures: name -> value; limits: name -> {min|max limit}.
+# Returns one line for each crossing, in the order of the limits. A figure that is missing or
+# not a number fails.
+proc osc::limit_misses {figures limits} {
+    set result {}
+    dict for {name limit} $limits {
+        if {[catch {llength $limit} length] || $length != 2 || [lindex $limit 0] ni {min max}} {
+            error "limit_misses: limit of $name is not {min|max value}"
+        }
+        lassign $limit sense bound
+        measure::check_number limit_misses "limit of $name" $bound
+        if {![dict exists $figures $name]} {
+            error "limit_misses: no figure $name"
+        }
+        set value [dict get $figures $name]
+        measure::check_number limit_misses $name $value
+        if {($sense eq "max" && $value > $bound) || ($sense eq "min" && $value < $bound)} {
+            lappend result "$name [format %.4g $value] against $sense $bound"
+        }
+    }
+    return $result
 }
 
 # Start-up kick
