@@ -2,7 +2,7 @@
 .subckt vco_core tp tn ib vco_en vcc vdd gnd
 
 * switching pair
-xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B peaks reach 21 mA at fast process and 125 C, 3.45 mA per emitter
+xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B peaks near 15 mA, 2.5 mA per emitter
 xq_n tn base_n emit gnd npn13G2 Nx=6
 
 * base coupling
@@ -11,21 +11,55 @@ xcc_n tp base_n cap_cmim w=13.9u l=13.9u
 xrb_p base_p vbias gnd rppd w=0.5u l=7.5u      $ 4 kohm, keeps the base node Q high
 xrb_n base_n vbias gnd rppd w=0.5u l=7.5u
 
-* base bias, 1.7 V filtered
-xrd_top vcc vbias gnd rppd w=0.5u l=15u        $ 8 kohm
-xrd_bot vbias gnd gnd rppd w=0.5u l=32u        $ 17 kohm
+* base bias, 0.65 vcc filtered
+* Kept below the old 0.68 vcc so that the pair's base-collector junction stays under 0.3 V
+* forward at the clamped swing with vcc at 2.375 V.
+xrd_top vcc vbias gnd rppd w=0.5u l=15.9u      $ 8.4 kohm
+xrd_bot vbias gnd gnd rppd w=0.5u l=29.7u      $ 15.6 kohm
 xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
-xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.6 mA per emitter
-xre_tail temit gnd gnd rppd w=10u l=1.15u      $ 37 ohm, sets 4.9 mA at typical, 4.6 to 4.8 mA at slow and fast
+xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.65 mA per emitter at typical
+xre_tail temit gnd gnd rppd w=10u l=1.54u      $ 47 ohm, 0.23 V at 4.9 mA
 xc_tail emit gnd cap_cmim w=26u l=26u          $ 1 pF
 
 * bias mirror from ib
+* ib is ptat's flat current tilted a little toward PTAT, so the tail runs 4.0 to 4.4 mA at ss
+* and 5.3 to 6.4 mA at ff from -40 to 125 C. The tilt keeps the loop gain at 3 at ss and 125 C.
 xq_ref ib ib remit gnd npn13G2 Nx=1
-xre_ref remit gnd gnd rppd w=0.5u l=6.54u      $ 3.5 kohm, 0.35 V drop
-xrf ib tbase gnd rppd w=0.5u l=1.67u           $ 1 kohm, the tail base current drops about 25 mV at slow
+xre_ref remit gnd gnd rppd w=0.5u l=3.71u      $ 2.07 kohm, 0.36 V at 172 uA
+xrf ib tbase gnd rppd w=0.5u l=1.67u           $ 1 kohm
 xcf tbase gnd cap_cmim w=57.7u l=57.7u         $ 5 pF, keeps the 32 MHz pole of the mirror noise filter
+
+* amplitude detector on a tap of the tank
+* The tap's bias is two Vbe above temit, so the threshold holds over temperature, process and
+* supply. A detector on the pair's bases would ride on vbias, which follows vcc, and the swing
+* would then move with the supply.
+xcd_p tp det_p cap_cmim w=5.1u l=5.1u           $ 40 fF
+xcd_n tn det_n cap_cmim w=5.1u l=5.1u
+xcds_p det_p gnd cap_cmim w=2.5u l=2.5u         $ 10 fF, with the base sets a tap near 0.7
+xcds_n det_n gnd cap_cmim w=2.5u l=2.5u
+xrdet_p vdet det_p gnd rppd w=0.5u l=38.3u      $ 20 kohm
+xrdet_n vdet det_n gnd rppd w=0.5u l=38.3u
+xq_peak_p vcc det_p peak gnd npn13G2 Nx=1
+xq_peak_n vcc det_n peak gnd npn13G2 Nx=1
+xr_peak peak gnd gnd rppd w=0.5u l=15.1u        $ 8 kohm, about 100 uA
+xc_peak peak gnd cap_cmim w=8u l=8u             $ 100 fF, holds the peak over a half cycle
+
+* detector bias
+xr_stack vcc stack_top gnd rppd w=0.5u l=17u    $ 9 kohm, about 80 uA
+xq_stack_a stack_top stack_top stack_mid gnd npn13G2 Nx=1
+xq_stack_b stack_mid stack_mid temit gnd npn13G2 Nx=1
+xr_vdet_top stack_top vdet gnd rppd w=0.5u l=3u    $ 1.7 kohm, sets the threshold
+xr_vdet_bot vdet temit gnd rppd w=0.5u l=38.3u     $ 20 kohm
+xc_vdet vdet gnd cap_cmim w=18u l=18u           $ 0.5 pF
+
+* amplitude clamp
+* Above about 1.1 V peak differential the clamp pushes current into the tail's degeneration,
+* which takes it from the pair. It has no path back to the common emitter, so the core has no
+* second state in which the clamp carries the whole tail.
+xq_clamp vcc peak clamp_emitter gnd npn13G2 Nx=8   $ low re for loop gain
+xm_clamp clamp_emitter vco_en temit gnd sg13_lv_nmos w=200u l=0.13u ng=19 as=35.79p ad=35.79p ps=217.9u pd=217.9u  $ about 4 ohm on, open when disabled
 
 * enable
 xinv en_b vco_en vdd gnd sg13g2_inv_1
@@ -42,6 +76,13 @@ cw_ib ib gnd 1.5f
 cw_remit remit gnd 1f
 cw_tbase tbase gnd 2f
 cw_temit temit gnd 1f
+cw_det_p det_p gnd 1f
+cw_det_n det_n gnd 1f
+cw_peak peak gnd 2f
+cw_vdet vdet gnd 1.5f
+cw_stack_top stack_top gnd 1f
+cw_stack_mid stack_mid gnd 1f
+cw_clamp_emitter clamp_emitter gnd 2f
 cw_vco_en vco_en gnd 0.5f
 cw_en_b en_b gnd 1f
 
