@@ -160,7 +160,8 @@ proc oscbench::run_stop {frequency {start {}}} {
 proc oscbench::saved {} {
     set core xosc.xcore
     set names [list v(tank) v(tp) v(tn) v($core.base_p) v($core.base_n) v($core.emit) \
-        v($core.tbase) v($core.temit) v($core.en_b) v(vcc) v(vdd) v(xosc.xcoarse.vmid) v(xosc.xfine.vsd)]
+        v($core.tbase) v($core.temit) v($core.en_b) v($core.peak) v($core.clamp_emitter) v($core.det_p) v($core.det_n) \
+        v(vco_en) v(vcc) v(vdd) v(xosc.xcoarse.vmid) v(xosc.xfine.vsd)]
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend names v(c$bit) v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit) v(xosc.xcoarse.x$bit)
     }
@@ -252,18 +253,20 @@ proc oscbench::limit_columns {} {
     set result [dict create \
         vbe_reverse [list \
             [list v($core.emit) v($core.base_p)] [list v($core.emit) v($core.base_n)] \
-            [list v($core.temit) v($core.tbase)]] \
+            [list v($core.temit) v($core.tbase)] [list v($core.peak) v($core.det_p)] \
+            [list v($core.peak) v($core.det_n)]] \
         vce [list [list v(tp) v($core.emit)] [list v(tn) v($core.emit)] \
-            [list v($core.emit) v($core.temit)]]]
+            [list v($core.emit) v($core.temit)] [list v(vcc) v($core.clamp_emitter)]]]
     return $result
 }
 
 # Bases of the buffer's followers
 proc oscbench::follower_bases {} {
-    return {v(tp) v(tn)}
+    return {v(xbuf.bp) v(xbuf.bn)}
 }
 
-# Base-collector junctions held below forward bias: device -> {base collector}
+# Base-collector junctions held below forward bias, the pair's and the followers' with the
+# core's detectors and clamp: device -> {base collector}
 proc oscbench::junctions {} {
     set core xosc.xcore
     lassign [follower_bases] followerP followerN
@@ -271,7 +274,10 @@ proc oscbench::junctions {} {
         $core.xq_p [list v($core.base_p) v(tp)] \
         $core.xq_n [list v($core.base_n) v(tn)] \
         xbuf.xqfp [list $followerP v(vcc)] \
-        xbuf.xqfn [list $followerN v(vcc)]]
+        xbuf.xqfn [list $followerN v(vcc)] \
+        $core.xq_peak_p [list v($core.det_p) v(vcc)] \
+        $core.xq_peak_n [list v($core.det_n) v(vcc)] \
+        $core.xq_clamp [list v($core.peak) v(vcc)]]
 }
 
 # Every sg13_lv device of the oscillator that the runs reach: device -> {d g s b}, each a
@@ -289,6 +295,7 @@ proc oscbench::lv_devices {} {
             [list v(xosc.xfine.xcell$cell.a) v(f$cell) v(xosc.xfine.xcell$cell.b) 0]
     }
     dict set result xosc.xcore.xm_off [list v(xosc.xcore.tbase) v(xosc.xcore.en_b) 0 0]
+    dict set result xosc.xcore.xm_clamp [list v(xosc.xcore.clamp_emitter) v(vco_en) v(xosc.xcore.temit) 0]
     return $result
 }
 
@@ -775,7 +782,12 @@ proc oscbench::main {} {
     puts "reach [format %.2f [expr {[dict get $reach reach] / 1e6}]] MHz, residual [format %.2f [expr {[dict get $reach residual] / 1e6}]] MHz (band [format %.2f [expr {$band / 1e6}]] MHz), drift [format %.2f [expr {$drift / 1e6}]] MHz"
     puts "swing in use: least [format %.3f $swingMin] V at $swingWhere (codes at the ends: [join [lmap code $ends {format c%d_f%d {*}$code}] { }]); largest of all runs [format %.3f $swingMax] V at $swingMaxWhere"
     puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
-    puts "limits: forward Vbc [format %.3f $vbc] V at $vbcWhere"
+    set groups {}
+    foreach {name pattern} {pair "* xosc.xcore.xq_?" followers "* xbuf.*" "detectors and clamp" "* xosc.xcore.xq_??*"} {
+        lassign [osc::worst_case [lsearch -all -inline -glob -index 0 $pairs(vbc_forward) $pattern] max] where value
+        lappend groups "$name [format %.3f $value] V at $where"
+    }
+    puts "limits: forward Vbc [format %.3f $vbc] V at $vbcWhere ([join $groups {, }])"
     puts "limits: sg13_lv to ground [format %.3f $lvLow] V at $lvLowWhere, [format %.3f $lvHigh] V at $lvHighWhere"
     puts "limits: sg13_lv between terminals [format %.3f $lvPair] V at $lvPairWhere"
     puts "session loop_gain: AC run at coarse 127 fine $cells"

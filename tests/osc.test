@@ -647,7 +647,7 @@ test session-11 {every node that the device limits read is saved} -body {
         }
     }
     list $missing [dict size [oscbench::lv_devices]] [dict size [oscbench::junctions]]
-} -result {{} 24 4}
+} -result {{} 25 7}
 
 # Worst of the runs
 
