@@ -17,7 +17,7 @@ define sim
 	wait $$sim; status=$$?; cat build/signoff/sim.$(1).txt; exit $$status
 endef
 
-.PHONY: all models cosim test loop model osc signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
+.PHONY: all models cosim test loop model osc crossings signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
 
 all: models cosim
 
@@ -56,6 +56,25 @@ model: all
 # four ngspice sessions side by side where the machine has the cores
 osc: all
 	$(call sim,osc,$(CORNER))
+
+# Each block's bench at the crossings of the specification's ranges, one run after another:
+# ss at -40 C and 2.375 V, ff at 125 C at 2.375 V and at 2.625 V. An entry is
+# BENCH/CORNER/NAME=VALUE+NAME=VALUE, and every log is kept in build/crossings.
+CROSSINGS := osc/slow/temp=-40 osc/fast/temp=125+vcc=2.375 osc/fast/temp=125+vcc=2.625
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; \
+	for entry in $(CROSSINGS); do \
+		IFS=/ read bench corner settings <<< "$$entry"; \
+		name=$$bench.$$corner.$$(echo $$settings | tr '+=' '._'); \
+		options=$$(echo $$settings | tr '+' ' ' | sed 's/[^ ]*/--at &/g'); \
+		echo "$$bench at $$corner $$options"; \
+		signoff sim $(CONFIG) $$bench --corner $$corner $$options > build/crossings/$$name.txt 2>&1 || status=1; \
+		cp build/signoff/truquad.sim.$$bench/spec/$$bench/*/command.log build/crossings/$$name.log || status=1; \
+		grep -E '^[a-z_]+ = |limits crossed' build/crossings/$$name.log; \
+	done; \
+	exit $$status
 
 signoff: all
 	signoff run $(CONFIG)

@@ -340,7 +340,7 @@ proc oscbench::measure_run {path run} {
         lassign $pins base collector
         lappend forward [list $device [osc::forward_peak $times [terminal $waves $base] [terminal $waves $collector] $settle]]
     }
-    dict set result vbc_forward [osc::worst_case $forward max]
+    dict set result vbc_forward $forward
 
     # sg13_lv: every terminal against ground and every pair of terminals
     set lows {}
@@ -750,9 +750,13 @@ proc oscbench::main {} {
         foreach figure {vbe_reverse vce ic_emitter} {
             lappend pairs($figure) [list $label [dict get $result $figure]]
         }
-        foreach figure {vbc_forward lv_min lv_max lv_pair} {
+        foreach figure {lv_min lv_max lv_pair} {
             lassign [dict get $result $figure] where value
             lappend pairs($figure) [list "$label $where" $value]
+        }
+        foreach entry [dict get $result vbc_forward] {
+            lassign $entry device value
+            lappend pairs(vbc_forward) [list "$label $device" $value]
         }
     }
     foreach code $ends {
