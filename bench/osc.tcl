@@ -160,7 +160,8 @@ proc oscbench::run_stop {frequency {start {}}} {
 proc oscbench::saved {} {
     set core xosc.xcore
     set names [list v(tank) v(tp) v(tn) v($core.base_p) v($core.base_n) v($core.emit) \
-        v($core.tbase) v($core.temit) v($core.en_b) v($core.peak) v($core.clamp_emitter) v($core.det_p) v($core.det_n) \
+        v($core.tbase) v($core.temit) v($core.en_b) v($core.peak) v($core.clamp_collector) v($core.clamp_emitter) \
+        v($core.det_p) v($core.det_n) \
         v(vco_en) v(vcc) v(vdd) v(xosc.xcoarse.vmid) v(xosc.xfine.vsd)]
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend names v(c$bit) v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit) v(xosc.xcoarse.x$bit)
@@ -218,6 +219,7 @@ proc oscbench::control_script {runs} {
                 set condition [list $temp $vdd $vcc]
                 append text "reset\noption temp = $temp $op_options\nop\n"
                 append text "let opbase = (v(xosc.xcore.base_p) + v(xosc.xcore.base_n)) / 2\n"
+                append text "let optail = @q.xosc.xcore.xq_tail.qnpn13g2\[ic\]\necho \"tail $label = \$&optail\"\n"
                 append text "echo \"vbase $label = \$&opbase\"\nalterparam vbase = \$&opbase\ndestroy all\n"
             }
             append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp $op_options\n"
@@ -256,7 +258,7 @@ proc oscbench::limit_columns {} {
             [list v($core.temit) v($core.tbase)] [list v($core.peak) v($core.det_p)] \
             [list v($core.peak) v($core.det_n)]] \
         vce [list [list v(tp) v($core.emit)] [list v(tn) v($core.emit)] \
-            [list v($core.emit) v($core.temit)] [list v(vcc) v($core.clamp_emitter)]]]
+            [list v($core.emit) v($core.temit)] [list v($core.clamp_collector) v($core.clamp_emitter)]]]
     return $result
 }
 
@@ -277,7 +279,7 @@ proc oscbench::junctions {} {
         xbuf.xqfn [list $followerN v(vcc)] \
         $core.xq_peak_p [list v($core.det_p) v(vcc)] \
         $core.xq_peak_n [list v($core.det_n) v(vcc)] \
-        $core.xq_clamp [list v($core.peak) v(vcc)]]
+        $core.xq_clamp [list v($core.peak) v($core.clamp_collector)]]
 }
 
 # Every sg13_lv device of the oscillator that the runs reach: device -> {d g s b}, each a
@@ -459,6 +461,7 @@ proc oscbench::run_costs {log labels} {
 proc oscbench::run_all {name runs measure} {
     variable cpu
     variable points
+    variable tails
     if {[llength $runs] == 0} {
         error "osc.tcl: session $name has no runs"
     }
@@ -475,6 +478,7 @@ proc oscbench::run_all {name runs measure} {
     foreach entry $jobs {
         lassign $entry session batch job
         set log [follow $session $job [llength $batch]]
+        set tails [dict merge $tails [tail_currents $log]]
         lappend cpu [session_seconds $log]
         set costs [run_costs $log [lmap run $batch {dict get $run label}]]
         set path [lindex $job 1]
@@ -498,6 +502,20 @@ proc oscbench::swing_note {result} {
         return ", swing [format %.3f [dict get $result swing]] V"
     }
     return ", settled [format %.3f [dict get $result settled]] V"
+}
+
+# Tail current at the operating point of each condition, by the label of the run that took it:
+# label -> amperes
+proc oscbench::tail_currents {log} {
+    set result [dict create]
+    foreach {line label value} [regexp -all -inline -line {^tail (\S+) = (.*)$} $log] {
+        set value [string trim $value]
+        if {![measure::is_number $value] || $value <= 0} {
+            error "osc.tcl: tail current of $label is not a positive number: \"$value\""
+        }
+        dict set result $label $value
+    }
+    return $result
 }
 
 # Time of an ngspice session from its start, as its last rusage reports it. ngspice restarts
@@ -553,6 +571,7 @@ proc oscbench::main {} {
     variable limits
     variable cpu {}
     variable points 0
+    variable tails [dict create]
 
     spice::init
     set vdd [setting SIGNOFF_VDD]
@@ -595,6 +614,12 @@ proc oscbench::main {} {
         dict set kicks [condition_of $probe] [dict get $result kick]
         dict set probeFrequency [condition_of $probe] [dict get $result frequency]
     }
+    set cornerProbe [dict get [lindex $probes 0] label]
+    if {![dict exists $tails $cornerProbe]} {
+        error "osc.tcl: no tail current at the corner's operating point"
+    }
+    set tailCurrent [dict get $tails $cornerProbe]
+    puts "tail: [format %.3f [expr {$tailCurrent * 1e3}]] mA at the operating point of the corner, before the clamp takes its share"
     set cornerFrequency [dict get $probeFrequency $corner]
     set kick [dict get $kicks $corner]
     set from [list $cornerFrequency {*}$probe_code]
@@ -820,6 +845,7 @@ proc oscbench::main {} {
     print vbc_forward_v $vbc
     print lv_pair_v $lvPair
     print loop_gain $gain
+    print tail_ma [expr {$tailCurrent * 1e3}]
 
     if {$fitError > $tolerance_pct} {
         error "osc.tcl: $fitWhere misses the fit by [format %.3f $fitError] %, over $tolerance_pct %"

@@ -20,7 +20,7 @@ xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
 xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.65 mA per emitter at typical
-xre_tail temit gnd gnd rppd w=10u l=1.54u      $ 47 ohm, 0.23 V at 4.9 mA
+xre_tail temit gnd gnd rppd w=10u l=1.46u      $ 45 ohm, 0.23 V at 5.1 mA
 xc_tail emit gnd cap_cmim w=26u l=26u          $ 1 pF
 
 * bias mirror from ib
@@ -35,9 +35,9 @@ xcf tbase gnd cap_cmim w=57.7u l=57.7u         $ 5 pF, keeps the 32 MHz pole of 
 * The tap's bias is two Vbe above temit, so the threshold holds over temperature, process and
 * supply. A detector on the pair's bases would ride on vbias, which follows vcc, and the swing
 * would then move with the supply.
-xcd_p tp det_p cap_cmim w=5.1u l=5.1u           $ 40 fF
-xcd_n tn det_n cap_cmim w=5.1u l=5.1u
-xcds_p det_p gnd cap_cmim w=2.5u l=2.5u         $ 10 fF, with the base sets a tap near 0.7
+xcd_p tp det_p cap_cmim w=6.3u l=6.3u           $ 60 fF
+xcd_n tn det_n cap_cmim w=6.3u l=6.3u
+xcds_p det_p gnd cap_cmim w=2.5u l=2.5u         $ 10 fF, with the base sets a tap near 0.8
 xcds_n det_n gnd cap_cmim w=2.5u l=2.5u
 xrdet_p vdet det_p gnd rppd w=0.5u l=38.3u      $ 20 kohm
 xrdet_n vdet det_n gnd rppd w=0.5u l=38.3u
@@ -50,7 +50,7 @@ xc_peak peak gnd cap_cmim w=8u l=8u             $ 100 fF, holds the peak over a 
 xr_stack vcc stack_top gnd rppd w=0.5u l=17u    $ 9 kohm, about 80 uA
 xq_stack_a stack_top stack_top stack_mid gnd npn13G2 Nx=1
 xq_stack_b stack_mid stack_mid temit gnd npn13G2 Nx=1
-xr_vdet_top stack_top vdet gnd rppd w=0.5u l=3u    $ 1.7 kohm, sets the threshold
+xr_vdet_top stack_top vdet gnd rppd w=0.5u l=4u    $ 2.2 kohm, sets the threshold
 xr_vdet_bot vdet temit gnd rppd w=0.5u l=38.3u     $ 20 kohm
 xc_vdet vdet gnd cap_cmim w=18u l=18u           $ 0.5 pF
 
@@ -58,7 +58,9 @@ xc_vdet vdet gnd cap_cmim w=18u l=18u           $ 0.5 pF
 * Above about 1.1 V peak differential the clamp pushes current into the tail's degeneration,
 * which takes it from the pair. It has no path back to the common emitter, so the core has no
 * second state in which the clamp carries the whole tail.
-xq_clamp vcc peak clamp_emitter gnd npn13G2 Nx=8   $ low re for loop gain
+xq_clamp clamp_collector peak clamp_emitter gnd npn13G2 Nx=8   $ low re for loop gain
+xq_clamp_drop vcc vcc clamp_collector gnd npn13G2 Nx=8  $ a Vbe off the clamp's collector keeps its Vce under 2.4 V at 2.625 V
+xr_clamp_bleed clamp_collector gnd gnd rppd w=0.5u l=76.7u  $ 40 kohm, holds the drop when the clamp is off
 xm_clamp clamp_emitter vco_en temit gnd sg13_lv_nmos w=200u l=0.13u ng=19 as=35.79p ad=35.79p ps=217.9u pd=217.9u  $ about 4 ohm on, open when disabled
 
 * enable
@@ -82,6 +84,7 @@ cw_peak peak gnd 2f
 cw_vdet vdet gnd 1.5f
 cw_stack_top stack_top gnd 1f
 cw_stack_mid stack_mid gnd 1f
+cw_clamp_collector clamp_collector gnd 1.5f
 cw_clamp_emitter clamp_emitter gnd 2f
 cw_vco_en vco_en gnd 0.5f
 cw_en_b en_b gnd 1f

@@ -649,6 +649,22 @@ test session-11 {every node that the device limits read is saved} -body {
     list $missing [dict size [oscbench::lv_devices]] [dict size [oscbench::junctions]]
 } -result {{} 25 7}
 
+test session-12 {tail current of each condition's operating point, and a garbled one fails} -body {
+    set log "vbase probe0 = 1.61\ntail probe0 = 4.9e-03 \ntail probe1 = 4.05e-03\n"
+    list [oscbench::tail_currents $log] [oscbench::tail_currents "osc run c0_f0\n"] \
+        [catch {oscbench::tail_currents "tail probe2 = nan\n"} message] $message \
+        [catch {oscbench::tail_currents "tail probe2 = -1e-3\n"} message] $message
+} -result {{probe0 4.9e-03 probe1 4.05e-03} {} 1 {osc.tcl: tail current of probe2 is not a positive number: "nan"} 1 {osc.tcl: tail current of probe2 is not a positive number: "-1e-3"}}
+
+test session-13 {the operating point reports the tail current before the kick is set} -body {
+    set oscbench::temp 27
+    set oscbench::vdd 1.2
+    set oscbench::vcc 2.5
+    set text [oscbench::control_script [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9]]]
+    list [regexp -line {^let optail = @q.xosc.xcore.xq_tail.qnpn13g2\[ic\]$} $text] \
+        [regexp -line {^echo "tail a = \$&optail"$} $text] [expr {[string first optail $text] < [string first "alterparam kick" $text]}]
+} -result {1 1 1}
+
 # Worst of the runs
 
 test worst-1 {largest value with its run, in either order} -body {
