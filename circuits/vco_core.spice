@@ -11,11 +11,11 @@ xcc_n tp base_n cap_cmim w=13.9u l=13.9u
 xrb_p base_p vbias gnd rppd w=0.5u l=7.5u      $ 4 kohm, keeps the base node Q high
 xrb_n base_n vbias gnd rppd w=0.5u l=7.5u
 
-* base bias, 0.65 vcc filtered
-* Kept below the old 0.68 vcc so that the pair's base-collector junction stays under 0.3 V
+* base bias, 0.6 vcc filtered
+* Kept well below the old 0.68 vcc so that the pair's base-collector junction stays under 0.3 V
 * forward at the clamped swing with vcc at 2.375 V.
-xrd_top vcc vbias gnd rppd w=0.5u l=15.9u      $ 8.4 kohm
-xrd_bot vbias gnd gnd rppd w=0.5u l=29.7u      $ 15.6 kohm
+xrd_top vcc vbias gnd rppd w=0.5u l=18.2u      $ 9.6 kohm
+xrd_bot vbias gnd gnd rppd w=0.5u l=27.4u      $ 14.4 kohm
 xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
