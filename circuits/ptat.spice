@@ -155,9 +155,9 @@ xout_bbc tap_bbc ptat_gate vcc vcc sg13_hv_pmos w=80u l=2u $ 4x core unit
 + as=27.2p ad=27.2p ps=160.7u pd=160.7u
 xswitch_bbc ib_bbc level_n tap_bbc vcc sg13_hv_pmos w=10u l=0.45u $ drop below 50 mV
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xout_vco tap_vco ptat_gate vcc vcc sg13_hv_pmos w=115u l=2u $ PTAT share, 175 uA in all at typical
+xout_vco tap_vco ptat_gate vcc vcc sg13_hv_pmos w=115u l=2u $ PTAT share, 179 uA in all at typical
 + as=39.1p ad=39.1p ps=230.7u pd=230.7u
-xout_vco_ctat tap_vco ctat_gate vcc vcc sg13_hv_pmos w=34.6u l=2u $ CTAT share, a 17 % rise from -40 to 125 C at ss
+xout_vco_ctat tap_vco ctat_gate vcc vcc sg13_hv_pmos w=34.6u l=2u $ CTAT share, the tail rises 15 % from -40 to 125 C at ss
 + as=11.76p ad=11.76p ps=69.88u pd=69.88u
 xswitch_vco ib_vco level_n tap_vco vcc sg13_hv_pmos w=10u l=0.45u $ drop below 50 mV
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -2,7 +2,7 @@
 .subckt vco_core tp tn ib vco_en vcc vdd gnd
 
 * switching pair
-xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B peaks near 15 mA, 2.5 mA per emitter
+xq_p tp base_p emit gnd npn13G2 Nx=6           $ class-B peaks of 2.6 mA per emitter at most, at fast and coarse 0
 xq_n tn base_n emit gnd npn13G2 Nx=6
 
 * base coupling
@@ -19,22 +19,24 @@ xrd_bot vbias gnd gnd rppd w=0.5u l=27.4u      $ 14.4 kohm
 xcb vbias gnd cap_cmim w=30u l=30u             $ 1.35 pF, pole near 20 MHz
 
 * tail and tail capacitor
-xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.65 mA per emitter at typical
-xre_tail temit gnd gnd rppd w=10u l=1.46u      $ 45 ohm, 0.23 V at 5.1 mA
+xq_tail emit tbase temit gnd npn13G2 Nx=3      $ 1.76 mA per emitter at typical
+xre_tail temit gnd gnd rppd w=10u l=1.46u      $ 45 ohm, 0.24 V at 5.3 mA
 xc_tail emit gnd cap_cmim w=26u l=26u          $ 1 pF
 
 * bias mirror from ib
-* ib is ptat's flat current tilted a little toward PTAT, so the tail runs 4.0 to 4.4 mA at ss
-* and 5.3 to 6.4 mA at ff from -40 to 125 C. The tilt keeps the loop gain at 3 at ss and 125 C.
+* ib is ptat's flat current tilted a little toward PTAT. At the operating point the tail runs
+* 4.1 mA at ss and -40 C, 4.7 mA at ss and 125 C, 5.5 mA at ff and -40 C and 7.1 mA at ff and
+* 125 C. The tilt keeps the loop gain above 3 at ss and 125 C, and the clamp below takes from
+* the pair what the swing does not need.
 xq_ref ib ib remit gnd npn13G2 Nx=1
-xre_ref remit gnd gnd rppd w=0.5u l=3.71u      $ 2.07 kohm, 0.36 V at 172 uA
+xre_ref remit gnd gnd rppd w=0.5u l=3.71u      $ 2.07 kohm, 0.37 V at 179 uA
 xrf ib tbase gnd rppd w=0.5u l=1.67u           $ 1 kohm
 xcf tbase gnd cap_cmim w=57.7u l=57.7u         $ 5 pF, keeps the 32 MHz pole of the mirror noise filter
 
 * amplitude detector on a tap of the tank
-* The tap's bias is two Vbe above temit, so the threshold holds over temperature, process and
-* supply. A detector on the pair's bases would ride on vbias, which follows vcc, and the swing
-* would then move with the supply.
+* The tap sits nine tenths of two Vbe above temit, so the threshold follows the detectors' and
+* the clamp's own Vbe and the tail's drop, and not vcc. A detector on the pair's bases would
+* ride on vbias, which follows vcc, and the swing would then move with the supply.
 xcd_p tp det_p cap_cmim w=6.3u l=6.3u           $ 60 fF
 xcd_n tn det_n cap_cmim w=6.3u l=6.3u
 xcds_p det_p gnd cap_cmim w=2.5u l=2.5u         $ 10 fF, with the base sets a tap near 0.8
@@ -47,7 +49,7 @@ xr_peak peak gnd gnd rppd w=0.5u l=15.1u        $ 8 kohm, about 100 uA
 xc_peak peak gnd cap_cmim w=8u l=8u             $ 100 fF, holds the peak over a half cycle
 
 * detector bias
-xr_stack vcc stack_top gnd rppd w=0.5u l=17u    $ 9 kohm, about 80 uA
+xr_stack vcc stack_top gnd rppd w=0.5u l=17u    $ 9 kohm, about 70 uA
 xq_stack_a stack_top stack_top stack_mid gnd npn13G2 Nx=1
 xq_stack_b stack_mid stack_mid temit gnd npn13G2 Nx=1
 xr_vdet_top stack_top vdet gnd rppd w=0.5u l=4u    $ 2.2 kohm, sets the threshold
@@ -55,7 +57,7 @@ xr_vdet_bot vdet temit gnd rppd w=0.5u l=38.3u     $ 20 kohm
 xc_vdet vdet gnd cap_cmim w=18u l=18u           $ 0.5 pF
 
 * amplitude clamp
-* Above about 1.1 V peak differential the clamp pushes current into the tail's degeneration,
+* Above about 1 V peak differential the clamp pushes current into the tail's degeneration,
 * which takes it from the pair. It has no path back to the common emitter, so the core has no
 * second state in which the clamp carries the whole tail.
 xq_clamp clamp_collector peak clamp_emitter gnd npn13G2 Nx=8   $ low re for loop gain
