@@ -81,6 +81,19 @@ namespace eval oscbench {
 
     # fine reach each side of mid-scale, from code 40 to the clamps at 0.5 and 79.5
     variable half_steps 39.5
+
+    # the core's swing and loop gain, and the device limits at every code
+    variable limits {
+        swing_min_v {min 0.8}
+        loop_gain {min 3}
+        vbe_reverse_v {max 0.9}
+        vce_peak_v {max 2.4}
+        ic_emitter_ma {max 3.5}
+        vbc_forward_v {max 0.3}
+        lv_min_v {min -0.3}
+        lv_max_v {max 1.32}
+        lv_pair_v {max 1.32}
+    }
 }
 
 # Runs and decks
@@ -147,12 +160,19 @@ proc oscbench::run_stop {frequency {start {}}} {
 proc oscbench::saved {} {
     set core xosc.xcore
     set names [list v(tank) v(tp) v(tn) v($core.base_p) v($core.base_n) v($core.emit) \
-        v($core.tbase) v($core.temit)]
+        v($core.tbase) v($core.temit) v($core.en_b) v($core.peak) v($core.clamp_collector) v($core.clamp_emitter) \
+        v($core.det_p) v($core.det_n) \
+        v(vco_en) v(vcc) v(vdd) v(xosc.xcoarse.vmid) v(xosc.xfine.vsd)]
     for {set bit 0} {$bit < 7} {incr bit} {
-        lappend names v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit)
+        lappend names v(c$bit) v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit) v(xosc.xcoarse.x$bit)
     }
     foreach cell {0 79} {
-        lappend names v(xosc.xfine.xcell$cell.a) v(xosc.xfine.xcell$cell.b)
+        lappend names v(f$cell) v(xosc.xfine.xcell$cell.a) v(xosc.xfine.xcell$cell.b)
+    }
+    foreach name [follower_bases] {
+        if {$name ni $names} {
+            lappend names $name
+        }
     }
     lappend names @q.$core.xq_p.qnpn13g2\[ic\] @q.$core.xq_n.qnpn13g2\[ic\]
     return $names
@@ -199,6 +219,7 @@ proc oscbench::control_script {runs} {
                 set condition [list $temp $vdd $vcc]
                 append text "reset\noption temp = $temp $op_options\nop\n"
                 append text "let opbase = (v(xosc.xcore.base_p) + v(xosc.xcore.base_n)) / 2\n"
+                append text "let optail = @q.xosc.xcore.xq_tail.qnpn13g2\[ic\]\necho \"tail $label = \$&optail\"\n"
                 append text "echo \"vbase $label = \$&opbase\"\nalterparam vbase = \$&opbase\ndestroy all\n"
             }
             append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp $op_options\n"
@@ -234,17 +255,58 @@ proc oscbench::limit_columns {} {
     set result [dict create \
         vbe_reverse [list \
             [list v($core.emit) v($core.base_p)] [list v($core.emit) v($core.base_n)] \
-            [list v($core.temit) v($core.tbase)]] \
+            [list v($core.temit) v($core.tbase)] [list v($core.peak) v($core.det_p)] \
+            [list v($core.peak) v($core.det_n)]] \
         vce [list [list v(tp) v($core.emit)] [list v(tn) v($core.emit)] \
-            [list v($core.emit) v($core.temit)]] \
-        lv {}]
+            [list v($core.emit) v($core.temit)] [list v($core.clamp_collector) v($core.clamp_emitter)]]]
+    return $result
+}
+
+# Bases of the buffer's followers
+proc oscbench::follower_bases {} {
+    return {v(xbuf.bp) v(xbuf.bn)}
+}
+
+# Base-collector junctions held below forward bias, the pair's and the followers' with the
+# core's detectors and clamp: device -> {base collector}
+proc oscbench::junctions {} {
+    set core xosc.xcore
+    lassign [follower_bases] followerP followerN
+    return [dict create \
+        $core.xq_p [list v($core.base_p) v(tp)] \
+        $core.xq_n [list v($core.base_n) v(tn)] \
+        xbuf.xqfp [list $followerP v(vcc)] \
+        xbuf.xqfn [list $followerN v(vcc)] \
+        $core.xq_peak_p [list v($core.det_p) v(vcc)] \
+        $core.xq_peak_n [list v($core.det_n) v(vcc)] \
+        $core.xq_clamp [list v($core.peak) v($core.clamp_collector)]]
+}
+
+# Every sg13_lv device of the oscillator that the runs reach: device -> {d g s b}, each a
+# column or 0 for ground. Of the fine cells, 0 is on and 79 off at every code but fine 80.
+proc oscbench::lv_devices {} {
+    set coarse xosc.xcoarse
+    set result [dict create]
     for {set bit 0} {$bit < 7} {incr bit} {
-        dict lappend result lv v(xosc.xcoarse.a$bit) v(xosc.xcoarse.b$bit)
+        dict set result $coarse.xs$bit [list v($coarse.a$bit) v(c$bit) v($coarse.b$bit) 0]
+        dict set result $coarse.xmu$bit [list v($coarse.x$bit) v(c$bit) v($coarse.vmid) v(vdd)]
+        dict set result $coarse.xmd$bit [list v($coarse.x$bit) v(c$bit) 0 0]
     }
     foreach cell {0 79} {
-        dict lappend result lv v(xosc.xfine.xcell$cell.a) v(xosc.xfine.xcell$cell.b)
+        dict set result xosc.xfine.xcell$cell.xs \
+            [list v(xosc.xfine.xcell$cell.a) v(f$cell) v(xosc.xfine.xcell$cell.b) 0]
     }
+    dict set result xosc.xcore.xm_off [list v(xosc.xcore.tbase) v(xosc.xcore.en_b) 0 0]
+    dict set result xosc.xcore.xm_clamp [list v(xosc.xcore.clamp_emitter) v(vco_en) v(xosc.xcore.temit) 0]
     return $result
+}
+
+# A column of the waves file, or a constant
+proc oscbench::terminal {waves name} {
+    if {[string is double -strict $name]} {
+        return $name
+    }
+    return [dict get $waves $name]
 }
 
 # Frequency, swing and device limits of one finished run, and the swing of its first cycle
@@ -273,15 +335,35 @@ proc oscbench::measure_run {path run} {
         lappend worst [lindex [osc::window_extremes $times [difference $waves $high $low] $settle] 1]
     }
     dict set result vce [measure::worst_of $worst]
+
+    # forward base-collector bias
+    set forward {}
+    dict for {device pins} [junctions] {
+        lassign $pins base collector
+        lappend forward [list $device [osc::forward_peak $times [terminal $waves $base] [terminal $waves $collector] $settle]]
+    }
+    dict set result vbc_forward $forward
+
+    # sg13_lv: every terminal against ground and every pair of terminals
     set lows {}
     set highs {}
-    foreach name [dict get $columns lv] {
-        lassign [osc::window_extremes $times [dict get $waves $name] $settle] bottom top
-        lappend lows $bottom
-        lappend highs $top
+    set spreads {}
+    dict for {device pins} [lv_devices] {
+        set terminals [dict create]
+        foreach pin {d g s b} name $pins {
+            dict set terminals $pin [terminal $waves $name]
+            if {![string is double -strict $name]} {
+                lassign [osc::window_extremes $times [dict get $waves $name] $settle] bottom top
+                lappend lows [list "$device $pin" $bottom]
+                lappend highs [list "$device $pin" $top]
+            }
+        }
+        lassign [osc::terminal_spread $times $terminals $settle] volts first second
+        lappend spreads [list "$device $first-$second" $volts]
     }
-    dict set result lv_min [measure::worst_of -min $lows]
-    dict set result lv_max [measure::worst_of $highs]
+    dict set result lv_min [osc::worst_case $lows min]
+    dict set result lv_max [osc::worst_case $highs max]
+    dict set result lv_pair [osc::worst_case $spreads max]
 
     # collector current per emitter of the switching pair
     set peaks {}
@@ -379,6 +461,7 @@ proc oscbench::run_costs {log labels} {
 proc oscbench::run_all {name runs measure} {
     variable cpu
     variable points
+    variable tails
     if {[llength $runs] == 0} {
         error "osc.tcl: session $name has no runs"
     }
@@ -395,6 +478,7 @@ proc oscbench::run_all {name runs measure} {
     foreach entry $jobs {
         lassign $entry session batch job
         set log [follow $session $job [llength $batch]]
+        set tails [dict merge $tails [tail_currents $log]]
         lappend cpu [session_seconds $log]
         set costs [run_costs $log [lmap run $batch {dict get $run label}]]
         set path [lindex $job 1]
@@ -418,6 +502,20 @@ proc oscbench::swing_note {result} {
         return ", swing [format %.3f [dict get $result swing]] V"
     }
     return ", settled [format %.3f [dict get $result settled]] V"
+}
+
+# Tail current at the operating point of each condition, by the label of the run that took it:
+# label -> amperes
+proc oscbench::tail_currents {log} {
+    set result [dict create]
+    foreach {line label value} [regexp -all -inline -line {^tail (\S+) = (.*)$} $log] {
+        set value [string trim $value]
+        if {![measure::is_number $value] || $value <= 0} {
+            error "osc.tcl: tail current of $label is not a positive number: \"$value\""
+        }
+        dict set result $label $value
+    }
+    return $result
 }
 
 # Time of an ngspice session from its start, as its last rusage reports it. ngspice restarts
@@ -470,8 +568,10 @@ proc oscbench::main {} {
     variable drift_step
     variable tmax
     variable carries
+    variable limits
     variable cpu {}
     variable points 0
+    variable tails [dict create]
 
     spice::init
     set vdd [setting SIGNOFF_VDD]
@@ -514,6 +614,12 @@ proc oscbench::main {} {
         dict set kicks [condition_of $probe] [dict get $result kick]
         dict set probeFrequency [condition_of $probe] [dict get $result frequency]
     }
+    set cornerProbe [dict get [lindex $probes 0] label]
+    if {![dict exists $tails $cornerProbe]} {
+        error "osc.tcl: no tail current at the corner's operating point"
+    }
+    set tailCurrent [dict get $tails $cornerProbe]
+    puts "tail: [format %.3f [expr {$tailCurrent * 1e3}]] mA at the operating point of the corner, before the clamp takes its share"
     set cornerFrequency [dict get $probeFrequency $corner]
     set kick [dict get $kicks $corner]
     set from [list $cornerFrequency {*}$probe_code]
@@ -654,7 +760,7 @@ proc oscbench::main {} {
     # limits over every run
     set inUse {}
     set all {}
-    foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {
+    foreach figure {vbe_reverse vce ic_emitter vbc_forward lv_min lv_max lv_pair} {
         set pairs($figure) {}
     }
     dict for {label result} $results {
@@ -666,8 +772,16 @@ proc oscbench::main {} {
         if {($inRange || $code in $ends) && [dict get $result run corner]} {
             lappend inUse $entry
         }
-        foreach figure {vbe_reverse vce lv_min lv_max ic_emitter} {
+        foreach figure {vbe_reverse vce ic_emitter} {
             lappend pairs($figure) [list $label [dict get $result $figure]]
+        }
+        foreach figure {lv_min lv_max lv_pair} {
+            lassign [dict get $result $figure] where value
+            lappend pairs($figure) [list "$label $where" $value]
+        }
+        foreach entry [dict get $result vbc_forward] {
+            lassign $entry device value
+            lappend pairs(vbc_forward) [list "$label $device" $value]
         }
     }
     foreach code $ends {
@@ -682,6 +796,8 @@ proc oscbench::main {} {
     lassign [osc::worst_case $pairs(lv_min) min] lvLowWhere lvLow
     lassign [osc::worst_case $pairs(lv_max) max] lvHighWhere lvHigh
     lassign [osc::worst_case $pairs(ic_emitter) max] icWhere ic
+    lassign [osc::worst_case $pairs(vbc_forward) max] vbcWhere vbc
+    lassign [osc::worst_case $pairs(lv_pair) max] lvPairWhere lvPair
 
     puts "ends: [format %.6f [expr {$fmax / 1e9}]] GHz at coarse [lindex $topCode 0] fine [lindex $topCode 1], [format %.6f [expr {$fmin / 1e9}]] GHz at coarse [lindex $bottomCode 0] fine [lindex $bottomCode 1], simulated"
     set range [expr {[osc::term $model fine] + [osc::term $model fine2]}]
@@ -694,7 +810,15 @@ proc oscbench::main {} {
     puts "drift at coarse $fixed fine $middle: [format %.2f [expr {[dict get $spans temp] / 1e6}]] MHz over $temps C, [format %.2f [expr {[dict get $spans supply] / 1e6}]] MHz over supply +-5 %"
     puts "reach [format %.2f [expr {[dict get $reach reach] / 1e6}]] MHz, residual [format %.2f [expr {[dict get $reach residual] / 1e6}]] MHz (band [format %.2f [expr {$band / 1e6}]] MHz), drift [format %.2f [expr {$drift / 1e6}]] MHz"
     puts "swing in use: least [format %.3f $swingMin] V at $swingWhere (codes at the ends: [join [lmap code $ends {format c%d_f%d {*}$code}] { }]); largest of all runs [format %.3f $swingMax] V at $swingMaxWhere"
-    puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, sg13_lv [format %.3f $lvLow] V at $lvLowWhere to [format %.3f $lvHigh] V at $lvHighWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
+    puts "limits: reverse Vbe [format %.3f $vbe] V at $vbeWhere, Vce [format %.3f $vce] V at $vceWhere, [format %.2f [expr {$ic * 1e3}]] mA per emitter at $icWhere"
+    set groups {}
+    foreach {name pattern} {pair "* xosc.xcore.xq_?" followers "* xbuf.*" "detectors and clamp" "* xosc.xcore.xq_??*"} {
+        lassign [osc::worst_case [lsearch -all -inline -glob -index 0 $pairs(vbc_forward) $pattern] max] where value
+        lappend groups "$name [format %.3f $value] V at $where"
+    }
+    puts "limits: forward Vbc [format %.3f $vbc] V at $vbcWhere ([join $groups {, }])"
+    puts "limits: sg13_lv to ground [format %.3f $lvLow] V at $lvLowWhere, [format %.3f $lvHigh] V at $lvHighWhere"
+    puts "limits: sg13_lv between terminals [format %.3f $lvPair] V at $lvPairWhere"
     puts "session loop_gain: AC run at coarse 127 fine $cells"
     lassign [loop_gain] gain resonance cpuGain
     lappend cpu $cpuGain
@@ -718,10 +842,19 @@ proc oscbench::main {} {
     print lv_min_v $lvLow
     print lv_max_v $lvHigh
     print ic_emitter_ma [expr {$ic * 1e3}]
+    print vbc_forward_v $vbc
+    print lv_pair_v $lvPair
     print loop_gain $gain
+    print tail_ma [expr {$tailCurrent * 1e3}]
 
     if {$fitError > $tolerance_pct} {
         error "osc.tcl: $fitWhere misses the fit by [format %.3f $fitError] %, over $tolerance_pct %"
+    }
+    set misses [osc::limit_misses [dict create swing_min_v $swingMin vbe_reverse_v $vbe vce_peak_v $vce \
+        ic_emitter_ma [expr {$ic * 1e3}] vbc_forward_v $vbc lv_min_v $lvLow lv_max_v $lvHigh \
+        lv_pair_v $lvPair loop_gain $gain] $limits]
+    if {[llength $misses] > 0} {
+        error "osc.tcl: limits crossed: [join $misses {; }]"
     }
 }
 
