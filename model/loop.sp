@@ -1,6 +1,6 @@
 Behavioural loop of truquad-clock
 .include header.spice
-.param phase0=0 tstart=3.2n warp=0 lockstop=0 tfine=0.1p twin=0 bandlaw=1
+.param phase0=0 tstart=3.2n warp=0 lockstop=0 tfine=0.1p twin=0 bandlaw=1 history=0
 .include model_params.spice
 .include tran.spice
 .options method=trap
@@ -45,12 +45,25 @@ areset [dboth denb] dreset resetor
 .model resetor d_or(rise_delay=1p fall_delay=1p)
 
 * sampler
-* skew is the feedback's lag at the PFD where the sampler balances. A positive skew delays the
-* reference into the sampler and a negative one the feedback, each on top of a 1 ps floor.
+* skew is the feedback's lag at the PFD where the sampler balances, and history moves that
+* point by +history/2 after a 1 and by -history/2 after a 0, as bbpd's slave holds its last
+* decision onto the master. The feedback reaches the flop through one of two delays, picked
+* by the last decision. Each path keeps a 1 ps floor, and both gates add 2 ps to the data.
+.param skewone={skew+history/2} skewzero={skew-history/2}
+.param skewlate={max(max(skewone,skewzero),0)}
 askewref dref dref_bb skewref
-.model skewref d_buffer(rise_delay={1p+max(skew,0)} fall_delay={1p+max(skew,0)})
-askewfb dfb dfb_bb skewfb
-.model skewfb d_buffer(rise_delay={1p+max(-skew,0)} fall_delay={1p+max(-skew,0)})
+.model skewref d_buffer(rise_delay={3p+skewlate} fall_delay={3p+skewlate})
+askewone dfb dfb_one skewone
+.model skewone d_buffer(rise_delay={1p+skewlate-skewone} fall_delay={1p+skewlate-skewone})
+askewzero dfb dfb_zero skewzero
+.model skewzero d_buffer(rise_delay={1p+skewlate-skewzero} fall_delay={1p+skewlate-skewzero})
+alastone [dbb dfb_one] dpick_one gate
+alastzero [dbbn dfb_zero] dpick_zero gate
+.model gate d_and(rise_delay=1p fall_delay=1p)
+alast dbb dbbn lastinv
+.model lastinv d_inverter(rise_delay=1p fall_delay=1p)
+apick [dpick_one dpick_zero] dfb_bb pick
+.model pick d_or(rise_delay=1p fall_delay=1p)
 asample dfb_bb dref_bb NULL NULL dbb NULL sampleflop
 .model sampleflop d_dff(clk_delay={tbb-1p} reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
