@@ -159,6 +159,138 @@ test transfer-5 {a garbled entry fails} -body {
     transfer {{0 1e-12} {1 x}} {{0 1e-12} {1 0}} $period {2e6}
 } -returnCodes error -match glob -result {transfer: input deviation is not a number*}
 
+test cross-1 {runs add up weighted by their input's power, in either order} -body {
+    lassign [loop_output 1250 {{2e6 0.0 0 2e-12}}] inputA outputA
+    lassign [loop_output 1250 {{2e6 -6.0206 0 1e-12}}] inputB outputB
+    set a [cross $inputA $outputA $period {2e6}]
+    set b [cross $inputB $outputB $period {2e6}]
+    list [rounded [lrange [lindex [averaged [concat $a $b]] 0] 1 2] 3] \
+        [rounded [lrange [lindex [averaged [concat $b $a]] 0] 1 2] 3]
+} -result {{-0.915 0.000} {-0.915 0.000}}
+
+test cross-2 {terms at other frequencies stay apart, in order of frequency} -body {
+    lassign [loop_output 1250 {{1e6 -1.0 -20 1e-12} {5e6 -4.0 -70 1e-12}}] input output
+    set terms [cross $input $output $period {1e6 5e6}]
+    lmap row [averaged [list [lindex $terms 1] [lindex $terms 0]]] {rounded $row 2}
+} -result {{1000000.00 -1.00 -20.00} {5000000.00 -4.00 -70.00}}
+
+test cross-3 {a garbled term fails} -body {
+    averaged {{2e6 1.0 0.0 x}}
+} -returnCodes error -match glob -result {averaged: cross term is not a number*}
+
+test cross-4 {no terms fail} -body {
+    averaged {}
+} -returnCodes error -result {averaged: no cross terms}
+
+# error at the sampler and spectral lines
+
+proc sine_series {count amplitude frequency {offset 0.0}} {
+    global pi period
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend values [expr {$offset + $amplitude * sin(2 * $pi * $frequency * $k * $period)}]
+    }
+    return $values
+}
+
+test errors-1 {output less input in the slots of both} -body {
+    set input {{0 1e-12} {1 2e-12} {2 -1e-12} {3 0}}
+    set output {{1 5e-12} {2 1e-12} {3 -1e-12} {4 9e-12}}
+    rounded [lmap value [errors $input $output] {expr {$value * 1e12}}]
+} -result {3.000 2.000 -1.000}
+
+test errors-2 {a sine on an offset has rms amplitude/sqrt(2)} -body {
+    set input {}
+    set output {}
+    set k 0
+    foreach value [sine_series 1250 1e-12 2e6 2e-12] {
+        lappend input [list $k 0.0]
+        lappend output [list $k $value]
+        incr k
+    }
+    rounded [list [expr {[rms [errors $input $output]] * 1e12}]] 4
+} -result 0.7071
+
+test errors-3 {a garbled output fails} -body {
+    errors {{0 0} {1 0}} {{0 1e-12} {1 x}}
+} -returnCodes error -match glob -result {errors: output deviation is not a number*}
+
+test errors-4 {inputs and outputs without two common slots fail} -body {
+    errors {{0 0} {1 0}} {{2 1e-12} {3 0}}
+} -returnCodes error -result {errors: fewer than two slots in both input and output}
+
+test rms-1 {about the mean} -body {
+    rms {1.0 3.0 1.0 3.0}
+} -result 1.0
+
+test rms-2 {a garbled value fails} -body {
+    rms {1.0 y}
+} -returnCodes error -match glob -result {rms: values element 1 is not a number*}
+
+test line-1 {a sine's amplitude at its own frequency, nothing at another} -body {
+    set values [sine_series 2500 0.3e-12 1.25e6 5e-12]
+    rounded [list [expr {[line $values $period 1.25e6] * 1e12}] [expr {[line $values $period 2.5e6] * 1e12}]] 4
+} -result {0.3000 0.0000}
+
+test line-2 {an alternation is a line of its own size at half the rate} -body {
+    set values {}
+    for {set k 0} {$k < 1000} {incr k} {
+        lappend values [expr {$k % 2 ? -0.2e-12 : 0.2e-12}]
+    }
+    rounded [list [expr {[line $values $period [expr {0.5 / $period}]] * 1e12}] \
+        [expr {[line $values $period [expr {0.25 / $period}]] * 1e12}]] 4
+} -result {0.2000 0.0000}
+
+test line-3 {the largest of two lines, in either order} -body {
+    set span [expr {2500 * $period}]
+    set low [expr {5 / $span}]
+    set high [expr {40 / $span}]
+    set first [lmap a [sine_series 2500 0.5e-12 $low] b [sine_series 2500 0.2e-12 $high] {expr {$a + $b}}]
+    set second [lmap a [sine_series 2500 0.2e-12 $low] b [sine_series 2500 0.5e-12 $high] {expr {$a + $b}}]
+    lmap pair [list [largest_line $first $period 0.1e6 10e6] [largest_line $second $period 0.1e6 10e6]] {
+        rounded [list [expr {[lindex $pair 0] / 1e6}] [expr {[lindex $pair 1] * 1e12}]]
+    }
+} -result {{0.625 0.500} {5.000 0.500}}
+
+test line-4 {a garbled value fails} -body {
+    line {0 1 2 x 4} $period 1e6
+} -returnCodes error -match glob -result {line: values element 3 is not a number*}
+
+test line-5 {a band that holds no frequency of the span fails} -body {
+    largest_line [sine_series 100 1e-12 1e6] $period 1.0e6 1.5e6
+} -returnCodes error -match glob -result {largest_line: no frequency of the span*}
+
+# linear loop
+
+# The pump alone into R is a first-order loop with its pole at I R Kvp / N = 2.5e7 rad/s. With
+# the integral path added at sigma = 1 ps the loop is the second-order one of damping 1; at
+# 2 ps the integral gain halves and the damping rises to sqrt(2).
+set firstOrder {ipup 1e-3 ipdn 1e-3 r 2000 cr 1e-21 kvp 4e8 kfine 0 tpfd 0 fref 1e15 ratio 32 shift 0}
+set secondOrder [dict replace $firstOrder kfine -6266.570686577501]
+
+test linear-1 {a first-order loop: -3 dB just inside its pole and no peaking} -body {
+    set figures [linear_figures $firstOrder 1e-12]
+    list [format %.3f [expr {[dict get $figures bandwidth] / 1e6}]] [dict get $figures peaking]
+} -result {3.969 0.0}
+
+test linear-2 {the second-order loop's peaking at damping 1 and sqrt(2)} -body {
+    list [format %.2f [dict get [linear_figures $secondOrder 1e-12] peaking]] \
+        [format %.2f [dict get [linear_figures $secondOrder 2e-12] peaking]] \
+        [format %.3f [expr {[dict get [linear_figures $secondOrder 1e-12] bandwidth] / 1e6}]]
+} -result {1.25 0.72 4.931}
+
+test linear-3 {at the first-order loop's pole both gains are half power, and far above the error passes whole} -body {
+    lmap row [linear $firstOrder 1e-12 {3.978873577e6 1e9}] {rounded [lrange $row 1 2]}
+} -result {{-3.010 -3.010} {-48.005 0.000}}
+
+test linear-4 {a loop without its pump current fails} -body {
+    linear [dict remove $firstOrder ipup] 1e-12 {1e6}
+} -returnCodes error -result {linear: the loop has no ipup}
+
+test linear-5 {a garbled or zero sigma fails} -body {
+    list [catch {linear $firstOrder 0.3ps {1e6}} garbled] $garbled [catch {linear $firstOrder 0 {1e6}} zero] $zero
+} -result {1 {linear: sigma is not a number: "0.3ps"} 1 {linear: sigma, fref and ratio must be positive}}
+
 # bandwidth and peaking
 
 test bandwidth-1 {-3 dB crossing by interpolation in log frequency} -body {

@@ -5,8 +5,8 @@ package require measure
 package provide loopmodel 1.0
 
 namespace eval loopmodel {
-    namespace export gaussian edges pwl deviations tones transfer bandwidth peaking \
-        lock_time
+    namespace export gaussian edges pwl deviations tones transfer cross averaged bandwidth \
+        peaking errors rms line largest_line linear linear_figures lock_time
     variable pi [expr {acos(-1)}]
 }
 
@@ -110,6 +110,99 @@ proc loopmodel::deviations {edges first period} {
     return $result
 }
 
+# Error at the sampler in each slot present in both, output less input, both given as
+# {slot deviation}
+proc loopmodel::errors {input output} {
+    set outputs [dict create]
+    foreach pair $output {
+        if {[catch {llength $pair} length] || $length != 2} {
+            error "errors: output entry \"$pair\" is not {slot deviation}"
+        }
+        lassign $pair slot deviation
+        measure::check_number errors "output deviation" $deviation
+        dict set outputs $slot $deviation
+    }
+    set result {}
+    foreach pair $input {
+        if {[catch {llength $pair} length] || $length != 2} {
+            error "errors: input entry \"$pair\" is not {slot deviation}"
+        }
+        lassign $pair slot deviation
+        measure::check_number errors "input deviation" $deviation
+        if {[dict exists $outputs $slot]} {
+            lappend result [expr {[dict get $outputs $slot] - $deviation}]
+        }
+    }
+    if {[llength $result] < 2} {
+        error "errors: fewer than two slots in both input and output"
+    }
+    return $result
+}
+
+# Root mean square about the mean
+proc loopmodel::rms {values} {
+    measure::check_values rms values $values [llength $values]
+    if {[llength $values] < 2} {
+        error "rms: fewer than two values"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / [llength $values])}]
+}
+
+# Spectral lines
+
+# Amplitude of a sine at frequency in values taken every period, with the mean taken out
+proc loopmodel::line {values period frequency} {
+    variable pi
+    measure::check_number line period $period
+    measure::check_number line frequency $frequency
+    if {$period <= 0} {
+        error "line: period must be positive, got $period"
+    }
+    measure::check_values line values $values [llength $values]
+    set count [llength $values]
+    if {$count < 4} {
+        error "line: fewer than four values"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach value $values {
+        set angle [expr {2 * $pi * $frequency * $index * $period}]
+        set real [expr {$real + ($value - $mean) * cos($angle)}]
+        set imaginary [expr {$imaginary - ($value - $mean) * sin($angle)}]
+        incr index
+    }
+
+    # The line at half the sampling rate is a plain alternation, which a cosine carries whole.
+    set scale [expr {abs($frequency * $period - 0.5) < 1e-9 ? 1.0 : 2.0}]
+    return [expr {$scale * hypot($real, $imaginary) / $count}]
+}
+
+# Largest line from low to high on the grid of the series' own span, as {frequency amplitude}
+proc loopmodel::largest_line {values period low high} {
+    measure::check_number largest_line low $low
+    measure::check_number largest_line high $high
+    set span [expr {[llength $values] * $period}]
+    set best {}
+    for {set bin [expr {max(1, int(ceil($low * $span)))}]} {$bin <= $high * $span} {incr bin} {
+        set frequency [expr {$bin / $span}]
+        set amplitude [line $values $period $frequency]
+        if {$best eq "" || $amplitude > [lindex $best 1]} {
+            set best [list $frequency $amplitude]
+        }
+    }
+    if {$best eq ""} {
+        error "largest_line: no frequency of the span lies from [format %.4g $low] to [format %.4g $high] Hz"
+    }
+    return $best
+}
+
 # Phase transfer
 
 # Least-squares fit of an offset, a slope and a cosine and sine at every frequency. Returns one
@@ -202,11 +295,12 @@ proc loopmodel::solve {matrix vector} {
     return $solution
 }
 
-# Transfer from input to output deviations, both given as {slot deviation} on the same grid of
-# period. Only slots present in both count. Returns {frequency gain_db phase_deg} a frequency.
-proc loopmodel::transfer {input output period frequencies} {
-    variable pi
-    measure::check_number transfer period $period
+# Cross terms of input and output deviations, both given as {slot deviation} on the same grid
+# of period. Only slots present in both count. Returns {frequency cross_real cross_imaginary
+# power} a frequency, with cross = output times the input's conjugate and power = |input|^2,
+# so that terms of several runs add up before the ratio is taken.
+proc loopmodel::cross {input output period frequencies} {
+    measure::check_number cross period $period
     set series [dict create input {} output {}]
     foreach name {input output} {
         foreach pair [set $name] {
@@ -237,14 +331,7 @@ proc loopmodel::transfer {input output period frequencies} {
     set out [tones $times $outputValues $frequencies]
 
     # a tone under a thousandth of the input's rms is taken as absent
-    set sum 0.0
-    set squares 0.0
-    foreach value $inputValues {
-        set sum [expr {$sum + $value}]
-        set squares [expr {$squares + $value * $value}]
-    }
-    set count [llength $inputValues]
-    set floor [expr {1e-6 * max(0.0, $squares / $count - ($sum / $count) ** 2)}]
+    set floor [expr {1e-6 * [rms $inputValues] ** 2}]
 
     set result {}
     foreach frequency $frequencies a $in b $out {
@@ -254,16 +341,52 @@ proc loopmodel::transfer {input output period frequencies} {
         if {$power <= $floor} {
             error "transfer: the input holds nothing at [format %.4g $frequency] Hz"
         }
-        set real [expr {($br * $ar + $bi * $ai) / $power}]
-        set imaginary [expr {($bi * $ar - $br * $ai) / $power}]
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$magnitude == 0} {
-            error "transfer: the output holds nothing at [format %.4g $frequency] Hz"
+        lappend result [list $frequency [expr {$br * $ar + $bi * $ai}] [expr {$bi * $ar - $br * $ai}] $power]
+    }
+    return $result
+}
+
+# Gain and phase from the cross terms of one or more runs, summed by frequency. Returns
+# {frequency gain_db phase_deg} a frequency, in order of frequency.
+proc loopmodel::averaged {rows} {
+    variable pi
+    set sums [dict create]
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "averaged: row \"$row\" is not {frequency cross_real cross_imaginary power}"
         }
-        lappend result [list $frequency [expr {20 * log10($magnitude)}] \
+        foreach value $row {
+            measure::check_number averaged "cross term" $value
+        }
+        lassign $row frequency real imaginary power
+        set key [format %.9e $frequency]
+        if {![dict exists $sums $key]} {
+            dict set sums $key {0.0 0.0 0.0}
+        }
+        lassign [dict get $sums $key] sumReal sumImaginary sumPower
+        dict set sums $key [list [expr {$sumReal + $real}] [expr {$sumImaginary + $imaginary}] \
+            [expr {$sumPower + $power}]]
+    }
+    if {[dict size $sums] == 0} {
+        error "averaged: no cross terms"
+    }
+    set result {}
+    foreach key [lsort -real [dict keys $sums]] {
+        lassign [dict get $sums $key] real imaginary power
+        set magnitude [expr {hypot($real, $imaginary) / $power}]
+        if {$magnitude == 0} {
+            error "transfer: the output holds nothing at [format %.4g $key] Hz"
+        }
+        lappend result [list [expr {double($key)}] [expr {20 * log10($magnitude)}] \
             [expr {atan2($imaginary, $real) * 180 / $pi}]]
     }
     return $result
+}
+
+# Transfer from input to output deviations of one run. Returns {frequency gain_db phase_deg} a
+# frequency.
+proc loopmodel::transfer {input output period frequencies} {
+    return [averaged [cross $input $output $period $frequencies]]
 }
 
 # The first frequency where the gain falls through -3 dB, interpolated in dB against log
@@ -296,6 +419,65 @@ proc loopmodel::peaking {gains} {
         error "peaking: no gains"
     }
     return [expr {max(0.0, [::tcl::mathfunc::max {*}$gains])}]
+}
+
+# Linear loop
+
+# Reference-to-output gain and reference-to-error gain in dB at each frequency of the loop
+# linearised about its noise, as {frequency gain_db error_db}. The pump's mean current drives R
+# with Cr across it into Kvp, and the integral path moves the oscillator by 2^-shift of a fine
+# step per decision, two control cycles late, with the bang-bang gain sqrt(2/pi)/sigma for a
+# Gaussian error of rms sigma at the sampler. Both paths carry the PFD's delay and half a
+# reference period. The loop dict holds ipup ipdn r cr kvp kfine tpfd fref ratio shift.
+proc loopmodel::linear {loop sigma frequencies} {
+    variable pi
+    foreach name {ipup ipdn r cr kvp kfine tpfd fref ratio shift} {
+        if {![dict exists $loop $name]} {
+            error "linear: the loop has no $name"
+        }
+        measure::check_number linear $name [dict get $loop $name]
+        set $name [dict get $loop $name]
+    }
+    measure::check_number linear sigma $sigma
+    if {$sigma <= 0 || $fref <= 0 || $ratio <= 0} {
+        error "linear: sigma, fref and ratio must be positive"
+    }
+    measure::check_series linear frequencies $frequencies 1
+    set current [expr {($ipup + $ipdn) / 2.0}]
+    set integral [expr {2.0 ** -$shift * abs($kfine) * sqrt(2 / $pi) / $sigma / $ratio}]
+    set late [expr {2 / ($fref / 4)}]
+    set delay [expr {$tpfd + 0.5 / $fref}]
+    set result {}
+    foreach frequency $frequencies {
+        set w [expr {2 * $pi * $frequency}]
+        set denominator [expr {1 + ($w * $r * $cr) ** 2}]
+        set zReal [expr {$r / $denominator}]
+        set zImaginary [expr {-$w * $r * $r * $cr / $denominator}]
+
+        # I Kvp Z / (j w N) and K / (j w)^2 exp(-j w late)
+        set scale [expr {$current * $kvp / ($ratio * $w)}]
+        set real [expr {$scale * $zImaginary - $integral / $w ** 2 * cos($w * $late)}]
+        set imaginary [expr {-$scale * $zReal + $integral / $w ** 2 * sin($w * $late)}]
+        set gReal [expr {$real * cos($w * $delay) + $imaginary * sin($w * $delay)}]
+        set gImaginary [expr {$imaginary * cos($w * $delay) - $real * sin($w * $delay)}]
+        set loopPower [expr {(1 + $gReal) ** 2 + $gImaginary ** 2}]
+        lappend result [list $frequency \
+            [expr {10 * log10(($gReal ** 2 + $gImaginary ** 2) / $loopPower)}] \
+            [expr {-10 * log10($loopPower)}]]
+    }
+    return $result
+}
+
+# Bandwidth and peaking of the linear loop over 100 kHz to 1 GHz, 1000 points a decade. The
+# bandwidth is interpolated as the bench's own; peaking is 0 dB when no gain lies above unity.
+proc loopmodel::linear_figures {loop sigma} {
+    set frequencies {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        lappend frequencies [expr {10 ** (5 + $index / 1000.0)}]
+    }
+    set rows [linear $loop $sigma $frequencies]
+    set gains [lmap row $rows {lindex $row 1}]
+    return [dict create bandwidth [bandwidth $frequencies $gains] peaking [peaking $gains]]
 }
 
 # Lock
