@@ -931,19 +931,29 @@ proc pll::model_mode {} {
         return
     }
 
-    set runs [list [model_transfer_run transfer_a $parameters [model_case 1]] \
-                   [model_transfer_run transfer_b $parameters [model_case 2]] \
-                   [model_lock_run lock $parameters]]
-    set results [model_batch $runs]
-    set rows [model_transfer [lrange $results 0 1]]
-    puts "model: phase transfer [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
-    print bw_mhz [expr {[loopmodel::bandwidth [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]] / 1e6}]
-    print peaking_db [loopmodel::peaking [lmap row $rows {lindex $row 1}]]
-    lassign [dict get [lindex $results 2] digest] kind lock
+    # The cold start needs nothing of the noise run, so it runs beside it where jobs allow.
+    set case [dict create jitter $jitter overrides {}]
+    lassign [model_batch [list [model_noise_run noise $parameters $case] [model_lock_run lock $parameters]]] noise lock
+    set sigma [rms_error $noise]
+    puts "model: the noise run's error at the sampler is [ps $sigma] ps rms with [ps $jitter] ps of injected jitter"
+    set runs [model_tone_runs {} $parameters $case $sigma]
+    set figures [model_figures $parameters [model_batch $runs] $sigma]
+    model_report model $figures
+    if {[lindex [dict get $figures bandwidth] 0] eq "error"} {
+        error "pll.tcl: [lindex [dict get $figures bandwidth] 1]"
+    }
+
+    # The noise budget's own linear loop takes the injected jitter alone as the error.
+    puts "model: the linear loop at the injected jitter alone gives [format %.2f [dict get [loopmodel::linear_figures [linear_loop $parameters] $jitter] peaking]] dB (noise budget: loop_peaking_db [format %.2f [dict get $budget loop_peaking_db]] dB)"
+    print bw_mhz [expr {[dict get $figures bandwidth] / 1e6}]
+    print peaking_bench_db [dict get $figures bench_peaking]
+    print peaking_linear_db [dict get $figures linear_peaking]
+    print peaking_db [dict get $figures peaking]
+    lassign [dict get $lock digest] kind time
     if {$kind eq "lock"} {
-        print lock_us [expr {$lock * 1e6}]
+        print lock_us [expr {$time * 1e6}]
     } else {
-        puts "model: no lock from the cold start: $lock"
+        puts "model: no lock from the cold start: $time"
     }
 
     print jitter_ps [dict get $budget jitter_ps]
@@ -1510,13 +1520,40 @@ namespace eval pll {
     # because peaking is highest at the lowest jitter.
     variable jitter 0.25e-12
 
-    # Phase modulation of the reference, in two runs. The low tones are 1 ps, which puts a few
-    # tenths of a picosecond on the sampler beside the jitter. The high tones are 2 ps, because
-    # the loop's own noise is highest near the bandwidth and the integral path does nothing
-    # there. Then the reference cycles before and of the analysis.
-    variable tones {1 {{2 5 6 9 12} 1e-12} 2 {{17 21 24 28 32 41 48 57} 2e-12}}
+    # Phase modulation of the reference, in bins of the analysis span (125 kHz), one run a
+    # seed. The low set covers the integral path's peak and its runs' error at the sampler
+    # gives the linear loop its bang-bang gain. The high set reads the -3 dB point, where the
+    # pump's path sets the gain. Runs of a set add their cross terms before the gain is read.
+    # Then the reference cycles before and of the analysis, and of the noise run.
+    variable tones {low {3 5 7 10 14 20} high {26 34 42 50 60 82}}
+    variable seeds {low 1001 high 1002}
+    variable noise_seed 1000
     variable settle_cycles 320
-    variable span_cycles 1250
+    variable span_cycles 2500
+    variable noise_cycles 1250
+
+    # Share of the noise run's rms error at the sampler that a run's tones put there together.
+    # Each tone is sized from the linear loop's error gain at its frequency, up to 1 ps. Low
+    # tones at half the noise weaken the bang-bang gain by about a tenth, where tones of 1 to
+    # 2 ps took most of it away. The high tones are larger for their precision, because near
+    # the bandwidth the gain hardly depends on the sampler (the linear loop's -3 dB point moved
+    # from 4.55 to 4.52 MHz for 0.3 to 1.3 ps at typical fits).
+    variable tone_share {low 0.5 high 2.0}
+    variable tone_limit 1e-12
+    variable gain_set low
+
+    # GAIN's tracking shift at reset
+    variable tracking_shift 12
+
+    # bbpd's decision point after a 1 less its decision point after a 0, before the slave's
+    # feedback was neutralised (sampler deck, schematic), and the plan's bound after the repair.
+    # PLL_HISTORY (ps) stands in for a corner that has no figure here.
+    variable history_before {typ 2.5e-12}
+    variable history_bound 0.5e-12
+
+    # The history runs are twice the transfer runs' span, so that a triangle near 0.6 MHz shows
+    # ten periods.
+    variable history_cycles 5000
 
     # longest cold start
     variable lock_stop 14e-6
@@ -1583,15 +1620,6 @@ proc pll::model_warp {fpre {step {}}} {
     return $warp
 }
 
-# Tones of a transfer run in bins of the analysis span, with its own seed
-proc pll::model_case {index {overrides {}}} {
-    variable jitter
-    variable tones
-    lassign [dict get $tones $index] bins amplitude
-    return [dict create seed [expr {1000 + $index}] bins $bins jitter $jitter tone $amplitude \
-        overrides $overrides]
-}
-
 # The logic of the model rows' deck, built once a bench run from the RTL with its fine code as
 # a count of cells
 proc pll::count_files {path} {
@@ -1637,28 +1665,147 @@ proc pll::model_files {path parameters edges ctrl tstop {coarse {}} {fine {}} {s
     write_file [file join $path model_params.spice] $text
 }
 
-# Locked run from the presets in manual mode, with jitter and phase modulation on the reference
+# Locked run from the presets in manual mode, with jitter and any phase modulation on the
+# reference. A case holds its seed, tones {frequency amplitude}, jitter and overrides, and may
+# hold its own span in reference cycles.
 proc pll::model_transfer_run {name parameters case} {
     variable here
     variable fref
     variable settle_cycles
     variable span_cycles
     set period [expr {1.0 / $fref}]
+    set spanCycles [expr {[dict exists $case span] ? [dict get $case span] : $span_cycles}]
 
     # The run stops 3.5 periods after the span, which leaves room for the last feedback edge.
-    set count [expr {$settle_cycles + $span_cycles + 4}]
-    set span [expr {$span_cycles * $period}]
+    set count [expr {$settle_cycles + $spanCycles + 4}]
     set parameters [dict merge $parameters [dict get $case overrides]]
-
-    set tones [lmap bin [dict get $case bins] {list [expr {$bin / $span}] [dict get $case tone]}]
+    set tones [dict get $case tones]
     set noise [loopmodel::gaussian [dict get $case seed] $count [dict get $case jitter]]
     set edges [loopmodel::edges 1e-9 $period $count $tones $noise]
     set path [folder model_$name]
     model_files $path $parameters $edges 0x9 [expr {[lindex $edges end] - 0.5 * $period}] \
         [dict get $parameters cpre] [dict get $parameters npre]
-    set what "transfer in manual mode, [llength $tones] tones of [format %.0f [expr {[dict get $case tone] * 1e12}]] ps, [format %.3f [expr {[dict get $case jitter] * 1e12}]] ps of jitter, $count reference cycles"
+    if {[llength $tones]} {
+        set amplitudes [lmap tone $tones {lindex $tone 1}]
+        set what "[llength $tones] tones of [ps [::tcl::mathfunc::min {*}$amplitudes] 2] to [ps [::tcl::mathfunc::max {*}$amplitudes] 2] ps"
+    } else {
+        set what "no tones"
+    }
+    set what "locked in manual mode, $what, [ps [dict get $case jitter]] ps of jitter, seed [dict get $case seed], $count reference cycles"
     return [dict create name $name path $path deck [file join $here model loop.sp] edges $edges tones $tones \
-        case $case digest pll::model_feedback what $what]
+        case $case span $spanCycles digest pll::model_feedback what $what]
+}
+
+# The same run without tones, from which the error at the sampler is read
+proc pll::model_noise_run {name parameters case} {
+    variable noise_seed
+    variable noise_cycles
+    return [model_transfer_run $name $parameters \
+        [dict merge [dict create seed $noise_seed span $noise_cycles] $case [dict create tones {}]]]
+}
+
+# Tone runs of every set and seed for a case, sized against sigma, the noise run's rms error at
+# the sampler. prefix names the runs.
+proc pll::model_tone_runs {prefix parameters case sigma} {
+    variable fref
+    variable tones
+    variable seeds
+    variable span_cycles
+    variable tone_share
+    variable tone_limit
+    set span [expr {$span_cycles / $fref}]
+    set loop [linear_loop [dict merge $parameters [dict get $case overrides]]]
+    set runs {}
+    dict for {set bins} $tones {
+        set frequencies [lmap bin $bins {expr {$bin / $span}}]
+        set share [expr {[dict get $tone_share $set] * $sigma * sqrt(2.0 / [llength $bins])}]
+        set sized {}
+        foreach row [loopmodel::linear $loop $sigma $frequencies] {
+            lassign $row frequency gain error
+            lappend sized [list $frequency [expr {min($tone_limit, $share / 10 ** ($error / 20.0))}]]
+        }
+        foreach seed [dict get $seeds $set] {
+            lappend runs [model_transfer_run ${prefix}transfer_${set}_$seed $parameters \
+                [dict merge $case [dict create seed $seed tones $sized set $set]]]
+        }
+    }
+    return $runs
+}
+
+# The linear loop of the model's parameters
+proc pll::linear_loop {parameters} {
+    variable fref
+    variable ratio
+    variable tracking_shift
+    set loop [dict create fref $fref ratio $ratio shift $tracking_shift]
+    foreach name {ipup ipdn r cr kvp kfine tpfd} {
+        dict set loop $name [dict get $parameters $name]
+    }
+    return $loop
+}
+
+# Seconds as picoseconds, for the log
+proc pll::ps {seconds {digits 3}} {
+    return [format %.${digits}f [expr {$seconds * 1e12}]]
+}
+
+# Input and output deviations of a run over its analysis span, as {slot deviation}
+proc pll::span_deviations {result} {
+    variable fref
+    variable settle_cycles
+    set period [expr {1.0 / $fref}]
+    set edges [lrange [dict get $result edges] $settle_cycles [expr {$settle_cycles + [dict get $result span] - 1}]]
+    return [list [loopmodel::deviations $edges 1e-9 $period] \
+        [loopmodel::deviations [dict get $result digest] 1e-9 $period]]
+}
+
+# rms error at the sampler over a run's span
+proc pll::rms_error {result} {
+    return [loopmodel::rms [loopmodel::errors {*}[span_deviations $result]]]
+}
+
+# Bandwidth and peaking from the tone runs. The bench's gain at each tone is read from the cross
+# terms of all runs of its set. The linear loop takes its bang-bang gain from the whole error at
+# the sampler, tones included, over the runs of the set that reads the peak. sigma is the noise
+# run's error.
+proc pll::model_figures {parameters results sigma} {
+    variable fref
+    variable gain_set
+    set period [expr {1.0 / $fref}]
+    set terms {}
+    set squares {}
+    foreach result $results {
+        set frequencies [lmap tone [dict get $result tones] {lindex $tone 0}]
+        set rows [loopmodel::cross {*}[span_deviations $result] $period $frequencies]
+        lappend terms {*}$rows
+        if {[dict get $result case set] eq $gain_set} {
+            lappend squares [expr {[rms_error $result] ** 2}]
+        }
+    }
+    if {[llength $squares] == 0} {
+        error "pll.tcl: no run of the $gain_set tone set, whose error sets the linear loop's gain"
+    }
+    set rows [loopmodel::averaged $terms]
+    set gains [lmap row $rows {lindex $row 1}]
+    set frequencies [lmap row $rows {lindex $row 0}]
+    set whole [expr {sqrt([::tcl::mathop::+ {*}$squares] / [llength $squares])}]
+    set linear [loopmodel::linear_figures [linear_loop $parameters] $whole]
+    set benchPeaking [loopmodel::peaking $gains]
+    if {[catch {loopmodel::bandwidth $frequencies $gains} bandwidth]} {
+        set bandwidth [list error $bandwidth]
+    }
+
+    return [dict create rows $rows bandwidth $bandwidth bench_peaking $benchPeaking \
+        linear_peaking [dict get $linear peaking] linear_bandwidth [dict get $linear bandwidth] \
+        peaking [expr {max($benchPeaking, [dict get $linear peaking])}] \
+        noise $sigma whole $whole]
+}
+
+# The figures' log lines, each led by prefix
+proc pll::model_report {prefix figures} {
+    puts "$prefix: phase transfer [join [lmap row [dict get $figures rows] {format {%.3f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
+    puts "$prefix: error at the sampler [ps [dict get $figures whole]] ps rms in the peak's runs, tones included, and [ps [dict get $figures noise]] ps in the noise run"
+    puts "$prefix: linear loop with the bang-bang gain from [ps [dict get $figures whole]] ps: bandwidth [format %.2f [expr {[dict get $figures linear_bandwidth] / 1e6}]] MHz, peaking [format %.2f [dict get $figures linear_peaking]] dB"
 }
 
 # Cold start in auto mode, with the reference jitter: band search, pull-in, gain schedule and
@@ -1707,39 +1854,22 @@ proc pll::model_batch {runs} {
     return $results
 }
 
-# Feedback edges over the analysis span of a transfer run
+# Feedback edges over the analysis span of a locked run
 proc pll::model_feedback {run waves} {
     variable vdd
     variable fref
     variable settle_cycles
-    variable span_cycles
     set period [expr {1.0 / $fref}]
+    set span [dict get $run span]
     set edges [dict get $run edges]
     set first [lindex $edges $settle_cycles]
-    set last [lindex $edges [expr {$settle_cycles + $span_cycles - 1}]]
+    set last [lindex $edges [expr {$settle_cycles + $span - 1}]]
     set fb [edges_between [rising $waves v(clk_fb) [expr {$vdd / 2}]] \
         [expr {$first - 0.5 * $period}] [expr {$last + 0.5 * $period}]]
-    if {[llength $fb] != $span_cycles} {
-        error "pll.tcl: [dict get $run name] has [llength $fb] feedback edges over $span_cycles reference cycles"
+    if {[llength $fb] != $span} {
+        error "pll.tcl: [dict get $run name] has [llength $fb] feedback edges over $span reference cycles"
     }
     return $fb
-}
-
-# Gain and phase of the reference-to-output transfer at every tone of the runs, by frequency
-proc pll::model_transfer {results} {
-    variable fref
-    variable settle_cycles
-    variable span_cycles
-    set period [expr {1.0 / $fref}]
-    set rows {}
-    foreach result $results {
-        set edges [lrange [dict get $result edges] $settle_cycles [expr {$settle_cycles + $span_cycles - 1}]]
-        set input [loopmodel::deviations $edges 1e-9 $period]
-        set output [loopmodel::deviations [dict get $result digest] 1e-9 $period]
-        set frequencies [lmap tone [dict get $result tones] {lindex $tone 0}]
-        lappend rows {*}[loopmodel::transfer $input $output $period $frequencies]
-    }
-    return [lsort -real -index 0 $rows]
 }
 
 # Enable to lock, or the reason there is none
@@ -1755,9 +1885,73 @@ proc pll::model_lock {run waves} {
     return [list lock $lock]
 }
 
+# The corner's sampler history before the repair, from PLL_HISTORY (ps) where it is set
+proc pll::history_before {} {
+    variable history_before
+    if {[info exists ::env(PLL_HISTORY)] && $::env(PLL_HISTORY) ne ""} {
+        if {![measure::is_number $::env(PLL_HISTORY)]} {
+            error "pll.tcl: PLL_HISTORY must be a history in ps, got \"$::env(PLL_HISTORY)\""
+        }
+        return [expr {$::env(PLL_HISTORY) * 1e-12}]
+    }
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    if {![dict exists $history_before $corner]} {
+        error "pll.tcl: no sampler history is known at corner \"$corner\"; set PLL_HISTORY in ps"
+    }
+    return [dict get $history_before $corner]
+}
+
+# Error at the sampler and output timing of a locked run without tones: rms, mean, the largest
+# line from 0.1 to 10 MHz and the lines at a quarter and half the reference rate. A line of
+# timing amplitude A at the output is a pair of sidebands at 20 log10(pi f A) dBc.
+proc pll::history_figures {result fpre} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    lassign [span_deviations $result] input output
+    set errors [loopmodel::errors $input $output]
+    set timing [lmap pair $output {lindex $pair 1}]
+    set figures [dict create error_rms [loopmodel::rms $errors] \
+        error_mean [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}] \
+        output_rms [loopmodel::rms $timing] \
+        error_line [loopmodel::largest_line $errors $period 0.1e6 10e6] \
+        output_line [loopmodel::largest_line $timing $period 0.1e6 10e6]]
+    foreach {name divisor} {quarter 4 half 2} {
+        dict set figures $name [loopmodel::line $timing $period [expr {$fref / $divisor}]]
+    }
+    return $figures
+}
+
+proc pll::dbc {amplitude fpre} {
+    return [format %.1f [expr {20 * log10(acos(-1) * $fpre * $amplitude)}]]
+}
+
+# DR18: locked runs at the noise budget's sampler jitter with history 0, the corner's history
+# before the repair and the plan's bound after it, each with the same seed
+proc pll::model_history {parameters} {
+    variable jitter
+    variable history_bound
+    variable history_cycles
+    set before [history_before]
+    set cases [list none 0.0 before $before bound $history_bound]
+    set runs [lmap {name history} $cases {
+        model_noise_run dr18_$name $parameters [dict create jitter $jitter span $history_cycles \
+            overrides [dict create history $history]]
+    }]
+    set fpre [dict get $parameters fpre]
+    foreach {name history} $cases result [model_batch $runs] {
+        set figures [history_figures $result $fpre]
+        lassign [dict get $figures output_line] lineFrequency lineAmplitude
+        lassign [dict get $figures error_line] errorFrequency errorAmplitude
+        puts "review DR18 $name (history [ps $history 2] ps, jitter [ps $jitter] ps, [dict get $result span] reference cycles): error at the sampler [ps [dict get $figures error_rms]] ps rms about [ps [dict get $figures error_mean]] ps, output [ps [dict get $figures output_rms]] ps rms"
+        puts "review DR18 $name: largest line from 0.1 to 10 MHz [ps $lineAmplitude] ps at [format %.3f [expr {$lineFrequency / 1e6}]] MHz at the output ([dbc $lineAmplitude $fpre] dBc), [ps $errorAmplitude] ps at [format %.3f [expr {$errorFrequency / 1e6}]] MHz at the sampler"
+        puts "review DR18 $name: output lines at fref/4 [ps [dict get $figures quarter]] ps ([dbc [dict get $figures quarter] $fpre] dBc) and at fref/2 [ps [dict get $figures half]] ps ([dbc [dict get $figures half] $fpre] dBc)"
+    }
+}
+
 # Review cases at the corner's fits: DR1 forces Kvp and the ripple pole to the ends of their
 # budgets, DR2 runs at the lowest sampler jitter with the lowest Kvp and the largest fine step,
-# and R3 skews the sampler by 10 ps either way against the PFD.
+# R3 skews the sampler by 10 ps either way against the PFD, and DR18 gives the sampler its
+# history.
 proc pll::model_review {review parameters} {
     set r [dict get $parameters r]
     set cases [dict create \
@@ -1768,32 +1962,50 @@ proc pll::model_review {review parameters} {
                  kvp_350_step_1.6 {kvp 350e6 kfine -1.6e6}] \
         r3 [dict create skew_-10 {skew -10e-12} skew_+10 {skew 10e-12}]]
     set names {}
-    set runs {}
     foreach set $review {
+        if {$set eq "dr18"} {
+            continue
+        }
         if {![dict exists $cases $set]} {
-            error "pll.tcl: PLL_REVIEW names no review case set: $set (dr1, dr2 or r3)"
+            error "pll.tcl: PLL_REVIEW names no review case set: $set (dr1, dr2, r3 or dr18)"
         }
         dict for {name overrides} [dict get $cases $set] {
             lappend names [list $set $name $overrides]
-            foreach index {1 2} {
-                set case [model_case $index $overrides]
-                dict set case jitter 0.25e-12
-                lappend runs [model_transfer_run ${set}_${name}_$index $parameters $case]
-            }
         }
     }
-    set results [model_batch $runs]
-    foreach entry $names {first second} $results {
+
+    # Every case's noise run first, since its error sizes the case's tones
+    set noiseRuns [lmap entry $names {
         lassign $entry set name overrides
-        set rows [model_transfer [list $first $second]]
-        set gains [lmap row $rows {lindex $row 1}]
-        set frequencies [lmap row $rows {lindex $row 0}]
-        set review [string toupper $set]
-        if {[catch {format "%.2f MHz" [expr {[loopmodel::bandwidth $frequencies $gains] / 1e6}]} bandwidth]} {
-            set bandwidth "not found ($bandwidth)"
+        model_noise_run ${set}_${name}_noise $parameters [dict create jitter 0.25e-12 overrides $overrides]
+    }]
+    set toneRuns {}
+    set counts {}
+    foreach entry $names noise [model_batch $noiseRuns] {
+        lassign $entry set name overrides
+        set case [dict create jitter 0.25e-12 overrides $overrides]
+        set runs [model_tone_runs ${set}_${name}_ $parameters $case [rms_error $noise]]
+        lappend toneRuns {*}$runs
+        lappend counts [llength $runs] [rms_error $noise]
+    }
+    set results [model_batch $toneRuns]
+    foreach entry $names {count sigma} $counts {
+        lassign $entry set name overrides
+        set figures [model_figures [dict merge $parameters $overrides] [lrange $results 0 $count-1] $sigma]
+        set results [lrange $results $count end]
+        set label "review [string toupper $set] $name"
+        model_report $label $figures
+        if {[lindex [dict get $figures bandwidth] 0] eq "error"} {
+            set bandwidth "not found ([lindex [dict get $figures bandwidth] 1])"
+        } else {
+            set bandwidth "[format %.2f [expr {[dict get $figures bandwidth] / 1e6}]] MHz"
         }
-        puts "review $review $name ($overrides, jitter 0.25 ps): bandwidth $bandwidth, peaking [format %.2f [loopmodel::peaking $gains]] dB"
-        puts "review $review $name: [join [lmap row $rows {format {%.2f MHz %+.2f dB} [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}] {, }]"
+        set alone [dict get [loopmodel::linear_figures [linear_loop [dict merge $parameters $overrides]] 0.25e-12] peaking]
+        puts "$label: the linear loop at the injected jitter alone gives [format %.2f $alone] dB"
+        puts "$label ($overrides, jitter 0.25 ps): bandwidth $bandwidth, peaking [format %.2f [dict get $figures peaking]] dB, the worse of the bench's [format %.2f [dict get $figures bench_peaking]] dB and the linear loop's [format %.2f [dict get $figures linear_peaking]] dB"
+    }
+    if {"dr18" in $review} {
+        model_history $parameters
     }
 }
 
