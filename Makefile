@@ -17,7 +17,7 @@ define sim
 	wait $$sim; status=$$?; cat build/signoff/sim.$(1).txt; exit $$status
 endef
 
-.PHONY: all models cosim test loop model osc signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 sampler window review-dr8 clean
+.PHONY: all models cosim test loop model osc signoff startup synth plots loop-whole logic-sweep review review-dr1 review-dr2 review-r3 review-dr18 sampler window review-dr8 clean
 
 all: models cosim
 
@@ -47,7 +47,7 @@ loop: all
 
 # The model bench runs one ngspice at a time under signoff; by hand it may take more.
 MODEL_JOBS ?= 4
-model review review-dr1 review-dr2 review-r3: export PLL_JOBS = $(MODEL_JOBS)
+model review review-dr1 review-dr2 review-r3 review-dr18: export PLL_JOBS = $(MODEL_JOBS)
 
 model: all
 	$(call sim,model,$(CORNER))
@@ -85,9 +85,11 @@ logic-sweep: all
 	$(call sim,logic_sweep,typ)
 
 # Review cases of the model at the corner's fits (DR1: Kvp and ripple-pole extremes; DR2: lowest
-# jitter with the lowest Kvp and the largest fine step; R3: sampler skew of -10 and +10 ps). The
-# results are kept in build/review.
-review-dr1 review-dr2 review-r3: review-%: all
+# jitter with the lowest Kvp and the largest fine step; R3: sampler skew of -10 and +10 ps;
+# DR18: sampler history of 0, the corner's figure before the repair and the plan's bound after
+# it, with PLL_HISTORY in ps where the corner has no figure). The results are kept in
+# build/review.
+review-dr1 review-dr2 review-r3 review-dr18: review-%: all
 	@mkdir -p build/review
 	-PLL_REVIEW=$* signoff sim $(CONFIG) model --corner $(CORNER)
 	grep '^review' build/signoff/truquad.sim.model/spec/model/$(CORNER)/command.log | tee build/review/$*_$(CORNER).txt
