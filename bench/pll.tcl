@@ -1545,15 +1545,15 @@ namespace eval pll {
     # GAIN's tracking shift at reset
     variable tracking_shift 12
 
-    # bbpd's decision point after a 1 less its decision point after a 0, before the slave's
-    # feedback was neutralised (sampler deck, schematic), and the plan's bound after the repair.
-    # PLL_HISTORY (ps) stands in for a corner that has no figure here.
+    # bbpd's decision point after a 1 less its decision point after a 0 before the slave's
+    # feedback was neutralised (a run of bbpd alone at typical, schematic), and the plan's bound
+    # after the repair. PLL_HISTORY (ps) stands in for a corner that has no figure here.
     variable history_before {typ 2.5e-12}
     variable history_bound 0.5e-12
 
-    # The history runs are twice the transfer runs' span, so that a triangle near 0.6 MHz shows
-    # ten periods.
-    variable history_cycles 5000
+    # The history runs are four times the transfer runs' span (32 us), because the slow triangle
+    # of a 2.5 ps history came out near 0.19 MHz at typical, three periods of a 16 us span.
+    variable history_cycles 10000
 
     # longest cold start
     variable lock_stop 14e-6
@@ -1902,7 +1902,7 @@ proc pll::history_before {} {
 }
 
 # Error at the sampler and output timing of a locked run without tones: rms, mean, the largest
-# line from 0.1 to 10 MHz and the lines at a quarter and half the reference rate. A line of
+# line from 50 kHz to 10 MHz and the lines at a quarter and half the reference rate. A line of
 # timing amplitude A at the output is a pair of sidebands at 20 log10(pi f A) dBc.
 proc pll::history_figures {result fpre} {
     variable fref
@@ -1913,8 +1913,8 @@ proc pll::history_figures {result fpre} {
     set figures [dict create error_rms [loopmodel::rms $errors] \
         error_mean [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}] \
         output_rms [loopmodel::rms $timing] \
-        error_line [loopmodel::largest_line $errors $period 0.1e6 10e6] \
-        output_line [loopmodel::largest_line $timing $period 0.1e6 10e6]]
+        error_line [loopmodel::largest_line $errors $period 50e3 10e6] \
+        output_line [loopmodel::largest_line $timing $period 50e3 10e6]]
     foreach {name divisor} {quarter 4 half 2} {
         dict set figures $name [loopmodel::line $timing $period [expr {$fref / $divisor}]]
     }
@@ -1943,7 +1943,7 @@ proc pll::model_history {parameters} {
         lassign [dict get $figures output_line] lineFrequency lineAmplitude
         lassign [dict get $figures error_line] errorFrequency errorAmplitude
         puts "review DR18 $name (history [ps $history 2] ps, jitter [ps $jitter] ps, [dict get $result span] reference cycles): error at the sampler [ps [dict get $figures error_rms]] ps rms about [ps [dict get $figures error_mean]] ps, output [ps [dict get $figures output_rms]] ps rms"
-        puts "review DR18 $name: largest line from 0.1 to 10 MHz [ps $lineAmplitude] ps at [format %.3f [expr {$lineFrequency / 1e6}]] MHz at the output ([dbc $lineAmplitude $fpre] dBc), [ps $errorAmplitude] ps at [format %.3f [expr {$errorFrequency / 1e6}]] MHz at the sampler"
+        puts "review DR18 $name: largest line from 0.05 to 10 MHz [ps $lineAmplitude] ps at [format %.3f [expr {$lineFrequency / 1e6}]] MHz at the output ([dbc $lineAmplitude $fpre] dBc), [ps $errorAmplitude] ps at [format %.3f [expr {$errorFrequency / 1e6}]] MHz at the sampler"
         puts "review DR18 $name: output lines at fref/4 [ps [dict get $figures quarter]] ps ([dbc [dict get $figures quarter] $fpre] dBc) and at fref/2 [ps [dict get $figures half]] ps ([dbc [dict get $figures half] $fpre] dBc)"
     }
 }
