@@ -1546,9 +1546,9 @@ namespace eval pll {
     variable tracking_shift 12
 
     # bbpd's decision point after a 1 less its decision point after a 0 before the slave's
-    # feedback was neutralised (a run of bbpd alone at typical, schematic), and the plan's bound
-    # after the repair. PLL_HISTORY (ps) stands in for a corner that has no figure here.
-    variable history_before {typ 2.5e-12}
+    # feedback was neutralised (sampler bench, schematic), and the plan's bound after the
+    # repair. PLL_HISTORY (ps) stands in for a corner that has no figure here.
+    variable history_before {typ 2.93e-12 slow 3.96e-12 fast 2.20e-12}
     variable history_bound 0.5e-12
 
     # The history runs are four times the transfer runs' span (32 us), because the slow triangle

@@ -146,7 +146,7 @@ test history-1 {the corner's history, or PLL_HISTORY in ps in its place} -body {
     with_env SIGNOFF_CORNER typ {
         list [pll::history_before] [with_env PLL_HISTORY -1.5 {pll::history_before}]
     }
-} -result {2.5e-12 -1.5e-12}
+} -result {2.93e-12 -1.5e-12}
 
 test history-2 {a corner without a history, or a garbled one, fails} -body {
     with_env PLL_HISTORY unset {
