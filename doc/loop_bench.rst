@@ -245,9 +245,10 @@ a 0). The project's configuration holds the offset within +-5 ps and the history
 +-0.5 ps at every corner.
 
 The probe runs step at most 8 ps, 200 a cycle of D5's clock, with trtol at 1, so that the
-truncation error shortens the steps on the edges. In a free pass at typical this moved
-clk_ref's edges by +0.16 ps and clk_fb's by -0.14 ps against steps of 2 ps, for 56 % of the
-CPU time. The history is a difference of decisions taken in the same runs. A corner took 4.4
+truncation error shortens the steps on the edges. At typical the bench at 2 ps steps gave
+an offset of -1.06 ps and a history of +0.155 ps, against -1.03 and +0.152 ps from the same
+netlist at these steps, for twice the CPU time (``signoff sim`` of commit 0329280 with the
+steps changed by hand, schematic). A corner took 4.4
 minutes of CPU at typical, 4.6 at slow and 5.6 at fast, one ngspice at a time.
 
 =========================================  ======  ======  ======
