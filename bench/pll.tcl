@@ -1329,9 +1329,9 @@ namespace eval pll {
     variable rounds 10
 
     # The probe runs take steps of at most 8 ps, 200 a cycle of D5's clock, with trtol at 1 so
-    # that the truncation error sets the step on the edges. At typical the whole bench then gave
-    # the offset 0.03 ps and the history 0.003 ps from the same bench at 2 ps steps, in 48 % of
-    # its CPU time. Sparse took 20 % more time than KLU in a free pass, so KLU goes first.
+    # that the truncation error sets the step on the edges. At typical the whole bench then came
+    # within 0.03 ps of its offset and 0.003 ps of its history at 2 ps steps, in 48 % of their
+    # CPU time. Sparse took 20 % more time than KLU in a free pass, so KLU goes first.
     variable probe_step 8e-12
     variable probe_settings {"trtol=1 reltol=1e-4 gmin=1e-10 klu" "trtol=1 reltol=1e-4 gmin=1e-11 klu"
         "trtol=1 reltol=1e-4 gmin=1e-12 klu" "trtol=1 reltol=1e-4 gmin=1e-9 klu"
