@@ -168,21 +168,21 @@ proc power::free_pass {coarse fine} {
     variable here
     variable search
     variable fref
-    set finish [off_grid [expr {$search + 2.2 / $fref}]]
+    set finish [off_grid [expr {$search + 3.2 / $fref}]]
     set path [folder free]
     set held [expr {2 * $finish}]
     pass_files $path $coarse $fine \
         [dict create tsearch $search tsource $held tenable $held tfinish $finish] \
         $finish free.spice
-    puts [format "power: free pass of the analog top at coarse %d fine %d, to clk_fb's first rising edge after %.2f ns" \
+    puts [format "power: free pass of the analog top at coarse %d fine %d, to clk_fb's second rising edge after %.2f ns" \
         $coarse $fine [expr {$search * 1e9}]]
     set log [ngspice_finish_options [ngspice_start_options $path [file join $here power top.sp] $op_settings]]
     set facts [dict create options [options_used $path]]
-    foreach name {fb_low fb_rise ref_source ref_rise} {
+    foreach name {fb_low fb_first fb_rise ref_source ref_rise} {
         dict set facts $name [meas $log $name]
     }
-    puts [format "power: free pass: clk_fb low from %.4f ns, rising at %.4f ns; clk_ref rising at %.4f ns; %s" \
-        [expr {[dict get $facts fb_low] * 1e9}] [expr {[dict get $facts fb_rise] * 1e9}] \
+    puts [format "power: free pass: clk_fb low from %.4f ns, rising at %.4f and %.4f ns; clk_ref rising at %.4f ns; %s" \
+        [expr {[dict get $facts fb_low] * 1e9}] [expr {[dict get $facts fb_first] * 1e9}] [expr {[dict get $facts fb_rise] * 1e9}] \
         [expr {[dict get $facts ref_rise] * 1e9}] [cpu_note $log]]
     return $facts
 }

@@ -229,28 +229,30 @@ proc free_run {name clk_fb} {
     set path [deck_folder $name power_free.sp free.spice clk_fb.spice "vfb clk_fb 0 pwl($clk_fb)"]
     set log [spice::ngspice $path [file join $path deck.sp]]
     set facts {}
-    foreach name {fb_low fb_rise ref_source ref_rise} {
+    foreach name {fb_low fb_first fb_rise ref_source ref_rise} {
         dict set facts $name [spice::meas $log $name]
     }
     return $facts
 }
 
-test free-1 {clk_fb high at the search time: its fall, its next rise and the line's 0.25 ns} -body {
-    set facts [free_run high "0 1.2 0.99n 1.2 1.01n 0 2.59n 0 2.61n 1.2 4.19n 1.2 4.21n 0"]
+test free-1 {clk_fb high at the search time: its fall, the rise after its next one and the line's 0.25 ns} -body {
+    set facts [free_run high "0 1.2 0.99n 1.2 1.01n 0 2.59n 0 2.61n 1.2 4.19n 1.2 4.21n 0 5.79n 0 5.81n 1.2 7.39n 1.2 7.41n 0"]
     list [expr {[dict get $facts fb_low] > 1.0e-9 && [dict get $facts fb_low] < 1.01e-9}] \
-        [close_to [dict get $facts fb_rise] 2.6e-9 0.1e-12] \
+        [close_to [dict get $facts fb_first] 2.6e-9 0.1e-12] \
+        [close_to [dict get $facts fb_rise] 5.8e-9 0.1e-12] \
         [close_to [expr {[dict get $facts ref_rise] - [dict get $facts ref_source]}] 0.25e-9 0.1e-12] \
-        [expr {[dict get $facts ref_source] > 2.6e-9 && [dict get $facts ref_source] < 2.7e-9}]
-} -result {1 1 1 1}
+        [expr {[dict get $facts ref_source] > 5.8e-9 && [dict get $facts ref_source] < 5.9e-9}]
+} -result {1 1 1 1 1}
 
-test free-2 {clk_fb low at the search time and rising 0.9 ns later: that edge} -body {
-    set facts [free_run low "0 0 1.19n 0 1.21n 1.2 2.79n 1.2 2.81n 0"]
-    list [close_to [dict get $facts fb_low] 0.3e-9 2.1e-12] [close_to [dict get $facts fb_rise] 1.2e-9 0.1e-12]
-} -result {1 1}
+test free-2 {clk_fb low at the search time and rising 0.9 ns later: the edge a period after it} -body {
+    set facts [free_run low "0 0 1.19n 0 1.21n 1.2 2.79n 1.2 2.81n 0 4.39n 0 4.41n 1.2 5.99n 1.2 6.01n 0"]
+    list [close_to [dict get $facts fb_low] 0.3e-9 2.1e-12] [close_to [dict get $facts fb_first] 1.2e-9 0.1e-12] \
+        [close_to [dict get $facts fb_rise] 4.4e-9 0.1e-12]
+} -result {1 1 1}
 
-test free-3 {clk_fb low at the search time and rising 0.2 ns later: that edge} -body {
-    set facts [free_run soon "0 0 0.49n 0 0.51n 1.2 2.09n 1.2 2.11n 0 3.69n 0 3.71n 1.2"]
-    list [close_to [dict get $facts fb_low] 0.3e-9 2.1e-12] [close_to [dict get $facts fb_rise] 0.5e-9 0.1e-12] \
+test free-3 {clk_fb low at the search time and rising 0.2 ns later: the edge a period after it} -body {
+    set facts [free_run soon "0 0 0.49n 0 0.51n 1.2 2.09n 1.2 2.11n 0 3.69n 0 3.71n 1.2 5.29n 1.2 5.31n 0"]
+    list [close_to [dict get $facts fb_low] 0.3e-9 2.1e-12] [close_to [dict get $facts fb_rise] 3.7e-9 0.1e-12] \
         [close_to [expr {[dict get $facts ref_rise] - [dict get $facts ref_source]}] 0.25e-9 0.1e-12]
 } -result {1 1 1}
 
@@ -261,6 +263,16 @@ test free-4 {clk_fb that never goes low fails} -body {
 test free-5 {clk_fb that never rises again fails} -body {
     free_run stuck_low "0 1.2 0.99n 1.2 1.01n 0"
 } -returnCodes error -match glob -result {*ngspice failed*}
+
+test free-6 {a short first count as the dividers start: the base is the edge after it} -body {
+    set facts [free_run short "0 0 0.37n 0 0.39n 1.2 1.69n 1.2 1.71n 0 3.02n 0 3.04n 1.2 4.62n 1.2 4.64n 0"]
+    list [close_to [dict get $facts fb_first] 0.38e-9 0.1e-12] [close_to [dict get $facts fb_rise] 3.03e-9 0.1e-12]
+} -result {1 1}
+
+test free-7 {clk_fb that rises once and stays high or low fails} -body {
+    list [catch {free_run once_low "0 0 0.49n 0 0.51n 1.2 2.09n 1.2 2.11n 0"}] \
+        [catch {free_run once_high "0 0 0.49n 0 0.51n 1.2"}]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -1,5 +1,6 @@
-* Free pass: clk_fb's first rising edge after the search time, then the reference path's
-* delay on one edge given after it. The reference is held until then, because an edge of it
+* Free pass: clk_fb's second rising edge after the search time, then the reference path's
+* delay on one edge given after it. The first edge can end a short count as the dividers
+* start, so the base is the edge after it. The reference is held until then, because an edge of it
 * near the start can flip the dividers' first state, and the locked pass gives none that early.
 .csparam vdd_level={vdd}
 .csparam vcc_level={vcc}
@@ -32,10 +33,34 @@ if last >= finish
   echo power: clk_fb did not rise after it was low
   quit 1
 end
-let edge_fb = -1
-meas tran edge_fb when v(clk_fb)=$&half rise=1 td=$&low_fb
-if edge_fb < 0
+let first_fb = -1
+meas tran first_fb when v(clk_fb)=$&half rise=1 td=$&low_fb
+if first_fb < 0
   echo power: clk_fb edge missing
+  quit 1
+end
+
+* low again, and the edge after a whole count
+delete all
+stop when v(clk_fb) < $&low
+resume
+let again_fb = time[length(time) - 1]
+if again_fb >= finish
+  echo power: clk_fb was not low after its first edge
+  quit 1
+end
+delete all
+stop when v(clk_fb) > $&high
+resume
+let last = time[length(time) - 1]
+if last >= finish
+  echo power: clk_fb did not rise a second time
+  quit 1
+end
+let edge_fb = -1
+meas tran edge_fb when v(clk_fb)=$&half rise=1 td=$&again_fb
+if edge_fb < 0
+  echo power: clk_fb's second edge missing
   quit 1
 end
 
@@ -63,10 +88,11 @@ if edge_ref < 0
 end
 
 let fb_low = low_fb
+let fb_first = first_fb
 let fb_rise = edge_fb
 let ref_source = edge_source
 let ref_rise = edge_ref
-print fb_low fb_rise ref_source ref_rise
+print fb_low fb_first fb_rise ref_source ref_rise
 rusage all
 wrdata waves.txt v(tank) v(clk_ref) v(clk_fb) v(xpll.vctrl) i(vcc) i(vdd)
 quit

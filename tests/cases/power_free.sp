@@ -1,6 +1,6 @@
 * power free pass on known signals
-.param vdd=1.2 vcc=2.5 tref=3.2e-9 tsearch=0.3e-9 tfinish=7.3009e-9
-.param tsource=14.6e-9 tenable=14.6e-9
+.param vdd=1.2 vcc=2.5 tref=3.2e-9 tsearch=0.3e-9 tfinish=10.5009e-9
+.param tsource=21e-9 tenable=21e-9
 .include clk_fb.spice
 
 * reference, held until the deck gives its edge
