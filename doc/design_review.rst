@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 requirements and the plan. Each finding below was shown by arithmetic or a phase-domain
 model, and the plan was changed before design started. A second review of the plan
 added the cases R1 to R4, and a review of the changes that followed the first loop found
-DR12 to DR17. A review of the benches against their run folders found DR23. The last column
+DR12 to DR17. A review of the netlists, RTL, model and noise budget of dd52428, with short
+decks of its own, found DR18 to DR22, and a review of the benches against their run folders
+found DR23. The last column
 names the test or run that covers each case, or the item of ``signoff/pending`` under which
 it still waits.
 
@@ -187,6 +189,83 @@ it still waits.
      - Stretch row only
      - Lock budget restated at 9.9 us with one re-centre, and the stretch row printed with its figure.
      - Model bench lock_us from a cold start in auto mode at every corner (README).
+   * - DR18
+     - bbpd's decision point after a 1 lay 2.93, 3.96 and 2.20 ps above its point after a 0 at
+       typical, slow and fast, because the slave's data pair coupled the old decision onto the
+       master's outputs through its base-collector capacitance. With the loop's own noise at the
+       sampler this makes a relay with hysteresis and a slow triangle that the model's ideal
+       sampler could not show. The window flip-flop is a copy and had the same memory.
+     - May break the jitter row
+     - Two npn13G2 neutralising devices, each from a master output to the other slave output
+       with its emitter held to its base through 2 k. The decision points already lay within
+       +-5 ps, so the replica clock path was left as it was. The model's sampler takes a
+       history parameter.
+     - Sampler bench at every corner, rows sampler_offset and sampler_history of the project's
+       configuration: history +0.15, +0.27 and +0.08 ps, offset -1.03, -2.99 and +0.13 ps (signoff
+       sim of 39b8a3a and 53f4091, schematic; the README has the CI figures). ``make review-dr18``
+       of 8d915f2 (model): with the history measured before the repair the output's rms rose by
+       0.43, 0.62 and 0.24 ps over history 0, with a line of 0.60, 0.85 and 0.20 ps near 0.1 to
+       0.2 MHz at typical, slow and fast; at the plan's 0.5 ps bound it rose by 0.01 to 0.02 ps.
+       The component at fref on vctrl was not measured in the model. The spur bench at every
+       corner after the repair gave -54.68, -53.11 and -51.78 dBc (signoff sim of 0329280 and
+       53f4091, schematic).
+   * - DR19
+     - vco_core's tail mirror was not ratioed, so the tail followed ptat's current: 3.42 mA at ss,
+       -40 C and 2.375 V (0.72 V of swing in use against 0.8 V) and 7.35 mA at ff, 125 C and
+       2.625 V (1.37 V across an off coarse switch against 1.32 V). The followers' base-collector
+       junctions went up to 0.91 V forward, and the osc bench read sg13_lv only against ground. The
+       three corners pair slow with hot and fast with cold, so none showed it.
+     - Breaks device limits and the swing at the crossings
+     - The tail's reference is ptat's flat current tilted a little toward PTAT through a ratioed
+       mirror, an amplitude clamp from a tank detector feeds the tail's degeneration, vbias sits
+       at 0.6 vcc, and the followers take their bases from a capacitive tap. The osc bench checks
+       forward Vbc of the pair, the followers, the detectors and the clamp, and every pair of
+       sg13_lv terminals, and fails where a limit is crossed.
+     - osc bench at every corner and at the three crossings (``make crossings``), every limit
+       held: least swing in use 0.858 V at ss and -40 C, forward Vbc at most 0.220 V, sg13_lv
+       terminal pairs at most 1.300 V (signoff sim of 0ce8019 and make crossings of d9b3b10,
+       schematic; doc/crossings.rst). The tail still spreads from 4.10 to 7.13 mA over the
+       crossings (pending ``vco_tail_spread``).
+   * - DR20
+     - Lock was declared again while a lol rule still held, so locked and lol flapped with the
+       fine code on its clamp, and lock came with a sign run of 640 after a 5 MHz step. After a
+       relock the search's first step could take the tracking window's count, and at one of 128
+       phases the sequence ended in cal_fail. The re-centre's size, its undo and the rescue limit
+       were not checked by any case.
+     - Breaks the loop's status and its relock
+     - Lock needs the code off its clamps and the run below 128, a window that ends as the next
+       starts is dropped, a rescue waits for the clamp count to restart, and a clk_fb that stops
+       within a window gives cause 1. The Icarus oscillator model decides bb from its phase.
+     - Logic bench (signoff sim of 37e5ba6: failures 0): the Icarus cases dr20_* (relock at 130
+       phases of the tracking window, one case for each rule, three re-centre cases with the
+       frequency held across each re-centre and undo), and clean_lock in the model's two 5 MHz
+       cases. Throwaway edits of a copy (half a BANDF move, no undo, a third re-centre, the old
+       lock rule, a pending count kept) were each caught by at least one case.
+   * - DR21
+     - The noise budget halved the tail's slow noise as if it split between the sides, so the
+       oscillator's term was 6 dB low. Its Leeson check had a 6 dB tolerance and only printed.
+       The pump's noise was read at vctrl, not across the varactor, and the modulator's term
+       assumed white quantisation at the preset's step.
+     - Wastes margin, and a check that cannot fail
+     - The tail term is taken whole, tested with a source on one side. Leeson's check compares
+       the whole term with an estimate from the simulated tank and stops the budget beyond
+       1.5 dB. The pump's noise is read across the varactor, and the modulator's lines are
+       summed at the worst fraction and the largest fine step in use.
+     - Noise budget tests (tclsh tests/all.tcl and model/noise_budget_test.py), and the model
+       bench's jitter at every corner (README). Model bench runs of 6a9750c (model): Leeson's
+       check +0.17, +0.64 and +0.06 dB, jitter 0.555, 0.647 and 0.481 ps on the oscillator before
+       DR19's repair.
+   * - DR22
+     - The transfer runs' tones of 1 to 2 ps swamped the 0.16 ps of injected jitter and weakened
+       the bang-bang gain, so peaking read 0.02 dB where the linear loop gives 0.54 dB.
+     - Misreads a binding row
+     - A noise run sizes the tones, which put half the loop's own error on the sampler in the set
+       that reads the peak. The linear loop takes its bang-bang gain from the whole error at the
+       sampler, and peaking_db is the worse of the bench's and the linear loop's figure.
+     - Model bench at every corner (README, with both parts in the bench's log). ``make
+       review-dr2`` of b528bd0 at typical (model): with Kvp 350 MHz/V and a 1.6 MHz step the
+       bench reads 0.33 dB and the linear loop 0.29 dB from the whole error. The finding's
+       1.09 dB is the linear loop at the injected jitter alone, which the bench does not print.
    * - DR23
      - The benches' figures leaned on fits and convenient points. model_agreement compared a
        transistor run that held its codes with a model whose integral path moved them, from no

@@ -118,6 +118,32 @@ osc bench at 1 ps.
   constant term absorbs. The lag also grows with the swing: at fast it added 1.6 MHz to the
   temperature span of 16.9 MHz, so the drift runs keep 0.5 ps.
 
+Tail following ptat at the crossings.
+  The tail mirror carried ptat's PTAT current into a one-emitter reference over 0.35 V against
+  0.18 V on the three-emitter tail, so it ran 3.42 mA at ss and -40 C and 7.35 mA at ff and
+  125 C. The osc bench at the crossings (signoff sim of 9611478, schematic) gave 0.721 V of
+  least swing in use at ss and -40 C, and 1.337 and 1.368 V between drain and source of coarse
+  bit 6's switch at ff and 125 C at 2.375 and 2.625 V. The reference is now ptat's flat current
+  tilted a little toward PTAT, over 2.07 kohm and 45 ohm, and an amplitude clamp takes the rest.
+
+Followers forward biased.
+  vco_buffer's followers had their bases on the tank and their collectors at vcc, so their
+  base-collector junctions went 0.63 to 0.91 V forward on every peak (osc bench, 9611478). The
+  bases now take about half the swing from a 20 fF and 10 fF tap and sit at 0.94 vcc, and reach
+  0.18 V at most (osc bench, 0ce8019).
+
+Pair forward biased at large swings.
+  With any fixed tail, coarse 0 swings 1.5 to 1.6 times the codes in use, and ff runs 1.3 to 1.5
+  times the tail of ss, so 0.8 V in use at ss and -40 C meant about 1.9 V at ff, 125 C and
+  coarse 0, where the pair's junction allows about 1.2 V. A clamp sensing the common emitter had
+  a second state carrying the whole tail, and with a collector resistor to bound it, it
+  saturated at ff and 2.625 V. At typical its threshold followed vbias, the fit missed by
+  0.115 % and the supply drift reached 15.2 MHz. Detectors on the pair's bases followed vbias
+  too (0.74 V in use at ff, 125 C and 2.625 V, short deck). The detectors now sit on a tank tap
+  biased two Vbe over the tail's emitter, the clamp's collector sits a Vbe below vcc (its Vce
+  had reached 2.406 V at ss, -40 C and 2.625 V), and vbias is 0.6 vcc (the pair reached 0.306 V
+  at 0.65 vcc). Every limit holds at the corners and crossings (osc bench, 0ce8019).
+
 
 Divider chain
 -------------
@@ -177,6 +203,43 @@ bbpd remembers its last decision.
   everywhere, and the bench stopped at typical. Every reading lies within the +-5 ps budget. The
   cause is not mended yet. The bench must probe each skew after a reading of each sign, and the
   coupling from bbpd's slave back to its master needs a look.
+
+Sampler bench read its sweep in order.
+  Every decision of the sweep followed the one before it, so the bench measured neither
+  decision point alone, and at typical it stopped because bbpd's decision point after a 0 lay
+  below its decision point after a 1. Each probe now follows a setting edge 40 ps early or late,
+  and the decision point after each sign is found apart.
+
+Sampler bench brackets in PFD error.
+  A first probe search bracketed each decision in PFD error. At fast two probes 0.12 ps apart
+  at the source reached the PFD 0.25 ps apart, because the sampler's kickback moves the
+  converters' edges with its own decision, so the bracket never closed, and at slow the search
+  ran out of runs (signoff sim of bd96ac8). The brackets are now kept at the source, and each
+  decision point is taken midway between the PFD errors of its two bracketing probes.
+
+Sampler bench steps.
+  Probe runs at an 8 ps maximum step stopped with a timestep too small in D5's output stage
+  4.4 ns into the first run at typical. Breakpoints every 2 ps around the probed edges cost
+  almost as much as 2 ps steps everywhere, because ngspice shortens the step after every
+  breakpoint. With trtol at 1 the 8 ps runs pass, and at typical they came within 0.03 ps of the
+  offset from a whole run at 2 ps steps without trtol.
+
+bbpd's memory.
+  The slave's data pair carried the old decision onto the master's outputs through its
+  base-collector capacitance while the master regenerated. The decision point after a 1
+  therefore lay 2.93, 3.96 and 2.20 ps above the one after a 0 at typical, slow and fast (sampler
+  bench, signoff sim of ab9ff8e, schematic). Two npn13G2 devices, each from a master output to
+  the other slave output, now cancel it, and the history is +0.15, +0.27 and +0.08 ps
+  (signoff sim of 39b8a3a and 53f4091).
+
+Neutralising devices with base on emitter.
+  With the neutralisers' base tied to emitter, the spur bench's ripple deck found no operating
+  point at slow with its three option sets, nor with ten more tried by hand, and ptat's core
+  failed after gmin and source stepping. A lone npn13G2 wired that way needed gmin stepping even
+  in a deck of its own, while one whose emitter reaches the base through a resistor did not. The
+  emitters now go through 2 k. A fourth option set in the spur bench (reltol 1e-4) was tried
+  first and dropped.
+
 
 PFD and pump
 ------------
@@ -929,3 +992,28 @@ Model agreement at fast with vcm's source.
   is the down current's matching loop, which follows vctrl and draws from vcm, acting with
   ptat's follower. No run has checked that yet. The next step is to fit the pump's own response
   to an error step and carry it in the model, in the model bench and the step run alike.
+
+Power bench's first period.
+  With the clamped core, clk_fb's first edge after the free pass's search time came at 0.38 ns
+  and the next at 3.03 ns, a short count of 26.5 tank cycles as the dividers started, while the
+  bench took that first edge as the base of a whole period. The reference then met the PFD
+  567 ps late and the bench stopped with the loop not at rest (power bench, signoff sim of
+  557ce47, schematic). The free pass now takes clk_fb's second edge as the base, and the bench
+  gave 82.10 mW with the PFD error at -2.63 ps mean (signoff sim of 97bf7e0, typical).
+
+Transfer tones that swamped the sampler.
+  The model bench's transfer runs carried 1 ps and 2 ps tones, which left 0.77 and 3.7 ps rms
+  at the sampler against 0.43 ps from the loop's own noise (0.155 ps of injected jitter and the
+  fine bank's delta-sigma pattern, typical fits). The bang-bang gain fell with it, and the bench
+  read no peaking where the linear loop gives 0.55 dB at the injected jitter alone. A noise run
+  now measures the error at the sampler, the low tones are sized from the linear loop's error
+  gain to half of it, the linear loop takes its bang-bang gain from the whole error of those
+  runs, and peaking_db is the worse of the bench's and the linear loop's figure.
+
+Small tones near the bandwidth.
+  Tones of 0.1 to 0.2 ps, single and in pairs of opposite sign with the same seed, scattered
+  the gains by 2 to 4 dB from 4 to 14 MHz over a 4 us span, and the pairs did not cancel the
+  loop's own noise (hand runs of the model's transfer deck at typical fits). The high set at
+  0.12 to 0.18 ps gave -3 dB points near 4.8 and 3.9 MHz from two seeds. The high tones now put
+  twice the noise on the sampler, since the gain there is the pump's (the linear loop's -3 dB
+  point moves from 4.55 to 4.52 MHz between 0.3 and 1.3 ps), and both sets run over 8 us.
