@@ -48,7 +48,7 @@ The loop bench writes these files into a run folder and runs the deck there.
 | File | Contents |
 |---|---|
 | header.spice | The corner's model libraries and `.param vdd vcc` |
-| model_params.spice | `.param` lines for fpre kvp kfine kcoarse vpre npre cpre ipup ipdn r cr vcm, tpfd (PFD clock to output), treset (PFD reset pulse), tbb (sampler clock to output), and optionally phase0, tstart, warp and lockstop (1 ends the run where locked rises) |
+| model_params.spice | `.param` lines for fpre kvp kfine kcoarse vpre npre cpre ipup ipdn r cr vcm, tpfd (PFD clock to output), treset (PFD reset pulse), tbb (sampler clock to output), and optionally phase0, tstart, warp, lockstop (1 ends the run where locked rises) and history (the sampler's decision point after a 1 less that after a 0, 0 by default) |
 | reference.spice | A source on clk_ref, 0 to vdd |
 | writes.hex, pll_ctrl_cosim.vvp, pll_ctrl_dig.spice | The logic, its register writes and its bridges |
 | tran.spice | `.param tstop` and the `.tran` line with its maximum step |
@@ -66,33 +66,40 @@ Note that ngspice 45 can crash while reading the deck when `sourcepath` is set i
 ## Model bench
 
 `bench/pll.tcl model` fits the blocks at the corner, as the loop bench does, and then runs the
-model three times, the two transfer runs at a 20 ps maximum step and the cold start at 40 ps,
-with the oscillator pre-warped at each step. The runs are independent and go one at a time
-unless PLL_JOBS asks for more (`make model` asks for four).
+model: a noise run and the tone runs at a 20 ps maximum step, and the cold start at 40 ps, with
+the oscillator pre-warped at each step. The runs are independent and go one at a time unless
+PLL_JOBS asks for more (`make model` asks for four).
 
 | Run | Start | Reference | Figures |
 |---|---|---|---|
-| transfer, low tones | presets, manual mode (CTRL enable and pfd_en) | jitter and 1 ps tones at 0.5, 1.25, 1.5, 2.25 and 3 MHz | bw_mhz, peaking_db |
-| transfer, high tones | as above | jitter and 2 ps tones from 4.25 to 14.25 MHz, eight of them | bw_mhz, peaking_db |
+| noise | presets, manual mode (CTRL enable and pfd_en) | jitter alone, 1250 cycles | rms error at the sampler, which sizes the tones |
+| transfer, low tones | as above | jitter and tones from 0.375 to 2.5 MHz, over 8 us | peaking_bench_db, and the error that sets the linear loop's bang-bang gain |
+| transfer, high tones | as above | jitter and tones from 3.25 to 10.25 MHz, over 8 us | bw_mhz |
 | cold start | reset codes, auto mode (CTRL enable and auto) | jitter alone, up to 14 us | lock_us |
 
 The jitter is seeded Gaussian timing noise on every reference edge, at the sampler jitter of the
-corner's noise budget (0.155, 0.168 and 0.147 ps rms at typical, slow and fast in the runs
-below), which the budget runs first. The bang-bang gain falls as the jitter rises. Without the
-noise the sampler would act as an ideal slicer and the integral path would look far stronger
-than it is. The review runs keep 0.25 ps, the low end of what the plan allows.
+corner's noise budget, which the budget runs first. The bang-bang gain falls as the error at the
+sampler rises. Without the noise the sampler would act as an ideal slicer and the integral path
+would look far stronger than it is. Note that the error at the sampler in the noise run (0.37
+to 0.44 ps) is two to three times the injected jitter, because the fine bank's delta-sigma
+pattern adds to it.
+
+The tones are sized from the linear loop's gain from the reference to the sampler's error at
+each tone, up to 1 ps. The low set together puts half of the noise run's error on the sampler,
+which weakens the bang-bang gain by about a tenth. The high set puts twice the noise there for
+its precision, since near the bandwidth the gain is the pump's and hardly moves with the
+sampler (the linear loop's -3 dB point moves from 4.55 to 4.52 MHz between 0.3 and 1.3 ps at
+typical fits).
 
 The transfer is read from edge times. After 320 reference cycles of settling, the deviations of
-the reference edges and of the feedback edges from the nominal grid over the next 1250 cycles
-(4 us) are each fitted with an offset, a slope, and a cosine and a sine at every tone, and the
-ratio of the two phasors is the gain and phase at that tone. The tones sit on whole cycles of
-the span, and each set is chosen so that few of its second- and third-order products fall on one
-of its own tones. Note that the loop's own noise near the bandwidth came to 0.03 to 0.07 ps in
-one bin of the span at typical (a trial run with 0.1 ps tones, which gave gains scattered by
-±3 dB), so the high tones are 2 ps. They swamp the jitter at the sampler, but by the fitted gains
-and the sampler's gain at 0.25 ps of Gaussian jitter the integral path's zero sits near 0.1 MHz
-(an estimate, not a run), far below them. bw_mhz is the first -3 dB crossing, interpolated in dB against log frequency, and
-peaking_db is the highest gain over the tones (0 dB when none is above unity).
+the reference edges and of the feedback edges from the nominal grid over the analysis span are
+each fitted with an offset, a slope, and a cosine and a sine at every tone. The tones sit in
+bins of the span (125 kHz). The cross terms of the runs of a set add up before the gain at each
+tone is read as the ratio of the two phasors. bw_mhz is the first -3 dB crossing, interpolated
+in dB against log frequency. peaking_bench_db is the highest gain over the low tones (0 dB when
+none is above unity), and peaking_linear_db is the peak of the linear loop (the noise budget's
+Loop) with its bang-bang gain taken from the whole error at the sampler over the low set's runs.
+peaking_db is the worse of the two.
 
 lock_us runs from the CTRL write to the rise of locked. The sequencer's power-up wait, band
 search, correction, pull-in, gain schedule and lock qualification all fall inside it, and the
@@ -101,10 +108,14 @@ oscillator's coarse law gives the band search the fitted frequency at every code
 jitter_ps is the noise budget's, described in the project's notes on the noise budget, and is an
 estimate from schematic device noise and sensitivities.
 
-`make review` (or `make review-dr1`, `make review-dr2`) runs the transfer pair at the corner's
-fits with one parameter forced, and keeps the lines in build/review. DR1 forces Kvp to 350 and
-600 MHz/V and the ripple pole to 45 and 67 MHz. DR2 runs at 0.25 ps of jitter with Kvp at
-350 MHz/V, with the fine step at 1.6 MHz, and with both.
+`make review` (or `make review-dr1`, `make review-dr2`) runs the noise run and the tone runs at
+the corner's fits with one parameter forced, and keeps the lines in build/review. DR1 forces Kvp
+to 350 and 600 MHz/V and the ripple pole to 45 and 67 MHz. DR2 runs at 0.25 ps of jitter with
+Kvp at 350 MHz/V, with the fine step at 1.6 MHz, and with both. `make review-dr18` runs the
+model locked for 32 us without tones with the sampler's history at 0, at bbpd's history before
+its repair (2.93, 3.96 and 2.20 ps at typical, slow and fast, sampler bench, schematic) and at
+the plan's bound of 0.5 ps, and prints the rms error at the sampler and at the output and the
+largest line from 50 kHz to 10 MHz.
 
 ## Results
 
