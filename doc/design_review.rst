@@ -286,7 +286,9 @@ it still waits.
        with each part met, agreement 11.45, 7.09 and 20.31 % at typical, slow and fast, the last
        over the specification's 20 % and listed (pending ``truquad:spec:model_agreement``, with
        its cause and both attempts). osc, spur and power benches at their corners in the same
-       run (figures in the README).
+       run (figures in the README). In the CI sign-off run of cb54d96, with the clamped oscillator
+       core and the neutralised sampler, the agreement is 12.71, 7.33 and 17.90 %, met at every
+       corner with no change to the model's filter.
    * - R1
      - The band search may leave 26 MHz and the fine bank reaches 32 MHz, so a part that
        locks cold keeps only about 6 MHz for drift. Nothing re-centres the fine code as the
@@ -332,6 +334,83 @@ it still waits.
      - Logic bench (model) at the plan's slow parameters: a 1 MHz frequency step is tracked without
        lol (longest run 280) and a 5 MHz step raises lol after 1.68 us.
 
+Oscillator clamp
+----------------
+
+The amplitude clamp, the flat tail and the tapped followers of DR19 change vco_core's
+structure, so the change was reviewed by arithmetic against the specification and the plan
+alone after it was built (the review came late, not before the change as it should have). It
+gave the cases below. Where a run of the CI sign-off run of cb54d96 answers a case, it is
+named. The others wait in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 43
+
+   * - ID
+     - Failing case
+     - Severity
+     - Test or run
+   * - R5
+     - Reach over drift at fast: with the supply drift up to 12.6 MHz and the old 16.8 MHz over
+       temperature, the fine reach left could fall under 20 %.
+     - High
+     - osc bench at every corner: the drift over temperature at fixed codes is now 0.8, 6.1 and
+       0.4 MHz and over supply 6.0, 2.7 and 12.6 MHz, and reach_margin holds at 57.7, 53.6 and
+       38.4 % (schematic).
+   * - R6
+     - Supply pushing of about 50 MHz/V at fast means a vcc step of 30 to 46 mV in lock moves the
+       tank by 1.5 fine steps and raises lol, where the plan's lol rules assumed about 1 MHz for a
+       supply step.
+     - High
+     - Not run (pending ``review_r6``, beside ``osc_supply_pushing``).
+   * - R7
+     - The pair's forward Vbc grows about 0.04 V for each 10 % more tank resistance, so a code in
+       use with 20 % more than the one measured would reach 0.3 V at ff, 125 C and 2.375 V.
+     - Medium to high
+     - osc bench at the crossings (``make crossings``, schematic): 0.220 V at most over the runs
+       the bench makes (the range's ends, the worst-overlap pair, the carries and the codes in
+       use at each end), not over every coarse code.
+   * - R8
+     - Start-up overshoot before the clamp acts, and the clamp's enable switch open while the tail
+       runs.
+     - Medium
+     - The switch and the tail's pull-down both follow vco_en. The start-up transient at ff,
+       125 C and 2.375 V is not run (pending ``review_r8``).
+   * - R9, R10
+     - At ss, -40 C and 2.375 V the tail's Vce at rest falls to 0.26 to 0.31 V, and vco_buffer's
+       CML tail to 0.23 to 0.36 V against the plan's 0.25 V.
+     - Medium
+     - The headroom deck has not been rerun (pending ``crossing_runs`` and ``review_r9_r10``).
+   * - R11
+     - The tap halves the clock into D1, so each mV of offset costs about 79 fs of duty.
+     - Medium
+     - The iq bench, which comes with the drawn divider (pending quadrature, duty_low and
+       duty_high).
+   * - R12
+     - The clamp's threshold sits 0.17 V above the least swing in use at slow, and its
+       temperature coefficient is not known.
+     - Medium
+     - osc bench: least swing in use 0.83 V at slow and 0.86 V at ss and -40 C (schematic). The
+       clamp's onset over temperature and supply is not swept (pending ``review_r12``).
+   * - R13, R14
+     - The peak node's ripple puts a 2f0 component into the tail, and the detector and clamp add
+       amplitude noise through AM-to-PM that the ISF budget does not carry.
+     - Low to medium
+     - Not run (pending ``review_r13_r14``).
+   * - R15, R16
+     - Pair current an emitter at the raised tail, and the detector followers' forward Vbc.
+     - Low to medium
+     - osc bench: the pair's current an emitter and the forward Vbc of the detectors and the
+       clamp are among its limits at every corner and crossing, every one held (schematic).
+   * - R17, R18, R19, R20
+     - Loop gain margin at slow, Kvp against the plan's range, the tuning range and fine step,
+       and power.
+     - Low
+     - osc bench: loop gain 4.93, 3.15 and 7.15. spur bench: Kvp 551, 527 and 589 MHz/V. osc
+       bench: fmin, fmax and the fine step (README). power bench: 82.1 mW at typical
+       (schematic).
+
 Verification cost
 -----------------
 
@@ -375,8 +454,11 @@ measured first and cut where its time went:
      - A digital reference, 64 ps steps with jitter, one case at a time.
 
 The whole .ci/run of a clean clone of 28086db took 29.1 minutes of wall time and 116 CPU
-minutes, with the spec check's longest corner (the loop bench at fast) 22.7 minutes. The
-README gives each bench's time from the same run.
+minutes, with the spec check's longest corner (the loop bench at fast) 22.7 minutes. After the
+design repairs of DR18 to DR22 the whole .ci/run of cb54d96 took 53.6 minutes and 206 CPU
+minutes, over the 45 minutes of wall time (pending ``ci_time``). The sampler bench joined the
+run, the osc bench grew to about 7.5 to 8 minutes a corner, and the loop bench's two transistor
+runs cost 1.5 to 2 times as much. The README gives each bench's time from that run.
 
 Phase window for lol
 --------------------

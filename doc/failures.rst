@@ -1017,3 +1017,13 @@ Small tones near the bandwidth.
   0.12 to 0.18 ps gave -3 dB points near 4.8 and 3.9 MHz from two seeds. The high tones now put
   twice the noise on the sampler, since the gain there is the pump's (the linear loop's -3 dB
   point moves from 4.55 to 4.52 MHz between 0.3 and 1.3 ps), and both sets run over 8 us.
+
+CI over its wall time after the repairs.
+  The whole .ci/run of cb54d96 took 53.6 minutes against 45, though its CPU time (206
+  minutes) kept within 240. The loop bench at fast took the longest, and it starts only once
+  the osc bench, now about 7.5 to 8 minutes a corner with the clamped core's runs and limits, frees
+  its places. The loop's settling run took 855 to 1141 s of analysis and its transistor run 565
+  to 848 s, against 500 to 570 s and 300 to 400 s in the run of 28086db. A copy of 100 ns of the
+  settling deck at typical gave the same time points and iterations with 84a5124's bbpd and
+  ptat as with the new ones, so those circuits did not add steps to it. No fix has been made
+  yet (pending ci_time).

@@ -268,6 +268,30 @@ linear loop -3 dB bandwidth and peaking                                 4.60 MHz
                                                                         0.55 dB     0.53 dB     0.43 dB
 ==========================================  ==========================  ==========  ==========  ==========
 
+The oscillator's tail has since been made flat over temperature and supply, with an amplitude
+clamp, and bbpd's slave feedback neutralised. The CI sign-off run of cb54d96 (model bench at each
+corner, model estimates) gives the figures below on that version. The oscillator's term fell
+by 3 to 7 dB with the lower tail pushing, and Leeson's check still holds.
+
+==========================================  ==========================  ==========  ==========  ==========
+Figure                                      Plan's budget               typ         slow        fast
+==========================================  ==========================  ==========  ==========  ==========
+integrated jitter of I, 10 kHz to 100 MHz   0.52 (at most 0.7)          0.565 ps    0.660 ps    0.483 ps
+delta-sigma quantisation                    0.46                        0.456 ps    0.481 ps    0.405 ps
+oscillator core and tank                    0.06                        0.034 ps    0.040 ps    0.031 ps
+pump, R and vctrl                           0.08                        0.285 ps    0.366 ps    0.225 ps
+ref_rx, clk_ref converter and PFD           0.10                        0.167 ps    0.260 ps    0.129 ps
+divider chain and clk_fb converter          0.10                        0.030 ps    0.032 ps    0.029 ps
+vco_buffer, D1 and the I buffer             0.05                        0.012 ps    0.017 ps    0.011 ps
+bang-bang dither (no limit cycles)          0.10                        0.006 ps    0.007 ps    0.005 ps
+modulator's worst fraction                                              0.1312      0.1183      0.1327
+largest fine step in use (at 10.25 GHz)                                 1.342 MHz   1.399 MHz   1.203 MHz
+L(1 MHz) at 10 GHz, ISF and pushing         at most -105 dBc/Hz         -111.1      -110.4      -110.8
+L(1 MHz) at 10 GHz, Leeson                                              -111.8      -111.2      -111.6
+whole term less Leeson's estimate           within 1.5 dB               +0.69 dB    +0.80 dB    +0.76 dB
+tail pushing                                                            4.1 MHz/mA  3.7 MHz/mA  4.8 MHz/mA
+==========================================  ==========================  ==========  ==========  ==========
+
 The row is met at every corner, and so is the stretch figure of 1.0 ps. The plan's budget table
 does not hold row by row. Four rows are over: the pump, the reference, the quantisation at slow
 and the oscillator's L(1 MHz) at fast.

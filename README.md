@@ -26,7 +26,7 @@ ahead of clk_fb, and gives pll_ctrl a phase window of about +-0.8 ns for loss of
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 28086db (`signoff run
+Every figure below is from the CI sign-off run of commit cb54d96 (`signoff run
 signoff/truquad.toml` in a clean clone with an empty HOME), at the corner named. The
 oscillator, spur, power and loop figures are from the schematic, since no layout is drawn yet.
 The model's figures are from the behavioural loop with its parameters fitted to the
@@ -35,36 +35,36 @@ in `signoff/pending` with their reasons.
 
 | Row of the specification | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_low_end (GHz) | at most 9.75 | 8.899 | 8.513 | 9.328 | osc, schematic: simulated at coarse 127, fine 80 |
-| osc_high_end (GHz) | at least 10.25 | 11.208 | 10.866 | 11.593 | osc, schematic: simulated at coarse 0, fine 0 |
-| band_overlap (%) | at least 30 | 81.6 | 79.3 | 82.6 | osc, schematic: the worst pair simulated |
-| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 4.71 | 4.82 | 5.34 | model |
-| peaking (dB) | at most 1.5 | 0 | 0 | 0 | model |
-| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.515 | 0.610 | 0.446 | model: noise budget, an estimate from schematic device noise and sensitivities |
-| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.10 | 9.10 | model: cold start in auto mode |
-| reference_spur (dBc) | at most -40 | -54.7 | -53.1 | -51.8 | spur, schematic, Kvp at the top code in use |
-| power (mW) | at most 100 at typical | 78.9 | | | power, schematic, analog top without the logic |
+| osc_low_end (GHz) | at most 9.75 | 8.847 | 8.459 | 9.270 | osc, schematic: simulated at coarse 127, fine 80 |
+| osc_high_end (GHz) | at least 10.25 | 11.109 | 10.769 | 11.460 | osc, schematic: simulated at coarse 0, fine 0 |
+| band_overlap (%) | at least 30 | 82.5 | 80.5 | 82.8 | osc, schematic: the worst pair simulated |
+| bandwidth_low, bandwidth_high (MHz) | 3 to 8 | 5.26 | 5.11 | 5.05 | model |
+| peaking (dB) | at most 1.5 | 0.22 | 0.17 | 0.17 | model: the worse of the transfer runs' and the linear loop's |
+| jitter (ps rms, I, 10 kHz to 100 MHz) | at most 1.5 (stretch 1.0) | 0.565 | 0.660 | 0.483 | model: noise budget, an estimate from schematic device noise and sensitivities |
+| lock_time_stretch (us) | at most 10 (stretch) | 9.10 | 9.92 | 9.10 | model: cold start in auto mode |
+| reference_spur (dBc) | at most -40 | -53.1 | -51.9 | -50.3 | spur, schematic, Kvp at the top code in use |
+| power (mW) | at most 100 at typical | 82.1 | | | power, schematic, analog top without the logic |
 | lock_typical, lock | locked | locked | locked | locked | loop: settling run and transistor run, each part below |
-| model_agreement (%) | at most 20 | 11.45 | 7.09 | 20.31, missed | loop: transistor run against the model with the same codes held |
+| model_agreement (%) | at most 20 | 12.71 | 7.33 | 17.90 | loop: transistor run against the model with the same codes held |
 | logic_bench (failures) | 0 | 0 | | | logic, model and Icarus |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
 | quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
-The project's own configuration holds four more rows. Each part of the lock is a row of its own
+The project's own configuration holds six more rows. Each part of the lock is a row of its own
 (settle_lock for the settling run's 64-cycle rule, cycles_count and cycles_sign for the
-transistor run's count and the sign of its correction), all met at every corner, and
-reach_margin holds the fine reach left for drift at 20 % of the reach at least (55.5, 60.0 and
-28.9 %).
+transistor run's count and the sign of its correction), all met at every corner. reach_margin
+holds the fine reach left for drift at 20 % of the reach at least (57.7, 53.6 and 38.4 %).
+sampler_offset holds bbpd's decision point within +-5 ps of the PFD's zero (-1.03, -2.99 and
++0.17 ps) and sampler_history the gap between its decision points after a 1 and after a 0 within
+0.5 ps (+0.15, +0.27 and +0.14 ps), both from the sampler bench on the schematic.
 
-model_agreement misses at fast. The model's step run now holds the transistor run's codes,
+model_agreement is met at every corner. The model's step run holds the transistor run's codes,
 runs on its reference edges with the tank's drift carried as a line, and each run is taken from
-its own level before the step, with the end slopes compared. From the sixth cycle after the
-step the transistor loop's correction falls about 5 mV below the model's. About half of it is
-ptat's vcm, which swings by +-2.4 mV under the pump's current, and the rest is the pump's net
-charge falling as the error grows. The model's filter has neither yet. A second attempt that gave the model's step run vcm's
-fitted source impedance moved the figure to 20.77 % and was not kept (pending, with both
-attempts in the design failures).
+its own level before the step, with the end slopes compared. It read 20.31 % at fast in the run
+of 28086db. With the clamped oscillator core and the neutralised sampler it reads 17.90 %, and
+no change was made to the model's filter, so the 31 MHz ring of vcm noted in the design
+failures is still not in the model.
 
 Each lock is the settling run (schematic blocks with the oscillator and dividers behavioural and
 fitted at the corner) together with the ten-cycle transistor run (schematic), which takes the
@@ -75,35 +75,36 @@ The benches print more than the rows. From the same run:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| fine step over the codes in use (MHz) | 1.16 to 1.32 | 1.21 to 1.36 | 1.03 to 1.21 | osc |
-| drift at fixed codes over -40, 27 and 125 C, and over supply +-5 % (MHz) | 6.9 and 1.6 | 4.3 and 1.4 | 16.9 and 1.7 | osc |
-| least tank swing at the codes in use at each end of the range (V peak differential) | 1.04 | 0.93 | 1.02 | osc |
-| sampler jitter from the noise budget, injected in the model (ps) | 0.155 | 0.168 | 0.147 | model |
-| Kvp at the code serving 10.25 GHz (MHz/V) | 458.9 (coarse 42, fine 34) | 458.9 (coarse 24, fine 39) | 497.1 (coarse 65, fine 41) | spur |
-| ripple at fref on vctrl, worst skew of +-10 ps, settled (mV) | 2.50 | 3.01 | 3.24 | spur |
+| fine step over the codes in use (MHz) | 1.13 to 1.42 | 1.22 to 1.45 | 0.96 to 1.28 | osc |
+| drift at fixed codes over -40, 27 and 125 C, and over supply +-5 % (MHz) | 0.8 and 6.0 | 6.1 and 2.7 | 0.4 and 12.6 | osc |
+| least tank swing at the codes in use at each end of the range (V peak differential) | 0.93 | 0.83 | 0.93 | osc |
+| tail current at the operating point (mA) | 5.28 | 4.73 | 5.51 | osc |
+| forward Vbc, worst of the pair, followers, detectors and clamp (V) | 0.141 | 0.110 | 0.150 | osc |
+| largest voltage between two terminals of an sg13_lv device (V) | 1.292 | 1.289 | 1.296 | osc |
+| small-signal loop gain | 4.93 | 3.15 | 7.15 | osc |
+| sampler jitter from the noise budget, injected in the model (ps) | 0.157 | 0.167 | 0.146 | model |
+| peaking of the transfer runs and of the linear loop (dB) | 0.22 and 0.15 | 0.17 and 0.14 | 0.17 and 0.12 | model |
+| oscillator L(1 MHz) from the noise budget (dBc/Hz) | -111.1 | -110.4 | -110.8 | model |
+| Kvp at the code serving 10.25 GHz (MHz/V) | 551.3 (coarse 37, fine 33) | 527.2 (coarse 19, fine 46) | 589.4 (coarse 59, fine 43) | spur |
+| ripple at fref on vctrl, worst skew of +-10 ps, settled (mV) | 2.51 | 3.01 | 3.24 | spur |
 | PFD reset pulse (ns) | 0.42 | 0.59 | 0.30 | spur |
 | pump mismatch at vcm -0.1 and +0.1 V (%) | +0.51, -1.09 | +0.47, -1.05 | +0.41, -1.22 | spur |
-| settle_ns, pfd_offset_ps | 97.6 ns, -0.31 ps | 93.3 ns, -3.67 ps | 100.2 ns, -3.08 ps | loop: settling run |
-| bbpd's decision point against the PFD's zero (ps) | (1) | -2.83 | +2.57 | sampler (`signoff sim ... sampler` of the window flip-flop's version, merged as b38bb56), schematic |
-| phase window's edges from clk_fb's rising edge (ns) | -0.798, +0.800 | -0.798, +0.800 | -0.800, +0.797 | window (`make window`, same version), schematic |
+| settle_ns, pfd_offset_ps | 79.8 ns, -0.38 ps | 82.4 ns, -3.79 ps | 83.9 ns, -2.73 ps | loop: settling run |
+| phase window's edges from clk_fb's rising edge (ns) | -0.798, +0.799 | -0.798, +0.800 | -0.800, +0.797 | window (`make window`), schematic: typical on 0329280 with the neutralised bbpd, slow and fast on the version before it |
 
-Kvp reads the same at typical and slow. ngspice prints the .meas times with six digits, which
-sets Kvp in steps of about 0.3 % (0.03 dB of spur), and both corners run the pair at the same
-frequency near 10.25 GHz.
-
-(1) At typical the sampler bench stops, because bbpd's decision after a 0 lies 2 to 3 ps below its decision after a 1 (hand runs of the sampler deck, schematic, pending `sampler_history`). Every reading lies within the +-5 ps budget.
-
-The power bench takes the coarse and fine codes from the corner's oscillator fit (coarse 55,
-fine 34 at typical) and fails unless the loop is at rest over its window (PFD error -1.19 ps on
-average, drifting -1.31 ps over the cycle). Power splits into 76.69 mW from vcc (30.68 mA) and
-2.23 mW from vdd (1.86 mA).
+The power bench takes the coarse and fine codes from the corner's oscillator fit (coarse 50,
+fine 33 at typical) and fails unless the loop is at rest over its window (PFD error -2.63 ps on
+average, drifting -1.19 ps over the cycle). Power splits into 79.86 mW from vcc (31.94 mA) and
+2.24 mW from vdd (1.87 mA).
 
 The noise budget by source, the bank Q and the Leeson check are in [the noise budget](doc/noise_budget.rst).
 The cold start of the always-on path (`make startup`, transistors and co-simulated logic) at
 typical, slow and fast, at slow with -40 C, and at fast with 125 C at 2.625 V and at 2.375 V,
-shows clk_ctrl running for 5 cycles before bias_en rises at 0.211 us in every run (bench
-startup of the version before the vvar change, schematic). Every CML tail keeps at least 0.42 V
-at ss, -40 C and 2.375 V (bench/blocks/headroom.sp, same version).
+showed clk_ctrl running for 5 cycles before bias_en rises at 0.211 us in every run (bench
+startup of the version before the vvar change, schematic), and every CML tail kept at least
+0.42 V at ss, -40 C and 2.375 V (bench/blocks/headroom.sp, same version). Neither has been run
+since ptat's output to the oscillator changed for the flat tail (pending). The osc bench at the
+crossings of the ranges is in [the crossing runs](doc/crossings.rst).
 
 ![Phase noise by source](doc/noise_budget_typ.png)
 
@@ -133,6 +134,8 @@ SIGNOFF PASS is signed off. Rows that are not met yet are listed, each with its 
 `make model` (the model bench at one corner), `make osc` (the oscillator bench at one corner), `make startup` (the cold start of the always-on
 path), `make sampler` (bbpd's decision point), `make window` (the phase window's edges),
 `make review` (the DR1 and DR2 model runs), `make review-r3` (the model with the sampler skewed),
+`make review-dr18` (the model with bbpd's sampler history before its repair and at the plan's bound),
+`make crossings` (the osc bench at the three crossings of the ranges),
 `make review-dr8`, `make logic-sweep` (the band search around the model) and `make synth`.
 Under `signoff run` every bench runs one ngspice at a time, because signoff already runs the
 benches side by side. The make targets print each run as it starts and its progress every
@@ -145,26 +148,31 @@ Verification cost is held to a budget like power: the whole .ci/run within 45 mi
 time on 8 cores and 240 CPU minutes, against the specification's aim of 30 minutes, with room
 left for the iq bench, the flow and the four faults still to come. signoff runs the benches side
 by side, about one a core, in the order of the specification's rows, and under it every bench
-runs one ngspice at a time. The whole .ci/run of a clean clone of 28086db, with an empty HOME, took
-29.1 minutes of wall time and 116 CPU minutes (user and system time of every process), within
-both. Its spec check took 28.0 minutes, and make all with make test about a minute.
+runs one ngspice at a time. The whole .ci/run of a clean clone of cb54d96, with an empty HOME, took
+53.6 minutes of wall time and 206 CPU minutes (user and system time of every process). The
+CPU time is within its budget, and the wall time is over it (pending `ci_time`). Its spec check
+took 52.1 minutes, and make all with make test about a minute and a half.
 
 | Bench | Wall time a corner in that run | Budget in the plan (CPU) |
 |---|---|---|
-| osc | 4.3 to 4.5 min (39 or 40 transients at 1 ps, drift runs at 0.5 ps, probes, four sessions) | 4 min |
-| model, fits and noise budget included | 5.3 to 6.8 min (fits, noise decks, two transfer runs and the cold start) | 5 min |
-| spur | 3.3 to 6.7 min (code search, Kvp pair, pump runs and two ripple runs, 10 ps steps) | 2 min |
-| power, typical only | 2.2 min (fit, free pass, one reference cycle in lock) | 3 min |
-| loop | 19.5 to 22.7 min (fits, settling run, transistor run, model step run) | 15 min |
-| logic, no corners | 5.6 min (21 model cases one at a time and the Icarus cases) | 4 min wall |
+| osc | 7.5 to 7.9 min (44 to 47 transients at 1 ps, drift runs at 0.5 ps, the clamped core's limits) | 4 min |
+| model, fits and noise budget included | 9.4 to 10.5 min (fits, noise decks, a noise run, two transfer runs and the cold start) | 5 min |
+| spur | 5.4 to 9.2 min (code search, Kvp pair, pump runs and two ripple runs, 10 ps steps) | 2 min |
+| sampler | 4.9 to 6.3 min (a free pass and seven probe runs) | none |
+| power, typical only | 4.7 min (fit, free pass, one reference cycle in lock) | 3 min |
+| loop | 28.7 to 43.7 min (fits, settling run, transistor run, model step run) | 15 min |
+| logic, no corners | 7.4 min (21 model cases one at a time and 24 Icarus cases) | 4 min wall |
 
 No more runs than cores went at once in that run, so a bench's wall time should stand close to
-its CPU time, which signoff does not report a bench at a time. The
-loop bench's corners start once the first osc, model and spur runs free their places, four to
-five minutes in, and the loop bench at fast is the last to end. The benches that stay over the plan's
-own budgets stand in `signoff/pending` with their figures.
+its CPU time, which signoff does not report a bench at a time. The loop bench's corners start
+once the osc runs free their places, 7.7 minutes in, and the loop bench at fast is the last
+to end, so the osc bench and the loop bench together set the run's wall time. The loop bench's
+two transistor runs cost 1.5 to 2 times their figures in the run of 28086db: the settling run's
+time points and iterations did not move with this step's circuits, and its cost a point rose on
+this machine, while the transistor run now also carries the clamped oscillator core. The benches
+that stay over the plan's own budgets stand in `signoff/pending` with their figures.
 
-The whole analog top on transistors costs about 12 to 15 ms of CPU for each 2 ps time step in
+The whole analog top on transistors costs about 24 ms of CPU for each 2 ps time step in
 the loop bench's transistor run (solved with KLU), so a settling loop of 480 ns would still take
 hours a corner. The loop bench uses the two runs that the specification allows, each figure
 names its run, and the whole run stays the make target `make loop-whole`, which has not been

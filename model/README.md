@@ -119,43 +119,49 @@ largest line from 50 kHz to 10 MHz.
 
 ## Results
 
-The rows below come from the model bench of commit 6a9750c, run once at each corner with
-`signoff sim signoff/truquad.toml model --corner C`. Every figure is from the model, with its
-parameters fitted to the schematic's block benches at that corner.
+The rows below come from the model bench in the CI sign-off run of commit cb54d96 (`signoff
+run` in a clean clone, every bench side by side, one ngspice at a time in each). Every figure
+is from the model, with its parameters fitted to the schematic's block benches at that corner.
 
-| Corner | Kp fit: Ip, R, Kvp | Fine step | bw_mhz | peaking_db | lock_us | jitter_ps |
+| Corner | Kp fit: Ip, R, Kvp | Fine step | bw_mhz | peaking_db (bench, linear) | lock_us | jitter_ps |
 |---|---|---|---|---|---|---|
-| typ | 0.894 mA, 2009 Ω, 444 MHz/V | 1.242 MHz | 4.71 | 0 (highest gain -0.04 dB at 0.5 MHz) | 9.10 | 0.555 |
-| slow | 0.784 mA, 2277 Ω, 448 MHz/V | 1.288 MHz | 4.82 | 0 (-0.09 dB at 0.5 MHz) | 9.10 | 0.647 |
-| fast | 1.031 mA, 1790 Ω, 481 MHz/V | 1.122 MHz | 5.34 | 0 (-0.08 dB at 0.5 MHz) | 9.10 | 0.481 |
+| typ | 0.894 mA, 2009 Ω, 519 MHz/V | 1.246 MHz | 5.26 | 0.22 (0.22, 0.15) | 9.10 | 0.565 |
+| slow | 0.783 mA, 2277 Ω, 496 MHz/V | 1.299 MHz | 5.11 | 0.17 (0.17, 0.14) | 9.92 | 0.660 |
+| fast | 1.029 mA, 1790 Ω, 551 MHz/V | 1.118 MHz | 5.05 | 0.17 (0.17, 0.12) | 9.10 | 0.483 |
 
-The gain falls from the lowest tone, with no tone above unity at any corner. Every corner locks
-at the same time. Every step of the sequence has a fixed length in clk_ctrl cycles, so runs that
-take the same path lock at the same time.
+The bench's gains rise a little at the lowest tones (+0.17 to +0.22 dB at 0.375 MHz) and fall
+through -3 dB between 5 and 5.3 MHz. The linear loop, with its bang-bang gain from the whole
+error at the sampler (0.40, 0.48 and 0.36 ps rms in the noise runs), peaks lower than the bench.
+At slow the cold start locks later, at 9.92 us, which the bench's log does not explain (its
+sequence was not traced). Typical and fast lock at the same time, since every step of the
+sequence has a fixed length in clk_ctrl cycles and both runs take the same path.
 
-Those runs took 5.9, 8.2 and 6.7 minutes wall at typical, slow and fast, and 5.6, 7.9 and 6.4
-CPU minutes (user and system time of every process), on a machine shared with other runs. The
-noise budget's decks took 177, 309 and 207 s of ngspice analysis, and the three model runs
-54 to 56 s at each corner (16 to 19 s for each transfer run, 20 to 21 s for the cold start).
+In that run the model bench took 11.1, 11.1 and 9.7 minutes wall at typical, slow and fast,
+with about eight benches running at once on 8 cores. Each transfer run took 29 to 33 s of
+analysis, the noise run 16 to 17 s and the cold start 23 to 27 s, and the noise budget's decks
+most of the rest.
 
-The review cases come from one `make review CORNER=typ` (model, typical fits, 0.25 ps of
-jitter in every case). Each case forces only the parameters named.
+The review cases DR2 and DR18 come from `make review-dr2` of b528bd0 and `make review-dr18` of
+8d915f2 (model, the corners' fits on the oscillator before its tail was made flat). In the
+DR2 case with Kvp at 350 MHz/V and a 1.6 MHz step, the bench reads 0.33 dB and the linear loop
+0.29 dB from the whole error.
 
-| Case | Forced | bw_mhz | peaking_db |
-|---|---|---|---|
-| DR1 | Kvp 350 MHz/V | 3.56 | 0 (-0.13 dB at 0.5 MHz) |
-| DR1 | Kvp 600 MHz/V | 6.67 | 0 (-0.01 dB at 0.5 MHz) |
-| DR1 | ripple pole 45 MHz (Cr 1.76 pF) | 5.32 | 0 (-0.02 dB at 0.5 MHz) |
-| DR1 | ripple pole 67 MHz (Cr 1.18 pF) | 4.92 | 0 (-0.06 dB at 0.5 MHz) |
-| DR2 | Kvp 350 MHz/V | 3.56 | 0 (the DR1 run again) |
-| DR2, DR13 | fine step 1.6 MHz | 6.07 | 0 (-0.05 dB at 0.5 MHz) |
-| DR2, DR13 | Kvp 350 MHz/V and fine step 1.6 MHz | 3.55 | 0.23 (at 0.5 MHz) |
+| Corner | History | Error at the sampler, rms | Output, rms | Largest line at the output |
+|---|---|---|---|---|
+| typ | 0 | 0.428 ps | 0.401 ps | 0.042 ps (-57.6 dBc) |
+| typ | 2.93 ps, before the repair | 0.612 ps | 0.591 ps | 0.60 ps at 0.125 MHz (-34.6 dBc) |
+| typ | 0.5 ps, the plan's bound | 0.437 ps | 0.408 ps | 0.024 ps (-62.6 dBc) |
+| slow | 0 | 0.418 ps | 0.382 ps | 0.080 ps (-52.0 dBc) |
+| slow | 3.96 ps, before the repair | 0.744 ps | 0.726 ps | 0.85 ps at 0.094 MHz (-31.4 dBc) |
+| slow | 0.5 ps | 0.426 ps | 0.390 ps | 0.067 ps (-53.6 dBc) |
+| fast | 0 | 0.372 ps | 0.340 ps | 0.037 ps (-58.7 dBc) |
+| fast | 2.20 ps, before the repair | 0.443 ps | 0.416 ps | 0.20 ps at 0.22 MHz (-44.0 dBc) |
+| fast | 0.5 ps | 0.383 ps | 0.353 ps | 0.041 ps (-57.7 dBc) |
 
-Every case meets the specification's 3 to 8 MHz and 1.5 dB. The bandwidth follows Kvp as the
-plan expects, and the ripple pole moves it by less than the scatter of the gains. With the
-1.6 MHz step, about twice the fitted one, the gains scatter by up to ±1 dB from tone to tone
-(-1.88 dB at 2.25 MHz and -0.81 dB at 3 MHz), so the 0.23 dB of the last case may be as much
-noise as peaking. A longer span or a second seed would settle it.
+Before its repair the sampler's history made a slow triangle near 0.1 to 0.2 MHz and added
+0.24 to 0.62 ps rms at the output. At the plan's bound it adds less than 0.02 ps. The lines at
+a quarter and half the reference rate stay at or below 0.001 ps in every case. A component at
+fref itself aliases to DC in the edge-sampled sequence and was not measured.
 
 The loop bench compares the model with the transistors on the response to a 40 ps reference
 step. Its figures are in the README of the project, each with the run that made it.
