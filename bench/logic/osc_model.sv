@@ -86,7 +86,7 @@ module osc_model (
     clk_fb = 1'b0;
   end
 
-  // Lead of the feedback edge over the reference edge, in ps
+  // Feedback edge ahead of the reference edge, in ps
   // The frequency error walks it every reference cycle, and while pfd_en is high the
   // proportional path pulls it back with a time constant of 50 reference cycles. That pull holds
   // a frequency error of up to 1% (100 MHz) without a slip, near the varactor's 87 MHz, so the
