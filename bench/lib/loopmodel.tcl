@@ -110,25 +110,30 @@ proc loopmodel::deviations {edges first period} {
     return $result
 }
 
+# Deviations given as {slot deviation}, checked, as a dict by slot. caller and name label the
+# messages.
+proc loopmodel::slots {caller name pairs} {
+    set series [dict create]
+    foreach pair $pairs {
+        if {[catch {llength $pair} length] || $length != 2} {
+            error "$caller: $name entry \"$pair\" is not {slot deviation}"
+        }
+        lassign $pair slot deviation
+        if {![string is integer -strict $slot]} {
+            error "$caller: $name slot \"$slot\" is not an integer"
+        }
+        measure::check_number $caller "$name deviation" $deviation
+        dict set series $slot $deviation
+    }
+    return $series
+}
+
 # Error at the sampler in each slot present in both, output less input, both given as
 # {slot deviation}
 proc loopmodel::errors {input output} {
-    set outputs [dict create]
-    foreach pair $output {
-        if {[catch {llength $pair} length] || $length != 2} {
-            error "errors: output entry \"$pair\" is not {slot deviation}"
-        }
-        lassign $pair slot deviation
-        measure::check_number errors "output deviation" $deviation
-        dict set outputs $slot $deviation
-    }
+    set outputs [slots errors output $output]
     set result {}
-    foreach pair $input {
-        if {[catch {llength $pair} length] || $length != 2} {
-            error "errors: input entry \"$pair\" is not {slot deviation}"
-        }
-        lassign $pair slot deviation
-        measure::check_number errors "input deviation" $deviation
+    dict for {slot deviation} [slots errors input $input] {
         if {[dict exists $outputs $slot]} {
             lappend result [expr {[dict get $outputs $slot] - $deviation}]
         }
@@ -301,22 +306,8 @@ proc loopmodel::solve {matrix vector} {
 # so that terms of several runs add up before the ratio is taken.
 proc loopmodel::cross {input output period frequencies} {
     measure::check_number cross period $period
-    set series [dict create input {} output {}]
-    foreach name {input output} {
-        foreach pair [set $name] {
-            if {[catch {llength $pair} length] || $length != 2} {
-                error "transfer: $name entry \"$pair\" is not {slot deviation}"
-            }
-            lassign $pair slot deviation
-            if {![string is integer -strict $slot]} {
-                error "transfer: $name slot \"$slot\" is not an integer"
-            }
-            measure::check_number transfer "$name deviation" $deviation
-            dict set series $name $slot $deviation
-        }
-    }
-    set input [dict get $series input]
-    set output [dict get $series output]
+    set input [slots transfer input $input]
+    set output [slots transfer output $output]
     set times {}
     set inputValues {}
     set outputValues {}
