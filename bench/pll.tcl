@@ -2171,9 +2171,10 @@ proc pll::model_review {review parameters} {
     foreach entry $names noise [model_batch $noiseRuns] {
         lassign $entry set name overrides
         set case [dict create jitter 0.25e-12 overrides $overrides]
-        set runs [model_tone_runs ${set}_${name}_ $parameters $case [rms_error $noise]]
+        set sigma [rms_error $noise]
+        set runs [model_tone_runs ${set}_${name}_ $parameters $case $sigma]
         lappend toneRuns {*}$runs
-        lappend counts [llength $runs] [rms_error $noise]
+        lappend counts [llength $runs] $sigma
     }
     set results [model_batch $toneRuns]
     foreach entry $names {count sigma} $counts {
