@@ -1330,10 +1330,17 @@ namespace eval pll {
     # early (bb reads 1) or late (bb reads 0), so that the probe decides after a known decision.
     variable setting 40e-12
 
-    # Skews of the first round for either history, the probes a later round adds inside each
-    # bracket, and the search's end: both decision points bracketed within resolution, in at
-    # most rounds transients.
-    variable first_skews {-6e-12 0.0 6e-12}
+    # The first round's probes sit about a guess at the source: the free pass's converter
+    # mismatch plus guess_above. In the CI sign-off run of cb54d96 the decision points lay 0.85
+    # to 1.04 ps above the mismatch at typical, 0.96 to 1.15 at slow and 0.12 to 0.31 at fast,
+    # so three probes 0.78 ps apart bracket both within 0.78 ps, and three halvings then reach
+    # 0.1 ps. A bracket left open steps out by step_out a round.
+    variable guess_above 0.64e-12
+    variable first_skews {-0.78e-12 0.0 0.78e-12}
+    variable step_out 0.78e-12
+
+    # probes a later round adds inside each bracket, and the search's end: both decision points
+    # bracketed within resolution, in at most rounds transients
     variable round_probes 1
     variable resolution 0.1e-12
     variable rounds 10
@@ -1347,6 +1354,19 @@ namespace eval pll {
         "trtol=1 reltol=1e-4 gmin=1e-12 klu" "trtol=1 reltol=1e-4 gmin=1e-9 klu"
         "trtol=1 reltol=1e-4 gmin=1e-10" "trtol=1 reltol=1e-4 gmin=1e-11"
         "trtol=1 reltol=1e-4 gmin=1e-12" "trtol=1 reltol=1e-4 gmin=1e-9"}
+}
+
+# The first round's probes, after a 1 and after a 0 at each skew about the guess
+proc pll::first_probes {mismatch} {
+    variable guess_above
+    variable first_skews
+    measure::check_number first_probes mismatch $mismatch
+    set probes {}
+    foreach offset $first_skews {
+        set skew [expr {$mismatch + $guess_above + $offset}]
+        lappend probes [list 1 $skew] [list 0 $skew]
+    }
+    return $probes
 }
 
 # Reference edges of a probe run: warm edges in line with the feedback, then a setting edge and
@@ -1485,6 +1505,7 @@ proc pll::sampler_mode {} {
     variable rounds
     variable probe_step
     variable probe_settings
+    variable step_out
     set period [expr {1.0 / $fref}]
     set warm 1
     lassign [sampler_pass sampler_free [periodic 2e-9 4] [expr {2e-9 + 2.6 * $period}] $probe_settings $probe_step] free options log
@@ -1495,10 +1516,7 @@ proc pll::sampler_mode {} {
     set mismatch [expr {$feedbackDelay - $referenceDelay}]
     puts "sampler: converter delays [format %.2f [expr {$referenceDelay * 1e12}]] ps (clk_ref) and [format %.2f [expr {$feedbackDelay * 1e12}]] ps (clk_fb), input edges from -100 to +100 mV [format %.2f [expr {[input_edge $free v(rp) v(rn)] * 1e12}]] ps (reference) and [format %.2f [expr {[input_edge $free v(fbp) v(fbn)] * 1e12}]] ps (feedback)"
 
-    set probes {}
-    foreach skew $first_skews {
-        lappend probes [list 1 $skew] [list 0 $skew]
-    }
+    set probes [first_probes $mismatch]
     set readings {}
     for {set round 1} {$round <= $rounds} {incr round} {
         set edges [probe_edges $shift $warm $probes]
@@ -1515,7 +1533,7 @@ proc pll::sampler_mode {} {
             puts "sampler: after a $history the decision lies [bracket_text $bracket] of skew at the source"
             lassign $bracket early late
             if {$early eq "" || $late eq "" || [lindex $late 1] - [lindex $early 1] > $resolution} {
-                foreach skew [next_skews $bracket $round_probes] {
+                foreach skew [next_skews $bracket $round_probes $step_out] {
                     lappend probes [list $history $skew]
                 }
             }

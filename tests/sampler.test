@@ -136,6 +136,24 @@ test next-3 {probes step out above a bracket that has no late reading} -body {
     ps [pll::next_skews {{1 6e-12 6.1e-12 1} {}} 1]
 } -result 12.00
 
+test next-4 {an open bracket steps out by the step given} -body {
+    ps [pll::next_skews {{} {0 -1.2e-12 -1.3e-12 0}} 1 0.78e-12]
+} -result -1.98
+
+test first-1 {three skews about the converter mismatch, each after a 1 and after a 0} -body {
+    lmap probe [pll::first_probes -1.93e-12] {
+        list [lindex $probe 0] [ps [lindex $probe 1]]
+    }
+} -result {{1 -2.07} {0 -2.07} {1 -1.29} {0 -1.29} {1 -0.51} {0 -0.51}}
+
+test first-2 {the guess follows the sign of the mismatch} -body {
+    ps [lmap probe [pll::first_probes 0.5e-12] {lindex $probe 1}]
+} -result {0.36 0.36 1.14 1.14 1.92 1.92}
+
+test first-3 {a garbled mismatch fails} -body {
+    pll::first_probes nan
+} -returnCodes error -match glob -result {first_probes: mismatch*}
+
 test text-1 {a bracket's text names its skews at the source} -body {
     list [pll::bracket_text [pll::history_bracket $readings 0]] [pll::bracket_text {{} {0 -6e-12 -6.2e-12 0}}]
 } -result {{between -6.00 and -3.00 ps} {below -6.00 ps}}
