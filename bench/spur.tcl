@@ -16,12 +16,13 @@ namespace eval bench {
     variable skews {-10e-12 10e-12}
 
     # The ripple run holds Ip skew fref into vctrl before its first edge, and the ripple is read
-    # in the last two windows of window cycles of a run of cycles. The cycle mean of vctrl must
-    # move less than max_drift a cycle over the windows and the cycle before them, or the run is
-    # made once more at twice the length, holding the pump's mean current of its own last cycle,
-    # and the windows must agree within max_spread_pct. At typical the -10 ps run needed 20
-    # cycles. At slow it still moved 0.14 mV a cycle after a second run of 20 and settled in 40.
+    # in the last two windows of window cycles. The cycle mean of vctrl must move less than
+    # max_drift a cycle over the windows and the cycle before them, and the windows must agree
+    # within max_spread_pct. The run checks that from cycles on and goes on a cycle at a time
+    # while it fails, up to longest. At typical the -10 ps run needed 20 cycles. At slow it
+    # still moved 0.14 mV a cycle after a second run of 20 and settled in 40.
     variable cycles 20
+    variable longest 40
     variable window 2
     variable max_drift 0.1e-3
     variable max_spread_pct 5.0
@@ -63,10 +64,11 @@ namespace eval bench {
     variable tolerance 0.3e-12
     variable growth 0.3e-12
 
-    # Operating-point options, tried in turn: gmin stepping at once, which takes a third of
-    # the iterations at typical and slow, then ngspice's own order, which alone converged at
-    # fast, then gmin at 1e-10 S. The set that served last is tried first.
-    variable op_settings {noopiter {} {noopiter gmin=1e-10}}
+    # Operating-point options, tried in turn. Gmin stepping at once with gmin at 1e-10 S found
+    # every deck's operating point at the three corners (hand runs of the CI sign-off run's
+    # folders of cb54d96), where plain noopiter failed on the ripple deck at fast and cost three
+    # failed tries there. The set that served last is tried first.
+    variable op_settings {{noopiter gmin=1e-10} noopiter {}}
 
     # ngspice runs at a time, and the pool's state
     variable jobs 1
@@ -192,36 +194,87 @@ proc bench::ps {seconds} {
 # Reference path, PFD and pump
 
 # The reference's rising edges fall at first + k / fref, and the feedback source's at lag
-# after them. A long run measures the mean of vctrl over each reference cycle from the one
-# before the windows on.
-proc bench::ripple_folder {name skew lag cycles {long 0} {current {}}} {
+# after them. A short run goes to its end. A long run stops at the end of cycle cycles and
+# of each cycle after it up to longest, and ends at the first stop where the cycle means of
+# vctrl from the one before the windows on have settled.
+proc bench::ripple_folder {name skew lag cycles {long 0}} {
     variable decks
     variable fref
     variable first
     variable tmax
-    variable window
+    variable longest
     set path [spice::folder $name]
     set period [expr {1.0 / $fref}]
-    set tstop [expr {$first + $cycles * $period}]
-    if {$current eq ""} {
-        set current [prebias $skew]
-    }
+    set current [prebias $skew]
+    set last [expr {$long ? $longest : $cycles}]
+    set tstop [expr {$first + $last * $period}]
     set text ".param period=$period tref=$first tfb=[expr {$first + $lag}] ipre=$current\n"
     append text ".tran 1p $tstop 0 $tmax\n"
     append text [edge_guide $tstop]
-    if {$long} {
-        foreach node {vctrl vcm} {
-            append text ".meas tran ${node}_start find v($node) at=0\n"
-            append text ".meas tran ${node}_last avg v($node) from=[expr {$tstop - $period}] to=$tstop\n"
+    spice::write_file [file join $path edges.spice] $text
+    spice::write_file [file join $path control.spice] [expr {$long ? [ripple_control $cycles $last] : [ripple_control]}]
+
+    set length [expr {$long ? "$cycles to $last cycles" : "$cycles cycles"}]
+    set what [format "reference path, PFD and pump at %s ps of lag, %s, %.3f uA held before the first edge" [ps $lag] $length [expr {$current * 1e6}]]
+    return [list $path [file join $decks ripple.sp] $what]
+}
+
+# The ripple deck's control. Without cycles the run goes to its end. With them it stops at the
+# end of each cycle from cycles to last, measures the cycle means from the one before the
+# windows on, and ends where they move less than max_drift a cycle, printing the stop as
+# checkpoint. The bench checks the means once more from the log.
+proc bench::ripple_control {{cycles {}} {last {}}} {
+    variable fref
+    variable first
+    variable window
+    variable max_drift
+    set waves "v(vctrl) v(clk_ref) v(clk_fb) v(up) v(dn)"
+    set text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    if {$cycles eq ""} {
+        append text "run\nrusage all\nwrdata waves.txt $waves\nquit\n.endc\n"
+        return $text
+    }
+    set period [expr {1.0 / $fref}]
+    append text "let limit = $max_drift\n"
+    for {set stop $cycles} {$stop <= $last} {incr stop} {
+
+        # run to the end of cycle stop, but past the last one to the end of the data
+        append text [expr {$stop == $cycles ? "" : "delete all\n"}]
+        if {$stop < $last} {
+            append text "stop when time > [format %.6e [expr {$first + $stop * $period}]]\n"
         }
-        for {set cycle [expr {$cycles - 2 * $window - 1}]} {$cycle < $cycles} {incr cycle} {
-            append text ".meas tran mean$cycle avg v(vctrl) from=[expr {$first + $cycle * $period}] to=[expr {$first + ($cycle + 1) * $period}]\n"
+        append text [expr {$stop == $cycles ? "run\n" : "resume\n"}]
+
+        # cycle means and their largest move
+        set from [expr {$stop - 2 * $window - 1}]
+        for {set cycle $from} {$cycle < $stop} {incr cycle} {
+            append text "let mean$cycle = -1\n"
+            append text "meas tran mean$cycle avg v(vctrl) from=[format %.6e [expr {$first + $cycle * $period}]] to=[format %.6e [expr {$first + ($cycle + 1) * $period}]]\n"
+        }
+        append text "let drift = 0\n"
+        for {set cycle [expr {$from + 1}]} {$cycle < $stop} {incr cycle} {
+            append text "let move = abs(mean$cycle - mean[expr {$cycle - 1}])\n"
+            append text "if move > drift\n  let drift = move\nend\n"
+        }
+        append text "let checkpoint = $stop\n"
+        set finish "  print checkpoint drift\n  rusage all\n  wrdata waves.txt $waves\n  quit\n"
+        if {$stop < $last} {
+            append text "if drift < limit\n$finish\nend\n"
+        } else {
+            append text [string map {"  " ""} $finish]
         }
     }
-    spice::write_file [file join $path edges.spice] $text
+    append text ".endc\n"
+    return $text
+}
 
-    set what [format "reference path, PFD and pump at %s ps of lag, %g cycles, %.3f uA held before the first edge" [ps $lag] $cycles [expr {$current * 1e6}]]
-    return [list $path [file join $decks ripple.sp] $what $current]
+# The cycle at which a long run stopped, from its log
+proc bench::checkpoint_of {log cycles last} {
+    set stop [spice::meas $log checkpoint]
+    if {![string is double -strict $stop] || $stop != round($stop) || $stop < $cycles || $stop > $last} {
+        error "spur.tcl: the run stopped at \"$stop\", not a whole cycle from $cycles to $last"
+    }
+    return [expr {int(round($stop))}]
 }
 
 # The sampler decides at every rising reference edge, and at -10 ps of skew its zero lies near
@@ -588,37 +641,22 @@ proc bench::top_kvp {searches} {
     error "spur.tcl: no fine code at coarse $coarse came within [expr {$landing / 1e6}] MHz of [expr {$top / 1e9}] GHz"
 }
 
-# The pump's mean current in the last cycle of a long run
-proc bench::run_current {run log} {
-    foreach name {vctrl_start vcm_start vctrl_last vcm_last} {
-        set $name [spice::meas $log $name]
-    }
-    return [spur::pump_mean [lindex $run 3] [expr {$vctrl_start - $vcm_start}] [expr {$vctrl_last - $vcm_last}]]
-}
-
-# A ripple run at one skew, made once more at twice the length from the pump's mean current in
-# its last cycle while the cycle mean still moves. It must have settled, and its windows must
-# agree.
+# A ripple run at one skew, which goes on past cycles until the cycle mean of vctrl has
+# settled. It must have settled, and its windows must agree.
 proc bench::settled_ripple {name skew lag} {
     variable cycles
+    variable longest
     variable max_drift
     variable max_spread_pct
-    set current [prebias $skew]
-    set length $cycles
-    foreach attempt {0 1} {
-        set folder [expr {$attempt ? "${name}_again" : $name}]
-        set run [ripple_folder $folder $skew $lag $length 1 $current]
-        add [list $run]
-        set log [finish [lindex $run 0]]
-        set result [ripple_of [lindex $run 0] $log $length]
-        dict set result log $log
-        if {[dict get $result drift] < $max_drift || $attempt} {
-            break
-        }
-        set current [run_current $run $log]
-        set length [expr {2 * $cycles}]
-        puts "spur: run $folder: the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle at its end; run again for $length cycles from its last cycle's [format %.3f [expr {$current * 1e6}]] uA"
+    set run [ripple_folder $name $skew $lag $cycles 1]
+    add [list $run]
+    set log [finish [lindex $run 0]]
+    set length [checkpoint_of $log $cycles $longest]
+    if {$length > $cycles} {
+        puts "spur: run $name went on to $length cycles for the cycle mean of vctrl to settle"
     }
+    set result [ripple_of [lindex $run 0] $log $length]
+    dict set result log $log
     if {[dict get $result drift] >= $max_drift} {
         error "spur.tcl: at [ps $skew] ps of skew the cycle mean of vctrl still moves [format %.3f [expr {[dict get $result drift] * 1e3}]] mV a cycle after $length cycles"
     }

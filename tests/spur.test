@@ -323,33 +323,6 @@ test spread-4 {a window without ripple fails} -body {
     spread_pct 2.5e-3 0
 } -returnCodes error -result {spread_pct: second window must be positive, got 0}
 
-# pump_mean
-
-test pump-mean-1 {2.8 uA gave 5.6 mV across R, so 4.8 mV is 2.4 uA} -body {
-    close_to [pump_mean 2.8e-6 5.6e-3 4.8e-3] 2.4e-6 1e-15
-} -result 1
-
-test pump-mean-2 {twice the drop is twice the current} -body {
-    close_to [pump_mean 2.8e-6 5.6e-3 9.6e-3] 4.8e-6 1e-15
-} -result 1
-
-test pump-mean-3 {the pump's mean can have the other sign from the current held} -body {
-    close_to [pump_mean -2.8e-6 -5.6e-3 0.4e-3] 0.2e-6 1e-15
-} -result 1
-
-test pump-mean-4 {no drop at the start fails} -body {
-    pump_mean 2.8e-6 0 4.8e-3
-} -returnCodes error -match glob -result {pump_mean: *gave 0 V across R}
-
-test pump-mean-5 {a drop against the current held fails} -body {
-    pump_mean 2.8e-6 -5.6e-3 4.8e-3
-} -returnCodes error -match glob -result {pump_mean: *across R}
-
-test pump-mean-6 {a garbled drop fails} -body {
-    pump_mean 2.8e-6 5.6e-3 {}
-} -returnCodes error -match glob -result {pump_mean: last is not a number*}
-
-# The bench's own acceptance of a skew reached at the PFD
 source [file join $here .. bench spur.tcl]
 
 test skew-missed-1 {a skew within half a picosecond short of its target is kept} -body {
@@ -435,6 +408,31 @@ test ripple-7 {a run too short for its windows fails} -body {
 } -returnCodes error -match glob -result {*holds no two windows*}
 
 # The oscillator runs' counted frequency, with the step's slowing undone
+
+test checkpoint-1 {the cycle at which a run stopped} -body {
+    list [bench::checkpoint_of "checkpoint = 2.000000000000e+01\ndrift = 9.1e-05\n" 20 40] \
+        [bench::checkpoint_of "checkpoint = 3.300000000000e+01\n" 20 40]
+} -result {20 33}
+
+test checkpoint-2 {a stop before the first check or after the last fails} -body {
+    list [catch {bench::checkpoint_of "checkpoint = 19\n" 20 40}] [catch {bench::checkpoint_of "checkpoint = 41\n" 20 40}]
+} -result {1 1}
+
+test checkpoint-3 {a part cycle, a garbled or a missing stop fails} -body {
+    list [catch {bench::checkpoint_of "checkpoint = 20.5\n" 20 40} message] $message \
+        [catch {bench::checkpoint_of "checkpoint = failed\n" 20 40}] [catch {bench::checkpoint_of "drift = 1e-5\n" 20 40}]
+} -result {1 {spur.tcl: the run stopped at "20.5", not a whole cycle from 20 to 40} 1 1}
+
+test control-1 {a long run stops at each cycle from the first check and ends at the last} -body {
+    set text [bench::ripple_control 20 22]
+    list [regexp -all {stop when time > } $text] [regexp -all {\nresume\n} $text] [regexp -all {\n *quit\n} $text] \
+        [regexp -all {meas tran mean} $text] [regexp {meas tran mean15 avg v\(vctrl\) from=5\.000000e-08 to=5\.320000e-08} $text]
+} -result {2 2 3 15 1}
+
+test control-2 {a short run goes to its end} -body {
+    set text [bench::ripple_control]
+    list [regexp -all {stop when} $text] [regexp -all {\nrun\n} $text] [regexp -all {wrdata waves.txt} $text]
+} -result {0 1 1}
 
 test counted-1 {a count at 2 ps steps is corrected} -body {
     format %.5f [expr {[bench::counted_frequency "fosc = 1.0e10\nAccepted timepoints = 870\n" 4] / 1e9}]

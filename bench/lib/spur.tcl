@@ -6,7 +6,7 @@ package provide spur 1.0
 
 namespace eval spur {
     namespace export fundamental sideband_dbc worst reset_pulses mismatch_pct trap_frequency \
-        coarse_for fine_for mean_drift spread_pct pump_mean
+        coarse_for fine_for mean_drift spread_pct
 }
 
 proc spur::positive {caller name value} {
@@ -246,16 +246,4 @@ proc spur::spread_pct {first second} {
     positive spread_pct "first window" $first
     positive spread_pct "second window" $second
     return [expr {100.0 * abs($first - $second) / min($first, $second)}]
-}
-
-# The pump's mean current in the last cycle of a run that held current into vctrl through R to
-# vcm before its first edge. R drops start at that current and last at the pump's mean.
-proc spur::pump_mean {current start last} {
-    foreach name {current start last} {
-        measure::check_number pump_mean $name [set $name]
-    }
-    if {$current == 0 || $start == 0 || $current * $start < 0} {
-        error "pump_mean: [format %.4g $current] A held gave [format %.4g $start] V across R"
-    }
-    return [expr {$current * $last / $start}]
 }

@@ -74,15 +74,9 @@ cw_dn dn 0 5f
 cw_vctrl vctrl 0 5f
 
 .options method=trap
-.save v(vctrl) v(vcm) v(clk_ref) v(clk_fb) v(up) v(dn)
+.save v(vctrl) v(clk_ref) v(clk_fb) v(up) v(dn)
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-run
-rusage all
-wrdata waves.txt v(vctrl) v(clk_ref) v(clk_fb) v(up) v(dn)
-quit
-.endc
+* The bench writes the control with the run: a ripple run stops at the end of each cycle from
+* its first check on and ends once the cycle mean of vctrl has settled.
+.include control.spice
 .end
