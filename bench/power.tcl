@@ -25,10 +25,10 @@ namespace eval power {
     variable fine_high 44
     variable fine_margin 8
 
-    # where the free part starts to look for clk_fb's first edge
+    # where the free pass starts to look for clk_fb's first edge
     variable search 0.3e-9
 
-    # The first compared edge is clk_fb's edge a period after the free part's, because over the
+    # The first compared edge is clk_fb's edge a period after the free pass's, because over the
     # cycle after the first edge the dividers' delay still grows by about 2 ps at typical and 4 ps
     # at slow. pfd_en rises a quarter period ahead of it. The window opens this far ahead of
     # it, so that it holds the PFD's pulses of that edge and not those of the next, and the
@@ -44,9 +44,9 @@ namespace eval power {
     variable mean_limit 15.0
     variable drift_limit 2.0
 
-    # Option sets of the transistor pass, in the order tried where it finds no operating point.
-    # They are the loop bench's, with the 1 Gohm shunts moved up to second: at fast only they
-    # served the free pass, after four failed tries that took six minutes.
+    # Option sets of the transistor passes, in the order tried where a pass finds no operating
+    # point. They are the loop bench's, with the 1 Gohm shunts moved up to second: at fast only
+    # they served the free pass, after four failed tries that took six minutes.
     variable op_settings {gmin=1e-10 rshunt=1e9 gmin=1e-11 gmin=1e-12 gmin=1e-9}
 }
 
@@ -139,10 +139,9 @@ proc power::fit {} {
     error "power.tcl: no coarse band holds [format %.4f [expr {$target / 1e9}]] GHz with the fine code inside $fine_margin to [expr {$cells - $fine_margin}]"
 }
 
-# The pass of the analog top
+# Passes of the analog top
 
-# The run folder's files: parameters and stop, bank codes, and the pass's three control parts
-proc power::pass_files {path coarse fine parameters tstop} {
+proc power::pass_files {path coarse fine parameters tstop measure} {
     variable here
     variable tmax
     variable fref
@@ -153,9 +152,7 @@ proc power::pass_files {path coarse fine parameters tstop} {
     lappend lines ".tran 1p [format %.6e $tstop] 0 $tmax"
     write_file [file join $path run.spice] "[join $lines \n]\n"
     write_file [file join $path codes.spice] [code_sources $coarse $fine]
-    foreach part {free lock window} {
-        file copy -force [file join $here power $part.spice] [file join $path $part.spice]
-    }
+    file copy -force [file join $here power $measure] [file join $path measure.spice]
 }
 
 # The stop time lies off the 2 ps grid: a run of the loop bench that stopped on it took a last
@@ -164,47 +161,35 @@ proc power::off_grid {time} {
     return [expr {round($time * 1e12) * 1e-12 + 0.9013e-12}]
 }
 
-# One run of the analog top. Its free part finds clk_fb's edge and then the reference's one
-# edge, with pfd_en low. From there the deck places the reference's next edge and pfd_en's rise
-# as plan does and goes on in lock to the end of the window, so the locked part does not go
-# over the free part's first 3.4 ns again. Note that the reference's measuring edge then comes
-# 2.8 ns ahead of the first compared edge.
-proc power::pass {coarse fine} {
+# Free pass: clk_fb's edge, then the reference's one edge, with pfd_en low throughout. The
+# deck stops once it has both.
+proc power::free_pass {coarse fine} {
     variable op_settings
     variable here
     variable search
     variable fref
-    variable enable
-    variable ahead
-    variable after
-    set period [expr {1.0 / $fref}]
     set finish [off_grid [expr {$search + 3.2 / $fref}]]
+    set path [folder free]
     set held [expr {2 * $finish}]
-    set path [folder pass]
-    pass_files $path $coarse $fine [dict create tsearch $search tsource $held tenable $held \
-        tfinish $finish tlead $enable tahead $ahead tafter $after] \
-        [off_grid [expr {$finish + 2 * $period + $after}]]
-    puts [format "power: pass of the analog top at coarse %d fine %d, free to clk_fb's second rising edge after %.2f ns, then locked" \
+    pass_files $path $coarse $fine \
+        [dict create tsearch $search tsource $held tenable $held tfinish $finish] \
+        $finish free.spice
+    puts [format "power: free pass of the analog top at coarse %d fine %d, to clk_fb's second rising edge after %.2f ns" \
         $coarse $fine [expr {$search * 1e9}]]
     set log [ngspice_finish_options [ngspice_start_options $path [file join $here power top.sp] $op_settings]]
-    set facts {}
+    set facts [dict create options [options_used $path]]
     foreach name {fb_low fb_first fb_rise ref_source ref_rise} {
         dict set facts $name [meas $log $name]
     }
-    puts [format "power: free part: clk_fb low from %.4f ns, rising at %.4f and %.4f ns; clk_ref rising at %.4f ns" \
+    puts [format "power: free pass: clk_fb low from %.4f ns, rising at %.4f and %.4f ns; clk_ref rising at %.4f ns; %s" \
         [expr {[dict get $facts fb_low] * 1e9}] [expr {[dict get $facts fb_first] * 1e9}] [expr {[dict get $facts fb_rise] * 1e9}] \
-        [expr {[dict get $facts ref_rise] * 1e9}]]
-    set plan [plan $facts]
-    placed $log $plan
-    puts [format "power: locked part to %.3f ns, pfd_en at %.3f ns, window %.3f to %.3f ns; %s" \
-        [expr {[meas $log tstop] * 1e9}] [expr {[dict get $plan tenable] * 1e9}] \
-        [expr {[dict get $plan tstart] * 1e9}] [expr {([dict get $plan tstart] + $period) * 1e9}] [cpu_note $log]]
-    return [list $log $plan]
+        [expr {[dict get $facts ref_rise] * 1e9}] [cpu_note $log]]
+    return $facts
 }
 
-# Times of the locked part from the free part. The reference is placed so that its first edge
-# meets clk_fb's edge a period after the free part's at the PFD, through the reference path's
-# delay measured on the free part's own edge. The pass's control places them the same way.
+# Times of the locked pass from the free pass. The reference is placed so that its first edge
+# meets clk_fb's edge a period after the free pass's at the PFD, through the reference path's
+# delay measured on the free pass's own edge.
 proc power::plan {facts} {
     variable fref
     variable enable
@@ -212,7 +197,7 @@ proc power::plan {facts} {
     variable after
     foreach name {fb_low fb_rise ref_source ref_rise} {
         if {![dict exists $facts $name]} {
-            error "plan: the free part gave no $name"
+            error "plan: the free pass gave no $name"
         }
         measure::check_number plan $name [dict get $facts $name]
     }
@@ -231,15 +216,22 @@ proc power::plan {facts} {
         tstop [off_grid [expr {$compare + $period + $after}]]]
 }
 
-# The deck's own placement of the reference, pfd_en and the window must be plan's.
-proc power::placed {log plan} {
-    foreach name {tsource tenable tstart} {
-        set value [meas $log $name]
-        if {abs($value - [dict get $plan $name]) > 1e-15} {
-            error "power.tcl: the pass placed $name at [format %.6e $value] s, not at plan's [format %.6e [dict get $plan $name]] s"
-        }
-    }
-    return 1
+# The locked pass starts as the free pass does, so it tries first the option set that served
+# the free pass. Nodesets from the free pass's solution are not given: at typical they sent the
+# operating point through gmin stepping to another state of ptat, with the tank 99 MHz high.
+proc power::locked_pass {coarse fine plan options} {
+    variable op_settings
+    variable here
+    variable fref
+    set path [folder locked]
+    pass_files $path $coarse $fine [dict filter $plan key tsource tenable tstart] [dict get $plan tstop] window.spice
+    puts [format "power: locked pass of the analog top to %.3f ns, pfd_en at %.3f ns, window %.3f to %.3f ns" \
+        [expr {[dict get $plan tstop] * 1e9}] [expr {[dict get $plan tenable] * 1e9}] \
+        [expr {[dict get $plan tstart] * 1e9}] [expr {([dict get $plan tstart] + 1.0 / $fref) * 1e9}]]
+    set settings [concat [list $options] [lsearch -all -inline -not -exact $op_settings $options]]
+    set log [ngspice_finish_options [ngspice_start_options $path [file join $here power top.sp] $settings]]
+    puts "power: locked pass: [cpu_note $log]"
+    return $log
 }
 
 # Results
@@ -262,7 +254,7 @@ proc power::window_average {log name from to} {
     return $value
 }
 
-# Every figure of the locked part, each checked for failure, and the measures they come from
+# Every figure of the locked pass, each checked for failure, and the measures they come from
 proc power::results {log plan} {
     variable fref
     set from [dict get $plan tstart]
@@ -306,8 +298,9 @@ proc power::main {} {
 
     lassign [fit] coarse fine preset
     puts [format "power: fit: coarse %d, fine preset %.3f, held at %d" $coarse $preset $fine]
-    lassign [pass $coarse $fine] log plan
-    set results [results $log $plan]
+    set facts [free_pass $coarse $fine]
+    set plan [plan $facts]
+    set results [results [locked_pass $coarse $fine $plan [dict get $facts options]] $plan]
 
     # The figures are printed ahead of the rest check, so that a run that fails it still
     # shows them in its log.

@@ -152,7 +152,7 @@ test plan-4 {a reference edge ahead of its source, or more than half a period af
 test plan-6 {a missing or garbled fact fails} -body {
     list [catch {power::plan {fb_low 0.3e-9 fb_rise 0.9e-9 ref_rise 1.2e-9}} missing] $missing \
         [catch {power::plan {fb_low 0.3e-9 fb_rise nan ref_source 1.0e-9 ref_rise 1.2e-9}}]
-} -result {1 {plan: the free part gave no ref_source} 1}
+} -result {1 {plan: the free pass gave no ref_source} 1}
 
 # Rest check
 
@@ -273,67 +273,6 @@ test free-7 {clk_fb that rises once and stays high or low fails} -body {
     list [catch {free_run once_low "0 0 0.49n 0 0.51n 1.2 2.09n 1.2 2.11n 0"}] \
         [catch {free_run once_high "0 0 0.49n 0 0.51n 1.2"}]
 } -result {1 1}
-
-# The whole pass on known signals
-
-# A run folder holding the stand-in of the analog top, the three parts of the pass and clk_fb
-proc pass_run {name clk_fb} {
-    global scratch cases
-    set path [file join $scratch $name]
-    file delete -force $path
-    file mkdir $path
-    file copy [file join $cases power_pass.sp] [file join $path deck.sp]
-    foreach part {free lock window} {
-        file copy [file join $power::here power $part.spice] [file join $path $part.spice]
-    }
-    spice::write_file [file join $path clk_fb.spice] "vfb clk_fb 0 pwl($clk_fb)\n"
-    return [spice::ngspice $path [file join $path deck.sp]]
-}
-
-# clk_fb from free-1, its base edge at 5.8 ns, then the compared edges a period and two after
-# it, shifted by early and late
-proc compared_fb {early late} {
-    set text "0 1.2 0.99n 1.2 1.01n 0 2.59n 0 2.61n 1.2 4.19n 1.2 4.21n 0 5.79n 0 5.81n 1.2 7.39n 1.2 7.41n 0"
-    foreach {edge shift} [list 9.0e-9 $early 12.2e-9 $late] {
-        append text [format " %.6e 0 %.6e 1.2 %.6e 1.2 %.6e 0" [expr {$edge + $shift - 10e-12}] \
-            [expr {$edge + $shift + 10e-12}] [expr {$edge + 1.59e-9}] [expr {$edge + 1.61e-9}]]
-    }
-    return $text
-}
-
-test pass-1 {the reference placed to meet clk_fb's edge a period after the base, and the window's figures} -body {
-    set log [pass_run late [compared_fb 5e-12 8e-12]]
-    set plan [power::plan [dict create fb_low [spice::meas $log fb_low] fb_rise [spice::meas $log fb_rise] \
-        ref_source [spice::meas $log ref_source] ref_rise [spice::meas $log ref_rise]]]
-    set results [power::results $log $plan]
-    concat [power::placed $log $plan] [close_to [dict get $plan tsource] 8.75e-9 0.2e-12] \
-        [close_to [dict get $plan tenable] 8.2e-9 0.2e-12] [close_to [dict get $plan tstart] 8.9e-9 0.2e-12] \
-        [lmap {name expected tolerance} {
-            icc_ma 25 1e-6 idd_ma 2 1e-6 vcc_mw 62.5 1e-6 vdd_mw 2.4 1e-6 total_mw 64.9 1e-6
-            pfd_error_start_ps 5 0.2 pfd_error_end_ps 8 0.2 pfd_mean_ps 6.5 0.2 pfd_drift_ps 3 0.2
-            fosc_ghz 10 1e-4 vctrl 0.61 1e-6 i_swing 0.4 1e-3 q_swing 0.3 1e-3
-        } {
-            close_to [dict get $results $name] $expected $tolerance
-        }]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
-
-test pass-2 {clk_fb ahead of the placed reference gives negative errors} -body {
-    set log [pass_run early [compared_fb -8e-12 -5e-12]]
-    lmap name {pfd_error_start_ps pfd_error_end_ps pfd_drift_ps} expected {-8 -5 3} {
-        close_to [spice::meas $log $name] $expected 0.2
-    }
-} -result {1 1 1}
-
-test pass-3 {a second compared edge missing from the run fails} -body {
-    pass_run missing "0 1.2 0.99n 1.2 1.01n 0 2.59n 0 2.61n 1.2 4.19n 1.2 4.21n 0 5.79n 0 5.81n 1.2 7.39n 1.2 7.41n 0 8.99n 0 9.01n 1.2"
-} -returnCodes error -match glob -result {*ngspice failed*}
-
-test placed-1 {a deck's placement away from plan's fails} -body {
-    set plan {tsource 8.75e-9 tenable 8.2e-9 tstart 8.9e-9}
-    list [power::placed "tsource = 8.75e-09\ntenable = 8.2e-09\ntstart = 8.9e-09\n" $plan] \
-        [catch {power::placed "tsource = 8.76e-09\ntenable = 8.2e-09\ntstart = 8.9e-09\n" $plan} message] $message \
-        [catch {power::placed "tsource = 8.75e-09\ntstart = 8.9e-09\n" $plan}]
-} -result {1 1 {power.tcl: the pass placed tsource at 8.760000e-09 s, not at plan's 8.750000e-09 s} 1}
 
 file delete -force $scratch
 cleanupTests

@@ -1,7 +1,7 @@
-* Free part of the pass: clk_fb's second rising edge after the search time, then the reference
-* path's delay on one edge given after it. The first edge can end a short count as the dividers
+* Free pass: clk_fb's second rising edge after the search time, then the reference path's
+* delay on one edge given after it. The first edge can end a short count as the dividers
 * start, so the base is the edge after it. The reference is held until then, because an edge of it
-* near the start can flip the dividers' first state.
+* near the start can flip the dividers' first state, and the locked pass gives none that early.
 .csparam vdd_level={vdd}
 .csparam vcc_level={vcc}
 .csparam period={tref}
@@ -93,4 +93,7 @@ let fb_rise = edge_fb
 let ref_source = edge_source
 let ref_rise = edge_ref
 print fb_low fb_first fb_rise ref_source ref_rise
+rusage all
+wrdata waves.txt v(tank) v(clk_ref) v(clk_fb) v(xpll.vctrl) i(vcc) i(vdd)
+quit
 .endc

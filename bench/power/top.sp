@@ -13,10 +13,10 @@ vcc supply_cc 0 {vcc}
 vdd supply_dd 0 {vdd}
 
 * The logic's outputs are held, and the logic's own power is not in this deck. The bank codes
-* come from codes.spice, and pfd_en rises at tenable, which the pass moves.
+* come from codes.spice, and pfd_en rises at tenable.
 vbias bias_en 0 {vdd}
 vvco vco_en 0 {vdd}
-vpfd pfd_en 0 pulse(0 {vdd} {tenable} 30p 30p 1 2)
+vpfd pfd_en 0 pwl(0 0 {tenable} 0 {tenable+30p} {vdd})
 
 * reference, 50 ohm per side, 30 ps edges, the first rising edge centred on tsource
 vrefp refp_source 0 pulse({vcc-0.5} {vcc-0.3} {tsource-15p} 30p 30p {tref/2-30p} {tref})
@@ -57,8 +57,6 @@ btank tank 0 v=v(xpll.tp)-v(xpll.tn)
 .include options.spice
 .save v(tank) v(clk_ref) v(clk_fb) v(pfd_en) v(xpll.vctrl) i(vcc) i(vdd) v(ip) v(qp)
 
-* the pass: free part, then the locked part in the same run, then its window
-.include free.spice
-.include lock.spice
-.include window.spice
+* what the pass measures
+.include measure.spice
 .end

@@ -1,5 +1,5 @@
 * power window measures on known signals
-.param vdd=1.2 vcc=2.5 tref=3.2e-9
+.param vdd=1.2 vcc=2.5 tref=3.2e-9 tenable=0.3e-9 tstart=0.9e-9
 .include shifts.spice
 
 * 30 mA from vcc inside the window from 0.9 to 4.1 ns, 10 mA before and 50 mA after it
@@ -29,13 +29,5 @@ rv vctrl ref 1k
 xpll 0 stub
 
 .tran 1p 4.3509n 0 2p
-
-* the times the pass's control would set
-.control
-let tenable = 0.3n
-let tstart = 0.9n
-let tend = tstart + 3.2n
-run
-.endc
 .include measure.spice
 .end
