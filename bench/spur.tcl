@@ -327,11 +327,6 @@ proc bench::first_skew {path} {
 # from 8.6 to 10.9 ps over 0.8 ps of lag). Each skew is therefore found over short runs, by
 # secant steps until it is bracketed and by bisection after, and the lag whose first edge came
 # closest is kept. The runs in beside start after the first short runs.
-#
-# The first skew's first run goes alone, and the others start from its lag less its skew, since
-# the lag's offset from the skew came out within 0.13 ps for either sign at each corner in the
-# CI sign-off run of cb54d96 (7.0, 15.5 and 10.3 ps at fast, typical and slow), while the
-# guess missed by 2.6 to 6.1 ps.
 proc bench::lags {skews beside} {
     variable guess
     variable tries
@@ -342,11 +337,11 @@ proc bench::lags {skews beside} {
     set lags [lmap aim $aims {expr {$guess + $aim}}]
     set found [lrepeat $count {}]
     set history [lrepeat $count {}]
-    for {set round 0} {$round <= $tries} {incr round} {
+    for {set round 0} {$round < $tries} {incr round} {
         set runs {}
-        foreach lag $lags index [lsearch -all $skews *] done $found tried $history {
-            if {$done eq "" && [llength $tried] < $tries && ($index == 0 || $round > 0)} {
-                lappend runs [list $index [ripple_folder zero_${index}_[llength $tried] [lindex $skews $index] $lag 0.2]]
+        foreach lag $lags index [lsearch -all $skews *] done $found {
+            if {$done eq ""} {
+                lappend runs [list $index [ripple_folder zero_${index}_$round [lindex $skews $index] $lag 0.2]]
             }
         }
         if {[llength $runs] == 0} {
@@ -363,11 +358,6 @@ proc bench::lags {skews beside} {
             set measured [first_skew [lindex $folder 0]]
             puts "spur: run [file tail [lindex $folder 0]] reaches the PFD at [ps $measured] ps in its first cycle, aiming at [ps $aim] ps"
             lset history $index end+1 [list $lag $measured]
-            if {$round == 0} {
-                foreach other [lrange [lsearch -all $skews *] 1 end] {
-                    lset lags $other [expr {[lindex $aims $other] + $lag - $measured}]
-                }
-            }
             if {abs($measured - $aim) <= $tolerance} {
                 lset found $index $lag
                 continue

@@ -409,45 +409,6 @@ test ripple-7 {a run too short for its windows fails} -body {
 
 # The oscillator runs' counted frequency, with the step's slowing undone
 
-# Short runs stood in by a skew at the PFD that lags the source by offset, which can differ
-# with the skew's sign
-proc fake_lags {skews positive negative} {
-    set ::started {}
-    set ::runs {}
-    set ::positive $positive
-    set ::negative $negative
-    foreach name {ripple_folder add first_skew} {
-        rename bench::$name real_$name
-    }
-    proc bench::ripple_folder {name skew lag cycles} {
-        dict set ::runs $name [expr {$lag - ($skew > 0 ? $::positive : $::negative)}]
-        return [list $name]
-    }
-    proc bench::add {runs} {
-        lappend ::started {*}[lmap run $runs {lindex $run 0}]
-    }
-    proc bench::first_skew {name} {
-        return [dict get $::runs $name]
-    }
-    set failed [catch {bench::lags $skews {}} result]
-    foreach name {ripple_folder add first_skew} {
-        rename bench::$name {}
-        rename real_$name bench::$name
-    }
-    if {$failed} {
-        error $result
-    }
-    return [list [lmap value $result {format %.2f [expr {$value * 1e12}]}] $::started]
-}
-
-test lags-1 {the second skew starts from the first skew's offset and lands at once} -body {
-    fake_lags {-10e-12 10e-12} 7e-12 7e-12
-} -result {{-3.30 16.70} {zero_0_0 zero_0_1 zero_1_0}}
-
-test lags-2 {an offset that differs with the sign by more than the tolerance takes another run} -body {
-    fake_lags {-10e-12 10e-12} 7.8e-12 7e-12
-} -result {{-3.30 17.50} {zero_0_0 zero_0_1 zero_1_0 zero_1_1}}
-
 test checkpoint-1 {the cycle at which a run stopped} -body {
     list [bench::checkpoint_of "checkpoint = 2.000000000000e+01\ndrift = 9.1e-05\n" 20 40] \
         [bench::checkpoint_of "checkpoint = 3.300000000000e+01\n" 20 40]
