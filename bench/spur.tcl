@@ -19,8 +19,10 @@ namespace eval bench {
     # in the last two windows of window cycles. The cycle mean of vctrl must move less than
     # max_drift a cycle over the windows and the cycle before them, and the windows must agree
     # within max_spread_pct. The run checks that from cycles on and goes on a cycle at a time
-    # while it fails, up to longest. At typical the -10 ps run needed 20 cycles. At slow it
-    # still moved 0.14 mV a cycle after a second run of 20 and settled in 40.
+    # while it fails, up to longest. Both runs settle within 20 cycles at typical, and the
+    # -10 ps run went on to 24 at slow and at fast. The 31 MHz ring of vcm sets that length.
+    # A start at the pump's settled mean current rang as long, and a start at the ripple's
+    # level just before a kick rang larger and the other way (hand runs at fast).
     variable cycles 20
     variable longest 40
     variable window 2
