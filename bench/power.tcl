@@ -46,11 +46,11 @@ namespace eval power {
 
     # Option sets of the transistor passes, in the order tried where a pass finds no operating
     # point. They are the loop bench's, with the 1 Gohm shunts moved up to second: at fast only
-    # they served the free pass, after four failed tries that took six minutes. KLU comes first,
-    # because the default sparse solver took 36 % more time on the free pass at typical (hand
-    # runs of the same folder, 1701 steps either way); the same sets without it follow.
-    variable op_settings {{gmin=1e-10 klu} {rshunt=1e9 klu} {gmin=1e-11 klu} {gmin=1e-12 klu}
-        {gmin=1e-9 klu} gmin=1e-10 rshunt=1e9 gmin=1e-11 gmin=1e-12 gmin=1e-9}
+    # they served the free pass, after four failed tries that took six minutes. Each set is
+    # tried with KLU before the default sparse solver, which took 36 % more time on the free
+    # pass at typical (hand runs of the same folder, 1701 steps either way).
+    variable op_settings {{gmin=1e-10 klu} gmin=1e-10 {rshunt=1e9 klu} rshunt=1e9 {gmin=1e-11 klu}
+        gmin=1e-11 {gmin=1e-12 klu} gmin=1e-12 {gmin=1e-9 klu} gmin=1e-9}
 }
 
 # Codes
