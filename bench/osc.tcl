@@ -25,32 +25,28 @@ namespace eval oscbench {
     # lag adds a constant to 1/f^2, which the fit's first term takes up.
     variable tmax 1e-12
 
-    # The lag also grows with the swing. At fast, coarse 81, 1 ps read 2.7 MHz low at 27 C and
-    # 4.3 MHz low at 125 C against 0.5 ps, which added 1.6 MHz to a temperature span of 16.9
-    # MHz, so the drift runs keep 0.5 ps. The fit and its checks take the runs at tmax alone.
-    variable drift_step 0.5e-12
-
     # Operating points go straight to gmin stepping. Under the project's itl1 of 1000 each point
     # used all 1000 Newton iterations and failed before gmin stepping found it in about 190, so
     # this saves 2.1 s a run. An option set before a reset is lost, so it follows every reset.
     variable op_options "itl1 = 100 noopiter"
 
     # The .ic offset drives a DC current through the coil halves, and its energy starts the
-    # tank. A probe run at each condition finds the offset that starts it at its settled
-    # swing. The bases start 0.7 of that offset the other way. Otherwise the coupling
-    # capacitors keep the kick's charge, and the base offset leaks away through the bias
-    # resistors over about 2 ns, pulling the frequency as it goes. Cycles are counted from
-    # settle on.
+    # tank. A probe run at the corner finds the offset that starts it at its settled swing. The
+    # bases start 0.7 of that offset the other way. Otherwise the coupling capacitors keep the
+    # kick's charge, and the base offset leaks away through the bias resistors over about 2 ns,
+    # pulling the frequency as it goes. Cycles are counted from settle on.
     variable probe_code {48 40}
     variable probe_kick 0.040
     variable probe_stop 0.5e-9
     variable settle 0.35e-9
     variable cycles 3
 
-    # At fast and 125 C the swing grows by a quarter after the first cycle, which no kick
-    # reaches, and the frequency moves 3 MHz after 0.35 ns. The drift runs, whose spans set the
-    # reach margin, settle for 1 ns, within 0.2 MHz of runs of 3 ns.
-    variable drift_settle 1.0e-9
+    # The drift runs take the corner's kick and step and settle for 0.8 ns, since the bias
+    # network still pulls the frequency by about 0.1 MHz in 0.1 ns after the swing has settled.
+    # Hand runs of the drift decks of the CI sign-off run of cb54d96 at fast and slow, so set,
+    # moved its spans (matched kick at each condition, 0.5 ps, 1 ns) by 0.18 MHz at most. The
+    # spans are differences at one step, and the reach margin keeps 7 MHz over its limit.
+    variable drift_settle 0.8e-9
     variable spare_cycles 1.15
 
     # nominal bank, relative to the tank at code 0, for the kick and run length only
@@ -117,10 +113,11 @@ proc oscbench::run {label coarse fine condition kick stop {start {}} {step {}}} 
         kick $kick settle $start stop $stop step $step corner [expr {$condition eq [condition $temp $vdd $vcc]}]]
 }
 
-# A run at the corner's own condition and at the fit's step
+# A run at the corner's own condition, the fit's step and the short settle, so not a drift run
 proc oscbench::fit_run {run} {
     variable tmax
-    return [expr {[dict get $run corner] && [dict get $run step] == $tmax}]
+    variable settle
+    return [expr {[dict get $run corner] && [dict get $run step] == $tmax && [dict get $run settle] == $settle}]
 }
 
 # A condition as {temp vdd vcc}, written alike however it was computed (0.95 * 1.2 is not 1.14)
@@ -405,28 +402,75 @@ proc oscbench::batches {runs} {
     return $result
 }
 
-# Waits for a session and prints each run as ngspice starts it
-proc oscbench::follow {name job count} {
+# Waits for a session and prints each run as ngspice starts it. A run's waves are complete once
+# the next run has started, so each is measured then, while ngspice goes on. A measurement that
+# fails is reported once the session has ended, so that no ngspice is left running. Returns the
+# log and label -> result.
+proc oscbench::follow {name job runs measure} {
     lassign $job channel path
-    fconfigure $channel -blocking 0
+    set labels [lmap run $runs {dict get $run label}]
+    set count [llength $runs]
+    set results [dict create]
+    set failure {}
+    set offset 0
+    set partial ""
     set seen 0
+    fconfigure $channel -blocking 0
     while {1} {
         read $channel
         set done [eof $channel]
-        set log ""
-        catch {set log [read_file [file join $path ngspice.log]]}
-        set started [regexp -all -inline -line {^osc run (\S+)$} $log]
-        foreach {line label} [lrange $started [expr {2 * $seen}] end] {
+
+        # new lines of the session log
+        set text ""
+        if {[file isfile [file join $path ngspice.log]]} {
+            set log [open [file join $path ngspice.log] r]
+            fconfigure $log -translation binary
+            seek $log $offset
+            set text [read $log]
+            close $log
+        }
+        incr offset [string length $text]
+        set lines [split "$partial$text" \n]
+        set partial [lindex $lines end]
+        foreach line [lrange $lines 0 end-1] {
+            if {$failure ne {} || ![regexp {^osc run (\S+)$} $line -> label]} {
+                continue
+            }
+            if {$label ne [lindex $labels $seen]} {
+                set failure [list "osc.tcl: session $name started run $label where [lindex $labels $seen] was due" {}]
+                break
+            }
             incr seen
             puts "session $name: run $label going ($seen of $count)"
         }
         if {$done} {
             break
         }
-        after 1000
+
+        while {$failure eq {} && [dict size $results] < $seen - 1} {
+            set run [lindex $runs [dict size $results]]
+            if {[catch {$measure $path $run} result options]} {
+                set failure [list $result $options]
+            } else {
+                dict set results [dict get $run label] $result
+            }
+        }
+        after 250
     }
     fconfigure $channel -blocking 1
-    return [ngspice_finish $job]
+    set log [ngspice_finish $job]
+    if {$failure ne {}} {
+        lassign $failure message options
+        return -options [dict merge {-code error} $options] $message
+    }
+    if {$seen < $count} {
+        error "osc.tcl: session $name ended after $seen of its $count runs"
+    }
+    while {[dict size $results] < $count} {
+        set run [lindex $runs [dict size $results]]
+        dict set results [dict get $run label] [$measure $path $run]
+    }
+    return [list $log $results]
 }
 
 # Time points and analysis seconds of each run of a session, from the rusage report that
@@ -477,14 +521,13 @@ proc oscbench::run_all {name runs measure} {
     set results [dict create]
     foreach entry $jobs {
         lassign $entry session batch job
-        set log [follow $session $job [llength $batch]]
+        lassign [follow $session $job $batch $measure] log measured
         set tails [dict merge $tails [tail_currents $log]]
         lappend cpu [session_seconds $log]
         set costs [run_costs $log [lmap run $batch {dict get $run label}]]
-        set path [lindex $job 1]
         foreach run $batch {
             set label [dict get $run label]
-            set result [$measure $path $run]
+            set result [dict get $measured $label]
             dict set result run $run
             dict set results $label $result
             lassign [dict get $costs $label] count seconds
@@ -565,7 +608,6 @@ proc oscbench::main {} {
     variable probe_kick
     variable probe_stop
     variable drift_settle
-    variable drift_step
     variable tmax
     variable carries
     variable limits
@@ -578,50 +620,28 @@ proc oscbench::main {} {
     set vcc [setting SIGNOFF_VCC]
     set temp [setting SIGNOFF_TEMP]
 
-    # the corner's own condition, then the drift conditions: -40, 27 and 125 C at the corner's
-    # supplies, and both supply ends at its temperature
+    # the drift conditions about the corner: -40, 27 and 125 C at the corner's supplies, and
+    # both supply ends at its temperature
     set corner [condition $temp $vdd $vcc]
-    set conditions [list $corner]
     set temperatureSet {}
     foreach hot $temps {
-        set condition [condition $hot $vdd $vcc]
-        lappend temperatureSet $condition
-        if {$condition ni $conditions} {
-            lappend conditions $condition
-        }
+        lappend temperatureSet [condition $hot $vdd $vcc]
     }
     set supplySet [list $corner]
     foreach scale $supply_scales {
-        set condition [condition $temp [expr {$scale * $nominal_vdd}] [expr {$scale * $nominal_vcc}]]
-        lappend supplySet $condition
-        if {$condition ni $conditions} {
-            lappend conditions $condition
-        }
+        lappend supplySet [condition $temp [expr {$scale * $nominal_vdd}] [expr {$scale * $nominal_vcc}]]
     }
 
-    # a probe at each condition sets its kick
-    set probes {}
-    set index 0
-    foreach condition $conditions {
-        lappend probes [run probe$index {*}$probe_code $condition $probe_kick $probe_stop]
-        incr index
-    }
-    set probeResults [run_all probe $probes measure_probe]
-    set kicks [dict create]
-    set probeFrequency [dict create]
-    foreach probe $probes {
-        set result [dict get $probeResults [dict get $probe label]]
-        dict set kicks [condition_of $probe] [dict get $result kick]
-        dict set probeFrequency [condition_of $probe] [dict get $result frequency]
-    }
-    set cornerProbe [dict get [lindex $probes 0] label]
-    if {![dict exists $tails $cornerProbe]} {
+    # the probe at the corner sets the kick
+    set probe [run probe0 {*}$probe_code $corner $probe_kick $probe_stop]
+    set probeResult [dict get [run_all probe [list $probe] measure_probe] probe0]
+    if {![dict exists $tails probe0]} {
         error "osc.tcl: no tail current at the corner's operating point"
     }
-    set tailCurrent [dict get $tails $cornerProbe]
+    set tailCurrent [dict get $tails probe0]
     puts "tail: [format %.3f [expr {$tailCurrent * 1e3}]] mA at the operating point of the corner, before the clamp takes its share"
-    set cornerFrequency [dict get $probeFrequency $corner]
-    set kick [dict get $kicks $corner]
+    set cornerFrequency [dict get $probeResult frequency]
+    set kick [dict get $probeResult kick]
     set from [list $cornerFrequency {*}$probe_code]
 
     # each coarse bit alone, none and all, at both fine ends, and one mid-scale run for the
@@ -687,33 +707,18 @@ proc oscbench::main {} {
                 continue
             }
             lappend driftRuns $label
-            set frequency [expr {[osc::predict $model $fixed $middle]
-                * [dict get $probeFrequency $condition] / $cornerFrequency}]
+            set frequency [osc::predict $model $fixed $middle]
             lappend second [run $label $fixed $middle $condition \
-                [osc::scale_kick [dict get $kicks $condition] [list [dict get $probeFrequency $condition] {*}$probe_code] \
-                    [list $frequency $fixed $middle] $cells] \
-                [run_stop $frequency $drift_settle] $drift_settle $drift_step]
+                [osc::scale_kick $kick $from [list $frequency $fixed $middle] $cells] \
+                [run_stop $frequency $drift_settle] $drift_settle]
         }
     }
     set results [dict merge $results [run_all second $second measure_run]]
 
     # The overlap takes each pair from its simulated bands where all four ends were run, and
-    # from the fit otherwise. Where a pair of the fit alone decides it, that pair is run too.
-    set round 0
-    while {1} {
-        set simulated [corner_frequencies $results]
-        lassign [overlap_of $bands $simulated $cells] overlapPair overlap overlapSource
-        if {$overlapSource eq "simulated" || $round > 0} {
-            break
-        }
-        incr round
-        set extra {}
-        foreach code [list [list $overlapPair 0] [list $overlapPair $cells] \
-            [list [expr {$overlapPair + 1}] 0] [list [expr {$overlapPair + 1}] $cells]] {
-            lappend extra {*}[corner_runs pair $code $model $kick $from done]
-        }
-        set results [dict merge $results [run_all pair $extra measure_run]]
-    }
+    # from the fit otherwise.
+    set simulated [corner_frequencies $results]
+    lassign [overlap_of $bands $simulated $cells] overlapPair overlap overlapSource
 
     # every run at the corner and the fit's step against the fit
     set errors {}
@@ -823,7 +828,7 @@ proc oscbench::main {} {
     lassign [loop_gain] gain resonance cpuGain
     lappend cpu $cpuGain
     puts "loop gain: [format %.2f $gain] at coarse 127 fine $cells, core off resonance [format %.4f [expr {$resonance / 1e9}]] GHz"
-    puts "ngspice: [format %.0f [::tcl::mathop::+ {*}$cpu]] s elapsed over [llength $cpu] sessions, [dict size $results] transient runs and [llength $probes] probes, $points time points"
+    puts "ngspice: [format %.0f [::tcl::mathop::+ {*}$cpu]] s elapsed over [llength $cpu] sessions, [dict size $results] transient runs and the probe, $points time points"
 
     print fmin_ghz [expr {$fmin / 1e9}]
     print fmax_ghz [expr {$fmax / 1e9}]

@@ -594,8 +594,59 @@ test session-10 {each run takes its own step, the fit's by default} -body {
         [oscbench::run b 6 0 {27 1.2 2.5} 0.04 1.4e-9 1e-9 0.5e-12]]
     list [regexp -all -inline -line {^tran .*$} [oscbench::control_script $runs]] \
         [oscbench::fit_run [lindex $runs 0]] [oscbench::fit_run [lindex $runs 1]] \
-        [oscbench::fit_run [oscbench::run c 6 0 {125 1.2 2.5} 0.04 0.7e-9]]
-} -result {{{tran 1e-12 7e-10 0 1e-12} {tran 5e-13 1.4e-09 0 5e-13}} 1 0 0}
+        [oscbench::fit_run [oscbench::run c 6 0 {125 1.2 2.5} 0.04 0.7e-9]] \
+        [oscbench::fit_run [oscbench::run d 6 0 {27 1.2 2.5} 0.04 1.2e-9 0.8e-9]]
+} -result {{{tran 1e-12 7e-10 0 1e-12} {tran 5e-13 1.4e-09 0 5e-13}} 1 0 0 0}
+
+# A stand-in for an ngspice session: a shell script that writes the log and the waves, and
+# leaves a file ended just before it exits. The measure records whether the session had ended.
+proc fake_session {script} {
+    set path [file join [tcltest::temporaryDirectory] fake_session]
+    file delete -force $path
+    file mkdir $path
+    set channel [open "|[list sh -c "cd [list $path] && ( $script ) 3>&1 < /dev/null > ngspice.log 2>&1"]" r]
+    return [list $channel $path]
+}
+
+proc fake_measure {path run} {
+    set label [dict get $run label]
+    if {$label eq "bad"} {
+        error "fake_measure: no tank in $label"
+    }
+    return [dict create label $label ended [file exists [file join $path ended]]]
+}
+
+proc fake_runs {labels} {
+    return [lmap label $labels {dict create label $label}]
+}
+
+test session-14 {each run is measured once the next has started, the last after the session} -body {
+    set job [fake_session {echo 'osc run a'; sleep 0.5; echo 'osc run b'; sleep 1; touch ended}]
+    lassign [oscbench::follow s $job [fake_runs {a b}] fake_measure] log results
+    list [dict get $results a ended] [dict get $results b ended] [string trim $log]
+} -output {session s: run a going (1 of 2)
+session s: run b going (2 of 2)
+} -result {0 1 {osc run a
+osc run b}}
+
+test session-15 {a failed measure is reported only after the session, and runs out of order fail} -body {
+    set job [fake_session {echo 'osc run bad'; sleep 0.5; echo 'osc run b'; sleep 1; touch ended}]
+    set first [catch {oscbench::follow s $job [fake_runs {bad b}] fake_measure} message]
+    set ended [file exists [file join [lindex $job 1] ended]]
+    set job [fake_session {echo 'osc run b'; sleep 0.3; echo 'osc run a'}]
+    list $first $message $ended [catch {oscbench::follow s $job [fake_runs {a b}] fake_measure} message] $message
+} -output {session s: run bad going (1 of 2)
+session s: run b going (2 of 2)
+} -result {1 {fake_measure: no tank in bad} 1 1 {osc.tcl: session s started run b where a was due}}
+
+test session-16 {a session that ends before its last run fails} -body {
+    set job [fake_session {echo 'osc run a'}]
+    catch {oscbench::follow s $job [fake_runs {a b}] fake_measure} message
+    set message
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] fake_session]
+} -output {session s: run a going (1 of 2)
+} -result {osc.tcl: session s ended after 1 of its 2 runs}
 
 test session-5 {time points and analysis time of each run from the session log} -body {
     set log [spice::read_file [file join $cases osc_session.log]]
