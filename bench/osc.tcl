@@ -30,11 +30,12 @@ namespace eval oscbench {
     # this saves 2.1 s a run. An option set before a reset is lost, so it follows every reset.
     variable op_options "itl1 = 100 noopiter"
 
-    # The .ic offset drives a DC current through the coil halves, and its energy starts the
-    # tank. A probe run at the corner finds the offset that starts it at its settled swing. The
-    # bases start 0.7 of that offset the other way. Otherwise the coupling capacitors keep the
-    # kick's charge, and the base offset leaks away through the bias resistors over about 2 ns,
-    # pulling the frequency as it goes. Cycles are counted from settle on.
+    # The kick holds tp and tn apart through each run's operating point, which drives a DC
+    # current through the coil halves, and its energy starts the tank. A probe run at the corner
+    # finds the kick that starts it at its settled swing. The bases start 0.7 of that kick the
+    # other way. Otherwise the coupling capacitors keep the kick's charge, and the base offset
+    # leaks away through the bias resistors over about 2 ns, pulling the frequency as it goes.
+    # Cycles are counted from settle on.
     variable probe_code {48 40}
     variable probe_kick 0.040
     variable probe_stop 0.5e-9
@@ -180,12 +181,9 @@ proc oscbench::code_sources {coarse fine} {
     return [bank_sources $coarse $fine "{vdd}" $cells]
 }
 
-# Sources at code 0 that the runs alter, and the start-up parameters
+# Sources at code 0 that the runs alter
 proc oscbench::batch_sources {} {
-    set text [code_sources 0 0]
-    append text ".param kick=0.04 vbase=1.7\n"
-    append text ".ic v(tp)={vcc+kick} v(tn)={vcc-kick} v(xosc.xcore.base_p)={vbase-0.7*kick} v(xosc.xcore.base_n)={vbase+0.7*kick}\n"
-    return $text
+    return [code_sources 0 0]
 }
 
 proc oscbench::code_alters {coarse fine level} {
@@ -200,10 +198,11 @@ proc oscbench::code_alters {coarse fine level} {
     return $text
 }
 
-# One ngspice session runs a list of runs. The base voltage for the .ic comes from an
-# operating point at each new condition, and every run starts from reset, because alterparam
-# reaches the .ic lines only through it. The save list is given again after every reset, since
-# device currents saved before a reset stay at their operating-point value.
+# One ngspice session runs a list of runs. A reset comes only where the condition changes,
+# followed by an operating point with the kick released, whose bases set the kick's base levels
+# for the runs at that condition. The save list follows the operating point, which reads the
+# tail current, and every reset, since device currents saved before a reset stay at their
+# operating-point value.
 proc oscbench::control_script {runs} {
     variable op_options
     set names [join [saved] " "]
@@ -211,16 +210,19 @@ proc oscbench::control_script {runs} {
     set condition {}
     foreach run $runs {
         dict with run {
-            append text "\n* $label\nalterparam vdd = $vdd\nalterparam vcc = $vcc\n"
+            append text "\n* $label\n"
             if {[list $temp $vdd $vcc] ne $condition} {
                 set condition [list $temp $vdd $vcc]
-                append text "reset\noption temp = $temp $op_options\nop\n"
+                append text "alterparam vdd = $vdd\nalterparam vcc = $vcc\nreset\noption temp = $temp $op_options\nop\n"
                 append text "let opbase = (v(xosc.xcore.base_p) + v(xosc.xcore.base_n)) / 2\n"
                 append text "let optail = @q.xosc.xcore.xq_tail.qnpn13g2\[ic\]\necho \"tail $label = \$&optail\"\n"
-                append text "echo \"vbase $label = \$&opbase\"\nalterparam vbase = \$&opbase\ndestroy all\n"
+                append text "echo \"vbase $label = \$&opbase\"\nset vbase = \"\$&opbase\"\ndestroy all\nsave $names\n"
             }
-            append text "alterparam kick = [format %.6g $kick]\nreset\noption temp = $temp $op_options\n"
-            append text "save $names\n"
+            set level [format %.6g $kick]
+            append text "let kick_base_p = \$vbase - 0.7 * $level\nlet kick_base_n = \$vbase + 0.7 * $level\n"
+            append text "alter vkick_base_p = \$&kick_base_p\nalter vkick_base_n = \$&kick_base_n\n"
+            append text "alter vkick_p = [format %.12g [expr {$vcc + $level}]]\nalter vkick_n = [format %.12g [expr {$vcc - $level}]]\n"
+            append text "alter vhold = 1\n"
             append text [code_alters $coarse $fine $vdd]
             append text "echo \"osc run $label\"\n"
             append text "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]\n"
@@ -236,8 +238,8 @@ proc oscbench::start_batch {name runs} {
     set path [folder osc_$name]
     write_file [file join $path codes.spice] [batch_sources]
 
-    # The control section goes into the deck itself, because ngspice expands $& in alterparam
-    # only there and not in an included file.
+    # The control section goes into the deck itself, because ngspice expands $& only there and
+    # not in an included file.
     set deck [read_file [file join $here osc osc.sp]]
     if {[regsub -line {^\.include control\.spice$} $deck [string map {\\ \\\\ & \\&} [control_script $runs]] deck] != 1} {
         error "osc.tcl: osc.sp has no line for the control section"

@@ -568,9 +568,9 @@ test session-3 {an operating point only where the condition changes, codes at it
         [regexp -all -line {^option temp = -40 itl1 = 100 noopiter$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
         [regexp -all -line {^alter vf79 = 1.26$} $text] [dict get [lindex $runs 0] corner] \
         [dict get [lindex $runs 2] corner]
-} -result {2 5 2 3 1 1 0}
+} -result {2 2 1 3 1 1 0}
 
-test session-4 {every run saves its vectors after its own reset, then runs} -body {
+test session-4 {the vectors are saved after the reset and the operating point, then every run goes} -body {
     set oscbench::temp 27
     set oscbench::vdd 1.2
     set oscbench::vcc 2.5
@@ -584,7 +584,7 @@ test session-4 {every run saves its vectors after its own reset, then runs} -bod
         }
     }
     set order
-} -result {reset reset save tran wrdata reset save tran wrdata}
+} -result {reset save tran wrdata tran wrdata}
 
 test session-10 {each run takes its own step, the fit's by default} -body {
     set oscbench::temp 27
@@ -713,8 +713,23 @@ test session-13 {the operating point reports the tail current before the kick is
     set oscbench::vcc 2.5
     set text [oscbench::control_script [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9]]]
     list [regexp -line {^let optail = @q.xosc.xcore.xq_tail.qnpn13g2\[ic\]$} $text] \
-        [regexp -line {^echo "tail a = \$&optail"$} $text] [expr {[string first optail $text] < [string first "alterparam kick" $text]}]
+        [regexp -line {^echo "tail a = \$&optail"$} $text] [expr {[string first optail $text] < [string first "alter vkick_p" $text]}]
 } -result {1 1 1}
+
+test session-17 {each run sets its own kick about vcc and the operating point's bases, and holds it only then} -body {
+    set oscbench::temp 27
+    set oscbench::vdd 1.2
+    set oscbench::vcc 2.5
+    set runs [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9] [oscbench::run b 6 0 {27 1.2 2.5} 0.0312345 0.7e-9]]
+    set lines [split [oscbench::control_script $runs] \n]
+    set order {}
+    foreach line $lines {
+        if {$line in {op "alter vhold = 1"} || [string match "tran *" $line]} {
+            lappend order [lindex $line 0]
+        }
+    }
+    list [lsearch -all -inline -regexp $lines {^(alter vkick_[pn]|let kick_base_[pn]) }] $order
+} -result {{{let kick_base_p = $vbase - 0.7 * 0.04} {let kick_base_n = $vbase + 0.7 * 0.04} {alter vkick_p = 2.54} {alter vkick_n = 2.46} {let kick_base_p = $vbase - 0.7 * 0.0312345} {let kick_base_n = $vbase + 0.7 * 0.0312345} {alter vkick_p = 2.5312345} {alter vkick_n = 2.4687655}} {op alter tran alter tran}}
 
 # Worst of the runs
 

@@ -55,6 +55,8 @@ iinj_off tn_off tp_off dc 0 ac 1
 * The loop gain is the core's negative conductance over the tank's own loss, both taken at
 * the resonance of the tank with its core off.
 .control
+* straight to gmin stepping, as in the transient runs, since plain Newton runs out at itl1
+option itl1 = 100 noopiter
 ac lin 801 6e9 14e9
 let y_on = 1/(v(tp_on)-v(tn_on))
 let y_off = 1/(v(tp_off)-v(tn_off))

@@ -43,6 +43,20 @@ cw_ckn ckn 0 25f
 btank tank 0 v=v(tp)-v(tn)
 .options method=trap
 
+* Start-up kick. Through each run's operating point tp, tn and the pair's bases are held at the
+* kick sources, which the runs alter, and from the first time step on they are free. This does
+* what .ic lines do without the reset that a new .ic value needs. 1 MS holds the tank within
+* 30 nV of its level against the 25 mA that the coil halves draw.
+vhold hold 0 0
+vkick_p kick_p 0 0
+vkick_n kick_n 0 0
+vkick_base_p kick_base_p 0 0
+vkick_base_n kick_base_n 0 0
+bhold_p tp 0 i=v(hold)*1e6*(v(tp)-v(kick_p))*(time>0 ? 0 : 1)
+bhold_n tn 0 i=v(hold)*1e6*(v(tn)-v(kick_n))*(time>0 ? 0 : 1)
+bhold_base_p xosc.xcore.base_p 0 i=v(hold)*1e6*(v(xosc.xcore.base_p)-v(kick_base_p))*(time>0 ? 0 : 1)
+bhold_base_n xosc.xcore.base_n 0 i=v(hold)*1e6*(v(xosc.xcore.base_n)-v(kick_base_n))*(time>0 ? 0 : 1)
+
 * the runs, put in place of this include by the bench
 .include control.spice
 .end
