@@ -476,7 +476,8 @@ proc oscbench::follow {name job runs measure} {
 }
 
 # Time points and analysis seconds of each run of a session, from the rusage report that
-# follows it: label -> {points seconds}
+# follows it: label -> {points seconds}. ngspice counts both from its last reset, so a run
+# that had no reset of its own is the difference from the run before.
 proc oscbench::run_costs {log labels} {
     set result [dict create]
     set blocks [lrange [regexp -all -inline -line -indices {^osc run (\S+)$} $log] 0 end]
@@ -484,8 +485,13 @@ proc oscbench::run_costs {log labels} {
     foreach {line label} $blocks {
         lappend starts [list [string range $log {*}$label] [lindex $line 0]]
     }
+    set previous {0 0.0}
+    set end 0
     foreach start $starts next [lrange $starts 1 end] {
         lassign $start label from
+        if {[regexp -line {^Reset re-loads circuit} [string range $log $end $from]]} {
+            set previous {0 0.0}
+        }
         set to [expr {$next eq {} ? [string length $log] : [lindex $next 1]}]
         set block [string range $log $from $to]
         if {![regexp -line {^Accepted timepoints = (\d+)\s*$} $block -> points]
@@ -493,7 +499,13 @@ proc oscbench::run_costs {log labels} {
             || ![measure::is_number $seconds]} {
             error "osc.tcl: no time points or analysis time after run $label in the session log"
         }
-        dict set result $label [list $points $seconds]
+        lassign $previous lastPoints lastSeconds
+        if {$points <= $lastPoints || $seconds <= $lastSeconds} {
+            error "osc.tcl: run $label reports no time points or analysis time of its own in the session log"
+        }
+        dict set result $label [list [expr {$points - $lastPoints}] [expr {$seconds - $lastSeconds}]]
+        set previous [list $points $seconds]
+        set end $from
     }
     foreach label $labels {
         if {![dict exists $result $label]} {
@@ -698,8 +710,10 @@ proc oscbench::main {} {
             set fixed $coarse
         }
     }
+    # The drift run at the corner's own condition goes first, so that it needs no reset.
     set drifts [dict create temp {} supply {}]
     set driftRuns {}
+    set elsewhere {}
     foreach {kind members} [list temp $temperatureSet supply $supplySet] {
         foreach condition $members {
             lassign $condition t d c
@@ -710,11 +724,17 @@ proc oscbench::main {} {
             }
             lappend driftRuns $label
             set frequency [osc::predict $model $fixed $middle]
-            lappend second [run $label $fixed $middle $condition \
+            set run [run $label $fixed $middle $condition \
                 [osc::scale_kick $kick $from [list $frequency $fixed $middle] $cells] \
                 [run_stop $frequency $drift_settle] $drift_settle]
+            if {$condition eq $corner} {
+                lappend second $run
+            } else {
+                lappend elsewhere $run
+            }
         }
     }
+    lappend second {*}$elsewhere
     set results [dict merge $results [run_all second $second measure_run]]
 
     # The overlap takes each pair from its simulated bands where all four ends were run, and

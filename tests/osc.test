@@ -659,6 +659,13 @@ test session-6 {a run without its report, or a garbled one, fails} -body {
         [catch {oscbench::run_costs [string map {6.9451 6.9x51} $log] {c0_f0 c127_f80}} message] $message
 } -result {1 {osc.tcl: run c64_f80 is missing from the session log} 1 {osc.tcl: no time points or analysis time after run c127_f80 in the session log}}
 
+test session-18 {a run without a reset of its own costs the difference from the run before} -body {
+    set log [spice::read_file [file join $cases osc_session_held.log]]
+    set costs [oscbench::run_costs $log {c0_f0 c0_f80 drift_c50_f40_t125_vcc2.5}]
+    list [dict map {label cost} $costs {format "%d %.2f" {*}$cost}] \
+        [catch {oscbench::run_costs [string map {"= 1471" "= 733"} $log] {c0_f0 c0_f80}} message] $message
+} -result {{c0_f0 {733 4.75} c0_f80 {738 4.25} drift_c50_f40_t125_vcc2.5 {1223 8.00}} 1 {osc.tcl: run c0_f80 reports no time points or analysis time of its own in the session log}}
+
 test session-7 {session time is the last elapsed time} -body {
     oscbench::session_seconds [spice::read_file [file join $cases osc_session.log]]
 } -result 18.426
