@@ -27,7 +27,7 @@ namespace eval oscbench {
 
     # Operating points go straight to gmin stepping. Under the project's itl1 of 1000 each point
     # used all 1000 Newton iterations and failed before gmin stepping found it in about 190, so
-    # this saves 2.1 s a run. An option set before a reset is lost, so it follows every reset.
+    # this saves 2.1 s a point. An option set before a reset is lost, so it follows every reset.
     variable op_options "itl1 = 100 noopiter"
 
     # The kick holds tp and tn apart through each run's operating point, which drives a DC
@@ -44,9 +44,9 @@ namespace eval oscbench {
 
     # The drift runs take the corner's kick and step and settle for 0.8 ns, since the bias
     # network still pulls the frequency by about 0.1 MHz in 0.1 ns after the swing has settled.
-    # Hand runs of the drift decks of the CI sign-off run of cb54d96 at fast and slow, so set,
-    # moved its spans (matched kick at each condition, 0.5 ps, 1 ns) by 0.18 MHz at most. The
-    # spans are differences at one step, and the reach margin keeps 7 MHz over its limit.
+    # Against the CI sign-off run of cb54d96, which gave each condition a probe's kick, 0.5 ps
+    # and 1 ns, the spans moved by 0.18 MHz at most at typ, slow and fast (signoff sim of
+    # 84feee5). They are differences at one step, and the reach margin keeps 7 MHz over its limit.
     variable drift_settle 0.8e-9
     variable spare_cycles 1.15
 
