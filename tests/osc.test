@@ -568,9 +568,9 @@ test session-3 {an operating point only where the condition changes, codes at it
         [regexp -all -line {^option temp = -40 itl1 = 100 noopiter$} $text] [regexp -all -line {^alter vc[02] = 1.2$} $text] \
         [regexp -all -line {^alter vf79 = 1.26$} $text] [dict get [lindex $runs 0] corner] \
         [dict get [lindex $runs 2] corner]
-} -result {2 5 2 3 1 1 0}
+} -result {2 2 1 3 1 1 0}
 
-test session-4 {every run saves its vectors after its own reset, then runs} -body {
+test session-4 {the vectors are saved after the reset and the operating point, then every run goes} -body {
     set oscbench::temp 27
     set oscbench::vdd 1.2
     set oscbench::vcc 2.5
@@ -584,7 +584,7 @@ test session-4 {every run saves its vectors after its own reset, then runs} -bod
         }
     }
     set order
-} -result {reset reset save tran wrdata reset save tran wrdata}
+} -result {reset save tran wrdata tran wrdata}
 
 test session-10 {each run takes its own step, the fit's by default} -body {
     set oscbench::temp 27
@@ -594,8 +594,59 @@ test session-10 {each run takes its own step, the fit's by default} -body {
         [oscbench::run b 6 0 {27 1.2 2.5} 0.04 1.4e-9 1e-9 0.5e-12]]
     list [regexp -all -inline -line {^tran .*$} [oscbench::control_script $runs]] \
         [oscbench::fit_run [lindex $runs 0]] [oscbench::fit_run [lindex $runs 1]] \
-        [oscbench::fit_run [oscbench::run c 6 0 {125 1.2 2.5} 0.04 0.7e-9]]
-} -result {{{tran 1e-12 7e-10 0 1e-12} {tran 5e-13 1.4e-09 0 5e-13}} 1 0 0}
+        [oscbench::fit_run [oscbench::run c 6 0 {125 1.2 2.5} 0.04 0.7e-9]] \
+        [oscbench::fit_run [oscbench::run d 6 0 {27 1.2 2.5} 0.04 1.2e-9 0.8e-9]]
+} -result {{{tran 1e-12 7e-10 0 1e-12} {tran 5e-13 1.4e-09 0 5e-13}} 1 0 0 0}
+
+# A stand-in for an ngspice session: a shell script that writes the log and the waves, and
+# leaves a file ended just before it exits. The measure records whether the session had ended.
+proc fake_session {script} {
+    set path [file join [tcltest::temporaryDirectory] fake_session]
+    file delete -force $path
+    file mkdir $path
+    set channel [open "|[list sh -c "cd [list $path] && ( $script ) 3>&1 < /dev/null > ngspice.log 2>&1"]" r]
+    return [list $channel $path]
+}
+
+proc fake_measure {path run} {
+    set label [dict get $run label]
+    if {$label eq "bad"} {
+        error "fake_measure: no tank in $label"
+    }
+    return [dict create label $label ended [file exists [file join $path ended]]]
+}
+
+proc fake_runs {labels} {
+    return [lmap label $labels {dict create label $label}]
+}
+
+test session-14 {each run is measured once the next has started, the last after the session} -body {
+    set job [fake_session {echo 'osc run a'; sleep 0.5; echo 'osc run b'; sleep 1; touch ended}]
+    lassign [oscbench::follow s $job [fake_runs {a b}] fake_measure] log results
+    list [dict get $results a ended] [dict get $results b ended] [string trim $log]
+} -output {session s: run a going (1 of 2)
+session s: run b going (2 of 2)
+} -result {0 1 {osc run a
+osc run b}}
+
+test session-15 {a failed measure is reported only after the session, and runs out of order fail} -body {
+    set job [fake_session {echo 'osc run bad'; sleep 0.5; echo 'osc run b'; sleep 1; touch ended}]
+    set first [catch {oscbench::follow s $job [fake_runs {bad b}] fake_measure} message]
+    set ended [file exists [file join [lindex $job 1] ended]]
+    set job [fake_session {echo 'osc run b'; sleep 0.3; echo 'osc run a'}]
+    list $first $message $ended [catch {oscbench::follow s $job [fake_runs {a b}] fake_measure} message] $message
+} -output {session s: run bad going (1 of 2)
+session s: run b going (2 of 2)
+} -result {1 {fake_measure: no tank in bad} 1 1 {osc.tcl: session s started run b where a was due}}
+
+test session-16 {a session that ends before its last run fails} -body {
+    set job [fake_session {echo 'osc run a'}]
+    catch {oscbench::follow s $job [fake_runs {a b}] fake_measure} message
+    set message
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] fake_session]
+} -output {session s: run a going (1 of 2)
+} -result {osc.tcl: session s ended after 1 of its 2 runs}
 
 test session-5 {time points and analysis time of each run from the session log} -body {
     set log [spice::read_file [file join $cases osc_session.log]]
@@ -607,6 +658,13 @@ test session-6 {a run without its report, or a garbled one, fails} -body {
     list [catch {oscbench::run_costs $log {c0_f0 c127_f80 c64_f80}} message] $message \
         [catch {oscbench::run_costs [string map {6.9451 6.9x51} $log] {c0_f0 c127_f80}} message] $message
 } -result {1 {osc.tcl: run c64_f80 is missing from the session log} 1 {osc.tcl: no time points or analysis time after run c127_f80 in the session log}}
+
+test session-18 {a run without a reset of its own costs the difference from the run before} -body {
+    set log [spice::read_file [file join $cases osc_session_held.log]]
+    set costs [oscbench::run_costs $log {c0_f0 c0_f80 drift_c50_f40_t125_vcc2.5}]
+    list [dict map {label cost} $costs {format "%d %.2f" {*}$cost}] \
+        [catch {oscbench::run_costs [string map {"= 1471" "= 733"} $log] {c0_f0 c0_f80}} message] $message
+} -result {{c0_f0 {733 4.75} c0_f80 {738 4.25} drift_c50_f40_t125_vcc2.5 {1223 8.00}} 1 {osc.tcl: run c0_f80 reports no time points or analysis time of its own in the session log}}
 
 test session-7 {session time is the last elapsed time} -body {
     oscbench::session_seconds [spice::read_file [file join $cases osc_session.log]]
@@ -662,8 +720,23 @@ test session-13 {the operating point reports the tail current before the kick is
     set oscbench::vcc 2.5
     set text [oscbench::control_script [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9]]]
     list [regexp -line {^let optail = @q.xosc.xcore.xq_tail.qnpn13g2\[ic\]$} $text] \
-        [regexp -line {^echo "tail a = \$&optail"$} $text] [expr {[string first optail $text] < [string first "alterparam kick" $text]}]
+        [regexp -line {^echo "tail a = \$&optail"$} $text] [expr {[string first optail $text] < [string first "alter vkick_p" $text]}]
 } -result {1 1 1}
+
+test session-17 {each run sets its own kick about vcc and the operating point's bases, and holds it only then} -body {
+    set oscbench::temp 27
+    set oscbench::vdd 1.2
+    set oscbench::vcc 2.5
+    set runs [list [oscbench::run a 5 3 {27 1.2 2.5} 0.04 0.7e-9] [oscbench::run b 6 0 {27 1.2 2.5} 0.0312345 0.7e-9]]
+    set lines [split [oscbench::control_script $runs] \n]
+    set order {}
+    foreach line $lines {
+        if {$line in {op "alter vhold = 1"} || [string match "tran *" $line]} {
+            lappend order [lindex $line 0]
+        }
+    }
+    list [lsearch -all -inline -regexp $lines {^(alter vkick_[pn]|let kick_base_[pn]) }] $order
+} -result {{{let kick_base_p = $vbase - 0.7 * 0.04} {let kick_base_n = $vbase + 0.7 * 0.04} {alter vkick_p = 2.54} {alter vkick_n = 2.46} {let kick_base_p = $vbase - 0.7 * 0.0312345} {let kick_base_n = $vbase + 0.7 * 0.0312345} {alter vkick_p = 2.5312345} {alter vkick_n = 2.4687655}} {op alter tran alter tran}}
 
 # Worst of the runs
 
