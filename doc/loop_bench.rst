@@ -61,9 +61,15 @@ both runs.
 Where a transistor deck finds no operating point, the bench runs it again with gmin of 1e-10,
 1e-11, 1e-12 and 1e-9 S in turn, and last with 1 Gohm from every node to ground, and its log
 names the set that served. At fast the settling deck needs the last set. The transistor run
-solves with KLU, which took 17 % less time than Sparse in its transient at typical, and tries
-every set with KLU before it tries them with Sparse, because the solver also moves which set
-finds an operating point.
+solves with KLU, which took 17 % less time than Sparse in its transient at typical. Its first
+set lowers gmin by a factor of two a step, where ngspice lowers it tenfold, and skips Newton
+from zero, which never converges in this deck (it stops on a singular matrix or runs into a
+NaN in the npn13G2's self-heating). With tenfold steps every KLU set failed at fast, and the
+run fell through to Sparse with 1 Gohm on every node, which then loaded every node for the
+whole run. In the CI run of cb54d96 that cost nine failed operating points (about 6 minutes)
+and Sparse's slower factoring (138 s against 49 s with KLU in the locked pass). With steps of
+two the first set serves at every corner. The older sets follow, with KLU and then with Sparse,
+because the solver also moves which set finds an operating point.
 
 Settling run
 ------------

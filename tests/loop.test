@@ -775,6 +775,14 @@ test jobs-2 {a garbled or zero PLL_JOBS fails} -body {
     list [lindex [jobs_with two] 0] [lindex [jobs_with 0] 0] [lindex [jobs_with 1.5] 0]
 } -result {1 1 1}
 
+# Operating-point sets of the transistor run
+
+test settings-1 {halved gmin steps under KLU come first, then every gmin set with KLU and then Sparse} -body {
+    set rest [lrange $pll::cycle_settings 1 end]
+    list [lindex $pll::cycle_settings 0] \
+        [expr {$rest eq [concat [lmap set $pll::op_settings {string cat $set " klu"}] $pll::op_settings]}]
+} -result {{gmin=1e-10 gminfactor=2 noopiter klu} 1}
+
 # drift_line
 
 # Open-loop errors from -2 MHz falling by 0.5 MHz a cycle, with the cycles after the step far off
