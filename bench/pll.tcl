@@ -51,12 +51,10 @@ namespace eval pll {
     variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9 rshunt=1e9}
 
     # The transistor run solves with KLU, 17 % faster than Sparse in its transient at typical.
-    # Its first set lowers gmin by a factor of two a step instead of ngspice's ten. With tenfold
-    # steps, gmin stepping failed at fast under KLU, and so did every later set before
-    # rshunt=1e9 under Sparse, which then loaded every node for the whole run. Newton from zero
-    # never converges in this deck (it stops on a singular matrix or runs into NaN), so noopiter
-    # goes straight to the stepping. KLU moves which set finds an operating point, so the older
-    # sets follow as a fallback.
+    # Its first set halves gmin at each step of the stepping, where ngspice divides it by ten,
+    # because with tenfold steps every KLU set failed at fast. Newton from zero never converges
+    # in this deck, so noopiter skips it. KLU moves which set finds an operating point, so the
+    # older sets follow.
     variable cycle_settings [concat [list "gmin=1e-10 gminfactor=2 noopiter klu"] \
         [lmap set $op_settings {string cat $set " klu"}] $op_settings]
 }
