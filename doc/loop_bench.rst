@@ -67,9 +67,11 @@ from zero, which never converges in this deck (it stops on a singular matrix or 
 NaN in the npn13G2's self-heating). With tenfold steps every KLU set failed at fast, and the
 run fell through to Sparse with 1 Gohm on every node, which then loaded every node for the
 whole run. In the CI run of cb54d96 that cost nine failed operating points (about 6 minutes)
-and Sparse's slower factoring (138 s against 49 s with KLU in the locked pass). With steps of
-two the first set serves at every corner. The older sets follow, with KLU and then with Sparse,
-because the solver also moves which set finds an operating point.
+and Sparse's slower factoring (138 s in the locked pass, against 50 s with KLU in the
+``signoff sim`` of 05a6020 at fast). With steps of two the first set served at every corner in
+hand runs of the free pass's deck and in that ``signoff sim``. The same set does not help the
+settling deck, whose operating point still failed with it at typical. The older sets follow,
+with KLU and then with Sparse, because the solver also moves which set finds an operating point.
 
 Settling run
 ------------
@@ -175,26 +177,44 @@ the model step run. Each run prints a line as it starts, and bench/lib/spice.tcl
 simulated time every minute. ``make loop PLL_JOBS=2`` starts the transistor run as soon as the
 coarse band is known, beside the rest.
 
-The table gives ngspice's analysis time of each run (elapsed, with the other benches of the
-machine running) and its time points, from ``signoff sim signoff/truquad.toml loop --corner X``
-of commit 087488a, the three corners side by side, one ngspice each (schematic).
+The table gives ngspice's analysis time of each run (elapsed, with other runs on the machine)
+and its time points, from ``signoff sim signoff/truquad.toml loop --corner X`` of commit
+05a6020, typical and fast side by side and then slow, one ngspice each (schematic). The fits'
+row is the wall time of their nine runs, because the pump decks print no analysis time.
 
 ==============================  ======================  ======================  ======================
 Run                             typical                 slow                    fast
 ==============================  ======================  ======================  ======================
-oscillator and pump fits        114 s, 9 runs           123 s, 9 runs           132 s, 9 runs
-model free pass                 11 s                    12 s                    12 s
-settling run                    572 s, 79,856 points    497 s, 72,746 points    543 s, 83,831 points
-transistor run, free pass       39 s, 3078 points       46 s, 3078 points       49 s, 3078 points
-transistor run, locked pass     312 s, 26,398 points    302 s, 26,465 points    399 s, 26,356 points
+oscillator and pump fits        101 s, 9 runs           103 s, 9 runs           112 s, 9 runs
+model free pass                 13 s                    13 s                    13 s
+settling run                    629 s, 79,752 points    562 s, 72,773 points    733 s, 83,667 points
+transistor run, free pass       51 s, 3078 points       47 s, 3078 points       59 s, 3078 points
+transistor run, locked pass     426 s, 25,848 points    367 s, 26,609 points    514 s, 25,805 points
 model step run                  0.2 s                   0.2 s                   0.2 s
-whole bench, CPU (wall)         17.5 min (17.7 min)     16.6 min (16.7 min)     19.6 min (19.7 min)
+whole bench, CPU (wall)         20.9 min (21.1 min)     18.5 min (18.7 min)     23.9 min (24.1 min)
 ==============================  ======================  ======================  ======================
 
-At fast the settling deck found its operating point only with the fifth option set, after four
-that found none (about 40 s). Before these changes the bench took 35.5 CPU minutes at typical
-(``signoff sim`` of 7351200 on the same machine, two runs at a time): the settling run 904 s,
-and the transistor run 968 s, of which 330 s went to its operating point from nodesets.
+At typical the settling deck found its operating point with the third option set and at slow
+with the second, after sets that found none (37 s at typical). The bench less its settling run
+took 10.0, 9.0 and 11.8 minutes wall at typical, slow and fast, against 13.3, 14.1 and 24.6 in
+the CI run of cb54d96. Only fast ran differently (its operating point at once and KLU in place
+of Sparse), and the rest is the machine's load: at typical the locked pass took the same 25,848
+points and about 103,400 Newton iterations in both runs, in 426 s here and 565 s in CI.
+
+The locked pass is most of what is left. Its every point is taken at the 2 ps maximum step, with
+4 Newton iterations a point at typical and 5 at fast, and matrix load takes 80 % of its time. In
+2 ns hand runs of its deck at typical, reltol 2e-3, abstol 1e-9 and vntol 1e-4 each changed the
+iterations by less than 4 %, so the tolerances do not set them. Two cuts were tried and left
+out. With three cycles in lock instead of five the step falls 6.4 ns earlier in the tank's
+warm-up, and step_error_pct moved from 12.71 to 13.70 % at typical and from 17.80 to 15.89 % at
+fast (the bench in a copy of 2bf9ca5 without the settling run). A 3 ps step ran the free pass
+17.6 MHz slower than 2 ps at typical (hand runs of its deck from the CI run of cb54d96), which
+would move the held fine code by 14. Of that, 1.2 MHz lies beyond the trapezoidal rule's loss
+for an ideal tank, so a held code moved by arithmetic would not take it out.
+
+Before the changes of 087488a the bench took 35.5 CPU minutes at typical (``signoff sim`` of
+7351200 on the same machine, two runs at a time): the settling run 904 s, and the transistor run
+968 s, of which 330 s went to its operating point from nodesets.
 
 Lock
 ----
