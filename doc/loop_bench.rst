@@ -60,18 +60,21 @@ both runs.
 
 Where a transistor deck finds no operating point, the bench runs it again with gmin of 1e-10,
 1e-11, 1e-12 and 1e-9 S in turn, and last with 1 Gohm from every node to ground, and its log
-names the set that served. At fast the settling deck needs the last set. The transistor run
-solves with KLU, which took 17 % less time than Sparse in its transient at typical. Its first
-set lowers gmin by a factor of two a step, where ngspice lowers it tenfold, and skips Newton
-from zero, which never converges in this deck (it stops on a singular matrix or runs into a
-NaN in the npn13G2's self-heating). With tenfold steps every KLU set failed at fast, and the
-run fell through to Sparse with 1 Gohm on every node, which then loaded every node for the
-whole run. In the CI run of cb54d96 that cost nine failed operating points (about 6 minutes)
+names the set that served. In the ``signoff sim`` runs of 05a6020 the settling deck took the
+third set at typical (two sets failed first, in 37 s), the second at slow and the first at fast.
+
+The transistor run solves with KLU, which took 17 % less time than Sparse in its transient at
+typical. Its first set lowers gmin by a factor of two a step, where ngspice lowers it tenfold,
+and skips Newton from zero, which never converges in this deck (it stops on a singular matrix or
+runs into a NaN in the npn13G2's self-heating). With tenfold steps every KLU set failed at fast,
+and the run fell through to Sparse with 1 Gohm on every node, which then loaded every node for
+the whole run. In the CI run of cb54d96 that cost nine failed operating points (about 6 minutes)
 and Sparse's slower factoring (138 s in the locked pass, against 50 s with KLU in the
 ``signoff sim`` of 05a6020 at fast). With steps of two the first set served at every corner in
-hand runs of the free pass's deck and in that ``signoff sim``. The same set does not help the
-settling deck, whose operating point still failed with it at typical. The older sets follow,
-with KLU and then with Sparse, because the solver also moves which set finds an operating point.
+hand runs of the free pass's deck and in those ``signoff sim`` runs. The same set does not help the
+settling deck, whose operating point still failed with it at typical (a hand run of its deck).
+The older sets follow, with KLU and then with Sparse, because the solver also moves which set
+finds an operating point.
 
 Settling run
 ------------
@@ -194,12 +197,11 @@ model step run                  0.2 s                   0.2 s                   
 whole bench, CPU (wall)         20.9 min (21.1 min)     18.5 min (18.7 min)     23.9 min (24.1 min)
 ==============================  ======================  ======================  ======================
 
-At typical the settling deck found its operating point with the third option set and at slow
-with the second, after sets that found none (37 s at typical). The bench less its settling run
-took 10.0, 9.0 and 11.8 minutes wall at typical, slow and fast, against 13.3, 14.1 and 24.6 in
-the CI run of cb54d96. Only fast ran differently (its operating point at once and KLU in place
-of Sparse), and the rest is the machine's load: at typical the locked pass took the same 25,848
-points and about 103,400 Newton iterations in both runs, in 426 s here and 565 s in CI.
+The bench less its settling run took 10.0, 9.0 and 11.8 minutes wall at typical, slow and fast,
+against 13.3, 14.1 and 24.6 in the CI run of cb54d96. Only fast ran differently (its operating
+point at once and KLU in place of Sparse), and the rest is the machine's load: at typical the
+locked pass took the same 25,848 points and about 103,400 Newton iterations in both runs, in
+426 s here and 565 s in CI.
 
 The locked pass is most of what is left. Its every point is taken at the 2 ps maximum step, with
 4 Newton iterations a point at typical and 5 at fast, and matrix load takes 80 % of its time. In
