@@ -51,8 +51,12 @@ namespace eval pll {
     variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9 rshunt=1e9}
 
     # The transistor run solves with KLU, 17 % faster than Sparse in its transient at typical.
-    # KLU moves which option set finds an operating point, so Sparse's sets follow as a fallback.
-    variable cycle_settings [concat [lmap set $op_settings {string cat $set " klu"}] $op_settings]
+    # Its first set halves gmin at each step of the stepping, where ngspice divides it by ten,
+    # because with tenfold steps every KLU set failed at fast. Newton from zero never converges
+    # in this deck, so noopiter skips it. KLU moves which set finds an operating point, so the
+    # older sets follow.
+    variable cycle_settings [concat [list "gmin=1e-10 gminfactor=2 noopiter klu"] \
+        [lmap set $op_settings {string cat $set " klu"}] $op_settings]
 }
 
 proc pll::logic_files {path} {
