@@ -119,6 +119,33 @@ test noise-6.4 {a chain run without the master's nodes fails} {
     list [catch {noise::master_crosses [file join $root tests cases noise_master_nodes_missing.txt] 0.6e-9}]
 } 1
 
+# Outputs of a CML deck: the names of its noise files
+proc deck_outputs {path} {
+    set text [spice::read_file $path]
+    set names {}
+    foreach {line name} [regexp -all -line -inline {^\s*set file = (\w+)_noise_} $text] {
+        lappend names $name
+    }
+    foreach {line runs} [regexp -all -line -inline {^\s*foreach run (.+)$} $text] {
+        lappend names {*}$runs
+    }
+    return $names
+}
+
+test noise-7.1 {the stage decks write each CML block of the budget once} {
+    set names {}
+    foreach stage $noise::stages {
+        lappend names {*}[deck_outputs [spice::need [noise::deck $stage]]]
+    }
+    set blocks [exec $python -c "import sys; sys.path.insert(0, sys.argv\[1\]); import noise_budget; print(' '.join(noise_budget.BLOCKS))" \
+        [file join $root model]]
+    list [llength $names] [expr {[lsort $names] eq [lsort $blocks]}]
+} {11 1}
+
+test noise-7.2 {a stage without a deck fails} {
+    list [catch {spice::need [noise::deck cml_none]} message] [string match {*cml_none.sp is missing} $message]
+} {1 1}
+
 file delete -force $scratch
 
 cleanupTests

@@ -17,9 +17,16 @@ namespace eval noise {
 
     # solver options of the chain deck, in the order tried where a run finds no operating point
     # Newton from the nodesets fails and gmin stepping finds the point, and every iteration
-    # with 1500 nodesets costs 50 to 140 ms, so the first set brings Newton's limit back to 100
-    # from the header's 1000 (70 s in place of 280 s at typical, with the same waves).
-    variable chain_options {itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+    # with 1500 nodesets costs 25 to 140 ms, so the first set skips direct Newton and solves
+    # with KLU (33 s in place of 68 s at typical and 29 s in place of 89 s at slow, with waves
+    # within 0.5 mV). At fast only the transient op finds a point, and it fails under KLU after
+    # 22 s, so the next set is the one that found it there before.
+    variable chain_options {{itl1=100 noopiter klu} itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+
+    # CML stages, one ngspice run each. The stages of one deck shared every operating point, so
+    # the hardest (D5 with the sampler as load) set the iterations of all (41 s in place of 4 s
+    # at typical, with the same noise within 1e-7).
+    variable stages {cml_rx cml_cref cml_bb cml_buf cml_d1 cml_d2 cml_d3 cml_d4 cml_d5 cml_cfb}
 
 
     # every transient here measures phase or an edge, so it keeps this step
@@ -173,9 +180,14 @@ proc noise::prepare {name osc} {
             budget_step held --isf [file join $spice::run noise_isf] --folder $path \
                 --f0 [dict get $osc fpre] --points $points
         }
-        cml_ref - cml_bb - cml_d1 - cml_div {
-            budget_step levels --chain [file join $spice::run noise_chain] --folder $path \
-                --vdd [spice::setting SIGNOFF_VDD]
+        cml_rx - cml_cref - cml_bb - cml_buf - cml_d1 - cml_d2 - cml_d3 - cml_d4 - cml_d5 - cml_cfb {
+            set levels [file join $spice::run noise_cml_rx levels.spice]
+            if {$name eq "cml_rx"} {
+                budget_step levels --chain [file join $spice::run noise_chain] --folder $path \
+                    --vdd [spice::setting SIGNOFF_VDD]
+            } else {
+                file copy -force [spice::need $levels] $path
+            }
         }
         bank {
             spice::write_file [file join $path frequency.spice] ".csparam f0=[dict get $osc fpre]\n"
@@ -272,8 +284,9 @@ proc noise::budget {osc pump {jobs 1}} {
     variable ratio
     variable fref
     variable points
+    variable stages
     set seconds 0.0
-    foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
+    foreach wave [list {isf settle pump bank pfd_tran} {chain osc pfd} $stages] {
         set running {}
         while {[llength $wave] || [llength $running]} {
             while {[llength $wave] && [llength $running] < 2 * max($jobs, 1)} {
@@ -303,7 +316,7 @@ proc noise::budget {osc pump {jobs 1}} {
     set output [budget_step budget \
         --isf [file join $run noise_isf] --osc [file join $run noise_osc] \
         --chain [file join $run noise_chain] \
-        --cml {*}[lmap name {ref bb d1 div} {file join $run noise_cml_$name}] \
+        --cml {*}[lmap name $stages {file join $run noise_$name}] \
         --pump [file join $run noise_pump] --bank [file join $run noise_bank] \
         --pfd [file join $run noise_pfd] --pfd-tran [file join $run noise_pfd_tran] \
         --points $points --parameters [join $parameters] \

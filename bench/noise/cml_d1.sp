@@ -1,4 +1,4 @@
-* truquad-clock oscillator buffer and D1, inputs held at levels across a transition, for .noise
+* truquad-clock D1 with its I and Q loads and D2, input held at levels across a transition, for .noise
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -10,26 +10,16 @@ vdd vdd 0 {vdd}
 * Every stage takes a noiseless 100 uA PTAT current in place of ptat's. With ptat in the deck
 * the operating point failed at slow, and ptat's noise on ib moves the tails in common mode,
 * which a differential stage rejects at its crossing.
-bib_buf vcc ib_buf i=100u*(temper+273.15)/300.15
 bib_d1 vcc ib_d1 i=100u*(temper+273.15)/300.15
-bibl4 vcc ibl4 i=100u*(temper+273.15)/300.15
-bibl5 vcc ibl5 i=100u*(temper+273.15)/300.15
-
-* oscillator buffer from the tank levels, loaded by D1
-vbuf_p tp_b 0 dc {buf_p_0} ac 1
-vbuf_n tn_b 0 dc {buf_n_0}
-xbuf tp_b tn_b ckp_b ckn_b ib_buf vcc 0 vco_buffer
-xbuf_d1 ckp_b ckn_b ip_b in_b qp_b qn_b d2p_b d2n_b ibl4 vcc 0 div2_iq
-cw_ckp_b ckp_b 0 5f
-cw_ckn_b ckn_b 0 5f
+bibl0 vcc ibl0 i=100u*(temper+273.15)/300.15
 
 * D1 with its I and Q loads and D2
-* The master latch nets keep the names of the latch nodes inside each divider (xd1_d2.mp and
+* The master latch nets keep the names of the latch nodes inside D2 (xd1_d2.mp and
 * so on), because the pins below name them so.
 vd1_p ckp_1 0 dc {d1_p_0} ac 1
 vd1_n ckn_1 0 dc {d1_n_0}
 xd1 ckp_1 ckn_1 ip_1 in_1 qp_1 qn_1 d2p_1 d2n_1 ib_d1 vcc 0 div2_iq
-xd1_d2 d2p_1 d2n_1 d3p_1 d3n_1 xd1_d2.mp xd1_d2.mn ibl5 vcc 0 div2 nx=4
+xd1_d2 d2p_1 d2n_1 d3p_1 d3n_1 xd1_d2.mp xd1_d2.mn ibl0 vcc 0 div2 nx=4
 cl_ip_1 ip_1 0 100f
 cl_in_1 in_1 0 100f
 cl_qp_1 qp_1 0 100f
@@ -37,7 +27,7 @@ cl_qn_1 qn_1 0 100f
 cw_d2p_1 d2p_1 0 5f
 cw_d2n_1 d2n_1 0 5f
 
-* latch nodes of the stages under test, pinned at DC to their state in the transient
+* latch nodes of the stage under test, pinned at DC to their state in the transient
 * and free at the noise frequencies
 vpin_d1_mp hold_d1_mp 0 dc {pin_d1_mp_0}
 lpin_d1_mp hold_d1_mp d2p_1 10
@@ -56,31 +46,15 @@ lpin_d1_dsp hold_d1_dsp xd1.dsp 10
 vpin_d1_dsn hold_d1_dsn 0 dc {pin_d1_dsn_0}
 lpin_d1_dsn hold_d1_dsn xd1.dsn 10
 
-* latch nodes of the loads, pinned at DC to one decided state
-vload_4 hold_load_4 0 dc {vcc}
-lload_4 hold_load_4 d2p_b 10
-vload_5 hold_load_5 0 dc {vcc-0.4}
-lload_5 hold_load_5 d2n_b 10
-vload_6 hold_load_6 0 dc {vcc-0.4}
-lload_6 hold_load_6 xbuf_d1.sp 10
-vload_7 hold_load_7 0 dc {vcc}
-lload_7 hold_load_7 xbuf_d1.sn 10
-vload_8 hold_load_8 0 dc {vcc}
-lload_8 hold_load_8 xbuf_d1.dmp 10
-vload_9 hold_load_9 0 dc {vcc-0.4}
-lload_9 hold_load_9 xbuf_d1.dmn 10
-vload_10 hold_load_10 0 dc {vcc-0.4}
-lload_10 hold_load_10 xbuf_d1.dsp 10
-vload_11 hold_load_11 0 dc {vcc}
-lload_11 hold_load_11 xbuf_d1.dsn 10
-vload_12 hold_load_12 0 dc {vcc}
-lload_12 hold_load_12 xd1_d2.mp 10
-vload_13 hold_load_13 0 dc {vcc-0.4}
-lload_13 hold_load_13 xd1_d2.mn 10
-vload_14 hold_load_14 0 dc {vcc-0.4}
-lload_14 hold_load_14 d3p_1 10
-vload_15 hold_load_15 0 dc {vcc}
-lload_15 hold_load_15 d3n_1 10
+* latch nodes of D2, pinned at DC to one decided state
+vload_0 hold_load_0 0 dc {vcc}
+lload_0 hold_load_0 xd1_d2.mp 10
+vload_1 hold_load_1 0 dc {vcc-0.4}
+lload_1 hold_load_1 xd1_d2.mn 10
+vload_2 hold_load_2 0 dc {vcc-0.4}
+lload_2 hold_load_2 d3p_1 10
+vload_3 hold_load_3 0 dc {vcc}
+lload_3 hold_load_3 d3n_1 10
 
 * Every operating point of these held levels fails direct Newton and is found by gmin stepping,
 * so Newton's limit goes back to ngspice's 100 from the header's 1000, which cut this deck to a
@@ -95,15 +69,13 @@ let index = 0
 let plot_number = 1
 while index < nlevels
 
-  * every stage at its level
-  foreach block buf d1
-    set name = {$block}_p_$&index
-    let level = $name
-    alter v{$block}_p dc = $&level
-    set name = {$block}_n_$&index
-    let level = $name
-    alter v{$block}_n dc = $&level
-  end
+  * input at its level
+  set name = d1_p_$&index
+  let level = $name
+  alter vd1_p dc = $&level
+  set name = d1_n_$&index
+  let level = $name
+  alter vd1_n dc = $&level
 
   * latch nodes at their state for this level
   foreach pin d1_mp d1_mn d1_sp d1_sn d1_dmp d1_dmn d1_dsp d1_dsn
@@ -112,16 +84,13 @@ while index < nlevels
     alter vpin_{$pin} dc = $&level
   end
 
-  * one noise run an output
+  * one noise run an output, I and D2's input
   let output = 0
-  foreach run buf d1i d1
+  foreach run d1i d1
     if output = 0
-      noise v(ckp_b, ckn_b) vbuf_p dec 3 1e5 1e11
-    end
-    if output = 1
       noise v(ip_1, in_1) vd1_p dec 3 1e5 1e11
     end
-    if output = 2
+    if output = 1
       noise v(d2p_1, d2n_1) vd1_p dec 3 1e5 1e11
     end
     set plot_name = noise$&plot_number

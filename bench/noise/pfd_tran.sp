@@ -40,7 +40,8 @@ xpfd ref fb en up dn vdd 0 pfd
 xcp up dn vctrl vcm icp vdd 0 cp
 vhold vctrl vcm 0
 
-.options method=trap
+* KLU takes a third off the run, and the held instants stay the same.
+.options method=trap klu
 .tran 1p 3n 0 2p
 
 .control
