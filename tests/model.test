@@ -264,5 +264,14 @@ test note-2 {a log without one says so} {
     noise::time_note "Circuit: x\nngspice-45 done\n"
 } {ended without an analysis time}
 
+test note-3 {the chain's two runs add up, in both orders} {
+    list [noise::time_note "Total analysis time (seconds) = 30.25\nTotal analysis time (seconds) = 2.5\n"] \
+        [noise::analysis_seconds "Total analysis time (seconds) = 2.5\nTotal analysis time (seconds) = 30.25\n"]
+} {{took 32.75 s of analysis in 2 runs} 32.75}
+
+test note-4 {a garbled time line counts as none} {
+    list [noise::time_note "Total analysis time (seconds) = \n"] [noise::analysis_seconds "Total analysis time (seconds) = \n"]
+} {{ended without an analysis time} 0.0}
+
 file delete -force $scratch
 cleanupTests

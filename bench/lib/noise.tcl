@@ -133,18 +133,25 @@ proc noise::settled_nodesets {raw skip} {
     return $nodesets
 }
 
+# Analysis time of a deck's log, summed over its runs where the chain ran twice
 proc noise::analysis_seconds {log} {
-    if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        return 0
+    set seconds 0.0
+    foreach {line value} [regexp -all -line -inline {Total analysis time \(seconds\) = (\S+)} $log] {
+        set seconds [expr {$seconds + $value}]
     }
     return $seconds
 }
 
 proc noise::time_note {log} {
-    if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+    set runs [regexp -all -line {Total analysis time \(seconds\) = \S+} $log]
+    if {$runs == 0} {
         return "ended without an analysis time"
     }
-    return "took $seconds s of analysis"
+    set seconds [string trimright [format %.4f [analysis_seconds $log]] 0]
+    if {$runs == 1} {
+        return "took $seconds s of analysis"
+    }
+    return "took $seconds s of analysis in $runs runs"
 }
 
 # Runs: name, deck and what the deck needs before it starts
@@ -224,13 +231,14 @@ proc noise::finish {name job} {
     set reference [expr {[lindex $later 0] + 0.25e-9}]
     puts "noise budget: bbpd's master holds one level in $path; running the chain again with the reference edge at [format %.3g $reference] s"
     file rename -force $file [file join $path chain_waves.held.txt]
+    set first $log
     phase $path $reference [expr {max(2.2e-9, $reference + 0.45e-9)}]
     set log [spice::ngspice_finish_options [spice::ngspice_start_options $path \
         [file join $path deck.sp] [list [spice::options_used $path]]]]
     if {![master_crosses $file 0.6e-9]} {
         error "noise budget: bbpd's master holds one level in $path with the reference edge at $reference s"
     }
-    return $log
+    return "$first\n$log"
 }
 
 proc noise::phase {path reference stop} {
