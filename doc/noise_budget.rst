@@ -69,7 +69,10 @@ oscillator's tail are still rising at 60 ns, and Newton finishes them from there
 runs the chain deck this way, and the transient itself is unchanged. Since bbpd's clock passes
 through a copy of its master latch, even those nodesets leave no operating point at fast under
 the default gmin, so the budget tries a short list of solver options in turn (gmin of 1e-11 S
-served at fast in the CI sign-off run of bc1de25).
+served at fast in the CI sign-off run of bc1de25). The first set skips direct Newton and solves
+with KLU, which finds the point by gmin stepping at typical and slow. At fast it fails after
+about 12 s, and the next set (Newton's limit at 100, the default solver) finds the point by the
+transient operating point, as before.
 
 The sampler's levels are held across a feedback edge that falls in the master's track phase,
 which ends at the reference's rising edge (1 ns into the run). Where the feedback edges fall
@@ -81,8 +84,10 @@ A latch with its clock held part-way has no operating point that Newton finds fr
 the latch nodes of every divider and of the sampler are pinned to their state in
 ``chain_tran.sp`` through 10 H inductors. The inductors hold the DC point and leave the nodes
 free at the noise frequencies. The converters are loaded by an inverter in place of the
-flip-flop's clock pin for the same reason, and the CML decks run as four separate ngspice
-runs because the operating point of all the stages together did not converge. With ptat in
+flip-flop's clock pin for the same reason. Every CML stage under test has its own deck and
+ngspice run (``cml_rx.sp`` to ``cml_cfb.sp``). Stages that shared a deck shared every operating
+point, so the hardest of them (D5 with the sampler as load, about 1100 gmin iterations a level)
+set the iterations of all. With ptat in
 the CML decks the sampler's operating point failed at slow, so they bias every stage from a
 noiseless 100 uA PTAT current. ptat's noise on ib moves a stage's tail in common mode, which
 the stage rejects at its crossing. The pump and oscillator decks keep ptat, whose vcm and icp
@@ -337,13 +342,21 @@ failing attempt. In reruns of the same run folders at typical this took the chai
 281 s to 70 s, the D2 to D5 deck from 97 s to 42 s, the held oscillator deck from 36 s to 10 s
 and the PFD noise deck from 36 s to 8 s, with identical output files. The held oscillator and
 PFD decks gave identical files at slow and fast too. An iteration of the chain deck with its
-1500 nodesets costs about 50 ms, against 4 ms in its transient.
+1500 nodesets costs about 25 to 50 ms, against 4 ms without them, so it skips direct Newton
+(``noopiter``), and the held oscillator and PFD decks do the same. The transients of the ISF,
+settling, chain and PFD decks solve with KLU, which takes 15 to 35 % off each. On copies of the
+run folders of the CI sign-off run of cb54d96 at all three corners, every output file of these
+changes stayed within 2e-7 of the old one, the chain's waves within 0.5 mV, and the ISF,
+amplitude and tail pushing within 1e-6.
 
-In the model bench run of commit 6a9750c at typical (``signoff sim``, one ngspice at a time,
-on a machine shared with other runs), ngspice's analysis times were 44 s for the ISF transient,
-11 s for the settling run, 59 s for the chain transient, 8 s for the held oscillator points
-and the tail reading, 41 s for the CML decks (36 s of it D2 to D5), 11 s for the two PFD decks
-and 2 s for the pump and bank, 177 s in all. The slow corner took 309 s and the fast 207 s.
+In the model bench runs of c20a84c at typical and of 2366a78 at slow and fast (``signoff sim``,
+one ngspice at a time, on a machine shared with other runs), ngspice's analysis times at
+typical were 44 s for the ISF transient, 10 s for the settling run, about 34 s for each of the
+two chain runs, 10 s for the held oscillator points, 4 s for each PFD deck, 4.6 s for the ten
+CML decks and 2 s for the pump and bank, about 145 s in all. Slow took 142 s with one chain
+run and 15 s for the CML decks, and fast 127 s with 47 s for its chain run on the default
+solver after 22 s of the failed first set. Before, the same decks took about 270 s at typical
+(model bench run of ae1a9ab), 40 s of it for D2 to D5 in one deck and 68 s for each chain run.
 The budget itself, with the modulator's sweep, takes about 1.4 s of Python.
 
 .. figure:: noise_budget_typ.png

@@ -19,9 +19,10 @@ namespace eval noise {
     # Newton from the nodesets fails and gmin stepping finds the point, and every iteration
     # with 1500 nodesets costs 25 to 140 ms, so the first set skips direct Newton and solves
     # with KLU (33 s in place of 68 s at typical and 29 s in place of 89 s at slow, with waves
-    # within 0.5 mV). At fast only the transient op finds a point, and it fails under KLU after
-    # 22 s, so the next set is the one that found it there before.
-    variable chain_options {{itl1=100 noopiter klu} itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+    # within 0.5 mV). At fast only the transient op finds a point, and it fails under KLU, so the
+    # next set is the one that found it there before. The first set skips source stepping,
+    # which never served it and took 10 of the 22 s that its failure cost at fast.
+    variable chain_options {{itl1=100 noopiter klu srcsteps=0} itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
 
     # CML stages, one ngspice run each. The stages of one deck shared every operating point, so
     # the hardest (D5 with the sampler as load) set the iterations of all (41 s in place of 4 s
