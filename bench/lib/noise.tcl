@@ -25,8 +25,9 @@ namespace eval noise {
     variable chain_options {{itl1=100 noopiter klu srcsteps=0} itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
 
     # CML stages, one ngspice run each. The stages of one deck shared every operating point, so
-    # the hardest (D5 with the sampler as load) set the iterations of all (41 s in place of 4 s
-    # at typical, with the same noise within 1e-7).
+    # the hardest (D5 with the sampler as load) set the iterations of all. One deck for D2 to D5
+    # and the clk_fb converter took 41 s at typical, and the ten decks take 4 s with the same
+    # noise within 2e-7.
     variable stages {cml_rx cml_cref cml_bb cml_buf cml_d1 cml_d2 cml_d3 cml_d4 cml_d5 cml_cfb}
 
 
