@@ -71,7 +71,7 @@ through a copy of its master latch, even those nodesets leave no operating point
 the default gmin, so the budget tries a short list of solver options in turn (gmin of 1e-11 S
 served at fast in the CI sign-off run of bc1de25). The first set skips direct Newton and solves
 with KLU, which finds the point by gmin stepping at typical and slow. At fast it fails after
-about 12 s, and the next set (Newton's limit at 100, the default solver) finds the point by the
+about 11 s, and the next set (Newton's limit at 100, the default solver) finds the point by the
 transient operating point, as before.
 
 The sampler's levels are held across a feedback edge that falls in the master's track phase,
@@ -349,14 +349,14 @@ run folders of the CI sign-off run of cb54d96 at all three corners, every output
 changes stayed within 2e-7 of the old one, the chain's waves within 0.5 mV, and the ISF,
 amplitude and tail pushing within 1e-6.
 
-In the model bench runs of c20a84c at typical and of 2366a78 at slow and fast (``signoff sim``,
-one ngspice at a time, on a machine shared with other runs), ngspice's analysis times at
-typical were 44 s for the ISF transient, 10 s for the settling run, about 34 s for each of the
-two chain runs, 10 s for the held oscillator points, 4 s for each PFD deck, 4.6 s for the ten
-CML decks and 2 s for the pump and bank, about 145 s in all. Slow took 142 s with one chain
-run and 15 s for the CML decks, and fast 127 s with 47 s for its chain run on the default
-solver after 22 s of the failed first set. Before, the same decks took about 270 s at typical
-(model bench run of ae1a9ab), 40 s of it for D2 to D5 in one deck and 68 s for each chain run.
+In the model bench runs of b692fa7 at typical, 2366a78 at slow and 2128f7c at fast (``signoff
+sim``, one ngspice at a time, on a machine shared with other runs), ngspice's analysis times at
+typical were 37 s for the ISF transient, 9 s for the settling run, 63 s for the two chain runs,
+9 s for the held oscillator points, 4 s for each PFD deck, 4.2 s for the ten CML decks and 2 s
+for the pump and bank, 131 s in all. Slow took 142 s with one chain run and 15 s for the CML
+decks, and fast about 125 s with 47 s for its chain run on the default solver after 11 s of the
+failed first set. Before, the same decks took about 270 s at typical (model bench run of
+ae1a9ab), 40 s of it for D2 to D5 in one deck and 68 s for each chain run.
 The budget itself, with the modulator's sweep, takes about 1.4 s of Python.
 
 .. figure:: noise_budget_typ.png
