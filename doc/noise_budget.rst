@@ -354,7 +354,7 @@ sim``, one ngspice at a time, on a machine shared with other runs), ngspice's an
 typical were 37 s for the ISF transient, 9 s for the settling run, 63 s for the two chain runs,
 9 s for the held oscillator points, 4 s for each PFD deck, 4.2 s for the ten CML decks and 2 s
 for the pump and bank, 131 s in all. Slow took 142 s with one chain run and 15 s for the CML
-decks, and fast about 125 s with 47 s for its chain run on the default solver after 11 s of the
+decks, and fast 121 s with 47 s for its chain run on the default solver after 11 s of the
 failed first set. Before, the same decks took about 270 s at typical (model bench run of
 ae1a9ab), 40 s of it for D2 to D5 in one deck and 68 s for each chain run.
 The budget itself, with the modulator's sweep, takes about 1.4 s of Python.
