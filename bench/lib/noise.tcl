@@ -17,9 +17,18 @@ namespace eval noise {
 
     # solver options of the chain deck, in the order tried where a run finds no operating point
     # Newton from the nodesets fails and gmin stepping finds the point, and every iteration
-    # with 1500 nodesets costs 50 to 140 ms, so the first set brings Newton's limit back to 100
-    # from the header's 1000 (70 s in place of 280 s at typical, with the same waves).
-    variable chain_options {itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+    # with 1500 nodesets costs 25 to 140 ms, so the first set skips direct Newton and solves
+    # with KLU (33 s in place of 68 s at typical and 29 s in place of 89 s at slow, with waves
+    # within 0.5 mV). At fast only the transient op finds a point, and it fails under KLU, so the
+    # next set is the one that found it there before. The first set skips source stepping,
+    # which never served it and took 10 of the 22 s that its failure cost at fast.
+    variable chain_options {{itl1=100 noopiter klu srcsteps=0} itl1=100 {} gmin=1e-11 reltol=1e-4 gmin=1e-10 gmin=1e-9}
+
+    # CML stages, one ngspice run each. The stages of one deck shared every operating point, so
+    # the hardest (D5 with the sampler as load) set the iterations of all. One deck for D2 to D5
+    # and the clk_fb converter took 41 s at typical, and the ten decks take 4 s with the same
+    # noise within 2e-7.
+    variable stages {cml_rx cml_cref cml_bb cml_buf cml_d1 cml_d2 cml_d3 cml_d4 cml_d5 cml_cfb}
 
 
     # every transient here measures phase or an edge, so it keeps this step
@@ -126,18 +135,25 @@ proc noise::settled_nodesets {raw skip} {
     return $nodesets
 }
 
+# Analysis time of a deck's log, summed over its runs where the chain ran twice
 proc noise::analysis_seconds {log} {
-    if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        return 0
+    set seconds 0.0
+    foreach {line value} [regexp -all -line -inline {Total analysis time \(seconds\) = (\S+)} $log] {
+        set seconds [expr {$seconds + $value}]
     }
     return $seconds
 }
 
 proc noise::time_note {log} {
-    if {![regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+    set runs [regexp -all -line {Total analysis time \(seconds\) = \S+} $log]
+    if {$runs == 0} {
         return "ended without an analysis time"
     }
-    return "took $seconds s of analysis"
+    set seconds [string trimright [format %.4f [analysis_seconds $log]] 0]
+    if {$runs == 1} {
+        return "took $seconds s of analysis"
+    }
+    return "took $seconds s of analysis in $runs runs"
 }
 
 # Runs: name, deck and what the deck needs before it starts
@@ -173,9 +189,14 @@ proc noise::prepare {name osc} {
             budget_step held --isf [file join $spice::run noise_isf] --folder $path \
                 --f0 [dict get $osc fpre] --points $points
         }
-        cml_ref - cml_bb - cml_d1 - cml_div {
-            budget_step levels --chain [file join $spice::run noise_chain] --folder $path \
-                --vdd [spice::setting SIGNOFF_VDD]
+        cml_rx - cml_cref - cml_bb - cml_buf - cml_d1 - cml_d2 - cml_d3 - cml_d4 - cml_d5 - cml_cfb {
+            set levels [file join $spice::run noise_cml_rx levels.spice]
+            if {$name eq "cml_rx"} {
+                budget_step levels --chain [file join $spice::run noise_chain] --folder $path \
+                    --vdd [spice::setting SIGNOFF_VDD]
+            } else {
+                file copy -force [spice::need $levels] $path
+            }
         }
         bank {
             spice::write_file [file join $path frequency.spice] ".csparam f0=[dict get $osc fpre]\n"
@@ -212,13 +233,14 @@ proc noise::finish {name job} {
     set reference [expr {[lindex $later 0] + 0.25e-9}]
     puts "noise budget: bbpd's master holds one level in $path; running the chain again with the reference edge at [format %.3g $reference] s"
     file rename -force $file [file join $path chain_waves.held.txt]
+    set first $log
     phase $path $reference [expr {max(2.2e-9, $reference + 0.45e-9)}]
     set log [spice::ngspice_finish_options [spice::ngspice_start_options $path \
         [file join $path deck.sp] [list [spice::options_used $path]]]]
     if {![master_crosses $file 0.6e-9]} {
         error "noise budget: bbpd's master holds one level in $path with the reference edge at $reference s"
     }
-    return $log
+    return "$first\n$log"
 }
 
 proc noise::phase {path reference stop} {
@@ -272,8 +294,9 @@ proc noise::budget {osc pump {jobs 1}} {
     variable ratio
     variable fref
     variable points
+    variable stages
     set seconds 0.0
-    foreach wave {{isf settle pump bank pfd_tran} {chain osc pfd} {cml_ref cml_bb cml_d1 cml_div}} {
+    foreach wave [list {isf settle pump bank pfd_tran} {chain osc pfd} $stages] {
         set running {}
         while {[llength $wave] || [llength $running]} {
             while {[llength $wave] && [llength $running] < 2 * max($jobs, 1)} {
@@ -303,7 +326,7 @@ proc noise::budget {osc pump {jobs 1}} {
     set output [budget_step budget \
         --isf [file join $run noise_isf] --osc [file join $run noise_osc] \
         --chain [file join $run noise_chain] \
-        --cml {*}[lmap name {ref bb d1 div} {file join $run noise_cml_$name}] \
+        --cml {*}[lmap name $stages {file join $run noise_$name}] \
         --pump [file join $run noise_pump] --bank [file join $run noise_bank] \
         --pfd [file join $run noise_pfd] --pfd-tran [file join $run noise_pfd_tran] \
         --points $points --parameters [join $parameters] \
