@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/truquad.toml
 CORNER ?= typ
 
-MODELS := build/model/osc.osdi build/model/filter.osdi
+MODELS := build/model/osc.osdi build/model/osc_phase.osdi build/model/filter.osdi
 COSIM := build/cosim/pll_ctrl_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
