@@ -43,7 +43,11 @@ namespace eval pll {
     variable slope_samples 5
 
     # maximum step of the settling run, whose oscillator and dividers are behavioural
-    variable tmax_settle 10e-12
+    # Its oscillator integrates its phase and loses no frequency at any step, so the step only
+    # has to follow vctrl between the pump's pulses (R Cr about 3 ns). At typical a 100 ps step
+    # gave the figures of a 50 ps one within 0.03 ps and 0.05 ns under trtol 1, but under the
+    # deck's trtol of 7 (with reltol 3e-4) it stopped in ptat's core 1 ns into the run.
+    variable tmax_settle 50e-12
 
     # gmin of the transistor decks, in the order tried where a run finds no operating point
     # The last set puts 1 Gohm from every node to ground, 2.6 nA at most, under which source
@@ -527,8 +531,8 @@ proc pll::response {waves {inlock 0}} {
 }
 
 # Gear's frequency loss at the settling run's maximum step, from the oscillator alone, and the
-# pre-warp that takes it out. The oscillator runs at that step over nearly all of its cycle in
-# the settling run too, because the short steps near edges cover little time.
+# pre-warp that takes it out. The oscillator integrates its phase, so the loss should read zero,
+# and the second run checks that it does.
 proc pll::settle_warp {fpre} {
     variable here
     variable tmax_settle

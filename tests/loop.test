@@ -1031,6 +1031,56 @@ test nodeset-4 {a table of branches and skipped nodes alone fails} -body {
     pll::op_nodesets $solution {vcc xpll.tp xpll.tn xpll.xptat.core_a}
 } -returnCodes error -match glob -result {*lists no node voltage*}
 
+# The settling run's oscillator alone (tests/cases/osc_phase.sp), released off the 50 ps step
+# grid. Each run folder gets a start-up file that loads the project's model, unless the test
+# leaves it out.
+set oscModel [file normalize [file join [file dirname [info script]] .. build model osc_phase.osdi]]
+set releaseRuns 0
+
+proc release_run {vctrl {load 1}} {
+    set path [file join $pll::run release_[incr ::releaseRuns]]
+    file mkdir $path
+    file copy [file join [file dirname [file normalize [info script]]] cases osc_phase.sp] \
+        [file join $path deck.sp]
+    pll::write_file [file join $path params.spice] ".param vctrl=$vctrl tstart=1.0237n\n"
+    set init "set num_threads=1\n"
+    if {$load} {
+        append init "osdi '$::oscModel'\n"
+    }
+    pll::write_file [file join $path .spiceinit] $init
+    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : ""}]
+    set ::env(SPICE_USERINIT_DIR) $path
+    set code [catch {pll::ngspice $path [file join $path deck.sp]} log]
+    if {$saved eq ""} {
+        unset ::env(SPICE_USERINIT_DIR)
+    } else {
+        set ::env(SPICE_USERINIT_DIR) $saved
+    }
+    if {$code} {
+        error $log
+    }
+    return [list [pll::meas $log first] [pll::meas $log ninth]]
+}
+
+test release-1 {the first edge comes a quarter period after the release} -body {
+    lassign [release_run 0.6] first
+    close_to $first [expr {1.0237e-9 + 0.25 * $period}] 0.1e-12
+} -result 1
+
+test release-2 {eight periods at vpre take 25.6 ns} -body {
+    lassign [release_run 0.6] first ninth
+    close_to [expr {$ninth - $first}] [expr {8 * $period}] 0.05e-12
+} -result 1
+
+test release-3 {vctrl 0.1 V above vpre runs 50 MHz fast} -body {
+    lassign [release_run 0.7] first ninth
+    close_to [expr {$ninth - $first}] [expr {8 * 32 / 10.05e9}] 0.05e-12
+} -result 1
+
+test release-4 {a run without the model loaded fails} -body {
+    release_run 0.6 0
+} -returnCodes error -match glob -result {ngspice failed in *Error on line*}
+
 # Running ngspice: a stand-in ngspice on PATH does what the first line of its deck says
 
 set fake [file join $base "pll_fake.[pid]"]

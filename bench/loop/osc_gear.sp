@@ -8,7 +8,7 @@ vc vctrl 0 0.6
 vf nfine 0 40
 vk ncoarse 0 64
 nosc vctrl nfine ncoarse fb fbp fbn fbq oscmodel
-.model oscmodel osc fpre={fpre} kvp=5e8 kfine=-1.25e6 kcoarse=-18e6 vpre=0.6 npre=40 cpre=64
+.model oscmodel osc_phase fpre={fpre} kvp=5e8 kfine=-1.25e6 kcoarse=-18e6 vpre=0.6 npre=40 cpre=64
 + warp={warp} vhigh=1.2 vtop=2.5 vswing=0.4 phase0=0 tstart=1n tfine=2p
 rfb fb 0 1meg
 rfbp fbp 0 1meg

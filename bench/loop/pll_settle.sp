@@ -14,7 +14,10 @@ vdd vdd 0 {vdd}
 * logic reset, released at 5 ns as in the model, so that the register writes fall on the same
 * reference edges. The co-simulation sees no level before the first input event, so a short
 * high pulse gives it the falling edge that clears the logic.
-vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd})
+* The last corner puts a breakpoint, and so a time point, exactly on the oscillator's release.
+* A source of its own for it added an equation, and with it the operating point at typical
+* failed under the first gmin.
+vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 5n 0 5.05n {vdd} {tstart} {vdd})
 
 * bias, on from the start as the sequencer leaves it after its wait, with the mirror inputs
 * of the blocks that the model stands in for. The logic's own bias_en drives nothing here.
@@ -31,7 +34,7 @@ xqd5 ib_d5 ib_d5 0 0 npn13G2 Nx=1
 
 * behavioural oscillator and dividers, with D5's output resistance
 nosc vctrl nfine ncoarse fb_logic fbp_model fbn_model fbq_model oscmodel
-.model oscmodel osc fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
+.model oscmodel osc_phase fpre={fpre} kvp={kvp} kfine={kfine} kcoarse={kcoarse}
 + vpre={vpre} npre={npre} cpre={cpre} vhigh={vdd} vtop={vtop} vswing={vswing}
 + phase0={phase0} tstart={tstart} tfine=2p warp={warp}
 rfbp fbp_model fbp 1.2k
@@ -103,11 +106,11 @@ xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 
 * Gear integration: under the trapezoidal rule Newton stopped converging in the bias npn13G2s
 * (timestep too small at 163 ns at slow and at 1.04 ns at fast), and under gear the same decks
-* ran past both points. With no LC tank here, its cost is a frequency loss of the behavioural
-* oscillator, 124 ppm at a 10 ps maximum step and 495 ppm at 20 ps (osc_gear.sp, the
-* oscillator alone). The bench measures the loss at this run's step and pre-warps the
-* oscillator by it, so the loop is not left to take it out with vctrl and a static phase error.
-* With the 80-cell logic the operating point at fast converged only with reltol 1e-4.
+* ran past both points. The oscillator integrates its phase, so gear takes no frequency from it
+* at any step (osc_gear.sp, the oscillator alone, checks that at this run's step).
+* With the 80-cell logic the operating point at fast converged only with reltol 1e-4. At 1e-3,
+* and at 3e-4 with xtrtol below, ptat's core stopped the run with a timestep too small at
+* typical, so reltol stays at 1e-4.
 * ptat's core finds its operating point under one gmin at one corner and not at another, so
 * the bench writes gmin into options.spice and tries the next value where a run finds none.
 .options method=gear reltol=1e-4
@@ -117,6 +120,12 @@ xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 .save v(clk_ref) v(clk_fb) v(nfine) v(vctrl) v(pfd_en) v(wdone) v(bb)
 
 .control
+* ngspice lowers trtol to 1 for the whole circuit wherever XSPICE devices (here the logic and
+* its bridges) are present. We put back SPICE's own 7, which cut the run at typical from 60,000
+* time points to 36,000. The bridges then find their thresholds within a longer step, which
+* moves the logic's own edges by up to that step, and every figure is read from analog waves.
+* At 14 ptat's core stopped the run with a timestep too small at typical.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
