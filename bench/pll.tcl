@@ -54,6 +54,15 @@ namespace eval pll {
     # stepping completed for the settling deck at fast where every gmin failed.
     variable op_settings {gmin=1e-10 gmin=1e-11 gmin=1e-12 gmin=1e-9 rshunt=1e9}
 
+    # ngspice lowers trtol to 1 wherever XSPICE devices are present, and the settling run, with
+    # the logic and its bridges, ran every edge of the transistor blocks at a few picoseconds a
+    # step. Its sets put back SPICE's 7 (xtrtol), which took it from 60,000 time points to 36,000
+    # at typical. The bridges then find their thresholds within a longer step, which moves the
+    # logic's own edges by up to that step, and every figure is read from analog waves. Under 7
+    # ptat's core stopped one run of four with a timestep too small, so such a run is made again
+    # under the plain sets.
+    variable settle_settings [lmap set $op_settings {string cat $set " xtrtol=7"}]
+
     # The transistor run solves with KLU, 17 % faster than Sparse in its transient at typical.
     # KLU moves which option set finds an operating point, so Sparse's sets follow as a fallback.
     variable cycle_settings [concat [lmap set $op_settings {string cat $set " klu"}] $op_settings]
@@ -545,7 +554,7 @@ proc pll::settle_warp {fpre} {
 # before the first compared edge, then released at the phase that brings its first rising edge
 # late by the step. The CTRL write falls on the same reference edge as in the model's free pass.
 proc pll::settle_pass {coarse fine parameters model} {
-    variable op_settings
+    variable settle_settings
     variable fref
     variable ratio
     variable step
@@ -561,7 +570,23 @@ proc pll::settle_pass {coarse fine parameters model} {
     set path [folder settle_locked]
     pass_files settle $path $coarse $fine 0x9 $edges $tstop $parameters
     puts "settling run: starts in settle_locked, [format %.1f [expr {$tstop * 1e9}]] ns with the oscillator released at [format %.1f [expr {[dict get $parameters tstart] * 1e9}]] ns"
-    return [ngspice_start_options $path [deck_of settle] $op_settings]
+    return [ngspice_start_options $path [deck_of settle] $settle_settings]
+}
+
+# The settling run's log. A timestep too small under trtol 7 runs the deck once more under the
+# plain sets.
+proc pll::settle_finish {job} {
+    variable op_settings
+    if {![catch {ngspice_finish_options $job} log]} {
+        return $log
+    }
+    if {![string match -nocase "*timestep too small*" $log]} {
+        error $log
+    }
+    set path [lindex $job 1]
+    file rename -force [file join $path ngspice.log] [file join $path ngspice.trtol7.log]
+    puts "settling run: $log; running again under trtol 1"
+    return [ngspice_finish_options [ngspice_start_options $path [file join $path deck.sp] $op_settings]]
 }
 
 proc pll::locked_pass {kind coarse fine parameters plan} {
@@ -1001,7 +1026,7 @@ proc pll::loop_mode {} {
         cycles_advance 1
     }
 
-    set settleLog [ngspice_finish_options $settleJob]
+    set settleLog [settle_finish $settleJob]
     set settle [response [waves_of [lindex $settleJob 1]]]
     set start [lindex [dict get $settle errors] 0]
     if {abs($start - $step) > 20e-12} {

@@ -109,10 +109,11 @@ xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 * ran past both points. The oscillator integrates its phase, so gear takes no frequency from it
 * at any step (osc_gear.sp, the oscillator alone, checks that at this run's step).
 * With the 80-cell logic the operating point at fast converged only with reltol 1e-4. At 1e-3,
-* and at 3e-4 with xtrtol below, ptat's core stopped the run with a timestep too small at
-* typical, so reltol stays at 1e-4.
+* and at 3e-4 with trtol 7, ptat's core stopped the run with a timestep too small at typical,
+* so reltol stays at 1e-4.
 * ptat's core finds its operating point under one gmin at one corner and not at another, so
 * the bench writes gmin into options.spice and tries the next value where a run finds none.
+* options.spice also sets xtrtol, the trtol that ngspice keeps with XSPICE devices present.
 .options method=gear reltol=1e-4
 .include options.spice
 * Only the vectors the bench reads are kept. A long run that keeps every node can take
@@ -120,12 +121,6 @@ xctrl clk_ref clk_fb bb win rst_n clk_ctrl pfd_en bias_en vco_en locked lol
 .save v(clk_ref) v(clk_fb) v(nfine) v(vctrl) v(pfd_en) v(wdone) v(bb)
 
 .control
-* ngspice lowers trtol to 1 for the whole circuit wherever XSPICE devices (here the logic and
-* its bridges) are present. We put back SPICE's own 7, which cut the run at typical from 60,000
-* time points to 36,000. The bridges then find their thresholds within a longer step, which
-* moves the logic's own edges by up to that step, and every figure is read from analog waves.
-* At 14 ptat's core stopped the run with a timestep too small at typical.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
