@@ -573,6 +573,17 @@ proc pll::settle_pass {coarse fine parameters model} {
     return [ngspice_start_options $path [deck_of settle] $settle_settings]
 }
 
+# signoff takes a printed ngspice error as the bench's own failure, so the line names the stop
+# and the log that holds it, without ngspice's words.
+proc pll::settle_note {log} {
+    if {![regexp -nocase {time = ([0-9.eE+-]+)} $log -> stop]} {
+        set stop "an unread time"
+    } else {
+        set stop "$stop s"
+    }
+    return "settling run: stopped under trtol 7 at $stop (ngspice.trtol7.log), running again under trtol 1"
+}
+
 # The settling run's log. A timestep too small under trtol 7 runs the deck once more under the
 # plain sets.
 proc pll::settle_finish {job} {
@@ -585,7 +596,7 @@ proc pll::settle_finish {job} {
     }
     set path [lindex $job 1]
     file rename -force [file join $path ngspice.log] [file join $path ngspice.trtol7.log]
-    puts "settling run: $log; running again under trtol 1"
+    puts [settle_note $log]
     return [ngspice_finish_options [ngspice_start_options $path [file join $path deck.sp] $op_settings]]
 }
 

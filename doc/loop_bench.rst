@@ -80,22 +80,63 @@ step.
 
 The settling run integrates by gear, the other runs by the trapezoidal rule. Under the
 trapezoidal rule it stopped with a timestep too small in bias npn13G2s at slow and fast, and it
-holds no LC tank whose frequency gear would pull. Gear costs the behavioural oscillator
-frequency: run alone (``bench/loop/osc_gear.sp``) it loses 124 ppm at a 10 ps maximum step and
-495 ppm at 20 ps. The bench measures that loss at the run's own 10 ps step at the start of the
-run and pre-warps the oscillator by it, and a second run of the oscillator alone must then come
-within 5 ppm of the target. Before the pre-warp the loop took the loss out with a static phase
-error of about 5 ps, which showed up in pfd_offset_ps.
+holds no LC tank whose frequency gear would pull. Its oscillator (``model/osc_phase.va``) holds
+the phase of the divided clock as one integrated state. Integrating a frequency is exact at any
+step, where the quadrature pair of ``model/osc.va`` loses frequency under gear with the square
+of the step (124 ppm at a 10 ps step, 495 ppm at 20 ps). The bench still runs the oscillator
+alone at the run's step (``bench/loop/osc_gear.sp``), takes what it loses as a pre-warp and
+checks that a second run comes within 5 ppm of the target. The loss now reads zero.
 
-The pre-warp is exact only for the oscillator alone. In the settling run the short steps around
-the pump's pulses take a share of each cycle, so the oscillator loses less there and the
-pre-warp overshoots by a part of the loss. At a 20 ps step that part is large: the run took
-67,656 time points instead of about 80,000, but its error settled to -10 ps and was still
-drifting by 4 ps over the lock window at typical (``signoff sim`` of commit 9b3ebef, schematic).
-The step stays at 10 ps, where the whole loss is 1.24 MHz and accounts for about 5.0 ps of
-static error at typical. There pfd_offset_ps moved by -5.5, -5.6 and -5.2 ps at typical, slow
-and fast against the runs without the pre-warp (truquad-clock, Results), so what is left of the
-loss is about half a picosecond.
+The quadrature oscillator needed a 10 ps step, and its pre-warp was exact only for the
+oscillator alone, because the short steps around the pump's pulses lose less. With the same
+codes, the phase oscillator moved pfd_offset_ps by +1.33 ps at typical and +1.49 ps at fast
+(``signoff sim`` of d8b299e and 56b40fe against the CI run of cb54d96, schematic) and by
++1.04 ps at slow (a hand run at reltol 3e-4), which is what the old pre-warp had left in the
+figure, not the half picosecond estimated before.
+
+The release falls on a breakpoint: the reset source has a last corner at the release time, so
+that a time point lies exactly on it. Gear gives a step across the release a share of its
+rotation that does not depend on where in the step the release falls, and without the
+breakpoint a 50 ps step moved the first compared edge by -10 ps and +7 ps in two runs at
+typical. A source of its own for the corner was tried first, and its extra equation made the
+operating point at typical fail under the first gmin.
+
+With the oscillator exact, the transistors set the step. ngspice lowers trtol to 1 for the
+whole circuit wherever XSPICE devices are present, which holds every edge of the transistor
+blocks at a few picoseconds a step. The settling run's option sets put back SPICE's 7
+(``xtrtol=7``), the maximum step is 50 ps, and reltol stays at 1e-4. Under trtol 7 the run
+stopped with a timestep too small in ptat's core in one of four runs (the ``signoff sim`` of
+56b40fe at typical, at 311 ns), while the same deck ran through by hand. Such a run is made
+again under the plain sets, at trtol 1, which costs the time up to the failure and about ten
+minutes more. Looser settings saved more time points but stopped in ptat's core or a bias
+npn13G2 more often at typical: reltol 1e-3 under trtol 1 (at 318 and 321 ns in three runs out
+of four), reltol 3e-4 with trtol 7 (at 55 ns), a 100 ps step with reltol 3e-4 and trtol 7 (at
+1 ns), and trtol 14 (at 295 ns). The failure moves with details as small as the order in which
+the models are loaded, so a change to these settings must be run at all three corners, and
+more than once.
+
+The table gives hand runs of the settling deck at typical, each with the files of the CI run of
+cb54d96 and the changes named (schematic, ngspice's analysis time with the other engineers'
+runs on the machine).
+
+==========================================  ======  ========  =======  ========  ======  =======
+Deck                                        Points  Newton    Time     PFD at    pp      offset
+                                                    its.      (s)      step (ps) (ps)    (ps)
+==========================================  ======  ========  =======  ========  ======  =======
+CI run of cb54d96 (10 ps, trtol 1)          79,752  325,709   969 (1)  38.72     2.94    -0.38
+phase oscillator, 50 ps, trtol 1            60,127  276,026   576      38.75     2.84    +0.96
+the same at 100 ps                          58,220  271,550   572      38.74     2.83    +0.93
+phase oscillator, 50 ps, trtol 3 (2)        44,916  216,604   337      38.07     2.84    +0.83
+phase oscillator, 50 ps, trtol 7            36,400  177,310   348      37.54     2.98    +0.88
+==========================================  ======  ========  =======  ========  ======  =======
+
+(1) in the CI run, with every bench of the machine running.
+(2) in a copy of the ``signoff sim`` folder of d8b299e, where trtol 7 stops at 311 ns.
+
+In ``signoff sim`` of d8b299e at typical the run under trtol 7 stopped at 311 ns after 178 s,
+and the run again under trtol 1 took 520 s over 60,076 time points. At fast the run of 56b40fe
+went through under trtol 7 in 349 s over 36,604 points (CI run of cb54d96: 1141 s over 83,667).
+Slow has not been run with these settings under ``signoff sim``.
 
 Transistor run
 --------------
