@@ -59,9 +59,10 @@ namespace eval pll {
     # step. Its sets put back SPICE's 7 (xtrtol), which took it from 60,000 time points to 36,000
     # at typical. The bridges then find their thresholds within a longer step, which moves the
     # logic's own edges by up to that step, and every figure is read from analog waves. Under 7
-    # ptat's core stopped one run of four with a timestep too small, so such a run is made again
-    # under the plain sets.
-    variable settle_settings [lmap set $op_settings {string cat $set " xtrtol=7"}]
+    # ptat's core stopped the run at typical with a timestep too small, and under 3 the deck went
+    # through at all three corners, so 3 is used. A run that still stops is made again under the
+    # plain sets.
+    variable settle_settings [lmap set $op_settings {string cat $set " xtrtol=3"}]
 
     # The transistor run solves with KLU, 17 % faster than Sparse in its transient at typical.
     # Its first set halves gmin at each step of the stepping, where ngspice divides it by ten,
@@ -585,10 +586,10 @@ proc pll::settle_note {log} {
     } else {
         set stop "$stop s"
     }
-    return "settling run: stopped under trtol 7 at $stop (ngspice.trtol7.log), running again under trtol 1"
+    return "settling run: stopped under trtol 3 at $stop (ngspice.trtol3.log), running again under trtol 1"
 }
 
-# The settling run's log. A timestep too small under trtol 7 runs the deck once more under the
+# The settling run's log. A timestep too small under trtol 3 runs the deck once more under the
 # plain sets.
 proc pll::settle_finish {job} {
     variable op_settings
@@ -599,7 +600,7 @@ proc pll::settle_finish {job} {
         error $log
     }
     set path [lindex $job 1]
-    file rename -force [file join $path ngspice.log] [file join $path ngspice.trtol7.log]
+    file rename -force [file join $path ngspice.log] [file join $path ngspice.trtol3.log]
     puts [settle_note $log]
     return [ngspice_finish_options [ngspice_start_options $path [file join $path deck.sp] $op_settings]]
 }

@@ -114,12 +114,14 @@ operating point at typical fail under the first gmin.
 
 With the oscillator exact, the transistors set the step. ngspice lowers trtol to 1 for the
 whole circuit wherever XSPICE devices are present, which holds every edge of the transistor
-blocks at a few picoseconds a step. The settling run's option sets put back SPICE's 7
-(``xtrtol=7``), the maximum step is 50 ps, and reltol stays at 1e-4. Under trtol 7 the run
+blocks at a few picoseconds a step. The settling run's option sets give trtol 3
+(``xtrtol=3``), the maximum step is 50 ps, and reltol stays at 1e-4. Under trtol 7 the run
 stopped with a timestep too small in ptat's core in one of four runs (the ``signoff sim`` of
-56b40fe at typical, at 311 ns), while the same deck ran through by hand. Such a run is made
-again under the plain sets, at trtol 1, which costs the time up to the failure and about ten
-minutes more. Looser settings saved more time points but stopped in ptat's core or a bias
+56b40fe at typical, at 311 ns), while the same deck ran through by hand. Under trtol 3 the deck
+went through at all three corners in hand runs (typical in a copy of that ``signoff sim``
+folder, 337 s; slow and fast in copies of the branch's own folders, 310 s over 42,018 points
+and 384 s over 44,925 points). A run that stops is made again under the plain sets, at trtol
+1, which costs the time up to the failure and about ten minutes more. Looser settings saved more time points but stopped in ptat's core or a bias
 npn13G2 more often at typical: reltol 1e-3 under trtol 1 (at 318 and 321 ns in three runs out
 of four), reltol 3e-4 with trtol 7 (at 55 ns), a 100 ps step with reltol 3e-4 and trtol 7 (at
 1 ns), and trtol 14 (at 295 ns). The failure moves with details as small as the order in which
