@@ -144,6 +144,20 @@ Pair forward biased at large swings.
   had reached 2.406 V at ss, -40 C and 2.625 V), and vbias is 0.6 vcc (the pair reached 0.306 V
   at 0.65 vcc). Every limit holds at the corners and crossings (osc bench, 0ce8019).
 
+The osc bench's short runs are not settled at the top of the range.
+  The kick's scaling with frequency and code was set before the amplitude clamp was added. At
+  typical the matched kick now falls from about 34 mV at 8.85 GHz to 27.5 mV at 11.1 GHz,
+  while the bench raises it with frequency. At coarse 0 the first cycle swings 1.24 V against
+  a settled 1.06 V, and the swing and frequency ring well past the 0.35 ns settle (replay of
+  the waves of the CI sign-off run of cb54d96, schematic). Not mended yet: the scaling is to
+  be set again against the clamped core, or the detector and clamp nodes held at their
+  settled levels through the operating point, before the runs are shortened.
+
+Nodesets do not speed up the osc bench's operating points.
+  740 ``.nodeset`` lines from the probe's operating point made an operating point at slow take
+  1531 iterations and 24 s, against about 650 iterations and 1 s by gmin stepping (hand runs
+  of the bench's decks). Each run's operating point stays on gmin stepping.
+
 
 Divider chain
 -------------
@@ -648,6 +662,26 @@ Modulator taken as white.
   fraction and uses the largest step in use at the corner, which gives 0.458 ps at typical where
   white quantisation at the preset's step gave 0.371.
 
+CML stages sharing one operating point.
+  D2 to D5 and the clk_fb converter ran in one deck, so every .noise run solved the operating
+  point of all five stages, and D5 with the sampler as load needed about 1100 gmin iterations
+  a level. The deck took 40 s at typical and 70 s at slow. Each CML stage now runs as its own
+  ngspice run, which takes 4 s at typical and 15 s at slow with the same noise within 2e-7.
+
+Nodesets that cost more than the solve.
+  An iteration of the chain deck with its 1578 nodesets took about 26 ms against 4 ms without
+  them, and its direct Newton always failed before gmin stepping found the point. The first
+  option set now skips direct Newton, solves with KLU and leaves out source stepping: 32 s a
+  run in place of 68 s at typical, with the same waves within 0.5 mV. At fast that set fails
+  after 11 s and the old one finds the same point as before.
+
+Level weights counted in time steps.
+  Placing the chain's reference edge in the run, 0.5 ps later than the rerun placed it, moved
+  the clk_ref converter's edge jitter from 24 to 62 fs, because each level's weight is a count
+  of 2 ps time points and an edge crosses the middle levels in two or three of them. That
+  change was withdrawn. No fix has gone in yet; weights taken from the interpolated crossing
+  times of the level bands would remove it.
+
 
 Loop and benches
 ----------------
@@ -1027,3 +1061,60 @@ CI over its wall time after the repairs.
   settling deck at typical gave the same time points and iterations with 84a5124's bbpd and
   ptat as with the new ones, so those circuits did not add steps to it. No fix has been made
   yet (pending ci_time).
+
+Power bench in one run.
+  The locked pass was run on from the free pass, with the reference and pfd_en moved in the
+  same run, which took 100 s of analysis instead of 150 s at typical. The free pass's
+  measuring edge then came 2.8 ns ahead of the first compared edge, where the separate locked
+  pass holds the reference still. That edge moved by +0.88 ps and pfd_drift_ps read -2.01 ps,
+  past the bench's 2 ps bound (signoff sim of 212323c, schematic). The passes stay separate,
+  and KLU on the whole top cut their time by a quarter instead.
+
+Spur bench's second ripple run.
+  A ripple run whose cycle mean still moved after 20 cycles was made once more from the start
+  for 40 cycles, which took 190 to 200 s at slow and fast. The run now stops at the end of
+  each cycle from the 20th on and goes on until the means settle. The -10 ps runs went on to
+  24 cycles (signoff sim of 2426f2f at slow and 84d77fe at fast, schematic).
+
+Spur bench's operating point at fast.
+  At fast the ripple deck found no operating point with noopiter alone, nor with ngspice's own
+  order at +10 ps, and three failed tries cost 47 s. Gmin at 1e-10 S with noopiter served
+  every deck of the bench at the three corners, so it now goes first.
+
+Spur bench's second skew from the first.
+  The +10 ps short runs were started from the -10 ps run's offset of lag from skew. The offset
+  differs by 0.1 to 0.2 ps with the sign, so the first try landed 0.13 to 0.2 ps short of
+  +10 ps, inside the search's tolerance, and the spur read up to 0.11 dB low (signoff sim of
+  29f9aba's code). Both skews start from the guess again.
+
+Transistor run's operating point at fast.
+  In the CI run of cb54d96 the transistor run found no operating point at fast with any gmin
+  set under KLU or with the first four under Sparse. Only rshunt=1e9 under Sparse served, after
+  about 6 minutes of failed runs, and its 1 Gohm then loaded every node of both passes while
+  Sparse factored (138 s against 50 s with KLU). Newton from zero fails in this deck at every
+  corner, and ngspice's gmin stepping, which lowers gmin tenfold a step, failed at fast under
+  KLU. The first set now halves gmin a step and skips Newton from zero, and it serves at once at
+  every corner (signoff sim of 05a6020). Without the shunts the fast free pass runs 0.96 MHz
+  slower, holds fine code 39 instead of 40, and step_error_pct reads 17.80 % instead of 17.90 %.
+
+Transfer runs at a 40 ps step.
+  A 40 ps step took a third off each transfer run, but the error at the sampler rose from 0.404
+  to 0.454 ps in the noise run at typical, against a spread of 0.003 ps between two random
+  realizations at 20 ps. The runs keep 20 ps.
+
+Pre-warp left a static error in the settling run.
+  The quadrature oscillator lost 124 ppm under gear at the settling run's 10 ps step, and the
+  bench pre-warped it by the loss of the oscillator alone. The short steps around the pump's
+  pulses lose less, so the pre-warp overshot and left -1.0 to -1.5 ps in pfd_offset_ps. The
+  settling run now uses a phase-integrating oscillator, exact at any step, and pfd_offset_ps
+  moved by +1.33 ps at typical and +1.49 ps at fast (signoff sim of d8b299e and 56b40fe,
+  schematic).
+
+trtol under XSPICE, and ptat's core at looser settings.
+  ngspice forces trtol to 1 wherever XSPICE devices are present, which held the settling run's
+  transistor edges at a few picoseconds a step. Under trtol 7 (and more often at reltol 3e-4 or
+  1e-3, or at trtol 14) ptat's core stopped the run with a timestep too small, at typical at
+  311 ns in signoff sim of d8b299e, the same point twice. The bench first printed ngspice's
+  error before running again under trtol 1, and signoff took the line as a failure of the
+  bench; the line now names only the stop. The option sets now give trtol 3, under which the
+  deck went through at all three corners in hand runs.
