@@ -385,8 +385,9 @@ named. The others wait in ``signoff/pending``.
    * - R11
      - The tap halves the clock into D1, so each mV of offset costs about 79 fs of duty.
      - Medium
-     - The iq bench, which comes with the drawn divider (pending quadrature, duty_low and
-       duty_high).
+     - The schematic divider misses the specification's 2° of quadrature under the kit's
+       mismatch at typical and slow (hand runs, not a bench of the project). The iq bench comes
+       with the drawn divider (pending quadrature, duty_low and duty_high).
    * - R12
      - The clamp's threshold sits 0.17 V above the least swing in use at slow, and its
        temperature coefficient is not known.

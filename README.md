@@ -48,7 +48,8 @@ in `signoff/pending` with their reasons.
 | model_agreement (%) | at most 20 | 12.71 | 7.33 | 17.90 | loop: transistor run against the model with the same codes held |
 | logic_bench (failures) | 0 | 0 | | | logic, model and Icarus |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, Icarus |
-| quadrature, duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
+| quadrature (°) | at most 2 | | | | the schematic divider misses 2° under the kit's mismatch at typical and slow (hand runs, not a bench of the project); the iq bench comes with the drawn divider (pending) |
+| duty_low, duty_high | | | | | the iq bench comes with the drawn divider (pending) |
 | setup and hold slack, route_violations | | | | | the flow comes later (pending) |
 
 The project's own configuration holds six more rows. Each part of the lock is a row of its own
