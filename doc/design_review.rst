@@ -457,9 +457,13 @@ measured first and cut where its time went:
 The whole .ci/run of a clean clone of 28086db took 29.1 minutes of wall time and 116 CPU
 minutes, with the spec check's longest corner (the loop bench at fast) 22.7 minutes. After the
 design repairs of DR18 to DR22 the whole .ci/run of cb54d96 took 53.6 minutes and 206 CPU
-minutes, over the 45 minutes of wall time (pending ``ci_time``). The sampler bench joined the
-run, the osc bench grew to about 7.5 to 8 minutes a corner, and the loop bench's two transistor
-runs cost 1.5 to 2 times as much. The README gives each bench's time from that run.
+minutes, over the 45 minutes of wall time. The sampler bench had joined the run, the osc bench
+had grown to about 7.5 to 8 minutes a corner, and the loop bench's two transistor runs cost 1.5
+to 2 times as much. After the cuts that followed (the settling run's phase oscillator, 50 ps
+step and trtol 3, the transistor run's operating point at fast, the osc bench's drift runs at
+1 ps with no follow-up pair session, and the noise budget's CML stages each in its own run),
+the whole .ci/run of a clean clone of 506241d took 20.6 minutes and 95 CPU minutes. The README
+gives each bench's time from that run.
 
 Phase window for lol
 --------------------

@@ -1059,8 +1059,11 @@ CI over its wall time after the repairs.
   its places. The loop's settling run took 855 to 1141 s of analysis and its transistor run 565
   to 848 s, against 500 to 570 s and 300 to 400 s in the run of 28086db. A copy of 100 ns of the
   settling deck at typical gave the same time points and iterations with 84a5124's bbpd and
-  ptat as with the new ones, so those circuits did not add steps to it. No fix has been made
-  yet (pending ci_time).
+  ptat as with the new ones, so those circuits did not add steps to it. The settling run now
+  uses a phase-integrating oscillator at a 50 ps step under trtol 3, the transistor run finds
+  its operating point at once at fast, and the osc, model, spur, sampler and power benches were
+  cut (notes below). The whole .ci/run of a clean clone of 506241d took 20.6 minutes and 95 CPU
+  minutes, the loop bench at fast 15.6 minutes of it.
 
 Power bench in one run.
   The locked pass was run on from the free pass, with the reference and pfd_en moved in the

@@ -149,29 +149,25 @@ Verification cost is held to a budget like power: the whole .ci/run within 45 mi
 time on 8 cores and 240 CPU minutes, against the specification's aim of 30 minutes, with room
 left for the iq bench, the flow and the four faults still to come. signoff runs the benches side
 by side, about one a core, in the order of the specification's rows, and under it every bench
-runs one ngspice at a time. The whole .ci/run of a clean clone of cb54d96, with an empty HOME, took
-53.6 minutes of wall time and 206 CPU minutes (user and system time of every process). The
-CPU time is within its budget, and the wall time is over it (pending `ci_time`). Its spec check
-took 52.1 minutes, and make all with make test about a minute and a half.
+runs one ngspice at a time. The whole .ci/run of a clean clone of 506241d, with an empty HOME, took
+20.6 minutes of wall time and 95 CPU minutes (user and system time of every process), within
+both. Its spec check took 19.2 minutes, and make all with make test about a minute and a half.
 
 | Bench | Wall time a corner in that run | Budget in the plan (CPU) |
 |---|---|---|
-| osc | 7.5 to 7.9 min (44 to 47 transients at 1 ps, drift runs at 0.5 ps, the clamped core's limits) | 4 min |
-| model, fits and noise budget included | 9.4 to 10.5 min (fits, noise decks, a noise run, two transfer runs and the cold start) | 5 min |
-| spur | 5.4 to 9.2 min (code search, Kvp pair, pump runs and two ripple runs, 10 ps steps) | 2 min |
-| sampler | 4.9 to 6.3 min (a free pass and seven probe runs) | none |
-| power, typical only | 4.7 min (fit, free pass, one reference cycle in lock) | 3 min |
-| loop | 28.7 to 43.7 min (fits, settling run, transistor run, model step run) | 15 min |
-| logic, no corners | 7.4 min (21 model cases one at a time and 24 Icarus cases) | 4 min wall |
+| osc | 3.2 to 3.5 min (a probe, 35 transients at 1 ps for the fit, five drift runs and the loop gain's AC run) | 4 min |
+| model, fits and noise budget included | 5.7 to 5.9 min (fits, noise decks, a noise run, two transfer runs and the cold start) | 5 min |
+| spur | 3.3 to 3.5 min (code search, Kvp pair, pump runs and two ripple runs, 10 ps steps) | 2 min |
+| sampler | 2.0 to 2.5 min (a free pass and four rounds of probes) | none |
+| power, typical only | 1.9 min (fit, free pass, one reference cycle in lock) | 3 min |
+| loop | 13.8 to 15.6 min (fits, settling run, transistor run, model step run) | 15 min |
+| logic, no corners | 7.1 min (21 model cases one at a time and the Icarus cases) | 4 min wall |
 
 No more runs than cores went at once in that run, so a bench's wall time should stand close to
-its CPU time, which signoff does not report a bench at a time. The loop bench's corners start
-once the osc runs free their places, 7.7 minutes in, and the loop bench at fast is the last
-to end, so the osc bench and the loop bench together set the run's wall time. The loop bench's
-two transistor runs cost 1.5 to 2 times their figures in the run of 28086db: the settling run's
-time points and iterations did not move with this step's circuits, and its cost a point rose on
-this machine, while the transistor run now also carries the clamped oscillator core. The benches
-that stay over the plan's own budgets stand in `signoff/pending` with their figures.
+its CPU time, which signoff does not report a bench at a time. Eight corners of the osc, model
+and spur benches start together, and the loop bench's corners start once the osc corners end,
+3.5 minutes in; the loop bench at fast is the last to end. The benches that stay over the
+plan's own budgets stand in `signoff/pending` with their figures.
 
 The whole analog top on transistors costs about 24 ms of CPU for each 2 ps time step in
 the loop bench's transistor run (solved with KLU), so a settling loop of 480 ns would still take
