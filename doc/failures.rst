@@ -1062,8 +1062,8 @@ CI over its wall time after the repairs.
   ptat as with the new ones, so those circuits did not add steps to it. The settling run now
   uses a phase-integrating oscillator at a 50 ps step under trtol 3, the transistor run finds
   its operating point at once at fast, and the osc, model, spur, sampler and power benches were
-  cut (notes below). The whole .ci/run of a clean clone of 506241d took 20.6 minutes and 95 CPU
-  minutes, the loop bench at fast 15.6 minutes of it.
+  cut. The whole .ci/run of a clean clone of 506241d took 20.6 minutes and 95 CPU minutes, the
+  loop bench at fast 15.6 minutes of it.
 
 Power bench in one run.
   The locked pass was run on from the free pass, with the reference and pfd_en moved in the
